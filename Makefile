@@ -1,0 +1,80 @@
+# durbridge build
+
+SHELL := /bin/bash
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/durbridge.toml
+
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+CELL_NETLISTS := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
+SYMBOLS := $(wildcard xschem/symbols/*.sym)
+XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
+
+RTL := $(wildcard rtl/*.sv)
+LANE_LOGIC := $(BUILD)/rtl/lane_logic.vvp
+CHANNEL := $(BUILD)/bench/channel.sp
+
+.PHONY: all cells rtl channel venv test lane plots clean
+
+all: cells rtl channel
+
+# PYTHON ENVIRONMENT
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# LEAF CELLS
+# xschem needs its own folder under HOME, and several starting in one second
+# can fail unless undo is kept in memory.
+
+cells: $(CELL_NETLISTS)
+
+$(BUILD)/cells/%.spice: cells/%.sch $(SYMBOLS) xschem/xschemrc
+	@mkdir -p $(BUILD)/cells $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(BUILD)/cells -N $*.spice $< > $(BUILD)/cells/$*.log 2>&1 \
+	  || { cat $(BUILD)/cells/$*.log; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# LOGIC
+
+rtl: $(LANE_LOGIC)
+
+$(LANE_LOGIC): $(RTL) bench/lane_host.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s lane_host bench/lane_host.sv $(RTL)
+
+# CHANNEL
+
+channel: $(CHANNEL)
+
+$(CHANNEL): durbridge/channel.py $(VENV)/done
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m durbridge.channel --out $@
+
+# PLOTS
+# The committed PNGs are regenerated here; the eye comes from the last lane run at tt.
+
+LANE_RUN := $(BUILD)/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0
+
+plots: doc/img/channel_loss.png
+
+doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
+	$(PYTHON) -m durbridge.channel --plot $@
+
+# CHECKS
+
+test: all $(VENV)/done
+	$(PYTHON) -m pytest -q tests
+
+lane: all $(VENV)/done
+	signoff sim $(CONFIG) lane --corner tt --at wfac=1.0
+
+clean:
+	rm -rf $(BUILD)

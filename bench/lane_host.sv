@@ -1,0 +1,94 @@
+`timescale 1ps/1ps
+
+module lane_host (
+  input  logic [1:0]  pins_in,           // clk2g, rst_n
+  output logic [27:0] pins_out           // d[7:0], post, tail, cm, dcc, en, done, wclk
+);
+
+  // ADDRESS MAP
+  localparam logic [5:0] CTRL = 6'h00;
+  localparam logic [5:0] POST = 6'h0c;
+  localparam logic [5:0] DCC  = 6'h14;
+
+  localparam logic [15:0] DCC_OVERRIDE  = 16'h0100;
+  localparam logic [15:0] RESTART_PRBS7 = 16'h000b;   // enable, PRBS7, restart
+
+  logic        clk2g;
+  logic        rst_n;
+  logic        wclk;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
+  logic [15:0] prdata;
+  logic        done = 1'b0;
+  logic [7:0]  d;
+  logic [3:0]  post;
+  logic [2:0]  tail;
+  logic [1:0]  cm;
+  logic [7:0]  dcc;
+  logic        en;
+  logic        swap;
+  logic        strobe;
+  int          post_code = 0;
+  int          dcc_code = 128;
+
+  assign {clk2g, rst_n} = pins_in;
+
+  // d_cosim holds every output at 0 through the operating point, so bits
+  // whose reset value is 1 leave inverted and the lane's bridges invert them
+  // back; the slice then starts from the reset state at t = 0.
+  assign pins_out = {d, post, tail ^ 3'b100, cm ^ 2'b01, dcc ^ 8'h80, ~en, done, wclk};
+
+  txlogic logic_core (
+    .clk2g,
+    .rst_n,
+    .word(32'd0),
+    .wclk,
+    .psel,
+    .penable,
+    .pwrite,
+    .paddr,
+    .pwdata,
+    .prdata,
+    .d,
+    .post,
+    .tail,
+    .cm,
+    .dcc,
+    .en,
+    .swap,
+    .strobe,
+    .decision(1'b0)
+  );
+
+  // APB MASTER
+  task automatic apb_write(input logic [5:0] address, input logic [15:0] value);
+    psel <= 1'b1;
+    penable <= 1'b0;
+    pwrite <= 1'b1;
+    paddr <= address;
+    pwdata <= value;
+    @(posedge wclk) penable <= 1'b1;
+    @(posedge wclk) begin
+      psel <= 1'b0;
+      penable <= 1'b0;
+    end
+  endtask
+
+  // BRING-UP
+  // The setup phase of the first write starts at reset release rather than
+  // on a wclk edge, which saves one wclk cycle.
+  initial begin
+    void'($value$plusargs("post=%d", post_code));
+    void'($value$plusargs("dcc=%d", dcc_code));
+    @(posedge rst_n);
+    apb_write(POST, 16'(post_code));
+    apb_write(DCC, DCC_OVERRIDE | 16'(dcc_code));
+    apb_write(CTRL, RESTART_PRBS7);
+    done <= 1'b1;
+    $display("lane_host: done at %0t ps, post %0d, dcc %0d", $time, post_code, dcc_code);
+  end
+
+endmodule

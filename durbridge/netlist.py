@@ -1,0 +1,241 @@
+import re
+from dataclasses import dataclass, field
+
+WIRE_LOAD = "{0.15f*cfac*wfac}"
+MODELS = {"nmos_lvt", "pmos_lvt"}
+AUTO_NET = re.compile(r"^net\d+$")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    lines: list = field(default_factory=list)
+
+
+def read_subckts(text):
+    """Subcircuits of a SPICE text, with continuation lines joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    subckts, current = {}, None
+    for line in joined:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if current is not None:
+                raise ValueError(f"nested .subckt in {current.name}")
+            current = Subckt(words[1], [w for w in words[2:] if "=" not in w])
+        elif key == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            subckts[current.name] = current
+            current = None
+        elif current is not None:
+            current.lines.append(line)
+    if current is not None:
+        raise ValueError(f"{current.name} has no .ends")
+    return subckts
+
+
+def _value(words):
+    """Element value: the rest of the line, braces kept."""
+    return " ".join(words[3:])
+
+
+def check_leaf(sub):
+    """Rule breaks of a leaf cell: kit transistors, scaled passives and one wire load a net."""
+    problems = []
+    nets, loads = set(), {}
+    for line in sub.lines:
+        words = line.split()
+        name, kind = words[0], words[0][0].upper()
+        if kind == "N":
+            if len(words) < 6:
+                problems.append(f"{name}: short device line")
+                continue
+            nets.update(words[1:5])
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            if words[5] not in MODELS:
+                problems.append(f"{name}: model {words[5]} is not lvt")
+            if params.get("l") != "20n":
+                problems.append(f"{name}: gate length {params.get('l')} is not 20n")
+            if not params.get("nfin", "").isdigit() or int(params["nfin"]) < 1:
+                problems.append(f"{name}: nfin {params.get('nfin')} is not a positive integer")
+        elif kind in "RC":
+            if len(words) < 4:
+                problems.append(f"{name}: short element line")
+                continue
+            a, b, value = words[1], words[2], _value(words)
+            if kind == "C" and b == "0" and value == WIRE_LOAD:
+                loads[a] = loads.get(a, 0) + 1
+                nets.add(a)
+                continue
+            nets.update([a, b])
+            factor = "rfac" if kind == "R" else "cfac"
+            if factor not in value:
+                problems.append(f"{name}: value {value} does not scale with {factor}")
+        else:
+            problems.append(f"{name}: element kind {kind} is not allowed in a leaf cell")
+    problems += _check_loads(sub, nets, loads)
+    return problems
+
+
+def check_level(sub, known_cells, top=False):
+    """Rule breaks of a SPICE level: instances of known subcircuits and wire loads only.
+
+    The top of the IP loads its own pins too, supplies aside.
+    """
+    problems = []
+    nets, loads = set(), {}
+    for line in sub.lines:
+        words = line.split()
+        name, kind = words[0], words[0][0].upper()
+        if kind == "X":
+            pins = [w for w in words[1:] if "=" not in w]
+            cell = pins[-1]
+            if cell not in known_cells:
+                problems.append(f"{name}: {cell} is not a known cell or level")
+            nets.update(pins[:-1])
+        elif kind == "C" and len(words) >= 4 and words[2] == "0" and _value(words) == WIRE_LOAD:
+            loads[words[1]] = loads.get(words[1], 0) + 1
+            nets.add(words[1])
+        else:
+            problems.append(f"{name}: only instances and wire loads belong in a level")
+    problems += _check_loads(sub, nets, loads, top)
+    return problems
+
+
+SUPPLIES = {"vdd", "vss"}
+
+
+def _check_loads(sub, nets, loads, top=False):
+    problems = []
+    unloaded = set(sub.ports) & SUPPLIES if top else set(sub.ports)
+    for net in sorted(nets - {"0"}):
+        if AUTO_NET.match(net):
+            problems.append(f"{sub.name}: net {net} is unnamed (an unwired pin)")
+        count = loads.get(net, 0)
+        if net in unloaded and count:
+            problems.append(f"{sub.name}: port {net} carries a wire load (the level above adds it)")
+        elif net not in unloaded and count != 1:
+            problems.append(f"{sub.name}: net {net} carries {count} wire loads, not one")
+    for net in sorted(set(sub.ports) - nets):
+        problems.append(f"{sub.name}: port {net} is connected to nothing")
+    return problems
+
+
+# PARALLEL MERGE
+# Identical instances on identical nets carry identical currents, so the lane
+# simulates each group as one instance of a scaled copy: devices get m = k,
+# capacitors k times the value and resistors 1/k of it.
+
+def _instance_key(words):
+    pins = tuple(w for w in words[1:] if "=" not in w)
+    params = tuple(sorted(w for w in words[1:] if "=" in w))
+    return pins, params
+
+
+def scaled_subckt(sub, count, new_name):
+    """Copy of a subcircuit standing for count instances in parallel."""
+    lines = [f".subckt {new_name} {' '.join(sub.ports)}"]
+    for line in sub.lines:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "N":
+            kept = [w for w in words if not w.lower().startswith("m=")]
+            multiplier = next((w.split("=", 1)[1] for w in words if w.lower().startswith("m=")), "1")
+            lines.append(" ".join(kept) + f" m={{{count}*({multiplier})}}")
+        elif kind == "C":
+            lines.append(" ".join(words[:3]) + f" {{{count}*({_strip_braces(_value(words))})}}")
+        elif kind == "R":
+            lines.append(" ".join(words[:3]) + f" {{({_strip_braces(_value(words))})/{count}}}")
+        elif kind == "X":
+            raise ValueError(f"{sub.name}: can't scale a subcircuit with instances")
+        else:
+            raise ValueError(f"{sub.name}: can't scale element {words[0]}")
+    lines.append(f".ends {new_name}")
+    return "\n".join(lines)
+
+
+def _strip_braces(value):
+    value = value.strip()
+    if value.startswith("{") and value.endswith("}"):
+        return value[1:-1]
+    return value
+
+
+def merge_parallel(level_text, cells, mergeable):
+    """Merge identical X instances of the mergeable cells inside each level subcircuit.
+
+    Returns the new level text and the scaled subcircuits that it needs.
+    """
+    out, extra, made = [], [], set()
+    groups = {}
+    lines = level_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            pins = [w for w in words[1:] if "=" not in w]
+            if pins[-1] in mergeable:
+                groups.setdefault((_instance_key(words), _scope(lines, index)), []).append(index)
+    first_of = {}
+    for (key, _scope_name), indices in groups.items():
+        first_of[indices[0]] = len(indices)
+        for i in indices[1:]:
+            first_of[i] = 0
+    for index, line in enumerate(lines):
+        count = first_of.get(index)
+        if count is None or count == 1:
+            out.append(line)
+            continue
+        if count == 0:
+            continue
+        words = line.split()
+        pins = [w for w in words[1:] if "=" not in w]
+        cell = pins[-1]
+        scaled = f"{cell}_x{count}"
+        if scaled not in made:
+            extra.append(scaled_subckt(cells[cell], count, scaled))
+            made.add(scaled)
+        out.append(" ".join([words[0]] + pins[:-1] + [scaled]))
+    return "\n".join(out) + "\n", "\n\n".join(extra) + "\n"
+
+
+def _scope(lines, index):
+    for line in reversed(lines[:index]):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[1]
+        if words and words[0].lower() == ".ends":
+            return None
+    return None
+
+
+def merge_devices(sub):
+    """Copy of a subcircuit with parallel identical devices (an array on the same nets) as one."""
+    groups, order = {}, []
+    for line in sub.lines:
+        words = line.split()
+        if words[0][0].upper() == "N" and not any(w.lower().startswith("m=") for w in words):
+            key = tuple(words[1:])
+            if key not in groups:
+                order.append(("N", key, words[0]))
+            groups.setdefault(key, []).append(words[0])
+        else:
+            order.append(("line", line, None))
+    lines = [f".subckt {sub.name} {' '.join(sub.ports)}"]
+    for kind, item, name in order:
+        if kind == "line":
+            lines.append(item)
+        else:
+            count = len(groups[item])
+            lines.append(" ".join([name, *item]) + (f" m={count}" if count > 1 else ""))
+    lines.append(f".ends {sub.name}")
+    return "\n".join(lines)

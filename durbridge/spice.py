@@ -1,0 +1,69 @@
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+END_MARK = "durbridge-run-complete"
+FAILURES = ("error", "aborted", "timestep too small", "simulation(s) aborted", "singular matrix")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, aborted or left no complete result."""
+
+
+def spiceinit(folder):
+    """The run folder's .spiceinit: the kit's compiled BSIM-CMG and one thread."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"missing {osdi}")
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def run(deck, folder):
+    """Run ngspice in batch on deck inside folder; return its log and the CPU seconds it took."""
+    folder = Path(folder)
+    spiceinit(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
+    )
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = proc.stdout
+    (folder / (Path(deck).stem + ".log")).write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    check_log(log, proc.returncode)
+    return log, cpu
+
+
+def check_log(log, returncode=0):
+    """Raise unless the log reached its end mark with no failure message."""
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode}")
+    lowered = log.lower()
+    for word in FAILURES:
+        for line in lowered.splitlines():
+            if word in line and "warning" not in line:
+                raise SimulationError(f"ngspice reported: {line.strip()}")
+    if END_MARK not in log:
+        raise SimulationError("the ngspice log has no end: the run did not finish")
+
+
+def read_table(path, names, scale="time"):
+    """Columns written by wrdata with a single time scale and vector names."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimulationError(f"no data in {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path} is garbled: {data.shape} against {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds values that are not finite")
+    columns = {name.lower(): data[:, i] for i, name in enumerate(header)}
+    missing = [n for n in [scale, *names] if n.lower() not in columns]
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(missing)}")
+    return columns

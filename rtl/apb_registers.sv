@@ -1,0 +1,118 @@
+// APB register block of the lane, sampled on the rising edge of wclk.
+`timescale 1ps/1ps
+
+module apb_registers (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic        tick,              // rising edge of wclk
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [15:0] pwdata,
+  output logic [15:0] prdata,
+  input  logic [15:0] status,
+  output logic        enable,
+  output logic [1:0]  pattern,
+  output logic        restart,
+  output logic [2:0]  tail,
+  output logic [3:0]  post,
+  output logic [1:0]  cm,
+  output logic [7:0]  dcc_code,
+  output logic        dcc_override
+);
+
+  // ADDRESS MAP
+  localparam logic [3:0] CTRL   = 4'h0;
+  localparam logic [3:0] STATUS = 4'h1;
+  localparam logic [3:0] TAIL   = 4'h2;
+  localparam logic [3:0] POST   = 4'h3;
+  localparam logic [3:0] CM     = 4'h4;
+  localparam logic [3:0] DCC    = 4'h5;
+
+  localparam int CTRL_RESTART = 3;
+
+  typedef struct packed {
+    logic       enable;
+    logic [1:0] pattern;
+    logic [2:0] tail;
+    logic [3:0] post;
+    logic [1:0] cm;
+    logic [7:0] dcc_code;
+    logic       dcc_override;
+  } fields_t;
+
+  localparam fields_t RESET_VALUES = {
+    1'b1,                                // enable
+    2'd1,                                // PRBS7
+    3'd4,                                // tail
+    4'd0,                                // post
+    2'd1,                                // cm
+    8'd128,                              // dcc code
+    1'b0                                 // dcc override
+  };
+
+  logic [3:0] index;
+  logic       write;
+  fields_t    held;
+  fields_t    fields;
+  logic [15:0] read_value;
+
+  assign index = paddr[5:2];
+  assign write = tick && psel && penable && pwrite;
+
+  // WRITE
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      held <= RESET_VALUES;
+    end else if (write) begin
+      case (index)
+        CTRL: begin
+          held.enable  <= pwdata[0];
+          held.pattern <= pwdata[2:1];
+        end
+        TAIL: held.tail <= pwdata[2:0];
+        POST: held.post <= pwdata[3:0];
+        CM:   held.cm   <= pwdata[1:0];
+        DCC: begin
+          held.dcc_code     <= pwdata[7:0];
+          held.dcc_override <= pwdata[8];
+        end
+        default: ;
+      endcase
+    end
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      restart <= 1'b0;
+    else
+      restart <= write && index == CTRL && pwdata[CTRL_RESTART];
+
+  // Icarus raises no reset edge when rst_n is low from time zero, as under
+  // d_cosim, so the flops stay unknown until the first clock. The fields are
+  // therefore forced to their reset values while reset is asserted.
+  assign fields = reset_n ? held : RESET_VALUES;
+
+  assign enable       = fields.enable;
+  assign pattern      = fields.pattern;
+  assign tail         = fields.tail;
+  assign post         = fields.post;
+  assign cm           = fields.cm;
+  assign dcc_code     = fields.dcc_code;
+  assign dcc_override = fields.dcc_override;
+
+  // READ
+  always_comb
+    case (index)
+      CTRL:    read_value = {13'd0, pattern, enable};
+      STATUS:  read_value = status;
+      TAIL:    read_value = {13'd0, tail};
+      POST:    read_value = {12'd0, post};
+      CM:      read_value = {14'd0, cm};
+      DCC:     read_value = {7'd0, dcc_override, dcc_code};
+      default: read_value = '0;
+    endcase
+
+  assign prdata = (reset_n && psel && !pwrite) ? read_value : '0;
+
+endmodule

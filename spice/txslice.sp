@@ -1,0 +1,57 @@
+* durbridge transmitter slice
+.subckt txslice clk8p clk8n clk4p clk4n clk2p clk2n iref d0 d1 d2 d3 d4 d5 d6 d7
++ post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 en
++ clk2out txp txn vdd vss
+xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7
++ ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd vss clockpath
+xserial d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd vss serializer
+xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver
+
+* WIRE LOADS
+cw1 ck8 0 {0.15f*cfac*wfac}
+cw2 ck8b 0 {0.15f*cfac*wfac}
+cw3 ck4 0 {0.15f*cfac*wfac}
+cw4 ck4b 0 {0.15f*cfac*wfac}
+cw5 ck2 0 {0.15f*cfac*wfac}
+cw6 ck2b 0 {0.15f*cfac*wfac}
+cw7 dmain 0 {0.15f*cfac*wfac}
+cw8 dpost 0 {0.15f*cfac*wfac}
+
+* the slice is the top of the IP, so its own pins carry their loads here
+cp1 clk8p 0 {0.15f*cfac*wfac}
+cp2 clk8n 0 {0.15f*cfac*wfac}
+cp3 clk4p 0 {0.15f*cfac*wfac}
+cp4 clk4n 0 {0.15f*cfac*wfac}
+cp5 clk2p 0 {0.15f*cfac*wfac}
+cp6 clk2n 0 {0.15f*cfac*wfac}
+cp7 iref 0 {0.15f*cfac*wfac}
+cp8 d0 0 {0.15f*cfac*wfac}
+cp9 d1 0 {0.15f*cfac*wfac}
+cp10 d2 0 {0.15f*cfac*wfac}
+cp11 d3 0 {0.15f*cfac*wfac}
+cp12 d4 0 {0.15f*cfac*wfac}
+cp13 d5 0 {0.15f*cfac*wfac}
+cp14 d6 0 {0.15f*cfac*wfac}
+cp15 d7 0 {0.15f*cfac*wfac}
+cp16 post0 0 {0.15f*cfac*wfac}
+cp17 post1 0 {0.15f*cfac*wfac}
+cp18 post2 0 {0.15f*cfac*wfac}
+cp19 post3 0 {0.15f*cfac*wfac}
+cp20 tail0 0 {0.15f*cfac*wfac}
+cp21 tail1 0 {0.15f*cfac*wfac}
+cp22 tail2 0 {0.15f*cfac*wfac}
+cp23 cm0 0 {0.15f*cfac*wfac}
+cp24 cm1 0 {0.15f*cfac*wfac}
+cp25 dcc0 0 {0.15f*cfac*wfac}
+cp26 dcc1 0 {0.15f*cfac*wfac}
+cp27 dcc2 0 {0.15f*cfac*wfac}
+cp28 dcc3 0 {0.15f*cfac*wfac}
+cp29 dcc4 0 {0.15f*cfac*wfac}
+cp30 dcc5 0 {0.15f*cfac*wfac}
+cp31 dcc6 0 {0.15f*cfac*wfac}
+cp32 dcc7 0 {0.15f*cfac*wfac}
+cp33 en 0 {0.15f*cfac*wfac}
+cp34 clk2out 0 {0.15f*cfac*wfac}
+cp35 txp 0 {0.15f*cfac*wfac}
+cp36 txn 0 {0.15f*cfac*wfac}
+.ends txslice

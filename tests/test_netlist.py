@@ -1,0 +1,144 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from durbridge import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GOOD = """
+.subckt inv a y vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=2
+N2 y a mid vss nmos_lvt l=20n nfin=2
+N3 mid a vss vss nmos_lvt l=20n nfin=2
+R1 y out {rfac* 42.5 }
+C1 out vss {cfac* 15f }
+CW1 mid 0 {0.15f*cfac*wfac}
+CW2 out 0 {0.15f*cfac*wfac}
+.ends
+"""
+
+
+def leaf(text):
+    (sub,) = netlist.read_subckts(text).values()
+    return netlist.check_leaf(sub)
+
+
+def test_good_leaf_passes():
+    assert leaf(GOOD) == []
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("nmos_lvt l=20n nfin=2\nN3", "nmos_rvt l=20n nfin=2\nN3", "not lvt"),
+    ("pmos_lvt l=20n", "pmos_lvt l=40n", "gate length"),
+    ("{rfac* 42.5 }", "42.5", "rfac"),
+    ("{cfac* 15f }", "15f", "cfac"),
+    ("CW1 mid 0 {0.15f*cfac*wfac}\n", "", "net mid carries 0"),
+    ("CW2 out 0", "CW2 mid 0", "net mid carries 2"),
+    ("R1 y out", "B1 y out", "kind B"),
+    ("N3 mid a vss", "N3 mid a net3", "unnamed"),
+    ("CW2 out 0 {0.15f*cfac*wfac}", "CW2 out 0 {0.15f*cfac*wfac}\nCW3 y 0 {0.15f*cfac*wfac}", "port y carries"),
+])
+def test_each_rule_break_is_found(old, new, words):
+    assert old in GOOD
+    problems = leaf(GOOD.replace(old, new, 1))
+    assert any(words in p for p in problems), problems
+
+
+def test_unterminated_subckt_fails():
+    with pytest.raises(ValueError):
+        netlist.read_subckts(".subckt a x\nN1 x x x x nmos_lvt l=20n nfin=1\n")
+
+
+LEVEL = """
+.subckt top in out vdd vss
+x1 in mid vdd vss inv
+x2 mid out vdd vss inv
+C1 mid 0 {0.15f*cfac*wfac}
+.ends
+"""
+
+
+def test_level_rules():
+    (sub,) = netlist.read_subckts(LEVEL).values()
+    assert netlist.check_level(sub, {"inv"}) == []
+    assert any("not a known" in p for p in netlist.check_level(sub, {"buf"}))
+    (bad,) = netlist.read_subckts(LEVEL.replace("C1 mid", "C1 out")).values()
+    problems = netlist.check_level(bad, {"inv"})
+    assert any("net mid carries 0" in p for p in problems)
+    assert any("port out carries" in p for p in problems)
+    top = netlist.check_level(bad, {"inv"}, top=True)
+    assert any("net in carries 0" in p for p in top)
+
+
+# MERGES
+
+UNIT = """
+.subckt unit a b vss
+N1 a g vss vss nmos_lvt l=20n nfin=4
+R1 a g {rfac* 1k }
+C1 g 0 {0.15f*cfac*wfac}
+.ends
+"""
+
+
+def test_merge_parallel_groups_identical_instances():
+    cells = netlist.read_subckts(UNIT)
+    level = "\n".join(
+        [".subckt drv a b c vss"]
+        + [f"xm{i} a b vss unit" for i in range(4)]
+        + ["xo c b vss unit", ".ends"]
+    )
+    merged, extra = netlist.merge_parallel(level, cells, {"unit"})
+    assert merged.count("unit_x4") == 1 and "xo c b vss unit" in merged
+    assert "xm1 " not in merged
+    scaled = netlist.read_subckts(extra)["unit_x4"]
+    text = "\n".join(scaled.lines)
+    assert "m={4*(1)}" in text and "{(rfac* 1k )/4}" in text and "{4*(0.15f*cfac*wfac)}" in text
+
+
+def test_merge_keeps_instances_on_different_nets():
+    cells = netlist.read_subckts(UNIT)
+    level = ".subckt drv a b c vss\nx1 a b vss unit\nx2 c b vss unit\n.ends\n"
+    merged, extra = netlist.merge_parallel(level, cells, {"unit"})
+    assert "x1 a b vss unit" in merged and "x2 c b vss unit" in merged and "_x" not in extra
+
+
+def test_merge_devices_counts_an_array():
+    text = ".subckt arr d g s\n" + "".join(
+        f"N1[{i}] d g s s nmos_lvt l=20n nfin=1\n" for i in range(10)
+    ) + "N2 d s s s nmos_lvt l=20n nfin=1\n.ends\n"
+    (sub,) = netlist.read_subckts(text).values()
+    merged = netlist.merge_devices(sub)
+    assert "N1[0] d g s s nmos_lvt l=20n nfin=1 m=10" in merged
+    assert merged.count("nmos_lvt") == 2
+
+
+# BUILT CELLS AND LEVELS
+
+def _built_cells():
+    return sorted((ROOT / "build" / "cells").glob("*.spice"))
+
+
+@pytest.mark.parametrize("path", _built_cells(), ids=lambda p: p.stem)
+def test_every_leaf_cell_keeps_the_rules(path):
+    subs = netlist.read_subckts(path.read_text())
+    assert list(subs) == [path.stem]
+    assert netlist.check_leaf(subs[path.stem]) == []
+
+
+def test_every_schematic_is_built():
+    sources = {p.stem for p in (ROOT / "cells").glob("*.sch")}
+    assert sources and sources == {p.stem for p in _built_cells()}
+
+
+def test_every_level_keeps_the_rules():
+    cells = {p.stem for p in _built_cells()}
+    levels = {}
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        levels.update(netlist.read_subckts(path.read_text()))
+    known = cells | set(levels)
+    assert "txslice" in levels
+    for sub in levels.values():
+        assert netlist.check_level(sub, known, top=sub.name == "txslice") == [], sub.name

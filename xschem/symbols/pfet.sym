@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=pmos
+format="@name @pinlist pmos_lvt l=20n nfin=@nfin"
+template="name=N1 nfin=1"}
+V {}
+S {}
+E {}
+L 4 5 -20 20 -20 {}
+L 4 20 -30 20 -20 {}
+L 4 5 20 20 20 {}
+L 4 20 20 20 30 {}
+L 4 5 -25 5 25 {}
+L 4 -5 -15 -5 15 {}
+L 4 -20 0 -10 0 {}
+L 4 5 0 20 0 {}
+L 4 12 -25 17 -20 {}
+L 4 12 -15 17 -20 {}
+A 4 -7.5 0 2.5 0 360 {}
+B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
+B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
+B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
+T {@name} 25 -15 0 0 0.2 0.2 {}
+T {nfin=@nfin} 25 5 0 0 0.2 0.2 {}
