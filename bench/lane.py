@@ -10,7 +10,7 @@ from durbridge.lane import Plan, main
 # model chooses it. DCC code from the clock path's sweep at tt against the 6 ps
 # injected on the 8 GHz clock, until the duty loop finds it.
 POST_CODE = 8
-DCC_CODE = 128
+DCC_CODE = 90
 
 if __name__ == "__main__":
     main(Plan(post_code=POST_CODE, dcc_code=DCC_CODE))

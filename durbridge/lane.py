@@ -34,18 +34,19 @@ class Plan:
     bits: int = 127
     reset_release: float = 1.0e-9
     bringup: float = 16e-9          # finding R9: the window never opens earlier
-    # serializer and driver (1.0 ns allowed), channel delay and pulse span (1.43 ns each,
+    expected_write: float = 12.8e-9  # the host's last write lands 11.6 ns after reset release
+    # serializer and driver (0.64 ns allowed), channel delay and pulse span (1.43 ns each,
     # from the channel bench at tt)
-    latency: float = 3.9e-9
+    latency: float = 3.5e-9
     pulse_span: float = 1.43e-9
     injected: float = 6e-12         # UI mismatch on the 8 GHz bench clock
     clock_edge: float = 12e-12
     source_ohms: float = 50.0
-    step: float = 1e-12
+    step: float = 1.25e-12         # 1 ps moved the tt eye by 0.4 % and cost 15 % more
 
     @property
     def stop(self):
-        return self.bringup + self.latency + (self.bits + 4) * UI
+        return max(self.bringup, self.expected_write + self.latency) + (self.bits + 3) * UI
 
 
 # DECK
@@ -81,7 +82,10 @@ def logic(plan, vdd):
     lines = [
         f"vrst rst_src 0 pwl(0 0 {plan.reset_release:.4e} 0 {plan.reset_release + 20e-12:.4e} {vdd})",
         "aclk [clk2out rst_src] [h_clk h_rst] tohost",
-        f".model tohost adc_bridge(in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        # a wide threshold band would pass each slow edge through an unknown level, which
+        # Icarus counts as a second edge
+        f".model tohost adc_bridge(in_low={vdd / 2 - 0.002:.4f} in_high={vdd / 2 + 0.002:.4f} "
+        "rise_delay=1e-12 fall_delay=1e-12)",
         f"ahost [h_clk h_rst] [{' '.join(f'h_{n}' for n in host_out)}] host",
         f'.model host d_cosim simulation="ivlng" delay=1e-12 sim_args=["{host}" '
         f'"+post={plan.post_code}" "+dcc={plan.dcc_code}"]',
@@ -115,7 +119,7 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd):
         f"xslice {pins} txslice",
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
-        ".options num_threads=1 klu",
+        ".options num_threads=1 klu reltol=3e-3",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -196,7 +200,7 @@ def last_write(data, vdd):
 def analyse(data, plan, vdd, cpu_seconds):
     t = data["time"]
     written = last_write(data, vdd)
-    start = max(plan.bringup, written) + plan.latency
+    start = max(plan.bringup, written + plan.latency)
     if start + (plan.bits + 1) * UI > t[-1]:
         raise measure.MeasureError(
             f"the window opens at {start * 1e9:.2f} ns and leaves fewer than {plan.bits} bits")

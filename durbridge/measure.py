@@ -168,21 +168,28 @@ def duty_mismatch(t, v, level, start=None, stop=None):
 def ui_mismatch(t, v, ui, start, stop):
     """Even/odd UI mismatch of an NRZ waveform from its zero crossings, s.
 
-    Crossings are folded on the UI to find the mean boundary; each crossing is then
-    numbered by its boundary, and the even and odd boundaries are averaged apart.
+    Crossings are folded on the UI to find the mean boundary, and each is numbered by its
+    boundary. Rising and falling crossings are averaged apart, so that pulse-width
+    distortion, which moves all rises against all falls, cancels however the pattern
+    spreads them over the two parities.
     """
-    times = crossings(t, v, 0.0)
-    times = times[(times >= start) & (times <= stop)]
-    if times.size < 8:
+    t, v = _checked(t, v)
+    every = crossings(t, v, 0.0)
+    every = every[(every >= start) & (every <= stop)]
+    if every.size < 8:
         raise MeasureError("too few data transitions")
-    angle = 2 * np.pi * (times - start) / ui
-    centre = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * ui
-    index = np.round((times - start - centre) / ui).astype(int)
-    residual = times - start - centre - index * ui
-    even, odd = residual[index % 2 == 0], residual[index % 2 == 1]
-    if even.size < 2 or odd.size < 2:
-        raise MeasureError("transitions at only one boundary parity")
-    return float(abs(2 * (odd.mean() - even.mean())))
+    centre = np.angle(np.mean(np.exp(2j * np.pi * (every - start) / ui))) / (2 * np.pi) * ui
+    gaps = []
+    for edge in ("rise", "fall"):
+        times = crossings(t, v, 0.0, edge)
+        times = times[(times >= start) & (times <= stop)]
+        index = np.round((times - start - centre) / ui).astype(int)
+        residual = times - start - centre - index * ui
+        even, odd = residual[index % 2 == 0], residual[index % 2 == 1]
+        if even.size < 2 or odd.size < 2:
+            raise MeasureError(f"{edge} transitions at only one boundary parity")
+        gaps.append(odd.mean() - even.mean())
+    return float(abs(2 * np.mean(gaps)))
 
 
 def energy_per_bit(t, current, vdd, start, stop, bit_rate):

@@ -189,6 +189,14 @@ def test_ui_mismatch_zero_for_even_timing():
     assert measure.ui_mismatch(t, v, UI, 10 * UI, 390 * UI) == pytest.approx(0, abs=0.05e-12)
 
 
+def test_ui_mismatch_ignores_pulse_width_distortion():
+    sent = prbs7(400)
+    # rises 3 ps early and falls 3 ps late: wider ones, narrower zeros, equal UIs
+    offsets = [(-3e-12 if sent[k] > sent[k - 1] else 3e-12) if k else 0.0 for k in range(sent.size)]
+    t, v = nrz(sent, UI, offsets=offsets)
+    assert measure.ui_mismatch(t, v, UI, 10 * UI, 390 * UI) == pytest.approx(0, abs=0.1e-12)
+
+
 def test_ui_mismatch_needs_transitions():
     t = np.linspace(0, 10e-9, 1000)
     with pytest.raises(MeasureError):

@@ -1,0 +1,180 @@
+Design notes
+============
+
+Failures met while building the slice, each with its cause and fix, in the
+order they were met.
+
+Lane bench and logic
+--------------------
+
+Flops unknown at t = 0
+  d_cosim drives ``rst_n`` low before time zero, so Icarus never sees a reset
+  edge and the asynchronously reset flops stay unknown until the first clock
+  edge. The internal reset is now ``rst_n`` AND the synchroniser output, and
+  the code outputs and ``d`` are held at their reset values while it is low.
+
+Codes at 0 through the operating point
+  d_cosim does not run the Verilog before the transient, so at the operating
+  point every logic output is 0 (``en`` low, tail code 0) and the reset values
+  arrive about 8 ps later. The lane's host now sends the bits whose reset
+  value is 1 (``tail2``, ``cm0``, ``dcc7``, ``en``) inverted, and the lane's
+  DAC bridges invert them back, so the slice starts from the reset state.
+
+One analysis per ngspice process
+  An ``op`` ahead of ``tran`` failed the transient with "This VVP simulation
+  has already run and can not be reused" and then hung. Every deck that holds
+  the logic runs exactly one analysis.
+
+Two co-simulations in one process
+  A behavioural serializer in a second d_cosim instance (Verilator) beside the
+  Icarus host crashed ngspice with a segmentation fault at the start of the
+  transient; each alone ran. The stand-in serializer was moved into the host's
+  Verilog for the behavioural lane, and the transistor serializer replaced it.
+
+PRBS7 matched a whole period early
+  The pattern runs from reset, so the received bits also matched the bits
+  sent 127 and 254 bits earlier, and the first alignment found a latency of
+  13.3 ns. A bit is now compared only with bits sent before it was received,
+  and the latest match wins.
+
+Sparse solver
+  The lane ran on ngspice's default sparse solver. KLU cut a 4 ns slice of the
+  behavioural lane from 37.9 s to 24.8 s of CPU, so every lane deck sets it.
+
+Channel
+-------
+
+Ladder dispersion
+  Plain LC sections of 1 mm added 6.5 ps of delay at 8 GHz and 27 ps at
+  16 GHz against the distributed line. A mutual inductance of 1/12 of a
+  section between neighbours cancels the leading phase error; with 1.25 mm
+  sections the error is 0.5 ps at 8 GHz and 2.4 ps at 16 GHz, with no extra
+  nodes.
+
+Loss lumped too coarsely
+  Loss lumped every fourth section made a resonance near 15 GHz (+4.7 dB at
+  16 GHz). Lumped every second section it moved to about 30 GHz, where the
+  channel is below -38 dB.
+
+Inductor notes
+  Each channel instance printed its whole inductor list (about 130 kB a log).
+  ``.option indverbosity=1`` in the subcircuit keeps only the check that the
+  inductance matrix is positive definite.
+
+Repeated end time
+  ngspice wrote the last time point twice, and the pulse comparison failed on
+  times that did not ascend. Repeated times are dropped; decreasing times still
+  fail.
+
+Pulse error from integration
+  Trapezoidal integration at 1 ps makes the transient about 0.25 ps later than
+  the AC response over the 1.43 ns line, which is most of the 0.69 % pulse
+  error.
+
+Driver
+------
+
+High-gain CMFB nearly unstable
+  A five-transistor OTA driving the top-source gates put one pole at its
+  output (about 2.5 MHz) and a second at the pad common mode, which carries
+  the line's even mode (about 65 pF): 120 MHz crossover, 13 degrees of phase
+  margin and ringing at start-up. The CMFB now follows the current-summing
+  scheme of "High Speed LVDS Driver for SERDES", Section 3: the reference-side
+  currents are summed in a PMOS diode that is itself the top-gate line, a
+  dummy diode holds the sense drains level, and the tails run from the main
+  tail bias. At tt this gives 21 dB of loop gain, an 82 MHz crossover and
+  63 degrees (``driver_cmloop``).
+
+Gate-line kicks
+  Charge from the bridge's top and bottom nodes kicked the bias lines by about
+  30 mV through Cgd during the dead time, so the transition bit came out low
+  (3.96 dB of de-emphasis at P = 8, where an ideal bridge gives 5.1 dB).
+  Decoupling of 0.3 pF on the top-gate line and 0.5 pF on each bottom-gate
+  line fixed it; the top-gate cap is kept small to hold phase margin.
+
+Predriver skew
+  Two inverters for the true and complement phases, with cross-coupled
+  inverters between them, left 8 to 10 ps between phases. An inverter beside
+  an always-on pass gate, with cross-coupled alignment, gives at most 1.1 ps
+  for 1 to 8 units of load.
+
+Tail DAC compression
+  The bottom sources' output resistance compressed the main current to 2.28
+  to 5.23 mA over the codes. Re-weighting the code branches to 28 + 9, 18, 36
+  fins gives 2.04 to 5.37 mA (``driver_tail``).
+
+Return loss against the headroom of finding R8 (open)
+  An ON switch shows its internal node at the pad, about 33 aF a PMOS fin and
+  25 aF an NMOS fin. With 64-fin PMOS switches the top stack met 0.12 V but
+  the return loss was -8.3 dB at tt with 354 fF a side. At 40 fins it is
+  -9.0 dB with 317 fF a side (167 fF of devices and wire beside the pad,
+  against the 100 fF budget), and the top stack needs 130 mV. Both budgets
+  can't be met with these sizes; the switches stay sized for return loss and
+  the headroom is judged at the slow corners when ``swing`` and ``deemph``
+  exist.
+
+Dead-zone glitch (open)
+  Near the predriver crossing all four switches of a unit are briefly off,
+  which gives about 45 mV of overshoot at the pad (558 mVppd peak against
+  417 mVppd settled at tt). Separate PMOS and NMOS gate drives with offset
+  crossings would remove it.
+
+Clock path and serializer
+-------------------------
+
+Duty adjuster on asymmetric loads
+  Loading one edge with MOS varactors or switched capacitors collapsed the
+  narrowed pulses at ss_hot, and the code-128 offset moved about 14 ps between
+  corners because n-type and p-type loads track differently. The adjuster is
+  now two NOR stages: the first shortens the high time by half the range, the
+  second lengthens it by NMOS-switched capacitors on one rising edge, so only
+  one kind of load matters and the offset tracks. At tt the step is 0.224 ps
+  and the range +30.0 / -27.1 ps about code 128 (``dcc``); scratch runs gave
+  0.358 ps at ss_hot and +18.7 / -16.6 ps at ff_cold.
+
+Varactors and floating loads
+  PMOS varactors with drain, source and bulk on one code line gave a singular
+  matrix. They became NMOS-switched capacitors, each with a 10 Mohm DC path,
+  because a capacitor node floats while its switch is off.
+
+Floating dynamic nodes
+  The operating point failed at some DCC codes at tt and at ff_cold: the
+  dynamic latch nodes and the inner nodes of the clocked stacks had no DC
+  path. Every such node now has a 100 Mohm bleed to vss (a held level droops
+  about 6 mV in 250 ps). They are simulation aids as much as circuit; keepers
+  or a simulator shunt would replace them, and that is still open.
+
+The 8 GHz clock arrived late
+  ck8 runs about 74 ps behind the bench clock, through the receiver, the
+  adjuster and the buffer, so the 8 GHz muxes first had 11 ps of hold. They
+  moved to the other ck8 edge, with a two-inverter matching delay in clkbuf8.
+  That delay first sat as capacitors on the splitter nodes and cost 21 ps of
+  duty distortion; a separate inverter pair with 3:2 fins fixed it.
+
+Latch-pair hold
+  The latch pair's hold was only its clock-to-output delay, 19 ps. A 2 fF load
+  on its output inverter raised it to 43 ps.
+
+Control-block and unit traps
+  In a ``let`` of a control block, ``>`` is taken as an output redirect (use
+  ``gt``), and ``10M`` is 10 milliohm (use ``10meg``).
+
+Integration
+-----------
+
+Predriver back-driving the mux
+  In the first transistor lane the serializer's output never rose above
+  0.24 V. The predriver split its input between an inverter and an always-on
+  pass gate with a cross-coupled pair behind it, so four predrivers in
+  parallel drove their keepers back into ``dmain`` through the pass gates, and
+  the 8 GHz mux lost. In the driver's own bench ``dmain`` came from a 50 ohm
+  source, which hid it. The predriver now starts with its own inverter, and
+  its outputs swap phases to keep the polarity.
+
+Logic clock counted twice
+  With the transistor clock receiver, the host's writes ended at 6.6 ns
+  instead of 12.6 ns: every slow ``clk2out`` edge crossed the ADC bridge's
+  0.28 to 0.42 V band through the unknown level, and Icarus counts both
+  0 to x and x to 1 as rising edges. The PRBS still compared clean, because
+  the sent bits are read at the slice pins, so only the write time showed it.
+  The bridge's band is now 4 mV about VDD/2.

@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from durbridge import lane, netlist
+from durbridge.measure import MeasureError
+from durbridge.prbs import prbs7
+from waveforms import clock, nrz
+
+UI = lane.UI
+VDD = 0.7
+
+
+def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, supply=5e-3, flip=None):
+    """Waveforms shaped like a lane run: words on d0..d7 at each clk2 fall, the stream
+    reaching the receiver 'latency' after its word was sampled."""
+    plan = lane.Plan(post_code=8, dcc_code=128)
+    stop = plan.stop if stop is None else stop
+    step = 0.5e-12
+    t = np.arange(0, stop, step)
+    t2, clk2 = clock(500e-12, 250e-12, int(stop / 500e-12) + 2, step=step, start=100e-12)
+    clk2 = np.interp(t, t2, clk2)
+    strobes = 100e-12 + 250e-12 + 500e-12 * np.arange(int(stop / 500e-12) + 1)
+    bits = prbs7(8 * strobes.size, seed=[1, 0, 1, 1, 0, 0, 1])
+    data = {"time": t, "v(clk2p)": clk2}
+    words = bits.reshape(-1, 8)
+    for pin in range(8):
+        # each word is valid from 200 ps before its strobe to 200 ps after
+        level = np.zeros_like(t)
+        for k, when in enumerate(strobes):
+            level[(t >= when - 200e-12) & (t < when + 200e-12)] = words[k, pin] * VDD
+        data[f"v(d{pin})"] = level
+    for name in lane.CODES:
+        data[f"v({name})"] = np.zeros_like(t)
+    data["v(post3)"] = np.where(t > 4.6e-9, VDD, 0.0)
+    data["v(l_done)"] = np.where(t > done_at, VDD, 0.0)
+    rx_bits = bits.copy()
+    if flip is not None:
+        rx_bits[flip] ^= 1
+    first = strobes[0] + latency
+    tr, vr = nrz(rx_bits, UI, amplitude=amplitude, start=first, step=step)
+    data["v(rxp)"] = np.interp(t, tr, vr, left=vr[0], right=vr[-1]) / 2
+    data["v(rxn)"] = -data["v(rxp)"]
+    tt_, vt = nrz(rx_bits, UI, amplitude=0.2, start=first - 1.4e-9, step=step)
+    data["v(txp)"] = np.interp(t, tt_, vt, left=vt[0], right=vt[-1]) / 2
+    data["v(txn)"] = -data["v(txp)"]
+    t8, c8 = clock(125e-12, 65.5e-12, int(stop / 125e-12) + 2, step=step, start=100e-12)
+    data["v(clk8p_src)"] = np.interp(t, t8, c8)
+    data["i(vdd)"] = np.full_like(t, -supply)
+    return plan, data
+
+
+@pytest.fixture(scope="module")
+def clean():
+    plan, data = synthetic_run()
+    return lane.analyse(data, plan, VDD, cpu_seconds=100.0).figures
+
+
+def test_clean_run_figures(clean):
+    assert clean["prbs_errors"] == 0
+    assert clean["prbs_bits"] == 127
+    assert clean["eye_height_mv"] == pytest.approx(200, rel=0.02)
+    assert clean["eye_width_ui"] > 0.8
+    assert clean["latency_ns"] == pytest.approx(2.0, abs=0.07)
+    assert clean["injected_ui_mismatch_ps"] == pytest.approx(6.0, abs=0.1)
+    assert clean["ui_mismatch_ps"] == pytest.approx(0.0, abs=0.1)
+    assert clean["energy_pj_per_bit"] == pytest.approx(5e-3 * VDD / 16e9 * 1e12, rel=1e-3)
+    assert clean["last_write_ns"] == pytest.approx(12.6, abs=0.01)
+    assert clean["window_start_ns"] == pytest.approx(16.1, abs=0.01)
+
+
+def test_halved_amplitude_halves_the_eye(clean):
+    plan, data = synthetic_run(amplitude=0.05)
+    figures = lane.analyse(data, plan, VDD, 100.0).figures
+    assert figures["eye_height_mv"] == pytest.approx(clean["eye_height_mv"] / 2, rel=0.02)
+
+
+def test_flipped_bit_in_the_window_is_an_error():
+    plan, data = synthetic_run(flip=np.arange(300, 301))
+    figures = lane.analyse(data, plan, VDD, 100.0).figures
+    assert figures["prbs_errors"] == 1
+
+
+def test_late_write_leaves_too_few_bits():
+    plan, data = synthetic_run(done_at=15e-9)
+    with pytest.raises(MeasureError):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+def test_slow_path_opens_the_window_before_the_write_arrived():
+    # a 3 ns path leaves the first compared bits sent less than a pulse span after the write
+    plan, data = synthetic_run(latency=3.0e-9)
+    with pytest.raises(MeasureError):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+def test_missing_done_fails():
+    plan, data = synthetic_run()
+    data["v(l_done)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+def test_short_record_fails():
+    plan, data = synthetic_run(stop=20e-9)
+    with pytest.raises(MeasureError):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+# DECK
+
+def test_deck_orders_host_pins_and_inverts_reset_ones():
+    plan = lane.Plan(post_code=11, dcc_code=150)
+    text = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD)
+    host = next(line for line in text.splitlines() if line.startswith("ahost"))
+    outputs = host.split("[")[2].split("]")[0].split()
+    assert outputs[:2] == ["h_d7", "h_d6"] and outputs[-3:] == ["h_en", "h_done", "h_wclk"]
+    assert len(outputs) == 28
+    inverted = next(line for line in text.splitlines() if line.startswith("ainv"))
+    assert set(inverted.split("[")[1].split("]")[0].split()) == {"h_tail2", "h_cm0", "h_dcc7", "h_en"}
+    assert "+post=11" in text and "+dcc=150" in text
+    slice_line = next(line for line in text.splitlines() if line.startswith("xslice"))
+    assert slice_line.split()[1:8] == ["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref"]
+
+
+def test_bench_clock_carries_the_injected_mismatch():
+    plan = lane.Plan(post_code=0, dcc_code=128)
+    lines = lane.clock_sources(plan, VDD)
+    clk8p = next(line for line in lines if line.startswith("vclk8p"))
+    values = clk8p.split("pulse(")[1].rstrip(")").split()
+    edge, width, period = float(values[3]), float(values[5]), float(values[6])
+    assert width + edge == pytest.approx(62.5e-12 + 3e-12)
+    assert period == pytest.approx(125e-12)
+
+
+def test_slice_pins_follow_the_level():
+    plan = lane.Plan(post_code=0, dcc_code=128)
+    text = lane.deck(plan, "h", "", "", "", VDD)
+    slice_line = next(line for line in text.splitlines() if line.startswith("xslice")).split()
+    (sub,) = [s for s in netlist.read_subckts((lane.ROOT / "spice/txslice.sp").read_text()).values()]
+    assert len(slice_line) - 2 == len(sub.ports)
