@@ -63,7 +63,10 @@ $(CHANNEL): durbridge/channel.py $(VENV)/done
 
 LANE_RUN := $(BUILD)/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0
 
-plots: doc/img/channel_loss.png
+plots: doc/img/channel_loss.png doc/img/eye_tt.png
+
+doc/img/eye_tt.png: $(LANE_RUN)/eye.npz durbridge/plots.py
+	$(PYTHON) -m durbridge.plots --eye $(LANE_RUN) --out $@
 
 doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
 	$(PYTHON) -m durbridge.channel --plot $@

@@ -12,6 +12,7 @@ module lane_host (
 
   localparam logic [15:0] DCC_OVERRIDE  = 16'h0100;
   localparam logic [15:0] RESTART_PRBS7 = 16'h000b;   // enable, PRBS7, restart
+  localparam logic [15:0] DISABLE       = 16'h0002;   // PRBS7, enable cleared
 
   logic        clk2g;
   logic        rst_n;
@@ -33,6 +34,7 @@ module lane_host (
   logic        strobe;
   int          post_code = 0;
   int          dcc_code = 128;
+  int          cycle_enable = 0;
 
   assign {clk2g, rst_n} = pins_in;
 
@@ -83,9 +85,18 @@ module lane_host (
   initial begin
     void'($value$plusargs("post=%d", post_code));
     void'($value$plusargs("dcc=%d", dcc_code));
+    void'($value$plusargs("cycle_enable=%d", cycle_enable));
     @(posedge rst_n);
     apb_write(POST, 16'(post_code));
     apb_write(DCC, DCC_OVERRIDE | 16'(dcc_code));
+
+    // DISABLE AND RE-ENABLE
+    // The logic runs from clk2out, so the enabling write below only lands if
+    // clearing the enable left that clock running.
+    if (cycle_enable != 0) begin
+      apb_write(CTRL, DISABLE);
+      repeat (2) @(posedge wclk);
+    end
     apb_write(CTRL, RESTART_PRBS7);
     done <= 1'b1;
     $display("lane_host: done at %0t ps, post %0d, dcc %0d", $time, post_code, dcc_code);

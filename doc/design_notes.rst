@@ -2,7 +2,65 @@ Design notes
 ============
 
 Failures met while building the slice, each with its cause and fix, in the
-order they were met.
+order they were met, and the lane runs that closed the first lane at tt.
+
+The lane, block by block
+------------------------
+
+The lane was first closed on behavioural stand-ins (comparator clock
+receivers, a serializer in the host's Verilog, a current-source bridge with an
+ideal common mode), then the blocks went in as transistors. Every run below
+is the ``lane`` bench at tt with post code 8, 127 PRBS7 bits compared, the
+channel at 14.24 dB; "schematic" means xschem transistors with wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane
+     - Errors
+     - Eye height
+     - Eye width
+     - Note
+   * - all behavioural
+     - 0
+     - 79.8 mV
+     - 0.77 UI
+     - proves bench, channel, receiver and d_cosim; 1 ps step, window at
+       19.9 ns
+   * - driver as transistors
+     - 0
+     - 71.4 mV
+     - 0.73 UI
+     - 0.26 pJ/bit from the driver alone
+   * - clock path and serializer as transistors (all of the slice)
+     - 0
+     - 54.8 mV
+     - 0.61 UI
+     - DCC code 108, UI mismatch 4.2 ps at the pad
+
+The clock path and the serializer went in together. A later run with the
+clock path as transistors and the stand-in serializer (which ran inside the
+host's Verilog with delayed assignments) stopped at 5.29 ns with "time
+reversal in icarus shim vpi"; its cause was not chased, and the stand-ins were
+dropped. No behavioural element is left in the lane or in any cell.
+
+The first full-transistor run gave 83.6 mV, but with the logic clock counted
+twice (below), so the sent pattern was every other PRBS7 word; the 54.8 mV
+above is the corrected run.
+
+Lane time step
+  At 1 ps the whole lane cost 491 s of CPU, over the 8 minutes allowed. At
+  1.25 ps it cost 429 s, and moved the eye height by 0.4 % (54.81 to
+  54.57 mV) and the UI mismatch by 0.06 ps (4.24 to 4.19 ps), so the lane runs
+  at 1.25 ps with KLU and ``reltol=3e-3``.
+
+DCC code at the pad
+  The clock path's own bench cancels the injected 6 ps at ``dmain`` with code
+  108 (0.07 ps left, with a 3 fF stand-in for the predriver), but the lane
+  measured 4.2 ps at the pad with that code, so the path after that point
+  (the real predriver load, the predrivers and the bridge) adds about 4 ps.
+  Codes 90 and 126 gave 0.04 and 8.3 ps, so the lane writes code 90 until the
+  duty loop finds its own.
 
 Lane bench and logic
 --------------------

@@ -35,6 +35,7 @@ class Plan:
     reset_release: float = 1.0e-9
     bringup: float = 16e-9          # finding R9: the window never opens earlier
     expected_write: float = 12.8e-9  # the host's last write lands 11.6 ns after reset release
+    enable_cycle_time: float = 8e-9  # the disabling write and two wclk cycles
     # serializer and driver (0.64 ns allowed), channel delay and pulse span (1.43 ns each,
     # from the channel bench at tt)
     latency: float = 3.5e-9
@@ -43,10 +44,12 @@ class Plan:
     clock_edge: float = 12e-12
     source_ohms: float = 50.0
     step: float = 1.25e-12         # 1 ps moved the tt eye by 0.4 % and cost 15 % more
+    cycle_enable: bool = False      # the host clears the enable and sets it again before the restart
 
     @property
     def stop(self):
-        return max(self.bringup, self.expected_write + self.latency) + (self.bits + 3) * UI
+        written = self.expected_write + (self.enable_cycle_time if self.cycle_enable else 0.0)
+        return max(self.bringup, written + self.latency) + (self.bits + 3) * UI
 
 
 # DECK
@@ -73,10 +76,7 @@ def clock_sources(plan, vdd):
 
 def logic(plan, vdd):
     """The logic through d_cosim: reset from the bench, clk2out in, codes out through kit buffers."""
-    host_out, host = HOST_OUT, ROOT / HOST
-    if "serializer" in _standins():
-        host_out, host = ["sa_post", "sa_main", *HOST_OUT], ROOT / "build/standin/serializer_host.vvp"
-    straight = [n for n in host_out if n not in INVERTED]
+    straight = [n for n in HOST_OUT if n not in INVERTED]
     inverted = [n for n in HOST_OUT if n in INVERTED]
     edge = f"t_rise={plan.clock_edge:.4e} t_fall={plan.clock_edge:.4e}"
     lines = [
@@ -86,9 +86,9 @@ def logic(plan, vdd):
         # Icarus counts as a second edge
         f".model tohost adc_bridge(in_low={vdd / 2 - 0.002:.4f} in_high={vdd / 2 + 0.002:.4f} "
         "rise_delay=1e-12 fall_delay=1e-12)",
-        f"ahost [h_clk h_rst] [{' '.join(f'h_{n}' for n in host_out)}] host",
-        f'.model host d_cosim simulation="ivlng" delay=1e-12 sim_args=["{host}" '
-        f'"+post={plan.post_code}" "+dcc={plan.dcc_code}"]',
+        f"ahost [h_clk h_rst] [{' '.join(f'h_{n}' for n in HOST_OUT)}] host",
+        f'.model host d_cosim simulation="ivlng" delay=1e-12 sim_args=["{ROOT / HOST}" '
+        f'"+post={plan.post_code}" "+dcc={plan.dcc_code}" "+cycle_enable={int(plan.cycle_enable)}"]',
         f"aout [{' '.join(f'h_{n}' for n in straight)}] [{' '.join(f'l_{n}' for n in straight)}] fromhost",
         f".model fromhost dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} {edge})",
         f"ainv [{' '.join(f'h_{n}' for n in inverted)}] [{' '.join(f'l_{n}' for n in inverted)}] fromhostinv",
@@ -102,7 +102,7 @@ def logic(plan, vdd):
 def deck(plan, header, cells_text, levels_text, parts_text, vdd):
     pins = " ".join(["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref", *DATA, *CODES,
                      "clk2out", "txp", "txn", "vdd", "0"])
-    saved = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(clk8p_src)", "v(clk2p)", "v(l_done)",
+    saved = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(clk8p_src)", "v(clk2p)", "v(clk2out)", "v(l_done)",
              *[f"v({n})" for n in DATA + CODES], "i(vdd)"]
     body = [
         "* durbridge lane: logic, slice, channel and bench receiver",
@@ -143,20 +143,9 @@ def slice_netlist(cells_path, root=ROOT):
             merged_cells.append(netlist.merge_devices(sub))
     kept = _without(cells_text, {n for n, s in own.items()
                                  if all(line.split()[0][0].upper() in "NRC" for line in s.lines)})
-    levels = "\n".join(Path(root, level).read_text() for level in _levels(root))
+    levels = "\n".join(Path(root, level).read_text() for level in LEVELS)
     merged_levels, scaled = netlist.merge_parallel(levels, own, MERGEABLE & set(own))
     return "\n".join([kept, *merged_cells, scaled]), merged_levels
-
-
-def _standins():
-    return set(filter(None, os.environ.get("DURBRIDGE_STANDINS", "").split(",")))
-
-
-def _levels(root):
-    """Levels, with behavioural stand-ins named in DURBRIDGE_STANDINS while blocks are swapped in."""
-    standins = _standins()
-    return [f"bench/standin/{Path(level).stem}.sp" if Path(level).stem in standins else level
-            for level in LEVELS]
 
 
 def _without(text, names):
@@ -239,7 +228,30 @@ def analyse(data, plan, vdd, cpu_seconds):
         "dcc_code": plan.dcc_code,
         "cpu_s_per_ui": cpu_seconds / (t[-1] / UI),
     }
+    if plan.cycle_enable:
+        figures.update(enable_cycle(data, vdd))
     return Result(figures, eye, (t, rx))
+
+
+def enable_cycle(data, vdd):
+    """While the enable is low: edges of clk2out, which the logic runs on, and the pad swing."""
+    t = data["time"]
+    falls = measure.crossings(t, data["v(en)"], vdd / 2, "fall")
+    rises = measure.crossings(t, data["v(en)"], vdd / 2, "rise")
+    if falls.size != 1 or rises.size != 1 or rises[0] < falls[0]:
+        raise measure.MeasureError("the enable did not fall once and rise once after it")
+    off, on = falls[0], rises[0]
+    edges = measure.crossings(t, data["v(clk2out)"], vdd / 2, "rise")
+    quiet = (t > off + 1e-9) & (t < on)
+    if not quiet.any():
+        raise measure.MeasureError("the enable was low for less than 1 ns")
+    tx = data["v(txp)"] - data["v(txn)"]
+    return {
+        "disable_ns": off * 1e9,
+        "enable_ns": on * 1e9,
+        "clk2out_edges_disabled": int(np.count_nonzero((edges > off) & (edges < on))),
+        "swing_disabled_mv": float(np.ptp(tx[quiet]) * 1e3),
+    }
 
 
 def channel_loss(folder, header):
@@ -282,7 +294,7 @@ def main(plan):
     if not header or not cells:
         raise SystemExit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    for needed in [HOST, *PARTS, *_levels(ROOT)]:
+    for needed in [HOST, *PARTS, *LEVELS]:
         if not (ROOT / needed).is_file():
             raise SystemExit(f"lane: missing {needed}; run make first")
 

@@ -138,3 +138,35 @@ def test_slice_pins_follow_the_level():
     slice_line = next(line for line in text.splitlines() if line.startswith("xslice")).split()
     (sub,) = [s for s in netlist.read_subckts((lane.ROOT / "spice/txslice.sp").read_text()).values()]
     assert len(slice_line) - 2 == len(sub.ports)
+
+
+# DISABLE AND RE-ENABLE
+
+def _enable_data(off=14e-9, on=20e-9, clock_stops=None):
+    t = np.arange(0, 30e-9, 1e-12)
+    tc, clk = clock(500e-12, 250e-12, 60, step=1e-12, start=100e-12)
+    clk = np.interp(t, tc, clk)
+    if clock_stops is not None:
+        clk[t > clock_stops] = 0.0
+    en = np.where((t > off) & (t < on), 0.0, VDD)
+    tx = np.where((t > off + 0.3e-9) & (t < on), 0.0, 0.2 * np.sign(np.sin(2 * np.pi * t / 250e-12)))
+    return {"time": t, "v(en)": en, "v(clk2out)": clk, "v(txp)": tx / 2, "v(txn)": -tx / 2}
+
+
+def test_enable_cycle_counts_clock_edges_while_disabled():
+    figures = lane.enable_cycle(_enable_data(), VDD)
+    assert figures["disable_ns"] == pytest.approx(14.0, abs=0.01)
+    assert figures["enable_ns"] == pytest.approx(20.0, abs=0.01)
+    assert figures["clk2out_edges_disabled"] == 12
+    assert figures["swing_disabled_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_enable_cycle_sees_a_stopped_clock():
+    figures = lane.enable_cycle(_enable_data(clock_stops=14.5e-9), VDD)
+    assert figures["clk2out_edges_disabled"] == 1
+
+
+def test_enable_that_never_returns_fails():
+    data = _enable_data(on=40e-9)
+    with pytest.raises(MeasureError):
+        lane.enable_cycle(data, VDD)

@@ -230,6 +230,17 @@ def test_host_bring_up(host_bench, plusargs, post, dcc, release):
     assert first_mismatch(received, reference_prbs(7, 6, len(received))) is None
 
 
+def test_host_disables_and_reenables(host_bench):
+    lines = simulate(host_bench, "+post=8", "+cycle_enable=1")
+    (done_time,), = records(lines, "done")
+    changes = [(int(time), level) for time, level in records(lines, "en")]
+    after = [level for time, level in changes if time > 1000]
+    assert after == ["0", "1"]
+    assert all(time <= int(done_time) for time, _ in changes if time > 1000)
+    received = serial_bits(data_after(lines, int(done_time) + 1000))
+    assert first_mismatch(received, reference_prbs(7, 6, len(received))) is None
+
+
 # CHECKERS CATCH PLANTED ERRORS
 
 def test_checker_flags_wrong_prbs_bit(prbs7_run):

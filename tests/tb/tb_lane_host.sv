@@ -24,6 +24,9 @@ module tb_lane_host;
   always @(posedge done)
     $display("done %0t", $time);
 
+  always @(pins[2])
+    $strobe("en %0t %b", $time, pins[2]);
+
   initial begin
     void'($value$plusargs("release=%d", release_time));
     $strobe("outputs %0t %b", $time, pins);
