@@ -131,12 +131,12 @@ C {lab_pin.sym} 500 1620 0 0 {name=l66 lab=post0}
 C {lab_pin.sym} 540 1650 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 540 1620 0 0 {name=l68 lab=vdd}
 T {select complement} 630 1600 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1790 0 0 {name=NPASS0 nfin=2}
-C {lab_pin.sym} 20 1760 0 0 {name=l69 lab=nmain}
+C {nfet.sym} 0 1790 0 0 {name=NPASS0 nfin=8}
+C {lab_pin.sym} 20 1760 0 0 {name=l69 lab=hold0}
 C {lab_pin.sym} -20 1790 0 0 {name=l70 lab=post0}
 C {lab_pin.sym} 20 1820 0 0 {name=l71 lab=npost0}
 C {lab_pin.sym} 20 1790 0 0 {name=l72 lab=vss}
-T {static pass, no current} 110 1770 0 0 0.2 0.2 {}
+T {8 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 1770 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1790 0 0 {name=NOFF0 nfin=1}
 C {lab_pin.sym} 540 1760 0 0 {name=l73 lab=npost0}
 C {lab_pin.sym} 500 1790 0 0 {name=l74 lab=post0_n}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 500 1960 0 0 {name=l82 lab=post1}
 C {lab_pin.sym} 540 1990 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 540 1960 0 0 {name=l84 lab=vdd}
 T {select complement} 630 1940 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2130 0 0 {name=NPASS1 nfin=2}
-C {lab_pin.sym} 20 2100 0 0 {name=l85 lab=nmain}
+C {nfet.sym} 0 2130 0 0 {name=NPASS1 nfin=16}
+C {lab_pin.sym} 20 2100 0 0 {name=l85 lab=hold1}
 C {lab_pin.sym} -20 2130 0 0 {name=l86 lab=post1}
 C {lab_pin.sym} 20 2160 0 0 {name=l87 lab=npost1}
 C {lab_pin.sym} 20 2130 0 0 {name=l88 lab=vss}
-T {static pass, no current} 110 2110 0 0 0.2 0.2 {}
+T {16 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 2110 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2130 0 0 {name=NOFF1 nfin=1}
 C {lab_pin.sym} 540 2100 0 0 {name=l89 lab=npost1}
 C {lab_pin.sym} 500 2130 0 0 {name=l90 lab=post1_n}
@@ -179,12 +179,12 @@ C {lab_pin.sym} 500 2300 0 0 {name=l98 lab=post2}
 C {lab_pin.sym} 540 2330 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 540 2300 0 0 {name=l100 lab=vdd}
 T {select complement} 630 2280 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2470 0 0 {name=NPASS2 nfin=2}
-C {lab_pin.sym} 20 2440 0 0 {name=l101 lab=nmain}
+C {nfet.sym} 0 2470 0 0 {name=NPASS2 nfin=32}
+C {lab_pin.sym} 20 2440 0 0 {name=l101 lab=hold2}
 C {lab_pin.sym} -20 2470 0 0 {name=l102 lab=post2}
 C {lab_pin.sym} 20 2500 0 0 {name=l103 lab=npost2}
 C {lab_pin.sym} 20 2470 0 0 {name=l104 lab=vss}
-T {static pass, no current} 110 2450 0 0 0.2 0.2 {}
+T {32 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 2450 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2470 0 0 {name=NOFF2 nfin=1}
 C {lab_pin.sym} 540 2440 0 0 {name=l105 lab=npost2}
 C {lab_pin.sym} 500 2470 0 0 {name=l106 lab=post2_n}
@@ -203,12 +203,12 @@ C {lab_pin.sym} 500 2640 0 0 {name=l114 lab=post3}
 C {lab_pin.sym} 540 2670 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 540 2640 0 0 {name=l116 lab=vdd}
 T {select complement} 630 2620 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2810 0 0 {name=NPASS3 nfin=2}
-C {lab_pin.sym} 20 2780 0 0 {name=l117 lab=nmain}
+C {nfet.sym} 0 2810 0 0 {name=NPASS3 nfin=64}
+C {lab_pin.sym} 20 2780 0 0 {name=l117 lab=hold3}
 C {lab_pin.sym} -20 2810 0 0 {name=l118 lab=post3}
 C {lab_pin.sym} 20 2840 0 0 {name=l119 lab=npost3}
 C {lab_pin.sym} 20 2810 0 0 {name=l120 lab=vss}
-T {static pass, no current} 110 2790 0 0 0.2 0.2 {}
+T {64 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 2790 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2810 0 0 {name=NOFF3 nfin=1}
 C {lab_pin.sym} 540 2780 0 0 {name=l121 lab=npost3}
 C {lab_pin.sym} 500 2810 0 0 {name=l122 lab=post3_n}
@@ -216,34 +216,60 @@ C {lab_pin.sym} 540 2840 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 540 2810 0 0 {name=l124 lab=vss}
 T {group off, bottom gates low} 630 2790 0 0 0.2 0.2 {}
 T {BIAS LINE DECOUPLING} 0 3020 0 0 0.3 0.3 {}
+T {Each post group's hold cap stays on nmain through its own resistor while the group is off, so enabling the group moves only
+its gate line. Per unit it is 0.8 of the top-side cap, which makes the top and bottom currents sag alike at enable.} 0 2980 0 0 0.2 0.2 {}
 C {cap.sym} 0 3100 0 0 {name=CMAIN c=0.5p}
 C {lab_pin.sym} 0 3070 0 0 {name=l125 lab=nmain}
 C {lab_pin.sym} 0 3130 0 0 {name=l126 lab=vss}
 T {holds the bottom gates against drain kicks} 110 3080 0 0 0.2 0.2 {}
-C {cap.sym} 520 3100 0 0 {name=CPOST0 c=0.5p}
-C {lab_pin.sym} 520 3070 0 0 {name=l127 lab=npost0}
+C {cap.sym} 520 3100 0 0 {name=CPOST0 c=0.1p}
+C {lab_pin.sym} 520 3070 0 0 {name=l127 lab=hold0}
 C {lab_pin.sym} 520 3130 0 0 {name=l128 lab=vss}
-T {behind the pass switch} 630 3080 0 0 0.2 0.2 {}
-C {cap.sym} 0 3270 0 0 {name=CPOST1 c=0.5p}
-C {lab_pin.sym} 0 3240 0 0 {name=l129 lab=npost1}
+T {100 fF per unit: holds the bottom gates against drain kicks} 630 3080 0 0 0.2 0.2 {}
+C {cap.sym} 0 3270 0 0 {name=CPOST1 c=0.2p}
+C {lab_pin.sym} 0 3240 0 0 {name=l129 lab=hold1}
 C {lab_pin.sym} 0 3300 0 0 {name=l130 lab=vss}
-T {behind the pass switch} 110 3250 0 0 0.2 0.2 {}
-C {cap.sym} 520 3270 0 0 {name=CPOST2 c=0.5p}
-C {lab_pin.sym} 520 3240 0 0 {name=l131 lab=npost2}
+T {100 fF per unit: holds the bottom gates against drain kicks} 110 3250 0 0 0.2 0.2 {}
+C {cap.sym} 520 3270 0 0 {name=CPOST2 c=0.4p}
+C {lab_pin.sym} 520 3240 0 0 {name=l131 lab=hold2}
 C {lab_pin.sym} 520 3300 0 0 {name=l132 lab=vss}
-T {behind the pass switch} 630 3250 0 0 0.2 0.2 {}
-C {cap.sym} 0 3440 0 0 {name=CPOST3 c=0.5p}
-C {lab_pin.sym} 0 3410 0 0 {name=l133 lab=npost3}
+T {100 fF per unit: holds the bottom gates against drain kicks} 630 3250 0 0 0.2 0.2 {}
+C {cap.sym} 0 3440 0 0 {name=CPOST3 c=0.8p}
+C {lab_pin.sym} 0 3410 0 0 {name=l133 lab=hold3}
 C {lab_pin.sym} 0 3470 0 0 {name=l134 lab=vss}
-T {behind the pass switch} 110 3420 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 3650 0 0 0.3 0.3 {}
-C {wload.sym} 0 3730 0 0 {name=CW1}
-C {lab_pin.sym} 0 3710 0 0 {name=l135 lab=branch0}
-C {wload.sym} 120 3730 0 0 {name=CW2}
-C {lab_pin.sym} 120 3710 0 0 {name=l136 lab=branch1}
-C {wload.sym} 240 3730 0 0 {name=CW3}
-C {lab_pin.sym} 240 3710 0 0 {name=l137 lab=branch2}
-C {wload.sym} 360 3730 0 0 {name=CW4}
-C {lab_pin.sym} 360 3710 0 0 {name=l138 lab=en_n}
-C {wload.sym} 480 3730 0 0 {name=CW5}
-C {lab_pin.sym} 480 3710 0 0 {name=l139 lab=pcode}
+T {100 fF per unit: holds the bottom gates against drain kicks} 110 3420 0 0 0.2 0.2 {}
+C {res.sym} 520 3440 0 0 {name=RHOLD0 r=80k}
+C {lab_pin.sym} 520 3410 0 0 {name=l140 lab=nmain}
+C {lab_pin.sym} 520 3470 0 0 {name=l141 lab=hold0}
+T {80k: 8 ns with CPOST0} 630 3420 0 0 0.2 0.2 {}
+C {res.sym} 0 3610 0 0 {name=RHOLD1 r=40k}
+C {lab_pin.sym} 0 3580 0 0 {name=l142 lab=nmain}
+C {lab_pin.sym} 0 3640 0 0 {name=l143 lab=hold1}
+T {40k: 8 ns with CPOST1} 110 3590 0 0 0.2 0.2 {}
+C {res.sym} 520 3610 0 0 {name=RHOLD2 r=20k}
+C {lab_pin.sym} 520 3580 0 0 {name=l144 lab=nmain}
+C {lab_pin.sym} 520 3640 0 0 {name=l145 lab=hold2}
+T {20k: 8 ns with CPOST2} 630 3590 0 0 0.2 0.2 {}
+C {res.sym} 0 3780 0 0 {name=RHOLD3 r=10k}
+C {lab_pin.sym} 0 3750 0 0 {name=l146 lab=nmain}
+C {lab_pin.sym} 0 3810 0 0 {name=l147 lab=hold3}
+T {10k: 8 ns with CPOST3} 110 3760 0 0 0.2 0.2 {}
+T {WIRE LOADS} 0 4000 0 0 0.3 0.3 {}
+C {wload.sym} 0 4080 0 0 {name=CW1}
+C {lab_pin.sym} 0 4060 0 0 {name=l135 lab=branch0}
+C {wload.sym} 120 4080 0 0 {name=CW2}
+C {lab_pin.sym} 120 4060 0 0 {name=l136 lab=branch1}
+C {wload.sym} 240 4080 0 0 {name=CW3}
+C {lab_pin.sym} 240 4060 0 0 {name=l137 lab=branch2}
+C {wload.sym} 360 4080 0 0 {name=CW4}
+C {lab_pin.sym} 360 4060 0 0 {name=l138 lab=en_n}
+C {wload.sym} 480 4080 0 0 {name=CW5}
+C {lab_pin.sym} 480 4060 0 0 {name=l139 lab=pcode}
+C {wload.sym} 600 4080 0 0 {name=CW6}
+C {lab_pin.sym} 600 4060 0 0 {name=l148 lab=hold0}
+C {wload.sym} 720 4080 0 0 {name=CW7}
+C {lab_pin.sym} 720 4060 0 0 {name=l149 lab=hold1}
+C {wload.sym} 840 4080 0 0 {name=CW8}
+C {lab_pin.sym} 840 4060 0 0 {name=l150 lab=hold2}
+C {wload.sym} 960 4080 0 0 {name=CW9}
+C {lab_pin.sym} 960 4060 0 0 {name=l151 lab=hold3}

@@ -62,6 +62,139 @@ DCC code at the pad
   Codes 90 and 126 gave 0.04 and 8.3 ps, so the lane writes code 90 until the
   duty loop finds its own.
 
+Post code at tt
+  The ``lane`` bench at tt (DCC code 90, 127 PRBS7 bits, schematic
+  transistors, with the hold caps of "Post groups enabled into the bias
+  lines" below) was run at eleven post
+  codes; codes 1, 3, 5, 7 and 9 were not run. The eye height rose with every
+  code, so the lane writes code 15 until the model chooses it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Post code
+     - Errors
+     - Eye height
+     - Eye width
+     - Energy
+   * - 0
+     - 1
+     - 8.3 mV
+     - 0.250 UI
+     - 0.242 pJ/bit
+   * - 2
+     - 0
+     - 20.6 mV
+     - 0.375 UI
+     - 0.254 pJ/bit
+   * - 4
+     - 0
+     - 34.1 mV
+     - 0.500 UI
+     - 0.265 pJ/bit
+   * - 6
+     - 0
+     - 46.5 mV
+     - 0.578 UI
+     - 0.276 pJ/bit
+   * - 8
+     - 0
+     - 63.6 mV
+     - 0.672 UI
+     - 0.287 pJ/bit
+   * - 10
+     - 0
+     - 76.1 mV
+     - 0.766 UI
+     - 0.299 pJ/bit
+   * - 11
+     - 0
+     - 82.2 mV
+     - 0.781 UI
+     - 0.304 pJ/bit
+   * - 12
+     - 0
+     - 89.6 mV
+     - 0.828 UI
+     - 0.310 pJ/bit
+   * - 13
+     - 0
+     - 95.5 mV
+     - 0.844 UI
+     - 0.315 pJ/bit
+   * - 14
+     - 0
+     - 100.7 mV
+     - 0.859 UI
+     - 0.321 pJ/bit
+   * - 15
+     - 0
+     - 105.2 mV
+     - 0.844 UI
+     - 0.326 pJ/bit
+
+Lane at the corners
+  The ``lane`` deck at each locked corner (its models, supply, temperature
+  and passives, wire loads at 1.0), post code 15, DCC code 90, 127 PRBS7
+  bits, schematic transistors. "25 C op" marks the runs that started from
+  the 25 C operating point (below); at tt that start was forced once to
+  compare it with the plain operating point. The UI mismatch at ss_cold is
+  over the 2 ps limit with the DCC code chosen at tt, and stays open until
+  the duty loop sets the code at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start
+     - Errors
+     - Eye height
+     - Eye width
+     - UI mismatch
+     - Energy
+   * - tt
+     - op
+     - 0
+     - 105.2 mV
+     - 0.844 UI
+     - 0.28 ps
+     - 0.326 pJ/bit
+   * - tt, forced warm start
+     - 25 C op
+     - 0
+     - 105.1 mV
+     - 0.844 UI
+     - 0.27 ps
+     - 0.327 pJ/bit
+   * - ss_hot
+     - op
+     - 0
+     - 99.3 mV
+     - 0.828 UI
+     - 0.80 ps
+     - 0.295 pJ/bit
+   * - ss_cold
+     - 25 C op
+     - 0
+     - 80.8 mV
+     - 0.844 UI
+     - 3.72 ps
+     - 0.265 pJ/bit
+   * - ff_cold
+     - 25 C op
+     - 0
+     - 99.8 mV
+     - 0.828 UI
+     - 0.18 ps
+     - 0.372 pJ/bit
+   * - ff_hot
+     - op
+     - 0
+     - 123.7 mV
+     - 0.828 UI
+     - 1.17 ps
+     - 0.421 pJ/bit
+
 Lane bench and logic
 --------------------
 
@@ -94,6 +227,24 @@ PRBS7 matched a whole period early
   sent 127 and 254 bits earlier, and the first alignment found a latency of
   13.3 ns. A bit is now compared only with bits sent before it was received,
   and the latest match wins.
+
+Operating point at the cold corners
+  At ss_cold and ff_cold the lane stopped before its first time step: the
+  whole lane's operating point did not converge (gmin stepping, source
+  stepping and the transient ramp all failed), though every block's own bench
+  converged there and the lane's did at 25 C with the same models and supply.
+  A starting guess from the 25 C solution converged at once, so the failure
+  is the solver's reach, not a lost state. Where the operating point fails,
+  the lane now solves it at 25 C with the corner's models, supply and
+  passives, starts the transient from those node voltages (``.ic`` with
+  ``uic``), and lets the 16 ns of bring-up settle them to the corner; it
+  prints ``warm_start = 1`` and counts the CPU of all three runs. Nodes that
+  a source or a logic bridge sets take no ``.ic``, since KLU has no matrix
+  entry on which to hold them. A plain power-up from zero was tried first
+  and rejected: the bias lines charge from the 50 uA reference, and the pad
+  common mode reached its level only after about 30 ns at tt and 55 ns at
+  ss_cold (driver alone, supplies ramped in 0.3 ns), so the tt eye fell from
+  105 to 15 mV inside the lane's 16 ns of bring-up.
 
 Sparse solver
   The lane ran on ngspice's default sparse solver. KLU cut a 4 ns slice of the
@@ -170,6 +321,33 @@ Return loss against the headroom of finding R8 (open)
   can't be met with these sizes; the switches stay sized for return loss and
   the headroom is judged at the slow corners when ``swing`` and ``deemph``
   exist.
+
+Post groups enabled into the bias lines
+  The first post-code sweep on the lane at tt gave eye heights that jumped
+  about with the code (61.9 mV at P = 8, 13 mV at P = 15, with errors at
+  P = 0 and 1). The pad common mode collapsed when the host's POST write
+  enabled a post group: 0.5 pF of decoupling on each post group's gate line
+  sat behind the group's pass switch, charged to the rail while the group
+  was off, and dumped that charge into the main top- and bottom-gate lines
+  when the switch closed. Each group's hold cap now stays on the main line
+  through its own resistor (80 to 10 kohm, about 10 ns) while the group is
+  off, the pass switch moves only the group's gate line onto it, and the caps
+  scale with the group (125 fF a unit on top, 100 fF at the bottom). The
+  same sweep then rose steadily with the code (Post code at tt, above), and
+  ``driver_post_step`` steps the post code on the driver with PRBS7 running:
+  from 0 to 15 the pad common mode moves at most 5.6 mV and the top-gate line
+  2.9 mV (tt, schematic).
+
+Start-up time (open)
+  The bias lines charge from the 50 uA reference through about 2 pF each
+  (the main and post-group hold caps), and the pad common mode then charges
+  the line's even mode. With the supplies ramped in 0.3 ns the driver alone
+  reached its common mode after about 30 ns at tt and 55 ns at ss_cold. In
+  the ``enable`` bench at tt the window opens 3.5 ns after the enable is set
+  again: it compared 127 bits with no error, but the eye was 19.8 mV and the
+  energy 0.223 pJ/bit, so the driver was still starting. The sequencer,
+  not built yet, must wait out this time; a faster start (a kick current on
+  the bias lines while they charge) is still open.
 
 Dead-zone glitch (open)
   Near the predriver crossing all four switches of a unit are briefly off,

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started.
-Each finding below gives the failing case that was shown, its severity, the
-fix taken into the plan, and the bench or test that covers it. Where that
+The plan was reviewed against the specification before design work started
+(R1 to R10), and read again for its mode changes once the first lane was
+being built (E1). Each finding below gives the failing case that was shown,
+its severity, the fix taken into the plan, and the bench or test that covers
+it. Where that
 bench is not built yet the entry says so, and the row stays on
 ``signoff/pending``.
 
@@ -102,5 +104,7 @@ bench is not built yet the entry says so, and the row stays on
      - Dead lane until a full reset
      - ``en`` gates only the driver's bias; the 2 GHz receiver and
        ``clk2out`` are never gated.
-     - ``tests/test_logic.py`` writes enable = 0 then 1 with the logic's
-       clock running.
+     - ``enable`` runs the slice with its logic: the host clears the enable,
+       waits two ``wclk`` cycles and sets it again with a PRBS7 restart; rows
+       hold ``clk2out`` running while disabled and no errors afterwards.
+       ``tests/test_logic.py`` runs the same sequence on the RTL.

@@ -99,7 +99,16 @@ def logic(plan, vdd):
     return lines
 
 
-def deck(plan, header, cells_text, levels_text, parts_text, vdd):
+def held(node):
+    """Nodes that only a logic bridge reads or drives: the reset source and the host's
+    outputs. They take no .ic, as KLU has no matrix entry on which to hold them. The
+    supplies and clock sources do take one, or every cap to them would start uncharged."""
+    return node == "rst_src" or node.startswith("l_")
+
+
+def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran", start=None):
+    """The whole lane deck. analysis "op" prints every node of the operating point to
+    start.txt; start, a map of node voltages, makes the transient begin from them (uic)."""
     pins = " ".join(["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref", *DATA, *CODES,
                      "clk2out", "txp", "txn", "vdd", "0"])
     saved = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(clk8p_src)", "v(clk2p)", "v(clk2out)", "v(l_done)",
@@ -119,12 +128,14 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd):
         f"xslice {pins} txslice",
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
+        *[f".ic v({node})={value:.6g}" for node, value in (start or {}).items() if not held(node)],
         ".options num_threads=1 klu reltol=3e-3",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}",
-        f"wrdata lane.dat {' '.join(saved)}",
+        *(["op", "print all > start.txt"] if analysis == "op" else [
+            f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}{' uic' if start else ''}",
+            f"wrdata lane.dat {' '.join(saved)}"]),
         "rusage all",
         f"echo {spice.END_MARK}",
         ".endc",
@@ -287,6 +298,53 @@ def channel_loss(folder, header):
     return channel.loss_db(table["frequency"], channel.through(far, 1.0), 8e9)
 
 
+OP_FAILED = "The operating point could not be simulated successfully"
+WARM = 25.0
+
+
+def warm_header(header_text):
+    """The corner's header at 25 C: same models, supply and passives."""
+    lines = header_text.splitlines()
+    temps = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(temps) != 1:
+        raise spice.SimulationError(f"the header holds {len(temps)} .temp lines, not one")
+    lines[temps[0]] = f".temp {WARM:g}"
+    return "\n".join(lines) + "\n"
+
+
+def read_start(path):
+    """Node voltages printed by 'print all' after an op; device-internal nodes and branches are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no operating point in {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, sep, value = line.partition(" = ")
+        if not sep:
+            raise spice.SimulationError(f"unparsed line in {path}: {line!r}")
+        name = name.strip()
+        if "#" in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise spice.SimulationError(f"unparsed value in {path}: {line!r}") from None
+    if not values:
+        raise spice.SimulationError(f"no node voltages in {path}")
+    return values
+
+
+def warm_operating_point(plan, header, cells_text, levels_text, parts, vdd, folder):
+    warm = Path(folder) / "header_warm.spice"
+    warm.write_text(warm_header(Path(header).read_text()))
+    path = Path(folder) / "lane_op.sp"
+    path.write_text(deck(plan, warm, cells_text, levels_text, parts, vdd, analysis="op"))
+    _, cpu = spice.run(path, folder)
+    return read_start(Path(folder) / "start.txt"), cpu
+
+
 def main(plan):
     header = os.environ.get("SIGNOFF_HEADER")
     cells = os.environ.get("SIGNOFF_NETLIST")
@@ -304,9 +362,25 @@ def main(plan):
     path = folder / "lane.sp"
     path.write_text(text)
     try:
-        _, cpu = spice.run(path, folder)
+        try:
+            _, cpu = spice.run(path, folder)
+            warm = 0
+        except spice.SimulationError as error:
+            log = (folder / "lane.log").read_text() if (folder / "lane.log").is_file() else ""
+            if OP_FAILED not in log:
+                raise
+            # The operating point did not converge at this corner: take the one at 25 C
+            # as the starting state, and let the transient settle it before the window.
+            first = error.cpu
+            (folder / "lane.log").rename(folder / "lane_first.log")
+            start, op_cpu = warm_operating_point(plan, header, cells_text, levels_text, parts, vdd, folder)
+            path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
+            _, cpu = spice.run(path, folder)
+            cpu += first + op_cpu
+            warm = 1
         data = spice.read_table(folder / "lane.dat", [])
         result = analyse(data, plan, vdd, cpu)
+        result.figures["warm_start"] = warm
         result.figures["channel_loss_8ghz_db"] = channel_loss(folder, header)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)

@@ -33,7 +33,11 @@ def run(deck, folder):
     log = proc.stdout
     (folder / (Path(deck).stem + ".log")).write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    check_log(log, proc.returncode)
+    try:
+        check_log(log, proc.returncode)
+    except SimulationError as error:
+        error.cpu = cpu
+        raise
     return log, cpu
 
 

@@ -80,28 +80,18 @@ def test_flipped_bit_in_the_window_is_an_error():
     assert figures["prbs_errors"] == 1
 
 
-def test_late_write_leaves_too_few_bits():
-    plan, data = synthetic_run(done_at=15e-9)
-    with pytest.raises(MeasureError):
-        lane.analyse(data, plan, VDD, 100.0)
-
-
-def test_slow_path_opens_the_window_before_the_write_arrived():
-    # a 3 ns path leaves the first compared bits sent less than a pulse span after the write
-    plan, data = synthetic_run(latency=3.0e-9)
-    with pytest.raises(MeasureError):
-        lane.analyse(data, plan, VDD, 100.0)
-
-
-def test_missing_done_fails():
-    plan, data = synthetic_run()
-    data["v(l_done)"] = np.zeros_like(data["time"])
-    with pytest.raises(MeasureError):
-        lane.analyse(data, plan, VDD, 100.0)
-
-
-def test_short_record_fails():
-    plan, data = synthetic_run(stop=20e-9)
+@pytest.mark.parametrize("case", [
+    {"done_at": 15e-9},    # a late write leaves too few bits
+    {"latency": 3.0e-9},   # a slow path opens the window before the write arrived
+    {"stop": 20e-9},       # a short record
+    {"no_done": True},     # no done flag from the logic
+])
+def test_runs_that_cannot_be_judged_fail(case):
+    case = dict(case)
+    no_done = case.pop("no_done", False)
+    plan, data = synthetic_run(**case)
+    if no_done:
+        data["v(l_done)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError):
         lane.analyse(data, plan, VDD, 100.0)
 
@@ -120,6 +110,58 @@ def test_deck_orders_host_pins_and_inverts_reset_ones():
     assert "+post=11" in text and "+dcc=150" in text
     slice_line = next(line for line in text.splitlines() if line.startswith("xslice"))
     assert slice_line.split()[1:8] == ["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref"]
+
+
+def test_deck_starts_from_a_given_state_without_holding_driven_nodes():
+    plan = lane.Plan(post_code=8, dcc_code=90)
+    start = {"xslice.xdriver.pmain": 0.435, "txp": 0.349, "vdd": 0.7, "rst_src": 0.0, "l_en": 0.7}
+    text = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD, start=start)
+    ics = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert ics == [".ic v(xslice.xdriver.pmain)=0.435", ".ic v(txp)=0.349", ".ic v(vdd)=0.7"]
+    tran = next(line for line in text.splitlines() if line.startswith("tran"))
+    assert tran.endswith(" uic")
+    plain = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD)
+    assert ".ic " not in plain
+    assert not next(line for line in plain.splitlines() if line.startswith("tran")).endswith("uic")
+
+
+def test_operating_point_deck_prints_every_node_and_runs_no_transient():
+    plan = lane.Plan(post_code=8, dcc_code=90)
+    lines = lane.deck(plan, "h.spice", "* c", "* l", "* p", VDD, analysis="op").splitlines()
+    assert "op" in lines and "print all > start.txt" in lines
+    assert not any(line.startswith("tran") or line.startswith("wrdata") for line in lines)
+
+
+def test_warm_header_moves_only_the_temperature():
+    header = "* ss_cold\n.include models.pm\n.temp -40\n.param vdd=0.665\n"
+    warm = lane.warm_header(header).splitlines()
+    assert warm == ["* ss_cold", ".include models.pm", ".temp 25", ".param vdd=0.665"]
+
+
+@pytest.mark.parametrize("header", ["* none\n.param vdd=0.7\n", ".temp 25\n.temp -40\n"])
+def test_warm_header_needs_exactly_one_temperature(header):
+    with pytest.raises(lane.spice.SimulationError):
+        lane.warm_header(header)
+
+
+def test_read_start_takes_nodes_and_leaves_branches(tmp_path):
+    path = tmp_path / "start.txt"
+    path.write_text("vdd#branch = -4.1e-03\nxslice.xdriver.pmain = 4.35e-01\n\ntxp = 3.49e-01\n"
+                    "n.xslice.xdriver.xtail.ninv3p#di = 1.0e-02\n")
+    assert lane.read_start(path) == {"xslice.xdriver.pmain": 0.435, "txp": 0.349}
+
+
+@pytest.mark.parametrize("text", ["txp 0.349\n", "txp = high\n", "vdd#branch = 1e-3\n", ""])
+def test_read_start_fails_on_garbled_or_empty_output(tmp_path, text):
+    path = tmp_path / "start.txt"
+    path.write_text(text)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.read_start(path)
+
+
+def test_read_start_fails_without_its_file(tmp_path):
+    with pytest.raises(lane.spice.SimulationError):
+        lane.read_start(tmp_path / "start.txt")
 
 
 def test_bench_clock_carries_the_injected_mismatch():
