@@ -140,7 +140,9 @@ Lane at the corners
   the 25 C operating point (below); at tt that start was forced once to
   compare it with the plain operating point. The UI mismatch at ss_cold is
   over the 2 ps limit with the DCC code chosen at tt, and stays open until
-  the duty loop sets the code at each corner.
+  the duty loop sets the code at each corner. These runs were made before
+  the post predrivers shared their outputs (Lane cost, below); with them the
+  tt run gave 0 errors, 103.4 mV, 0.859 UI, 0.24 ps and 0.327 pJ/bit.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +247,21 @@ Operating point at the cold corners
   common mode reached its level only after about 30 ns at tt and 55 ns at
   ss_cold (driver alone, supplies ramped in 0.3 ns), so the tt eye fell from
   105 to 15 mV inside the lane's 16 ns of bring-up.
+
+Lane cost
+  With post code 15 and the post groups' hold caps the lane at tt cost
+  514 s of CPU alone on this machine (1.32 s/UI, 390 UI), over the 8 minutes
+  allowed. A 1.5 ps step ended with "the host never finished its writes"; its
+  cause was not chased and the step stays at 1.25 ps. ``bypass`` saved 3 %
+  on a 6 ns slice of the lane and was not kept. ``vntol`` of 10 uV and
+  ``abstol`` of 100 pA cut the Newton iterations by 5 % and moved the pad by
+  at most 0.32 mV, so the lane keeps them. The post predrivers now share
+  their outputs as the main ones do (42 fewer transistors of 488, and every
+  post group switches on one edge). The next run took 549 s (1.40 s/UI)
+  with 6 % fewer iterations: the time each iteration takes varied by about
+  10 % between runs on this machine, more than was saved. The cost stays
+  open. The logic's 26 kit buffers, taken with their extracted parasitics,
+  hold 104 of the transistors and 2132 of the 5244 equations.
 
 Sparse solver
   The lane ran on ngspice's default sparse solver. KLU cut a 4 ns slice of the

@@ -2,15 +2,17 @@
 .subckt driver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss
 
 * PREDRIVERS
-* The four main predrivers share their outputs, one for every 8 units.
+* The four main predrivers share their outputs, one for every 8 units. The four post
+* predrivers share theirs too, one for every 4 units, so that every post group switches
+* on the same edge whatever its size.
 xpremain0 dmain mainp mainn vdd vss predriver
 xpremain1 dmain mainp mainn vdd vss predriver
 xpremain2 dmain mainp mainn vdd vss predriver
 xpremain3 dmain mainp mainn vdd vss predriver
-xprepost0 dpost postp0 postn0 vdd vss predriver
-xprepost1 dpost postp1 postn1 vdd vss predriver
-xprepost2 dpost postp2 postn2 vdd vss predriver
-xprepost3 dpost postp3 postn3 vdd vss predriver
+xprepost0 dpost postp postn vdd vss predriver
+xprepost1 dpost postp postn vdd vss predriver
+xprepost2 dpost postp postn vdd vss predriver
+xprepost3 dpost postp postn vdd vss predriver
 
 * MAIN TAP
 xmain0 mainp mainn txp txn pmain nmain vdd vss bridge_unit
@@ -48,21 +50,21 @@ xmain31 mainp mainn txp txn pmain nmain vdd vss bridge_unit
 
 * POST TAP
 * The post tap is driven inverted, so its true and complement inputs are swapped.
-xpost0_0 postn0 postp0 txp txn ppost0 npost0 vdd vss bridge_unit
-xpost1_0 postn1 postp1 txp txn ppost1 npost1 vdd vss bridge_unit
-xpost1_1 postn1 postp1 txp txn ppost1 npost1 vdd vss bridge_unit
-xpost2_0 postn2 postp2 txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_1 postn2 postp2 txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_2 postn2 postp2 txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_3 postn2 postp2 txp txn ppost2 npost2 vdd vss bridge_unit
-xpost3_0 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_1 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_2 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_3 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_4 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_5 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_6 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_7 postn3 postp3 txp txn ppost3 npost3 vdd vss bridge_unit
+xpost0_0 postn postp txp txn ppost0 npost0 vdd vss bridge_unit
+xpost1_0 postn postp txp txn ppost1 npost1 vdd vss bridge_unit
+xpost1_1 postn postp txp txn ppost1 npost1 vdd vss bridge_unit
+xpost2_0 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
+xpost2_1 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
+xpost2_2 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
+xpost2_3 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
+xpost3_0 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_1 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_2 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_3 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_4 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_5 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_6 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_7 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
 
 * BIAS AND COMMON MODE
 xtail iref tail0 tail1 tail2 en post0 post1 post2 post3 nmain npost0 npost1 npost2 npost3
@@ -79,14 +81,8 @@ xpadn txn vss pad
 * WIRE LOADS
 cw1 mainp 0 {0.15f*cfac*wfac}
 cw2 mainn 0 {0.15f*cfac*wfac}
-cw3 postp0 0 {0.15f*cfac*wfac}
-cw4 postn0 0 {0.15f*cfac*wfac}
-cw5 postp1 0 {0.15f*cfac*wfac}
-cw6 postn1 0 {0.15f*cfac*wfac}
-cw7 postp2 0 {0.15f*cfac*wfac}
-cw8 postn2 0 {0.15f*cfac*wfac}
-cw9 postp3 0 {0.15f*cfac*wfac}
-cw10 postn3 0 {0.15f*cfac*wfac}
+cw3 postp 0 {0.15f*cfac*wfac}
+cw4 postn 0 {0.15f*cfac*wfac}
 cw11 pmain 0 {0.15f*cfac*wfac}
 cw12 nmain 0 {0.15f*cfac*wfac}
 cw13 ppost0 0 {0.15f*cfac*wfac}

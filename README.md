@@ -29,10 +29,10 @@ Figures at the typical corner (tt: 0.70 V, 25 °C), from schematic transistors u
 | Requirement | Limit | Result | Run |
 |---|---|---|---|
 | PRBS7 errors at the receiver, tt | 0 in ≥ 127 bits | 0 in 127 bits | `lane`, tt, schematic transistors |
-| Far-end eye height, tt (the limit holds at the slow corners) | ≥ 50 mV | 105.2 mV | `lane`, tt, schematic transistors |
-| Far-end eye width, tt (the limit holds at the slow corners) | ≥ 0.5 UI | 0.84 UI | `lane`, tt, schematic transistors |
-| Even/odd UI mismatch, 6 ps injected | ≤ 2 ps | 0.28 ps | `lane`, tt, schematic transistors |
-| Energy, analog lane with clock buffers | ≤ 0.9 pJ/bit | 0.326 pJ/bit | `lane`, tt, schematic transistors |
+| Far-end eye height, tt (the limit holds at the slow corners) | ≥ 50 mV | 103.4 mV | `lane`, tt, schematic transistors |
+| Far-end eye width, tt (the limit holds at the slow corners) | ≥ 0.5 UI | 0.86 UI | `lane`, tt, schematic transistors |
+| Even/odd UI mismatch, 6 ps injected | ≤ 2 ps | 0.24 ps | `lane`, tt, schematic transistors |
+| Energy, analog lane with clock buffers | ≤ 0.9 pJ/bit | 0.327 pJ/bit | `lane`, tt, schematic transistors |
 | Channel loss at 8 GHz | 14.0 to 14.5 dB | 14.245 dB | `channel`, channel model |
 | Channel pulse against the inverse FFT of S21 | ≤ 2 % | 0.69 % | `channel`, channel model |
 
