@@ -134,15 +134,12 @@ Post code at tt
      - 0.326 pJ/bit
 
 Lane at the corners
-  The ``lane`` deck at each locked corner (its models, supply, temperature
-  and passives, wire loads at 1.0), post code 15, DCC code 90, 127 PRBS7
-  bits, schematic transistors. "25 C op" marks the runs that started from
-  the 25 C operating point (below); at tt that start was forced once to
-  compare it with the plain operating point. The UI mismatch at ss_cold is
-  over the 2 ps limit with the DCC code chosen at tt, and stays open until
-  the duty loop sets the code at each corner. These runs were made before
-  the post predrivers shared their outputs (Lane cost, below); with them the
-  tt run gave 0 errors, 103.4 mV, 0.859 UI, 0.24 ps and 0.327 pJ/bit.
+  ``signoff run`` of the clean-clone CI script ran the ``lane`` bench at each
+  locked corner (its models, supply, temperature and passives), post code 15,
+  DCC code 90, 127 PRBS7 bits each, schematic transistors. "25 C op" marks
+  the runs that started from the 25 C operating point (below). The UI
+  mismatch at ss_cold is over the 2 ps limit with the DCC code chosen at tt,
+  and stays open until the duty loop sets the code at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -157,45 +154,57 @@ Lane at the corners
    * - tt
      - op
      - 0
-     - 105.2 mV
-     - 0.844 UI
-     - 0.28 ps
-     - 0.326 pJ/bit
-   * - tt, forced warm start
-     - 25 C op
-     - 0
-     - 105.1 mV
-     - 0.844 UI
-     - 0.27 ps
+     - 103.4 mV
+     - 0.859 UI
+     - 0.24 ps
      - 0.327 pJ/bit
    * - ss_hot
      - op
      - 0
-     - 99.3 mV
-     - 0.828 UI
-     - 0.80 ps
-     - 0.295 pJ/bit
+     - 95.9 mV
+     - 0.813 UI
+     - 0.99 ps
+     - 0.296 pJ/bit
    * - ss_cold
      - 25 C op
      - 0
-     - 80.8 mV
+     - 79.0 mV
      - 0.844 UI
-     - 3.72 ps
+     - 3.70 ps
      - 0.265 pJ/bit
    * - ff_cold
      - 25 C op
      - 0
-     - 99.8 mV
-     - 0.828 UI
-     - 0.18 ps
+     - 98.4 mV
+     - 0.844 UI
+     - 0.13 ps
      - 0.372 pJ/bit
    * - ff_hot
      - op
      - 0
-     - 123.7 mV
+     - 121.1 mV
      - 0.828 UI
-     - 1.17 ps
-     - 0.421 pJ/bit
+     - 1.15 ps
+     - 0.422 pJ/bit
+   * - ss_hot, wire loads x2
+     - op
+     - 0
+     - 91.2 mV
+     - 0.813 UI
+     - 0.56 ps
+     - 0.299 pJ/bit
+   * - ss_cold, wire loads x2
+     - 25 C op
+     - 0
+     - 68.7 mV
+     - 0.781 UI
+     - 2.97 ps
+     - 0.270 pJ/bit
+
+  Before the post predrivers shared their outputs, the same deck run by hand
+  at tt with its start forced to the 25 C path gave 105.1 mV, 0.844 UI and
+  0.27 ps, against 105.2 mV, 0.844 UI and 0.28 ps from the plain operating
+  point: the start moves the figures by 0.1 %.
 
 Lane bench and logic
 --------------------
@@ -259,8 +268,11 @@ Lane cost
   their outputs as the main ones do (42 fewer transistors of 488, and every
   post group switches on one edge). The next run took 549 s (1.40 s/UI)
   with 6 % fewer iterations: the time each iteration takes varied by about
-  10 % between runs on this machine, more than was saved. The cost stays
-  open. The logic's 26 kit buffers, taken with their extracted parasitics,
+  10 % between runs on this machine, more than was saved. Keeping only the
+  written vectors (``save``) left every figure the same and took 581 s, with
+  the same iterations and 9 % more time in each. The cost stays open after
+  these three attempts; the lane keeps the saved-vector list, which holds a
+  run's memory to a few megabytes instead of about 0.9 GB. The logic's 26 kit buffers, taken with their extracted parasitics,
   hold 104 of the transistors and 2132 of the 5244 equations.
 
 Sparse solver

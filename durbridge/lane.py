@@ -136,6 +136,8 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
         "set wr_singlescale",
         "set wr_vecnames",
         *(["op", "print all > start.txt"] if analysis == "op" else [
+            # only the written vectors are kept, not every node at every step
+            f"save {' '.join(saved)}",
             f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}{' uic' if start else ''}",
             f"wrdata lane.dat {' '.join(saved)}"]),
         "rusage all",

@@ -36,7 +36,7 @@ Figures at the typical corner (tt: 0.70 V, 25 °C), from schematic transistors u
 | Channel loss at 8 GHz | 14.0 to 14.5 dB | 14.245 dB | `channel`, channel model |
 | Channel pulse against the inverse FFT of S21 | ≤ 2 % | 0.69 % | `channel`, channel model |
 
-Every other row of the specification (the slow-corner eye, swing, common mode, de-emphasis, return loss, the model, the logic's bench and flow) is not met yet, or its bench is not built yet; `signoff/pending` lists each with its reason and best figure. The design benches of each block report more at tt (see `doc/design_notes.rst`).
+At the other four corners `signoff run` in CI gives 0 errors in 127 bits at each, and at ss_hot and ss_cold, where the eye limits hold, 95.9 and 79.0 mV and 0.81 and 0.84 UI (schematic transistors; table in `doc/design_notes.rst`, Lane at the corners). The UI mismatch at ss_cold, 3.70 ps, is over its 2 ps limit while the DCC code stays fixed at the value chosen at tt. Every other row of the specification (swing, common mode, de-emphasis, return loss, the model, the logic's bench and flow) is not met yet, or its bench is not built yet; `signoff/pending` lists each with its reason and best figure. The design benches of each block report more at tt (see `doc/design_notes.rst`).
 
 ![far-end eye at tt](doc/img/eye_tt.png) ![channel loss](doc/img/channel_loss.png)
 
