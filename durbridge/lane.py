@@ -316,37 +316,31 @@ def warm_header(header_text):
     return "\n".join(lines) + "\n"
 
 
-def read_start(path):
-    """Node voltages printed by 'print all' after an op; device-internal nodes and branches are left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"no operating point in {path}")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        name, sep, value = line.partition(" = ")
-        if not sep:
-            raise spice.SimulationError(f"unparsed line in {path}: {line!r}")
-        name = name.strip()
-        if "#" in name:
-            continue
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise spice.SimulationError(f"unparsed value in {path}: {line!r}") from None
-    if not values:
-        raise spice.SimulationError(f"no node voltages in {path}")
-    return values
-
-
-def warm_operating_point(plan, header, cells_text, levels_text, parts, vdd, folder):
-    warm = Path(folder) / "header_warm.spice"
+def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
+    """Run the lane deck in folder. Where the corner's operating point does not converge,
+    solve it at 25 C and start the transient from those node voltages; the bring-up
+    settles them to the corner before the window. Returns the CPU seconds of every run
+    and 1 where the warm start was taken, else 0."""
+    folder = Path(folder)
+    path = folder / "lane.sp"
+    path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd))
+    try:
+        _, cpu = spice.run(path, folder)
+        return cpu, 0
+    except spice.SimulationError as error:
+        if OP_FAILED not in getattr(error, "log", ""):
+            raise
+        first = error.cpu
+    (folder / "lane.log").rename(folder / "lane_first.log")
+    warm = folder / "header_warm.spice"
     warm.write_text(warm_header(Path(header).read_text()))
-    path = Path(folder) / "lane_op.sp"
-    path.write_text(deck(plan, warm, cells_text, levels_text, parts, vdd, analysis="op"))
+    op = folder / "lane_op.sp"
+    op.write_text(deck(plan, warm, cells_text, levels_text, parts, vdd, analysis="op"))
+    _, op_cpu = spice.run(op, folder)
+    start = spice.read_operating_point(folder / "start.txt")
+    path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
     _, cpu = spice.run(path, folder)
-    return read_start(Path(folder) / "start.txt"), cpu
+    return first + op_cpu + cpu, 1
 
 
 def main(plan):
@@ -362,26 +356,8 @@ def main(plan):
 
     cells_text, levels_text = slice_netlist(cells)
     parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
-    text = deck(plan, header, cells_text, levels_text, parts, vdd)
-    path = folder / "lane.sp"
-    path.write_text(text)
     try:
-        try:
-            _, cpu = spice.run(path, folder)
-            warm = 0
-        except spice.SimulationError as error:
-            log = (folder / "lane.log").read_text() if (folder / "lane.log").is_file() else ""
-            if OP_FAILED not in log:
-                raise
-            # The operating point did not converge at this corner: take the one at 25 C
-            # as the starting state, and let the transient settle it before the window.
-            first = error.cpu
-            (folder / "lane.log").rename(folder / "lane_first.log")
-            start, op_cpu = warm_operating_point(plan, header, cells_text, levels_text, parts, vdd, folder)
-            path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
-            _, cpu = spice.run(path, folder)
-            cpu += first + op_cpu
-            warm = 1
+        cpu, warm = simulate(plan, header, cells_text, levels_text, parts, vdd, folder)
         data = spice.read_table(folder / "lane.dat", [])
         result = analyse(data, plan, vdd, cpu)
         result.figures["warm_start"] = warm

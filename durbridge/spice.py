@@ -36,7 +36,7 @@ def run(deck, folder):
     try:
         check_log(log, proc.returncode)
     except SimulationError as error:
-        error.cpu = cpu
+        error.cpu, error.log = cpu, log
         raise
     return log, cpu
 
@@ -71,3 +71,27 @@ def read_table(path, names, scale="time"):
     if missing:
         raise SimulationError(f"{path} lacks {', '.join(missing)}")
     return columns
+
+
+def read_operating_point(path):
+    """Node voltages printed by 'print all' after an op; device-internal nodes and branches are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no operating point in {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, sep, value = line.partition(" = ")
+        if not sep:
+            raise SimulationError(f"unparsed line in {path}: {line!r}")
+        name = name.strip()
+        if "#" in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"unparsed value in {path}: {line!r}") from None
+    if not values:
+        raise SimulationError(f"no node voltages in {path}")
+    return values

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -84,14 +86,16 @@ def test_flipped_bit_in_the_window_is_an_error():
     {"done_at": 15e-9},    # a late write leaves too few bits
     {"latency": 3.0e-9},   # a slow path opens the window before the write arrived
     {"stop": 20e-9},       # a short record
-    {"no_done": True},     # no done flag from the logic
 ])
 def test_runs_that_cannot_be_judged_fail(case):
-    case = dict(case)
-    no_done = case.pop("no_done", False)
     plan, data = synthetic_run(**case)
-    if no_done:
-        data["v(l_done)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+def test_missing_done_fails():
+    plan, data = synthetic_run()
+    data["v(l_done)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError):
         lane.analyse(data, plan, VDD, 100.0)
 
@@ -144,24 +148,67 @@ def test_warm_header_needs_exactly_one_temperature(header):
         lane.warm_header(header)
 
 
-def test_read_start_takes_nodes_and_leaves_branches(tmp_path):
+def test_read_operating_point_takes_nodes_and_leaves_branches(tmp_path):
     path = tmp_path / "start.txt"
     path.write_text("vdd#branch = -4.1e-03\nxslice.xdriver.pmain = 4.35e-01\n\ntxp = 3.49e-01\n"
                     "n.xslice.xdriver.xtail.ninv3p#di = 1.0e-02\n")
-    assert lane.read_start(path) == {"xslice.xdriver.pmain": 0.435, "txp": 0.349}
+    assert lane.spice.read_operating_point(path) == {"xslice.xdriver.pmain": 0.435, "txp": 0.349}
 
 
 @pytest.mark.parametrize("text", ["txp 0.349\n", "txp = high\n", "vdd#branch = 1e-3\n", ""])
-def test_read_start_fails_on_garbled_or_empty_output(tmp_path, text):
+def test_read_operating_point_fails_on_garbled_or_empty_output(tmp_path, text):
     path = tmp_path / "start.txt"
     path.write_text(text)
     with pytest.raises(lane.spice.SimulationError):
-        lane.read_start(path)
+        lane.spice.read_operating_point(path)
 
 
-def test_read_start_fails_without_its_file(tmp_path):
+def test_read_operating_point_fails_without_its_file(tmp_path):
     with pytest.raises(lane.spice.SimulationError):
-        lane.read_start(tmp_path / "start.txt")
+        lane.spice.read_operating_point(tmp_path / "start.txt")
+
+
+def fake_ngspice(monkeypatch, first_log):
+    """spice.run stand-in: the first lane run fails with first_log; the op run writes
+    start.txt; every run costs 10 s."""
+    runs = []
+
+    def run(path, folder):
+        runs.append(Path(path).name)
+        (Path(folder) / (Path(path).stem + ".log")).write_text("log")
+        if Path(path).name == "lane_op.sp":
+            (Path(folder) / "start.txt").write_text("txp = 3.5e-01\nvdd#branch = -4e-03\n")
+        elif len(runs) == 1:
+            error = lane.spice.SimulationError("ngspice exited with 1")
+            error.cpu, error.log = 10.0, first_log
+            raise error
+        return "log", 10.0
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    return runs
+
+
+def test_failed_operating_point_starts_from_the_warm_one(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, f"...\nError: {lane.OP_FAILED}.\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n.param vdd=0.665\n")
+    plan = lane.Plan(post_code=15, dcc_code=90)
+    cpu, warm = lane.simulate(plan, header, "* c", "* l", "* p", 0.665, tmp_path)
+    assert (cpu, warm) == (30.0, 1)
+    assert runs == ["lane.sp", "lane_op.sp", "lane.sp"]
+    assert ".temp 25" in (tmp_path / "header_warm.spice").read_text()
+    final = (tmp_path / "lane.sp").read_text()
+    assert ".ic v(txp)=0.35" in final and " uic" in final
+    assert (tmp_path / "lane_first.log").is_file()
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, "doAnalyses: TRAN: Timestep too small\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    with pytest.raises(lane.spice.SimulationError):
+        lane.simulate(lane.Plan(post_code=15, dcc_code=90), header, "* c", "* l", "* p", VDD, tmp_path)
+    assert runs == ["lane.sp"]
 
 
 def test_bench_clock_carries_the_injected_mismatch():
