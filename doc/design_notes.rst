@@ -249,9 +249,12 @@ Operating point at the cold corners
   the lane now solves it at 25 C with the corner's models, supply and
   passives, starts the transient from those node voltages (``.ic`` with
   ``uic``), and lets the 16 ns of bring-up settle them to the corner; it
-  prints ``warm_start = 1`` and counts the CPU of all three runs. Nodes that
-  a source or a logic bridge sets take no ``.ic``, since KLU has no matrix
-  entry on which to hold them. A plain power-up from zero was tried first
+  prints ``warm_start = 1`` and counts the CPU of all three runs. The reset
+  source and the host's bridge outputs take no ``.ic``, since KLU has no
+  matrix entry on which to hold them. The first version also left out the
+  supplies and clock sources; with ``uic`` every cap to them then started
+  uncharged, and the forced warm start at tt gave a 2.9 mV eye. With their
+  ``.ic`` it gives the figures of the plain operating point. A plain power-up from zero was tried first
   and rejected: the bias lines charge from the 50 uA reference, and the pad
   common mode reached its level only after about 30 ns at tt and 55 ns at
   ss_cold (driver alone, supplies ramped in 0.3 ns), so the tt eye fell from
