@@ -13,11 +13,13 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
 RTL := $(wildcard rtl/*.sv)
 LANE_LOGIC := $(BUILD)/rtl/lane_logic.vvp
+CODE_HOST := $(BUILD)/rtl/code_host.vvp
+CODES := $(BUILD)/codes/done
 CHANNEL := $(BUILD)/bench/channel.sp
 
-.PHONY: all cells rtl channel venv test lane plots clean
+.PHONY: all cells rtl channel codes venv test lane plots clean
 
-all: cells rtl channel
+all: cells rtl channel codes
 
 # PYTHON ENVIRONMENT
 
@@ -44,11 +46,25 @@ $(BUILD)/cells/%.spice: cells/%.sch $(SYMBOLS) xschem/xschemrc
 
 # LOGIC
 
-rtl: $(LANE_LOGIC)
+rtl: $(LANE_LOGIC) $(CODE_HOST)
 
 $(LANE_LOGIC): $(RTL) bench/lane_host.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s lane_host bench/lane_host.sv $(RTL)
+
+$(CODE_HOST): $(RTL) bench/code_host.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s code_host bench/code_host.sv $(RTL)
+
+# CODE LEVELS
+# Deck benches include the levels that the logic drives after reset and a write.
+
+codes: $(CODES)
+
+$(CODES): $(CODE_HOST) durbridge/codes.py
+	@mkdir -p $(dir $@)
+	python3 -m durbridge.codes --out $(dir $@)
+	touch $@
 
 # CHANNEL
 
