@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
 
 module lane_host (
-  input  logic [1:0]  pins_in,           // clk2g, rst_n
-  output logic [27:0] pins_out           // d[7:0], post, tail, cm, dcc, en, done, wclk
+  input  logic [2:0]  pins_in,           // clk2g, rst_n, decision
+  output logic [30:0] pins_out           // d[7:0], post, tail, cm, dcc, en, swap, strobe, seen, done, wclk
 );
 
   // ADDRESS MAP
@@ -32,16 +32,24 @@ module lane_host (
   logic        en;
   logic        swap;
   logic        strobe;
+  logic        decision;
+  logic        seen = 1'b0;
   int          post_code = 0;
   int          dcc_code = 128;
   int          cycle_enable = 0;
 
-  assign {clk2g, rst_n} = pins_in;
+  assign {clk2g, rst_n, decision} = pins_in;
+
+  // EDGE COUNT
+  // seen toggles on every clk2g edge that the logic takes, so the lane can
+  // compare the edges that the logic counted with the clk2out rises.
+  always @(posedge clk2g)
+    seen <= ~seen;
 
   // d_cosim holds every output at 0 through the operating point, so bits
   // whose reset value is 1 leave inverted and the lane's bridges invert them
   // back; the slice then starts from the reset state at t = 0.
-  assign pins_out = {d, post, tail ^ 3'b100, cm ^ 2'b01, dcc ^ 8'h80, ~en, done, wclk};
+  assign pins_out = {d, post, tail ^ 3'b100, cm ^ 2'b01, dcc ^ 8'h80, ~en, swap, strobe, seen, done, wclk};
 
   txlogic logic_core (
     .clk2g,
@@ -62,7 +70,7 @@ module lane_host (
     .en,
     .swap,
     .strobe,
-    .decision(1'b0)
+    .decision
   );
 
   // APB MASTER

@@ -20,11 +20,17 @@ MERGEABLE = {"bridge_unit", "predriver"}
 DATA = [f"d{i}" for i in range(8)]
 CODES = ["post0", "post1", "post2", "post3", "tail0", "tail1", "tail2", "cm0", "cm1",
          *[f"dcc{i}" for i in range(8)], "en"]
+# codes whose change moves the driver's bias, so the driver must settle after it
+BIAS_CODES = ["post0", "post1", "post2", "post3", "tail0", "tail1", "tail2", "cm0", "cm1", "en"]
+LOOP = ["swap", "strobe"]
 # host output vector as d_cosim lists it, most significant bit first
 HOST_OUT = [*reversed(DATA), "post3", "post2", "post1", "post0", "tail2", "tail1", "tail0", "cm1", "cm0",
-            *[f"dcc{i}" for i in reversed(range(8))], "en", "done", "wclk"]
+            *[f"dcc{i}" for i in reversed(range(8))], "en", "swap", "strobe", "seen", "done", "wclk"]
+HOST_IN = ["clk", "rst", "decision"]
 # bits that the host sends inverted, those whose reset value is 1
 INVERTED = {"tail2", "cm0", "dcc7", "en"}
+# PRBS7 of the logic: bit n is bit n-7 xor bit n-6
+PRBS_ORDER, PRBS_TAP = 7, 6
 
 
 @dataclass
@@ -35,11 +41,15 @@ class Plan:
     reset_release: float = 1.0e-9
     bringup: float = 16e-9          # finding R9: the window never opens earlier
     expected_write: float = 12.8e-9  # the host's last write lands 11.6 ns after reset release
+    expected_bias_event: float = 4.8e-9  # the POST write, the host's first
     enable_cycle_time: float = 8e-9  # the disabling write and two wclk cycles
+    settle: float = 8e-9            # finding R18: the driver settles this long after a bias event
     # serializer and driver (0.64 ns allowed), channel delay and pulse span (1.43 ns each,
     # from the channel bench at tt)
     latency: float = 3.5e-9
+    channel_delay: float = 1.43e-9
     pulse_span: float = 1.43e-9
+    restart_delay: float = 1.5e-9   # from the host's last write to the restart at the slice pins
     injected: float = 6e-12         # UI mismatch on the 8 GHz bench clock
     clock_edge: float = 12e-12
     source_ohms: float = 50.0
@@ -49,7 +59,10 @@ class Plan:
     @property
     def stop(self):
         written = self.expected_write + (self.enable_cycle_time if self.cycle_enable else 0.0)
-        return max(self.bringup, written + self.latency) + (self.bits + 3) * UI
+        # the last bias event is the POST write, or the enable that comes back with the restart
+        event = written if self.cycle_enable else self.expected_bias_event
+        opens = max(event + self.settle, written + self.restart_delay) + self.latency
+        return max(self.bringup, opens) + (self.bits + 3) * UI
 
 
 # DECK
@@ -81,12 +94,12 @@ def logic(plan, vdd):
     edge = f"t_rise={plan.clock_edge:.4e} t_fall={plan.clock_edge:.4e}"
     lines = [
         f"vrst rst_src 0 pwl(0 0 {plan.reset_release:.4e} 0 {plan.reset_release + 20e-12:.4e} {vdd})",
-        "aclk [clk2out rst_src] [h_clk h_rst] tohost",
-        # a wide threshold band would pass each slow edge through an unknown level, which
-        # Icarus counts as a second edge
-        f".model tohost adc_bridge(in_low={vdd / 2 - 0.002:.4f} in_high={vdd / 2 + 0.002:.4f} "
+        "aclk [clk2out rst_src decision] [h_clk h_rst h_decision] tohost",
+        # Any threshold band passes a slow edge through an unknown level, which Icarus
+        # counts as a second edge, so the band has no width (finding R13).
+        f".model tohost adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
         "rise_delay=1e-12 fall_delay=1e-12)",
-        f"ahost [h_clk h_rst] [{' '.join(f'h_{n}' for n in HOST_OUT)}] host",
+        f"ahost [{' '.join(f'h_{n}' for n in HOST_IN)}] [{' '.join(f'h_{n}' for n in HOST_OUT)}] host",
         f'.model host d_cosim simulation="ivlng" delay=1e-12 sim_args=["{ROOT / HOST}" '
         f'"+post={plan.post_code}" "+dcc={plan.dcc_code}" "+cycle_enable={int(plan.cycle_enable)}"]',
         f"aout [{' '.join(f'h_{n}' for n in straight)}] [{' '.join(f'l_{n}' for n in straight)}] fromhost",
@@ -94,25 +107,33 @@ def logic(plan, vdd):
         f"ainv [{' '.join(f'h_{n}' for n in inverted)}] [{' '.join(f'l_{n}' for n in inverted)}] fromhostinv",
         f".model fromhostinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} {edge})",
     ]
-    for name in DATA + CODES:
+    for name in DATA + CODES + LOOP:
         lines.append(f"xb_{name} 0 vddl l_{name} {name} {KIT_BUFFER}")
     return lines
 
 
+def slice_pins(root=ROOT):
+    """The slice's ports in order, each on the lane node of its own name; vss is ground."""
+    (sub,) = [s for s in netlist.read_subckts(Path(root, "spice/txslice.sp").read_text()).values()
+              if s.name == "txslice"]
+    return ["0" if port == "vss" else port for port in sub.ports]
+
+
 def held(node):
     """Nodes that only a logic bridge reads or drives: the reset source and the host's
-    outputs. They take no .ic, as KLU has no matrix entry on which to hold them. The
-    supplies and clock sources do take one, or every cap to them would start uncharged."""
+    outputs. They take no nodeset, as KLU has no matrix entry on which to hold them."""
     return node == "rst_src" or node.startswith("l_")
 
 
-def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran", start=None):
+def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran", guess=None, start=None,
+         pins=None):
     """The whole lane deck. analysis "op" prints every node of the operating point to
-    start.txt; start, a map of node voltages, makes the transient begin from them (uic)."""
-    pins = " ".join(["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref", *DATA, *CODES,
-                     "clk2out", "txp", "txn", "vdd", "0"])
+    start.txt; guess, a map of node voltages, is given to it as nodesets, on the default
+    solver, since KLU can't hold a nodeset on a node without its own matrix entry. start,
+    the corner's own operating point, makes the transient begin from it (uic)."""
+    pins = slice_pins() if pins is None else pins
     saved = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(clk8p_src)", "v(clk2p)", "v(clk2out)", "v(l_done)",
-             *[f"v({n})" for n in DATA + CODES], "i(vdd)"]
+             "v(l_seen)", *[f"v({n})" for n in DATA + CODES], "i(vdd)"]
     body = [
         "* durbridge lane: logic, slice, channel and bench receiver",
         f".include {header}",
@@ -125,13 +146,15 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
         "riref iref 0 1meg",
         *clock_sources(plan, vdd),
         *logic(plan, vdd),
-        f"xslice {pins} txslice",
+        *([] if "decision" in pins else ["vdecision decision 0 0"]),
+        f"xslice {' '.join(pins)} txslice",
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
+        *[f".nodeset v({node})={value:.6g}" for node, value in (guess or {}).items() if not held(node)],
         *[f".ic v({node})={value:.6g}" for node, value in (start or {}).items() if not held(node)],
         # vntol and abstol at 10 uV and 100 pA cut the Newton iterations by 5 % and moved
         # the pad waveform by at most 0.32 mV over 6 ns at tt.
-        ".options num_threads=1 klu reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        f".options num_threads=1{'' if guess else ' klu'} reltol=3e-3 vntol=1e-5 abstol=1e-10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -184,48 +207,111 @@ class Result:
     figures: dict
     eye: measure.Eye
     rx: tuple
+    sent: np.ndarray      # bits sent up to the last compared one
+    first: int            # index in sent of the first compared bit
 
 
-def last_write(data, vdd):
-    """Time of the last change on any code pin, or of the host's done, whichever is later."""
+def last_change(data, names, vdd):
+    """Time of the last crossing of vdd/2 on any of the named pins, or None."""
     t = data["time"]
-    times = []
-    for name in CODES:
-        edges = measure.crossings(t, data[f"v({name})"], vdd / 2)
-        if edges.size:
-            times.append(edges.max())
-    done = measure.crossings(t, data["v(l_done)"], vdd / 2, "rise")
+    times = [edges.max() for edges in (measure.crossings(t, data[f"v({n})"], vdd / 2) for n in names)
+             if edges.size]
+    return max(times) if times else None
+
+
+def host_done(data, vdd):
+    done = measure.crossings(data["time"], data["v(l_done)"], vdd / 2, "rise")
     if done.size == 0:
         raise measure.MeasureError("the host never finished its writes")
-    times.append(done.max())
-    return max(times)
+    return float(done.max())
+
+
+def stream_breaks(bits, order=PRBS_ORDER, tap=PRBS_TAP):
+    """Indices of the bits that break the recurrence b[n] = b[n-order] xor b[n-tap]."""
+    bits = np.asarray(bits, dtype=np.int8)
+    if bits.size <= order:
+        raise measure.MeasureError("too few bits to check the pattern")
+    wrong = bits[order:] ^ bits[:-order] ^ bits[order - tap:bits.size - tap]
+    return np.nonzero(wrong)[0] + order
+
+
+def edge_counts(data, vdd):
+    """clk2out rises against the clk2g edges that the logic took (its seen output toggles on
+    each), counted up to half a clk2 period after the last full period."""
+    t = data["time"]
+    rises = measure.crossings(t, data["v(clk2out)"], vdd / 2, "rise")
+    toggles = measure.crossings(t, data["v(l_seen)"], vdd / 2)
+    if rises.size < 2:
+        raise measure.MeasureError("clk2out has fewer than two rising edges")
+    until = rises[-1] - 0.5 * float(np.median(np.diff(rises)))
+    return int(np.count_nonzero(rises < until)), int(np.count_nonzero(toggles < until))
+
+
+def common_mode(data, start, stop, block=16 * UI):
+    """Pad common mode over [start, stop]: peak-to-peak, and the drift of its means over
+    blocks of 16 UI, which the pattern's own ripple leaves alone."""
+    t = data["time"]
+    cm = (data["v(txp)"] + data["v(txn)"]) / 2
+    inside = (t >= start) & (t <= stop)
+    if stop - start < 2 * block or not inside.any():
+        raise measure.MeasureError("the common-mode window is shorter than two blocks")
+    edges = np.arange(start, stop - block / 2, block)
+    means = []
+    for left in edges:
+        part = (t >= left) & (t < min(left + block, stop))
+        means.append(np.trapezoid(cm[part], t[part]) / (t[part][-1] - t[part][0]))
+    return float(np.ptp(cm[inside])), float(np.ptp(means)), float(np.mean(cm[inside]))
 
 
 def analyse(data, plan, vdd, cpu_seconds):
     t = data["time"]
-    written = last_write(data, vdd)
-    start = max(plan.bringup, written + plan.latency)
-    if start + (plan.bits + 1) * UI > t[-1]:
-        raise measure.MeasureError(
-            f"the window opens at {start * 1e9:.2f} ns and leaves fewer than {plan.bits} bits")
+    done = host_done(data, vdd)
+    written = max(done, last_change(data, CODES, vdd) or 0.0)
+    bias_event = last_change(data, BIAS_CODES, vdd)
 
+    # SENT BITS, START OF DATA AND RESTART
     strobes = measure.crossings(t, data["v(clk2p)"], vdd / 2, "fall")
     strobes = strobes[(strobes > plan.reset_release) & (strobes < t[-1] - 1e-12)]
     sent = measure.sent_bits(t, [data[f"v({n})"] for n in DATA], strobes, vdd / 2)
     sent_times = (strobes[:, None] + UI * np.arange(8)[None, :]).reshape(-1)
+    breaks = stream_breaks(sent)
+    moving = np.nonzero(sent)[0]
+    if moving.size == 0:
+        raise measure.MeasureError("no data left the logic")
+    data_start = float(sent_times[moving[0]])
+    late = breaks[sent_times[breaks] > done + plan.restart_delay]
+    if late.size:
+        raise measure.MeasureError(
+            f"the pattern at the slice pins breaks {late.size} times after the restart, "
+            f"first at {sent_times[late[0]] * 1e9:.2f} ns")
+    restart = float(sent_times[breaks[-1]]) if breaks.size else done
+
+    # WINDOW
+    events = [data_start] + ([bias_event] if bias_event is not None else [])
+    settled = max(events) + plan.settle
+    start = max(plan.bringup, max(settled, restart, written) + plan.latency)
+    if start + (plan.bits + 1) * UI > t[-1]:
+        raise measure.MeasureError(
+            f"the window opens at {start * 1e9:.2f} ns and leaves fewer than {plan.bits} bits")
+
+    rises, seen = edge_counts(data, vdd)
+    if rises != seen:
+        raise measure.MeasureError(f"the logic took {seen} clk2g edges for {rises} clk2out rises")
 
     rx = data["v(rxp)"] - data["v(rxn)"]
     eye = measure.eye_scan(t, rx, start, UI, plan.bits, sent, sent_times=sent_times)
     best = eye.best
     latency = start + best.phase - sent_times[best.shift]
-    if start + best.phase - latency - plan.pulse_span < written:
-        raise measure.MeasureError("the window opened before the last write reached the receiver")
+    if sent_times[best.shift] - plan.pulse_span < max(restart, written):
+        raise measure.MeasureError("the pulse span of the first compared bit reaches back before the restart")
 
     tx = data["v(txp)"] - data["v(txn)"]
-    launch = written + latency - plan.latency
-    mismatch = measure.ui_mismatch(t, tx, UI, max(launch, start - plan.latency), t[-1] - 2 * UI)
+    pad_start = start - plan.channel_delay
+    pad_stop = start + plan.bits * UI - plan.channel_delay
+    mismatch = measure.ui_mismatch(t, tx, UI, pad_start, pad_stop)
     injected = measure.duty_mismatch(t, data["v(clk8p_src)"], vdd / 2, start=plan.reset_release)
     energy = measure.energy_per_bit(t, -data["i(vdd)"], vdd, start, t[-1], BIT_RATE)
+    cm_pp, cm_drift, cm_mean = common_mode(data, pad_start, pad_stop)
 
     figures = {
         "prbs_errors": best.errors,
@@ -235,6 +321,15 @@ def analyse(data, plan, vdd, cpu_seconds):
         "ui_mismatch_ps": mismatch * 1e12,
         "injected_ui_mismatch_ps": injected * 1e12,
         "energy_pj_per_bit": energy * 1e12,
+        "cm_drift_mv": cm_drift * 1e3,
+        "cm_pp_mv": cm_pp * 1e3,
+        "cm_mean_mv": cm_mean * 1e3,
+        "clk2out_rises": rises,
+        "clk2g_edges_taken": seen,
+        "stream_breaks": int(late.size),
+        "data_start_ns": data_start * 1e9,
+        "last_bias_event_ns": (bias_event or 0.0) * 1e9,
+        "restart_ns": restart * 1e9,
         "last_write_ns": written * 1e9,
         "window_start_ns": start * 1e9,
         "latency_ns": latency * 1e9,
@@ -245,7 +340,7 @@ def analyse(data, plan, vdd, cpu_seconds):
     }
     if plan.cycle_enable:
         figures.update(enable_cycle(data, vdd))
-    return Result(figures, eye, (t, rx))
+    return Result(figures, eye, (t, rx), sent[:best.shift + plan.bits], best.shift)
 
 
 def enable_cycle(data, vdd):
@@ -317,10 +412,11 @@ def warm_header(header_text):
 
 
 def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
-    """Run the lane deck in folder. Where the corner's operating point does not converge,
-    solve it at 25 C and start the transient from those node voltages; the bring-up
-    settles them to the corner before the window. Returns the CPU seconds of every run
-    and 1 where the warm start was taken, else 0."""
+    """Run the lane deck in folder. Where the corner's operating point does not converge from
+    scratch, solve it at 25 C with the corner's models, supply and passives, give those node
+    voltages to the corner's own operating point as nodesets, and start the transient from
+    that solution (finding R20); a lane whose operating point still fails, fails. Returns the
+    CPU seconds of every run and 1 where the 25 C guess was needed, else 0."""
     folder = Path(folder)
     path = folder / "lane.sp"
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd))
@@ -334,40 +430,55 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
     (folder / "lane.log").rename(folder / "lane_first.log")
     warm = folder / "header_warm.spice"
     warm.write_text(warm_header(Path(header).read_text()))
-    op = folder / "lane_op.sp"
+    op = folder / "lane_op25.sp"
     op.write_text(deck(plan, warm, cells_text, levels_text, parts, vdd, analysis="op"))
+    _, warm_cpu = spice.run(op, folder)
+    guess = spice.read_operating_point(folder / "start.txt")
+    op = folder / "lane_op.sp"
+    op.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, analysis="op", guess=guess))
     _, op_cpu = spice.run(op, folder)
     start = spice.read_operating_point(folder / "start.txt")
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
     _, cpu = spice.run(path, folder)
-    return first + op_cpu + cpu, 1
+    return first + warm_cpu + op_cpu + cpu, 1
+
+
+def environment():
+    """The corner's header, cell netlist, run folder and supply that signoff gives a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not cells:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    return header, cells, folder, vdd
+
+
+def run(plan, header, cells, folder, vdd):
+    """The whole lane at the corner, analysed; raises SimulationError or MeasureError."""
+    for needed in [HOST, *PARTS, *LEVELS]:
+        if not (ROOT / needed).is_file():
+            raise spice.SimulationError(f"missing {needed}; run make first")
+    cells_text, levels_text = slice_netlist(cells)
+    parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
+    cpu, warm = simulate(plan, header, cells_text, levels_text, parts, vdd, folder)
+    data = spice.read_table(Path(folder) / "lane.dat", [])
+    result = analyse(data, plan, vdd, cpu)
+    result.figures["op_from_25c"] = warm
+    result.figures["channel_loss_8ghz_db"] = channel_loss(folder, header)
+    np.savez_compressed(Path(folder) / "eye.npz", t=result.rx[0], v=result.rx[1],
+                        start=result.figures["window_start_ns"] * 1e-9,
+                        phase=result.eye.best.phase, bits=plan.bits)
+    return result
 
 
 def main(plan):
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not header or not cells:
-        raise SystemExit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    for needed in [HOST, *PARTS, *LEVELS]:
-        if not (ROOT / needed).is_file():
-            raise SystemExit(f"lane: missing {needed}; run make first")
-
-    cells_text, levels_text = slice_netlist(cells)
-    parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
+    header, cells, folder, vdd = environment()
     try:
-        cpu, warm = simulate(plan, header, cells_text, levels_text, parts, vdd, folder)
-        data = spice.read_table(folder / "lane.dat", [])
-        result = analyse(data, plan, vdd, cpu)
-        result.figures["warm_start"] = warm
-        result.figures["channel_loss_8ghz_db"] = channel_loss(folder, header)
+        result = run(plan, header, cells, folder, vdd)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         raise SystemExit(1)
-    np.savez_compressed(folder / "eye.npz", t=result.rx[0], v=result.rx[1],
-                        start=result.figures["window_start_ns"] * 1e-9,
-                        phase=result.eye.best.phase, bits=plan.bits)
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}")
     return result

@@ -12,18 +12,27 @@ UI = lane.UI
 VDD = 0.7
 
 
-def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, supply=5e-3, flip=None):
+def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, supply=5e-3, flip=None,
+                  restart_at=None, extra_break=None, extra_edge=None, cm_slope=0.0, post_at=4.6e-9):
     """Waveforms shaped like a lane run: words on d0..d7 at each clk2 fall, the stream
-    reaching the receiver 'latency' after its word was sampled."""
+    restarting from the seed at restart_at and reaching the receiver 'latency' after its
+    word was sampled."""
     plan = lane.Plan(post_code=8, dcc_code=128)
     stop = plan.stop if stop is None else stop
+    restart_at = done_at + 0.5e-9 if restart_at is None else restart_at
     step = 0.5e-12
     t = np.arange(0, stop, step)
     t2, clk2 = clock(500e-12, 250e-12, int(stop / 500e-12) + 2, step=step, start=100e-12)
     clk2 = np.interp(t, t2, clk2)
     strobes = 100e-12 + 250e-12 + 500e-12 * np.arange(int(stop / 500e-12) + 1)
-    bits = prbs7(8 * strobes.size, seed=[1, 0, 1, 1, 0, 0, 1])
-    data = {"time": t, "v(clk2p)": clk2}
+    first_word = int(np.searchsorted(strobes, 2.0e-9))
+    restart_word = int(np.searchsorted(strobes, restart_at))
+    before = prbs7(8 * (restart_word - first_word), seed=[1, 0, 1, 1, 0, 0, 1])
+    after = prbs7(8 * (strobes.size - restart_word))
+    bits = np.concatenate([np.zeros(8 * first_word, dtype=np.int8), before, after])
+    if extra_break is not None:
+        bits[extra_break] ^= 1
+    data = {"time": t, "v(clk2p)": clk2, "v(clk2out)": clk2}
     words = bits.reshape(-1, 8)
     for pin in range(8):
         # each word is valid from 200 ps before its strobe to 200 ps after
@@ -33,8 +42,13 @@ def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, sup
         data[f"v(d{pin})"] = level
     for name in lane.CODES:
         data[f"v({name})"] = np.zeros_like(t)
-    data["v(post3)"] = np.where(t > 4.6e-9, VDD, 0.0)
+    data["v(post3)"] = np.where(t > post_at, VDD, 0.0)
     data["v(l_done)"] = np.where(t > done_at, VDD, 0.0)
+    # the logic's seen output toggles 5 ps after each clk2out rise
+    rises = 100e-12 + 500e-12 * np.arange(int(stop / 500e-12) + 2) + 5e-12
+    if extra_edge is not None:
+        rises = np.sort(np.append(rises, extra_edge))
+    data["v(l_seen)"] = VDD * (np.searchsorted(rises, t) % 2)
     rx_bits = bits.copy()
     if flip is not None:
         rx_bits[flip] ^= 1
@@ -43,8 +57,9 @@ def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, sup
     data["v(rxp)"] = np.interp(t, tr, vr, left=vr[0], right=vr[-1]) / 2
     data["v(rxn)"] = -data["v(rxp)"]
     tt_, vt = nrz(rx_bits, UI, amplitude=0.2, start=first - 1.4e-9, step=step)
-    data["v(txp)"] = np.interp(t, tt_, vt, left=vt[0], right=vt[-1]) / 2
-    data["v(txn)"] = -data["v(txp)"]
+    cm = 0.35 + cm_slope * t
+    data["v(txp)"] = cm + np.interp(t, tt_, vt, left=vt[0], right=vt[-1]) / 2
+    data["v(txn)"] = cm - np.interp(t, tt_, vt, left=vt[0], right=vt[-1]) / 2
     t8, c8 = clock(125e-12, 65.5e-12, int(stop / 125e-12) + 2, step=step, start=100e-12)
     data["v(clk8p_src)"] = np.interp(t, t8, c8)
     data["i(vdd)"] = np.full_like(t, -supply)
@@ -67,7 +82,51 @@ def test_clean_run_figures(clean):
     assert clean["ui_mismatch_ps"] == pytest.approx(0.0, abs=0.1)
     assert clean["energy_pj_per_bit"] == pytest.approx(5e-3 * VDD / 16e9 * 1e12, rel=1e-3)
     assert clean["last_write_ns"] == pytest.approx(12.6, abs=0.01)
-    assert clean["window_start_ns"] == pytest.approx(16.1, abs=0.01)
+    assert clean["last_bias_event_ns"] == pytest.approx(4.6, abs=0.01)
+    # the restart breaks the pattern at the first word sampled after 13.1 ns (13.35 ns)
+    assert 13.35 <= clean["restart_ns"] <= 13.35 + 7 * 0.0625 + 1e-6
+    assert clean["window_start_ns"] == pytest.approx(clean["restart_ns"] + 3.5, abs=0.01)
+    assert clean["stream_breaks"] == 0
+    assert clean["clk2out_rises"] == clean["clk2g_edges_taken"] > 40
+    assert clean["cm_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert clean["cm_mean_mv"] == pytest.approx(350.0, abs=0.01)
+
+
+def test_window_waits_for_the_driver_to_settle_after_a_late_bias_write():
+    plan, data = synthetic_run(post_at=11.0e-9, stop=32e-9)
+    figures = lane.analyse(data, plan, VDD, 100.0).figures
+    assert figures["window_start_ns"] == pytest.approx(11.0 + 8.0 + 3.5, abs=0.01)
+
+
+def test_common_mode_drift_over_the_window():
+    # 1 mV a ns over the window: the 16 UI block means span (bits - 16) UI of it
+    plan, data = synthetic_run(cm_slope=1e-3 / 1e-9)
+    figures = lane.analyse(data, plan, VDD, 100.0).figures
+    span = (127 * UI - 16 * UI) * 1e9
+    assert figures["cm_drift_mv"] == pytest.approx(span, rel=0.1)
+
+
+def test_extra_clock_edge_taken_by_the_logic_fails():
+    plan, data = synthetic_run(extra_edge=7.3e-9)
+    with pytest.raises(MeasureError, match="clk2g edges"):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+def test_pattern_break_after_the_restart_fails():
+    plan, data = synthetic_run(extra_break=8 * 40 + 3)
+    with pytest.raises(MeasureError, match="breaks"):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+def test_stream_breaks_known_answer():
+    bits = prbs7(60)
+    assert lane.stream_breaks(bits).size == 0
+    broken = bits.copy()
+    broken[30] ^= 1
+    # the flipped bit breaks its own check and those of the bits 6 and 7 after it
+    assert list(lane.stream_breaks(broken)) == [30, 36, 37]
+    with pytest.raises(MeasureError):
+        lane.stream_breaks(bits[:7])
 
 
 def test_halved_amplitude_halves_the_eye(clean):
@@ -107,13 +166,27 @@ def test_deck_orders_host_pins_and_inverts_reset_ones():
     text = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD)
     host = next(line for line in text.splitlines() if line.startswith("ahost"))
     outputs = host.split("[")[2].split("]")[0].split()
-    assert outputs[:2] == ["h_d7", "h_d6"] and outputs[-3:] == ["h_en", "h_done", "h_wclk"]
-    assert len(outputs) == 28
+    assert outputs[:2] == ["h_d7", "h_d6"]
+    assert outputs[-6:] == ["h_en", "h_swap", "h_strobe", "h_seen", "h_done", "h_wclk"]
+    assert len(outputs) == 31
+    bridge = next(line for line in text.splitlines() if line.startswith(".model tohost"))
+    assert "in_low=0.3500 in_high=0.3500" in bridge
     inverted = next(line for line in text.splitlines() if line.startswith("ainv"))
     assert set(inverted.split("[")[1].split("]")[0].split()) == {"h_tail2", "h_cm0", "h_dcc7", "h_en"}
     assert "+post=11" in text and "+dcc=150" in text
     slice_line = next(line for line in text.splitlines() if line.startswith("xslice"))
     assert slice_line.split()[1:8] == ["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref"]
+
+
+def test_deck_gives_a_guess_as_nodesets_without_holding_driven_nodes():
+    plan = lane.Plan(post_code=8, dcc_code=90)
+    guess = {"xslice.xdriver.pmain": 0.435, "txp": 0.349, "vdd": 0.7, "rst_src": 0.0, "l_en": 0.7}
+    text = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD, analysis="op", guess=guess)
+    sets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert sets == [".nodeset v(xslice.xdriver.pmain)=0.435", ".nodeset v(txp)=0.349", ".nodeset v(vdd)=0.7"]
+    assert " klu" not in text
+    plain = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD)
+    assert ".nodeset " not in plain and " klu" in plain
 
 
 def test_deck_starts_from_a_given_state_without_holding_driven_nodes():
@@ -122,11 +195,7 @@ def test_deck_starts_from_a_given_state_without_holding_driven_nodes():
     text = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD, start=start)
     ics = [line for line in text.splitlines() if line.startswith(".ic")]
     assert ics == [".ic v(xslice.xdriver.pmain)=0.435", ".ic v(txp)=0.349", ".ic v(vdd)=0.7"]
-    tran = next(line for line in text.splitlines() if line.startswith("tran"))
-    assert tran.endswith(" uic")
-    plain = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD)
-    assert ".ic " not in plain
-    assert not next(line for line in plain.splitlines() if line.startswith("tran")).endswith("uic")
+    assert next(line for line in text.splitlines() if line.startswith("tran")).endswith(" uic")
 
 
 def test_operating_point_deck_prints_every_node_and_runs_no_transient():
@@ -176,8 +245,11 @@ def fake_ngspice(monkeypatch, first_log):
     def run(path, folder):
         runs.append(Path(path).name)
         (Path(folder) / (Path(path).stem + ".log")).write_text("log")
-        if Path(path).name == "lane_op.sp":
+        if Path(path).name == "lane_op25.sp":
             (Path(folder) / "start.txt").write_text("txp = 3.5e-01\nvdd#branch = -4e-03\n")
+        elif Path(path).name == "lane_op.sp":
+            assert ".nodeset v(txp)=0.35" in Path(path).read_text()
+            (Path(folder) / "start.txt").write_text("txp = 3.3e-01\nvdd#branch = -4e-03\n")
         elif len(runs) == 1:
             error = lane.spice.SimulationError("ngspice exited with 1")
             error.cpu, error.log = 10.0, first_log
@@ -188,17 +260,17 @@ def fake_ngspice(monkeypatch, first_log):
     return runs
 
 
-def test_failed_operating_point_starts_from_the_warm_one(tmp_path, monkeypatch):
+def test_failed_operating_point_is_guessed_from_the_warm_one(tmp_path, monkeypatch):
     runs = fake_ngspice(monkeypatch, f"...\nError: {lane.OP_FAILED}.\n")
     header = tmp_path / "header.spice"
     header.write_text(".temp -40\n.param vdd=0.665\n")
     plan = lane.Plan(post_code=15, dcc_code=90)
     cpu, warm = lane.simulate(plan, header, "* c", "* l", "* p", 0.665, tmp_path)
-    assert (cpu, warm) == (30.0, 1)
-    assert runs == ["lane.sp", "lane_op.sp", "lane.sp"]
+    assert (cpu, warm) == (40.0, 1)
+    assert runs == ["lane.sp", "lane_op25.sp", "lane_op.sp", "lane.sp"]
     assert ".temp 25" in (tmp_path / "header_warm.spice").read_text()
     final = (tmp_path / "lane.sp").read_text()
-    assert ".ic v(txp)=0.35" in final and " uic" in final
+    assert ".ic v(txp)=0.33" in final and " uic" in final and ".nodeset" not in final
     assert (tmp_path / "lane_first.log").is_file()
 
 
