@@ -56,6 +56,26 @@ $(CODE_HOST): $(RTL) bench/code_host.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s code_host bench/code_host.sv $(RTL)
 
+# LOGIC BENCHES
+# The logic bench drives txlogic from cocotb, and the reset bench runs the
+# Verilog testbench that holds reset from time zero.
+
+LOGIC_IMAGE := $(BUILD)/rtl/logic/txlogic.vvp
+RESET_IMAGE := $(BUILD)/rtl/reset/tb_txlogic.vvp
+
+.PHONY: logic_rtl
+all: logic_rtl
+
+logic_rtl: $(LOGIC_IMAGE) $(RESET_IMAGE)
+
+$(LOGIC_IMAGE): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s txlogic $(RTL)
+
+$(RESET_IMAGE): $(RTL) tests/tb/tb_txlogic.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s tb_txlogic tests/tb/tb_txlogic.sv $(RTL)
+
 # CODE LEVELS
 # Deck benches include the levels that the logic drives after reset and a write.
 

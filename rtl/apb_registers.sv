@@ -12,9 +12,13 @@ module apb_registers (
   input  logic [15:0] pwdata,
   output logic [15:0] prdata,
   input  logic [15:0] status,
+  input  logic        result_valid,      // duty loop finished without a flag
+  input  logic [7:0]  result_code,
   output logic        enable,
   output logic [1:0]  pattern,
   output logic        restart,
+  output logic        calibrate,
+  output logic        bias_write,        // POST, TAIL or CM written
   output logic [2:0]  tail,
   output logic [3:0]  post,
   output logic [1:0]  cm,
@@ -30,7 +34,8 @@ module apb_registers (
   localparam logic [3:0] CM     = 4'h4;
   localparam logic [3:0] DCC    = 4'h5;
 
-  localparam int CTRL_RESTART = 3;
+  localparam int CTRL_RESTART   = 3;
+  localparam int CTRL_CALIBRATE = 4;
 
   typedef struct packed {
     logic       enable;
@@ -80,13 +85,21 @@ module apb_registers (
         end
         default: ;
       endcase
+    end else if (result_valid && !held.dcc_override) begin
+      held.dcc_code <= result_code;
     end
 
+  // COMMAND PULSES
   always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n)
-      restart <= 1'b0;
-    else
-      restart <= write && index == CTRL && pwdata[CTRL_RESTART];
+    if (!reset_n) begin
+      restart    <= 1'b0;
+      calibrate  <= 1'b0;
+      bias_write <= 1'b0;
+    end else begin
+      restart    <= write && index == CTRL && pwdata[CTRL_RESTART];
+      calibrate  <= write && index == CTRL && pwdata[CTRL_CALIBRATE];
+      bias_write <= write && (index == POST || index == TAIL || index == CM);
+    end
 
   // Icarus raises no reset edge when rst_n is low from time zero, as under
   // d_cosim, so the flops stay unknown until the first clock. The fields are

@@ -1,7 +1,11 @@
-// Lane logic: wclk divider, APB registers, pattern sources and the 32:8 gearbox.
+// Lane logic: wclk divider, registers, sequencer, duty loop, pattern sources and the 32:8 gearbox.
 `timescale 1ps/1ps
 
-module txlogic (
+module txlogic #(
+  parameter int POWER_ON_NS = 40,
+  parameter int SETTLE_NS = 8,
+  parameter int TIMEOUT_CYCLES = 2048
+) (
   input  logic        clk2g,
   input  logic        rst_n,
   input  logic [31:0] word,
@@ -34,8 +38,26 @@ module txlogic (
   logic       tick;
   logic [1:0] pattern;
   logic       restart;
+  logic       calibrate;
+  logic       bias_write;
   logic [7:0] dcc_code;
   logic       dcc_override;
+  logic [15:0] status;
+  logic       run;
+  logic       sequencer_restart;
+  logic [2:0] sequencer_state;
+  logic       calibration_done;
+  logic       calibration_failed;
+  logic       timed_out;
+  logic       loop_busy;
+  logic [7:0] loop_code;
+  logic       loop_odd;
+  logic       loop_swap;
+  logic       loop_strobe;
+  logic       loop_done;
+  logic       loop_failed;
+  logic [7:0] loop_result;
+  logic [3:0][7:0] trips;
   logic [7:0] user_data;
   logic [7:0] prbs7_data;
   logic [7:0] prbs31_data;
@@ -72,10 +94,14 @@ module txlogic (
     .paddr,
     .pwdata,
     .prdata,
-    .status(16'd0),
+    .status,
+    .result_valid(loop_done && !loop_failed),
+    .result_code(loop_result),
     .enable(en),
     .pattern,
     .restart,
+    .calibrate,
+    .bias_write,
     .tail,
     .post,
     .cm,
@@ -83,9 +109,53 @@ module txlogic (
     .dcc_override
   );
 
-  assign dcc = dcc_code;
-  assign swap = 1'b0;
-  assign strobe = 1'b0;
+  assign status = {10'd0, timed_out, calibration_failed, calibration_done, sequencer_state};
+
+  // SEQUENCER
+  sequencer #(
+    .POWER_ON_NS(POWER_ON_NS),
+    .SETTLE_NS(SETTLE_NS),
+    .TIMEOUT_CYCLES(TIMEOUT_CYCLES)
+  ) bring_up (
+    .clock(clk2g),
+    .reset_n,
+    .tick,
+    .enable(en),
+    .bias_write,
+    .calibrate,
+    .loop_done,
+    .loop_failed,
+    .run,
+    .restart(sequencer_restart),
+    .state(sequencer_state),
+    .done(calibration_done),
+    .failed(calibration_failed),
+    .timed_out
+  );
+
+  // DUTY LOOP
+  duty_loop duty (
+    .clock(clk2g),
+    .reset_n,
+    .tick,
+    .run,
+    .decision,
+    .busy(loop_busy),
+    .code(loop_code),
+    .odd(loop_odd),
+    .swap(loop_swap),
+    .strobe(loop_strobe),
+    .done(loop_done),
+    .failed(loop_failed),
+    .result(loop_result),
+    .trips
+  );
+
+  // The loop's flops are unknown until the first clock under d_cosim, so its
+  // outputs are gated by reset like the register fields.
+  assign dcc    = (reset_n && loop_busy) ? loop_code : dcc_code;
+  assign swap   = reset_n & loop_swap & loop_busy;
+  assign strobe = reset_n & loop_strobe;
 
   // PATTERN SOURCES
   gearbox user_gearbox (
@@ -99,14 +169,14 @@ module txlogic (
   prbs_generator #(.ORDER(7), .TAP(6)) prbs7 (
     .clock(clk2g),
     .reset_n,
-    .restart,
+    .restart(restart || sequencer_restart),
     .bits(prbs7_data)
   );
 
   prbs_generator #(.ORDER(31), .TAP(28)) prbs31 (
     .clock(clk2g),
     .reset_n,
-    .restart,
+    .restart(restart || sequencer_restart),
     .bits(prbs31_data)
   );
 
@@ -114,6 +184,8 @@ module txlogic (
   always_ff @(posedge clk2g or negedge reset_n)
     if (!reset_n)
       data <= '0;
+    else if (loop_busy)
+      data <= loop_odd ? 8'hAA : 8'h55;
     else
       case (pattern)
         PATTERN_USER:   data <= user_data;

@@ -1,7 +1,11 @@
+import importlib.util
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
+
+from durbridge import duty
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "tb"
@@ -180,7 +184,7 @@ def test_register_write_and_read_back(logic_bench):
     assert reads == [
         (0x00, 0x0003), (0x04, 0x0000), (0x08, 0x0004), (0x0C, 0x0000),
         (0x10, 0x0001), (0x14, 0x0080), (0x3C, 0x0000),
-        (0x00, 0x0004), (0x04, 0x0000), (0x08, 0x0002), (0x0C, 0x0009),
+        (0x00, 0x0004), (0x04, 0x0004), (0x08, 0x0002), (0x0C, 0x0009),
         (0x10, 0x0002), (0x14, 0x0137), (0x3C, 0x0000),
     ]
     before, after = (split_fields("".join(bits), LOGIC_FIELDS)
@@ -266,3 +270,223 @@ def test_checker_flags_byte_order():
 def test_checker_flags_unknown_output():
     bits = "00000000" "0000" "1x0" "01" "10000000" "1" "0" "0" "0" + "0" * 16
     assert unknown_fields(split_fields(bits, LOGIC_FIELDS)) == ["tail"]
+
+
+# DUTY MODEL
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def flat_table(**changes):
+    values = dict(corner="tt", run="test", adjuster_step_ps=0.25, adjuster_range_ps=(-30.0, 30.0),
+                  clock_zero_code=110.0, pad_codes=(0, 200), pad_mismatch_ps=(-25.0, 25.0),
+                  pulse_width_ps=0.0, gain_mv_per_ps=2.0, ripple_mv=0.0, noise_mv=0.0, offset_mv=0.0)
+    values.update(changes)
+    return duty.Table(**values)
+
+
+@pytest.fixture(scope="session")
+def tables():
+    return duty.load_tables()
+
+
+def test_tables_hold_every_corner_with_its_run(tables):
+    assert list(tables) == list(duty.CORNERS)
+    for table in tables.values():
+        assert table.run
+        # the pad line follows the adjuster step
+        slope = (table.pad_mismatch_ps[1] - table.pad_mismatch_ps[0]) / (table.pad_codes[1] - table.pad_codes[0])
+        assert slope == pytest.approx(table.adjuster_step_ps, rel=0.02)
+
+
+def test_tt_table_puts_pad_and_clock_zeros_where_measured(tables):
+    assert tables["tt"].pad_zero_code() == pytest.approx(90, abs=0.5)
+    assert float(tables["tt"].clock_ps(108)) == 0.0
+    assert float(tables["tt"].pad_ps(128)) == pytest.approx(8.51, abs=0.05)
+
+
+def test_pad_line_known_values():
+    table = flat_table()
+    assert float(table.pad_ps(100)) == pytest.approx(0.0)
+    assert float(table.pad_ps(160)) == pytest.approx(15.0)
+    assert table.pad_zero_code() == pytest.approx(100.0)
+    assert float(table.shifted(5.0).pad_ps(100)) == pytest.approx(5.0)
+
+
+def test_detector_reverses_skew_and_keeps_pulse_width():
+    table = flat_table(pulse_width_ps=1.0)
+    # 4 ps of skew at code 116, plus twice the pulse width
+    assert table.detector_mv(116, odd=False) == pytest.approx(2.0 * (4.0 + 2.0))
+    assert table.detector_mv(116, odd=True) == pytest.approx(2.0 * (-4.0 + 2.0))
+
+
+def test_ripple_changes_sign_with_the_pattern():
+    table = flat_table(ripple_mv=3.0)
+    assert table.detector_mv(100, odd=False) == pytest.approx(1.5)
+    assert table.detector_mv(100, odd=True) == pytest.approx(-1.5)
+
+
+def test_trip_codes_split_by_offset_over_gain():
+    table = flat_table(offset_mv=20.0)
+    # 20 mV at 2 mV/ps is 10 ps, 40 codes at 0.25 ps a code
+    assert table.trip_code(odd=False, swap=0) == pytest.approx(60.0)
+    assert table.trip_code(odd=False, swap=1) == pytest.approx(140.0)
+    assert table.trip_code(odd=True, swap=0) == pytest.approx(140.0)
+    assert table.trip_code(odd=True, swap=1) == pytest.approx(60.0)
+
+
+def test_pulse_width_moves_both_patterns_the_other_way():
+    table = flat_table(pulse_width_ps=1.0)
+    assert table.trip_code(odd=False, swap=0) == pytest.approx(92.0)
+    assert table.trip_code(odd=True, swap=0) == pytest.approx(108.0)
+
+
+def test_comparator_decisions_follow_the_sign():
+    comparator = duty.Comparator(flat_table(offset_mv=20.0), seed=1)
+    assert [comparator.decide(code, False, 0) for code in (59, 61)] == [0, 1]
+    assert [comparator.decide(code, False, 1) for code in (139, 141)] == [1, 0]
+    assert [comparator.decide(code, True, 0) for code in (139, 141)] == [1, 0]
+
+
+def test_comparator_noise_is_seeded():
+    table = flat_table(noise_mv=5.0)
+    first, second = duty.Comparator(table, seed=3), duty.Comparator(table, seed=3)
+    runs = [[comparator.decide(100, False, 0) for _ in range(50)] for comparator in (first, second)]
+    assert runs[0] == runs[1] and 10 < sum(runs[0]) < 40
+
+
+def test_middle_code_rounds_the_half_code_and_clamps():
+    assert duty.middle_code([80, 81, 96, 97]) == 89
+    assert duty.middle_code([255, 255, 255, 255]) == 255
+    assert duty.out_of_range([10, 0, 20, 30]) and duty.out_of_range([255, 1, 2, 3])
+    assert not duty.out_of_range([1, 254, 100, 100])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("gain_mv_per_ps = 2.3", "gain_mv_per_ps = \"2.3\""), "finite number"),
+    (lambda text: text.replace("noise_mv = 1.0\n", "", 1), "missing"),
+    (lambda text: text.replace("[ff_hot]", "[nokit]"), "corners"),
+    (lambda text: text.replace("pad_mismatch_ps = [-5.83, 22.85]", "pad_mismatch_ps = [22.85, -5.83]"), "rise"),
+    (lambda text: text + "\n[tt.extra]\n", "unknown"),
+    (lambda text: text[:200], "can't read"),
+])
+def test_garbled_tables_fail(tmp_path, change, message):
+    path = tmp_path / "tables.toml"
+    path.write_text(change(duty.TABLES.read_text()))
+    with pytest.raises(duty.DutyError, match=message):
+        duty.load_tables(path)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(duty.DutyError):
+        duty.load_tables(tmp_path / "none.toml")
+
+
+def test_trace_round_trip_and_garbled_rows(tmp_path):
+    path = tmp_path / "trace.csv"
+    duty.write_trace(path, [(40.5, "1010", 0, 128, 1), (72.5, "0101", 1, 64, 0)])
+    trace = duty.read_trace(path)
+    assert list(trace["code"]) == [128, 64] and list(trace["pattern"]) == ["1010", "0101"]
+    path.write_text(path.read_text().replace("64", "sixty"))
+    with pytest.raises(duty.DutyError, match="unreadable"):
+        duty.read_trace(path)
+    with pytest.raises(duty.DutyError, match="missing"):
+        duty.read_trace(tmp_path / "none.csv")
+
+
+def test_results_read_failures_and_reject_garbage(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite><testcase name="a"/>'
+                    '<testcase name="b"><failure message="off by 3 ps"/></testcase></testsuite></testsuites>')
+    assert duty.read_results(path) == [("a", True, ""), ("b", False, "off by 3 ps")]
+    path.write_text("<testsuites><testcase")
+    with pytest.raises(duty.DutyError):
+        duty.read_results(path)
+
+
+# TRAINING ON THE RTL
+
+def test_train_converges_at_tt(tables, tmp_path):
+    found = duty.train(tables["tt"], 15, tmp_path)
+    assert not found["failed"] and not found["timed_out"]
+    assert abs(found["pad_ps"]) <= 2.0
+    trips = [*found["trips"]["1010"], *found["trips"]["0101"]]
+    assert found["dcc_code"] == duty.middle_code(trips)
+    assert len(found["trace"]) == 4 * 8 * 7
+    assert set(found["trace"]["pattern"]) == {"1010", "0101"}
+
+
+def test_train_finds_offset_in_both_trips(tables, tmp_path):
+    table = replace(tables["tt"], offset_mv=20.0, noise_mv=0.0)
+    found = duty.train(table, 15, tmp_path)
+    straight, swapped = found["trips"]["1010"]
+    assert swapped - straight == pytest.approx(2 * 20.0 / 2.3 / 0.224, abs=3)
+
+
+def test_train_fails_loudly_out_of_range(tables, tmp_path):
+    table = tables["tt"].shifted(30.0)
+    with pytest.raises(duty.DutyError, match="flagged"):
+        duty.train(table, 15, tmp_path)
+    found = duty.train(table, 15, tmp_path, allow_failure=True)
+    assert found["failed"] and found["dcc_register"] == 128
+
+
+def test_train_without_image_fails(tables, tmp_path):
+    with pytest.raises(duty.DutyError, match="missing"):
+        duty.train(tables["tt"], 15, tmp_path, image=tmp_path / "none.vvp")
+
+
+# RESET BENCH
+
+@pytest.fixture(scope="session")
+def reset_bench():
+    return load_script("reset")
+
+
+def reset_text(reset_bench, held=None, after=None):
+    """A reset run as the testbench prints it: two samples under reset, one after."""
+    def fields(bits):
+        words, start = [], 0
+        for _, width, _ in reset_bench.OUTPUTS:
+            words.append(bits[start:start + width])
+            start += width
+        return " ".join(words)
+
+    expected = reset_bench.expected_bits()
+    held, after = held or expected, after or expected
+    return "\n".join([f"outputs 0 {fields(held)}", f"outputs 10 {fields(held)}", "release 20",
+                      f"outputs 30 {fields(after)}"])
+
+
+def test_reset_parser_counts_every_output(reset_bench):
+    release, samples = reset_bench.parse(reset_text(reset_bench))
+    checked, unknown, wrong = reset_bench.check(release, samples)
+    assert (checked, unknown, wrong) == (45, set(), set())
+    assert reset_bench.bit_names()[:2] == ["d[7]", "d[6]"] and len(reset_bench.bit_names()) == 45
+
+
+def test_reset_check_flags_unknown_and_wrong_bits(reset_bench):
+    expected = reset_bench.expected_bits()
+    held = expected[:12] + "x" + expected[13:]          # tail[2]
+    after = "z" + expected[1:]                          # d[7]
+    wrong = expected[:17] + "0" + expected[18:]         # dcc[7] low under reset
+    _, unknown, _ = reset_bench.check(*reset_bench.parse(reset_text(reset_bench, held, after)))
+    assert sorted(reset_bench.bit_names()[index] for index in unknown) == ["d[7]", "tail[2]"]
+    _, _, flagged = reset_bench.check(*reset_bench.parse(reset_text(reset_bench, wrong)))
+    assert [reset_bench.bit_names()[index] for index in flagged] == ["dcc[7]"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("release 20\n", ""),
+    lambda text: text.replace("outputs 0 ", "outputs 5 "),
+    lambda text: text.replace("outputs 30", "outputs thirty"),
+    lambda text: text.replace(" 100 ", " 10 ", 1),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("outputs 30")),
+])
+def test_reset_parser_rejects_garbled_runs(reset_bench, garble):
+    with pytest.raises(reset_bench.ResetError):
+        reset_bench.parse(garble(reset_text(reset_bench)))
