@@ -1,0 +1,249 @@
+import numpy as np
+import pytest
+
+from durbridge import model, pulses
+from durbridge.model import Budget, ModelError, Pulses
+
+UI = model.UI
+PER_UI = 64
+NONE = Budget(random_jitter=0, offset=0, noise=0, dcc_residual=0)
+
+
+def knotted(cursors, before=4, after=40):
+    """A pulse through the given cursor values (V, by cursor number), straight between them."""
+    step = UI / PER_UI
+    time = np.arange((before + after) * PER_UI + 1) * step
+    numbers = np.arange(-before, after + 1)
+    values = [cursors.get(int(k), 0.0) for k in numbers]
+    return time, np.interp(time, (numbers + before) * UI, values)
+
+
+def hand_pulses():
+    time, main = knotted({-1: 0.02, 0: 0.2, 1: 0.05, 2: 0.01})
+    return Pulses(time, main, np.zeros_like(main))
+
+
+# PEAK DISTORTION BY HAND
+# Cursors -1, 0, 1 and 2 are 20, 200, 50 and 10 mV. At the peak the worst eye is
+# 200 - 20 - 50 - 10 = 120 mV. Sampling d UI late, the main cursor falls by 150d mV and
+# the others grow by 20d (cursor -2), 180d (-1), -40d (1) and -10d (2), so the eye is
+# 120 - 300d mV. Sampling d UI early, the main cursor falls by 180d and the others grow
+# by -20d (-1), 150d (1), 40d (2) and 10d (3), so the eye is 120 - 360d mV. It is open
+# from -120/360 to +120/300 UI, 0.733333 UI in all.
+
+def test_hand_pulse_without_budget():
+    row = model.choose(hand_pulses(), NONE).best
+    assert row.height == pytest.approx(0.120, abs=1e-6)
+    assert row.worst_case == pytest.approx(0.120, abs=1e-6)
+    assert row.offset == pytest.approx(0.0, abs=0.01e-12)
+    assert row.width == pytest.approx(0.4 + 1 / 3, abs=1e-5)
+
+
+def test_hand_pulse_with_voltage_budget():
+    # 2 (5 mV + 7.03448 x 1 mV) = 24.0690 mV comes off, and the eye is open from
+    # -95.931/360 to +95.931/300 UI, 0.586245 UI. The duty residual of 2 ps moves the
+    # sampling instant by 0.5 ps (0.008 UI) each way, which takes 0.016 UI off the width.
+    # The best instant moves late until both ends of the window read alike, which costs
+    # 2 x 360 x 300 / (360 + 300) x 0.008 = 2.6182 mV: 120 - 2.6182 - 24.0690 = 93.3128 mV.
+    budget = Budget(random_jitter=0, offset=5e-3, noise=1e-3, dcc_residual=2e-12)
+    assert budget.q == pytest.approx(7.03448, abs=1e-5)
+    assert budget.voltage == pytest.approx(24.0690e-3, abs=1e-7)
+    row = model.choose(hand_pulses(), budget).best
+    assert row.height == pytest.approx(93.3128e-3, abs=1e-6)
+    assert row.width == pytest.approx(0.586245 - 0.016, abs=2e-6)
+
+
+def test_random_jitter_uses_the_steeper_side_in_both_orders():
+    # 1 ps rms at 1e-12 is 7.03448 ps (0.112552 UI) each way:
+    # 120 - 327.273 x 0.112552 = 83.1649 mV, sampled late on the forward pulse
+    # and early on its mirror image
+    budget = Budget(random_jitter=1e-12, offset=0, noise=0, dcc_residual=0)
+    forward = model.choose(hand_pulses(), budget).best
+    time, main = knotted({-2: 0.01, -1: 0.05, 0: 0.2, 1: 0.02}, before=6, after=38)
+    mirrored = model.choose(Pulses(time, main, np.zeros_like(main)), budget).best
+    assert forward.height == pytest.approx(83.1649e-3, abs=1e-6)
+    assert mirrored.height == pytest.approx(forward.height, abs=1e-6)
+    assert forward.offset > 0 > mirrored.offset
+
+
+def test_factor_of_two():
+    single = hand_pulses()
+    double = Pulses(single.time, 2 * single.main, 2 * single.post)
+    one, two = model.choose(single, NONE).best, model.choose(double, NONE).best
+    assert two.height == pytest.approx(2 * one.height, rel=1e-6)
+    assert two.worst_case == pytest.approx(0.240, abs=2e-6)
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]
+    assert model.sequence_eye(double, 0, bits).best.height == pytest.approx(
+        2 * model.sequence_eye(single, 0, bits).best.height, rel=1e-9)
+
+
+# POST TAP
+
+def channel_pulses(sign):
+    """A main pulse with a long post-cursor, and one post unit of 1/32 of it with the given sign."""
+    time, main = knotted({-1: 0.01, 0: 0.15, 1: 0.06, 2: 0.02})
+    return Pulses(time, main, sign * main / 32)
+
+
+def test_composed_pulse():
+    # at code 10 the post unit's cursor 0 lands one UI late, on the main cursor 1:
+    # 60 - 10 x 150/32 = 13.125 mV; its cursor -1 lands on the main cursor: 150 - 10 x 10/32
+    p = channel_pulses(-1)
+    composed = model.pulse_at(p, 10)
+    peak = int(np.argmax(p.main))
+    assert composed[peak + PER_UI] == pytest.approx(0.013125, abs=1e-9)
+    assert composed[peak] == pytest.approx(0.146875, abs=1e-9)
+    assert np.allclose(model.pulse_at(p, 0), p.main)
+
+
+def test_post_sign_is_read_from_the_pulse():
+    right = model.choose(channel_pulses(-1))
+    wrong = model.choose(channel_pulses(+1))
+    assert right.code >= 8
+    assert wrong.code == 0
+    assert wrong.best.height < right.best.height - 0.01
+    assert wrong.best.width < right.best.width
+
+
+def test_tie_goes_to_the_wider_eye_then_the_lower_code():
+    choice = model.choose(hand_pulses(), NONE)
+    assert choice.code == 0
+    assert len(choice.rows) == 16
+
+
+# BIT SEQUENCES
+# Cursors 0 and 1 are 200 and 60 mV. At the peak a one reads at least 200 mV above the
+# all-zero level and a zero at most 60 mV, so the eye is 140 mV. Sampling d UI late it is
+# (200 - 140d) - (60 - 60d + 200d) = 140 - 280d mV, open to the end of the scan. Sampling
+# d UI early a one reads 200 - 200d and a zero up to 60 + 140d from the bit before and
+# 60d from the one before that, so the eye is 140 - 400d mV and shuts at 0.35 UI early.
+# Of the 64 phases from half a UI early, the first ten (to -0.359 UI) are shut.
+
+def test_sequence_eye_by_hand():
+    time, main = knotted({0: 0.2, 1: 0.06})
+    p = Pulses(time, main, np.zeros_like(main))
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]
+    eye = model.sequence_eye(p, 0, bits)
+    assert eye.best.height == pytest.approx(0.140, abs=1e-9)
+    assert eye.best.errors == 0
+    assert eye.best.phase == pytest.approx(UI / 2)
+    assert eye.width == pytest.approx(54 / 64)
+
+
+def test_sequence_levels_sit_about_zero():
+    time, main = knotted({0: 0.2, 1: 0.05})
+    p = Pulses(time, main, np.zeros_like(main))
+    t, wave, start = model.sequence_wave(p, 0, [1, 0, 0, 1, 1, 0, 1, 0])
+    samples = np.interp(start + UI / 2 + UI * np.arange(8), t, wave)
+    # all-zero level -125 mV; ones after a zero read +75, after a one +125; the first bit
+    # follows the last
+    assert samples == pytest.approx([0.075, -0.075, -0.125, 0.075, 0.125, -0.075, 0.075, -0.075], abs=1e-9)
+
+
+def test_sequence_eye_follows_the_bits_before():
+    time, main = knotted({0: 0.2, 1: 0.05})
+    p = Pulses(time, main, np.zeros_like(main))
+    _, after_ones, start = model.sequence_wave(p, 0, [0, 1], before=[1, 1])
+    t, after_zeros, _ = model.sequence_wave(p, 0, [0, 1], before=[0, 0])
+    index = int(round((start + UI / 2) / p.step))
+    assert after_ones[index] - after_zeros[index] == pytest.approx(0.05, abs=1e-9)
+
+
+# PULSE FILE
+
+def test_pulse_file_round_trip(tmp_path):
+    p = channel_pulses(-1)
+    model.write_pulses(tmp_path / "pulses.txt", p)
+    back = model.read_pulses(tmp_path / "pulses.txt")
+    assert np.allclose(back.main, p.main, atol=1e-12)
+    assert np.allclose(back.post, p.post, atol=1e-12)
+    assert back.per_ui == PER_UI
+
+
+def test_missing_pulse_file(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        model.read_pulses(tmp_path / "pulses.txt")
+
+
+def test_pulse_file_with_nan(tmp_path):
+    p = channel_pulses(-1)
+    p.post[300] = np.nan
+    model.write_pulses(tmp_path / "pulses.txt", p)
+    with pytest.raises(ModelError, match="not finite"):
+        model.read_pulses(tmp_path / "pulses.txt")
+
+
+def test_short_pulse_file(tmp_path):
+    time, main = knotted({0: 0.2, 1: 0.05}, before=4, after=10)
+    model.write_pulses(tmp_path / "pulses.txt", Pulses(time, main, -main / 32))
+    with pytest.raises(ModelError, match="UI after"):
+        model.read_pulses(tmp_path / "pulses.txt")
+
+
+def test_garbled_pulse_files(tmp_path):
+    path = tmp_path / "pulses.txt"
+    path.write_text("time main post\n0 0.1 0.2\n1e-12 0.1\n")
+    with pytest.raises(ModelError):
+        model.read_pulses(path)
+    path.write_text("0 0.1 0.2\n1e-12 0.1 0.2\n")
+    with pytest.raises(ModelError, match="begin"):
+        model.read_pulses(path)
+    path.write_text("")
+    with pytest.raises(ModelError):
+        model.read_pulses(path)
+
+
+def test_unsettled_or_upside_down_pulses():
+    time, main = knotted({0: 0.2, 1: 0.05})
+    with pytest.raises(ModelError, match="settled"):
+        model.choose(Pulses(time, main + 0.01 * (time > time[-1] - UI), 0 * main))
+    with pytest.raises(ModelError, match="positive peak"):
+        model.choose(Pulses(time, -main, 0 * main))
+    with pytest.raises(ModelError, match="uniform"):
+        model.choose(Pulses(time[::-1], main, 0 * main))
+
+
+def test_bad_bits():
+    p = channel_pulses(-1)
+    with pytest.raises(ModelError):
+        model.sequence_eye(p, 8, [0, 1, 2, 1])
+    with pytest.raises(ModelError):
+        model.sequence_eye(p, 8, [])
+
+
+# PULSE BENCH DECK
+
+def test_data_source_is_one_ui_wide():
+    lines = pulses.source("dmain", True)
+    words = lines[0].split("pwl(")[1].rstrip(")").split()
+    times = [float(w.rstrip("p")) * 1e-12 for w in words[::2]]
+    rise = (times[1] + times[2]) / 2
+    fall = (times[3] + times[4]) / 2
+    assert rise == pytest.approx(pulses.LAUNCH)
+    assert fall - rise == pytest.approx(UI)
+    assert times[2] - times[1] == pytest.approx(pulses.EDGE)
+    assert lines[1].split()[-1] == "50"
+    assert pulses.source("dpost", False)[0] == "vdpost dpost_source 0 0"
+
+
+def test_deck_takes_codes_as_given():
+    run = pulses.Run("post_p15", 15, post=True)
+    text = pulses.deck(run, "header.spice", "", "", ["vcode_post0 post0 0 {vdd}"])
+    assert "vcode_post0 post0 0 {vdd}" in text
+    assert "alter" not in text
+    assert "pwl(" in text.split("vdpost")[1].splitlines()[0]
+
+
+def test_differential_reads_and_fails(tmp_path):
+    time = np.arange(0, pulses.STOP + 1e-12, 1e-12)
+    path = tmp_path / "run.dat"
+    np.savetxt(path, np.column_stack([time, 0.1 + 0 * time, -0.1 + 0 * time]),
+               header="time v(rxp) v(rxn)", comments="")
+    rx = pulses.differential(path)
+    assert rx.size == len(np.arange(0, pulses.STOP - pulses.LAUNCH, pulses.STEP))
+    assert np.allclose(rx, 0.2)
+    short = time < pulses.STOP / 2
+    np.savetxt(path, np.column_stack([time[short], time[short], time[short]]),
+               header="time v(rxp) v(rxn)", comments="")
+    with pytest.raises(pulses.spice.SimulationError):
+        pulses.differential(path)
