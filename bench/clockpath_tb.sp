@@ -4,7 +4,6 @@ clockpath bench: delays, phase skews and edges of the slice clocks
 .include $ROOT/spice/serializer.sp
 
 .param lead=94p
-.param code=108
 
 * SUPPLIES
 Vclock vdd_clock 0 {vdd}
@@ -24,15 +23,8 @@ Rclk4n src4n clk4n 50
 Rclk2p src2p clk2p 50
 Rclk2n src2n clk2n 50
 
-* DCC CODE FROM THE DCC BENCH AT TT
-Vdcc0 dcc0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vdcc1 dcc1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vdcc2 dcc2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vdcc3 dcc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vdcc4 dcc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vdcc5 dcc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vdcc6 dcc6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-Vdcc7 dcc7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+* DCC CODE 108 FROM THE LOGIC, THE DCC BENCH'S CODE AT TT
+.include $ROOT/build/codes/dcc108.sp
 
 * CLOCK PATH, LOADED BY THE SERIALIZER AND THE LOGIC CLOCK PIN
 Xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7

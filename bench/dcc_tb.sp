@@ -22,15 +22,24 @@ Rclk4n src4n clk4n 50
 Rclk2p src2p clk2p 50
 Rclk2n src2n clk2n 50
 
-* CODE
-Vdcc0 dcc0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vdcc1 dcc1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vdcc2 dcc2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vdcc3 dcc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vdcc4 dcc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vdcc5 dcc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vdcc6 dcc6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-Vdcc7 dcc7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+* CODE FROM THE LOGIC
+* Each file holds the levels that the logic drives after reset and a DCC write with override.
+* alterparam and reset pick one, so code must be one of these seven.
+.if (code == 0)
+.include $ROOT/build/codes/dcc0.sp
+.elseif (code == 64)
+.include $ROOT/build/codes/dcc64.sp
+.elseif (code == 90)
+.include $ROOT/build/codes/dcc90.sp
+.elseif (code == 108)
+.include $ROOT/build/codes/dcc108.sp
+.elseif (code == 128)
+.include $ROOT/build/codes/dcc128.sp
+.elseif (code == 192)
+.include $ROOT/build/codes/dcc192.sp
+.elseif (code == 255)
+.include $ROOT/build/codes/dcc255.sp
+.endif
 
 * CLOCK PATH
 Xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7
@@ -66,75 +75,61 @@ Cw10 odd_late 0 {0.15f*cfac*wfac}
 .control
 set num_threads=1
 
-* The sweep runs the listed codes, then eight more that search bit by bit for the
-* largest code whose mismatch is still negative, then that code plus one.
-compose codes values 0 1 2 127 128 129 254 255
-let nc = length(codes)
-let table = vector(nc)
-let trip = 0
-let best = 0
+compose codes values 0 64 90 108 128 192 255
+let ncodes = length(codes)
+let table = vector(ncodes)
 let k = 0
-while k < nc + 9
-
-  * CODE OF THIS RUN
-  if k < nc
-    let c = codes[k]
-  else
-    let bit = nc + 7 - k
-    if bit >= 0
-      let c = trip + 2^bit
-    else
-      let c = trip + 1
-    end
-  end
+while k < ncodes
+  let c = codes[k]
   alterparam code = $&c
   reset
-  tran 0.5p 1.6n 0 0.5p
+  tran 1p 1.1n 0 1p
 
   * UI MISMATCH OF DMAIN
-  * High minus low time, averaged over six periods after 0.7 ns of start-up.
+  * High minus low time over four periods after 0.4 ns of start-up.
   let half = v(vdd)[0]/2
   let high = 0
   let j = 1
-  while j <= 6
-    meas tran rise_j when v(dmain)=$&half rise=$&j td=0.7n
+  while j <= 4
+    meas tran rise_j when v(dmain)=$&half rise=$&j td=0.4n
     meas tran fall_j when v(dmain)=$&half fall=1 td=$&rise_j
     let high = high + fall_j - rise_j
     let j = j + 1
   end
-  meas tran rise_first when v(dmain)=$&half rise=1 td=0.7n
-  meas tran rise_last when v(dmain)=$&half rise=7 td=0.7n
-  let period = (rise_last - rise_first)/6
-  let m = 1e12*(2*high/6 - period)
-
-  * RECORD
-  if k < nc
-    let table[k] = m
-    echo "dcc_mismatch_$&c = $&m"
-  else
-    if k < nc + 8
-      if m < 0
-        let trip = c
-        let best = m
-      end
-    else
-      if abs(m) < abs(best)
-        let trip = c
-        let best = m
-      end
-    end
-  end
+  meas tran rise_first when v(dmain)=$&half rise=1 td=0.4n
+  meas tran rise_last when v(dmain)=$&half rise=5 td=0.4n
+  let period = (rise_last - rise_first)/4
+  let table[k] = 1e12*(2*high/4 - period)
+  let m = table[k]
+  echo "dcc_mismatch_$&c = $&m"
   let k = k + 1
 end
 
-* STEP, RANGE ABOUT CODE 128, AND THE CODE THAT CANCELS THE BENCH MISMATCH
-let lsb = (table[7] - table[0])/255
-let high_side = table[7] - table[4]
-let low_side = table[0] - table[4]
-echo "dcc_lsb = $&lsb"
-echo "dcc_range_high = $&high_side"
-echo "dcc_range_low = $&low_side"
-echo "dcc_cancel_code = $&trip"
-echo "dcc_cancel_residual = $&best"
+* STEP AND RANGE ABOUT CODE 128
+* The step is the mean over the whole range, from codes 0 and 255.
+let lsb_ps = (table[6] - table[0])/255
+let range_low_ps = table[0] - table[4]
+let range_high_ps = table[6] - table[4]
+echo "lsb_ps = $&lsb_ps"
+echo "range_low_ps = $&range_low_ps"
+echo "range_high_ps = $&range_high_ps"
+
+* CODE THAT CANCELS THE BENCH MISMATCH
+* Linear between the two listed codes on either side of zero.
+let symmetric = -1
+let j = 0
+while j < ncodes - 1
+  if table[j] <= 0
+    if table[j+1] > 0
+      let symmetric = codes[j] + (codes[j+1] - codes[j])*table[j]/(table[j] - table[j+1])
+    end
+  end
+  let j = j + 1
+end
+if symmetric < 0
+  echo "no code from 0 to 255 cancels the bench mismatch"
+else
+  echo "dcc_symmetric_code = $&symmetric"
+end
 .endc
 .end

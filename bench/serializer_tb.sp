@@ -9,7 +9,6 @@ serializer bench: bit order, stage windows and launch window at 16 Gb/s
 .param lead=94p
 .param t0=100p
 .param launch=75p
-.param code=108
 
 * SUPPLIES
 Vclock vdd_clock 0 {vdd}
@@ -29,15 +28,8 @@ Rclk4n src4n clk4n 50
 Rclk2p src2p clk2p 50
 Rclk2n src2n clk2n 50
 
-* DCC CODE FROM THE DCC BENCH AT TT
-Vdcc0 dcc0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vdcc1 dcc1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vdcc2 dcc2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vdcc3 dcc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vdcc4 dcc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vdcc5 dcc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vdcc6 dcc6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-Vdcc7 dcc7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+* DCC CODE 108 FROM THE LOGIC, THE DCC BENCH'S CODE AT TT
+.include $ROOT/build/codes/dcc108.sp
 
 * DATA, SIX WORDS OF PRBS7 WITH EVERY BIT POSITION CHANGING
 Vd0 srcd0 0 pwl(0 0

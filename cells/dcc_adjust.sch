@@ -101,10 +101,6 @@ C {lab_pin.sym} 700 540 0 0 {name=l52 lab=dcc0}
 C {lab_pin.sym} 740 570 0 0 {name=l53 lab=load0}
 C {lab_pin.sym} 740 540 0 0 {name=l54 lab=vss}
 T {1 fin: switch scaled with its load} 680 585 0 0 0.2 0.2 {}
-C {res.sym} 980 540 0 0 {name=R0 r=10meg}
-C {lab_pin.sym} 980 510 0 0 {name=l55 lab=load0}
-C {lab_pin.sym} 980 570 0 0 {name=l56 lab=vss}
-T {DC path for the load while its switch is off} 995 530 0 0 0.2 0.2 {}
 C {nfet.sym} 1240 540 0 0 {name=NS1 nfin=1}
 C {lab_pin.sym} 1260 510 0 0 {name=l57 lab=coded}
 C {lab_pin.sym} 1220 540 0 0 {name=l58 lab=dcc1}
@@ -115,10 +111,6 @@ C {cap.sym} 1500 540 0 0 {name=C1 c=150a}
 C {lab_pin.sym} 1500 510 0 0 {name=l61 lab=load1}
 C {lab_pin.sym} 1500 570 0 0 {name=l62 lab=vss}
 T {0.30 fF with the wire load} 1515 530 0 0 0.2 0.2 {}
-C {res.sym} 200 760 0 0 {name=R1 r=10meg}
-C {lab_pin.sym} 200 730 0 0 {name=l63 lab=load1}
-C {lab_pin.sym} 200 790 0 0 {name=l64 lab=vss}
-T {DC path} 215 750 0 0 0.2 0.2 {}
 C {nfet.sym} 460 760 0 0 {name=NS2 nfin=2}
 C {lab_pin.sym} 480 730 0 0 {name=l65 lab=coded}
 C {lab_pin.sym} 440 760 0 0 {name=l66 lab=dcc2}
@@ -129,10 +121,6 @@ C {cap.sym} 720 760 0 0 {name=C2 c=450a}
 C {lab_pin.sym} 720 730 0 0 {name=l69 lab=load2}
 C {lab_pin.sym} 720 790 0 0 {name=l70 lab=vss}
 T {0.60 fF with the wire load} 735 750 0 0 0.2 0.2 {}
-C {res.sym} 980 760 0 0 {name=R2 r=10meg}
-C {lab_pin.sym} 980 730 0 0 {name=l71 lab=load2}
-C {lab_pin.sym} 980 790 0 0 {name=l72 lab=vss}
-T {DC path} 995 750 0 0 0.2 0.2 {}
 C {nfet.sym} 1240 760 0 0 {name=NS3 nfin=4}
 C {lab_pin.sym} 1260 730 0 0 {name=l73 lab=coded}
 C {lab_pin.sym} 1220 760 0 0 {name=l74 lab=dcc3}
@@ -143,10 +131,6 @@ C {cap.sym} 1500 760 0 0 {name=C3 c=1050a}
 C {lab_pin.sym} 1500 730 0 0 {name=l77 lab=load3}
 C {lab_pin.sym} 1500 790 0 0 {name=l78 lab=vss}
 T {1.20 fF with the wire load} 1515 750 0 0 0.2 0.2 {}
-C {res.sym} 200 980 0 0 {name=R3 r=10meg}
-C {lab_pin.sym} 200 950 0 0 {name=l79 lab=load3}
-C {lab_pin.sym} 200 1010 0 0 {name=l80 lab=vss}
-T {DC path} 215 970 0 0 0.2 0.2 {}
 C {nfet.sym} 460 980 0 0 {name=NS4 nfin=8}
 C {lab_pin.sym} 480 950 0 0 {name=l81 lab=coded}
 C {lab_pin.sym} 440 980 0 0 {name=l82 lab=dcc4}
@@ -157,10 +141,6 @@ C {cap.sym} 720 980 0 0 {name=C4 c=2250a}
 C {lab_pin.sym} 720 950 0 0 {name=l85 lab=load4}
 C {lab_pin.sym} 720 1010 0 0 {name=l86 lab=vss}
 T {2.40 fF with the wire load} 735 970 0 0 0.2 0.2 {}
-C {res.sym} 980 980 0 0 {name=R4 r=10meg}
-C {lab_pin.sym} 980 950 0 0 {name=l87 lab=load4}
-C {lab_pin.sym} 980 1010 0 0 {name=l88 lab=vss}
-T {DC path} 995 970 0 0 0.2 0.2 {}
 C {nfet.sym} 1240 980 0 0 {name=NS5 nfin=16}
 C {lab_pin.sym} 1260 950 0 0 {name=l89 lab=coded}
 C {lab_pin.sym} 1220 980 0 0 {name=l90 lab=dcc5}
@@ -171,10 +151,6 @@ C {cap.sym} 1500 980 0 0 {name=C5 c=4650a}
 C {lab_pin.sym} 1500 950 0 0 {name=l93 lab=load5}
 C {lab_pin.sym} 1500 1010 0 0 {name=l94 lab=vss}
 T {4.80 fF with the wire load} 1515 970 0 0 0.2 0.2 {}
-C {res.sym} 200 1200 0 0 {name=R5 r=10meg}
-C {lab_pin.sym} 200 1170 0 0 {name=l95 lab=load5}
-C {lab_pin.sym} 200 1230 0 0 {name=l96 lab=vss}
-T {DC path} 215 1190 0 0 0.2 0.2 {}
 C {nfet.sym} 460 1200 0 0 {name=NS6 nfin=32}
 C {lab_pin.sym} 480 1170 0 0 {name=l97 lab=coded}
 C {lab_pin.sym} 440 1200 0 0 {name=l98 lab=dcc6}
@@ -185,10 +161,6 @@ C {cap.sym} 720 1200 0 0 {name=C6 c=9450a}
 C {lab_pin.sym} 720 1170 0 0 {name=l101 lab=load6}
 C {lab_pin.sym} 720 1230 0 0 {name=l102 lab=vss}
 T {9.60 fF with the wire load} 735 1190 0 0 0.2 0.2 {}
-C {res.sym} 980 1200 0 0 {name=R6 r=10meg}
-C {lab_pin.sym} 980 1170 0 0 {name=l103 lab=load6}
-C {lab_pin.sym} 980 1230 0 0 {name=l104 lab=vss}
-T {DC path} 995 1190 0 0 0.2 0.2 {}
 C {nfet.sym} 1240 1200 0 0 {name=NS7 nfin=64}
 C {lab_pin.sym} 1260 1170 0 0 {name=l105 lab=coded}
 C {lab_pin.sym} 1220 1200 0 0 {name=l106 lab=dcc7}
@@ -199,10 +171,6 @@ C {cap.sym} 1500 1200 0 0 {name=C7 c=18954a}
 C {lab_pin.sym} 1500 1170 0 0 {name=l109 lab=load7}
 C {lab_pin.sym} 1500 1230 0 0 {name=l110 lab=vss}
 T {19.10 fF with the wire load, 0.5 % under binary, which keeps code 128 above 127} 1515 1190 0 0 0.2 0.2 {}
-C {res.sym} 200 1420 0 0 {name=R7 r=10meg}
-C {lab_pin.sym} 200 1390 0 0 {name=l111 lab=load7}
-C {lab_pin.sym} 200 1450 0 0 {name=l112 lab=vss}
-T {DC path} 215 1410 0 0 0.2 0.2 {}
 C {pfet.sym} 460 1420 0 0 {name=NG1 nfin=6}
 C {lab_pin.sym} 480 1390 0 0 {name=l113 lab=late}
 C {lab_pin.sym} 440 1420 0 0 {name=l114 lab=coded}

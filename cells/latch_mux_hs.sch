@@ -24,7 +24,7 @@ C {lab_pin.sym} 480 70 0 0 {name=l5 lab=xa}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=ap}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vdd}
-T {clock, leaves xa as a dynamic C2MOS node for up to 62.5 ps} 420 145 0 0 0.2 0.2 {}
+T {clock, xa then held by its keeper} 420 145 0 0 0.2 0.2 {}
 C {nfet.sym} 720 100 0 0 {name=NA3 nfin=2}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=xa}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=ckb}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 220 290 0 0 {name=l17 lab=b}
 C {lab_pin.sym} 180 320 0 0 {name=l18 lab=ckb}
 C {lab_pin.sym} 220 350 0 0 {name=l19 lab=yb}
 C {lab_pin.sym} 220 320 0 0 {name=l20 lab=vss}
-T {2 fin: pass gate for 125 ps bits, yb then held dynamically on NB1 and NB4} 160 365 0 0 0.2 0.2 {}
+T {2 fin: pass gate for 125 ps bits, yb then held by its keeper} 160 365 0 0 0.2 0.2 {}
 C {pfet.sym} 460 320 0 0 {name=NG2 nfin=2}
 C {lab_pin.sym} 480 290 0 0 {name=l21 lab=b}
 C {lab_pin.sym} 440 320 0 0 {name=l22 lab=ck}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 480 510 0 0 {name=l29 lab=xb}
 C {lab_pin.sym} 440 540 0 0 {name=l30 lab=ckb}
 C {lab_pin.sym} 480 570 0 0 {name=l31 lab=bp}
 C {lab_pin.sym} 480 540 0 0 {name=l32 lab=vdd}
-T {clock, leaves xb as a dynamic C2MOS node for up to 62.5 ps} 420 585 0 0 0.2 0.2 {}
+T {clock, xb then held by its keeper} 420 585 0 0 0.2 0.2 {}
 C {nfet.sym} 720 540 0 0 {name=NB3 nfin=2}
 C {lab_pin.sym} 740 510 0 0 {name=l33 lab=xb}
 C {lab_pin.sym} 700 540 0 0 {name=l34 lab=ck}
@@ -149,75 +149,158 @@ C {lab_pin.sym} 960 1200 0 0 {name=l86 lab=mb}
 C {lab_pin.sym} 1000 1230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1000 1200 0 0 {name=l88 lab=vss}
 T {6 fin: as NV1} 940 1245 0 0 0.2 0.2 {}
-T {BLEED RESISTORS} 140 1330 0 0 0.3 0.3 {}
-C {res.sym} 200 1420 0 0 {name=R1 r=100meg}
-C {lab_pin.sym} 200 1390 0 0 {name=l89 lab=an}
-C {lab_pin.sym} 200 1450 0 0 {name=l90 lab=vss}
-T {DC path for the operating point at every node that can float. A held level droops about 2 mV in 62.5 ps.} 215 1410 0 0 0.2 0.2 {}
-C {res.sym} 460 1420 0 0 {name=R2 r=100meg}
-C {lab_pin.sym} 460 1390 0 0 {name=l91 lab=ap}
-C {lab_pin.sym} 460 1450 0 0 {name=l92 lab=vss}
-T {as R1} 475 1410 0 0 0.2 0.2 {}
-C {res.sym} 720 1420 0 0 {name=R3 r=100meg}
-C {lab_pin.sym} 720 1390 0 0 {name=l93 lab=bn}
-C {lab_pin.sym} 720 1450 0 0 {name=l94 lab=vss}
-T {as R1} 735 1410 0 0 0.2 0.2 {}
-C {res.sym} 980 1420 0 0 {name=R4 r=100meg}
-C {lab_pin.sym} 980 1390 0 0 {name=l95 lab=bp}
-C {lab_pin.sym} 980 1450 0 0 {name=l96 lab=vss}
-T {as R1} 995 1410 0 0 0.2 0.2 {}
-C {res.sym} 1240 1420 0 0 {name=R5 r=100meg}
-C {lab_pin.sym} 1240 1390 0 0 {name=l97 lab=sn}
-C {lab_pin.sym} 1240 1450 0 0 {name=l98 lab=vss}
-T {as R1} 1255 1410 0 0 0.2 0.2 {}
-C {res.sym} 1500 1420 0 0 {name=R6 r=100meg}
-C {lab_pin.sym} 1500 1390 0 0 {name=l99 lab=sp}
-C {lab_pin.sym} 1500 1450 0 0 {name=l100 lab=vss}
-T {as R1} 1515 1410 0 0 0.2 0.2 {}
-C {res.sym} 200 1640 0 0 {name=R7 r=100meg}
-C {lab_pin.sym} 200 1610 0 0 {name=l101 lab=tn}
-C {lab_pin.sym} 200 1670 0 0 {name=l102 lab=vss}
-T {as R1} 215 1630 0 0 0.2 0.2 {}
-C {res.sym} 460 1640 0 0 {name=R8 r=100meg}
-C {lab_pin.sym} 460 1610 0 0 {name=l103 lab=tp}
-C {lab_pin.sym} 460 1670 0 0 {name=l104 lab=vss}
-T {as R1} 475 1630 0 0 0.2 0.2 {}
-C {res.sym} 720 1640 0 0 {name=R9 r=100meg}
-C {lab_pin.sym} 720 1610 0 0 {name=l105 lab=xa}
-C {lab_pin.sym} 720 1670 0 0 {name=l106 lab=vss}
-T {as R1} 735 1630 0 0 0.2 0.2 {}
-C {res.sym} 980 1640 0 0 {name=R10 r=100meg}
-C {lab_pin.sym} 980 1610 0 0 {name=l107 lab=xb}
-C {lab_pin.sym} 980 1670 0 0 {name=l108 lab=vss}
-T {as R1} 995 1630 0 0 0.2 0.2 {}
-C {res.sym} 1240 1640 0 0 {name=R11 r=100meg}
-C {lab_pin.sym} 1240 1610 0 0 {name=l109 lab=yb}
-C {lab_pin.sym} 1240 1670 0 0 {name=l110 lab=vss}
-T {as R1} 1255 1630 0 0 0.2 0.2 {}
-T {WIRE LOADS} 140 1850 0 0 0.3 0.3 {}
-C {wload.sym} 200 1920 0 0 {name=CW1}
-C {lab_pin.sym} 200 1900 0 0 {name=l111 lab=an}
-C {wload.sym} 320 1920 0 0 {name=CW2}
-C {lab_pin.sym} 320 1900 0 0 {name=l112 lab=ap}
-C {wload.sym} 440 1920 0 0 {name=CW3}
-C {lab_pin.sym} 440 1900 0 0 {name=l113 lab=bn}
-C {wload.sym} 560 1920 0 0 {name=CW4}
-C {lab_pin.sym} 560 1900 0 0 {name=l114 lab=bp}
-C {wload.sym} 680 1920 0 0 {name=CW5}
-C {lab_pin.sym} 680 1900 0 0 {name=l115 lab=m}
-C {wload.sym} 800 1920 0 0 {name=CW6}
-C {lab_pin.sym} 800 1900 0 0 {name=l116 lab=mb}
-C {wload.sym} 920 1920 0 0 {name=CW7}
-C {lab_pin.sym} 920 1900 0 0 {name=l117 lab=sn}
-C {wload.sym} 1040 1920 0 0 {name=CW8}
-C {lab_pin.sym} 1040 1900 0 0 {name=l118 lab=sp}
-C {wload.sym} 1160 1920 0 0 {name=CW9}
-C {lab_pin.sym} 1160 1900 0 0 {name=l119 lab=tn}
-C {wload.sym} 1280 1920 0 0 {name=CW10}
-C {lab_pin.sym} 1280 1900 0 0 {name=l120 lab=tp}
-C {wload.sym} 1400 1920 0 0 {name=CW11}
-C {lab_pin.sym} 1400 1900 0 0 {name=l121 lab=xa}
-C {wload.sym} 1520 1920 0 0 {name=CW12}
-C {lab_pin.sym} 1520 1900 0 0 {name=l122 lab=xb}
-C {wload.sym} 200 2040 0 0 {name=CW13}
-C {lab_pin.sym} 200 2020 0 0 {name=l123 lab=yb}
+T {KEEPERS} 140 1330 0 0 0.3 0.3 {}
+T {A keeper is off while its latch is open, so a write never fights it.} 140 1360 0 0 0.2 0.2 {}
+C {pfet.sym} 200 1420 0 0 {name=NKA1 nfin=1}
+C {lab_pin.sym} 220 1390 0 0 {name=l89 lab=ka}
+C {lab_pin.sym} 180 1420 0 0 {name=l90 lab=xa}
+C {lab_pin.sym} 220 1450 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 220 1420 0 0 {name=l92 lab=vdd}
+T {1 fin: smallest load on xa} 160 1465 0 0 0.2 0.2 {}
+C {nfet.sym} 460 1420 0 0 {name=NKA2 nfin=1}
+C {lab_pin.sym} 480 1390 0 0 {name=l93 lab=ka}
+C {lab_pin.sym} 440 1420 0 0 {name=l94 lab=xa}
+C {lab_pin.sym} 480 1450 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 480 1420 0 0 {name=l96 lab=vss}
+T {1 fin: as NKA1} 420 1465 0 0 0.2 0.2 {}
+C {pfet.sym} 720 1420 0 0 {name=NKA3 nfin=1}
+C {lab_pin.sym} 740 1390 0 0 {name=l97 lab=kap}
+C {lab_pin.sym} 700 1420 0 0 {name=l98 lab=ka}
+C {lab_pin.sym} 740 1450 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 740 1420 0 0 {name=l100 lab=vdd}
+T {1 fin: holds against leakage only, enabled while ck is high} 680 1465 0 0 0.2 0.2 {}
+C {pfet.sym} 980 1420 0 0 {name=NKA4 nfin=1}
+C {lab_pin.sym} 1000 1390 0 0 {name=l101 lab=xa}
+C {lab_pin.sym} 960 1420 0 0 {name=l102 lab=ckb}
+C {lab_pin.sym} 1000 1450 0 0 {name=l103 lab=kap}
+C {lab_pin.sym} 1000 1420 0 0 {name=l104 lab=vdd}
+T {clock, 1 fin as the keeper, next to xa against charge sharing} 940 1465 0 0 0.2 0.2 {}
+C {nfet.sym} 1240 1420 0 0 {name=NKA5 nfin=1}
+C {lab_pin.sym} 1260 1390 0 0 {name=l105 lab=xa}
+C {lab_pin.sym} 1220 1420 0 0 {name=l106 lab=ck}
+C {lab_pin.sym} 1260 1450 0 0 {name=l107 lab=kan}
+C {lab_pin.sym} 1260 1420 0 0 {name=l108 lab=vss}
+T {clock, as NKA4} 1200 1465 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 1420 0 0 {name=NKA6 nfin=1}
+C {lab_pin.sym} 1520 1390 0 0 {name=l109 lab=kan}
+C {lab_pin.sym} 1480 1420 0 0 {name=l110 lab=ka}
+C {lab_pin.sym} 1520 1450 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1520 1420 0 0 {name=l112 lab=vss}
+T {1 fin: as NKA3} 1460 1465 0 0 0.2 0.2 {}
+C {pfet.sym} 200 1640 0 0 {name=NKY1 nfin=1}
+C {lab_pin.sym} 220 1610 0 0 {name=l113 lab=ky}
+C {lab_pin.sym} 180 1640 0 0 {name=l114 lab=yb}
+C {lab_pin.sym} 220 1670 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 220 1640 0 0 {name=l116 lab=vdd}
+T {1 fin: smallest load on yb} 160 1685 0 0 0.2 0.2 {}
+C {nfet.sym} 460 1640 0 0 {name=NKY2 nfin=1}
+C {lab_pin.sym} 480 1610 0 0 {name=l117 lab=ky}
+C {lab_pin.sym} 440 1640 0 0 {name=l118 lab=yb}
+C {lab_pin.sym} 480 1670 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 480 1640 0 0 {name=l120 lab=vss}
+T {1 fin: as NKY1} 420 1685 0 0 0.2 0.2 {}
+C {pfet.sym} 720 1640 0 0 {name=NKY3 nfin=1}
+C {lab_pin.sym} 740 1610 0 0 {name=l121 lab=kyp}
+C {lab_pin.sym} 700 1640 0 0 {name=l122 lab=ky}
+C {lab_pin.sym} 740 1670 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 740 1640 0 0 {name=l124 lab=vdd}
+T {1 fin: holds against leakage only, enabled while ck is high} 680 1685 0 0 0.2 0.2 {}
+C {pfet.sym} 980 1640 0 0 {name=NKY4 nfin=1}
+C {lab_pin.sym} 1000 1610 0 0 {name=l125 lab=yb}
+C {lab_pin.sym} 960 1640 0 0 {name=l126 lab=ckb}
+C {lab_pin.sym} 1000 1670 0 0 {name=l127 lab=kyp}
+C {lab_pin.sym} 1000 1640 0 0 {name=l128 lab=vdd}
+T {clock, 1 fin as the keeper, next to yb against charge sharing} 940 1685 0 0 0.2 0.2 {}
+C {nfet.sym} 1240 1640 0 0 {name=NKY5 nfin=1}
+C {lab_pin.sym} 1260 1610 0 0 {name=l129 lab=yb}
+C {lab_pin.sym} 1220 1640 0 0 {name=l130 lab=ck}
+C {lab_pin.sym} 1260 1670 0 0 {name=l131 lab=kyn}
+C {lab_pin.sym} 1260 1640 0 0 {name=l132 lab=vss}
+T {clock, as NKY4} 1200 1685 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 1640 0 0 {name=NKY6 nfin=1}
+C {lab_pin.sym} 1520 1610 0 0 {name=l133 lab=kyn}
+C {lab_pin.sym} 1480 1640 0 0 {name=l134 lab=ky}
+C {lab_pin.sym} 1520 1670 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1520 1640 0 0 {name=l136 lab=vss}
+T {1 fin: as NKY3} 1460 1685 0 0 0.2 0.2 {}
+C {pfet.sym} 200 1860 0 0 {name=NKB1 nfin=1}
+C {lab_pin.sym} 220 1830 0 0 {name=l137 lab=kb}
+C {lab_pin.sym} 180 1860 0 0 {name=l138 lab=xb}
+C {lab_pin.sym} 220 1890 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 220 1860 0 0 {name=l140 lab=vdd}
+T {1 fin: smallest load on xb} 160 1905 0 0 0.2 0.2 {}
+C {nfet.sym} 460 1860 0 0 {name=NKB2 nfin=1}
+C {lab_pin.sym} 480 1830 0 0 {name=l141 lab=kb}
+C {lab_pin.sym} 440 1860 0 0 {name=l142 lab=xb}
+C {lab_pin.sym} 480 1890 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 480 1860 0 0 {name=l144 lab=vss}
+T {1 fin: as NKB1} 420 1905 0 0 0.2 0.2 {}
+C {pfet.sym} 720 1860 0 0 {name=NKB3 nfin=1}
+C {lab_pin.sym} 740 1830 0 0 {name=l145 lab=kbp}
+C {lab_pin.sym} 700 1860 0 0 {name=l146 lab=kb}
+C {lab_pin.sym} 740 1890 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 740 1860 0 0 {name=l148 lab=vdd}
+T {1 fin: holds against leakage only, enabled while ck is low} 680 1905 0 0 0.2 0.2 {}
+C {pfet.sym} 980 1860 0 0 {name=NKB4 nfin=1}
+C {lab_pin.sym} 1000 1830 0 0 {name=l149 lab=xb}
+C {lab_pin.sym} 960 1860 0 0 {name=l150 lab=ck}
+C {lab_pin.sym} 1000 1890 0 0 {name=l151 lab=kbp}
+C {lab_pin.sym} 1000 1860 0 0 {name=l152 lab=vdd}
+T {clock, 1 fin as the keeper, next to xb against charge sharing} 940 1905 0 0 0.2 0.2 {}
+C {nfet.sym} 1240 1860 0 0 {name=NKB5 nfin=1}
+C {lab_pin.sym} 1260 1830 0 0 {name=l153 lab=xb}
+C {lab_pin.sym} 1220 1860 0 0 {name=l154 lab=ckb}
+C {lab_pin.sym} 1260 1890 0 0 {name=l155 lab=kbn}
+C {lab_pin.sym} 1260 1860 0 0 {name=l156 lab=vss}
+T {clock, as NKB4} 1200 1905 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 1860 0 0 {name=NKB6 nfin=1}
+C {lab_pin.sym} 1520 1830 0 0 {name=l157 lab=kbn}
+C {lab_pin.sym} 1480 1860 0 0 {name=l158 lab=kb}
+C {lab_pin.sym} 1520 1890 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 1520 1860 0 0 {name=l160 lab=vss}
+T {1 fin: as NKB3} 1460 1905 0 0 0.2 0.2 {}
+T {WIRE LOADS} 140 2090 0 0 0.3 0.3 {}
+C {wload.sym} 200 2160 0 0 {name=CW1}
+C {lab_pin.sym} 200 2140 0 0 {name=l161 lab=an}
+C {wload.sym} 320 2160 0 0 {name=CW2}
+C {lab_pin.sym} 320 2140 0 0 {name=l162 lab=ap}
+C {wload.sym} 440 2160 0 0 {name=CW3}
+C {lab_pin.sym} 440 2140 0 0 {name=l163 lab=bn}
+C {wload.sym} 560 2160 0 0 {name=CW4}
+C {lab_pin.sym} 560 2140 0 0 {name=l164 lab=bp}
+C {wload.sym} 680 2160 0 0 {name=CW5}
+C {lab_pin.sym} 680 2140 0 0 {name=l165 lab=ka}
+C {wload.sym} 800 2160 0 0 {name=CW6}
+C {lab_pin.sym} 800 2140 0 0 {name=l166 lab=kan}
+C {wload.sym} 920 2160 0 0 {name=CW7}
+C {lab_pin.sym} 920 2140 0 0 {name=l167 lab=kap}
+C {wload.sym} 1040 2160 0 0 {name=CW8}
+C {lab_pin.sym} 1040 2140 0 0 {name=l168 lab=kb}
+C {wload.sym} 1160 2160 0 0 {name=CW9}
+C {lab_pin.sym} 1160 2140 0 0 {name=l169 lab=kbn}
+C {wload.sym} 1280 2160 0 0 {name=CW10}
+C {lab_pin.sym} 1280 2140 0 0 {name=l170 lab=kbp}
+C {wload.sym} 1400 2160 0 0 {name=CW11}
+C {lab_pin.sym} 1400 2140 0 0 {name=l171 lab=ky}
+C {wload.sym} 1520 2160 0 0 {name=CW12}
+C {lab_pin.sym} 1520 2140 0 0 {name=l172 lab=kyn}
+C {wload.sym} 200 2280 0 0 {name=CW13}
+C {lab_pin.sym} 200 2260 0 0 {name=l173 lab=kyp}
+C {wload.sym} 320 2280 0 0 {name=CW14}
+C {lab_pin.sym} 320 2260 0 0 {name=l174 lab=m}
+C {wload.sym} 440 2280 0 0 {name=CW15}
+C {lab_pin.sym} 440 2260 0 0 {name=l175 lab=mb}
+C {wload.sym} 560 2280 0 0 {name=CW16}
+C {lab_pin.sym} 560 2260 0 0 {name=l176 lab=sn}
+C {wload.sym} 680 2280 0 0 {name=CW17}
+C {lab_pin.sym} 680 2260 0 0 {name=l177 lab=sp}
+C {wload.sym} 800 2280 0 0 {name=CW18}
+C {lab_pin.sym} 800 2260 0 0 {name=l178 lab=tn}
+C {wload.sym} 920 2280 0 0 {name=CW19}
+C {lab_pin.sym} 920 2260 0 0 {name=l179 lab=tp}
+C {wload.sym} 1040 2280 0 0 {name=CW20}
+C {lab_pin.sym} 1040 2260 0 0 {name=l180 lab=xa}
+C {wload.sym} 1160 2280 0 0 {name=CW21}
+C {lab_pin.sym} 1160 2260 0 0 {name=l181 lab=xb}
+C {wload.sym} 1280 2280 0 0 {name=CW22}
+C {lab_pin.sym} 1280 2260 0 0 {name=l182 lab=yb}

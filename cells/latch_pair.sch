@@ -23,7 +23,7 @@ C {lab_pin.sym} 480 70 0 0 {name=l5 lab=xm}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=mp}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vdd}
-T {clock, leaves xm as a dynamic C2MOS node for 62.5 ps} 420 145 0 0 0.2 0.2 {}
+T {clock, xm then held by its keeper} 420 145 0 0 0.2 0.2 {}
 C {nfet.sym} 720 100 0 0 {name=NM3 nfin=1}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=xm}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=ckb}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 480 290 0 0 {name=l21 lab=xs}
 C {lab_pin.sym} 440 320 0 0 {name=l22 lab=ckb}
 C {lab_pin.sym} 480 350 0 0 {name=l23 lab=lp}
 C {lab_pin.sym} 480 320 0 0 {name=l24 lab=vdd}
-T {clock, leaves xs as a dynamic C2MOS node for 62.5 ps} 420 365 0 0 0.2 0.2 {}
+T {clock, xs then held by its keeper} 420 365 0 0 0.2 0.2 {}
 C {nfet.sym} 720 320 0 0 {name=NL3 nfin=1}
 C {lab_pin.sym} 740 290 0 0 {name=l25 lab=xs}
 C {lab_pin.sym} 700 320 0 0 {name=l26 lab=ck}
@@ -90,43 +90,104 @@ C {lab_pin.sym} 1220 540 0 0 {name=l48 lab=qb}
 C {lab_pin.sym} 1260 570 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1260 540 0 0 {name=l50 lab=vss}
 T {2 fin: as NV1} 1200 585 0 0 0.2 0.2 {}
-T {BLEED RESISTORS} 140 670 0 0 0.3 0.3 {}
-C {res.sym} 200 760 0 0 {name=R1 r=100meg}
-C {lab_pin.sym} 200 730 0 0 {name=l51 lab=ln}
-C {lab_pin.sym} 200 790 0 0 {name=l52 lab=vss}
-T {DC path for the operating point at every node that can float. A held level droops about 2 mV in 62.5 ps.} 215 750 0 0 0.2 0.2 {}
-C {res.sym} 460 760 0 0 {name=R2 r=100meg}
-C {lab_pin.sym} 460 730 0 0 {name=l53 lab=lp}
-C {lab_pin.sym} 460 790 0 0 {name=l54 lab=vss}
-T {as R1} 475 750 0 0 0.2 0.2 {}
-C {res.sym} 720 760 0 0 {name=R3 r=100meg}
-C {lab_pin.sym} 720 730 0 0 {name=l55 lab=mn}
-C {lab_pin.sym} 720 790 0 0 {name=l56 lab=vss}
-T {as R1} 735 750 0 0 0.2 0.2 {}
-C {res.sym} 980 760 0 0 {name=R4 r=100meg}
-C {lab_pin.sym} 980 730 0 0 {name=l57 lab=mp}
-C {lab_pin.sym} 980 790 0 0 {name=l58 lab=vss}
-T {as R1} 995 750 0 0 0.2 0.2 {}
-C {res.sym} 1240 760 0 0 {name=R5 r=100meg}
-C {lab_pin.sym} 1240 730 0 0 {name=l59 lab=xm}
-C {lab_pin.sym} 1240 790 0 0 {name=l60 lab=vss}
-T {as R1} 1255 750 0 0 0.2 0.2 {}
-C {res.sym} 1500 760 0 0 {name=R6 r=100meg}
-C {lab_pin.sym} 1500 730 0 0 {name=l61 lab=xs}
-C {lab_pin.sym} 1500 790 0 0 {name=l62 lab=vss}
-T {as R1} 1515 750 0 0 0.2 0.2 {}
-T {WIRE LOADS} 140 1190 0 0 0.3 0.3 {}
-C {wload.sym} 200 1260 0 0 {name=CW1}
-C {lab_pin.sym} 200 1240 0 0 {name=l63 lab=ln}
-C {wload.sym} 320 1260 0 0 {name=CW2}
-C {lab_pin.sym} 320 1240 0 0 {name=l64 lab=lp}
-C {wload.sym} 440 1260 0 0 {name=CW3}
-C {lab_pin.sym} 440 1240 0 0 {name=l65 lab=mn}
-C {wload.sym} 560 1260 0 0 {name=CW4}
-C {lab_pin.sym} 560 1240 0 0 {name=l66 lab=mp}
-C {wload.sym} 680 1260 0 0 {name=CW5}
-C {lab_pin.sym} 680 1240 0 0 {name=l67 lab=qb}
-C {wload.sym} 800 1260 0 0 {name=CW6}
-C {lab_pin.sym} 800 1240 0 0 {name=l68 lab=xm}
-C {wload.sym} 920 1260 0 0 {name=CW7}
-C {lab_pin.sym} 920 1240 0 0 {name=l69 lab=xs}
+T {KEEPERS} 140 670 0 0 0.3 0.3 {}
+T {A keeper is off while its latch is open, so a write never fights it.} 140 700 0 0 0.2 0.2 {}
+C {pfet.sym} 200 760 0 0 {name=NKM1 nfin=1}
+C {lab_pin.sym} 220 730 0 0 {name=l51 lab=km}
+C {lab_pin.sym} 180 760 0 0 {name=l52 lab=xm}
+C {lab_pin.sym} 220 790 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 220 760 0 0 {name=l54 lab=vdd}
+T {1 fin: smallest load on xm} 160 805 0 0 0.2 0.2 {}
+C {nfet.sym} 460 760 0 0 {name=NKM2 nfin=1}
+C {lab_pin.sym} 480 730 0 0 {name=l55 lab=km}
+C {lab_pin.sym} 440 760 0 0 {name=l56 lab=xm}
+C {lab_pin.sym} 480 790 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 480 760 0 0 {name=l58 lab=vss}
+T {1 fin: as NKM1} 420 805 0 0 0.2 0.2 {}
+C {pfet.sym} 720 760 0 0 {name=NKM3 nfin=1}
+C {lab_pin.sym} 740 730 0 0 {name=l59 lab=kmp}
+C {lab_pin.sym} 700 760 0 0 {name=l60 lab=km}
+C {lab_pin.sym} 740 790 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 740 760 0 0 {name=l62 lab=vdd}
+T {1 fin: holds against leakage only, enabled while ck is high} 680 805 0 0 0.2 0.2 {}
+C {pfet.sym} 980 760 0 0 {name=NKM4 nfin=1}
+C {lab_pin.sym} 1000 730 0 0 {name=l63 lab=xm}
+C {lab_pin.sym} 960 760 0 0 {name=l64 lab=ckb}
+C {lab_pin.sym} 1000 790 0 0 {name=l65 lab=kmp}
+C {lab_pin.sym} 1000 760 0 0 {name=l66 lab=vdd}
+T {clock, 1 fin as the keeper, next to xm against charge sharing} 940 805 0 0 0.2 0.2 {}
+C {nfet.sym} 1240 760 0 0 {name=NKM5 nfin=1}
+C {lab_pin.sym} 1260 730 0 0 {name=l67 lab=xm}
+C {lab_pin.sym} 1220 760 0 0 {name=l68 lab=ck}
+C {lab_pin.sym} 1260 790 0 0 {name=l69 lab=kmn}
+C {lab_pin.sym} 1260 760 0 0 {name=l70 lab=vss}
+T {clock, as NKM4} 1200 805 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 760 0 0 {name=NKM6 nfin=1}
+C {lab_pin.sym} 1520 730 0 0 {name=l71 lab=kmn}
+C {lab_pin.sym} 1480 760 0 0 {name=l72 lab=km}
+C {lab_pin.sym} 1520 790 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 1520 760 0 0 {name=l74 lab=vss}
+T {1 fin: as NKM3} 1460 805 0 0 0.2 0.2 {}
+C {pfet.sym} 200 980 0 0 {name=NKS1 nfin=1}
+C {lab_pin.sym} 220 950 0 0 {name=l75 lab=ks}
+C {lab_pin.sym} 180 980 0 0 {name=l76 lab=xs}
+C {lab_pin.sym} 220 1010 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 220 980 0 0 {name=l78 lab=vdd}
+T {1 fin: smallest load on xs} 160 1025 0 0 0.2 0.2 {}
+C {nfet.sym} 460 980 0 0 {name=NKS2 nfin=1}
+C {lab_pin.sym} 480 950 0 0 {name=l79 lab=ks}
+C {lab_pin.sym} 440 980 0 0 {name=l80 lab=xs}
+C {lab_pin.sym} 480 1010 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 480 980 0 0 {name=l82 lab=vss}
+T {1 fin: as NKS1} 420 1025 0 0 0.2 0.2 {}
+C {pfet.sym} 720 980 0 0 {name=NKS3 nfin=1}
+C {lab_pin.sym} 740 950 0 0 {name=l83 lab=ksp}
+C {lab_pin.sym} 700 980 0 0 {name=l84 lab=ks}
+C {lab_pin.sym} 740 1010 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 740 980 0 0 {name=l86 lab=vdd}
+T {1 fin: holds against leakage only, enabled while ck is low} 680 1025 0 0 0.2 0.2 {}
+C {pfet.sym} 980 980 0 0 {name=NKS4 nfin=1}
+C {lab_pin.sym} 1000 950 0 0 {name=l87 lab=xs}
+C {lab_pin.sym} 960 980 0 0 {name=l88 lab=ck}
+C {lab_pin.sym} 1000 1010 0 0 {name=l89 lab=ksp}
+C {lab_pin.sym} 1000 980 0 0 {name=l90 lab=vdd}
+T {clock, 1 fin as the keeper, next to xs against charge sharing} 940 1025 0 0 0.2 0.2 {}
+C {nfet.sym} 1240 980 0 0 {name=NKS5 nfin=1}
+C {lab_pin.sym} 1260 950 0 0 {name=l91 lab=xs}
+C {lab_pin.sym} 1220 980 0 0 {name=l92 lab=ckb}
+C {lab_pin.sym} 1260 1010 0 0 {name=l93 lab=ksn}
+C {lab_pin.sym} 1260 980 0 0 {name=l94 lab=vss}
+T {clock, as NKS4} 1200 1025 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 980 0 0 {name=NKS6 nfin=1}
+C {lab_pin.sym} 1520 950 0 0 {name=l95 lab=ksn}
+C {lab_pin.sym} 1480 980 0 0 {name=l96 lab=ks}
+C {lab_pin.sym} 1520 1010 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 1520 980 0 0 {name=l98 lab=vss}
+T {1 fin: as NKS3} 1460 1025 0 0 0.2 0.2 {}
+T {WIRE LOADS} 140 1210 0 0 0.3 0.3 {}
+C {wload.sym} 200 1280 0 0 {name=CW1}
+C {lab_pin.sym} 200 1260 0 0 {name=l99 lab=km}
+C {wload.sym} 320 1280 0 0 {name=CW2}
+C {lab_pin.sym} 320 1260 0 0 {name=l100 lab=kmn}
+C {wload.sym} 440 1280 0 0 {name=CW3}
+C {lab_pin.sym} 440 1260 0 0 {name=l101 lab=kmp}
+C {wload.sym} 560 1280 0 0 {name=CW4}
+C {lab_pin.sym} 560 1260 0 0 {name=l102 lab=ks}
+C {wload.sym} 680 1280 0 0 {name=CW5}
+C {lab_pin.sym} 680 1260 0 0 {name=l103 lab=ksn}
+C {wload.sym} 800 1280 0 0 {name=CW6}
+C {lab_pin.sym} 800 1260 0 0 {name=l104 lab=ksp}
+C {wload.sym} 920 1280 0 0 {name=CW7}
+C {lab_pin.sym} 920 1260 0 0 {name=l105 lab=ln}
+C {wload.sym} 1040 1280 0 0 {name=CW8}
+C {lab_pin.sym} 1040 1260 0 0 {name=l106 lab=lp}
+C {wload.sym} 1160 1280 0 0 {name=CW9}
+C {lab_pin.sym} 1160 1260 0 0 {name=l107 lab=mn}
+C {wload.sym} 1280 1280 0 0 {name=CW10}
+C {lab_pin.sym} 1280 1260 0 0 {name=l108 lab=mp}
+C {wload.sym} 1400 1280 0 0 {name=CW11}
+C {lab_pin.sym} 1400 1260 0 0 {name=l109 lab=qb}
+C {wload.sym} 1520 1280 0 0 {name=CW12}
+C {lab_pin.sym} 1520 1260 0 0 {name=l110 lab=xm}
+C {wload.sym} 200 1400 0 0 {name=CW13}
+C {lab_pin.sym} 200 1380 0 0 {name=l111 lab=xs}

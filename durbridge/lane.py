@@ -49,7 +49,8 @@ class Plan:
     latency: float = 3.5e-9
     channel_delay: float = 1.43e-9
     pulse_span: float = 1.43e-9
-    restart_delay: float = 1.5e-9   # from the host's last write to the restart at the slice pins
+    restart_latency: float = 1.7e-9  # from the host's last write to the restart at the slice pins
+    restart_delay: float = 2.5e-9   # the latest that restart may reach the pins
     injected: float = 6e-12         # UI mismatch on the 8 GHz bench clock
     clock_edge: float = 12e-12
     source_ohms: float = 50.0
@@ -61,7 +62,7 @@ class Plan:
         written = self.expected_write + (self.enable_cycle_time if self.cycle_enable else 0.0)
         # the last bias event is the POST write, or the enable that comes back with the restart
         event = written if self.cycle_enable else self.expected_bias_event
-        opens = max(event + self.settle, written + self.restart_delay) + self.latency
+        opens = max(event + self.settle, written + self.restart_latency) + self.latency
         return max(self.bringup, opens) + (self.bits + 3) * UI
 
 
@@ -279,12 +280,21 @@ def analyse(data, plan, vdd, cpu_seconds):
     if moving.size == 0:
         raise measure.MeasureError("no data left the logic")
     data_start = float(sent_times[moving[0]])
-    late = breaks[sent_times[breaks] > done + plan.restart_delay]
+    # A restart breaks the recurrence at most PRBS_ORDER times, from the first restarted bit.
+    after = breaks[sent_times[breaks] > done]
+    if after.size:
+        restart = float(sent_times[after[0]])
+        if restart > done + plan.restart_delay:
+            raise measure.MeasureError(
+                f"the pattern at the slice pins breaks at {restart * 1e9:.2f} ns, "
+                f"{(restart - done) * 1e9:.2f} ns after the last write")
+        late = after[after >= after[0] + PRBS_ORDER]
+    else:
+        restart, late = done, after
     if late.size:
         raise measure.MeasureError(
             f"the pattern at the slice pins breaks {late.size} times after the restart, "
             f"first at {sent_times[late[0]] * 1e9:.2f} ns")
-    restart = float(sent_times[breaks[-1]]) if breaks.size else done
 
     # WINDOW
     events = [data_start] + ([bias_event] if bias_event is not None else [])

@@ -4,6 +4,13 @@ from dataclasses import dataclass, field
 WIRE_LOAD = "{0.15f*cfac*wfac}"
 MODELS = {"nmos_lvt", "pmos_lvt"}
 AUTO_NET = re.compile(r"^net\d+$")
+MAX_OHMS = 1e6  # a leaf resistor must be under this at rfac = 1
+
+# SPICE NUMBERS
+# ngspice reads "m" as milli, so "meg" must be tried before it.
+SCALES = [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+          ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)]
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$", re.IGNORECASE)
 
 
 @dataclass
@@ -44,6 +51,27 @@ def read_subckts(text):
     return subckts
 
 
+def spice_number(text):
+    """A SPICE number such as 4.7k, 10meg, 1e8 or 2.2uF, as a float; letters after the
+    scale are a unit and are ignored, as ngspice does."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    number, tail = float(found.group(1)), found.group(2).lower()
+    for suffix, scale in SCALES:
+        if tail.startswith(suffix):
+            return number * scale
+    return number
+
+
+def resistance(value):
+    """Ohms of a leaf resistor's value, {rfac* 10k } or a bare number, at rfac = 1."""
+    factors = [f for f in _strip_braces(value).replace(" ", "").split("*") if f.lower() != "rfac"]
+    if len(factors) != 1:
+        raise ValueError(f"not a resistor value: {value!r}")
+    return spice_number(factors[0])
+
+
 def _value(words):
     """Element value: the rest of the line, braces kept."""
     return " ".join(words[3:])
@@ -81,6 +109,14 @@ def check_leaf(sub):
             factor = "rfac" if kind == "R" else "cfac"
             if factor not in value:
                 problems.append(f"{name}: value {value} does not scale with {factor}")
+            if kind == "R":
+                try:
+                    ohms = resistance(value)
+                except ValueError:
+                    problems.append(f"{name}: resistance {value} can't be read")
+                    continue
+                if ohms >= MAX_OHMS:
+                    problems.append(f"{name}: {ohms:g} ohm is 1 Mohm or more, which can't be built")
         else:
             problems.append(f"{name}: element kind {kind} is not allowed in a leaf cell")
     problems += _check_loads(sub, nets, loads)

@@ -114,7 +114,13 @@ def test_extra_clock_edge_taken_by_the_logic_fails():
 
 def test_pattern_break_after_the_restart_fails():
     plan, data = synthetic_run(extra_break=8 * 40 + 3)
-    with pytest.raises(MeasureError, match="breaks"):
+    with pytest.raises(MeasureError, match="breaks 3 times"):
+        lane.analyse(data, plan, VDD, 100.0)
+
+
+def test_restart_that_reaches_the_pins_late_fails():
+    plan, data = synthetic_run(restart_at=15.6e-9)
+    with pytest.raises(MeasureError, match="after the last write"):
         lane.analyse(data, plan, VDD, 100.0)
 
 

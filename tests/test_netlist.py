@@ -46,6 +46,61 @@ def test_each_rule_break_is_found(old, new, words):
     assert any(words in p for p in problems), problems
 
 
+# RESISTORS OF 1 MOHM OR MORE
+
+@pytest.mark.parametrize("text, ohms", [
+    ("10meg", 10e6),
+    ("10Meg", 10e6),
+    ("2g", 2e9),
+    ("4.7k", 4700.0),
+    ("42.5", 42.5),
+    ("1e8", 1e8),
+    ("2.5E-3", 2.5e-3),
+    ("10M", 10e-3),
+    (".5kohm", 500.0),
+])
+def test_spice_number(text, ohms):
+    assert netlist.spice_number(text) == pytest.approx(ohms, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "meg", "1..2", "1.2.3", "k10", "1 k"])
+def test_garbled_number_fails(text):
+    with pytest.raises(ValueError):
+        netlist.spice_number(text)
+
+
+@pytest.mark.parametrize("value, passes", [
+    ("999.9k", True),
+    ("1000k", False),
+    ("0.999meg", True),
+    ("1meg", False),
+    ("100meg", False),
+    ("0.001g", False),
+    ("0.000999g", True),
+    ("999999", True),
+    ("1000000", False),
+    ("9.99e5", True),
+    ("1e6", False),
+    ("1e+08", False),
+    ("10M", True),
+])
+def test_resistor_bound(value, passes):
+    problems = leaf(GOOD.replace("{rfac* 42.5 }", f"{{rfac* {value} }}", 1))
+    assert (not any("1 Mohm" in p for p in problems)) == passes, problems
+    assert all("rfac" not in p for p in problems)
+
+
+def test_bare_large_resistor_fails_twice():
+    problems = leaf(GOOD.replace("{rfac* 42.5 }", "100meg", 1))
+    assert any("1 Mohm" in p for p in problems) and any("rfac" in p for p in problems)
+
+
+@pytest.mark.parametrize("value", ["{rfac* big }", "{rfac*rfac}", "{rfac* 1k * 2 }"])
+def test_unreadable_resistor_fails(value):
+    problems = leaf(GOOD.replace("{rfac* 42.5 }", value, 1))
+    assert any("can't be read" in p for p in problems), problems
+
+
 def test_unterminated_subckt_fails():
     with pytest.raises(ValueError):
         netlist.read_subckts(".subckt a x\nN1 x x x x nmos_lvt l=20n nfin=1\n")
