@@ -1,0 +1,406 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from durbridge import lane, measure, netlist, spice
+from durbridge.codes import CodeError, levels as code_levels, sources as code_sources
+
+ROOT = lane.ROOT
+SLICE = "spice/txslice.sp"
+UI = lane.UI
+PERIOD = 2 * UI
+CLK2_PERIOD = 8 * UI
+CLOCK_START = 100e-12             # first edge of the lane's bench clocks
+
+# pattern name -> byte on d0..d7, d0 first on the line
+PATTERNS = {"1010": 0x55, "0101": 0xAA}
+
+CLOCKS = ["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n"]
+DATA = [f"d{i}" for i in range(8)]
+BENCH_NETS = {*CLOCKS, *DATA, "iref", "vdd"}
+OUTPUTS = {"clk2out", "decision", "txp", "txn"}
+# detector controls, held low, as the detector is not run here
+IDLE = {"swap": 0, "strobe": 0}
+
+# node -> (saved vectors, sign on 1010); the sign is +1 where the node is high in the even
+# UI, which is the UI in which the main mux passes its first input. The post mux passes
+# the odd bit in that UI. The clock keeps its sign on both patterns.
+PROBES = {
+    "ck8": (["v(xslice.ck8)"], 1),
+    "dmain": (["v(xslice.dmain)"], 1),
+    "dpost": (["v(xslice.dpost)"], -1),
+    "pad": (["v(txp)", "v(txn)"], 1),
+}
+CLOCK_PROBES = {"ck8"}
+FIGURE_NODES = ["ck8", "dmain", "dpost"]
+SOURCE = "v(clk8p_src)"
+
+
+# The operating point is reached in two steps. The corner's own header at 25 C is solved by
+# source stepping, and its node voltages are the nodesets from which Newton starts at the
+# corner (0.4 s at ss_cold). Gmin stepping never converged on the slice and cost minutes,
+# and source stepping alone failed at ss_cold. A zero optran time leaves out the
+# pseudo-transient, which took up to 175 s to fail and, where it converged, left the hold
+# caps of the bias lines far from their DC levels.
+WARM_START = "optran 0 0 1 0 0 0"
+FROM_NODESETS = "optran 1 0 1 0 0 0"
+PSEUDO_TRANSIENT = "Transient op started"
+
+
+class PadTermError(RuntimeError):
+    """The pad term could not be built or measured."""
+
+
+# At tt the pad's mismatch held within 0.1 ps from 0.75 ns after the start and from 0.8 ns
+# after the switch of d, so each window opens 1 ns after its event.
+@dataclass
+class Plan:
+    settle: float = 1.0e-9          # start of the 1010 window
+    window: float = 8 * PERIOD      # measured length of each pattern
+    latency: float = 1.0e-9         # from the switch of d to the 0101 window
+    injected: float = 6e-12
+    clock_edge: float = 12e-12
+    source_ohms: float = 50.0
+    step: float = 1.25e-12
+
+    @property
+    def switch(self):
+        """The first bench clk2 rise after the 1010 window; the first stage takes d half a
+        period later."""
+        cycles = math.ceil((self.settle + self.window - CLOCK_START) / CLK2_PERIOD)
+        return CLOCK_START + cycles * CLK2_PERIOD
+
+    @property
+    def windows(self):
+        second = self.switch + self.latency
+        return {"1010": (self.settle, self.settle + self.window),
+                "0101": (second, second + self.window)}
+
+    @property
+    def stop(self):
+        return self.windows["0101"][1] + UI
+
+
+@dataclass
+class Line:
+    slope: float                    # s per code
+    offset: float                   # s at code 0
+
+    def at(self, code):
+        return self.offset + self.slope * code
+
+    @property
+    def zero(self):
+        if self.slope == 0:
+            raise PadTermError("the mismatch does not move with the code")
+        return -self.offset / self.slope
+
+
+@dataclass
+class Result:
+    post_code: int
+    codes: tuple
+    mismatch: dict                  # node -> pattern -> code -> s, even UI less odd UI
+    lines: dict                     # "1010", "0101", "midpoint" -> Line of the pad
+    pulse_width: Line               # half of 1010 less 0101 at the pad
+    injected: float
+    cpu: float
+
+    def predict(self, code):
+        """The pad's even/odd mismatch at a DCC code, s."""
+        return self.lines["midpoint"].at(code)
+
+    def figures(self):
+        out = {"post_code": self.post_code, "injected_ui_mismatch_ps": self.injected * 1e12}
+        for node in FIGURE_NODES:
+            for pattern, values in self.mismatch[node].items():
+                for code, value in values.items():
+                    out[f"{node}_{pattern}_dcc{code}_ps"] = value * 1e12
+        for name, line in self.lines.items():
+            for code in self.codes:
+                out[f"pad_{name}_dcc{code}_ps"] = line.at(code) * 1e12
+            out[f"pad_{name}_ps_per_code"] = line.slope * 1e12
+            out[f"pad_{name}_zero_code"] = line.zero
+        for code in self.codes:
+            out[f"pad_pulse_width_dcc{code}_ps"] = self.pulse_width.at(code) * 1e12
+        out["cpu_s"] = self.cpu
+        return out
+
+
+# SLICE INSTANCE
+
+def slice_ports(path=None):
+    path = Path(path or ROOT / SLICE)
+    if not path.is_file():
+        raise PadTermError(f"missing {path}")
+    subckts = netlist.read_subckts(path.read_text())
+    if "txslice" not in subckts:
+        raise PadTermError(f"{path} holds no txslice")
+    return subckts["txslice"].ports
+
+
+def slice_instance(ports, code_pins, vdd):
+    """Instance line, and sources for the ports that neither the bench nor the logic's
+    code outputs drive."""
+    missing = [pin for pin in code_pins if pin not in ports]
+    if missing:
+        raise PadTermError(f"txslice lacks the code pins {', '.join(missing)}")
+    held, nets = [], []
+    for port in ports:
+        if port == "vss":
+            nets.append("0")
+            continue
+        if port in IDLE and port not in code_pins:
+            held.append(f"vidle_{port} {port} 0 {vdd * IDLE[port]}")
+        elif port not in BENCH_NETS | OUTPUTS | set(code_pins):
+            raise PadTermError(f"txslice port {port} has no bench net")
+        nets.append(port)
+    return f"xslice {' '.join(nets)} txslice", held
+
+
+def missing_cells(cells_text, levels_text):
+    """Subcircuits that the levels instantiate and nobody defines."""
+    defined = set(netlist.read_subckts(cells_text)) | set(netlist.read_subckts(levels_text))
+    used = set()
+    for sub in netlist.read_subckts(levels_text).values():
+        for line in sub.lines:
+            if line[0] in "xX":
+                used.add([w for w in line.split() if "=" not in w][-1])
+    return sorted(used - defined)
+
+
+# DECK
+
+def data_sources(plan, vdd):
+    """d0..d7 behind the source resistance: 1010 until the switch, then 0101.
+
+    Every pin starts low, as the logic's outputs are in the lane. With 1010 on d the
+    operating point of the latches has several solutions and did not converge at tt.
+    """
+    first, second = PATTERNS["1010"], PATTERNS["0101"]
+    edge = plan.clock_edge
+    lines = []
+    for i, pin in enumerate(DATA):
+        before = vdd * ((first >> i) & 1)
+        after = vdd * ((second >> i) & 1)
+        lines.append(f"v{pin} {pin}_src 0 pwl(0 0 {CLOCK_START:.4e} 0 {CLOCK_START + edge:.4e} {before} "
+                     f"{plan.switch:.4e} {before} {plan.switch + edge:.4e} {after})")
+        lines.append(f"r{pin} {pin}_src {pin} {plan.source_ohms}")
+    return lines
+
+
+def saved():
+    names = [SOURCE]
+    for vectors, _ in PROBES.values():
+        names += vectors
+    return names
+
+
+def deck(plan, header, cells_text, levels_text, levels, ports, vdd, analysis="tran", nodesets=None):
+    instance, held = slice_instance(ports, list(levels), vdd)
+    parts = [f".include {ROOT / part}" for part in lane.PARTS]
+    body = [
+        "* durbridge pad term: slice from the bench clocks to the pads on the channel",
+        f".include {header}",
+        cells_text,
+        levels_text,
+        *parts,
+        f"vdd vdd 0 {vdd}",
+        "iref 0 iref 50u",
+        "riref iref 0 1meg",
+        *lane.clock_sources(plan, vdd),
+        *data_sources(plan, vdd),
+        *code_sources(levels, high=f"{vdd}"),
+        *held,
+        instance,
+        "xchannel txp txn rxp rxn channel",
+        "xreceiver rxp rxn rxload",
+        *[f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items()],
+        ".options num_threads=1 klu reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        ".control",
+        FROM_NODESETS if nodesets else WARM_START,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *(["op", "print all > start.txt"] if analysis == "op" else [
+            f"save {' '.join(saved())}",
+            f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}",
+            f"wrdata padterm.dat {' '.join(saved())}"]),
+        "rusage all",
+        f"echo {spice.END_MARK}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def warm_start(write, header, folder, candidates):
+    """Nodesets from the corner's header at 25 C, solved by source stepping with the first
+    code levels of candidates that converge. write(header, analysis, nodesets, levels) gives
+    the deck. Returns the nodesets and the CPU seconds spent."""
+    folder = Path(folder)
+    warm = folder / "header_warm.spice"
+    warm.write_text(lane.warm_header(Path(header).read_text()))
+    spent, failures = 0.0, []
+    for index, levels in enumerate(candidates):
+        path = folder / f"padterm_warm{index}.sp"
+        path.write_text(write(warm, "op", None, levels))
+        try:
+            log, cpu = spice.run(path, folder)
+            spent += cpu
+            _refuse_pseudo_transient(log, path)
+            return spice.read_operating_point(folder / "start.txt"), spent
+        except spice.SimulationError as error:
+            spent += getattr(error, "cpu", 0.0)
+            failures.append(f"{path.name}: {error}")
+    raise spice.SimulationError("no operating point at 25 C: " + "; ".join(failures))
+
+
+def _refuse_pseudo_transient(log, deck_path):
+    if PSEUDO_TRANSIENT in log:
+        raise spice.SimulationError(f"{deck_path.name}: the operating point came from the pseudo-transient")
+
+
+# MEASUREMENT
+
+def pattern_mismatch(t, v, level, sign, start, stop):
+    """Even UI less odd UI of a node carrying an alternating pattern, s. sign is +1 where
+    the node is high in the even UI."""
+    if sign not in (1, -1):
+        raise ValueError(f"sign {sign} is neither +1 nor -1")
+    rises = measure.crossings(t, v, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 4:
+        raise measure.MeasureError("fewer than four periods in the window")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.2):
+        raise measure.MeasureError("the pattern does not alternate at one period in the window")
+    return sign * measure.duty_mismatch(t, v, level, start, stop)
+
+
+def phase(t, v, level, start, stop, period):
+    """Mean time of the rising crossings modulo the period, s."""
+    rises = measure.crossings(t, v, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size == 0:
+        raise measure.MeasureError("no rising crossing in the window")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * rises / period)))
+    return angle / (2 * np.pi) * period % period
+
+
+def check_shift(t, v, level, windows, period=PERIOD):
+    """The second pattern must lie one UI from the first, or the switch did not reach the node."""
+    first = phase(t, v, level, *windows["1010"], period)
+    second = phase(t, v, level, *windows["0101"], period)
+    moved = (second - first) % period
+    if abs(moved - period / 2) > period / 4:
+        raise measure.MeasureError(
+            f"the pattern moved by {moved * 1e12:.1f} ps, not one UI, at the switch")
+
+
+def node_wave(data, node):
+    vectors, _ = PROBES[node]
+    columns = [data.get(name.lower()) for name in vectors]
+    if any(c is None for c in columns):
+        raise measure.MeasureError(f"{node} was not written")
+    return columns[0] - columns[1] if len(columns) == 2 else columns[0]
+
+
+def analyse(data, plan, vdd):
+    """node -> pattern -> mismatch, and the injected mismatch of the bench clock."""
+    t = data["time"]
+    windows = plan.windows
+    if t[-1] < windows["0101"][1]:
+        raise measure.MeasureError("the record ends before the 0101 window")
+    out = {}
+    for node, (vectors, sign) in PROBES.items():
+        v = node_wave(data, node)
+        level = 0.0 if len(vectors) == 2 else vdd / 2
+        if node not in CLOCK_PROBES:
+            check_shift(t, v, level, windows)
+        out[node] = {}
+        for pattern, (start, stop) in windows.items():
+            flip = 1 if node in CLOCK_PROBES or pattern == "1010" else -1
+            out[node][pattern] = pattern_mismatch(t, v, level, sign * flip, start, stop)
+    injected = measure.duty_mismatch(t, data[SOURCE.lower()], vdd / 2, windows["1010"][0])
+    return out, injected
+
+
+def line_through(points):
+    """Straight line through two (code, value) points."""
+    if len(points) != 2:
+        raise PadTermError(f"a line needs two codes, not {len(points)}")
+    (a, va), (b, vb) = sorted(points.items())
+    if a == b:
+        raise PadTermError("the two codes are equal")
+    slope = (vb - va) / (b - a)
+    return Line(slope, va - slope * a)
+
+
+def pad_lines(pad):
+    """Lines of the pad's mismatch against code from {pattern: {code: s}}."""
+    for pattern in PATTERNS:
+        if pattern not in pad:
+            raise PadTermError(f"no {pattern} figures at the pad")
+    if set(pad["1010"]) != set(pad["0101"]):
+        raise PadTermError("the two patterns were run at different codes")
+    lines = {pattern: line_through(pad[pattern]) for pattern in PATTERNS}
+    one, other = lines["1010"], lines["0101"]
+    lines["midpoint"] = Line((one.slope + other.slope) / 2, (one.offset + other.offset) / 2)
+    pulse_width = Line((one.slope - other.slope) / 2, (one.offset - other.offset) / 2)
+    return lines, pulse_width
+
+
+# RUN
+
+def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None):
+    """The pad's UI mismatch against DCC code at one post code; one run a code."""
+    dcc_codes = tuple(int(c) for c in codes)
+    if len(set(dcc_codes)) != 2:
+        raise PadTermError(f"two different DCC codes are needed, not {codes}")
+    plan = plan or Plan()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for needed in [*lane.PARTS, *lane.LEVELS]:
+        if not (ROOT / needed).is_file():
+            raise PadTermError(f"missing {needed}; run make first")
+    ports = slice_ports()
+    cells_text, levels_text = lane.slice_netlist(netlist_path)
+    missing = missing_cells(cells_text, levels_text)
+    if missing:
+        raise PadTermError(f"the netlist lacks the cells {', '.join(missing)}")
+
+    try:
+        levels = {dcc: code_levels(post=post_code, dcc=dcc) for dcc in dcc_codes}
+        reset = code_levels()
+    except CodeError as error:
+        raise PadTermError(f"logic: {error}") from error
+
+    def write(head, analysis, nodesets, pins):
+        return deck(plan, head, cells_text, levels_text, pins, ports, vdd, analysis, nodesets)
+
+    # Source stepping fails at some codes and not at others, so the levels after reset are
+    # the last try.
+    nodesets, cpu = warm_start(write, header, folder, [*levels.values(), reset])
+
+    mismatch = {node: {pattern: {} for pattern in PATTERNS} for node in PROBES}
+    injected = []
+    for dcc in dcc_codes:
+        name = f"padterm_dcc{dcc}"
+        path = folder / f"{name}.sp"
+        path.write_text(write(header, "tran", nodesets, levels[dcc]))
+        log, seconds = spice.run(path, folder)
+        _refuse_pseudo_transient(log, path)
+        cpu += seconds
+        (folder / "padterm.dat").replace(folder / f"{name}.dat")
+        data = spice.read_table(folder / f"{name}.dat", saved())
+        figures, source = analyse(data, plan, vdd)
+        injected.append(source)
+        for node, patterns in figures.items():
+            for pattern, value in patterns.items():
+                mismatch[node][pattern][dcc] = value
+
+    lines, pulse_width = pad_lines(mismatch["pad"])
+    return Result(post_code, dcc_codes, mismatch, lines, pulse_width, float(np.mean(injected)), cpu)
+

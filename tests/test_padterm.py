@@ -1,0 +1,319 @@
+import numpy as np
+import pytest
+
+from durbridge import measure, padterm
+from durbridge.measure import MeasureError
+from durbridge.padterm import PadTermError
+from waveforms import nrz
+
+UI = padterm.UI
+VDD = 0.7
+
+
+def alternating(first, count, skew=0.0, rise=0.0, fall=0.0, switch=None, start=0.0, step=0.25e-12):
+    """Bits alternating from first, with even UIs longer than odd ones by skew, rising edges
+    late by rise and falling edges late by fall. From bit switch on, the pattern is one UI
+    later, so the bit before it repeats."""
+    bits = np.array([(first + k + (k >= switch if switch is not None else 0)) % 2 for k in range(count)])
+    offsets = np.where(np.arange(count) % 2 == 1, skew / 2, 0.0)
+    for k in range(1, count):
+        if bits[k] > bits[k - 1]:
+            offsets[k] += rise
+        elif bits[k] < bits[k - 1]:
+            offsets[k] += fall
+    return nrz(bits, UI, edge=10e-12, step=step, start=start, offsets=offsets)
+
+
+# ONE PATTERN
+
+@pytest.mark.parametrize("skew", [3e-12, -3e-12])
+def test_1010_with_a_known_skew_keeps_its_sign(skew):
+    t, v = alternating(1, 64, skew=skew)
+    got = padterm.pattern_mismatch(t, v, 0.0, 1, 4 * UI, 60 * UI)
+    assert got == pytest.approx(skew, abs=0.05e-12)
+
+
+def test_node_low_in_the_even_ui_reads_the_same_skew():
+    t, v = alternating(0, 64, skew=3e-12)
+    assert padterm.pattern_mismatch(t, v, 0.0, -1, 4 * UI, 60 * UI) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_late_falls_read_twice_on_1010():
+    t, v = alternating(1, 64, fall=1e-12)
+    assert padterm.pattern_mismatch(t, v, 0.0, 1, 4 * UI, 60 * UI) == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_0101_reverses_the_skew_and_keeps_the_pulse_width():
+    skew, fall = 3e-12, 1e-12
+    t, one = alternating(1, 64, skew=skew, fall=fall)
+    _, other = alternating(0, 64, skew=skew, fall=fall)
+    duty_one = measure.duty_mismatch(t, one, 0.0, 4 * UI, 60 * UI)
+    duty_other = measure.duty_mismatch(t, other, 0.0, 4 * UI, 60 * UI)
+    assert duty_one == pytest.approx(skew + 2 * fall, abs=0.05e-12)
+    assert duty_other == pytest.approx(-skew + 2 * fall, abs=0.05e-12)
+    even_one = padterm.pattern_mismatch(t, one, 0.0, 1, 4 * UI, 60 * UI)
+    even_other = padterm.pattern_mismatch(t, other, 0.0, -1, 4 * UI, 60 * UI)
+    assert (even_one + even_other) / 2 == pytest.approx(skew, abs=0.05e-12)
+    assert (even_one - even_other) / 2 == pytest.approx(2 * fall, abs=0.05e-12)
+
+
+def test_window_must_hold_one_alternating_pattern():
+    t, v = alternating(1, 64, switch=32)
+    with pytest.raises(MeasureError):
+        padterm.pattern_mismatch(t, v, 0.0, 1, 4 * UI, 60 * UI)
+
+
+@pytest.mark.parametrize("case", ["flat", "nan", "short"])
+def test_garbled_waveforms_fail(case):
+    t, v = alternating(1, 64)
+    if case == "flat":
+        v = np.full_like(t, 0.1)
+    elif case == "nan":
+        v = v.copy()
+        v[len(v) // 2] = np.nan
+    else:
+        t, v = t[:2], v[:2]
+    with pytest.raises(MeasureError):
+        padterm.pattern_mismatch(t, v, 0.0, 1, 4 * UI, 60 * UI)
+
+
+def test_sign_other_than_one_fails():
+    t, v = alternating(1, 64)
+    with pytest.raises(ValueError):
+        padterm.pattern_mismatch(t, v, 0.0, 2, 4 * UI, 60 * UI)
+
+
+# LINES AGAINST CODE
+
+def test_line_through_two_codes_in_either_order():
+    line = padterm.line_through({90: -2e-12, 108: 2.5e-12})
+    other = padterm.line_through({108: 2.5e-12, 90: -2e-12})
+    assert line.slope == pytest.approx(0.25e-12)
+    assert line.zero == pytest.approx(98.0)
+    assert (other.slope, other.offset) == pytest.approx((line.slope, line.offset))
+
+
+@pytest.mark.parametrize("points", [{90: 1e-12}, {90: 1e-12, 100: 2e-12, 108: 3e-12}])
+def test_line_needs_exactly_two_codes(points):
+    with pytest.raises(PadTermError):
+        padterm.line_through(points)
+
+
+def test_flat_line_has_no_zero():
+    with pytest.raises(PadTermError):
+        padterm.line_through({90: 1e-12, 108: 1e-12}).zero
+
+
+def test_pad_lines_split_skew_and_pulse_width():
+    # skew -2 ps at 90 and +2.5 ps at 108, pulse-width term -2.4 ps at both
+    pad = {"1010": {90: -4.4e-12, 108: 0.1e-12}, "0101": {90: 0.4e-12, 108: 4.9e-12}}
+    lines, pulse_width = padterm.pad_lines(pad)
+    assert lines["midpoint"].at(90) == pytest.approx(-2e-12)
+    assert lines["midpoint"].at(108) == pytest.approx(2.5e-12)
+    assert lines["midpoint"].zero == pytest.approx(98.0)
+    assert pulse_width.at(90) == pytest.approx(-2.4e-12)
+    assert pulse_width.slope == pytest.approx(0.0, abs=1e-20)
+    assert lines["1010"].zero > lines["midpoint"].zero > lines["0101"].zero
+
+
+@pytest.mark.parametrize("pad", [
+    {"1010": {90: 1e-12, 108: 2e-12}},
+    {"1010": {90: 1e-12, 108: 2e-12}, "0101": {90: 1e-12, 126: 2e-12}},
+])
+def test_pad_lines_need_both_patterns_at_the_same_codes(pad):
+    with pytest.raises(PadTermError):
+        padterm.pad_lines(pad)
+
+
+# WHOLE RECORD
+
+def _record(skew=2e-12, fall=0.0, late=0):
+    """Every probe as the deck writes it, with the data switched to 0101 from bit 40 on
+    (late moves the switch later at every node)."""
+    plan = padterm.Plan()
+    count = int(plan.stop / UI) + 2
+    switch = 40 + late
+    start = -UI / 2
+    t, main = alternating(1, count, skew, 0.0, fall, switch, start, step=0.5e-12)
+    _, post = alternating(0, count, skew, 0.0, fall, switch + 1, start, step=0.5e-12)
+    _, clock = alternating(1, count, 6e-12, start=start, step=0.5e-12)
+    amplitude = 0.2
+
+    def rail(v, sign=1):
+        return VDD / 2 + sign * v / amplitude * VDD / 2
+
+    data = {
+        "time": t,
+        "v(clk8p_src)": rail(clock),
+        "v(xslice.ck8)": rail(clock),
+        "v(xslice.dmain)": rail(main),
+        "v(xslice.dpost)": rail(post),
+        "v(txp)": main / 2,
+        "v(txn)": -main / 2,
+    }
+    if not late:
+        assert plan.windows["1010"][1] < switch * UI < plan.windows["0101"][0] - 2 * UI
+    return data, plan
+
+
+def test_record_reads_the_skew_at_every_node():
+    data, plan = _record(skew=2e-12)
+    figures, injected = padterm.analyse(data, plan, VDD)
+    assert injected == pytest.approx(6e-12, abs=0.05e-12)
+    for node in ["dmain", "dpost", "pad"]:
+        for pattern in padterm.PATTERNS:
+            assert figures[node][pattern] == pytest.approx(2e-12, abs=0.05e-12), (node, pattern)
+
+
+def test_record_keeps_the_pulse_width_apart():
+    data, plan = _record(skew=2e-12, fall=-1e-12)
+    figures, _ = padterm.analyse(data, plan, VDD)
+    assert figures["pad"]["1010"] == pytest.approx(0.0, abs=0.05e-12)
+    assert figures["pad"]["0101"] == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_record_without_the_switch_fails():
+    data, plan = _record(late=200)
+    with pytest.raises(MeasureError):
+        padterm.analyse(data, plan, VDD)
+
+
+def test_record_without_a_probe_fails():
+    data, plan = _record()
+    del data["v(xslice.dpost)"]
+    with pytest.raises(MeasureError):
+        padterm.analyse(data, plan, VDD)
+
+
+def test_record_that_ends_early_fails():
+    data, plan = _record()
+    keep = data["time"] < plan.windows["0101"][0] + 2 * UI
+    with pytest.raises(MeasureError):
+        padterm.analyse({name: column[keep] for name, column in data.items()}, plan, VDD)
+
+
+# SLICE INSTANCE
+
+def test_instance_follows_the_port_list():
+    ports = ["clk8p", "d0", "post0", "swap", "strobe", "decision", "txp", "vdd", "vss"]
+    line, held = padterm.slice_instance(ports, ["post0"], VDD)
+    assert line == "xslice clk8p d0 post0 swap strobe decision txp vdd 0 txslice"
+    assert held == ["vidle_swap swap 0 0.0", "vidle_strobe strobe 0 0.0"]
+
+
+def test_instance_takes_a_port_the_logic_drives_from_the_logic():
+    _, held = padterm.slice_instance(["swap", "txp", "vss"], ["swap"], VDD)
+    assert held == []
+
+
+@pytest.mark.parametrize("ports, pins", [
+    (["clk8p", "mystery", "vss"], []),
+    (["clk8p", "vss"], ["post0"]),
+])
+def test_instance_with_an_unknown_or_missing_port_fails(ports, pins):
+    with pytest.raises(PadTermError):
+        padterm.slice_instance(ports, pins, VDD)
+
+
+def test_ports_are_read_from_the_level(tmp_path):
+    level = tmp_path / "txslice.sp"
+    level.write_text(".subckt txslice clk8p d0\n+ swap txp vdd vss\nx1 a b c\n.ends txslice\n")
+    assert padterm.slice_ports(level) == ["clk8p", "d0", "swap", "txp", "vdd", "vss"]
+    level.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(PadTermError):
+        padterm.slice_ports(level)
+    with pytest.raises(PadTermError):
+        padterm.slice_ports(tmp_path / "none.sp")
+
+
+def test_missing_cells_are_named():
+    levels = ".subckt top a b\nx1 a b cella\nx2 a b cellb w=1\n.ends top\n"
+    cells = ".subckt cella a b\nR1 a b 1\n.ends cella\n"
+    assert padterm.missing_cells(cells, levels) == ["cellb"]
+
+
+def test_deck_switches_data_once_and_keeps_the_clock_mismatch():
+    plan = padterm.Plan()
+    lines = padterm.data_sources(plan, VDD)
+    d0 = next(line for line in lines if line.startswith("vd0 "))
+    d1 = next(line for line in lines if line.startswith("vd1 "))
+    assert f"{plan.switch:.4e} 0.7 {plan.switch + plan.clock_edge:.4e} 0.0" in d0
+    assert f"{plan.switch:.4e} 0.0 {plan.switch + plan.clock_edge:.4e} 0.7" in d1
+    assert plan.windows["1010"][1] <= plan.switch < plan.windows["0101"][0]
+    assert (plan.switch - padterm.CLOCK_START) % padterm.CLK2_PERIOD == pytest.approx(0, abs=1e-15)
+
+
+# RUN CONTROL
+
+def test_run_needs_two_different_codes(tmp_path):
+    with pytest.raises(PadTermError):
+        padterm.run("header.spice", "cells.spice", tmp_path, VDD, 15, codes=(90, 90))
+
+
+def test_operating_point_from_the_pseudo_transient_is_refused(tmp_path):
+    with pytest.raises(padterm.spice.SimulationError):
+        padterm._refuse_pseudo_transient("Note: Transient op started\n", tmp_path / "deck.sp")
+
+
+def _fake_ngspice(monkeypatch, logs):
+    runs = []
+
+    def run(path, folder):
+        runs.append(path.name)
+        log = logs[len(runs) - 1]
+        if "could not be simulated" in log:
+            error = padterm.spice.SimulationError("ngspice reported: error")
+            error.cpu, error.log = 1.0, log
+            raise error
+        (folder / "start.txt").write_text(f"vdd = 7.000000e-01\nxslice.dmain = {len(runs)}.0\n")
+        return log, 2.0
+
+    monkeypatch.setattr(padterm.spice, "run", run)
+    return runs
+
+
+def test_warm_start_takes_the_next_levels_when_one_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".include models\n.temp -40\n")
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    runs = _fake_ngspice(monkeypatch, [failed, "done\n"])
+    nodesets, cpu = padterm.warm_start(lambda *args: "deck\n", header, tmp_path, [{"a": 0}, {"a": 1}])
+    assert runs == ["padterm_warm0.sp", "padterm_warm1.sp"]
+    assert nodesets["xslice.dmain"] == 2.0
+    assert cpu == 3.0
+    assert ".temp 25" in (tmp_path / "header_warm.spice").read_text()
+
+
+def test_warm_start_fails_when_every_try_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n")
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    _fake_ngspice(monkeypatch, [failed, "Note: Transient op started\n"])
+    with pytest.raises(padterm.spice.SimulationError):
+        padterm.warm_start(lambda *args: "deck\n", header, tmp_path, [{"a": 0}, {"a": 1}])
+
+
+def test_result_predicts_on_the_midpoint():
+    pad = {"1010": {90: -4.4e-12, 108: 0.1e-12}, "0101": {90: 0.4e-12, 108: 4.9e-12}}
+    lines, pulse_width = padterm.pad_lines(pad)
+    mismatch = {node: pad for node in padterm.PROBES}
+    result = padterm.Result(15, (90, 108), mismatch, lines, pulse_width, 6e-12, 100.0)
+    assert result.predict(98) == pytest.approx(0.0, abs=1e-16)
+    figures = result.figures()
+    assert figures["pad_midpoint_zero_code"] == pytest.approx(98.0)
+    assert figures["pad_pulse_width_dcc108_ps"] == pytest.approx(-2.4)
+    assert figures["dmain_0101_dcc90_ps"] == pytest.approx(0.4)
+
+
+def test_deck_starts_the_corner_from_the_nodesets_only():
+    from durbridge.codes import PINS
+
+    levels = {pin: 0 for pin in PINS}
+    ports = padterm.slice_ports()
+    warm = padterm.deck(padterm.Plan(), "h.spice", "", "", levels, ports, VDD, analysis="op")
+    corner = padterm.deck(padterm.Plan(), "h.spice", "", "", levels, ports, VDD, nodesets={"xslice.dmain": 0.7})
+    assert padterm.WARM_START in warm and "print all > start.txt" in warm and ".nodeset" not in warm
+    assert padterm.FROM_NODESETS in corner and ".nodeset v(xslice.dmain)=0.7" in corner
+    assert "\ntran " in corner and "wrdata padterm.dat" in corner
+    instance = next(line for line in corner.splitlines() if line.startswith("xslice "))
+    assert instance.split()[1:-1] == ["0" if port == "vss" else port for port in ports]
