@@ -244,7 +244,7 @@ async def comparator_offset(dut, offset_mv):
     assert abs(found["pad_ps"]) <= LIMIT_PS, f"pad mismatch {found['pad_ps']:.2f} ps at code {found['dcc_code']}"
 
 
-# The pad's gain at the cold corners puts a trip out of range at large offsets (R21).
+# Both trips must stay inside the adjuster's range at the cold corners for offsets up to 3 sigma.
 @cocotb.test(timeout_time=20, timeout_unit="us")
 @cocotb.parametrize(corner=["ss_cold", "ff_cold"], offset_mv=[15.0, -15.0, 30.0, -30.0, 45.0, -45.0])
 async def offset_range(dut, corner, offset_mv):
@@ -265,7 +265,10 @@ async def offset_range(dut, corner, offset_mv):
 @cocotb.test(timeout_time=20, timeout_unit="us")
 async def beyond_range(dut):
     table = TABLES["tt"]
-    reach = -table.adjuster_range_ps[0]
+
+    # The pad line is steeper than the adjuster step and the pulse-width term moves the 1010
+    # trips toward code 0, so the reach is taken on the pad line with that term added.
+    reach = float(table.pad_ps(128) - table.pad_ps(0)) + 2.0 * abs(table.pulse_width_ps)
     table = table.shifted(reach + 5.0 - float(table.pad_ps(128)))
     lane = Lane(dut, table)
     await lane.start()

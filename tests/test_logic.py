@@ -298,15 +298,16 @@ def test_tables_hold_every_corner_with_its_run(tables):
     assert list(tables) == list(duty.CORNERS)
     for table in tables.values():
         assert table.run
-        # the pad line follows the adjuster step
+        # the pad line follows the adjuster step by the pad-to-clock ratio measured at tt
         slope = (table.pad_mismatch_ps[1] - table.pad_mismatch_ps[0]) / (table.pad_codes[1] - table.pad_codes[0])
-        assert slope == pytest.approx(table.adjuster_step_ps, rel=0.02)
+        assert slope == pytest.approx(table.adjuster_step_ps * 0.273 / 0.2241, rel=0.002)
 
 
 def test_tt_table_puts_pad_and_clock_zeros_where_measured(tables):
-    assert tables["tt"].pad_zero_code() == pytest.approx(90, abs=0.5)
-    assert float(tables["tt"].clock_ps(108)) == 0.0
-    assert float(tables["tt"].pad_ps(128)) == pytest.approx(8.51, abs=0.05)
+    assert tables["tt"].pad_zero_code() == pytest.approx(98.8, abs=0.05)
+    assert float(tables["tt"].clock_ps(97)) == 0.0
+    assert float(tables["tt"].pad_ps(128)) == pytest.approx(0.273 * 29.2, abs=0.02)
+    assert 2.0 * tables["tt"].pulse_width_ps == pytest.approx(-3.75)
 
 
 def test_pad_line_known_values():
@@ -367,10 +368,10 @@ def test_middle_code_rounds_the_half_code_and_clamps():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("gain_mv_per_ps = 2.3", "gain_mv_per_ps = \"2.3\""), "finite number"),
-    (lambda text: text.replace("noise_mv = 1.0\n", "", 1), "missing"),
+    (lambda text: text.replace("gain_mv_per_ps = 13.87", "gain_mv_per_ps = \"13.87\""), "finite number"),
+    (lambda text: text.replace("noise_mv = 5.0 ", "", 1), "missing"),
     (lambda text: text.replace("[ff_hot]", "[nokit]"), "corners"),
-    (lambda text: text.replace("pad_mismatch_ps = [-5.83, 22.85]", "pad_mismatch_ps = [22.85, -5.83]"), "rise"),
+    (lambda text: text.replace("pad_mismatch_ps = [-9.500, 25.444]", "pad_mismatch_ps = [25.444, -9.500]"), "rise"),
     (lambda text: text + "\n[tt.extra]\n", "unknown"),
     (lambda text: text[:200], "can't read"),
 ])
@@ -424,11 +425,14 @@ def test_train_finds_offset_in_both_trips(tables, tmp_path):
     table = replace(tables["tt"], offset_mv=20.0, noise_mv=0.0)
     found = duty.train(table, 15, tmp_path)
     straight, swapped = found["trips"]["1010"]
-    assert swapped - straight == pytest.approx(2 * 20.0 / 2.3 / 0.224, abs=3)
+    slope = (table.pad_mismatch_ps[1] - table.pad_mismatch_ps[0]) / (table.pad_codes[1] - table.pad_codes[0])
+    assert swapped - straight == pytest.approx(2 * 20.0 / table.gain_mv_per_ps / slope, abs=3)
 
 
 def test_train_fails_loudly_out_of_range(tables, tmp_path):
-    table = tables["tt"].shifted(30.0)
+    # 40 ps puts the 1010 trips below code 0 as well, because the pulse-width term
+    # places them 3.75 ps above the pad zero
+    table = tables["tt"].shifted(40.0)
     with pytest.raises(duty.DutyError, match="flagged"):
         duty.train(table, 15, tmp_path)
     found = duty.train(table, 15, tmp_path, allow_failure=True)
