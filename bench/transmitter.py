@@ -5,18 +5,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from durbridge import codes, measure, model, pulses, spice
+from durbridge import bringup, codes, duty, lane, measure, model, padterm, pulses, spice
+import duty_detect
 from durbridge.prbs import prbs7
 
-FAILURES = (spice.SimulationError, codes.CodeError, model.ModelError, measure.MeasureError)
-
-
-def corner_files():
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not cells:
-        raise SystemExit("transmitter: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    return header, cells, Path(os.environ.get("SIGNOFF_DIR", "."))
+FAILURES = (spice.SimulationError, codes.CodeError, model.ModelError, measure.MeasureError,
+            padterm.PadTermError, duty.DutyError, bringup.BringupError)
 
 
 # MODEL
@@ -60,7 +54,7 @@ def model_figures(measured, choice, budget=model.Budget()):
 
 
 def model_mode():
-    header, cells, folder = corner_files()
+    header, cells, folder, _ = lane.environment()
     try:
         measured, choice = run_model(folder, header, cells)
         figures = model_figures(measured, choice)
@@ -72,7 +66,39 @@ def model_mode():
     return measured, choice
 
 
-MODES = {"model": model_mode}
+# LANE
+# The codes that the lane writes come from the logic: the post code that the model chose,
+# and the DCC code that the logic's loop found on the model of the pad and the detector.
+
+def sense(folder, header, cells, vdd, post_code):
+    """The detector's gain and ripple at its output, and its offset straight against swapped."""
+    figures = duty_detect.characterise(folder, header, cells, vdd, post_code)
+    return {"gain_mv_per_ps": figures["gain_mv_per_ps"], "ripple_mv": figures["ripple_mv"],
+            "offset_mv": figures["output_offset_mv"]}
+
+
+def lane_mode(cycle_enable=False):
+    header, cells, folder, vdd = lane.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        trained = bringup.train(folder / "training", header, cells, vdd, corner, sense)
+        plan = lane.Plan(post_code=trained.post_code, dcc_code=trained.dcc_code, cycle_enable=cycle_enable)
+        lane_folder = folder / "lane"
+        lane_folder.mkdir(exist_ok=True)
+        result = lane.run(plan, header, cells, lane_folder, vdd)
+        figures = {**result.figures, **trained.figures(), **bringup.compare(trained, result)}
+    except FAILURES as error:
+        print(f"transmitter: {error}", file=sys.stderr)
+        raise SystemExit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def enable_mode():
+    lane_mode(cycle_enable=True)
+
+
+MODES = {"model": model_mode, "lane": lane_mode, "enable": enable_mode}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in MODES:

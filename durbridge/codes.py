@@ -7,6 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 HOST = ROOT / "build/rtl/code_host.vvp"
 
+# Post code of the block benches that need the pads' swing: the model chose 15 at every
+# corner that it has run.
+BLOCK_POST_CODE = 15
+
 FIELDS = {"post": 4, "tail": 3, "cm": 2, "dcc": 8, "en": 1}
 PINS = [f"{name}{i}" if width > 1 else name for name, width in FIELDS.items() for i in range(width)]
 LINE = re.compile(r"^codes post=([01xz]{4}) tail=([01xz]{3}) cm=([01xz]{2}) dcc=([01xz]{8}) en=([01xz])$")

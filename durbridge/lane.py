@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import measure, netlist, spice
+from durbridge import detector, measure, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -129,9 +129,10 @@ def held(node):
 def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran", guess=None, start=None,
          pins=None):
     """The whole lane deck. analysis "op" prints every node of the operating point to
-    start.txt; guess, a map of node voltages, is given to it as nodesets, on the default
-    solver, since KLU can't hold a nodeset on a node without its own matrix entry. start,
-    the corner's own operating point, makes the transient begin from it (uic)."""
+    start.txt, on the default solver, since KLU can't hold a nodeset on a node without its
+    own matrix entry; guess, a map of node voltages, is given to it as nodesets, and the
+    comparator's latch always is. start, the corner's own operating point, makes the
+    transient begin from it (uic)."""
     pins = slice_pins() if pins is None else pins
     saved = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(clk8p_src)", "v(clk2p)", "v(clk2out)", "v(l_done)",
              "v(l_seen)", *[f"v({n})" for n in DATA + CODES], "i(vdd)"]
@@ -151,11 +152,14 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
         f"xslice {' '.join(pins)} txslice",
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
+        *([detector.nodesets("xslice.xdetect", "xslice.xcompare", vdd,
+                             outputs=("xslice.detectp", "xslice.detectn"))]
+          if analysis == "op" and not guess and "decision" in pins else []),
         *[f".nodeset v({node})={value:.6g}" for node, value in (guess or {}).items() if not held(node)],
         *[f".ic v({node})={value:.6g}" for node, value in (start or {}).items() if not held(node)],
         # vntol and abstol at 10 uV and 100 pA cut the Newton iterations by 5 % and moved
         # the pad waveform by at most 0.32 mV over 6 ns at tt.
-        f".options num_threads=1{'' if guess else ' klu'} reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        f".options num_threads=1{'' if analysis == 'op' else ' klu'} reltol=3e-3 vntol=1e-5 abstol=1e-10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -422,35 +426,35 @@ def warm_header(header_text):
 
 
 def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
-    """Run the lane deck in folder. Where the corner's operating point does not converge from
-    scratch, solve it at 25 C with the corner's models, supply and passives, give those node
-    voltages to the corner's own operating point as nodesets, and start the transient from
-    that solution (finding R20); a lane whose operating point still fails, fails. Returns the
-    CPU seconds of every run and 1 where the 25 C guess was needed, else 0."""
+    """Run the lane in folder from the corner's own operating point (finding R20), which an
+    op run finds first. Where it does not converge from scratch, the corner's header at 25 C
+    gives the nodesets from which it does; a lane whose operating point still fails, fails.
+    Returns the CPU seconds of every run and 1 where the 25 C guess was needed, else 0."""
     folder = Path(folder)
-    path = folder / "lane.sp"
-    path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd))
+
+    def solve(head, name, guess=None):
+        path = folder / f"{name}.sp"
+        path.write_text(deck(plan, head, cells_text, levels_text, parts, vdd, analysis="op", guess=guess))
+        _, seconds = spice.run(path, folder)
+        return spice.read_operating_point(folder / "start.txt"), seconds
+
     try:
-        _, cpu = spice.run(path, folder)
-        return cpu, 0
+        start, cpu = solve(header, "lane_op")
+        warm = 0
     except spice.SimulationError as error:
         if OP_FAILED not in getattr(error, "log", ""):
             raise
-        first = error.cpu
-    (folder / "lane.log").rename(folder / "lane_first.log")
-    warm = folder / "header_warm.spice"
-    warm.write_text(warm_header(Path(header).read_text()))
-    op = folder / "lane_op25.sp"
-    op.write_text(deck(plan, warm, cells_text, levels_text, parts, vdd, analysis="op"))
-    _, warm_cpu = spice.run(op, folder)
-    guess = spice.read_operating_point(folder / "start.txt")
-    op = folder / "lane_op.sp"
-    op.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, analysis="op", guess=guess))
-    _, op_cpu = spice.run(op, folder)
-    start = spice.read_operating_point(folder / "start.txt")
+        (folder / "lane_op.log").rename(folder / "lane_op_first.log")
+        warm_path = folder / "header_warm.spice"
+        warm_path.write_text(warm_header(Path(header).read_text()))
+        guess, warm_cpu = solve(warm_path, "lane_op25")
+        start, cpu = solve(header, "lane_op", guess)
+        cpu += error.cpu + warm_cpu
+        warm = 1
+    path = folder / "lane.sp"
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
-    _, cpu = spice.run(path, folder)
-    return first + warm_cpu + op_cpu + cpu, 1
+    _, seconds = spice.run(path, folder)
+    return cpu + seconds, warm
 
 
 def environment():

@@ -1,11 +1,13 @@
 * durbridge transmitter slice
 .subckt txslice clk8p clk8n clk4p clk4n clk2p clk2n iref d0 d1 d2 d3 d4 d5 d6 d7
 + post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 en
-+ clk2out txp txn vdd vss
++ swap strobe clk2out decision txp txn vdd vss
 xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7
 + ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd vss clockpath
 xserial d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd vss serializer
 xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver
+xdetect txp txn swap detectp detectn vdd vss duty_detect
+xcompare detectp detectn strobe decision vdd vss strongarm
 
 * WIRE LOADS
 cw1 ck8 0 {0.15f*cfac*wfac}
@@ -16,6 +18,8 @@ cw5 ck2 0 {0.15f*cfac*wfac}
 cw6 ck2b 0 {0.15f*cfac*wfac}
 cw7 dmain 0 {0.15f*cfac*wfac}
 cw8 dpost 0 {0.15f*cfac*wfac}
+cw9 detectp 0 {0.15f*cfac*wfac}
+cw10 detectn 0 {0.15f*cfac*wfac}
 
 * the slice is the top of the IP, so its own pins carry their loads here
 cp1 clk8p 0 {0.15f*cfac*wfac}
@@ -51,7 +55,10 @@ cp30 dcc5 0 {0.15f*cfac*wfac}
 cp31 dcc6 0 {0.15f*cfac*wfac}
 cp32 dcc7 0 {0.15f*cfac*wfac}
 cp33 en 0 {0.15f*cfac*wfac}
-cp34 clk2out 0 {0.15f*cfac*wfac}
-cp35 txp 0 {0.15f*cfac*wfac}
-cp36 txn 0 {0.15f*cfac*wfac}
+cp34 swap 0 {0.15f*cfac*wfac}
+cp35 strobe 0 {0.15f*cfac*wfac}
+cp36 clk2out 0 {0.15f*cfac*wfac}
+cp37 decision 0 {0.15f*cfac*wfac}
+cp38 txp 0 {0.15f*cfac*wfac}
+cp39 txn 0 {0.15f*cfac*wfac}
 .ends txslice

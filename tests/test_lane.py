@@ -193,6 +193,9 @@ def test_deck_gives_a_guess_as_nodesets_without_holding_driven_nodes():
     assert " klu" not in text
     plain = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD)
     assert ".nodeset " not in plain and " klu" in plain
+    # from scratch, the comparator's latch starts from a decided state
+    scratch = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD, analysis="op")
+    assert "v(xslice.xcompare.q)=0" in scratch and " klu" not in scratch
 
 
 def test_deck_starts_from_a_given_state_without_holding_driven_nodes():
@@ -243,27 +246,41 @@ def test_read_operating_point_fails_without_its_file(tmp_path):
         lane.spice.read_operating_point(tmp_path / "start.txt")
 
 
-def fake_ngspice(monkeypatch, first_log):
-    """spice.run stand-in: the first lane run fails with first_log; the op run writes
-    start.txt; every run costs 10 s."""
+def fake_ngspice(monkeypatch, first_log, fail_first=True):
+    """spice.run stand-in: the first op run fails with first_log when fail_first; op runs
+    write start.txt; every run costs 10 s."""
     runs = []
 
     def run(path, folder):
         runs.append(Path(path).name)
         (Path(folder) / (Path(path).stem + ".log")).write_text("log")
-        if Path(path).name == "lane_op25.sp":
-            (Path(folder) / "start.txt").write_text("txp = 3.5e-01\nvdd#branch = -4e-03\n")
-        elif Path(path).name == "lane_op.sp":
-            assert ".nodeset v(txp)=0.35" in Path(path).read_text()
-            (Path(folder) / "start.txt").write_text("txp = 3.3e-01\nvdd#branch = -4e-03\n")
-        elif len(runs) == 1:
+        text = Path(path).read_text()
+        if fail_first and len(runs) == 1:
             error = lane.spice.SimulationError("ngspice exited with 1")
             error.cpu, error.log = 10.0, first_log
             raise error
+        if Path(path).name == "lane_op25.sp":
+            assert ".temp 25" in (Path(folder) / "header_warm.spice").read_text()
+            (Path(folder) / "start.txt").write_text("txp = 3.5e-01\nvdd#branch = -4e-03\n")
+        elif Path(path).name == "lane_op.sp":
+            assert (".nodeset v(txp)=0.35" in text) == fail_first
+            (Path(folder) / "start.txt").write_text("txp = 3.3e-01\nvdd#branch = -4e-03\n")
         return "log", 10.0
 
     monkeypatch.setattr(lane.spice, "run", run)
     return runs
+
+
+def test_transient_starts_from_the_corner_operating_point(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, "", fail_first=False)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n.param vdd=0.665\n")
+    cpu, warm = lane.simulate(lane.Plan(post_code=15, dcc_code=90), header, "* c", "* l", "* p", 0.665, tmp_path)
+    assert (cpu, warm) == (20.0, 0)
+    assert runs == ["lane_op.sp", "lane.sp"]
+    assert " klu" not in (tmp_path / "lane_op.sp").read_text()
+    final = (tmp_path / "lane.sp").read_text()
+    assert ".ic v(txp)=0.33" in final and " uic" in final and " klu" in final
 
 
 def test_failed_operating_point_is_guessed_from_the_warm_one(tmp_path, monkeypatch):
@@ -273,11 +290,10 @@ def test_failed_operating_point_is_guessed_from_the_warm_one(tmp_path, monkeypat
     plan = lane.Plan(post_code=15, dcc_code=90)
     cpu, warm = lane.simulate(plan, header, "* c", "* l", "* p", 0.665, tmp_path)
     assert (cpu, warm) == (40.0, 1)
-    assert runs == ["lane.sp", "lane_op25.sp", "lane_op.sp", "lane.sp"]
-    assert ".temp 25" in (tmp_path / "header_warm.spice").read_text()
+    assert runs == ["lane_op.sp", "lane_op25.sp", "lane_op.sp", "lane.sp"]
     final = (tmp_path / "lane.sp").read_text()
     assert ".ic v(txp)=0.33" in final and " uic" in final and ".nodeset" not in final
-    assert (tmp_path / "lane_first.log").is_file()
+    assert (tmp_path / "lane_op_first.log").is_file()
 
 
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):
@@ -286,7 +302,7 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     header.write_text(".temp 25\n")
     with pytest.raises(lane.spice.SimulationError):
         lane.simulate(lane.Plan(post_code=15, dcc_code=90), header, "* c", "* l", "* p", VDD, tmp_path)
-    assert runs == ["lane.sp"]
+    assert runs == ["lane_op.sp"]
 
 
 def test_bench_clock_carries_the_injected_mismatch():

@@ -1,0 +1,116 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from durbridge import duty, lane, model, padterm, pulses
+
+# DCC codes of the pad term; the line through them is read anywhere in 0..255
+PAD_CODES = (64, 192)
+# Hand estimate, as in the logic bench's tables: 0.7 to 1.0 mV rms at the sense point times
+# the detector's gain of 4.6 to 7.3. ngspice's .noise is unusable with the kit's model.
+COMPARATOR_NOISE_MV = 5.0
+
+
+class BringupError(RuntimeError):
+    """A step of the bring-up on the model could not give its code."""
+
+
+@dataclass
+class Trained:
+    measured: pulses.Measured
+    choice: model.Choice
+    pad: padterm.Result
+    table: duty.Table
+    found: dict
+
+    @property
+    def post_code(self):
+        return int(self.choice.code)
+
+    @property
+    def dcc_code(self):
+        return int(self.found["dcc_code"])
+
+    def figures(self):
+        best = self.choice.best
+        return {
+            "model_eye_height_1e12_mv": best.height * 1e3,
+            "model_timing_margin_ui": best.width,
+            "trained_post_code": self.post_code,
+            "trained_dcc_code": self.dcc_code,
+            "pad_mismatch_slope_ps_per_code": self.pad.lines["midpoint"].slope * 1e12,
+            "pad_zero_code": self.pad.lines["midpoint"].zero,
+            "pad_pulse_width_ps": self.table.pulse_width_ps * 2,
+            "detector_gain_mv_per_ps": self.table.gain_mv_per_ps,
+            "predicted_ui_mismatch_ps": float(self.table.pad_ps(self.dcc_code)),
+            **{f"trip_{pattern}_{side}": code for pattern, trips in self.found["trips"].items()
+               for side, code in zip(("straight", "swapped"), trips)},
+        }
+
+
+def duty_table(corner, pad, sense, offset_mv=0.0):
+    """The logic's model of the loop at this corner, from the pad term and the detector run.
+
+    sense holds the detector's gain in mV per ps and its ripple in mV. The adjuster's step
+    is the pad line's slope, since the pad term runs the adjuster itself; its reach is that
+    step over the codes either side of 128. The pad term does not part the clock's own zero
+    from the pad's, so the pad's stands in for it in the loop's records.
+    """
+    line = pad.lines["midpoint"]
+    step = line.slope * 1e12
+    if step <= 0:
+        raise BringupError(f"the pad's mismatch falls with the DCC code ({step:.3f} ps a code)")
+    codes = PAD_CODES if set(pad.codes) == set(PAD_CODES) else tuple(sorted(pad.codes))
+    table = duty.Table(
+        corner=corner,
+        run=f"pad term and detector runs at {corner} in this bench",
+        adjuster_step_ps=step,
+        adjuster_range_ps=(-128 * step, 127 * step),
+        clock_zero_code=float(line.zero),
+        pad_codes=tuple(int(c) for c in codes),
+        pad_mismatch_ps=tuple(float(line.at(c)) * 1e12 for c in codes),
+        pulse_width_ps=float(pad.pulse_width.at(np.mean(codes))) * 1e12 / 2,
+        gain_mv_per_ps=float(sense["gain_mv_per_ps"]),
+        ripple_mv=float(sense["ripple_mv"]),
+        noise_mv=COMPARATOR_NOISE_MV,
+        offset_mv=float(offset_mv),
+    )
+    return duty.check_table(table)
+
+
+def train(folder, header, cells, vdd, corner, sense_of):
+    """Post code from the model, then the DCC code from the logic's loop on the model.
+
+    sense_of(folder, header, cells, vdd, post_code) runs the detector at the corner and
+    returns its gain, ripple and the comparator's nominal offset.
+    """
+    folder = Path(folder)
+    for part in ("model", "padterm", "detector", "train"):
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    measured = pulses.measure(folder / "model", header, cells)
+    choice = model.choose(measured.pulses)
+    post_code = int(choice.code)
+    pad = padterm.run(header, cells, folder / "padterm", vdd, post_code, codes=PAD_CODES)
+    sense = sense_of(folder / "detector", header, cells, vdd, post_code)
+    table = duty_table(corner, pad, sense, sense.get("offset_mv", 0.0))
+    found = duty.train(table, post_code, folder / "train")
+    return Trained(measured, choice, pad, table, found)
+
+
+def compare(trained, result):
+    """The model's eye for the bits that the lane compared, and the pad term's mismatch at
+    the written code, against the transistor lane."""
+    bits = result.sent[result.first:]
+    before = result.sent[:result.first]
+    eye = model.sequence_eye(trained.measured.pulses, trained.post_code, bits, before)
+    lane_height = result.figures["eye_height_mv"]
+    model_height = eye.best.height * 1e3
+    if lane_height <= 0:
+        raise BringupError(f"the transistor eye is closed ({lane_height:.1f} mV)")
+    predicted = abs(float(trained.table.pad_ps(trained.dcc_code)))
+    return {
+        "model_eye_height_mv": model_height,
+        "eye_agreement_pct": abs(model_height - lane_height) / lane_height * 100,
+        "pad_term_error_ps": abs(predicted - result.figures["ui_mismatch_ps"]),
+    }

@@ -1,0 +1,80 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from durbridge import bringup, duty, lane, model, padterm
+from test_model import knotted
+
+SENSE = {"gain_mv_per_ps": 12.0, "ripple_mv": 0.8}
+
+
+def pad_result(slope_ps=0.25, zero=100.0, pulse_width_ps=-3.0, codes=(64, 192)):
+    """A pad term whose midpoint line crosses zero at 'zero', with 1010 and 0101 apart by
+    twice the pulse-width term."""
+    slope = slope_ps * 1e-12
+    midpoint = padterm.Line(slope, -slope * zero)
+    pulse_width = padterm.Line(0.0, pulse_width_ps * 1e-12)
+    lines = {"midpoint": midpoint,
+             "1010": padterm.Line(slope, midpoint.offset + pulse_width.offset),
+             "0101": padterm.Line(slope, midpoint.offset - pulse_width.offset)}
+    return padterm.Result(15, codes, {}, lines, pulse_width, 6e-12, 1.0)
+
+
+def test_duty_table_from_the_pad_line():
+    table = bringup.duty_table("tt", pad_result(), SENSE, offset_mv=-0.5)
+    assert table.adjuster_step_ps == pytest.approx(0.25)
+    assert table.pad_codes == (64, 192)
+    assert table.pad_mismatch_ps == pytest.approx((-9.0, 23.0))
+    assert table.pad_zero_code() == pytest.approx(100.0)
+    # the duty model reads skew + 2 pulse_width_ps on 1010, the pad term half the difference
+    assert table.pulse_width_ps == pytest.approx(-1.5)
+    assert table.gain_mv_per_ps == 12.0 and table.offset_mv == -0.5
+    assert table.adjuster_range_ps == pytest.approx((-32.0, 31.75))
+
+
+def test_pad_line_falling_with_code_fails():
+    with pytest.raises(bringup.BringupError, match="falls"):
+        bringup.duty_table("tt", pad_result(slope_ps=-0.25), SENSE)
+
+
+def test_twice_the_gain_halves_the_trip_spread():
+    narrow = bringup.duty_table("tt", pad_result(), SENSE, offset_mv=10.0)
+    wide = bringup.duty_table("tt", pad_result(), {**SENSE, "gain_mv_per_ps": 6.0}, offset_mv=10.0)
+    spread = [abs(t.trip_code(False, True) - t.trip_code(False, False)) for t in (narrow, wide)]
+    assert spread[1] == pytest.approx(2 * spread[0])
+
+
+def lane_result(bits, first, height_mv, mismatch_ps):
+    figures = {"eye_height_mv": height_mv, "ui_mismatch_ps": mismatch_ps}
+    return lane.Result(figures, None, None, np.asarray(bits, dtype=np.int8), first)
+
+
+def trained_for(pulses, table, dcc_code, post_code=0):
+    return SimpleNamespace(measured=SimpleNamespace(pulses=pulses), post_code=post_code,
+                           dcc_code=dcc_code, table=table)
+
+
+def test_compare_with_the_lane():
+    time, main = knotted({0: 0.2, 1: 0.06})
+    pulses = model.Pulses(time, main, np.zeros_like(main))
+    bits = [1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0]
+    table = bringup.duty_table("tt", pad_result(), SENSE)
+    # the lane's eye 10 % taller than the model's
+    expected = model.sequence_eye(pulses, 0, bits[4:], bits[:4]).best.height * 1e3
+    figures = bringup.compare(trained_for(pulses, table, 104), lane_result(bits, 4, expected * 1.1, 0.5))
+    assert figures["model_eye_height_mv"] == pytest.approx(expected)
+    assert figures["eye_agreement_pct"] == pytest.approx(100 * 0.1 / 1.1)
+    # code 104 is 4 codes above the zero: 1.0 ps predicted against 0.5 ps measured
+    assert figures["pad_term_error_ps"] == pytest.approx(0.5)
+    below = bringup.compare(trained_for(pulses, table, 96), lane_result(bits, 4, expected, 1.5))
+    assert below["pad_term_error_ps"] == pytest.approx(0.5)
+    assert below["eye_agreement_pct"] == pytest.approx(0.0)
+
+
+def test_compare_with_a_closed_lane_eye_fails():
+    time, main = knotted({0: 0.2, 1: 0.06})
+    pulses = model.Pulses(time, main, np.zeros_like(main))
+    table = bringup.duty_table("tt", pad_result(), SENSE)
+    with pytest.raises(bringup.BringupError, match="closed"):
+        bringup.compare(trained_for(pulses, table, 100), lane_result([1, 0, 1, 1, 0, 0], 2, -3.0, 0.1))
