@@ -113,6 +113,11 @@ let range_high_ps = table[6] - table[4]
 echo "lsb_ps = $&lsb_ps"
 echo "range_low_ps = $&range_low_ps"
 echo "range_high_ps = $&range_high_ps"
+let reach_ps = -range_low_ps
+if range_high_ps lt reach_ps
+  let reach_ps = range_high_ps
+end
+echo "reach_ps = $&reach_ps"
 
 * CODE THAT CANCELS THE BENCH MISMATCH
 * Linear between the two listed codes on either side of zero.

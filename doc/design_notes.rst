@@ -56,11 +56,16 @@ Lane time step
 
 DCC code at the pad
   The clock path's own bench cancels the injected 6 ps at ``dmain`` with code
-  108 (0.07 ps left, with a 3 fF stand-in for the predriver), but the lane
-  measured 4.2 ps at the pad with that code, so the path after that point
-  (the real predriver load, the predrivers and the bridge) adds about 4 ps.
-  Codes 90 and 126 gave 0.04 and 8.3 ps, so the lane writes code 90 until the
-  duty loop finds its own.
+  108, but the first lane measured 4.2 ps at the pad with that code and needed
+  code 90. The pad term (below) located the difference at tt. About 2.6 ps of
+  it is the 8 GHz mux's pulse-width distortion: ``dmain`` rises about 1.4 ps
+  later than it falls, and the clock path's bench reads its 1010-like output
+  as even/odd skew, so its code 108 zeroes skew plus pulse width while the
+  true skew at ``dmain`` is zero at code 97. The post path is matched
+  (``dpost`` follows ``dmain`` within 0.05 ps), and the predrivers, bridge and
+  pads add 0.3 to 0.8 ps over the five corners. Nothing after the clock could
+  be removed at its source, so the detector senses the pads and the logic
+  calibrates on 1010 and on 0101.
 
 Post code at tt
   The ``lane`` bench at tt (DCC code 90, 127 PRBS7 bits, schematic
@@ -278,9 +283,111 @@ Lane cost
   run's memory to a few megabytes instead of about 0.9 GB. The logic's 26 kit buffers, taken with their extracted parasitics,
   hold 104 of the transistors and 2132 of the 5244 equations.
 
+Nodesets under KLU
+  The first attempt at starting a cold lane from its own operating point gave
+  the corner's operating point the 25 C node voltages as nodesets in the
+  transient's deck. KLU refused one of them ("KLU mode cannot create a new
+  element") and the run ended "out of memory". The operating point is now a
+  run of its own on the default solver, where the nodesets hold, and the
+  transient starts from that solution with KLU. At ss_cold the operating point
+  from the 25 C nodesets took 2.6 s.
+
+Restart at the slice pins
+  The lane counts breaks of the PRBS7 recurrence in the bits read at the slice
+  pins, and the first version allowed the restart 1.5 ns after the host's last
+  write. At tt the restart's last break came 1.63 ns after the write, and the
+  lane failed. A restart breaks the recurrence on at most seven bits from the
+  first restarted one, so those seven are now the restart, which must begin
+  within 2.5 ns of the write, and any later break fails the lane.
+
+Operating point with keepers
+  With the latch keepers the tt lane's operating point from scratch failed in
+  source stepping, with a singular matrix first at a keeper in the 8 GHz mux.
+  The comparator's latch needs a decided start too, or gmin stepping leaves it
+  at its metastable point. Every lane now solves its operating point in a run
+  of its own with nodesets on the comparator and detector, and falls back to
+  the 25 C solution as nodesets where that fails.
+
 Sparse solver
   The lane ran on ngspice's default sparse solver. KLU cut a 4 ns slice of the
   behavioural lane from 37.9 s to 24.8 s of CPU, so every lane deck sets it.
+
+Duty loop and comparator
+------------------------
+
+Comparator offset at the pads' gain
+  The logic bench first ran on a detector of the pads' own gain, 1.8 mV/ps at
+  ss_cold. At ff_cold a comparator offset of 30 or 45 mV then put one trip at
+  code 0 (trips 0 and 175), and at tt 45 mV did the same, since the pad's zero
+  at code 90 lay only 20 ps from code 0. A gain stage after the swap (an NMOS
+  pair of 32 one-fin units a side in weak inversion, gain 4.6 to 7.3) now
+  raises the detector output to 11.1 to 17.0 mV/ps, and the comparator's
+  offset referred to the pads is 0.99 to 1.54 ps per sigma (``strongarm``,
+  20 seeds, every corner). It also lifts the common mode from the pads'
+  0.33 V to about 0.5 V, which the NMOS comparator needs at ss_cold.
+
+The midpoint of 1010 and 0101 cancels the offset on its own
+  Shifting the pattern one UI reverses only the skew term, so a comparator
+  offset acts like pulse-width distortion and drops out of the final code. A
+  copy of the loop that skipped the swap still wrote a good code at +-25 mV.
+  The logic bench therefore checks each trip code against the model within
+  1 ps, which a loop without the swap misses by about 20 ps.
+
+SR latch loading
+  A NAND SR latch fed straight from the StrongARM's outputs loaded them by the
+  state it held, and a 0.5 mV input was decided the wrong way at tt. Inverter
+  buffers on both outputs now drive a NOR latch.
+
+Comparator operating point
+  Newton from 0 V failed on the comparator, and at the cold corners on the
+  detector's tail and the swap inverter; gmin stepping then left the SR latch
+  metastable (both outputs near 0.34 V). Nodesets on the detector and
+  comparator nodes fix it. The 20-copy offset decks still fell back to gmin
+  stepping at ss_cold (51 s each), so they take their nodesets from a
+  one-copy operating point.
+
+Time step inside a decision
+  The transient stopped with "timestep too small" inside comparator decisions,
+  with the trapezoidal rule at ff_cold and with Gear at tt: a 4 to 5 ps step
+  through the regeneration had been accepted and none converged after it. The
+  benches put 2 ps breakpoints along the strobe edges and retry with the
+  other method after such a stop; figures come only from runs that ended.
+
+Offset search
+  A search steered by the comparator's early output difference failed at tt,
+  because that difference did not predict the decision near the trip. It is
+  now a bisection on decisions. With both cells seeded the search took 11.6
+  CPU minutes; each seeded detector is now solved from its operating point and
+  each seeded comparator searched behind a nominal detector (33 to 73 s). A
+  first version drew both cells from one seed stream, which correlated their
+  offsets; each cell has its own stream.
+
+Model
+-----
+
+Taps that don't superpose
+  Driving the post tap alone at code 15 gives 11.4 mV of DC swing per unit at
+  the receiver, against 12.2 mV per unit for the main tap at code 0 (tt). With
+  the post tap static at code 15 the main tap's swing is 10 % lower and its
+  slow tail shrinks more than its peak, since the bridge compresses near
+  +-47 units. The composed pulse therefore understates the worst-case eye at
+  high codes (77.6 mV, where the main pulse taken at code 15 gives 94.2 mV),
+  while it predicts the PRBS7 eye of driver and channel within 3 % at tt and
+  ss_cold. The model keeps the composed pulse, which errs on the safe side.
+
+Pad term
+--------
+
+Slice operating point
+  With the latch keepers ngspice's default sequence failed on the slice's
+  operating point. Gmin stepping did not converge in minutes, source stepping
+  failed at ss_cold and at some codes at tt and ff_hot, and the
+  pseudo-transient took up to 175 s to fail. Where it converged after 5 to
+  10 ns it left the bias hold caps far from DC (pads near 0 V, ``pmain`` off
+  by 0.18 V). The pad term solves the corner's header at 25 C by source
+  stepping alone, then starts Newton at the corner from those nodesets
+  (0.4 s at ss_cold), and refuses any operating point that the
+  pseudo-transient reached.
 
 Channel
 -------
@@ -402,15 +509,23 @@ Duty adjuster on asymmetric loads
 
 Varactors and floating loads
   PMOS varactors with drain, source and bulk on one code line gave a singular
-  matrix. They became NMOS-switched capacitors, each with a 10 Mohm DC path,
-  because a capacitor node floats while its switch is off.
+  matrix. They became NMOS-switched capacitors. The 10 Mohm DC path each first
+  had was later removed, because a load capacitor that floats while its switch
+  is off needs no level.
 
 Floating dynamic nodes
   The operating point failed at some DCC codes at tt and at ff_cold: the
   dynamic latch nodes and the inner nodes of the clocked stacks had no DC
-  path. Every such node now has a 100 Mohm bleed to vss (a held level droops
-  about 6 mV in 250 ps). They are simulation aids as much as circuit; keepers
-  or a simulator shunt would replace them, and that is still open.
+  path, and each had been given a 100 Mohm bleed to vss. No such resistor can
+  be built, so the bleeds are gone. Each storage node of the latches now has a
+  clocked keeper, a 1-fin inverter that senses the node and a 1-fin clocked
+  inverter that drives it back while the latch holds; the keeper is off while
+  its latch is open, so a write never fights it. Inner stack nodes may still
+  float at DC, and ``rshunt=1e8`` in the configuration's ``[spice]`` options
+  gives them a path for the operating point. The latch pair lost 6 to 9 ps of
+  setup and gained 4 to 5 ps of hold, other margins moved by less than 1 ps,
+  and the serializer's power rose from 38 to 50 uW at tt (``serializer``,
+  every corner, schematic).
 
 The 8 GHz clock arrived late
   ck8 runs about 74 ps behind the bench clock, through the receiver, the

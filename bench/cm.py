@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from durbridge import codes, spice  # noqa: E402
+from durbridge import driver_decks as decks  # noqa: E402
+from durbridge import driver_figures as figures  # noqa: E402
+from durbridge.driver_decks import UI  # noqa: E402
+from durbridge.measure import MeasureError  # noqa: E402
+from durbridge.prbs import prbs7  # noqa: E402
+
+SIGMA = 0.010
+SEEDS = range(1, 21)
+CM_CODES = range(4)
+POST_CODES = (0, 15)
+DATA = {"lo": 0, "hi": 1}
+RATIO_ERROR = 0.01
+START = 0.2e-9
+LEAD_BITS = 8
+PAIRS = {"p": ("nsensep", "nrefp", "ntailp"), "n": ("nsensen", "nrefn", "ntailn")}
+ARRAY = 10
+
+
+def code_table():
+    """Logic levels for each post code at the reset CM code; the CM pins are swept over the
+    four combinations that the logic puts out for CM codes 0 to 3."""
+    table = {}
+    for post in POST_CODES:
+        table[post] = codes.levels(post=post)
+        if codes.value(table[post], "post") != post:
+            raise codes.CodeError(f"the logic put out post {codes.value(table[post], 'post')} for {post}")
+    for code in CM_CODES:
+        levels = codes.levels(cm=code)
+        if (levels["cm0"], levels["cm1"]) != (code & 1, code >> 1):
+            raise codes.CodeError(f"the logic put out cm0 {levels['cm0']}, cm1 {levels['cm1']} for CM code {code}")
+    return table
+
+
+# DELVTRAND ON ONE DEVICE
+
+def threshold_check(corner):
+    """Gate voltage at 1 uA a fin, drain at VDD, with no offset and with SIGMA written."""
+    body = ["vg g 0 0", "vd0 d0 0 {vdd}", "vd1 d1 0 {vdd}",
+            "N0 d0 g 0 0 nmos_lvt l=20n nfin=1", f"N1 d1 g 0 0 nmos_lvt l=20n nfin=1 delvtrand={SIGMA}"]
+    control = [f"dc vg 0 {corner.vdd:g} 0.25m", "wrdata threshold.dat i(vd0) i(vd1)"]
+    _, cpu = decks.run(corner.folder, "threshold",
+                       decks.deck("delvtrand on one device", corner.header, "", body, control, parts=False,
+                                  options="klu"))
+    data = spice.read_table(corner.folder / "threshold.dat", ["i(vd0)", "i(vd1)"], scale="v-sweep")
+    gate = data["v-sweep"]
+    at = []
+    for name in ("i(vd0)", "i(vd1)"):
+        current = -data[name]
+        if current.max() < 1e-6 or current.min() > 1e-6:
+            raise MeasureError(f"{name} never crosses 1 uA")
+        at.append(float(np.interp(1e-6, current, gate)))
+    return at[1] - at[0], cpu
+
+
+# STATIC COMMON MODE
+
+def static_deck(corner, text, table, name):
+    body = decks.code_sources(table[POST_CODES[0]], corner.vdd)
+    for tag, level in DATA.items():
+        body += decks.static_data(level, level, corner.vdd, tag) + decks.driver_copy(tag, load="dc")
+    pads = [f"v({pin}_{tag})" for tag in DATA for pin in ("txp", "txn")]
+    control = []
+    for post in POST_CODES:
+        control += decks.code_alters(table[post], corner.vdd)
+        for high in (0, 1):
+            control += [f"alter vcode_cm1 dc = {corner.vdd if high else 0:g}",
+                        f"dc vcode_cm0 0 {corner.vdd:g} {corner.vdd:g} {decks.warm_sweep(corner.temp)}",
+                        f"wrdata {name}_p{post}_cm{2 * high}.dat {' '.join(pads)}"]
+    make = lambda options: decks.deck("driver common mode, data held each way, every CM code",  # noqa: E731
+                                      corner.header, text, body, control, options=options)
+    _, cpu = decks.run_either(corner.folder, name, make, decks.OP_OPTIONS)
+    records = []
+    for post in POST_CODES:
+        for base in (0, 2):
+            data = decks.read_rows(corner.folder / f"{name}_p{post}_cm{base}.dat", pads, count=2)
+            if not np.allclose(data["v-sweep"], [0, corner.vdd]):
+                raise spice.SimulationError(f"{name}: the last CM points are {data['v-sweep']}")
+            for row, code in ((0, base), (1, base + 1)):
+                for tag in DATA:
+                    cm = (data[f"v(txp_{tag})"][row] + data[f"v(txn_{tag})"][row]) / 2
+                    records.append({"post": post, "code": code, "data": tag,
+                                    "error": (cm - figures.cm_target(corner.vdd, code)) * 1e3})
+    return records, cpu
+
+
+# MIRROR RATIO KNOWN ANSWER
+
+def mirror_check(corner, text, table):
+    """Pad CM shift when the diode feeding every top source's gate is 1 % stronger, against the
+    shift that the sense pairs' conductances predict."""
+    cmfb = "xdriver." + decks.instance_path(decks.DRIVER.read_text(), "xcmfb")
+    devices = [f"{cmfb}.ndiode_{k}" for k in range(ARRAY)]
+    probes = ["v(txp)", "v(txn)", *[f"@n.{d}[ids]" for d in devices]]
+    for sense, reference, tail in PAIRS.values():
+        for k in range(ARRAY):
+            probes += [f"@n.{cmfb}.{sense}_{k}[gm]", f"@n.{cmfb}.{reference}_{k}[gm]", f"@n.{cmfb}.{tail}_{k}[gds]"]
+    body = [*decks.code_sources(table[0], corner.vdd), *decks.static_data(0, 0, corner.vdd),
+            *decks.driver_copy(load="dc")]
+    warm = f"dc {decks.warm_sweep(corner.temp)}"
+    control = [warm, f"print {' '.join(probes[2:])} > mirror_devices.txt", "wrdata mirror_before.dat v(txp) v(txn)",
+               *[f"alter @n.{d}[m] = {1 + RATIO_ERROR}" for d in devices],
+               warm, "wrdata mirror_after.dat v(txp) v(txn)"]
+    make = lambda options: decks.deck("CM shift with one mirror ratio off", corner.header, text,  # noqa: E731
+                                      body, control, options=options)
+    _, cpu = decks.run_either(corner.folder, "mirror", make, "klu reltol=1e-5")
+    before = decks.read_values(corner.folder / "mirror_devices.txt", probes[2:])
+    cm = []
+    for name in ("mirror_before", "mirror_after"):
+        data = decks.read_rows(corner.folder / f"{name}.dat", ["v(txp)", "v(txn)"])
+        cm.append(float(data["v(txp)"][0] + data["v(txn)"][0]) / 2)
+    shift = cm[1] - cm[0]
+    diode = sum(before[f"@n.{d}[ids]"] for d in devices)
+    pairs = []
+    for sense, reference, tail in PAIRS.values():
+        total = lambda device, what: sum(abs(before[f"@n.{cmfb}.{device}_{k}[{what}]"])  # noqa: E731
+                                         for k in range(ARRAY))
+        pairs.append((total(sense, "gm"), total(reference, "gm"), total(tail, "gds")))
+    return shift, figures.mirror_shift(RATIO_ERROR, diode, pairs), cpu
+
+
+# PRBS7
+
+def prbs_run(corner, text, post, code, name):
+    levels = codes.levels(post=post, cm=code)
+    if codes.value(levels, "post") != post or codes.value(levels, "cm") != code:
+        raise codes.CodeError(f"the logic put out {levels} for post {post}, CM code {code}")
+    bits = [0] * LEAD_BITS + [int(b) for b in prbs7(127)] + [0] * 2
+    stop = START + len(bits) * UI
+    body = [*decks.code_sources(levels, corner.vdd), *decks.pattern_data(bits, START, corner.vdd),
+            *decks.driver_copy()]
+    # The CM is averaged over the pattern, which a 4 ps step keeps within 0.1 mV of a 3 ps one
+    # at 30 % less CPU; its peak-to-peak is only printed.
+    control = ["save v(txp) v(txn)", f"tran 1p {stop:.4e} 0 4p", f"wrdata {name}.dat v(txp) v(txn)"]
+    cpu = decks.run_transient(corner, name, "driver common mode with PRBS7", text, body, control)
+    data = spice.read_table(corner.folder / f"{name}.dat", ["v(txp)", "v(txn)"])
+    t, cm = data["time"], (data["v(txp)"] + data["v(txn)"]) / 2
+    first = START + LEAD_BITS * UI
+    error = (figures.time_average(t, cm, first, t[-1]) - figures.cm_target(corner.vdd, code)) * 1e3
+    return error, figures.peak_to_peak(t, cm, first, t[-1]) * 1e3, cpu
+
+
+def main():
+    corner = decks.corner_from_env("cm")
+    result = {}
+    try:
+        table = code_table()
+        shift, cpu = threshold_check(corner)
+        result["delvtrand_vth_shift_mv"] = shift * 1e3
+
+        cells_text = corner.cells.read_text()
+        driver_text = decks.DRIVER.read_text()
+        channel = decks.channel_dc(corner.folder)
+        plain, _ = decks.mismatch_netlist(cells_text, driver_text, 0.0, 0)
+        merged = decks.product_netlist(corner.cells)
+
+        measured, predicted, more = mirror_check(corner, plain + channel, table)
+        cpu += more
+        result.update({"mirror_shift_mv": measured * 1e3, "mirror_predicted_mv": predicted * 1e3,
+                       "mirror_ratio": measured / predicted})
+
+        nominal, more = static_deck(corner, merged + channel, table, "nominal")
+        cpu += more
+        records, draws = [], []
+        for seed in SEEDS:
+            text, offsets = decks.mismatch_netlist(cells_text, driver_text, SIGMA, seed)
+            draws += offsets.values()
+            found, more = static_deck(corner, text + channel, table, f"seed{seed}")
+            cpu += more
+            records += [{**r, "seed": seed} for r in found]
+        worst = figures.worst_error(records)
+        static_mean = np.mean([r["error"] for r in records
+                               if (r["seed"], r["post"], r["code"]) == (worst["seed"], worst["post"], worst["code"])])
+        nominal_mean = np.mean([r["error"] for r in nominal
+                                if (r["post"], r["code"]) == (worst["post"], worst["code"])])
+        spread = [r["error"] for r in records
+                  if (r["post"], r["code"], r["data"]) == (worst["post"], worst["code"], worst["data"])]
+
+        worst_text, _ = decks.mismatch_netlist(cells_text, driver_text, SIGMA, worst["seed"])
+        prbs_error, prbs_pp, more = prbs_run(corner, worst_text, worst["post"], worst["code"], "prbs_worst")
+        cpu += more
+        nominal_prbs, nominal_pp, more = prbs_run(corner, merged, worst["post"], worst["code"], "prbs_nominal")
+        cpu += more
+
+        result.update({
+            "cm_error_mv": max(abs(worst["error"]), abs(prbs_error), abs(nominal_prbs)),
+            "mismatch_seeds": len(SEEDS),
+            "mismatch_sigma_mv": SIGMA * 1e3,
+            "offset_std_mv": float(np.std(draws)) * 1e3,
+            "offsets_per_seed": len(draws) / len(SEEDS),
+            "static_worst_mv": worst["error"],
+            "worst_seed": worst["seed"],
+            "worst_cm_code": worst["code"],
+            "worst_post_code": worst["post"],
+            "worst_data_high": int(worst["data"] == "hi"),
+            "seed_sigma_mv": float(np.std(spread)),
+            "nominal_static_worst_mv": figures.worst_error(nominal)["error"],
+            "static_mean_mv": static_mean,
+            "prbs_mv": prbs_error,
+            "prbs_static_gap_mv": prbs_error - static_mean,
+            "prbs_cm_pp_mv": prbs_pp,
+            "nominal_static_mean_mv": nominal_mean,
+            "nominal_prbs_mv": nominal_prbs,
+            "nominal_prbs_static_gap_mv": nominal_prbs - nominal_mean,
+            "nominal_prbs_cm_pp_mv": nominal_pp,
+            "cpu_s": cpu,
+        })
+    except (spice.SimulationError, MeasureError, codes.CodeError, ValueError) as error:
+        decks.fail("cm", error)
+    decks.print_figures(result)
+    if abs(result["delvtrand_vth_shift_mv"] + SIGMA * 1e3) > 0.05 * SIGMA * 1e3:
+        decks.fail("cm", f"delvtrand of {SIGMA * 1e3:g} mV moved the threshold by "
+                         f"{result['delvtrand_vth_shift_mv']:.3f} mV")
+    if not 0.7 <= result["mirror_ratio"] <= 1.3:
+        decks.fail("cm", f"a {RATIO_ERROR:.0%} mirror ratio error moved the CM "
+                         f"{result['mirror_ratio']:.2f} times the prediction")
+
+
+if __name__ == "__main__":
+    main()
