@@ -338,6 +338,9 @@ def deck(title, header, netlist_text, body, control, options=OP_OPTIONS, parts=T
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        # The source-first attempt must fail fast: ngspice's transient operating point, its
+        # last resort, ran 6.5 minutes at ss_hot before failing where the default order held.
+        *(["optran 0 0 1 0 0 0"] if SOURCE_FIRST in options else []),
         *control,
         f"echo {spice.END_MARK}",
         ".endc",

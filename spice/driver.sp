@@ -1,76 +1,78 @@
 * durbridge bridge driver
-.subckt driver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss
+.subckt driver_core dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref
++ tapp tapn sensep sensen txp txn vdd vss
 
 * PREDRIVERS
 * The four main predrivers share their outputs, one for every 8 units. The four post
 * predrivers share theirs too, one for every 4 units, so that every post group switches
-* on the same edge whatever its size.
-xpremain0 dmain mainp mainn vdd vss predriver
-xpremain1 dmain mainp mainn vdd vss predriver
-xpremain2 dmain mainp mainn vdd vss predriver
-xpremain3 dmain mainp mainn vdd vss predriver
-xprepost0 dpost postp postn vdd vss predriver
-xprepost1 dpost postp postn vdd vss predriver
-xprepost2 dpost postp postn vdd vss predriver
-xprepost3 dpost postp postn vdd vss predriver
+* on the same edge whatever its size. Each predriver drives the PMOS and NMOS switches
+* apart, so that their crossings overlap, and holds every switch on while disabled.
+xpremain0 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
+xpremain1 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
+xpremain2 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
+xpremain3 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
+xprepost0 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
+xprepost1 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
+xprepost2 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
+xprepost3 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
 
 * MAIN TAP
-xmain0 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain1 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain2 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain3 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain4 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain5 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain6 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain7 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain8 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain9 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain10 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain11 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain12 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain13 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain14 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain15 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain16 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain17 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain18 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain19 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain20 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain21 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain22 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain23 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain24 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain25 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain26 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain27 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain28 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain29 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain30 mainp mainn txp txn pmain nmain vdd vss bridge_unit
-xmain31 mainp mainn txp txn pmain nmain vdd vss bridge_unit
+xmain0 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain1 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain2 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain3 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain4 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain5 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain6 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain7 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain8 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain9 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain10 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain11 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain12 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain13 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain14 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain15 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain16 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain17 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain18 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain19 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain20 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain21 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain22 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain23 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain24 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain25 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain26 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain27 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain28 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain29 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain30 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain31 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
 
 * POST TAP
 * The post tap is driven inverted, so its true and complement inputs are swapped.
-xpost0_0 postn postp txp txn ppost0 npost0 vdd vss bridge_unit
-xpost1_0 postn postp txp txn ppost1 npost1 vdd vss bridge_unit
-xpost1_1 postn postp txp txn ppost1 npost1 vdd vss bridge_unit
-xpost2_0 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_1 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_2 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_3 postn postp txp txn ppost2 npost2 vdd vss bridge_unit
-xpost3_0 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_1 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_2 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_3 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_4 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_5 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_6 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_7 postn postp txp txn ppost3 npost3 vdd vss bridge_unit
+xpost0_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost0 npost0 vdd vss bridge_unit
+xpost1_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost1 npost1 vdd vss bridge_unit
+xpost1_1 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost1 npost1 vdd vss bridge_unit
+xpost2_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
+xpost2_1 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
+xpost2_2 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
+xpost2_3 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
+xpost3_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_1 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_2 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_3 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_4 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_5 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_6 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost3_7 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
 
 * BIAS AND COMMON MODE
-xtail iref tail0 tail1 tail2 en post0 post1 post2 post3 nmain npost0 npost1 npost2 npost3
-+ post0_n post1_n post2_n post3_n vdd vss tail_dac
-xcmfb tapp tapn vref nmain en post0 post1 post2 post3 post0_n post1_n post2_n post3_n
-+ pmain ppost0 ppost1 ppost2 ppost3 vdd vss cmfb
+xtail iref tail0 tail1 tail2 post0 post1 post2 post3 nmain npost0 npost1 npost2 npost3
++ post0_n post1_n post2_n post3_n pcode vdd vss tail_dac
+xcmfb sensep sensen vref nmain post0 post1 post2 post3 post0_n post1_n post2_n post3_n
++ pcode pmain ppost0 ppost1 ppost2 ppost3 vdd vss cmfb
 xcmref cm0 cm1 vref vdd vss cm_ref
 
 * TERMINATION AND PADS
@@ -79,10 +81,14 @@ xpadp txp vss pad
 xpadn txn vss pad
 
 * WIRE LOADS
-cw1 mainp 0 {0.15f*cfac*wfac}
-cw2 mainn 0 {0.15f*cfac*wfac}
-cw3 postp 0 {0.15f*cfac*wfac}
-cw4 postn 0 {0.15f*cfac*wfac}
+cw1 mainp_pgate 0 {0.15f*cfac*wfac}
+cw2 mainn_pgate 0 {0.15f*cfac*wfac}
+cw3 mainp_ngate 0 {0.15f*cfac*wfac}
+cw4 mainn_ngate 0 {0.15f*cfac*wfac}
+cw5 postp_pgate 0 {0.15f*cfac*wfac}
+cw6 postn_pgate 0 {0.15f*cfac*wfac}
+cw7 postp_ngate 0 {0.15f*cfac*wfac}
+cw8 postn_ngate 0 {0.15f*cfac*wfac}
 cw11 pmain 0 {0.15f*cfac*wfac}
 cw12 nmain 0 {0.15f*cfac*wfac}
 cw13 ppost0 0 {0.15f*cfac*wfac}
@@ -98,7 +104,16 @@ cw22 post1_n 0 {0.15f*cfac*wfac}
 cw23 post2_n 0 {0.15f*cfac*wfac}
 cw24 post3_n 0 {0.15f*cfac*wfac}
 cw25 vref 0 {0.15f*cfac*wfac}
-cw26 tapp 0 {0.15f*cfac*wfac}
-cw27 tapn 0 {0.15f*cfac*wfac}
+cw26 pcode 0 {0.15f*cfac*wfac}
 cw28 centre 0 {0.15f*cfac*wfac}
+.ends driver_core
+
+* PRODUCT LEVEL
+* The sense gates are pins of driver_core, so that the loop bench opens the loop on
+* this same netlist.
+.subckt driver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss
+xcore dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref
++ tapp tapn tapp tapn txp txn vdd vss driver_core
+cw1 tapp 0 {0.15f*cfac*wfac}
+cw2 tapn 0 {0.15f*cfac*wfac}
 .ends driver

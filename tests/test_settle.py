@@ -1,0 +1,138 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import settle  # noqa: E402
+from durbridge.prbs import prbs7  # noqa: E402
+
+VDD = 0.7
+UI = settle.UI
+
+
+def waveforms(cm, diff, post_at=None, stop=56e-9, step=2e-12):
+    t = np.arange(0.0, stop, step)
+    vdd = np.clip(t / 0.3e-9, 0, 1) * VDD
+    post = np.zeros_like(t) if post_at is None else np.where(t > post_at, VDD, 0.0)
+    c, d = cm(t), diff(t)
+    return {"time": t, "v(vdd)": vdd, "v(txp)": c + d / 2, "v(txn)": c - d / 2,
+            "v(en)": vdd, "v(post0)": post, "v(dmain)": np.zeros_like(t)}
+
+
+def write(path, data):
+    names = list(data)
+    rows = np.column_stack([data[n] for n in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
+
+
+def exponential(t, start, final, step, tau):
+    return final - step * np.exp(-np.clip(t - start, 0, None) / tau) * (t >= start) - step * (t < start)
+
+
+# KNOWN ANSWERS
+
+def test_ramp_settle_times_match_the_exponentials():
+    data = waveforms(lambda t: exponential(t, 0.15e-9, 0.35, 0.1, 1e-9),
+                     lambda t: exponential(t, 0.15e-9, 0.2, 0.2, 0.8e-9))
+    out = settle.figures(data, VDD)
+    assert out["ramp_cm_settle_ns"] == pytest.approx(np.log(0.1 / 2e-3), abs=0.15)
+    assert out["ramp_swing_settle_ns"] == pytest.approx(0.8 * np.log(100), abs=0.1)
+    assert out["ramp_swing_mvppd"] == pytest.approx(400, abs=1)
+    assert abs(out["ramp_cm_error_at_30ns_mv"]) < 0.1
+
+
+def test_a_step_down_settles_like_a_step_up():
+    up = waveforms(lambda t: 0.35 + exponential(t, 40e-9, 0.0, 0.02, 0.5e-9) * (t > 40e-9),
+                   lambda t: 0.2 + 0 * t, post_at=40e-9)
+    down = waveforms(lambda t: 0.35 - exponential(t, 40e-9, 0.0, 0.02, 0.5e-9) * (t > 40e-9),
+                     lambda t: -0.2 + 0 * t, post_at=40e-9)
+    first, second = settle.figures(up, VDD), settle.figures(down, VDD)
+    expected = 0.5 * np.log(20 / 2)
+    assert first["post_cm_settle_ns"] == pytest.approx(expected, abs=0.15)
+    assert second["post_cm_settle_ns"] == pytest.approx(first["post_cm_settle_ns"], abs=0.02)
+
+
+def test_drift_reads_a_slow_ramp_after_the_budget():
+    slope = 0.2e-3 / 1e-9     # 0.2 mV per ns
+    data = waveforms(lambda t: 0.35 + slope * t, lambda t: 0.2 + 0 * t)
+    out = settle.figures(data, VDD)
+    assert out["ramp_cm_drift_mv"] == pytest.approx(0.2 * (127 * UI * 1e9 - 1.0), abs=0.06)
+
+
+# WORST OF TWO BIT KINDS
+
+def pattern():
+    """PRBS7 at the pad: time, sign of each UI, and whether the UI starts with a transition."""
+    t = np.arange(0.0, 20e-9, 1e-12)
+    bits = np.tile(prbs7(127), 3)
+    index = (t / UI).astype(int)
+    sign = np.where(bits[index] > 0, 1.0, -1.0)
+    transition = bits[index] != np.roll(bits, 1)[index]
+    return t, sign, transition
+
+
+@pytest.mark.parametrize("slow", ["transition", "repeat"])
+def test_swing_settle_takes_the_slower_bit_kind(slow):
+    t, sign, transition = pattern()
+    tau = {True: 1e-9, False: 0.25e-9} if slow == "transition" else {True: 0.25e-9, False: 1e-9}
+    level = np.where(transition, 0.3 * (1 - 0.5 * np.exp(-t / tau[True])),
+                     0.2 * (1 - 0.5 * np.exp(-t / tau[False])))
+    settle_time, settled = settle.swing(t, sign * level, UI / 2, 0.0, t[-1])
+    assert settle_time == pytest.approx(1e-9 * np.log(50), abs=4 * UI)
+    assert settled == pytest.approx(0.6, abs=1e-3)
+
+
+def test_pattern_levels_alone_do_not_read_as_settling():
+    t, sign, transition = pattern()
+    settle_time, settled = settle.swing(t, sign * np.where(transition, 0.3, 0.2), UI / 2, 0.0, t[-1])
+    assert settle_time == 0.0
+    assert settled == pytest.approx(0.6)
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(settle.SettleError):
+        settle.read(tmp_path / "settle.dat")
+
+
+def test_garbled_line_fails(tmp_path):
+    data = waveforms(lambda t: 0.35 + 0 * t, lambda t: 0.2 + 0 * t, stop=1e-9)
+    path = tmp_path / "settle.dat"
+    write(path, data)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(settle.SettleError):
+        settle.read(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    data = waveforms(lambda t: 0.35 + 0 * t, lambda t: 0.2 + 0 * t, stop=1e-9)
+    del data["v(en)"]
+    path = tmp_path / "settle.dat"
+    write(path, data)
+    with pytest.raises(settle.SettleError):
+        settle.read(path)
+
+
+def test_short_window_fails():
+    data = waveforms(lambda t: 0.35 + 0 * t, lambda t: 0.2 + 0 * t, stop=12e-9)
+    with pytest.raises(settle.SettleError):
+        settle.figures(data, VDD)
+
+
+def test_a_common_mode_that_keeps_moving_reads_late():
+    data = waveforms(lambda t: 0.35 + 0.01 * np.sin(t / 1e-9), lambda t: 0.2 + 0 * t)
+    assert settle.figures(data, VDD)["ramp_cm_settle_ns"] > 12
+
+
+def test_no_event_fails():
+    data = waveforms(lambda t: 0.35 + 0 * t, lambda t: 0.2 + 0 * t)
+    data["v(vdd)"] = np.full_like(data["time"], VDD)
+    data["v(en)"] = data["v(vdd)"]
+    with pytest.raises(settle.SettleError):
+        settle.figures(data, VDD)
