@@ -252,20 +252,17 @@ def edge_counts(data, vdd):
     return int(np.count_nonzero(rises < until)), int(np.count_nonzero(toggles < until))
 
 
-def common_mode(data, start, stop, block=16 * UI):
-    """Pad common mode over [start, stop]: peak-to-peak, and the drift of its means over
-    blocks of 16 UI, which the pattern's own ripple leaves alone."""
+def common_mode(data, start, stop):
+    """Pad common mode over [start, stop]: peak-to-peak, drift and mean. The drift is the
+    straight line fitted through it across the window, which leaves the pattern's own wander
+    about that line alone."""
     t = data["time"]
     cm = (data["v(txp)"] + data["v(txn)"]) / 2
     inside = (t >= start) & (t <= stop)
-    if stop - start < 2 * block or not inside.any():
-        raise measure.MeasureError("the common-mode window is shorter than two blocks")
-    edges = np.arange(start, stop - block / 2, block)
-    means = []
-    for left in edges:
-        part = (t >= left) & (t < min(left + block, stop))
-        means.append(np.trapezoid(cm[part], t[part]) / (t[part][-1] - t[part][0]))
-    return float(np.ptp(cm[inside])), float(np.ptp(means)), float(np.mean(cm[inside]))
+    if np.count_nonzero(inside) < 16:
+        raise measure.MeasureError("the common-mode window holds too few points")
+    slope = np.polyfit(t[inside] - start, cm[inside], 1)[0]
+    return float(np.ptp(cm[inside])), float(abs(slope) * (stop - start)), float(np.mean(cm[inside]))
 
 
 def analyse(data, plan, vdd, cpu_seconds):

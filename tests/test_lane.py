@@ -98,12 +98,30 @@ def test_window_waits_for_the_driver_to_settle_after_a_late_bias_write():
     assert figures["window_start_ns"] == pytest.approx(11.0 + 8.0 + 3.5, abs=0.01)
 
 
-def test_common_mode_drift_over_the_window():
-    # 1 mV a ns over the window: the 16 UI block means span (bits - 16) UI of it
-    plan, data = synthetic_run(cm_slope=1e-3 / 1e-9)
+@pytest.mark.parametrize("slope", [1e-3 / 1e-9, -0.5e-3 / 1e-9])
+def test_common_mode_drift_over_the_window(slope):
+    # the pad window spans the 127 compared UI
+    plan, data = synthetic_run(cm_slope=slope)
     figures = lane.analyse(data, plan, VDD, 100.0).figures
-    span = (127 * UI - 16 * UI) * 1e9
-    assert figures["cm_drift_mv"] == pytest.approx(span, rel=0.1)
+    assert figures["cm_drift_mv"] == pytest.approx(abs(slope) * 127 * UI * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("slope", [0.0, 0.25e-3 / 1e-9])
+def test_wander_about_the_line_is_not_drift(slope):
+    # a 1.5 mV wander even about the window's middle has no share in the fitted line
+    t = np.arange(0, 10e-9, 1e-12)
+    cm = 0.35 + slope * t + 1.5e-3 * np.cos(2 * np.pi * (t - 5e-9) / 1e-9)
+    pp, drift, mean = lane.common_mode({"time": t, "v(txp)": cm, "v(txn)": cm}, 1e-9, 9e-9)
+    assert drift == pytest.approx(slope * 8e-9, abs=2e-5)
+    assert pp == pytest.approx(3.0e-3, rel=0.01) if slope == 0 else pp > 3.0e-3
+    assert mean == pytest.approx(0.35 + slope * 5e-9, abs=1e-5)
+
+
+def test_common_mode_window_too_short_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    data = {"time": t, "v(txp)": np.full_like(t, 0.35), "v(txn)": np.full_like(t, 0.35)}
+    with pytest.raises(MeasureError):
+        lane.common_mode(data, 2e-9, 2.005e-9)
 
 
 def test_extra_clock_edge_taken_by_the_logic_fails():
