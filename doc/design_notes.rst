@@ -206,10 +206,10 @@ Lane at the corners
      - 2.97 ps
      - 0.270 pJ/bit
 
-  Before the post predrivers shared their outputs, the same deck run by hand
-  at tt with its start forced to the 25 C path gave 105.1 mV, 0.844 UI and
-  0.27 ps, against 105.2 mV, 0.844 UI and 0.28 ps from the plain operating
-  point: the start moves the figures by 0.1 %.
+Before the post predrivers shared their outputs, the same deck run by hand at
+tt with its start forced to the 25 C path gave 105.1 mV, 0.844 UI and 0.27 ps,
+against 105.2 mV, 0.844 UI and 0.28 ps from the plain operating point, so the
+start moves the figures by 0.1 %.
 
 Lane bench and logic
 --------------------
@@ -477,22 +477,69 @@ Post groups enabled into the bias lines
   from 0 to 15 the pad common mode moves at most 5.6 mV and the top-gate line
   2.9 mV (tt, schematic).
 
-Start-up time (open)
-  The bias lines charge from the 50 uA reference through about 2 pF each
-  (the main and post-group hold caps), and the pad common mode then charges
-  the line's even mode. With the supplies ramped in 0.3 ns the driver alone
-  reached its common mode after about 30 ns at tt and 55 ns at ss_cold. In
-  the ``enable`` bench at tt the window opens 3.5 ns after the enable is set
-  again: it compared 127 bits with no error, but the eye was 19.8 mV and the
-  energy 0.223 pJ/bit, so the driver was still starting. The sequencer,
-  not built yet, must wait out this time; a faster start (a kick current on
-  the bias lines while they charge) is still open.
+Dead zone at the predriver crossing
+  One output pair drove both switch types and crossed at VDD/2, where neither
+  conducts, so the source drains collapsed and dumped their charge at every
+  transition (558 mVppd peak against 417 settled at tt, CM dips of 15 to
+  30 mV). Each predriver now has two pairs. The PMOS drives are NOR stages
+  with a stacked pull-up that cross near 0.07 V, and the NMOS drives are NAND
+  stages that cross near 0.57 V, so both switches of a kind are on together at
+  every crossing. The ``swing`` bench now gives 474 mVppd peak against 412
+  settled at tt, with 12.6 mV of CM peak-to-peak.
 
-Dead-zone glitch (open)
-  Near the predriver crossing all four switches of a unit are briefly off,
-  which gives about 45 mV of overshoot at the pad (558 mVppd peak against
-  417 mVppd settled at tt). Separate PMOS and NMOS gate drives with offset
-  crossings would remove it.
+An enable that stops the bridge
+  Disabling used to rail the bias lines. The post hold caps behind 10 ns
+  resistors kept the post tap biased, so the pads still swung 270 mVppd, and
+  the restart took longer than the lane's window (19.8 mV of eye in the
+  ``enable`` bench). The enable now acts only in the predrivers: every switch
+  is held on, so the pads carry no swing (0.9 to 2.0 mVppd) while the bias
+  and the CM loop keep running, and the driver comes back within 4.3 to
+  6.4 ns at every corner (``settle``).
+
+Post-group holds and loop margin
+  The post groups' hold resistors now give about 0.5 ns on top and 0.8 ns at
+  the bottom. That loads the top-gate line near the loop's crossover, so the
+  CMFB's sense pairs, tails and summing diodes were doubled at the same
+  current density (0.05 uA a sense fin). Cutting the bias lines' decoupling
+  to 0.1 and 0.25 pF cost 0.6 dB of return loss at tt and 0.9 dB at ff_cold,
+  because the gates must hold firm at 8 GHz, so both caps went back to 0.3
+  and 0.5 pF.
+
+Start-up from a supply ramp
+  The bias lines charged from the 50 uA reference through about 2 pF, and the
+  driver took 30 ns at tt and 55 ns at ss_cold to reach its common mode. Two
+  kicks now act only while it starts: a detector charges the bottom-gate line
+  from vdd until it is about 50 mV below its level, and a detector on the taps
+  pulls the top-gate line down while both taps sit below a threshold. Each is
+  slowed by 10 fF, so data never fires it. The driver settles within 30 ns of
+  the ramp at every corner (29.9 ns for the swing at the slow corners), and the
+  sequencer waits 40 ns after reset.
+
+Settle deck time step
+  The ``settle`` deck stopped with "timestep too small at node iref" at the
+  enable edge with 20 ps code edges or a 25 ps step ceiling. It runs with
+  50 ps code edges and a 10 ps ceiling.
+
+Return loss at the high post codes (open)
+  The ``rl`` bench takes the worst over all post codes. Return loss worsens
+  steadily with the code and is worst at 8 GHz in the transition-bit state,
+  because every enabled post unit adds its source and switch drains at the
+  pad. P = 0 meets -8 dB with 0.65 to 1.0 dB to spare, while P = 15 gives
+  -8.07 dB at tt, -7.73 dB at ss_cold and -7.90 dB at ff_cold.
+
+Headroom at ss_hot (open)
+  At P = 15 and CM code 3 the main and post top sources sit about 9 mV below
+  saturation at the transition-bit peak at ss_hot (``swing``); every other
+  corner and code keeps 15 mV or more.
+
+Shunt and operating points in the driver benches
+  The configuration's ``rshunt=1e8`` made the driver's operating point fail at
+  ss_cold at P = 12 by every method, and a fresh operating point at ss_cold
+  failed at some post codes too. The driver-only decks leave the shunt out
+  (the serializer's deck keeps it, since its latches need it), reach every
+  operating point by a temperature sweep from 25 C, and solve it on the
+  ladder's exact DC equivalent (2.96 ohm a leg), while every transient runs
+  on the ladder itself.
 
 Clock path and serializer
 -------------------------

@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started
-(R1 to R10), and read again for its mode changes once the first lane was
-being built (E1). Each finding below gives the failing case that was shown,
-its severity, the fix taken into the plan, and the bench or test that covers
-it. Where that
-bench is not built yet the entry says so, and the row stays on
-``signoff/pending``.
+(R1 to R10), read again for its mode changes once the first lane was being
+built (E1), and reviewed after the first transistor lane (R11 to R16) and
+after the plan changed for it (R17 to R21). Each finding below gives the
+failing case that was shown, its severity, the fix taken into the plan, and
+the bench or test that covers it. Where a figure still misses, the entry says
+so and the row stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,37 +25,44 @@ bench is not built yet the entry says so, and the row stays on
      - Blocks de-emphasis, eye and PRBS at the slow corners
      - A second 8 GHz latch mux sends O[n-1] then E[n]; a latch pair on the
        8 GHz clock delays the odd stream one cycle.
-     - ``serializer_tb`` checks that ``dpost`` is ``dmain`` one UI later at tt.
-       ``deemph`` (0011 pattern at P = 8) is not built yet.
+     - ``deemph`` runs 0011 at P = 8 through the serializer and driver at
+       every corner; the transition level is 1.60 to 1.65 times the steady one
+       and lies on the transition bit. The ``model`` bench reads a post pulse
+       of the opposite sign at every corner.
    * - R2
      - At ss_cold, P = 0, the pads sit 92 mV from the target while the sense
        pairs are linear over about 48 mV; the worst of 20 seeds reaches 48 mV.
      - Blocks ``cm_error``
      - Each 50 ohm leg is split 42.5 + 7.5 ohm and the pairs sense the taps,
        15 % of the swing from the centre.
-     - ``cm`` with static data both ways and PRBS7 is not built yet.
+     - ``cm``: static data both ways at P = 0 and 15 and PRBS7 on the worst
+       and nominal seeds agree within 1.7 mV at tt, 0.8 mV at ss_cold and
+       3.8 mV at ss_hot.
    * - R3
      - A mirror offset refers to the common mode as 4nUT/Vov (0.6 to 1.0),
        not a quarter; four-unit arrays give about 40 mV sigma.
      - Blocks ``cm_error``
      - Every matching-critical device is an array of at least 10 units.
-     - ``cm`` over 20 seeds and the 1 % mirror known-answer test are not
-       built yet.
+     - ``cm`` over 20 seeds (worst 19 to 24 mV); its 1 % mirror case gives
+       0.88 to 0.95 of the predicted shift.
    * - R4
      - A 6-bit switched-load adjuster with a 0.5 ps step at ss_hot spans only
        +-5.4 ps at ff_cold, less than the 6 ps injected.
      - Blocks ``ui_mismatch`` at ff_cold
      - 8-bit binary switched loads, LSB <= 0.5 ps at ss_hot and range
        >= +-15 ps at ff_cold.
-     - ``dcc_tb`` prints LSB and range at tt; the other corners are not run
-       yet.
+     - ``dcc`` at every corner: 0.359 ps a code at ss_hot, -16.6 / +18.8 ps
+       at ff_cold (rows ``dcc_step`` and ``dcc_reach``); the logic bench's
+       ff_cold cases.
    * - R5
      - ASAP7 has no mismatch models, so the nominal comparator has no offset
        and the planted skip-swap fault returns the right code.
      - Breaks the logic fault
      - A comparator bench with 20 seeded delvtrand runs feeds the model; the
        logic bench has fixed offset cases.
-     - Not built yet (comparator, logic bench).
+     - ``strongarm`` prints the offset of 20 seeds at every corner (sigma
+       14.4 to 21.1 mV at its input); the logic bench's cases at +-25 and
+       45 mV pass.
    * - R6
      - Scaled by rfac and cfac, the ladder's loss at 8 GHz moves from about
        12 to 16 dB across the corners while ``channel`` reports the nominal.
@@ -71,16 +78,19 @@ bench is not built yet the entry says so, and the row stays on
      - Risks common-mode oscillation
      - A series RC from the termination centre to ground damps the even mode;
        every bench that loads the driver uses the ladder.
-     - ``driver_cmloop`` and ``driver_startup`` run the loop on the ladder
-       at tt. The AC loop-break at every corner is not built yet.
+     - ``cmloop`` opens the loop on the product netlist on the ladder at every
+       corner (phase margin 47 to 65 degrees). At ff_cold the loop gain rises
+       0.2 dB (P = 0) and 2.6 dB (P = 15) above 0 dB at the even-mode
+       resonance near 250 MHz; this stays open.
    * - R8
      - At ss_hot, P = 15, the transition bit moves each pad 157 mV and leaves
        +-15 mV for the common-mode codes and error.
      - Degrades eye and de-emphasis at ss_hot
      - Source plus switch <= 0.12 V at the peak, CM codes narrowed to
        VDD (31 + code)/64.
-     - ``driver_swing`` prints each bank's Vds against its Vdsat at tt;
-       ``swing`` and ``deemph`` at the slow corners are not built yet.
+     - ``swing`` prints each bank's Vds against its Vdsat at P = 15 and CM
+       codes 0 and 3. At ss_hot, CM code 3, the top sources sit 9 mV below
+       saturation; this stays open.
    * - R9
      - Reset release, the first ``wclk`` edge and two APB writes latch at
        about 10.5 ns, so compared bits went out with reset codes.
@@ -96,8 +106,9 @@ bench is not built yet the entry says so, and the row stays on
      - Breaks serializer timing
      - The first stage takes ``d`` on the ``clk2`` edge opposite the logic's
        launch edge.
-     - ``serializer_tb`` sweeps the launch delay at tt. The flow's output
-       delays and the lane at ss and ff are not built yet.
+     - ``serializer`` sweeps the launch at every corner (a sweep outside CI):
+       the late side reaches +144 ps at ss_hot, short of +200 ps. The flow's
+       output delays are not built yet.
    * - E1
      - Writing CTRL enable = 0 could stop ``clk2out`` and ``wclk`` if ``en``
        gated the clock receivers, so enable = 1 could never be written again.
@@ -108,3 +119,92 @@ bench is not built yet the entry says so, and the row stays on
        waits two ``wclk`` cycles and sets it again with a PRBS7 restart; rows
        hold ``clk2out`` running while disabled and no errors afterwards.
        ``tests/test_logic.py`` runs the same sequence on the RTL.
+   * - R11
+     - The clock path's bench cancels the injected 6 ps at ``dmain`` with
+       code 108, while the lane needs code 90 at the pad: about 4 ps left at
+       the pad by a detector on a clock replica.
+     - Blocks ``ui_mismatch`` at every corner
+     - Located by the pad term: 2.6 ps is the 8 GHz mux's pulse-width
+       distortion read as skew on a 1010-like output, 0.3 to 0.8 ps comes
+       after ``dmain``, and the post path is matched. The detector senses the
+       pads through 10 kohm and the logic calibrates on 1010 and 0101.
+     - ``lane`` prints ``ui_mismatch_ps`` with the code the logic found;
+       ``duty_detect`` prints the gain at the pads at every corner.
+   * - R12
+     - The driver was still settling when the lane's window opened at the
+       cold corners, and the pads swung 270 mVppd while disabled.
+     - Degrades every cold-corner row and the enable case
+     - The enable acts in the predrivers and holds every switch on; post
+       holds of 0.5 to 0.8 ns; start-up kicks on the bias lines.
+     - ``settle`` (enable, POST step, start of data, supply ramp) at every
+       corner; ``enable`` holds its eye to 50 mV (row ``enable_eye``).
+   * - R13
+     - A crossing inside the logic bridge's band within one time step made
+       Icarus count a second clock edge, and the pattern broke in the window.
+     - Breaks every logic sequence in the lane
+     - Zero-width bridge thresholds; the host toggles an output on every
+       clk2g edge it takes.
+     - ``lane`` fails when its clk2g edge count differs from the clk2out
+       rises or when the pattern at the slice pins breaks after the restart;
+       ``tests/test_lane.py`` plants both.
+   * - R14
+     - 100 Mohm bleeds on every dynamic latch node and 10 Mohm DC paths on
+       the DCC loads.
+     - The netlist is not the circuit
+     - Clocked keepers on every storage node, the resistors removed,
+       ``rshunt=1e8`` for the operating point.
+     - ``tests/test_netlist.py`` fails any leaf resistor of 1 Mohm or more;
+       ``serializer`` and ``lane`` at every corner.
+   * - R15
+     - The CM loop's stability was shown on a copy of the driver at tt.
+     - Risks CM oscillation unseen
+     - The driver is split into ``driver_core``, with the sense gates as
+       pins, and ``driver``, which wraps it; the copy is gone.
+     - ``cmloop`` at every corner at P = 0 and 15.
+   * - R16
+     - All four switches of a unit were off near the predriver crossing: CM
+       dips of 15 to 30 mV and 45 mV of overshoot.
+     - Degrades swing and CM at every transition
+     - Separate NOR and NAND predriver stages drive the PMOS and NMOS switches
+       so that both of a kind are on at every crossing.
+     - ``swing`` prints peak and settled swing (474 / 412 mVppd at tt); the
+       lane prints the pad CM's peak-to-peak.
+   * - R17
+     - The model's duty tables stopped at the clock, so the trained code
+       repeated R11.
+     - Blocks ``ui_mismatch`` at every corner
+     - The pad term: the product netlist from the 8 GHz clock to the pads
+       at two DCC codes on 1010 and 0101 gives the pad's line against code.
+     - ``lane`` prints the pad term's prediction at the written code against
+       its own figure (row ``pad_term_prediction``, 0.5 ps).
+   * - R18
+     - "Within 5 mV at 8 ns" still let the CM drift 19 mV across an early
+       window.
+     - Degrades the compared bits
+     - Settle to 2 mV and 1 % in 8 ns; the lane's window opens at least 8 ns
+       after the last bias event and after the restart, plus latency.
+     - ``settle`` prints the CM error at 8 ns and the drift after it;
+       ``lane`` prints its event and window times and its CM drift (row
+       ``lane_cm_drift``).
+   * - R19
+     - A 1010 pattern reads pulse-width distortion as even/odd skew.
+     - UI mismatch on data
+     - The loop calibrates on 1010 and 0101 and takes the midpoint.
+     - Logic bench case with 1 ps of pulse-width distortion; ``duty_detect``
+       reverses the skew and keeps the pulse-width term at every corner.
+   * - R20
+     - The cold lanes started from the 25 C solution.
+     - Degrades ss_cold and ff_cold
+     - Every lane solves the corner's own operating point first, from the
+       25 C solution as nodesets where needed, and fails if it can't; the
+       supply ramp has a 30 ns limit that the sequencer's wait covers.
+     - ``lane`` prints ``op_from_25c``; ``settle`` prints the ramp's settle
+       times.
+   * - R21
+     - At the pads' gain a comparator offset of 2 to 3 sigma pushed a trip
+       out of the adjuster's range.
+     - Breaks calibration at the cold corners
+     - A gain stage after the swap (4.6 to 7.3) that also shifts the level.
+     - ``strongarm`` (row ``comparator_offset``, 3 ps per sigma: 0.99 to
+       1.54 ps); logic bench cases at +-15, 30, 45 mV on the ss_cold and
+       ff_cold tables.
