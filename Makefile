@@ -97,7 +97,7 @@ $(CHANNEL): durbridge/channel.py $(VENV)/done
 # PLOTS
 # The committed PNGs are regenerated here; the eye comes from the last lane run at tt.
 
-LANE_RUN := $(BUILD)/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0
+LANE_RUN := $(BUILD)/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0/lane
 
 plots: doc/img/channel_loss.png doc/img/eye_tt.png
 
@@ -106,6 +106,34 @@ doc/img/eye_tt.png: $(LANE_RUN)/eye.npz durbridge/plots.py
 
 doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
 	$(PYTHON) -m durbridge.channel --plot $@
+
+# EXTENDED RUNS
+# Block benches at the crossed corners and the long sweeps at the locked corners, from the
+# configuration outside CI. Runs go one at a time, one log each. signoff sim exits 1 on a
+# missed row as well as on a crash, so every run goes ahead and the target fails at the end,
+# naming the runs to read.
+
+EXTENDED := bench/extended.toml
+CROSSED_BENCHES := clockpath dcc swing rl deemph cmloop duty_detect strongarm model
+CROSSED_CORNERS := x_ss_cold_slow_rc x_ff_hot_low_vdd x_ss_hot_fast_rc x_ff_cold_slow_rc
+SWEEP_BENCHES := serializer padterm
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+.PHONY: crossed sweeps
+
+crossed: RUN_BENCHES = $(CROSSED_BENCHES)
+crossed: RUN_CORNERS = $(CROSSED_CORNERS)
+sweeps: RUN_BENCHES = $(SWEEP_BENCHES)
+sweeps: RUN_CORNERS = $(SWEEP_CORNERS)
+
+crossed sweeps: all $(VENV)/done
+	@mkdir -p $(BUILD)/$@; failed=""; \
+	for bench in $(RUN_BENCHES); do for corner in $(RUN_CORNERS); do \
+	  echo "$$bench at $$corner"; \
+	  signoff sim $(EXTENDED) $$bench --corner $$corner > $(BUILD)/$@/$$bench.$$corner.log 2>&1 \
+	    || failed="$$failed $$bench.$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(BUILD)/$@)"; exit 1; fi
 
 # CHECKS
 

@@ -163,7 +163,7 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        *(["op", "print all > start.txt"] if analysis == "op" else [
+        *([FROM_NODESETS if guess else WARM_START, "op", "print all > start.txt"] if analysis == "op" else [
             # only the written vectors are kept, not every node at every step
             f"save {' '.join(saved)}",
             f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}{' uic' if start else ''}",
@@ -408,8 +408,15 @@ def channel_loss(folder, header):
     return channel.loss_db(table["frequency"], channel.through(far, 1.0), 8e9)
 
 
-OP_FAILED = "The operating point could not be simulated successfully"
 WARM = 25.0
+# Gmin stepping never converged on the slice and cost minutes, and source stepping alone
+# failed at ss_cold, so the 25 C solution is reached by source stepping and the corner's by
+# Newton from it (0.4 s at ss_cold). A zero optran time leaves out the pseudo-transient,
+# which took up to 175 s to fail and, where it converged, left the hold caps of the bias
+# lines far from their DC levels.
+WARM_START = "optran 0 0 1 0 0 0"
+FROM_NODESETS = "optran 1 0 1 0 0 0"
+PSEUDO_TRANSIENT = "Transient op started"
 
 
 def warm_header(header_text):
@@ -422,36 +429,33 @@ def warm_header(header_text):
     return "\n".join(lines) + "\n"
 
 
+def refuse_pseudo_transient(log, deck_path):
+    if PSEUDO_TRANSIENT in log:
+        raise spice.SimulationError(f"{Path(deck_path).name}: the operating point came from the pseudo-transient")
+
+
 def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
-    """Run the lane in folder from the corner's own operating point (finding R20), which an
-    op run finds first. Where it does not converge from scratch, the corner's header at 25 C
-    gives the nodesets from which it does; a lane whose operating point still fails, fails.
-    Returns the CPU seconds of every run and 1 where the 25 C guess was needed, else 0."""
+    """Run the lane in folder from the corner's own operating point (finding R20). The
+    corner's header at 25 C is solved by source stepping, its node voltages are the nodesets
+    from which Newton starts at the corner, and the transient starts from that solution; a
+    lane whose operating point fails, fails. Returns the CPU seconds of every run."""
     folder = Path(folder)
 
     def solve(head, name, guess=None):
         path = folder / f"{name}.sp"
         path.write_text(deck(plan, head, cells_text, levels_text, parts, vdd, analysis="op", guess=guess))
-        _, seconds = spice.run(path, folder)
+        log, seconds = spice.run(path, folder)
+        refuse_pseudo_transient(log, path)
         return spice.read_operating_point(folder / "start.txt"), seconds
 
-    try:
-        start, cpu = solve(header, "lane_op")
-        warm = 0
-    except spice.SimulationError as error:
-        if OP_FAILED not in getattr(error, "log", ""):
-            raise
-        (folder / "lane_op.log").rename(folder / "lane_op_first.log")
-        warm_path = folder / "header_warm.spice"
-        warm_path.write_text(warm_header(Path(header).read_text()))
-        guess, warm_cpu = solve(warm_path, "lane_op25")
-        start, cpu = solve(header, "lane_op", guess)
-        cpu += error.cpu + warm_cpu
-        warm = 1
+    warm_path = folder / "header_warm.spice"
+    warm_path.write_text(warm_header(Path(header).read_text()))
+    guess, warm_cpu = solve(warm_path, "lane_op25")
+    start, cpu = solve(header, "lane_op", guess)
     path = folder / "lane.sp"
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
     _, seconds = spice.run(path, folder)
-    return cpu + seconds, warm
+    return warm_cpu + cpu + seconds
 
 
 def environment():
@@ -472,10 +476,9 @@ def run(plan, header, cells, folder, vdd):
             raise spice.SimulationError(f"missing {needed}; run make first")
     cells_text, levels_text = slice_netlist(cells)
     parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
-    cpu, warm = simulate(plan, header, cells_text, levels_text, parts, vdd, folder)
+    cpu = simulate(plan, header, cells_text, levels_text, parts, vdd, folder)
     data = spice.read_table(Path(folder) / "lane.dat", [])
     result = analyse(data, plan, vdd, cpu)
-    result.figures["op_from_25c"] = warm
     result.figures["channel_loss_8ghz_db"] = channel_loss(folder, header)
     np.savez_compressed(Path(folder) / "eye.npz", t=result.rx[0], v=result.rx[1],
                         start=result.figures["window_start_ns"] * 1e-9,

@@ -38,15 +38,9 @@ FIGURE_NODES = ["ck8", "dmain", "dpost"]
 SOURCE = "v(clk8p_src)"
 
 
-# The operating point is reached in two steps. The corner's own header at 25 C is solved by
-# source stepping, and its node voltages are the nodesets from which Newton starts at the
-# corner (0.4 s at ss_cold). Gmin stepping never converged on the slice and cost minutes,
-# and source stepping alone failed at ss_cold. A zero optran time leaves out the
-# pseudo-transient, which took up to 175 s to fail and, where it converged, left the hold
-# caps of the bias lines far from their DC levels.
-WARM_START = "optran 0 0 1 0 0 0"
-FROM_NODESETS = "optran 1 0 1 0 0 0"
-PSEUDO_TRANSIENT = "Transient op started"
+# The operating point is reached as the lane reaches its own.
+WARM_START = lane.WARM_START
+FROM_NODESETS = lane.FROM_NODESETS
 
 
 class PadTermError(RuntimeError):
@@ -249,17 +243,12 @@ def warm_start(write, header, folder, candidates):
         try:
             log, cpu = spice.run(path, folder)
             spent += cpu
-            _refuse_pseudo_transient(log, path)
+            lane.refuse_pseudo_transient(log, path)
             return spice.read_operating_point(folder / "start.txt"), spent
         except spice.SimulationError as error:
             spent += getattr(error, "cpu", 0.0)
             failures.append(f"{path.name}: {error}")
     raise spice.SimulationError("no operating point at 25 C: " + "; ".join(failures))
-
-
-def _refuse_pseudo_transient(log, deck_path):
-    if PSEUDO_TRANSIENT in log:
-        raise spice.SimulationError(f"{deck_path.name}: the operating point came from the pseudo-transient")
 
 
 # MEASUREMENT
@@ -391,7 +380,7 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
         path = folder / f"{name}.sp"
         path.write_text(write(header, "tran", nodesets, levels[dcc]))
         log, seconds = spice.run(path, folder)
-        _refuse_pseudo_transient(log, path)
+        lane.refuse_pseudo_transient(log, path)
         cpu += seconds
         (folder / "padterm.dat").replace(folder / f"{name}.dat")
         data = spice.read_table(folder / f"{name}.dat", saved())

@@ -264,63 +264,63 @@ def test_read_operating_point_fails_without_its_file(tmp_path):
         lane.spice.read_operating_point(tmp_path / "start.txt")
 
 
-def fake_ngspice(monkeypatch, first_log, fail_first=True):
-    """spice.run stand-in: the first op run fails with first_log when fail_first; op runs
-    write start.txt; every run costs 10 s."""
+def fake_ngspice(monkeypatch, fail=None, log="log"):
+    """spice.run stand-in: op runs write start.txt; the run named fail fails; every run
+    costs 10 s."""
     runs = []
 
     def run(path, folder):
         runs.append(Path(path).name)
-        (Path(folder) / (Path(path).stem + ".log")).write_text("log")
+        (Path(folder) / (Path(path).stem + ".log")).write_text(log)
         text = Path(path).read_text()
-        if fail_first and len(runs) == 1:
+        if Path(path).name == fail:
             error = lane.spice.SimulationError("ngspice exited with 1")
-            error.cpu, error.log = 10.0, first_log
+            error.cpu, error.log = 10.0, "Error: The operating point could not be simulated successfully."
             raise error
         if Path(path).name == "lane_op25.sp":
             assert ".temp 25" in (Path(folder) / "header_warm.spice").read_text()
+            assert lane.WARM_START in text and "v(xslice.xcompare.q)=0" in text
             (Path(folder) / "start.txt").write_text("txp = 3.5e-01\nvdd#branch = -4e-03\n")
         elif Path(path).name == "lane_op.sp":
-            assert (".nodeset v(txp)=0.35" in text) == fail_first
+            assert lane.FROM_NODESETS in text and ".nodeset v(txp)=0.35" in text
             (Path(folder) / "start.txt").write_text("txp = 3.3e-01\nvdd#branch = -4e-03\n")
-        return "log", 10.0
+        return log, 10.0
 
     monkeypatch.setattr(lane.spice, "run", run)
     return runs
 
 
-def test_transient_starts_from_the_corner_operating_point(tmp_path, monkeypatch):
-    runs = fake_ngspice(monkeypatch, "", fail_first=False)
+def corner_header(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp -40\n.param vdd=0.665\n")
-    cpu, warm = lane.simulate(lane.Plan(post_code=15, dcc_code=90), header, "* c", "* l", "* p", 0.665, tmp_path)
-    assert (cpu, warm) == (20.0, 0)
-    assert runs == ["lane_op.sp", "lane.sp"]
+    return header
+
+
+def test_transient_starts_from_the_corner_operating_point(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch)
+    cpu = lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
+                        0.665, tmp_path)
+    assert cpu == 30.0
+    assert runs == ["lane_op25.sp", "lane_op.sp", "lane.sp"]
     assert " klu" not in (tmp_path / "lane_op.sp").read_text()
     final = (tmp_path / "lane.sp").read_text()
-    assert ".ic v(txp)=0.33" in final and " uic" in final and " klu" in final
+    assert ".ic v(txp)=0.33" in final and " uic" in final and " klu" in final and ".nodeset" not in final
 
 
-def test_failed_operating_point_is_guessed_from_the_warm_one(tmp_path, monkeypatch):
-    runs = fake_ngspice(monkeypatch, f"...\nError: {lane.OP_FAILED}.\n")
-    header = tmp_path / "header.spice"
-    header.write_text(".temp -40\n.param vdd=0.665\n")
-    plan = lane.Plan(post_code=15, dcc_code=90)
-    cpu, warm = lane.simulate(plan, header, "* c", "* l", "* p", 0.665, tmp_path)
-    assert (cpu, warm) == (40.0, 1)
-    assert runs == ["lane_op.sp", "lane_op25.sp", "lane_op.sp", "lane.sp"]
-    final = (tmp_path / "lane.sp").read_text()
-    assert ".ic v(txp)=0.33" in final and " uic" in final and ".nodeset" not in final
-    assert (tmp_path / "lane_op_first.log").is_file()
-
-
-def test_other_failures_are_not_retried(tmp_path, monkeypatch):
-    runs = fake_ngspice(monkeypatch, "doAnalyses: TRAN: Timestep too small\n")
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
+@pytest.mark.parametrize("fail", ["lane_op25.sp", "lane_op.sp"])
+def test_failed_operating_point_fails_the_lane(tmp_path, monkeypatch, fail):
+    runs = fake_ngspice(monkeypatch, fail=fail)
     with pytest.raises(lane.spice.SimulationError):
-        lane.simulate(lane.Plan(post_code=15, dcc_code=90), header, "* c", "* l", "* p", VDD, tmp_path)
-    assert runs == ["lane_op.sp"]
+        lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
+                      0.665, tmp_path)
+    assert "lane.sp" not in runs
+
+
+def test_operating_point_from_the_pseudo_transient_is_refused(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, log="Note: Transient op started\n")
+    with pytest.raises(lane.spice.SimulationError, match="pseudo-transient"):
+        lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
+                      0.665, tmp_path)
 
 
 def test_bench_clock_carries_the_injected_mismatch():

@@ -250,11 +250,6 @@ def test_run_needs_two_different_codes(tmp_path):
         padterm.run("header.spice", "cells.spice", tmp_path, VDD, 15, codes=(90, 90))
 
 
-def test_operating_point_from_the_pseudo_transient_is_refused(tmp_path):
-    with pytest.raises(padterm.spice.SimulationError):
-        padterm._refuse_pseudo_transient("Note: Transient op started\n", tmp_path / "deck.sp")
-
-
 def _fake_ngspice(monkeypatch, logs):
     runs = []
 
