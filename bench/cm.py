@@ -23,21 +23,23 @@ START = 0.2e-9
 LEAD_BITS = 8
 PAIRS = {"p": ("nsensep", "nrefp", "ntailp"), "n": ("nsensen", "nrefn", "ntailn")}
 ARRAY = 10
+PRBS_STEP = 8e-12
 
 
 def code_table():
-    """Logic levels for each post code at the reset CM code; the CM pins are swept over the
-    four combinations that the logic puts out for CM codes 0 to 3."""
-    table = {}
+    """Logic levels for each post code at the reset CM code, and for each CM code at the reset
+    post code."""
+    table, cm_table = {}, {}
     for post in POST_CODES:
         table[post] = codes.levels(post=post)
         if codes.value(table[post], "post") != post:
             raise codes.CodeError(f"the logic put out post {codes.value(table[post], 'post')} for {post}")
     for code in CM_CODES:
-        levels = codes.levels(cm=code)
-        if (levels["cm0"], levels["cm1"]) != (code & 1, code >> 1):
-            raise codes.CodeError(f"the logic put out cm0 {levels['cm0']}, cm1 {levels['cm1']} for CM code {code}")
-    return table
+        cm_table[code] = codes.levels(cm=code)
+        if (cm_table[code]["cm0"], cm_table[code]["cm1"]) != (code & 1, code >> 1):
+            raise codes.CodeError(f"the logic put out cm0 {cm_table[code]['cm0']}, cm1 {cm_table[code]['cm1']} "
+                                  f"for CM code {code}")
+    return table, cm_table
 
 
 # DELVTRAND ON ONE DEVICE
@@ -63,33 +65,92 @@ def threshold_check(corner):
 
 # STATIC COMMON MODE
 
-def static_deck(corner, text, table, name):
-    body = decks.code_sources(table[POST_CODES[0]], corner.vdd)
+def static_body(corner, table, cm_table, post):
+    """Both copies at the logic's levels of the post code and of CM code 0."""
+    moved = [pin for pin in decks.CODE_PINS if not pin.startswith(("post", "cm"))]
+    for levels in [*table.values(), *cm_table.values()]:
+        if any(levels[pin] != table[POST_CODES[0]][pin] for pin in moved):
+            raise codes.CodeError("a post or CM code write moved another code pin")
+    levels = {**table[post], "cm0": cm_table[0]["cm0"], "cm1": cm_table[0]["cm1"]}
+    body = decks.code_sources(levels, corner.vdd)
     for tag, level in DATA.items():
         body += decks.static_data(level, level, corner.vdd, tag) + decks.driver_copy(tag, load="dc")
-    pads = [f"v({pin}_{tag})" for tag in DATA for pin in ("txp", "txn")]
-    control = []
+    return body
+
+
+def static_start(corner, text, table, cm_table):
+    """Nodesets for each post code at the corner's solution of the copy with no offsets."""
+    start, cpu = {}, 0.0
     for post in POST_CODES:
-        control += decks.code_alters(table[post], corner.vdd)
-        for high in (0, 1):
-            control += [f"alter vcode_cm1 dc = {corner.vdd if high else 0:g}",
-                        f"dc vcode_cm0 0 {corner.vdd:g} {corner.vdd:g} {decks.warm_sweep(corner.temp)}",
-                        f"wrdata {name}_p{post}_cm{2 * high}.dat {' '.join(pads)}"]
-    make = lambda options: decks.deck("driver common mode, data held each way, every CM code",  # noqa: E731
-                                      corner.header, text, body, control, options=options)
-    _, cpu = decks.run_either(corner.folder, name, make, decks.OP_OPTIONS)
-    records = []
-    for post in POST_CODES:
-        for base in (0, 2):
-            data = decks.read_rows(corner.folder / f"{name}_p{post}_cm{base}.dat", pads, count=2)
-            if not np.allclose(data["v-sweep"], [0, corner.vdd]):
-                raise spice.SimulationError(f"{name}: the last CM points are {data['v-sweep']}")
-            for row, code in ((0, base), (1, base + 1)):
+        start[post], more = decks.warm_start(corner.folder, f"static_start_p{post}", "driver common mode, start",
+                                             corner.header, text, static_body(corner, table, cm_table, post),
+                                             corner.temp)
+        cpu += more
+    return start, cpu
+
+
+def static_deck(corner, text, table, cm_table, name, start=None):
+    """CM error of both copies at each post and CM code. Given nodesets, one sweep at the
+    corner for each post code goes through the CM codes from them, and a seed whose sweep
+    fails goes back to warm sweeps."""
+    columns = [f"v({pin}_{tag})" for tag in DATA for pin in ("txp", "txn")] + ["v(cm0)", "v(cm1)"]
+    title = "driver common mode, data held each way, every CM code"
+    vdd = f"{corner.vdd:g}"
+    cpu, rows = 0.0, {}
+    if start:
+        try:
+            for post in POST_CODES:
+                control = [f"dc vcode_cm0 0 {vdd} {vdd} vcode_cm1 0 {vdd} {vdd}",
+                           f"wrdata {name}_p{post}.dat {' '.join(columns)}"]
+                body = static_body(corner, table, cm_table, post) + start[post]
+                _, more = decks.run(corner.folder, f"{name}_p{post}",
+                                    decks.deck(title, corner.header, text, body, control, optran=decks.NEWTON_ONLY))
+                cpu += more
+                rows[post] = [decks.read_rows(corner.folder / f"{name}_p{post}.dat", columns, count=4)]
+        except spice.SimulationError as error:
+            if decks.OP_FAILED not in getattr(error, "log", ""):
+                raise
+            cpu += error.cpu
+            (corner.folder / f"{name}_p{post}.log").rename(corner.folder / f"{name}_p{post}_from_start.log")
+            start, rows = None, {}
+    if not start:
+        control = []
+        for post in POST_CODES:
+            control += decks.code_alters(table[post], corner.vdd)
+            for high in (0, 1):
+                control += [f"alter vcode_cm1 dc = {corner.vdd if high else 0:g}",
+                            f"dc vcode_cm0 0 {vdd} {vdd} {decks.warm_sweep(corner.temp)}",
+                            f"wrdata {name}_p{post}_cm{2 * high}.dat {' '.join(columns)}"]
+        make = lambda options: decks.deck(title, corner.header, text,  # noqa: E731
+                                          static_body(corner, table, cm_table, POST_CODES[0]), control,
+                                          options=options)
+        _, more = decks.run_either(corner.folder, name, make, decks.OP_OPTIONS)
+        cpu += more
+        rows = {post: [decks.read_rows(corner.folder / f"{name}_p{post}_cm{base}.dat", columns, count=2)
+                       for base in (0, 2)] for post in POST_CODES}
+    return static_records(rows, corner.vdd, name), cpu
+
+
+def static_records(rows, vdd, name):
+    """One record a copy, post code and CM code, each row placed by its CM pin levels."""
+    records, seen = [], set()
+    for post, tables in rows.items():
+        for data in tables:
+            for row in range(len(data["v(cm0)"])):
+                pins = [data[f"v(cm{bit})"][row] / vdd for bit in (0, 1)]
+                if any(min(abs(level), abs(level - 1)) > 1e-6 for level in pins):
+                    raise spice.SimulationError(f"{name}: CM pins at {pins} of VDD")
+                code = int(round(pins[0])) + 2 * int(round(pins[1]))
+                if (post, code) in seen:
+                    raise spice.SimulationError(f"{name}: post {post}, CM code {code} twice")
+                seen.add((post, code))
                 for tag in DATA:
                     cm = (data[f"v(txp_{tag})"][row] + data[f"v(txn_{tag})"][row]) / 2
                     records.append({"post": post, "code": code, "data": tag,
-                                    "error": (cm - figures.cm_target(corner.vdd, code)) * 1e3})
-    return records, cpu
+                                    "error": (cm - figures.cm_target(vdd, code)) * 1e3})
+    if len(seen) != len(POST_CODES) * len(CM_CODES):
+        raise spice.SimulationError(f"{name}: {len(seen)} of {len(POST_CODES) * len(CM_CODES)} code pairs")
+    return records
 
 
 # MIRROR RATIO KNOWN ANSWER
@@ -137,9 +198,10 @@ def prbs_run(corner, text, post, code, name):
     stop = START + len(bits) * UI
     body = [*decks.code_sources(levels, corner.vdd), *decks.pattern_data(bits, START, corner.vdd),
             *decks.driver_copy()]
-    # The CM is averaged over the pattern, which a 4 ps step keeps within 0.1 mV of a 3 ps one
-    # at 30 % less CPU; its peak-to-peak is only printed.
-    control = ["save v(txp) v(txn)", f"tran 1p {stop:.4e} 0 4p", f"wrdata {name}.dat v(txp) v(txn)"]
+    # The CM is averaged over the pattern. An 8 ps step kept it within 10 uV of a 4 ps one at
+    # ss_hot (P = 0, CM code 3, nominal and seeded) at a quarter less CPU, and 4 ps was within
+    # 0.1 mV of 3 ps. The peak-to-peak reads 5 % lower at 8 ps and is only printed.
+    control = ["save v(txp) v(txn)", f"tran 1p {stop:.4e} 0 {PRBS_STEP:.3e}", f"wrdata {name}.dat v(txp) v(txn)"]
     cpu = decks.run_transient(corner, name, "driver common mode with PRBS7", text, body, control)
     data = spice.read_table(corner.folder / f"{name}.dat", ["v(txp)", "v(txn)"])
     t, cm = data["time"], (data["v(txp)"] + data["v(txn)"]) / 2
@@ -152,7 +214,7 @@ def main():
     corner = decks.corner_from_env("cm")
     result = {}
     try:
-        table = code_table()
+        table, cm_table = code_table()
         shift, cpu = threshold_check(corner)
         result["delvtrand_vth_shift_mv"] = shift * 1e3
 
@@ -167,13 +229,15 @@ def main():
         result.update({"mirror_shift_mv": measured * 1e3, "mirror_predicted_mv": predicted * 1e3,
                        "mirror_ratio": measured / predicted})
 
-        nominal, more = static_deck(corner, merged + channel, table, "nominal")
+        nominal, more = static_deck(corner, merged + channel, table, cm_table, "nominal")
+        cpu += more
+        start, more = static_start(corner, plain + channel, table, cm_table)
         cpu += more
         records, draws = [], []
         for seed in SEEDS:
             text, offsets = decks.mismatch_netlist(cells_text, driver_text, SIGMA, seed)
             draws += offsets.values()
-            found, more = static_deck(corner, text + channel, table, f"seed{seed}")
+            found, more = static_deck(corner, text + channel, table, cm_table, f"seed{seed}", start)
             cpu += more
             records += [{**r, "seed": seed} for r in found]
         worst = figures.worst_error(records)

@@ -1,9 +1,15 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from durbridge import codes, lane, spice  # noqa: E402
+from durbridge import driver_decks as decks  # noqa: E402
+from durbridge.measure import MeasureError  # noqa: E402
+from durbridge.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
 BLOCK = 16 * UI          # common mode is read as its mean over 16 UI, as the lane reads it
@@ -14,9 +20,80 @@ CM_BAND = 2e-3
 SWING_BAND = 0.01
 VECTORS = ["time", "v(vdd)", "v(txp)", "v(txn)", "v(en)", "v(post0)", "v(dmain)"]
 
+# EVENTS OF THE DECK
+RAMP = 0.3e-9
+DISABLED = (40e-9, 44e-9)
+DATA_START = 60e-9
+DATA_BITS = 521         # PRBS7 up to the end of the run
+POST_STEP = 76.5e-9
+STOP = 92.5e-9
+# Code edges are 50 ps. With 20 ps edges the solver stopped at the enable edge at ss_cold
+# (timestep too small), with no sign of it in the circuit.
+CODE_EDGE = 50e-12
+# Gear with a 10 ps step ceiling. At 25 ps the solver stopped at the enable edge (timestep
+# too small at node iref) at tt and ss_cold. With reltol=3e-3 it stopped the same way at the
+# start of data at ss_cold, merged or not. 2e-3 runs through, and its figures match 1e-3.
+OPTIONS = "klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10"
+MAX_STEP = 10e-12
+
 
 class SettleError(Exception):
     pass
+
+
+# DECK
+
+def code_levels():
+    """Logic levels after reset, with the enable cleared, and with post code 15."""
+    reset, disabled, post = codes.levels(), codes.levels(enable=0), codes.levels(post=15)
+    if codes.value(reset, "post") != 0 or codes.value(post, "post") != 15:
+        raise codes.CodeError("the logic did not put out post codes 0 and 15")
+    if reset["en"] != 1 or disabled["en"] != 0:
+        raise codes.CodeError("the logic did not clear the enable")
+    return reset, disabled, post
+
+
+def code_lines(reset, disabled, post):
+    """Each pin moves between the reset level and the level that its event writes, and follows
+    the supply during the ramp as a logic output would."""
+    lines = []
+    for pin in decks.CODE_PINS:
+        if pin.startswith("post"):
+            later, step = post[pin], "post_step"
+        elif pin == "en":
+            later, step = disabled[pin], "enable_step"
+        else:
+            later, step = reset[pin], None
+        level = f"{reset[pin]}" if later == reset[pin] else f"({reset[pin]} + ({later - reset[pin]})*v({step}))"
+        lines += [f"b{pin} {pin}_source 0 v = {level}*v(vdd)",
+                  f"r{pin} {pin}_source {pin} {decks.SOURCE_OHMS}",
+                  f"cw{pin} {pin} 0 {decks.WIRE}"]
+    return lines
+
+
+def deck_text(corner, netlist_text, levels):
+    off, on = DISABLED
+    body = [
+        f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        "vss vss 0 0",
+        f"iref vdd iref pwl(0 0 {RAMP:.4e} 50u)",
+        f"venable enable_step 0 pwl(0 0 {off:.6e} 0 {off + CODE_EDGE:.6e} 1 {on:.6e} 1 {on + CODE_EDGE:.6e} 0)",
+        f"vpost post_step 0 pwl(0 0 {POST_STEP:.6e} 0 {POST_STEP + CODE_EDGE:.6e} 1)",
+        *code_lines(*levels),
+        *decks.pattern_data([int(b) for b in prbs7(DATA_BITS)], DATA_START, corner.vdd),
+        "xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver",
+        "xchannel txp txn rxp rxn channel",
+        "xreceiver rxp rxn rxload",
+        *[f"cw{pin} {pin} 0 {decks.WIRE}" for pin in ("dmain", "dpost", "iref", "txp", "txn")],
+    ]
+    # The run starts from zero on every node (uic), so the supply ramp is the first event.
+    control = ["save " + " ".join(VECTORS[1:]),
+               f"tran 1p {STOP:.4e} 0 {MAX_STEP:.3e} uic",
+               "wrdata settle.dat " + " ".join(VECTORS[1:])]
+    # The corner's header keeps rshunt here. The run starts with uic, so the operating points
+    # that made the other driver decks drop it are not met.
+    return decks.deck("driver settling after a supply ramp, an enable, the start of data and a post-code step",
+                      corner.signoff_header, netlist_text, body, control, options=OPTIONS, supplies=False)
 
 
 # READING
@@ -101,20 +178,30 @@ def settle_time(times, values, final, band, start):
     return max(0.0, float(times[np.nonzero(outside)[0][-1]] - start))
 
 
-def common_mode(t, cm, start, stop, wait=WAIT):
+def common_mode(data, start, stop, wait=WAIT):
     """Settle time of the 16 UI mean to CM_BAND about its mean over the DRIFT window, which
-    spans a whole PRBS7 period; its error at wait; and its drift over that window."""
+    spans a whole PRBS7 period; its error at wait; and its drift over that window, read as the
+    lane reads it (the fitted line's slope times the window)."""
     if stop - start < wait + DRIFT:
         raise SettleError("the window after the event is shorter than the budget and the drift")
+    t = data["time"]
+    cm = (data["v(txp)"] + data["v(txn)"]) / 2
     end = start + wait + DRIFT
     final = window_mean(t, cm, end - DRIFT, end)
     centres = np.arange(start + BLOCK / 2, end - BLOCK / 2, UI / 4)
     means = np.array([window_mean(t, cm, c - BLOCK / 2, c + BLOCK / 2) for c in centres])
     settle = settle_time(centres, means, final, CM_BAND, start)
     at_wait = window_mean(t, cm, start + wait - BLOCK / 2, start + wait + BLOCK / 2) - final
-    lefts = np.arange(start + wait, end - BLOCK / 2, BLOCK)
-    blocks = [window_mean(t, cm, left, min(left + BLOCK, end)) for left in lefts]
-    return settle, at_wait, float(np.ptp(blocks))
+
+    # The solver's steps crowd at the data edges, so the pads are put on an even grid before
+    # the fit, as the lane's fixed step has them.
+    grid = np.linspace(end - DRIFT, end, 16 * 127 + 1)
+    even = {"time": grid, "v(txp)": np.interp(grid, t, data["v(txp)"]), "v(txn)": np.interp(grid, t, data["v(txn)"])}
+    try:
+        drift = lane.common_mode(even, grid[0], grid[-1])[1]
+    except MeasureError as error:
+        raise SettleError(f"drift: {error}") from None
+    return settle, at_wait, drift
 
 
 def swing(t, diff, phase, start, stop, wait=WAIT):
@@ -177,7 +264,7 @@ def figures(data, vdd):
             out["disabled_cm_mv"] = float(np.mean(cm[held])) * 1e3
             continue
         wait = RAMP_WAIT if name == "ramp" else WAIT
-        cm_settle, cm_error, cm_drift = common_mode(t, cm, start, stop, wait)
+        cm_settle, cm_error, cm_drift = common_mode(data, start, stop, wait)
         swing_settle, settled = swing(t, diff, phase, start, stop, wait)
         out[f"{name}_cm_settle_ns"] = cm_settle * 1e9
         out[f"{name}_swing_settle_ns"] = swing_settle * 1e9
@@ -187,19 +274,20 @@ def figures(data, vdd):
     return out
 
 
+# RUN
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-    data = read(folder / "settle.dat")
-    if vdd is None:
-        vdd = float(data["v(vdd)"][-1])
-    for name, value in figures(data, vdd).items():
-        print(f"{name} = {value:.4g}")
+    corner = decks.corner_from_env("settle")
+    # Arrays are merged as the lane merges them; "unmerged" keeps every device, to check the merge.
+    merge = "unmerged" not in sys.argv[1:]
+    try:
+        text = decks.product_netlist(corner.cells, merge=merge)
+        _, cpu = decks.run(corner.folder, "settle", deck_text(corner, text, code_levels()))
+        found = figures(read(corner.folder / "settle.dat"), corner.vdd)
+    except (SettleError, spice.SimulationError, codes.CodeError, MeasureError, ValueError) as error:
+        decks.fail("settle", error)
+    decks.print_figures({**found, "cpu_s": cpu})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SettleError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    main()

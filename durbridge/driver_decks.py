@@ -29,6 +29,8 @@ TRAN_OPTIONS = "klu reltol=3e-3 vntol=1e-5 abstol=1e-10"
 # Source stepping first: about 85 Newton iterations for the driver at 25 C where gmin stepping
 # took 600 to 1300, and the serializer's way to its operating point where gmin stepping failed
 SOURCE_FIRST = " noopiter gminsteps=0"
+# Newton from the nodesets alone, for decks that start next to their solution
+NEWTON_ONLY = "optran 1 0 0 0 0 0"
 OP_FAILED = "The operating point could not be simulated successfully"
 
 
@@ -323,7 +325,7 @@ def code_alters(levels, vdd):
     return [f"alter vcode_{pin} dc = {vdd if levels[pin] else 0:g}" for pin in CODE_PINS]
 
 
-def deck(title, header, netlist_text, body, control, options=OP_OPTIONS, parts=True, supplies=True):
+def deck(title, header, netlist_text, body, control, options=OP_OPTIONS, parts=True, supplies=True, optran=None):
     includes = [f".include {header}"] if header else []
     if parts:
         includes += [f".include {CHANNEL}", f".include {RECEIVER}"]
@@ -340,7 +342,7 @@ def deck(title, header, netlist_text, body, control, options=OP_OPTIONS, parts=T
         "set wr_vecnames",
         # The source-first attempt must fail fast: ngspice's transient operating point, its
         # last resort, ran 6.5 minutes at ss_hot before failing where the default order held.
-        *(["optran 0 0 1 0 0 0"] if SOURCE_FIRST in options else []),
+        *(["optran 0 0 1 0 0 0"] if SOURCE_FIRST in options else [optran] if optran else []),
         *control,
         f"echo {spice.END_MARK}",
         ".endc",

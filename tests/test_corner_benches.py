@@ -11,6 +11,9 @@ from durbridge import driver_figures as figures
 from durbridge import netlist, spice
 from durbridge.measure import MeasureError
 
+sys.path.insert(0, str(decks.ROOT / "bench"))
+import cm as cm_bench  # noqa: E402
+
 UI = 62.5e-12
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
@@ -205,6 +208,57 @@ def test_time_average_weights_uneven_steps():
     assert figures.time_average(t, v, 0, 2e-9) == pytest.approx(0.4995 + 0.0005, abs=1e-3)
 
 
+# STATIC SWEEP
+
+def sweep_rows(codes, cm=0.35, vdd=0.7):
+    """Rows of a static sweep at the given CM codes; the hi copy sits 5 mV over the lo one."""
+    count = len(codes)
+    return {"v(txp_lo)": np.full(count, cm), "v(txn_lo)": np.full(count, cm),
+            "v(txp_hi)": np.full(count, cm + 0.01), "v(txn_hi)": np.full(count, cm),
+            "v(cm0)": np.array([vdd * (c & 1) for c in codes]), "v(cm1)": np.array([vdd * (c >> 1) for c in codes])}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_static_records_place_each_row_by_its_cm_pins(order):
+    rows = {0: [sweep_rows(order)], 15: [sweep_rows(order[:2]), sweep_rows(order[2:])]}
+    records = cm_bench.static_records(rows, 0.7, "test")
+    found = {(r["post"], r["code"], r["data"]): r["error"] for r in records}
+    assert len(found) == 16
+    # each code is judged against its own target
+    assert found[(15, 3, "lo")] == pytest.approx((0.35 - figures.cm_target(0.7, 3)) * 1e3)
+    assert found[(15, 2, "lo")] == pytest.approx((0.35 - figures.cm_target(0.7, 2)) * 1e3)
+    assert found[(0, 1, "lo")] == pytest.approx(0.0, abs=1e-9)
+    assert found[(0, 3, "hi")] - found[(0, 3, "lo")] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 2], [0, 1, 2, 2]])
+def test_static_records_refuse_a_sweep_that_missed_a_code(codes):
+    rows = {0: [sweep_rows([0, 1, 2, 3])], 15: [sweep_rows(codes)]}
+    with pytest.raises(spice.SimulationError):
+        cm_bench.static_records(rows, 0.7, "test")
+
+
+def test_static_records_refuse_a_cm_pin_between_levels():
+    rows = {0: [sweep_rows([0, 1, 2, 3])], 15: [sweep_rows([0, 1, 2, 3])]}
+    rows[15][0]["v(cm1)"][2] = 0.35
+    with pytest.raises(spice.SimulationError):
+        cm_bench.static_records(rows, 0.7, "test")
+
+
+def test_static_body_refuses_a_code_write_that_moves_another_pin():
+    from types import SimpleNamespace
+    from durbridge import codes
+    reset = {pin: 0 for pin in codes.PINS} | {"en": 1, "cm0": 1}
+    table = {0: reset, 15: reset | {f"post{k}": 1 for k in range(4)}}
+    cm_table = {code: reset | {"cm0": code & 1, "cm1": code >> 1} for code in range(4)}
+    corner = SimpleNamespace(vdd=0.7)
+    body = cm_bench.static_body(corner, table, cm_table, 15)
+    assert "vcode_post3 post3 0 0.7" in body and "vcode_cm0 cm0 0 0" in body
+    table[15] = table[15] | {"tail0": 1}
+    with pytest.raises(codes.CodeError):
+        cm_bench.static_body(corner, table, cm_table, 15)
+
+
 # DECKS
 
 CELLS = """\
@@ -328,9 +382,10 @@ def test_delvtrand_moves_the_threshold_by_the_amount_written(tmp_path):
     assert vth[2] - vth[0] == pytest.approx(0.020, abs=4e-4)
 
 
-def test_command_bench_without_corner_fails():
+@pytest.mark.parametrize("script", ["swing.py", "cm.py", "settle.py"])
+def test_command_bench_without_corner_fails(script):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    proc = subprocess.run([sys.executable, str(decks.ROOT / "bench/swing.py")], env=env, capture_output=True,
+    proc = subprocess.run([sys.executable, str(decks.ROOT / "bench" / script)], env=env, capture_output=True,
                           text=True)
     assert proc.returncode != 0
     assert "SIGNOFF_HEADER" in proc.stderr

@@ -55,11 +55,19 @@ def test_a_step_down_settles_like_a_step_up():
     assert second["post_cm_settle_ns"] == pytest.approx(first["post_cm_settle_ns"], abs=0.02)
 
 
-def test_drift_reads_a_slow_ramp_after_the_budget():
-    slope = 0.2e-3 / 1e-9     # 0.2 mV per ns
+@pytest.mark.parametrize("slope", [0.2e-3 / 1e-9, -0.1e-3 / 1e-9])
+def test_drift_reads_a_slow_ramp_after_the_budget(slope):
     data = waveforms(lambda t: 0.35 + slope * t, lambda t: 0.2 + 0 * t)
     out = settle.figures(data, VDD)
-    assert out["ramp_cm_drift_mv"] == pytest.approx(0.2 * (127 * UI * 1e9 - 1.0), abs=0.06)
+    assert out["ramp_cm_drift_mv"] == pytest.approx(abs(slope) * 127 * UI * 1e3, rel=0.01)
+
+
+def test_wander_about_the_line_is_not_drift():
+    # 3 mV of wander, even about the middle of the window, leaves the fitted line flat
+    middle = 0.15e-9 + settle.RAMP_WAIT + settle.DRIFT / 2
+    data = waveforms(lambda t: 0.35 + 1.5e-3 * np.cos(4 * np.pi * (t - middle) / settle.DRIFT),
+                     lambda t: 0.2 + 0 * t)
+    assert settle.figures(data, VDD)["ramp_cm_drift_mv"] < 0.02
 
 
 # WORST OF TWO BIT KINDS
@@ -90,6 +98,26 @@ def test_pattern_levels_alone_do_not_read_as_settling():
     settle_time, settled = settle.swing(t, sign * np.where(transition, 0.3, 0.2), UI / 2, 0.0, t[-1])
     assert settle_time == 0.0
     assert settled == pytest.approx(0.6)
+
+
+# CODE PINS
+
+def test_each_code_pin_follows_its_own_event():
+    reset = {pin: 0 for pin in settle.decks.CODE_PINS} | {"en": 1, "tail2": 1}
+    disabled = reset | {"en": 0}
+    post = reset | {"post0": 1, "post3": 1}
+    lines = {line.split()[0]: line for line in settle.code_lines(reset, disabled, post)}
+    assert lines["bpost0"].endswith("(0 + (1)*v(post_step))*v(vdd)")
+    assert lines["bpost1"].endswith("= 0*v(vdd)")
+    assert lines["ben"].endswith("(1 + (-1)*v(enable_step))*v(vdd)")
+    assert lines["btail2"].endswith("= 1*v(vdd)")
+    assert lines["rcm1"] == "rcm1 cm1_source cm1 50"
+
+
+def test_a_missing_code_pin_fails():
+    reset = {pin: 0 for pin in settle.decks.CODE_PINS if pin != "cm1"}
+    with pytest.raises(KeyError):
+        settle.code_lines(reset, reset, reset)
 
 
 # BAD INPUT
