@@ -185,6 +185,21 @@ def data_sources(plan, vdd):
     return lines
 
 
+def code_drivers(levels, vdd):
+    """The code pins behind the kit buffers, as the logic drives them in the lane.
+
+    When the DCC switch gates hung on the code pins, the 8 GHz clock kicked those pins by up
+    to 0.3 V through the kit buffer and moved the pad's mismatch by 2 ps at tt against ideal
+    sources. The deck keeps the lane's drive, so a cell that leans on its code pins shows it.
+    """
+    lines = [f"vddl vddl 0 {vdd}"]
+    for line in code_sources(levels, high=f"{vdd}"):
+        name, pin, ground, level = line.split()
+        lines.append(f"{name} l_{pin} {ground} {level}")
+        lines.append(f"xb_{pin} 0 vddl l_{pin} {pin} {lane.KIT_BUFFER}")
+    return lines
+
+
 def saved():
     names = [SOURCE]
     for vectors, _ in PROBES.values():
@@ -206,7 +221,7 @@ def deck(plan, header, cells_text, levels_text, levels, ports, vdd, analysis="tr
         "riref iref 0 1meg",
         *lane.clock_sources(plan, vdd),
         *data_sources(plan, vdd),
-        *code_sources(levels, high=f"{vdd}"),
+        *code_drivers(levels, vdd),
         *held,
         instance,
         "xchannel txp txn rxp rxn channel",
@@ -357,6 +372,8 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
     ports = slice_ports()
     cells_text, levels_text = lane.slice_netlist(netlist_path)
     missing = missing_cells(cells_text, levels_text)
+    if lane.KIT_BUFFER not in netlist.read_subckts(cells_text):
+        missing.append(lane.KIT_BUFFER)
     if missing:
         raise PadTermError(f"the netlist lacks the cells {', '.join(missing)}")
 

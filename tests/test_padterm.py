@@ -312,3 +312,15 @@ def test_deck_starts_the_corner_from_the_nodesets_only():
     assert "\ntran " in corner and "wrdata padterm.dat" in corner
     instance = next(line for line in corner.splitlines() if line.startswith("xslice "))
     assert instance.split()[1:-1] == ["0" if port == "vss" else port for port in ports]
+
+
+def test_deck_drives_the_codes_through_the_kit_buffer():
+    from durbridge.codes import PINS
+
+    levels = {pin: int(pin == "dcc6") for pin in PINS}
+    text = padterm.deck(padterm.Plan(), "h.spice", "", "", levels, padterm.slice_ports(), VDD)
+    lines = text.splitlines()
+    assert f"vcode_dcc6 l_dcc6 0 {VDD}" in lines and "vcode_dcc5 l_dcc5 0 0" in lines
+    for pin in PINS:
+        assert f"xb_{pin} 0 vddl l_{pin} {pin} {padterm.lane.KIT_BUFFER}" in lines
+        assert not any(line.startswith(f"vcode_{pin} {pin} ") for line in lines)
