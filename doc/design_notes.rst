@@ -283,6 +283,24 @@ Lane cost
   run's memory to a few megabytes instead of about 0.9 GB. The logic's 26 kit buffers, taken with their extracted parasitics,
   hold 104 of the transistors and 2132 of the 5244 equations.
 
+Adjuster kicked its own code lines
+  The lane at tt measured 2.0 ps of UI mismatch at DCC code 98, where the pad
+  term predicted 0.05 ps, and the first lane had needed about 8 codes less than
+  the pad term's deck on the same cells. The DCC switches (up to 64 fins) hung
+  directly on the code pins, which the logic drives through kit buffers. The
+  adjuster's load node swings rail to rail at 8 GHz and kicked the code lines
+  through the switches' gate capacitance (``dcc6`` moved 0.52 to 0.85 V at
+  tt), differently on the two edges, so it added 1.6 ps of duty at ``ck8`` and
+  1.95 ps at the pads, and bent the line against code (+2.04 ps at code 64,
+  -0.60 ps at 192). The pad term's ideal code sources hid it. Replacing only
+  the lane's eight DCC buffers by ideal followers moved the pad from 2.00 to
+  0.24 ps, while the logic's launch time, the time into the run and the
+  ``.ic`` start moved it by less than 0.1 ps. Each code bit now has its own
+  inverter pair inside the adjuster, a driver a quarter of its switch and
+  0.1 fF of decoupling a switch fin, so the code pins see one logic input.
+  Ideal and buffered codes agree within 0.03 ps at codes 64, 98 and 192, and
+  the pad term now drives its codes through the kit buffer as the lane does.
+
 Nodesets under KLU
   The first attempt at starting a cold lane from its own operating point gave
   the corner's operating point the 25 C node voltages as nodesets in the
@@ -531,6 +549,18 @@ Headroom at ss_hot (open)
   At P = 15 and CM code 3 the main and post top sources sit about 9 mV below
   saturation at the transition-bit peak at ss_hot (``swing``); every other
   corner and code keeps 15 mV or more.
+
+Bench cost
+  ``settle`` ran 32 ns of PRBS7 on the unmerged driver (about 560 devices) for
+  4.5 CPU minutes a corner. It now builds its deck with the driver's arrays
+  merged as the lane merges them (67 to 72 s), and its figures agree with the
+  unmerged deck within a few tens of microvolts, one swing settle time aside
+  (0.38 ns at ss_cold, where the 1 % criterion is a knife edge). ``cm`` took
+  5.3 to 13 minutes a corner: its source-first operating points fell into
+  ngspice's transient operating point (6.5 minutes to fail at ss_hot), and
+  every seed started four fresh operating points. The source-first attempt now
+  turns that off, and every seed starts by Newton from the nodesets of the
+  copy without offsets (80 to 125 s a corner, figures within 13 uV).
 
 Shunt and operating points in the driver benches
   The configuration's ``rshunt=1e8`` made the driver's operating point fail at
