@@ -407,6 +407,38 @@ Slice operating point
   (0.4 s at ss_cold), and refuses any operating point that the
   pseudo-transient reached.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at four crossings of the
+specification's ranges that the locked corners leave out (``make crossed``,
+configuration ``bench/extended.toml``, outside CI): slow transistors cold with
+high resistors and capacitors (``x_ss_cold_slow_rc``), fast transistors hot at
+the low supply (``x_ff_hot_low_vdd``), and slow and fast transistors against
+fast and slow passives (``x_ss_hot_fast_rc``, ``x_ff_cold_slow_rc``). The runs
+were schematic, and the driver's cells changed twice during them, so the
+driver benches below are on the cells of 11:00 to 11:20 and ``clockpath`` and
+``dcc`` on the adjuster before its code-line drivers. ``cm``, ``settle``,
+``serializer``, ``padterm`` and ``lane`` were not run there.
+
+- Clock path, adjuster, swing, detector and comparator held their budgets and
+  rows at every crossing they ran (swing 383 to 518 mVppd, adjuster step
+  0.18 to 0.30 ps and reach 21 to 36 ps, ripple 0.48 to 1.88 mV, comparator
+  1.05 to 1.45 ps a sigma).
+- Return loss missed at ``x_ff_cold_slow_rc``: -7.87 dB at P = 15.
+- The model's eye at 1e-12 was closed at ``x_ff_hot_low_vdd`` (-23.8 mV), as
+  at ff_hot, and its timing margin was under 0.2 UI at three crossings.
+- The comparator bench gave no figure at ``x_ss_cold_slow_rc``: its operating
+  point fell back to gmin stepping and left the SR latch metastable (both
+  outputs at 0.333 V) despite the nodesets. At ss_cold it converges.
+- ``deemph`` gave no figure at three crossings: the operating point of its
+  0011 deck (clock path, serializer and driver) failed by both solver orders
+  on the driver of 11:00, where the committed driver had converged.
+- The CM loop kept 42.6 to 62.3 degrees; at ``x_ff_cold_slow_rc`` and P = 15
+  its gain above 100 MHz came within 0.09 dB of 0 dB.
+
+Each failure stays listed in ``signoff/pending`` under a key of its own.
+
 Channel
 -------
 

@@ -386,13 +386,14 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
     def write(head, analysis, nodesets, pins):
         return deck(plan, head, cells_text, levels_text, pins, ports, vdd, analysis, nodesets)
 
-    # Source stepping fails at some codes and not at others, so the levels after reset are
-    # the last try.
-    nodesets, cpu = warm_start(write, header, folder, [*levels.values(), reset])
-
     mismatch = {node: {pattern: {} for pattern in PATTERNS} for node in PROBES}
-    injected = []
+    injected, cpu = [], 0.0
     for dcc in dcc_codes:
+        # Each code takes nodesets of its own: from code 64's, Newton missed code 192 at
+        # ss_cold once the adjuster had a driver on every gate line. Source stepping fails at
+        # some codes and not at others, so the levels after reset are the last try.
+        nodesets, seconds = warm_start(write, header, folder, [levels[dcc], reset])
+        cpu += seconds
         name = f"padterm_dcc{dcc}"
         path = folder / f"{name}.sp"
         path.write_text(write(header, "tran", nodesets, levels[dcc]))
