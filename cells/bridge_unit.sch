@@ -29,30 +29,30 @@ C {lab_pin.sym} 540 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -100 0 0 {name=l8 lab=vss}
 T {64 fins: 125 uA at a Vdsat near 0.09 V} 630 -120 0 0 0.2 0.2 {}
 T {SWITCHES} 0 110 0 0 0.3 0.3 {}
-C {pfet.sym} 0 190 0 0 {name=NPUP nfin=40}
+C {pfet.sym} 0 190 0 0 {name=NPUP nfin=56}
 C {lab_pin.sym} 20 160 0 0 {name=l9 lab=txp}
 C {lab_pin.sym} -20 190 0 0 {name=l10 lab=pdn}
 C {lab_pin.sym} 20 220 0 0 {name=l11 lab=top}
 C {lab_pin.sym} 20 190 0 0 {name=l12 lab=vdd}
-T {40 fins: about 30 mV at 125 uA, capped by return loss} 110 170 0 0 0.2 0.2 {}
-C {pfet.sym} 520 190 0 0 {name=NPUN nfin=40}
+T {56 fins: keeps the top source saturated at the ss_hot transition peak, CM code 3} 110 170 0 0 0.2 0.2 {}
+C {pfet.sym} 520 190 0 0 {name=NPUN nfin=56}
 C {lab_pin.sym} 540 160 0 0 {name=l13 lab=txn}
 C {lab_pin.sym} 500 190 0 0 {name=l14 lab=pdp}
 C {lab_pin.sym} 540 220 0 0 {name=l15 lab=top}
 C {lab_pin.sym} 540 190 0 0 {name=l16 lab=vdd}
-T {40 fins: matches NPUP} 630 170 0 0 0.2 0.2 {}
-C {nfet.sym} 0 360 0 0 {name=NDNP nfin=32}
+T {56 fins: matches NPUP} 630 170 0 0 0.2 0.2 {}
+C {nfet.sym} 0 360 0 0 {name=NDNP nfin=16}
 C {lab_pin.sym} 20 330 0 0 {name=l17 lab=txp}
 C {lab_pin.sym} -20 360 0 0 {name=l18 lab=ndn}
 C {lab_pin.sym} 20 390 0 0 {name=l19 lab=bottom}
 C {lab_pin.sym} 20 360 0 0 {name=l20 lab=vss}
-T {32 fins: about 25 mV at 125 uA, capped by return loss} 110 340 0 0 0.2 0.2 {}
-C {nfet.sym} 520 360 0 0 {name=NDNN nfin=32}
+T {16 fins: spends the bottom margin on return loss} 110 340 0 0 0.2 0.2 {}
+C {nfet.sym} 520 360 0 0 {name=NDNN nfin=16}
 C {lab_pin.sym} 540 330 0 0 {name=l21 lab=txn}
 C {lab_pin.sym} 500 360 0 0 {name=l22 lab=ndp}
 C {lab_pin.sym} 540 390 0 0 {name=l23 lab=bottom}
 C {lab_pin.sym} 540 360 0 0 {name=l24 lab=vss}
-T {32 fins: matches NDNP} 630 340 0 0 0.2 0.2 {}
+T {16 fins: matches NDNP} 630 340 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 570 0 0 0.3 0.3 {}
 C {wload.sym} 0 650 0 0 {name=CW1}
 C {lab_pin.sym} 0 630 0 0 {name=l25 lab=bottom}

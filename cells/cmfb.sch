@@ -108,48 +108,48 @@ C {lab_pin.sym} 20 1430 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 20 1400 0 0 {name=l50 lab=vss}
 T {1 fin: adds about 40 uA to the reference-side sum} 110 1380 0 0 0.2 0.2 {}
 T {POST GROUP SELECT} 0 1650 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1730 0 0 {name=NPASS0 nfin=16}
+C {pfet.sym} 0 1730 0 0 {name=NPASS0 nfin=48}
 C {lab_pin.sym} 20 1700 0 0 {name=l51 lab=ppost0}
 C {lab_pin.sym} -20 1730 0 0 {name=l52 lab=post0_n}
 C {lab_pin.sym} 20 1760 0 0 {name=l53 lab=hold0}
 C {lab_pin.sym} 20 1730 0 0 {name=l54 lab=vdd}
-T {16 fins, 16 per unit: gate line onto its hold cap in about 5 ps} 110 1710 0 0 0.2 0.2 {}
+T {48 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 110 1710 0 0 0.2 0.2 {}
 C {pfet.sym} 520 1730 0 0 {name=NOFF0 nfin=1}
 C {lab_pin.sym} 540 1700 0 0 {name=l55 lab=ppost0}
 C {lab_pin.sym} 500 1730 0 0 {name=l56 lab=post0}
 C {lab_pin.sym} 540 1760 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 540 1730 0 0 {name=l58 lab=vdd}
 T {group off, top gates high} 630 1710 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1900 0 0 {name=NPASS1 nfin=32}
+C {pfet.sym} 0 1900 0 0 {name=NPASS1 nfin=96}
 C {lab_pin.sym} 20 1870 0 0 {name=l59 lab=ppost1}
 C {lab_pin.sym} -20 1900 0 0 {name=l60 lab=post1_n}
 C {lab_pin.sym} 20 1930 0 0 {name=l61 lab=hold1}
 C {lab_pin.sym} 20 1900 0 0 {name=l62 lab=vdd}
-T {32 fins, 16 per unit: gate line onto its hold cap in about 5 ps} 110 1880 0 0 0.2 0.2 {}
+T {96 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 110 1880 0 0 0.2 0.2 {}
 C {pfet.sym} 520 1900 0 0 {name=NOFF1 nfin=1}
 C {lab_pin.sym} 540 1870 0 0 {name=l63 lab=ppost1}
 C {lab_pin.sym} 500 1900 0 0 {name=l64 lab=post1}
 C {lab_pin.sym} 540 1930 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 540 1900 0 0 {name=l66 lab=vdd}
 T {group off, top gates high} 630 1880 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2070 0 0 {name=NPASS2 nfin=64}
+C {pfet.sym} 0 2070 0 0 {name=NPASS2 nfin=192}
 C {lab_pin.sym} 20 2040 0 0 {name=l67 lab=ppost2}
 C {lab_pin.sym} -20 2070 0 0 {name=l68 lab=post2_n}
 C {lab_pin.sym} 20 2100 0 0 {name=l69 lab=hold2}
 C {lab_pin.sym} 20 2070 0 0 {name=l70 lab=vdd}
-T {64 fins, 16 per unit: gate line onto its hold cap in about 5 ps} 110 2050 0 0 0.2 0.2 {}
+T {192 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 110 2050 0 0 0.2 0.2 {}
 C {pfet.sym} 520 2070 0 0 {name=NOFF2 nfin=1}
 C {lab_pin.sym} 540 2040 0 0 {name=l71 lab=ppost2}
 C {lab_pin.sym} 500 2070 0 0 {name=l72 lab=post2}
 C {lab_pin.sym} 540 2100 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 540 2070 0 0 {name=l74 lab=vdd}
 T {group off, top gates high} 630 2050 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2240 0 0 {name=NPASS3 nfin=128}
+C {pfet.sym} 0 2240 0 0 {name=NPASS3 nfin=384}
 C {lab_pin.sym} 20 2210 0 0 {name=l75 lab=ppost3}
 C {lab_pin.sym} -20 2240 0 0 {name=l76 lab=post3_n}
 C {lab_pin.sym} 20 2270 0 0 {name=l77 lab=hold3}
 C {lab_pin.sym} 20 2240 0 0 {name=l78 lab=vdd}
-T {128 fins, 16 per unit: gate line onto its hold cap in about 5 ps} 110 2220 0 0 0.2 0.2 {}
+T {384 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 110 2220 0 0 0.2 0.2 {}
 C {pfet.sym} 520 2240 0 0 {name=NOFF3 nfin=1}
 C {lab_pin.sym} 540 2210 0 0 {name=l79 lab=ppost3}
 C {lab_pin.sym} 500 2240 0 0 {name=l80 lab=post3}
@@ -160,7 +160,7 @@ T {BIAS LINE DECOUPLING} 0 2490 0 0 0.3 0.3 {}
 C {cap.sym} 0 2570 0 0 {name=CMAIN c=0.3p}
 C {lab_pin.sym} 0 2540 0 0 {name=l83 lab=pmain}
 C {lab_pin.sym} 0 2600 0 0 {name=l84 lab=vdd}
-T {holds the top gates at 8 GHz, which the return loss needs} 110 2550 0 0 0.2 0.2 {}
+T {holds the top gates at 8 GHz for return loss, kept small for loop phase margin and power-on settling} 110 2550 0 0 0.2 0.2 {}
 C {cap.sym} 520 2570 0 0 {name=CPOST0 c=62.5f}
 C {lab_pin.sym} 520 2540 0 0 {name=l85 lab=hold0}
 C {lab_pin.sym} 520 2600 0 0 {name=l86 lab=vdd}

@@ -111,12 +111,12 @@ C {lab_pin.sym} 500 1570 0 0 {name=l50 lab=post0}
 C {lab_pin.sym} 540 1600 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 540 1570 0 0 {name=l52 lab=vdd}
 T {select complement} 630 1550 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1740 0 0 {name=NPASS0 nfin=8}
+C {nfet.sym} 0 1740 0 0 {name=NPASS0 nfin=24}
 C {lab_pin.sym} 20 1710 0 0 {name=l53 lab=hold0}
 C {lab_pin.sym} -20 1740 0 0 {name=l54 lab=post0}
 C {lab_pin.sym} 20 1770 0 0 {name=l55 lab=npost0}
 C {lab_pin.sym} 20 1740 0 0 {name=l56 lab=vss}
-T {8 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 1720 0 0 0.2 0.2 {}
+T {24 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 110 1720 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1740 0 0 {name=NOFF0 nfin=1}
 C {lab_pin.sym} 540 1710 0 0 {name=l57 lab=npost0}
 C {lab_pin.sym} 500 1740 0 0 {name=l58 lab=post0_n}
@@ -135,12 +135,12 @@ C {lab_pin.sym} 500 1910 0 0 {name=l66 lab=post1}
 C {lab_pin.sym} 540 1940 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 540 1910 0 0 {name=l68 lab=vdd}
 T {select complement} 630 1890 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2080 0 0 {name=NPASS1 nfin=16}
+C {nfet.sym} 0 2080 0 0 {name=NPASS1 nfin=48}
 C {lab_pin.sym} 20 2050 0 0 {name=l69 lab=hold1}
 C {lab_pin.sym} -20 2080 0 0 {name=l70 lab=post1}
 C {lab_pin.sym} 20 2110 0 0 {name=l71 lab=npost1}
 C {lab_pin.sym} 20 2080 0 0 {name=l72 lab=vss}
-T {16 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 2060 0 0 0.2 0.2 {}
+T {48 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 110 2060 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2080 0 0 {name=NOFF1 nfin=1}
 C {lab_pin.sym} 540 2050 0 0 {name=l73 lab=npost1}
 C {lab_pin.sym} 500 2080 0 0 {name=l74 lab=post1_n}
@@ -159,12 +159,12 @@ C {lab_pin.sym} 500 2250 0 0 {name=l82 lab=post2}
 C {lab_pin.sym} 540 2280 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 540 2250 0 0 {name=l84 lab=vdd}
 T {select complement} 630 2230 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2420 0 0 {name=NPASS2 nfin=32}
+C {nfet.sym} 0 2420 0 0 {name=NPASS2 nfin=96}
 C {lab_pin.sym} 20 2390 0 0 {name=l85 lab=hold2}
 C {lab_pin.sym} -20 2420 0 0 {name=l86 lab=post2}
 C {lab_pin.sym} 20 2450 0 0 {name=l87 lab=npost2}
 C {lab_pin.sym} 20 2420 0 0 {name=l88 lab=vss}
-T {32 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 2400 0 0 0.2 0.2 {}
+T {96 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 110 2400 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2420 0 0 {name=NOFF2 nfin=1}
 C {lab_pin.sym} 540 2390 0 0 {name=l89 lab=npost2}
 C {lab_pin.sym} 500 2420 0 0 {name=l90 lab=post2_n}
@@ -183,12 +183,12 @@ C {lab_pin.sym} 500 2590 0 0 {name=l98 lab=post3}
 C {lab_pin.sym} 540 2620 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 540 2590 0 0 {name=l100 lab=vdd}
 T {select complement} 630 2570 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2760 0 0 {name=NPASS3 nfin=64}
+C {nfet.sym} 0 2760 0 0 {name=NPASS3 nfin=192}
 C {lab_pin.sym} 20 2730 0 0 {name=l101 lab=hold3}
 C {lab_pin.sym} -20 2760 0 0 {name=l102 lab=post3}
 C {lab_pin.sym} 20 2790 0 0 {name=l103 lab=npost3}
 C {lab_pin.sym} 20 2760 0 0 {name=l104 lab=vss}
-T {64 fins, 8 per unit: gate line onto its hold cap in about 5 ps} 110 2740 0 0 0.2 0.2 {}
+T {192 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 110 2740 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2760 0 0 {name=NOFF3 nfin=1}
 C {lab_pin.sym} 540 2730 0 0 {name=l105 lab=npost3}
 C {lab_pin.sym} 500 2760 0 0 {name=l106 lab=post3_n}
@@ -196,10 +196,10 @@ C {lab_pin.sym} 540 2790 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 540 2760 0 0 {name=l108 lab=vss}
 T {group off, bottom gates low} 630 2740 0 0 0.2 0.2 {}
 T {BIAS LINE DECOUPLING} 0 3010 0 0 0.3 0.3 {}
-C {cap.sym} 0 3090 0 0 {name=CMAIN c=0.5p}
+C {cap.sym} 0 3090 0 0 {name=CMAIN c=3p}
 C {lab_pin.sym} 0 3060 0 0 {name=l109 lab=nmain}
 C {lab_pin.sym} 0 3120 0 0 {name=l110 lab=vss}
-T {holds the bottom gates at 8 GHz, which the return loss needs} 110 3070 0 0 0.2 0.2 {}
+T {3 pF: holds the bottom gates at 8 GHz for return loss, outside the CM loop} 110 3070 0 0 0.2 0.2 {}
 C {cap.sym} 520 3090 0 0 {name=CPOST0 c=100f}
 C {lab_pin.sym} 520 3060 0 0 {name=l111 lab=hold0}
 C {lab_pin.sym} 520 3120 0 0 {name=l112 lab=vss}
