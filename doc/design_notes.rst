@@ -385,13 +385,26 @@ Model
 
 Taps that don't superpose
   Driving the post tap alone at code 15 gives 11.4 mV of DC swing per unit at
-  the receiver, against 12.2 mV per unit for the main tap at code 0 (tt). With
-  the post tap static at code 15 the main tap's swing is 10 % lower and its
-  slow tail shrinks more than its peak, since the bridge compresses near
-  +-47 units. The composed pulse therefore understates the worst-case eye at
-  high codes (77.6 mV, where the main pulse taken at code 15 gives 94.2 mV),
-  while it predicts the PRBS7 eye of driver and channel within 3 % at tt and
-  ss_cold. The model keeps the composed pulse, which errs on the safe side.
+  the receiver, against 12.2 mV per unit for the main tap at code 0 (tt). The
+  bridge compresses near its largest levels (about +-47 units), so the main
+  tap's pulse is smaller with the post tap enabled: with the post tap static at
+  code 15 its peak falls by 2.6 % at ss_cold, 7 % at tt and 11 % at ff_hot,
+  and its slow tail shrinks more than its peak. The model composes the main
+  pulse taken at code 0 with 15 units of the post pulse, so its peak-distortion
+  eye errs on the safe side, most at ff_hot, where it is closed at 1e-12
+  (-36.7 mV at P = 15) while its PRBS7 eye of the lane's bits is within 8 %
+  of the transistors.
+
+  Attempt 1 linearised the model about the code in use: the pulse bench also
+  took the main pulse at code 15 with the post tap static, and the model
+  interpolated the main pulse in the code. The ff_hot eye at 1e-12 opened
+  to +12.2 mV (tt 29.0, ss_hot 15.4, ss_cold 24.1, ff_cold 33.3 mV), but its
+  PRBS7 eye of the lane's bits at ff_hot was 90.9 mV against 74.3 mV on the
+  transistors, 22.4 % apart, over the 20 % of the agreement row: a main pulse
+  taken with the post tap held low sees only the compressed transition level,
+  while the run bits that set the inner eye are not compressed. It was not
+  kept. A main pulse taken with the post tap static either way, chosen by the
+  previous bit, is the next attempt.
 
 Pad term
 --------
