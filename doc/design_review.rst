@@ -79,9 +79,10 @@ so and the row stays on ``signoff/pending``.
      - A series RC from the termination centre to ground damps the even mode;
        every bench that loads the driver uses the ladder.
      - ``cmloop`` opens the loop on the product netlist on the ladder at every
-       corner (phase margin 47 to 65 degrees). At ff_cold the loop gain rises
-       0.2 dB (P = 0) and 2.6 dB (P = 15) above 0 dB at the even-mode
-       resonance near 250 MHz; this stays open.
+       corner (rows ``cm_loop_margin``, 45 degrees: 46.7 to 64 degrees on the
+       final driver). On an earlier driver the loop gain at ff_cold rose 0.2 dB
+       (P = 0) and 2.6 dB (P = 15) above 0 dB at the even-mode resonance near
+       250 MHz, where the phase kept more than 100 degrees.
    * - R8
      - At ss_hot, P = 15, the transition bit moves each pad 157 mV and leaves
        +-15 mV for the common-mode codes and error.
@@ -89,8 +90,9 @@ so and the row stays on ``signoff/pending``.
      - Source plus switch <= 0.12 V at the peak, CM codes narrowed to
        VDD (31 + code)/64.
      - ``swing`` prints each bank's Vds against its Vdsat at P = 15 and CM
-       codes 0 and 3. At ss_hot, CM code 3, the top sources sit 9 mV below
-       saturation; this stays open.
+       codes 0 and 3. With 56-fin PMOS and 16-fin NMOS switches every source
+       keeps at least 14.2 mV above Vdsat at ss_hot, where the top sources
+       had been 9 mV below it; ``rl`` holds the return loss at every corner.
    * - R9
      - Reset release, the first ``wclk`` edge and two APB writes latch at
        about 10.5 ns, so compared bits went out with reset codes.

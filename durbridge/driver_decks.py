@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import codes, netlist, spice
+from durbridge import codes, lane, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "spice/driver.sp"
@@ -100,20 +100,6 @@ def leaf_names(subckts):
             if all(line.split()[0][0].upper() in "NRC" for line in sub.lines)}
 
 
-def without(text, names):
-    """text less the named subcircuits."""
-    out, skipping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and words[1] in names:
-            skipping = True
-        if not skipping:
-            out.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(out)
-
-
 def product_netlist(cells_path, levels=(DRIVER,), merge=True):
     """The cells and the SPICE levels above them. Merged, each array becomes one device with
     m and parallel bridge units and predrivers one scaled instance, which carry the same
@@ -126,7 +112,7 @@ def product_netlist(cells_path, levels=(DRIVER,), merge=True):
     leaves = leaf_names(own)
     merged = [netlist.merge_devices(own[name]) for name in sorted(leaves)]
     merged_levels, scaled = netlist.merge_parallel(levels_text, own, MERGEABLE & set(own))
-    return "\n".join([without(cells_text, leaves), *merged, scaled, merged_levels]) + "\n"
+    return "\n".join([lane.without(cells_text, leaves), *merged, scaled, merged_levels]) + "\n"
 
 
 def instance_path(levels_text, name, top="driver"):
@@ -215,7 +201,7 @@ def mismatch_netlist(cells_text, levels_text, sigma, seed):
         level_lines.append(raw)
     if not offsets:
         raise ValueError("no device took an offset")
-    rest = without(cells_text, leaves)
+    rest = lane.without(cells_text, leaves)
     return "\n".join([rest, *out, *level_lines]) + "\n", offsets
 
 

@@ -184,14 +184,14 @@ def slice_netlist(cells_path, root=ROOT):
     for name, sub in own.items():
         if all(line.split()[0][0].upper() in "NRC" for line in sub.lines):
             merged_cells.append(netlist.merge_devices(sub))
-    kept = _without(cells_text, {n for n, s in own.items()
+    kept = without(cells_text, {n for n, s in own.items()
                                  if all(line.split()[0][0].upper() in "NRC" for line in s.lines)})
     levels = "\n".join(Path(root, level).read_text() for level in LEVELS)
     merged_levels, scaled = netlist.merge_parallel(levels, own, MERGEABLE & set(own))
     return "\n".join([kept, *merged_cells, scaled]), merged_levels
 
 
-def _without(text, names):
+def without(text, names):
     """text less the named subcircuits."""
     out, skipping = [], False
     for line in text.splitlines():

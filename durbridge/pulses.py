@@ -110,7 +110,7 @@ def driver_netlist(cells_path):
     leaves = {name for name, sub in own.items() if all(line.split()[0][0].upper() in "NRC" for line in sub.lines)}
     merged = [netlist.merge_devices(own[name]) for name in sorted(leaves)]
     level, scaled = netlist.merge_parallel((ROOT / DRIVER).read_text(), own, lane.MERGEABLE & set(own))
-    return "\n".join([lane._without(cells_text, leaves), *merged, scaled]), level
+    return "\n".join([lane.without(cells_text, leaves), *merged, scaled]), level
 
 
 # RUNS
