@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import lane, measure, netlist, spice
+from durbridge import detector, lane, measure, netlist, spice
 from durbridge.codes import CodeError, levels as code_levels, sources as code_sources
 
 ROOT = lane.ROOT
@@ -226,6 +226,10 @@ def deck(plan, header, cells_text, levels_text, levels, ports, vdd, analysis="tr
         instance,
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
+        # from scratch, the comparator's latch starts decided, as in the lane
+        *([detector.nodesets("xslice.xdetect", "xslice.xcompare", vdd,
+                             outputs=("xslice.detectp", "xslice.detectn"))]
+          if nodesets is None and "decision" in ports else []),
         *[f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items()],
         ".options num_threads=1 klu reltol=3e-3 vntol=1e-5 abstol=1e-10",
         ".control",

@@ -307,7 +307,10 @@ def test_deck_starts_the_corner_from_the_nodesets_only():
     ports = padterm.slice_ports()
     warm = padterm.deck(padterm.Plan(), "h.spice", "", "", levels, ports, VDD, analysis="op")
     corner = padterm.deck(padterm.Plan(), "h.spice", "", "", levels, ports, VDD, nodesets={"xslice.dmain": 0.7})
-    assert padterm.WARM_START in warm and "print all > start.txt" in warm and ".nodeset" not in warm
+    assert padterm.WARM_START in warm and "print all > start.txt" in warm
+    # from scratch only the comparator's latch and the detector take nodesets
+    assert [line for line in warm.splitlines() if line.startswith(".nodeset")] == [
+        line for line in warm.splitlines() if line.startswith(".nodeset v(xslice.xdetect.tail)")]
     assert padterm.FROM_NODESETS in corner and ".nodeset v(xslice.dmain)=0.7" in corner
     assert "\ntran " in corner and "wrdata padterm.dat" in corner
     instance = next(line for line in corner.splitlines() if line.startswith("xslice "))
