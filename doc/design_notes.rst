@@ -283,6 +283,25 @@ Lane cost
   run's memory to a few megabytes instead of about 0.9 GB. The logic's 26 kit buffers, taken with their extracted parasitics,
   hold 104 of the transistors and 2132 of the 5244 equations.
 
+Pad term from scratch at tt
+  In the first clean-clone CI run on the final driver the pad term's 25 C
+  operating point failed at tt by source stepping, and by gmin and source
+  stepping, for the reset codes too, so the lane and the enable bench at tt
+  gave no figure; at ff_cold the corner's operating point from the reset
+  codes' nodesets then missed code 192. The lane's own operating point already
+  gave the comparator's latch and the detector nodesets from scratch, and the
+  pad term did not. With the same nodesets its tt deck converged by source
+  stepping in 3.9 s.
+
+  The second clean-clone run still failed the pad term at ff_cold: code 64's
+  25 C operating point failed even with those nodesets, and the corner's
+  operating point at code 64 then missed from the reset codes' solution. A
+  pad term that started every code's transient from the corner's operating
+  point at the reset codes (``uic``), as the lane starts before the logic
+  writes its DCC code, converged at ff_cold and tt, but moved the pad's zero
+  at tt from code 97.8 to 80.0 (2 ns into the run), and was not kept; why it
+  moved so far was not found.
+
 Adjuster kicked its own code lines
   The lane at tt measured 2.0 ps of UI mismatch at DCC code 98, where the pad
   term predicted 0.05 ps, and the first lane had needed about 8 codes less than

@@ -5,12 +5,12 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 ```
             word[31:0] @500M   registers (APB)
                  |                 |
-          +------v-----------------v------------------------------+
- clk2g -->| txlogic: 32:8 gearbox, PRBS7/31, registers            |--> wclk 500M
-          +--+--------------------+--------------------------------+
-             | d[7:0] @2G         | codes (kit buffers)
-  clk2 -->[clkrx]-+-> clk2out     |
-  clk4 -->[clkrx]-|-+             |
+          +------v-----------------v-------------------------------+
+ clk2g -->| txlogic: 32:8 gearbox, PRBS7/31, sequencer, duty loop   |--> wclk 500M
+          +--+--------------------+-----------------+---------------+
+             | d[7:0] @2G         | codes           | swap, strobe  ^ decision
+  clk2 -->[clkrx]-+-> clk2out     |                 v               |
+  clk4 -->[clkrx]-|-+             |    pads -->[duty_detect]-->[strongarm]
   clk8 -->[clkrx]-|-|->[dcc_adjust]->[clkbuf8]-+
                   v v                          v
    d -->[latch_mux x4 @2G]->[x2 @4G]-+-> E, O    ->[latch_mux_hs main]->[predriver main x4]
@@ -24,19 +24,25 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 °C), from schematic transistors unless stated. The lane figures come from one `make lane` run (the `lane` bench at tt, post code 15, DCC code 90) of 390 UI with 127 PRBS7 bits compared; a run this short proves no low error rate.
+Every figure below comes from one clean-clone CI run of `signoff run` on commit f1cdcdf (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise.
 
-| Requirement | Limit | Result | Run |
-|---|---|---|---|
-| PRBS7 errors at the receiver, tt | 0 in ≥ 127 bits | 0 in 127 bits | `lane`, tt, schematic transistors |
-| Far-end eye height, tt (the limit holds at the slow corners) | ≥ 50 mV | 103.4 mV | `lane`, tt, schematic transistors |
-| Far-end eye width, tt (the limit holds at the slow corners) | ≥ 0.5 UI | 0.86 UI | `lane`, tt, schematic transistors |
-| Even/odd UI mismatch, 6 ps injected | ≤ 2 ps | 0.24 ps | `lane`, tt, schematic transistors |
-| Energy, analog lane with clock buffers | ≤ 0.9 pJ/bit | 0.327 pJ/bit | `lane`, tt, schematic transistors |
-| Channel loss at 8 GHz | 14.0 to 14.5 dB | 14.245 dB | `channel`, channel model |
-| Channel pulse against the inverse FFT of S21 | ≤ 2 % | 0.69 % | `channel`, channel model |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| PRBS7 errors in 127 bits (`lane`) | 0 | 0 | 0 | 0 | no figure | 0 |
+| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 80.2 | **30.4** | 74.2 | no figure | 74.3 |
+| Far-end eye width (`lane`, slow corners judged) | ≥ 0.5 UI | 0.84 | 0.56 | 0.84 | no figure | 0.81 |
+| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.04 | 1.81 | 0.11 | no figure | 0.26 |
+| Trained DCC code (`lane`) | | 93 | 97 | 109 | | 84 |
+| Energy, analog lane with clock buffers (`lane`) | ≤ 0.9 pJ/bit | 0.330 | | | | |
+| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 6.9 | **120.7** | 9.0 | no figure | 7.7 |
+| Model eye at 1e-12, estimate with 0.5 ps rms jitter, 1 mV rms noise, 5 mV offset, 2 ps DCC residual (`model`) | ≥ 0 mV | 9.7 | **-5.8** | 22.1 | 15.1 | **-42.1** |
+| Peak swing, P = 0 (`swing`, slow corners) | ≥ 300 mVppd | | 436.9 | 370.4 | | |
+| CM error, 20 seeds × 4 codes (`cm`) | ≤ 30 mV | 16.0 | 19.8 | 20.8 | 21.3 | 23.3 |
+| De-emphasis range / largest step (`deemph`) | ≥ 6 / ≤ 1 dB | 8.74 / 0.67 | 8.47 / 0.65 | 8.73 / 0.68 | 8.87 / 0.68 | no figure |
+| Return loss to 8 GHz, every post code (`rl`) | ≤ -8 dB | -8.76 | -8.91 | -8.46 | -8.09 | -8.69 |
+| Comparator offset at the pads (`strongarm`) | ≤ 3 ps a sigma | 1.24 | 1.28 | 1.57 | 1.22 | 1.01 |
 
-At the other four corners `signoff run` in CI gives 0 errors in 127 bits at each, and at ss_hot and ss_cold, where the eye limits hold, 95.9 and 79.0 mV and 0.81 and 0.84 UI (schematic transistors; table in `doc/design_notes.rst`, Lane at the corners). The UI mismatch at ss_cold, 3.70 ps, is over its 2 ps limit while the DCC code stays fixed at the value chosen at tt. Every other row of the specification (swing, common mode, de-emphasis, return loss, the model, the logic's bench and flow) is not met yet, or its bench is not built yet; `signoff/pending` lists each with its reason and best figure. The design benches of each block report more at tt (see `doc/design_notes.rst`).
+The lane at ff_cold gave no figure because its pad term's operating point failed, and the ss_hot lane's eye, its agreement with the model and its common-mode drift miss; each stands in `signoff/pending` with its figure, and `doc/design_notes.rst` holds the causes found so far. The logic bench (29 tests, 0 failures) and the reset test pass, and de-emphasis gives no figure at ff_hot. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model).
 
 ![far-end eye at tt](doc/img/eye_tt.png) ![channel loss](doc/img/channel_loss.png)
 
@@ -45,11 +51,11 @@ At the other four corners `signoff run` in CI gives 0 errors in 127 bits at each
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45, xschem, Icarus Verilog and Python 3.11; the ASAP7 kit lies under `$PDK_ROOT`. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
 
 ```
-make lane    # builds the cells, logic and channel, then runs the whole lane at tt
+make lane    # builds the cells, logic and channel, then trains and runs the whole lane at tt
 make test    # builds everything and runs the tests
 ```
 
-`make lane` prints the lane's figures and each row's verdict at tt; its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. It exits with 1 while the row `model_agreement` has no value, since the model that it compares with is not built yet. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`.
+`make lane` runs the `lane` bench at tt: the pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`. Sweeps too long for CI run from `bench/extended.toml`: `make sweeps` (the serializer's launch sweep and the pad term at every corner) and `make crossed` (each block's shortest bench at four crossed corners).
 
 ## Layout of the sources
 
@@ -59,8 +65,8 @@ make test    # builds everything and runs the tests
 | `xschem/` | the project's device symbols and xschemrc |
 | `spice/` | the SPICE levels above the leaves: `clockpath`, `serializer`, `driver`, `txslice` |
 | `rtl/` | SystemVerilog of the logic |
-| `bench/` | benches: block decks, the `lane` and `channel` command benches, bench parts |
-| `durbridge/` | Python: measurements, netlist rules, channel generator, lane deck |
+| `bench/` | benches: block decks and command benches (`transmitter.py` serves as `model`, `lane` and `enable`), the logic's cocotb cases, bench parts, `extended.toml` |
+| `durbridge/` | Python: the model, the lane deck and its bring-up on the model, the pad term, measurements, netlist rules, channel generator, code levels from the logic |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | design notes, review table and plots |
 
@@ -73,10 +79,12 @@ make test    # builds everything and runs the tests
 | `iref` | in | 50 µA reference current, sunk into a diode |
 | `d0`…`d7` | in | data at 2 Gb/s from the gearbox, `d0` first |
 | `post0`…`post3`, `tail0`…`tail2`, `cm0`, `cm1`, `dcc0`…`dcc7`, `en` | in | codes from the registers |
+| `swap`, `strobe` | in | duty detector's input swap and comparator clock, from the duty loop |
 | `clk2out` | out | buffered 2 GHz clock to the logic, never gated |
+| `decision` | out | comparator output to the duty loop |
 | `txp`, `txn` | out | pads |
 
-`en` switches off only the driver's bias (tail mirror and common-mode loop). It never gates the 2 GHz receiver or `clk2out`, so the logic, which runs from `clk2out`, can always write `en` back to 1. The duty detector's `swap`, `strobe` and `decision` are not built yet.
+`en` acts in the predrivers: it holds every bridge switch on, so the pads carry no swing while the bias and the common-mode loop keep running. It never gates the 2 GHz receiver or `clk2out`, so the logic, which runs from `clk2out`, can always write `en` back to 1.
 
 ## Registers
 
@@ -85,10 +93,10 @@ APB on `wclk`; `paddr[5:2]` selects the register.
 | Address | Register | Fields (reset) |
 |---|---|---|
 | 0x00 | CTRL | enable [0] (1), pattern [2:1]: user, PRBS7, PRBS31, 1010 (PRBS7), restart pattern [3] (self-clearing), start calibration [4] (self-clearing) |
-| 0x04 | STATUS | sequencer state [2:0], calibration done [3], failed [4], time-out [5]; read as 0 until the sequencer exists |
+| 0x04 | STATUS | sequencer state [2:0]: 0 power-on wait, 1 settle, 2 calibrate, 3 mission, 4 disabled; calibration done [3], failed [4], time-out [5] |
 | 0x08 | TAIL | tail code [2:0] (4): main tap 2.0 to 5.5 mA |
 | 0x0C | POST | post-cursor code [3:0] (0) |
 | 0x10 | CM | common-mode code [1:0] (1): target VDD × (31 + code)/64 |
 | 0x14 | DCC | code [7:0] (128), override [8] (0) |
 
-The reset values reach the code outputs while reset is held, so the slice starts in its reset state.
+The reset values reach the code outputs while reset is held, so the slice starts in its reset state. The sequencer waits 40 ns after reset and 8 ns after every enable, POST, TAIL or CM write; a calibration request waits them out, and one made while disabled is dropped. The duty loop sends 1010 and then 0101, finds the comparator's trip code with the detector's inputs straight and swapped on each by a binary search (a majority of 7 strobes a step, 16 `wclk` cycles for the detector), and writes the mean of the four trips unless the DCC override is set. A trip at code 0 or 255, or 2048 `wclk` cycles without a result, ends the calibration flagged.
