@@ -44,6 +44,8 @@ Every figure below comes from one clean-clone CI run of `signoff run` on commit 
 
 The lane at ff_cold gave no figure because its pad term's operating point failed, and the ss_hot lane's eye, its agreement with the model and its common-mode drift miss; each stands in `signoff/pending` with its figure, and `doc/design_notes.rst` holds the causes found so far. The logic bench (29 tests, 0 failures) and the reset test pass, and de-emphasis gives no figure at ff_hot. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model).
 
+The eye below is the tt lane of that run (schematic, 127 bits), drawn by `make plots`.
+
 ![far-end eye at tt](doc/img/eye_tt.png) ![channel loss](doc/img/channel_loss.png)
 
 ## Getting started
