@@ -360,20 +360,7 @@ def run_either(folder, name, make, options):
 
 def read_values(path, names):
     """'name = value' lines that ngspice's print writes; every name asked for must be there."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"no values in {path}")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        name, sep, value = line.partition(" = ")
-        if not sep:
-            raise spice.SimulationError(f"unparsed line in {path}: {line!r}")
-        try:
-            values[name.strip().lower()] = float(value)
-        except ValueError:
-            raise spice.SimulationError(f"unparsed value in {path}: {line!r}") from None
+    values = {name.lower(): value for name, value in spice.read_printed(path)}
     missing = [n for n in names if n.lower() not in values]
     if missing:
         raise spice.SimulationError(f"{path} lacks {', '.join(missing)}")

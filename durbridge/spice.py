@@ -73,25 +73,28 @@ def read_table(path, names, scale="time"):
     return columns
 
 
-def read_operating_point(path):
-    """Node voltages printed by 'print all' after an op; device-internal nodes and branches are left out."""
+def read_printed(path, what="values"):
+    """Every 'name = value' line that ngspice's print writes, in order; an unparsed line fails."""
     path = Path(path)
     if not path.is_file():
-        raise SimulationError(f"no operating point in {path}")
-    values = {}
+        raise SimulationError(f"no {what} in {path}")
+    pairs = []
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
         name, sep, value = line.partition(" = ")
         if not sep:
             raise SimulationError(f"unparsed line in {path}: {line!r}")
-        name = name.strip()
-        if "#" in name:
-            continue
         try:
-            values[name] = float(value)
+            pairs.append((name.strip(), float(value)))
         except ValueError:
             raise SimulationError(f"unparsed value in {path}: {line!r}") from None
+    return pairs
+
+
+def read_operating_point(path):
+    """Node voltages printed by 'print all' after an op; device-internal nodes and branches are left out."""
+    values = {name: value for name, value in read_printed(path, "operating point") if "#" not in name}
     if not values:
         raise SimulationError(f"no node voltages in {path}")
     return values
