@@ -78,52 +78,52 @@ T {2 fin: yb pull-down, as NB1} 940 585 0 0 0.2 0.2 {}
 T {OUTPUT MUX} 140 670 0 0 0.3 0.3 {}
 C {pfet.sym} 200 760 0 0 {name=NS1 nfin=3}
 C {lab_pin.sym} 220 730 0 0 {name=l41 lab=sp}
-C {lab_pin.sym} 180 760 0 0 {name=l42 lab=xa}
+C {lab_pin.sym} 180 760 0 0 {name=l42 lab=ckb}
 C {lab_pin.sym} 220 790 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 220 760 0 0 {name=l44 lab=vdd}
-T {3 fin: drives a into the next stage while ck is high} 160 805 0 0 0.2 0.2 {}
+T {clock at the rail, as wide as the data device} 160 805 0 0 0.2 0.2 {}
 C {pfet.sym} 460 760 0 0 {name=NS2 nfin=3}
 C {lab_pin.sym} 480 730 0 0 {name=l45 lab=m}
-C {lab_pin.sym} 440 760 0 0 {name=l46 lab=ckb}
+C {lab_pin.sym} 440 760 0 0 {name=l46 lab=xa}
 C {lab_pin.sym} 480 790 0 0 {name=l47 lab=sp}
 C {lab_pin.sym} 480 760 0 0 {name=l48 lab=vdd}
-T {clock, as wide as the data device} 420 805 0 0 0.2 0.2 {}
+T {3 fin: drives a onto m while ck is high, beside m so that its inner node holds the last bit on m, not an older a} 420 805 0 0 0.2 0.2 {}
 C {nfet.sym} 720 760 0 0 {name=NS3 nfin=3}
 C {lab_pin.sym} 740 730 0 0 {name=l49 lab=m}
-C {lab_pin.sym} 700 760 0 0 {name=l50 lab=ck}
+C {lab_pin.sym} 700 760 0 0 {name=l50 lab=xa}
 C {lab_pin.sym} 740 790 0 0 {name=l51 lab=sn}
 C {lab_pin.sym} 740 760 0 0 {name=l52 lab=vss}
-T {clock, as wide as the data device} 680 805 0 0 0.2 0.2 {}
+T {3 fin: drives a onto m while ck is high, beside m as NS2} 680 805 0 0 0.2 0.2 {}
 C {nfet.sym} 980 760 0 0 {name=NS4 nfin=3}
 C {lab_pin.sym} 1000 730 0 0 {name=l53 lab=sn}
-C {lab_pin.sym} 960 760 0 0 {name=l54 lab=xa}
+C {lab_pin.sym} 960 760 0 0 {name=l54 lab=ck}
 C {lab_pin.sym} 1000 790 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1000 760 0 0 {name=l56 lab=vss}
-T {3 fin: drives a into the next stage while ck is high} 940 805 0 0 0.2 0.2 {}
+T {clock at the rail, as wide as the data device} 940 805 0 0 0.2 0.2 {}
 C {pfet.sym} 1240 760 0 0 {name=NT1 nfin=3}
 C {lab_pin.sym} 1260 730 0 0 {name=l57 lab=tp}
-C {lab_pin.sym} 1220 760 0 0 {name=l58 lab=xb}
+C {lab_pin.sym} 1220 760 0 0 {name=l58 lab=ck}
 C {lab_pin.sym} 1260 790 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1260 760 0 0 {name=l60 lab=vdd}
-T {3 fin: drives b into the next stage while ck is low} 1200 805 0 0 0.2 0.2 {}
+T {clock at the rail, as wide as the data device} 1200 805 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 760 0 0 {name=NT2 nfin=3}
 C {lab_pin.sym} 1520 730 0 0 {name=l61 lab=m}
-C {lab_pin.sym} 1480 760 0 0 {name=l62 lab=ck}
+C {lab_pin.sym} 1480 760 0 0 {name=l62 lab=xb}
 C {lab_pin.sym} 1520 790 0 0 {name=l63 lab=tp}
 C {lab_pin.sym} 1520 760 0 0 {name=l64 lab=vdd}
-T {clock, as wide as the data device} 1460 805 0 0 0.2 0.2 {}
+T {3 fin: drives b onto m while ck is low, beside m as NS2} 1460 805 0 0 0.2 0.2 {}
 C {nfet.sym} 200 980 0 0 {name=NT3 nfin=3}
 C {lab_pin.sym} 220 950 0 0 {name=l65 lab=m}
-C {lab_pin.sym} 180 980 0 0 {name=l66 lab=ckb}
+C {lab_pin.sym} 180 980 0 0 {name=l66 lab=xb}
 C {lab_pin.sym} 220 1010 0 0 {name=l67 lab=tn}
 C {lab_pin.sym} 220 980 0 0 {name=l68 lab=vss}
-T {clock, as wide as the data device} 160 1025 0 0 0.2 0.2 {}
+T {3 fin: drives b onto m while ck is low, beside m as NS2} 160 1025 0 0 0.2 0.2 {}
 C {nfet.sym} 460 980 0 0 {name=NT4 nfin=3}
 C {lab_pin.sym} 480 950 0 0 {name=l69 lab=tn}
-C {lab_pin.sym} 440 980 0 0 {name=l70 lab=xb}
+C {lab_pin.sym} 440 980 0 0 {name=l70 lab=ckb}
 C {lab_pin.sym} 480 1010 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 480 980 0 0 {name=l72 lab=vss}
-T {3 fin: drives b into the next stage while ck is low} 420 1025 0 0 0.2 0.2 {}
+T {clock at the rail, as wide as the data device} 420 1025 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 140 1110 0 0 0.3 0.3 {}
 C {pfet.sym} 200 1200 0 0 {name=NU1 nfin=2}
 C {lab_pin.sym} 220 1170 0 0 {name=l73 lab=mb}
@@ -137,18 +137,18 @@ C {lab_pin.sym} 440 1200 0 0 {name=l78 lab=m}
 C {lab_pin.sym} 480 1230 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 480 1200 0 0 {name=l80 lab=vss}
 T {2 fin: as NU1} 420 1245 0 0 0.2 0.2 {}
-C {pfet.sym} 720 1200 0 0 {name=NV1 nfin=6}
+C {pfet.sym} 720 1200 0 0 {name=NV1 nfin=8}
 C {lab_pin.sym} 740 1170 0 0 {name=l81 lab=out}
 C {lab_pin.sym} 700 1200 0 0 {name=l82 lab=mb}
 C {lab_pin.sym} 740 1230 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 740 1200 0 0 {name=l84 lab=vdd}
-T {6 fin: 9 ps edge into 3 fF of predriver} 680 1245 0 0 0.2 0.2 {}
+T {8 fin: rise matched to NV2 fall into four predrivers} 680 1245 0 0 0.2 0.2 {}
 C {nfet.sym} 980 1200 0 0 {name=NV2 nfin=6}
 C {lab_pin.sym} 1000 1170 0 0 {name=l85 lab=out}
 C {lab_pin.sym} 960 1200 0 0 {name=l86 lab=mb}
 C {lab_pin.sym} 1000 1230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1000 1200 0 0 {name=l88 lab=vss}
-T {6 fin: as NV1} 940 1245 0 0 0.2 0.2 {}
+T {6 fin: drives the four predrivers of a tap} 940 1245 0 0 0.2 0.2 {}
 T {KEEPERS} 140 1330 0 0 0.3 0.3 {}
 T {A keeper is off while its latch is open, so a write never fights it.} 140 1360 0 0 0.2 0.2 {}
 C {pfet.sym} 200 1420 0 0 {name=NKA1 nfin=1}

@@ -97,18 +97,18 @@ C {lab_pin.sym} -20 1560 0 0 {name=l50 lab=late}
 C {lab_pin.sym} 20 1590 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 1560 0 0 {name=l52 lab=vss}
 T {14 fins: fast fall, 8 units of PMOS switch gates} 110 1540 0 0 0.2 0.2 {}
-C {pfet.sym} 520 1560 0 0 {name=NPPUP nfin=10}
+C {pfet.sym} 520 1560 0 0 {name=NPPUP nfin=20}
 C {lab_pin.sym} 540 1530 0 0 {name=l53 lab=poutp}
 C {lab_pin.sym} 500 1560 0 0 {name=l54 lab=late}
 C {lab_pin.sym} 540 1590 0 0 {name=l55 lab=pstackp}
 C {lab_pin.sym} 540 1560 0 0 {name=l56 lab=vdd}
-T {10 fins in a stack of two: slow rise} 630 1540 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1730 0 0 {name=NPPEN nfin=10}
+T {20 fins in a stack of two: slow rise, yet the switch gates are up within the UI at ss_hot} 630 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1730 0 0 {name=NPPEN nfin=20}
 C {lab_pin.sym} 20 1700 0 0 {name=l57 lab=pstackp}
 C {lab_pin.sym} -20 1730 0 0 {name=l58 lab=en_n}
 C {lab_pin.sym} 20 1760 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 20 1730 0 0 {name=l60 lab=vdd}
-T {10 fins: stack partner, opens when disabled} 110 1710 0 0 0.2 0.2 {}
+T {20 fins: stack partner, opens when disabled} 110 1710 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1730 0 0 {name=NPPOFF nfin=1}
 C {lab_pin.sym} 540 1700 0 0 {name=l61 lab=poutp}
 C {lab_pin.sym} 500 1730 0 0 {name=l62 lab=en_n}
@@ -121,18 +121,18 @@ C {lab_pin.sym} -20 1900 0 0 {name=l66 lab=early}
 C {lab_pin.sym} 20 1930 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 1900 0 0 {name=l68 lab=vss}
 T {14 fins: same as NPPDN, early phase} 110 1880 0 0 0.2 0.2 {}
-C {pfet.sym} 520 1900 0 0 {name=NPNUP nfin=10}
+C {pfet.sym} 520 1900 0 0 {name=NPNUP nfin=20}
 C {lab_pin.sym} 540 1870 0 0 {name=l69 lab=poutn}
 C {lab_pin.sym} 500 1900 0 0 {name=l70 lab=early}
 C {lab_pin.sym} 540 1930 0 0 {name=l71 lab=pstackn}
 C {lab_pin.sym} 540 1900 0 0 {name=l72 lab=vdd}
-T {10 fins: same as NPPUP} 630 1880 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2070 0 0 {name=NPNEN nfin=10}
+T {20 fins: same as NPPUP} 630 1880 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2070 0 0 {name=NPNEN nfin=20}
 C {lab_pin.sym} 20 2040 0 0 {name=l73 lab=pstackn}
 C {lab_pin.sym} -20 2070 0 0 {name=l74 lab=en_n}
 C {lab_pin.sym} 20 2100 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 2070 0 0 {name=l76 lab=vdd}
-T {10 fins: same as NPPEN} 110 2050 0 0 0.2 0.2 {}
+T {20 fins: same as NPPEN} 110 2050 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2070 0 0 {name=NPNOFF nfin=1}
 C {lab_pin.sym} 540 2040 0 0 {name=l77 lab=poutn}
 C {lab_pin.sym} 500 2070 0 0 {name=l78 lab=en_n}
