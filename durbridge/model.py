@@ -9,6 +9,7 @@ from durbridge import measure
 
 UI = 62.5e-12
 CODES = range(16)
+FULL_CODE = 15   # post code of the pulses taken in a data stream
 TARGET_BER = 1e-12
 
 # BUDGET
@@ -24,6 +25,7 @@ BEFORE_PEAK_UI = 2
 AFTER_PEAK_UI = 32
 TAIL_SHARE = 0.02  # of the main peak, largest value allowed in the last UI of the record
 HEADER = "time main post"
+STREAM_HEADER = "time main post after_zero after_one"
 
 
 class ModelError(ValueError):
@@ -35,12 +37,18 @@ class Pulses:
     """Differential pulse responses at the receiver on a uniform grid from the data launch.
 
     main is one UI high on dmain at post code 0. post is one UI high on dpost for a single
-    post unit, with the sign that the circuit gives it, launched at the same time as main.
+    post unit, with the sign that the circuit gives it, launched at the same time as main,
+    with dmain low. after_zero and after_one are taken at FULL_CODE in a data stream whose
+    dpost carries the previous bit: each is the change that setting one bit to one makes,
+    where the bit before it is a zero or a one and the bit after it a zero. Without them
+    the taps superpose.
     """
     time: np.ndarray
     main: np.ndarray
     post: np.ndarray
     ui: float = UI
+    after_zero: np.ndarray = None
+    after_one: np.ndarray = None
 
     @property
     def step(self):
@@ -95,20 +103,34 @@ def check(pulses):
     if abs(per_ui - round(per_ui)) > 1e-6 or round(per_ui) < 4:
         raise ModelError(f"the pulse step {step:.4g} s does not divide the UI into 4 or more points")
     per_ui = int(round(per_ui))
-    peak = int(np.argmax(main))
-    if main[peak] <= 0:
-        raise ModelError("the main pulse has no positive peak")
-    if peak < BEFORE_PEAK_UI * per_ui or main.size - 1 - peak < AFTER_PEAK_UI * per_ui:
-        raise ModelError(f"the record must hold {BEFORE_PEAK_UI} UI before the main peak and "
-                         f"{AFTER_PEAK_UI} UI after it")
-    if np.max(np.abs(main[-per_ui:])) > TAIL_SHARE * main[peak]:
-        raise ModelError("the record ends before the main pulse has settled")
-    return Pulses(time, main, post, pulses.ui)
+    stream = [pulses.after_zero, pulses.after_one]
+    if (stream[0] is None) != (stream[1] is None):
+        raise ModelError("a stream pulse is given after one bit value only")
+    if stream[0] is not None:
+        stream = [np.asarray(pulse, dtype=float) for pulse in stream]
+        if any(pulse.shape != time.shape for pulse in stream):
+            raise ModelError("pulse columns are missing or of unequal length")
+        if not all(np.all(np.isfinite(pulse)) for pulse in stream):
+            raise ModelError("a pulse holds values that are not finite")
+    for pulse in [main, *(pulse for pulse in stream if pulse is not None)]:
+        peak = int(np.argmax(pulse))
+        if pulse[peak] <= 0:
+            raise ModelError("the main pulse has no positive peak")
+        if peak < BEFORE_PEAK_UI * per_ui or pulse.size - 1 - peak < AFTER_PEAK_UI * per_ui:
+            raise ModelError(f"the record must hold {BEFORE_PEAK_UI} UI before the main peak and "
+                             f"{AFTER_PEAK_UI} UI after it")
+        if np.max(np.abs(pulse[-per_ui:])) > TAIL_SHARE * pulse[peak]:
+            raise ModelError("the record ends before the main pulse has settled")
+    return Pulses(time, main, post, pulses.ui, *stream)
 
 
 def write_pulses(path, pulses):
-    table = np.column_stack([pulses.time, pulses.main, pulses.post])
-    np.savetxt(path, table, header=HEADER, comments="", fmt="%.9e")
+    columns = [pulses.time, pulses.main, pulses.post]
+    header = HEADER
+    if pulses.after_zero is not None:
+        columns += [pulses.after_zero, pulses.after_one]
+        header = STREAM_HEADER
+    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.9e")
 
 
 def read_pulses(path, ui=UI):
@@ -116,48 +138,90 @@ def read_pulses(path, ui=UI):
     if not path.is_file():
         raise ModelError(f"missing pulse file {path}")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != HEADER.split():
-        raise ModelError(f"{path} does not begin with the line '{HEADER}'")
+    if not lines or lines[0].split() not in (HEADER.split(), STREAM_HEADER.split()):
+        raise ModelError(f"{path} does not begin with the line '{HEADER}' or '{STREAM_HEADER}'")
+    width = len(lines[0].split())
     try:
         table = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
         raise ModelError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 3:
-        raise ModelError(f"{path} holds {table.shape} values, not rows of three")
-    return check(Pulses(table[:, 0], table[:, 1], table[:, 2], ui))
+    if table.shape[0] < 2 or table.shape[1] != width:
+        raise ModelError(f"{path} holds {table.shape} values, not rows of {width}")
+    return check(Pulses(*table.T[:3], ui, *table.T[3:]))
 
 
 # COMPOSITION
+# The bridge compresses near its largest levels, and in the lane dpost carries the previous
+# bit, so a bit's pulse depends on the bit before it. Each one adds the pulse of a one after
+# a zero or after a one. Pulses taken against levels held since the operating point show a
+# dependence several times larger than a data stream does, so these are taken in a stream.
+# Between code 0, where the post groups are off, and FULL_CODE, they are interpolated in the code.
+
+@dataclass
+class Taps:
+    """The pulses that make up the received wave at one post code, on the pulse grid."""
+    time: np.ndarray
+    after_zero: np.ndarray
+    after_one: np.ndarray
+    ui: float
+
+
+def taps_at(pulses, code):
+    if pulses.after_zero is None:
+        delayed = np.concatenate([np.zeros(pulses.per_ui), pulses.post[:-pulses.per_ui]])
+        plain = pulses.main + code * delayed
+        return Taps(pulses.time, plain, plain, pulses.ui)
+    share = code / FULL_CODE
+    return Taps(pulses.time, pulses.main + share * (pulses.after_zero - pulses.main),
+                pulses.main + share * (pulses.after_one - pulses.main), pulses.ui)
+
 
 def pulse_at(pulses, code):
-    """Main tap plus code units of the post tap, which carries the previous bit."""
-    delayed = np.concatenate([np.zeros(pulses.per_ui), pulses.post[:-pulses.per_ui]])
-    return pulses.main + code * delayed
+    """A lone one at a post code: the main tap, and the post tap a UI later."""
+    return taps_at(pulses, code).after_zero
 
 
 # PEAK DISTORTION
 
-def worst_heights(time, pulse, ui, offsets):
-    """Worst-case inner eye height at sampling instants offset from the pulse peak.
+def worst_heights(taps, offsets):
+    """Worst-case inner eye height at sampling instants offset from the lone one's peak.
 
-    The main cursor is the pulse at the instant and every other cursor, one UI apart, closes
-    the eye by its magnitude. Outside the record the pulse is taken as zero.
+    Every bit's share of a sample depends on that bit and the one before it, so the lowest
+    one and the highest zero over all patterns are found by one pass over the bits, oldest
+    first, keeping the extreme sum so far for either value of the latest bit. When the pulse
+    is the same after either bit, this is the main cursor less the magnitude of every other
+    cursor. Outside the record the pulses are taken as zero.
     """
     offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
-    peak = time[np.argmax(pulse)]
+    time, ui = taps.time, taps.ui
+    peak = time[np.argmax(taps.after_zero)]
     first = math.floor((time[0] - peak) / ui) - 2
     last = math.ceil((time[-1] - peak) / ui) + 2
-    k = np.arange(first, last + 1)
-    samples = np.interp(peak + offsets[:, None] + k[None, :] * ui, time, pulse, left=0.0, right=0.0)
-    main = samples[:, k == 0][:, 0]
-    isi = np.abs(samples[:, k != 0]).sum(axis=1)
-    return main - isi
+    cursors = np.arange(last, first - 1, -1)
+
+    def sampled(pulse):
+        return np.interp(peak + offsets[:, None] + cursors[None, :] * ui, time, pulse, left=0.0, right=0.0)
+
+    after_zero = sampled(taps.after_zero)
+    after_one = sampled(taps.after_one)
+
+    def extreme(value, pick, barred):
+        zero = one = np.zeros(offsets.size)
+        for index, cursor in enumerate(cursors):
+            zero, one = pick(zero, one), pick(zero + after_zero[:, index], one + after_one[:, index])
+            if cursor == 0 and value == 1:
+                zero = np.full(offsets.size, barred)
+            elif cursor == 0:
+                one = np.full(offsets.size, barred)
+        return pick(zero, one)
+
+    return extreme(1, np.minimum, np.inf) - extreme(0, np.maximum, -np.inf)
 
 
 @dataclass
 class Margin:
     code: int
-    offsets: np.ndarray    # sampling instant from the pulse peak, s
+    offsets: np.ndarray    # sampling instant from the lone one's peak, s
     heights: np.ndarray    # worst-case eye height there without the budget, V
     height: float          # eye height at the target BER with the budget, V
     offset: float          # sampling instant of that height, s
@@ -168,40 +232,43 @@ class Margin:
         return float(self.heights.max())
 
 
-def margins(time, pulse, ui, budget, code=0, steps=64):
-    """Eye height and open width at the target BER for one pulse."""
+def margins(taps, budget, code=0, steps=64):
+    """Eye height and open width at the target BER for one post code's pulses."""
+    ui = taps.ui
     step = ui / steps
     offsets = np.arange(-steps, steps + 1) * step
-    heights = worst_heights(time, pulse, ui, offsets)
+    heights = worst_heights(taps, offsets)
     jitter = budget.jitter
 
-    def jittered(offset):
-        inside = offsets[(offsets > offset - jitter) & (offsets < offset + jitter)]
-        points = np.concatenate([[offset - jitter, offset + jitter], inside])
-        return float(worst_heights(time, pulse, ui, points).min()) - budget.voltage
+    def jittered(points):
+        points = np.atleast_1d(points)
+        ends = worst_heights(taps, np.concatenate([points - jitter, points + jitter])).reshape(2, -1).min(axis=0)
+        inside = (offsets[None, :] > points[:, None] - jitter) & (offsets[None, :] < points[:, None] + jitter)
+        return np.minimum(ends, np.where(inside, heights[None, :], np.inf).min(axis=1)) - budget.voltage
 
     # best instant on the grid, then between its neighbours
     centre = offsets[np.abs(offsets) <= ui / 2]
-    values = np.array([jittered(x) for x in centre])
+    values = jittered(centre)
     grid_best = centre[int(np.argmax(values))]
-    refined = optimize.minimize_scalar(lambda x: -jittered(x), bounds=(grid_best - step, grid_best + step),
+    refined = optimize.minimize_scalar(lambda x: -float(jittered(x)[0]), bounds=(grid_best - step, grid_best + step),
                                        method="bounded", options={"xatol": ui * 1e-5})
     offset, height = grid_best, float(values.max())
     if refined.success and -refined.fun > height:
         offset, height = float(refined.x), float(-refined.fun)
 
-    return Margin(code, offsets, heights, height, offset, _open_width(time, pulse, ui, offsets, heights, budget))
+    return Margin(code, offsets, heights, height, offset, _open_width(taps, offsets, heights, budget))
 
 
-def _open_width(time, pulse, ui, offsets, heights, budget):
+def _open_width(taps, offsets, heights, budget):
     """Width in UI where the worst-case eye clears the voltage budget, less the jitter on both sides."""
+    ui = taps.ui
     level = heights - budget.voltage
     best = int(np.argmax(level))
     if level[best] <= 0:
         return -2 * budget.jitter / ui
 
     def above(x):
-        return float(worst_heights(time, pulse, ui, [x])[0]) - budget.voltage
+        return float(worst_heights(taps, [x])[0]) - budget.voltage
 
     edges = []
     for direction in (-1, 1):
@@ -229,7 +296,7 @@ class Choice:
 def choose(pulses, budget=Budget(), codes=CODES):
     """The post code with the tallest eye at the target BER, the wider eye on a tie."""
     pulses = check(pulses)
-    rows = [margins(pulses.time, pulse_at(pulses, code), pulses.ui, budget, code) for code in codes]
+    rows = [margins(taps_at(pulses, code), budget, code) for code in codes]
     best = max(rows, key=lambda row: (round(row.height, 9), round(row.width, 6)))
     return Choice(best, rows)
 
@@ -237,28 +304,35 @@ def choose(pulses, budget=Budget(), codes=CODES):
 # BIT SEQUENCES
 
 def sequence_wave(pulses, code, bits, before=None):
-    """Received differential waveform of bits after the bits 'before', by superposing pulses.
+    """Received differential waveform of bits after the bits 'before'.
 
-    Without 'before' the pattern is taken as repeating, so it is preceded by its own end.
-    The level with every bit low is half the pulse's DC swing below zero, as for a
-    balanced driver. Returns the time, the waveform and the start of the judged bits'
-    window (half a UI before the first judged bit's pulse peak).
+    Without 'before' the pattern is taken as repeating, so it is preceded by its own end;
+    the bit before the first of the stream is a zero. The level with every bit low is half
+    the all-ones DC swing below zero, as for a balanced driver. Returns the time, the
+    waveform and the start of the judged bits' window (half a UI before the first judged
+    bit's pulse peak).
     """
     pulses = check(pulses)
     bits = _bits(bits)
-    pulse = pulse_at(pulses, code)
+    taps = taps_at(pulses, code)
     per_ui = pulses.per_ui
-    span = math.ceil(pulse.size / per_ui)
+    span = math.ceil(taps.time.size / per_ui)
     if before is None:
         before = np.tile(bits, span // bits.size + 1)[-span:]
     before = _bits(before, allow_empty=True)
     stream = np.concatenate([before, bits])
-    train = np.zeros(stream.size * per_ui)
-    train[::per_ui] = stream
-    level = -0.5 * pulse.sum() / per_ui
-    wave = level + np.convolve(train, pulse)
+    previous = np.concatenate([[0], stream[:-1]])
+
+    def train(weights):
+        spaced = np.zeros(stream.size * per_ui)
+        spaced[::per_ui] = weights
+        return spaced
+
+    level = -0.5 * taps.after_one.sum() / per_ui
+    wave = (level + np.convolve(train(stream * (1 - previous)), taps.after_zero)
+            + np.convolve(train(stream * previous), taps.after_one))
     time = pulses.time[0] + np.arange(wave.size) * pulses.step
-    start = before.size * pulses.ui + pulses.time[np.argmax(pulse)] - pulses.ui / 2
+    start = before.size * pulses.ui + pulses.time[np.argmax(taps.after_zero)] - pulses.ui / 2
     return time, wave, start
 
 

@@ -1,10 +1,11 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from durbridge import codes, lane, model, netlist, spice
-from durbridge.model import Budget, Pulses, check, margins, pulse_at, write_pulses
+from durbridge import codes, lane, measure as eyes, model, netlist, spice
+from durbridge.model import Budget, Pulses, check, margins, taps_at, write_pulses
+from durbridge.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = model.UI
@@ -15,9 +16,12 @@ EDGE = 15e-12         # the final mux's edge budget
 SOURCE_OHMS = 50.0
 LAUNCH = 0.3e-9       # 50 % point of the first data edge
 STOP = 5.0e-9         # the peak arrives 1.5 ns after launch, which leaves 51 UI of tail
+RECORD = STOP - LAUNCH
 TIME_STEP = 1e-12
+QUIET = 0.25e-9       # before the first edge, where every run still sits at its operating point
+FLAT = 0.1e-3         # largest movement allowed there, V
 
-POST_CODE = 15
+POST_CODE = model.FULL_CODE
 # Code 7 runs post groups 0 to 2 and code 15 all four, so the pair checks the binary
 # weights as well as the linearity.
 MIDDLE_CODE = 7
@@ -27,31 +31,70 @@ MIDDLE_CODE = 7
 class Run:
     name: str
     post_code: int
-    main: bool = False   # one UI high on dmain
-    post: bool = False   # one UI high on dpost
+    dmain: tuple = ()   # bits a UI each from LAUNCH, low before and after
+    dpost: tuple = ()
+    stop: float = STOP
 
 
+# STREAM
+# The pulses at the full post code are taken in a PRBS7 stream, with dpost one bit behind
+# dmain as in the lane, so that the slow nodes sit where data keeps them. The preamble
+# (5 ns) is over two time constants of the CM loop. The stream with one bit set is run
+# apart from the plain stream for either bit before it.
+
+PREAMBLE_UI = 80
+
+
+def previous(bits):
+    return (0, *bits[:-1])
+
+
+def set_bit(bits, before):
+    """The first bit after the preamble that is a zero between 'before' and a zero, and the
+    stream with that bit set."""
+    for index in range(PREAMBLE_UI, len(bits) - 1):
+        if (bits[index - 1], bits[index], bits[index + 1]) == (before, 0, 0):
+            return index, (*bits[:index], 1, *bits[index + 1:])
+    raise ValueError(f"no zero after a {before} in the stream")
+
+
+def stream_runs(code):
+    """The plain stream and the stream with one bit set after either bit, each long enough
+    to hold the pulse record from the set bit; and where the bits were set."""
+    period = tuple(int(bit) for bit in prbs7(PREAMBLE_UI + 130))
+    sets = {name: set_bit(period, before)[0] for before, name in ((0, "after_zero"), (1, "after_one"))}
+    plain = tuple(int(bit) for bit in prbs7(max(sets.values()) + int(np.ceil(RECORD / UI)) + 2))
+    runs = [Run(f"stream_p{code}", code, plain, previous(plain),
+                LAUNCH + max(sets.values()) * UI + RECORD + 2 * STEP)]
+    for before, name in ((0, "after_zero"), (1, "after_one")):
+        index, bits = set_bit(plain, before)
+        runs.append(Run(f"{name}_p{code}", code, bits, previous(bits), LAUNCH + index * UI + RECORD + 2 * STEP))
+    return runs, sets
+
+
+STREAM_RUNS, SET_BITS = stream_runs(POST_CODE)
 RUNS = [
-    Run("zero_p0", 0),
-    Run("main_p0", 0, main=True),
-    Run(f"zero_p{POST_CODE}", POST_CODE),
-    Run(f"post_p{POST_CODE}", POST_CODE, post=True),
-    Run(f"zero_p{MIDDLE_CODE}", MIDDLE_CODE),
-    Run(f"post_p{MIDDLE_CODE}", MIDDLE_CODE, post=True),
+    Run("main_p0", 0, dmain=(1,)),
+    Run(f"post_p{POST_CODE}", POST_CODE, dpost=(1,)),
+    Run(f"post_p{MIDDLE_CODE}", MIDDLE_CODE, dpost=(1,)),
+    *STREAM_RUNS,
 ]
 
 
 # DECK
 
-def source(pin, pulsed):
-    """A data input behind its source resistance, low throughout or high for one UI from LAUNCH."""
-    if pulsed:
-        start = LAUNCH - EDGE / 2
-        points = [(0, "0"), (start, "0"), (start + EDGE, "{vdd}"),
-                  (start + UI, "{vdd}"), (start + UI + EDGE, "0")]
-        shape = "pwl(" + " ".join(f"{t * 1e12:.2f}p {level}" for t, level in points) + ")"
-    else:
+def source(pin, bits=()):
+    """A data input behind its source resistance, carrying bits a UI each from LAUNCH and low otherwise."""
+    points, level = [(0, 0)], 0
+    for index, bit in enumerate((*bits, 0)):
+        if bit != level:
+            boundary = LAUNCH + index * UI
+            points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, bit)]
+            level = bit
+    if len(points) == 1:
         shape = "0"
+    else:
+        shape = "pwl(" + " ".join(f"{t * 1e12:.2f}p {'{vdd}' if high else '0'}" for t, high in points) + ")"
     return [f"v{pin} {pin}_source 0 {shape}", f"r{pin} {pin}_source {pin} {SOURCE_OHMS:g}"]
 
 
@@ -74,8 +117,8 @@ def deck(run, header, cells_text, levels_text, code_lines):
         *code_lines,
         "",
         "* DATA",
-        *source("dmain", run.main),
-        *source("dpost", run.post),
+        *source("dmain", run.dmain),
+        *source("dpost", run.dpost),
         "",
         "* DRIVER, CHANNEL AND RECEIVER",
         "xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver",
@@ -91,7 +134,7 @@ def deck(run, header, cells_text, levels_text, code_lines):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(rxp) v(rxn)",
-        f"tran {TIME_STEP:.3e} {STOP:.4e} 0 {TIME_STEP:.3e}",
+        f"tran {TIME_STEP:.3e} {run.stop:.4e} 0 {TIME_STEP:.3e}",
         f"wrdata {run.name}.dat v(rxp) v(rxn)",
         f"echo {spice.END_MARK}",
         ".endc",
@@ -115,18 +158,33 @@ def driver_netlist(cells_path):
 
 # RUNS
 
+@dataclass
+class Wave:
+    time: np.ndarray
+    rx: np.ndarray       # rxp - rxn
+    start_level: float   # at the operating point, before the first edge
+
+    def record(self, start=LAUNCH):
+        """rx on the pulse grid from start, over the pulse record."""
+        grid = np.arange(0, RECORD, STEP)
+        if self.time[0] > start or self.time[-1] < start + grid[-1]:
+            raise spice.SimulationError(f"the run ends before the pulse record from {start * 1e9:.3f} ns")
+        return np.interp(grid + start, self.time, self.rx)
+
+
 def differential(path):
-    """rxp - rxn on the pulse grid, from LAUNCH."""
     table = spice.read_table(path, ["v(rxp)", "v(rxn)"])
     time = table["time"]
     # ngspice can write the last time point twice
     advancing = np.append(np.diff(time) > 0, True)
     time = time[advancing]
     rx = (table["v(rxp)"] - table["v(rxn)"])[advancing]
-    grid = np.arange(0, STOP - LAUNCH, STEP)
-    if time[0] > LAUNCH or time[-1] < LAUNCH + grid[-1]:
-        raise spice.SimulationError(f"{path} does not cover the pulse record")
-    return np.interp(grid + LAUNCH, time, rx)
+    quiet = rx[time <= QUIET]
+    if time[0] > 0 or quiet.size < 2:
+        raise spice.SimulationError(f"{path} does not begin at the operating point")
+    if np.ptp(quiet) > FLAT:
+        raise spice.SimulationError(f"{path} moves by {np.ptp(quiet) * 1e3:.2f} mV before its first edge")
+    return Wave(time, rx, float(quiet.mean()))
 
 
 def simulate(folder, header, cells_path):
@@ -149,12 +207,28 @@ def simulate(folder, header, cells_path):
     return waves, cpu
 
 
+# A run with its inputs held stays at its operating point within 0.01 mV over the record,
+# so each pulse is taken against its own run's level before the first edge and no held
+# run is made.
+
+def pulse(wave, scale=1):
+    """A pulse run less its own operating point, per unit."""
+    return (wave.record() - wave.start_level) / scale
+
+
+def set_pulse(waves, name, code=POST_CODE):
+    """The change that one set bit makes in the stream, on the pulse grid from its launch."""
+    start = LAUNCH + SET_BITS[name] * UI
+    return waves[f"{name}_p{code}"].record(start) - waves[f"stream_p{code}"].record(start)
+
+
 @dataclass
 class Measured:
     pulses: Pulses
     middle: np.ndarray   # post pulse per unit at MIDDLE_CODE
     zero_level: float    # rx with every input low at post code 0, V
     cpu_seconds: float
+    stream: Wave = None  # the plain PRBS7 stream at POST_CODE
 
     @property
     def post_peak(self):
@@ -166,19 +240,36 @@ class Measured:
         return float(self.middle[np.argmax(np.abs(self.middle))]) / self.post_peak
 
     def middle_eye_error(self, budget=Budget()):
-        """Worst-case eye at MIDDLE_CODE built from its own unit pulse, less that from the full code's, V."""
-        time, ui = self.pulses.time, self.pulses.ui
-        own = Pulses(time, self.pulses.main, self.middle, ui)
-        heights = [margins(time, pulse_at(p, MIDDLE_CODE), ui, budget).worst_case for p in (own, self.pulses)]
+        """Worst-case eye at MIDDLE_CODE with superposed taps, built from its own unit pulse,
+        less that from the full code's, V."""
+        plain = replace(self.pulses, after_zero=None, after_one=None)
+        own = replace(plain, post=self.middle)
+        heights = [margins(taps_at(p, MIDDLE_CODE), budget).worst_case for p in (own, plain)]
         return heights[0] - heights[1]
+
+    def stream_eyes(self):
+        """The stream's eye after the preamble, on the transistors and composed from the pulses, V."""
+        if self.stream is None:
+            raise model.ModelError("no stream run")
+        bits = np.array(STREAM_RUNS[0].dmain)
+        peak = self.pulses.time[np.argmax(self.pulses.after_zero)]
+        judged = min(int((self.stream.time[-1] - LAUNCH - peak) / UI) - 1, bits.size) - PREAMBLE_UI
+        if judged < 16:
+            raise model.ModelError(f"the stream holds {judged} bits after its preamble")
+        before, bits = bits[:PREAMBLE_UI], bits[PREAMBLE_UI:PREAMBLE_UI + judged]
+        start = LAUNCH + PREAMBLE_UI * UI + peak - UI / 2
+        bench = eyes.eye_scan(self.stream.time, self.stream.rx, start, UI, judged, bits)
+        composed = model.sequence_eye(self.pulses, POST_CODE, bits, before)
+        return bench.best.height, composed.best.height
 
 
 def measure(folder, header, cells_path):
     """Pulse responses of both taps at the receiver, written to pulses.txt in folder."""
     waves, cpu = simulate(folder, header, cells_path)
-    main = waves["main_p0"] - waves["zero_p0"]
-    post = (waves[f"post_p{POST_CODE}"] - waves[f"zero_p{POST_CODE}"]) / POST_CODE
-    middle = (waves[f"post_p{MIDDLE_CODE}"] - waves[f"zero_p{MIDDLE_CODE}"]) / MIDDLE_CODE
-    pulses = check(Pulses(np.arange(main.size) * STEP, main, post, UI))
+    main = pulse(waves["main_p0"])
+    post = pulse(waves[f"post_p{POST_CODE}"], POST_CODE)
+    middle = pulse(waves[f"post_p{MIDDLE_CODE}"], MIDDLE_CODE)
+    after = [set_pulse(waves, name) for name in ("after_zero", "after_one")]
+    pulses = check(Pulses(np.arange(main.size) * STEP, main, post, UI, *after))
     write_pulses(Path(folder) / "pulses.txt", pulses)
-    return Measured(pulses, middle, float(waves["zero_p0"][0]), cpu)
+    return Measured(pulses, middle, waves["main_p0"].start_level, cpu, waves[f"stream_p{POST_CODE}"])

@@ -1,3 +1,5 @@
+import itertools
+
 import numpy as np
 import pytest
 
@@ -111,6 +113,108 @@ def test_tie_goes_to_the_wider_eye_then_the_lower_code():
     assert len(choice.rows) == 16
 
 
+# PULSES AFTER EITHER BIT
+# A driver whose level in a bit is f(bit, bit before), behind a linear channel h, gives the
+# wave sum f(b[j], b[j-1]) h(t - jT). Setting a zero to one between a zero (or a one) and a
+# zero moves that bit's level from f(0, 0) to f(1, 0) (or from f(0, 1) to f(1, 1)), and the
+# next bit's from f(0, 0) to f(0, 1).
+
+def delayed(pulse):
+    return np.concatenate([np.zeros(PER_UI), pulse[:-PER_UI]])
+
+
+def bridge_pulses(levels):
+    time, h = knotted({-1: 0.1, 0: 1.0, 1: 0.4, 2: 0.15})
+    second = (levels[0, 1] - levels[0, 0]) * delayed(h)
+    after_zero = (levels[1, 0] - levels[0, 0]) * h + second
+    after_one = (levels[1, 1] - levels[0, 1]) * h + second
+    main = (levels[1, 0] - levels[0, 0] + levels[1, 1] - levels[0, 1]) / 2 * h
+    post = (levels[0, 1] - levels[0, 0]) / model.FULL_CODE * h
+    return time, h, Pulses(time, main, post, UI, after_zero, after_one)
+
+
+def driver_levels(main, post, squeeze):
+    """Main tap +-main and post tap -+post, the positive side compressed as x - squeeze x^3."""
+    levels = np.zeros((2, 2))
+    for bit, before in itertools.product((0, 1), repeat=2):
+        x = main * (2 * bit - 1) - post * (2 * before - 1)
+        levels[bit, before] = x - squeeze * x ** 3 if x > 0 else x
+    return levels
+
+
+def brute_force_height(pulses, offset):
+    """Worst-case eye from every pattern of the seven bits that reach the sample."""
+    taps = model.taps_at(pulses, model.FULL_CODE)
+    peak = pulses.time[np.argmax(taps.after_zero)]
+    cursors = range(-2, 5)
+    zero, one = [np.interp(peak + offset + np.array(cursors) * UI, pulses.time, pulse)
+                 for pulse in (taps.after_zero, taps.after_one)]
+    ones, zeros = [], []
+    for pattern in itertools.product((0, 1), repeat=len(cursors) + 1):
+        bits = dict(zip([*cursors, 5], pattern))   # by cursor, cursor 5 is the bit before the oldest
+        sample = sum(bits[k] * (one[i] if bits[k + 1] else zero[i]) for i, k in enumerate(cursors))
+        (ones if bits[0] else zeros).append(sample)
+    return min(ones) - max(zeros)
+
+
+def test_linear_taps_compose_as_plain_superposition():
+    plain = channel_pulses(-1)
+    lone = model.pulse_at(plain, model.FULL_CODE)
+    stream = Pulses(plain.time, plain.main, plain.post, UI, lone, lone.copy())
+    budget = Budget()
+    for code in (0, 5, 15):
+        expected, got = (model.margins(model.taps_at(p, code), budget, code) for p in (plain, stream))
+        assert got.height == pytest.approx(expected.height, abs=1e-9)
+        assert got.width == pytest.approx(expected.width, abs=1e-7)
+        assert np.allclose(got.heights, expected.heights, atol=1e-12)
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]
+    assert np.allclose(model.sequence_wave(stream, 9, bits)[1], model.sequence_wave(plain, 9, bits)[1], atol=1e-12)
+
+
+def test_sequence_wave_of_a_compressing_bridge():
+    levels = driver_levels(0.3, 0.1, 2.0)
+    _, h, p = bridge_pulses(levels)
+    bits = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0])
+    _, wave, _ = model.sequence_wave(p, model.FULL_CODE, bits, before=[])
+    previous = np.concatenate([[0], bits[:-1]])
+    train = np.zeros(bits.size * PER_UI)
+    train[::PER_UI] = [levels[b, q] - levels[0, 0] for b, q in zip(bits, previous)]
+    expected = np.convolve(train, h)
+    assert np.allclose(wave - wave[0], expected - expected[0], atol=1e-12)
+    assert np.ptp(expected) > 0.3
+
+
+@pytest.mark.parametrize("offset_ui", [-0.3, 0.0, 0.2])
+def test_worst_case_of_a_compressing_bridge_by_brute_force(offset_ui):
+    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
+    taps = model.taps_at(p, model.FULL_CODE)
+    assert taps.after_one.max() > taps.after_zero.max() + 0.01
+    got = model.worst_heights(taps, [offset_ui * UI])[0]
+    assert got == pytest.approx(brute_force_height(p, offset_ui * UI), abs=1e-12)
+    swapped = Pulses(p.time, p.main, p.post, UI, p.after_one, p.after_zero)
+    assert model.worst_heights(model.taps_at(swapped, model.FULL_CODE), [offset_ui * UI])[0] == pytest.approx(
+        brute_force_height(swapped, offset_ui * UI), abs=1e-12)
+
+
+def test_compression_lowers_the_transition_bit():
+    # the largest level, a one after a zero, loses 2 x 0.4^3 = 0.128 V to the compression,
+    # and a one after a one loses 2 x 0.2^3 = 0.016 V
+    _, _, small = bridge_pulses(driver_levels(0.3, 0.1, 0.0))
+    _, _, squeezed = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
+    assert squeezed.after_zero.max() == pytest.approx(small.after_zero.max() - 0.128, abs=1e-9)
+    assert squeezed.after_one.max() == pytest.approx(small.after_one.max() - 0.016, abs=1e-9)
+    assert squeezed.after_one.max() > squeezed.after_zero.max()
+    small_row, squeezed_row = (model.choose(p, NONE).rows[model.FULL_CODE] for p in (small, squeezed))
+    assert squeezed_row.worst_case < small_row.worst_case - 0.05
+
+
+def test_stream_pulses_between_codes_are_interpolated():
+    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
+    taps = model.taps_at(p, 6)
+    assert np.allclose(taps.after_zero, p.main + 0.4 * (p.after_zero - p.main), atol=1e-15)
+    assert np.allclose(model.taps_at(p, 0).after_one, p.main, atol=1e-15)
+
+
 # BIT SEQUENCES
 # Cursors 0 and 1 are 200 and 60 mV. At the peak a one reads at least 200 mV above the
 # all-zero level and a zero at most 60 mV, so the eye is 140 mV. Sampling d UI late it is
@@ -158,6 +262,25 @@ def test_pulse_file_round_trip(tmp_path):
     assert np.allclose(back.main, p.main, atol=1e-12)
     assert np.allclose(back.post, p.post, atol=1e-12)
     assert back.per_ui == PER_UI
+    assert back.after_zero is None
+
+    _, _, stream = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
+    model.write_pulses(tmp_path / "pulses.txt", stream)
+    back = model.read_pulses(tmp_path / "pulses.txt")
+    assert np.allclose(back.after_zero, stream.after_zero, atol=1e-12)
+    assert np.allclose(back.after_one, stream.after_one, atol=1e-12)
+
+
+def test_stream_pulse_after_one_bit_only():
+    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
+    with pytest.raises(ModelError, match="one bit value only"):
+        model.choose(Pulses(p.time, p.main, p.post, UI, p.after_zero, None))
+    with pytest.raises(ModelError, match="unequal length"):
+        model.choose(Pulses(p.time, p.main, p.post, UI, p.after_zero, p.after_one[:-5]))
+    short = p.after_one.copy()
+    short[-10:] = 0.5
+    with pytest.raises(ModelError, match="settled"):
+        model.choose(Pulses(p.time, p.main, p.post, UI, p.after_zero, short))
 
 
 def test_missing_pulse_file(tmp_path):
@@ -213,37 +336,115 @@ def test_bad_bits():
 
 # PULSE BENCH DECK
 
+def source_points(line):
+    words = line.split("pwl(")[1].rstrip(")").split()
+    return [float(w.rstrip("p")) * 1e-12 for w in words[::2]], words[1::2]
+
+
 def test_data_source_is_one_ui_wide():
-    lines = pulses.source("dmain", True)
-    words = lines[0].split("pwl(")[1].rstrip(")").split()
-    times = [float(w.rstrip("p")) * 1e-12 for w in words[::2]]
+    lines = pulses.source("dmain", (1,))
+    times, levels = source_points(lines[0])
     rise = (times[1] + times[2]) / 2
     fall = (times[3] + times[4]) / 2
     assert rise == pytest.approx(pulses.LAUNCH)
     assert fall - rise == pytest.approx(UI)
     assert times[2] - times[1] == pytest.approx(pulses.EDGE)
+    assert levels == ["0", "0", "{vdd}", "{vdd}", "0"]
     assert lines[1].split()[-1] == "50"
-    assert pulses.source("dpost", False)[0] == "vdpost dpost_source 0 0"
+    assert pulses.source("dpost")[0] == "vdpost dpost_source 0 0"
+
+
+def test_stream_source_changes_only_between_unequal_bits():
+    times, levels = source_points(pulses.source("dmain", (0, 1, 1, 0, 1))[0])
+    middles = [(a + b) / 2 for a, b in zip(times[1::2], times[2::2])]
+    assert middles == pytest.approx([pulses.LAUNCH + k * UI for k in (1, 3, 4, 5)])
+    assert levels[2::2] == ["{vdd}", "0", "{vdd}", "0"]
+
+
+def test_stream_runs():
+    stream, after_zero, after_one = pulses.STREAM_RUNS
+    plain = np.array(stream.dmain)
+    for run, before in ((after_zero, 0), (after_one, 1)):
+        index = pulses.SET_BITS[run.name.rsplit("_p", 1)[0]]
+        changed = np.nonzero(np.array(run.dmain) != plain)[0]
+        assert list(changed) == [index]
+        assert index >= pulses.PREAMBLE_UI
+        assert (plain[index - 1], plain[index], plain[index + 1]) == (before, 0, 0)
+        assert run.dpost == (0, *run.dmain[:-1])
+        assert run.stop >= pulses.LAUNCH + index * UI + pulses.RECORD
+        assert len(run.dmain) * UI >= run.stop - pulses.LAUNCH
+        assert run.post_code == pulses.POST_CODE
+    assert stream.stop == max(after_zero.stop, after_one.stop)
+    with pytest.raises(ValueError):
+        pulses.set_bit((1,) * 200, 0)
 
 
 def test_deck_takes_codes_as_given():
-    run = pulses.Run("post_p15", 15, post=True)
+    run = pulses.Run("post_p15", 15, dpost=(1,))
     text = pulses.deck(run, "header.spice", "", "", ["vcode_post0 post0 0 {vdd}"])
     assert "vcode_post0 post0 0 {vdd}" in text
     assert "alter" not in text
     assert "pwl(" in text.split("vdpost")[1].splitlines()[0]
+    assert f"tran 1.000e-12 {pulses.STOP:.4e} " in text
+
+
+def write_run(path, time, rxp, rxn):
+    np.savetxt(path, np.column_stack([time, rxp, rxn]), header="time v(rxp) v(rxn)", comments="")
 
 
 def test_differential_reads_and_fails(tmp_path):
     time = np.arange(0, pulses.STOP + 1e-12, 1e-12)
     path = tmp_path / "run.dat"
-    np.savetxt(path, np.column_stack([time, 0.1 + 0 * time, -0.1 + 0 * time]),
-               header="time v(rxp) v(rxn)", comments="")
-    rx = pulses.differential(path)
+    write_run(path, time, 0.1 + 0 * time, -0.1 + 0 * time)
+    wave = pulses.differential(path)
+    rx = wave.record()
     assert rx.size == len(np.arange(0, pulses.STOP - pulses.LAUNCH, pulses.STEP))
     assert np.allclose(rx, 0.2)
+    assert wave.start_level == pytest.approx(0.2)
+    assert np.allclose(pulses.pulse(wave), 0.0)
+    with pytest.raises(pulses.spice.SimulationError, match="ends before"):
+        wave.record(pulses.LAUNCH + 10 * UI)
     short = time < pulses.STOP / 2
-    np.savetxt(path, np.column_stack([time[short], time[short], time[short]]),
-               header="time v(rxp) v(rxn)", comments="")
+    write_run(path, time[short], time[short], time[short])
     with pytest.raises(pulses.spice.SimulationError):
-        pulses.differential(path)
+        pulses.differential(path).record()
+
+
+def test_stream_eyes_of_a_linear_stream():
+    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 0.0))
+    bits = np.array(pulses.STREAM_RUNS[0].dmain)
+    time, wave, _ = model.sequence_wave(p, pulses.POST_CODE, bits[pulses.PREAMBLE_UI:], bits[:pulses.PREAMBLE_UI])
+    time = time + pulses.LAUNCH
+    kept = time <= pulses.STREAM_RUNS[0].stop
+    stream = pulses.Wave(time[kept], wave[kept], float(wave[0]))
+    measured = pulses.Measured(p, p.post, 0.0, 0.0, stream)
+    bench, composed = measured.stream_eyes()
+    assert bench == pytest.approx(composed, abs=1e-6)
+    assert bench > 0.2
+    bumped = pulses.Wave(stream.time, stream.rx + 0.05 * np.sin(stream.time / UI * 0.3), stream.start_level)
+    assert pulses.Measured(p, p.post, 0.0, 0.0, bumped).stream_eyes()[0] < bench - 0.01
+    with pytest.raises(ModelError, match="no stream"):
+        pulses.Measured(p, p.post, 0.0, 0.0).stream_eyes()
+
+
+def test_run_that_moves_before_its_first_edge(tmp_path):
+    time = np.arange(0, pulses.STOP + 1e-12, 1e-12)
+    write_run(tmp_path / "run.dat", time, 0.1 + 2.0 * time / pulses.STOP, 0 * time)
+    with pytest.raises(pulses.spice.SimulationError, match="before its first edge"):
+        pulses.differential(tmp_path / "run.dat")
+
+
+def test_pulse_and_set_bit_against_their_references(tmp_path):
+    # a 40 mV step at the launch, per unit of 4, and a set bit that adds 30 mV from its own launch
+    time = np.arange(0, pulses.SET_BITS["after_zero"] * UI + pulses.STOP + 2e-12, 1e-12)
+    write_run(tmp_path / "main.dat", time, 0.05 + 0.04 * (time > pulses.LAUNCH), 0 * time)
+    assert np.allclose(pulses.pulse(pulses.differential(tmp_path / "main.dat"), 4)[2:], 0.01)
+    launch = pulses.LAUNCH + pulses.SET_BITS["after_zero"] * UI
+    base = -0.1 + 0.02 * np.sin((time - pulses.LAUNCH) / UI) * (time > pulses.LAUNCH)
+    write_run(tmp_path / "stream.dat", time, base, 0 * time)
+    write_run(tmp_path / "set.dat", time, base + 0.03 * (time >= launch), 0 * time)
+    waves = {f"stream_p{pulses.POST_CODE}": pulses.differential(tmp_path / "stream.dat"),
+             f"after_zero_p{pulses.POST_CODE}": pulses.differential(tmp_path / "set.dat")}
+    change = pulses.set_pulse(waves, "after_zero")
+    assert np.allclose(change[1:], 0.03, atol=1e-9)
+    assert 0 < change[0] < 0.03
