@@ -397,9 +397,16 @@ def nodesets(detect, compare, vdd, decision=0, outputs=("detectp", "detectn")):
     levels = {
         f"{detect}.tail": vdd / 4, f"{detect}.bias": 0.3 * vdd, f"{detect}.swapb": vdd,
         outputs[0]: 0.72 * vdd, outputs[1]: 0.72 * vdd,
+        **comparator_levels(compare, vdd, decision),
+    }
+    return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in levels.items())
+
+
+def comparator_levels(compare, vdd, decision=0):
+    """The comparator's nodes with strobe low and the latch holding decision."""
+    return {
         f"{compare}.tail": 0.75 * vdd, f"{compare}.stackn": vdd, f"{compare}.stackp": vdd,
         f"{compare}.outp": vdd, f"{compare}.outn": vdd, f"{compare}.bufp": 0, f"{compare}.bufn": 0,
         f"{compare}.norq": vdd, f"{compare}.norqb": vdd,
         f"{compare}.q": decision * vdd, f"{compare}.qb": (1 - decision) * vdd,
     }
-    return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in levels.items())

@@ -429,6 +429,17 @@ def warm_header(header_text):
     return "\n".join(lines) + "\n"
 
 
+def decided(solution, vdd):
+    """solution with the comparator's latch decided low where it holds the latch's nodes.
+
+    Source stepping passes the nodesets only at its first step, and it left the SR latch at
+    its metastable point (q and qb equal, at 0.33 to 0.37 V) at every corner and code tried,
+    from which Newton at the corner does not move it.
+    """
+    levels = detector.comparator_levels("xslice.xcompare", vdd)
+    return {**solution, **{node: value for node, value in levels.items() if node in solution}}
+
+
 def refuse_pseudo_transient(log, deck_path):
     if PSEUDO_TRANSIENT in log:
         raise spice.SimulationError(f"{Path(deck_path).name}: the operating point came from the pseudo-transient")
@@ -451,7 +462,7 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
     warm_path = folder / "header_warm.spice"
     warm_path.write_text(warm_header(Path(header).read_text()))
     guess, warm_cpu = solve(warm_path, "lane_op25")
-    start, cpu = solve(header, "lane_op", guess)
+    start, cpu = solve(header, "lane_op", decided(guess, vdd))
     path = folder / "lane.sp"
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
     _, seconds = spice.run(path, folder)

@@ -41,6 +41,12 @@ SOURCE = "v(clk8p_src)"
 # The operating point is reached as the lane reaches its own.
 WARM_START = lane.WARM_START
 FROM_NODESETS = lane.FROM_NODESETS
+# Operating points run on ngspice's default solver, as the lane's do, with 200 Newton
+# iterations a source step. Near 0.09 V of the stepped supply, where the whole slice is in
+# weak inversion, KLU found the matrix singular and went to NaN at some codes, and the default
+# solver needed more than ngspice's 50 iterations a step in a predriver's early/late pair.
+OP_OPTIONS = "itl2=200"
+TRAN_OPTIONS = "klu"
 
 
 class PadTermError(RuntimeError):
@@ -231,7 +237,8 @@ def deck(plan, header, cells_text, levels_text, levels, ports, vdd, analysis="tr
                              outputs=("xslice.detectp", "xslice.detectn"))]
           if nodesets is None and "decision" in ports else []),
         *[f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items()],
-        ".options num_threads=1 klu reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        f".options num_threads=1 {OP_OPTIONS if analysis == 'op' else TRAN_OPTIONS} "
+        "reltol=3e-3 vntol=1e-5 abstol=1e-10",
         ".control",
         FROM_NODESETS if nodesets else WARM_START,
         "set wr_singlescale",
@@ -248,26 +255,28 @@ def deck(plan, header, cells_text, levels_text, levels, ports, vdd, analysis="tr
     return "\n".join(body) + "\n"
 
 
-def warm_start(write, header, folder, candidates):
-    """Nodesets from the corner's header at 25 C, solved by source stepping with the first
-    code levels of candidates that converge. write(header, analysis, nodesets, levels) gives
-    the deck. Returns the nodesets and the CPU seconds spent."""
+def operating_point(write, header, folder, levels, name, vdd):
+    """The corner's operating point at one set of code levels. The corner's header at 25 C is
+    solved by source stepping, and Newton at the corner starts from that solution with the
+    comparator's latch decided. write(header, analysis, nodesets, levels) gives the deck.
+    Returns the node voltages and the CPU seconds spent."""
     folder = Path(folder)
     warm = folder / "header_warm.spice"
     warm.write_text(lane.warm_header(Path(header).read_text()))
-    spent, failures = 0.0, []
-    for index, levels in enumerate(candidates):
-        path = folder / f"padterm_warm{index}.sp"
-        path.write_text(write(warm, "op", None, levels))
+    start, spent = None, 0.0
+    for suffix, head in [("op25", warm), ("op", header)]:
+        path = folder / f"{name}_{suffix}.sp"
+        path.write_text(write(head, "op", start, levels))
+        (folder / "start.txt").unlink(missing_ok=True)
         try:
             log, cpu = spice.run(path, folder)
-            spent += cpu
-            lane.refuse_pseudo_transient(log, path)
-            return spice.read_operating_point(folder / "start.txt"), spent
         except spice.SimulationError as error:
-            spent += getattr(error, "cpu", 0.0)
-            failures.append(f"{path.name}: {error}")
-    raise spice.SimulationError("no operating point at 25 C: " + "; ".join(failures))
+            raise spice.SimulationError(f"{path.name}: {error}") from error
+        spent += cpu
+        lane.refuse_pseudo_transient(log, path)
+        solution = spice.read_operating_point(folder / "start.txt")
+        start = lane.decided(solution, vdd)
+    return solution, spent
 
 
 # MEASUREMENT
@@ -383,7 +392,6 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
 
     try:
         levels = {dcc: code_levels(post=post_code, dcc=dcc) for dcc in dcc_codes}
-        reset = code_levels()
     except CodeError as error:
         raise PadTermError(f"logic: {error}") from error
 
@@ -393,12 +401,12 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
     mismatch = {node: {pattern: {} for pattern in PATTERNS} for node in PROBES}
     injected, cpu = [], 0.0
     for dcc in dcc_codes:
-        # Each code takes nodesets of its own: from code 64's, Newton missed code 192 at
-        # ss_cold once the adjuster had a driver on every gate line. Source stepping fails at
-        # some codes and not at others, so the levels after reset are the last try.
-        nodesets, seconds = warm_start(write, header, folder, [levels[dcc], reset])
-        cpu += seconds
+        # Each code is solved from its own levels. The models have no voltage limiting, so
+        # Newton across a change of code (code 90 to 88, or the reset codes to code 64 at
+        # ff_cold) went to NaN in its first iteration.
         name = f"padterm_dcc{dcc}"
+        nodesets, seconds = operating_point(write, header, folder, levels[dcc], name, vdd)
+        cpu += seconds
         path = folder / f"{name}.sp"
         path.write_text(write(header, "tran", nodesets, levels[dcc]))
         log, seconds = spice.run(path, folder)

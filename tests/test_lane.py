@@ -316,6 +316,28 @@ def test_failed_operating_point_fails_the_lane(tmp_path, monkeypatch, fail):
     assert "lane.sp" not in runs
 
 
+def test_decided_lays_the_latch_over_the_solution_and_adds_no_node():
+    solution = {"xslice.xcompare.q": 0.36, "xslice.xcompare.qb": 0.36, "txp": 0.33}
+    start = lane.decided(solution, 0.7)
+    assert start == {"xslice.xcompare.q": 0.0, "xslice.xcompare.qb": 0.7, "txp": 0.33}
+    assert solution["xslice.xcompare.q"] == 0.36
+    assert lane.decided({"txp": 0.33}, 0.7) == {"txp": 0.33}
+
+
+def test_corner_operating_point_starts_with_the_latch_decided(tmp_path, monkeypatch):
+    def run(path, folder):
+        metastable = "txp = 3.5e-01\nxslice.xcompare.q = 3.6e-01\nxslice.xcompare.qb = 3.6e-01\n"
+        (Path(folder) / "start.txt").write_text(metastable)
+        return "log", 10.0
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
+                  0.665, tmp_path)
+    corner = (tmp_path / "lane_op.sp").read_text()
+    assert ".nodeset v(xslice.xcompare.q)=0\n" in corner and ".nodeset v(xslice.xcompare.qb)=0.665" in corner
+    assert ".nodeset v(txp)=0.35" in corner
+
+
 def test_operating_point_from_the_pseudo_transient_is_refused(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, log="Note: Transient op started\n")
     with pytest.raises(lane.spice.SimulationError, match="pseudo-transient"):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -267,25 +269,77 @@ def _fake_ngspice(monkeypatch, logs):
     return runs
 
 
-def test_warm_start_takes_the_next_levels_when_one_fails(tmp_path, monkeypatch):
+FAILED = "Error: The operating point could not be simulated successfully.\n"
+
+
+def _corner_header(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".include models\n.temp -40\n")
-    failed = "Error: The operating point could not be simulated successfully.\n"
-    runs = _fake_ngspice(monkeypatch, [failed, "done\n"])
-    nodesets, cpu = padterm.warm_start(lambda *args: "deck\n", header, tmp_path, [{"a": 0}, {"a": 1}])
-    assert runs == ["padterm_warm0.sp", "padterm_warm1.sp"]
-    assert nodesets["xslice.dmain"] == 2.0
-    assert cpu == 3.0
-    assert ".temp 25" in (tmp_path / "header_warm.spice").read_text()
+    return header
 
 
-def test_warm_start_fails_when_every_try_fails(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp -40\n")
-    failed = "Error: The operating point could not be simulated successfully.\n"
-    _fake_ngspice(monkeypatch, [failed, "Note: Transient op started\n"])
+def _recorder():
+    calls = []
+
+    def write(head, analysis, nodesets, levels):
+        calls.append((Path(head).read_text(), analysis, nodesets, levels))
+        return "deck\n"
+
+    return write, calls
+
+
+def test_operating_point_solves_25_c_then_the_corner_from_that_solution(tmp_path, monkeypatch):
+    header = _corner_header(tmp_path)
+    runs = _fake_ngspice(monkeypatch, ["done\n", "done\n"])
+    write, calls = _recorder()
+    solution, cpu = padterm.operating_point(write, header, tmp_path, {"dcc6": 1}, "padterm_dcc64", VDD)
+    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_op.sp"]
+    (warm, first, start, levels), (corner, second, guess, same) = calls
+    assert ".temp 25" in warm and ".temp -40" in corner
+    assert (first, second) == ("op", "op")
+    assert start is None and guess["xslice.dmain"] == 1.0
+    assert levels == same == {"dcc6": 1}
+    assert solution["xslice.dmain"] == 2.0
+    assert cpu == 4.0
+
+
+@pytest.mark.parametrize("logs", [[FAILED], ["done\n", FAILED], ["Note: Transient op started\n"],
+                                  ["done\n", "Note: Transient op started\n"]])
+def test_operating_point_fails_when_either_step_fails(tmp_path, monkeypatch, logs):
+    runs = _fake_ngspice(monkeypatch, logs + ["done\n"])
+    write, _ = _recorder()
     with pytest.raises(padterm.spice.SimulationError):
-        padterm.warm_start(lambda *args: "deck\n", header, tmp_path, [{"a": 0}, {"a": 1}])
+        padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
+    assert len(runs) == len(logs)
+
+
+def test_corner_starts_with_the_comparator_latch_decided(tmp_path, monkeypatch):
+    metastable = "xslice.xcompare.q = 3.6e-01\nxslice.xcompare.qb = 3.6e-01\nxslice.dmain = 0.7\n"
+    solved = "xslice.xcompare.q = 1.0e-08\nxslice.xcompare.qb = 6.9e-01\nxslice.dmain = 0.7\n"
+
+    def run(path, folder):
+        (folder / "start.txt").write_text(solved if path.name.endswith("_op.sp") else metastable)
+        return "done\n", 1.0
+
+    monkeypatch.setattr(padterm.spice, "run", run)
+    write, calls = _recorder()
+    solution, _ = padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
+    guess = calls[1][2]
+    assert guess["xslice.xcompare.q"] == 0 and guess["xslice.xcompare.qb"] == VDD
+    assert guess["xslice.dmain"] == 0.7 and "xslice.xcompare.norq" not in guess
+    assert solution["xslice.xcompare.q"] == 1.0e-08
+
+
+def test_operating_point_never_reads_an_earlier_solution(tmp_path, monkeypatch):
+    (tmp_path / "start.txt").write_text("vdd = 7.000000e-01\n")
+
+    def run(path, folder):
+        return "done\n", 1.0
+
+    monkeypatch.setattr(padterm.spice, "run", run)
+    write, _ = _recorder()
+    with pytest.raises(padterm.spice.SimulationError):
+        padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
 
 
 def test_result_predicts_on_the_midpoint():
@@ -313,6 +367,10 @@ def test_deck_starts_the_corner_from_the_nodesets_only():
         line for line in warm.splitlines() if line.startswith(".nodeset v(xslice.xdetect.tail)")]
     assert padterm.FROM_NODESETS in corner and ".nodeset v(xslice.dmain)=0.7" in corner
     assert "\ntran " in corner and "wrdata padterm.dat" in corner
+    options = [next(line for line in text.splitlines() if line.startswith(".options")).split()
+               for text in (warm, corner)]
+    assert "klu" not in options[0] and "itl2=200" in options[0]
+    assert "klu" in options[1] and "itl2=200" not in options[1]
     instance = next(line for line in corner.splitlines() if line.startswith("xslice "))
     assert instance.split()[1:-1] == ["0" if port == "vss" else port for port in ports]
 
