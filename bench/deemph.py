@@ -29,6 +29,16 @@ R1_STOP = 2.1e-9
 R1_WINDOW = 0.9e-9
 
 
+def data_alters(vdd, low):
+    """Control lines that hold the data of every copy in STATES high, or low."""
+    lines = []
+    for tag, (main, post) in STATES.items():
+        if low:
+            main, post = 1 - main, 1 - post
+        lines += [f"alter vdmain_{tag} dc = {vdd if main else 0:g}", f"alter vdpost_{tag} dc = {vdd if post else 0:g}"]
+    return lines
+
+
 def static_levels(corner, text):
     """Pad levels with the data held at every post code. The bridge is a current switch into a
     linear load, so these operating points are the settled bit levels."""
@@ -40,31 +50,23 @@ def static_levels(corner, text):
     body = decks.code_sources(table[0], corner.vdd)
     for tag, (main, post) in STATES.items():
         body += decks.static_data(main, post, corner.vdd, tag) + decks.driver_copy(tag, load="dc")
-    pads = [f"v({pin}_{tag})" for tag in STATES for pin in ("txp", "txn")]
-    control = []
-    for code in POST_CODES:
-        control += [*decks.code_alters(table[code], corner.vdd), f"dc {decks.warm_sweep(corner.temp)}",
-                    f"wrdata high_p{code}.dat {' '.join(pads)}"]
-    for tag, (main, post) in STATES.items():
-        control += [f"alter vdmain_{tag} dc = {0 if main else corner.vdd:g}",
-                    f"alter vdpost_{tag} dc = {0 if post else corner.vdd:g}"]
+    states = {f"high_p{code}": data_alters(corner.vdd, low=False) + decks.code_alters(table[code], corner.vdd)
+              for code in POST_CODES}
     for code in BOTH_WAYS:
-        control += [*decks.code_alters(table[code], corner.vdd), f"dc {decks.warm_sweep(corner.temp)}",
-                    f"wrdata low_p{code}.dat {' '.join(pads)}"]
+        states[f"low_p{code}"] = data_alters(corner.vdd, low=True) + decks.code_alters(table[code], corner.vdd)
+    pads = [f"v({pin}_{tag})" for tag in STATES for pin in ("txp", "txn")]
     text += decks.channel_dc(corner.folder)
-    make = lambda options: decks.deck("driver levels at every post code, data held", corner.header,  # noqa: E731
-                                      text, body, control, options=options)
-    _, cpu = decks.run_either(corner.folder, "deemph_levels", make, decks.OP_OPTIONS)
+    solved, cpu = decks.corner_states(corner, "deemph_levels", "driver levels at every post code, data held",
+                                      text, body, states, pads)
+
     levels = {}
     for code in POST_CODES:
-        v = decks.read_rows(corner.folder / f"high_p{code}.dat", pads)
-        if v["temp-sweep"][0] != corner.temp:
-            raise spice.SimulationError(f"the warm sweep stopped at {v['temp-sweep'][0]} C")
-        high = {tag: float(v[f"v(txp_{tag})"][0] - v[f"v(txn_{tag})"][0]) for tag in STATES}
+        v = solved[f"high_p{code}"]
+        high = {tag: v[f"v(txp_{tag})"] - v[f"v(txn_{tag})"] for tag in STATES}
         low = {tag: -value for tag, value in high.items()}
         if code in BOTH_WAYS:
-            v = decks.read_rows(corner.folder / f"low_p{code}.dat", pads)
-            low = {tag: float(v[f"v(txp_{tag})"][0] - v[f"v(txn_{tag})"][0]) for tag in STATES}
+            v = solved[f"low_p{code}"]
+            low = {tag: v[f"v(txp_{tag})"] - v[f"v(txn_{tag})"] for tag in STATES}
             for tag in STATES:
                 if abs(high[tag] + low[tag]) > MIRROR_TOLERANCE * abs(high[tag]):
                     raise MeasureError(f"post {code}: the levels held each way differ by "

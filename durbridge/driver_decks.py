@@ -31,6 +31,8 @@ TRAN_OPTIONS = "klu reltol=3e-3 vntol=1e-5 abstol=1e-10"
 SOURCE_FIRST = " noopiter gminsteps=0"
 # Newton from the nodesets alone, for decks that start next to their solution
 NEWTON_ONLY = "optran 1 0 0 0 0 0"
+# ngspice's own order less its pseudo-transient, whose result is refused
+OWN_ORDER = "optran 1 1 1 0 0 0"
 OP_FAILED = "The operating point could not be simulated successfully"
 
 
@@ -72,6 +74,16 @@ def warm_sweep(temp):
     if temp == WARM:
         return f"temp {WARM:g} {WARM:g} 1"
     return f"temp {WARM:g} {temp:g} {(temp - WARM) / WARM_STEPS:g}"
+
+
+RAMP_STEPS = 40
+
+
+def supply_ramp(vdd):
+    """A dc sweep of the vdd source from 0 V up to the supply in 40 steps. Its first point has
+    the bias off and solves by source stepping, and each later one starts from the one before
+    with the inputs held at their levels."""
+    return f"vdd 0 {vdd:.10g} {vdd / RAMP_STEPS:.10g}"
 
 
 def without_rshunt(header_text):
@@ -326,9 +338,9 @@ def deck(title, header, netlist_text, body, control, options=OP_OPTIONS, parts=T
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        # The source-first attempt must fail fast: ngspice's transient operating point, its
-        # last resort, ran 6.5 minutes at ss_hot before failing where the default order held.
-        *(["optran 0 0 1 0 0 0"] if SOURCE_FIRST in options else [optran] if optran else []),
+        # No deck runs ngspice's pseudo-transient, its last resort. It ran 6.5 minutes at
+        # ss_hot before failing, and where it converges it leaves hold caps away from DC.
+        "optran 0 0 1 0 0 0" if SOURCE_FIRST in options else optran or OWN_ORDER,
         *control,
         f"echo {spice.END_MARK}",
         ".endc",
@@ -339,12 +351,15 @@ def deck(title, header, netlist_text, body, control, options=OP_OPTIONS, parts=T
 def run(folder, name, text):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    return spice.run(path, folder)
+    log, cpu = spice.run(path, folder)
+    lane.refuse_pseudo_transient(log, path)
+    return log, cpu
 
 
 def run_either(folder, name, make, options):
     """Run the deck make(options) with source stepping first, and again in ngspice's own order
-    when that operating point fails. Returns the log and the CPU seconds of both runs."""
+    (less the pseudo-transient) when that operating point fails. Returns the log and the CPU
+    seconds of both runs."""
     try:
         return run(folder, name, make(options + SOURCE_FIRST))
     except spice.SimulationError as error:
@@ -376,7 +391,10 @@ def read_rows(path, names, count=1):
         raise spice.SimulationError(f"no data in {path}")
     with path.open() as handle:
         header = [name.lower() for name in handle.readline().split()]
-        data = np.loadtxt(handle, ndmin=2)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise spice.SimulationError(f"{path} is garbled: {error}") from None
     if data.shape[0] < count or data.shape[1] != len(header):
         raise spice.SimulationError(f"{path} is garbled: {data.shape} against {len(header)} names")
     missing = [n for n in names if n.lower() not in header]
@@ -439,6 +457,47 @@ def held_by_source(node):
     matrix entry on which to hold one (bench carries only a source and a current source)."""
     return (node in {"vdd", "bench", *CODE_PINS} or re.fullmatch(r"dcc\d", node) is not None
             or node.endswith(("_source", "_src")))
+
+
+def corner_states(corner, name, title, text, body, states, probes):
+    """Operating points of one deck in several states at the corner, with probes printed.
+
+    states maps a tag to the control lines that set that state up in full. Every state is
+    solved by a supply ramp at 25 C, and Newton then starts at the corner from that solution,
+    as the lane starts from its own 25 C solution. Returns {tag: {probe: value}} and the CPU
+    seconds of every run.
+
+    The kit's BSIM-CMG has no voltage limiting, so Newton overshoots wherever a large step
+    turns devices on. A fresh operating point at 25 C went to NaN in the driver at P = 15
+    (ff models, rfac = 1.15) by every stepping method, and a ramp at -40 C failed 4 of 18
+    states at x_ss_cold_slow_rc. This sequence converged at the five locked corners and
+    the four crossed ones.
+    """
+    folder = Path(corner.folder)
+    warm = folder / f"{name}_header_warm.spice"
+    warm.write_text(lane.warm_header(Path(corner.header).read_text()))
+    control = ["set filetype=ascii"]
+    for tag, lines in states.items():
+        control += [*lines, f"dc {supply_ramp(corner.vdd)}", f"write {name}_{tag}.raw"]
+    make = lambda options: deck(f"{title}, supply ramps at 25 C", warm, text, body, control,  # noqa: E731
+                                options=options)
+    _, cpu = run_either(folder, f"{name}_warm", make, OP_OPTIONS)
+
+    found = {}
+    for tag, lines in states.items():
+        raw = folder / f"{name}_{tag}.raw"
+        solution = read_raw_last(raw)
+        if abs(solution.get("vdd", 0.0) - corner.vdd) > 1e-9:
+            raise spice.SimulationError(f"the supply ramp of {tag} stopped at {solution.get('vdd')} V")
+        # drop each raw file once read, as it holds every node at all 41 points (about 0.8 MB)
+        raw.unlink()
+        nodesets = [f".nodeset v({node})={value:.9g}" for node, value in solution.items() if not held_by_source(node)]
+        control = [*lines, "op", f"print {' '.join(probes)} > {name}_{tag}.txt"]
+        _, more = run(folder, f"{name}_{tag}", deck(title, corner.header, text, body + nodesets, control,
+                                                   optran=NEWTON_ONLY))
+        cpu += more
+        found[tag] = read_values(folder / f"{name}_{tag}.txt", probes)
+    return found, cpu
 
 
 def run_transient(corner, name, title, text, body, control, header=None):
