@@ -25,6 +25,7 @@ def run_model(folder, header, cells, budget=model.Budget()):
 def model_figures(measured, choice, budget=model.Budget()):
     best = choice.best
     prbs = model.sequence_eye(measured.pulses, choice.code, prbs7(127))
+    stream_eye, stream_model_eye = measured.stream_eyes()
     figures = {
         "eye_height_1e12_mv": best.height * 1e3,
         "timing_margin_ui": best.width,
@@ -41,6 +42,10 @@ def model_figures(measured, choice, budget=model.Budget()):
         "voltage_budget_mv": budget.voltage * 1e3,
         "jitter_each_side_ps": budget.jitter * 1e12,
         "main_peak_mv": measured.pulses.main.max() * 1e3,
+        f"after_zero_peak_mv_p{pulses.POST_CODE}": measured.pulses.after_zero.max() * 1e3,
+        f"after_one_peak_mv_p{pulses.POST_CODE}": measured.pulses.after_one.max() * 1e3,
+        "stream_eye_mv": stream_eye * 1e3,
+        "stream_model_eye_mv": stream_model_eye * 1e3,
         "post_unit_peak_mv": measured.post_peak * 1e3,
         f"post_unit_peak_ratio_p{pulses.MIDDLE_CODE}": measured.middle_peak_ratio,
         f"post_linearity_eye_mv_p{pulses.MIDDLE_CODE}": measured.middle_eye_error(budget) * 1e3,
@@ -69,6 +74,10 @@ def model_mode():
 # LANE
 # The codes that the lane writes come from the logic: the post code that the model chose,
 # and the DCC code that the logic's loop found on the model of the pad and the detector.
+# At tt the host also clears the enable and sets it again before the restart, which costs
+# the typical lane 15 ns more than a second lane with its own training would.
+
+ENABLE_CYCLE_CORNERS = {"tt"}
 
 def sense(folder, header, cells, vdd, post_code):
     """The detector's gain and ripple at its output, and its offset straight against swapped."""
@@ -77,9 +86,10 @@ def sense(folder, header, cells, vdd, post_code):
             "offset_mv": figures["output_offset_mv"]}
 
 
-def lane_mode(cycle_enable=False):
+def lane_mode():
     header, cells, folder, vdd = lane.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    cycle_enable = corner in ENABLE_CYCLE_CORNERS
     try:
         trained = bringup.train(folder / "training", header, cells, vdd, corner, sense)
         plan = lane.Plan(post_code=trained.post_code, dcc_code=trained.dcc_code, cycle_enable=cycle_enable)
@@ -94,11 +104,7 @@ def lane_mode(cycle_enable=False):
         print(f"{name} = {value:.6g}")
 
 
-def enable_mode():
-    lane_mode(cycle_enable=True)
-
-
-MODES = {"model": model_mode, "lane": lane_mode, "enable": enable_mode}
+MODES = {"model": model_mode, "lane": lane_mode}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in MODES:

@@ -299,8 +299,36 @@ Pad term from scratch at tt
   pad term that started every code's transient from the corner's operating
   point at the reset codes (``uic``), as the lane starts before the logic
   writes its DCC code, converged at ff_cold and tt, but moved the pad's zero
-  at tt from code 97.8 to 80.0 (2 ns into the run), and was not kept; why it
-  moved so far was not found.
+  at tt from code 97.8 to 80.0 (2 ns into the run), and was not kept. That
+  start left the whole channel charged to post code 0's levels: at tt and
+  code 64 the pads were 75 mV off their differential level at 1.0 ns and
+  10 mV off at 2.0 ns, with the drop at 1.45 ns when the far end of the
+  1.43 ns line reached the pads, so the 1010 window (1 to 2 ns) read -3.8 ps
+  against -12.8 ps from the corner's own start.
+
+  The cause of the ff_cold failure was in the solver. Near 0.09 V of the
+  stepped supply the whole slice is in weak inversion, and there KLU reported
+  a singular matrix (first at a kit buffer's output) and every node went to
+  NaN, at 12 of 30 sets of corner and code with no pattern in the code. On
+  ngspice's default solver 3 of 30 stalled, where a predriver's early/late
+  pair needed more than the 50 Newton iterations a source step that
+  ``itl2`` allows. The kit's BSIM-CMG model has no voltage limiting, so
+  Newton across any change of code, even one bit, put NaN on every node in
+  its first iteration, which is why the start from the reset codes' solution
+  failed too. The pad term's operating points now run on the default solver
+  with ``itl2=200``, as the lane's do, each code is solved from its own
+  levels at 25 C and then by Newton at the corner, and the transient starts
+  from that solution. All 30 sets converged, the four other corners gave the
+  second CI run's zero and slope exactly, and the ff_cold lane ran (0 errors,
+  100.7 mV, 0.31 ps, pad term error 0.21 ps, schematic, 127 bits).
+
+Comparator latch left metastable
+  Source stepping uses the nodesets only at its first step, and every
+  operating point it reached, in the lane and the pad term at every corner,
+  held the comparator's SR latch at its metastable point (q and qb at 0.33 to
+  0.37 V). The comparator is idle in both, so no figure moved. Newton at the
+  corner now starts with the latch decided low, in the same 13 to 15
+  iterations.
 
 Adjuster kicked its own code lines
   The lane at tt measured 2.0 ps of UI mismatch at DCC code 98, where the pad
@@ -348,6 +376,21 @@ Operating point with keepers
 Sparse solver
   The lane ran on ngspice's default sparse solver. KLU cut a 4 ns slice of the
   behavioural lane from 37.9 s to 24.8 s of CPU, so every lane deck sets it.
+
+UI mismatch read through data-dependent jitter
+  The lane at tt, compared after a re-enable, read 1.07 ps of UI mismatch at
+  the trained code, where the pad term predicted 0.07 ps. Its window's 127
+  bits start at another phase of PRBS7 than the plain lane's, and there the
+  falls after a one-UI run lay 3 at even boundaries and 13 at odd ones. With
+  the pad's data-dependent jitter (a crossing after a one-UI run about 2 ps
+  earlier than one after a longer run), that uneven spread read as UI
+  mismatch. The measure already averaged rises and falls apart for
+  pulse-width distortion; it now also averages crossings after a one-UI run
+  and after a longer run apart, and fails when any of the four classes
+  misses a parity. The same run reads 0.37 ps, the second CI run's tt lane
+  0.04 ps as before, and the ss_hot lane of the new predriver 1.27 ps
+  against 1.19 ps. A synthetic PRBS7 with 2 ps of such jitter and no
+  mismatch reads 0, and 3 ps of mismatch under it reads 3 ps.
 
 Duty loop and comparator
 ------------------------
@@ -422,8 +465,30 @@ Taps that don't superpose
   transistors, 22.4 % apart, over the 20 % of the agreement row: a main pulse
   taken with the post tap held low sees only the compressed transition level,
   while the run bits that set the inner eye are not compressed. It was not
-  kept. A main pulse taken with the post tap static either way, chosen by the
-  previous bit, is the next attempt.
+  kept.
+
+  Attempt 2 took the main pulse with the post tap held low or held high and
+  chose between them by the previous bit. It was worse on both rows: ff_hot
+  fell to -92.4 mV at 1e-12 and its PRBS7 eye of the lane's bits to 50.4 mV
+  (32.2 % off), tt to -20.4 mV (73.0 mV, 9.0 % off). The held levels are far
+  from symmetric (run high plus run low comes to +35 mV at tt and +76 mV at
+  ff_hot), which no data stream shows: the same pulse bench driven by 2.5
+  periods of PRBS7 gave 81.7 mV at ff_hot where the held pulses composed
+  50.4 mV.
+
+  Attempt 3, kept, takes the two pulses inside a PRBS7 stream at P = 15: a
+  one set in place of a zero after a zero, and after a one, each less the
+  plain stream. The model adds the pulse of the previous bit's kind for every
+  one, and finds the worst case by one pass over the bits with two running
+  sums, which for a linear driver is the old main cursor less every other
+  cursor. Codes 1 to 14 are interpolated between code 0 and code 15. The
+  composed stream eye lands within 1 to 6 % of the transistors' at every
+  corner, and the model's eye of the lane's bits is within 2.7 % of the
+  lanes of the second CI run at tt, ss_cold and ff_hot. At ff_hot the eye at
+  1e-12 is +1.6 mV, but setting the bit at five other places in the stream
+  gave -7.8 to +2.4 mV, since the next two bits move the set bit's pulse by
+  up to 9 mV at cursor 2, so that figure is not a firm pass. The pulse runs
+  grow from 30 to 47 ns of transient.
 
 Pad term
 --------
@@ -614,6 +679,42 @@ Headroom at ss_hot (open)
   saturation at the transition-bit peak at ss_hot (``swing``); every other
   corner and code keeps 15 mV or more.
 
+Driver operating points without limiting
+  The levels deck of ``deemph`` solved each state by a fresh operating point
+  at 25 C and then swept the temperature. With the data held low at P = 15
+  that point failed at ff_hot (ff models, 0.735 V, rfac = 1.15) by source
+  stepping and by ngspice's own order, and so did x_ff_cold_slow_rc, which
+  has the same DC deck. The kit's BSIM-CMG model has no voltage limiting, so
+  Newton overshoots wherever a large step turns devices on: a diode-connected
+  80-fin nmos_lvt fed 50 uA fails plain Newton (iterates at 2.6 and 4.7 V)
+  and solves by source stepping, and Newton from a solved neighbour code ran
+  past 1e50 V. The state itself is regular (154 and 176 mV across the
+  transition copy's tail sources). A supply ramp at the corner's temperature
+  failed 4 of 18 states at x_ss_cold_slow_rc near 22 mV of supply at -40 C,
+  so every driver deck now ramps the supply at 25 C and then runs Newton at
+  the corner from that solution, the lane's order with a ramp in place of
+  the fresh solve. ngspice's own order, which ends in its pseudo-transient,
+  is no longer a fallback, and a log that shows one fails the run. Where
+  both methods converge the figures agree (8.6791 against 8.679 dB at
+  x_ss_cold_slow_rc).
+
+Switch gates that never finish rising at ss_hot
+  After the PMOS switches grew to 56 fins, the lane at ss_hot gave 30.4 mV
+  of eye with no errors, against 67 mV from the model, while tt and ss_cold
+  stayed near 75 to 80 mV. A driver deck fed with ideal PRBS7 data gave the
+  same 35 mV at ss_hot, so the serializer was not the cause (its own
+  pattern-dependent delay, 3.3 ps between a bit after a one-UI run and after
+  a longer run, costs about 8 mV on the model). The NOR stages' stacked
+  pull-up, 10 fins against about 450 fins of switch gates per predriver, left
+  the switch that turns off at 0.46 VDD after one UI at ss_hot, so isolated
+  bits came out short and low, the worst an isolated 0 after a run of 1s.
+  The stack is now 20 fins. On the same driver deck (PRBS7, 125 bits, P =
+  15, schematic) the eye went from 35.4 to 85.7 mV at ss_hot, 74.6 to
+  93.2 mV at tt and 83.3 to 93.8 mV at ff_cold, and the pad common mode's
+  peak-to-peak fell at tt and ff_cold. Widening the NAND stacks of the NMOS
+  drives to 14 fins changed nothing and was not kept, and 28 fins on the
+  NOR stacks gave 5 mV more at ss_hot with more CM peak-to-peak.
+
 Bench cost
   ``settle`` ran 32 ns of PRBS7 on the unmerged driver (about 560 devices) for
   4.5 CPU minutes a corner. It now builds its deck with the driver's arrays
@@ -637,6 +738,23 @@ Shunt and operating points in the driver benches
 
 Clock path and serializer
 -------------------------
+
+Memory in the 8 GHz mux
+  The 8 GHz mux put a bit on its output 3.3 ps later when the bit two UI
+  before it differed (ss_hot, 1.8 ps at tt), and its A and B inputs differed
+  by 1.13 ps on PRBS7 against 0.53 ps on 1010, so the pad term, which runs
+  1010 and 0101, under-read the lane's mismatch at ss_hot by 0.96 ps (row
+  ``pad_term_prediction``). Each tri-state stack had its data device at the
+  rail and its clock device at ``m``, so the node between them kept the level
+  of that input's previous bit and shared it onto ``m`` when the clock
+  opened. The data devices now sit beside ``m`` and the clock devices at the
+  rails, so the inner node holds the last level on ``m`` whatever the older
+  bit was, and the output's PMOS went from 6 to 8 fins to match its rise to
+  its fall. On a deck of the mux driving four predrivers with PRBS7 (125
+  bits, schematic) the memory fell to 1.7 ps at ss_hot and 0.6 ps at tt, the
+  A-to-B difference on PRBS7 and on one-UI runs came within 0.24 ps of each
+  other, and the rise-to-fall difference fell from 1.65 to 0.27 ps; the
+  clock-to-output delay grew by 5.6 ps, which only adds latency.
 
 Duty adjuster on asymmetric loads
   Loading one edge with MOS varactors or switched capacitors collapsed the
@@ -702,3 +820,12 @@ Logic clock counted twice
   0 to x and x to 1 as rising edges. The PRBS still compared clean, because
   the sent bits are read at the slice pins, so only the write time showed it.
   The bridge's band is now 4 mV about VDD/2.
+
+The enable lane as CI's longest run
+  The second clean-clone CI run took 39.5 minutes on 8 cores and 174 CPU
+  minutes. signoff starts the runs in the order of the rows, so the
+  ``enable`` bench, whose rows come after the locked ones, started 14 minutes
+  in and ran alone for its last 20 minutes (7 minutes of its own training and
+  17 of lane, 41 ns of simulated time against 26 ns for a lane). The lane at
+  tt now clears and sets the enable itself before its restart, and the enable
+  rows read that run, so the separate bench and its second training are gone.

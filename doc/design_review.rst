@@ -117,9 +117,10 @@ so and the row stays on ``signoff/pending``.
      - Dead lane until a full reset
      - ``en`` gates only the driver's bias; the 2 GHz receiver and
        ``clk2out`` are never gated.
-     - ``enable`` runs the slice with its logic: the host clears the enable,
-       waits two ``wclk`` cycles and sets it again with a PRBS7 restart; rows
-       hold ``clk2out`` running while disabled and no errors afterwards.
+     - The lane at tt runs the slice with its logic: the host clears the
+       enable, waits two ``wclk`` cycles and sets it again with a PRBS7
+       restart; rows hold ``clk2out`` running while disabled and no errors
+       afterwards.
        ``tests/test_logic.py`` runs the same sequence on the RTL.
    * - R11
      - The clock path's bench cancels the injected 6 ps at ``dmain`` with
@@ -139,7 +140,8 @@ so and the row stays on ``signoff/pending``.
      - The enable acts in the predrivers and holds every switch on; post
        holds of 0.5 to 0.8 ns; start-up kicks on the bias lines.
      - ``settle`` (enable, POST step, start of data, supply ramp) at every
-       corner; ``enable`` holds its eye to 50 mV (row ``enable_eye``).
+       corner; the lane at tt compares after a re-enable and holds its eye to
+       50 mV (row ``enable_eye``).
    * - R13
      - A crossing inside the logic bridge's band within one time step made
        Icarus count a second clock edge, and the pattern broke in the window.

@@ -169,26 +169,32 @@ def ui_mismatch(t, v, ui, start, stop):
     """Even/odd UI mismatch of an NRZ waveform from its zero crossings, s.
 
     Crossings are folded on the UI to find the mean boundary, and each is numbered by its
-    boundary. Rising and falling crossings are averaged apart, so that pulse-width
-    distortion, which moves all rises against all falls, cancels however the pattern
-    spreads them over the two parities.
+    boundary. Crossings are averaged apart by edge (rise or fall) and by the run before them
+    (one UI or longer), and the odd-less-even gaps of those four classes are averaged.
+    Pulse-width distortion moves all rises against all falls, and data-dependent jitter moves
+    a crossing after a one-UI run against one after a longer run; both cancel however a short
+    pattern spreads its classes over the two parities.
     """
     t, v = _checked(t, v)
     every = crossings(t, v, 0.0)
-    every = every[(every >= start) & (every <= stop)]
-    if every.size < 8:
+    inside = (every >= start) & (every <= stop)
+    if np.count_nonzero(inside) < 8:
         raise MeasureError("too few data transitions")
-    centre = np.angle(np.mean(np.exp(2j * np.pi * (every - start) / ui))) / (2 * np.pi) * ui
+    centre = np.angle(np.mean(np.exp(2j * np.pi * (every[inside] - start) / ui))) / (2 * np.pi) * ui
+    index = np.round((every - start - centre) / ui).astype(int)
+    residual = every - start - centre - index * ui
+    rising = np.interp(every + ui / 2, t, v) > 0
+    run = np.diff(index, prepend=index[0] - 2)
     gaps = []
-    for edge in ("rise", "fall"):
-        times = crossings(t, v, 0.0, edge)
-        times = times[(times >= start) & (times <= stop)]
-        index = np.round((times - start - centre) / ui).astype(int)
-        residual = times - start - centre - index * ui
-        even, odd = residual[index % 2 == 0], residual[index % 2 == 1]
-        if even.size < 2 or odd.size < 2:
-            raise MeasureError(f"{edge} transitions at only one boundary parity")
-        gaps.append(odd.mean() - even.mean())
+    for edge, name in ((True, "rise"), (False, "fall")):
+        for after_one in (True, False):
+            chosen = inside & (rising == edge) & ((run == 1) == after_one)
+            even = residual[chosen & (index % 2 == 0)]
+            odd = residual[chosen & (index % 2 == 1)]
+            if even.size < 1 or odd.size < 1:
+                run_name = "a one-UI run" if after_one else "a longer run"
+                raise MeasureError(f"{name} transitions after {run_name} at only one boundary parity")
+            gaps.append(odd.mean() - even.mean())
     return float(abs(2 * np.mean(gaps)))
 
 

@@ -230,3 +230,36 @@ def test_energy_window_outside_record_fails():
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasureError):
         measure.energy_per_bit(t, np.ones_like(t), 0.7, 5e-9, 12e-9, 16e9)
+
+
+def test_ui_mismatch_ignores_data_dependent_jitter():
+    # a crossing after a one-UI run comes 2 ps early and one after a longer run 2 ps late,
+    # over a window whose classes fall unevenly on the two parities
+    sent = prbs7(160)
+    offsets = [0.0] * sent.size
+    for k in range(2, sent.size):
+        if sent[k] != sent[k - 1]:
+            offsets[k] = -2e-12 if sent[k - 1] != sent[k - 2] else 2e-12
+    t, v = nrz(sent, UI, offsets=offsets)
+    assert measure.ui_mismatch(t, v, UI, 20 * UI, 147 * UI) == pytest.approx(0, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("even_ui", [64e-12, 61e-12])
+def test_ui_mismatch_with_data_dependent_jitter_keeps_the_mismatch(even_ui):
+    sent = prbs7(160)
+    odd_ui = 2 * UI - even_ui
+    boundaries = np.cumsum([even_ui if k % 2 == 0 else odd_ui for k in range(sent.size)])
+    offsets = np.concatenate([[0.0], boundaries[:-1]]) - UI * np.arange(sent.size)
+    for k in range(2, sent.size):
+        if sent[k] != sent[k - 1]:
+            offsets[k] += -2e-12 if sent[k - 1] != sent[k - 2] else 2e-12
+    t, v = nrz(sent, UI, offsets=offsets)
+    got = measure.ui_mismatch(t, v, UI, 20 * UI, 147 * UI)
+    assert got == pytest.approx(abs(even_ui - odd_ui), abs=0.15e-12)
+
+
+def test_ui_mismatch_needs_every_class_on_both_parities():
+    sent = np.array([0, 1] * 100, dtype=np.int8)   # only one-UI runs
+    t, v = nrz(sent, UI)
+    with pytest.raises(MeasureError):
+        measure.ui_mismatch(t, v, UI, 10 * UI, 190 * UI)

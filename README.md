@@ -67,7 +67,7 @@ make test    # builds everything and runs the tests
 | `xschem/` | the project's device symbols and xschemrc |
 | `spice/` | the SPICE levels above the leaves: `clockpath`, `serializer`, `driver`, `txslice` |
 | `rtl/` | SystemVerilog of the logic |
-| `bench/` | benches: block decks and command benches (`transmitter.py` serves as `model`, `lane` and `enable`), the logic's cocotb cases, bench parts, `extended.toml` |
+| `bench/` | benches: block decks and command benches (`transmitter.py` serves as `model` and `lane`; at tt the lane also clears and sets the enable), the logic's cocotb cases, bench parts, `extended.toml` |
 | `durbridge/` | Python: the model, the lane deck and its bring-up on the model, the pad term, measurements, netlist rules, channel generator, code levels from the logic |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | design notes, review table and plots |
