@@ -172,13 +172,27 @@ def test_duty_mismatch_needs_edges():
         measure.duty_mismatch(t, np.zeros_like(t), 0.35)
 
 
+def alternating_offsets(size, even_ui):
+    """Bit-start offsets of a stream whose even UIs last even_ui and odd UIs the rest of 2 UI."""
+    odd_ui = 2 * UI - even_ui
+    boundaries = np.cumsum([even_ui if k % 2 == 0 else odd_ui for k in range(size)])
+    return np.concatenate([[0.0], boundaries[:-1]]) - UI * np.arange(size)
+
+
+def with_run_jitter(sent, offsets, shift=2e-12):
+    """A crossing after a one-UI run moves early by shift, one after a longer run late."""
+    offsets = np.array(offsets, dtype=float)
+    for k in range(2, sent.size):
+        if sent[k] != sent[k - 1]:
+            offsets[k] += -shift if sent[k - 1] != sent[k - 2] else shift
+    return offsets
+
+
 @pytest.mark.parametrize("even_ui", [65e-12, 60e-12])
 def test_ui_mismatch_known_answer(even_ui):
     sent = prbs7(400)
     odd_ui = 2 * UI - even_ui
-    boundaries = np.cumsum([even_ui if k % 2 == 0 else odd_ui for k in range(sent.size)])
-    offsets = np.concatenate([[0.0], boundaries[:-1]]) - UI * np.arange(sent.size)
-    t, v = nrz(sent, UI, offsets=offsets)
+    t, v = nrz(sent, UI, offsets=alternating_offsets(sent.size, even_ui))
     got = measure.ui_mismatch(t, v, UI, 10 * UI, 390 * UI)
     assert got == pytest.approx(abs(even_ui - odd_ui), abs=0.1e-12)
 
@@ -233,29 +247,18 @@ def test_energy_window_outside_record_fails():
 
 
 def test_ui_mismatch_ignores_data_dependent_jitter():
-    # a crossing after a one-UI run comes 2 ps early and one after a longer run 2 ps late,
-    # over a window whose classes fall unevenly on the two parities
+    # over a window whose run classes fall unevenly on the two parities
     sent = prbs7(160)
-    offsets = [0.0] * sent.size
-    for k in range(2, sent.size):
-        if sent[k] != sent[k - 1]:
-            offsets[k] = -2e-12 if sent[k - 1] != sent[k - 2] else 2e-12
-    t, v = nrz(sent, UI, offsets=offsets)
+    t, v = nrz(sent, UI, offsets=with_run_jitter(sent, np.zeros(sent.size)))
     assert measure.ui_mismatch(t, v, UI, 20 * UI, 147 * UI) == pytest.approx(0, abs=0.1e-12)
 
 
 @pytest.mark.parametrize("even_ui", [64e-12, 61e-12])
 def test_ui_mismatch_with_data_dependent_jitter_keeps_the_mismatch(even_ui):
     sent = prbs7(160)
-    odd_ui = 2 * UI - even_ui
-    boundaries = np.cumsum([even_ui if k % 2 == 0 else odd_ui for k in range(sent.size)])
-    offsets = np.concatenate([[0.0], boundaries[:-1]]) - UI * np.arange(sent.size)
-    for k in range(2, sent.size):
-        if sent[k] != sent[k - 1]:
-            offsets[k] += -2e-12 if sent[k - 1] != sent[k - 2] else 2e-12
-    t, v = nrz(sent, UI, offsets=offsets)
+    t, v = nrz(sent, UI, offsets=with_run_jitter(sent, alternating_offsets(sent.size, even_ui)))
     got = measure.ui_mismatch(t, v, UI, 20 * UI, 147 * UI)
-    assert got == pytest.approx(abs(even_ui - odd_ui), abs=0.15e-12)
+    assert got == pytest.approx(abs(2 * even_ui - 2 * UI), abs=0.15e-12)
 
 
 def test_ui_mismatch_needs_every_class_on_both_parities():
