@@ -111,10 +111,11 @@ doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
 # Block benches at the crossed corners and the long sweeps at the locked corners, from the
 # configuration outside CI. Runs go one at a time, one log each. signoff sim exits 1 on a
 # missed row as well as on a crash, so every run goes ahead and the target fails at the end,
-# naming the runs to read.
+# naming the runs to read. The crossed runs leave out settle and lane, which are long runs,
+# and padterm and serializer, which run as the sweeps at the locked corners.
 
 EXTENDED := bench/extended.toml
-CROSSED_BENCHES := clockpath dcc swing rl deemph cmloop duty_detect strongarm model
+CROSSED_BENCHES := clockpath dcc swing rl deemph cm cmloop duty_detect strongarm model
 CROSSED_CORNERS := x_ss_cold_slow_rc x_ff_hot_low_vdd x_ss_hot_fast_rc x_ff_cold_slow_rc
 SWEEP_BENCHES := serializer padterm
 SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot

@@ -23,7 +23,7 @@ START = 0.2e-9
 LEAD_BITS = 8
 PAIRS = {"p": ("nsensep", "nrefp", "ntailp"), "n": ("nsensen", "nrefn", "ntailn")}
 ARRAY = 10
-PRBS_STEP = 8e-12
+PRBS_STEP = 4e-12
 
 
 def code_table():
@@ -198,9 +198,9 @@ def prbs_run(corner, text, post, code, name):
     stop = START + len(bits) * UI
     body = [*decks.code_sources(levels, corner.vdd), *decks.pattern_data(bits, START, corner.vdd),
             *decks.driver_copy()]
-    # The CM is averaged over the pattern. An 8 ps step kept it within 10 uV of a 4 ps one at
-    # ss_hot (P = 0, CM code 3, nominal and seeded) at a quarter less CPU, and 4 ps was within
-    # 0.1 mV of 3 ps. The peak-to-peak reads 5 % lower at 8 ps and is only printed.
+    # The step ceiling is 4 ps. At 8 ps the worst seed's transient stopped at ff_cold with
+    # "timestep too small" at dmain once the predriver pull-ups grew; 4 ps was within 0.1 mV
+    # of 3 ps at ss_hot.
     control = ["save v(txp) v(txn)", f"tran 1p {stop:.4e} 0 {PRBS_STEP:.3e}", f"wrdata {name}.dat v(txp) v(txn)"]
     cpu = decks.run_transient(corner, name, "driver common mode with PRBS7", text, body, control)
     data = spice.read_table(corner.folder / f"{name}.dat", ["v(txp)", "v(txn)"])

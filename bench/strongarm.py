@@ -8,8 +8,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from durbridge import codes, netlist, spice
+from durbridge import codes, lane, netlist, spice
 from durbridge import detector as dd
+from durbridge.driver_decks import NEWTON_ONLY, OWN_ORDER
 from durbridge.measure import MeasureError
 from duty_detect import (ATTEMPTS, DECISION_WINDOW, DETECTOR_CELLS, LOGIC_RESISTANCE, PAD_RESISTANCE, cells,
                          logic_points, pad_levels, run_transient)
@@ -63,7 +64,7 @@ def threshold_deck(header, shift, vdd):
 # sense point is then (comparator trip - detector offset) / detector gain, at a quarter
 # of the CPU time of searching with both cells seeded.
 
-def guess_deck(header, merged, common, vdd):
+def guess_deck(header, merged, common, vdd, start, order, output):
     """Operating point of one nominal detector and comparator, printed for the seeded decks."""
     return "\n".join([
         "* nominal operating point for the seeded decks",
@@ -75,26 +76,27 @@ def guess_deck(header, merged, common, vdd):
         *pad_lines("", common, 0.0),
         "xdetect txp txn swap detectp detectn vdd 0 duty_detect",
         "xcompare detectp detectn strobe decision vdd 0 strongarm",
-        dd.nodesets("xdetect", "xcompare", vdd),
+        start,
         ".control",
+        order,
         "op",
-        "print all > guess.txt",
+        f"print all > {output}",
         f"echo {spice.END_MARK}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def guessed(guess, seed):
-    """Nodesets of one seed's copy from the nominal operating point.
+def guessed(guess, tag, vdd, decision=0):
+    """Nodesets of one tagged copy from the nominal operating point, its latch holding decision.
 
     With 20 copies the general nodesets leave Newton short at the cold corners, and gmin
     stepping then doubles the time of a pass.
     """
-    renames = {"xdetect.": f"xdetect{seed}.", "xcompare.": f"xcompare{seed}.",
-               "detectp": f"detectp{seed}", "detectn": f"detectn{seed}"}
+    renames = {"xdetect.": f"xdetect{tag}.", "xcompare.": f"xcompare{tag}.",
+               "detectp": f"detectp{tag}", "detectn": f"detectn{tag}", "decision": f"decision{tag}"}
     values = []
-    for node, value in guess.items():
+    for node, value in with_decision(guess, "xcompare", "decision", vdd, decision).items():
         for old, new in renames.items():
             if node == old or node.startswith(old) and old.endswith("."):
                 values.append(f"v({new}{node[len(old):]})={value:.6g}")
@@ -102,6 +104,72 @@ def guessed(guess, seed):
     if not values:
         raise MeasureError("the nominal operating point holds no detector or comparator node")
     return ".nodeset " + " ".join(values)
+
+
+# LATCH AT THE CORNER
+# A fresh operating point at x_ss_cold_slow_rc left Newton short, and gmin stepping then ended
+# at the SR latch's metastable point (q and qb at 0.333 V) in spite of the nodesets. The
+# nominal pair is solved at 25 C instead, its latch is set to a decision, and Newton alone
+# then finds the corner's solution from there. Every later deck starts from that solution by
+# Newton alone, so that an operating point either holds a decided latch or fails.
+
+def with_decision(solution, compare, output, vdd, decision):
+    """solution with the comparator's latch and output moved to the rails of decision."""
+    levels = {f"{compare}.q": decision * vdd, f"{compare}.qb": (1 - decision) * vdd, output: decision * vdd}
+    missing = [node for node in levels if node not in solution]
+    if missing:
+        raise MeasureError(f"the operating point lacks {', '.join(missing)}")
+    return {**solution, **levels}
+
+
+def latch_state(q, qb, vdd, name="the comparator"):
+    """The decision that an SR latch holds, from q and qb; a latch within vdd/2 of balance holds none."""
+    if not (np.isfinite(q) and np.isfinite(qb)):
+        raise MeasureError(f"the latch of {name} has no finite level")
+    if abs(q - qb) < vdd / 2:
+        raise MeasureError(f"the latch of {name} holds no decision: q {q:.4g} V, qb {qb:.4g} V")
+    return int(q > qb)
+
+
+def latch_vectors(tag):
+    return [f"v(xcompare{tag}.q)", f"v(xcompare{tag}.qb)"]
+
+
+def starting_decisions(data, tags, vdd):
+    """The decision that each tagged comparator's latch holds at the first point of a transient."""
+    decisions = []
+    for tag in tags:
+        q, qb = latch_vectors(tag)
+        if q not in data or qb not in data:
+            raise MeasureError(f"the latch of xcompare{tag} was not saved")
+        decisions.append(latch_state(data[q][0], data[qb][0], vdd, f"xcompare{tag}"))
+    return decisions
+
+
+def run_checked(deck, folder):
+    log, cpu = spice.run(deck, folder)
+    lane.refuse_pseudo_transient(log, deck)
+    return log, cpu
+
+
+def nominal_start(header, merged, common, vdd, folder):
+    """The nominal pair's operating point at the corner with the latch holding 0, and the CPU seconds."""
+    warm = folder / "header_warm.spice"
+    warm.write_text(lane.warm_header(Path(header).read_text()))
+    deck = folder / "guess_warm.sp"
+    deck.write_text(guess_deck(warm, merged, common, vdd, dd.nodesets("xdetect", "xcompare", vdd), OWN_ORDER,
+                               "guess_warm.txt"))
+    _, cpu = run_checked(deck, folder)
+    start = with_decision(spice.read_operating_point(folder / "guess_warm.txt"), "xcompare", "decision", vdd, 0)
+
+    deck = folder / "guess.sp"
+    nodesets = ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in start.items())
+    deck.write_text(guess_deck(header, merged, common, vdd, nodesets, NEWTON_ONLY, "guess.txt"))
+    _, more = run_checked(deck, folder)
+    guess = spice.read_operating_point(folder / "guess.txt")
+    if latch_state(guess.get("xcompare.q", np.nan), guess.get("xcompare.qb", np.nan), vdd) != 0:
+        raise MeasureError("the nominal latch left the decision it started from")
+    return guess, cpu + more
 
 
 def seeded_cells(text, name, stream):
@@ -136,9 +204,9 @@ def detectors_deck(header, seeded, merged, common, vdd, guess):
             *pad_lines(seed, common, -SPAN),
             f"xdetect{seed} txp{seed} txn{seed} swap detectp{seed} detectn{seed} vdd 0 duty_detect_s{seed}",
             f"xcompare{seed} detectp{seed} detectn{seed} strobe decision{seed} vdd 0 strongarm",
-            guessed(guess, seed),
+            guessed(guess, seed, vdd),
         ]
-    lines += [".control"]
+    lines += [".control", NEWTON_ONLY]
     for x in (-SPAN, SPAN):
         lines += [f"alter vpadp{seed} dc = {common + x / 2:.9f}\nalter vpadn{seed} dc = {common - x / 2:.9f}"
                   for seed in SEEDS]
@@ -170,12 +238,13 @@ def comparators_deck(header, seeded, merged, common, inputs, vdd, guess, short_s
             f"xcompare{seed} detectp{seed} detectn{seed} strobe{seed} decision{seed} vdd 0 strongarm_s{seed}",
             *[f"cw{net}{seed} {net}{seed} 0 {{0.15f*cfac*wfac}}" for net in
               ["txp", "txn", "strobe", "decision", "detectp", "detectn"]],
-            guessed(guess, seed),
+            guessed(guess, seed, vdd),
         ]
-        saved += [f"v(detectp{seed})", f"v(detectn{seed})", f"v(decision{seed})"]
+        saved += [f"v(detectp{seed})", f"v(detectn{seed})", f"v(decision{seed})", *latch_vectors(seed)]
     lines += [
         "OPTIONS",
         ".control",
+        NEWTON_ONLY,
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saved)}",
@@ -213,6 +282,8 @@ class SeededRuns:
         saved = decks["saved"]
         self.cpu += cpu
         data = spice.read_table(self.folder / "seeds.dat", saved)
+        if any(starting_decisions(data, SEEDS, self.vdd)):
+            raise MeasureError("a seeded latch did not start at 0")
         self.outputs.append((np.array(inputs, dtype=float),
                              np.array([data[f"v(detectp{s})"][0] - data[f"v(detectn{s})"][0] for s in SEEDS])))
         return np.array([int(data[f"v(decision{s})"][-1] > self.vdd / 2) for s in SEEDS])
@@ -226,7 +297,7 @@ class SeededRuns:
 
 # DECISION TIME
 
-def decision_deck(header, merged, common, step, vdd, short_steps=False):
+def decision_deck(header, merged, common, step, vdd, guess, short_steps=False):
     lines = [
         "* decision time of the nominal comparator",
         f".include {header}",
@@ -248,12 +319,14 @@ def decision_deck(header, merged, common, step, vdd, short_steps=False):
             f"xcompare{name} detectp{name} detectn{name} strobe{name} decision{name} vdd 0 strongarm",
             f"cwdecision{name} decision{name} 0 {{0.15f*cfac*wfac}}",
             # the latch starts at the other decision, so that the output moves
-            dd.nodesets(f"xdetect{name}", f"xcompare{name}", vdd, start, (f"detectp{name}", f"detectn{name}")),
+            guessed(guess, name, vdd, start),
         ]
-    saved = "v(strobeup) v(strobedown) v(decisionup) v(decisiondown)"
+    saved = " ".join(["v(strobeup) v(strobedown) v(decisionup) v(decisiondown)",
+                      *latch_vectors("up"), *latch_vectors("down")])
     lines += [
         "OPTIONS",
         ".control",
+        NEWTON_ONLY,
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {saved}",
@@ -286,31 +359,32 @@ def main():
         figures["delvtrand_shift_p_mv"] = shift_p * 1e3
 
         amplitude, common, pad_cpu = pad_levels(header, driver_cells, vdd, folder, codes.BLOCK_POST_CODE)
+        lane.refuse_pseudo_transient((folder / "pad.log").read_text(), folder / "pad.sp")
         sense = amplitude * 1e3 / (dd.PERIOD * 1e12)
         cpu += pad_cpu
 
+        guess, guess_cpu = nominal_start(header, merged, common, vdd, folder)
+        cpu += guess_cpu
+
         step = DECISION_INPUT * sense * 1e9
-        _, decision_cpu, _ = run_transient(lambda short: decision_deck(header, merged, common, step, vdd, short),
+        _, decision_cpu, _ = run_transient(lambda short: decision_deck(header, merged, common, step, vdd, guess, short),
                                            folder / "decision.sp", folder)
         cpu += decision_cpu
         data = spice.read_table(folder / "decision.dat", ["v(strobeup)", "v(strobedown)", "v(decisionup)",
-                                                             "v(decisiondown)"])
+                                                             "v(decisiondown)", *latch_vectors("up"),
+                                                             *latch_vectors("down")])
+        if starting_decisions(data, ["up", "down"], vdd) != [0, 1]:
+            raise MeasureError("the decision deck's latches did not start at 0 and 1")
         t = data["time"]
         delays = [dd.decision_delay(t, data[f"v(strobe{name})"], data[f"v(decision{name})"], vdd / 2, edge)
                   for name, edge in [("up", "rise"), ("down", "fall")]]
         figures["decision_ps"] = max(delays) * 1e12
 
-        deck = folder / "guess.sp"
-        deck.write_text(guess_deck(header, merged, common, vdd))
-        _, guess_cpu = spice.run(deck, folder)
-        cpu += guess_cpu
-        guess = spice.read_operating_point(folder / "guess.txt")
-
         text = Path(cells_path).read_text()
         seeded, detector_devices = seeded_cells(text, "duty_detect", 0)
         deck = folder / "detectors.sp"
         deck.write_text(detectors_deck(header, seeded, merged, common, vdd, guess))
-        log, detector_cpu = spice.run(deck, folder)
+        log, detector_cpu = run_checked(deck, folder)
         cpu += detector_cpu
         detectors = dd.read_detector_outputs(log, SEEDS, SPAN)
         gain = np.array([detectors[s][0] for s in SEEDS])

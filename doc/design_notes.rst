@@ -512,29 +512,86 @@ specification's ranges that the locked corners leave out (``make crossed``,
 configuration ``bench/extended.toml``, outside CI): slow transistors cold with
 high resistors and capacitors (``x_ss_cold_slow_rc``), fast transistors hot at
 the low supply (``x_ff_hot_low_vdd``), and slow and fast transistors against
-fast and slow passives (``x_ss_hot_fast_rc``, ``x_ff_cold_slow_rc``). The runs
-were schematic, and the driver's cells changed twice during them, so the
-driver benches below are on the cells of 11:00 to 11:20 and ``clockpath`` and
-``dcc`` on the adjuster before its code-line drivers. ``cm``, ``settle``,
-``serializer``, ``padterm`` and ``lane`` were not run there.
+fast and slow passives (``x_ss_hot_fast_rc``, ``x_ff_cold_slow_rc``). The
+table holds the second set of runs, on the driver with the 20-fin predriver
+pull-ups and the 8 GHz mux with its data devices beside the output
+(schematic, one run each). ``settle`` and ``lane`` are long runs and were not
+run there; the pad term and the serializer run as the sweeps at the locked
+corners.
 
-- Clock path, adjuster, swing, detector and comparator held their budgets and
-  rows at every crossing they ran (swing 383 to 518 mVppd, adjuster step
-  0.18 to 0.30 ps and reach 21 to 36 ps, ripple 0.48 to 1.88 mV, comparator
-  1.05 to 1.45 ps a sigma).
-- Return loss missed at ``x_ff_cold_slow_rc``: -7.87 dB at P = 15.
-- The model's eye at 1e-12 was closed at ``x_ff_hot_low_vdd`` (-23.8 mV), as
-  at ff_hot, and its timing margin was under 0.2 UI at three crossings.
-- The comparator bench gave no figure at ``x_ss_cold_slow_rc``: its operating
-  point fell back to gmin stepping and left the SR latch metastable (both
-  outputs at 0.333 V) despite the nodesets. At ss_cold it converges.
-- ``deemph`` gave no figure at three crossings: the operating point of its
-  0011 deck (clock path, serializer and driver) failed by both solver orders
-  on the driver of 11:00, where the committed driver had converged.
-- The CM loop kept 42.6 to 62.3 degrees; at ``x_ff_cold_slow_rc`` and P = 15
-  its gain above 100 MHz came within 0.09 dB of 0 dB.
+.. list-table::
+   :header-rows: 1
 
-Each failure stays listed in ``signoff/pending`` under a key of its own.
+   * - Bench
+     - x_ss_cold_slow_rc
+     - x_ff_hot_low_vdd
+     - x_ss_hot_fast_rc
+     - x_ff_cold_slow_rc
+   * - ``dcc`` step / reach
+     - 0.295 / 37.4 ps
+     - 0.179 / 21.9 ps
+     - 0.299 / 36.1 ps
+     - 0.177 / 21.9 ps
+   * - ``swing``
+     - 446 mVppd
+     - 524 mVppd
+     - 408 mVppd
+     - 523 mVppd
+   * - ``rl``
+     - -8.66 dB
+     - -8.65 dB
+     - -9.01 dB
+     - -7.83 dB (missed)
+   * - ``deemph`` range / step
+     - 8.68 / 0.67 dB
+     - 8.51 / 0.65 dB
+     - 8.60 / 0.66 dB
+     - 8.84 / 0.68 dB
+   * - ``cm`` worst of 20 seeds
+     - 21.1 mV
+     - 22.2 mV
+     - 19.5 mV
+     - no figure at an 8 ps step, 22.6 mV at 4 ps
+   * - ``cmloop`` phase margin at P = 0 / 15
+     - 58.4 / 47.0 deg
+     - 65.9 / 52.6 deg
+     - 61.1 / 49.5 deg
+     - 62.8 / 52.0 deg
+   * - ``duty_detect`` ripple
+     - 1.30 mV
+     - 0.58 mV
+     - 0.48 mV
+     - 1.87 mV
+   * - ``strongarm`` sigma
+     - 1.346 ps
+     - 1.141 ps
+     - 1.460 ps
+     - 1.055 ps
+   * - ``model`` eye at 1e-12 / timing margin
+     - 30.2 mV / 0.294 UI
+     - 38.0 mV / 0.326 UI
+     - 28.6 mV / 0.316 UI
+     - 40.7 mV / 0.331 UI
+
+- Return loss misses at ``x_ff_cold_slow_rc``: -7.83 dB at P = 15 and 8 GHz
+  in the transition-bit state. The pad's 150 fF a side scales with cfac and
+  adds to the drains of fast devices at -40 C, and the locked corners never
+  pair ff devices with cfac 1.15. At ff and -40 C it was -8.08 dB with rfac
+  and cfac at 0.85, -8.59 dB with rfac 1.15 and cfac 0.85, -7.58 dB with
+  rfac 0.85 and cfac 1.15, and -7.91 dB at 0.665 V with both at 1.15. It
+  stays listed in ``signoff/pending``.
+- The comparator bench's operating point at ``x_ss_cold_slow_rc`` fell to
+  gmin stepping, which left the SR latch metastable (q and qb at 0.333 V)
+  despite the nodesets. The bench now solves the nominal detector and
+  comparator at 25 C, sets the latch to a decision, and runs Newton alone at
+  the corner; every later deck starts from that solution, and a run whose
+  latch is balanced fails. At tt the figure is unchanged (1.23699 ps).
+- ``cm``'s worst seed stopped with "timestep too small" at ``dmain`` 1.17 ns
+  into its PRBS7 transient at ``x_ff_cold_slow_rc`` and at the locked
+  ff_cold, under its 8 ps step ceiling, once the predriver pull-ups grew. The
+  ceiling is now 4 ps.
+- The CM loop at ``x_ff_cold_slow_rc`` and P = 15 has an even-mode gain peak
+  of -0.50 dB at 266 MHz, where its phase is -54 degrees.
 
 Channel
 -------
