@@ -121,7 +121,8 @@ def serializer_run(corner, text):
     control = [f"save {' '.join(saved)}", f"tran 1p {R1_STOP:.4e} 0 3p",
                f"wrdata serializer_0011.dat {' '.join(saved)}"]
     cpu = decks.run_transient(corner, "serializer_0011", "0011 at P = 8 through the serializer and the driver",
-                              text, body, control, header=corner.signoff_header)
+                              text, body, control, header=corner.signoff_header,
+                              op_options=decks.LATCH_OP_OPTIONS)
     data = spice.read_table(corner.folder / "serializer_0011.dat", saved)
     t, diff = data["time"], data["v(txp)"] - data["v(txn)"]
     transition, steady = figures.transition_and_steady(t, diff, UI, t[-1] - R1_WINDOW, t[-1])

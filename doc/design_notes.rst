@@ -755,6 +755,12 @@ Driver operating points without limiting
   both methods converge the figures agree (8.6791 against 8.679 dB at
   x_ss_cold_slow_rc).
 
+  The 0011 deck, which holds the clock path and the serializer, then failed
+  its operating point at ff_hot in the third CI run with a singular matrix at
+  a latch keeper, as the pad term had at ff_cold. Decks with the serializer's
+  latches now solve their operating points on ngspice's default solver with
+  200 Newton iterations a source step, as the lane does (8.62 dB at ff_hot).
+
 Switch gates that never finish rising at ss_hot
   After the PMOS switches grew to 56 fins, the lane at ss_hot gave 30.4 mV
   of eye with no errors, against 67 mV from the model, while tt and ss_cold

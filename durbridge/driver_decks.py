@@ -33,6 +33,10 @@ SOURCE_FIRST = " noopiter gminsteps=0"
 NEWTON_ONLY = "optran 1 0 0 0 0 0"
 # ngspice's own order less its pseudo-transient, whose result is refused
 OWN_ORDER = "optran 1 1 1 0 0 0"
+# Decks with the serializer's latches solve on the default solver, as the lane does: in weak
+# inversion near 0.1 V of a stepped supply KLU reported singular matrices at latch keepers,
+# and a source step may take up to 200 Newton iterations.
+LATCH_OP_OPTIONS = "itl2=200"
 OP_FAILED = "The operating point could not be simulated successfully"
 
 
@@ -443,11 +447,11 @@ def read_raw_last(path):
     return solution
 
 
-def warm_start(folder, name, title, header, text, body, temp):
+def warm_start(folder, name, title, header, text, body, temp, options=OP_OPTIONS):
     """The corner's operating point by a warm sweep, as .nodeset lines for the next run."""
     control = [f"dc {warm_sweep(temp)}", "set filetype=ascii", f"write {name}.raw"]
     make = lambda options: deck(title, header, text, body, control, options=options)  # noqa: E731
-    _, cpu = run_either(folder, name, make, OP_OPTIONS)
+    _, cpu = run_either(folder, name, make, options)
     solution = read_raw_last(Path(folder) / f"{name}.raw")
     return [f".nodeset v({node})={value:.9g}" for node, value in solution.items() if not held_by_source(node)], cpu
 
@@ -500,12 +504,12 @@ def corner_states(corner, name, title, text, body, states, probes):
     return found, cpu
 
 
-def run_transient(corner, name, title, text, body, control, header=None):
+def run_transient(corner, name, title, text, body, control, header=None, op_options=OP_OPTIONS):
     """A transient whose operating point starts from nodesets at the corner's solution, found
     by a warm sweep, so that no corner depends on a fresh operating point converging. uic
     would leave the channel's inductor currents at zero. Returns the CPU seconds."""
     header = header or corner.header
-    start, cpu = warm_start(corner.folder, f"{name}_start", title, header, text, body, corner.temp)
+    start, cpu = warm_start(corner.folder, f"{name}_start", title, header, text, body, corner.temp, op_options)
     _, more = run(corner.folder, name, deck(title, header, text, body + start, control, options=TRAN_OPTIONS))
     return cpu + more
 
