@@ -71,14 +71,18 @@ def code_lines(reset, disabled, post):
     return lines
 
 
-def deck_text(corner, netlist_text, levels):
+def deck_text(corner, netlist_text, levels, reference=False):
+    """The settle deck, or with reference set the same deck with the post code at 15 from the
+    start, whose pads give the pattern's own common mode for the post step."""
     off, on = DISABLED
+    post_step = "1" if reference else f"pwl(0 0 {POST_STEP:.6e} 0 {POST_STEP + CODE_EDGE:.6e} 1)"
+    name = "settle_reference" if reference else "settle"
     body = [
         f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
         "vss vss 0 0",
         f"iref vdd iref pwl(0 0 {RAMP:.4e} 50u)",
         f"venable enable_step 0 pwl(0 0 {off:.6e} 0 {off + CODE_EDGE:.6e} 1 {on:.6e} 1 {on + CODE_EDGE:.6e} 0)",
-        f"vpost post_step 0 pwl(0 0 {POST_STEP:.6e} 0 {POST_STEP + CODE_EDGE:.6e} 1)",
+        f"vpost post_step 0 {post_step}",
         *code_lines(*levels),
         *decks.pattern_data([int(b) for b in prbs7(DATA_BITS)], DATA_START, corner.vdd),
         "xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver",
@@ -89,11 +93,12 @@ def deck_text(corner, netlist_text, levels):
     # The run starts from zero on every node (uic), so the supply ramp is the first event.
     control = ["save " + " ".join(VECTORS[1:]),
                f"tran 1p {STOP:.4e} 0 {MAX_STEP:.3e} uic",
-               "wrdata settle.dat " + " ".join(VECTORS[1:])]
+               f"wrdata {name}.dat " + " ".join(VECTORS[1:])]
+    title = ("driver with the post code at 15 throughout, reference for the post step" if reference else
+             "driver settling after a supply ramp, an enable, the start of data and a post-code step")
     # The corner's header keeps rshunt here. The run starts with uic, so the operating points
     # that made the other driver decks drop it are not met.
-    return decks.deck("driver settling after a supply ramp, an enable, the start of data and a post-code step",
-                      corner.signoff_header, netlist_text, body, control, options=OPTIONS, supplies=False)
+    return decks.deck(title, corner.signoff_header, netlist_text, body, control, options=OPTIONS, supplies=False)
 
 
 # READING
@@ -178,20 +183,54 @@ def settle_time(times, values, final, band, start):
     return max(0.0, float(times[np.nonzero(outside)[0][-1]] - start))
 
 
-def common_mode(data, start, stop, wait=WAIT):
+def pad_common_mode(data):
+    return data["time"], (data["v(txp)"] + data["v(txn)"]) / 2
+
+
+def block_means(data, centres):
+    t, cm = pad_common_mode(data)
+    return np.array([window_mean(t, cm, c - BLOCK / 2, c + BLOCK / 2) for c in centres])
+
+
+def check_reference(data, reference, vdd, start, end):
+    """The reference must hold the post code at 15 and carry the same bits at the same times
+    as the run it serves, from one block before the event to the end of the window."""
+    for run in (data, reference):
+        if run["time"][0] > start - BLOCK or run["time"][-1] < end:
+            raise SettleError("the reference and the run do not both span the post window")
+    t = reference["time"]
+    span = (t >= start - BLOCK) & (t <= end)
+    if np.min(reference["v(post0)"][span]) < vdd / 2:
+        raise SettleError("the reference does not hold the post code at 15 through the window")
+    centres = np.arange(start - BLOCK + UI / 2, end, UI)
+    bits = [np.interp(centres, run["time"], run["v(dmain)"]) > vdd / 2 for run in (data, reference)]
+    if np.any(bits[0] != bits[1]):
+        raise SettleError("the reference carries other bits than the run")
+
+
+def common_mode(data, start, stop, wait=WAIT, reference=None):
     """Settle time of the 16 UI mean to CM_BAND about its mean over the DRIFT window, which
     spans a whole PRBS7 period; its error at wait; and its drift over that window, read as the
-    lane reads it (the fitted line's slope times the window)."""
+    lane reads it (the fitted line's slope times the window).
+
+    With a reference run (the same bits, with the event's final state held from the start) the
+    settle time and the error are read on the difference of the two runs' 16 UI means about
+    zero, so the pattern's own wander cancels and a tail that outlasts the window still counts.
+    The drift stays the run's own."""
     if stop - start < wait + DRIFT:
         raise SettleError("the window after the event is shorter than the budget and the drift")
-    t = data["time"]
-    cm = (data["v(txp)"] + data["v(txn)"]) / 2
+    t, cm = pad_common_mode(data)
     end = start + wait + DRIFT
-    final = window_mean(t, cm, end - DRIFT, end)
     centres = np.arange(start + BLOCK / 2, end - BLOCK / 2, UI / 4)
-    means = np.array([window_mean(t, cm, c - BLOCK / 2, c + BLOCK / 2) for c in centres])
-    settle = settle_time(centres, means, final, CM_BAND, start)
-    at_wait = window_mean(t, cm, start + wait - BLOCK / 2, start + wait + BLOCK / 2) - final
+    at = np.append(centres, start + wait)
+    means = block_means(data, at)
+    if reference is None:
+        final = window_mean(t, cm, end - DRIFT, end)
+    else:
+        means = means - block_means(reference, at)
+        final = 0.0
+    settle = settle_time(centres, means[:-1], final, CM_BAND, start)
+    at_wait = means[-1] - final
 
     # The solver's steps crowd at the data edges, so the pads are put on an even grid before
     # the fit, as the lane's fixed step has them.
@@ -202,6 +241,17 @@ def common_mode(data, start, stop, wait=WAIT):
     except MeasureError as error:
         raise SettleError(f"drift: {error}") from None
     return settle, at_wait, drift
+
+
+def pattern_wander(reference, start, stop, wait=WAIT):
+    """Largest distance of the reference's 16 UI mean from its mean over the DRIFT window,
+    between the event and the end of that window: the pattern's own common-mode wander."""
+    end = start + wait + DRIFT
+    if stop - start < wait + DRIFT:
+        raise SettleError("the window after the event is shorter than the budget and the drift")
+    t, cm = pad_common_mode(reference)
+    means = block_means(reference, np.arange(start + BLOCK / 2, end - BLOCK / 2, UI / 4))
+    return float(np.max(np.abs(means - window_mean(t, cm, end - DRIFT, end))))
 
 
 def swing(t, diff, phase, start, stop, wait=WAIT):
@@ -244,7 +294,9 @@ def sampling_phase(t, diff, data_start):
     return float(later.min() + UI / 2)
 
 
-def figures(data, vdd):
+def figures(data, vdd, reference=None):
+    """Figures of every event found. The post step is read against the reference run, which
+    it must have."""
     t = data["time"]
     cm = (data["v(txp)"] + data["v(txn)"]) / 2
     diff = data["v(txp)"] - data["v(txn)"]
@@ -264,7 +316,14 @@ def figures(data, vdd):
             out["disabled_cm_mv"] = float(np.mean(cm[held])) * 1e3
             continue
         wait = RAMP_WAIT if name == "ramp" else WAIT
-        cm_settle, cm_error, cm_drift = common_mode(data, start, stop, wait)
+        against = None
+        if name == "post":
+            if reference is None:
+                raise SettleError("the post step has no reference run")
+            check_reference(data, reference, vdd, start, start + wait + DRIFT)
+            against = reference
+            out["post_pattern_cm_wander_mv"] = pattern_wander(reference, start, stop, wait) * 1e3
+        cm_settle, cm_error, cm_drift = common_mode(data, start, stop, wait, against)
         swing_settle, settled = swing(t, diff, phase, start, stop, wait)
         out[f"{name}_cm_settle_ns"] = cm_settle * 1e9
         out[f"{name}_swing_settle_ns"] = swing_settle * 1e9
@@ -282,8 +341,12 @@ def main():
     merge = "unmerged" not in sys.argv[1:]
     try:
         text = decks.product_netlist(corner.cells, merge=merge)
-        _, cpu = decks.run(corner.folder, "settle", deck_text(corner, text, code_levels()))
-        found = figures(read(corner.folder / "settle.dat"), corner.vdd)
+        levels = code_levels()
+        _, cpu = decks.run(corner.folder, "settle", deck_text(corner, text, levels))
+        _, more = decks.run(corner.folder, "settle_reference", deck_text(corner, text, levels, reference=True))
+        found = figures(read(corner.folder / "settle.dat"), corner.vdd,
+                        read(corner.folder / "settle_reference.dat"))
+        cpu += more
     except (SettleError, spice.SimulationError, codes.CodeError, MeasureError, ValueError) as error:
         decks.fail("settle", error)
     decks.print_figures({**found, "cpu_s": cpu})

@@ -79,24 +79,24 @@ C {lab_pin.sym} 540 760 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 540 730 0 0 {name=l32 lab=vdd}
 T {holds the sense drains at the Vds of NDIODE} 630 710 0 0 0.2 0.2 {}
 T {START-UP KICK} 0 980 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1060 0 0 {name=NCMDETP nfin=1}
+C {nfet.sym} 0 1060 0 0 {name=NCMDETP nfin=12}
 C {lab_pin.sym} 20 1030 0 0 {name=l33 lab=cm_low}
 C {lab_pin.sym} -20 1060 0 0 {name=l34 lab=tapp}
 C {lab_pin.sym} 20 1090 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 1060 0 0 {name=l36 lab=vss}
-T {1 fin: trips near 0.6 uA, one threshold} 110 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 520 1060 0 0 {name=NCMDETN nfin=1}
+T {12 fins: trips near 0.15 uA a fin, so the kick lets go 60 to 140 mV below the taps' level} 110 1040 0 0 0.2 0.2 {}
+C {nfet.sym} 520 1060 0 0 {name=NCMDETN nfin=12}
 C {lab_pin.sym} 540 1030 0 0 {name=l37 lab=cm_low}
 C {lab_pin.sym} 500 1060 0 0 {name=l38 lab=tapn}
 C {lab_pin.sym} 540 1090 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 540 1060 0 0 {name=l40 lab=vss}
 T {matched to NCMDETP} 630 1040 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1230 0 0 {name=NCMLOAD nfin=1}
+C {pfet.sym} 0 1230 0 0 {name=NCMLOAD nfin=3}
 C {lab_pin.sym} 20 1200 0 0 {name=l41 lab=cm_low}
 C {lab_pin.sym} -20 1230 0 0 {name=l42 lab=pcode}
 C {lab_pin.sym} 20 1260 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 1230 0 0 {name=l44 lab=vdd}
-T {1 fin: mirrors the tail DAC diode, about 1.2 uA} 110 1210 0 0 0.2 0.2 {}
+T {3 fins: mirrors the tail DAC diode, about 3.6 uA, which fires the kick through CCMLOW within 1 ns} 110 1210 0 0 0.2 0.2 {}
 C {cap.sym} 520 1230 0 0 {name=CCMLOW c=10f}
 C {lab_pin.sym} 520 1200 0 0 {name=l45 lab=cm_low}
 C {lab_pin.sym} 520 1260 0 0 {name=l46 lab=vss}

@@ -77,7 +77,6 @@ C {lab_pin.sym} -20 740 0 0 {name=l30 lab=tail2}
 C {lab_pin.sym} 20 770 0 0 {name=l31 lab=branch2}
 C {lab_pin.sym} 20 740 0 0 {name=l32 lab=vss}
 T {code switch} 110 720 0 0 0.2 0.2 {}
-T {NKICK charges nmain from vdd until nmain is within about 35 mV of its level, so the lines come up in a few ns after a supply ramp. The detector trips where its fins carry the current of NKLOAD, which tracks the tail code.} 0 950 0 0 0.2 0.2 {}
 T {FOLD TO THE BOTTOM-SOURCE DIODE} 0 990 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1070 0 0 {name=NPDIODE nfin=32}
 C {lab_pin.sym} 20 1040 0 0 {name=l33 lab=pcode}
@@ -97,7 +96,7 @@ C {lab_pin.sym} -20 1240 0 0 {name=l42 lab=nmain}
 C {lab_pin.sym} 20 1270 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1240 0 0 {name=l44 lab=vss}
 T {32 fins: half a bottom source, trimmed for its higher Vds} 110 1220 0 0 0.2 0.2 {}
-T {NKICK charges nmain from vdd until nmain is within about 50 mV of its level, so the lines come up in a few ns after a supply ramp. The detector trips where its fins carry the current of NKLOAD, which tracks the tail code.} 0 1450 0 0 0.2 0.2 {}
+T {NKICK charges nmain from vdd until nmain is within about 25 mV of its level, so the lines come up in a few ns after a supply ramp. The detector trips where its fins carry the current of NKLOAD, which tracks the tail code.} 0 1450 0 0 0.2 0.2 {}
 T {POST GROUP SELECT} 0 1490 0 0 0.3 0.3 {}
 C {nfet.sym} 0 1570 0 0 {name=NINV0N nfin=1}
 C {lab_pin.sym} 20 1540 0 0 {name=l45 lab=post0_n}
@@ -238,13 +237,13 @@ C {lab_pin.sym} 20 4070 0 0 {name=l127 lab=kick_sense}
 C {lab_pin.sym} -20 4100 0 0 {name=l128 lab=nmain}
 C {lab_pin.sym} 20 4130 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 20 4100 0 0 {name=l130 lab=vss}
-T {6 fins: trips at about 0.2 uA per fin, well below the 1.7 uA of NMAIN} 110 4080 0 0 0.2 0.2 {}
-C {pfet.sym} 520 4100 0 0 {name=NKLOAD nfin=1}
+T {6 fins: trips at about 0.4 uA per fin, a quarter of the 1.7 uA of NMAIN, so a full tail code step (2.6 times) never fires it} 110 4080 0 0 0.2 0.2 {}
+C {pfet.sym} 520 4100 0 0 {name=NKLOAD nfin=2}
 C {lab_pin.sym} 540 4070 0 0 {name=l131 lab=kick_sense}
 C {lab_pin.sym} 500 4100 0 0 {name=l132 lab=pcode}
 C {lab_pin.sym} 540 4130 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 540 4100 0 0 {name=l134 lab=vdd}
-T {1 fin: mirrors NPDIODE, about 1.2 uA} 630 4080 0 0 0.2 0.2 {}
+T {2 fins: mirrors NPDIODE, about 2.4 uA, which fires the kick through CKICK about 1.5 ns after the ramp} 630 4080 0 0 0.2 0.2 {}
 C {nfet.sym} 0 4270 0 0 {name=NKINVN nfin=1}
 C {lab_pin.sym} 20 4240 0 0 {name=l135 lab=kick_gate}
 C {lab_pin.sym} -20 4270 0 0 {name=l136 lab=kick_sense}
@@ -257,12 +256,12 @@ C {lab_pin.sym} 500 4270 0 0 {name=l140 lab=kick_sense}
 C {lab_pin.sym} 540 4300 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 540 4270 0 0 {name=l142 lab=vdd}
 T {detector inverter} 630 4250 0 0 0.2 0.2 {}
-C {pfet.sym} 0 4440 0 0 {name=NKICK nfin=4}
+C {pfet.sym} 0 4440 0 0 {name=NKICK nfin=12}
 C {lab_pin.sym} 20 4410 0 0 {name=l143 lab=nmain}
 C {lab_pin.sym} -20 4440 0 0 {name=l144 lab=kick_gate}
 C {lab_pin.sym} 20 4470 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 20 4440 0 0 {name=l146 lab=vdd}
-T {4 fins: about 150 uA into nmain while it charges} 110 4420 0 0 0.2 0.2 {}
+T {12 fins: about 450 uA, so nmain with its 3 pF charges in a few ns} 110 4420 0 0 0.2 0.2 {}
 C {cap.sym} 520 4440 0 0 {name=CKICK c=10f}
 C {lab_pin.sym} 520 4410 0 0 {name=l147 lab=kick_sense}
 C {lab_pin.sym} 520 4470 0 0 {name=l148 lab=vss}

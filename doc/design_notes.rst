@@ -713,11 +713,38 @@ Start-up from a supply ramp
   The bias lines charged from the 50 uA reference through about 2 pF, and the
   driver took 30 ns at tt and 55 ns at ss_cold to reach its common mode. Two
   kicks now act only while it starts: a detector charges the bottom-gate line
-  from vdd until it is about 50 mV below its level, and a detector on the taps
-  pulls the top-gate line down while both taps sit below a threshold. Each is
-  slowed by 10 fF, so data never fires it. The driver settles within 30 ns of
-  the ramp at every corner (29.9 ns for the swing at the slow corners), and the
-  sequencer waits 40 ns after reset.
+  from vdd until it is near its level, and a detector on the taps pulls the
+  top-gate line down while both taps sit below a threshold. Each is slowed by
+  10 fF, so data never fires it, and the sequencer waits 40 ns after reset.
+
+  After the bottom-gate line took 3 pF for return loss the start took
+  30.9 ns at ss_cold and 31.5 ns at ss_hot, against the 30 ns of the
+  power-on row. The 4-fin bottom-line kick fired about 3 ns after the ramp
+  and let go 24 to 55 mV below the line's level, which then crept up with a
+  time constant of about 4 ns, and the tap detector let go only when a tap
+  reached 320 mV at ss_cold, past its settled 317 mV, so the pads overshot by
+  35 mV and the loop rang past 30 ns. The bottom-line kick now has 12 fins on
+  a 2-fin load, fires at 1.1 to 1.6 ns and lets go between 22 mV below and
+  9 mV above the line's level, and the tap detectors are 12 fins on a 3-fin
+  load and let go with the taps 60 to 140 mV below their level. The start
+  takes 21.2 ns at tt, 28.1 ns at ss_hot, 26.8 ns at ss_cold, 20.0 ns at
+  ff_cold and 18.8 ns at ff_hot (``settle``, schematic). On a scratch deck
+  that powers up, writes tail 0 and CM 0, runs PRBS7 and then writes tail 7
+  and post 15, neither kick fired after the ramp at four corners; that check
+  is not a project bench.
+
+Post-step settling read against a reference run
+  At P = 15 the 16-UI mean of the pad common mode follows each block's
+  transition density and wanders by 1.9 to 3.3 mV. Read against its own mean
+  over the next 127 UI, that wander put the post step at 15.4 ns at ff_cold
+  and 11.9 ns at ss_cold, although the error 8 ns after the step was under
+  1 mV. The ``settle`` bench now repeats its deck with the post code at 15
+  from the start and the same bits at the same times, and reads the post
+  step's settle time and its error at 8 ns on the difference of the two
+  runs' 16-UI means. The wander cancels exactly, a tail that outlasts the
+  window still counts, and the wander is printed as a figure of its own.
+  The post step settles in 2.8 to 5.3 ns at every corner, and the bench
+  takes 145 to 196 CPU s a corner.
 
 Settle deck time step
   The ``settle`` deck stopped with "timestep too small at node iref" at the

@@ -49,7 +49,8 @@ def test_a_step_down_settles_like_a_step_up():
                    lambda t: 0.2 + 0 * t, post_at=40e-9)
     down = waveforms(lambda t: 0.35 - exponential(t, 40e-9, 0.0, 0.02, 0.5e-9) * (t > 40e-9),
                      lambda t: -0.2 + 0 * t, post_at=40e-9)
-    first, second = settle.figures(up, VDD), settle.figures(down, VDD)
+    reference = waveforms(lambda t: 0.35 + 0 * t, lambda t: 0.2 + 0 * t, post_at=-1.0)
+    first, second = settle.figures(up, VDD, reference), settle.figures(down, VDD, reference)
     expected = 0.5 * np.log(20 / 2)
     assert first["post_cm_settle_ns"] == pytest.approx(expected, abs=0.15)
     assert second["post_cm_settle_ns"] == pytest.approx(first["post_cm_settle_ns"], abs=0.02)
@@ -100,6 +101,87 @@ def test_pattern_levels_alone_do_not_read_as_settling():
     assert settled == pytest.approx(0.6)
 
 
+# POST STEP AGAINST ITS REFERENCE
+
+DATA_AT, POST_AT, RUN_STOP = 40e-9, 60e-9, 80e-9
+
+
+def prbs_run(cm, post_at, shift=0, stop=RUN_STOP):
+    """PRBS7 from DATA_AT on dmain and the pads; cm(t, transition) gives the common mode."""
+    t = np.arange(0.0, stop, 2e-12)
+    bits = np.array([int(b) for b in prbs7(800)])
+    index = np.clip(np.floor((t - DATA_AT) / UI).astype(int) - shift, 0, None)
+    running = t >= DATA_AT + shift * UI
+    bit = np.where(running, bits[index], 0)
+    transition = running & (bits[index] != bits[np.clip(index - 1, 0, None)])
+    vdd = np.clip(t / 0.3e-9, 0, 1) * VDD
+    diff = np.where(running, np.where(bit > 0, 0.2, -0.2), 0.2)
+    c = cm(t, transition)
+    return {"time": t, "v(vdd)": vdd, "v(txp)": c + diff / 2, "v(txn)": c - diff / 2, "v(en)": vdd,
+            "v(post0)": np.where(t > post_at, VDD, 0.0), "v(dmain)": bit * VDD}
+
+
+def wander(t, transition, since=DATA_AT):
+    """10 mV in every UI that starts with a transition, about PRBS7's density of 64/127."""
+    return 10e-3 * (transition - 64 / 127) * (t >= since)
+
+
+def tail(t, step, tau):
+    return step * np.exp(-np.clip(t - POST_AT, 0, None) / tau) * (t > POST_AT)
+
+
+def block_gain(tau):
+    """A 16 UI mean of an exponential, against its value at the block's centre."""
+    block = settle.BLOCK
+    return tau / block * (np.exp(block / 2 / tau) - np.exp(-block / 2 / tau))
+
+
+def test_the_pattern_wander_cancels_against_the_reference():
+    run = prbs_run(lambda t, x: 0.35 + wander(t, x, POST_AT) + tail(t, 0.02, 0.5e-9), POST_AT)
+    reference = prbs_run(lambda t, x: 0.35 + wander(t, x), -1.0)
+    flat = prbs_run(lambda t, x: 0.35 + 0 * t, -1.0)
+    out = settle.figures(run, VDD, reference)
+    assert out["post_cm_settle_ns"] == pytest.approx(0.5 * np.log(10 * block_gain(0.5e-9)), abs=0.1)
+    assert abs(out["post_cm_error_at_8ns_mv"]) < 0.01
+    assert out["post_pattern_cm_wander_mv"] > 2
+    # the same run read against a reference without the wander keeps it and reads late
+    assert settle.figures(run, VDD, flat)["post_cm_settle_ns"] > 12
+
+
+@pytest.mark.parametrize("step", [0.02, -0.02])
+def test_a_slow_tail_under_the_pattern_reads_slow(step):
+    run = prbs_run(lambda t, x: 0.35 + wander(t, x, POST_AT) + tail(t, step, 4e-9), POST_AT)
+    reference = prbs_run(lambda t, x: 0.35 + wander(t, x), -1.0)
+    out = settle.figures(run, VDD, reference)
+    assert out["post_cm_settle_ns"] == pytest.approx(4 * np.log(10 * block_gain(4e-9)), abs=0.1)
+    assert out["post_cm_error_at_8ns_mv"] == pytest.approx(step * 1e3 * np.exp(-2) * block_gain(4e-9), rel=0.01)
+
+
+def test_the_wander_figure_reads_a_known_wander():
+    # 1.5 mV at the PRBS7 period, whose 16 UI mean keeps sinc(16/127) of it
+    def periodic(t, x):
+        return 0.35 + 1.5e-3 * np.sin(2 * np.pi * (t - DATA_AT) / settle.DRIFT)
+    out = settle.figures(prbs_run(periodic, POST_AT), VDD, prbs_run(periodic, -1.0))
+    assert out["post_pattern_cm_wander_mv"] == pytest.approx(1.5 * np.sinc(16 / 127), rel=0.01)
+    assert out["post_cm_settle_ns"] == 0.0
+
+
+def test_a_post_step_without_its_reference_fails():
+    run = prbs_run(lambda t, x: 0.35 + 0 * t, POST_AT)
+    with pytest.raises(settle.SettleError):
+        settle.figures(run, VDD)
+
+
+@pytest.mark.parametrize("fault", ["post code low", "bits a UI late", "short"])
+def test_a_wrong_reference_fails(fault):
+    run = prbs_run(lambda t, x: 0.35 + 0 * t, POST_AT)
+    reference = prbs_run(lambda t, x: 0.35 + 0 * t, POST_AT if fault == "post code low" else -1.0,
+                         shift=1 if fault == "bits a UI late" else 0,
+                         stop=POST_AT + 10e-9 if fault == "short" else RUN_STOP)
+    with pytest.raises(settle.SettleError):
+        settle.figures(run, VDD, reference)
+
+
 # CODE PINS
 
 def test_each_code_pin_follows_its_own_event():
@@ -112,6 +194,18 @@ def test_each_code_pin_follows_its_own_event():
     assert lines["ben"].endswith("(1 + (-1)*v(enable_step))*v(vdd)")
     assert lines["btail2"].endswith("= 1*v(vdd)")
     assert lines["rcm1"] == "rcm1 cm1_source cm1 50"
+
+
+def test_the_reference_deck_differs_only_in_its_post_code():
+    reset = {pin: 0 for pin in settle.decks.CODE_PINS} | {"en": 1, "tail2": 1}
+    levels = (reset, reset | {"en": 0}, reset | {"post0": 1, "post1": 1, "post2": 1, "post3": 1})
+    corner = settle.decks.Corner(Path("h.spice"), Path("c.spice"), Path("."), VDD, 25.0, Path("h.spice"))
+    run = settle.deck_text(corner, "", levels).splitlines()
+    reference = settle.deck_text(corner, "", levels, reference=True).splitlines()
+    changed = [(a, b) for a, b in zip(run, reference) if a != b]
+    assert len(run) == len(reference) and len(changed) == 3
+    assert changed[1][1] == "vpost post_step 0 1"
+    assert changed[2][1].startswith("wrdata settle_reference.dat ")
 
 
 def test_a_missing_code_pin_fails():
