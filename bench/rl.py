@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from durbridge import codes, spice  # noqa: E402
+from durbridge import codes, lane, spice  # noqa: E402
 from durbridge import driver_decks as decks  # noqa: E402
 from durbridge import driver_figures as figures  # noqa: E402
 from durbridge.measure import MeasureError  # noqa: E402
@@ -37,12 +37,28 @@ def main():
         loaded = body + [line for tag in STATES for line in decks.driver_copy(tag, load="dc")]
         lifted = body + [line for tag in STATES for line in decks.driver_copy(tag, load="none")]
         lifted += [f"itest_{tag} txn_{tag} txp_{tag} dc 0 ac 1" for tag in STATES]
-        solve = []
+        # Each code's supply is ramped at 25 C and Newton then starts at the corner from the
+        # ramp's last point, as in decks.corner_states. A warm sweep from a fresh 25 C point
+        # failed at ff_hot at P = 13 once the pseudo-transient was refused.
+        warm = Path(corner.folder) / "rl_header_warm.spice"
+        warm.write_text(lane.warm_header(Path(corner.header).read_text()))
+        solve = ["set filetype=ascii"]
         for code in POST_CODES:
-            solve += [*decks.code_alters(table[code], corner.vdd), f"dc {decks.warm_sweep(corner.temp)}",
-                      "set filetype=ascii", f"write rl_start_p{code}.raw"]
-        make = lambda options: decks.deck(title, corner.header, text, loaded, solve, options=options)  # noqa: E731
-        _, cpu = decks.run_either(corner.folder, "rl_start", make, decks.OP_OPTIONS)
+            solve += [*decks.code_alters(table[code], corner.vdd), f"dc {decks.supply_ramp(corner.vdd)}",
+                      f"write rl_ramp_p{code}.raw"]
+        make = lambda options: decks.deck(title, warm, text, loaded, solve, options=options)  # noqa: E731
+        _, cpu = decks.run_either(corner.folder, "rl_ramp", make, decks.OP_OPTIONS)
+        for code in POST_CODES:
+            ramp = decks.read_raw_last(corner.folder / f"rl_ramp_p{code}.raw")
+            (corner.folder / f"rl_ramp_p{code}.raw").unlink()
+            nodesets = [f".nodeset v({node})={value:.9g}" for node, value in ramp.items()
+                        if not decks.held_by_source(node)]
+            control = [*decks.code_alters(table[code], corner.vdd), "op", "set filetype=ascii",
+                       f"write rl_start_p{code}.raw"]
+            _, more = decks.run(corner.folder, f"rl_start_p{code}",
+                                decks.deck(title, corner.header, text, loaded + nodesets, control,
+                                           optran=decks.NEWTON_ONLY))
+            cpu += more
 
         columns = [f"{part}(z_{tag})" for tag in STATES for part in ("real", "imag")]
         for code in POST_CODES:

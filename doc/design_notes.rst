@@ -322,6 +322,15 @@ Pad term from scratch at tt
   second CI run's zero and slope exactly, and the ff_cold lane ran (0 errors,
   100.7 mV, 0.31 ps, pad term error 0.21 ps, schematic, 127 bits).
 
+  With the final cells (20-fin predriver pull-ups, the 8 GHz mux's data
+  devices beside its output, the larger start-up kicks) the third CI run
+  failed the pad term's 25 C source stepping again, at code 64 at tt and
+  code 192 at ff_cold. Where source stepping fails, the pad term now ramps
+  the supply at 25 C in 40 steps on the default solver, with the inputs held
+  at their levels, and Newton starts from the ramp's last point; at tt code
+  64 that converged. A ramp on KLU failed at a kit buffer's output, as
+  source stepping had.
+
 Comparator latch left metastable
   Source stepping uses the nodesets only at its first step, and every
   operating point it reached, in the lane and the pad term at every corner,
@@ -391,6 +400,19 @@ UI mismatch read through data-dependent jitter
   0.04 ps as before, and the ss_hot lane of the new predriver 1.27 ps
   against 1.19 ps. A synthetic PRBS7 with 2 ps of such jitter and no
   mismatch reads 0, and 3 ps of mismatch under it reads 3 ps.
+
+Common-mode drift in the lane's window (open)
+  After the predriver repair the lanes at ss_hot and ff_cold read 2.39 and
+  2.10 mV of common-mode drift against 2 mV. The drift is the slope of a line
+  fitted over the window's one PRBS7 period, which also takes in the
+  pattern's own common-mode wander (the 16-UI means wander by 1.9 to 3.3 mV
+  at P = 15). At ff_cold the 1 ns means wander between 365.1 and 369.4 mV
+  with no trend. At ss_hot the 127-UI running mean falls from 343.7 mV at
+  9 ns to 337.0 mV at 16 ns and rises to 338.6 mV at 22 ns, so about 1.5 mV
+  of the drift there is the loop still moving 12 ns after the POST write. A
+  fit that adds the transitions of the last 8 to 32 UI as regressors read
+  1.7 to 2.3 mV at ss_hot and swung from +0.1 to -2.4 mV at tt with the
+  number of UI taken, so it is no measure, and the lane keeps its line.
 
 Duty loop and comparator
 ------------------------
@@ -781,6 +803,11 @@ Driver operating points without limiting
   is no longer a fallback, and a log that shows one fails the run. Where
   both methods converge the figures agree (8.6791 against 8.679 dB at
   x_ss_cold_slow_rc).
+
+  The ``rl`` bench's warm sweeps then failed at ff_hot at P = 13, where the
+  refused pseudo-transient had been reached before; it now ramps each code's
+  supply at 25 C and runs Newton at the corner from there (-8.68 dB at
+  ff_hot).
 
   The 0011 deck, which holds the clock path and the serializer, then failed
   its operating point at ff_hot in the third CI run with a singular matrix at

@@ -140,8 +140,10 @@ so and the row stays on ``signoff/pending``.
      - The enable acts in the predrivers and holds every switch on; post
        holds of 0.5 to 0.8 ns; start-up kicks on the bias lines.
      - ``settle`` (enable, POST step, start of data, supply ramp) at every
-       corner; the lane at tt compares after a re-enable and holds its eye to
-       50 mV (row ``enable_eye``).
+       corner; the POST step is read against a reference run that holds the
+       post code from the start, so the pattern's own CM wander cancels. The
+       lane at tt compares after a re-enable and holds its eye to 50 mV (row
+       ``enable_eye``).
    * - R13
      - A crossing inside the logic bridge's band within one time step made
        Icarus count a second clock edge, and the pattern broke in the window.
@@ -170,9 +172,11 @@ so and the row stays on ``signoff/pending``.
        dips of 15 to 30 mV and 45 mV of overshoot.
      - Degrades swing and CM at every transition
      - Separate NOR and NAND predriver stages drive the PMOS and NMOS switches
-       so that both of a kind are on at every crossing.
-     - ``swing`` prints peak and settled swing (474 / 412 mVppd at tt); the
-       lane prints the pad CM's peak-to-peak.
+       so that both of a kind are on at every crossing. The NOR stages' slow
+       pull-up stacks are 20 fins, so the switch turning off is up within the
+       UI at ss_hot, where 10 fins closed the lane's eye to 30.4 mV.
+     - ``swing`` prints peak and settled swing; the lane prints the pad CM's
+       peak-to-peak and its eye at every corner.
    * - R17
      - The model's duty tables stopped at the clock, so the trained code
        repeated R11.
@@ -180,7 +184,11 @@ so and the row stays on ``signoff/pending``.
      - The pad term: the product netlist from the 8 GHz clock to the pads
        at two DCC codes on 1010 and 0101 gives the pad's line against code.
      - ``lane`` prints the pad term's prediction at the written code against
-       its own figure (row ``pad_term_prediction``, 0.5 ps).
+       its own figure (row ``pad_term_prediction``, 0.5 ps). The lane's
+       mismatch averages crossings by edge and by the run before them, so
+       data-dependent jitter on a short pattern is not read as mismatch, and
+       the 8 GHz mux no longer remembers the bit two UI back, which made
+       PRBS7 differ from 1010 at ss_hot.
    * - R18
      - "Within 5 mV at 8 ns" still let the CM drift 19 mV across an early
        window.
@@ -199,11 +207,14 @@ so and the row stays on ``signoff/pending``.
    * - R20
      - The cold lanes started from the 25 C solution.
      - Degrades ss_cold and ff_cold
-     - Every lane solves the corner's own operating point first, from the
-       25 C solution as nodesets where needed, and fails if it can't; the
-       supply ramp has a 30 ns limit that the sequencer's wait covers.
-     - ``lane`` prints ``op_from_25c``; ``settle`` prints the ramp's settle
-       times.
+     - Every lane and pad term solves the corner's own operating point: each
+       code set by source stepping at 25 C on the default solver, then Newton
+       at the corner from that solution with the comparator's latch decided;
+       a pseudo-transient result is refused and a failed point fails the
+       run. The supply ramp has a 30 ns limit that the sequencer's wait
+       covers.
+     - ``lane`` and the pad term at every corner; ``settle`` prints the
+       ramp's settle times (18.8 to 28.1 ns).
    * - R21
      - At the pads' gain a comparator offset of 2 to 3 sigma pushed a trip
        out of the adjuster's range.

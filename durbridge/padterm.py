@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from durbridge import detector, lane, measure, netlist, spice
+from durbridge.driver_decks import read_raw_last
 from durbridge.codes import CodeError, levels as code_levels, sources as code_sources
 
 ROOT = lane.ROOT
@@ -46,6 +47,7 @@ FROM_NODESETS = lane.FROM_NODESETS
 # weak inversion, KLU found the matrix singular and went to NaN at some codes, and the default
 # solver needed more than ngspice's 50 iterations a step in a predriver's early/late pair.
 OP_OPTIONS = "itl2=200"
+RAMP_STEPS = 40
 TRAN_OPTIONS = "klu"
 
 
@@ -237,13 +239,15 @@ def deck(plan, header, cells_text, levels_text, levels, ports, vdd, analysis="tr
                              outputs=("xslice.detectp", "xslice.detectn"))]
           if nodesets is None and "decision" in ports else []),
         *[f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items()],
-        f".options num_threads=1 {OP_OPTIONS if analysis == 'op' else TRAN_OPTIONS} "
+        f".options num_threads=1 {OP_OPTIONS if analysis in ('op', 'ramp') else TRAN_OPTIONS} "
         "reltol=3e-3 vntol=1e-5 abstol=1e-10",
         ".control",
         FROM_NODESETS if nodesets else WARM_START,
         "set wr_singlescale",
         "set wr_vecnames",
         *(["op", "print all > start.txt"] if analysis == "op" else [
+            f"dc vdd 0 {vdd:.10g} {vdd / RAMP_STEPS:.10g}", "set filetype=ascii", "write ramp.raw"]
+          if analysis == "ramp" else [
             f"save {' '.join(saved())}",
             f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}",
             f"wrdata padterm.dat {' '.join(saved())}"]),
@@ -271,12 +275,39 @@ def operating_point(write, header, folder, levels, name, vdd):
         try:
             log, cpu = spice.run(path, folder)
         except spice.SimulationError as error:
-            raise spice.SimulationError(f"{path.name}: {error}") from error
+            if start is not None:
+                raise spice.SimulationError(f"{path.name}: {error}") from error
+            # Source stepping stalled at tt and ff_cold once the predriver pull-ups grew, so
+            # the supply is ramped at 25 C instead, with the inputs held at their levels, and
+            # Newton starts from the ramp's last point.
+            path.rename(folder / f"{name}_{suffix}_stepped.sp")
+            start, cpu = ramp(write, warm, folder, levels, name, vdd)
+            spent += getattr(error, "cpu", 0.0) + cpu
+            path.write_text(write(head, "op", start, levels))
+            try:
+                log, cpu = spice.run(path, folder)
+            except spice.SimulationError as again:
+                raise spice.SimulationError(f"{path.name} after a supply ramp: {again}") from again
         spent += cpu
         lane.refuse_pseudo_transient(log, path)
         solution = spice.read_operating_point(folder / "start.txt")
         start = lane.decided(solution, vdd)
     return solution, spent
+
+
+def ramp(write, warm, folder, levels, name, vdd):
+    """Node voltages at the top of a supply ramp at 25 C, and the CPU seconds."""
+    path = folder / f"{name}_ramp.sp"
+    path.write_text(write(warm, "ramp", None, levels))
+    (folder / "ramp.raw").unlink(missing_ok=True)
+    try:
+        log, cpu = spice.run(path, folder)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{path.name}: {error}") from error
+    lane.refuse_pseudo_transient(log, path)
+    solution = read_raw_last(folder / "ramp.raw")
+    (folder / "ramp.raw").unlink()
+    return lane.decided(solution, vdd), cpu
 
 
 # MEASUREMENT

@@ -303,7 +303,7 @@ def test_operating_point_solves_25_c_then_the_corner_from_that_solution(tmp_path
     assert cpu == 4.0
 
 
-@pytest.mark.parametrize("logs", [[FAILED], ["done\n", FAILED], ["Note: Transient op started\n"],
+@pytest.mark.parametrize("logs", [["done\n", FAILED], ["Note: Transient op started\n"],
                                   ["done\n", "Note: Transient op started\n"]])
 def test_operating_point_fails_when_either_step_fails(tmp_path, monkeypatch, logs):
     runs = _fake_ngspice(monkeypatch, logs + ["done\n"])
@@ -311,6 +311,56 @@ def test_operating_point_fails_when_either_step_fails(tmp_path, monkeypatch, log
     with pytest.raises(padterm.spice.SimulationError):
         padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
     assert len(runs) == len(logs)
+
+
+RAW = """Title: ramp
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(vdd)\tvoltage
+\t2\tv(xslice.dmain)\tvoltage
+Values:
+0\t0.35
+\t0.35
+\t0.1
+1\t0.7
+\t0.7
+\t0.3
+"""
+
+
+def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatch):
+    logs = iter([FAILED, "done\n", "done\n", "done\n"])
+    runs = []
+
+    def run(path, folder):
+        runs.append(path.name)
+        if path.name.endswith("_ramp.sp"):
+            (folder / "ramp.raw").write_text(RAW)
+        (folder / "start.txt").write_text("xslice.dmain = 0.3\n")
+        log = next(logs)
+        if "could not" in log:
+            error = padterm.spice.SimulationError("op failed")
+            error.cpu, error.log = 1.0, log
+            raise error
+        return log, 1.0
+
+    monkeypatch.setattr(padterm.spice, "run", run)
+    write, calls = _recorder()
+    padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
+    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_ramp.sp", "padterm_dcc64_op25.sp",
+                    "padterm_dcc64_op.sp"]
+    assert [call[1] for call in calls] == ["op", "ramp", "op", "op"]
+    assert calls[2][2]["xslice.dmain"] == pytest.approx(0.3)
+
+
+def test_failed_supply_ramp_fails(tmp_path, monkeypatch):
+    runs = _fake_ngspice(monkeypatch, [FAILED, FAILED, "done\n"])
+    write, _ = _recorder()
+    with pytest.raises(padterm.spice.SimulationError):
+        padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
+    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_ramp.sp"]
 
 
 def test_corner_starts_with_the_comparator_latch_decided(tmp_path, monkeypatch):
