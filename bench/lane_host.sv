@@ -95,16 +95,15 @@ module lane_host (
     void'($value$plusargs("dcc=%d", dcc_code));
     void'($value$plusargs("cycle_enable=%d", cycle_enable));
     @(posedge rst_n);
-    apb_write(POST, 16'(post_code));
-    apb_write(DCC, DCC_OVERRIDE | 16'(dcc_code));
 
     // DISABLE AND RE-ENABLE
-    // The logic runs from clk2out, so the enabling write below only lands if
-    // clearing the enable left that clock running.
-    if (cycle_enable != 0) begin
+    // The slice is disabled once data runs, and the code writes land while it
+    // is off. The logic runs from clk2out, so the enabling write below only
+    // lands if clearing the enable left that clock running.
+    if (cycle_enable != 0)
       apb_write(CTRL, DISABLE);
-      repeat (2) @(posedge wclk);
-    end
+    apb_write(POST, 16'(post_code));
+    apb_write(DCC, DCC_OVERRIDE | 16'(dcc_code));
     apb_write(CTRL, RESTART_PRBS7);
     done <= 1'b1;
     $display("lane_host: done at %0t ps, post %0d, dcc %0d", $time, post_code, dcc_code);

@@ -946,3 +946,8 @@ The enable lane as CI's longest run
   17 of lane, 41 ns of simulated time against 26 ns for a lane). The lane at
   tt now clears and sets the enable itself before its restart, and the enable
   rows read that run, so the separate bench and its second training are gone.
+  The host now clears the enable with its first write and writes POST and
+  DCC while the slice is off, which takes the place of the two ``wclk``
+  cycles of waiting and opens the window 4 ns sooner. The lane's training
+  leaves out the pulse bench's middle-code run, which only feeds the
+  ``model`` bench's printout of the post tap's binary weights.

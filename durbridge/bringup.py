@@ -88,7 +88,7 @@ def train(folder, header, cells, vdd, corner, sense_of):
     folder = Path(folder)
     for part in ("model", "padterm", "detector", "train"):
         (folder / part).mkdir(parents=True, exist_ok=True)
-    measured = pulses.measure(folder / "model", header, cells)
+    measured = pulses.measure(folder / "model", header, cells, middle=False)
     choice = model.choose(measured.pulses)
     post_code = int(choice.code)
     pad = padterm.run(header, cells, folder / "padterm", vdd, post_code, codes=PAD_CODES)

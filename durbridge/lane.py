@@ -42,7 +42,7 @@ class Plan:
     bringup: float = 16e-9          # finding R9: the window never opens earlier
     expected_write: float = 12.8e-9  # the host's last write lands 11.6 ns after reset release
     expected_bias_event: float = 4.8e-9  # the POST write, the host's first
-    enable_cycle_time: float = 8e-9  # the disabling write and two wclk cycles
+    enable_cycle_time: float = 4e-9  # the disabling write, the host's first
     settle: float = 8e-9            # finding R18: the driver settles this long after a bias event
     # serializer and driver (0.64 ns allowed), channel delay and pulse span (1.43 ns each,
     # from the channel bench at tt)

@@ -187,8 +187,9 @@ def differential(path):
     return Wave(time, rx, float(quiet.mean()))
 
 
-def simulate(folder, header, cells_path):
-    """Run every pulse deck in folder; returns the waveforms by run name and the CPU seconds."""
+def simulate(folder, header, cells_path, runs=None):
+    """Run the pulse decks (every one unless runs is given) in folder; returns the waveforms by
+    run name and the CPU seconds."""
     folder = Path(folder)
     for needed in [*lane.PARTS, DRIVER]:
         if not (ROOT / needed).is_file():
@@ -196,7 +197,7 @@ def simulate(folder, header, cells_path):
     cells_text, levels_text = driver_netlist(cells_path)
     code_lines = {}
     waves, cpu = {}, 0.0
-    for run in RUNS:
+    for run in RUNS if runs is None else runs:
         if run.post_code not in code_lines:
             code_lines[run.post_code] = codes.sources(codes.levels(post=run.post_code))
         path = folder / f"{run.name}.sp"
@@ -263,12 +264,18 @@ class Measured:
         return bench.best.height, composed.best.height
 
 
-def measure(folder, header, cells_path):
-    """Pulse responses of both taps at the receiver, written to pulses.txt in folder."""
-    waves, cpu = simulate(folder, header, cells_path)
+# The lane's training leaves out the middle code's run, which only checks the post tap's
+# binary weights for the model bench's printout.
+TRAINING_RUNS = [run for run in RUNS if run.name != f"post_p{MIDDLE_CODE}"]
+
+
+def measure(folder, header, cells_path, middle=True):
+    """Pulse responses of both taps at the receiver, written to pulses.txt in folder. Without
+    middle, the middle code's run is left out and Measured.middle is None."""
+    waves, cpu = simulate(folder, header, cells_path, None if middle else TRAINING_RUNS)
     main = pulse(waves["main_p0"])
     post = pulse(waves[f"post_p{POST_CODE}"], POST_CODE)
-    middle = pulse(waves[f"post_p{MIDDLE_CODE}"], MIDDLE_CODE)
+    middle = pulse(waves[f"post_p{MIDDLE_CODE}"], MIDDLE_CODE) if middle else None
     after = [set_pulse(waves, name) for name in ("after_zero", "after_one")]
     pulses = check(Pulses(np.arange(main.size) * STEP, main, post, UI, *after))
     write_pulses(Path(folder) / "pulses.txt", pulses)
