@@ -118,9 +118,9 @@ so and the row stays on ``signoff/pending``.
      - ``en`` gates only the driver's bias; the 2 GHz receiver and
        ``clk2out`` are never gated.
      - The lane at tt runs the slice with its logic: the host clears the
-       enable, waits two ``wclk`` cycles and sets it again with a PRBS7
-       restart; rows hold ``clk2out`` running while disabled and no errors
-       afterwards.
+       enable with its first write, writes POST and DCC while the slice is
+       off, and sets the enable again with a PRBS7 restart; rows hold
+       ``clk2out`` running while disabled and no errors afterwards.
        ``tests/test_logic.py`` runs the same sequence on the RTL.
    * - R11
      - The clock path's bench cancels the injected 6 ps at ``dmain`` with
