@@ -329,7 +329,10 @@ Pad term from scratch at tt
   the supply at 25 C in 40 steps on the default solver, with the inputs held
   at their levels, and Newton starts from the ramp's last point; at tt code
   64 that converged. A ramp on KLU failed at a kit buffer's output, as
-  source stepping had.
+  source stepping had. The fourth CI run then failed the lane's own 25 C
+  source stepping at ff_cold, so the lane falls back to the same ramp; on
+  that run's deck the ramp converged and Newton at 25 C took 10 iterations
+  from its top.
 
 Comparator latch left metastable
   Source stepping uses the nodesets only at its first step, and every

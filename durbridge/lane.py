@@ -159,11 +159,13 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
         *[f".ic v({node})={value:.6g}" for node, value in (start or {}).items() if not held(node)],
         # vntol and abstol at 10 uV and 100 pA cut the Newton iterations by 5 % and moved
         # the pad waveform by at most 0.32 mV over 6 ns at tt.
-        f".options num_threads=1{'' if analysis == 'op' else ' klu'} reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        f".options num_threads=1{'' if analysis in ('op', 'ramp') else ' klu'} reltol=3e-3 vntol=1e-5 abstol=1e-10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         *([FROM_NODESETS if guess else WARM_START, "op", "print all > start.txt"] if analysis == "op" else [
+            WARM_START, f"dc vdd 0 {vdd:.10g} {vdd / RAMP_STEPS:.10g}", "set filetype=ascii", "write ramp.raw"]
+          if analysis == "ramp" else [
             # only the written vectors are kept, not every node at every step
             f"save {' '.join(saved)}",
             f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}{' uic' if start else ''}",
@@ -415,6 +417,7 @@ WARM = 25.0
 # which took up to 175 s to fail and, where it converged, left the hold caps of the bias
 # lines far from their DC levels.
 WARM_START = "optran 0 0 1 0 0 0"
+RAMP_STEPS = 40
 FROM_NODESETS = "optran 1 0 1 0 0 0"
 PSEUDO_TRANSIENT = "Transient op started"
 
@@ -459,9 +462,28 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
         refuse_pseudo_transient(log, path)
         return spice.read_operating_point(folder / "start.txt"), seconds
 
+    def ramp(head, name):
+        from durbridge.driver_decks import read_raw_last  # driver_decks imports this module
+        path = folder / f"{name}.sp"
+        path.write_text(deck(plan, head, cells_text, levels_text, parts, vdd, analysis="ramp"))
+        (folder / "ramp.raw").unlink(missing_ok=True)
+        log, seconds = spice.run(path, folder)
+        refuse_pseudo_transient(log, path)
+        solution = read_raw_last(folder / "ramp.raw")
+        (folder / "ramp.raw").unlink()
+        return decided(solution, vdd), seconds
+
     warm_path = folder / "header_warm.spice"
     warm_path.write_text(warm_header(Path(header).read_text()))
-    guess, warm_cpu = solve(warm_path, "lane_op25")
+    try:
+        guess, warm_cpu = solve(warm_path, "lane_op25")
+    except spice.SimulationError as error:
+        # Source stepping at 25 C failed at ff_cold with the final cells; the supply is then
+        # ramped at 25 C with every input at its level, and Newton starts from the top.
+        (folder / "lane_op25.sp").rename(folder / "lane_op25_stepped.sp")
+        ramped, ramp_cpu = ramp(warm_path, "lane_ramp25")
+        guess, warm_cpu = solve(warm_path, "lane_op25", ramped)
+        warm_cpu += ramp_cpu + getattr(error, "cpu", 0.0)
     start, cpu = solve(header, "lane_op", decided(guess, vdd))
     path = folder / "lane.sp"
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))

@@ -393,3 +393,53 @@ def test_enable_that_never_returns_fails():
     data = _enable_data(on=40e-9)
     with pytest.raises(MeasureError):
         lane.enable_cycle(data, VDD)
+
+
+RAMP_RAW = """Title: ramp
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(vdd)\tvoltage
+\t2\tv(txp)\tvoltage
+Values:
+0\t0.3325
+\t0.3325
+\t0.1
+1\t0.665
+\t0.665
+\t0.34
+"""
+
+
+def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatch):
+    runs = []
+
+    def run(path, folder):
+        name = Path(path).name
+        runs.append(name)
+        text = Path(path).read_text()
+        if name == "lane_op25.sp" and ".nodeset v(txp)" not in text:
+            error = lane.spice.SimulationError("ngspice exited with 1")
+            error.cpu, error.log = 10.0, "Error: The operating point could not be simulated successfully."
+            raise error
+        if name == "lane_ramp25.sp":
+            assert "dc vdd 0 0.665 " in text and " klu" not in text
+            (Path(folder) / "ramp.raw").write_text(RAMP_RAW)
+        (Path(folder) / "start.txt").write_text("txp = 3.3e-01\n")
+        return "log", 10.0
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
+                  0.665, tmp_path)
+    assert runs == ["lane_op25.sp", "lane_ramp25.sp", "lane_op25.sp", "lane_op.sp", "lane.sp"]
+    assert ".nodeset v(txp)=0.34" in (tmp_path / "lane_op25.sp").read_text()
+    assert lane.FROM_NODESETS in (tmp_path / "lane_op25.sp").read_text()
+
+
+def test_failed_supply_ramp_fails_the_lane(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, fail="lane_op25.sp")
+    with pytest.raises(lane.spice.SimulationError):
+        lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
+                      0.665, tmp_path)
+    assert runs == ["lane_op25.sp", "lane_ramp25.sp"]
