@@ -954,3 +954,10 @@ The enable lane as CI's longest run
   cycles of waiting and opens the window 4 ns sooner. The lane's training
   leaves out the pulse bench's middle-code run, which only feeds the
   ``model`` bench's printout of the post tap's binary weights.
+
+  The clean-clone CI run of 4910e70 then took 30 min 9 s on 8 cores and
+  225 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. The
+  pulse runs inside a PRBS7 stream cost 281 to 315 CPU s a corner where the
+  six isolated pulses took about 106 s, and they run twelve times (five
+  ``model`` runs and seven lanes); the lanes ran at 1.8 to 2.1 CPU s a UI.
+  The budget stays open.

@@ -26,7 +26,7 @@ so and the row stays on ``signoff/pending``.
      - A second 8 GHz latch mux sends O[n-1] then E[n]; a latch pair on the
        8 GHz clock delays the odd stream one cycle.
      - ``deemph`` runs 0011 at P = 8 through the serializer and driver at
-       every corner; the transition level is 1.60 to 1.65 times the steady one
+       every corner; the transition level is 1.61 to 1.67 times the steady one
        and lies on the transition bit. The ``model`` bench reads a post pulse
        of the opposite sign at every corner.
    * - R2
@@ -220,6 +220,7 @@ so and the row stays on ``signoff/pending``.
        out of the adjuster's range.
      - Breaks calibration at the cold corners
      - A gain stage after the swap (4.6 to 7.3) that also shifts the level.
-     - ``strongarm`` (row ``comparator_offset``, 3 ps per sigma: 0.99 to
-       1.54 ps); logic bench cases at +-15, 30, 45 mV on the ss_cold and
+     - ``strongarm`` (row ``comparator_offset``, 3 ps per sigma: 1.01 to
+       1.57 ps at the locked corners, 1.06 to 1.46 ps at the crossed ones);
+       logic bench cases at +-15, 30, 45 mV on the ss_cold and
        ff_cold tables.

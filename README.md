@@ -24,27 +24,31 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `signoff run` on commit f1cdcdf (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise.
+Every figure below comes from one clean-clone CI run of `signoff run` on commit 4910e70 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built, and the lane's common-mode drift at ss_hot and ff_cold, which stands in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in 127 bits (`lane`) | 0 | 0 | 0 | 0 | no figure | 0 |
-| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 80.2 | **30.4** | 74.2 | no figure | 74.3 |
-| Far-end eye width (`lane`, slow corners judged) | ≥ 0.5 UI | 0.84 | 0.56 | 0.84 | no figure | 0.81 |
-| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.04 | 1.81 | 0.11 | no figure | 0.26 |
-| Trained DCC code (`lane`) | | 93 | 97 | 109 | | 84 |
-| Energy, analog lane with clock buffers (`lane`) | ≤ 0.9 pJ/bit | 0.330 | | | | |
-| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 6.9 | **120.7** | 9.0 | no figure | 7.7 |
-| Model eye at 1e-12, estimate with 0.5 ps rms jitter, 1 mV rms noise, 5 mV offset, 2 ps DCC residual (`model`) | ≥ 0 mV | 9.7 | **-5.8** | 22.1 | 15.1 | **-42.1** |
-| Peak swing, P = 0 (`swing`, slow corners) | ≥ 300 mVppd | | 436.9 | 370.4 | | |
-| CM error, 20 seeds × 4 codes (`cm`) | ≤ 30 mV | 16.0 | 19.8 | 20.8 | 21.3 | 23.3 |
-| De-emphasis range / largest step (`deemph`) | ≥ 6 / ≤ 1 dB | 8.74 / 0.67 | 8.47 / 0.65 | 8.73 / 0.68 | 8.87 / 0.68 | no figure |
-| Return loss to 8 GHz, every post code (`rl`) | ≤ -8 dB | -8.76 | -8.91 | -8.46 | -8.09 | -8.69 |
+| PRBS7 errors in 127 bits (`lane`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 98.2 | 87.4 | 81.4 | 100.6 | 117.4 |
+| Far-end eye width (`lane`, slow corners judged) | ≥ 0.5 UI | 0.81 | 0.81 | 0.83 | 0.83 | 0.83 |
+| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.11 | 0.78 | 0.06 | 0.21 | 0.24 |
+| Trained DCC code (`lane`) | | 90 | 93 | 107 | 88 | 79 |
+| Pad term's prediction against the lane (`lane`) | ≤ 0.5 ps | 0.00 | 0.38 | 0.08 | 0.13 | 0.24 |
+| Pad common-mode drift over the window (`lane`) | ≤ 2 mV | 0.27 | **2.39** | 0.29 | **2.04** | 0.06 |
+| Energy, analog lane with clock buffers (`lane`) | ≤ 0.9 pJ/bit | 0.334 | | | | |
+| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 3.0 | 11.6 | 4.2 | 3.1 | 1.7 |
+| Model eye at 1e-12, estimate with 0.5 ps rms jitter, 1 mV rms noise, 5 mV offset, 2 ps DCC residual (`model`) | ≥ 0 mV | 34.7 | 31.5 | 25.7 | 35.8 | 42.8 |
+| Model timing margin at 1e-12, estimate (`model`, stretch) | ≥ 0.2 UI | 0.316 | 0.334 | 0.282 | 0.320 | 0.334 |
+| Peak swing, P = 0 (`swing`, slow corners) | ≥ 300 mVppd | | 464.4 | 388.8 | | |
+| CM error, 20 seeds × 4 codes (`cm`) | ≤ 30 mV | 15.8 | 19.6 | 21.4 | 21.3 | 23.3 |
+| De-emphasis range / largest step (`deemph`) | ≥ 6 / ≤ 1 dB | 8.74 / 0.67 | 8.47 / 0.66 | 8.74 / 0.68 | 8.87 / 0.68 | 8.62 / 0.66 |
+| Return loss to 8 GHz, every post code (`rl`) | ≤ -8 dB | -8.75 | -8.90 | -8.45 | -8.08 | -8.68 |
 | Comparator offset at the pads (`strongarm`) | ≤ 3 ps a sigma | 1.24 | 1.28 | 1.57 | 1.22 | 1.01 |
+| Power-on settling from a supply ramp (`settle`) | ≤ 30 ns | 21.2 | 28.1 | 26.8 | 20.0 | 18.8 |
 
-The lane at ff_cold gave no figure because its pad term's operating point failed, and the ss_hot lane's eye, its agreement with the model and its common-mode drift miss; each stands in `signoff/pending` with its figure, and `doc/design_notes.rst` holds the causes found so far. The logic bench (29 tests, 0 failures) and the reset test pass, and de-emphasis gives no figure at ff_hot. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model).
+With every wire load doubled the ss_cold lane gives 78.9 mV (stretch row), while the ss_hot lane gives no figure, because its pad term sees the 1010 pattern move by 94.7 ps rather than one UI at the switch to 0101. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 30 min 9 s on 8 cores and 225 CPU minutes, over the 200 CPU minutes that CI aims at.
 
-The eye below is the tt lane of that run (schematic, 127 bits), drawn by `make plots`.
+The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `make plots`.
 
 ![far-end eye at tt](doc/img/eye_tt.png) ![channel loss](doc/img/channel_loss.png)
 
