@@ -284,10 +284,7 @@ def operating_point(write, header, folder, levels, name, vdd):
             start, cpu = ramp(write, warm, folder, levels, name, vdd)
             spent += getattr(error, "cpu", 0.0) + cpu
             path.write_text(write(head, "op", start, levels))
-            try:
-                log, cpu = spice.run(path, folder)
-            except spice.SimulationError as again:
-                raise spice.SimulationError(f"{path.name} after a supply ramp: {again}") from again
+            log, cpu = named_run(path, folder, " after a supply ramp")
         spent += cpu
         lane.refuse_pseudo_transient(log, path)
         solution = spice.read_operating_point(folder / "start.txt")
@@ -295,15 +292,20 @@ def operating_point(write, header, folder, levels, name, vdd):
     return solution, spent
 
 
+def named_run(path, folder, when=""):
+    """spice.run, with the deck's name in its error."""
+    try:
+        return spice.run(path, folder)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{path.name}{when}: {error}") from error
+
+
 def ramp(write, warm, folder, levels, name, vdd):
     """Node voltages at the top of a supply ramp at 25 C, and the CPU seconds."""
     path = folder / f"{name}_ramp.sp"
     path.write_text(write(warm, "ramp", None, levels))
     (folder / "ramp.raw").unlink(missing_ok=True)
-    try:
-        log, cpu = spice.run(path, folder)
-    except spice.SimulationError as error:
-        raise spice.SimulationError(f"{path.name}: {error}") from error
+    log, cpu = named_run(path, folder)
     lane.refuse_pseudo_transient(log, path)
     solution = read_raw_last(folder / "ramp.raw")
     (folder / "ramp.raw").unlink()

@@ -6,7 +6,7 @@ import pytest
 from durbridge import lane, netlist
 from durbridge.measure import MeasureError
 from durbridge.prbs import prbs7
-from waveforms import clock, nrz
+from waveforms import clock, nrz, ramp_raw
 
 UI = lane.UI
 VDD = 0.7
@@ -395,21 +395,6 @@ def test_enable_that_never_returns_fails():
         lane.enable_cycle(data, VDD)
 
 
-RAMP_RAW = """Title: ramp
-No. Variables: 3
-No. Points: 2
-Variables:
-\t0\tv(v-sweep)\tvoltage
-\t1\tv(vdd)\tvoltage
-\t2\tv(txp)\tvoltage
-Values:
-0\t0.3325
-\t0.3325
-\t0.1
-1\t0.665
-\t0.665
-\t0.34
-"""
 
 
 def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatch):
@@ -425,7 +410,7 @@ def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatc
             raise error
         if name == "lane_ramp25.sp":
             assert "dc vdd 0 0.665 " in text and " klu" not in text
-            (Path(folder) / "ramp.raw").write_text(RAMP_RAW)
+            (Path(folder) / "ramp.raw").write_text(ramp_raw("txp", 0.34, 0.665))
         (Path(folder) / "start.txt").write_text("txp = 3.3e-01\n")
         return "log", 10.0
 

@@ -6,7 +6,7 @@ import pytest
 from durbridge import measure, padterm
 from durbridge.measure import MeasureError
 from durbridge.padterm import PadTermError
-from waveforms import nrz
+from waveforms import nrz, ramp_raw
 
 UI = padterm.UI
 VDD = 0.7
@@ -313,21 +313,6 @@ def test_operating_point_fails_when_either_step_fails(tmp_path, monkeypatch, log
     assert len(runs) == len(logs)
 
 
-RAW = """Title: ramp
-No. Variables: 3
-No. Points: 2
-Variables:
-\t0\tv(v-sweep)\tvoltage
-\t1\tv(vdd)\tvoltage
-\t2\tv(xslice.dmain)\tvoltage
-Values:
-0\t0.35
-\t0.35
-\t0.1
-1\t0.7
-\t0.7
-\t0.3
-"""
 
 
 def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatch):
@@ -337,7 +322,7 @@ def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatc
     def run(path, folder):
         runs.append(path.name)
         if path.name.endswith("_ramp.sp"):
-            (folder / "ramp.raw").write_text(RAW)
+            (folder / "ramp.raw").write_text(ramp_raw("xslice.dmain", 0.3, VDD))
         (folder / "start.txt").write_text("xslice.dmain = 0.3\n")
         log = next(logs)
         if "could not" in log:

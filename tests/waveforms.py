@@ -26,3 +26,12 @@ def clock(period, high, cycles, vdd=0.7, edge=12e-12, step=0.25e-12, start=50e-1
         fall = rise + high
         v += vdd / 2 * (np.tanh((t - rise) / (edge / 2.2)) - np.tanh((t - fall) / (edge / 2.2)))
     return t, v
+
+
+def ramp_raw(node, level, vdd):
+    """An ascii raw file of a two-point supply ramp that ends with node at level."""
+    return "\n".join([
+        "Title: ramp", "No. Variables: 3", "No. Points: 2", "Variables:",
+        "\t0\tv(v-sweep)\tvoltage", "\t1\tv(vdd)\tvoltage", f"\t2\tv({node})\tvoltage", "Values:",
+        f"0\t{vdd / 2}", f"\t{vdd / 2}", f"\t{level / 3}",
+        f"1\t{vdd}", f"\t{vdd}", f"\t{level}", ""])
