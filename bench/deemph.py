@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from durbridge import codes, spice  # noqa: E402
+from durbridge import codes, lane, spice  # noqa: E402
 from durbridge import driver_decks as decks  # noqa: E402
 from durbridge import driver_figures as figures  # noqa: E402
 from durbridge.driver_decks import EDGE, SOURCE_OHMS, UI, WIRE  # noqa: E402
@@ -122,7 +122,7 @@ def serializer_run(corner, text):
                f"wrdata serializer_0011.dat {' '.join(saved)}"]
     cpu = decks.run_transient(corner, "serializer_0011", "0011 at P = 8 through the serializer and the driver",
                               text, body, control, header=corner.signoff_header,
-                              op_options=decks.LATCH_OP_OPTIONS)
+                              op_options=lane.LATCH_OP_OPTIONS)
     data = spice.read_table(corner.folder / "serializer_0011.dat", saved)
     t, diff = data["time"], data["v(txp)"] - data["v(txn)"]
     transition, steady = figures.transition_and_steady(t, diff, UI, t[-1] - R1_WINDOW, t[-1])

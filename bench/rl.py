@@ -44,12 +44,12 @@ def main():
         warm.write_text(lane.warm_header(Path(corner.header).read_text()))
         solve = ["set filetype=ascii"]
         for code in POST_CODES:
-            solve += [*decks.code_alters(table[code], corner.vdd), f"dc {decks.supply_ramp(corner.vdd)}",
+            solve += [*decks.code_alters(table[code], corner.vdd), f"dc {lane.supply_ramp(corner.vdd)}",
                       f"write rl_ramp_p{code}.raw"]
         make = lambda options: decks.deck(title, warm, text, loaded, solve, options=options)  # noqa: E731
         _, cpu = decks.run_either(corner.folder, "rl_ramp", make, decks.OP_OPTIONS)
         for code in POST_CODES:
-            ramp = decks.read_raw_last(corner.folder / f"rl_ramp_p{code}.raw")
+            ramp = spice.read_raw_last(corner.folder / f"rl_ramp_p{code}.raw")
             (corner.folder / f"rl_ramp_p{code}.raw").unlink()
             nodesets = [f".nodeset v({node})={value:.9g}" for node, value in ramp.items()
                         if not decks.held_by_source(node)]
@@ -62,7 +62,7 @@ def main():
 
         columns = [f"{part}(z_{tag})" for tag in STATES for part in ("real", "imag")]
         for code in POST_CODES:
-            start = decks.read_raw_last(corner.folder / f"rl_start_p{code}.raw")
+            start = spice.read_raw_last(corner.folder / f"rl_start_p{code}.raw")
             nodesets = [f".nodeset v({node})={value:.9g}" for node, value in start.items()
                         if not decks.held_by_source(node) and not node.startswith(("rx", "xreceiver", "xchannel"))]
             # the receiver's 100 ohm carries the whole load current, since its centre tap is open

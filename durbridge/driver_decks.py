@@ -33,10 +33,6 @@ SOURCE_FIRST = " noopiter gminsteps=0"
 NEWTON_ONLY = "optran 1 0 0 0 0 0"
 # ngspice's own order less its pseudo-transient, whose result is refused
 OWN_ORDER = "optran 1 1 1 0 0 0"
-# Decks with the serializer's latches solve on the default solver, as the lane does: in weak
-# inversion near 0.1 V of a stepped supply KLU reported singular matrices at latch keepers,
-# and a source step may take up to 200 Newton iterations.
-LATCH_OP_OPTIONS = "itl2=200"
 OP_FAILED = "The operating point could not be simulated successfully"
 
 
@@ -78,16 +74,6 @@ def warm_sweep(temp):
     if temp == WARM:
         return f"temp {WARM:g} {WARM:g} 1"
     return f"temp {WARM:g} {temp:g} {(temp - WARM) / WARM_STEPS:g}"
-
-
-RAMP_STEPS = 40
-
-
-def supply_ramp(vdd):
-    """A dc sweep of the vdd source from 0 V up to the supply in 40 steps. Its first point has
-    the bias off and solves by source stepping, and each later one starts from the one before
-    with the inputs held at their levels."""
-    return f"vdd 0 {vdd:.10g} {vdd / RAMP_STEPS:.10g}"
 
 
 def without_rshunt(header_text):
@@ -410,49 +396,12 @@ def read_rows(path, names, count=1):
     return {n: rows[:, header.index(n.lower())] for n in [header[0], *names]}
 
 
-def read_raw_last(path):
-    """Node voltages at the last point of an ascii raw file; branches and device nodes are left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"no raw file {path}")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise spice.SimulationError(f"{path} is not an ascii raw file") from None
-    names = [lines[start + k].split()[1] for k in range(count)]
-    values = []
-    for line in lines[values_at:]:
-        words = line.split()
-        if len(words) == 2 and words[0].isdigit():
-            words = words[1:]
-        try:
-            if len(words) > 1:
-                raise ValueError
-            values += [float(w) for w in words]
-        except ValueError:
-            raise spice.SimulationError(f"unparsed line in {path}: {line!r}") from None
-    if points < 1 or len(values) != points * count:
-        raise spice.SimulationError(f"{path} holds {len(values)} values, not {points} x {count}")
-    values = values[-count:]
-    solution = {}
-    for name, value in zip(names, values):
-        if name.startswith("v(") and "#" not in name and np.isfinite(value):
-            solution[name[2:-1]] = value
-    if not solution:
-        raise spice.SimulationError(f"{path} holds no node voltage")
-    return solution
-
-
 def warm_start(folder, name, title, header, text, body, temp, options=OP_OPTIONS):
     """The corner's operating point by a warm sweep, as .nodeset lines for the next run."""
     control = [f"dc {warm_sweep(temp)}", "set filetype=ascii", f"write {name}.raw"]
     make = lambda options: deck(title, header, text, body, control, options=options)  # noqa: E731
     _, cpu = run_either(folder, name, make, options)
-    solution = read_raw_last(Path(folder) / f"{name}.raw")
+    solution = spice.read_raw_last(Path(folder) / f"{name}.raw")
     return [f".nodeset v({node})={value:.9g}" for node, value in solution.items() if not held_by_source(node)], cpu
 
 
@@ -482,7 +431,7 @@ def corner_states(corner, name, title, text, body, states, probes):
     warm.write_text(lane.warm_header(Path(corner.header).read_text()))
     control = ["set filetype=ascii"]
     for tag, lines in states.items():
-        control += [*lines, f"dc {supply_ramp(corner.vdd)}", f"write {name}_{tag}.raw"]
+        control += [*lines, f"dc {lane.supply_ramp(corner.vdd)}", f"write {name}_{tag}.raw"]
     make = lambda options: deck(f"{title}, supply ramps at 25 C", warm, text, body, control,  # noqa: E731
                                 options=options)
     _, cpu = run_either(folder, f"{name}_warm", make, OP_OPTIONS)
@@ -490,7 +439,7 @@ def corner_states(corner, name, title, text, body, states, probes):
     found = {}
     for tag, lines in states.items():
         raw = folder / f"{name}_{tag}.raw"
-        solution = read_raw_last(raw)
+        solution = spice.read_raw_last(raw)
         if abs(solution.get("vdd", 0.0) - corner.vdd) > 1e-9:
             raise spice.SimulationError(f"the supply ramp of {tag} stopped at {solution.get('vdd')} V")
         # drop each raw file once read, as it holds every node at all 41 points (about 0.8 MB)

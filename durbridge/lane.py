@@ -164,7 +164,7 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
         "set wr_singlescale",
         "set wr_vecnames",
         *([FROM_NODESETS if guess else WARM_START, "op", "print all > start.txt"] if analysis == "op" else [
-            WARM_START, f"dc vdd 0 {vdd:.10g} {vdd / RAMP_STEPS:.10g}", "set filetype=ascii", "write ramp.raw"]
+            WARM_START, f"dc {supply_ramp(vdd)}", "set filetype=ascii", "write ramp.raw"]
           if analysis == "ramp" else [
             # only the written vectors are kept, not every node at every step
             f"save {' '.join(saved)}",
@@ -417,7 +417,6 @@ WARM = 25.0
 # which took up to 175 s to fail and, where it converged, left the hold caps of the bias
 # lines far from their DC levels.
 WARM_START = "optran 0 0 1 0 0 0"
-RAMP_STEPS = 40
 FROM_NODESETS = "optran 1 0 1 0 0 0"
 PSEUDO_TRANSIENT = "Transient op started"
 
@@ -430,6 +429,34 @@ def warm_header(header_text):
         raise spice.SimulationError(f"the header holds {len(temps)} .temp lines, not one")
     lines[temps[0]] = f".temp {WARM:g}"
     return "\n".join(lines) + "\n"
+
+
+# The pad term's operating points, and those of the driver decks that hold the serializer,
+# run on the default solver with 200 Newton iterations a source step. Near 0.09 V of a
+# stepped supply, where the whole slice is in weak inversion, KLU found the matrix singular
+# at latch keepers and kit buffers and went to NaN, and the default solver needed more than
+# ngspice's 50 iterations a step in a predriver's early/late pair.
+LATCH_OP_OPTIONS = "itl2=200"
+RAMP_STEPS = 40
+
+
+def supply_ramp(vdd):
+    """A dc sweep of the vdd source from 0 V up to the supply in 40 steps. Its first point has
+    the bias off and solves by source stepping, and each later one starts from the one before
+    with the inputs held at their levels."""
+    return f"vdd 0 {vdd:.10g} {vdd / RAMP_STEPS:.10g}"
+
+
+def ramp_top(path, folder, vdd):
+    """Run the supply-ramp deck at path, which writes ramp.raw in folder; returns the node
+    voltages at its top with the comparator's latch decided, and the CPU seconds."""
+    raw = Path(folder) / "ramp.raw"
+    raw.unlink(missing_ok=True)
+    log, seconds = spice.run(path, folder)
+    refuse_pseudo_transient(log, path)
+    solution = spice.read_raw_last(raw)
+    raw.unlink()
+    return decided(solution, vdd), seconds
 
 
 def decided(solution, vdd):
@@ -462,17 +489,6 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
         refuse_pseudo_transient(log, path)
         return spice.read_operating_point(folder / "start.txt"), seconds
 
-    def ramp(head, name):
-        from durbridge.driver_decks import read_raw_last  # driver_decks imports this module
-        path = folder / f"{name}.sp"
-        path.write_text(deck(plan, head, cells_text, levels_text, parts, vdd, analysis="ramp"))
-        (folder / "ramp.raw").unlink(missing_ok=True)
-        log, seconds = spice.run(path, folder)
-        refuse_pseudo_transient(log, path)
-        solution = read_raw_last(folder / "ramp.raw")
-        (folder / "ramp.raw").unlink()
-        return decided(solution, vdd), seconds
-
     warm_path = folder / "header_warm.spice"
     warm_path.write_text(warm_header(Path(header).read_text()))
     try:
@@ -481,7 +497,9 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
         # Source stepping at 25 C failed at ff_cold with the final cells; the supply is then
         # ramped at 25 C with every input at its level, and Newton starts from the top.
         (folder / "lane_op25.sp").rename(folder / "lane_op25_stepped.sp")
-        ramped, ramp_cpu = ramp(warm_path, "lane_ramp25")
+        path = folder / "lane_ramp25.sp"
+        path.write_text(deck(plan, warm_path, cells_text, levels_text, parts, vdd, analysis="ramp"))
+        ramped, ramp_cpu = ramp_top(path, folder, vdd)
         guess, warm_cpu = solve(warm_path, "lane_op25", ramped)
         warm_cpu += ramp_cpu + getattr(error, "cpu", 0.0)
     start, cpu = solve(header, "lane_op", decided(guess, vdd))

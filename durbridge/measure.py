@@ -176,14 +176,16 @@ def ui_mismatch(t, v, ui, start, stop):
     pattern spreads its classes over the two parities.
     """
     t, v = _checked(t, v)
-    every = crossings(t, v, 0.0)
+    rises, falls = crossings(t, v, 0.0, "rise"), crossings(t, v, 0.0, "fall")
+    order = np.argsort(np.concatenate([rises, falls]))
+    every = np.concatenate([rises, falls])[order]
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])[order]
     inside = (every >= start) & (every <= stop)
     if np.count_nonzero(inside) < 8:
         raise MeasureError("too few data transitions")
     centre = np.angle(np.mean(np.exp(2j * np.pi * (every[inside] - start) / ui))) / (2 * np.pi) * ui
     index = np.round((every - start - centre) / ui).astype(int)
     residual = every - start - centre - index * ui
-    rising = np.interp(every + ui / 2, t, v) > 0
     run = np.diff(index, prepend=index[0] - 2)
     gaps = []
     for edge, name in ((True, "rise"), (False, "fall")):
@@ -191,7 +193,7 @@ def ui_mismatch(t, v, ui, start, stop):
             chosen = inside & (rising == edge) & ((run == 1) == after_one)
             even = residual[chosen & (index % 2 == 0)]
             odd = residual[chosen & (index % 2 == 1)]
-            if even.size < 1 or odd.size < 1:
+            if even.size < 2 or odd.size < 2:
                 run_name = "a one-UI run" if after_one else "a longer run"
                 raise MeasureError(f"{name} transitions after {run_name} at only one boundary parity")
             gaps.append(odd.mean() - even.mean())

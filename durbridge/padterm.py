@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from durbridge import detector, lane, measure, netlist, spice
-from durbridge.driver_decks import read_raw_last
 from durbridge.codes import CodeError, levels as code_levels, sources as code_sources
 
 ROOT = lane.ROOT
@@ -42,12 +41,6 @@ SOURCE = "v(clk8p_src)"
 # The operating point is reached as the lane reaches its own.
 WARM_START = lane.WARM_START
 FROM_NODESETS = lane.FROM_NODESETS
-# Operating points run on ngspice's default solver, as the lane's do, with 200 Newton
-# iterations a source step. Near 0.09 V of the stepped supply, where the whole slice is in
-# weak inversion, KLU found the matrix singular and went to NaN at some codes, and the default
-# solver needed more than ngspice's 50 iterations a step in a predriver's early/late pair.
-OP_OPTIONS = "itl2=200"
-RAMP_STEPS = 40
 TRAN_OPTIONS = "klu"
 
 
@@ -239,14 +232,14 @@ def deck(plan, header, cells_text, levels_text, levels, ports, vdd, analysis="tr
                              outputs=("xslice.detectp", "xslice.detectn"))]
           if nodesets is None and "decision" in ports else []),
         *[f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items()],
-        f".options num_threads=1 {OP_OPTIONS if analysis in ('op', 'ramp') else TRAN_OPTIONS} "
+        f".options num_threads=1 {lane.LATCH_OP_OPTIONS if analysis in ('op', 'ramp') else TRAN_OPTIONS} "
         "reltol=3e-3 vntol=1e-5 abstol=1e-10",
         ".control",
         FROM_NODESETS if nodesets else WARM_START,
         "set wr_singlescale",
         "set wr_vecnames",
         *(["op", "print all > start.txt"] if analysis == "op" else [
-            f"dc vdd 0 {vdd:.10g} {vdd / RAMP_STEPS:.10g}", "set filetype=ascii", "write ramp.raw"]
+            f"dc {lane.supply_ramp(vdd)}", "set filetype=ascii", "write ramp.raw"]
           if analysis == "ramp" else [
             f"save {' '.join(saved())}",
             f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}",
@@ -304,12 +297,10 @@ def ramp(write, warm, folder, levels, name, vdd):
     """Node voltages at the top of a supply ramp at 25 C, and the CPU seconds."""
     path = folder / f"{name}_ramp.sp"
     path.write_text(write(warm, "ramp", None, levels))
-    (folder / "ramp.raw").unlink(missing_ok=True)
-    log, cpu = named_run(path, folder)
-    lane.refuse_pseudo_transient(log, path)
-    solution = read_raw_last(folder / "ramp.raw")
-    (folder / "ramp.raw").unlink()
-    return lane.decided(solution, vdd), cpu
+    try:
+        return lane.ramp_top(path, folder, vdd)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{path.name}: {error}") from error
 
 
 # MEASUREMENT

@@ -226,7 +226,7 @@ def set_pulse(waves, name, code=POST_CODE):
 @dataclass
 class Measured:
     pulses: Pulses
-    middle: np.ndarray   # post pulse per unit at MIDDLE_CODE
+    middle: np.ndarray   # post pulse per unit at MIDDLE_CODE; None in the lane's training
     zero_level: float    # rx with every input low at post code 0, V
     cpu_seconds: float
     stream: Wave = None  # the plain PRBS7 stream at POST_CODE

@@ -98,3 +98,40 @@ def read_operating_point(path):
     if not values:
         raise SimulationError(f"no node voltages in {path}")
     return values
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ascii raw file; branches and device nodes are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path} is not an ascii raw file") from None
+    names = [lines[start + k].split()[1] for k in range(count)]
+    values = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if len(words) == 2 and words[0].isdigit():
+            words = words[1:]
+        try:
+            if len(words) > 1:
+                raise ValueError
+            values += [float(w) for w in words]
+        except ValueError:
+            raise SimulationError(f"unparsed line in {path}: {line!r}") from None
+    if points < 1 or len(values) != points * count:
+        raise SimulationError(f"{path} holds {len(values)} values, not {points} x {count}")
+    values = values[-count:]
+    solution = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and "#" not in name and np.isfinite(value):
+            solution[name[2:-1]] = value
+    if not solution:
+        raise SimulationError(f"{path} holds no node voltage")
+    return solution

@@ -421,7 +421,7 @@ Values:
 def test_raw_last_point_gives_node_voltages(tmp_path):
     path = tmp_path / "start.raw"
     path.write_text(RAW)
-    assert decks.read_raw_last(path) == {"txp": 0.41, "xdriver.xcore.nmain": 0.32}
+    assert spice.read_raw_last(path) == {"txp": 0.41, "xdriver.xcore.nmain": 0.32}
 
 
 @pytest.mark.parametrize("text", [RAW.replace("Values:", "Numbers:"), RAW[:RAW.rindex("\t3.2e-01")],
@@ -430,7 +430,7 @@ def test_raw_that_is_cut_or_garbled_fails(tmp_path, text):
     path = tmp_path / "start.raw"
     path.write_text(text)
     with pytest.raises(spice.SimulationError):
-        decks.read_raw_last(path)
+        spice.read_raw_last(path)
 
 
 def test_rows_from_a_one_point_sweep(tmp_path):

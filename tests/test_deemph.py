@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from durbridge import driver_decks as decks
+from durbridge import lane
 from durbridge import spice
 
 sys.path.insert(0, str(decks.ROOT / "bench"))
@@ -16,15 +17,15 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 # SUPPLY RAMP
 
 def test_supply_ramp_steps_from_zero_to_the_supply():
-    assert decks.supply_ramp(0.7) == "vdd 0 0.7 0.0175"
+    assert lane.supply_ramp(0.7) == "vdd 0 0.7 0.0175"
 
 
 @pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
 def test_supply_ramp_lands_on_the_supply(vdd):
     # ngspice adds the step to the source value and stops once it passes the end by 2.2e-13 V
-    _, _, stop, step = decks.supply_ramp(vdd).split()
+    _, _, stop, step = lane.supply_ramp(vdd).split()
     value = 0.0
-    for _ in range(decks.RAMP_STEPS):
+    for _ in range(lane.RAMP_STEPS):
         value += float(step)
     assert float(stop) == vdd
     assert abs(value - vdd) < 2e-13
