@@ -398,8 +398,8 @@ UI mismatch read through data-dependent jitter
   earlier than one after a longer run), that uneven spread read as UI
   mismatch. The measure already averaged rises and falls apart for
   pulse-width distortion; it now also averages crossings after a one-UI run
-  and after a longer run apart, and fails when any of the four classes
-  misses a parity. The same run reads 0.37 ps, the second CI run's tt lane
+  and after a longer run apart, and fails when any of the four classes has
+  fewer than two crossings on either parity. The same run reads 0.37 ps, the second CI run's tt lane
   0.04 ps as before, and the ss_hot lane of the new predriver 1.27 ps
   against 1.19 ps. A synthetic PRBS7 with 2 ps of such jitter and no
   mismatch reads 0, and 3 ps of mismatch under it reads 3 ps.
@@ -961,3 +961,8 @@ The enable lane as CI's longest run
   six isolated pulses took about 106 s, and they run twelve times (five
   ``model`` runs and seven lanes); the lanes ran at 1.8 to 2.1 CPU s a UI.
   The budget stays open.
+
+  In one run made while other simulations shared the machine, every lane
+  passed signoff's default 30 minutes and was stopped with no figure. The
+  lane bench now allows 60 minutes, since the tt lane alone takes about
+  25 CPU minutes.
