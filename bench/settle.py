@@ -210,8 +210,8 @@ def check_reference(data, reference, vdd, start, end):
 
 def common_mode(data, start, stop, wait=WAIT, reference=None):
     """Settle time of the 16 UI mean to CM_BAND about its mean over the DRIFT window, which
-    spans a whole PRBS7 period; its error at wait; and its drift over that window, read as the
-    lane reads it (the fitted line's slope times the window).
+    spans a whole PRBS7 period; its error at wait; and its drift over that window, the change
+    across it of the line fitted through it.
 
     With a reference run (the same bits, with the event's final state held from the start) the
     settle time and the error are read on the difference of the two runs' 16 UI means about
@@ -235,9 +235,8 @@ def common_mode(data, start, stop, wait=WAIT, reference=None):
     # The solver's steps crowd at the data edges, so the pads are put on an even grid before
     # the fit, as the lane's fixed step has them.
     grid = np.linspace(end - DRIFT, end, 16 * 127 + 1)
-    even = {"time": grid, "v(txp)": np.interp(grid, t, data["v(txp)"]), "v(txn)": np.interp(grid, t, data["v(txn)"])}
     try:
-        drift = lane.common_mode(even, grid[0], grid[-1])[1]
+        drift = lane.line_drift(grid, np.interp(grid, t, cm), grid[0], grid[-1])
     except MeasureError as error:
         raise SettleError(f"drift: {error}") from None
     return settle, at_wait, drift

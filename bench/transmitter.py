@@ -51,6 +51,7 @@ def model_figures(measured, choice, budget=model.Budget()):
         f"post_linearity_eye_mv_p{pulses.MIDDLE_CODE}": measured.middle_eye_error(budget) * 1e3,
         "zero_level_mv": measured.zero_level * 1e3,
         "pulse_cpu_s": measured.cpu_seconds,
+        "pulse_runs_shared": measured.shared_runs,
     }
     for row in choice.rows:
         figures[f"eye_1e12_mv_p{row.code}"] = row.height * 1e3

@@ -404,18 +404,33 @@ UI mismatch read through data-dependent jitter
   against 1.19 ps. A synthetic PRBS7 with 2 ps of such jitter and no
   mismatch reads 0, and 3 ps of mismatch under it reads 3 ps.
 
-Common-mode drift in the lane's window (open)
+Common-mode drift in the lane's window
   After the predriver repair the lanes at ss_hot and ff_cold read 2.39 and
-  2.10 mV of common-mode drift against 2 mV. The drift is the slope of a line
-  fitted over the window's one PRBS7 period, which also takes in the
-  pattern's own common-mode wander (the 16-UI means wander by 1.9 to 3.3 mV
-  at P = 15). At ff_cold the 1 ns means wander between 365.1 and 369.4 mV
-  with no trend. At ss_hot the 127-UI running mean falls from 343.7 mV at
-  9 ns to 337.0 mV at 16 ns and rises to 338.6 mV at 22 ns, so about 1.5 mV
-  of the drift there is the loop still moving 12 ns after the POST write. A
-  fit that adds the transitions of the last 8 to 32 UI as regressors read
-  1.7 to 2.3 mV at ss_hot and swung from +0.1 to -2.4 mV at tt with the
-  number of UI taken, so it is no measure, and the lane keeps its line.
+  2.04 mV of common-mode drift against 2 mV (clean-clone CI run of 4910e70).
+  A lane at ss_hot that also saved the bias nodes showed the cause: the CM
+  reference ``vref`` stood at 332 mV in the corner's operating point, read
+  393 mV 20 ps into the transient and came back with a time constant of about
+  2 ns, still 1.7 mV away 10 ns later. The transient began from the operating
+  point through ``.ic`` and ``uic``, which sets the node voltages but leaves the
+  devices' inner nodes (drain, source and the thermal node of BSIM-CMG) at 0 V,
+  so every device kicked its nodes in the first picoseconds; the DCC write was
+  not the cause (a lane that wrote the reset DCC code drifted the same). The
+  transient now takes the corner's solution as nodesets and solves its own
+  operating point by Newton from it (four iterations), and the lane refuses a
+  start that came from the pseudo-transient. With the same codes ``vref`` holds
+  at 332.0 mV from t = 0, and the drift reads 1.19 mV at ss_hot and 1.57 mV at
+  ff_cold (schematic, 127 bits; eye 87.3 and 100.5 mV, UI mismatch 0.77 and
+  0.21 ps, as before within 0.1 mV and 0.02 ps).
+
+  The drift is the change across the window of the line fitted through it.
+  Over one period that line also takes in the part of the pattern's own
+  common-mode wander that leans one way, which is most of the 1.57 mV at
+  ff_cold. The lane now prints beside it ``cm_period_drift_mv``, the change of
+  the 16-UI mean over one PRBS7 period, where the pattern repeats and its wander
+  cancels: 1.10 mV at ss_hot and 0.04 mV at ff_cold on the same runs. The row
+  still judges the fitted line. An earlier fit that added the transitions of
+  the last 8 to 32 UI as regressors swung from +0.1 to -2.4 mV at tt with the
+  number of UI taken, and was dropped.
 
 Duty loop and comparator
 ------------------------

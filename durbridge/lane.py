@@ -131,8 +131,9 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
     """The whole lane deck. analysis "op" prints every node of the operating point to
     start.txt, on the default solver, since KLU can't hold a nodeset on a node without its
     own matrix entry; guess, a map of node voltages, is given to it as nodesets, and the
-    comparator's latch always is. start, the corner's own operating point, makes the
-    transient begin from it (uic)."""
+    comparator's latch always is. start, the corner's own operating point, is given to the
+    transient as nodesets too, so that its own operating point is Newton from that solution
+    and every node, the devices' inner nodes among them, begins where the corner holds it."""
     pins = slice_pins() if pins is None else pins
     saved = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(clk8p_src)", "v(clk2p)", "v(clk2out)", "v(l_done)",
              "v(l_seen)", *[f"v({n})" for n in DATA + CODES], "i(vdd)"]
@@ -156,7 +157,7 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
                              outputs=("xslice.detectp", "xslice.detectn"))]
           if analysis == "op" and not guess and "decision" in pins else []),
         *[f".nodeset v({node})={value:.6g}" for node, value in (guess or {}).items() if not held(node)],
-        *[f".ic v({node})={value:.6g}" for node, value in (start or {}).items() if not held(node)],
+        *[f".nodeset v({node})={value:.6g}" for node, value in (start or {}).items() if not held(node)],
         # vntol and abstol at 10 uV and 100 pA cut the Newton iterations by 5 % and moved
         # the pad waveform by at most 0.32 mV over 6 ns at tt.
         f".options num_threads=1{'' if analysis in ('op', 'ramp') else ' klu'} reltol=3e-3 vntol=1e-5 abstol=1e-10",
@@ -167,8 +168,9 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
             WARM_START, f"dc {supply_ramp(vdd)}", "set filetype=ascii", "write ramp.raw"]
           if analysis == "ramp" else [
             # only the written vectors are kept, not every node at every step
+            *([FROM_NODESETS] if start else []),
             f"save {' '.join(saved)}",
-            f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}{' uic' if start else ''}",
+            f"tran {plan.step:.3e} {plan.stop:.4e} 0 {plan.step:.3e}",
             f"wrdata lane.dat {' '.join(saved)}"]),
         "rusage all",
         f"echo {spice.END_MARK}",
@@ -254,17 +256,46 @@ def edge_counts(data, vdd):
     return int(np.count_nonzero(rises < until)), int(np.count_nonzero(toggles < until))
 
 
+# The common mode is averaged over 16 UI at either end of the period, two clk2 periods, so
+# that what repeats with the clocks cancels as the pattern does.
+DRIFT_SPAN = 16 * UI
+
+
+def span_mean(t, v, start, length):
+    """Mean of the piecewise-linear v(t) over [start, start + length]."""
+    grid = np.linspace(start, start + length, int(round(length / 0.25e-12)) + 1)
+    return float(np.mean(np.interp(grid, t, v)))
+
+
 def common_mode(data, start, stop):
-    """Pad common mode over [start, stop]: peak-to-peak, drift and mean. The drift is the
-    straight line fitted through it across the window, which leaves the pattern's own wander
-    about that line alone."""
+    """Pad common mode over [start, stop], which spans one period of the pattern:
+    peak-to-peak, drift, mean and drift over the period. The drift is the change across the
+    window of the line fitted through it, which also takes in the part of the pattern's own
+    wander that leans one way within the period. The drift over the period is the change of
+    the 16-UI mean from the start of the window to the start of the next period, where the
+    pattern repeats, so that its wander cancels; it needs 16 UI after the window."""
     t = data["time"]
     cm = (data["v(txp)"] + data["v(txn)"]) / 2
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 16:
         raise measure.MeasureError("the common-mode window holds too few points")
-    slope = np.polyfit(t[inside] - start, cm[inside], 1)[0]
-    return float(np.ptp(cm[inside])), float(abs(slope) * (stop - start)), float(np.mean(cm[inside]))
+    if stop + DRIFT_SPAN > t[-1] or start < t[0]:
+        raise measure.MeasureError(
+            f"the common-mode drift needs {DRIFT_SPAN / UI:.0f} UI after the window, which ends "
+            f"{(t[-1] - stop) / UI:.1f} UI before the run")
+    period = stop - start
+    over_period = span_mean(t, cm, start + period, DRIFT_SPAN) - span_mean(t, cm, start, DRIFT_SPAN)
+    return (float(np.ptp(cm[inside])), line_drift(t, cm, start, stop), float(np.mean(cm[inside])),
+            abs(over_period))
+
+
+def line_drift(t, v, start, stop):
+    """The change across [start, stop] of the straight line fitted through v there."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise measure.MeasureError("the window holds too few points for a line")
+    slope = np.polyfit(t[inside] - start, v[inside], 1)[0]
+    return float(abs(slope) * (stop - start))
 
 
 def analyse(data, plan, vdd, cpu_seconds):
@@ -324,7 +355,7 @@ def analyse(data, plan, vdd, cpu_seconds):
     mismatch = measure.ui_mismatch(t, tx, UI, pad_start, pad_stop)
     injected = measure.duty_mismatch(t, data["v(clk8p_src)"], vdd / 2, start=plan.reset_release)
     energy = measure.energy_per_bit(t, -data["i(vdd)"], vdd, start, t[-1], BIT_RATE)
-    cm_pp, cm_drift, cm_mean = common_mode(data, pad_start, pad_stop)
+    cm_pp, cm_drift, cm_mean, cm_period = common_mode(data, pad_start, pad_stop)
 
     figures = {
         "prbs_errors": best.errors,
@@ -335,6 +366,7 @@ def analyse(data, plan, vdd, cpu_seconds):
         "injected_ui_mismatch_ps": injected * 1e12,
         "energy_pj_per_bit": energy * 1e12,
         "cm_drift_mv": cm_drift * 1e3,
+        "cm_period_drift_mv": cm_period * 1e3,
         "cm_pp_mv": cm_pp * 1e3,
         "cm_mean_mv": cm_mean * 1e3,
         "clk2out_rises": rises,
@@ -505,7 +537,8 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
     start, cpu = solve(header, "lane_op", decided(guess, vdd))
     path = folder / "lane.sp"
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
-    _, seconds = spice.run(path, folder)
+    log, seconds = spice.run(path, folder)
+    refuse_pseudo_transient(log, path)
     return warm_cpu + cpu + seconds
 
 

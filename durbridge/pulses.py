@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import codes, lane, measure as eyes, model, netlist, spice
+from durbridge import codes, lane, measure as eyes, model, netlist, simcache, spice
 from durbridge.model import Budget, Pulses, check, margins, taps_at, write_pulses
 from durbridge.prbs import prbs7
 
@@ -187,25 +187,27 @@ def differential(path):
     return Wave(time, rx, float(quiet.mean()))
 
 
-def simulate(folder, header, cells_path, runs=None):
+def simulate(folder, header, cells_path, runs=None, store=simcache.STORE):
     """Run the pulse decks (every one unless runs is given) in folder; returns the waveforms by
-    run name and the CPU seconds."""
+    run name, the CPU seconds spent here and the number of runs that another bench of the
+    build had made already (simcache)."""
     folder = Path(folder)
     for needed in [*lane.PARTS, DRIVER]:
         if not (ROOT / needed).is_file():
             raise spice.SimulationError(f"missing {needed}; run make first")
     cells_text, levels_text = driver_netlist(cells_path)
     code_lines = {}
-    waves, cpu = {}, 0.0
+    waves, cpu, shared = {}, 0.0, 0
     for run in RUNS if runs is None else runs:
         if run.post_code not in code_lines:
             code_lines[run.post_code] = codes.sources(codes.levels(post=run.post_code))
         path = folder / f"{run.name}.sp"
         path.write_text(deck(run, header, cells_text, levels_text, code_lines[run.post_code]))
-        _, seconds = spice.run(path, folder)
-        cpu += seconds
+        outcome = simcache.run(path, folder, [f"{run.name}.dat"], store)
+        cpu += outcome.cpu
+        shared += outcome.shared
         waves[run.name] = differential(folder / f"{run.name}.dat")
-    return waves, cpu
+    return waves, cpu, shared
 
 
 # A run with its inputs held stays at its operating point within 0.01 mV over the record,
@@ -230,6 +232,7 @@ class Measured:
     zero_level: float    # rx with every input low at post code 0, V
     cpu_seconds: float
     stream: Wave = None  # the plain PRBS7 stream at POST_CODE
+    shared_runs: int = 0  # runs that another bench of the build had made (simcache)
 
     @property
     def post_peak(self):
@@ -269,14 +272,14 @@ class Measured:
 TRAINING_RUNS = [run for run in RUNS if run.name != f"post_p{MIDDLE_CODE}"]
 
 
-def measure(folder, header, cells_path, middle=True):
+def measure(folder, header, cells_path, middle=True, store=simcache.STORE):
     """Pulse responses of both taps at the receiver, written to pulses.txt in folder. Without
     middle, the middle code's run is left out and Measured.middle is None."""
-    waves, cpu = simulate(folder, header, cells_path, None if middle else TRAINING_RUNS)
+    waves, cpu, shared = simulate(folder, header, cells_path, None if middle else TRAINING_RUNS, store)
     main = pulse(waves["main_p0"])
     post = pulse(waves[f"post_p{POST_CODE}"], POST_CODE)
     middle = pulse(waves[f"post_p{MIDDLE_CODE}"], MIDDLE_CODE) if middle else None
     after = [set_pulse(waves, name) for name in ("after_zero", "after_one")]
     pulses = check(Pulses(np.arange(main.size) * STEP, main, post, UI, *after))
     write_pulses(Path(folder) / "pulses.txt", pulses)
-    return Measured(pulses, middle, waves["main_p0"].start_level, cpu, waves[f"stream_p{POST_CODE}"])
+    return Measured(pulses, middle, waves["main_p0"].start_level, cpu, waves[f"stream_p{POST_CODE}"], shared)

@@ -104,17 +104,47 @@ def test_common_mode_drift_over_the_window(slope):
     plan, data = synthetic_run(cm_slope=slope)
     figures = lane.analyse(data, plan, VDD, 100.0).figures
     assert figures["cm_drift_mv"] == pytest.approx(abs(slope) * 127 * UI * 1e3, rel=0.01)
+    assert figures["cm_period_drift_mv"] == pytest.approx(abs(slope) * 127 * UI * 1e3, rel=0.01)
 
 
 @pytest.mark.parametrize("slope", [0.0, 0.25e-3 / 1e-9])
 def test_wander_about_the_line_is_not_drift(slope):
     # a 1.5 mV wander even about the window's middle has no share in the fitted line
-    t = np.arange(0, 10e-9, 1e-12)
+    t = np.arange(0, 11e-9, 1e-12)
     cm = 0.35 + slope * t + 1.5e-3 * np.cos(2 * np.pi * (t - 5e-9) / 1e-9)
-    pp, drift, mean = lane.common_mode({"time": t, "v(txp)": cm, "v(txn)": cm}, 1e-9, 9e-9)
+    pp, drift, mean, over_period = lane.common_mode({"time": t, "v(txp)": cm, "v(txn)": cm}, 1e-9, 9e-9)
     assert drift == pytest.approx(slope * 8e-9, abs=2e-5)
+    assert over_period == pytest.approx(slope * 8e-9, abs=2e-5)
     assert pp == pytest.approx(3.0e-3, rel=0.01) if slope == 0 else pp > 3.0e-3
     assert mean == pytest.approx(0.35 + slope * 5e-9, abs=1e-5)
+
+
+def leaning_pattern(t, period, slope):
+    """A 2 mV sawtooth that repeats every period, leaning one way within it, on a line."""
+    return 0.35 + slope * t + 2e-3 * ((t / period) % 1.0)
+
+
+@pytest.mark.parametrize("slope", [0.0, 0.2e-3 / 1e-9, -0.3e-3 / 1e-9])
+def test_a_pattern_that_leans_within_its_period_is_no_drift_over_the_period(slope):
+    period = 127 * UI
+    t = np.arange(0, 3 * period, 0.5e-12)
+    cm = leaning_pattern(t, period, slope)
+    start = period + 0.1 * UI
+    pp, line, mean, over_period = lane.common_mode({"time": t, "v(txp)": cm + 0.1, "v(txn)": cm - 0.1},
+                                                   start, start + period)
+    assert over_period == pytest.approx(abs(slope) * period, abs=2e-6)
+    # the line takes in the sawtooth's lean, about 2 mV whatever the drift
+    assert line == pytest.approx(abs(2e-3 + slope * period), abs=0.1e-3)
+
+
+def test_drift_with_the_pads_swapped_reads_the_same():
+    period = 127 * UI
+    t = np.arange(0, 3 * period, 0.5e-12)
+    cm = leaning_pattern(t, period, 0.2e-3 / 1e-9)
+    differential = 0.1 * np.sign(np.sin(2 * np.pi * t / (2 * UI)))
+    one = lane.common_mode({"time": t, "v(txp)": cm + differential, "v(txn)": cm - differential}, 1e-9, 1e-9 + period)
+    other = lane.common_mode({"time": t, "v(txp)": cm - differential, "v(txn)": cm + differential}, 1e-9, 1e-9 + period)
+    assert one == pytest.approx(other, abs=1e-9)
 
 
 def test_common_mode_window_too_short_fails():
@@ -122,6 +152,13 @@ def test_common_mode_window_too_short_fails():
     data = {"time": t, "v(txp)": np.full_like(t, 0.35), "v(txn)": np.full_like(t, 0.35)}
     with pytest.raises(MeasureError):
         lane.common_mode(data, 2e-9, 2.005e-9)
+
+
+def test_common_mode_without_16_ui_after_the_window_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    data = {"time": t, "v(txp)": np.full_like(t, 0.35), "v(txn)": np.full_like(t, 0.35)}
+    with pytest.raises(MeasureError, match="16 UI after the window"):
+        lane.common_mode(data, 1e-9, t[-1] - 15 * UI)
 
 
 def test_extra_clock_edge_taken_by_the_logic_fails():
@@ -220,9 +257,13 @@ def test_deck_starts_from_a_given_state_without_holding_driven_nodes():
     plan = lane.Plan(post_code=8, dcc_code=90)
     start = {"xslice.xdriver.pmain": 0.435, "txp": 0.349, "vdd": 0.7, "rst_src": 0.0, "l_en": 0.7}
     text = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD, start=start)
-    ics = [line for line in text.splitlines() if line.startswith(".ic")]
-    assert ics == [".ic v(xslice.xdriver.pmain)=0.435", ".ic v(txp)=0.349", ".ic v(vdd)=0.7"]
-    assert next(line for line in text.splitlines() if line.startswith("tran")).endswith(" uic")
+    sets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert sets == [".nodeset v(xslice.xdriver.pmain)=0.435", ".nodeset v(txp)=0.349", ".nodeset v(vdd)=0.7"]
+    # the transient's own operating point is Newton from the solution, not uic
+    lines = text.splitlines()
+    tran = next(k for k, line in enumerate(lines) if line.startswith("tran"))
+    assert not lines[tran].endswith(" uic") and ".ic " not in text
+    assert lane.FROM_NODESETS in lines[:tran]
 
 
 def test_operating_point_deck_prints_every_node_and_runs_no_transient():
@@ -304,7 +345,7 @@ def test_transient_starts_from_the_corner_operating_point(tmp_path, monkeypatch)
     assert runs == ["lane_op25.sp", "lane_op.sp", "lane.sp"]
     assert " klu" not in (tmp_path / "lane_op.sp").read_text()
     final = (tmp_path / "lane.sp").read_text()
-    assert ".ic v(txp)=0.33" in final and " uic" in final and " klu" in final and ".nodeset" not in final
+    assert ".nodeset v(txp)=0.33" in final and " uic" not in final and " klu" in final and ".ic " not in final
 
 
 @pytest.mark.parametrize("fail", ["lane_op25.sp", "lane_op.sp"])
@@ -343,6 +384,21 @@ def test_operating_point_from_the_pseudo_transient_is_refused(tmp_path, monkeypa
     with pytest.raises(lane.spice.SimulationError, match="pseudo-transient"):
         lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
                       0.665, tmp_path)
+
+
+def test_transient_whose_own_operating_point_came_from_the_pseudo_transient_is_refused(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch)
+    faked = lane.spice.run
+
+    def run(path, folder):
+        log, cpu = faked(path, folder)
+        return (log + "\nNote: Transient op started\n" if Path(path).name == "lane.sp" else log), cpu
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    with pytest.raises(lane.spice.SimulationError, match="lane.sp: the operating point came from the pseudo-transient"):
+        lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
+                      0.665, tmp_path)
+    assert runs == ["lane_op25.sp", "lane_op.sp", "lane.sp"]
 
 
 def test_bench_clock_carries_the_injected_mismatch():
