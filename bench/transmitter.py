@@ -79,6 +79,9 @@ def model_mode():
 # the typical lane 15 ns more than a second lane with its own training would.
 
 ENABLE_CYCLE_CORNERS = {"tt"}
+# That typical lane is the longest run of the sign-off, so the other lanes give way to it
+# for the cores (a higher nice value), which moves no figure.
+SHORTER_LANE_NICE = 5
 
 def sense(folder, header, cells, vdd, post_code):
     """The detector's gain and ripple at its output, and its offset straight against swapped."""
@@ -91,6 +94,8 @@ def lane_mode():
     header, cells, folder, vdd = lane.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     cycle_enable = corner in ENABLE_CYCLE_CORNERS
+    if not cycle_enable:
+        os.nice(SHORTER_LANE_NICE)
     try:
         trained = bringup.train(folder / "training", header, cells, vdd, corner, sense)
         plan = lane.Plan(post_code=trained.post_code, dcc_code=trained.dcc_code, cycle_enable=cycle_enable)

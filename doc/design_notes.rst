@@ -54,6 +54,22 @@ Lane time step
   54.57 mV) and the UI mismatch by 0.06 ps (4.24 to 4.19 ps), so the lane runs
   at 1.25 ps with KLU and ``reltol=3e-3``.
 
+  On the final slice the lane cost 1.8 to 2.1 CPU s a UI, and the clean-clone
+  CI run went over its 200 CPU minutes. The lane's solver steps sit at the
+  step ceiling almost everywhere (4582 points in 5 ns at 1.25 ps), so the
+  ceiling sets the cost. With the trained codes of the CI run of 4910e70 and
+  the same start, 2 ps against 1.25 ps gave at ss_hot an eye of 86.3 against
+  87.3 mV, a UI mismatch of 0.69 against 0.77 ps and a CM drift of 1.20
+  against 1.19 mV, at 1.22 against 1.80 CPU s a UI; at ff_cold 99.3 against
+  100.5 mV, 0.10 against 0.21 ps and 1.53 against 1.57 mV, at 1.49 against
+  2.08 CPU s a UI (schematic, 127 bits; three lanes shared the machine). The
+  lane and the pad term now run at 2 ps, the pad term on the lane's grid so
+  that its prediction and the lane move together. ngspice notes that the
+  analog step passed some of the host's event times by up to 1 ps (34 notes
+  in the ss_hot lane); the host's edge count still matched the clk2out rises.
+  The pulse runs stay at 1 ps: at 2 ps the model's eye at 1e-12 at tt fell
+  from 34.7 to 33.0 mV (5 %), and at 1.25 ps to 34.3 mV for about 5 % less CPU.
+
 DCC code at the pad
   The clock path's own bench cancels the injected 6 ps at ``dmain`` with code
   108, but the first lane measured 4.2 ps at the pad with that code and needed
@@ -981,3 +997,16 @@ The enable lane as CI's longest run
   passed signoff's default 30 minutes and was stopped with no figure. The
   lane bench now allows 60 minutes, since the tt lane alone takes about
   25 CPU minutes.
+
+  The run of 9661741 took 35 min 58 s and 249 CPU minutes. Four changes
+  followed. The ``model`` bench and the lane's training ran the same five pulse
+  decks at each corner; a run is now kept under ``build/simcache`` by the hash
+  of its deck and of every file that the deck includes, and the second bench
+  to ask for it copies its log and output (the ``model`` bench prints
+  ``pulse_runs_shared``). A bench's ngspice runs that do not depend on each
+  other now run side by side, each in its own folder on one thread (three at
+  most): the pulse decks, and the pad term's two codes beside the detector.
+  Each run's CPU time now comes from its own process, so that runs side by
+  side are not counted in each other's time. The lanes other than tt, whose
+  enable cycle makes it the longest run, lower their own scheduling priority
+  (nice 5). The lane and the pad term run at 2 ps (Lane time step).

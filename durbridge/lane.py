@@ -54,7 +54,9 @@ class Plan:
     injected: float = 6e-12         # UI mismatch on the 8 GHz bench clock
     clock_edge: float = 12e-12
     source_ohms: float = 50.0
-    step: float = 1.25e-12         # 1 ps moved the tt eye by 0.4 % and cost 15 % more
+    # 2 ps against 1.25 ps lowered the eye by 1.2 % and the UI mismatch by 0.08 to 0.12 ps
+    # at ss_hot and ff_cold, and cost 29 to 32 % less (design notes, Lane time step)
+    step: float = 2e-12
     cycle_enable: bool = False      # the host clears the enable and sets it again before the restart
 
     @property

@@ -58,7 +58,7 @@ class Plan:
     injected: float = 6e-12
     clock_edge: float = 12e-12
     source_ohms: float = 50.0
-    step: float = 1.25e-12
+    step: float = lane.Plan.step    # the lane's, so that the prediction meets the lane on one grid
 
     @property
     def switch(self):
@@ -422,24 +422,28 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
     def write(head, analysis, nodesets, pins):
         return deck(plan, head, cells_text, levels_text, pins, ports, vdd, analysis, nodesets)
 
+    def one(dcc):
+        # Each code is solved from its own levels, in its own folder. The models have no
+        # voltage limiting, so Newton across a change of code (code 90 to 88, or the reset
+        # codes to code 64 at ff_cold) went to NaN in its first iteration.
+        name = f"padterm_dcc{dcc}"
+        where = folder / name
+        where.mkdir(exist_ok=True)
+        nodesets, op_cpu = operating_point(write, header, where, levels[dcc], name, vdd)
+        path = where / f"{name}.sp"
+        path.write_text(write(header, "tran", nodesets, levels[dcc]))
+        log, seconds = spice.run(path, where)
+        lane.refuse_pseudo_transient(log, path)
+        (where / "padterm.dat").replace(where / f"{name}.dat")
+        data = spice.read_table(where / f"{name}.dat", saved())
+        figures, source = analyse(data, plan, vdd)
+        return dcc, figures, source, op_cpu + seconds
+
     mismatch = {node: {pattern: {} for pattern in PATTERNS} for node in PROBES}
     injected, cpu = [], 0.0
-    for dcc in dcc_codes:
-        # Each code is solved from its own levels. The models have no voltage limiting, so
-        # Newton across a change of code (code 90 to 88, or the reset codes to code 64 at
-        # ff_cold) went to NaN in its first iteration.
-        name = f"padterm_dcc{dcc}"
-        nodesets, seconds = operating_point(write, header, folder, levels[dcc], name, vdd)
-        cpu += seconds
-        path = folder / f"{name}.sp"
-        path.write_text(write(header, "tran", nodesets, levels[dcc]))
-        log, seconds = spice.run(path, folder)
-        lane.refuse_pseudo_transient(log, path)
-        cpu += seconds
-        (folder / "padterm.dat").replace(folder / f"{name}.dat")
-        data = spice.read_table(folder / f"{name}.dat", saved())
-        figures, source = analyse(data, plan, vdd)
+    for dcc, figures, source, seconds in spice.side_by_side(one, dcc_codes):
         injected.append(source)
+        cpu += seconds
         for node, patterns in figures.items():
             for pattern, value in patterns.items():
                 mismatch[node][pattern][dcc] = value

@@ -188,26 +188,29 @@ def differential(path):
 
 
 def simulate(folder, header, cells_path, runs=None, store=simcache.STORE):
-    """Run the pulse decks (every one unless runs is given) in folder; returns the waveforms by
-    run name, the CPU seconds spent here and the number of runs that another bench of the
-    build had made already (simcache)."""
+    """Run the pulse decks (every one unless runs is given), side by side, each in its own
+    folder under folder; returns the waveforms by run name, the CPU seconds spent here and
+    the number of runs that another bench of the build had made already (simcache)."""
     folder = Path(folder)
     for needed in [*lane.PARTS, DRIVER]:
         if not (ROOT / needed).is_file():
             raise spice.SimulationError(f"missing {needed}; run make first")
     cells_text, levels_text = driver_netlist(cells_path)
-    code_lines = {}
-    waves, cpu, shared = {}, 0.0, 0
-    for run in RUNS if runs is None else runs:
-        if run.post_code not in code_lines:
-            code_lines[run.post_code] = codes.sources(codes.levels(post=run.post_code))
-        path = folder / f"{run.name}.sp"
+    chosen = RUNS if runs is None else runs
+    code_lines = {code: codes.sources(codes.levels(post=code)) for code in {run.post_code for run in chosen}}
+
+    def one(run):
+        where = folder / run.name
+        where.mkdir(parents=True, exist_ok=True)
+        path = where / f"{run.name}.sp"
         path.write_text(deck(run, header, cells_text, levels_text, code_lines[run.post_code]))
-        outcome = simcache.run(path, folder, [f"{run.name}.dat"], store)
-        cpu += outcome.cpu
-        shared += outcome.shared
-        waves[run.name] = differential(folder / f"{run.name}.dat")
-    return waves, cpu, shared
+        outcome = simcache.run(path, where, [f"{run.name}.dat"], store)
+        return run.name, outcome, differential(where / f"{run.name}.dat")
+
+    # the longest runs start first
+    done = spice.side_by_side(one, sorted(chosen, key=lambda run: -run.stop))
+    waves = {name: wave for name, _, wave in done}
+    return waves, sum(outcome.cpu for _, outcome, _ in done), sum(outcome.shared for _, outcome, _ in done)
 
 
 # A run with its inputs held stays at its operating point within 0.01 mV over the record,

@@ -1,6 +1,6 @@
 import os
-import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +11,27 @@ FAILURES = ("error", "aborted", "timestep too small", "simulation(s) aborted", "
 
 class SimulationError(RuntimeError):
     """ngspice failed, aborted or left no complete result."""
+
+
+# Runs that one bench makes side by side, each in its own folder and on one thread.
+WORKERS = 3
+
+
+def side_by_side(function, items, workers=WORKERS):
+    """function(item) for every item, at most workers at once; the results in the order of
+    items. Every call ends before the first failure, in the order of items, is raised."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, item) for item in items]
+    results, failure = [], None
+    for future in futures:
+        error = future.exception()
+        if error is not None:
+            failure = failure or error
+        else:
+            results.append(future.result())
+    if failure is not None:
+        raise failure
+    return results
 
 
 def spiceinit(folder):
@@ -25,14 +46,15 @@ def run(deck, folder):
     """Run ngspice in batch on deck inside folder; return its log and the CPU seconds it took."""
     folder = Path(folder)
     spiceinit(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
-    )
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = proc.stdout
-    (folder / (Path(deck).stem + ".log")).write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    path = folder / (Path(deck).stem + ".log")
+    # The run's own CPU time comes from wait4 on its process, so that runs made side by
+    # side are not counted in each other's time.
+    with path.open("w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    log = path.read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
     try:
         check_log(log, proc.returncode)
     except SimulationError as error:
