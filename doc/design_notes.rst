@@ -63,12 +63,23 @@ Lane time step
   against 1.19 mV, at 1.22 against 1.80 CPU s a UI; at ff_cold 99.3 against
   100.5 mV, 0.10 against 0.21 ps and 1.53 against 1.57 mV, at 1.49 against
   2.08 CPU s a UI (schematic, 127 bits; three lanes shared the machine). The
-  lane and the pad term now run at 2 ps, the pad term on the lane's grid so
-  that its prediction and the lane move together. ngspice notes that the
-  analog step passed some of the host's event times by up to 1 ps (34 notes
-  in the ss_hot lane); the host's edge count still matched the clk2out rises.
-  The pulse runs stay at 1 ps: at 2 ps the model's eye at 1e-12 at tt fell
-  from 34.7 to 33.0 mV (5 %), and at 1.25 ps to 34.3 mV for about 5 % less CPU.
+  lane now runs at 2 ps. ngspice notes that the analog step passed some of
+  the host's event times by up to 1 ps (34 notes in the ss_hot lane); the
+  host's edge count still matched the clk2out rises.
+
+  The pad term first went to 2 ps with the lane. In the clean-clone CI run of
+  that commit its zero at ff_cold moved from code 88 to 91.2 and the lane read
+  0.59 ps at code 91, so ``pad_term_prediction`` read 0.57 ps against 0.5 ps;
+  the lane at 2 ps and code 88 read 0.10 ps, so the pad term, whose windows
+  are 8 periods long, had moved and the lane had not. The pad term runs at
+  1.25 ps again.
+
+  The pulse runs went from 1 ps to 2 ps. At tt the model's eye at 1e-12 fell
+  from 34.7 to 33.0 mV (5 %), the timing margin from 0.316 to 0.309 UI and
+  the stream's transistor eye from 108.6 to 106.5 mV, for 35 % less CPU; at
+  1.5 ps and 1.25 ps the eye read 33.9 and 34.3 mV for 7 and 5 % less. A
+  preamble of 48 UI in place of 80 cut 24 % but moved the eye to 30.9 mV, so
+  the preamble stays.
 
 DCC code at the pad
   The clock path's own bench cancels the injected 6 ps at ``dmain`` with code

@@ -58,7 +58,9 @@ class Plan:
     injected: float = 6e-12
     clock_edge: float = 12e-12
     source_ohms: float = 50.0
-    step: float = lane.Plan.step    # the lane's, so that the prediction meets the lane on one grid
+    # At 2 ps, the lane's step, the pad's zero at ff_cold moved by 3 codes (0.5 ps) while the
+    # lane's own mismatch at one code moved by 0.1 ps (design notes, Lane time step).
+    step: float = 1.25e-12
 
     @property
     def switch(self):

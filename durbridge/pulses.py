@@ -17,7 +17,10 @@ SOURCE_OHMS = 50.0
 LAUNCH = 0.3e-9       # 50 % point of the first data edge
 STOP = 5.0e-9         # the peak arrives 1.5 ns after launch, which leaves 51 UI of tail
 RECORD = STOP - LAUNCH
-TIME_STEP = 1e-12
+# The lane's step. Against 1 ps, the model's eye at 1e-12 at tt fell from 34.7 to 33.0 mV and
+# the stream's transistor eye from 108.6 to 106.5 mV, for 35 % less CPU (design notes,
+# Lane time step). A preamble of 48 UI in place of 80 moved that eye by 11 %.
+TIME_STEP = 2e-12
 QUIET = 0.25e-9       # before the first edge, where every run still sits at its operating point
 FLAT = 0.1e-3         # largest movement allowed there, V
 

@@ -385,7 +385,7 @@ def test_deck_takes_codes_as_given():
     assert "vcode_post0 post0 0 {vdd}" in text
     assert "alter" not in text
     assert "pwl(" in text.split("vdpost")[1].splitlines()[0]
-    assert f"tran 1.000e-12 {pulses.STOP:.4e} " in text
+    assert f"tran {pulses.TIME_STEP:.3e} {pulses.STOP:.4e} 0 {pulses.TIME_STEP:.3e}" in text
 
 
 def write_run(path, time, rxp, rxn):
