@@ -447,15 +447,18 @@ Common-mode drift in the lane's window
   start that came from the pseudo-transient. With the same codes ``vref`` holds
   at 332.0 mV from t = 0, and the drift reads 1.19 mV at ss_hot and 1.57 mV at
   ff_cold (schematic, 127 bits; eye 87.3 and 100.5 mV, UI mismatch 0.77 and
-  0.21 ps, as before within 0.1 mV and 0.02 ps).
+  0.21 ps, as before within 0.1 mV and 0.02 ps). In the clean-clone CI run of
+  1826e96, at the 2 ps step, the drift read 0.13 to 1.70 mV at the five
+  corners, the largest at ss_cold.
 
   The drift is the change across the window of the line fitted through it.
   Over one period that line also takes in the part of the pattern's own
   common-mode wander that leans one way, which is most of the 1.57 mV at
   ff_cold. The lane now prints beside it ``cm_period_drift_mv``, the change of
   the 16-UI mean over one PRBS7 period, where the pattern repeats and its wander
-  cancels: 1.10 mV at ss_hot and 0.04 mV at ff_cold on the same runs. The row
-  still judges the fitted line. An earlier fit that added the transitions of
+  cancels: 1.10 mV at ss_hot and 0.04 mV at ff_cold on the same runs, and
+  0.04 to 1.10 mV in the CI run of 1826e96 (0.93 mV at ss_cold, where the
+  line read 1.70 mV). The row still judges the fitted line. An earlier fit that added the transitions of
   the last 8 to 32 UI as regressors swung from +0.1 to -2.4 mV at tt with the
   number of UI taken, and was dropped.
 
@@ -1020,4 +1023,10 @@ The enable lane as CI's longest run
   Each run's CPU time now comes from its own process, so that runs side by
   side are not counted in each other's time. The lanes other than tt, whose
   enable cycle makes it the longest run, lower their own scheduling priority
-  (nice 5). The lane and the pad term run at 2 ps (Lane time step).
+  (nice 5). The lane and the pulse runs step at 2 ps and the pad term at
+  1.25 ps (Lane time step). The clean-clone CI run of 1826e96 took 27 min
+  19 s on 8 cores and 185 CPU minutes (user and system time of ``.ci/run``),
+  and every ``model`` run took its five pulse decks from the lanes.
+  signoff ran the seven lanes side by side from the start, so every other
+  bench waited for the eighth core until the lanes ended; ``settle`` started
+  21 minutes in and set the end.

@@ -197,7 +197,9 @@ so and the row stays on ``signoff/pending``.
        after the last bias event and after the restart, plus latency.
      - ``settle`` prints the CM error at 8 ns and the drift after it;
        ``lane`` prints its event and window times and its CM drift (row
-       ``lane_cm_drift``).
+       ``lane_cm_drift``, 0.13 to 1.70 mV in the CI run of 1826e96), and
+       beside it the drift over one pattern period, where the pattern's own
+       wander cancels (0.04 to 1.10 mV).
    * - R19
      - A 1010 pattern reads pulse-width distortion as even/odd skew.
      - UI mismatch on data
@@ -210,9 +212,12 @@ so and the row stays on ``signoff/pending``.
      - Every lane and pad term solves the corner's own operating point: each
        code set by source stepping at 25 C on the default solver, then Newton
        at the corner from that solution with the comparator's latch decided;
-       a pseudo-transient result is refused and a failed point fails the
-       run. The supply ramp has a 30 ns limit that the sequencer's wait
-       covers.
+       the lane's transient then solves its own operating point by Newton
+       from that solution as nodesets, so that the devices' inner nodes
+       start where the corner holds them (a ``uic`` start had left them at
+       0 V and kicked the CM reference by 61 mV). A pseudo-transient result
+       is refused and a failed point fails the run. The supply ramp has a
+       30 ns limit that the sequencer's wait covers.
      - ``lane`` and the pad term at every corner; ``settle`` prints the
        ramp's settle times (18.8 to 28.1 ns).
    * - R21
