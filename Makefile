@@ -136,6 +136,30 @@ crossed sweeps: all $(VENV)/done
 	done; done; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(BUILD)/$@)"; exit 1; fi
 
+# MARGINS
+# Every bench with a corner again with every wire load doubled, then doc/margins.rst from
+# those runs and the figures at the estimated loads of the last signoff run of this checkout
+# (signoff run signoff/durbridge.toml, or .ci/run).
+
+MARGIN_BENCHES := swing deemph rl cm cmloop settle strongarm duty_detect dcc model lane
+SIGNOFF_VALUES := $(BUILD)/signoff/durbridge/spec/values.csv
+
+.PHONY: margins
+
+margins: all $(VENV)/done
+	@test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run signoff run $(CONFIG) first"; exit 1; }
+	@mkdir -p $(BUILD)/margins; failed=""; commit=$$(git rev-parse --short HEAD); \
+	runs="--run signoff-run-of-$$commit $(SIGNOFF_VALUES)"; \
+	for bench in $(MARGIN_BENCHES); do \
+	  echo "$$bench with doubled wire loads"; \
+	  signoff sim $(CONFIG) $$bench --at wfac=2.0 --out $(BUILD)/margins/$$bench \
+	    > $(BUILD)/margins/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	  values=$(BUILD)/margins/$$bench/spec/values.csv; \
+	  if [ -f $$values ]; then runs="$$runs --run $$bench-wfac2-of-$$commit $$values"; fi; \
+	done; \
+	$(PYTHON) -m durbridge.margins $$runs --out doc/margins.rst; \
+	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(BUILD)/margins)"; exit 1; fi
+
 # CHECKS
 
 test: all $(VENV)/done

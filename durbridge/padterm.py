@@ -53,7 +53,10 @@ class PadTermError(RuntimeError):
 @dataclass
 class Plan:
     settle: float = 1.0e-9          # start of the 1010 window
-    window: float = 8 * PERIOD      # measured length of each pattern
+    # Four periods are one clk2 cycle, so every serializer path is taken once. Against eight,
+    # the zero moved by 0.4 code (0.2 ps) at ss_hot and 0.6 code (0.09 ps) at ff_cold, and
+    # the run is a quarter shorter.
+    window: float = 4 * PERIOD      # measured length of each pattern
     latency: float = 1.0e-9         # from the switch of d to the 0101 window
     injected: float = 6e-12
     clock_edge: float = 12e-12
@@ -332,14 +335,19 @@ def phase(t, v, level, start, stop, period):
     return angle / (2 * np.pi) * period % period
 
 
-def check_shift(t, v, level, windows, period=PERIOD):
-    """The second pattern must lie one UI from the first, or the switch did not reach the node."""
+def check_shift(t, v, level, windows, period=PERIOD, skew=0.0):
+    """The second pattern must lie one UI from the first, or the switch did not reach the node.
+    skew, the even UI less the odd UI at the node's rising edges (taken as high in the even
+    UI on 1010), moves that UI by half of itself; at DCC code 192 with doubled wire loads at
+    ss_hot it reached 64 ps at the pads."""
     first = phase(t, v, level, *windows["1010"], period)
     second = phase(t, v, level, *windows["0101"], period)
     moved = (second - first) % period
-    if abs(moved - period / 2) > period / 4:
+    expected = period / 2 + skew / 2
+    if abs(moved - expected) > period / 4:
         raise measure.MeasureError(
-            f"the pattern moved by {moved * 1e12:.1f} ps, not one UI, at the switch")
+            f"the pattern moved by {moved * 1e12:.1f} ps, not one UI ({expected * 1e12:.1f} ps), "
+            f"at the switch")
 
 
 def node_wave(data, node):
@@ -360,12 +368,13 @@ def analyse(data, plan, vdd):
     for node, (vectors, sign) in PROBES.items():
         v = node_wave(data, node)
         level = 0.0 if len(vectors) == 2 else vdd / 2
-        if node not in CLOCK_PROBES:
-            check_shift(t, v, level, windows)
         out[node] = {}
         for pattern, (start, stop) in windows.items():
             flip = 1 if node in CLOCK_PROBES or pattern == "1010" else -1
             out[node][pattern] = pattern_mismatch(t, v, level, sign * flip, start, stop)
+        # the midpoint of the two patterns is the skew of the rising edges alone
+        if node not in CLOCK_PROBES:
+            check_shift(t, v, level, windows, skew=sign * (out[node]["1010"] + out[node]["0101"]) / 2)
     injected = measure.duty_mismatch(t, data[SOURCE.lower()], vdd / 2, windows["1010"][0])
     return out, injected
 

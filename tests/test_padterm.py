@@ -130,11 +130,11 @@ def test_pad_lines_need_both_patterns_at_the_same_codes(pad):
 # WHOLE RECORD
 
 def _record(skew=2e-12, fall=0.0, late=0):
-    """Every probe as the deck writes it, with the data switched to 0101 from bit 40 on
-    (late moves the switch later at every node)."""
+    """Every probe as the deck writes it, with the data switched to 0101 between the two
+    windows (late moves the switch later at every node by that many bits)."""
     plan = padterm.Plan()
     count = int(plan.stop / UI) + 2
-    switch = 40 + late
+    switch = int((plan.windows["1010"][1] + plan.windows["0101"][0]) / 2 / UI) + late
     start = -UI / 2
     t, main = alternating(1, count, skew, 0.0, fall, switch, start, step=0.5e-12)
     _, post = alternating(0, count, skew, 0.0, fall, switch + 1, start, step=0.5e-12)
@@ -176,6 +176,22 @@ def test_record_keeps_the_pulse_width_apart():
 
 def test_record_without_the_switch_fails():
     data, plan = _record(late=200)
+    with pytest.raises(MeasureError):
+        padterm.analyse(data, plan, VDD)
+
+
+@pytest.mark.parametrize("skew", [64e-12, -64e-12])
+def test_record_with_a_skew_beyond_a_quarter_period_still_finds_the_switch(skew):
+    # the rising edges move by a UI plus half the skew, 94 ps here
+    data, plan = _record(skew=skew)
+    figures, _ = padterm.analyse(data, plan, VDD)
+    for node in ["dmain", "dpost", "pad"]:
+        assert figures[node]["1010"] == pytest.approx(skew, abs=0.1e-12), node
+
+
+@pytest.mark.parametrize("skew", [64e-12, -64e-12])
+def test_record_with_a_large_skew_without_the_switch_fails(skew):
+    data, plan = _record(skew=skew, late=200)
     with pytest.raises(MeasureError):
         padterm.analyse(data, plan, VDD)
 
