@@ -99,10 +99,18 @@ $(CHANNEL): durbridge/channel.py $(VENV)/done
 
 LANE_RUN := $(BUILD)/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0/lane
 
-plots: doc/img/channel_loss.png doc/img/eye_tt.png
+plots: doc/img/channel_loss.png doc/img/eye_tt.png doc/img/bathtub.png
 
 doc/img/eye_tt.png: $(LANE_RUN)/eye.npz durbridge/plots.py
 	$(PYTHON) -m durbridge.plots --eye $(LANE_RUN) --out $@
+
+# Every signoff sim empties its folder, so both slow corners must come from one run:
+# signoff sim signoff/durbridge.toml model --corner ss_hot,ss_cold
+
+MODEL_RUNS := $(BUILD)/signoff/durbridge.sim.model/spec/model
+
+doc/img/bathtub.png: $(MODEL_RUNS)/ss_hot/command.log $(MODEL_RUNS)/ss_cold/command.log durbridge/plots.py durbridge/longrun.py
+	$(PYTHON) -m durbridge.plots --bathtub $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ss_cold --out $@
 
 doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
 	$(PYTHON) -m durbridge.channel --plot $@

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from durbridge import bringup, codes, duty, lane, measure, model, padterm, pulses, spice
+from durbridge import bringup, codes, duty, lane, longrun, measure, model, padterm, pulses, spice
 import duty_detect
 from durbridge.prbs import prbs7
 
@@ -53,6 +53,7 @@ def model_figures(measured, choice, budget=model.Budget()):
         "pulse_cpu_s": measured.cpu_seconds,
         "pulse_runs_shared": measured.shared_runs,
     }
+    figures.update(longrun.run(measured.pulses, choice.code, budget).figures())
     for row in choice.rows:
         figures[f"eye_1e12_mv_p{row.code}"] = row.height * 1e3
         figures[f"timing_margin_ui_p{row.code}"] = row.width

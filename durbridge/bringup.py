@@ -109,11 +109,13 @@ def compare(trained, result):
     eye = model.sequence_eye(trained.measured.pulses, trained.post_code, bits, before)
     lane_height = result.figures["eye_height_mv"]
     model_height = eye.best.height * 1e3
-    if lane_height <= 0:
-        raise BringupError(f"the transistor eye is closed ({lane_height:.1f} mV)")
     predicted = abs(float(trained.table.pad_ps(trained.dcc_code)))
-    return {
+    figures = {
         "model_eye_height_mv": model_height,
-        "eye_agreement_pct": abs(model_height - lane_height) / lane_height * 100,
         "pad_term_error_ps": abs(predicted - result.figures["ui_mismatch_ps"]),
     }
+    # A closed transistor eye has no agreement to give, so its row reads no value and fails,
+    # while the lane's own figures still print.
+    if lane_height > 0:
+        figures["eye_agreement_pct"] = abs(model_height - lane_height) / lane_height * 100
+    return figures

@@ -72,9 +72,10 @@ def test_compare_with_the_lane():
     assert below["eye_agreement_pct"] == pytest.approx(0.0)
 
 
-def test_compare_with_a_closed_lane_eye_fails():
+def test_compare_with_a_closed_lane_eye_gives_no_agreement():
     time, main = knotted({0: 0.2, 1: 0.06})
     pulses = model.Pulses(time, main, np.zeros_like(main))
     table = bringup.duty_table("tt", pad_result(), SENSE)
-    with pytest.raises(bringup.BringupError, match="closed"):
-        bringup.compare(trained_for(pulses, table, 100), lane_result([1, 0, 1, 1, 0, 0], 2, -3.0, 0.1))
+    figures = bringup.compare(trained_for(pulses, table, 100), lane_result([1, 0, 1, 1, 0, 0], 2, -3.0, 0.1))
+    assert "eye_agreement_pct" not in figures
+    assert figures["pad_term_error_ps"] == pytest.approx(0.1)
