@@ -560,6 +560,24 @@ Taps that don't superpose
   up to 9 mV at cursor 2, so that figure is not a firm pass. The pulse runs
   grow from 30 to 47 ns of transient.
 
+Long runs and the bathtub
+  The model also runs 2^20 bits of PRBS31 from the same pulses, with the
+  budget's random jitter (0.5 ps rms) and noise (1 mV rms) drawn per bit from
+  a fixed seed, and fits each side of the bathtub as a dual-Dirac line on the
+  Q scale (points with at least 10 errors and a ratio of 1e-3 or less). At
+  tt, ss_hot and ss_cold its timing margin at 1e-12 agrees with peak
+  distortion within 0.017 UI (0.313, 0.341 and 0.276 UI against 0.309,
+  0.324 and 0.275), while at ff_cold and ff_hot it reads 0.023 and 0.037 UI
+  less (0.290 and 0.289 UI), since a straight line on the Q scale treats the
+  bounded ISI that shapes the tails between 1e-3 and 1e-5 as Gaussian. Its
+  eye height at 1e-12 reads 5 to 22 mV below peak distortion for the same
+  reason (tails of 2.1 to 3.2 ps rms against 0.5 ps of random jitter) and is
+  printed, not judged. Seeds 1, 2, 3 and 31 moved the tt margin within
+  0.313 to 0.323 UI. Weighting the fit by the square root of each point's
+  error count was needed: with equal weights the deepest points, near 10
+  errors, moved an edge by 1.2 ps at 2^17 bits. The long run costs 8 to 9 CPU
+  s a corner (``model`` runs of the code of ac21143, schematic pulses).
+
 Pad term
 --------
 
@@ -1030,3 +1048,42 @@ The enable lane as CI's longest run
   signoff ran the seven lanes side by side from the start, so every other
   bench waited for the eighth core until the lanes ended; ``settle`` started
   21 minutes in and set the end.
+
+Doubled wire loads
+------------------
+
+Pad term at large codes
+  With every wire load doubled the ss_hot lane stopped in its pad term: at
+  DCC code 192 the pattern at the pads moved by 94.7 ps at the switch from
+  1010 to 0101, where the check allowed one UI within a quarter period. The
+  adjuster's step grows with the wire loads, and at code 192 the even UI at
+  the pads was 64 ps longer than the odd one, so the rising edges moved by a
+  UI plus half of that. The check now expects that shift, with the skew of
+  the rising edges taken from the midpoint of the two patterns' mismatch; a
+  record with 64 ps of skew passes and the same record without the switch
+  still fails. The pad term also reads four periods a pattern (one ``clk2``
+  cycle, so every serializer path once) in place of eight, for a quarter less
+  CPU; at wire loads x1 the zero moved by 0.4 code at ss_hot and 0.6 code at
+  ff_cold.
+
+Eye closed at ss_hot (open)
+  Past the pad term, the ss_hot lane with doubled loads trained DCC code 89
+  and then read 3.53 ps of UI mismatch, 4 errors in 127 bits and an eye of
+  -29.5 mV. Every error and most of the lost margin sit in the even bits
+  (worst margin by bit position mod 8: 3.0, 13.9, -10.5, 42.4, -25.0, 12.3,
+  -4.8 and 23.1 mV). At ss_cold the same loads give 0 errors, a 77.8 mV eye
+  and 0.71 ps, and at tt, ff_cold and ff_hot 0 errors, 93.0, 98.6 and
+  115.2 mV and 0.32, 0.82 and 1.00 ps (``make margins`` runs of 31be36d,
+  schematic, 127 bits). The pad term, which runs 1010 and 0101, put the zero
+  about 6 codes from where the PRBS7 lane needs it, against 0.3 ps or less at
+  the estimated loads, so the doubled loads make the serializer's and the
+  predrivers' timing depend on the pattern at ss_hot. The rows
+  ``ui_mismatch_wire2x`` and ``prbs7_errors_wire2x`` stand in
+  ``signoff/pending``; no design attempt has been made yet.
+
+Figures that do not move
+  The de-emphasis range and step and the common-mode error read the same at
+  both wire loads (8.47 to 8.87 dB, 0.65 to 0.68 dB and 15.8 to 23.3 mV),
+  since they come from settled levels and operating points. The return loss
+  moves by up to 0.07 dB, to -8.01 dB at ff_cold (P = 15, 8 GHz), and the
+  peak swing by 1.4 mV, to 387.4 mVppd at ss_cold.
