@@ -170,8 +170,10 @@ margins: all $(VENV)/done
 
 # CHECKS
 
+# One BLAS thread, as signoff gives the benches: the long-run tests took twice the CPU
+# with a thread a core.
 test: all $(VENV)/done
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 lane: all $(VENV)/done
 	signoff sim $(CONFIG) lane --corner tt --at wfac=1.0
