@@ -1077,7 +1077,11 @@ Eye closed at ss_hot (open)
   schematic, 127 bits). The pad term, which runs 1010 and 0101, put the zero
   about 6 codes from where the PRBS7 lane needs it, against 0.3 ps or less at
   the estimated loads, so the doubled loads make the serializer's and the
-  predrivers' timing depend on the pattern at ss_hot. The rows
+  predrivers' timing depend on the pattern at ss_hot. At the pads the lone
+  bits of one parity shrink to as little as 43.5 ps and 96 mV (57.9 ps and
+  218 mV on average), where the other parity keeps 54.5 ps and 232 mV and
+  the estimated loads give 60.0 ps and 232 mV or more for both, so a
+  retiming stage passes some bits late. The rows
   ``ui_mismatch_wire2x`` and ``prbs7_errors_wire2x`` stand in
   ``signoff/pending``; no design attempt has been made yet.
 
