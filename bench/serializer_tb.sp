@@ -1,4 +1,4 @@
-serializer bench: bit order, stage windows and launch window at 16 Gb/s
+serializer bench: bit order, stage margins and predriver skew at 16 Gb/s
 
 .include $ROOT/spice/clockpath.sp
 .include $ROOT/spice/serializer.sp
@@ -6,19 +6,27 @@ serializer bench: bit order, stage windows and launch window at 16 Gb/s
 * The bench clocks rise through mid-rail together at t0 and every 125 ps after it. Each word
 * leaves the logic a delay launch after the clk2p edge, and the nominal 75 ps stands for
 * clk2out, a flip-flop and the kit buffer at tt.
+* The 4 and 8 GHz clocks start one 4 GHz period late (idle), so that most shifts keep a positive
+* delay. A larger shift earlier gives a negative delay, which only moves the periodic clock.
 .param lead=94p
 .param t0=100p
 .param launch=75p
+.param idle=250p
+.param shift4=0
+.param shift8=0
 
 * SUPPLIES
-Vclock vdd_clock 0 {vdd}
-Vserial vdd_serial 0 {vdd}
+* The supplies ramp up over the first 50 ps, because the operating point with the predrivers
+* and their bridge units failed at ss_cold. The clocks settle every latch before word 1.
+Vclock vdd_clock 0 pwl(0 0 50p {vdd})
+Vserial vdd_serial 0 pwl(0 0 50p {vdd})
+Vpre vdd_pre 0 pwl(0 0 50p {vdd})
 
 * BENCH CLOCKS, 6 PS OF UI MISMATCH ON 8 GHZ
-Vclk8p src8p 0 pulse(0 {vdd} {lead} 12p 12p 53.5p 125p)
-Vclk8n src8n 0 pulse({vdd} 0 {lead} 12p 12p 53.5p 125p)
-Vclk4p src4p 0 pulse(0 {vdd} {lead} 12p 12p 113p 250p)
-Vclk4n src4n 0 pulse({vdd} 0 {lead} 12p 12p 113p 250p)
+Vclk8p src8p 0 pulse(0 {vdd} {lead+idle+shift8} 12p 12p 53.5p 125p)
+Vclk8n src8n 0 pulse({vdd} 0 {lead+idle+shift8} 12p 12p 53.5p 125p)
+Vclk4p src4p 0 pulse(0 {vdd} {lead+idle+shift4} 12p 12p 113p 250p)
+Vclk4n src4n 0 pulse({vdd} 0 {lead+idle+shift4} 12p 12p 113p 250p)
 Vclk2p src2p 0 pulse(0 {vdd} {lead} 12p 12p 238p 500p)
 Vclk2n src2n 0 pulse({vdd} 0 {lead} 12p 12p 238p 500p)
 Rclk8p src8p clk8p 50
@@ -77,9 +85,18 @@ Xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dc
 + ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd_clock 0 clockpath
 Xserial d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd_serial 0 serializer
 
-* LOADS: PREDRIVER INPUTS AND THE LOGIC CLOCK PIN
-Cmain dmain 0 3f
-Cpost dpost 0 3f
+* PREDRIVERS AND THEIR BRIDGE UNITS
+* The four main and four post predrivers of driver_core, merged with m, load the serializer.
+* Their switches sit between full-rail bias and the receiver, without the channel or the CM
+* loop, because only the gate edges are read here.
+Xpremain dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd_pre 0 predriver m=4
+Xprepost dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd_pre 0 predriver m=4
+Xunitmain mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn 0 vdd_pre vdd_pre 0 bridge_unit m=32
+Xunitpost postn_pgate postp_pgate postn_ngate postp_ngate txp txn 0 vdd_pre vdd_pre 0 bridge_unit m=15
+.include $ROOT/bench/parts/receiver.sp
+Xreceiver txp txn rxload
+
+* LOADS: THE LOGIC CLOCK PIN
 Cclk2out clk2out 0 5f
 
 * WIRE LOADS
@@ -100,6 +117,14 @@ Cw14 d4 0 {0.15f*cfac*wfac}
 Cw15 d5 0 {0.15f*cfac*wfac}
 Cw16 d6 0 {0.15f*cfac*wfac}
 Cw17 d7 0 {0.15f*cfac*wfac}
+Cw18 mainp_pgate 0 {0.15f*cfac*wfac}
+Cw19 mainn_pgate 0 {0.15f*cfac*wfac}
+Cw20 mainp_ngate 0 {0.15f*cfac*wfac}
+Cw21 mainn_ngate 0 {0.15f*cfac*wfac}
+Cw22 postp_pgate 0 {0.15f*cfac*wfac}
+Cw23 postn_pgate 0 {0.15f*cfac*wfac}
+Cw24 postp_ngate 0 {0.15f*cfac*wfac}
+Cw25 postn_ngate 0 {0.15f*cfac*wfac}
 
 .control
 set num_threads=1
@@ -108,105 +133,308 @@ set num_threads=1
 compose expect values 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1
 let nbits = length(expect)
 let nominal = 75p
-let latest = nominal
-let late_fail = nominal + 400p
-let earliest = nominal
-let early_fail = nominal - 400p
+let range = 200p
+let failures = 0
+let finished = 0
 
-* Run 0 is the nominal launch. Runs 1 to 6 halve the gap to the latest launch that still
-* passes, and runs 7 to 12 the gap to the earliest.
+* BISECTION BRACKETS
+* Runs 1 to 4 bisect the setup side of every stage at once: a later launch for the first stage,
+* an earlier 4 GHz clock, and an earlier 8 GHz clock against the 4 GHz one. Runs 5 to 8 bisect
+* the hold side the other way. Each stage is judged on its own outputs against its own inputs
+* in the same run, so a stage that fails upstream does not count against the next one.
+let launch_pass = nominal
+let launch_fail = nominal + 300p
+let early_pass = nominal
+let early_fail = nominal - 400p
+let s4_setup_pass = 0
+let s4_setup_fail = -200p
+let s4_hold_pass = 0
+let s4_hold_fail = 200p
+let s8_setup_pass = 0
+let s8_setup_fail = -125p
+let s8_hold_pass = 0
+let s8_hold_fail = 125p
+let post_setup_pass = 0
+let post_setup_fail = -125p
+let post_hold_pass = 0
+let post_hold_fail = 125p
+let first2 = -1
+let first4 = -1
+let first8 = -1
+
 let run = 0
-while run < 13
+while run < 9
   if run = 0
-    let trial = nominal
-  else
-    if run < 7
-      let trial = (latest + late_fail)/2
+    let trial_launch = nominal
+    let trial4 = 0
+    let trial8 = 0
+  end
+  if run > 0
+    if run < 5
+      let trial_launch = (launch_pass + launch_fail)/2
+      let trial4 = (s4_setup_pass + s4_setup_fail)/2
+      let trial8 = (s8_setup_pass + s8_setup_fail)/2
     else
-      let trial = (earliest + early_fail)/2
+      let trial_launch = (early_pass + early_fail)/2
+      let trial4 = (s4_hold_pass + s4_hold_fail)/2
+      let trial8 = (s8_hold_pass + s8_hold_fail)/2
     end
   end
-  alterparam launch = $&trial
+  let clock8 = trial4 + trial8
+  alterparam launch = $&trial_launch
+  alterparam shift4 = $&trial4
+  alterparam shift8 = $&clock8
   reset
-  tran 1p 3.15n 0 1p
-  let half = v(vdd_serial)[0]/2
+  if run = 0
+    let stop = 3.15n
+  else
+    let stop = 2.4n
+  end
+  let finished = 0
+  tran 1p $&stop 0 1p
+  let finished = time[length(time)-1]
+  if finished < stop - 1p
+    let failures = failures + 1
+  end
+  let rail = v(vdd_serial)[length(time)-1]
+  let half = rail/2
 
-  * BIT CHECK
-  * The 8 GHz muxes take d0 and d1 of word 1 at the eighth rising edge of ck8 and show
-  * them about 22 ps later, so the UI centres are 53 ps after that edge.
-  meas tran anchor when v(ck8)=$&half rise=8
-  let errors = 0
-  let k = 0
-  while k < nbits
-    let centre = anchor + 53p + k*62.5p
-    meas tran main_level find v(dmain) at=$&centre
-    let centre = centre + 62.5p
-    meas tran post_level find v(dpost) at=$&centre
-    let errors = errors + abs((main_level gt half) - expect[k]) + abs((post_level gt half) - expect[k])
-    let k = k + 1
+  * NOMINAL SAMPLING EDGES
+  * The first rising edge of each stage clock after these times takes word 1. Later edges
+  * follow at exactly the bench period, so only the first is measured.
+  * Vectors made after a run belong to its plot, so the edges are copied into ones made before.
+  if run = 0
+    let edge2 = -1
+    let edge4 = -1
+    let edge8 = -1
+    meas tran edge2 when v(ck2b)=$&half rise=1 td=700p
+    meas tran edge4 when v(ck4b)=$&half rise=1 td=880p
+    meas tran edge8 when v(ck8)=$&half rise=1 td=990p
+    if edge2 < 0 or edge4 < 0 or edge8 < 0
+      let failures = failures + 1
+    end
+    let first2 = edge2
+    let first4 = edge4
+    let first8 = edge8
   end
 
+  * STAGE CHECKS
+  * Check 0 to 3 are the first-stage muxes, 4 and 5 the 4 GHz muxes, 6 the main mux and 7 the
+  * post mux with the latch pair ahead of it. Every output bit is read a quarter period plus
+  * 25 ps after the edge that starts it, and must equal its input at the nominal sampling
+  * time moved by the upstream shift. The post mux's a input is the previous odd bit.
+  let errors_stage = vector(8)*0
+  let check = 0
+  while check < 8
+    if check < 4
+      set clock = ck2b
+      let period = 500p
+      let first = first2
+      let count = 3
+      let own = 0
+      let upstream = trial_launch - nominal
+    end
+    if check = 0
+      set out = xserial.even04
+      set ina = d0
+      set inb = d4
+    end
+    if check = 1
+      set out = xserial.even26
+      set ina = d2
+      set inb = d6
+    end
+    if check = 2
+      set out = xserial.odd15
+      set ina = d1
+      set inb = d5
+    end
+    if check = 3
+      set out = xserial.odd37
+      set ina = d3
+      set inb = d7
+    end
+    if check > 3 and check < 6
+      set clock = ck4b
+      let period = 250p
+      let first = first4
+      let count = 4
+      let own = trial4
+      let upstream = 0
+    end
+    if check = 4
+      set out = xserial.even
+      set ina = xserial.even04
+      set inb = xserial.even26
+    end
+    if check = 5
+      set out = xserial.odd
+      set ina = xserial.odd15
+      set inb = xserial.odd37
+    end
+    if check > 5
+      set clock = ck8
+      let period = 125p
+      let first = first8
+      let count = 7
+      let own = clock8
+      let upstream = trial4
+      set inb = xserial.odd
+    end
+    if check = 6
+      set out = dmain
+      set ina = xserial.even
+      let back = 0
+    end
+    if check = 7
+      set out = dpost
+      set ina = xserial.odd
+      set inb = xserial.even
+      let back = period
+    end
+    if check < 6
+      let back = 0
+    end
+
+    let start = first + own - period/2
+    let edge = -1
+    meas tran edge when v($clock)=$&half rise=1 td=$&start
+    if edge < 0
+      let failures = failures + 1
+    end
+    let k = 0
+    while k < count
+      let sample = first + k*period + upstream
+      let at_a = sample - back
+      meas tran want_a find v($ina) at=$&at_a
+      meas tran want_b find v($inb) at=$&sample
+      let read_a = edge + k*period + period/4 + 25p
+      let read_b = read_a + period/2
+      meas tran got_a find v($out) at=$&read_a
+      meas tran got_b find v($out) at=$&read_b
+      if read_b > stop - 5p or at_a < 0
+        let failures = failures + 1
+      end
+      let miss = abs((got_a gt half) - (want_a gt half)) + abs((got_b gt half) - (want_b gt half))
+      let errors_stage[check] = errors_stage[check] + miss
+      let k = k + 1
+    end
+    let check = check + 1
+  end
+  let errors2 = errors_stage[0] + errors_stage[1] + errors_stage[2] + errors_stage[3]
+  let errors4 = errors_stage[4] + errors_stage[5]
+  let errors8 = errors_stage[6]
+  let errors_post = errors_stage[7]
+
   if run = 0
+    * BIT CHECK
+    * The 8 GHz muxes show d0 and d1 of word 1 about 22 ps after the edge that takes them,
+    * so the UI centres are 53 ps after that edge.
+    let errors = 0
+    let k = 0
+    while k < nbits
+      let centre = first8 + 53p + k*62.5p
+      meas tran main_level find v(dmain) at=$&centre
+      let centre = centre + 62.5p
+      meas tran post_level find v(dpost) at=$&centre
+      let errors = errors + abs((main_level gt half) - expect[k]) + abs((post_level gt half) - expect[k])
+      let k = k + 1
+    end
     echo "ser_bits_checked = $&nbits"
     echo "ser_errors = $&errors"
+    let stage_errors = errors2 + errors4 + errors8 + errors_post
+    echo "ser_stage_errors_nominal = $&stage_errors"
+    let errors_main = errors_stage[6]
+    if errors_post > 0
+      let post_setup_fail = 0
+      let post_hold_fail = 0
+    end
+    echo "ser_nominal_errors_2g = $&errors2"
+    echo "ser_nominal_errors_4g = $&errors4"
+    echo "ser_nominal_errors_main = $&errors_main"
+    echo "ser_nominal_errors_post = $&errors_post"
 
-    * STAGE WINDOWS
-    * Each edge takes a bit whose neighbours both differ from it in this pattern.
-    meas tran edge when v(ck4b)=$&half rise=4
-    let start = edge - 245p
-    meas tran before when v(xserial.even04)=$&half cross=1 td=$&start
-    meas tran after when v(xserial.even04)=$&half cross=1 td=$&edge
-    let s4_setup = 1e12*(edge - before)
-    let s4_hold = 1e12*(after - edge)
-    meas tran edge when v(ck4b)=$&half rise=6
-    let start = edge - 245p
-    meas tran before when v(xserial.odd15)=$&half cross=1 td=$&start
-    meas tran after when v(xserial.odd15)=$&half cross=1 td=$&edge
-    let s4_setup = min(s4_setup, 1e12*(edge - before))
-    let s4_hold = min(s4_hold, 1e12*(after - edge))
-    echo "ser_4g_setup = $&s4_setup"
-    echo "ser_4g_hold = $&s4_hold"
-
-    meas tran edge when v(ck8)=$&half rise=13
-    let start = edge - 120p
-    meas tran before when v(xserial.even)=$&half cross=1 td=$&start
-    meas tran after when v(xserial.even)=$&half cross=1 td=$&edge
-    let s8_setup = 1e12*(edge - before)
-    let s8_hold = 1e12*(after - edge)
-    meas tran edge when v(ck8)=$&half rise=17
-    let start = edge - 120p
-    meas tran before when v(xserial.odd)=$&half cross=1 td=$&start
-    meas tran after when v(xserial.odd)=$&half cross=1 td=$&edge
-    let s8_setup = min(s8_setup, 1e12*(edge - before))
-    let s8_hold = min(s8_hold, 1e12*(after - edge))
-    echo "ser_8g_setup = $&s8_setup"
-    echo "ser_8g_hold = $&s8_hold"
-
-    * The post mux takes the latch pair output at the edge after the one that loaded it.
-    meas tran edge when v(ck8)=$&half rise=18
-    let start = edge - 120p
-    meas tran before when v(xserial.odd_late)=$&half cross=1 td=$&start
-    meas tran after when v(xserial.odd_late)=$&half cross=1 td=$&edge
-    let pair_setup = 1e12*(edge - before)
-    let pair_hold = 1e12*(after - edge)
-    echo "ser_pair_setup = $&pair_setup"
-    echo "ser_pair_hold = $&pair_hold"
+    * PAIR TO POST WINDOW
+    * The post mux takes the latch pair output at the edge after the one that loaded it, on the
+    * same clock, so this path is a window rather than a bisected margin. The pair output moves
+    * only just after a rising edge of ck8, so its delay from that edge is the hold side.
+    let start = first8 + 2*125p
+    let change = -1
+    meas tran change when v(xserial.odd_late)=$&half cross=1 td=$&start
+    if change < 0
+      let failures = failures + 1
+    end
+    let pair_delay = change - first8 - 125p*floor((change - first8)/125p)
+    let pair_hold = 1e12*pair_delay
+    let pair_setup = 125 - pair_hold
+    echo "ser_pair_window_setup = $&pair_setup"
+    echo "ser_pair_window_hold = $&pair_hold"
 
     * LATENCY AND SKEW
-    * Word 1 is taken at the second rising edge of ck2b, and its d0 starts on dmain with a rising edge.
-    meas tran edge when v(ck2b)=$&half rise=2
-    let start = edge + 150p
+    * Word 1 is taken at first2, and its d0 starts on dmain with a rising edge.
+    let start = first2 + 150p
+    let main_start = -1
+    let post_start = -1
     meas tran main_start when v(dmain)=$&half rise=1 td=$&start
-    let latency = 1e12*(main_start - edge)
+    let latency = 1e12*(main_start - first2)
     echo "ser_latency = $&latency"
     let start = main_start + 31p
     meas tran post_start when v(dpost)=$&half rise=1 td=$&start
     let skew = 1e12*(post_start - main_start) - 62.5
     echo "ser_post_skew = $&skew"
 
+    * PREDRIVER SKEW
+    * PMOS-gate to NMOS-gate skew of each predriver on the rising and falling edge of its own
+    * input, and main to post at the PMOS gates less one UI.
+    let main_end = -1
+    let post_end = -1
+    meas tran main_end when v(dmain)=$&half fall=1 td=$&main_start
+    meas tran post_end when v(dpost)=$&half fall=1 td=$&post_start
+    let start = main_start - 10p
+    let mp_rise = -1
+    let mn_rise = -1
+    let pp_rise = -1
+    let pn_rise = -1
+    let mp_fall = -1
+    let mn_fall = -1
+    let pp_fall = -1
+    let pn_fall = -1
+    meas tran mp_rise when v(mainp_pgate)=$&half rise=1 td=$&start
+    meas tran mn_rise when v(mainp_ngate)=$&half rise=1 td=$&start
+    let start = post_start - 10p
+    meas tran pp_rise when v(postp_pgate)=$&half rise=1 td=$&start
+    meas tran pn_rise when v(postp_ngate)=$&half rise=1 td=$&start
+    let start = main_end - 10p
+    meas tran mp_fall when v(mainp_pgate)=$&half fall=1 td=$&start
+    meas tran mn_fall when v(mainp_ngate)=$&half fall=1 td=$&start
+    let start = post_end - 10p
+    meas tran pp_fall when v(postp_pgate)=$&half fall=1 td=$&start
+    meas tran pn_fall when v(postp_ngate)=$&half fall=1 td=$&start
+    if main_start < 0 or post_start < 0 or main_end < 0 or post_end < 0
+      let failures = failures + 1
+    end
+    if mp_rise < 0 or mn_rise < 0 or pp_rise < 0 or pn_rise < 0
+      let failures = failures + 1
+    end
+    if mp_fall < 0 or mn_fall < 0 or pp_fall < 0 or pn_fall < 0
+      let failures = failures + 1
+    end
+    let main_delay = 1e12*(mp_rise - main_start)
+    let main_pn_rise = 1e12*(mn_rise - mp_rise)
+    let main_pn_fall = 1e12*(mn_fall - mp_fall)
+    let post_pn_rise = 1e12*(pn_rise - pp_rise)
+    let post_pn_fall = 1e12*(pn_fall - pp_fall)
+    let pre_post_skew = 1e12*(pp_rise - mp_rise) - 62.5
+    echo "pre_main_delay = $&main_delay"
+    echo "pre_main_pn_rise = $&main_pn_rise"
+    echo "pre_main_pn_fall = $&main_pn_fall"
+    echo "pre_post_pn_rise = $&post_pn_rise"
+    echo "pre_post_pn_fall = $&post_pn_fall"
+    echo "pre_post_skew = $&pre_post_skew"
+
     * OUTPUT EDGES, 20 TO 80 %
-    let low = 0.2*v(vdd_serial)[0]
-    let high = 0.8*v(vdd_serial)[0]
+    let low = 0.2*rail
+    let high = 0.8*rail
     meas tran main_rise trig v(dmain) val=$&low rise=1 td=1n targ v(dmain) val=$&high rise=1 td=1n
     meas tran main_fall trig v(dmain) val=$&high fall=1 td=1n targ v(dmain) val=$&low fall=1 td=1n
     meas tran post_rise trig v(dpost) val=$&low rise=1 td=1n targ v(dpost) val=$&high rise=1 td=1n
@@ -217,37 +445,121 @@ while run < 13
     * POWER OVER FOUR WORDS
     meas tran serial_current avg i(Vserial) from=1n to=3n
     meas tran clock_current avg i(Vclock) from=1n to=3n
-    let serial_power = -1e6*serial_current*v(vdd_serial)[0]
-    let clock_power = -1e6*clock_current*v(vdd_clock)[0]
+    let serial_power = -1e6*serial_current*rail
+    let clock_power = -1e6*clock_current*rail
     echo "ser_power_uw = $&serial_power"
     echo "clock_power_uw = $&clock_power"
-  else
-    if run < 7
-      if errors = 0
-        let latest = trial
+  end
+
+  * BRACKET UPDATE
+  if run > 0
+    if run < 5
+      if errors2 = 0
+        let launch_pass = trial_launch
       else
-        let late_fail = trial
+        let launch_fail = trial_launch
+      end
+      if errors4 = 0
+        let s4_setup_pass = trial4
+      else
+        let s4_setup_fail = trial4
+      end
+      if errors8 = 0
+        let s8_setup_pass = trial8
+      else
+        let s8_setup_fail = trial8
+      end
+      if errors_post = 0 and trial8 < post_setup_pass and trial8 > post_setup_fail
+        let post_setup_pass = trial8
+      end
+      if errors_post > 0 and trial8 > post_setup_fail
+        let post_setup_fail = trial8
       end
     else
-      if errors = 0
-        let earliest = trial
+      if errors2 = 0
+        let early_pass = trial_launch
       else
-        let early_fail = trial
+        let early_fail = trial_launch
+      end
+      if errors4 = 0
+        let s4_hold_pass = trial4
+      else
+        let s4_hold_fail = trial4
+      end
+      if errors8 = 0
+        let s8_hold_pass = trial8
+      else
+        let s8_hold_fail = trial8
+      end
+      if errors_post = 0 and trial8 > post_hold_pass and trial8 < post_hold_fail
+        let post_hold_pass = trial8
+      end
+      if errors_post > 0 and trial8 < post_hold_fail
+        let post_hold_fail = trial8
       end
     end
   end
   let run = run + 1
 end
 
-* LAUNCH WINDOW OF THE FIRST STAGE
-* Margins of the d launch against the falling edge of clk2, from the 75 ps nominal.
-let setup = 1e12*(latest - nominal)
-let hold = 1e12*(nominal - earliest)
-let first = 1e12*earliest
-let last = 1e12*latest
-echo "ser_launch_earliest = $&first"
-echo "ser_launch_latest = $&last"
+* FIRST STAGE
+* The launch window is bisected from the 75 ps nominal. The margins are what is left of it
+* beyond the logic's +-200 ps, against the 500 ps word. Each margin is the last passing trial,
+* and the bound is the first failing one.
+let earliest = 1e12*early_pass
+let latest = 1e12*launch_pass
+let setup = 1e12*(launch_pass - nominal - range)
+let hold = 1e12*(nominal - range - early_pass)
+let fraction = min(setup, hold)/500
+echo "ser_launch_earliest = $&earliest"
+echo "ser_launch_latest = $&latest"
 echo "ser_2g_setup = $&setup"
 echo "ser_2g_hold = $&hold"
+let setup = 1e12*(launch_fail - nominal - range)
+let hold = 1e12*(nominal - range - early_fail)
+echo "ser_2g_setup_bound = $&setup"
+echo "ser_2g_hold_bound = $&hold"
+echo "ser_2g_fraction = $&fraction"
+
+* 4 GHZ MUXES
+* The margin is how far the 4 GHz clock can move before a mux takes the wrong 250 ps bit.
+let setup = -1e12*s4_setup_pass
+let hold = 1e12*s4_hold_pass
+let fraction = min(setup, hold)/250
+echo "ser_4g_setup = $&setup"
+echo "ser_4g_hold = $&hold"
+let setup = -1e12*s4_setup_fail
+let hold = 1e12*s4_hold_fail
+echo "ser_4g_setup_bound = $&setup"
+echo "ser_4g_hold_bound = $&hold"
+echo "ser_4g_fraction = $&fraction"
+
+* 8 GHZ MAIN MUX
+* The 8 GHz clock moves against the 4 GHz one, and the bisection follows the main mux.
+let setup = -1e12*s8_setup_pass
+let hold = 1e12*s8_hold_pass
+let fraction = min(setup, hold)/125
+echo "ser_8g_setup = $&setup"
+echo "ser_8g_hold = $&hold"
+echo "ser_8g_fraction = $&fraction"
+let setup = -1e12*s8_setup_fail
+let hold = 1e12*s8_hold_fail
+echo "ser_8g_setup_bound = $&setup"
+echo "ser_8g_hold_bound = $&hold"
+
+* POST MUX WITH THE LATCH PAIR
+* The post path sees the same shifts as the main mux, so its margins are the largest shift that
+* passed and the smallest that failed among those trials. Both are 0 when the nominal run fails.
+let setup = -1e12*post_setup_pass
+let hold = 1e12*post_hold_pass
+let fraction = min(setup, hold)/125
+echo "ser_post_setup = $&setup"
+echo "ser_post_hold = $&hold"
+echo "ser_post_fraction = $&fraction"
+let setup = -1e12*post_setup_fail
+let hold = 1e12*post_hold_fail
+echo "ser_post_setup_bound = $&setup"
+echo "ser_post_hold_bound = $&hold"
+echo "ser_measure_failures = $&failures"
 .endc
 .end
