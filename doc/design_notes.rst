@@ -1091,3 +1091,35 @@ Figures that do not move
   since they come from settled levels and operating points. The return loss
   moves by up to 0.07 dB, to -8.01 dB at ff_cold (P = 15, 8 GHz), and the
   peak swing by 1.4 mV, to 387.4 mVppd at ss_cold.
+
+Serializer margins
+  The serializer bench now bisects every stage in one set of trials: the
+  logic's launch for the first stage, the bench's 4 GHz clock for the 4 GHz
+  muxes and its 8 GHz clock for the 8 GHz muxes, each stage judged on its own
+  outputs against its own inputs. Each of the ten runs (five corners, wire
+  loads x1 and x2) cost 409 to 485 CPU s, run with ngspice on signoff's
+  header and cells of this checkout. Without a supply ramp the bench's
+  operating point failed at ss_cold and the aborted run printed 0 errors; the
+  supplies now ramp over 50 ps and a run that stops early counts as failed.
+
+  * The latch pair that delays the odd bit for the post mux settles 106 ps
+    after its ck8 edge at ss_hot with doubled loads (79 ps with the estimated
+    loads, 62 ps at tt), which leaves the post mux 19 ps of setup, and 5 of
+    32 bits are wrong at ``dpost``. This is the doubled-load lane's failure
+    at ss_hot. Its slave latch, two inverters and the 2 fF on ``qb`` set that
+    delay; sizing them for about 60 ps at ss_hot with doubled loads while
+    keeping 25 ps of hold at ff_cold is the likely fix, not yet tried.
+  * The 4 GHz muxes take their bit early: 38 to 88 ps of setup against 138 to
+    162 ps of hold, 15 % of the bit at ss_hot with doubled loads, since ck4b
+    is not delayed with the first stage's clock-to-output time.
+  * The first stage takes the logic's data from 225 ps before to 188 to
+    225 ps after clk2p, so at +200 ps the setup side misses by 50 to 88 ps
+    while the hold side keeps 100 ps. A window of 450 ps centred on the
+    launch holds about +-125 ps at 20 % of the 500 ps bit, not +-200 ps.
+  * The 8 GHz main mux keeps 23 to 47 ps of setup and 31 to 78 ps of hold;
+    at ff_cold and ff_hot the setup figure lies between 23 and 31 ps, which
+    the 7.8 ps steps do not resolve against the 25 ps needed.
+  * Main-to-post skew is 0 to 3 ps at ``dpost`` and at the predrivers' PMOS
+    gates (3.0 ps at ss_hot with doubled loads). The predrivers' NMOS gates
+    lead their PMOS gates by 5.1 to 8.4 ps on a rise and trail by 1.0 to
+    2.0 ps on a fall, as designed so that the switches cross with a path on.

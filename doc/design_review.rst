@@ -108,9 +108,11 @@ so and the row stays on ``signoff/pending``.
      - Breaks serializer timing
      - The first stage takes ``d`` on the ``clk2`` edge opposite the logic's
        launch edge.
-     - ``serializer`` sweeps the launch at every corner (a sweep outside CI):
-       the late side reaches +144 ps at ss_hot, short of +200 ps. The flow's
-       output delays are not built yet.
+     - ``serializer`` (outside CI) bisects every stage at every corner at
+       wire loads x1 and x2: the first stage takes data until 188 to 225 ps
+       after ``clk2p``, so its setup side misses the 20 % at +200 ps by 50
+       to 88 ps (row ``serializer_launch_late`` pending). The flow's output
+       delays are not built yet.
    * - E1
      - Writing CTRL enable = 0 could stop ``clk2out`` and ``wclk`` if ``en``
        gated the clock receivers, so enable = 1 could never be written again.
