@@ -24,22 +24,23 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `signoff run` on commit 1826e96 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built and stand in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
+Every figure below comes from one clean-clone CI run of `signoff run` on commit c7628c3 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built, and two rows with every wire load doubled at ss_hot (below); all of them stand in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 bits (`lane`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 96.8 | 86.3 | 80.0 | 99.3 | 115.9 |
+| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 96.8 | 84.9 | 79.6 | 99.3 | 115.3 |
 | Far-end eye width (`lane`, slow corners judged) | ≥ 0.5 UI | 0.83 | 0.83 | 0.83 | 0.83 | 0.81 |
-| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.02 | 0.69 | 0.16 | 0.10 | 0.12 |
-| Trained DCC code (`lane`) | | 90 | 93 | 107 | 88 | 79 |
-| Pad term's prediction against the lane (`lane`) | ≤ 0.5 ps | 0.10 | 0.29 | 0.02 | 0.01 | 0.11 |
-| Pad common-mode drift over the window, fitted line (`lane`) | ≤ 2 mV | 0.13 | 1.20 | 1.70 | 1.53 | 0.71 |
-| Same, over one pattern period (`lane`, printed) | | 0.20 | 1.10 | 0.93 | 0.04 | 0.26 |
+| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.02 | 0.16 | 0.49 | 0.10 | 0.07 |
+| Trained DCC code (`lane`) | | 90 | 92 | 106 | 88 | 78 |
+| Pad term's prediction against the lane (`lane`) | ≤ 0.5 ps | 0.02 | 0.09 | 0.45 | 0.09 | 0.02 |
+| Pad common-mode drift over the window, fitted line (`lane`) | ≤ 2 mV | 0.13 | 1.21 | 1.71 | 1.53 | 0.72 |
+| Same, over one pattern period (`lane`, printed) | | 0.20 | 1.11 | 0.93 | 0.04 | 0.26 |
 | Energy, analog lane with clock buffers (`lane`) | ≤ 0.9 pJ/bit | 0.334 | | | | |
-| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 2.7 | 11.6 | 3.9 | 2.0 | 1.7 |
+| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 2.7 | 13.5 | 4.4 | 2.0 | 2.2 |
 | Model eye at 1e-12, estimate with 0.5 ps rms jitter, 1 mV rms noise, 5 mV offset, 2 ps DCC residual (`model`) | ≥ 0 mV | 33.0 | 30.1 | 24.2 | 33.9 | 41.3 |
 | Model timing margin at 1e-12, estimate (`model`, stretch) | ≥ 0.2 UI | 0.309 | 0.324 | 0.275 | 0.313 | 0.325 |
+| Same from 2^20 PRBS31 bits with seeded jitter and noise, dual-Dirac tails (`model`, printed) | | 0.313 | 0.341 | 0.276 | 0.290 | 0.289 |
 | Peak swing, P = 0 (`swing`, slow corners) | ≥ 300 mVppd | | 464.4 | 388.8 | | |
 | CM error, 20 seeds × 4 codes (`cm`) | ≤ 30 mV | 15.8 | 19.6 | 21.4 | 21.3 | 23.3 |
 | De-emphasis range / largest step (`deemph`) | ≥ 6 / ≤ 1 dB | 8.74 / 0.67 | 8.47 / 0.65 | 8.74 / 0.68 | 8.87 / 0.68 | 8.62 / 0.66 |
@@ -47,11 +48,15 @@ Every figure below comes from one clean-clone CI run of `signoff run` on commit 
 | Comparator offset at the pads (`strongarm`) | ≤ 3 ps a sigma | 1.24 | 1.28 | 1.57 | 1.22 | 1.01 |
 | Power-on settling from a supply ramp (`settle`) | ≤ 30 ns | 21.2 | 28.1 | 26.8 | 20.0 | 18.8 |
 
-With every wire load doubled the ss_cold lane gives 77.8 mV (stretch row), while the ss_hot lane gives no figure, because its pad term sees the 1010 pattern move by 94.7 ps rather than one UI at the switch to 0101. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 27 min 19 s on 8 cores and 185 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
+With every wire load doubled, the same run gives at ss_cold an eye of 77.8 mV, 0 errors and 0.71 ps of UI mismatch, a swing of 387.4 and 464.0 mVppd at the slow corners, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. At ss_hot the doubled-load lane misses: 4 errors in 127 bits, an eye of −29.5 mV and 3.53 ps of UI mismatch, because the latch pair that delays the post tap's bit leaves the post mux 19 ps of setup there (serializer bench, outside CI). Doubled-load lanes at tt, ff_cold and ff_hot, run outside CI, give 0 errors, 93.0, 98.6 and 115.2 mV and 0.32 to 1.00 ps. `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 21 min 47 s on 8 cores and 159 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
 
 The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `make plots`.
 
 ![far-end eye at tt](doc/img/eye_tt.png) ![channel loss](doc/img/channel_loss.png)
+
+The bathtub below is the model's PRBS31 long run at the slow corners (2^20 bits, estimate with 0.5 ps rms jitter and 1 mV rms noise), from `model` runs of the code of ac21143, drawn by `make plots`.
+
+![PRBS31 bathtub at ss_hot and ss_cold](doc/img/bathtub.png)
 
 ## Getting started
 
@@ -62,7 +67,7 @@ make lane    # builds the cells, logic and channel, then trains and runs the who
 make test    # builds everything and runs the tests
 ```
 
-`make lane` runs the `lane` bench at tt: the pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`. Sweeps too long for CI run from `bench/extended.toml`: `make sweeps` (the serializer's launch sweep and the pad term at every corner) and `make crossed` (each block's shortest bench at four crossed corners).
+`make lane` runs the `lane` bench at tt: the pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`. Sweeps too long for CI run from `bench/extended.toml`: `make sweeps` (the serializer's stage margins and the pad term at every corner) and `make crossed` (each block's shortest bench at four crossed corners). `make margins` runs every bench with a corner again with every wire load doubled and writes `doc/margins.rst` from those runs and the last `signoff run` of the checkout.
 
 ## Layout of the sources
 
