@@ -1047,7 +1047,9 @@ The enable lane as CI's longest run
   and every ``model`` run took its five pulse decks from the lanes.
   signoff ran the seven lanes side by side from the start, so every other
   bench waited for the eighth core until the lanes ended; ``settle`` started
-  21 minutes in and set the end.
+  21 minutes in and set the end. The run of c7628c3, with the pad term at four
+  periods a pattern, the doubled-load rows and the model's long run, took
+  21 min 47 s and 159 CPU minutes.
 
 Doubled wire loads
 ------------------
