@@ -1125,3 +1125,13 @@ Serializer margins
     gates (3.0 ps at ss_hot with doubled loads). The predrivers' NMOS gates
     lead their PMOS gates by 5.1 to 8.4 ps on a rise and trail by 1.0 to
     2.0 ps on a fall, as designed so that the switches cross with a path on.
+
+  The committed deck, run through ``signoff sim`` at tt, gives the same
+  stage figures as those runs. A run at ss_hot with doubled loads built
+  from that tt deck's body and signoff's cell netlist, with the corner's
+  models and parameters in its header, read the pair's window as 57.5 ps of
+  setup and 67.5 ps of hold with no errors, against 19 and 106 ps and 5
+  errors in the runs above; the difference is not explained yet, so the
+  pair's figure at ss_hot with doubled loads needs a run through
+  ``signoff sim`` before any resizing. The lane itself fails there either
+  way (4 errors, all in one parity).
