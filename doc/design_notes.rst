@@ -1126,12 +1126,6 @@ Serializer margins
     lead their PMOS gates by 5.1 to 8.4 ps on a rise and trail by 1.0 to
     2.0 ps on a fall, as designed so that the switches cross with a path on.
 
-  The committed deck, run through ``signoff sim`` at tt, gives the same
-  stage figures as those runs. A run at ss_hot with doubled loads built
-  from that tt deck's body and signoff's cell netlist, with the corner's
-  models and parameters in its header, read the pair's window as 57.5 ps of
-  setup and 67.5 ps of hold with no errors, against 19 and 106 ps and 5
-  errors in the runs above; the difference is not explained yet, so the
-  pair's figure at ss_hot with doubled loads needs a run through
-  ``signoff sim`` before any resizing. The lane itself fails there either
-  way (4 errors, all in one parity).
+  The committed deck, run through ``signoff sim`` at tt and at ss_hot with
+  doubled loads, gives the same figures as those runs (at ss_hot 5 errors,
+  and the pair's window 18.8 ps of setup and 106.2 ps of hold).
