@@ -281,7 +281,9 @@ def common_mode(data, start, stop):
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 16:
         raise measure.MeasureError("the common-mode window holds too few points")
-    if stop + DRIFT_SPAN > t[-1] or start < t[0]:
+    if start < t[0]:
+        raise measure.MeasureError("the common-mode window opens before the run")
+    if stop + DRIFT_SPAN > t[-1]:
         raise measure.MeasureError(
             f"the common-mode drift needs {DRIFT_SPAN / UI:.0f} UI after the window, which ends "
             f"{(t[-1] - stop) / UI:.1f} UI before the run")

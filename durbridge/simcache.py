@@ -31,40 +31,38 @@ class Outcome:
     shared: bool      # True when another process, or an earlier call, made the run
 
 
-def _file_digest(path, memo):
-    path = Path(path).resolve()
-    if path in memo:
-        return memo[path]
-    if not path.is_file():
-        raise spice.SimulationError(f"the deck includes {path}, which does not exist")
-    text = path.read_bytes()
+def _lines_digest(lines, base, memo):
+    """Hash of deck lines, with comments and blank lines dropped and each included file
+    replaced by its own hash; relative includes are taken from base."""
     digest = hashlib.sha256()
-    for line in text.decode(errors="replace").splitlines():
+    for line in lines:
+        if line.lstrip().startswith("*") or not line.strip():
+            continue
         match = INCLUDE.match(line)
         if match:
             target = Path(match.group(2).strip("'\""))
-            digest.update(_file_digest(target if target.is_absolute() else path.parent / target, memo).encode())
+            digest.update(b"include " + _file_digest(target if target.is_absolute() else base / target, memo).encode())
         else:
-            digest.update(line.encode() + b"\n")
-    memo[path] = digest.hexdigest()
+            digest.update(line.encode())
+        digest.update(b"\n")
+    return digest.hexdigest()
+
+
+def _file_digest(path, memo):
+    path = Path(path).resolve()
+    if path not in memo:
+        if not path.is_file():
+            raise spice.SimulationError(f"the deck includes {path}, which does not exist")
+        memo[path] = _lines_digest(path.read_bytes().decode(errors="replace").splitlines(), path.parent, memo)
     return memo[path]
 
 
 def key(deck, folder):
     """The key of deck as it would run in folder."""
     deck, folder = Path(deck), Path(folder)
-    memo = {}
     digest = hashlib.sha256()
-    for line in deck.read_text().splitlines()[1:]:
-        if line.lstrip().startswith("*") or not line.strip():
-            continue
-        match = INCLUDE.match(line)
-        if match:
-            target = Path(match.group(2).strip("'\""))
-            digest.update(b"include " + _file_digest(target if target.is_absolute() else folder / target, memo).encode())
-        else:
-            digest.update(line.encode())
-        digest.update(b"\n")
+    # the title line is left out, as ngspice reads no element from it
+    digest.update(_lines_digest(deck.read_text().splitlines()[1:], folder, {}).encode())
     init = folder / ".spiceinit"
     digest.update(init.read_bytes() if init.is_file() else b"no spiceinit")
     ngspice = shutil.which("ngspice")
@@ -102,7 +100,6 @@ def run(deck, folder, outputs, store=STORE):
             shutil.copyfile(folder / output, partial / output)
         (partial / "log").write_text(log)
         (partial / DONE).write_text(f"{cpu:.3f} CPU seconds in {folder}\n")
-        if entry.exists():
-            shutil.rmtree(entry)
+        # under the lock an entry exists only once complete, so the rename never meets one
         os.rename(partial, entry)
         return Outcome(log, cpu, False)
