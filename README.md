@@ -24,7 +24,7 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `signoff run` on commit c7628c3 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built, and two rows with every wire load doubled at ss_hot (below); all of them stand in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
+Every figure below comes from one clean-clone CI run of `signoff run` on commit 6fd7e41 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built, and two rows with every wire load doubled at ss_hot (below); all of them stand in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below comes from one clean-clone CI run of `signoff run` on commit 
 | Comparator offset at the pads (`strongarm`) | ≤ 3 ps a sigma | 1.24 | 1.28 | 1.57 | 1.22 | 1.01 |
 | Power-on settling from a supply ramp (`settle`) | ≤ 30 ns | 21.2 | 28.1 | 26.8 | 20.0 | 18.8 |
 
-With every wire load doubled, the same run gives at ss_cold an eye of 77.8 mV, 0 errors and 0.71 ps of UI mismatch, a swing of 387.4 and 464.0 mVppd at the slow corners, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. At ss_hot the doubled-load lane misses: 4 errors in 127 bits, an eye of −29.5 mV and 3.53 ps of UI mismatch, because the latch pair that delays the post tap's bit leaves the post mux 19 ps of setup there (serializer bench, outside CI). Doubled-load lanes at tt, ff_cold and ff_hot, run outside CI, give 0 errors, 93.0, 98.6 and 115.2 mV and 0.32 to 1.00 ps. `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 21 min 47 s on 8 cores and 159 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
+With every wire load doubled, the same run gives at ss_cold an eye of 77.8 mV, 0 errors and 0.71 ps of UI mismatch, a swing of 387.4 and 464.0 mVppd at the slow corners, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. At ss_hot the doubled-load lane misses: 4 errors in 127 bits, an eye of −29.5 mV and 3.53 ps of UI mismatch, because the latch pair that delays the post tap's bit leaves the post mux 19 ps of setup there (serializer bench of c7628c3 through `signoff sim`, schematic, outside CI). Doubled-load lanes at tt, ff_cold and ff_hot, run outside CI on the code of 31be36d (`make margins` runs, schematic, 127 bits), give 0 errors, 93.0, 98.6 and 115.2 mV and 0.32 to 1.00 ps. `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 23 min 50 s on 8 cores and 175 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
 
 The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `make plots`.
 
