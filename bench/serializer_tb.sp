@@ -21,6 +21,7 @@ serializer bench: bit order, stage margins and predriver skew at 16 Gb/s
 Vclock vdd_clock 0 pwl(0 0 50p {vdd})
 Vserial vdd_serial 0 pwl(0 0 50p {vdd})
 Vpre vdd_pre 0 pwl(0 0 50p {vdd})
+Vreplica vdd_replica 0 pwl(0 0 50p {vdd})
 
 * BENCH CLOCKS, 6 PS OF UI MISMATCH ON 8 GHZ
 Vclk8p src8p 0 pulse(0 {vdd} {lead+idle+shift8} 12p 12p 53.5p 125p)
@@ -96,6 +97,53 @@ Xunitpost postn_pgate postp_pgate postn_ngate postp_ngate txp txn 0 vdd_pre vdd_
 .include $ROOT/bench/parts/receiver.sp
 Xreceiver txp txn rxload
 
+* POST MUX REPLICA
+* A copy of the post mux takes a bench bit stream on its a input that changes rep_delay after
+* each of its ck8 edges, as the latch pair's output does. It has its own bench clocks, clock
+* path and supply, so it loads no net of the serializer and the power figures leave it out.
+* Its ck8 carries the serializer's load (a pair and two muxes), so its edges match ck8.
+* The bits are 1 0 1 1 0 0 1 0 at the edges from rep_edge on, and a starts low.
+.param rep_edge=1.1n
+.param rep_delay=40p
+Vrep srcrep 0 pwl(0 0
++ {rep_edge-125p+rep_delay-6p} 0 {rep_edge-125p+rep_delay+6p} {vdd}
++ {rep_edge+rep_delay-6p} {vdd} {rep_edge+rep_delay+6p} 0
++ {rep_edge+125p+rep_delay-6p} 0 {rep_edge+125p+rep_delay+6p} {vdd}
++ {rep_edge+375p+rep_delay-6p} {vdd} {rep_edge+375p+rep_delay+6p} 0
++ {rep_edge+625p+rep_delay-6p} 0 {rep_edge+625p+rep_delay+6p} {vdd}
++ {rep_edge+750p+rep_delay-6p} {vdd} {rep_edge+750p+rep_delay+6p} 0)
+Rrep srcrep drep 50
+Vrep8p srcrep8p 0 pulse(0 {vdd} {lead+idle+shift8} 12p 12p 53.5p 125p)
+Vrep8n srcrep8n 0 pulse({vdd} 0 {lead+idle+shift8} 12p 12p 53.5p 125p)
+Vrep4p srcrep4p 0 pulse(0 {vdd} {lead+idle+shift4} 12p 12p 113p 250p)
+Vrep4n srcrep4n 0 pulse({vdd} 0 {lead+idle+shift4} 12p 12p 113p 250p)
+Vrep2p srcrep2p 0 pulse(0 {vdd} {lead} 12p 12p 238p 500p)
+Vrep2n srcrep2n 0 pulse({vdd} 0 {lead} 12p 12p 238p 500p)
+Rrep8p srcrep8p rep8p 50
+Rrep8n srcrep8n rep8n 50
+Rrep4p srcrep4p rep4p 50
+Rrep4n srcrep4n rep4n 50
+Rrep2p srcrep2p rep2p 50
+Rrep2n srcrep2n rep2n 50
+Xrepclock rep8p rep8n rep4p rep4n rep2p rep2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7
++ repck8 repck8b repck4 repck4b repck2 repck2b repclk2out vdd_replica 0 clockpath
+Xrepmux drep 0 repck8 repck8b drep_out vdd_replica 0 latch_mux_hs
+Xrepload 0 0 repck8 repck8b drep_load vdd_replica 0 latch_mux_hs
+Xreppair 0 repck8 repck8b drep_late vdd_replica 0 latch_pair
+Xreppre drep_out en repp_pgate repn_pgate repp_ngate repn_ngate vdd_replica 0 predriver m=4
+Xrepunit repp_pgate repn_pgate repp_ngate repn_ngate reptxp reptxn 0 vdd_replica vdd_replica 0 bridge_unit m=15
+Xrepreceiver reptxp reptxn rxload
+Cw26 drep 0 {0.15f*cfac*wfac}
+Cw27 drep_out 0 {0.15f*cfac*wfac}
+Cw28 drep_load 0 {0.15f*cfac*wfac}
+Cw29 drep_late 0 {0.15f*cfac*wfac}
+Cw30 repck8 0 {0.15f*cfac*wfac}
+Cw31 repck8b 0 {0.15f*cfac*wfac}
+Cw32 repp_pgate 0 {0.15f*cfac*wfac}
+Cw33 repn_pgate 0 {0.15f*cfac*wfac}
+Cw34 repp_ngate 0 {0.15f*cfac*wfac}
+Cw35 repn_ngate 0 {0.15f*cfac*wfac}
+
 * LOADS: THE LOGIC CLOCK PIN
 Cclk2out clk2out 0 5f
 
@@ -162,6 +210,19 @@ let first2 = -1
 let first4 = -1
 let first8 = -1
 
+* The replica's change after its edge: runs 1 to 4 bisect the latest that the post mux still
+* takes and runs 5 to 8 the earliest. rep_first is its first ck8 edge after 1 ns in run 0.
+compose rep_bits values 1 0 1 1 0 0 1 0
+let rep_late_pass = 60p
+let rep_late_fail = 125p
+let rep_early_pass = 60p
+let rep_early_fail = -30p
+let rep_first = -1
+let rep_at = 0
+let rep_trial = 0
+let rep_errors = 0
+let pair_delay = -1
+
 let run = 0
 while run < 9
   if run = 0
@@ -184,6 +245,18 @@ while run < 9
   alterparam launch = $&trial_launch
   alterparam shift4 = $&trial4
   alterparam shift8 = $&clock8
+  let rep_trial = rep_late_pass
+  if run > 0
+    if run < 5
+      let rep_trial = (rep_late_pass + rep_late_fail)/2
+    else
+      let rep_trial = (rep_early_pass + rep_early_fail)/2
+    end
+    let rep_at = rep_first + clock8
+    let rep_at = rep_at - 125p*floor((rep_at - 1n)/125p)
+    alterparam rep_edge = $&rep_at
+    alterparam rep_delay = $&rep_trial
+  end
   reset
   if run = 0
     let stop = 3.15n
@@ -321,6 +394,34 @@ while run < 9
     end
     let check = check + 1
   end
+  * POST MUX REPLICA CHECK
+  let rep_errors = 0
+  if run = 0
+    let rep_edge0 = -1
+    meas tran rep_edge0 when v(repck8)=$&half rise=1 td=1n
+    if rep_edge0 < 0
+      let failures = failures + 1
+    end
+    let rep_first = rep_edge0
+  else
+    let rep_start = rep_at - 30p
+    let rep_seen = -1
+    meas tran rep_seen when v(repck8)=$&half rise=1 td=$&rep_start
+    if rep_seen < 0 or abs(rep_seen - rep_at) > 2p
+      let failures = failures + 1
+    end
+    let k = 0
+    while k < length(rep_bits)
+      let read_rep = rep_at + k*125p + 125p/4 + 25p
+      meas tran got_rep find v(drep_out) at=$&read_rep
+      if read_rep > stop - 5p
+        let failures = failures + 1
+      end
+      let rep_errors = rep_errors + abs((got_rep gt half) - rep_bits[k])
+      let k = k + 1
+    end
+  end
+
   let errors2 = errors_stage[0] + errors_stage[1] + errors_stage[2] + errors_stage[3]
   let errors4 = errors_stage[4] + errors_stage[5]
   let errors8 = errors_stage[6]
@@ -354,10 +455,10 @@ while run < 9
     echo "ser_nominal_errors_main = $&errors_main"
     echo "ser_nominal_errors_post = $&errors_post"
 
-    * PAIR TO POST WINDOW
+    * PAIR DELAY
     * The post mux takes the latch pair output at the edge after the one that loaded it, on the
-    * same clock, so this path is a window rather than a bisected margin. The pair output moves
-    * only just after a rising edge of ck8, so its delay from that edge is the hold side.
+    * same clock. The pair output moves only just after a rising edge of ck8, and its delay
+    * from that edge is judged against the replica's pass range below.
     let start = first8 + 2*125p
     let change = -1
     meas tran change when v(xserial.odd_late)=$&half cross=1 td=$&start
@@ -365,10 +466,8 @@ while run < 9
       let failures = failures + 1
     end
     let pair_delay = change - first8 - 125p*floor((change - first8)/125p)
-    let pair_hold = 1e12*pair_delay
-    let pair_setup = 125 - pair_hold
-    echo "ser_pair_window_setup = $&pair_setup"
-    echo "ser_pair_window_hold = $&pair_hold"
+    let pair_delay_ps = 1e12*pair_delay
+    echo "ser_pair_delay = $&pair_delay_ps"
 
     * LATENCY AND SKEW
     * Word 1 is taken at first2, and its d0 starts on dmain with a rising edge.
@@ -453,6 +552,19 @@ while run < 9
 
   * BRACKET UPDATE
   if run > 0
+    if run < 5
+      if rep_errors = 0
+        let rep_late_pass = rep_trial
+      else
+        let rep_late_fail = rep_trial
+      end
+    else
+      if rep_errors = 0
+        let rep_early_pass = rep_trial
+      else
+        let rep_early_fail = rep_trial
+      end
+    end
     if run < 5
       if errors2 = 0
         let launch_pass = trial_launch
@@ -560,6 +672,24 @@ let setup = -1e12*post_setup_fail
 let hold = 1e12*post_hold_fail
 echo "ser_post_setup_bound = $&setup"
 echo "ser_post_hold_bound = $&hold"
+
+* LATCH PAIR INTO THE POST MUX
+* The pair's delay must lie inside the replica's pass range: its setup margin is how much later
+* it could move, and its hold margin how much earlier.
+let latest = 1e12*rep_late_pass
+let earliest = 1e12*rep_early_pass
+echo "ser_post_a_latest = $&latest"
+echo "ser_post_a_earliest = $&earliest"
+let setup = 1e12*(rep_late_pass - pair_delay)
+let hold = 1e12*(pair_delay - rep_early_pass)
+let fraction = min(setup, hold)/125
+echo "ser_pair_setup = $&setup"
+echo "ser_pair_hold = $&hold"
+echo "ser_pair_fraction = $&fraction"
+let setup = 1e12*(rep_late_fail - pair_delay)
+let hold = 1e12*(pair_delay - rep_early_fail)
+echo "ser_pair_setup_bound = $&setup"
+echo "ser_pair_hold_bound = $&hold"
 echo "ser_measure_failures = $&failures"
 .endc
 .end

@@ -12,84 +12,88 @@ C {opin.sym} -200 30 0 0 {name=p4 lab=q}
 C {iopin.sym} -200 60 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 90 0 0 {name=p6 lab=vss}
 T {MASTER, OPEN WHILE CK IS LOW} 140 10 0 0 0.3 0.3 {}
-C {pfet.sym} 200 100 0 0 {name=NM1 nfin=1}
+C {pfet.sym} 200 100 0 0 {name=NM1 nfin=2}
 C {lab_pin.sym} 220 70 0 0 {name=l1 lab=mp}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=d}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vdd}
-T {1 fin: d pull-up, 125 ps bit} 160 145 0 0 0.2 0.2 {}
-C {pfet.sym} 460 100 0 0 {name=NM2 nfin=1}
+T {2 fin: d pull-up, sets up as fast as the main mux b latch} 160 145 0 0 0.2 0.2 {}
+C {pfet.sym} 460 100 0 0 {name=NM2 nfin=2}
 C {lab_pin.sym} 480 70 0 0 {name=l5 lab=xm}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=mp}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vdd}
 T {clock, xm then held by its keeper} 420 145 0 0 0.2 0.2 {}
-C {nfet.sym} 720 100 0 0 {name=NM3 nfin=1}
+C {nfet.sym} 720 100 0 0 {name=NM3 nfin=2}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=xm}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=ckb}
 C {lab_pin.sym} 740 130 0 0 {name=l11 lab=mn}
 C {lab_pin.sym} 740 100 0 0 {name=l12 lab=vss}
 T {clock, 1:1 with the data device} 680 145 0 0 0.2 0.2 {}
-C {nfet.sym} 980 100 0 0 {name=NM4 nfin=1}
+C {nfet.sym} 980 100 0 0 {name=NM4 nfin=2}
 C {lab_pin.sym} 1000 70 0 0 {name=l13 lab=mn}
 C {lab_pin.sym} 960 100 0 0 {name=l14 lab=d}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 lab=vss}
-T {1 fin: d pull-down, as NM1} 940 145 0 0 0.2 0.2 {}
+T {2 fin: d pull-down, as NM1} 940 145 0 0 0.2 0.2 {}
 T {SLAVE, OPEN WHILE CK IS HIGH} 140 230 0 0 0.3 0.3 {}
-C {pfet.sym} 200 320 0 0 {name=NL1 nfin=1}
+C {pfet.sym} 200 320 0 0 {name=NL1 nfin=2}
 C {lab_pin.sym} 220 290 0 0 {name=l17 lab=lp}
 C {lab_pin.sym} 180 320 0 0 {name=l18 lab=xm}
 C {lab_pin.sym} 220 350 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 220 320 0 0 {name=l20 lab=vdd}
-T {1 fin: drives only NU1 and NU2} 160 365 0 0 0.2 0.2 {}
-C {pfet.sym} 460 320 0 0 {name=NL2 nfin=1}
+T {2 fin: xs edge set by fins more than by its wire} 160 365 0 0 0.2 0.2 {}
+C {pfet.sym} 460 320 0 0 {name=NL2 nfin=2}
 C {lab_pin.sym} 480 290 0 0 {name=l21 lab=xs}
 C {lab_pin.sym} 440 320 0 0 {name=l22 lab=ckb}
 C {lab_pin.sym} 480 350 0 0 {name=l23 lab=lp}
 C {lab_pin.sym} 480 320 0 0 {name=l24 lab=vdd}
 T {clock, xs then held by its keeper} 420 365 0 0 0.2 0.2 {}
-C {nfet.sym} 720 320 0 0 {name=NL3 nfin=1}
+C {nfet.sym} 720 320 0 0 {name=NL3 nfin=2}
 C {lab_pin.sym} 740 290 0 0 {name=l25 lab=xs}
 C {lab_pin.sym} 700 320 0 0 {name=l26 lab=ck}
 C {lab_pin.sym} 740 350 0 0 {name=l27 lab=ln}
 C {lab_pin.sym} 740 320 0 0 {name=l28 lab=vss}
 T {clock, 1:1 with the data device} 680 365 0 0 0.2 0.2 {}
-C {nfet.sym} 980 320 0 0 {name=NL4 nfin=1}
+C {nfet.sym} 980 320 0 0 {name=NL4 nfin=2}
 C {lab_pin.sym} 1000 290 0 0 {name=l29 lab=ln}
 C {lab_pin.sym} 960 320 0 0 {name=l30 lab=xm}
 C {lab_pin.sym} 1000 350 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1000 320 0 0 {name=l32 lab=vss}
-T {1 fin: drives only NU1 and NU2} 940 365 0 0 0.2 0.2 {}
-T {SLOW OUTPUT} 140 450 0 0 0.3 0.3 {}
-C {pfet.sym} 200 540 0 0 {name=NU1 nfin=1}
-C {lab_pin.sym} 220 510 0 0 {name=l33 lab=qb}
+T {2 fin: as NL1} 940 365 0 0 0.2 0.2 {}
+T {RC DELAY TO THE POST MUX} 140 450 0 0 0.3 0.3 {}
+C {pfet.sym} 200 540 0 0 {name=NU1 nfin=4}
+C {lab_pin.sym} 220 510 0 0 {name=l33 lab=qd}
 C {lab_pin.sym} 180 540 0 0 {name=l34 lab=xs}
 C {lab_pin.sym} 220 570 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 220 540 0 0 {name=l36 lab=vdd}
-T {1 fin into CQ: delays q for hold at the post mux} 160 585 0 0 0.2 0.2 {}
-C {nfet.sym} 460 540 0 0 {name=NU2 nfin=1}
-C {lab_pin.sym} 480 510 0 0 {name=l37 lab=qb}
+T {4 fin: drives RQ CQ with little wire dependence} 160 585 0 0 0.2 0.2 {}
+C {nfet.sym} 460 540 0 0 {name=NU2 nfin=4}
+C {lab_pin.sym} 480 510 0 0 {name=l37 lab=qd}
 C {lab_pin.sym} 440 540 0 0 {name=l38 lab=xs}
 C {lab_pin.sym} 480 570 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 480 540 0 0 {name=l40 lab=vss}
-T {1 fin: as NU1} 420 585 0 0 0.2 0.2 {}
-C {cap.sym} 720 540 0 0 {name=CQ c=2f}
+T {4 fin: as NU1} 420 585 0 0 0.2 0.2 {}
+C {cap.sym} 720 540 0 0 {name=CQ c=1f}
 C {lab_pin.sym} 720 510 0 0 {name=l41 lab=qb}
 C {lab_pin.sym} 720 570 0 0 {name=l42 lab=vss}
-T {q must change about 40 ps after ck rises, since the post mux samples q at that same edge} 735 530 0 0 0.2 0.2 {}
-C {pfet.sym} 980 540 0 0 {name=NV1 nfin=2}
+T {The post mux samples q at the same edge that moves it, so q must wait out the mux hold and still meet its setup. RQ CQ holds q back at the fast corners, and its spread (rfac cfac, 0.72 to 1.32) is smaller than a gate delay spread.} 735 530 0 0 0.2 0.2 {}
+C {pfet.sym} 980 540 0 0 {name=NV1 nfin=4}
 C {lab_pin.sym} 1000 510 0 0 {name=l43 lab=q}
 C {lab_pin.sym} 960 540 0 0 {name=l44 lab=qb}
 C {lab_pin.sym} 1000 570 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1000 540 0 0 {name=l46 lab=vdd}
-T {2 fin: restores the edge into the post mux} 940 585 0 0 0.2 0.2 {}
-C {nfet.sym} 1240 540 0 0 {name=NV2 nfin=2}
+T {4 fin: restores the slow RC edge into the post mux} 940 585 0 0 0.2 0.2 {}
+C {nfet.sym} 1240 540 0 0 {name=NV2 nfin=4}
 C {lab_pin.sym} 1260 510 0 0 {name=l47 lab=q}
 C {lab_pin.sym} 1220 540 0 0 {name=l48 lab=qb}
 C {lab_pin.sym} 1260 570 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1260 540 0 0 {name=l50 lab=vss}
-T {2 fin: as NV1} 1200 585 0 0 0.2 0.2 {}
+T {4 fin: as NV1} 1200 585 0 0 0.2 0.2 {}
+C {res.sym} 1500 540 0 0 {name=RQ r=8k}
+C {lab_pin.sym} 1500 510 0 0 {name=l112 lab=qd}
+C {lab_pin.sym} 1500 570 0 0 {name=l113 lab=qb}
+T {8k with 1 fF: q moves 21 to 55 ps after ck over the corners and wire loads} 1460 585 0 0 0.2 0.2 {}
 T {KEEPERS} 140 670 0 0 0.3 0.3 {}
 T {A keeper is off while its latch is open, so a write never fights it.} 140 700 0 0 0.2 0.2 {}
 C {pfet.sym} 200 760 0 0 {name=NKM1 nfin=1}
@@ -191,3 +195,5 @@ C {wload.sym} 1520 1280 0 0 {name=CW12}
 C {lab_pin.sym} 1520 1260 0 0 {name=l110 lab=xm}
 C {wload.sym} 200 1400 0 0 {name=CW13}
 C {lab_pin.sym} 200 1380 0 0 {name=l111 lab=xs}
+C {wload.sym} 320 1400 0 0 {name=CW14}
+C {lab_pin.sym} 320 1380 0 0 {name=l114 lab=qd}
