@@ -142,6 +142,8 @@ let finished = 0
 * an earlier 4 GHz clock, and an earlier 8 GHz clock against the 4 GHz one. Runs 5 to 8 bisect
 * the hold side the other way. Each stage is judged on its own outputs against its own inputs
 * in the same run, so a stage that fails upstream does not count against the next one.
+* The 8 GHz brackets span 100 ps, not the 125 ps bit, so that 25 ps (20 % of the bit) lies on
+* the bisection grid and the 6.25 ps steps decide that limit without extra runs.
 let launch_pass = nominal
 let launch_fail = nominal + 300p
 let early_pass = nominal
@@ -151,13 +153,13 @@ let s4_setup_fail = -200p
 let s4_hold_pass = 0
 let s4_hold_fail = 200p
 let s8_setup_pass = 0
-let s8_setup_fail = -125p
+let s8_setup_fail = -100p
 let s8_hold_pass = 0
-let s8_hold_fail = 125p
+let s8_hold_fail = 100p
 let post_setup_pass = 0
-let post_setup_fail = -125p
+let post_setup_fail = -100p
 let post_hold_pass = 0
-let post_hold_fail = 125p
+let post_hold_fail = 100p
 let first2 = -1
 let first4 = -1
 let first8 = -1
