@@ -203,7 +203,9 @@ while run < 9
 
   * NOMINAL SAMPLING EDGES
   * The first rising edge of each stage clock after these times takes word 1. Later edges
-  * follow at exactly the bench period, so only the first is measured.
+  * follow at exactly the bench period, so only the first is measured. ck8 takes word 1 50 to
+  * 110 ps after the ck4b edge that does, so its search starts 20 ps after that edge and follows
+  * any delay that the two clocks share.
   * Vectors made after a run belong to its plot, so the edges are copied into ones made before.
   if run = 0
     let edge2 = -1
@@ -211,7 +213,8 @@ while run < 9
     let edge8 = -1
     meas tran edge2 when v(ck2b)=$&half rise=1 td=700p
     meas tran edge4 when v(ck4b)=$&half rise=1 td=880p
-    meas tran edge8 when v(ck8)=$&half rise=1 td=990p
+    let start = edge4 + 20p
+    meas tran edge8 when v(ck8)=$&half rise=1 td=$&start
     if edge2 < 0 or edge4 < 0 or edge8 < 0
       let failures = failures + 1
     end
