@@ -188,7 +188,7 @@ while run < 9
   alterparam shift8 = $&clock8
   reset
   if run = 0
-    let stop = 3.15n
+    let stop = 3.3n
   else
     let stop = 2.4n
   end
@@ -334,7 +334,8 @@ while run < 9
   if run = 0
     * BIT CHECK
     * The 8 GHz muxes show d0 and d1 of word 1 about 22 ps after the edge that takes them,
-    * so the UI centres are 53 ps after that edge.
+    * so the UI centres are 53 ps after that edge. A read past the end of the run would keep
+    * the level of the bit before, so it counts as a failure.
     let errors = 0
     let k = 0
     while k < nbits
@@ -342,6 +343,9 @@ while run < 9
       meas tran main_level find v(dmain) at=$&centre
       let centre = centre + 62.5p
       meas tran post_level find v(dpost) at=$&centre
+      if centre > stop - 5p
+        let failures = failures + 1
+      end
       let errors = errors + abs((main_level gt half) - expect[k]) + abs((post_level gt half) - expect[k])
       let k = k + 1
     end
