@@ -190,6 +190,8 @@ let finished = 0
 * an earlier 4 GHz clock, and an earlier 8 GHz clock against the 4 GHz one. Runs 5 to 8 bisect
 * the hold side the other way. Each stage is judged on its own outputs against its own inputs
 * in the same run, so a stage that fails upstream does not count against the next one.
+* The 8 GHz brackets span 100 ps, not the 125 ps bit, so that 25 ps (20 % of the bit) lies on
+* the bisection grid and the 6.25 ps steps decide that limit without extra runs.
 let launch_pass = nominal
 let launch_fail = nominal + 300p
 let early_pass = nominal
@@ -199,13 +201,13 @@ let s4_setup_fail = -200p
 let s4_hold_pass = 0
 let s4_hold_fail = 200p
 let s8_setup_pass = 0
-let s8_setup_fail = -125p
+let s8_setup_fail = -100p
 let s8_hold_pass = 0
-let s8_hold_fail = 125p
+let s8_hold_fail = 100p
 let post_setup_pass = 0
-let post_setup_fail = -125p
+let post_setup_fail = -100p
 let post_hold_pass = 0
-let post_hold_fail = 125p
+let post_hold_fail = 100p
 let first2 = -1
 let first4 = -1
 let first8 = -1
@@ -259,7 +261,7 @@ while run < 9
   end
   reset
   if run = 0
-    let stop = 3.15n
+    let stop = 3.3n
   else
     let stop = 2.4n
   end
@@ -274,7 +276,9 @@ while run < 9
 
   * NOMINAL SAMPLING EDGES
   * The first rising edge of each stage clock after these times takes word 1. Later edges
-  * follow at exactly the bench period, so only the first is measured.
+  * follow at exactly the bench period, so only the first is measured. ck8 takes word 1 50 to
+  * 110 ps after the ck4b edge that does, so its search starts 20 ps after that edge and follows
+  * any delay that the two clocks share.
   * Vectors made after a run belong to its plot, so the edges are copied into ones made before.
   if run = 0
     let edge2 = -1
@@ -282,7 +286,8 @@ while run < 9
     let edge8 = -1
     meas tran edge2 when v(ck2b)=$&half rise=1 td=700p
     meas tran edge4 when v(ck4b)=$&half rise=1 td=880p
-    meas tran edge8 when v(ck8)=$&half rise=1 td=990p
+    let start = edge4 + 20p
+    meas tran edge8 when v(ck8)=$&half rise=1 td=$&start
     if edge2 < 0 or edge4 < 0 or edge8 < 0
       let failures = failures + 1
     end
@@ -430,7 +435,8 @@ while run < 9
   if run = 0
     * BIT CHECK
     * The 8 GHz muxes show d0 and d1 of word 1 about 22 ps after the edge that takes them,
-    * so the UI centres are 53 ps after that edge.
+    * so the UI centres are 53 ps after that edge. A read past the end of the run would keep
+    * the level of the bit before, so it counts as a failure.
     let errors = 0
     let k = 0
     while k < nbits
@@ -438,6 +444,9 @@ while run < 9
       meas tran main_level find v(dmain) at=$&centre
       let centre = centre + 62.5p
       meas tran post_level find v(dpost) at=$&centre
+      if centre > stop - 5p
+        let failures = failures + 1
+      end
       let errors = errors + abs((main_level gt half) - expect[k]) + abs((post_level gt half) - expect[k])
       let k = k + 1
     end
