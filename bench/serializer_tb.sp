@@ -685,6 +685,10 @@ echo "ser_post_hold_bound = $&hold"
 * LATCH PAIR INTO THE POST MUX
 * The pair's delay must lie inside the replica's pass range: its setup margin is how much later
 * it could move, and its hold margin how much earlier.
+* Both brackets start at 60 ps, which no run tries, so one that never moved is no figure.
+if rep_late_pass = 60p or rep_early_pass = 60p
+  let failures = failures + 1
+end
 let latest = 1e12*rep_late_pass
 let earliest = 1e12*rep_early_pass
 echo "ser_post_a_latest = $&latest"

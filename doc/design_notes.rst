@@ -1068,7 +1068,7 @@ Pad term at large codes
   CPU; at wire loads x1 the zero moved by 0.4 code at ss_hot and 0.6 code at
   ff_cold.
 
-Eye closed at ss_hot (open)
+Eye closed at ss_hot
   Past the pad term, the ss_hot lane with doubled loads trained DCC code 89
   and then read 3.53 ps of UI mismatch, 4 errors in 127 bits and an eye of
   -29.5 mV. Every error and most of the lost margin sit in the even bits
@@ -1083,9 +1083,8 @@ Eye closed at ss_hot (open)
   bits of one parity shrink to as little as 43.5 ps and 96 mV (57.9 ps and
   218 mV on average), where the other parity keeps 54.5 ps and 232 mV and
   the estimated loads give 60.0 ps and 232 mV or more for both, so a
-  retiming stage passes some bits late. The rows
-  ``ui_mismatch_wire2x`` and ``prbs7_errors_wire2x`` stand in
-  ``signoff/pending``; no design attempt has been made yet.
+  retiming stage passes some bits late. The latch pair was the stage
+  (Latch pair into the post mux, below).
 
 Figures that do not move
   The de-emphasis range and step and the common-mode error read the same at
@@ -1129,3 +1128,202 @@ Serializer margins
   The committed deck, run through ``signoff sim`` at tt and at ss_hot with
   doubled loads, gives the same figures as those runs (at ss_hot 5 errors,
   and the pair's window 18.8 ps of setup and 106.2 ps of hold).
+
+Latch pair into the post mux
+  The latch pair is a flip-flop on ck8 whose output the post mux takes at
+  the next rising edge of the same clock. Its delay from that edge must
+  outlast the mux's hold and still leave the mux its setup before the next
+  edge. With a 1-fin slave, a 1-fin inverter into 2 fF and a 2-fin inverter,
+  the delay ran from 33.7 ps at ff_cold to 106.2 ps at ss_hot with doubled
+  loads (78.6 ps with the estimated loads), a spread of 3.2. At ss_hot the
+  doubled wires alone added 10 ps on the 1-fin slave's node and 13 ps more
+  on the capacitor's node. Two designs were tried, each on scratch copies
+  of the serializer deck and then through the bench.
+
+  * The first gave the slave 3 fins and put a 4-fin inverter into 15k and
+    1 fF ahead of a 4-fin output inverter. The delay fell to 28.0 to
+    60.2 ps, and the ss_hot lane with doubled loads ran clean (0 errors in
+    127 bits, 76.1 mV, 0.72 ps, schematic). The post path's setup through
+    the pair then read 0 ps at ss_cold with doubled loads with a bound of
+    31 ps, where the main mux kept 31 ps. The pair's 1-fin master takes the
+    odd bit beside the main mux's 2-fin b latch, sets up more slowly, and
+    the wider slave tripled its load.
+  * The second, kept, has a 2-fin master and slave, a 4-fin inverter into
+    8k and 1 fF and a 4-fin output inverter. The resistor holds the output
+    back at the fast corners, and its RC spreads as rfac times cfac (0.72
+    to 1.32), less than a gate delay. The delay runs from 23.3 ps at
+    ff_cold to 55.4 ps at ss_hot with doubled loads.
+
+Pair delay judged against the post mux
+  The bench first took the pair's setup as the bit less its delay, which
+  left out the post mux's own setup. A scratch sweep of the delay found that
+  the post mux at ss_hot with doubled loads loses bits once the pair moves
+  about 88 ps after the edge, 37 ps before the next one, and one trial whose
+  window read 34.7 ps failed. The bench now drives a replica of the post
+  mux, with its own bench clocks, clock path, ck8 load and supply, from a
+  bit stream whose change after each edge is bisected in the same runs as
+  the other stages. The pair's margins are its delay against the latest
+  and earliest change that the replica takes: 88.4 and -13.1 ps at ss_hot
+  with doubled loads, 112.8 and -7.5 ps at ff_cold. The post mux keeps the
+  old bit even when its input changes 7.5 ps before the edge, since a
+  change takes longer than that to cross the closing latch, so hold asks
+  little of the pair and setup sets its delay.
+
+4 GHz muxes sampling early
+  The 4 GHz muxes took their bits 38 to 88 ps after the bits changed and
+  138 to 162 ps before the next change, 15 % of the 250 ps bit at ss_hot
+  with doubled loads. ck4b left its receiver with ck2b, while the first
+  stage's outputs change one clock-to-output after ck2b, and the 1-fin
+  input latches of the 4 GHz muxes need about 40 ps ahead of their edge.
+  The 4 and 8 GHz clocks now each pass a ``clkdelay`` cell ahead of their
+  receivers, four inverters a side (three of 1 fin, then one of 2 fins)
+  with no capacitors, so ck4 moves 16 ps later at ff_cold and 45 ps at
+  ss_hot with doubled loads, in step with the first stage. ck8 passes the
+  same cell into the same load, so the 8 GHz muxes, the pair and the post
+  mux keep their place against the 4 GHz bits. ck2 and ``clk2out`` do not
+  pass it.
+
+  * A delay cell between each receiver and its load, with 0.2 to 1.5 fF on
+    1-fin stages, delayed ck4 by 50 to 105 ps but ck8 by 3 to 30 ps less,
+    since its slow nodes did not swing fully at 8 GHz. Without the
+    capacitors ck8 still came out 1 to 2 ps short, because the loads behind
+    the two cells differ. The cell ahead of the receivers drives the same
+    load in both paths and moved the 8 GHz sampling point against the
+    4 GHz bits by 0.3 ps or less, and ck8's duty by 0.3 ps or less
+    (scratch decks at ss_hot and ss_cold with doubled loads and ff_cold).
+  * The adjuster's step and reach barely move (``dcc``: 0.359 ps at ss_hot,
+    17.16 ps at ff_cold, against 0.358 and 17.08 ps). The serializer's
+    latency grows by 16 to 45 ps and the clock power by 26 to 36 uW.
+
+Serializer bench after the clock delay
+  * With ck8 45 ps later at ss_hot with doubled loads, the bench still looked
+    for ck8's first rising edge after a fixed 990 ps, found the edge one
+    8 GHz cycle before the one that takes word 1, and counted 36 errors.
+    The search now starts 20 ps after the ck4b edge that takes word 1,
+    which ck8 follows by 50 to 110 ps at every corner.
+  * At ss_cold with doubled loads the bit check then counted 1 error: its
+    last post bit was read after the nominal trial had ended at 3.15 ns,
+    and the failed measure kept the level of the bit before. The nominal
+    trial now runs to 3.3 ns, and a read past the end counts as a failed
+    measurement.
+  * The 8 GHz brackets span 100 ps in place of 125 ps, which puts 25 ps
+    (20 % of the bit) on the bisection grid with 6.25 ps steps at no extra
+    run. The main mux's setup at ff_cold and ff_hot now reads 25 ps with
+    31.25 ps failing, where it lay between 23 and 31 ps before.
+
+Serializer margins after the repairs
+  The serializer bench with the new latch pair and clock delay (runs of
+  8b0d1b7 through ``signoff sim``, schematic, every corner at both wire
+  loads) gives every stage 20 % of its bit or more, except where the post
+  path's figure is not resolved. Margins are in ps against 50 ps (4 GHz)
+  and 25 ps (8 GHz stages and the pair), with 32 bits checked each run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Wire loads
+       - 4 GHz setup / hold
+       - 8 GHz main setup / hold
+       - Post path setup / hold
+       - Pair delay
+       - Pair setup / hold
+       - Bit errors
+     * - tt
+       - x1
+       - 100 / 112.5
+       - 37.5 / 68.75
+       - 37.5 / 68.75
+       - 31.5
+       - 73.2 / 39.0
+       - 0
+     * - tt
+       - x2
+       - 100 / 125
+       - 31.25 / 62.5
+       - 37.5 / 62.5
+       - 38.2
+       - 62.4 / 51.3
+       - 0
+     * - ss_hot
+       - x1
+       - 87.5 / 125
+       - 43.75 / 50
+       - 50 / 0
+       - 44.2
+       - 56.4 / 57.3
+       - 0
+     * - ss_hot
+       - x2
+       - 87.5 / 125
+       - 37.5 / 37.5
+       - 50 / 37.5
+       - 55.4
+       - 33.0 / 68.5
+       - 0
+     * - ss_cold
+       - x1
+       - 100 / 125
+       - 43.75 / 56.25
+       - 43.75 / 56.25
+       - 36.2
+       - 68.4 / 49.4
+       - 0
+     * - ss_cold
+       - x2
+       - 87.5 / 125
+       - 37.5 / 50
+       - 37.5 / 50
+       - 45.7
+       - 50.9 / 58.8
+       - 0
+     * - ff_cold
+       - x1
+       - 100 / 112.5
+       - 25 / 81.25
+       - 25 / 81.25
+       - 23.3
+       - 89.6 / 30.8
+       - 0
+     * - ff_cold
+       - x2
+       - 100 / 112.5
+       - 25 / 81.25
+       - 25 / 81.25
+       - 27.2
+       - 81.5 / 34.7
+       - 0
+     * - ff_hot
+       - x1
+       - 100 / 112.5
+       - 25 / 75
+       - 31.25 / 75
+       - 28.9
+       - 79.8 / 36.4
+       - 0
+     * - ff_hot
+       - x2
+       - 100 / 125
+       - 25 / 75
+       - 31.25 / 75
+       - 33.7
+       - 71.0 / 41.2
+       - 0
+
+  * The post path has no trials of its own: it follows the main mux's, and
+    a trial that moves the 8 GHz clock also moves the 4 GHz one. Its hold at
+    ss_hot with the estimated loads reads 0 with a bound of 50 ps, the
+    figure of a failed first trial. A scratch copy of the bench with the
+    8 GHz hold brackets at 50 ps and the 4 GHz clock left in place read
+    43.75 ps there for both the post path and the main mux, so the figure
+    is the bench's, not the circuit's.
+  * The first stage keeps its window from 225 ps before to 188 to 225 ps
+    after ``clk2p`` (``ser_2g_setup`` -50 to -87.5 ps against the logic's
+    +-200 ps); the clock delay does not touch ``ck2``.
+  * Main-to-post skew at the predrivers' PMOS gates is 0.1 to 3.0 ps, as
+    before (2.98 ps at ss_hot with doubled loads, against the 2 ps budget).
+  * The doubled-load lane at ss_hot now runs clean: 0 errors in 127 bits,
+    75.5 mV of eye and 0.44 ps of UI mismatch at the trained DCC code, with
+    the pad term 0.37 ps from the lane (lane run of 8b0d1b7, schematic).
+    The tt lane of the same code gives 97.0 mV, 0.11 ps and 2.6 % of model
+    agreement.

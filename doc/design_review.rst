@@ -4,9 +4,10 @@ Design review
 The plan was reviewed against the specification before design work started
 (R1 to R10), read again for its mode changes once the first lane was being
 built (E1), and reviewed after the first transistor lane (R11 to R16) and
-after the plan changed for it (R17 to R21). Each finding below gives the
-failing case that was shown, its severity, the fix taken into the plan, and
-the bench or test that covers it. Where a figure still misses, the entry says
+after the plan changed for it (R17 to R21). R24 came from the lanes with
+every wire load doubled. Each finding below gives the failing case that was
+shown, its severity, the fix taken into the plan, and the bench or test that
+covers it. Where a figure still misses, the entry says
 so and the row stays on ``signoff/pending``.
 
 .. list-table::
@@ -231,3 +232,17 @@ so and the row stays on ``signoff/pending``.
        1.57 ps at the locked corners, 1.06 to 1.46 ps at the crossed ones);
        logic bench cases at +-15, 30, 45 mV on the ss_cold and
        ff_cold tables.
+   * - R24
+     - With every wire load doubled the latch pair that delays the post tap's
+       odd bit settled 106 ps after its ck8 edge at ss_hot, the post mux took
+       5 of 32 bits wrong and the lane made 4 errors with its eye closed.
+     - Breaks the doubled-load lane at ss_hot
+     - The pair's master and slave went to 2 fins and its 2 fF output load
+       became 4-fin drive into 8k and 1 fF, so it moves 23 to 55 ps after
+       its edge. The serializer bench judges that delay against a replica of
+       the post mux whose input change is bisected. ck4 and ck8 pass a
+       four-inverter delay ahead of their receivers, so the 4 GHz muxes
+       sample later in the first stage's bits.
+     - ``serializer`` (outside CI) at every corner and both wire loads; the
+       doubled-load lanes at ss_hot and ss_cold in CI (rows
+       ``prbs7_errors_wire2x`` and ``ui_mismatch_wire2x``).
