@@ -1169,54 +1169,58 @@ Pair delay judged against the post mux
   change takes longer than that to cross the closing latch, so hold asks
   little of the pair and setup sets its delay.
 
-4 GHz muxes sampling early
-  The 4 GHz muxes took their bits 38 to 88 ps after the bits changed and
+4 GHz muxes sampling early (open)
+  The 4 GHz muxes take their bits 38 to 88 ps after the bits change and
   138 to 162 ps before the next change, 15 % of the 250 ps bit at ss_hot
-  with doubled loads. ck4b left its receiver with ck2b, while the first
+  with doubled loads. ck4b leaves its receiver with ck2b, while the first
   stage's outputs change one clock-to-output after ck2b, and the 1-fin
   input latches of the 4 GHz muxes need about 40 ps ahead of their edge.
-  The 4 and 8 GHz clocks now each pass a ``clkdelay`` cell ahead of their
-  receivers, four inverters a side (three of 1 fin, then one of 2 fins)
-  with no capacitors, so ck4 moves 16 ps later at ff_cold and 45 ps at
-  ss_hot with doubled loads, in step with the first stage. ck8 passes the
-  same cell into the same load, so the 8 GHz muxes, the pair and the post
-  mux keep their place against the 4 GHz bits. ck2 and ``clk2out`` do not
-  pass it.
 
-  * A delay cell between each receiver and its load, with 0.2 to 1.5 fF on
-    1-fin stages, delayed ck4 by 50 to 105 ps but ck8 by 3 to 30 ps less,
-    since its slow nodes did not swing fully at 8 GHz. Without the
-    capacitors ck8 still came out 1 to 2 ps short, because the loads behind
-    the two cells differ. The cell ahead of the receivers drives the same
-    load in both paths and moved the 8 GHz sampling point against the
-    4 GHz bits by 0.3 ps or less, and ck8's duty by 0.3 ps or less
-    (scratch decks at ss_hot and ss_cold with doubled loads and ff_cold).
-  * The adjuster's step and reach barely move (``dcc``: 0.359 ps at ss_hot,
-    17.16 ps at ff_cold, against 0.358 and 17.08 ps). The serializer's
-    latency grows by 16 to 45 ps and the clock power by 26 to 36 uW.
+  * Attempt 1: the 4 and 8 GHz clocks each passed a four-inverter delay
+    cell (three of 1 fin, then one of 2 fins, no capacitors) ahead of their
+    receivers, so ck4 moved 16 ps later at ff_cold and 45 ps at ss_hot with
+    doubled loads, and ck8 moved with it. The serializer bench then gave
+    the 4 GHz muxes 87.5 to 100 ps of setup and 112.5 to 125 ps of hold at
+    every corner and wire load, with the 8 GHz stages where they were
+    (runs of 8b0d1b7). A delay cell between each receiver and its load, with
+    0.2 to 1.5 fF on 1-fin stages, had been tried first on scratch decks: it
+    delayed ck8 by 3 to 30 ps less than ck4, because its slow nodes did not
+    swing fully at 8 GHz. The clean-clone CI run of cdf1b56, with the cells
+    in, missed the pad term row at ss_cold (0.65 ps against 0.5 ps, 0.45 ps
+    in the run of 6fd7e41), and the pad term's error rose from 0.09 to
+    0.32 ps at ff_cold and from 0.02 to 0.30 ps at ff_hot. A scratch
+    comparison of PRBS7 and 1010 at the serializer's outputs, with the old
+    and the new latch pair behind the cells, moved the even/odd skew by
+    under 0.4 ps, within the noise of its 32 bits. The cells were taken
+    out, and the clean-clone CI run of 9596c02, with the new latch pair
+    alone, gave 0.49, 0.07 and 0.09 ps at ss_cold, ff_cold and ff_hot, so
+    the cells moved the pad term, by a mechanism not yet found.
+    ``serializer_4g_setup`` stays in ``signoff/pending``; a second attempt
+    must be judged on the lane's pad term as well as on the serializer
+    bench.
 
-Serializer bench after the clock delay
-  * With ck8 45 ps later at ss_hot with doubled loads, the bench still looked
-    for ck8's first rising edge after a fixed 990 ps, found the edge one
-    8 GHz cycle before the one that takes word 1, and counted 36 errors.
-    The search now starts 20 ps after the ck4b edge that takes word 1,
-    which ck8 follows by 50 to 110 ps at every corner.
-  * At ss_cold with doubled loads the bit check then counted 1 error: its
-    last post bit was read after the nominal trial had ended at 3.15 ns,
-    and the failed measure kept the level of the bit before. The nominal
-    trial now runs to 3.3 ns, and a read past the end counts as a failed
-    measurement.
+Serializer bench
+  * The search for the ck8 edge that takes word 1 starts 20 ps after the
+    ck4b edge that does, not at a fixed 990 ps. With ck8 45 ps later (the
+    delay cells above) the fixed search found the edge one 8 GHz cycle
+    early and counted 36 errors.
+  * The nominal trial runs to 3.3 ns in place of 3.15 ns. At ss_cold with
+    doubled loads and the delay cells, the last post bit was read after the
+    run had ended, the failed measure kept the level of the bit before, and
+    the bit check counted 1 error. A read past the end now counts as a
+    failed measurement.
   * The 8 GHz brackets span 100 ps in place of 125 ps, which puts 25 ps
     (20 % of the bit) on the bisection grid with 6.25 ps steps at no extra
-    run. The main mux's setup at ff_cold and ff_hot now reads 25 ps with
-    31.25 ps failing, where it lay between 23 and 31 ps before.
+    run. The main mux's setup at ff_cold and ff_hot read 25 ps with
+    31.25 ps failing in the runs of 8b0d1b7, where it lay between 23 and
+    31 ps before.
 
-Serializer margins after the repairs
-  The serializer bench with the new latch pair and clock delay (runs of
-  8b0d1b7 through ``signoff sim``, schematic, every corner at both wire
-  loads) gives every stage 20 % of its bit or more, except where the post
-  path's figure is not resolved. Margins are in ps against 50 ps (4 GHz)
-  and 25 ps (8 GHz stages and the pair), with 32 bits checked each run.
+Serializer margins with the new latch pair
+  The serializer bench on the new latch pair and the clock path without
+  delay cells (runs of 6707ec5 through ``signoff sim``, schematic, every
+  corner at both wire loads, with that commit's 125 ps brackets) gives
+  margins in ps against 50 ps (4 GHz) and 25 ps (8 GHz stages and the
+  pair), with 32 bits checked each run.
 
   .. list-table::
      :header-rows: 1
@@ -1231,73 +1235,73 @@ Serializer margins after the repairs
        - Bit errors
      * - tt
        - x1
-       - 100 / 112.5
-       - 37.5 / 68.75
-       - 37.5 / 68.75
+       - 75 / 137.5
+       - 31.25 / 62.5
+       - 39.0625 / 62.5
        - 31.5
        - 73.2 / 39.0
        - 0
      * - tt
        - x2
-       - 100 / 125
+       - 62.5 / 137.5
        - 31.25 / 62.5
-       - 37.5 / 62.5
+       - 31.25 / 62.5
        - 38.2
        - 62.4 / 51.3
        - 0
      * - ss_hot
        - x1
-       - 87.5 / 125
-       - 43.75 / 50
-       - 50 / 0
+       - 62.5 / 137.5
+       - 46.875 / 46.875
+       - 46.875 / 46.875
        - 44.2
-       - 56.4 / 57.3
+       - 56.5 / 57.3
        - 0
      * - ss_hot
        - x2
-       - 87.5 / 125
-       - 37.5 / 37.5
-       - 50 / 37.5
+       - 37.5 / 162.5
+       - 31.25 / 31.25
+       - 0 / 31.25
        - 55.4
        - 33.0 / 68.5
        - 0
      * - ss_cold
        - x1
-       - 100 / 125
-       - 43.75 / 56.25
-       - 43.75 / 56.25
+       - 75 / 137.5
+       - 39.0625 / 54.6875
+       - 46.875 / 54.6875
        - 36.2
-       - 68.4 / 49.4
+       - 68.5 / 49.4
        - 0
      * - ss_cold
        - x2
-       - 87.5 / 125
-       - 37.5 / 50
-       - 37.5 / 50
+       - 50 / 150
+       - 31.25 / 46.875
+       - 31.25 / 46.875
        - 45.7
        - 50.9 / 58.8
        - 0
      * - ff_cold
        - x1
-       - 100 / 112.5
-       - 25 / 81.25
-       - 25 / 81.25
+       - 87.5 / 137.5
+       - 23.4375 / 78.125
+       - 23.4375 / 78.125
        - 23.3
-       - 89.6 / 30.8
+       - 89.5 / 30.8
        - 0
      * - ff_cold
        - x2
-       - 100 / 112.5
-       - 25 / 81.25
-       - 25 / 81.25
+       - 87.5 / 137.5
+       - 23.4375 / 78.125
+       - 23.4375 / 78.125
        - 27.2
-       - 81.5 / 34.7
+       - 81.6 / 34.7
        - 0
      * - ff_hot
        - x1
-       - 100 / 112.5
-       - 25 / 75
-       - 31.25 / 75
+       - 87.5 / 137.5
+       - 31.25 / 78.125
+       - 31.25 / 78.125
        - 28.9
        - 79.8 / 36.4
        - 0
@@ -1310,20 +1314,19 @@ Serializer margins after the repairs
        - 71.0 / 41.2
        - 0
 
+  * The pair keeps 30.8 ps of hold at ff_cold and 33.0 ps of setup at
+    ss_hot with doubled loads, and more everywhere else.
+  * The 4 GHz muxes keep 37.5 ps of setup at ss_hot with doubled loads
+    (4 GHz muxes sampling early, above).
+  * The main mux's setup at ff_cold reads 23.4375 ps with 31.25 ps failing,
+    which the 125 ps brackets of these runs do not resolve against 25 ps.
   * The post path has no trials of its own: it follows the main mux's, and
-    a trial that moves the 8 GHz clock also moves the 4 GHz one. Its hold at
-    ss_hot with the estimated loads reads 0 with a bound of 50 ps, the
-    figure of a failed first trial. A scratch copy of the bench with the
-    8 GHz hold brackets at 50 ps and the 4 GHz clock left in place read
-    43.75 ps there for both the post path and the main mux, so the figure
-    is the bench's, not the circuit's.
-  * The first stage keeps its window from 225 ps before to 188 to 225 ps
-    after ``clk2p`` (``ser_2g_setup`` -50 to -87.5 ps against the logic's
-    +-200 ps); the clock delay does not touch ``ck2``.
-  * Main-to-post skew at the predrivers' PMOS gates is 0.1 to 3.0 ps, as
-    before (2.98 ps at ss_hot with doubled loads, against the 2 ps budget).
-  * The doubled-load lane at ss_hot now runs clean: 0 errors in 127 bits,
-    75.5 mV of eye and 0.44 ps of UI mismatch at the trained DCC code, with
-    the pad term 0.37 ps from the lane (lane run of 8b0d1b7, schematic).
-    The tt lane of the same code gives 97.0 mV, 0.11 ps and 2.6 % of model
-    agreement.
+    a trial that moves the 8 GHz clock moves the 4 GHz one too. At ss_hot
+    with doubled loads its setup reads 0 with 31.25 ps failing, in trials
+    where the 4 GHz muxes fail as well. A scratch copy of the bench that
+    leaves the 4 GHz clock in place read 50 ps for the post path and
+    43.75 ps for the main mux there, so the 0 is the bench's, not the
+    circuit's.
+  * The doubled-load lanes on the same code run clean: at ss_hot 0 errors
+    in 127 bits, 76.0 mV and 0.64 ps at DCC code 89, at ss_cold 0 errors,
+    78.1 mV and 0.63 ps at code 107 (lane runs of 6707ec5, schematic).

@@ -240,9 +240,9 @@ so and the row stays on ``signoff/pending``.
      - The pair's master and slave went to 2 fins and its 2 fF output load
        became 4-fin drive into 8k and 1 fF, so it moves 23 to 55 ps after
        its edge. The serializer bench judges that delay against a replica of
-       the post mux whose input change is bisected. ck4 and ck8 pass a
-       four-inverter delay ahead of their receivers, so the 4 GHz muxes
-       sample later in the first stage's bits.
+       the post mux whose input change is bisected. The 4 GHz muxes still
+       keep only 15 % of their bit at ss_hot with doubled loads (row
+       ``serializer_4g_setup`` pending).
      - ``serializer`` (outside CI) at every corner and both wire loads; the
        doubled-load lanes at ss_hot and ss_cold in CI (rows
        ``prbs7_errors_wire2x`` and ``ui_mismatch_wire2x``).

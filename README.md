@@ -24,20 +24,20 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `signoff run` on commit 6fd7e41 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built, and two rows with every wire load doubled at ss_hot (below); all of them stand in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
+Every figure below comes from one clean-clone CI run of `signoff run` on commit 9596c02 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built and stand in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 bits (`lane`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 96.8 | 84.9 | 79.6 | 99.3 | 115.3 |
-| Far-end eye width (`lane`, slow corners judged) | ≥ 0.5 UI | 0.83 | 0.83 | 0.83 | 0.83 | 0.81 |
-| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.02 | 0.16 | 0.49 | 0.10 | 0.07 |
+| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 96.8 | 85.4 | 79.8 | 99.3 | 115.4 |
+| Far-end eye width (`lane`, slow corners judged) | ≥ 0.5 UI | 0.83 | 0.81 | 0.83 | 0.83 | 0.83 |
+| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.06 | 0.06 | 0.54 | 0.09 | 0.16 |
 | Trained DCC code (`lane`) | | 90 | 92 | 106 | 88 | 78 |
-| Pad term's prediction against the lane (`lane`) | ≤ 0.5 ps | 0.02 | 0.09 | 0.45 | 0.09 | 0.02 |
-| Pad common-mode drift over the window, fitted line (`lane`) | ≤ 2 mV | 0.13 | 1.21 | 1.71 | 1.53 | 0.72 |
-| Same, over one pattern period (`lane`, printed) | | 0.20 | 1.11 | 0.93 | 0.04 | 0.26 |
+| Pad term's prediction against the lane (`lane`) | ≤ 0.5 ps | 0.02 | 0.01 | 0.49 | 0.07 | 0.09 |
+| Pad common-mode drift over the window, fitted line (`lane`) | ≤ 2 mV | 0.14 | 1.24 | 1.71 | 1.55 | 0.69 |
+| Same, over one pattern period (`lane`, printed) | | 0.19 | 1.11 | 0.93 | 0.04 | 0.26 |
 | Energy, analog lane with clock buffers (`lane`) | ≤ 0.9 pJ/bit | 0.334 | | | | |
-| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 2.7 | 13.5 | 4.4 | 2.0 | 2.2 |
+| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 2.7 | 12.9 | 4.2 | 1.9 | 2.1 |
 | Model eye at 1e-12, estimate with 0.5 ps rms jitter, 1 mV rms noise, 5 mV offset, 2 ps DCC residual (`model`) | ≥ 0 mV | 33.0 | 30.1 | 24.2 | 33.9 | 41.3 |
 | Model timing margin at 1e-12, estimate (`model`, stretch) | ≥ 0.2 UI | 0.309 | 0.324 | 0.275 | 0.313 | 0.325 |
 | Same from 2^20 PRBS31 bits with seeded jitter and noise, dual-Dirac tails (`model`, printed) | | 0.313 | 0.341 | 0.276 | 0.290 | 0.289 |
@@ -48,9 +48,9 @@ Every figure below comes from one clean-clone CI run of `signoff run` on commit 
 | Comparator offset at the pads (`strongarm`) | ≤ 3 ps a sigma | 1.24 | 1.28 | 1.57 | 1.22 | 1.01 |
 | Power-on settling from a supply ramp (`settle`) | ≤ 30 ns | 21.2 | 28.1 | 26.8 | 20.0 | 18.8 |
 
-With every wire load doubled, the same run gives at ss_cold an eye of 77.8 mV, 0 errors and 0.71 ps of UI mismatch, a swing of 387.4 and 464.0 mVppd at the slow corners, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. At ss_hot the doubled-load lane misses: 4 errors in 127 bits, an eye of −29.5 mV and 3.53 ps of UI mismatch, because the latch pair that delays the post tap's bit leaves the post mux 19 ps of setup there (serializer bench of c7628c3 through `signoff sim`, schematic, outside CI). Doubled-load lanes at tt, ff_cold and ff_hot, run outside CI on the code of 31be36d (`make margins` runs, schematic, 127 bits), give 0 errors, 93.0, 98.6 and 115.2 mV and 0.32 to 1.00 ps. `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 23 min 50 s on 8 cores and 175 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
+With every wire load doubled, the same run gives at ss_hot and ss_cold 0 errors in 127 bits, eyes of 76.0 and 78.1 mV and 0.64 and 0.63 ps of UI mismatch, a swing of 464.0 and 387.4 mVppd, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. The ss_hot lane with doubled loads had closed its eye with 4 errors until the latch pair that delays the post tap's bit was resized (design notes, Latch pair into the post mux). The pad term's error at ss_cold, 0.49 ps against 0.5 ps, is the tightest row. Doubled-load lanes at tt, ff_cold and ff_hot ran outside CI on the code of 31be36d, before that change (`make margins` runs, schematic, 127 bits), and gave 0 errors, 93.0, 98.6 and 115.2 mV and 0.32 to 1.00 ps; `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it, from runs before the change. The serializer bench (`make sweeps`, outside CI) gives every retiming stage 20 % of its bit at every corner and both wire loads, except the 4 GHz muxes at ss_hot with doubled loads (37.5 ps against 50 ps) and two figures that the bench does not resolve; these stand in `signoff/pending`. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 24 min 13 s on 8 cores and 171 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
 
-The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `make plots`.
+The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `durbridge.plots` from the CI run's folder (`make plots` draws it from the last `make lane`).
 
 ![far-end eye at tt](doc/img/eye_tt.png) ![channel loss](doc/img/channel_loss.png)
 
