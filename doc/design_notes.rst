@@ -1330,3 +1330,14 @@ Serializer margins with the new latch pair
   * The doubled-load lanes on the same code run clean: at ss_hot 0 errors
     in 127 bits, 76.0 mV and 0.64 ps at DCC code 89, at ss_cold 0 errors,
     78.1 mV and 0.63 ps at code 107 (lane runs of 6707ec5, schematic).
+
+Doubled-load lanes after the repair
+  With the new latch pair, the doubled-load lanes outside CI (``signoff
+  sim`` runs of a7539f4, schematic, 127 bits each) give 0 errors at tt,
+  ff_cold and ff_hot, eyes of 93.2, 98.1 and 115.3 mV and 0.28, 0.76 and
+  0.94 ps of UI mismatch. Their pad term is 0.14, 0.76 and 0.85 ps from the
+  lane, as it was before the repair (0.81 and 0.92 ps at ff_cold and
+  ff_hot), so at the fast corners the doubled loads make the pads' timing
+  depend on the pattern more than 1010 and 0101 show. No doubled-load row
+  judges the pad term; ``doc/margins.rst`` prints it.
+
