@@ -132,16 +132,20 @@ SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 crossed: RUN_BENCHES = $(CROSSED_BENCHES)
 crossed: RUN_CORNERS = $(CROSSED_CORNERS)
+crossed: RUN_WFAC = corner
 sweeps: RUN_BENCHES = $(SWEEP_BENCHES)
 sweeps: RUN_CORNERS = $(SWEEP_CORNERS)
+sweeps: RUN_WFAC = 1.0 2.0
 
+# The crossed corners keep their own wire loads; the sweeps run at both.
 crossed sweeps: all $(VENV)/done
 	@mkdir -p $(BUILD)/$@; failed=""; \
-	for bench in $(RUN_BENCHES); do for corner in $(RUN_CORNERS); do \
-	  echo "$$bench at $$corner"; \
-	  signoff sim $(EXTENDED) $$bench --corner $$corner > $(BUILD)/$@/$$bench.$$corner.log 2>&1 \
-	    || failed="$$failed $$bench.$$corner"; \
-	done; done; \
+	for bench in $(RUN_BENCHES); do for corner in $(RUN_CORNERS); do for wfac in $(RUN_WFAC); do \
+	  at=""; [ "$$wfac" = corner ] || at="--at wfac=$$wfac"; \
+	  echo "$$bench at $$corner $$at"; \
+	  signoff sim $(EXTENDED) $$bench --corner $$corner $$at --out $(BUILD)/$@/$$bench.$$corner.$$wfac \
+	    > $(BUILD)/$@/$$bench.$$corner.$$wfac.log 2>&1 || failed="$$failed $$bench.$$corner.$$wfac"; \
+	done; done; done; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(BUILD)/$@)"; exit 1; fi
 
 # MARGINS

@@ -67,7 +67,7 @@ make lane    # builds the cells, logic and channel, then trains and runs the who
 make test    # builds everything and runs the tests
 ```
 
-`make lane` runs the `lane` bench at tt: the pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`. Sweeps too long for CI run from `bench/extended.toml`: `make sweeps` (the serializer's stage margins and the pad term at every corner) and `make crossed` (each block's shortest bench at four crossed corners). `make margins` runs every bench with a corner again with every wire load doubled and writes `doc/margins.rst` from those runs and the last `signoff run` of the checkout.
+`make lane` runs the `lane` bench at tt: the pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`. Sweeps too long for CI run from `bench/extended.toml`: `make sweeps` (the serializer's stage margins and the pad term at every corner and both wire loads, a run folder each under `build/sweeps`) and `make crossed` (each block's shortest bench at four crossed corners). `make margins` runs every bench with a corner again with every wire load doubled and writes `doc/margins.rst` from those runs and the last `signoff run` of the checkout.
 
 ## Layout of the sources
 
