@@ -93,7 +93,7 @@ T {4 fin: as NV1} 1200 585 0 0 0.2 0.2 {}
 C {res.sym} 1500 540 0 0 {name=RQ r=8k}
 C {lab_pin.sym} 1500 510 0 0 {name=l112 lab=qd}
 C {lab_pin.sym} 1500 570 0 0 {name=l113 lab=qb}
-T {8k with 1 fF: q moves 21 to 55 ps after ck over the corners and wire loads} 1460 585 0 0 0.2 0.2 {}
+T {8k with 1 fF: q moves 23 to 55 ps after ck over the corners and wire loads} 1460 585 0 0 0.2 0.2 {}
 T {KEEPERS} 140 670 0 0 0.3 0.3 {}
 T {A keeper is off while its latch is open, so a write never fights it.} 140 700 0 0 0.2 0.2 {}
 C {pfet.sym} 200 760 0 0 {name=NKM1 nfin=1}
