@@ -99,8 +99,9 @@ Xreceiver txp txn rxload
 
 * POST MUX REPLICA
 * A copy of the post mux takes a bench bit stream on its a input that changes rep_delay after
-* each of its ck8 edges, as the latch pair's output does. It has its own bench clocks, clock
-* path and supply, so it loads no net of the serializer and the power figures leave it out.
+* each of its ck8 edges, as the latch pair's output does. It takes the bench clock sources
+* through 50 ohm of its own and has its own clock path and supply, so it loads no net of the
+* serializer and the power figures leave it out.
 * Its ck8 carries the serializer's load (a pair and two muxes), so its edges match ck8.
 * The bits are 1 0 1 1 0 0 1 0 at the edges from rep_edge on, and a starts low.
 .param rep_edge=1.1n
@@ -113,18 +114,12 @@ Vrep srcrep 0 pwl(0 0
 + {rep_edge+625p+rep_delay-6p} 0 {rep_edge+625p+rep_delay+6p} {vdd}
 + {rep_edge+750p+rep_delay-6p} {vdd} {rep_edge+750p+rep_delay+6p} 0)
 Rrep srcrep drep 50
-Vrep8p srcrep8p 0 pulse(0 {vdd} {lead+idle+shift8} 12p 12p 53.5p 125p)
-Vrep8n srcrep8n 0 pulse({vdd} 0 {lead+idle+shift8} 12p 12p 53.5p 125p)
-Vrep4p srcrep4p 0 pulse(0 {vdd} {lead+idle+shift4} 12p 12p 113p 250p)
-Vrep4n srcrep4n 0 pulse({vdd} 0 {lead+idle+shift4} 12p 12p 113p 250p)
-Vrep2p srcrep2p 0 pulse(0 {vdd} {lead} 12p 12p 238p 500p)
-Vrep2n srcrep2n 0 pulse({vdd} 0 {lead} 12p 12p 238p 500p)
-Rrep8p srcrep8p rep8p 50
-Rrep8n srcrep8n rep8n 50
-Rrep4p srcrep4p rep4p 50
-Rrep4n srcrep4n rep4n 50
-Rrep2p srcrep2p rep2p 50
-Rrep2n srcrep2n rep2n 50
+Rrep8p src8p rep8p 50
+Rrep8n src8n rep8n 50
+Rrep4p src4p rep4p 50
+Rrep4n src4n rep4n 50
+Rrep2p src2p rep2p 50
+Rrep2n src2n rep2n 50
 Xrepclock rep8p rep8n rep4p rep4n rep2p rep2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7
 + repck8 repck8b repck4 repck4b repck2 repck2b repclk2out vdd_replica 0 clockpath
 Xrepmux drep 0 repck8 repck8b drep_out vdd_replica 0 latch_mux_hs
