@@ -33,6 +33,7 @@ module txlogic #(
   localparam logic [1:0] PATTERN_CLOCK  = 2'd3;
 
   logic [1:0] reset_stages;
+  logic       reset_synced;
   logic       reset_n;
   logic [1:0] phase;
   logic       tick;
@@ -70,8 +71,13 @@ module txlogic #(
     else
       reset_stages <= {reset_stages[0], 1'b1};
 
-  // rst_n in the AND keeps reset_n low from time zero, before any clock edge
-  assign reset_n = rst_n & reset_stages[1];
+  assign reset_synced = reset_stages[1];
+
+  // rst_n in the AND keeps reset_n low from time zero, before any clock edge.
+  // always_comb runs once at time zero after every always_ff has started, so
+  // the flops with an asynchronous reset see that edge even when rst_n was
+  // low before time zero and take their reset values before the first clock.
+  always_comb reset_n = rst_n & reset_synced;
 
   // WCLK DIVIDER
   always_ff @(posedge clk2g or negedge reset_n)
@@ -194,6 +200,7 @@ module txlogic #(
         PATTERN_CLOCK:  data <= 8'h55;
       endcase
 
-  assign d = reset_n ? data : '0;
+  // d leaves straight from these flops, so its delay is a clock-to-output
+  assign d = data;
 
 endmodule
