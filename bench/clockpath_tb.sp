@@ -1,6 +1,7 @@
 clockpath bench: delays, phase skews and edges of the slice clocks
 
 .include $ROOT/spice/clockpath.sp
+.include $ROOT/spice/interface.sp
 .include $ROOT/spice/serializer.sp
 
 .param lead=94p
@@ -32,7 +33,7 @@ Xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dc
 Xserial 0 0 0 0 0 0 0 0 ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd_serial 0 serializer
 Cmain dmain 0 3f
 Cpost dpost 0 3f
-Cclk2out clk2out 0 5f
+Cclk2out clk2out 0 {clk2out_load}
 
 * WIRE LOADS
 Cw1 ck8 0 {0.15f*cfac*wfac}

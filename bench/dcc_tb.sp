@@ -1,6 +1,7 @@
 dcc_adjust bench: UI mismatch of the 8 GHz muxes against the DCC code
 
 .include $ROOT/spice/clockpath.sp
+.include $ROOT/spice/interface.sp
 
 .param code=128
 .param lead=94p
@@ -58,7 +59,7 @@ Cck4 ck4 0 2f
 Cck4b ck4b 0 2f
 Cck2 ck2 0 4f
 Cck2b ck2b 0 4f
-Cclk2out clk2out 0 5f
+Cclk2out clk2out 0 {clk2out_load}
 
 * WIRE LOADS
 Cw1 ck8 0 {0.15f*cfac*wfac}

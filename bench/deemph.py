@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from durbridge import codes, lane, spice  # noqa: E402
+from durbridge import codes, interface, lane, spice  # noqa: E402
 from durbridge import driver_decks as decks  # noqa: E402
 from durbridge import driver_figures as figures  # noqa: E402
 from durbridge.driver_decks import EDGE, SOURCE_OHMS, UI, WIRE  # noqa: E402
@@ -113,7 +113,7 @@ def serializer_run(corner, text):
         f"xclock {clocks} {dcc} ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd 0 clockpath",
         f"xserial {data} ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd 0 serializer",
         *decks.driver_copy(),
-        "cclk2out clk2out 0 5f",
+        f"cclk2out clk2out 0 {interface.read()['clk2out_load']:.4e}",
         *[f"cw{net} {net} 0 {WIRE}" for net in ("ck8", "ck8b", "ck4", "ck4b", "ck2", "ck2b", "clk2out",
                                                *clocks.split())],
     ]
@@ -144,7 +144,7 @@ def main():
             corner, decks.product_netlist(corner.cells, levels=(decks.CLOCKPATH, decks.SERIALIZER, decks.DRIVER)))
         result.update(serial)
         result["cpu_s"] = cpu + more
-    except (spice.SimulationError, MeasureError, codes.CodeError) as error:
+    except (spice.SimulationError, MeasureError, codes.CodeError, interface.BudgetError) as error:
         decks.fail("deemph", error)
     decks.print_figures(result)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from durbridge import codes, lane, netlist, simcache, spice
+from durbridge import codes, lane, netlist, spice
 from durbridge import detector as dd
 from durbridge.measure import MeasureError
 
@@ -54,14 +54,13 @@ def cells(path):
 
 
 def pad_levels(header, driver_cells, vdd, folder, post_code):
-    """The pads' swing and common mode at post_code; the run is shared with any other bench
-    of the build that makes the same one (simcache)."""
+    """The pads' swing and common mode at post_code, from this bench's own run."""
     levels = codes.levels(post=post_code)
     deck = folder / "pad.sp"
     deck.write_text(dd.pad_deck(header, driver_cells, ROOT, codes.sources(levels, high=str(vdd)),
                                 vdd, spice.END_MARK))
-    outcome = simcache.run(deck, folder, [])
-    return (*dd.read_pad(outcome.log), outcome.cpu)
+    log, cpu = spice.run(deck, folder)
+    return (*dd.read_pad(log), cpu)
 
 
 # The transient can stop with "timestep too small" inside a comparator decision, at a point
@@ -74,21 +73,15 @@ ATTEMPTS = [(".options itl4=100 abstol=1e-10 vntol=1e-5", False),
             (".options itl4=100 abstol=1e-10 vntol=1e-5", True)]
 
 
-def run_transient(build, deck, folder, attempts=ATTEMPTS, first=0, outputs=None):
+def run_transient(build, deck, folder, attempts=ATTEMPTS, first=0):
     """Run build(short_steps) with each attempt's options, from the first given, until one
-    reaches its end. Returns the log, the CPU seconds of every attempt and the attempt used.
-    With outputs (the files that the deck writes), each attempt is shared with any other
-    bench of the build that makes the same run (simcache)."""
+    reaches its end. Returns the log, the CPU seconds of every attempt and the attempt used."""
     spent = 0.0
     for i in range(first, len(attempts)):
         options, short_steps = attempts[i]
         deck.write_text(build(short_steps).replace("\nOPTIONS\n", f"\n{options}\n"))
         try:
-            if outputs is None:
-                log, cpu = spice.run(deck, folder)
-            else:
-                outcome = simcache.run(deck, folder, outputs)
-                log, cpu = outcome.log, outcome.cpu
+            log, cpu = spice.run(deck, folder)
             return log, spent + cpu, i
         except spice.SimulationError as error:
             spent += getattr(error, "cpu", 0.0)
@@ -208,7 +201,7 @@ def characterise(folder, header, cells_path, vdd, post_code):
     # short steps every time, since each run holds nine strobes
     attempts = [(options, True) for options, _ in ATTEMPTS[:2]]
     _, cpu, _ = run_transient(lambda short: detector_deck(header, merged, amplitude, common, vdd, short),
-                              folder / "detector.sp", folder, attempts, outputs=["detector.dat"])
+                              folder / "detector.sp", folder, attempts)
     data = spice.read_table(folder / "detector.dat", ["v(detectp)", "v(detectn)", "v(decision)"])
     sense = amplitude * 1e3 / (dd.PERIOD * 1e12)
     return {"pad_amplitude_mv": amplitude * 1e3, "pad_common_mode_mv": common * 1e3,

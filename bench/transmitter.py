@@ -5,12 +5,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from durbridge import bringup, codes, duty, lane, longrun, measure, model, padterm, pulses, spice
+from durbridge import bringup, codes, duty, interface, lane, longrun, measure, model, padterm, pulses, spice
 import duty_detect
 from durbridge.prbs import prbs7
 
 FAILURES = (spice.SimulationError, codes.CodeError, model.ModelError, measure.MeasureError,
-            padterm.PadTermError, duty.DutyError, bringup.BringupError)
+            padterm.PadTermError, duty.DutyError, bringup.BringupError, interface.BudgetError)
 
 
 # MODEL
@@ -51,7 +51,6 @@ def model_figures(measured, choice, budget=model.Budget()):
         f"post_linearity_eye_mv_p{pulses.MIDDLE_CODE}": measured.middle_eye_error(budget) * 1e3,
         "zero_level_mv": measured.zero_level * 1e3,
         "pulse_cpu_s": measured.cpu_seconds,
-        "pulse_runs_shared": measured.shared_runs,
     }
     figures.update(longrun.run(measured.pulses, choice.code, budget).figures())
     for row in choice.rows:
@@ -102,7 +101,7 @@ def lane_mode():
         plan = lane.Plan(post_code=trained.post_code, dcc_code=trained.dcc_code, cycle_enable=cycle_enable)
         lane_folder = folder / "lane"
         lane_folder.mkdir(exist_ok=True)
-        result = lane.run(plan, header, cells, lane_folder, vdd)
+        result = lane.run(plan, header, cells, lane_folder, vdd, os.environ.get("SIGNOFF_PROCESS", "tt"))
         figures = {**result.figures, **trained.figures(), **bringup.compare(trained, result)}
     except FAILURES as error:
         print(f"transmitter: {error}", file=sys.stderr)

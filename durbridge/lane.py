@@ -1,11 +1,11 @@
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from durbridge import detector, measure, netlist, spice
+from durbridge import detector, interface, measure, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -58,6 +58,14 @@ class Plan:
     # at ss_hot and ff_cold, and cost 29 to 32 % less (design notes, Lane time step)
     step: float = 2e-12
     cycle_enable: bool = False      # the host clears the enable and sets it again before the restart
+    # INTERFACE
+    # d_change is when d changes at the slice pins after the clk2p edge, from the interface
+    # budget. The host's d outputs are delayed by d_rise and d_fall on their way to the kit
+    # buffers, so that they reach the pins then; with both at 0 they leave the host directly.
+    d_change: float = 0.0
+    d_rise: float = 0.0
+    d_fall: float = 0.0
+    clk2out_load: float = 0.0       # the logic's clock pin and its wire
 
     @property
     def stop(self):
@@ -69,6 +77,10 @@ class Plan:
 
 
 # DECK
+
+# each of the two bridges between clk2out and the host's outputs, the clock's adc_bridge
+# and d_cosim itself, takes this long
+BRIDGE_DELAY = 1e-12
 
 def clock_sources(plan, vdd):
     """Phase-aligned bench clocks behind their source resistance; clk8 carries the injected mismatch."""
@@ -92,26 +104,39 @@ def clock_sources(plan, vdd):
 
 def logic(plan, vdd):
     """The logic through d_cosim: reset from the bench, clk2out in, codes out through kit buffers."""
+    delayed = plan.d_rise > 0 or plan.d_fall > 0
+    if delayed and min(plan.d_rise, plan.d_fall) <= 0:
+        raise spice.SimulationError("the logic's d delay must be positive on both edges")
     straight = [n for n in HOST_OUT if n not in INVERTED]
     inverted = [n for n in HOST_OUT if n in INVERTED]
     edge = f"t_rise={plan.clock_edge:.4e} t_fall={plan.clock_edge:.4e}"
+
+    def source(name):
+        return f"hd_{name}" if delayed and name in DATA else f"h_{name}"
+
     lines = [
         f"vrst rst_src 0 pwl(0 0 {plan.reset_release:.4e} 0 {plan.reset_release + 20e-12:.4e} {vdd})",
         "aclk [clk2out rst_src decision] [h_clk h_rst h_decision] tohost",
         # Any threshold band passes a slow edge through an unknown level, which Icarus
         # counts as a second edge, so the band has no width (finding R13).
         f".model tohost adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
-        "rise_delay=1e-12 fall_delay=1e-12)",
+        f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e})",
         f"ahost [{' '.join(f'h_{n}' for n in HOST_IN)}] [{' '.join(f'h_{n}' for n in HOST_OUT)}] host",
-        f'.model host d_cosim simulation="ivlng" delay=1e-12 sim_args=["{ROOT / HOST}" '
+        f'.model host d_cosim simulation="ivlng" delay={BRIDGE_DELAY:.0e} sim_args=["{ROOT / HOST}" '
         f'"+post={plan.post_code}" "+dcc={plan.dcc_code}" "+cycle_enable={int(plan.cycle_enable)}"]',
-        f"aout [{' '.join(f'h_{n}' for n in straight)}] [{' '.join(f'l_{n}' for n in straight)}] fromhost",
+        f"aout [{' '.join(source(n) for n in straight)}] [{' '.join(f'l_{n}' for n in straight)}] fromhost",
         f".model fromhost dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} {edge})",
         f"ainv [{' '.join(f'h_{n}' for n in inverted)}] [{' '.join(f'l_{n}' for n in inverted)}] fromhostinv",
         f".model fromhostinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} {edge})",
     ]
+    if delayed:
+        # the logic's routed delay from clk2g to d, less the stand-in buffer's own
+        lines.append(f".model routed d_buffer(rise_delay={plan.d_rise:.4e} fall_delay={plan.d_fall:.4e})")
+        lines += [f"adelay_{name} h_{name} hd_{name} routed" for name in DATA]
     for name in DATA + CODES + LOOP:
         lines.append(f"xb_{name} 0 vddl l_{name} {name} {KIT_BUFFER}")
+    if plan.clk2out_load > 0:
+        lines.append(f"cclk2out_logic clk2out 0 {plan.clk2out_load:.4e}")
     return lines
 
 
@@ -246,6 +271,26 @@ def stream_breaks(bits, order=PRBS_ORDER, tap=PRBS_TAP):
     return np.nonzero(wrong)[0] + order
 
 
+CLK2_PERIOD = 500e-12
+
+
+def change_times(t, pins, edges, threshold, after=0.0):
+    """Every crossing of the pins after the given time, measured from the latest clk2p
+    rising edge before it, s."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise measure.MeasureError("clk2p has no rising edge")
+    found = [np.array([])]
+    for pin in pins:
+        times = measure.crossings(t, pin, threshold)
+        times = times[(times > after) & (times > edges[0])]
+        found.append(times - edges[np.searchsorted(edges, times) - 1])
+    found = np.concatenate(found)
+    if found.size == 0:
+        raise measure.MeasureError("d never changed after a clk2p edge")
+    return found
+
+
 def edge_counts(data, vdd):
     """clk2out rises against the clk2g edges that the logic took (its seen output toggles on
     each), counted up to half a clk2 period after the last full period."""
@@ -309,7 +354,9 @@ def analyse(data, plan, vdd, cpu_seconds):
     bias_event = last_change(data, BIAS_CODES, vdd)
 
     # SENT BITS, START OF DATA AND RESTART
-    strobes = measure.crossings(t, data["v(clk2p)"], vdd / 2, "fall")
+    # each word is read half a clk2 period after d changes
+    edges = measure.crossings(t, data["v(clk2p)"], vdd / 2, "rise")
+    strobes = edges + plan.d_change + CLK2_PERIOD / 2
     strobes = strobes[(strobes > plan.reset_release) & (strobes < t[-1] - 1e-12)]
     sent = measure.sent_bits(t, [data[f"v({n})"] for n in DATA], strobes, vdd / 2)
     sent_times = (strobes[:, None] + UI * np.arange(8)[None, :]).reshape(-1)
@@ -342,6 +389,7 @@ def analyse(data, plan, vdd, cpu_seconds):
         raise measure.MeasureError(
             f"the window opens at {start * 1e9:.2f} ns and leaves fewer than {plan.bits} bits")
 
+    changes = change_times(t, [data[f"v({n})"] for n in DATA], edges, vdd / 2, plan.reset_release)
     rises, seen = edge_counts(data, vdd)
     if rises != seen:
         raise measure.MeasureError(f"the logic took {seen} clk2g edges for {rises} clk2out rises")
@@ -386,6 +434,11 @@ def analyse(data, plan, vdd, cpu_seconds):
         "post_code": plan.post_code,
         "dcc_code": plan.dcc_code,
         "cpu_s_per_ui": cpu_seconds / (t[-1] / UI),
+        "d_target_ps": plan.d_change * 1e12,
+        "d_rise_delay_ps": plan.d_rise * 1e12,
+        "d_fall_delay_ps": plan.d_fall * 1e12,
+        "d_change_min_ps": changes.min() * 1e12,
+        "d_change_max_ps": changes.max() * 1e12,
     }
     if plan.cycle_enable:
         figures.update(enable_cycle(data, vdd))
@@ -557,16 +610,83 @@ def environment():
     return header, cells, folder, vdd
 
 
-def run(plan, header, cells, folder, vdd):
-    """The whole lane at the corner, analysed; raises SimulationError or MeasureError."""
+def stand_in_deck(header, cells_text, vdd, edge):
+    """The kit buffer that stands in for the logic's output stage, driving a first-stage
+    latch mux input and its wire, from a ramp as the host's bridge makes it."""
+    return "\n".join([
+        "* stand-in buffer delay",
+        f".include {header}",
+        cells_text,
+        f"vdd vdd 0 {vdd}",
+        f"vin l_d 0 pwl(0 0 {STAND_IN_RISE:.4e} 0 {STAND_IN_RISE + edge:.4e} {vdd} "
+        f"{STAND_IN_FALL:.4e} {vdd} {STAND_IN_FALL + edge:.4e} 0)",
+        f"xb 0 vdd l_d d {KIT_BUFFER}",
+        "xload d 0 vdd 0 q vdd 0 latch_mux",
+        "cw d 0 {0.15f*cfac*wfac}",
+        ".options num_threads=1",
+        ".control",
+        f"tran 0.25p {STAND_IN_FALL + 300e-12:.4e}",
+        f"meas tran rise_delay trig at={STAND_IN_RISE:.4e} targ v(d) val={vdd / 2:.6g} rise=1",
+        f"meas tran fall_delay trig at={STAND_IN_FALL:.4e} targ v(d) val={vdd / 2:.6g} fall=1",
+        "print rise_delay fall_delay",
+        f"echo {spice.END_MARK}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+STAND_IN_RISE = 200e-12
+STAND_IN_FALL = 700e-12
+
+
+def stand_in_delay(header, cells_text, vdd, folder, edge):
+    """Rise and fall delays of the stand-in buffer from the start of the bridge's ramp, s."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "stand_in.sp"
+    path.write_text(stand_in_deck(header, cells_text, vdd, edge))
+    log, _ = spice.run(path, folder)
+    return read_stand_in(log)
+
+
+def read_stand_in(log):
+    """The rise and fall delays that the stand-in deck printed, s."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("rise_delay", "fall_delay") and words[1] == "=":
+            found[words[0]] = float(words[2])
+    if set(found) != {"rise_delay", "fall_delay"} or not all(0 < v < 200e-12 for v in found.values()):
+        raise measure.MeasureError(f"the stand-in buffer's delays were not measured: {found}")
+    return found["rise_delay"], found["fall_delay"]
+
+
+def at_budget(plan, budget, process, rise, fall):
+    """plan with d at the interface budget's edge for the process: the arrival from clk2out
+    less the two bridges and the stand-in buffer's own delay on each edge."""
+    change, clkrx = interface.lane_change(budget, process)
+    arrival = change - clkrx - 2 * BRIDGE_DELAY
+    return replace(plan, d_change=change, d_rise=arrival - rise, d_fall=arrival - fall,
+                   clk2out_load=budget["clk2out_load"])
+
+
+def run(plan, header, cells, folder, vdd, process=None):
+    """The whole lane at the corner, analysed; raises SimulationError or MeasureError. With
+    a process (tt, ss, ff), d reaches the slice pins at the interface budget's edge for it."""
     for needed in [HOST, *PARTS, *LEVELS]:
         if not (ROOT / needed).is_file():
             raise spice.SimulationError(f"missing {needed}; run make first")
     cells_text, levels_text = slice_netlist(cells)
     parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
+    stand_in = {}
+    if process is not None:
+        rise, fall = stand_in_delay(header, cells_text, vdd, Path(folder) / "stand_in", plan.clock_edge)
+        plan = at_budget(plan, interface.read(), process, rise, fall)
+        stand_in = {"stand_in_rise_ps": rise * 1e12, "stand_in_fall_ps": fall * 1e12}
     cpu = simulate(plan, header, cells_text, levels_text, parts, vdd, folder)
     data = spice.read_table(Path(folder) / "lane.dat", [])
     result = analyse(data, plan, vdd, cpu)
+    result.figures.update(stand_in)
     result.figures["channel_loss_8ghz_db"] = channel_loss(folder, header)
     np.savez_compressed(Path(folder) / "eye.npz", t=result.rx[0], v=result.rx[1],
                         start=result.figures["window_start_ns"] * 1e-9,

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import codes, lane, measure as eyes, model, netlist, simcache, spice
+from durbridge import codes, lane, measure as eyes, model, netlist, spice
 from durbridge.model import Budget, Pulses, check, margins, taps_at, write_pulses
 from durbridge.prbs import prbs7
 
@@ -190,10 +190,9 @@ def differential(path):
     return Wave(time, rx, float(quiet.mean()))
 
 
-def simulate(folder, header, cells_path, runs=None, store=simcache.STORE):
+def simulate(folder, header, cells_path, runs=None):
     """Run the pulse decks (every one unless runs is given), side by side, each in its own
-    folder under folder; returns the waveforms by run name, the CPU seconds spent here and
-    the number of runs that another bench of the build had made already (simcache)."""
+    folder under folder; returns the waveforms by run name and the CPU seconds spent."""
     folder = Path(folder)
     for needed in [*lane.PARTS, DRIVER]:
         if not (ROOT / needed).is_file():
@@ -207,13 +206,13 @@ def simulate(folder, header, cells_path, runs=None, store=simcache.STORE):
         where.mkdir(parents=True, exist_ok=True)
         path = where / f"{run.name}.sp"
         path.write_text(deck(run, header, cells_text, levels_text, code_lines[run.post_code]))
-        outcome = simcache.run(path, where, [f"{run.name}.dat"], store)
-        return run.name, outcome, differential(where / f"{run.name}.dat")
+        _, cpu = spice.run(path, where)
+        return run.name, cpu, differential(where / f"{run.name}.dat")
 
     # the longest runs start first
     done = spice.side_by_side(one, sorted(chosen, key=lambda run: -run.stop))
     waves = {name: wave for name, _, wave in done}
-    return waves, sum(outcome.cpu for _, outcome, _ in done), sum(outcome.shared for _, outcome, _ in done)
+    return waves, sum(cpu for _, cpu, _ in done)
 
 
 # A run with its inputs held stays at its operating point within 0.01 mV over the record,
@@ -238,7 +237,6 @@ class Measured:
     zero_level: float    # rx with every input low at post code 0, V
     cpu_seconds: float
     stream: Wave = None  # the plain PRBS7 stream at POST_CODE
-    shared_runs: int = 0  # runs that another bench of the build had made (simcache)
 
     @property
     def post_peak(self):
@@ -278,14 +276,14 @@ class Measured:
 TRAINING_RUNS = [run for run in RUNS if run.name != f"post_p{MIDDLE_CODE}"]
 
 
-def measure(folder, header, cells_path, middle=True, store=simcache.STORE):
+def measure(folder, header, cells_path, middle=True):
     """Pulse responses of both taps at the receiver, written to pulses.txt in folder. Without
     middle, the middle code's run is left out and Measured.middle is None."""
-    waves, cpu, shared = simulate(folder, header, cells_path, None if middle else TRAINING_RUNS, store)
+    waves, cpu = simulate(folder, header, cells_path, None if middle else TRAINING_RUNS)
     main = pulse(waves["main_p0"])
     post = pulse(waves[f"post_p{POST_CODE}"], POST_CODE)
     middle = pulse(waves[f"post_p{MIDDLE_CODE}"], MIDDLE_CODE) if middle else None
     after = [set_pulse(waves, name) for name in ("after_zero", "after_one")]
     pulses = check(Pulses(np.arange(main.size) * STEP, main, post, UI, *after))
     write_pulses(Path(folder) / "pulses.txt", pulses)
-    return Measured(pulses, middle, waves["main_p0"].start_level, cpu, waves[f"stream_p{POST_CODE}"], shared)
+    return Measured(pulses, middle, waves["main_p0"].start_level, cpu, waves[f"stream_p{POST_CODE}"])
