@@ -76,6 +76,15 @@ $(RESET_IMAGE): $(RTL) tests/tb/tb_txlogic.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s tb_txlogic tests/tb/tb_txlogic.sv $(RTL)
 
+# LOGIC FLOW
+# The stock OpenROAD flow on the logic and OpenSTA on its routed result at slow and fast,
+# as the flow bench runs them (about 6 minutes at 3 threads). Neither all nor test runs it.
+
+.PHONY: flow
+
+flow: $(VENV)/done
+	$(PYTHON) bench/flow.py
+
 # CODE LEVELS
 # Deck benches include the levels that the logic drives after reset and a write.
 

@@ -126,6 +126,17 @@ module apb_registers (
       default: read_value = '0;
     endcase
 
-  assign prdata = (reset_n && psel && !pwrite) ? read_value : '0;
+  // The read data is taken on the tick that ends the setup phase, held through
+  // the access phase and cleared on an idle tick, so it leaves flops a whole
+  // wclk period before the user's side samples it and never changes at that
+  // edge. A combinational read from the clk2g registers would leave only the
+  // last clk2g cycle before it.
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      prdata <= '0;
+    else if (tick && psel && !penable)
+      prdata <= pwrite ? '0 : read_value;
+    else if (tick && !psel)
+      prdata <= '0;
 
 endmodule

@@ -93,13 +93,6 @@ module duty_loop #(
       if (!run) begin
         step   <= IDLE;
         strobe <= 1'b0;
-      end else if (step == FINISH) begin
-        done   <= 1'b1;
-        failed <= out_of_range;
-        result <= middle;
-        if (!out_of_range)
-          code <= middle;
-        step   <= HOLD;
       end else if (tick) begin
         case (step)
           IDLE: begin
@@ -154,6 +147,18 @@ module duty_loop #(
                 step    <= WAIT;
               end
             end
+
+          // The trips change only on a tick and are read here on the next
+          // one, so their sum has four clk2g cycles, a multicycle path in the
+          // flow's constraints.
+          FINISH: begin
+            done   <= 1'b1;
+            failed <= out_of_range;
+            result <= middle;
+            if (!out_of_range)
+              code <= middle;
+            step   <= HOLD;
+          end
 
           default: ;
         endcase

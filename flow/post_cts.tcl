@@ -1,0 +1,6 @@
+# TIMING ON THE BUILT TREE
+set ::clock_tree_built 1
+source $::env(RUN_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

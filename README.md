@@ -60,14 +60,15 @@ The bathtub below is the model's PRBS31 long run at the slow corners (2^20 bits,
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45, xschem, Icarus Verilog and Python 3.11; the ASAP7 kit lies under `$PDK_ROOT`. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45, xschem, Icarus Verilog and Python 3.11; the ASAP7 kit lies under `$PDK_ROOT`, and the logic's flow needs the OpenROAD flow scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA (`sta`). Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
 
 ```
 make lane    # builds the cells, logic and channel, then trains and runs the whole lane at tt
 make test    # builds everything and runs the tests
+make flow    # routes the logic with the stock OpenROAD flow and times it at slow and fast
 ```
 
-`make lane` runs the `lane` bench at tt: the pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`. Sweeps too long for CI run from `bench/extended.toml`: `make sweeps` (the serializer's stage margins and the pad term at every corner and both wire loads, a run folder each under `build/sweeps`) and `make crossed` (each block's shortest bench at four crossed corners). `make margins` runs every bench with a corner again with every wire load doubled and writes `doc/margins.rst` from those runs and the last `signoff run` of the checkout.
+`make lane` runs the `lane` bench at tt: the pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. `make flow` runs the `flow` bench, whose flow and timing reports go to `build/flow`. `make plots` redraws the PNGs in `doc/img` from the channel model and that run. `.ci/run` does what CI does: build, test, `signoff run` on each configuration in `signoff/`, and print `signoff/pending`. Sweeps too long for CI run from `bench/extended.toml`: `make sweeps` (the serializer's stage margins and the pad term at every corner and both wire loads, a run folder each under `build/sweeps`) and `make crossed` (each block's shortest bench at four crossed corners). `make margins` runs every bench with a corner again with every wire load doubled and writes `doc/margins.rst` from those runs and the last `signoff run` of the checkout.
 
 ## Layout of the sources
 
@@ -77,6 +78,7 @@ make test    # builds everything and runs the tests
 | `xschem/` | the project's device symbols and xschemrc |
 | `spice/` | the SPICE levels above the leaves: `clockpath`, `serializer`, `driver`, `txslice` |
 | `rtl/` | SystemVerilog of the logic |
+| `flow/` | the logic's stock OpenROAD flow: its configuration, constraints, pin placement and timing script |
 | `bench/` | benches: block decks and command benches (`transmitter.py` serves as `model` and `lane`; at tt the lane also clears and sets the enable), the logic's cocotb cases, bench parts, `extended.toml` |
 | `durbridge/` | Python: the model, the lane deck and its bring-up on the model, the pad term, measurements, netlist rules, channel generator, code levels from the logic |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
@@ -100,7 +102,7 @@ make test    # builds everything and runs the tests
 
 ## Registers
 
-APB on `wclk`; `paddr[5:2]` selects the register.
+APB on `wclk`; `paddr[5:2]` selects the register. A read returns the register as it stood at the end of the setup phase, since the read data is registered on that edge.
 
 | Address | Register | Fields (reset) |
 |---|---|---|
