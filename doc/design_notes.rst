@@ -1341,3 +1341,177 @@ Doubled-load lanes after the repair
   depend on the pattern more than 1010 and 0101 show. No doubled-load row
   judges the pad term; ``doc/margins.rst`` prints it.
 
+
+Logic flow
+----------
+
+The ``flow`` bench (``make flow``) runs the kit's stock OpenROAD flow on
+``txlogic`` for asap7, then OpenSTA on the routed netlist and its extracted
+parasitics. OpenSTA runs once with the slow Liberty (SS, 0.63 V, 100 C) and
+once with the fast (FF, 0.77 V, 25 C), each corner with its own numbers from
+the interface budget and a 5 % derate early and late. The derate that it
+prints is read back from the worst ``d`` path of each kind, as that path's
+delay from the ``clk2g`` port after the derate over its delay before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - Cells
+     - ``ASAP7_USE_VT = LVT``
+     - the slice and the lane's stand-in buffer on ``d`` are lvt, so the
+       logic's output timing follows theirs across corners
+   * - Corners
+     - ``CORNER = WC`` for synthesis, ``CORNERS = slow fast`` with the WC and
+       BC NLDM lists
+     - the stock flow repairs only one corner otherwise
+   * - Margins
+     - 10 ps for setup and hold
+     - the flow's own timing carries no derate
+   * - Timing repair
+     - ``SKIP_CTS_REPAIR_TIMING = 1``; ``flow/post_cts.tcl`` reads the SDC
+       again with ``clock_tree_built`` set, then repairs and legalises
+     - port budgets count from the built tree
+   * - Floorplan
+     - 40 % utilisation, placement density 0.60
+     - routes clean in four iterations
+   * - Pins
+     - ``clk2g`` in the middle of the left edge, ``d`` on the same edge
+     - keeps the ``clk2g`` wire inside ``clk2out_load`` (below)
+   * - Threads
+     - 3
+     - counted in the CI budget
+
+The SDC (``flow/txlogic.sdc``) is written at run time with the budget's
+numbers ahead of it. ``clk2g`` has a period of 500 ps and the ``clkrx`` delay
+as its source latency. The ``d`` output delays count from a virtual clock at
+the slice's ``clk2p`` pin, which has no latency, so ``clkrx`` is counted
+once: ``-max`` is the period less the late edge and ``-min`` the negative of
+the early edge. ``wclk`` is a divide-by-4 generated clock on its port, after
+the gate that follows the divider's flop. Its exceptions are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paths
+     - Constraint
+     - Reason
+   * - APB inputs and ``word``, from ``wclk``
+     - 1000 ps in, setup over four ``clk2g`` cycles, hold at the launching
+       edge
+     - taken only on the tick, at the ``clk2g`` edge that raises ``wclk``
+       next
+   * - ``prdata``, to ``wclk``
+     - 1000 ps out, setup over one ``wclk`` period, hold against the
+       previous sampling edge
+     - loads on the tick that ends a setup phase and never changes at the
+       edge that samples it
+   * - trips to the DCC code, result and flag
+     - setup over four cycles
+     - the sum is taken on the tick after the last trip
+   * - ``rst_n``, ``decision``
+     - false
+     - asynchronous; each passes a two-flop synchronizer
+   * - codes, ``swap``, ``strobe``
+     - false
+     - slow levels and strobes: the sequencer waits 8 ns after a write, the
+       duty loop strobes 16 ``wclk`` cycles after a code and reads the
+       decision through its synchronizer
+
+The flow repairs both corners in one session on one SDC. That SDC takes the
+slow latency and late edge for setup. For hold it takes the fast early edge,
+moved later by the difference of the two latencies, since the fast corner's
+arrival there carries the slow latency. A latency given as a ``-min`` and a
+``-max`` value instead put 15 ps between the launch and capture of every
+internal path in a trial on the synthesised netlist, 15 ps more of setup
+and of hold than the circuit needs. The flow therefore does not see the slow
+corner's early edge or the fast corner's late edge, and only the final
+OpenSTA runs judge those two.
+
+Duty loop sum in one clk2g cycle
+  On the synthesised netlist at slow, with ideal clocks, the sum of the four
+  trips into the DCC code, result and flag missed setup by 299 ps (a trial
+  of the stock flow at RVT had shown -552 ps). The loop took the sum on the
+  ``clk2g`` cycle after the tick that stored the last trip. Its FINISH step
+  now waits for the next tick, and the SDC gives those paths four cycles.
+  The logic bench (29 cases, 0 failures, the same trips and codes as
+  before) and the reset test (45 outputs, none unknown) pass.
+
+Combinational read data
+  ``prdata`` was a mux of the ``clk2g`` registers, sampled by the user's
+  side on ``wclk``. A register that changes on the last ``clk2g`` cycle
+  before that edge has 500 ps less the output delay, while the hold check at
+  the edge asks for the delay of the ``wclk`` divider and gate. On the
+  synthesised netlist ``prdata`` missed setup by 150 ps and hold by 173 ps,
+  with no room between. The read data is now registered on the tick that
+  ends the setup phase, so a read returns the register as it stood one
+  ``wclk`` period before it is sampled.
+
+wclk latency through the reset synchronizer
+  In the first routed run the flow put 189 hold buffers on ``prdata`` (6.8 %
+  of the area), and the final fast-corner run still found 172 ps of hold
+  slack there. OpenSTA took ``wclk``'s late latency through the reset
+  synchronizer's flop and the gates after it, which is longer than the
+  divider's path into the ``wclk`` gate, and with both corners in one
+  session the flow gave the divided clock the slow corner's latency at the
+  fast corner too. ``prdata`` now loads only on the tick that ends a setup
+  phase and clears on an idle tick, so it never changes at the edge that
+  samples it, and its hold is checked against the sampling edge one
+  ``wclk`` period before the load. The flow adds no hold buffer.
+
+clk2g load over the budget
+  The first routed run left the ``clk2g`` pin in the top left corner with
+  the tree's root buffer at the core's centre. The port carried 1.69 fF of
+  wire and up to 0.60 fF of pin, 2.22 fF at slow and 2.29 fF at fast against
+  the budget's 2 fF. ``flow/pins.tcl`` now puts the pin in the middle of the
+  left edge, which leaves 1.03 fF of wire.
+
+Every ``d`` bit leaves its flop's QN through one inverter, since the kit's
+resettable flop has only an inverted output, and then through the port
+buffer that the flow adds (``d_cells_after_flop = 2`` at both corners). The
+table gives the ``signoff sim`` run of the ``flow`` bench on 99228e2 (1509
+cells, routed result, extracted parasitics), with the budget's first
+estimates: ``clkrx`` 30 and 15 ps, ``d`` windows of 200 to 330 ps at slow
+and 110 to 200 ps at fast, and ``clk2out_load`` 2 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (5 % derate)
+     - Slow
+     - Fast
+     - Limit
+   * - Worst setup slack
+     - 34.5 ps
+     - 59.4 ps
+     - >= 0
+   * - Worst hold slack
+     - 21.2 ps
+     - 11.3 ps
+     - >= 0
+   * - ``d`` setup slack
+     - 71.3 ps
+     - 59.4 ps
+     - >= 0
+   * - ``d`` hold slack
+     - 21.2 ps
+     - 11.3 ps
+     - >= 0
+   * - ``d`` arrival from the ``clk2g`` edge, ``clkrx`` excluded
+     - 191.2 to 228.7 ps
+     - 106.3 to 125.6 ps
+     - the window less ``clkrx``: 170 to 300 ps at slow, 95 to 185 ps at
+       fast
+   * - ``clk2g`` port load, pins and wire
+     - 1.55 fF
+     - 1.63 fF
+     - <= 2 fF
+
+The detailed router left no violation, and the derate read back is 5.0 %.
+Counted from ``clk2p``, ``d`` changes from 221.2 to 258.7 ps at slow and
+from 121.3 to 140.6 ps at fast. The worst setup path at slow runs from the
+``wclk`` divider's flop through the tick into a trip register of the duty
+loop. The run took 6 min 12 s and 661 CPU s (11.0 CPU minutes) with 3
+threads, of which routing took 2 min 43 s.

@@ -73,6 +73,7 @@ if {[llength $trips] && [llength $sum_ends]} {
 set_false_path -from [get_ports {rst_n decision}]
 
 # SLICE CODES
-# Levels for the slice's biases and switches. The sequencer waits 8 ns after a
-# write and the duty loop 16 wclk cycles after a code before either is used.
+# Slow levels and strobes into the slice. The sequencer waits 8 ns after a
+# write, and the duty loop strobes 16 wclk cycles after a code and reads the
+# decision through its synchronizer.
 set_false_path -to [get_ports {post[*] tail[*] cm[*] dcc[*] en swap strobe}]
