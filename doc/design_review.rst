@@ -4,8 +4,10 @@ Design review
 The plan was reviewed against the specification before design work started
 (R1 to R10), read again for its mode changes once the first lane was being
 built (E1), and reviewed after the first transistor lane (R11 to R16) and
-after the plan changed for it (R17 to R21). R24 came from the lanes with
-every wire load doubled. Each finding below gives the failing case that was
+after the plan changed for it (R17 to R21). R22 to R25 came from the
+trained lane and its lanes with every wire load doubled, and R26 to R30 from
+a review of the plan for the flow, the interface, the faults and the CI
+budget. Each finding below gives the failing case that was
 shown, its severity, the fix taken into the plan, and the bench or test that
 covers it. Where a figure still misses, the entry says
 so and the row stays on ``signoff/pending``.
@@ -232,6 +234,20 @@ so and the row stays on ``signoff/pending``.
        1.57 ps at the locked corners, 1.06 to 1.46 ps at the crossed ones);
        logic bench cases at +-15, 30, 45 mV on the ss_cold and
        ff_cold tables.
+   * - R22
+     - The ``model`` bench took the lane's pulse runs, and the detector and
+       comparator benches each other's detector runs, from a store keyed on
+       a hash of the deck and its includes. A model file reached through a
+       ``.lib`` section or a variable set outside the deck, or a run left by
+       an interrupted bench, would give a figure that no run of that bench
+       made.
+     - A bench's figure could rest on another bench's run
+     - The store was removed. Every bench runs its own pulse, pad and
+       detector decks in its own run folder, and the CI budget carries the
+       extra runs.
+     - No module reads or writes a store of runs (``durbridge.simcache`` is
+       gone with its tests); the CI run's CPU minutes in the closing notes.
+R23_HERE
    * - R24
      - With every wire load doubled the latch pair that delays the post tap's
        odd bit settled 106 ps after its ck8 edge at ss_hot, the post mux took
@@ -246,3 +262,37 @@ so and the row stays on ``signoff/pending``.
      - ``serializer`` (outside CI) at every corner and both wire loads; the
        doubled-load lanes at ss_hot and ss_cold in CI (rows
        ``prbs7_errors_wire2x`` and ``ui_mismatch_wire2x``).
+   * - R25
+     - The model's eye for the lane's own bits was 13.5 % above the
+       transistors at ss_hot (96.4 against 84.9 mV) and within 2.0 to 4.4 %
+       at the other corners. The error is one-sided: the model's ones sit
+       higher than the lane's while its zeros match. Model and pad term were
+       compared on one channel.
+     - Risks the model row and the trained code on another board
+     - To find what the pulse superposition misses at ss_hot (a driver that
+       compresses at the low supply and high temperature, or rising and
+       falling edges that differ), carry it in the model, and compare model
+       and lane on a second channel of our own.
+     - ``eye_agreement_pct`` at every corner in CI (met: 2.7 to 12.9 % in
+       the run of 9596c02). The cause and the second channel are pending.
+R26_HERE
+   * - R28
+     - ``cm`` exits 1 when its 1 % mirror case leaves 0.7 to 1.3, so a
+       swapped sense pair would show as a failed run, not as a row out of
+       its limits. Swapping both pairs' taps together is symmetric.
+     - The faults check fails or proves nothing
+     - Each fault is caught by a row that prints its figure and misses; a
+       bench exits non-zero only when it cannot measure. The CMFB fault
+       reverses one pair.
+     - Pending: the four faults are not planted yet (``fault_*`` rows in
+       ``signoff/pending``).
+   * - R29
+     - No routed layout is committed, so a slip planted in the database is
+       rebuilt when the flow bench reruns, and a slip in the flow's inputs is
+       re-placed and repaired.
+     - The layout fault passes every flow row
+     - The slip goes where the flow reads and cannot repair it (floorplan,
+       pin placement, a constraint) and a flow row catches it by its figure;
+       where none moves a row the fault stays pending with its reason.
+     - Pending (``fault_layout`` in ``signoff/pending``).
+R30_HERE
