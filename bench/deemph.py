@@ -20,7 +20,7 @@ BOTH_WAYS = (0, 15)
 MIRROR_TOLERANCE = 1e-3
 
 # 0011 through the serializer: the bench clocks cross mid-rail 106 ps in, and the word
-# leaves the logic 75 ps after the first clk2p edge, as in the serializer bench
+# reaches the d pins 75 ps after the first clk2p edge, inside the first stage's window
 R1_POST = 8
 CLOCK_ZERO = 106e-12
 LAUNCH = 75e-12
@@ -113,7 +113,8 @@ def serializer_run(corner, text):
         f"xclock {clocks} {dcc} ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd 0 clockpath",
         f"xserial {data} ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd 0 serializer",
         *decks.driver_copy(),
-        "cclk2out clk2out 0 5f",
+        f".include {lane.ROOT / 'spice/interface.sp'}",
+        "cclk2out clk2out 0 {clk2out_load}",
         *[f"cw{net} {net} 0 {WIRE}" for net in ("ck8", "ck8b", "ck4", "ck4b", "ck2", "ck2b", "clk2out",
                                                *clocks.split())],
     ]

@@ -1,19 +1,27 @@
 serializer bench: bit order, stage margins and predriver skew at 16 Gb/s
 
+.include $ROOT/spice/interface.sp
 .include $ROOT/spice/clockpath.sp
 .include $ROOT/spice/serializer.sp
 
 * The bench clocks rise through mid-rail together at t0 and every 125 ps after it. Each word
-* leaves the logic a delay launch after the clk2p edge, and the nominal 75 ps stands for
-* clk2out, a flip-flop and the kit buffer at tt.
+* changes at the d pins a delay launch after its clk2p edge. Its nominal lies in the middle of
+* the interface budget's window: the slow edges at the low supply, the fast ones at the high
+* supply and the middle of the two at tt, as in the first-stage bench.
 * The 4 and 8 GHz clocks start one 4 GHz period late (idle), so that most shifts keep a positive
 * delay. A larger shift earlier gives a negative delay, which only moves the periodic clock.
+.param edge_early = {vdd < 0.68 ? d_early_slow : vdd > 0.72 ? d_early_fast : 0.5*(d_early_slow + d_early_fast)}
+.param edge_late = {vdd < 0.68 ? d_late_slow : vdd > 0.72 ? d_late_fast : 0.5*(d_late_slow + d_late_fast)}
 .param lead=94p
 .param t0=100p
-.param launch=75p
+.param launch={0.5*(edge_early + edge_late)}
 .param idle=250p
 .param shift4=0
 .param shift8=0
+
+* BUDGET EDGES FOR THE CONTROL BLOCK, IN NS
+Vedge_early edge_early_ns 0 {1e9*edge_early}
+Vedge_late edge_late_ns 0 {1e9*edge_late}
 
 * SUPPLIES
 * The supplies ramp up over the first 50 ps, because the operating point with the predrivers
@@ -139,8 +147,8 @@ Cw33 repn_pgate 0 {0.15f*cfac*wfac}
 Cw34 repp_ngate 0 {0.15f*cfac*wfac}
 Cw35 repn_ngate 0 {0.15f*cfac*wfac}
 
-* LOADS: THE LOGIC CLOCK PIN
-Cclk2out clk2out 0 5f
+* LOADS: THE LOGIC CLOCK PIN AND ITS WIRE, FROM THE BUDGET
+Cclk2out clk2out 0 {clk2out_load}
 
 * WIRE LOADS
 Cw1 ck8 0 {0.15f*cfac*wfac}
@@ -175,22 +183,25 @@ set num_threads=1
 * Words 1 to 4 in the order they must leave dmain, d0 first.
 compose expect values 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1
 let nbits = length(expect)
-let nominal = 75p
-let range = 200p
+let nominal = 0
+let edge_early = 0
+let edge_late = 0
 let failures = 0
 let finished = 0
 
 * BISECTION BRACKETS
+* The first stage's brackets are set from the nominal launch after run 0, 400 ps either side.
 * Runs 1 to 4 bisect the setup side of every stage at once: a later launch for the first stage,
 * an earlier 4 GHz clock, and an earlier 8 GHz clock against the 4 GHz one. Runs 5 to 8 bisect
 * the hold side the other way. Each stage is judged on its own outputs against its own inputs
 * in the same run, so a stage that fails upstream does not count against the next one.
 * The 8 GHz brackets span 100 ps, not the 125 ps bit, so that 25 ps (20 % of the bit) lies on
 * the bisection grid and the 6.25 ps steps decide that limit without extra runs.
-let launch_pass = nominal
-let launch_fail = nominal + 300p
-let early_pass = nominal
-let early_fail = nominal - 400p
+let trial_launch = 0
+let launch_pass = 0
+let launch_fail = 0
+let early_pass = 0
+let early_fail = 0
 let s4_setup_pass = 0
 let s4_setup_fail = -200p
 let s4_hold_pass = 0
@@ -223,7 +234,6 @@ let pair_delay = -1
 let run = 0
 while run < 9
   if run = 0
-    let trial_launch = nominal
     let trial4 = 0
     let trial8 = 0
   end
@@ -239,7 +249,9 @@ while run < 9
     end
   end
   let clock8 = trial4 + trial8
-  alterparam launch = $&trial_launch
+  if run > 0
+    alterparam launch = $&trial_launch
+  end
   alterparam shift4 = $&trial4
   alterparam shift8 = $&clock8
   let rep_trial = rep_late_pass
@@ -256,9 +268,9 @@ while run < 9
   end
   reset
   if run = 0
-    let stop = 3.3n
+    let stop = 3.6n
   else
-    let stop = 2.4n
+    let stop = 2.7n
   end
   let finished = 0
   tran 1p $&stop 0 1p
@@ -268,19 +280,31 @@ while run < 9
   end
   let rail = v(vdd_serial)[length(time)-1]
   let half = rail/2
+  if run = 0
+    let edge_early = 1e-9*v(edge_early_ns)[0]
+    let edge_late = 1e-9*v(edge_late_ns)[0]
+    let nominal = (edge_early + edge_late)/2
+    let trial_launch = nominal
+    let launch_pass = nominal
+    let launch_fail = nominal + 400p
+    let early_pass = nominal
+    let early_fail = nominal - 400p
+  end
 
   * NOMINAL SAMPLING EDGES
   * The first rising edge of each stage clock after these times takes word 1. Later edges
-  * follow at exactly the bench period, so only the first is measured. ck8 takes word 1 50 to
-  * 110 ps after the ck4b edge that does, so its search starts 20 ps after that edge and follows
-  * any delay that the two clocks share.
+  * follow at exactly the bench period, so only the first is measured. The first stage takes
+  * word 1 at the ck2 rise after 700 ps and the 4 GHz muxes take it from 125 ps later. ck8
+  * takes word 1 50 to 110 ps after the ck4b edge that does, so its search starts 20 ps after
+  * that edge and follows any delay that the two clocks share.
   * Vectors made after a run belong to its plot, so the edges are copied into ones made before.
   if run = 0
     let edge2 = -1
     let edge4 = -1
     let edge8 = -1
-    meas tran edge2 when v(ck2b)=$&half rise=1 td=700p
-    meas tran edge4 when v(ck4b)=$&half rise=1 td=880p
+    meas tran edge2 when v(ck2)=$&half rise=1 td=700p
+    let start = edge2 + 20p
+    meas tran edge4 when v(ck4b)=$&half rise=1 td=$&start
     let start = edge4 + 20p
     meas tran edge8 when v(ck8)=$&half rise=1 td=$&start
     if edge2 < 0 or edge4 < 0 or edge8 < 0
@@ -300,7 +324,7 @@ while run < 9
   let check = 0
   while check < 8
     if check < 4
-      set clock = ck2b
+      set clock = ck2
       let period = 500p
       let first = first2
       let count = 3
@@ -308,22 +332,22 @@ while run < 9
       let upstream = trial_launch - nominal
     end
     if check = 0
-      set out = xserial.even04
+      set out = xserial.xfront.even04
       set ina = d0
       set inb = d4
     end
     if check = 1
-      set out = xserial.even26
+      set out = xserial.xfront.even26
       set ina = d2
       set inb = d6
     end
     if check = 2
-      set out = xserial.odd15
+      set out = xserial.xfront.odd15
       set ina = d1
       set inb = d5
     end
     if check = 3
-      set out = xserial.odd37
+      set out = xserial.xfront.odd37
       set ina = d3
       set inb = d7
     end
@@ -337,13 +361,13 @@ while run < 9
     end
     if check = 4
       set out = xserial.even
-      set ina = xserial.even04
-      set inb = xserial.even26
+      set ina = xserial.xfront.even04
+      set inb = xserial.xfront.even26
     end
     if check = 5
       set out = xserial.odd
-      set ina = xserial.odd15
-      set inb = xserial.odd37
+      set ina = xserial.xfront.odd15
+      set inb = xserial.xfront.odd37
     end
     if check > 5
       set clock = ck8
@@ -619,20 +643,24 @@ while run < 9
 end
 
 * FIRST STAGE
-* The launch window is bisected from the 75 ps nominal. The margins are what is left of it
-* beyond the logic's +-200 ps, against the 500 ps word. Each margin is the last passing trial,
-* and the bound is the first failing one.
+* The launch window is bisected from the middle of the budget's window. The margins are what
+* is left of it beyond the budget's edges, against the 500 ps word. Each margin is the last
+* passing trial, and the bound is the first failing one.
 let earliest = 1e12*early_pass
 let latest = 1e12*launch_pass
-let setup = 1e12*(launch_pass - nominal - range)
-let hold = 1e12*(nominal - range - early_pass)
+let edge_early_ps = 1e12*edge_early
+let edge_late_ps = 1e12*edge_late
+let setup = 1e12*(launch_pass - edge_late)
+let hold = 1e12*(edge_early - early_pass)
 let fraction = min(setup, hold)/500
 echo "ser_launch_earliest = $&earliest"
 echo "ser_launch_latest = $&latest"
+echo "ser_edge_early = $&edge_early_ps"
+echo "ser_edge_late = $&edge_late_ps"
 echo "ser_2g_setup = $&setup"
 echo "ser_2g_hold = $&hold"
-let setup = 1e12*(launch_fail - nominal - range)
-let hold = 1e12*(nominal - range - early_fail)
+let setup = 1e12*(launch_fail - edge_late)
+let hold = 1e12*(edge_early - early_fail)
 echo "ser_2g_setup_bound = $&setup"
 echo "ser_2g_hold_bound = $&hold"
 echo "ser_2g_fraction = $&fraction"

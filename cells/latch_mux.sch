@@ -13,43 +13,43 @@ C {opin.sym} -200 60 0 0 {name=p5 lab=out}
 C {iopin.sym} -200 90 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 120 0 0 {name=p7 lab=vss}
 T {A LATCH, OPEN WHILE CK IS LOW} 140 10 0 0 0.3 0.3 {}
-C {pfet.sym} 200 100 0 0 {name=NA1 nfin=1}
+C {pfet.sym} 200 100 0 0 {name=NA1 nfin=2}
 C {lab_pin.sym} 220 70 0 0 {name=l1 lab=ap}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vdd}
-T {1 fin: a pull-up, bits of 250 ps or longer} 160 145 0 0 0.2 0.2 {}
-C {pfet.sym} 460 100 0 0 {name=NA2 nfin=1}
+T {2 fin: a pull-up, sets xa in time for a 4 GHz edge at ss_hot with doubled wires} 160 145 0 0 0.2 0.2 {}
+C {pfet.sym} 460 100 0 0 {name=NA2 nfin=2}
 C {lab_pin.sym} 480 70 0 0 {name=l5 lab=xa}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=ap}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vdd}
 T {clock, xa then held by its keeper} 420 145 0 0 0.2 0.2 {}
-C {nfet.sym} 720 100 0 0 {name=NA3 nfin=1}
+C {nfet.sym} 720 100 0 0 {name=NA3 nfin=2}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=xa}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=ckb}
 C {lab_pin.sym} 740 130 0 0 {name=l11 lab=an}
 C {lab_pin.sym} 740 100 0 0 {name=l12 lab=vss}
 T {clock, 1:1 with the data device} 680 145 0 0 0.2 0.2 {}
-C {nfet.sym} 980 100 0 0 {name=NA4 nfin=1}
+C {nfet.sym} 980 100 0 0 {name=NA4 nfin=2}
 C {lab_pin.sym} 1000 70 0 0 {name=l13 lab=an}
 C {lab_pin.sym} 960 100 0 0 {name=l14 lab=a}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 lab=vss}
-T {1 fin: a pull-down, as NA1} 940 145 0 0 0.2 0.2 {}
+T {2 fin: a pull-down, as NA1} 940 145 0 0 0.2 0.2 {}
 T {B LATCH, OPEN WHILE CK IS LOW} 140 230 0 0 0.3 0.3 {}
-C {nfet.sym} 200 320 0 0 {name=NG1 nfin=1}
+C {nfet.sym} 200 320 0 0 {name=NG1 nfin=2}
 C {lab_pin.sym} 220 290 0 0 {name=l17 lab=b}
 C {lab_pin.sym} 180 320 0 0 {name=l18 lab=ckb}
 C {lab_pin.sym} 220 350 0 0 {name=l19 lab=yb}
 C {lab_pin.sym} 220 320 0 0 {name=l20 lab=vss}
-T {1 fin: pass gate for bits of 250 ps or longer, yb then held by its keeper} 160 365 0 0 0.2 0.2 {}
-C {pfet.sym} 460 320 0 0 {name=NG2 nfin=1}
+T {2 fin: pass gate, as NA1, yb then held by its keeper} 160 365 0 0 0.2 0.2 {}
+C {pfet.sym} 460 320 0 0 {name=NG2 nfin=2}
 C {lab_pin.sym} 480 290 0 0 {name=l21 lab=b}
 C {lab_pin.sym} 440 320 0 0 {name=l22 lab=ck}
 C {lab_pin.sym} 480 350 0 0 {name=l23 lab=yb}
 C {lab_pin.sym} 480 320 0 0 {name=l24 lab=vdd}
-T {1 fin: p side, full swing on yb} 420 365 0 0 0.2 0.2 {}
+T {2 fin: p side, full swing on yb} 420 365 0 0 0.2 0.2 {}
 T {B RETIMING LATCH, OPEN WHILE CK IS HIGH} 140 450 0 0 0.3 0.3 {}
 C {pfet.sym} 200 540 0 0 {name=NB1 nfin=1}
 C {lab_pin.sym} 220 510 0 0 {name=l25 lab=bp}

@@ -67,10 +67,10 @@ class Plan:
 
     @property
     def switch(self):
-        """The first bench clk2 rise after the 1010 window; the first stage takes d half a
-        period later."""
+        """Half a period after the first bench clk2 rise after the 1010 window, in the middle
+        of the first stage's window; the first stage takes d at the next rise."""
         cycles = math.ceil((self.settle + self.window - CLOCK_START) / CLK2_PERIOD)
-        return CLOCK_START + cycles * CLK2_PERIOD
+        return CLOCK_START + (cycles + 0.5) * CLK2_PERIOD
 
     @property
     def windows(self):

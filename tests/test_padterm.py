@@ -258,7 +258,7 @@ def test_deck_switches_data_once_and_keeps_the_clock_mismatch():
     assert f"{plan.switch:.4e} 0.7 {plan.switch + plan.clock_edge:.4e} 0.0" in d0
     assert f"{plan.switch:.4e} 0.0 {plan.switch + plan.clock_edge:.4e} 0.7" in d1
     assert plan.windows["1010"][1] <= plan.switch < plan.windows["0101"][0]
-    assert (plan.switch - padterm.CLOCK_START) % padterm.CLK2_PERIOD == pytest.approx(0, abs=1e-15)
+    assert (plan.switch - padterm.CLOCK_START) % padterm.CLK2_PERIOD == pytest.approx(padterm.CLK2_PERIOD / 2, abs=1e-15)
 
 
 # RUN CONTROL
