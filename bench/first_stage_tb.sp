@@ -101,6 +101,7 @@ Vd7 source7 0 pwl(0 0
 + {t0+2000p+nominal-rise_delay-6p} 0 {t0+2000p+nominal-rise_delay+6p} {vdd}
 + {t0+2500p+early-fall_delay-6p} {vdd} {t0+2500p+early-fall_delay+6p} 0
 + {t0+3000p+late-rise_delay-6p} 0 {t0+3000p+late-rise_delay+6p} {vdd})
+
 Xbuffer0 0 vddl source0 d0 HB1xp67_ASAP7_75t_L
 Xbuffer1 0 vddl source1 d1 HB1xp67_ASAP7_75t_L
 Xbuffer2 0 vddl source2 d2 HB1xp67_ASAP7_75t_L

@@ -107,13 +107,15 @@ so and the row stays on ``signoff/pending``.
      - The logic adds 100 to 200 ps at the slow corner, which can eat the
        first stage's setup margin.
      - Breaks serializer timing
-     - The first stage takes ``d`` on the ``clk2`` edge opposite the logic's
-       launch edge.
-     - ``serializer`` (outside CI) bisects every stage at every corner at
-       wire loads x1 and x2: the first stage takes data until 188 to 225 ps
-       after ``clk2p``, so its setup side misses the 20 % at +200 ps by 50
-       to 88 ps (row ``serializer_launch_late`` pending). The flow's output
-       delays are not built yet.
+     - The first stage took ``d`` on the ``clk2`` edge opposite the logic's
+       launch edge, and took it until only 188 to 225 ps after ``clk2p``. It
+       now takes ``d`` at the next rising edge of ``clk2``, which accepts a
+       change from 3 to 6 ps to 476 to 493 ps after ``clk2p``; the interface
+       budget bounds the logic's ``d`` (R23, R27).
+     - ``first_stage`` in CI at every corner: rows of 100 ps at the budget's
+       edges, met with 103.8 ps or more at both wire loads. ``serializer``
+       (outside CI) bisects every stage at every corner at wire loads x1 and
+       x2. The flow's output delays are not built yet.
    * - E1
      - Writing CTRL enable = 0 could stop ``clk2out`` and ``wclk`` if ``en``
        gated the clock receivers, so enable = 1 could never be written again.

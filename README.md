@@ -48,7 +48,7 @@ Every figure below comes from one clean-clone CI run of `signoff run` on commit 
 | Comparator offset at the pads (`strongarm`) | ≤ 3 ps a sigma | 1.24 | 1.28 | 1.57 | 1.22 | 1.01 |
 | Power-on settling from a supply ramp (`settle`) | ≤ 30 ns | 21.2 | 28.1 | 26.8 | 20.0 | 18.8 |
 
-With every wire load doubled, the same run gives at ss_hot and ss_cold 0 errors in 127 bits, eyes of 76.0 and 78.1 mV and 0.64 and 0.63 ps of UI mismatch, a swing of 464.0 and 387.4 mVppd, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. The ss_hot lane with doubled loads had closed its eye with 4 errors until the latch pair that delays the post tap's bit was resized (design notes, Latch pair into the post mux). The pad term's error at ss_cold, 0.49 ps against 0.5 ps, is the tightest row. Doubled-load lanes at tt, ff_cold and ff_hot, run outside CI on the same circuits (`signoff sim` runs of a7539f4, schematic, 127 bits each), give 0 errors, 93.2, 98.1 and 115.3 mV and 0.28 to 0.94 ps; their pad term reads 0.14, 0.76 and 0.85 ps, over the 0.5 ps that its row holds at the estimated loads at the fast corners, and no doubled-load row judges it. `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it. The serializer bench (`signoff sim` runs of 6707ec5 on the same circuits, outside CI) gives every retiming stage 20 % of its bit at every corner and both wire loads, and the latch pair at least 30.8 ps of hold and 33.0 ps of setup, except for the first stage against the logic's +-200 ps, the 4 GHz muxes at ss_hot with doubled loads (37.5 ps against 50 ps) and two figures that the bench does not resolve; these stand in `signoff/pending`. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 24 min 13 s on 8 cores and 171 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
+With every wire load doubled, the same run gives at ss_hot and ss_cold 0 errors in 127 bits, eyes of 76.0 and 78.1 mV and 0.64 and 0.63 ps of UI mismatch, a swing of 464.0 and 387.4 mVppd, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. The ss_hot lane with doubled loads had closed its eye with 4 errors until the latch pair that delays the post tap's bit was resized (design notes, Latch pair into the post mux). The pad term's error at ss_cold, 0.49 ps against 0.5 ps, is the tightest row. Doubled-load lanes at tt, ff_cold and ff_hot, run outside CI on the same circuits (`signoff sim` runs of a7539f4, schematic, 127 bits each), give 0 errors, 93.2, 98.1 and 115.3 mV and 0.28 to 0.94 ps; their pad term reads 0.14, 0.76 and 0.85 ps, over the 0.5 ps that its row holds at the estimated loads at the fast corners, and no doubled-load row judges it. `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it. Since the CI run of 9596c02 the first stage takes `d` at the rising edge of ck2 and every latch mux has 2-fin input latches (design notes, First stage and the interface budget); the lane has not run on that change. On it, the `first_stage` deck (`signoff sim` runs of da471c0, schematic) accepts a change of `d` from 3 to 6 ps to 476 to 493 ps after clk2p at every corner and both wire loads, at least 103.8 ps inside the interface budget's edges, and the serializer bench (runs of the same commit, outside CI) gives every retiming stage 20 % of its bit at every corner and both wire loads, the 4 GHz muxes at least 75 ps of setup and the latch pair at least 30.8 ps of hold and 33.0 ps of setup, except for the post path's hold at ss_hot, which the bench does not resolve. That figure and the budget's clkrx numbers, which the measured 8.6 to 14.6 ps do not fit, stand in `signoff/pending`. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 24 min 13 s on 8 cores and 171 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
 
 The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `durbridge.plots` from the CI run's folder (`make plots` draws it from the last `make lane`).
 
