@@ -20,7 +20,7 @@ BOTH_WAYS = (0, 15)
 MIRROR_TOLERANCE = 1e-3
 
 # 0011 through the serializer: the bench clocks cross mid-rail 106 ps in, and the word
-# leaves the logic 75 ps after the first clk2p edge, as in the serializer bench
+# reaches the d pins 75 ps after the first clk2p edge, inside the first stage's window
 R1_POST = 8
 CLOCK_ZERO = 106e-12
 LAUNCH = 75e-12
