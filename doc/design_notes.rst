@@ -1380,8 +1380,10 @@ delay from the ``clk2g`` port after the derate over its delay before.
        BC NLDM lists
      - the stock flow repairs only one corner otherwise
    * - Margins
-     - 10 ps for setup and hold
-     - the flow's own timing carries no derate
+     - 10 ps for setup, 20 ps for hold
+     - the flow's own timing carries no derate; with 10 ps of hold margin the
+       ``d`` paths at fast came out 0.1 ps inside the budget's early edge
+       (Interface budget, below)
    * - Timing repair
      - ``SKIP_CTS_REPAIR_TIMING = 1``; ``flow/post_cts.tcl`` reads the SDC
        again with ``clock_tree_built`` set, then repairs and legalises

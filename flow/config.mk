@@ -26,7 +26,10 @@ export CORNER          = WC
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN  = 10
+# With 10 ps of hold margin the d paths at fast came out 0.1 ps inside the
+# budget's early edge: the final timing's 5 % early derate takes about 6 ps off
+# their 117 ps, and the routed parasitics some more.
+export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 10
 
 # CLOCK TREE

@@ -6,6 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "first_stage_tb.sp"
+# the tests' own budget, whose numbers differ from the project's and from each other
+BUDGET = Path(__file__).resolve().parent / "cases" / "interface_budget.sp"
 FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$", re.M)
 
 # IDEAL STAND-INS
@@ -80,7 +82,7 @@ def run_deck(tmp_path, vdd=0.7, extra="", front=STAND_INS):
     if ".include $ROOT/spice/serializer.sp" not in body or ".include $ROOT/spice/interface.sp" not in body:
         raise AssertionError("the deck no longer includes the serializer and the budget")
     body = body.replace(".include $ROOT/spice/serializer.sp", front)
-    body = body.replace(".include $ROOT/spice/interface.sp", f".include {ROOT / 'spice/interface.sp'}")
+    body = body.replace(".include $ROOT/spice/interface.sp", f".include {BUDGET}")
     body = body.replace("\n.control\n", f"\n{extra}\n.control\n")
     head = f"first stage deck on ideal stand-ins\n.param vdd={vdd}\n.param rfac=1.0\n.param cfac=1.0\n.param wfac=1.0\n"
     deck = tmp_path / "first_stage.sp"
@@ -107,19 +109,20 @@ def test_window_of_an_ideal_flop_at_401_ps(ideal):
 
 
 def test_margins_at_the_typical_edges(ideal):
-    assert ideal["edge_early_ps"] == pytest.approx(155)
+    assert ideal["edge_early_ps"] == pytest.approx(165)
     assert ideal["edge_late_ps"] == pytest.approx(265)
     assert ideal["setup_margin_late_ps"] == pytest.approx(ideal["latest_change_ps"] - 265)
-    assert ideal["hold_margin_early_ps"] == pytest.approx(155 - ideal["earliest_change_ps"])
-    assert ideal["setup_margin_early_ps"] == pytest.approx(ideal["latest_change_ps"] - 155)
+    assert ideal["hold_margin_early_ps"] == pytest.approx(165 - ideal["earliest_change_ps"])
+    assert ideal["setup_margin_early_ps"] == pytest.approx(ideal["latest_change_ps"] - 165)
     assert ideal["hold_margin_late_ps"] == pytest.approx(265 - ideal["earliest_change_ps"])
 
 
 def test_clkrx_delay_inside_the_typical_budget(ideal):
-    assert ideal["clkrx_delay_ps"] == pytest.approx(22, abs=1.5)
-    # tt holds it between the fast 15 ps and the slow 30 ps
-    assert ideal["clkrx_budget_margin_ps"] == pytest.approx(min(30 - ideal["clkrx_delay_ps"],
-                                                               ideal["clkrx_delay_ps"] - 15))
+    # 20 ps, 1 ps to mid-rail and up to two 2 ps bridge steps
+    assert 20.5 < ideal["clkrx_delay_ps"] < 25.5
+    # tt holds it between the fast 17 ps and the slow 31 ps
+    assert ideal["clkrx_budget_margin_ps"] == pytest.approx(min(31 - ideal["clkrx_delay_ps"],
+                                                               ideal["clkrx_delay_ps"] - 17))
 
 
 def test_buffer_delay_measured_and_taken_out(ideal):
@@ -129,8 +132,8 @@ def test_buffer_delay_measured_and_taken_out(ideal):
 
 
 @pytest.mark.parametrize("vdd, early, late, margin", [
-    (0.665, 200, 330, lambda d: 30 - d),
-    (0.735, 110, 200, lambda d: d - 15),
+    (0.665, 210, 340, lambda d: 31 - d),
+    (0.735, 120, 190, lambda d: d - 17),
 ])
 def test_corner_class_picks_its_edges(tmp_path, vdd, early, late, margin):
     figures = run_deck(tmp_path, vdd=vdd)
