@@ -1834,3 +1834,102 @@ Pad term with the new first stage
   0.13 ps, so at ss_cold the pads' 0101 figure depends on where its window
   falls by that much. The lane, which the ``pad_term_prediction`` row
   compares with it, was not run on this change.
+
+Interface budget
+  ``spice/interface.sp`` holds the numbers that the logic and the slice must
+  agree on, against the rising edge of clk2p at the slice's pin. The flow's
+  SDC, the ``first_stage`` deck, the lane, the serializer bench and the
+  decks that load ``clk2out`` all read it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Number
+       - Value
+       - Set by
+     * - ``clkrx_slow``
+       - 16 ps
+       - above the 13.8 to 14.6 ps that ``first_stage`` measures at the ss
+         corners, so the flow's setup check sees the logic's clock no earlier
+         than it comes
+     * - ``clkrx_fast``
+       - 8 ps
+       - below the 8.6 to 9.9 ps at the ff corners, for the hold check
+     * - ``clk2out_load``
+       - 2 fF
+       - the routed logic's clock port presents 1.63 to 1.74 fF
+     * - ``d_early_slow``, ``d_late_slow``
+       - 150, 330 ps
+       - the first stage's window (4 to 476 ps) less 100 ps each side
+         holds the routed logic's slow arrival with room on both
+     * - ``d_early_fast``, ``d_late_fast``
+       - 125, 250 ps
+       - the first stage needs 106 ps at the ff corners and the logic
+         arrived from 114 ps, so the early edge is set past both and the
+         flow pads the ``d`` paths for hold
+
+  The first budget (clkrx 30 and 15 ps) came before either side was
+  measured. At 15 ps ``clkrx_fast`` lay above the real delay, which would
+  have shown the flow a later fast arrival than the logic makes, and
+  ``first_stage_clkrx_budget`` missed by up to 6.4 ps.
+
+  With 10 ps of hold margin the flow left the ``d`` paths 0.12 ps inside
+  the fast early edge (``signoff sim`` flow run of cbd0eec), since the final
+  timing's 5 % early derate takes about 6 ps off a 117 ps path. With 20 ps
+  the run of a757d32 gives 9.5 ps of ``d`` hold slack at fast and 27.1 ps of
+  ``d`` setup slack at slow. ``d`` then changes 245 to 303 ps after clk2p at
+  slow and 135 to 166 ps at fast (arrival from ``clk2g`` plus the budget's
+  clkrx delay).
+
+Lane at the budget's edges
+  The lane puts ``d`` at the slice pins at the budget's late edge at the ss
+  corners, its early edge at the ff corners and the middle of the typical
+  window at tt (150 to 330 ps and 125 to 250 ps, so 213.75 ps). An XSPICE
+  ``d_buffer`` on each of the host's ``d`` outputs stands for the routed
+  logic. Its delay is the arrival from ``clk2out`` (the edge less the
+  budget's clkrx delay), less the two 1 ps bridges and less the kit buffer's
+  own rise or fall delay. A short run of that buffer into a first-stage
+  input and its wire measures the buffer at the corner before the lane.
+  The lane prints the target, both applied delays, the buffer's delays and
+  the earliest and latest change of any ``d`` pin after its clk2p edge. The
+  budget's ``clk2out_load`` hangs on ``clk2out``.
+
+  In ``signoff sim`` lane runs of a757d32 (schematic, 127 bits each) the
+  pins changed within 1.3 ps before and 3.2 ps after the target: 328.7 to
+  332.4 ps at ss_hot, 125.2 to 127.5 ps at ff_cold and 211.9 to 214.4 ps at
+  tt. The spread is the buffer's rise against its fall, and at ss and ff the
+  real clkrx delay against the budget's bound. Each lane made 0 errors
+  (ss_hot 85.3 mV, ff_cold 98.9 mV, tt 96.8 mV), and with doubled loads
+  ss_hot and ff_cold also made 0 errors (76.9 and 98.1 mV).
+
+Simulation cache removed
+  The store of runs under ``build/simcache`` is gone. The ``model`` bench
+  and the lane's training each run the five pulse decks at the corner, and
+  the detector and comparator benches each run their own pad and detector
+  decks. At tt the ``model`` bench's pulse decks cost 117 CPU s
+  (``signoff sim`` run on the sources of ac3af2a), which the lane used to
+  hand it.
+
+Pad common-mode drift at ss_cold after the first-stage change
+  The clean-clone CI run of a757d32 missed ``lane_cm_drift`` at ss_cold:
+  2.12 mV against 2 mV (1.71 mV in the run of 9596c02). That lane read each
+  word half a clk2 period after ``d`` changed, so its window, which opens a
+  fixed time after the restart that it finds in those words, moved with the
+  budget's edge for the corner, and against the pattern at the pads it sat
+  about one UI away from the old one. On the same run's waveform, moving the
+  window by up to 12 UI either way gives 0.1 to 2.6 mV. The pads' common mode
+  dips by 8 to 10 mV, averaged over a UI, in each UI that carries a
+  transition at ss_cold, so the line through the window follows how the
+  transitions of PRBS7 fall within it, while the drift over one pattern
+  period reads 0.76 mV. The run of 9596c02 gives 1.1 to 2.8 mV over the same
+  scan, so the row had held there by where its window fell.
+
+  The lane now reads each word at the clk2p rise where the first stage takes
+  it, as it read the old first stage's words at the clk2p fall where that
+  stage took them. The window then opens at the same time at every corner,
+  wherever in the budget ``d`` changes. Analysed again with that read point,
+  the CI run's ss_cold lane gives 1.53 mV and every other figure as before.
+  The row stays tight at ss_cold and its figure moves with the window's place
+  in the pattern by more than its margin. A smaller dip at each transition
+  would take that out, and it is not repaired here.
+

@@ -249,7 +249,20 @@ so and the row stays on ``signoff/pending``.
        extra runs.
      - No module reads or writes a store of runs (``durbridge.simcache`` is
        gone with its tests); the CI run's CPU minutes in the closing notes.
-R23_HERE
+   * - R23
+     - The plan gave the logic +-200 ps of ``clk2g``-to-``d`` delay with 20 %
+       of the bit each side, which needs 600 ps. The first stage took ``d``
+       only until 188 to 225 ps after clk2p, and nothing in the flow
+       constrained ``d[7:0]``.
+     - Breaks the first serializer stage after routing
+     - The first stage takes ``d`` at the next rising edge of ck2 and accepts
+       a change from 4 to 476 ps after clk2p at every corner. ``d`` leaves
+       the logic's flops with no gate after them. The interface is a budget
+       (``spice/interface.sp``) that the flow's SDC holds the ``d`` paths to
+       and that the first stage keeps 100 ps inside.
+     - ``flow`` prints the ``d`` paths' slack and their ``clk2g``-to-``d``
+       arrival at slow and fast (rows ``flow_d_*``); ``first_stage`` prints
+       the first stage's margins at the budget's edges at every corner.
    * - R24
      - With every wire load doubled the latch pair that delays the post tap's
        odd bit settled 106 ps after its ck8 edge at ss_hot, the post mux took
@@ -277,7 +290,34 @@ R23_HERE
        and lane on a second channel of our own.
      - ``eye_agreement_pct`` at every corner in CI (met: 2.7 to 12.9 % in
        the run of 9596c02). The cause and the second channel are pending.
-R26_HERE
+   * - R26
+     - With the clkrx delay as ``clk2g``'s source latency, OpenSTA can add it
+       to the output delay's capture edge too, so a late ``d`` shows no
+       negative slack. The lane's transistor clkrx already delays
+       ``clk2out``, so adding a flow arrival that holds it counts it twice.
+     - A logic that misses the first stage passes every flow row
+     - The SDC references the ``d`` output delays to a virtual clock at the
+       clk2p pin with no latency. The lane applies the budget's edge less
+       its clkrx delay, the two bridges and the stand-in buffer's own delay,
+       and prints the delay that it applied and the change that it got. The
+       lane, ``first_stage``, the serializer bench and the flow use one
+       ``clk2out`` load, the budget's 2 fF.
+     - A test in ``tests/test_flow.py`` times a one-flop netlist with the
+       project's SDC: 50 ps more clkrx delay cuts the ``d`` setup slack by
+       50 ps. Row ``flow_clock_pin_load``; the lane's ``d_change_min_ps`` and
+       ``d_change_max_ps``.
+   * - R27
+     - The lane would need the flow bench's arrival and the SDC the
+       serializer bench's window, and the window's own bench was outside CI.
+     - The slack rows can judge a stale window
+     - One committed budget that the SDC, the lane and the decks read.
+       ``first_stage`` runs in CI at every corner, and the lane runs at the
+       late edge at ss and the early edge at ff. No bench reads another's
+       result.
+     - Rows ``first_stage_setup_late``, ``first_stage_hold_early``,
+       ``first_stage_setup_early``, ``first_stage_hold_late`` (100 ps) and
+       ``first_stage_clkrx_budget`` at every corner; the lanes at every
+       corner in CI.
    * - R28
      - ``cm`` exits 1 when its 1 % mirror case leaves 0.7 to 1.3, so a
        swapped sense pair would show as a failed run, not as a row out of

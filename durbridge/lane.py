@@ -271,9 +271,6 @@ def stream_breaks(bits, order=PRBS_ORDER, tap=PRBS_TAP):
     return np.nonzero(wrong)[0] + order
 
 
-CLK2_PERIOD = 500e-12
-
-
 def change_times(t, pins, edges, threshold, after=0.0):
     """Every crossing of the pins after the given time, measured from the latest clk2p
     rising edge before it, s."""
@@ -354,10 +351,10 @@ def analyse(data, plan, vdd, cpu_seconds):
     bias_event = last_change(data, BIAS_CODES, vdd)
 
     # SENT BITS, START OF DATA AND RESTART
-    # each word is read half a clk2 period after d changes
+    # Each word is read at the clk2p rise where the first stage takes it, the one after the
+    # word's change, so the window does not move with where in the budget d changes.
     edges = measure.crossings(t, data["v(clk2p)"], vdd / 2, "rise")
-    strobes = edges + plan.d_change + CLK2_PERIOD / 2
-    strobes = strobes[(strobes > plan.reset_release) & (strobes < t[-1] - 1e-12)]
+    strobes = edges[(edges > plan.reset_release) & (edges < t[-1] - 1e-12)]
     sent = measure.sent_bits(t, [data[f"v({n})"] for n in DATA], strobes, vdd / 2)
     sent_times = (strobes[:, None] + UI * np.arange(8)[None, :]).reshape(-1)
     breaks = stream_breaks(sent)

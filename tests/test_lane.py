@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ VDD = 0.7
 
 def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, supply=5e-3, flip=None,
                   restart_at=None, extra_break=None, extra_edge=None, cm_slope=0.0, post_at=4.6e-9):
-    """Waveforms shaped like a lane run: words on d0..d7 at each clk2 fall, the stream
+    """Waveforms shaped like a lane run: words on d0..d7 at each clk2 rise, the stream
     restarting from the seed at restart_at and reaching the receiver 'latency' after its
     word was sampled."""
     plan = lane.Plan(post_code=8, dcc_code=128)
@@ -24,7 +25,7 @@ def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, sup
     t = np.arange(0, stop, step)
     t2, clk2 = clock(500e-12, 250e-12, int(stop / 500e-12) + 2, step=step, start=100e-12)
     clk2 = np.interp(t, t2, clk2)
-    strobes = 100e-12 + 250e-12 + 500e-12 * np.arange(int(stop / 500e-12) + 1)
+    strobes = 100e-12 + 500e-12 * np.arange(int(stop / 500e-12) + 1)
     first_word = int(np.searchsorted(strobes, 2.0e-9))
     restart_word = int(np.searchsorted(strobes, restart_at))
     before = prbs7(8 * (restart_word - first_word), seed=[1, 0, 1, 1, 0, 0, 1])
@@ -83,8 +84,8 @@ def test_clean_run_figures(clean):
     assert clean["energy_pj_per_bit"] == pytest.approx(5e-3 * VDD / 16e9 * 1e12, rel=1e-3)
     assert clean["last_write_ns"] == pytest.approx(12.6, abs=0.01)
     assert clean["last_bias_event_ns"] == pytest.approx(4.6, abs=0.01)
-    # the restart breaks the pattern at the first word sampled after 13.1 ns (13.35 ns)
-    assert 13.35 <= clean["restart_ns"] <= 13.35 + 7 * 0.0625 + 1e-6
+    # the restart breaks the pattern at the first word read from 13.1 ns, a clk2 rise
+    assert 13.1 <= clean["restart_ns"] <= 13.1 + 7 * 0.0625 + 1e-6
     assert clean["window_start_ns"] == pytest.approx(clean["restart_ns"] + 3.5, abs=0.01)
     assert clean["stream_breaks"] == 0
     assert clean["clk2out_rises"] == clean["clk2g_edges_taken"] > 40
@@ -484,3 +485,13 @@ def test_failed_supply_ramp_fails_the_lane(tmp_path, monkeypatch):
         lane.simulate(lane.Plan(post_code=15, dcc_code=90), corner_header(tmp_path), "* c", "* l", "* p",
                       0.665, tmp_path)
     assert runs == ["lane_op25.sp", "lane_ramp25.sp"]
+
+
+def test_words_are_read_at_the_first_stage_edge_wherever_d_changes():
+    plan, data = synthetic_run()
+    figures = [lane.analyse(data, replace(plan, d_change=change), VDD, 100.0).figures
+               for change in (125e-12, 330e-12)]
+    for name in ("restart_ns", "window_start_ns", "prbs_errors", "eye_height_mv"):
+        assert figures[0][name] == figures[1][name]
+    assert figures[0]["d_target_ps"] == pytest.approx(125)
+    assert figures[1]["d_target_ps"] == pytest.approx(330)

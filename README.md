@@ -76,7 +76,7 @@ make flow    # routes the logic with the stock OpenROAD flow and times it at slo
 |---|---|
 | `cells/` | xschem leaf cells, built into `build/cells/` by `make cells` |
 | `xschem/` | the project's device symbols and xschemrc |
-| `spice/` | the SPICE levels above the leaves: `clockpath`, `serializer`, `driver`, `txslice` |
+| `spice/` | the SPICE levels above the leaves (`clockpath`, `serializer`, `driver`, `txslice`) and the interface budget between the logic and the slice (`interface.sp`) |
 | `rtl/` | SystemVerilog of the logic |
 | `flow/` | the logic's stock OpenROAD flow: its configuration, constraints, pin placement and timing script |
 | `bench/` | benches: block decks and command benches (`transmitter.py` serves as `model` and `lane`; at tt the lane also clears and sets the enable), the logic's cocotb cases, bench parts, `extended.toml` |
