@@ -5,6 +5,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from durbridge import interface
+
 
 class FlowError(RuntimeError):
     """A flow report or the interface budget could not be read."""
@@ -12,52 +14,13 @@ class FlowError(RuntimeError):
 
 # INTERFACE BUDGET
 
-BUDGET_UNITS = {
-    "clkrx_slow": "p",
-    "clkrx_fast": "p",
-    "clk2out_load": "f",
-    "d_early_slow": "p",
-    "d_late_slow": "p",
-    "d_early_fast": "p",
-    "d_late_fast": "p",
-}
-PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)$", re.IGNORECASE)
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([pf])$", re.IGNORECASE)
-
-
 def read_budget(path):
     """{name: value} from the interface budget, times in ps and loads in fF."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"missing interface budget {path}")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        param = PARAM.match(text)
-        value = VALUE.match(param.group(2)) if param else None
-        if value is None:
-            raise FlowError(f"{path.name} line {number} is not a .param with a p or f value: {line!r}")
-        name = param.group(1).lower()
-        if name in values:
-            raise FlowError(f"{path.name} gives {name} twice")
-        unit = value.group(2).lower()
-        if name in BUDGET_UNITS and unit != BUDGET_UNITS[name]:
-            raise FlowError(f"{path.name}: {name} is in {unit}, not {BUDGET_UNITS[name]}")
-        values[name] = float(value.group(1))
-
-    missing = sorted(set(BUDGET_UNITS) - set(values))
-    if missing:
-        raise FlowError(f"{path.name} lacks {', '.join(missing)}")
-    for corner in ("slow", "fast"):
-        if values[f"d_early_{corner}"] >= values[f"d_late_{corner}"]:
-            raise FlowError(f"{path.name}: the {corner} d window is empty")
-        if values[f"clkrx_{corner}"] < 0:
-            raise FlowError(f"{path.name}: clkrx_{corner} is negative")
-    if values["clk2out_load"] <= 0:
-        raise FlowError(f"{path.name}: clk2out_load is not positive")
-    return values
+    try:
+        values = interface.read(path)
+    except interface.BudgetError as error:
+        raise FlowError(str(error)) from None
+    return {name: value / (1e-15 if interface.UNIT.get(name) == "f" else 1e-12) for name, value in values.items()}
 
 
 # STOCK FLOW

@@ -56,6 +56,10 @@ def read(path=BUDGET):
     for side in ("slow", "fast"):
         if not values[f"d_early_{side}"] < values[f"d_late_{side}"]:
             raise BudgetError(f"{path.name}: the {side} window closes before it opens")
+        if values[f"clkrx_{side}"] < 0:
+            raise BudgetError(f"{path.name}: clkrx_{side} is negative")
+    if values["clk2out_load"] <= 0:
+        raise BudgetError(f"{path.name}: clk2out_load is not positive")
     return values
 
 

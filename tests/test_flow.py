@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from durbridge import flow
+from durbridge import flow, interface
 from durbridge.flow import FlowError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +31,7 @@ def test_budget_known_answer():
 
 
 def test_project_budget_reads():
-    assert set(flow.BUDGET_UNITS) <= set(flow.read_budget(ROOT / "spice/interface.sp"))
+    assert set(flow.read_budget(ROOT / "spice/interface.sp")) == set(interface.NAMES)
 
 
 @pytest.mark.parametrize("old, new", [

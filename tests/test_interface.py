@@ -36,6 +36,8 @@ def test_project_budget_reads():
     (lambda text: text.replace("1.5f", "1.5p"), "wrong unit"),
     (lambda text: text.replace("= 31p", "= 31f"), "wrong unit"),
     (lambda text: text.replace("d_late_fast = 190p", "d_late_fast = 110p"), "closes before"),
+    (lambda text: text.replace("clkrx_slow = 31p", "clkrx_slow = -31p"), "negative"),
+    (lambda text: text.replace("clk2out_load = 1.5f", "clk2out_load = 0f"), "not positive"),
 ])
 def test_garbled_budget_fails(tmp_path, change, message):
     path = tmp_path / "interface.sp"
