@@ -1933,3 +1933,32 @@ Pad common-mode drift at ss_cold after the first-stage change
   in the pattern by more than its margin. A smaller dip at each transition
   would take that out, and it is not repaired here.
 
+CI budget
+  Two clean-clone CI runs were made on this work. The run of a757d32 took
+  28 min 49 s on 8 cores and 205 CPU minutes (user and system time of
+  ``.ci/run``) and missed only ``lane_cm_drift`` at ss_cold (above). The run
+  of 95ec9d2 passed every row and took 36 min 5 s and 251 CPU minutes. Both
+  are over the 200 CPU minutes that CI aims at, and the second over its 30
+  minutes.
+
+  The second run changed only the lane's read point, yet every bench took
+  more CPU time for the same work: ``swing`` 119 against 136 s, ``cm`` 608
+  against 778 s, ``settle`` 837 against 923 s, the ``model`` bench 919 against
+  1169 s, the flow 990 against 1196 s and the lanes 1.11 to 1.32 against 1.48
+  to 1.65 CPU s a UI. The machine ran slower in that run, so the two runs
+  bound the cost of one workload.
+
+  The additions over the run of 9596c02 (162.5 CPU minutes) are the
+  ``model`` bench's own pulse runs (15 to 19 CPU minutes at five corners,
+  where the store of runs had handed it the lane's), the detector and
+  comparator benches' own runs (about 2 CPU minutes), the flow (16.5 to 20
+  CPU minutes on 3 threads) and ``first_stage`` (about 11 CPU minutes). The
+  flow runs last, once the lanes are done, so its wall time adds to the
+  run's.
+
+  Two cuts were tried and not taken. The flow on one thread cost 901 CPU s
+  against 971 s on three, with the same layout and slacks, but 15 minutes of
+  wall time at the end of the run against 8 (``signoff sim`` runs of
+  a757d32). KLU on ``first_stage`` gave the same figures in the same time at
+  tt. Nothing was cut, and the budget stays open.
+

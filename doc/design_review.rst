@@ -337,4 +337,13 @@ so and the row stays on ``signoff/pending``.
        pin placement, a constraint) and a flow row catches it by its figure;
        where none moves a row the fault stays pending with its reason.
      - Pending (``fault_layout`` in ``signoff/pending``).
-R30_HERE
+   * - R30
+     - 164 CPU minutes were measured before the cache was removed, the flow
+       added and the faults planted; those add about 50.
+     - Over the 200 CPU minutes that CI aims at
+     - Faults aim at the rows with the fewest corners and the shortest
+       benches; the flow runs on 3 threads and prints its CPU time.
+     - The closing notes give each clean-clone run's wall and CPU time: 28 min
+       49 s and 205 CPU minutes on a757d32 and 36 min 5 s and 251 CPU
+       minutes on 95ec9d2, with the flow at 16.5 and 19.9 CPU minutes. The
+       budget is not met (design notes, CI budget).

@@ -24,20 +24,20 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `signoff run` on commit 9596c02 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner). It ended SIGNOFF OPEN: every row is met except the flow rows, which are not built and stand in `signoff/pending`. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
+Every figure below comes from one clean-clone CI run of `signoff run` on commit 95ec9d2 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner; the flow's from OpenSTA on the routed logic). It ended SIGNOFF PASS with every row met. The planted faults are not built yet and stand in `signoff/pending` with the rows that run outside CI. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The logic's `d` reaches the slice pins at the interface budget's late edge at ss (330 ps after clk2p), its early edge at ff (125 ps) and the middle of the typical window at tt (213.75 ps); the lanes measured 125.2 to 333.2 ps against those targets. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 bits (`lane`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 96.8 | 85.4 | 79.8 | 99.3 | 115.4 |
+| Far-end eye height (`lane`, slow corners judged) | ≥ 50 mV | 96.8 | 85.3 | 80.6 | 98.9 | 116.0 |
 | Far-end eye width (`lane`, slow corners judged) | ≥ 0.5 UI | 0.83 | 0.81 | 0.83 | 0.83 | 0.83 |
-| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.06 | 0.06 | 0.54 | 0.09 | 0.16 |
-| Trained DCC code (`lane`) | | 90 | 92 | 106 | 88 | 78 |
-| Pad term's prediction against the lane (`lane`) | ≤ 0.5 ps | 0.02 | 0.01 | 0.49 | 0.07 | 0.09 |
-| Pad common-mode drift over the window, fitted line (`lane`) | ≤ 2 mV | 0.14 | 1.24 | 1.71 | 1.55 | 0.69 |
-| Same, over one pattern period (`lane`, printed) | | 0.19 | 1.11 | 0.93 | 0.04 | 0.26 |
+| Even/odd UI mismatch, 6 ps injected (`lane`) | ≤ 2 ps | 0.00 | 0.07 | 0.14 | 0.21 | 0.02 |
+| Trained DCC code (`lane`) | | 90 | 92 | 107 | 88 | 79 |
+| Pad term's prediction against the lane (`lane`) | ≤ 0.5 ps | 0.04 | 0.04 | 0.07 | 0.17 | 0.03 |
+| Pad common-mode drift over the window, fitted line (`lane`) | ≤ 2 mV | 0.77 | 1.21 | 1.53 | 1.42 | 0.72 |
+| Same, over one pattern period (`lane`, printed) | | 0.18 | 1.11 | 0.90 | 0.01 | 0.07 |
 | Energy, analog lane with clock buffers (`lane`) | ≤ 0.9 pJ/bit | 0.334 | | | | |
-| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 2.7 | 12.9 | 4.2 | 1.9 | 2.1 |
+| Model eye against the lane, same bits (`lane`) | ≤ 20 % | 2.7 | 13.0 | 3.2 | 2.4 | 1.6 |
 | Model eye at 1e-12, estimate with 0.5 ps rms jitter, 1 mV rms noise, 5 mV offset, 2 ps DCC residual (`model`) | ≥ 0 mV | 33.0 | 30.1 | 24.2 | 33.9 | 41.3 |
 | Model timing margin at 1e-12, estimate (`model`, stretch) | ≥ 0.2 UI | 0.309 | 0.324 | 0.275 | 0.313 | 0.325 |
 | Same from 2^20 PRBS31 bits with seeded jitter and noise, dual-Dirac tails (`model`, printed) | | 0.313 | 0.341 | 0.276 | 0.290 | 0.289 |
@@ -47,8 +47,12 @@ Every figure below comes from one clean-clone CI run of `signoff run` on commit 
 | Return loss to 8 GHz, every post code (`rl`) | ≤ -8 dB | -8.75 | -8.90 | -8.45 | -8.08 | -8.68 |
 | Comparator offset at the pads (`strongarm`) | ≤ 3 ps a sigma | 1.24 | 1.28 | 1.57 | 1.22 | 1.01 |
 | Power-on settling from a supply ramp (`settle`) | ≤ 30 ns | 21.2 | 28.1 | 26.8 | 20.0 | 18.8 |
+| First stage: setup / hold margin at the budget's late / early edge (`first_stage`) | ≥ 100 ps | 199.1 / 129.2 | 154.2 / 145.0 | 160.4 / 145.6 | 244.1 / 118.2 | 244.1 / 118.0 |
+| clkrx delay inside the budget (`first_stage`) | ≥ 0 ps | 2.73 | 2.21 | 3.79 | 0.65 | 1.51 |
 
-With every wire load doubled, the same run gives at ss_hot and ss_cold 0 errors in 127 bits, eyes of 76.0 and 78.1 mV and 0.64 and 0.63 ps of UI mismatch, a swing of 464.0 and 387.4 mVppd, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. The ss_hot lane with doubled loads had closed its eye with 4 errors until the latch pair that delays the post tap's bit was resized (design notes, Latch pair into the post mux). The pad term's error at ss_cold, 0.49 ps against 0.5 ps, is the tightest row. Doubled-load lanes at tt, ff_cold and ff_hot, run outside CI on the same circuits (`signoff sim` runs of a7539f4, schematic, 127 bits each), give 0 errors, 93.2, 98.1 and 115.3 mV and 0.28 to 0.94 ps; their pad term reads 0.14, 0.76 and 0.85 ps, over the 0.5 ps that its row holds at the estimated loads at the fast corners, and no doubled-load row judges it. `doc/margins.rst` lists every row's worst figure and margin at both wire loads with the run that made it. The serializer bench (`signoff sim` runs of 6707ec5 on the same circuits, outside CI) gives every retiming stage 20 % of its bit at every corner and both wire loads, and the latch pair at least 30.8 ps of hold and 33.0 ps of setup, except for the first stage against the logic's +-200 ps, the 4 GHz muxes at ss_hot with doubled loads (37.5 ps against 50 ps) and two figures that the bench does not resolve; these stand in `signoff/pending`. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The `flow` bench, added after that run, meets its six locked rows and five project rows in its `signoff sim` run of 99228e2 (worst slack 11.3 ps, at fast hold on `d`, with a 5 % derate; 0 route violations; design notes, Logic flow); it has not yet run in a clean-clone CI run. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 24 min 13 s on 8 cores and 171 CPU minutes (user and system time of `.ci/run`), within the 30 minutes and 200 CPU minutes that CI aims at.
+The `flow` bench routes the logic with the kit's stock OpenROAD flow (LVT cells, 1,550 cells, 0 detailed-route violations) and times it with OpenSTA at the kit's slow and fast Liberty with a 5 % derate early and late. Worst setup slack is 27.1 ps at slow and 84.4 ps at fast, worst hold slack 39.4 ps at slow and 9.5 ps at fast; the `d` paths set the worst setup at slow and the worst hold at fast, and their `clk2g`-to-`d` arrival is 228.9 to 286.9 ps at slow and 126.5 to 157.6 ps at fast. The logic's clock port presents 1.74 fF against the budget's 2 fF.
+
+With every wire load doubled, the same run gives at ss_hot and ss_cold 0 errors in 127 bits, eyes of 76.9 and 78.0 mV and 0.97 and 0.61 ps of UI mismatch, a swing of 464.0 and 387.4 mVppd, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. `doc/margins.rst` lists every row's worst figure and margin at both wire loads from the CI run of 9596c02 and doubled-load runs of a7539f4, before the first stage moved to the rising edge of ck2. The serializer bench (`signoff sim` runs of da471c0 on the first stage of this run, outside CI) gives every retiming stage 20 % of its bit at every corner and both wire loads, the 4 GHz muxes at least 75 ps of setup and the latch pair at least 30.8 ps of hold and 33.0 ps of setup, except for the post path's hold at ss_hot, which the bench does not resolve and which stands in `signoff/pending`. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 36 min 5 s on 8 cores and 251 CPU minutes (user and system time of `.ci/run`), over the 30 minutes and 200 CPU minutes that CI aims at; the run of a757d32 before it, on the same benches less the lane's read point, took 28 min 49 s and 205 CPU minutes (design notes, CI budget).
 
 The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `durbridge.plots` from the CI run's folder (`make plots` draws it from the last `make lane`).
 
