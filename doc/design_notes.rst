@@ -1934,12 +1934,14 @@ Pad common-mode drift at ss_cold after the first-stage change
   would take that out, and it is not repaired here.
 
 CI budget
-  Two clean-clone CI runs were made on this work. The run of a757d32 took
+  Three clean-clone CI runs were made on this work. The run of a757d32 took
   28 min 49 s on 8 cores and 205 CPU minutes (user and system time of
   ``.ci/run``) and missed only ``lane_cm_drift`` at ss_cold (above). The run
-  of 95ec9d2 passed every row and took 36 min 5 s and 251 CPU minutes. Both
-  are over the 200 CPU minutes that CI aims at, and the second over its 30
-  minutes.
+  of 95ec9d2 passed every row and took 36 min 5 s and 251 CPU minutes. The
+  run of 80c7bc0, whose only change in code was the flow's budget reader,
+  gave the same figures in 38 min 13 s and 264 CPU minutes (the flow 1,279
+  CPU s). Every run is over the 200 CPU minutes that CI aims at, and the
+  last two over its 30 minutes.
 
   The second run changed only the lane's read point, yet every bench took
   more CPU time for the same work: ``swing`` 119 against 136 s, ``cm`` 608

@@ -344,6 +344,6 @@ so and the row stays on ``signoff/pending``.
      - Faults aim at the rows with the fewest corners and the shortest
        benches; the flow runs on 3 threads and prints its CPU time.
      - The closing notes give each clean-clone run's wall and CPU time: 28 min
-       49 s and 205 CPU minutes on a757d32 and 36 min 5 s and 251 CPU
-       minutes on 95ec9d2, with the flow at 16.5 and 19.9 CPU minutes. The
-       budget is not met (design notes, CI budget).
+       49 s and 205 CPU minutes on a757d32, 36 min 5 s and 251 on 95ec9d2
+       and 38 min 13 s and 264 on 80c7bc0, with the flow at 16.5, 19.9 and
+       21.3 CPU minutes. The budget is not met (design notes, CI budget).

@@ -24,7 +24,7 @@ durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network s
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `signoff run` on commit 95ec9d2 (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner; the flow's from OpenSTA on the routed logic). It ended SIGNOFF PASS with every row met. The planted faults are not built yet and stand in `signoff/pending` with the rows that run outside CI. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The logic's `d` reaches the slice pins at the interface budget's late edge at ss (330 ps after clk2p), its early edge at ff (125 ps) and the middle of the typical window at tt (213.75 ps); the lanes measured 125.2 to 333.2 ps against those targets. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
+Every figure below comes from one clean-clone CI run of `signoff run` on commit 80c7bc0, whose figures are the same as those of the run of 95ec9d2 before it (schematic transistors with estimated wire loads; the model's figures are estimates from the pulse bench at the same corner; the flow's from OpenSTA on the routed logic). It ended SIGNOFF PASS with every row met. The planted faults are not built yet and stand in `signoff/pending` with the rows that run outside CI. Each lane compares 127 PRBS7 bits at the receiver with the post and DCC codes that the logic found on the model; a run this short proves no low error rate, and ngspice's devices carry no noise. The logic's `d` reaches the slice pins at the interface budget's late edge at ss (330 ps after clk2p), its early edge at ff (125 ps) and the middle of the typical window at tt (213.75 ps); the lanes measured 125.2 to 333.2 ps against those targets. The tt lane clears and sets the enable before its window. The lanes and the pulse runs step at 2 ps and the pad term at 1.25 ps (design notes, Lane time step).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from one clean-clone CI run of `signoff run` on commit 
 
 The `flow` bench routes the logic with the kit's stock OpenROAD flow (LVT cells, 1,550 cells, 0 detailed-route violations) and times it with OpenSTA at the kit's slow and fast Liberty with a 5 % derate early and late. Worst setup slack is 27.1 ps at slow and 84.4 ps at fast, worst hold slack 39.4 ps at slow and 9.5 ps at fast; the `d` paths set the worst setup at slow and the worst hold at fast, and their `clk2g`-to-`d` arrival is 228.9 to 286.9 ps at slow and 126.5 to 157.6 ps at fast. The logic's clock port presents 1.74 fF against the budget's 2 fF.
 
-With every wire load doubled, the same run gives at ss_hot and ss_cold 0 errors in 127 bits, eyes of 76.9 and 78.0 mV and 0.97 and 0.61 ps of UI mismatch, a swing of 464.0 and 387.4 mVppd, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. `doc/margins.rst` lists every row's worst figure and margin at both wire loads from the CI run of 9596c02 and doubled-load runs of a7539f4, before the first stage moved to the rising edge of ck2. The serializer bench (`signoff sim` runs of da471c0 on the first stage of this run, outside CI) gives every retiming stage 20 % of its bit at every corner and both wire loads, the 4 GHz muxes at least 75 ps of setup and the latch pair at least 30.8 ps of hold and 33.0 ps of setup, except for the post path's hold at ss_hot, which the bench does not resolve and which stands in `signoff/pending`. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 36 min 5 s on 8 cores and 251 CPU minutes (user and system time of `.ci/run`), over the 30 minutes and 200 CPU minutes that CI aims at; the run of a757d32 before it, on the same benches less the lane's read point, took 28 min 49 s and 205 CPU minutes (design notes, CI budget).
+With every wire load doubled, the same run gives at ss_hot and ss_cold 0 errors in 127 bits, eyes of 76.9 and 78.0 mV and 0.97 and 0.61 ps of UI mismatch, a swing of 464.0 and 387.4 mVppd, a return loss of −8.01 dB at ff_cold and unchanged de-emphasis. `doc/margins.rst` lists every row's worst figure and margin at both wire loads from the CI run of 9596c02 and doubled-load runs of a7539f4, before the first stage moved to the rising edge of ck2. The serializer bench (`signoff sim` runs of da471c0 on the first stage of this run, outside CI) gives every retiming stage 20 % of its bit at every corner and both wire loads, the 4 GHz muxes at least 75 ps of setup and the latch pair at least 30.8 ps of hold and 33.0 ps of setup, except for the post path's hold at ss_hot, which the bench does not resolve and which stands in `signoff/pending`. The logic bench (29 tests, 0 failures) and the reset test (45 outputs, none unknown) pass. The channel's loss at 8 GHz is 14.245 dB and its pulse is within 0.69 % of the inverse FFT of S21 (`channel`, channel model). The run took 38 min 13 s on 8 cores and 264 CPU minutes (user and system time of `.ci/run`), over the 30 minutes and 200 CPU minutes that CI aims at. The runs of 95ec9d2 and a757d32, on the same benches, took 36 min 5 s and 251 CPU minutes and 28 min 49 s and 205 CPU minutes (design notes, CI budget).
 
 The eye below is the tt lane of that run (schematic, 127 bits, after a re-enable), drawn by `durbridge.plots` from the CI run's folder (`make plots` draws it from the last `make lane`).
 
