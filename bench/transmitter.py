@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from durbridge import bringup, codes, duty, interface, lane, longrun, measure, model, padterm, pulses, spice
+from durbridge import bringup, codes, duty, interface, lane, longrun, measure, model, padterm, progress, pulses, spice
 import duty_detect
 from durbridge.prbs import prbs7
 
@@ -62,6 +62,7 @@ def model_figures(measured, choice, budget=model.Budget()):
 def model_mode():
     header, cells, folder, _ = lane.environment()
     try:
+        progress.say("pulse runs for the model")
         measured, choice = run_model(folder, header, cells)
         figures = model_figures(measured, choice)
     except FAILURES as error:
@@ -101,6 +102,7 @@ def lane_mode():
         plan = lane.Plan(post_code=trained.post_code, dcc_code=trained.dcc_code, cycle_enable=cycle_enable)
         lane_folder = folder / "lane"
         lane_folder.mkdir(exist_ok=True)
+        progress.say(f"transistor lane at post code {trained.post_code} and DCC code {trained.dcc_code}")
         result = lane.run(plan, header, cells, lane_folder, vdd, os.environ.get("SIGNOFF_PROCESS", "tt"))
         figures = {**result.figures, **trained.figures(), **bringup.compare(trained, result)}
     except FAILURES as error:

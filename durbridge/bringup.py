@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import duty, lane, model, padterm, pulses, spice
+from durbridge import duty, lane, model, padterm, progress, pulses, spice
 
 # DCC codes of the pad term; the line through them is read anywhere in 0..255
 PAD_CODES = (64, 192)
@@ -88,15 +88,18 @@ def train(folder, header, cells, vdd, corner, sense_of):
     folder = Path(folder)
     for part in ("model", "padterm", "detector", "train"):
         (folder / part).mkdir(parents=True, exist_ok=True)
+    progress.say("pulse runs for the model")
     measured = pulses.measure(folder / "model", header, cells, middle=False)
     choice = model.choose(measured.pulses)
     post_code = int(choice.code)
+    progress.say(f"post code {post_code} from the model; pad term and detector")
     # the pad term (its two codes side by side) and the detector run side by side
     pad, sense = spice.side_by_side(lambda job: job(), [
         lambda: padterm.run(header, cells, folder / "padterm", vdd, post_code, codes=PAD_CODES),
         lambda: sense_of(folder / "detector", header, cells, vdd, post_code),
     ], workers=2)
     table = duty_table(corner, pad, sense, sense.get("offset_mv", 0.0))
+    progress.say("the logic's duty loop on the model")
     found = duty.train(table, post_code, folder / "train")
     return Trained(measured, choice, pad, table, found)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import detector, interface, measure, netlist, spice
+from durbridge import detector, interface, measure, netlist, progress, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -575,6 +575,7 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
         refuse_pseudo_transient(log, path)
         return spice.read_operating_point(folder / "start.txt"), seconds
 
+    progress.say("lane operating point")
     warm_path = folder / "header_warm.spice"
     warm_path.write_text(warm_header(Path(header).read_text()))
     try:
@@ -591,7 +592,7 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
     start, cpu = solve(header, "lane_op", decided(guess, vdd))
     path = folder / "lane.sp"
     path.write_text(deck(plan, header, cells_text, levels_text, parts, vdd, start=start))
-    log, seconds = spice.run(path, folder)
+    log, seconds = spice.run(path, folder, watch="lane transient")
     refuse_pseudo_transient(log, path)
     return warm_cpu + cpu + seconds
 
@@ -677,6 +678,7 @@ def run(plan, header, cells, folder, vdd, process=None):
     parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
     stand_in = {}
     if process is not None:
+        progress.say("stand-in buffer delay")
         rise, fall = stand_in_delay(header, cells_text, vdd, Path(folder) / "stand_in", plan.clock_edge)
         plan = at_budget(plan, interface.read(), process, rise, fall)
         stand_in = {"stand_in_rise_ps": rise * 1e12, "stand_in_fall_ps": fall * 1e12}

@@ -443,7 +443,7 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
         nodesets, op_cpu = operating_point(write, header, where, levels[dcc], name, vdd)
         path = where / f"{name}.sp"
         path.write_text(write(header, "tran", nodesets, levels[dcc]))
-        log, seconds = spice.run(path, where)
+        log, seconds = spice.run(path, where, watch=f"pad term transient at DCC code {dcc}")
         lane.refuse_pseudo_transient(log, path)
         (where / "padterm.dat").replace(where / f"{name}.dat")
         data = spice.read_table(where / f"{name}.dat", saved())

@@ -1,9 +1,12 @@
+import contextlib
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from durbridge import progress
 
 END_MARK = "durbridge-run-complete"
 FAILURES = ("error", "aborted", "timestep too small", "simulation(s) aborted", "singular matrix")
@@ -42,8 +45,9 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def run(deck, folder):
-    """Run ngspice in batch on deck inside folder; return its log and the CPU seconds it took."""
+def run(deck, folder, watch=None):
+    """Run ngspice in batch on deck inside folder; return its log and the CPU seconds it took.
+    With watch, a label, the run's time point is reported to the terminal as it goes."""
     folder = Path(folder)
     spiceinit(folder)
     path = folder / (Path(deck).stem + ".log")
@@ -51,7 +55,8 @@ def run(deck, folder):
     # side are not counted in each other's time.
     with path.open("w") as out:
         proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
+        with progress.Watch(watch, Path(deck) if Path(deck).is_absolute() else folder / deck, path) if watch else contextlib.nullcontext():
+            _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     log = path.read_text(errors="replace")
     cpu = usage.ru_utime + usage.ru_stime
