@@ -17,7 +17,7 @@ CODE_HOST := $(BUILD)/rtl/code_host.vvp
 CODES := $(BUILD)/codes/done
 CHANNEL := $(BUILD)/bench/channel.sp
 
-.PHONY: all cells rtl channel codes venv test lane plots clean
+.PHONY: all cells rtl channel codes venv test lane plots datasheet clean
 
 all: cells rtl channel codes
 
@@ -123,6 +123,30 @@ doc/img/bathtub.png: $(MODEL_RUNS)/ss_hot/command.log $(MODEL_RUNS)/ss_cold/comm
 
 doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
 	$(PYTHON) -m durbridge.channel --plot $@
+
+# DATASHEET
+# The datasheet, its plots and the README's results from one signoff output folder, named as
+# the documents quote it, for example
+#   make datasheet RUN=build/signoff/durbridge NAME="signoff run of $(git rev-parse --short HEAD)"
+# Every plot keeps the name, and the generator refuses a plot drawn from another run.
+
+RUN ?= $(BUILD)/signoff/durbridge
+SHEET_PLOTS := doc/img/channel_loss.png
+
+datasheet: $(VENV)/done $(SHEET_PLOTS)
+	@test -n "$(NAME)" || { echo "name the run: make datasheet RUN=<signoff output folder> NAME=<run name>"; exit 1; }
+	@test -f $(RUN)/report.json || { echo "$(RUN) is no signoff run output folder"; exit 1; }
+	for corner in ss_hot ss_cold tt; do \
+	  $(PYTHON) -m durbridge.plots --eye $(RUN)/spec/lane/$$corner/lane --source "$(NAME)" \
+	    --title "far-end eye at $$corner, schematic transistors" --out doc/img/eye_$$corner.png || exit 1; \
+	done
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m durbridge.plots --bathtub $(RUN)/spec/model/ss_hot $(RUN)/spec/model/ss_cold \
+	  --source "$(NAME)" --out doc/img/bathtub.png
+	$(PYTHON) -m durbridge.plots --post-scan $(RUN)/spec/model/{tt,ss_hot,ss_cold,ff_cold,ff_hot} \
+	  --source "$(NAME)" --out doc/img/post_scan.png
+	$(PYTHON) -m durbridge.plots --training $(RUN)/spec/logic/tt --corner tt --source "$(NAME)" \
+	  --out doc/img/training_tt.png
+	$(PYTHON) -m durbridge.datasheet --run $(RUN) --name "$(NAME)" --out doc/datasheet.rst --readme README.md
 
 # EXTENDED RUNS
 # Block benches at the crossed corners and the long sweeps at the locked corners, from the
