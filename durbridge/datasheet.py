@@ -388,7 +388,7 @@ def run_block(context):
         "  Its rows sit in the tt column, and each row names its Liberty corner.",
     ]
     if report.get("not_run"):
-        lines += ["", f"The run did not run: {', '.join(map(str, report['not_run']))}."]
+        lines += ["", f"The run left out: {', '.join(map(str, report['not_run']))}."]
     return lines
 
 
@@ -537,7 +537,7 @@ def margins_block(context):
             parts.append(f"{text} from Margins" if row.name in doubled else text)
             origins.append(f"Margins ({runs})")
         lines.append([f"``{row.name}``" + (", stretch" if row.stretch else ""), escape(row.limit), estimated,
-                      "; ".join(parts) or "not run", "; ".join(origins) or "none"])
+                      "; ".join(parts) or "no doubled-load run", "; ".join(origins) or "none"])
     return list_table(["Row", "Limit", "Estimated wire loads, this run", "Doubled wire loads", "From"],
                       lines, [16, 10, 24, 24, 26])
 
@@ -603,12 +603,12 @@ def pending_entries(path):
     if not path.is_file():
         raise DatasheetError(f"missing {path}")
     entries = []
-    for number_, line in enumerate(path.read_text().splitlines(), 1):
+    for index, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         name, _, text = line.strip().partition(" ")
         if not text.strip():
-            raise DatasheetError(f"{path}:{number_}: entry {name} has no text")
+            raise DatasheetError(f"{path}:{index}: entry {name} has no text")
         entries.append((name, text.strip()))
     return entries
 
@@ -631,6 +631,9 @@ def unmet_block(context):
         if other and row.margin(other[0]) < 0:
             missed.append(f"* ``{row.name}`` with doubled wire loads at {other[1]}: {number(other[0])} {row.unit} "
                           f"against {escape(row.limit)}, quoted from Margins ({other[3]}).")
+    undoubled = [row.name for row in rows.values()
+                 if not row.at and source(row, figures) in WIRED and row.name not in doubled_rows(rows)
+                 and quoted(row, context) is None]
     lines = [f"The run's verdict was {report['verdict']}."]
     if missed:
         lines += ["", "These figures miss their limits:", "", *missed]
@@ -638,6 +641,9 @@ def unmet_block(context):
         lines += [" Every row was met at every corner that it names."]
     if unrun:
         lines += ["", "These rows have no figure in this run:", "", *unrun]
+    if undoubled:
+        lines += ["", "No run with doubled wire loads gives a figure for "
+                  + ", ".join(f"``{name}``" for name in undoubled) + "."]
     entries = context["pending"]
     if entries:
         lines += ["", "These items stand open in the project's pending list, with the reason given there:", ""]
@@ -806,9 +812,9 @@ def readme_block(context):
     missed = sum(1 for row in rows for corner in row.corners
                  if (row.name, row.where(corner)) in figures
                  and row.margin(figures[(row.name, row.where(corner))].value) < 0)
-    bits = {folder: need(figures_, "prbs_bits", f"lane run {folder}") for folder, figures_ in context["lanes"].items()}
-    budget = {tuple(need(figures_, key, f"model run {folder}") for key in MODEL_BUDGET)
-              for folder, figures_ in context["models"].items()}
+    bits = {folder: need(lane, "prbs_bits", f"lane run {folder}") for folder, lane in context["lanes"].items()}
+    budget = {tuple(need(model, key, f"model run {folder}") for key in MODEL_BUDGET)
+              for folder, model in context["models"].items()}
     if len(budget) != 1:
         raise DatasheetError("the model's budget differs by corner; the README states one")
     jitter, noise, offset, residual = budget.pop()

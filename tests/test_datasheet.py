@@ -1,0 +1,280 @@
+import shutil
+from pathlib import Path
+
+import pytest
+from PIL import Image, PngImagePlugin
+
+from durbridge import datasheet, plots
+from durbridge.datasheet import DatasheetError
+
+CASE = Path(__file__).parent / "cases" / "datasheet"
+ROOT = Path(__file__).resolve().parent.parent
+NAME = "test run of 0000003"
+
+
+@pytest.fixture
+def case(tmp_path):
+    """A writable copy of the case: configuration, run folder, margins and pending list."""
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def context(case, name=NAME, images=None):
+    return datasheet.context_of(case / "run", name, config=case / "signoff" / "project.toml", root=case,
+                                margins=case / "margins.rst", pending=case / "pending",
+                                images=images or case / "img")
+
+
+def png(path, source):
+    info = PngImagePlugin.PngInfo()
+    if source is not None:
+        info.add_text("Source", source)
+    Image.new("RGB", (4, 4)).save(path, pnginfo=info)
+
+
+def images(case, source=NAME):
+    folder = case / "img"
+    folder.mkdir(exist_ok=True)
+    for name in ("eye_ss_hot", "eye_ss_cold", "eye_tt", "bathtub", "post_scan", "training_tt"):
+        png(folder / f"{name}.png", source)
+    png(folder / "channel_loss.png", None)
+    return folder
+
+
+# TABLES
+
+def test_specification_table_matches_the_known_table(case):
+    found = context(case)
+    assert "\n".join(datasheet.specification_block(found)) + "\n" == (CASE / "specification.rst").read_text()
+
+
+def test_sources_of_each_kind(case):
+    found = context(case)
+    rows, figures = found["rows"], found["figures"]
+    assert datasheet.source_label(rows["eye_height"], figures) == "schematic"
+    assert datasheet.source_label(rows["timing_margin"], figures) == "model estimate"
+    assert datasheet.source_label(rows["logic_failures"], figures) == "RTL simulation"
+    assert datasheet.source_label(rows["eye_height_wire2x"], figures) == "schematic, wfac = 2.0"
+
+
+def test_project_rows_come_from_the_configuration(case):
+    with (case / "signoff" / "project.toml").open("a") as handle:
+        handle.write('\n[[spec]]\nname = "new_row"\nfigure = "swing.swing_mvppd"\nmin = 300\nunit = "mVppd"\n'
+                     'corners = ["ss_cold"]\nabout = "a row added later"\n')
+    with (case / "run" / "spec" / "values.csv").open("a") as handle:
+        handle.write("new_row,ss_cold,288.5,mVppd,schematic\n")
+    found = context(case)
+    table = "\n".join(datasheet.project_block(found))
+    assert "a row added later (``new_row``)" in table
+    assert "288.5 (missed)" in table
+    assert "* ``new_row`` (project row) at ss_cold: 288.5 mVppd against ≥ 300 mVppd." in datasheet.unmet_block(found)
+
+
+def test_a_row_of_the_configuration_that_the_run_lacks_is_not_run(case):
+    found = context(case)
+    cells = datasheet.project_block(found)
+    start = cells.index("   * - pad common-mode drift (``lane_cm_drift``)")
+    assert cells[start + 2:start + 5] == ["     - 0.77", "     - 1.21", "     - not run"]
+    assert "* ``lane_cm_drift`` at ss_cold: no figure in this run." in datasheet.unmet_block(found)
+
+
+def test_limits_and_margins_of_either_side():
+    low = datasheet.Row("swing", "swing.x", "mVppd", ("tt",), minimum=300)
+    high = datasheet.Row("rl", "rl.x", "dB", ("tt",), maximum=-8)
+    both = datasheet.Row("loss", "channel.x", "dB", ("tt",), minimum=14, maximum=14.5)
+    assert low.margin(350) == pytest.approx(50) and low.margin(280) == pytest.approx(-20)
+    assert high.margin(-8.5) == pytest.approx(0.5) and high.margin(-7.5) == pytest.approx(-0.5)
+    assert both.margin(14.1) == pytest.approx(0.1) and both.margin(14.6) == pytest.approx(-0.1)
+    assert (low.limit, high.limit, both.limit) == ("≥ 300 mVppd", "≤ -8 dB", "14 to 14.5 dB")
+
+
+@pytest.mark.parametrize("order", [("80", "60"), ("60", "80")])
+def test_worst_corner_in_either_order(order):
+    row = datasheet.Row("eye", "lane.x", "mV", ("ss_hot", "ss_cold"), minimum=50)
+    figures = {("eye", "ss_hot"): datasheet.Figure(float(order[0]), "mV", "schematic"),
+               ("eye", "ss_cold"): datasheet.Figure(float(order[1]), "mV", "schematic")}
+    (value, corner, margin), missing = datasheet.worst(row, figures, [row])
+    assert value == 60 and margin == pytest.approx(10) and missing == []
+    assert corner == ("ss_cold" if order[1] == "60" else "ss_hot")
+
+
+# MARGINS AND WHAT IS NOT MET
+
+def test_doubled_loads_from_the_run_and_from_the_margins_document(case):
+    table = datasheet.margins_block(context(case))
+    eye = table.index("   * - ``eye_height``")
+    assert table[eye + 3] == "     - 76.88 at ss_hot, margin +26.9; 75.5 at ss_cold, margin +25.5 from Margins"
+    assert table[eye + 4] == ("     - this run; Margins (estimated-load-run-of-0000001; "
+                              "doubled-load-run-of-0000002)")
+    drift = table.index("   * - ``lane_cm_drift``")
+    assert table[drift + 3] == "     - 2.5 at ss_cold, margin -0.5 (missed) (not run at tt)"
+    assert not any("logic_failures" in line for line in table), "a row without wire loads has no margin here"
+
+
+def test_unmet_names_stretch_misses_quoted_misses_and_pending(case):
+    text = "\n".join(datasheet.unmet_block(context(case)))
+    assert "* ``timing_margin`` (stretch row) at ss_cold: 0.15 UI against ≥ 0.2 UI." in text
+    assert "* ``lane_cm_drift`` with doubled wire loads at ss_cold: 2.5 mV against ≤ 2 mV" in text
+    assert "``fault_post_sign``" in text and "a post tap of the wrong sign" in text
+    assert "No run with doubled wire loads gives a figure for ``timing_margin``." in text
+    assert "``eye_height``" not in text.split("These items")[0]
+
+
+# INPUTS THAT MUST FAIL
+
+def test_missing_values_fail(case):
+    (case / "run" / "spec" / "values.csv").unlink()
+    with pytest.raises(DatasheetError, match="no figures"):
+        context(case)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("energy,ss_hot,0.4,pJ/bit,schematic", "does not ask for"),
+    ("swing,tt,400,mVppd,schematic", "does not ask for"),
+    ("eye_height,ss_hot,85,mV,schematic", "given twice"),
+    ("lane_cm_drift,ss_cold,abc,mV,schematic", "unparsed value"),
+    ("lane_cm_drift,ss_cold,nan,mV,schematic", "unparsed line"),
+    ("lane_cm_drift,ss_cold,1.1,V,schematic", "configuration says"),
+])
+def test_garbled_values_fail(case, line, message):
+    with (case / "run" / "spec" / "values.csv").open("a") as handle:
+        handle.write(line + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        context(case)
+
+
+def test_values_without_their_columns_fail(case):
+    (case / "run" / "spec" / "values.csv").write_text("row,value\neye_height,85\n")
+    with pytest.raises(DatasheetError, match="not a table"):
+        context(case)
+
+
+def test_missing_report_fails(case):
+    (case / "run" / "report.json").unlink()
+    with pytest.raises(DatasheetError, match="report.json"):
+        context(case)
+
+
+def test_garbled_log_fails(case):
+    with (case / "run" / "spec" / "lane" / "tt" / "command.log").open("a") as handle:
+        handle.write("energy went up\n")
+    with pytest.raises(DatasheetError, match="not a 'name = value' line"):
+        context(case)
+
+
+def test_missing_printed_figure_fails(case):
+    log = case / "run" / "spec" / "model" / "ss_hot" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "receiver_noise" not in line))
+    with pytest.raises(DatasheetError, match="receiver_noise_mv_rms"):
+        datasheet.run_block(context(case))
+
+
+def test_unknown_source_fails(case):
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("eye_height,ss_hot,85.2709,mV,schematic",
+                                                 "eye_height,ss_hot,85.2709,mV,nokit"))
+    found = context(case)
+    with pytest.raises(DatasheetError, match="no source"):
+        datasheet.specification_block(found)
+
+
+def test_pending_entry_without_reason_fails(case):
+    (case / "pending").write_text("fault_post_sign\n")
+    with pytest.raises(DatasheetError, match="has no text"):
+        context(case)
+
+
+def test_garbled_margins_document_fails(case):
+    margins = case / "margins.rst"
+    margins.write_text(margins.read_text().replace("     - 75.5 at ss_cold, margin +25.5\n", ""))
+    with pytest.raises(DatasheetError, match="five cells"):
+        context(case)
+
+
+# DOCUMENT
+
+def test_template_blocks_must_all_appear_once(case):
+    found = context(case, images=images(case))
+    template = "\n".join(f".. datasheet:: {name}" for name in datasheet.BLOCKS)
+    assert datasheet.render(template, found).startswith(".. Generated by durbridge/datasheet.py")
+    with pytest.raises(DatasheetError, match="lacks blocks"):
+        datasheet.render(template.replace(".. datasheet:: energy", ""), found)
+    with pytest.raises(DatasheetError, match="twice"):
+        datasheet.render(template + "\n.. datasheet:: energy", found)
+    with pytest.raises(DatasheetError, match="unknown block"):
+        datasheet.render(template + "\n.. datasheet:: power", found)
+
+
+def test_plots_from_another_run_are_refused(case):
+    found = context(case, images=images(case, source="test run of 0000002"))
+    with pytest.raises(DatasheetError, match="drawn from"):
+        datasheet.figures_block(found)
+    (case / "img" / "bathtub.png").unlink()
+    with pytest.raises(DatasheetError, match="missing plot"):
+        datasheet.figures_block(context(case, images=images(case)) | {"images": case / "nothing"})
+
+
+def test_energy_states_the_total_only(case):
+    text = " ".join(datasheet.energy_block(context(case)))
+    assert "0.334 pJ/bit, 5.34 mW at 16 Gb/s" in text
+    assert "split by block" in text and "not measured" in text
+
+
+def test_readme_block_is_rewritten_and_markers_are_required(case, tmp_path):
+    found = context(case)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# title\n\n{datasheet.README_BEGIN}\nold table\n{datasheet.README_END}\n\nafter\n")
+    datasheet.rewrite_readme(readme, found)
+    text = readme.read_text()
+    assert "old table" not in text and text.endswith("\n\nafter\n") and NAME in text
+    assert "| model timing margin at 1e-12 (`timing_margin`, stretch) | ≥ 0.2 UI | 0.3091 | 0.3244 | 0.15 (missed) |" in text
+    assert "lane_cm_drift" not in text, "the README holds the specification's rows only"
+    readme.write_text("# title\n")
+    with pytest.raises(DatasheetError, match="generated results block"):
+        datasheet.rewrite_readme(readme, found)
+
+
+# HAND-WRITTEN PARTS AGAINST THE NETLIST AND RTL
+
+def test_template_matches_the_slice_the_logic_and_the_registers():
+    datasheet.check_template(datasheet.TEMPLATE.read_text())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("   * - ``iref``\n", "   * - ``iref_n``\n", "txslice port table"),
+    ("``d0`` to ``d7``", "``d0`` to ``d6``", "txslice port table"),
+    ("   * - ``decision``\n     - in", "   * - ``decisions``\n     - in", "txlogic port table"),
+    ("   * - 0x14\n", "   * - 0x18\n", "register table"),
+])
+def test_template_with_a_wrong_port_or_address_fails(old, new, message):
+    text = datasheet.TEMPLATE.read_text()
+    assert old in text
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.check_template(text.replace(old, new, 1))
+
+
+# PLOTS
+
+def test_training_plot_keeps_its_run(case, tmp_path):
+    out = tmp_path / "training.png"
+    plots.training(case / "run" / "spec" / "logic" / "tt", "tt", out, NAME)
+    assert datasheet.png_source(out) == NAME
+
+
+def test_training_plot_needs_every_search(case, tmp_path):
+    trace = case / "run" / "spec" / "logic" / "tt" / "trace_tt.csv"
+    trace.write_text("\n".join(line for line in trace.read_text().splitlines() if ",0101,1," not in line) + "\n")
+    with pytest.raises(plots.PlotError, match="no 0101 search with swap 1"):
+        plots.training(trace.parent, "tt", tmp_path / "training.png", NAME)
+
+
+def test_post_scan_with_a_gap_fails(case, tmp_path):
+    log = case / "run" / "spec" / "model" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("eye_1e12_mv_p1 = 4.25\n", ""))
+    with pytest.raises(plots.PlotError, match="gaps"):
+        plots.post_scan([case / "run" / "spec" / "model" / "ss_hot"], tmp_path / "scan.png", NAME)
+
+
+def test_eye_without_its_data_fails(case, tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.eye(case / "run" / "spec" / "lane" / "tt", tmp_path / "eye.png", "eye", NAME)
