@@ -264,13 +264,19 @@ def source(row, figures):
     return NETLIST_SOURCES[netlists.pop()]
 
 
-def source_label(row, figures):
+def source_label(row, figures, lanes=None):
+    """The row's source, its wire loads where they are not the corner's own, and for the
+    lane's rows the PRBS7 bits that each lane compared."""
     kind = source(row, figures)
     if kind is None:
         return "not run"
     label = SOURCE_LABELS[kind]
     if row.at:
         label += f", {row.at.replace('=', ' = ')}"
+    if row.bench == "lane" and lanes:
+        counts = sorted({need(lane, "prbs_bits", f"lane run {folder}") for folder, lane in lanes.items()})
+        label += f", {number(counts[0])} to {number(counts[-1])} bits" if len(counts) > 1 else \
+            f", {number(counts[0])} bits"
     return label
 
 
@@ -312,10 +318,10 @@ def list_table(header, lines, widths=None):
     return out
 
 
-def results_table(rows, figures, corners):
+def results_table(rows, figures, corners, lanes=None):
     header = ["Row", "Limit", *corners, "Source"]
     lines = [[row_title(row), escape(row.limit), *[cell(row, figures, corner) for corner in corners],
-              source_label(row, figures)] for row in rows]
+              source_label(row, figures, lanes)] for row in rows]
     return list_table(header, lines, [30, 9, *[7] * len(corners), 12])
 
 
@@ -394,12 +400,12 @@ def run_block(context):
 
 def specification_block(context):
     rows = [row for row in context["rows"].values() if row.locked]
-    return results_table(rows, context["figures"], context["corners"])
+    return results_table(rows, context["figures"], context["corners"], context["lanes"])
 
 
 def project_block(context):
     rows = [row for row in context["rows"].values() if not row.locked]
-    return results_table(rows, context["figures"], context["corners"])
+    return results_table(rows, context["figures"], context["corners"], context["lanes"])
 
 
 def printed_block(context):
@@ -842,7 +848,7 @@ def readme_block(context):
         title = row.about or row.name
         title = title.replace("|", r"\|") + f" (`{row.name}`" + (", stretch)" if row.stretch else ")")
         limit = row.limit.replace(">=", "≥").replace("<=", "≤")
-        lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {source_label(row, figures)} |")
+        lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {source_label(row, figures, context['lanes'])} |")
     lines += ["", README_END]
     return lines
 

@@ -55,6 +55,18 @@ def test_sources_of_each_kind(case):
     assert datasheet.source_label(rows["timing_margin"], figures) == "model estimate"
     assert datasheet.source_label(rows["logic_failures"], figures) == "RTL simulation"
     assert datasheet.source_label(rows["eye_height_wire2x"], figures) == "schematic, wfac = 2.0"
+    assert datasheet.source_label(rows["eye_height"], figures, found["lanes"]) == "schematic, 127 bits"
+    assert datasheet.source_label(rows["timing_margin"], figures, found["lanes"]) == "model estimate"
+
+
+def test_lane_rows_count_the_bits_of_every_lane(case):
+    log = case / "run" / "spec" / "lane" / "ss_cold" / "command.log"
+    log.write_text(log.read_text().replace("prbs_bits = 127", "prbs_bits = 254"))
+    found = context(case)
+    assert datasheet.source_label(found["rows"]["energy"], found["figures"], found["lanes"]) == \
+        "schematic, 127 to 254 bits"
+    assert "127 PRBS7 bits at tt, 127 PRBS7 bits at ss_hot, 254 PRBS7 bits at ss_cold" in \
+        " ".join(datasheet.run_block(found))
 
 
 def test_project_rows_come_from_the_configuration(case):

@@ -30,17 +30,17 @@ Every figure in this table comes from the clean-clone CI run of 80c7bc0 (`signof
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors at the bench receiver, 16 Gb/s, transistor lane (`prbs7_tt_errors`) | ≤ 0 bits | 0 |  |  |  |  | schematic |
-| bits compared with those sent (`prbs7_tt_bits`) | ≥ 127 bits | 127 |  |  |  |  | schematic |
-| PRBS7 bit errors at the bench receiver, 16 Gb/s, transistor lane (`prbs7_errors`) | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| bits compared with those sent (`prbs7_bits`) | ≥ 127 bits | 127 | 127 | 127 | 127 | 127 | schematic |
-| far-end eye height at the receiver pads, chosen post-cursor code (`eye_height`) | ≥ 50 mV |  | 85.27 | 80.59 |  |  | schematic |
-| far-end eye width at the receiver pads, chosen post-cursor code (`eye_width`) | ≥ 0.5 UI |  | 0.8125 | 0.8281 |  |  | schematic |
-| even/odd UI mismatch after duty-cycle correction (`ui_mismatch`) | ≤ 2 ps | 0.004116 | 0.072 | 0.1427 | 0.21 | 0.02193 | schematic |
-| UI mismatch that the bench puts on the 8 GHz clock (`ui_mismatch_injected`) | ≥ 6 ps | 6 | 6 | 6 | 6 | 6 | schematic |
-| analog lane with clock buffers, logic excluded (`energy`) | ≤ 0.9 pJ/bit | 0.3336 |  |  |  |  | schematic |
-| model eye height against the transistor lane, same corner and pattern (`model_agreement`) | ≤ 20 % | 2.734 | 13.02 | 3.16 | 2.402 | 1.6 | schematic |
-| far-end eye height with every wire load doubled (`eye_height_wire2x`, stretch) | ≥ 50 mV |  | 76.88 | 78.01 |  |  | schematic, wfac = 2.0 |
+| PRBS7 bit errors at the bench receiver, 16 Gb/s, transistor lane (`prbs7_tt_errors`) | ≤ 0 bits | 0 |  |  |  |  | schematic, 127 bits |
+| bits compared with those sent (`prbs7_tt_bits`) | ≥ 127 bits | 127 |  |  |  |  | schematic, 127 bits |
+| PRBS7 bit errors at the bench receiver, 16 Gb/s, transistor lane (`prbs7_errors`) | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, 127 bits |
+| bits compared with those sent (`prbs7_bits`) | ≥ 127 bits | 127 | 127 | 127 | 127 | 127 | schematic, 127 bits |
+| far-end eye height at the receiver pads, chosen post-cursor code (`eye_height`) | ≥ 50 mV |  | 85.27 | 80.59 |  |  | schematic, 127 bits |
+| far-end eye width at the receiver pads, chosen post-cursor code (`eye_width`) | ≥ 0.5 UI |  | 0.8125 | 0.8281 |  |  | schematic, 127 bits |
+| even/odd UI mismatch after duty-cycle correction (`ui_mismatch`) | ≤ 2 ps | 0.004116 | 0.072 | 0.1427 | 0.21 | 0.02193 | schematic, 127 bits |
+| UI mismatch that the bench puts on the 8 GHz clock (`ui_mismatch_injected`) | ≥ 6 ps | 6 | 6 | 6 | 6 | 6 | schematic, 127 bits |
+| analog lane with clock buffers, logic excluded (`energy`) | ≤ 0.9 pJ/bit | 0.3336 |  |  |  |  | schematic, 127 bits |
+| model eye height against the transistor lane, same corner and pattern (`model_agreement`) | ≤ 20 % | 2.734 | 13.02 | 3.16 | 2.402 | 1.6 | schematic, 127 bits |
+| far-end eye height with every wire load doubled (`eye_height_wire2x`, stretch) | ≥ 50 mV |  | 76.88 | 78.01 |  |  | schematic, wfac = 2.0, 127 bits |
 | peak differential swing at the pad, de-emphasis off, default current code (`swing`) | ≥ 300 mVppd |  | 464.4 | 388.8 |  |  | schematic |
 | worst \|output common mode - coded target\|, untrimmed, over codes and mismatch seeds (`cm_error`) | ≤ 30 mV | 15.83 | 19.56 | 21.45 | 21.32 | 23.33 | schematic |
 | fixed mismatch seeds in the common-mode run (`cm_seeds`) | ≥ 20 seeds | 20 | 20 | 20 | 20 | 20 | schematic |
