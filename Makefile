@@ -104,7 +104,8 @@ $(CHANNEL): durbridge/channel.py $(VENV)/done
 	$(PYTHON) -m durbridge.channel --out $@
 
 # PLOTS
-# The committed PNGs are regenerated here; the eye comes from the last lane run at tt.
+# Quick looks at this checkout's last lane and model runs. The committed PNGs come from one
+# named signoff run through make datasheet, which refuses a plot drawn from anything else.
 
 LANE_RUN := $(BUILD)/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0/lane
 
