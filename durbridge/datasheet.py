@@ -360,7 +360,8 @@ def run_block(context):
         budget[folder] = tuple(need(figures, key, f"model run {folder}") for key in MODEL_BUDGET)
     lines = [
         f"Every figure below comes from one signoff run, the {name} (``signoff run`` on the project's",
-        f"configuration), whose verdict was {report['verdict']}. Each row says where its figures come from:",
+        f"configuration), whose verdict was {report['verdict']}, except the doubled-load figures that the",
+        "margins table quotes from the Margins document. Each row says where its figures come from:",
         "",
         "* schematic: the transistors of the xschem cells and the SPICE levels above them in ngspice,",
         "  with junction areas and estimated wire loads, and no extracted layout.",
