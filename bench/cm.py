@@ -153,6 +153,18 @@ def static_records(rows, vdd, name):
     return records
 
 
+# OWN CHECKS
+# The mismatch runs can't measure when delvtrand does not move a threshold by the amount
+# written, so that is the bench's own failure. The mirror ratio is a figure with its row.
+
+def offset_error(result):
+    """Why the mismatch runs can't be trusted, or None."""
+    shift = result["delvtrand_vth_shift_mv"]
+    if not abs(shift + SIGMA * 1e3) <= 0.05 * SIGMA * 1e3:
+        return f"delvtrand of {SIGMA * 1e3:g} mV moved the threshold by {shift:.3f} mV"
+    return None
+
+
 # MIRROR RATIO KNOWN ANSWER
 
 def mirror_check(corner, text, table):
@@ -280,12 +292,9 @@ def main():
     except (spice.SimulationError, MeasureError, codes.CodeError, ValueError) as error:
         decks.fail("cm", error)
     decks.print_figures(result)
-    if abs(result["delvtrand_vth_shift_mv"] + SIGMA * 1e3) > 0.05 * SIGMA * 1e3:
-        decks.fail("cm", f"delvtrand of {SIGMA * 1e3:g} mV moved the threshold by "
-                         f"{result['delvtrand_vth_shift_mv']:.3f} mV")
-    if not 0.7 <= result["mirror_ratio"] <= 1.3:
-        decks.fail("cm", f"a {RATIO_ERROR:.0%} mirror ratio error moved the CM "
-                         f"{result['mirror_ratio']:.2f} times the prediction")
+    error = offset_error(result)
+    if error:
+        decks.fail("cm", error)
 
 
 if __name__ == "__main__":

@@ -76,24 +76,36 @@ set num_threads=1
 * The crossover reaches 112 MHz at ff_cold, so the peak above 100 MHz can be the
 * crossover's own shoulder. The peak above 200 MHz reads the even-mode resonance.
 
+* The real part of the loop at 1 kHz carries its sign, positive for negative feedback.
+* The crossover is measured only where the gain falls through 0 dB within the sweep,
+* because a failed meas would void the run, and a loop of the wrong sign has no crossover.
+
 * POST CODE 0
 alter vselect dc = 0
 ac dec 40 1k 10g
 let loop = -(v(tapp) + v(tapn))/2/v(inject)
 let gain = db(loop)
 let phase = cph(loop)*180/pi
+let loop_real = real(loop)
 meas ac dc_gain0 find gain at=1k
-meas ac crossover0 when gain=0 fall=1
-meas ac crossover_phase0 find phase when gain=0 fall=1
+meas ac loop_real0 find loop_real at=1k
 meas ac peak_above_100m0 max gain from=100meg to=10g
 meas ac peak_above_200m0 max gain from=200meg to=10g
-let crossover = crossover0/1e6
-let margin = 180 + crossover_phase0
 echo "post0_loop_dc_gain_db = $&dc_gain0"
-echo "post0_loop_crossover_mhz = $&crossover"
-echo "post0_loop_phase_margin_deg = $&margin"
+echo "post0_loop_gain_1khz = $&loop_real0"
 echo "post0_loop_peak_above_100mhz_db = $&peak_above_100m0"
 echo "post0_loop_peak_above_200mhz_db = $&peak_above_200m0"
+let top = length(gain) - 1
+if vecmax(gain) > 0 and gain[top] < 0
+  meas ac crossover0 when gain=0 fall=1
+  meas ac crossover_phase0 find phase when gain=0 fall=1
+  let crossover = crossover0/1e6
+  let margin = 180 + crossover_phase0
+  echo "post0_loop_crossover_mhz = $&crossover"
+  echo "post0_loop_phase_margin_deg = $&margin"
+else
+  echo "post code 0: the loop gain does not fall through 0 dB"
+end
 
 * POST CODE 15
 alter vselect dc = 1
@@ -101,17 +113,25 @@ ac dec 40 1k 10g
 let loop = -(v(tapp) + v(tapn))/2/v(inject)
 let gain = db(loop)
 let phase = cph(loop)*180/pi
+let loop_real = real(loop)
 meas ac dc_gain15 find gain at=1k
-meas ac crossover15 when gain=0 fall=1
-meas ac crossover_phase15 find phase when gain=0 fall=1
+meas ac loop_real15 find loop_real at=1k
 meas ac peak_above_100m15 max gain from=100meg to=10g
 meas ac peak_above_200m15 max gain from=200meg to=10g
-let crossover = crossover15/1e6
-let margin = 180 + crossover_phase15
 echo "post15_loop_dc_gain_db = $&dc_gain15"
-echo "post15_loop_crossover_mhz = $&crossover"
-echo "post15_loop_phase_margin_deg = $&margin"
+echo "post15_loop_gain_1khz = $&loop_real15"
 echo "post15_loop_peak_above_100mhz_db = $&peak_above_100m15"
 echo "post15_loop_peak_above_200mhz_db = $&peak_above_200m15"
+let top = length(gain) - 1
+if vecmax(gain) > 0 and gain[top] < 0
+  meas ac crossover15 when gain=0 fall=1
+  meas ac crossover_phase15 find phase when gain=0 fall=1
+  let crossover = crossover15/1e6
+  let margin = 180 + crossover_phase15
+  echo "post15_loop_crossover_mhz = $&crossover"
+  echo "post15_loop_phase_margin_deg = $&margin"
+else
+  echo "post code 15: the loop gain does not fall through 0 dB"
+end
 .endc
 .end

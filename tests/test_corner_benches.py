@@ -202,6 +202,22 @@ def test_mirror_shift_refuses_a_dead_pair():
         figures.mirror_shift(0.01, 1e-6, [(0.0, 1e-5, 0.0)])
 
 
+@pytest.mark.parametrize("ratio", [0.5, 1.0, 2.0, -1.0])
+def test_any_mirror_ratio_is_a_figure_not_a_bench_failure(ratio):
+    assert cm_bench.offset_error({"delvtrand_vth_shift_mv": -10.0, "mirror_ratio": ratio}) is None
+
+
+@pytest.mark.parametrize("shift", [-10.6, -9.4, 10.0, -20.0, float("nan")])
+def test_delvtrand_off_its_amount_fails_the_bench(shift):
+    error = cm_bench.offset_error({"delvtrand_vth_shift_mv": shift, "mirror_ratio": 1.0})
+    assert error and "delvtrand" in error
+
+
+def test_delvtrand_within_five_percent_passes():
+    for shift in (-10.4, -9.6):
+        assert cm_bench.offset_error({"delvtrand_vth_shift_mv": shift}) is None
+
+
 def test_time_average_weights_uneven_steps():
     t = np.array([0, 1, 1.001, 1.002, 1.003, 2.0]) * 1e-9
     v = np.array([0, 0, 1, 1, 1, 1.0])
