@@ -22,6 +22,18 @@ def run_model(folder, header, cells, budget=model.Budget()):
     return measured, choice
 
 
+# A closed eye leaves the bathtub no tails to fit, so the long run, which no row reads, is
+# left out there and the model's own figures still print for their rows.
+
+def long_run_figures(pulses, choice, budget=model.Budget(), bits=longrun.BITS):
+    height = choice.best.height
+    if not height > 0:
+        print(f"transmitter: no long run, the eye at 1e-12 is closed at post code {choice.code} "
+              f"({height * 1e3:.1f} mV)", file=sys.stderr)
+        return {}
+    return longrun.run(pulses, choice.code, budget, bits).figures()
+
+
 def model_figures(measured, choice, budget=model.Budget()):
     best = choice.best
     prbs = model.sequence_eye(measured.pulses, choice.code, prbs7(127))
@@ -52,7 +64,7 @@ def model_figures(measured, choice, budget=model.Budget()):
         "zero_level_mv": measured.zero_level * 1e3,
         "pulse_cpu_s": measured.cpu_seconds,
     }
-    figures.update(longrun.run(measured.pulses, choice.code, budget).figures())
+    figures.update(long_run_figures(measured.pulses, choice, budget))
     for row in choice.rows:
         figures[f"eye_1e12_mv_p{row.code}"] = row.height * 1e3
         figures[f"timing_margin_ui_p{row.code}"] = row.width

@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import stats
@@ -6,6 +9,9 @@ from durbridge import longrun, model
 from durbridge.longrun import LongRunError
 from durbridge.model import Budget, ModelError, Pulses
 from durbridge.prbs import prbs, prbs7
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import transmitter  # noqa: E402
 
 UI = model.UI
 PER_UI = 64
@@ -252,3 +258,25 @@ def test_missing_or_garbled_log_fails(tmp_path):
         longrun.comparison_rows([nan])
     with pytest.raises(LongRunError):
         longrun.comparison_rows([])
+
+
+# MODEL BENCH
+
+def test_model_bench_runs_the_long_run_on_an_open_eye():
+    pulses = triangle()
+    choice = model.choose(pulses, Budget())
+    assert choice.best.height > 0
+    figures = transmitter.long_run_figures(pulses, choice, Budget(), BITS)
+    assert figures["prbs31_bits"] == BITS
+    assert 0 < figures["longrun_timing_margin_ui"] < 1
+
+
+def test_model_bench_leaves_the_long_run_out_of_a_closed_eye(capsys):
+    # the cursors either side are as large as the peak
+    pulses = shaped({-1: 0.1, 0: 0.1, 1: 0.1, 2: 0.1})
+    choice = model.choose(pulses, Budget())
+    assert choice.best.height < 0
+    with pytest.raises(LongRunError):
+        longrun.run(pulses, choice.code, Budget(), BITS)
+    assert transmitter.long_run_figures(pulses, choice, Budget(), BITS) == {}
+    assert "eye at 1e-12 is closed" in capsys.readouterr().err
