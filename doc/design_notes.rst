@@ -1964,3 +1964,127 @@ CI budget
   a757d32). KLU on ``first_stage`` gave the same figures in the same time at
   tt. Nothing was cut, and the budget stays open.
 
+
+Planted circuit faults
+----------------------
+
+Two slips in the circuits are planted by ``[[fault]]`` entries in
+``signoff/durbridge.toml``. Signoff applies each patch to a copy of the
+project, runs its build there, and reruns the bench of the named row at that
+row's corners; the row must go from pass to fail with its figure printed. A
+bench that exits non-zero is no catch, so each fault is aimed at a row that
+runs at tt alone on the shortest bench that reads the slip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Clean at tt
+     - Planted at tt
+   * - ``cmfb_sense_reversed``
+     - gates of NSENSEN and NREFN exchanged in ``cells/cmfb.sch``, so tapn
+       drives the reference side of its pair (build ``make cells``)
+     - ``cm_loop_gain``, at least 5
+     - 11.82
+     - 1.83 (missed)
+   * - ``post_tap_sign``
+     - the post units in ``spice/driver.sp`` take the post predrivers'
+       outputs in the main tap's order, so the post tap adds to the main tap
+     - ``model_eye_tt``, at least 10 mV
+     - 32.95 mV at P = 15
+     - -106.86 mV at P = 0 (missed)
+
+The figures are from ``signoff sim signoff/durbridge.toml cmloop --corner tt``
+and ``... model --corner tt`` (schematic, estimated wire loads), clean on the
+sources of d022185 and patched in a scratch copy of the same sources (the
+post tap on those of 23be659, whose benches are the same). The ``model``
+figures are estimates with 0.5 ps rms jitter, 1 mV rms noise, 5 mV offset and
+2 ps DCC residual, from peak-distortion analysis of the pulse runs rather
+than from counted bits. The faults check itself needs a whole
+``signoff run`` and was not run here.
+
+Reversed CMFB sense pair
+  Reversing one pair turns its common-mode current against the other pair's,
+  so the loop's gain cancels at low frequency. It does not cancel fully: at
+  tt the loop keeps 1.83 at P = 0 and 1.91 at P = 15, against 11.82 and
+  18.44 clean. The loop's crossover falls to 18.8 MHz and its phase margin
+  rises to 112.5 degrees at P = 0 (110.7 at P = 15), so the phase-margin rows
+  pass under this slip. Exchanging both pairs' taps together is symmetric and
+  changes nothing that a bench can see.
+
+  ``cmloop`` now prints the real part of the loop at 1 kHz
+  (``post0_loop_gain_1khz``, ``post15_loop_gain_1khz``), which is positive
+  for negative feedback. The row ``cm_loop_gain`` asks for at least 5 at
+  P = 0. A loop gain of 5 leaves a sixth of the open-loop error, so an
+  open-loop error as large as the specification's whole +-30 mV is held
+  within the 5 mV systematic share of the common-mode budget. The clean
+  loop gives at P = 0 and P = 15:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - P = 0
+       - P = 15
+     * - tt
+       - 11.82
+       - 18.44
+     * - ss_hot
+       - 6.92
+       - 13.47
+     * - ss_cold
+       - 16.29
+       - 26.88
+     * - ff_cold
+       - 12.63
+       - 18.33
+     * - ff_hot
+       - 7.79
+       - 13.02
+
+  These are ``signoff sim`` runs of 23be659, one a corner. A limit of 10
+  (20 dB) was tried first and is not met at ss_hot or ff_hot. The row runs at tt
+  alone, since the slip is in the wiring and the cost of a fault is its
+  bench at every corner of its row; ``cm_loop_margin`` holds the loop at
+  every corner.
+
+  The deck measures the crossover and its phase only where the gain falls
+  through 0 dB within the sweep. A failed ``meas`` voids a signoff run, and a
+  reversed loop may never cross 0 dB. Where there is no crossing the deck
+  prints a plain message and no crossover or margin, so those rows read no
+  value and fail. ``tests/test_cmloop.py`` runs the deck's control section
+  on a one-pole stand-in (gain, sign, crossover, margin and the missing
+  crossing).
+
+  The clean tt deck took 106 CPU s and the planted one 88 CPU s.
+
+Post tap of the wrong sign
+  With the post tap adding, the post unit's peak at the receiver reads
+  +4.49 mV against -4.24 mV clean, every code above 0 closes the eye
+  further, and the model picks P = 0, whose eye at 1e-12 is -106.86 mV. The
+  row ``model_eye_tt`` asks for 10 mV at tt. In the clean-clone CI run of
+  80c7bc0 the model's eye was 33.0 mV at tt and 24.2 mV at ss_cold, 8.8 mV
+  lower, so the typical corner keeps 10 mV for the slow corners to stay
+  open. ``model_eye_open`` holds every corner at 0 mV, and a fault aimed at
+  it would rerun the pulse runs at five corners.
+
+  The first planted run exited 1: the long run (2^20 PRBS31 bits) found no
+  bathtub points at or under 1e-3 on a closed eye and stopped the bench
+  before any figure printed. The model bench now leaves the long run out,
+  with a message, where the eye at 1e-12 is closed. No row reads the long
+  run's figures, and every clean corner has an open eye, so nothing that
+  the clean bench prints changes (the tt run of d022185 repeats every figure
+  of the run before the change). The pulse runs took 199 CPU s clean and 258
+  CPU s planted.
+
+Mirror ratio as a row
+  ``cm`` exited 1 when its 1 % mirror case left 0.7 to 1.3, so a slip there
+  would have been a failed run and not a missed row. It now prints
+  ``mirror_ratio`` whatever its value, and the row ``cm_mirror_ratio`` holds
+  it to 0.7 to 1.3 at every corner. The bench exits non-zero only where it
+  can't measure: a simulation that fails, or a ``delvtrand`` that does not
+  move a threshold by its 10 mV within 5 %. At tt the ratio is 0.935
+  (-0.546 mV against -0.584 mV predicted; ``signoff sim`` run of 23be659,
+  schematic).
