@@ -1964,3 +1964,130 @@ CI budget
   a757d32). KLU on ``first_stage`` gave the same figures in the same time at
   tt. Nothing was cut, and the budget stays open.
 
+
+Planted faults
+--------------
+
+Two faults are planted by the configuration's faults check, each as a patch on
+a copy of the project. Each must turn a row that passes into one that prints
+its figure and misses, with its bench exiting 0. The figures below come from
+``signoff sim`` runs on copies of 86095e2, once clean and once with the patch
+applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Build
+     - Row
+   * - ``dcc_skip_swap``
+     - ``tests/faults/dcc_skip_swap.patch``
+     - ``make logic_rtl``
+     - ``logic_failures``
+   * - ``flow_pins_dropped``
+     - ``tests/faults/flow_pins_dropped.patch``
+     - none
+     - ``flow_clock_pin_load``
+
+Duty loop without the input swap
+  The patch holds ``swap`` low in ``rtl/duty_loop.sv``, so all four searches
+  read the detector straight. In the duty model the midpoint of 1010 and 0101
+  cancels a comparator offset without the swap, so the loop still writes
+  code 99 (pad +0.06 ps) in the three tt offset cases, as the clean loop
+  does. What changes is each pattern's second trip code. It lands where the
+  first one is instead of at the swapped trip, which lies twice the offset
+  over the gain away (3.6 ps at 25 mV and 6.5 ps at 45 mV with the tt gain
+  of 13.87 mV/ps), against the bench's 1 ps tolerance on every trip. The figure of about 20 ps under Duty loop
+  and comparator is larger than these runs give.
+
+  ``signoff sim signoff/durbridge.toml logic --corner tt``, RTL in cocotb
+  against the duty model:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Case
+       - Clean trips (1010, 0101)
+       - Clean error
+       - Planted trips
+       - Planted error
+     * - ``offset_tt_+25mv``
+       - 105 118, 91 78
+       - 0.15 ps
+       - 105 105, 91 91
+       - 3.70 ps
+     * - ``offset_tt_-25mv``
+       - 118 106, 78 91
+       - 0.18 ps
+       - 118 119, 78 77
+       - 3.84 ps
+     * - ``offset_tt_+45mv``
+       - 100 124, 97 73
+       - 0.17 ps
+       - 100 100, 97 95
+       - 6.51 ps
+
+  The error is the largest of the four trips against the model's noiseless
+  trip, in ps at the pad. The clean run gives 29 tests and 0 failures, the
+  planted one 29 tests and 3 failures (the three ``comparator_offset``
+  cases), so ``logic_failures`` reads 3 against a limit of 0. The convergence
+  and pulse-width cases have no offset and pass, and the 12 ``offset_range``
+  cases check only that the trips stay inside the adjuster, which a loop
+  without the swap makes easier. Each run took about 27 CPU s.
+
+Flow without its pin constraints
+  The patch drops ``IO_CONSTRAINTS`` from ``flow/config.mk``, so the flow
+  never reads ``flow/pins.tcl`` and its own pin placer puts the pins. It
+  places ``clk2g`` on the left edge 21.4 um up the 23.1 um die (the clean
+  flow puts it at 12.0 um), and the wire on the ``clk2g`` net grows from
+  1.14 to 1.88 fF. The flow repairs timing and
+  routes clean, and it cannot move the pin back.
+
+  ``signoff sim signoff/durbridge.toml flow --corner tt -j 3``, routed layout
+  with extracted parasitics:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Clean
+       - Planted
+       - Limit
+     * - ``clk2g`` port load, pins and wire
+       - 1.743 fF
+       - 2.487 fF
+       - <= 2 fF (``clk2out_load``)
+     * - ``flow_clock_pin_load`` (margin)
+       - 0.257 fF
+       - -0.487 fF
+       - >= 0
+     * - ``d`` setup slack, slow and fast
+       - 27.1 and 84.4 ps
+       - 30.3 and 87.1 ps
+       - >= 0
+     * - ``d`` hold slack, slow and fast
+       - 94.9 and 9.5 ps
+       - 106.9 and 15.6 ps
+       - >= 0
+     * - Route violations
+       - 0
+       - 0
+       - 0
+     * - Cells
+       - 1550
+       - 1547
+       -
+
+  Every other flow row passes in the planted run, so the pin load is the one
+  row that sees the slip. This was the only layout slip tried, as it moved a
+  row. The clean figures equal those of the clean-clone CI run of 80c7bc0.
+
+Cost of the faults in CI
+  The faults check reruns the bench of each fault's row at that row's
+  corners, once each. The logic fault costs about 27 CPU s and the rebuild
+  of the RTL images. The pin fault costs a whole flow run: the planted run
+  took 11 min 33 s of wall time and 1,172 CPU s (``/usr/bin/time``, user and
+  system time of ``signoff sim`` on 3 threads; the bench's own count is
+  1,169 s), and the clean run 12 min 33 s and 1,309 CPU s. That adds about
+  20 CPU minutes to the CI budget above.
