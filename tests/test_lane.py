@@ -311,7 +311,7 @@ def fake_ngspice(monkeypatch, fail=None, log="log"):
     costs 10 s."""
     runs = []
 
-    def run(path, folder):
+    def run(path, folder, watch=None):
         runs.append(Path(path).name)
         (Path(folder) / (Path(path).stem + ".log")).write_text(log)
         text = Path(path).read_text()
@@ -367,7 +367,7 @@ def test_decided_lays_the_latch_over_the_solution_and_adds_no_node():
 
 
 def test_corner_operating_point_starts_with_the_latch_decided(tmp_path, monkeypatch):
-    def run(path, folder):
+    def run(path, folder, watch=None):
         metastable = "txp = 3.5e-01\nxslice.xcompare.q = 3.6e-01\nxslice.xcompare.qb = 3.6e-01\n"
         (Path(folder) / "start.txt").write_text(metastable)
         return "log", 10.0
@@ -391,7 +391,7 @@ def test_transient_whose_own_operating_point_came_from_the_pseudo_transient_is_r
     runs = fake_ngspice(monkeypatch)
     faked = lane.spice.run
 
-    def run(path, folder):
+    def run(path, folder, watch=None):
         log, cpu = faked(path, folder)
         return (log + "\nNote: Transient op started\n" if Path(path).name == "lane.sp" else log), cpu
 
@@ -457,7 +457,7 @@ def test_enable_that_never_returns_fails():
 def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatch):
     runs = []
 
-    def run(path, folder):
+    def run(path, folder, watch=None):
         name = Path(path).name
         runs.append(name)
         text = Path(path).read_text()

@@ -271,7 +271,7 @@ def test_run_needs_two_different_codes(tmp_path):
 def _fake_ngspice(monkeypatch, logs):
     runs = []
 
-    def run(path, folder):
+    def run(path, folder, watch=None):
         runs.append(path.name)
         log = logs[len(runs) - 1]
         if "could not be simulated" in log:
@@ -335,7 +335,7 @@ def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatc
     logs = iter([FAILED, "done\n", "done\n", "done\n"])
     runs = []
 
-    def run(path, folder):
+    def run(path, folder, watch=None):
         runs.append(path.name)
         if path.name.endswith("_ramp.sp"):
             (folder / "ramp.raw").write_text(ramp_raw("xslice.dmain", 0.3, VDD))
@@ -368,7 +368,7 @@ def test_corner_starts_with_the_comparator_latch_decided(tmp_path, monkeypatch):
     metastable = "xslice.xcompare.q = 3.6e-01\nxslice.xcompare.qb = 3.6e-01\nxslice.dmain = 0.7\n"
     solved = "xslice.xcompare.q = 1.0e-08\nxslice.xcompare.qb = 6.9e-01\nxslice.dmain = 0.7\n"
 
-    def run(path, folder):
+    def run(path, folder, watch=None):
         (folder / "start.txt").write_text(solved if path.name.endswith("_op.sp") else metastable)
         return "done\n", 1.0
 
@@ -384,7 +384,7 @@ def test_corner_starts_with_the_comparator_latch_decided(tmp_path, monkeypatch):
 def test_operating_point_never_reads_an_earlier_solution(tmp_path, monkeypatch):
     (tmp_path / "start.txt").write_text("vdd = 7.000000e-01\n")
 
-    def run(path, folder):
+    def run(path, folder, watch=None):
         return "done\n", 1.0
 
     monkeypatch.setattr(padterm.spice, "run", run)
