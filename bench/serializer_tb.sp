@@ -195,6 +195,10 @@ let finished = 0
 * an earlier 4 GHz clock, and an earlier 8 GHz clock against the 4 GHz one. Runs 5 to 8 bisect
 * the hold side the other way. Each stage is judged on its own outputs against its own inputs
 * in the same run, so a stage that fails upstream does not count against the next one.
+* Runs 9 to 12 and 13 to 16 bisect the post path's setup and hold on their own, with the launch
+* and the 4 GHz clock at nominal and only ck8 moved, since its latch pair and post mux see only
+* ck8 and the 4 GHz bits. On the main mux's trials its hold at ss_hot was never tried below the
+* main mux's own margin, and read 0.
 * The 8 GHz brackets span 100 ps, not the 125 ps bit, so that 25 ps (20 % of the bit) lies on
 * the bisection grid and the 6.25 ps steps decide that limit without extra runs.
 let trial_launch = 0
@@ -232,12 +236,21 @@ let rep_errors = 0
 let pair_delay = -1
 
 let run = 0
-while run < 9
+while run < 17
   if run = 0
     let trial4 = 0
     let trial8 = 0
   end
-  if run > 0
+  if run > 8
+    let trial_launch = nominal
+    let trial4 = 0
+    if run < 13
+      let trial8 = (post_setup_pass + post_setup_fail)/2
+    else
+      let trial8 = (post_hold_pass + post_hold_fail)/2
+    end
+  end
+  if run > 0 and run < 9
     if run < 5
       let trial_launch = (launch_pass + launch_fail)/2
       let trial4 = (s4_setup_pass + s4_setup_fail)/2
@@ -255,7 +268,7 @@ while run < 9
   alterparam shift4 = $&trial4
   alterparam shift8 = $&clock8
   let rep_trial = rep_late_pass
-  if run > 0
+  if run > 0 and run < 9
     if run < 5
       let rep_trial = (rep_late_pass + rep_late_fail)/2
     else
@@ -419,6 +432,7 @@ while run < 9
     let check = check + 1
   end
   * POST MUX REPLICA CHECK
+  * The post path's own runs leave the replica where run 8 put it, so it is not read there.
   let rep_errors = 0
   if run = 0
     let rep_edge0 = -1
@@ -427,7 +441,8 @@ while run < 9
       let failures = failures + 1
     end
     let rep_first = rep_edge0
-  else
+  end
+  if run > 0 and run < 9
     let rep_start = rep_at - 30p
     let rep_seen = -1
     meas tran rep_seen when v(repck8)=$&half rise=1 td=$&rep_start
@@ -579,7 +594,7 @@ while run < 9
   end
 
   * BRACKET UPDATE
-  if run > 0
+  if run > 0 and run < 9
     if run < 5
       if rep_errors = 0
         let rep_late_pass = rep_trial
@@ -609,12 +624,6 @@ while run < 9
       else
         let s8_setup_fail = trial8
       end
-      if errors_post = 0 and trial8 < post_setup_pass and trial8 > post_setup_fail
-        let post_setup_pass = trial8
-      end
-      if errors_post > 0 and trial8 > post_setup_fail
-        let post_setup_fail = trial8
-      end
     else
       if errors2 = 0
         let early_pass = trial_launch
@@ -631,10 +640,19 @@ while run < 9
       else
         let s8_hold_fail = trial8
       end
-      if errors_post = 0 and trial8 > post_hold_pass and trial8 < post_hold_fail
-        let post_hold_pass = trial8
+    end
+  end
+  if run > 8
+    if run < 13
+      if errors_post = 0
+        let post_setup_pass = trial8
+      else
+        let post_setup_fail = trial8
       end
-      if errors_post > 0 and trial8 < post_hold_fail
+    else
+      if errors_post = 0
+        let post_hold_pass = trial8
+      else
         let post_hold_fail = trial8
       end
     end
@@ -692,8 +710,8 @@ echo "ser_8g_setup_bound = $&setup"
 echo "ser_8g_hold_bound = $&hold"
 
 * POST MUX WITH THE LATCH PAIR
-* The post path sees the same shifts as the main mux, so its margins are the largest shift that
-* passed and the smallest that failed among those trials. Both are 0 when the nominal run fails.
+* ck8 moves alone against the 4 GHz bits in runs 9 to 16. Both margins are 0 when the nominal
+* run fails.
 let setup = -1e12*post_setup_pass
 let hold = 1e12*post_hold_pass
 let fraction = min(setup, hold)/125
