@@ -41,18 +41,18 @@ C {lab_pin.sym} 500 190 0 0 {name=l14 lab=pdp}
 C {lab_pin.sym} 540 220 0 0 {name=l15 lab=top}
 C {lab_pin.sym} 540 190 0 0 {name=l16 lab=vdd}
 T {56 fins: matches NPUP} 630 170 0 0 0.2 0.2 {}
-C {nfet.sym} 0 360 0 0 {name=NDNP nfin=12}
+C {nfet.sym} 0 360 0 0 {name=NDNP nfin=16}
 C {lab_pin.sym} 20 330 0 0 {name=l17 lab=txp}
 C {lab_pin.sym} -20 360 0 0 {name=l18 lab=ndn}
 C {lab_pin.sym} 20 390 0 0 {name=l19 lab=bottom}
 C {lab_pin.sym} 20 360 0 0 {name=l20 lab=vss}
-T {12 fins: spends the bottom margin on return loss} 110 340 0 0 0.2 0.2 {}
-C {nfet.sym} 520 360 0 0 {name=NDNN nfin=12}
+T {16 fins: spends the bottom margin on return loss} 110 340 0 0 0.2 0.2 {}
+C {nfet.sym} 520 360 0 0 {name=NDNN nfin=16}
 C {lab_pin.sym} 540 330 0 0 {name=l21 lab=txn}
 C {lab_pin.sym} 500 360 0 0 {name=l22 lab=ndp}
 C {lab_pin.sym} 540 390 0 0 {name=l23 lab=bottom}
 C {lab_pin.sym} 540 360 0 0 {name=l24 lab=vss}
-T {12 fins: matches NDNP} 630 340 0 0 0.2 0.2 {}
+T {16 fins: matches NDNP} 630 340 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 570 0 0 0.3 0.3 {}
 C {wload.sym} 0 650 0 0 {name=CW1}
 C {lab_pin.sym} 0 630 0 0 {name=l25 lab=bottom}

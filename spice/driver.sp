@@ -17,56 +17,56 @@ xprepost2 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predr
 xprepost3 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
 
 * MAIN TAP
-xmain0 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain1 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain2 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain3 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain4 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain5 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain6 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain7 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain8 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain9 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain10 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain11 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain12 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain13 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain14 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain15 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain16 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain17 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain18 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain19 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain20 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain21 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain22 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain23 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain24 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain25 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain26 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain27 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain28 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain29 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain30 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
-xmain31 mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn pmain nmain vdd vss bridge_unit
+xmain0 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain1 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain2 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain3 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain4 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain5 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain6 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain7 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain8 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain9 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain10 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain11 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain12 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain13 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain14 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain15 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain16 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain17 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain18 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain19 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain20 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain21 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain22 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain23 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain24 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain25 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain26 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain27 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain28 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain29 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain30 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
+xmain31 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
 
 * POST TAP
 * The post tap is driven inverted, so its true and complement inputs are swapped.
-xpost0_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost0 npost0 vdd vss bridge_unit
-xpost1_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost1 npost1 vdd vss bridge_unit
-xpost1_1 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost1 npost1 vdd vss bridge_unit
-xpost2_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_1 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_2 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
-xpost2_3 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost2 npost2 vdd vss bridge_unit
-xpost3_0 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_1 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_2 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_3 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_4 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_5 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_6 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
-xpost3_7 postn_pgate postp_pgate postn_ngate postp_ngate txp txn ppost3 npost3 vdd vss bridge_unit
+xpost0_0 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost0 npost0 vdd vss bridge_unit
+xpost1_0 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost1 npost1 vdd vss bridge_unit
+xpost1_1 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost1 npost1 vdd vss bridge_unit
+xpost2_0 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost2 npost2 vdd vss bridge_unit
+xpost2_1 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost2 npost2 vdd vss bridge_unit
+xpost2_2 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost2 npost2 vdd vss bridge_unit
+xpost2_3 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost2 npost2 vdd vss bridge_unit
+xpost3_0 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
+xpost3_1 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
+xpost3_2 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
+xpost3_3 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
+xpost3_4 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
+xpost3_5 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
+xpost3_6 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
+xpost3_7 postn_pgate postp_pgate postn_ngate postp_ngate corep coren ppost3 npost3 vdd vss bridge_unit
 
 * BIAS AND COMMON MODE
 xtail iref tail0 tail1 tail2 post0 post1 post2 post3 nmain npost0 npost1 npost2 npost3
@@ -76,9 +76,12 @@ xcmfb sensep sensen vref nmain post0 post1 post2 post3 post0_n post1_n post2_n p
 xcmref cm0 cm1 vref vdd vss cm_ref
 
 * TERMINATION AND PADS
-xterm txp txn tapp tapn centre vss termination
-xpadp txp vss pad
-xpadn txn vss pad
+* The bridge and the termination sit behind the pads' series resistors, which take 2.5 ohm
+* of each 50 ohm side. The resistance brings the real part of the pads' impedance back up at
+* 8 GHz, where the capacitance at the core side pulls it down.
+xterm corep coren tapp tapn centre vss termination
+xpadp txp corep vss pad
+xpadn txn coren vss pad
 
 * WIRE LOADS
 cw1 mainp_pgate 0 {0.15f*cfac*wfac}
@@ -106,6 +109,8 @@ cw24 post3_n 0 {0.15f*cfac*wfac}
 cw25 vref 0 {0.15f*cfac*wfac}
 cw26 pcode 0 {0.15f*cfac*wfac}
 cw28 centre 0 {0.15f*cfac*wfac}
+cw29 corep 0 {0.15f*cfac*wfac}
+cw30 coren 0 {0.15f*cfac*wfac}
 .ends driver_core
 
 * PRODUCT LEVEL
