@@ -1964,3 +1964,173 @@ CI budget
   a757d32). KLU on ``first_stage`` gave the same figures in the same time at
   tt. Nothing was cut, and the budget stays open.
 
+
+
+Serializer post path
+--------------------
+
+The serializer bench bisected the post path in the main mux's trials, which
+move the 4 GHz clock together with ck8. At ss_hot with the estimated loads
+the post path's hold read 0 with 50 ps failing (runs of da471c0), because
+the main mux passed 50 ps and every later hold trial lay above the post
+path's failing one, so the post path was never tried below 50 ps.
+
+The bench now gives the post path eight runs of its own (runs 9 to 16),
+four for setup and four for hold, over the same 100 ps brackets and
+6.25 ps steps. In them the launch and the 4 GHz clock stay at nominal and
+only ck8 moves, because the latch pair and the post mux see nothing but
+ck8 and the 4 GHz bits. The nominal run, the other stages, the latch pair's
+replica and their brackets are as before. A corner costs 17 transients in
+place of 9.
+
+``signoff sim bench/extended.toml serializer --corner ss_hot --at wfac=1.0``
+(commit c6ba8bb, schematic, 32 bits at ``dmain`` and ``dpost``, 0 bit
+errors) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Setup / hold (ps)
+     - Bounds (ps)
+   * - 4 GHz muxes
+     - 62.5 / 150
+     - 75 / 162.5
+   * - 8 GHz main mux
+     - 43.75 / 50
+     - 50 / 56.25
+   * - Post path
+     - 50 / 43.75
+     - 56.25 / 50
+   * - Latch pair
+     - 56.5 / 57.3
+     - 60.5 / 62.9
+
+- The post path keeps 43.75 ps of hold, 35 % of its 125 ps bit, against
+  the 25 ps (20 %) it needs. Its setup agrees with the 50 ps of the earlier
+  scratch copy that left the 4 GHz clock in place.
+- The 4 GHz muxes read 62.5 ps of setup here against 75 ps in the runs of
+  da471c0. The interface budget moved the launch between those runs, and
+  62.5 ps is above the 50 ps needed.
+
+
+Crossed return loss
+-------------------
+
+At ``x_ff_cold_slow_rc`` (ff, 0.735 V, -40 C, rfac and cfac 1.15) the
+driver of 86095e2 read -7.83 dB at P = 15 and 8 GHz in the transition-bit
+state, and -7.71 dB with doubled wire loads, against -8 dB. The locked
+ff_cold corner read -8.08 dB in the clean-clone CI run of 80c7bc0.
+
+Analysis
+  The ``rl`` deck of that run at P = 15 was rerun as scratch copies with
+  one part changed at a time (schematic, the bench's nodesets).
+
+  * The differential impedance at 8 GHz is 47.8 - j32.5 ohm. In the odd
+    mode the termination's centre is at AC ground, so each side is
+    57.5 ohm of termination beside 387 fF: 172.5 fF of pad and 214 fF of
+    bridge. The bridge also adds 11.2 mS, which puts the side's
+    conductance at 1.43 times the line's, near the 1.40 that is best for
+    that susceptance. The capacitance sets the reflection, and trimming
+    the 42.5 ohm legs to 40 or 45 ohm moved it by 0.01 dB.
+  * The bridge holds 192 fF a side at P = 0 and in the steady state, and
+    214 fF in the transition state at P = 15, where every unit switches
+    the same way. One pad then has all 47 PMOS switches on and carries
+    461 fF and 33.9 mS (the top nodes behind the ON switches), while the
+    other, with the NMOS switches on, carries 317 fF and 19.0 mS.
+  * Because the two pads differ, a differential current drives 0.14 of its
+    voltage in common mode. The even mode of both pads together sees
+    383 fF and 22.0 mS, and the series RC at the termination's centre
+    damps it. The differential return loss follows the two pads' mean.
+  * Per side, NMOS switches of 12 fins in place of 16 removed 15.8 fF
+    (84 aF a fin, most of it on the pad whose NMOS switches are on), PMOS
+    switches of 48 fins in place of 56 removed 11.4 fF, top sources of
+    120 fins in place of 136 removed 4.8 fF and bottom sources of 56 fins
+    in place of 64 removed 5.1 fF. The sources and the PMOS switches have
+    no headroom to give at ss_hot (Headroom at ss_hot, above).
+
+  Each attempt below was run through ``signoff sim`` one bench at one
+  corner: ``rl`` at the crossed corner through ``bench/extended.toml`` and
+  at the five locked corners through ``signoff/durbridge.toml``, each with
+  both wire loads, ``swing`` at ss_hot and ss_cold and ``deemph`` at
+  ss_hot (schematic). At the locked corners the table gives the estimated
+  and the doubled loads. The figures before the attempts are those of the
+  clean-clone CI run of 80c7bc0 (ff_cold with doubled loads from the
+  doubled-load run of a7539f4), the crossed ones are from ``rl`` on
+  86095e2, and the headroom is from ``swing`` on c6ba8bb, whose driver is
+  that of 86095e2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 1 (aa92bd1)
+     - Attempt 2 (76fa0be)
+   * - ``rl`` at x_ff_cold_slow_rc, loads x1 / x2 (dB)
+     - -7.83 / -7.71
+     - -8.08 / -7.96
+     - -8.54 / -8.42
+   * - ``rl`` at tt (dB)
+     - -8.75
+     - -8.97 / -8.87
+     - -9.39 / -9.29
+   * - ``rl`` at ss_hot (dB)
+     - -8.90
+     - -9.10 / -9.00
+     - -9.60 / -9.50
+   * - ``rl`` at ss_cold (dB)
+     - -8.45
+     - -8.64 / -8.54
+     - -8.96 / -8.86
+   * - ``rl`` at ff_cold (dB)
+     - -8.08 / -8.01
+     - -8.31 / -8.23
+     - -8.67 / -8.60
+   * - ``rl`` at ff_hot (dB)
+     - -8.68
+     - -8.86 / -8.79
+     - -9.51 / -9.43
+   * - ``swing`` at ss_hot / ss_cold (mVppd)
+     - 464.4 / 388.8
+     - 449.2 / 371.0
+     - 441.5 / 370.0
+   * - Bottom source headroom at ss_hot, CM code 0, main / post (mV)
+     - 7.0 / 11.1
+     - -6.6 / -9.7
+     - 6.5 / 10.7
+   * - ``deemph`` at ss_hot, range / largest step (dB)
+     - 8.47 / 0.65
+     - 8.40 / 0.65
+     - 8.47 / 0.65
+
+Attempt 1, not kept
+  The bridge's NMOS switches went from 16 to 12 fins, because they hang
+  the most capacitance on the pad per fin. Every ``rl`` figure met -8 dB,
+  but the crossed corner kept only 0.08 dB and missed with doubled loads,
+  and the bottom sources left saturation by up to 9.7 mV at the
+  transition-bit peak at ss_hot with CM code 0, where finding R8 of the
+  design review set the stack's headroom. Attempt 2 met every figure with
+  more to spare at no cost in headroom, so attempt 1 was reverted.
+
+Attempt 2, kept
+  The pad cell now holds its 150 fF as 100 fF at the bump (pad metal and
+  primary ESD diodes) and 50 fF behind a 2.5 ohm series resistor
+  (secondary ESD diodes), and the bridge and termination sit behind the
+  resistor. The termination's outer legs went from 42.5 to 40 ohm, so each
+  side still totals 50 ohm at DC. At 8 GHz the capacitance at the core
+  side pulls the real part of the side's impedance down, and the series
+  resistor brings it back up nearer the line's, which no trim of the
+  termination alone can do. The swing at the bump falls by about 5 % (the
+  line takes the current through 2.5 ohm more), and the bridge's headroom
+  and the de-emphasis are unchanged. Scratch copies with 5 ohm gave
+  -9.25 dB at the crossed corner for about 10 % of swing.
+
+  The same commit also gives, one run each at the estimated loads:
+  ``settle`` at ss_hot with every row met and the same figures as before
+  (post swing 7.871 ns, power-on 28.2 ns), ``cm`` at ff_hot 23.37 mV
+  (23.3 before), and the ``model`` bench at ss_cold 21.65 mV at 1e-12 and
+  0.263 UI (24.2 mV and 0.275 UI before, estimates with the model's stated
+  noise and jitter).
+
+No third attempt was made.
