@@ -2023,8 +2023,9 @@ state, and -7.71 dB with doubled wire loads, against -8 dB. The locked
 ff_cold corner read -8.08 dB in the clean-clone CI run of 80c7bc0.
 
 Analysis
-  The ``rl`` deck of that run at P = 15 was rerun as scratch copies with
-  one part changed at a time (schematic, the bench's nodesets).
+  The P = 15 AC deck of the crossed ``rl`` run on 86095e2 was rerun as
+  scratch copies with one part changed at a time (schematic, from the
+  bench's nodesets).
 
   * The differential impedance at 8 GHz is 47.8 - j32.5 ohm. In the odd
     mode the termination's centre is at AC ground, so each side is
@@ -2041,7 +2042,7 @@ Analysis
   * Because the two pads differ, a differential current drives 0.14 of its
     voltage in common mode. The even mode of both pads together sees
     383 fF and 22.0 mS, and the series RC at the termination's centre
-    damps it. The differential return loss follows the two pads' mean.
+    damps it. The differential figure lies close to the two pads' mean.
   * Per side, NMOS switches of 12 fins in place of 16 removed 15.8 fF
     (84 aF a fin, most of it on the pad whose NMOS switches are on), PMOS
     switches of 48 fins in place of 56 removed 11.4 fF, top sources of
@@ -2122,8 +2123,9 @@ Attempt 2, kept
   side pulls the real part of the side's impedance down, and the series
   resistor brings it back up nearer the line's, which no trim of the
   termination alone can do. The swing at the bump falls by about 5 % (the
-  line takes the current through 2.5 ohm more), and the bridge's headroom
-  and the de-emphasis are unchanged. Scratch copies with 5 ohm gave
+  line takes the current through 2.5 ohm more), while the bridge's
+  headroom moves by under 0.5 mV and the de-emphasis by under 0.01 dB.
+  Scratch copies with 5 ohm gave
   -9.25 dB at the crossed corner for about 10 % of swing.
 
   The same commit also gives, one run each at the estimated loads:
