@@ -1984,35 +1984,39 @@ replica and their brackets are as before. A corner costs 17 transients in
 place of 9.
 
 ``signoff sim bench/extended.toml serializer --corner ss_hot --at wfac=1.0``
-(commit c6ba8bb, schematic, 32 bits at ``dmain`` and ``dpost``, 0 bit
-errors) gives:
+(commit c6ba8bb) and the same with ``wfac=2.0`` (commit 76fa0be, whose
+serializer bench and cells are those of c6ba8bb) give the margins below,
+with the first failing trial in brackets (schematic, 32 bits at ``dmain``
+and ``dpost`` each run, 0 bit errors in both).
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Setup / hold (ps)
-     - Bounds (ps)
+     - Setup / hold at x1 (ps)
+     - Setup / hold at x2 (ps)
    * - 4 GHz muxes
-     - 62.5 / 150
-     - 75 / 162.5
+     - 62.5 (75) / 150 (162.5)
+     - 75 (87.5) / 150 (162.5)
    * - 8 GHz main mux
-     - 43.75 / 50
-     - 50 / 56.25
+     - 43.75 (50) / 50 (56.25)
+     - 43.75 (50) / 37.5 (43.75)
    * - Post path
-     - 50 / 43.75
-     - 56.25 / 50
+     - 50 (56.25) / 43.75 (50)
+     - 43.75 (50) / 37.5 (43.75)
    * - Latch pair
-     - 56.5 / 57.3
-     - 60.5 / 62.9
+     - 56.5 (60.5) / 57.3 (62.9)
+     - 33.0 (37.1) / 68.5 (74.2)
 
-- The post path keeps 43.75 ps of hold, 35 % of its 125 ps bit, against
-  the 25 ps (20 %) it needs. Its setup agrees with the 50 ps of the earlier
-  scratch copy that left the 4 GHz clock in place.
-- The 4 GHz muxes read 62.5 ps of setup here against 75 ps in the runs of
-  da471c0. The interface budget moved the launch between those runs, and
-  62.5 ps is above the 50 ps needed.
-
+- The post path keeps 43.75 ps of hold at x1 and 37.5 ps at x2, 35 and
+  30 % of its 125 ps bit, against the 25 ps (20 %) it needs. The earlier
+  scratch copy that left the 4 GHz clock in place read 50 ps of setup at
+  x2 on the code of 6707ec5, where the new trials read 43.75 ps.
+- The 4 GHz muxes read 62.5 ps of setup at x1 against 75 ps in the runs of
+  da471c0, still above the 50 ps needed. The interface budget, which sets
+  the bench's launch, changed between those runs; the difference was not
+  traced further.
+- The other corners were not rerun on the new trials.
 
 Crossed return loss
 -------------------
