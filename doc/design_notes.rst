@@ -2014,8 +2014,8 @@ and ``dpost`` each run, 0 bit errors in both).
   x2 on the code of 6707ec5, where the new trials read 43.75 ps.
 - The 4 GHz muxes read 62.5 ps of setup at x1 against 75 ps in the runs of
   da471c0, still above the 50 ps needed. The interface budget, which sets
-  the bench's launch, changed between those runs; the difference was not
-  traced further.
+  the bench's launch, changed between those runs, and the difference was
+  not traced further.
 - The other corners were not rerun on the new trials.
 
 Crossed return loss
@@ -2135,8 +2135,18 @@ Attempt 2, kept
   The same commit also gives, one run each at the estimated loads:
   ``settle`` at ss_hot with every row met and the same figures as before
   (post swing 7.871 ns, power-on 28.2 ns), ``cm`` at ff_hot 23.37 mV
-  (23.3 before), and the ``model`` bench at ss_cold 21.65 mV at 1e-12 and
+  (23.3 before), the ``model`` bench at ss_cold 21.65 mV at 1e-12 and
   0.263 UI (24.2 mV and 0.275 UI before, estimates with the model's stated
-  noise and jitter).
+  noise and jitter), ``cmloop`` at ss_cold 49.3 and 58.6 degrees of phase
+  margin at P = 15 and 0 (46.7 and 56.6 before), ``duty_detect`` at
+  ss_cold 0.51 mV of ripple and ``strongarm`` at ss_cold 1.65 ps a sigma
+  (1.57 before, the smaller pad swing giving less signal a picosecond).
+  The ``lane`` at ss_cold (127 PRBS7 bits,
+  schematic) gave 0 errors, a 76.6 mV and 0.83 UI eye (80.6 mV before),
+  0.14 ps of UI mismatch at DCC code 107, a pad term 0.08 ps from the lane
+  and 1.36 mV of common-mode drift. Its ``enable_clock_kept`` row printed
+  no figure there, since the enable restart runs at tt only. The other
+  corners of these benches, and the pad term bench, were not run on this
+  change.
 
 No third attempt was made.
