@@ -16,6 +16,7 @@ LANE_LOGIC := $(BUILD)/rtl/lane_logic.vvp
 CODE_HOST := $(BUILD)/rtl/code_host.vvp
 CODES := $(BUILD)/codes/done
 CHANNEL := $(BUILD)/bench/channel.sp
+CHANNEL2 := $(BUILD)/bench/channel2.sp
 
 .PHONY: all cells rtl channel codes venv test lane plots clean
 
@@ -103,6 +104,10 @@ $(CHANNEL): durbridge/channel.py $(VENV)/done
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m durbridge.channel --out $@
 
+$(CHANNEL2): durbridge/channel.py $(VENV)/done
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m durbridge.channel --channel second --out $@
+
 # PLOTS
 # The committed PNGs are regenerated here; the eye comes from the last lane run at tt.
 
@@ -180,6 +185,28 @@ margins: all $(VENV)/done
 	done; \
 	$(PYTHON) -m durbridge.margins $$runs --out doc/margins.rst; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(BUILD)/margins)"; exit 1; fi
+
+# SECOND CHANNEL
+# The lane and the model bench on the second channel at two corners, outside CI, each in
+# its own folder; then doc/second_channel.rst from their logs. A run that fails is
+# recorded as failed, and the target fails at the end.
+
+CHANNEL2_CORNERS := ss_hot tt
+CHANNEL2_RUNS := $(BUILD)/channel2
+
+.PHONY: channel2
+
+channel2: all $(CHANNEL2) $(VENV)/done
+	@mkdir -p $(CHANNEL2_RUNS); failed=""; commit=$$(git rev-parse --short HEAD); runs=""; \
+	for corner in $(CHANNEL2_CORNERS); do for bench in lane model; do \
+	  echo "$$bench at $$corner on the second channel"; \
+	  DURBRIDGE_CHANNEL=$(CHANNEL2) signoff sim $(CONFIG) $$bench --corner $$corner --at wfac=1.0 -j 3 \
+	    --out $(CHANNEL2_RUNS)/$$bench.$$corner > $(CHANNEL2_RUNS)/$$bench.$$corner.log 2>&1 \
+	    || failed="$$failed $$bench.$$corner"; \
+	done; \
+	runs="$$runs --run $$corner $(CHANNEL2_RUNS)/lane.$$corner $(CHANNEL2_RUNS)/model.$$corner"; done; \
+	$(PYTHON) -m durbridge.second_channel --commit $$commit $$runs --out doc/second_channel.rst; \
+	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(CHANNEL2_RUNS))"; exit 1; fi
 
 # CHECKS
 

@@ -54,6 +54,20 @@ STRIPLINE = CoupledLine(name="stripline", prefix="sl", length_mm=200, delay_ps_p
 LANDING_VIA = dataclasses.replace(LAUNCH_VIA, name="landing via", prefix="vb")
 CHANNEL = (PACKAGE, LAUNCH_VIA, STRIPLINE, LANDING_VIA)
 
+# SECOND CHANNEL
+# A lower-loss laminate with a 30 mm section of 80 ohm differential part way along, as a
+# connector breakout would leave. It is only for comparing the model and the pad term
+# with the lane off the first channel, and no row reads it.
+SECOND_LOSS_TANGENT = 0.010
+SECOND_NEAR = dataclasses.replace(STRIPLINE, name="stripline to the 80 ohm section", prefix="sa", length_mm=110,
+                                  sections=88, loss_tangent=SECOND_LOSS_TANGENT)
+NARROW = CoupledLine(name="80 ohm section", prefix="sn", length_mm=30, delay_ps_per_mm=6.67, z_odd=40, z_even=46,
+                     r_dc=0.008, r_skin=0.14, loss_tangent=SECOND_LOSS_TANGENT, sections=24, loss_every=2)
+SECOND_FAR = dataclasses.replace(SECOND_NEAR, name="stripline after the 80 ohm section", prefix="sb", length_mm=60,
+                                 sections=48)
+SECOND_CHANNEL = (PACKAGE, LAUNCH_VIA, SECOND_NEAR, NARROW, SECOND_FAR, LANDING_VIA)
+CHANNELS = {"first": CHANNEL, "second": SECOND_CHANNEL}
+
 
 # LOSS FITS
 
@@ -460,10 +474,11 @@ def main():
     parser = argparse.ArgumentParser(description="Write the channel ladder as a SPICE subcircuit.")
     parser.add_argument("--out", type=Path, help="subcircuit file")
     parser.add_argument("--plot", type=Path, help="loss plot (PNG)")
+    parser.add_argument("--channel", choices=sorted(CHANNELS), default="first")
     options = parser.parse_args()
     if not options.out and not options.plot:
         parser.error("give --out, --plot or both")
-    ladder = build()
+    ladder = build(CHANNELS[options.channel])
     if options.out:
         options.out.parent.mkdir(parents=True, exist_ok=True)
         options.out.write_text(ladder.spice())

@@ -12,7 +12,9 @@ UI = 62.5e-12
 BIT_RATE = 16e9
 
 LEVELS = ["spice/clockpath.sp", "spice/serializer.sp", "spice/driver.sp", "spice/txslice.sp"]
-PARTS = ["build/bench/channel.sp", "bench/parts/receiver.sp"]
+# DURBRIDGE_CHANNEL names another channel file for a run off the first channel (make channel2)
+CHANNEL = os.environ.get("DURBRIDGE_CHANNEL", "build/bench/channel.sp")
+PARTS = [CHANNEL, "bench/parts/receiver.sp"]
 HOST = "build/rtl/lane_logic.vvp"
 KIT_BUFFER = "HB1xp67_ASAP7_75t_L"
 MERGEABLE = {"bridge_unit", "predriver"}

@@ -247,3 +247,20 @@ def test_ladder_netlist():
     assert all(0 < element[3] < 1 for element in ladder.elements if element[0][0] == "K")
     assert not any(word in text for word in ("rfac", "cfac", "wfac"))
     assert len(ladder.nodes()) < 1500
+
+
+# SECOND CHANNEL
+
+def test_second_channel_loss_and_section():
+    frequency = np.array([4e9, 8e9, 8.1e9])
+    first, _ = channel.mixed_mode(channel.build(), frequency)
+    second, _ = channel.mixed_mode(channel.build(channel.SECOND_CHANNEL), frequency)
+    assert 13.5 < channel.loss_db(frequency, first, 8e9) < 15
+    assert 10 < channel.loss_db(frequency, second, 8e9) < 12
+    assert 70 <= 2 * channel.NARROW.z_odd <= 85
+    assert channel.NARROW in channel.SECOND_CHANNEL and channel.NARROW not in channel.CHANNEL
+
+
+def test_second_channel_leaves_the_first_alone(tmp_path):
+    assert channel.build().spice() == channel.build(channel.CHANNELS["first"]).spice()
+    assert channel.build(channel.SECOND_CHANNEL).spice() != channel.build().spice()
