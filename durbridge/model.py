@@ -181,6 +181,78 @@ def pulse_at(pulses, code):
     return taps_at(pulses, code).after_zero
 
 
+# CURSORS FROM WHOLE STREAMS
+# At ss_hot a bit's pulse depends on more than the bit before it, so a pulse taken around a
+# single set bit holds the pattern around that bit: its cursors near the peak moved by up to
+# 5 mV between set bits, and the model's eye by 10 mV. The cursors near the peak are
+# therefore fitted by least squares to the pulse bench's whole streams, where every pattern
+# counts, and the tail beyond them is kept as the set bits gave it.
+
+REFIT_CURSORS = range(-2, 4)   # from the peak of after_zero
+
+
+@dataclass
+class Stream:
+    """A transistor stream on the pulse grid: bits a UI apart from the first bit's launch,
+    with every bit before them low, and the differential less its level with every bit low."""
+    bits: np.ndarray
+    wave: np.ndarray
+
+
+def _design(bits, span, rows):
+    """The weights of every cursor of after_zero and of after_one in each of rows samples,
+    one UI apart."""
+    previous = np.concatenate([[0], bits[:-1]])
+    index = np.arange(rows)[:, None] - np.arange(span)[None, :]
+    weights = []
+    for value in (bits * (1 - previous), bits * previous):
+        inside = (index >= 0) & (index < bits.size)
+        weights.append(np.where(inside, value[np.clip(index, 0, bits.size - 1)], 0).astype(float))
+    return weights
+
+
+def refit(pulses, streams, cursors=REFIT_CURSORS):
+    """The stream pulses with after_zero and after_one at the given cursors replaced by the
+    least-squares fit to the streams; raises ModelError when the streams can't fix them."""
+    pulses = check(pulses)
+    if pulses.after_zero is None:
+        raise ModelError("only stream pulses can be fitted to streams")
+    if not streams:
+        raise ModelError("no stream to fit the pulses to")
+    per_ui = pulses.per_ui
+    span = math.ceil(pulses.time.size / per_ui)
+    centre = int(np.argmax(pulses.after_zero)) // per_ui
+    chosen = np.array([centre + cursor for cursor in cursors])
+    if chosen.min() < 0 or chosen.max() >= span:
+        raise ModelError("the fitted cursors reach outside the pulse record")
+    kept = np.setdiff1d(np.arange(span), chosen)
+    padded = [np.concatenate([pulse, np.zeros(span * per_ui - pulse.size)])
+              for pulse in (pulses.after_zero, pulses.after_one)]
+    streams = [Stream(_bits(stream.bits), np.asarray(stream.wave, dtype=float)) for stream in streams]
+    if any(stream.wave.ndim != 1 or not np.all(np.isfinite(stream.wave)) for stream in streams):
+        raise ModelError("a stream's wave is not a finite list of values")
+
+    designs = [_design(stream.bits, span, math.ceil(stream.wave.size / per_ui)) for stream in streams]
+    fitted = [pulse.copy() for pulse in padded]
+    for phase in range(per_ui):
+        known, unknown, wanted = [], [], []
+        for stream, (after_zero, after_one) in zip(streams, designs):
+            samples = stream.wave[phase::per_ui]
+            after_zero, after_one = after_zero[:samples.size], after_one[:samples.size]
+            wanted.append(samples)
+            known.append(after_zero[:, kept] @ padded[0][kept * per_ui + phase]
+                         + after_one[:, kept] @ padded[1][kept * per_ui + phase])
+            unknown.append(np.hstack([after_zero[:, chosen], after_one[:, chosen]]))
+        matrix = np.vstack(unknown)
+        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            raise ModelError("the streams hold too few patterns to fix the cursors near the peak")
+        solution = np.linalg.lstsq(matrix, np.concatenate(wanted) - np.concatenate(known), rcond=None)[0]
+        fitted[0][chosen * per_ui + phase] = solution[:chosen.size]
+        fitted[1][chosen * per_ui + phase] = solution[chosen.size:]
+    size = pulses.time.size
+    return check(Pulses(pulses.time, pulses.main, pulses.post, pulses.ui, fitted[0][:size], fitted[1][:size]))
+
+
 # PEAK DISTORTION
 
 def worst_heights(taps, offsets):

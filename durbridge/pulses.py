@@ -174,6 +174,11 @@ class Wave:
             raise spice.SimulationError(f"the run ends before the pulse record from {start * 1e9:.3f} ns")
         return np.interp(grid + start, self.time, self.rx)
 
+    def whole(self, start=LAUNCH):
+        """rx less its operating point on the pulse grid from start to the end of the run."""
+        grid = np.arange(0, self.time[-1] - start, STEP)
+        return np.interp(grid + start, self.time, self.rx) - self.start_level
+
 
 def differential(path):
     table = spice.read_table(path, ["v(rxp)", "v(rxn)"])
@@ -285,5 +290,7 @@ def measure(folder, header, cells_path, middle=True):
     middle = pulse(waves[f"post_p{MIDDLE_CODE}"], MIDDLE_CODE) if middle else None
     after = [set_pulse(waves, name) for name in ("after_zero", "after_one")]
     pulses = check(Pulses(np.arange(main.size) * STEP, main, post, UI, *after))
+    streams = [model.Stream(np.array(run.dmain), waves[run.name].whole()) for run in STREAM_RUNS]
+    pulses = model.refit(pulses, streams)
     write_pulses(Path(folder) / "pulses.txt", pulses)
     return Measured(pulses, middle, waves["main_p0"].start_level, cpu, waves[f"stream_p{POST_CODE}"])

@@ -448,3 +448,89 @@ def test_pulse_and_set_bit_against_their_references(tmp_path):
     change = pulses.set_pulse(waves, "after_zero")
     assert np.allclose(change[1:], 0.03, atol=1e-9)
     assert 0 < change[0] < 0.03
+
+
+# CURSORS FROM WHOLE STREAMS
+# An asymmetric driver whose bits add cursors -1, 0 and 1 of 30, 200 and 50 mV after a zero
+# and 20, 140 and -20 mV after a one. At the peak the lowest one is 140 - 20 = 120 mV (a one
+# after two ones), and the highest zero is 30 + 50 = 80 mV (a zero after a lone one, before
+# a one), so the eye is 40 mV. With the two pulses swapped the lowest one is a one after a
+# zero, 140 mV, and the highest zero 20 + 50 = 70 mV, an eye of 70 mV.
+
+AFTER_ZERO = {-1: 0.03, 0: 0.20, 1: 0.05}
+AFTER_ONE = {-1: 0.02, 0: 0.14, 1: -0.02}
+
+
+def stream_pulses(after_zero, after_one):
+    time, zero = knotted(after_zero)
+    _, one = knotted(after_one)
+    return Pulses(time, zero, np.zeros_like(zero), UI, zero, one)
+
+
+def composed(p, bits):
+    """The exact wave of a driver that adds after_zero or after_one for every one."""
+    bits = np.asarray(bits)
+    previous = np.concatenate([[0], bits[:-1]])
+    wave = 0.0
+    for weights, pulse in ((bits * (1 - previous), p.after_zero), (bits * previous, p.after_one)):
+        train = np.zeros(bits.size * PER_UI)
+        train[::PER_UI] = weights
+        wave = wave + np.convolve(train, pulse)
+    return model.Stream(bits, wave)
+
+
+def driver_streams(p):
+    plain = np.array(pulses.STREAM_RUNS[0].dmain)
+    return [composed(p, plain), composed(p, plain[:90]), composed(p, 1 - plain[:120])]
+
+
+def with_cursor(p, name, cursor, value):
+    """p with one cursor of after_zero or after_one set, as a set bit in one pattern gives it."""
+    wrong = getattr(p, name).copy()
+    index = int(np.argmax(p.after_zero)) + cursor * PER_UI
+    wrong[index - PER_UI + 1:index + PER_UI] += (value - wrong[index]) * (1 - np.abs(np.arange(-PER_UI + 1, PER_UI)) / PER_UI)
+    return Pulses(p.time, p.main, p.post, UI, *((wrong, p.after_one) if name == "after_zero" else (p.after_zero, wrong)))
+
+
+def peak_height(p):
+    return model.worst_heights(model.taps_at(p, model.FULL_CODE), [0.0])[0]
+
+
+@pytest.mark.parametrize("order, height", [((AFTER_ZERO, AFTER_ONE), 0.040), ((AFTER_ONE, AFTER_ZERO), 0.070)])
+def test_refit_recovers_an_asymmetric_driver_in_both_orders(order, height):
+    true = stream_pulses(*order)
+    assert peak_height(true) == pytest.approx(height, abs=1e-12)
+    assert brute_force_height(true, 0.0) == pytest.approx(height, abs=1e-12)
+    wrong = with_cursor(with_cursor(true, "after_zero", 0, 2 * order[0][0]), "after_one", 1, -order[1][1])
+    assert abs(peak_height(wrong) - height) > 0.01
+    fitted = model.refit(wrong, driver_streams(true))
+    assert np.allclose(fitted.after_zero, true.after_zero, atol=1e-9)
+    assert np.allclose(fitted.after_one, true.after_one, atol=1e-9)
+    assert peak_height(fitted) == pytest.approx(height, abs=1e-9)
+
+
+def test_refit_keeps_the_tail_beyond_its_cursors():
+    true = stream_pulses(AFTER_ZERO, AFTER_ONE)
+    tail = with_cursor(true, "after_one", 6, 0.004)
+    fitted = model.refit(tail, driver_streams(true))
+    index = int(np.argmax(true.after_zero)) + 6 * PER_UI
+    assert fitted.after_one[index] == pytest.approx(0.004, abs=1e-12)
+    assert np.allclose(fitted.main, tail.main) and np.allclose(fitted.post, tail.post)
+
+
+def test_refit_refuses_what_it_cannot_use():
+    true = stream_pulses(AFTER_ZERO, AFTER_ONE)
+    streams = driver_streams(true)
+    with pytest.raises(ModelError, match="no stream"):
+        model.refit(true, [])
+    with pytest.raises(ModelError, match="only stream pulses"):
+        model.refit(Pulses(true.time, true.main, true.post), streams)
+    with pytest.raises(ModelError, match="finite"):
+        model.refit(true, [model.Stream(streams[0].bits, np.where(np.arange(streams[0].wave.size) == 500, np.nan,
+                                                                    streams[0].wave))])
+    with pytest.raises(ModelError, match="0 or 1"):
+        model.refit(true, [model.Stream(np.array([0, 1, 2, 1]), np.zeros(4 * PER_UI))])
+    with pytest.raises(ModelError, match="too few patterns"):
+        model.refit(true, [composed(true, np.zeros(150, dtype=int))])
+    with pytest.raises(ModelError, match="outside the pulse record"):
+        model.refit(true, streams, cursors=range(-8, 2))
