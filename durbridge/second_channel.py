@@ -7,6 +7,9 @@ COMMAND = "signoff sim signoff/durbridge.toml {bench} --corner {corner} --at wfa
 
 # figure, heading, format, limit of the first channel's row (None where no row reads it)
 LANE_FIGURES = [
+    ("prbs_bits", "Bits compared", "{:.0f}", None),
+    ("prbs_errors", "Bit errors", "{:.0f}", ("max", 0.0)),
+    ("post_code", "Post code", "{:.0f}", None),
     ("eye_height_mv", "Lane eye (mV)", "{:.1f}", ("min", 50.0)),
     ("model_eye_height_mv", "Model eye, same bits (mV)", "{:.1f}", None),
     ("eye_agreement_pct", "Agreement (%)", "{:.2f}", ("max", 20.0)),
@@ -92,11 +95,13 @@ def document(commit, runs):
         "``python -m durbridge.channel --channel second``: the first channel's package and vias,",
         "and 200 mm of stripline on a lower-loss laminate (loss tangent 0.010 against 0.020)",
         "with a 30 mm section of 80 ohm differential part way along. No CI row reads this",
-        "channel. Every figure is from the schematic with estimated wire loads, over the 127",
-        "PRBS7 bits that the lane compares. The model's eye is taken for those same bits from",
-        "the pulses of the lane's own training run, and the agreement is its distance from the",
-        "lane's eye. A limit is quoted where a row of the first channel reads the figure, and a",
-        "figure outside it is marked. A run that failed is listed with its reason.",
+        "channel. Every figure is from the schematic with estimated wire loads. The lane's eye",
+        "is taken over the PRBS7 bits that it compares, and the model's eye for those same bits",
+        "from the pulses of the lane's own training run; the agreement is their distance as a",
+        "share of the lane's eye. The model bench's eye at 1e-12 is an estimate from peak",
+        "distortion with the model's stated budget (0.5 ps rms random jitter, 1 mV rms noise,",
+        "5 mV offset, 2 ps duty residual). A figure outside the limit of the first channel's",
+        "row that reads it is marked. A run that failed is listed with its reason.",
         "",
         "Runs, each from commit " + f"``{commit}`` with ``{ENVIRONMENT}`` set:",
         "",
@@ -105,16 +110,18 @@ def document(commit, runs):
         command = COMMAND.format(bench=run.bench, corner=run.corner, folder=run.folder)
         state = f" failed: {run.failure}" if run.failure else ""
         lines.append(f"* ``{command}``{state}")
-    lines += ["", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Corner", *[f"     - {heading}" for _, heading, *_ in LANE_FIGURES + MODEL_FIGURES]]
     corners = list(dict.fromkeys(run.corner for run in runs))
+    columns = []
     for corner in corners:
         lane = next((run for run in runs if run.corner == corner and run.bench == "lane"), None)
         model = next((run for run in runs if run.corner == corner and run.bench == "model"), None)
         if lane is None or model is None:
             raise RecordError(f"{corner} needs a lane run and a model run")
-        row = [corner, *cells(lane, LANE_FIGURES), *cells(model, MODEL_FIGURES)]
-        lines += [f"   * - {row[0]}", *[f"     - {text}" for text in row[1:]]]
+        columns.append([*cells(lane, LANE_FIGURES), *cells(model, MODEL_FIGURES)])
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Figure",
+              *[f"     - {corner}" for corner in corners]]
+    for row, (_, heading, *_) in enumerate(LANE_FIGURES + MODEL_FIGURES):
+        lines += [f"   * - {heading}", *[f"     - {column[row]}" for column in columns]]
     return "\n".join(lines) + "\n"
 
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 LANE_LOG = """prbs_errors = 0
 prbs_bits = 127
+post_code = 15
 eye_height_mv = 70.5
 ui_mismatch_ps = 2.5
 model_eye_height_mv = 80.1
@@ -33,9 +34,13 @@ def test_document_quotes_figures_and_marks_misses(tmp_path):
             second_channel.read_run("model", "ss_hot", folder(tmp_path, "model", "ss_hot", MODEL_LOG))]
     text = second_channel.document("abc1234", runs)
     assert "``abc1234``" in text and "DURBRIDGE_CHANNEL" in text
-    assert "     - 70.5\n" in text and "     - 80.1\n" in text and "     - 13.60\n" in text
-    assert "     - 2.500 (misses)\n" in text
-    assert "     - 0.200\n" in text and "     - 12.5\n" in text
+    assert "   * - Lane eye (mV)\n     - 70.5\n" in text
+    assert "   * - Model eye, same bits (mV)\n     - 80.1\n" in text
+    assert "   * - Agreement (%)\n     - 13.60\n" in text
+    assert "   * - UI mismatch (ps)\n     - 2.500 (misses)\n" in text
+    assert "   * - Pad term error (ps)\n     - 0.200\n" in text
+    assert "   * - Model eye at 1e-12 (mV)\n     - 12.5\n" in text
+    assert "   * - Bits compared\n     - 127\n" in text
 
 
 def test_failed_and_missing_runs_are_recorded(tmp_path):
@@ -46,7 +51,8 @@ def test_failed_and_missing_runs_are_recorded(tmp_path):
     assert "no single command.log" in runs[1].failure
     text = second_channel.document("abc1234", runs)
     assert "failed: the lane never opened" in text
-    assert text.count("     - failed\n") == len(second_channel.LANE_FIGURES) + len(second_channel.MODEL_FIGURES)
+    # the errors were printed before the lane failed
+    assert text.count("     - failed\n") == len(second_channel.LANE_FIGURES) + len(second_channel.MODEL_FIGURES) - 1
 
 
 def test_a_log_without_its_figures_fails(tmp_path):
