@@ -534,3 +534,11 @@ def test_refit_refuses_what_it_cannot_use():
         model.refit(true, [composed(true, np.zeros(150, dtype=int))])
     with pytest.raises(ModelError, match="outside the pulse record"):
         model.refit(true, streams, cursors=range(-8, 2))
+
+
+def test_whole_run_less_its_operating_point(tmp_path):
+    time = np.arange(0, 3e-9, 1e-12)
+    write_run(tmp_path / "run.dat", time, -0.1 + 0.05 * (time > pulses.LAUNCH + UI), 0 * time)
+    whole = pulses.differential(tmp_path / "run.dat").whole()
+    assert whole.size == len(np.arange(0, time[-1] - pulses.LAUNCH, pulses.STEP))
+    assert np.allclose(whole[:PER_UI], 0.0) and np.allclose(whole[PER_UI + 1:], 0.05)
