@@ -204,8 +204,9 @@ channel2: all $(CHANNEL2) $(VENV)/done
 	    --out $(CHANNEL2_RUNS)/$$bench.$$corner > $(CHANNEL2_RUNS)/$$bench.$$corner.log 2>&1 \
 	    || failed="$$failed $$bench.$$corner"; \
 	done; \
-	runs="$$runs --run $$corner $(CHANNEL2_RUNS)/lane.$$corner $(CHANNEL2_RUNS)/model.$$corner"; done; \
-	$(PYTHON) -m durbridge.second_channel --commit $$commit $$runs --out doc/second_channel.rst; \
+	runs="$$runs --run $$corner $(CHANNEL2_RUNS)/lane.$$corner $$commit $(CHANNEL2_RUNS)/model.$$corner $$commit"; \
+	done; \
+	$(PYTHON) -m durbridge.second_channel $$runs --out doc/second_channel.rst; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(CHANNEL2_RUNS))"; exit 1; fi
 
 # CHECKS

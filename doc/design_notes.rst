@@ -1964,3 +1964,135 @@ CI budget
   a757d32). KLU on ``first_stage`` gave the same figures in the same time at
   tt. Nothing was cut, and the budget stays open.
 
+
+Model at ss_hot and on a second channel
+---------------------------------------
+
+Where the ss_hot error sits
+  In the clean-clone CI run of 80c7bc0 the model's eye of the lane's 127 bits
+  was 96.4 mV at ss_hot against 85.3 mV on the transistor lane (13.0 %), and
+  within 1.6 to 3.2 % at the other corners. The pulse bench's own PRBS7 stream
+  and the lane's compared bits share 78 bits at ss_hot. Over those bits, each
+  eye at its own best phase, the model gives 107.0 mV, the pulse bench's
+  transistors 100.6 mV and the lane 91.7 mV. At tt the same figures are
+  111.2, 109.9 and 107.7 mV (67 bits), and at ss_cold 92.3, 90.8 and 88.4 mV
+  (78 bits). At ss_hot the superposition therefore misses 6.4 mV against the
+  transistors it was built from, and the lane loses 8.9 mV that the pulse
+  bench does not have. All of this was read from that run's lane and
+  training folders with scratch scripts, without a new simulation.
+
+What it is not
+  The one-sided error of the review (the model's ones 5.7 mV and its zeros
+  6.0 mV above the lane's on average) is an offset, which moves no eye
+  height. The all-zero level that the model takes for a balanced driver
+  (-103.0 mV) sits 2.1 mV above the level that the pulse runs measure at
+  their operating point (-105.1 mV) at ss_hot, and 1.5 mV below it at tt.
+  The superposed tails add 2 to 4 mV more.
+
+  Rising and falling edges are carried already. A one's pulse after a zero
+  and after a one are the same information as separate rising and falling
+  step responses. Their difference holds 27 mV UI of area at ss_hot against
+  4 mV UI at tt, but scaling it from 0 to 1 moved the model's eye of the
+  lane's bits by 0.7 mV. The driver does not compress with level either. The
+  composed stream's error against the transistor stream stays within 2.4 to
+  3.9 mV from -125 to +100 mV of level at ss_hot.
+
+A bit's pulse depends on more than the bit before it
+  Six set bits were run in one longer stream at ss_hot and at tt (a one
+  after one, two and four zeros, and after two, four and seven ones; the
+  pulse bench's decks of 86095e2 driven by a scratch script, 14 runs, not
+  committed). At ss_hot the pulse after a zero held 212 to 233 mV UI of area,
+  and its first post cursor 5.3 to 8.6 mV. The nine pairs gave model eyes of
+  the lane's bits from 86.9 to 97.3 mV, against 97.9 to 99.7 mV at tt. A pulse
+  taken around one set bit thus carries the pattern around it, which at
+  ss_hot is worth up to 10 mV of eye. The mean of three set bits of each kind
+  gave 92.9 mV (9.0 %).
+
+  The model now fits cursors -2 to +3 of both pulses, from the peak of the
+  pulse after a zero, by least squares to the three stream runs that the
+  pulse bench already makes (the plain stream and the two with a bit set).
+  The tail beyond those cursors is kept as the set bits gave it. The fit
+  needs no further run, and its CPU time is a small part of a second. The
+  choice of cursors matters. With -1 to +1 alone, ss_hot stayed at 13.3 %.
+  Every set from -1..+2 to -2..+6 gave 8.6 to 11.3 % at ss_hot and within
+  2.6 % elsewhere. Fitting every cursor gave 2.2 % at ss_hot but put the
+  model 5 to 9 % below the lane at ss_cold, ff_cold and ff_hot, because the
+  fitting error of 72 cursors sums in the worst pattern. It was not kept.
+
+  The composed stream in the model bench (``stream_model_eye_mv``) is now
+  fitted in part to the stream that it is compared with, so that figure no
+  longer checks the model on its own.
+
+  Agreement of the model's eye with the lane, in %:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Set-bit pulses (CI run of 80c7bc0)
+       - Stream fit, CI run's waveforms analysed again
+       - Stream fit, lane run of 2cd7adc
+     * - ss_hot
+       - 13.02
+       - 9.80
+       - 9.80
+     * - tt
+       - 2.73
+       - 1.29
+       - TT_RUN
+     * - ss_cold
+       - 3.16
+       - 1.14
+       - not run
+     * - ff_cold
+       - 2.40
+       - 0.56
+       - not run
+     * - ff_hot
+       - 1.60
+       - 1.85
+       - not run
+
+  The lane runs are ``signoff sim signoff/durbridge.toml lane --corner C --at
+  wfac=1.0 -j 3`` of the model code of 8766a4e (schematic, 127 bits, no
+  errors). The transistor lane is the same run for run, and only the model's
+  eye moved: 96.4 to 93.6 mV at ss_hot.
+
+What the lane loses at ss_hot
+  A copy of the ss_hot lane that also saved the driver's inputs and bias
+  nodes (scratch copy of 86095e2 with a longer save list, not committed) gives
+  the same pad eye over the 78 common bits as the pulse bench (220.7 against
+  220.9 mV), while the receiver's eyes are 91.6 and 100.6 mV. The bias nodes
+  ``pmain`` and ``nmain`` agree within 0.3 mV. The difference is in the final
+  mux. Its rising edge at ``dmain`` comes 2.7 ps late after four or more
+  zeros and 0.45 ps early after one zero, and its falling edges move by -1.3
+  to +0.5 ps with the run before them. A one after a long run of zeros is
+  about 3 ps narrower than the bench's, and the channel turns that into 5 to
+  7 mV less at the receiver (the lone one after ``000100`` reads 48.2 mV on
+  the lane against 55.0 mV on the pulse bench). The pulse bench drives the
+  driver from ideal sources with 15 ps edges, so the model can't see this
+  data-dependent delay. Carrying it would take the final mux into the pulse
+  bench, or a measured table of edge delays by run length, and both cost
+  pulse runs at five corners in a CI run that is already over its CPU
+  budget. It is left open, and the agreement row holds at 9.8 % against its
+  limit of 20 %. The same delay was not measured at tt.
+
+Second channel
+  The second channel keeps the first one's package and vias and has 200 mm
+  of stripline on a lower-loss laminate (loss tangent 0.010 against 0.020),
+  with a 30 mm section of 80 ohm differential, 110 mm from the launch via. It
+  loses 11.4 dB at 8 GHz against 14.2 dB. ``make channel2`` writes it to
+  ``build/bench/channel2.sp`` and runs the lane and the model bench on it at
+  ss_hot and tt with ``DURBRIDGE_CHANNEL`` naming the file. Unset, every
+  bench reads the first channel as before. The detector's pad-level deck, a
+  DC operating point, still includes the first channel, whose DC resistance
+  differs from the second one's by less than 1 ohm. The figures are in the
+  note *Second channel*.
+
+  With the set-bit pulses (lane runs of 14feb4d) the model's eye of the
+  lane's bits was 2.59 % from the lane at ss_hot (120.6 against 117.6 mV) and
+  1.71 % at tt (124.7 against 122.6 mV, post code 14). With the stream fit it
+  is SECOND_RESULT. The pad term's prediction of the UI mismatch is within
+  0.061 ps at ss_hot and 0.095 ps at tt, against 0.044 and 0.045 ps on the
+  first channel. On this channel, with less loss, the lane's eye is larger
+  (117.6 and 122.6 mV), and the narrow lone ones of the final mux cost less.

@@ -30,10 +30,10 @@ def folder(root, bench, corner, text):
 
 
 def test_document_quotes_figures_and_marks_misses(tmp_path):
-    runs = [second_channel.read_run("lane", "ss_hot", folder(tmp_path, "lane", "ss_hot", LANE_LOG)),
-            second_channel.read_run("model", "ss_hot", folder(tmp_path, "model", "ss_hot", MODEL_LOG))]
-    text = second_channel.document("abc1234", runs)
-    assert "``abc1234``" in text and "DURBRIDGE_CHANNEL" in text
+    runs = [second_channel.read_run("lane", "ss_hot", folder(tmp_path, "lane", "ss_hot", LANE_LOG), "abc1234"),
+            second_channel.read_run("model", "ss_hot", folder(tmp_path, "model", "ss_hot", MODEL_LOG), "abc1234")]
+    text = second_channel.document(runs)
+    assert "`` of abc1234" in text and "DURBRIDGE_CHANNEL" in text
     assert "   * - Lane eye (mV)\n     - 70.5\n" in text
     assert "   * - Model eye, same bits (mV)\n     - 80.1\n" in text
     assert "   * - Agreement (%)\n     - 13.60\n" in text
@@ -45,18 +45,18 @@ def test_document_quotes_figures_and_marks_misses(tmp_path):
 
 def test_failed_and_missing_runs_are_recorded(tmp_path):
     failed = folder(tmp_path, "lane", "tt", "prbs_errors = 0\ntransmitter: the lane never opened\n")
-    runs = [second_channel.read_run("lane", "tt", failed),
-            second_channel.read_run("model", "tt", tmp_path / "nothing")]
+    runs = [second_channel.read_run("lane", "tt", failed, "abc1234"),
+            second_channel.read_run("model", "tt", tmp_path / "nothing", "abc1234")]
     assert runs[0].failure == "the lane never opened"
     assert "no single command.log" in runs[1].failure
-    text = second_channel.document("abc1234", runs)
+    text = second_channel.document(runs)
     assert "failed: the lane never opened" in text
     # the errors were printed before the lane failed
     assert text.count("     - failed\n") == len(second_channel.LANE_FIGURES) + len(second_channel.MODEL_FIGURES) - 1
 
 
 def test_a_log_without_its_figures_fails(tmp_path):
-    run = second_channel.read_run("lane", "tt", folder(tmp_path, "lane", "tt", "eye_height_mv = 70\n"))
+    run = second_channel.read_run("lane", "tt", folder(tmp_path, "lane", "tt", "eye_height_mv = 70\n"), "abc1234")
     assert "eye_agreement_pct" in run.failure
 
 
@@ -66,9 +66,9 @@ def test_garbled_figure_fails():
 
 
 def test_a_corner_needs_both_runs(tmp_path):
-    runs = [second_channel.read_run("lane", "ss_hot", folder(tmp_path, "lane", "ss_hot", LANE_LOG))]
+    runs = [second_channel.read_run("lane", "ss_hot", folder(tmp_path, "lane", "ss_hot", LANE_LOG), "abc1234")]
     with pytest.raises(second_channel.RecordError):
-        second_channel.document("abc1234", runs)
+        second_channel.document(runs)
 
 
 def channel_part(environment):
