@@ -1987,22 +1987,23 @@ What it is not
   height. The all-zero level that the model takes for a balanced driver
   (-103.0 mV) sits 2.1 mV above the level that the pulse runs measure at
   their operating point (-105.1 mV) at ss_hot, and 1.5 mV below it at tt.
-  The superposed tails add 2 to 4 mV more.
+  The superposed tails add 1 to 5 mV more.
 
   Rising and falling edges are carried already. A one's pulse after a zero
   and after a one are the same information as separate rising and falling
   step responses. Their difference holds 27 mV UI of area at ss_hot against
   4 mV UI at tt, but scaling it from 0 to 1 moved the model's eye of the
   lane's bits by 0.7 mV. The driver does not compress with level either. The
-  composed stream's error against the transistor stream stays within 2.4 to
+  composed stream's error against the transistor stream stays within 1.6 to
   3.9 mV from -125 to +100 mV of level at ss_hot.
 
 A bit's pulse depends on more than the bit before it
-  Six set bits were run in one longer stream at ss_hot and at tt (a one
-  after one, two and four zeros, and after two, four and seven ones; the
-  pulse bench's decks of 86095e2 driven by a scratch script, 14 runs, not
-  committed). At ss_hot the pulse after a zero held 212 to 233 mV UI of area,
-  and its first post cursor 5.3 to 8.6 mV. The nine pairs gave model eyes of
+  Six set bits, each in its own run beside one longer plain stream, were run
+  at ss_hot and at tt (a one after one, two and four zeros, and after two,
+  four and seven ones; the pulse bench's decks of 86095e2 driven by a scratch
+  script, 14 runs, not committed). At ss_hot the pulses after a zero held 212
+  to 233 mV UI of area, and the first post cursor of the six ranged from 5.3
+  to 8.6 mV. The nine pairs gave model eyes of
   the lane's bits from 86.9 to 97.3 mV, against 97.9 to 99.7 mV at tt. A pulse
   taken around one set bit thus carries the pattern around it, which at
   ss_hot is worth up to 10 mV of eye. The mean of three set bits of each kind
@@ -2014,10 +2015,11 @@ A bit's pulse depends on more than the bit before it
   The tail beyond those cursors is kept as the set bits gave it. The fit
   needs no further run, and its CPU time is a small part of a second. The
   choice of cursors matters. With -1 to +1 alone, ss_hot stayed at 13.3 %.
-  Every set from -1..+2 to -2..+6 gave 8.6 to 11.3 % at ss_hot and within
-  2.6 % elsewhere. Fitting every cursor gave 2.2 % at ss_hot but put the
-  model 5 to 9 % below the lane at ss_cold, ff_cold and ff_hot, because the
-  fitting error of 72 cursors sums in the worst pattern. It was not kept.
+  Six sets from -1..+2 to -2..+6 gave 8.6 to 11.3 % at ss_hot, and within
+  2.6 % at the corners where they were tried. Fitting every cursor gave
+  2.2 % at ss_hot but put the model 5 to 9 % below the lane at ss_cold,
+  ff_cold and ff_hot, most likely because the fitting error of 72 cursors
+  sums in the worst pattern. It was not kept.
 
   The composed stream in the model bench (``stream_model_eye_mv``) is now
   fitted in part to the stream that it is compared with, so that figure no
@@ -2039,7 +2041,7 @@ A bit's pulse depends on more than the bit before it
      * - tt
        - 2.73
        - 1.29
-       - TT_RUN
+       - 1.29
      * - ss_cold
        - 3.16
        - 1.14
@@ -2064,12 +2066,13 @@ What the lane loses at ss_hot
   the same pad eye over the 78 common bits as the pulse bench (220.7 against
   220.9 mV), while the receiver's eyes are 91.6 and 100.6 mV. The bias nodes
   ``pmain`` and ``nmain`` agree within 0.3 mV. The difference is in the final
-  mux. Its rising edge at ``dmain`` comes 2.7 ps late after four or more
-  zeros and 0.45 ps early after one zero, and its falling edges move by -1.3
-  to +0.5 ps with the run before them. A one after a long run of zeros is
-  about 3 ps narrower than the bench's, and the channel turns that into 5 to
-  7 mV less at the receiver (the lone one after ``000100`` reads 48.2 mV on
-  the lane against 55.0 mV on the pulse bench). The pulse bench drives the
+  mux. Against the mean of all its edges, its rising edge at ``dmain`` comes
+  2.7 ps late after four or more zeros and 0.45 ps early after one zero, and
+  its falling edges move by -1.3 to +0.5 ps with the run before them. A lone
+  one after a long run of zeros is 3 to 4 ps narrower than the bench's, and
+  the channel turns that into 5 to 7 mV less at the receiver (the lone one
+  after six zeros reads 53.1 mV on the lane against 59.6 mV on the pulse
+  bench). The pulse bench drives the
   driver from ideal sources with 15 ps edges, so the model can't see this
   data-dependent delay. Carrying it would take the final mux into the pulse
   bench, or a measured table of edge delays by run length, and both cost
@@ -2094,5 +2097,6 @@ Second channel
   1.71 % at tt (124.7 against 122.6 mV, post code 14). With the stream fit it
   is SECOND_RESULT. The pad term's prediction of the UI mismatch is within
   0.061 ps at ss_hot and 0.095 ps at tt, against 0.044 and 0.045 ps on the
-  first channel. On this channel, with less loss, the lane's eye is larger
-  (117.6 and 122.6 mV), and the narrow lone ones of the final mux cost less.
+  first channel. With less loss the lane's eye is larger (117.6 and
+  122.6 mV), and the model agrees within 3 % at ss_hot with either kind of
+  pulse.
