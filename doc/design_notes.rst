@@ -2003,10 +2003,10 @@ A bit's pulse depends on more than the bit before it
   four and seven ones; the pulse bench's decks of 86095e2 driven by a scratch
   script, 14 runs, not committed). At ss_hot the pulses after a zero held 212
   to 233 mV UI of area, and the first post cursor of the six ranged from 5.3
-  to 8.6 mV. The nine pairs gave model eyes of
-  the lane's bits from 86.9 to 97.3 mV, against 97.9 to 99.7 mV at tt. A pulse
-  taken around one set bit thus carries the pattern around it, which at
-  ss_hot is worth up to 10 mV of eye. The mean of three set bits of each kind
+  to 8.6 mV. The nine pairs gave model eyes of the lane's bits from 86.9 to
+  97.3 mV, against 97.9 to 99.7 mV at tt. A pulse taken around one set bit
+  thus carries the pattern around it, which at ss_hot is worth up to 10 mV
+  of eye. The mean of three set bits of each kind
   gave 92.9 mV (9.0 %).
 
   The model now fits cursors -2 to +3 of both pulses, from the peak of the
@@ -2072,19 +2072,19 @@ What the lane loses at ss_hot
   one after a long run of zeros is 3 to 4 ps narrower than the bench's, and
   the channel turns that into 5 to 7 mV less at the receiver (the lone one
   after six zeros reads 53.1 mV on the lane against 59.6 mV on the pulse
-  bench). The pulse bench drives the
-  driver from ideal sources with 15 ps edges, so the model can't see this
-  data-dependent delay. Carrying it would take the final mux into the pulse
-  bench, or a measured table of edge delays by run length, and both cost
-  pulse runs at five corners in a CI run that is already over its CPU
-  budget. It is left open, and the agreement row holds at 9.8 % against its
-  limit of 20 %. The same delay was not measured at tt.
+  bench). The pulse bench drives the driver from ideal sources with 15 ps
+  edges, so the model can't see this data-dependent delay. Carrying it would
+  take the final mux into the pulse bench, or a measured table of edge
+  delays by run length, and both cost pulse runs at five corners in a CI run
+  that is already over its CPU budget. It is left open, and the agreement
+  row holds at 9.8 % against its limit of 20 %. The same delay was not
+  measured at tt.
 
 Second channel
   The second channel keeps the first one's package and vias and has 200 mm
-  of stripline on a lower-loss laminate (loss tangent 0.010 against 0.020),
-  with a 30 mm section of 80 ohm differential, 110 mm from the launch via. It
-  loses 11.4 dB at 8 GHz against 14.2 dB. ``make channel2`` writes it to
+  of line on a lower-loss laminate (loss tangent 0.010 against 0.020). Of
+  that, 30 mm starting 110 mm from the launch via is an 80 ohm differential
+  section. It loses 11.4 dB at 8 GHz against 14.2 dB. ``make channel2`` writes it to
   ``build/bench/channel2.sp`` and runs the lane and the model bench on it at
   ss_hot and tt with ``DURBRIDGE_CHANNEL`` naming the file. Unset, every
   bench reads the first channel as before. The detector's pad-level deck, a
