@@ -2060,6 +2060,13 @@ A bit's pulse depends on more than the bit before it
   errors). The transistor lane is the same run for run, and only the model's
   eye moved: 96.4 to 93.6 mV at ss_hot.
 
+  The model bench's eye at 1e-12, an estimate with the model's budget, is now
+  29.0 mV at ss_hot (30.1 mV in the CI run), 31.6 at tt (33.0), 22.5 at
+  ss_cold (24.2), 32.0 at ff_cold (33.9) and 41.5 at ff_hot (41.3), with
+  post code 15 at every corner (``signoff sim signoff/durbridge.toml model
+  --corner C -j 3`` runs of 8311fd2, one corner at a time). Every corner
+  stays above the 0 mV of ``model_eye_open``.
+
 What the lane loses at ss_hot
   A copy of the ss_hot lane that also saved the driver's inputs and bias
   nodes (scratch copy of 86095e2 with a longer save list, not committed) gives
@@ -2095,7 +2102,8 @@ Second channel
   With the set-bit pulses (lane runs of 14feb4d) the model's eye of the
   lane's bits was 2.59 % from the lane at ss_hot (120.6 against 117.6 mV) and
   1.71 % at tt (124.7 against 122.6 mV, post code 14). With the stream fit it
-  is SECOND_RESULT. The pad term's prediction of the UI mismatch is within
+  is 2.87 % at ss_hot (121.0 mV) and 0.43 % at tt (123.1 mV), from the lane
+  runs of 2cd7adc and c1beef6. The pad term's prediction of the UI mismatch is within
   0.061 ps at ss_hot and 0.095 ps at tt, against 0.044 and 0.045 ps on the
   first channel. With less loss the lane's eye is larger (117.6 and
   122.6 mV), and the model agrees within 3 % at ss_hot with either kind of
