@@ -2087,6 +2087,12 @@ What the lane loses at ss_hot
   row holds at 9.8 % against its limit of 20 %. The same delay was not
   measured at tt.
 
+  The CI run's lanes with doubled wire loads, analysed again with the stream
+  fit, point the same way. At ss_hot the agreement goes from 25.4 to 21.4 %
+  (93.3 against 76.9 mV) and at ss_cold from 6.6 to 4.5 %. The doubled
+  loads slow the serializer, which the pulse bench leaves out. No row judges
+  the agreement at doubled loads, and the ss_hot figure stays over 20 %.
+
 Second channel
   The second channel keeps the first one's package and vias and has 200 mm
   of line on a lower-loss laminate (loss tangent 0.010 against 0.020). Of
