@@ -2090,7 +2090,7 @@ What the lane loses at ss_hot
   The CI run's lanes with doubled wire loads, analysed again with the stream
   fit, point the same way. At ss_hot the agreement goes from 25.4 to 21.4 %
   (93.3 against 76.9 mV) and at ss_cold from 6.6 to 4.5 %. The doubled
-  loads slow the serializer, which the pulse bench leaves out. No row judges
+  loads also load the serializer, which the pulse bench leaves out. No row judges
   the agreement at doubled loads, and the ss_hot figure stays over 20 %.
 
 Second channel
