@@ -2550,3 +2550,24 @@ Second channel
   first channel. With less loss the lane's eye is larger (117.6 and
   122.6 mV), and the model agrees within 3 % at ss_hot with either kind of
   pulse.
+
+Common-mode bench at ss_hot behind the pad resistors
+----------------------------------------------------
+
+The clean-clone CI run of ad567a1, the first with the pads' 2.5 ohm series
+resistors, failed one bench. ``cm`` at ss_hot found no operating point for
+its first deck (P = 0, CM code 0, 25 C at the start of its temperature
+sweep), neither with source stepping first nor in ngspice's own order, and
+exited on that. Every other bench and corner of that run met its rows.
+
+* Raising ``itl1`` to 1000, ``gminsteps`` and ``srcsteps`` to 100, or
+  ``gmin`` to 1e-10 did not help, nor did an ``rshunt`` of 1e12. An
+  ``rshunt`` of 1e10 and ngspice's Sparse solver in place of KLU each found
+  the point (trials on copies of that run's deck).
+* We kept the solver and not the shunt, because the shunt changes the
+  circuit at every node. The deck runner now tries the Sparse solver as a
+  third step when both orders fail with KLU, so a deck that converged
+  before runs exactly as it did.
+* ``signoff sim`` of ``cm`` at ss_hot with the change: 19.58 mV worst of 20
+  seeds (row ``cm_error``), mirror ratio 0.890; only the nominal deck needed
+  the third step.

@@ -348,8 +348,8 @@ def run(folder, name, text):
 
 def run_either(folder, name, make, options):
     """Run the deck make(options) with source stepping first, and again in ngspice's own order
-    (less the pseudo-transient) when that operating point fails. Returns the log and the CPU
-    seconds of both runs."""
+    (less the pseudo-transient) when that operating point fails, then once more with the
+    Sparse solver in place of KLU. Returns the log and the CPU seconds of every run."""
     try:
         return run(folder, name, make(options + SOURCE_FIRST))
     except spice.SimulationError as error:
@@ -357,8 +357,18 @@ def run_either(folder, name, make, options):
             raise
         first = error.cpu
     Path(folder, f"{name}.log").rename(Path(folder, f"{name}_source_first.log"))
-    log, cpu = run(folder, name, make(options))
-    return log, first + cpu
+    try:
+        log, cpu = run(folder, name, make(options))
+        return log, first + cpu
+    except spice.SimulationError as error:
+        if OP_FAILED not in getattr(error, "log", "") or "klu" not in options.split():
+            raise
+        second = getattr(error, "cpu", 0.0)
+    # At ss_hot, P = 0 and CM code 0 the driver behind the pads' series resistors found no
+    # operating point with KLU in either order, and found it with ngspice's Sparse solver.
+    Path(folder, f"{name}.log").rename(Path(folder, f"{name}_klu.log"))
+    log, cpu = run(folder, name, make(" ".join("sparse" if word == "klu" else word for word in options.split())))
+    return log, first + second + cpu
 
 
 # READING

@@ -471,3 +471,63 @@ def test_instance_path_through_the_levels():
     assert decks.instance_path(levels, "xcmfb") == "xcore.xcmfb"
     with pytest.raises(ValueError):
         decks.instance_path(levels, "xpost3_0")
+
+
+# OPERATING POINT FALLBACKS
+
+def _failed_run(cpu):
+    error = decks.spice.SimulationError("no operating point")
+    error.cpu, error.log = cpu, f"Error: {decks.OP_FAILED}.\n"
+    return error
+
+
+def test_run_either_takes_the_sparse_solver_when_both_orders_fail(tmp_path, monkeypatch):
+    seen = []
+
+    def run(folder, name, text):
+        seen.append(text)
+        Path(folder, f"{name}.log").write_text(text)
+        if "sparse" not in text:
+            raise _failed_run(2.0)
+        return "solved", 3.0
+
+    monkeypatch.setattr(decks, "run", run)
+    log, cpu = decks.run_either(tmp_path, "nominal", lambda options: f".options {options}", "klu reltol=1e-5")
+    assert (log, cpu) == ("solved", 7.0)
+    assert seen == [".options klu reltol=1e-5" + decks.SOURCE_FIRST, ".options klu reltol=1e-5",
+                    ".options sparse reltol=1e-5"]
+    assert (tmp_path / "nominal_source_first.log").is_file() and (tmp_path / "nominal_klu.log").is_file()
+
+
+def test_run_either_stops_at_the_first_order_that_solves(tmp_path, monkeypatch):
+    seen = []
+
+    def run(folder, name, text):
+        seen.append(text)
+        Path(folder, f"{name}.log").write_text(text)
+        if decks.SOURCE_FIRST in text:
+            raise _failed_run(1.0)
+        return "solved", 4.0
+
+    monkeypatch.setattr(decks, "run", run)
+    assert decks.run_either(tmp_path, "nominal", lambda options: options, "klu") == ("solved", 5.0)
+    assert seen == ["klu" + decks.SOURCE_FIRST, "klu"]
+
+
+def test_run_either_raises_when_every_solver_fails(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        Path(folder, f"{name}.log").write_text(text)
+        raise _failed_run(1.0)
+
+    monkeypatch.setattr(decks, "run", run)
+    with pytest.raises(decks.spice.SimulationError):
+        decks.run_either(tmp_path, "nominal", lambda options: options, "klu")
+
+
+def test_run_either_passes_other_failures_on(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        raise decks.spice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(decks, "run", run)
+    with pytest.raises(decks.spice.SimulationError, match="exited"):
+        decks.run_either(tmp_path, "nominal", lambda options: options, "klu")
