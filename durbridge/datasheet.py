@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from durbridge import interface
+from durbridge import interface, progress
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "durbridge.toml"
@@ -204,7 +204,7 @@ def read_log(path):
         raise DatasheetError(f"missing {path}")
     figures = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or progress.is_progress(line):
             continue
         name, equals, value = line.partition("=")
         name = name.strip()

@@ -7,7 +7,7 @@ import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 from scipy import stats
 
-from durbridge import model
+from durbridge import model, progress
 from durbridge.model import Budget, ModelError
 
 PRBS31_TAPS = (31, 28)     # x^31 + x^28 + 1, as rtl/txlogic.sv sets prbs_generator
@@ -339,7 +339,7 @@ def read_figures(folder):
         raise LongRunError(f"missing {path}")
     figures = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or progress.is_progress(line):
             continue
         name, equals, value = line.partition("=")
         try:

@@ -14,6 +14,12 @@ REFERENCE = re.compile(rb"Reference value :\s*([-+0-9.eE]+)")
 TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 TAIL = 4096
+STAMP = re.compile(r"\[\d\d:\d\d:\d\d\] ")
+
+
+def is_progress(line):
+    """Whether a line of a bench's log is one that say wrote."""
+    return STAMP.match(line) is not None
 
 
 def say(text, stream=None):

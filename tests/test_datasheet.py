@@ -174,6 +174,16 @@ def test_garbled_log_fails(case):
         context(case)
 
 
+def test_progress_lines_in_a_log_are_passed_over(case):
+    log = case / "run" / "spec" / "lane" / "tt" / "command.log"
+    text = log.read_text()
+    plain = log.with_name("plain.log")
+    plain.write_text(text)
+    log.write_text("[13:45:04] pulse runs for the model\n" + text + "[13:59:10] lane transient: finished\n")
+    assert datasheet.read_log(log) == datasheet.read_log(plain)
+    assert datasheet.read_log(log)
+
+
 def test_missing_printed_figure_fails(case):
     log = case / "run" / "spec" / "model" / "ss_hot" / "command.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if "receiver_noise" not in line))

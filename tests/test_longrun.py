@@ -280,3 +280,12 @@ def test_model_bench_leaves_the_long_run_out_of_a_closed_eye(capsys):
         longrun.run(pulses, choice.code, Budget(), BITS)
     assert transmitter.long_run_figures(pulses, choice, Budget(), BITS) == {}
     assert "eye at 1e-12 is closed" in capsys.readouterr().err
+
+
+def test_figures_read_past_the_progress_lines(tmp_path):
+    folder = write_log(tmp_path / "tt", ["[13:45:04] pulse runs for the model", *(f"{k} = {v}" for k, v in FIGURES.items())])
+    assert longrun.read_figures(folder)["eye_height_1e12_mv"] == 33.0
+    with (folder / "command.log").open("a") as handle:
+        handle.write("[13:45] not a progress line\n")
+    with pytest.raises(LongRunError, match="not a 'name = value' line"):
+        longrun.read_figures(folder)

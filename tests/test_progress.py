@@ -56,3 +56,12 @@ def test_say_writes_no_figure():
     progress.say("pad term transient at DCC code 64: 1.00 of 8.00 ns (12 %)", stream)
     assert " = " not in stream.getvalue()
     assert stream.getvalue().endswith("(12 %)\n")
+
+
+def test_progress_lines_are_told_from_figures():
+    stream = io.StringIO()
+    progress.say("pulse runs for the model", stream)
+    assert progress.is_progress(stream.getvalue())
+    assert not progress.is_progress("eye_height_1e12_mv = 25.8217")
+    assert not progress.is_progress("[13:45] pulse runs")
+    assert not progress.is_progress("garbled [13:45:04] line")
