@@ -1964,6 +1964,15 @@ CI budget
   a757d32). KLU on ``first_stage`` gave the same figures in the same time at
   tt. Nothing was cut, and the budget stays open.
 
+  Two more clean-clone runs came with the planted faults, the pads' series
+  resistors and the fitted model. The run of ad567a1 took 44 min 46 s and
+  273.4 CPU minutes and failed only ``cm`` at ss_hot (Common-mode bench at
+  ss_hot behind the pad resistors, below). The run of 9c885db passed every
+  row and caught every fault in 46 min 33 s and 279.5 CPU minutes. Its
+  faults check took 528 s of wall time at the end of the run, the flow with
+  its pins dropped being the longest of the four, which run side by side on
+  two cores each.
+
 
 Planted circuit faults
 ----------------------
@@ -2571,3 +2580,17 @@ exited on that. Every other bench and corner of that run met its rows.
 * ``signoff sim`` of ``cm`` at ss_hot with the change: 19.58 mV worst of 20
   seeds (row ``cm_error``), mirror ratio 0.890; only the nominal deck needed
   the third step.
+* The clean-clone CI run of 9c885db met every ``cm`` row at every corner
+  (15.9 to 23.4 mV worst of 20 seeds, mirror ratio 0.890 to 0.954).
+
+Second channel on the final driver
+----------------------------------
+
+``make channel2`` was run again on 9c885db, with the pads' series resistors
+and the fitted model. The lanes gave 0 errors in 127 bits at ss_hot and tt,
+eyes of 111.5 and 116.6 mV, model agreement 2.88 and 0.03 %, UI mismatch
+0.124 and 0.024 ps and pad term errors 0.022 and 0.078 ps (schematic,
+doc/second_channel.rst). The target ended with "missed or failed:
+lane.ss_hot". That lane printed every figure, and ``signoff sim`` exited 1
+only because the tt-only row ``enable_clock_kept`` has no figure at
+ss_hot. The target still counts that exit as a failure.

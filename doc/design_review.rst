@@ -36,8 +36,8 @@ so and the row stays on ``signoff/pending``.
      - At ss_cold, P = 0, the pads sit 92 mV from the target while the sense
        pairs are linear over about 48 mV; the worst of 20 seeds reaches 48 mV.
      - Blocks ``cm_error``
-     - Each 50 ohm leg is split 42.5 + 7.5 ohm and the pairs sense the taps,
-       15 % of the swing from the centre.
+     - Each 50 ohm side is 2.5 ohm in the pad, then 40 + 7.5 ohm, and the
+       pairs sense the taps, about 17 % of the swing from the centre.
      - ``cm``: static data both ways at P = 0 and 15 and PRBS7 on the worst
        and nominal seeds agree within 1.7 mV at tt, 0.8 mV at ss_cold and
        3.8 mV at ss_hot.
@@ -288,8 +288,15 @@ so and the row stays on ``signoff/pending``.
        compresses at the low supply and high temperature, or rising and
        falling edges that differ), carry it in the model, and compare model
        and lane on a second channel of our own.
-     - ``eye_agreement_pct`` at every corner in CI (met: 2.7 to 12.9 % in
-       the run of 9596c02). The cause and the second channel are pending.
+     - The pulses taken around one set bit carry the pattern around them, so
+       the model now fits cursors -2 to +3 of both stream pulses to the pulse
+       bench's three stream runs. The rest of the ss_hot gap is the final
+       mux's data-dependent edge (its rise comes 2.7 ps late after four or
+       more zeros), which the pulse bench does not see and which stays open
+       (``model_agreement_wire2x`` in ``signoff/pending``).
+       ``eye_agreement_pct`` at every corner in CI (met at 0.80 to 9.83 % in the clean-clone CI run of 9c885db). Model and
+       lane were compared on a second channel of 11.4 dB with an 80 ohm
+       section at ss_hot and tt (``make channel2``, doc/second_channel.rst).
    * - R26
      - With the clkrx delay as ``clk2g``'s source latency, OpenSTA can add it
        to the output delay's capture edge too, so a late ``d`` shows no
@@ -326,8 +333,12 @@ so and the row stays on ``signoff/pending``.
      - Each fault is caught by a row that prints its figure and misses; a
        bench exits non-zero only when it cannot measure. The CMFB fault
        reverses one pair.
-     - Pending: the four faults are not planted yet (``fault_*`` rows in
-       ``signoff/pending``).
+     - ``cm`` prints its mirror ratio for row ``cm_mirror_ratio``. Faults
+       in CI: ``cmfb_sense_reversed`` is caught by ``cm_loop_gain`` (the loop
+       gain at 1 kHz, tt), ``post_tap_sign`` by ``model_eye_tt`` and
+       ``dcc_skip_swap`` by ``logic_failures``. Each was caught in the
+       clean-clone CI run of 9c885db: 1.88 against at least 5, -102.5 mV
+       against at least 10 mV and 3 failed tests against none.
    * - R29
      - No routed layout is committed, so a slip planted in the database is
        rebuilt when the flow bench reruns, and a slip in the flow's inputs is
@@ -336,7 +347,11 @@ so and the row stays on ``signoff/pending``.
      - The slip goes where the flow reads and cannot repair it (floorplan,
        pin placement, a constraint) and a flow row catches it by its figure;
        where none moves a row the fault stays pending with its reason.
-     - Pending (``fault_layout`` in ``signoff/pending``).
+     - Fault ``flow_pins_dropped`` leaves the pin placement out of the flow's
+       configuration. The flow's own pin placer puts ``clk2g`` at the top of
+       the left edge, and ``flow_clock_pin_load`` reads -0.487 fF against
+       0.257 fF clean, caught in the clean-clone CI run of 9c885db (design
+       notes, Planted logic and layout faults).
    * - R30
      - 164 CPU minutes were measured before the cache was removed, the flow
        added and the faults planted; those add about 50.
@@ -346,4 +361,8 @@ so and the row stays on ``signoff/pending``.
      - The closing notes give each clean-clone run's wall and CPU time: 28 min
        49 s and 205 CPU minutes on a757d32, 36 min 5 s and 251 on 95ec9d2
        and 38 min 13 s and 264 on 80c7bc0, with the flow at 16.5, 19.9 and
-       21.3 CPU minutes. The budget is not met (design notes, CI budget).
+       21.3 CPU minutes. The three faults other than the layout one aim at
+       rows at tt alone. The layout fault reruns the flow, about 20 CPU
+       minutes. The clean-clone run of 9c885db, with the four faults, took
+       46 min 33 s and 279.5 CPU minutes, its faults check 528 s of wall
+       time. The budget is not met (design notes, CI budget).
