@@ -23,7 +23,7 @@ C {lab_pin.sym} 200 30 0 0 {name=l6 lab=tapn}
 C {res.sym} 300 0 0 0 {name=R4 r=40}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=tapn}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=txn}
-T {sense taps 15 % of the swing from the centre} 20 60 0 0 0.25 0.25 {}
+T {sense taps 16 % of the core-side swing from the centre} 20 60 0 0 0.25 0.25 {}
 C {res.sym} 450 0 0 0 {name=R5 r=30}
 C {lab_pin.sym} 450 -30 0 0 {name=l9 lab=ctr}
 C {lab_pin.sym} 450 30 0 0 {name=l10 lab=damp}
