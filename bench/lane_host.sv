@@ -2,13 +2,13 @@
 
 module lane_host (
   input  logic [2:0]  pins_in,           // clk2g, rst_n, decision
-  output logic [30:0] pins_out           // d[7:0], post, tail, cm, dcc, en, swap, strobe, seen, done, wclk
+  output logic [34:0] pins_out           // d[7:0], pre, post, tail, cm, dcc, en, swap, strobe, seen, done, wclk
 );
 
   // ADDRESS MAP
   localparam logic [5:0] CTRL = 6'h00;
-  localparam logic [5:0] POST = 6'h0c;
   localparam logic [5:0] DCC  = 6'h14;
+  localparam logic [5:0] FFE  = 6'h18;
 
   localparam logic [15:0] DCC_OVERRIDE  = 16'h0100;
   localparam logic [15:0] RESTART_PRBS7 = 16'h000b;   // enable, PRBS7, restart
@@ -23,9 +23,11 @@ module lane_host (
   logic [5:0]  paddr = '0;
   logic [15:0] pwdata = '0;
   logic [15:0] prdata;
+  logic        pslverr;
   logic        done = 1'b0;
   logic [7:0]  d;
-  logic [3:0]  post;
+  logic [2:0]  pre;
+  logic [4:0]  post;
   logic [2:0]  tail;
   logic [1:0]  cm;
   logic [7:0]  dcc;
@@ -34,7 +36,9 @@ module lane_host (
   logic        strobe;
   logic        decision;
   logic        seen = 1'b0;
+  int          pre_code = 0;
   int          post_code = 0;
+  int          tail_code = 4;
   int          dcc_code = 128;
   int          cycle_enable = 0;
 
@@ -49,7 +53,7 @@ module lane_host (
   // d_cosim holds every output at 0 through the operating point, so bits
   // whose reset value is 1 leave inverted and the lane's bridges invert them
   // back; the slice then starts from the reset state at t = 0.
-  assign pins_out = {d, post, tail ^ 3'b100, cm ^ 2'b01, dcc ^ 8'h80, ~en, swap, strobe, seen, done, wclk};
+  assign pins_out = {d, pre, post, tail ^ 3'b100, cm ^ 2'b01, dcc ^ 8'h80, ~en, swap, strobe, seen, done, wclk};
 
   txlogic logic_core (
     .clk2g,
@@ -62,7 +66,9 @@ module lane_host (
     .paddr,
     .pwdata,
     .prdata,
+    .pslverr,
     .d,
+    .pre,
     .post,
     .tail,
     .cm,
@@ -91,7 +97,9 @@ module lane_host (
   // The setup phase of the first write starts at reset release rather than
   // on a wclk edge, which saves one wclk cycle.
   initial begin
+    void'($value$plusargs("pre=%d", pre_code));
     void'($value$plusargs("post=%d", post_code));
+    void'($value$plusargs("tail=%d", tail_code));
     void'($value$plusargs("dcc=%d", dcc_code));
     void'($value$plusargs("cycle_enable=%d", cycle_enable));
     @(posedge rst_n);
@@ -102,11 +110,12 @@ module lane_host (
     // lands if clearing the enable left that clock running.
     if (cycle_enable != 0)
       apb_write(CTRL, DISABLE);
-    apb_write(POST, 16'(post_code));
+    apb_write(FFE, {1'b0, 3'(tail_code), 4'(pre_code), 3'd0, 5'(post_code)});
     apb_write(DCC, DCC_OVERRIDE | 16'(dcc_code));
     apb_write(CTRL, RESTART_PRBS7);
     done <= 1'b1;
-    $display("lane_host: done at %0t ps, post %0d, dcc %0d", $time, post_code, dcc_code);
+    $display("lane_host: done at %0t ps, pre %0d, post %0d, tail %0d, dcc %0d", $time, pre_code,
+             post_code, tail_code, dcc_code);
   end
 
 endmodule

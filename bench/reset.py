@@ -8,8 +8,8 @@ IMAGE = ROOT / "build/rtl/reset/tb_txlogic.vvp"
 
 # txlogic outputs in the order that the testbench prints them, with their reset values
 OUTPUTS = [
-    ("d", 8, 0), ("post", 4, 0), ("tail", 3, 4), ("cm", 2, 1), ("dcc", 8, 128),
-    ("en", 1, 1), ("swap", 1, 0), ("strobe", 1, 0), ("wclk", 1, 0), ("prdata", 16, 0),
+    ("d", 8, 0), ("pre", 3, 0), ("post", 5, 0), ("tail", 3, 4), ("cm", 2, 1), ("dcc", 8, 128),
+    ("en", 1, 1), ("swap", 1, 0), ("strobe", 1, 0), ("wclk", 1, 0), ("prdata", 16, 0), ("pslverr", 1, 0),
 ]
 WIDTH = sum(width for _, width, _ in OUTPUTS)
 

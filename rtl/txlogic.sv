@@ -16,8 +16,10 @@ module txlogic #(
   input  logic [5:0]  paddr,
   input  logic [15:0] pwdata,
   output logic [15:0] prdata,
+  output logic        pslverr,
   output logic [7:0]  d,                 // d[0] is sent first
-  output logic [3:0]  post,
+  output logic [2:0]  pre,               // group enables of 1, 2 and 4 units
+  output logic [4:0]  post,              // group enables of 1, 2, 4, 8 and 4 units
   output logic [2:0]  tail,
   output logic [1:0]  cm,
   output logic [7:0]  dcc,
@@ -42,6 +44,7 @@ module txlogic #(
   logic       calibrate;
   logic       bias_write;
   logic [7:0] dcc_code;
+  logic [4:0] post_units;
   logic       dcc_override;
   logic [15:0] status;
   logic       run;
@@ -100,6 +103,7 @@ module txlogic #(
     .paddr,
     .pwdata,
     .prdata,
+    .pslverr,
     .status,
     .result_valid(loop_done && !loop_failed),
     .result_code(loop_result),
@@ -109,11 +113,17 @@ module txlogic #(
     .calibrate,
     .bias_write,
     .tail,
-    .post,
+    .pre,
+    .post(post_units),
     .cm,
     .dcc_code,
     .dcc_override
   );
+
+  // TAP DECODE
+  // Counts from 16 up take the second group of 4, so the binary groups carry
+  // the count less 4 and never pass 15.
+  assign post = post_units >= 5'd16 ? {1'b1, post_units[3:0] - 4'd4} : {1'b0, post_units[3:0]};
 
   assign status = {10'd0, timed_out, calibration_failed, calibration_done, sequencer_state};
 

@@ -12,15 +12,15 @@ BENCHES = ROOT / "tests" / "tb"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
 RESET_VALUES = {
-    "d": 0, "post": 0, "tail": 4, "cm": 1, "dcc": 128,
-    "en": 1, "swap": 0, "strobe": 0, "wclk": 0, "prdata": 0,
+    "d": 0, "pre": 0, "post": 0, "tail": 4, "cm": 1, "dcc": 128,
+    "en": 1, "swap": 0, "strobe": 0, "wclk": 0, "prdata": 0, "pslverr": 0,
 }
 LOGIC_FIELDS = [
-    ("d", 8), ("post", 4), ("tail", 3), ("cm", 2), ("dcc", 8),
-    ("en", 1), ("swap", 1), ("strobe", 1), ("wclk", 1), ("prdata", 16),
+    ("d", 8), ("pre", 3), ("post", 5), ("tail", 3), ("cm", 2), ("dcc", 8),
+    ("en", 1), ("swap", 1), ("strobe", 1), ("wclk", 1), ("prdata", 16), ("pslverr", 1),
 ]
 HOST_FIELDS = [
-    ("d", 8), ("post", 4), ("tail", 3), ("cm", 2), ("dcc", 8),
+    ("d", 8), ("pre", 3), ("post", 5), ("tail", 3), ("cm", 2), ("dcc", 8),
     ("en", 1), ("swap", 1), ("strobe", 1), ("seen", 1), ("done", 1), ("wclk", 1),
 ]
 
@@ -183,9 +183,9 @@ def test_register_write_and_read_back(logic_bench):
     reads = [(int(address, 16), int(value, 16)) for _, address, value in records(lines, "read")]
     assert reads == [
         (0x00, 0x0003), (0x04, 0x0000), (0x08, 0x0004), (0x0C, 0x0000),
-        (0x10, 0x0001), (0x14, 0x0080), (0x3C, 0x0000),
+        (0x10, 0x0001), (0x14, 0x0080), (0x18, 0x4000), (0x3C, 0x0000),
         (0x00, 0x0004), (0x04, 0x0004), (0x08, 0x0002), (0x0C, 0x0009),
-        (0x10, 0x0002), (0x14, 0x0137), (0x3C, 0x0000),
+        (0x10, 0x0002), (0x14, 0x0137), (0x18, 0x2009), (0x3C, 0x0000),
     ]
     before, after = (split_fields("".join(bits), LOGIC_FIELDS)
                      for _, *bits in records(lines, "outputs"))
@@ -206,12 +206,13 @@ def test_disable_keeps_wclk_and_enable_returns(logic_bench):
 
 # LANE HOST
 
-@pytest.mark.parametrize("plusargs, post, dcc, release", [
-    (["+post=11", "+dcc=150"], 11, 150, 1000),
-    (["+post=3", "+dcc=77", "+release=2000"], 3, 77, 2000),
-    ([], 0, 128, 1000),
+@pytest.mark.parametrize("plusargs, pre, post, tail, dcc, release", [
+    (["+post=11", "+dcc=150"], 0, 11, 4, 150, 1000),
+    (["+pre=3", "+post=18", "+tail=3", "+dcc=77"], 3, 0b11110, 3, 77, 2000),
+    (["+pre=7", "+post=19", "+tail=2"], 7, 0b11111, 2, 128, 1000),
+    ([], 0, 0, 4, 128, 1000),
 ])
-def test_host_bring_up(host_bench, plusargs, post, dcc, release):
+def test_host_bring_up(host_bench, plusargs, pre, post, tail, dcc, release):
     lines = simulate(host_bench, *plusargs, f"+release={release}")
     (done_time,), = records(lines, "done")
     assert int(done_time) < 16000
@@ -221,13 +222,13 @@ def test_host_bring_up(host_bench, plusargs, post, dcc, release):
     for time, values in snapshots:
         assert unknown_fields(values) == [], f"unknown output at {time} ps"
         if time < release:
-            assert {name: int(values[name], 2) for name in ("post", "tail", "cm", "dcc", "en", "done")} == \
-                {"post": 0, "tail": 4, "cm": 1, "dcc": 128, "en": 1, "done": 0}
+            assert {name: int(values[name], 2) for name in ("pre", "post", "tail", "cm", "dcc", "en", "done")} == \
+                {"pre": 0, "post": 0, "tail": 4, "cm": 1, "dcc": 128, "en": 1, "done": 0}
     assert snapshots[0][0] == 0
 
     _, final = snapshots[-1]
-    assert {name: int(final[name], 2) for name in ("post", "tail", "cm", "dcc", "en", "done")} == \
-        {"post": post, "tail": 4, "cm": 1, "dcc": dcc, "en": 1, "done": 1}
+    assert {name: int(final[name], 2) for name in ("pre", "post", "tail", "cm", "dcc", "en", "done")} == \
+        {"pre": pre, "post": post, "tail": tail, "cm": 1, "dcc": dcc, "en": 1, "done": 1}
 
     received = serial_bits(data_after(lines, int(done_time) + 1000))
     assert len(received) >= 254
@@ -268,8 +269,9 @@ def test_checker_flags_byte_order():
 
 
 def test_checker_flags_unknown_output():
-    bits = "00000000" "0000" "1x0" "01" "10000000" "1" "0" "0" "0" + "0" * 16
+    bits = "00000000" "000" "00000" "1x0" "01" "10000000" "1" "0" "0" "0" + "0" * 16 + "0"
     assert unknown_fields(split_fields(bits, LOGIC_FIELDS)) == ["tail"]
+    assert unknown_fields(split_fields(bits[:-1] + "x", LOGIC_FIELDS)) == ["tail", "pslverr"]
 
 
 # DUTY MODEL
@@ -469,19 +471,27 @@ def reset_text(reset_bench, held=None, after=None):
 def test_reset_parser_counts_every_output(reset_bench):
     release, samples = reset_bench.parse(reset_text(reset_bench))
     checked, unknown, wrong = reset_bench.check(release, samples)
-    assert (checked, unknown, wrong) == (45, set(), set())
-    assert reset_bench.bit_names()[:2] == ["d[7]", "d[6]"] and len(reset_bench.bit_names()) == 45
+    assert (checked, unknown, wrong) == (50, set(), set())
+    names = reset_bench.bit_names()
+    assert names[:2] == ["d[7]", "d[6]"] and len(names) == 50
+    assert {"pre[2]", "post[4]", "pslverr"} <= set(names)
+
+
+def set_bit(bits, names, name, value):
+    index = names.index(name)
+    return bits[:index] + value + bits[index + 1:]
 
 
 def test_reset_check_flags_unknown_and_wrong_bits(reset_bench):
+    names = reset_bench.bit_names()
     expected = reset_bench.expected_bits()
-    held = expected[:12] + "x" + expected[13:]          # tail[2]
-    after = "z" + expected[1:]                          # d[7]
-    wrong = expected[:17] + "0" + expected[18:]         # dcc[7] low under reset
+    held = set_bit(set_bit(expected, names, "tail[2]", "x"), names, "post[4]", "x")
+    after = set_bit(set_bit(expected, names, "d[7]", "z"), names, "pslverr", "x")
+    wrong = set_bit(set_bit(expected, names, "dcc[7]", "0"), names, "pre[1]", "1")
     _, unknown, _ = reset_bench.check(*reset_bench.parse(reset_text(reset_bench, held, after)))
-    assert sorted(reset_bench.bit_names()[index] for index in unknown) == ["d[7]", "tail[2]"]
+    assert sorted(names[index] for index in unknown) == ["d[7]", "post[4]", "pslverr", "tail[2]"]
     _, _, flagged = reset_bench.check(*reset_bench.parse(reset_text(reset_bench, wrong)))
-    assert [reset_bench.bit_names()[index] for index in flagged] == ["dcc[7]"]
+    assert sorted(names[index] for index in flagged) == ["dcc[7]", "pre[1]"]
 
 
 @pytest.mark.parametrize("garble", [

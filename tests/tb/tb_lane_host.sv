@@ -3,16 +3,16 @@
 module tb_lane_host;
 
   logic [2:0]  pins_in = 3'b000;         // clk2g, rst_n, decision
-  logic [30:0] pins_out;
-  logic [30:0] pins;                     // pins_out with the inverted reset-1 bits restored
+  logic [34:0] pins_out;
+  logic [34:0] pins;                     // pins_out with the inverted reset-1 bits restored
   logic [7:0]  d;
   logic        done;
   int          release_time = 1000;
 
   lane_host host (.*);
 
-  assign pins = pins_out ^ 31'h0004_6020;  // tail2, cm0, dcc7, en
-  assign d = pins[30:23];
+  assign pins = pins_out ^ 35'h0_0004_6020;  // tail2, cm0, dcc7, en
+  assign d = pins[34:27];
   assign done = pins[1];
 
   always #250 pins_in[2] = ~pins_in[2];

@@ -9,6 +9,7 @@ module tb_txlogic;
   localparam logic [5:0] POST   = 6'h0c;
   localparam logic [5:0] CM     = 6'h10;
   localparam logic [5:0] DCC    = 6'h14;
+  localparam logic [5:0] FFE    = 6'h18;
   localparam logic [5:0] SPARE  = 6'h3c;
 
   // rst_n starts low without an edge, as d_cosim sets it before time zero
@@ -23,8 +24,10 @@ module tb_txlogic;
   logic        decision = 1'bx;
   logic        wclk;
   logic [15:0] prdata;
+  logic        pslverr;
   logic [7:0]  d;
-  logic [3:0]  post;
+  logic [2:0]  pre;
+  logic [4:0]  post;
   logic [2:0]  tail;
   logic [1:0]  cm;
   logic [7:0]  dcc;
@@ -84,8 +87,8 @@ module tb_txlogic;
   endtask
 
   task automatic show_outputs();
-    $strobe("outputs %0t %b %b %b %b %b %b %b %b %b %b", $time,
-            d, post, tail, cm, dcc, en, swap, strobe, wclk, prdata);
+    $strobe("outputs %0t %b %b %b %b %b %b %b %b %b %b %b %b", $time,
+            d, pre, post, tail, cm, dcc, en, swap, strobe, wclk, prdata, pslverr);
   endtask
 
   task automatic release_reset();
@@ -136,12 +139,13 @@ module tb_txlogic;
     apb_read(POST);
     apb_read(CM);
     apb_read(DCC);
+    apb_read(FFE);
     apb_read(SPARE);
     show_outputs();
     apb_write(CTRL, 16'h001c);
     apb_write(STATUS, 16'hffff);
     apb_write(TAIL, 16'hfffa);
-    apb_write(POST, 16'hfff9);
+    apb_write(POST, 16'hffe9);
     apb_write(CM, 16'hfffe);
     apb_write(DCC, 16'hff37);
     apb_write(SPARE, 16'hffff);
@@ -152,6 +156,7 @@ module tb_txlogic;
     apb_read(POST);
     apb_read(CM);
     apb_read(DCC);
+    apb_read(FFE);
     apb_read(SPARE);
   endtask
 
