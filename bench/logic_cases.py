@@ -16,7 +16,7 @@ FOLDER = Path(os.environ.get("DURBRIDGE_LOGIC_DIR", "."))
 TABLES = duty.load_tables()
 
 # REGISTERS
-CTRL, STATUS, TAIL, POST, CM, DCC = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+CTRL, STATUS, TAIL, POST, CM, DCC, FFE = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 ENABLE, PRBS7, PRBS31, RESTART, CALIBRATE = 0x01, 0x02, 0x04, 0x08, 0x10
 OVERRIDE = 0x100
 POWER_ON, SETTLE, CALIBRATING, MISSION, DISABLED = range(5)
@@ -31,6 +31,10 @@ SETTLE_NS = 8.0
 TIMEOUT_NS = 2048 * WCLK_NS
 POLL_NS = 100
 POLLS = 150                     # 15 us, well past the time-out
+
+# TAPS
+PRE_UNITS, POST_UNITS = 7, 19
+GROUPS = {"pre": [1, 2, 4], "post": [1, 2, 4, 8, 4]}
 
 # LIMITS
 POST_CODE = 15
@@ -57,6 +61,15 @@ def number(handle):
 def record(name, **figures):
     with (FOLDER / "cases.jsonl").open("a") as output:
         output.write(json.dumps({"case": name, **figures}) + "\n")
+
+
+def ffe(pre=0, post=0, tail=4):
+    return tail << 12 | pre << 8 | post
+
+
+def enabled_units(dut, tap):
+    enables = number(getattr(dut, tap))
+    return sum(size for bit, size in enumerate(GROUPS[tap]) if enables >> bit & 1)
 
 
 def bits_of(words):
@@ -88,6 +101,7 @@ class Lane:
         self.strange = []                # strobes on a pattern that is not 1010 or 0101
         self.code_time = 0.0
         self.release = None
+        self.error = None                # pslverr at the end of the last write
 
     async def start(self):
         dut = self.dut
@@ -133,6 +147,7 @@ class Lane:
         await RisingEdge(dut.wclk)
         dut.penable.value = 1
         await RisingEdge(dut.wclk)
+        self.error = number(dut.pslverr)
         dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
         return now_ns()
 
@@ -151,8 +166,8 @@ class Lane:
         return await self.read(STATUS) & 0x7
 
     # CALIBRATION
-    async def calibrate(self, post_code=POST_CODE, control=ENABLE | PRBS7):
-        await self.write(POST, post_code)
+    async def calibrate(self, post_code=POST_CODE, control=ENABLE | PRBS7, pre_code=0, tail_code=4):
+        await self.write(FFE, ffe(pre_code, post_code, tail_code))
         requested = await self.write(CTRL, control | CALIBRATE)
         for _ in range(POLLS):
             status = await self.read(STATUS)
@@ -392,15 +407,18 @@ async def bring_up(dut):
     await lane.start()
 
     # power-on wait, then a settle wait after a bias write
-    codes = {name: number(getattr(dut, name)) for name in ("post", "tail", "cm", "dcc", "en")}
+    codes = {name: number(getattr(dut, name)) for name in ("pre", "post", "tail", "cm", "dcc", "en")}
     powered = await poll_until_mission(lane) - lane.release
     written = await lane.write(TAIL, 5)
     settled = await poll_until_mission(lane) - written
-    record("bring_up", power_on_ns=powered, settle_ns=settled)
+    written = await lane.write(FFE, ffe(3, 18, 3))
+    settled_ffe = await poll_until_mission(lane) - written
+    record("bring_up", power_on_ns=powered, settle_ns=settled, ffe_settle_ns=settled_ffe)
 
-    assert codes == {"post": 0, "tail": 4, "cm": 1, "dcc": 128, "en": 1}, codes
+    assert codes == {"pre": 0, "post": 0, "tail": 4, "cm": 1, "dcc": 128, "en": 1}, codes
     assert POWER_ON_NS <= powered <= POWER_ON_NS + 10, f"power-on wait {powered:.1f} ns"
     assert SETTLE_NS <= settled <= SETTLE_NS + 10, f"settle wait {settled:.1f} ns"
+    assert SETTLE_NS <= settled_ffe <= SETTLE_NS + 10, f"settle wait {settled_ffe:.1f} ns after an FFE write"
 
 
 async def poll_until_mission(lane):
@@ -434,6 +452,112 @@ async def override(dut):
     assert found["dcc_register"] == 77 and number(dut.dcc) == 77, "the loop overwrote an overridden code"
 
 
+# FFE REGISTER
+
+async def ffe_fields(lane):
+    """FFE, TAIL and POST as read back, and the code pins."""
+    dut = lane.dut
+    reads = {"ffe": await lane.read(FFE), "tail": await lane.read(TAIL), "post": await lane.read(POST)}
+    pins = {"pre": enabled_units(dut, "pre"), "post": enabled_units(dut, "post"), "tail": number(dut.tail)}
+    return reads, pins
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+async def ffe_write_read(dut):
+    lane = Lane(dut, TABLES["tt"])
+    await lane.start()
+    reset = await ffe_fields(lane)
+    seen = []
+    for pre, post, tail in [(3, 18, 3), (7, 19, 2), (1, 2, 6), (0, 0, 4)]:
+        await lane.write(FFE, ffe(pre, post, tail) | 0x8080)
+        assert lane.error == 0, f"pslverr on FFE pre {pre} post {post} tail {tail}"
+        reads, pins = await ffe_fields(lane)
+        seen.append((reads["ffe"], pins))
+        assert reads == {"ffe": ffe(pre, post, tail), "tail": tail, "post": post}, reads
+        assert pins == {"pre": pre, "post": post, "tail": tail}, pins
+    record("ffe_write_read", reset=reset[0]["ffe"], reads=[read for read, _ in seen])
+
+    assert reset == ({"ffe": ffe(), "tail": 4, "post": 0}, {"pre": 0, "post": 0, "tail": 4}), reset
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+async def old_addresses_alias(dut):
+    lane = Lane(dut, TABLES["tt"])
+    await lane.start()
+    await lane.write(FFE, ffe(5, 9, 6))
+    await lane.write(TAIL, 0xFFF1)
+    assert lane.error == 0
+    after_tail = await ffe_fields(lane)
+    await lane.write(POST, 0xFFF1)
+    assert lane.error == 0
+    after_post = await ffe_fields(lane)
+    await lane.write(POST, 19)
+    after_top = await ffe_fields(lane)
+    record("old_addresses_alias", after_tail=after_tail[0], after_post=after_post[0], after_top=after_top[0])
+
+    # bits above each old field are ignored, as before
+    assert after_tail == ({"ffe": ffe(5, 9, 1), "tail": 1, "post": 9}, {"pre": 5, "post": 9, "tail": 1}), after_tail
+    assert after_post == ({"ffe": ffe(5, 17, 1), "tail": 1, "post": 17}, {"pre": 5, "post": 17, "tail": 1}), after_post
+    assert after_top == ({"ffe": ffe(5, 19, 1), "tail": 1, "post": 19}, {"pre": 5, "post": 19, "tail": 1}), after_top
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+@cocotb.parametrize(tap=["pre", "post"])
+async def tap_decode(dut, tap):
+    lane = Lane(dut, TABLES["tt"])
+    await lane.start()
+    top = PRE_UNITS if tap == "pre" else POST_UNITS
+    found = {}
+    for count in range(top + 1):
+        await lane.write(FFE, ffe(**{tap: count}))
+        assert lane.error == 0, f"pslverr on {tap} {count}"
+        await RisingEdge(dut.wclk)
+        found[count] = (number(getattr(dut, tap)), enabled_units(dut, tap), enabled_units(dut, "post" if tap == "pre" else "pre"))
+    record(f"tap_decode_{tap}", enables={count: enables for count, (enables, _, _) in found.items()})
+
+    wrong = {count: units for count, (_, units, _) in found.items() if units != count}
+    assert not wrong, f"{tap} counts that turn on another number of units: {wrong}"
+    assert all(other == 0 for _, _, other in found.values()), f"a {tap} write moved the other tap"
+    if tap == "post":
+        second_four = [count for count, (enables, _, _) in found.items() if enables >> 4 & 1]
+        assert second_four == [16, 17, 18, 19], f"second group of 4 on at {second_four}"
+    else:
+        assert all(enables == count for count, (enables, _, _) in found.items())
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+async def refused_writes(dut):
+    lane = Lane(dut, TABLES["tt"])
+    await lane.start()
+    await poll_until_mission(lane)
+    await lane.write(FFE, ffe(5, 17, 3))
+    await poll_until_mission(lane)
+    kept = await ffe_fields(lane)
+
+    writes = [(f"FFE post {post}", FFE, ffe(2, post, 6)) for post in range(20, 32)]
+    writes += [(f"POST {post}", POST, post) for post in range(20, 32)]
+    writes += [(f"FFE pre {pre}", FFE, ffe(pre, 4, 6)) for pre in range(8, 16)]
+    not_flagged, changed, settled = [], [], []
+    for name, address, value in writes:
+        await lane.write(address, value)
+        if lane.error != 1:
+            not_flagged.append(name)
+        if await ffe_fields(lane) != kept:
+            changed.append(name)
+        if await lane.state() != MISSION:
+            settled.append(name)
+    cleared = number(dut.pslverr)
+    await lane.write(FFE, ffe(1, 19, 2))
+    accepted = lane.error, await ffe_fields(lane)
+    record("refused_writes", writes=len(writes), not_flagged=not_flagged, changed=changed, settled=settled)
+
+    assert not not_flagged, f"pslverr low on {not_flagged}"
+    assert not changed, f"the register moved on {changed}"
+    assert not settled, f"a refused write restarted the settle wait: {settled}"
+    assert cleared == 0, "pslverr held after the refused write"
+    assert accepted == (0, ({"ffe": ffe(1, 19, 2), "tail": 2, "post": 19}, {"pre": 1, "post": 19, "tail": 2}))
+
+
 # TRAINING RUN FOR THE LANE
 
 @cocotb.test(timeout_time=20, timeout_unit="us")
@@ -443,8 +567,10 @@ async def train(dut):
     table = duty.table_from(values.pop("corner"), values)
     lane = Lane(dut, table, seed=settings["seed"])
     await lane.start()
-    await lane.calibrate(settings["post_code"])
+    await lane.calibrate(settings["post_code"], pre_code=settings.get("pre_code", 0),
+                         tail_code=settings.get("tail_code", 4))
     found = await lane.outcome()
+    found["ffe_register"] = await lane.read(FFE)
     lane.check_protocol()
 
     duty.write_trace(FOLDER / "trace.csv", lane.trace)

@@ -251,20 +251,26 @@ def read_results(path):
 
 # TRAINING
 
-def train(table, post_code, folder, seed=1, allow_failure=False, image=IMAGE):
-    """Run the RTL's duty loop against the model with this table, POST written first.
+def train(table, post_code, folder, seed=1, allow_failure=False, image=IMAGE, pre_code=0, tail_code=4):
+    """Run the RTL's duty loop against the model with this table, FFE written first.
+    post_code and pre_code are the taps' unit counts.
     Returns the DCC code, the trip codes of each pattern, the flags and the trace.
     Raises DutyError if the run fails, or if calibration ends flagged unless
     allow_failure is set."""
     if not isinstance(table, Table):
         table = table_from(table.get("corner", "table"), {k: v for k, v in table.items() if k != "corner"})
     check_table(table)
-    if not 0 <= int(post_code) <= 15:
-        raise DutyError(f"post code {post_code} is outside 0 to 15")
+    if not 0 <= int(post_code) <= 19:
+        raise DutyError(f"post code {post_code} is outside 0 to 19")
+    if not 0 <= int(pre_code) <= 7:
+        raise DutyError(f"pre code {pre_code} is outside 0 to 7")
+    if not 0 <= int(tail_code) <= 7:
+        raise DutyError(f"tail code {tail_code} is outside 0 to 7")
     folder = Path(folder).resolve()
     outcome = folder / "train.json"
     outcome.unlink(missing_ok=True)
-    settings = {"table": asdict(table), "post_code": int(post_code), "seed": int(seed)}
+    settings = {"table": asdict(table), "pre_code": int(pre_code), "post_code": int(post_code),
+                "tail_code": int(tail_code), "seed": int(seed)}
     cases = run_cases(folder, ["train"], image, settings)
     if [name for name, _, _ in cases] != ["train"]:
         raise DutyError(f"expected the one case train, got {[name for name, _, _ in cases]}")

@@ -423,6 +423,25 @@ def test_train_converges_at_tt(tables, tmp_path):
     assert set(found["trace"]["pattern"]) == {"1010", "0101"}
 
 
+def test_train_writes_every_tap_and_the_tail(tables, tmp_path):
+    found = duty.train(tables["tt"], 18, tmp_path, pre_code=3, tail_code=3)
+    assert found["ffe_register"] == 0x3312
+    assert not found["failed"] and abs(found["pad_ps"]) <= 2.0
+
+
+@pytest.mark.parametrize("codes", [{"post_code": 20}, {"post_code": -1}, {"pre_code": 8}, {"tail_code": 8}])
+def test_train_refuses_codes_out_of_range(tables, tmp_path, codes):
+    arguments = {"post_code": 15, **codes}
+    with pytest.raises(duty.DutyError, match="outside"):
+        duty.train(tables["tt"], arguments.pop("post_code"), tmp_path, **arguments)
+
+
+def test_ffe_cases_pass_on_the_rtl(tmp_path):
+    cases = duty.run_cases(tmp_path, ["ffe_write_read", "old_addresses_alias", "refused_writes"])
+    assert [(name, passed) for name, passed, _ in cases] == \
+        [("ffe_write_read", True), ("old_addresses_alias", True), ("refused_writes", True)]
+
+
 def test_train_finds_offset_in_both_trips(tables, tmp_path):
     table = replace(tables["tt"], offset_mv=20.0, noise_mv=0.0)
     found = duty.train(table, 15, tmp_path)
