@@ -267,6 +267,8 @@ def test_template_matches_the_slice_the_logic_and_the_registers():
     ("``d0`` to ``d7``", "``d0`` to ``d6``", "txslice port table"),
     ("   * - ``decision``\n     - in", "   * - ``decisions``\n     - in", "txlogic port table"),
     ("   * - 0x14\n", "   * - 0x18\n", "register table"),
+    ("   * - 0x18\n     - FFE", "   * - 0x1C\n     - FFE", "register table"),
+    ("   * - ``pslverr``\n", "   * - ``pslverr_n``\n", "txlogic port table"),
 ])
 def test_template_with_a_wrong_port_or_address_fails(old, new, message):
     text = datasheet.TEMPLATE.read_text()
