@@ -32,6 +32,13 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 10
 
+# PLACEMENT
+# Timing-driven global placement aborts in OpenSTA's required-time search (an
+# out-of-range index in RequiredCmp::requiredsSave under the resizer's
+# rebuffering) on the logic with the FFE register, at any thread count. Timing
+# is repaired after the clock tree and judged by the final OpenSTA runs.
+export GPL_TIMING_DRIVEN = 0
+
 # CLOCK TREE
 # Timing is repaired after the constraints are read again on the built tree,
 # so that port budgets count from it.

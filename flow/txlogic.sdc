@@ -38,7 +38,7 @@ set_output_delay -clock clk2p -min [expr {-$d_early}] $data_ports
 # The user's side keeps half of the wclk period for its own flops and wire,
 # each way.
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*] word[*]}]
-set read_ports [get_ports {prdata[*]}]
+set read_ports [get_ports {prdata[*] pslverr}]
 set_input_delay -clock wclk -max [expr {0.5 * $wclk_period}] $apb_inputs
 set_input_delay -clock wclk -min 0 $apb_inputs
 set_output_delay -clock wclk -max [expr {0.5 * $wclk_period}] $read_ports
@@ -50,9 +50,9 @@ set_output_delay -clock wclk -min 0 $read_ports
 set_multicycle_path -setup 4 -from [get_clocks wclk] -to [get_clocks clk2g]
 set_multicycle_path -hold -end 3 -from [get_clocks wclk] -to [get_clocks clk2g]
 
-# prdata leaves flops that load on the tick ending a setup phase, one wclk
-# period ahead of the edge at which the user's side samples it, and that never
-# change at that edge. Hold is checked against the sampling edge one wclk
+# prdata and pslverr leave flops that load on the tick ending a setup phase, one
+# wclk period ahead of the edge at which the user's side samples them, and that
+# never change at that edge. Hold is checked against the sampling edge one wclk
 # period before the load.
 set_multicycle_path -setup -start 4 -from [get_clocks clk2g] -to $read_ports
 set_multicycle_path -hold -start 7 -from [get_clocks clk2g] -to $read_ports
@@ -76,4 +76,4 @@ set_false_path -from [get_ports {rst_n decision}]
 # Slow levels and strobes into the slice. The sequencer waits 8 ns after a
 # write, and the duty loop strobes 16 wclk cycles after a code and reads the
 # decision through its synchronizer.
-set_false_path -to [get_ports {post[*] tail[*] cm[*] dcc[*] en swap strobe}]
+set_false_path -to [get_ports {pre[*] post[*] tail[*] cm[*] dcc[*] en swap strobe}]

@@ -289,3 +289,33 @@ def test_clkrx_delay_counts_once_in_the_d_slack(tmp_path):
     assert hold.slack == pytest.approx(hold.arrival - budget["d_early_slow"], abs=0.01)
     assert setup.arrival - setup.from_clock_port == pytest.approx(budget["clkrx_slow"])
     assert setup.cells_after_start == 1
+
+
+# PORTS IN THE CONSTRAINTS AND THE PIN PLACEMENT
+
+def logic_ports(direction):
+    """{name: width} of txlogic's ports of one direction."""
+    text = (ROOT / "rtl/txlogic.sv").read_text()
+    found = re.findall(rf"^\s*{direction}\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", text, flags=re.MULTILINE)
+    return {name: int(top or 0) + 1 for top, name in found}
+
+
+def port_names(pattern, text):
+    found = re.findall(pattern, text, flags=re.MULTILINE)
+    assert found, pattern
+    return {name.split("[")[0] for group in found for name in group.split()}
+
+
+def test_every_output_is_timed_or_declared_false_once():
+    text = (ROOT / "flow/txlogic.sdc").read_text()
+    groups = [
+        port_names(r"^set data_ports \[get_ports \{([^}]*)\}\]", text),
+        port_names(r"^set read_ports \[get_ports \{([^}]*)\}\]", text),
+        port_names(r"^set_false_path -to \[get_ports \{([^}]*)\}\]", text),
+        port_names(r"^create_generated_clock .*\[get_ports (\w+)\]$", text),
+    ]
+    named = [name for group in groups for name in group]
+    assert sorted(named) == sorted(set(named)), "a port is constrained twice"
+    assert set(named) == set(logic_ports("output"))
+    assert {"pslverr", "prdata"} <= groups[1] and {"pre", "post"} <= groups[2]
+

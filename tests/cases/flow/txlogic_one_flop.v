@@ -1,6 +1,6 @@
 // txlogic's ports with one flop from clk2g to d[0], for the flow's timing tests.
 module txlogic (clk2g, rst_n, word, wclk, psel, penable, pwrite, paddr, pwdata, prdata,
-                d, post, tail, cm, dcc, en, swap, strobe, decision);
+                pslverr, d, pre, post, tail, cm, dcc, en, swap, strobe, decision);
   input clk2g;
   input rst_n;
   input [31:0] word;
@@ -11,8 +11,10 @@ module txlogic (clk2g, rst_n, word, wclk, psel, penable, pwrite, paddr, pwdata, 
   input [5:0] paddr;
   input [15:0] pwdata;
   output [15:0] prdata;
+  output pslverr;
   output [7:0] d;
-  output [3:0] post;
+  output [2:0] pre;
+  output [4:0] post;
   output [2:0] tail;
   output [1:0] cm;
   output [7:0] dcc;
