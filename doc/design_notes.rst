@@ -2594,3 +2594,91 @@ doc/second_channel.rst). The target ended with "missed or failed:
 lane.ss_hot". That lane printed every figure, and ``signoff sim`` exited 1
 only because the tt-only row ``enable_clock_kept`` has no figure at
 ss_hot. The target still counts that exit as a failure.
+
+FFE register in the logic
+-------------------------
+
+The pre tap, the post tap and the tail code are fields of one register, FFE
+at 0x18, so the lane's host sets all three in its first write and the
+comparison window keeps its start (R39). The host's bring-up still ends at
+12.75 ns after reset release, as before. TAIL and POST address the same
+fields. The register holds unit counts, and ``txlogic`` decodes them into the
+slice's group enables: ``pre[2:0]`` is the count itself, and ``post[4:0]`` is
+the count up to 15 and, from 16 to 19, the second group of 4 with the count
+less 4 on the binary groups.
+
+A write with more than 19 post units (at FFE or POST) or more than 7 pre
+units is refused whole, so the tail code of a refused FFE write is not taken
+either. ``pslverr`` loads on the tick that ends the setup phase and clears on
+an idle tick, as ``prdata`` does, so it is steady at the edge where the
+user's side samples it, and the SDC times it with ``prdata``. A refused write
+is not a bias write and leaves the sequencer in mission mode. POST used to
+take ``pwdata[3:0]`` and ignore bit 4, so software that wrote stray high bits
+to POST now gets ``pslverr`` where it used to get a code.
+
+The block benches read ``codes.BLOCK_PRE_CODE``, ``BLOCK_POST_CODE`` and
+``BLOCK_TAIL_CODE`` (3, 18 and 3), the estimate with the peak current held,
+since they run before the model. The deck sets hold every post count at P =
+0 to 19 and every pre count at Q = 0 to 7, each at the largest tail code
+whose peak (32 + Q + P units) stays within 5.9 mA, and the full codes (Q = 7,
+P = 19, tail 2).
+
+Figures of the logic's benches on this register (RTL simulation and the
+routed logic; ``signoff sim ... --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Commit
+     - Figures
+     - CPU
+   * - ``logic``
+     - c58dc57
+     - 34 tests, 0 failures (29 duty-loop and sequencer cases, FFE write and
+       read back, TAIL and POST aliasing, the decode of every pre and post
+       count, 32 refused writes)
+     - 11.9 s
+   * - ``reset``
+     - c58dc57
+     - 50 output bits checked from t = 0, none unknown, none off its reset
+       value (``pre``, ``post[4]`` and ``pslverr`` included)
+     - 1.8 s
+   * - ``flow``
+     - c888ef2
+     - setup 16.6 and 85.9 ps, hold 38.1 and 16.9 ps (slow and fast), ``d``
+       setup 32.8 and 85.9 ps, ``d`` hold 105.0 and 16.9 ps, 0 route
+       violations, derate 5 %, ``clk2g`` load 1.120 fF (margin 0.880 fF),
+       1668 cells
+     - 540 s, 3 threads
+
+The planted ``dcc_skip_swap`` fault, applied to a copy of c58dc57 and rebuilt
+with ``make logic_rtl``, gave 34 tests and 3 failures in the logic bench (the
+three ``comparator_offset`` cases, trips off the model by 3.70, 3.84 and
+6.51 ps), the same catch as before.
+
+Timing-driven placement aborted in OpenSTA
+  The first flow run on the new RTL aborted in global placement, 10 s into
+  ``3_3_place_gp``. OpenSTA's required-time search indexed past the end of a
+  delay vector in ``RequiredCmp::requiredsSave``, called from the resizer's
+  rebuffering in timing-driven placement. Runs of the stock flow up to global
+  placement, one thread each, showed it deterministic: the new RTL aborted
+  with the released pins, without the post decode, and with ``pslverr``
+  taken out of the SDC, while the released RTL with the new pins did not.
+  The same RTL with ``GPL_TIMING_DRIVEN = 0`` placed cleanly, so
+  ``flow/config.mk`` turns timing-driven placement off. Timing is repaired
+  after the clock tree and judged by the final OpenSTA runs, as before.
+
+clk2g load over the budget
+  With timing-driven placement off, the ``clk2g`` port carried 2.137 fF at
+  fast against the budget's 2 fF (1.161 fF of wire, 0.976 fF of pin).
+  The tree builder placed its root, a BUFx8, at the core's centre, 11.2 um
+  from the pin in the middle of the left edge. An earlier run of the same
+  flow that also put every slice port on the left edge, beside ``clk2g``,
+  gave 2.347 fF (1.370 fF of wire), so that placement was dropped and the
+  codes are placed by the flow's own pin placer as before.
+  ``flow/post_cts.tcl`` now moves the root to the core's left edge level with
+  the middle of the die, beside the pin, before the timing repair and the
+  legalisation. The port then carries 0.143 fF of wire and 1.120 fF in all
+  (run c888ef2), and the tree's own wire from the root to its first level
+  grows by the same distance, inside the logic.
