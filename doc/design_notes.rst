@@ -2682,3 +2682,24 @@ clk2g load over the budget
   legalisation. The port then carries 0.143 fF of wire and 1.120 fF in all
   (run c888ef2), and the tree's own wire from the root to its first level
   grows by the same distance, inside the logic.
+
+Pin fault no longer caught
+  With the root beside the pin, the planted ``flow_pins_dropped`` fault moves
+  no row. On a copy of c888ef2 with the patch, the flow's pin placer put
+  ``clk2g`` on the left edge 21.9 um up the 23.6 um die, 10.3 um from the
+  root, and the port carried 0.797 fF of wire and 1.773 fF in all (margin
+  0.227 fF). ``d`` went to the bottom edge, and every flow row was met
+  (setup 7.6 and 85.8 ps, hold 37.0 and 10.0 ps, ``d`` hold at fast 10.0 ps,
+  0 route violations, 501 CPU s). A root of the released size (BUFx4,
+  0.60 fF at fast) at the core's centre would have met the budget by about
+  0.24 fF and let the fault through no more, but it leaves a quarter of the
+  margin, and no design is made weaker so that a fault gets caught. The
+  fault therefore needs another slip, or stays pending with this reason
+  (R29).
+
+  One slip that the rows still see was tried on a copy of c888ef2:
+  ``flow/config.mk`` without ``POST_CTS_TCL``, so the root stays at the
+  centre and the timing repair after the tree is skipped. The port carried
+  2.139 fF (``flow_clock_pin_load`` -0.139 fF), every other flow row was met
+  (hold at fast 8.0 ps), and the bench exited 0 after printing its figures
+  (503 CPU s).
