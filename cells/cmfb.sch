@@ -9,22 +9,34 @@ C {ipin.sym} -300 -100 0 0 {name=p1 lab=tapp}
 C {ipin.sym} -300 -70 0 0 {name=p2 lab=tapn}
 C {ipin.sym} -300 -40 0 0 {name=p3 lab=vref}
 C {ipin.sym} -300 -10 0 0 {name=p4 lab=ntail}
-C {ipin.sym} -300 20 0 0 {name=p5 lab=post0}
-C {ipin.sym} -300 50 0 0 {name=p6 lab=post1}
-C {ipin.sym} -300 80 0 0 {name=p7 lab=post2}
-C {ipin.sym} -300 110 0 0 {name=p8 lab=post3}
-C {ipin.sym} -300 140 0 0 {name=p9 lab=post0_n}
-C {ipin.sym} -300 170 0 0 {name=p10 lab=post1_n}
-C {ipin.sym} -300 200 0 0 {name=p11 lab=post2_n}
-C {ipin.sym} -300 230 0 0 {name=p12 lab=post3_n}
-C {ipin.sym} -300 260 0 0 {name=p13 lab=pcode}
-C {opin.sym} -300 290 0 0 {name=p14 lab=pmain}
-C {opin.sym} -300 320 0 0 {name=p15 lab=ppost0}
-C {opin.sym} -300 350 0 0 {name=p16 lab=ppost1}
-C {opin.sym} -300 380 0 0 {name=p17 lab=ppost2}
-C {opin.sym} -300 410 0 0 {name=p18 lab=ppost3}
-C {iopin.sym} -300 440 0 0 {name=p19 lab=vdd}
-C {iopin.sym} -300 470 0 0 {name=p20 lab=vss}
+C {ipin.sym} -300 20 0 0 {name=p5 lab=pre0}
+C {ipin.sym} -300 50 0 0 {name=p6 lab=pre1}
+C {ipin.sym} -300 80 0 0 {name=p7 lab=pre2}
+C {ipin.sym} -300 110 0 0 {name=p8 lab=post0}
+C {ipin.sym} -300 140 0 0 {name=p9 lab=post1}
+C {ipin.sym} -300 170 0 0 {name=p10 lab=post2}
+C {ipin.sym} -300 200 0 0 {name=p11 lab=post3}
+C {ipin.sym} -300 230 0 0 {name=p12 lab=post4}
+C {ipin.sym} -300 260 0 0 {name=p13 lab=pre0_n}
+C {ipin.sym} -300 290 0 0 {name=p14 lab=pre1_n}
+C {ipin.sym} -300 320 0 0 {name=p15 lab=pre2_n}
+C {ipin.sym} -300 350 0 0 {name=p16 lab=post0_n}
+C {ipin.sym} -300 380 0 0 {name=p17 lab=post1_n}
+C {ipin.sym} -300 410 0 0 {name=p18 lab=post2_n}
+C {ipin.sym} -300 440 0 0 {name=p19 lab=post3_n}
+C {ipin.sym} -300 470 0 0 {name=p20 lab=post4_n}
+C {ipin.sym} -300 500 0 0 {name=p21 lab=pcode}
+C {opin.sym} -300 530 0 0 {name=p22 lab=pmain}
+C {opin.sym} -300 560 0 0 {name=p23 lab=ppre0}
+C {opin.sym} -300 590 0 0 {name=p24 lab=ppre1}
+C {opin.sym} -300 620 0 0 {name=p25 lab=ppre2}
+C {opin.sym} -300 650 0 0 {name=p26 lab=ppost0}
+C {opin.sym} -300 680 0 0 {name=p27 lab=ppost1}
+C {opin.sym} -300 710 0 0 {name=p28 lab=ppost2}
+C {opin.sym} -300 740 0 0 {name=p29 lab=ppost3}
+C {opin.sym} -300 770 0 0 {name=p30 lab=ppost4}
+C {iopin.sym} -300 800 0 0 {name=p31 lab=vdd}
+C {iopin.sym} -300 830 0 0 {name=p32 lab=vss}
 T {NCMKICK pulls pmain down while both taps sit below about one threshold, so the top sources charge the line's even mode at start-up instead of waiting for the sense pairs. It lets go well below every target, and the loop finishes.} 0 -220 0 0 0.2 0.2 {}
 T {SENSE PAIRS} 0 -180 0 0 0.3 0.3 {}
 C {nfet.sym} 0 -100 0 0 {name=NSENSEP[9:0] nfin=40}
@@ -210,3 +222,92 @@ C {wload.sym} 720 3580 0 0 {name=CW7}
 C {lab_pin.sym} 720 3560 0 0 {name=l107 lab=hold3}
 C {wload.sym} 840 3580 0 0 {name=CW8}
 C {lab_pin.sym} 840 3560 0 0 {name=l108 lab=cm_low}
+T {PRE GROUP AND SECOND POST GROUP SELECT} 1500 1650 0 0 0.3 0.3 {}
+C {pfet.sym} 1500 1730 0 0 {name=NPASSPRE0 nfin=48}
+C {lab_pin.sym} 1520 1700 0 0 {name=lx1 lab=ppre0}
+C {lab_pin.sym} 1480 1730 0 0 {name=lx2 lab=pre0_n}
+C {lab_pin.sym} 1520 1760 0 0 {name=lx3 lab=holdpre0}
+C {lab_pin.sym} 1520 1730 0 0 {name=lx4 lab=vdd}
+T {48 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 1610 1710 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 1730 0 0 {name=NOFFPRE0 nfin=1}
+C {lab_pin.sym} 2040 1700 0 0 {name=lx5 lab=ppre0}
+C {lab_pin.sym} 2000 1730 0 0 {name=lx6 lab=pre0}
+C {lab_pin.sym} 2040 1760 0 0 {name=lx7 lab=vdd}
+C {lab_pin.sym} 2040 1730 0 0 {name=lx8 lab=vdd}
+T {group off, top gates high} 2130 1710 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 1900 0 0 {name=NPASSPRE1 nfin=96}
+C {lab_pin.sym} 1520 1870 0 0 {name=lx9 lab=ppre1}
+C {lab_pin.sym} 1480 1900 0 0 {name=lx10 lab=pre1_n}
+C {lab_pin.sym} 1520 1930 0 0 {name=lx11 lab=holdpre1}
+C {lab_pin.sym} 1520 1900 0 0 {name=lx12 lab=vdd}
+T {96 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 1610 1880 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 1900 0 0 {name=NOFFPRE1 nfin=1}
+C {lab_pin.sym} 2040 1870 0 0 {name=lx13 lab=ppre1}
+C {lab_pin.sym} 2000 1900 0 0 {name=lx14 lab=pre1}
+C {lab_pin.sym} 2040 1930 0 0 {name=lx15 lab=vdd}
+C {lab_pin.sym} 2040 1900 0 0 {name=lx16 lab=vdd}
+T {group off, top gates high} 2130 1880 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 2070 0 0 {name=NPASSPRE2 nfin=192}
+C {lab_pin.sym} 1520 2040 0 0 {name=lx17 lab=ppre2}
+C {lab_pin.sym} 1480 2070 0 0 {name=lx18 lab=pre2_n}
+C {lab_pin.sym} 1520 2100 0 0 {name=lx19 lab=holdpre2}
+C {lab_pin.sym} 1520 2070 0 0 {name=lx20 lab=vdd}
+T {192 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 1610 2050 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 2070 0 0 {name=NOFFPRE2 nfin=1}
+C {lab_pin.sym} 2040 2040 0 0 {name=lx21 lab=ppre2}
+C {lab_pin.sym} 2000 2070 0 0 {name=lx22 lab=pre2}
+C {lab_pin.sym} 2040 2100 0 0 {name=lx23 lab=vdd}
+C {lab_pin.sym} 2040 2070 0 0 {name=lx24 lab=vdd}
+T {group off, top gates high} 2130 2050 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 2240 0 0 {name=NPASS4 nfin=192}
+C {lab_pin.sym} 1520 2210 0 0 {name=lx25 lab=ppost4}
+C {lab_pin.sym} 1480 2240 0 0 {name=lx26 lab=post4_n}
+C {lab_pin.sym} 1520 2270 0 0 {name=lx27 lab=hold4}
+C {lab_pin.sym} 1520 2240 0 0 {name=lx28 lab=vdd}
+T {192 fins, 48 per unit: holds the gate line on its hold cap at 8 GHz} 1610 2220 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 2240 0 0 {name=NOFF4 nfin=1}
+C {lab_pin.sym} 2040 2210 0 0 {name=lx29 lab=ppost4}
+C {lab_pin.sym} 2000 2240 0 0 {name=lx30 lab=post4}
+C {lab_pin.sym} 2040 2270 0 0 {name=lx31 lab=vdd}
+C {lab_pin.sym} 2040 2240 0 0 {name=lx32 lab=vdd}
+T {group off, top gates high} 2130 2220 0 0 0.2 0.2 {}
+C {cap.sym} 1500 2410 0 0 {name=CPRE0 c=62.5f}
+C {lab_pin.sym} 1500 2380 0 0 {name=lx33 lab=holdpre0}
+C {lab_pin.sym} 1500 2440 0 0 {name=lx34 lab=vdd}
+T {62.5 fF per unit, about 0.5 ns with its resistor} 1610 2390 0 0 0.2 0.2 {}
+C {res.sym} 2020 2410 0 0 {name=RHOLDPRE0 r=8k}
+C {lab_pin.sym} 2020 2380 0 0 {name=lx35 lab=pmain}
+C {lab_pin.sym} 2020 2440 0 0 {name=lx36 lab=holdpre0}
+T {8k: a fast return to pmain once the group is enabled} 2130 2390 0 0 0.2 0.2 {}
+C {cap.sym} 1500 2580 0 0 {name=CPRE1 c=125f}
+C {lab_pin.sym} 1500 2550 0 0 {name=lx37 lab=holdpre1}
+C {lab_pin.sym} 1500 2610 0 0 {name=lx38 lab=vdd}
+T {62.5 fF per unit, about 0.5 ns with its resistor} 1610 2560 0 0 0.2 0.2 {}
+C {res.sym} 2020 2580 0 0 {name=RHOLDPRE1 r=4k}
+C {lab_pin.sym} 2020 2550 0 0 {name=lx39 lab=pmain}
+C {lab_pin.sym} 2020 2610 0 0 {name=lx40 lab=holdpre1}
+T {4k: a fast return to pmain once the group is enabled} 2130 2560 0 0 0.2 0.2 {}
+C {cap.sym} 1500 2750 0 0 {name=CPRE2 c=250f}
+C {lab_pin.sym} 1500 2720 0 0 {name=lx41 lab=holdpre2}
+C {lab_pin.sym} 1500 2780 0 0 {name=lx42 lab=vdd}
+T {62.5 fF per unit, about 0.5 ns with its resistor} 1610 2730 0 0 0.2 0.2 {}
+C {res.sym} 2020 2750 0 0 {name=RHOLDPRE2 r=2k}
+C {lab_pin.sym} 2020 2720 0 0 {name=lx43 lab=pmain}
+C {lab_pin.sym} 2020 2780 0 0 {name=lx44 lab=holdpre2}
+T {2k: a fast return to pmain once the group is enabled} 2130 2730 0 0 0.2 0.2 {}
+C {cap.sym} 1500 2920 0 0 {name=CPOST4 c=250f}
+C {lab_pin.sym} 1500 2890 0 0 {name=lx45 lab=hold4}
+C {lab_pin.sym} 1500 2950 0 0 {name=lx46 lab=vdd}
+T {62.5 fF per unit, about 0.5 ns with its resistor} 1610 2900 0 0 0.2 0.2 {}
+C {res.sym} 2020 2920 0 0 {name=RHOLD4 r=2k}
+C {lab_pin.sym} 2020 2890 0 0 {name=lx47 lab=pmain}
+C {lab_pin.sym} 2020 2950 0 0 {name=lx48 lab=hold4}
+T {2k: a fast return to pmain once the group is enabled} 2130 2900 0 0 0.2 0.2 {}
+C {wload.sym} 1500 3190 0 0 {name=CW9}
+C {lab_pin.sym} 1500 3170 0 0 {name=lx1 lab=holdpre0}
+C {wload.sym} 1620 3190 0 0 {name=CW10}
+C {lab_pin.sym} 1620 3170 0 0 {name=lx2 lab=holdpre1}
+C {wload.sym} 1740 3190 0 0 {name=CW11}
+C {lab_pin.sym} 1740 3170 0 0 {name=lx3 lab=holdpre2}
+C {wload.sym} 1860 3190 0 0 {name=CW12}
+C {lab_pin.sym} 1860 3170 0 0 {name=lx4 lab=hold4}

@@ -12,10 +12,10 @@ C {cap.sym} 0 0 0 0 {name=C1 c=100f}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=pad}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 T {pad metal and primary ESD diodes} 20 -10 0 0 0.25 0.25 {}
-C {res.sym} 150 0 0 0 {name=R1 r=2.5}
+C {res.sym} 150 0 0 0 {name=R1 r=5}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=pad}
 C {lab_pin.sym} 150 30 0 0 {name=l4 lab=core}
-T {series resistor, part of the 50 ohm source} 170 -10 0 0 0.25 0.25 {}
+T {series resistor, part of the 50 ohm source: 5 ohm holds return loss with 58 units at the core side} 170 -10 0 0 0.25 0.25 {}
 C {cap.sym} 300 0 0 0 {name=C2 c=50f}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=core}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=vss}

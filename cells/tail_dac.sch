@@ -9,22 +9,34 @@ C {ipin.sym} -300 -100 0 0 {name=p1 lab=iref}
 C {ipin.sym} -300 -70 0 0 {name=p2 lab=tail0}
 C {ipin.sym} -300 -40 0 0 {name=p3 lab=tail1}
 C {ipin.sym} -300 -10 0 0 {name=p4 lab=tail2}
-C {ipin.sym} -300 20 0 0 {name=p5 lab=post0}
-C {ipin.sym} -300 50 0 0 {name=p6 lab=post1}
-C {ipin.sym} -300 80 0 0 {name=p7 lab=post2}
-C {ipin.sym} -300 110 0 0 {name=p8 lab=post3}
-C {opin.sym} -300 140 0 0 {name=p9 lab=nmain}
-C {opin.sym} -300 170 0 0 {name=p10 lab=npost0}
-C {opin.sym} -300 200 0 0 {name=p11 lab=npost1}
-C {opin.sym} -300 230 0 0 {name=p12 lab=npost2}
-C {opin.sym} -300 260 0 0 {name=p13 lab=npost3}
-C {opin.sym} -300 290 0 0 {name=p14 lab=post0_n}
-C {opin.sym} -300 320 0 0 {name=p15 lab=post1_n}
-C {opin.sym} -300 350 0 0 {name=p16 lab=post2_n}
-C {opin.sym} -300 380 0 0 {name=p17 lab=post3_n}
-C {opin.sym} -300 410 0 0 {name=p18 lab=pcode}
-C {iopin.sym} -300 440 0 0 {name=p19 lab=vdd}
-C {iopin.sym} -300 470 0 0 {name=p20 lab=vss}
+C {ipin.sym} -300 20 0 0 {name=p5 lab=pre0}
+C {ipin.sym} -300 50 0 0 {name=p6 lab=pre1}
+C {ipin.sym} -300 80 0 0 {name=p7 lab=pre2}
+C {ipin.sym} -300 110 0 0 {name=p8 lab=post0}
+C {ipin.sym} -300 140 0 0 {name=p9 lab=post1}
+C {ipin.sym} -300 170 0 0 {name=p10 lab=post2}
+C {ipin.sym} -300 200 0 0 {name=p11 lab=post3}
+C {ipin.sym} -300 230 0 0 {name=p12 lab=post4}
+C {opin.sym} -300 260 0 0 {name=p13 lab=nmain}
+C {opin.sym} -300 290 0 0 {name=p14 lab=npre0}
+C {opin.sym} -300 320 0 0 {name=p15 lab=npre1}
+C {opin.sym} -300 350 0 0 {name=p16 lab=npre2}
+C {opin.sym} -300 380 0 0 {name=p17 lab=npost0}
+C {opin.sym} -300 410 0 0 {name=p18 lab=npost1}
+C {opin.sym} -300 440 0 0 {name=p19 lab=npost2}
+C {opin.sym} -300 470 0 0 {name=p20 lab=npost3}
+C {opin.sym} -300 500 0 0 {name=p21 lab=npost4}
+C {opin.sym} -300 530 0 0 {name=p22 lab=pre0_n}
+C {opin.sym} -300 560 0 0 {name=p23 lab=pre1_n}
+C {opin.sym} -300 590 0 0 {name=p24 lab=pre2_n}
+C {opin.sym} -300 620 0 0 {name=p25 lab=post0_n}
+C {opin.sym} -300 650 0 0 {name=p26 lab=post1_n}
+C {opin.sym} -300 680 0 0 {name=p27 lab=post2_n}
+C {opin.sym} -300 710 0 0 {name=p28 lab=post3_n}
+C {opin.sym} -300 740 0 0 {name=p29 lab=post4_n}
+C {opin.sym} -300 770 0 0 {name=p30 lab=pcode}
+C {iopin.sym} -300 800 0 0 {name=p31 lab=vdd}
+C {iopin.sym} -300 830 0 0 {name=p32 lab=vss}
 T {REFERENCE} 0 -180 0 0 0.3 0.3 {}
 C {nfet.sym} 0 -100 0 0 {name=NREF[9:0] nfin=8}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=iref}
@@ -285,3 +297,140 @@ C {wload.sym} 840 4770 0 0 {name=CW8}
 C {lab_pin.sym} 840 4750 0 0 {name=l156 lab=kick_sense}
 C {wload.sym} 960 4770 0 0 {name=CW9}
 C {lab_pin.sym} 960 4750 0 0 {name=l157 lab=kick_gate}
+T {PRE GROUP AND SECOND POST GROUP SELECT} 1500 1490 0 0 0.3 0.3 {}
+C {nfet.sym} 1500 1570 0 0 {name=NINVPRE0N nfin=1}
+C {lab_pin.sym} 1520 1540 0 0 {name=lx1 lab=pre0_n}
+C {lab_pin.sym} 1480 1570 0 0 {name=lx2 lab=pre0}
+C {lab_pin.sym} 1520 1600 0 0 {name=lx3 lab=vss}
+C {lab_pin.sym} 1520 1570 0 0 {name=lx4 lab=vss}
+T {select complement} 1610 1550 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 1570 0 0 {name=NINVPRE0P nfin=1}
+C {lab_pin.sym} 2040 1540 0 0 {name=lx5 lab=pre0_n}
+C {lab_pin.sym} 2000 1570 0 0 {name=lx6 lab=pre0}
+C {lab_pin.sym} 2040 1600 0 0 {name=lx7 lab=vdd}
+C {lab_pin.sym} 2040 1570 0 0 {name=lx8 lab=vdd}
+T {select complement} 2130 1550 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 1740 0 0 {name=NPASSPRE0 nfin=24}
+C {lab_pin.sym} 1520 1710 0 0 {name=lx9 lab=holdpre0}
+C {lab_pin.sym} 1480 1740 0 0 {name=lx10 lab=pre0}
+C {lab_pin.sym} 1520 1770 0 0 {name=lx11 lab=npre0}
+C {lab_pin.sym} 1520 1740 0 0 {name=lx12 lab=vss}
+T {24 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 1610 1720 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 1740 0 0 {name=NOFFPRE0 nfin=1}
+C {lab_pin.sym} 2040 1710 0 0 {name=lx13 lab=npre0}
+C {lab_pin.sym} 2000 1740 0 0 {name=lx14 lab=pre0_n}
+C {lab_pin.sym} 2040 1770 0 0 {name=lx15 lab=vss}
+C {lab_pin.sym} 2040 1740 0 0 {name=lx16 lab=vss}
+T {group off, bottom gates low} 2130 1720 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 1910 0 0 {name=NINVPRE1N nfin=1}
+C {lab_pin.sym} 1520 1880 0 0 {name=lx17 lab=pre1_n}
+C {lab_pin.sym} 1480 1910 0 0 {name=lx18 lab=pre1}
+C {lab_pin.sym} 1520 1940 0 0 {name=lx19 lab=vss}
+C {lab_pin.sym} 1520 1910 0 0 {name=lx20 lab=vss}
+T {select complement} 1610 1890 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 1910 0 0 {name=NINVPRE1P nfin=1}
+C {lab_pin.sym} 2040 1880 0 0 {name=lx21 lab=pre1_n}
+C {lab_pin.sym} 2000 1910 0 0 {name=lx22 lab=pre1}
+C {lab_pin.sym} 2040 1940 0 0 {name=lx23 lab=vdd}
+C {lab_pin.sym} 2040 1910 0 0 {name=lx24 lab=vdd}
+T {select complement} 2130 1890 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2080 0 0 {name=NPASSPRE1 nfin=48}
+C {lab_pin.sym} 1520 2050 0 0 {name=lx25 lab=holdpre1}
+C {lab_pin.sym} 1480 2080 0 0 {name=lx26 lab=pre1}
+C {lab_pin.sym} 1520 2110 0 0 {name=lx27 lab=npre1}
+C {lab_pin.sym} 1520 2080 0 0 {name=lx28 lab=vss}
+T {48 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 1610 2060 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 2080 0 0 {name=NOFFPRE1 nfin=1}
+C {lab_pin.sym} 2040 2050 0 0 {name=lx29 lab=npre1}
+C {lab_pin.sym} 2000 2080 0 0 {name=lx30 lab=pre1_n}
+C {lab_pin.sym} 2040 2110 0 0 {name=lx31 lab=vss}
+C {lab_pin.sym} 2040 2080 0 0 {name=lx32 lab=vss}
+T {group off, bottom gates low} 2130 2060 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2250 0 0 {name=NINVPRE2N nfin=1}
+C {lab_pin.sym} 1520 2220 0 0 {name=lx33 lab=pre2_n}
+C {lab_pin.sym} 1480 2250 0 0 {name=lx34 lab=pre2}
+C {lab_pin.sym} 1520 2280 0 0 {name=lx35 lab=vss}
+C {lab_pin.sym} 1520 2250 0 0 {name=lx36 lab=vss}
+T {select complement} 1610 2230 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 2250 0 0 {name=NINVPRE2P nfin=1}
+C {lab_pin.sym} 2040 2220 0 0 {name=lx37 lab=pre2_n}
+C {lab_pin.sym} 2000 2250 0 0 {name=lx38 lab=pre2}
+C {lab_pin.sym} 2040 2280 0 0 {name=lx39 lab=vdd}
+C {lab_pin.sym} 2040 2250 0 0 {name=lx40 lab=vdd}
+T {select complement} 2130 2230 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2420 0 0 {name=NPASSPRE2 nfin=96}
+C {lab_pin.sym} 1520 2390 0 0 {name=lx41 lab=holdpre2}
+C {lab_pin.sym} 1480 2420 0 0 {name=lx42 lab=pre2}
+C {lab_pin.sym} 1520 2450 0 0 {name=lx43 lab=npre2}
+C {lab_pin.sym} 1520 2420 0 0 {name=lx44 lab=vss}
+T {96 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 1610 2400 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 2420 0 0 {name=NOFFPRE2 nfin=1}
+C {lab_pin.sym} 2040 2390 0 0 {name=lx45 lab=npre2}
+C {lab_pin.sym} 2000 2420 0 0 {name=lx46 lab=pre2_n}
+C {lab_pin.sym} 2040 2450 0 0 {name=lx47 lab=vss}
+C {lab_pin.sym} 2040 2420 0 0 {name=lx48 lab=vss}
+T {group off, bottom gates low} 2130 2400 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2590 0 0 {name=NINV4N nfin=1}
+C {lab_pin.sym} 1520 2560 0 0 {name=lx49 lab=post4_n}
+C {lab_pin.sym} 1480 2590 0 0 {name=lx50 lab=post4}
+C {lab_pin.sym} 1520 2620 0 0 {name=lx51 lab=vss}
+C {lab_pin.sym} 1520 2590 0 0 {name=lx52 lab=vss}
+T {select complement} 1610 2570 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 2590 0 0 {name=NINV4P nfin=1}
+C {lab_pin.sym} 2040 2560 0 0 {name=lx53 lab=post4_n}
+C {lab_pin.sym} 2000 2590 0 0 {name=lx54 lab=post4}
+C {lab_pin.sym} 2040 2620 0 0 {name=lx55 lab=vdd}
+C {lab_pin.sym} 2040 2590 0 0 {name=lx56 lab=vdd}
+T {select complement} 2130 2570 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2760 0 0 {name=NPASS4 nfin=96}
+C {lab_pin.sym} 1520 2730 0 0 {name=lx57 lab=hold4}
+C {lab_pin.sym} 1480 2760 0 0 {name=lx58 lab=post4}
+C {lab_pin.sym} 1520 2790 0 0 {name=lx59 lab=npost4}
+C {lab_pin.sym} 1520 2760 0 0 {name=lx60 lab=vss}
+T {96 fins, 24 per unit: holds the gate line on its hold cap at 8 GHz} 1610 2740 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 2760 0 0 {name=NOFF4 nfin=1}
+C {lab_pin.sym} 2040 2730 0 0 {name=lx61 lab=npost4}
+C {lab_pin.sym} 2000 2760 0 0 {name=lx62 lab=post4_n}
+C {lab_pin.sym} 2040 2790 0 0 {name=lx63 lab=vss}
+C {lab_pin.sym} 2040 2760 0 0 {name=lx64 lab=vss}
+T {group off, bottom gates low} 2130 2740 0 0 0.2 0.2 {}
+C {cap.sym} 1500 2930 0 0 {name=CPRE0 c=100f}
+C {lab_pin.sym} 1500 2900 0 0 {name=lx65 lab=holdpre0}
+C {lab_pin.sym} 1500 2960 0 0 {name=lx66 lab=vss}
+T {100 fF per unit: holds the bottom gates against drain kicks} 1610 2910 0 0 0.2 0.2 {}
+C {res.sym} 2020 2930 0 0 {name=RHOLDPRE0 r=8k}
+C {lab_pin.sym} 2020 2900 0 0 {name=lx67 lab=nmain}
+C {lab_pin.sym} 2020 2960 0 0 {name=lx68 lab=holdpre0}
+T {8k: about 0.8 ns with its hold cap} 2130 2910 0 0 0.2 0.2 {}
+C {cap.sym} 1500 3100 0 0 {name=CPRE1 c=200f}
+C {lab_pin.sym} 1500 3070 0 0 {name=lx69 lab=holdpre1}
+C {lab_pin.sym} 1500 3130 0 0 {name=lx70 lab=vss}
+T {100 fF per unit: holds the bottom gates against drain kicks} 1610 3080 0 0 0.2 0.2 {}
+C {res.sym} 2020 3100 0 0 {name=RHOLDPRE1 r=4k}
+C {lab_pin.sym} 2020 3070 0 0 {name=lx71 lab=nmain}
+C {lab_pin.sym} 2020 3130 0 0 {name=lx72 lab=holdpre1}
+T {4k: about 0.8 ns with its hold cap} 2130 3080 0 0 0.2 0.2 {}
+C {cap.sym} 1500 3270 0 0 {name=CPRE2 c=400f}
+C {lab_pin.sym} 1500 3240 0 0 {name=lx73 lab=holdpre2}
+C {lab_pin.sym} 1500 3300 0 0 {name=lx74 lab=vss}
+T {100 fF per unit: holds the bottom gates against drain kicks} 1610 3250 0 0 0.2 0.2 {}
+C {res.sym} 2020 3270 0 0 {name=RHOLDPRE2 r=2k}
+C {lab_pin.sym} 2020 3240 0 0 {name=lx75 lab=nmain}
+C {lab_pin.sym} 2020 3300 0 0 {name=lx76 lab=holdpre2}
+T {2k: about 0.8 ns with its hold cap} 2130 3250 0 0 0.2 0.2 {}
+C {cap.sym} 1500 3440 0 0 {name=CPOST4 c=400f}
+C {lab_pin.sym} 1500 3410 0 0 {name=lx77 lab=hold4}
+C {lab_pin.sym} 1500 3470 0 0 {name=lx78 lab=vss}
+T {100 fF per unit: holds the bottom gates against drain kicks} 1610 3420 0 0 0.2 0.2 {}
+C {res.sym} 2020 3440 0 0 {name=RHOLD4 r=2k}
+C {lab_pin.sym} 2020 3410 0 0 {name=lx79 lab=nmain}
+C {lab_pin.sym} 2020 3470 0 0 {name=lx80 lab=hold4}
+T {2k: about 0.8 ns with its hold cap} 2130 3420 0 0 0.2 0.2 {}
+C {wload.sym} 1500 3710 0 0 {name=CW10}
+C {lab_pin.sym} 1500 3690 0 0 {name=lx1 lab=holdpre0}
+C {wload.sym} 1620 3710 0 0 {name=CW11}
+C {lab_pin.sym} 1620 3690 0 0 {name=lx2 lab=holdpre1}
+C {wload.sym} 1740 3710 0 0 {name=CW12}
+C {lab_pin.sym} 1740 3690 0 0 {name=lx3 lab=holdpre2}
+C {wload.sym} 1860 3710 0 0 {name=CW13}
+C {lab_pin.sym} 1860 3690 0 0 {name=lx4 lab=hold4}
