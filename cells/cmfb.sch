@@ -39,25 +39,25 @@ C {iopin.sym} -300 800 0 0 {name=p31 lab=vdd}
 C {iopin.sym} -300 830 0 0 {name=p32 lab=vss}
 T {NCMKICK pulls pmain down while both taps sit below about one threshold, so the top sources charge the line's even mode at start-up instead of waiting for the sense pairs. It lets go well below every target, and the loop finishes.} 0 -220 0 0 0.2 0.2 {}
 T {SENSE PAIRS} 0 -180 0 0 0.3 0.3 {}
-C {nfet.sym} 0 -100 0 0 {name=NSENSEP[9:0] nfin=40}
+C {nfet.sym} 0 -100 0 0 {name=NSENSEP[9:0] nfin=80}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=tapp}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=tailp}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vss}
-T {10 x 40 fins: weak inversion, 0.05 uA per fin} 110 -120 0 0 0.2 0.2 {}
-C {nfet.sym} 520 -100 0 0 {name=NREFP[9:0] nfin=40}
+T {10 x 80 fins: weak inversion, 0.05 uA per fin} 110 -120 0 0 0.2 0.2 {}
+C {nfet.sym} 520 -100 0 0 {name=NREFP[9:0] nfin=80}
 C {lab_pin.sym} 540 -130 0 0 {name=l5 lab=pmain}
 C {lab_pin.sym} 500 -100 0 0 {name=l6 lab=vref}
 C {lab_pin.sym} 540 -70 0 0 {name=l7 lab=tailp}
 C {lab_pin.sym} 540 -100 0 0 {name=l8 lab=vss}
 T {matched to NSENSEP} 630 -120 0 0 0.2 0.2 {}
-C {nfet.sym} 0 70 0 0 {name=NSENSEN[9:0] nfin=40}
+C {nfet.sym} 0 70 0 0 {name=NSENSEN[9:0] nfin=80}
 C {lab_pin.sym} 20 40 0 0 {name=l9 lab=sense}
 C {lab_pin.sym} -20 70 0 0 {name=l10 lab=tapn}
 C {lab_pin.sym} 20 100 0 0 {name=l11 lab=tailn}
 C {lab_pin.sym} 20 70 0 0 {name=l12 lab=vss}
 T {matched to NSENSEP} 110 50 0 0 0.2 0.2 {}
-C {nfet.sym} 520 70 0 0 {name=NREFN[9:0] nfin=40}
+C {nfet.sym} 520 70 0 0 {name=NREFN[9:0] nfin=80}
 C {lab_pin.sym} 540 40 0 0 {name=l13 lab=pmain}
 C {lab_pin.sym} 500 70 0 0 {name=l14 lab=vref}
 C {lab_pin.sym} 540 100 0 0 {name=l15 lab=tailn}
@@ -65,26 +65,26 @@ C {lab_pin.sym} 540 70 0 0 {name=l16 lab=vss}
 T {matched to NSENSEP} 630 50 0 0 0.2 0.2 {}
 T {Each post group's hold cap stays on pmain through its own resistor while the group is off, so enabling the group moves only its gate line. A cap switched to vdd with its group would dump its charge into pmain.} 0 280 0 0 0.2 0.2 {}
 T {TAILS} 0 320 0 0 0.3 0.3 {}
-C {nfet.sym} 0 400 0 0 {name=NTAILP[9:0] nfin=2}
+C {nfet.sym} 0 400 0 0 {name=NTAILP[9:0] nfin=4}
 C {lab_pin.sym} 20 370 0 0 {name=l17 lab=tailp}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=ntail}
 C {lab_pin.sym} 20 430 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vss}
-T {10 x 2 fins: about 35 uA, follows the tail code} 110 380 0 0 0.2 0.2 {}
-C {nfet.sym} 520 400 0 0 {name=NTAILN[9:0] nfin=2}
+T {10 x 4 fins: about 70 uA, follows the tail code, twice the 15-unit loop's current so that the top-gate line's pole clears the crossover with 26 units enabled} 110 380 0 0 0.2 0.2 {}
+C {nfet.sym} 520 400 0 0 {name=NTAILN[9:0] nfin=4}
 C {lab_pin.sym} 540 370 0 0 {name=l21 lab=tailn}
 C {lab_pin.sym} 500 400 0 0 {name=l22 lab=ntail}
 C {lab_pin.sym} 540 430 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 540 400 0 0 {name=l24 lab=vss}
 T {matched to NTAILP} 630 380 0 0 0.2 0.2 {}
 T {SUMMING DIODES} 0 650 0 0 0.3 0.3 {}
-C {pfet.sym} 0 730 0 0 {name=NDIODE[9:0] nfin=4}
+C {pfet.sym} 0 730 0 0 {name=NDIODE[9:0] nfin=8}
 C {lab_pin.sym} 20 700 0 0 {name=l25 lab=pmain}
 C {lab_pin.sym} -20 730 0 0 {name=l26 lab=pmain}
 C {lab_pin.sym} 20 760 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 730 0 0 {name=l28 lab=vdd}
-T {10 x 4 fins: reference-side sum, 1 to 109 into the main top sources} 110 710 0 0 0.2 0.2 {}
-C {pfet.sym} 520 730 0 0 {name=NDUMMY[9:0] nfin=4}
+T {10 x 8 fins: reference-side sum, 1 to 54 into the main top sources} 110 710 0 0 0.2 0.2 {}
+C {pfet.sym} 520 730 0 0 {name=NDUMMY[9:0] nfin=8}
 C {lab_pin.sym} 540 700 0 0 {name=l29 lab=sense}
 C {lab_pin.sym} 500 730 0 0 {name=l30 lab=sense}
 C {lab_pin.sym} 540 760 0 0 {name=l31 lab=vdd}
