@@ -16,7 +16,8 @@ from durbridge.prbs import prbs7  # noqa: E402
 SIGMA = 0.010
 SEEDS = range(1, 21)
 CM_CODES = range(4)
-POST_CODES = (0, 15)
+# (pre units, post units, tail code): the reset codes and the block benches' codes
+TAPS = {"reset": (0, 0, 4), "block": (codes.BLOCK_PRE_CODE, codes.BLOCK_POST_CODE, codes.BLOCK_TAIL_CODE)}
 DATA = {"lo": 0, "hi": 1}
 RATIO_ERROR = 0.01
 START = 0.2e-9
@@ -27,13 +28,14 @@ PRBS_STEP = 4e-12
 
 
 def code_table():
-    """Logic levels for each post code at the reset CM code, and for each CM code at the reset
-    post code."""
+    """Logic levels for each tap code set at the reset CM code, and for each CM code at the reset
+    taps."""
     table, cm_table = {}, {}
-    for post in POST_CODES:
-        table[post] = codes.levels(post=post)
-        if codes.value(table[post], "post") != post:
-            raise codes.CodeError(f"the logic put out post {codes.value(table[post], 'post')} for {post}")
+    for tap, (pre, post, tail) in TAPS.items():
+        table[tap] = codes.levels(pre=pre, post=post, tail=tail)
+        found = (codes.units(table[tap], "pre"), codes.units(table[tap], "post"), codes.value(table[tap], "tail"))
+        if found != (pre, post, tail):
+            raise codes.CodeError(f"the logic put out {found} for pre, post and tail {(pre, post, tail)}")
     for code in CM_CODES:
         cm_table[code] = codes.levels(cm=code)
         if (cm_table[code]["cm0"], cm_table[code]["cm1"]) != (code & 1, code >> 1):
@@ -65,13 +67,13 @@ def threshold_check(corner):
 
 # STATIC COMMON MODE
 
-def static_body(corner, table, cm_table, post):
-    """Both copies at the logic's levels of the post code and of CM code 0."""
-    moved = [pin for pin in decks.CODE_PINS if not pin.startswith(("post", "cm"))]
+def static_body(corner, table, cm_table, tap):
+    """Both copies at the logic's levels of the tap codes and of CM code 0."""
+    moved = [pin for pin in decks.CODE_PINS if not pin.startswith(("pre", "post", "tail", "cm"))]
     for levels in [*table.values(), *cm_table.values()]:
-        if any(levels[pin] != table[POST_CODES[0]][pin] for pin in moved):
-            raise codes.CodeError("a post or CM code write moved another code pin")
-    levels = {**table[post], "cm0": cm_table[0]["cm0"], "cm1": cm_table[0]["cm1"]}
+        if any(levels[pin] != table["reset"][pin] for pin in moved):
+            raise codes.CodeError("an FFE or CM code write moved another code pin")
+    levels = {**table[tap], "cm0": cm_table[0]["cm0"], "cm1": cm_table[0]["cm1"]}
     body = decks.code_sources(levels, corner.vdd)
     for tag, level in DATA.items():
         body += decks.static_data(level, level, corner.vdd, tag) + decks.driver_copy(tag, load="dc")
@@ -79,19 +81,19 @@ def static_body(corner, table, cm_table, post):
 
 
 def static_start(corner, text, table, cm_table):
-    """Nodesets for each post code at the corner's solution of the copy with no offsets."""
+    """Nodesets for each tap code set at the corner's solution of the copy with no offsets."""
     start, cpu = {}, 0.0
-    for post in POST_CODES:
-        start[post], more = decks.warm_start(corner.folder, f"static_start_p{post}", "driver common mode, start",
-                                             corner.header, text, static_body(corner, table, cm_table, post),
-                                             corner.temp)
+    for tap in TAPS:
+        start[tap], more = decks.warm_start(corner.folder, f"static_start_{tap}", "driver common mode, start",
+                                            corner.header, text, static_body(corner, table, cm_table, tap),
+                                            corner.temp)
         cpu += more
     return start, cpu
 
 
 def static_deck(corner, text, table, cm_table, name, start=None):
-    """CM error of both copies at each post and CM code. Given nodesets, one sweep at the
-    corner for each post code goes through the CM codes from them, and a seed whose sweep
+    """CM error of both copies at each tap code set and CM code. Given nodesets, one sweep at the
+    corner for each tap code set goes through the CM codes from them, and a seed whose sweep
     fails goes back to warm sweeps."""
     columns = [f"v({pin}_{tag})" for tag in DATA for pin in ("txp", "txn")] + ["v(cm0)", "v(cm1)"]
     title = "driver common mode, data held each way, every CM code"
@@ -99,57 +101,57 @@ def static_deck(corner, text, table, cm_table, name, start=None):
     cpu, rows = 0.0, {}
     if start:
         try:
-            for post in POST_CODES:
+            for tap in TAPS:
                 control = [f"dc vcode_cm0 0 {vdd} {vdd} vcode_cm1 0 {vdd} {vdd}",
-                           f"wrdata {name}_p{post}.dat {' '.join(columns)}"]
-                body = static_body(corner, table, cm_table, post) + start[post]
-                _, more = decks.run(corner.folder, f"{name}_p{post}",
+                           f"wrdata {name}_{tap}.dat {' '.join(columns)}"]
+                body = static_body(corner, table, cm_table, tap) + start[tap]
+                _, more = decks.run(corner.folder, f"{name}_{tap}",
                                     decks.deck(title, corner.header, text, body, control, optran=decks.NEWTON_ONLY))
                 cpu += more
-                rows[post] = [decks.read_rows(corner.folder / f"{name}_p{post}.dat", columns, count=4)]
+                rows[tap] = [decks.read_rows(corner.folder / f"{name}_{tap}.dat", columns, count=4)]
         except spice.SimulationError as error:
             if decks.OP_FAILED not in getattr(error, "log", ""):
                 raise
             cpu += error.cpu
-            (corner.folder / f"{name}_p{post}.log").rename(corner.folder / f"{name}_p{post}_from_start.log")
+            (corner.folder / f"{name}_{tap}.log").rename(corner.folder / f"{name}_{tap}_from_start.log")
             start, rows = None, {}
     if not start:
         control = []
-        for post in POST_CODES:
-            control += decks.code_alters(table[post], corner.vdd)
+        for tap in TAPS:
+            control += decks.code_alters(table[tap], corner.vdd)
             for high in (0, 1):
                 control += [f"alter vcode_cm1 dc = {corner.vdd if high else 0:g}",
                             f"dc vcode_cm0 0 {vdd} {vdd} {decks.warm_sweep(corner.temp)}",
-                            f"wrdata {name}_p{post}_cm{2 * high}.dat {' '.join(columns)}"]
+                            f"wrdata {name}_{tap}_cm{2 * high}.dat {' '.join(columns)}"]
         make = lambda options: decks.deck(title, corner.header, text,  # noqa: E731
-                                          static_body(corner, table, cm_table, POST_CODES[0]), control,
+                                          static_body(corner, table, cm_table, "reset"), control,
                                           options=options)
         _, more = decks.run_either(corner.folder, name, make, decks.OP_OPTIONS)
         cpu += more
-        rows = {post: [decks.read_rows(corner.folder / f"{name}_p{post}_cm{base}.dat", columns, count=2)
-                       for base in (0, 2)] for post in POST_CODES}
+        rows = {tap: [decks.read_rows(corner.folder / f"{name}_{tap}_cm{base}.dat", columns, count=2)
+                      for base in (0, 2)] for tap in TAPS}
     return static_records(rows, corner.vdd, name), cpu
 
 
 def static_records(rows, vdd, name):
-    """One record a copy, post code and CM code, each row placed by its CM pin levels."""
+    """One record a copy, tap code set and CM code, each row placed by its CM pin levels."""
     records, seen = [], set()
-    for post, tables in rows.items():
+    for tap, tables in rows.items():
         for data in tables:
             for row in range(len(data["v(cm0)"])):
                 pins = [data[f"v(cm{bit})"][row] / vdd for bit in (0, 1)]
                 if any(min(abs(level), abs(level - 1)) > 1e-6 for level in pins):
                     raise spice.SimulationError(f"{name}: CM pins at {pins} of VDD")
                 code = int(round(pins[0])) + 2 * int(round(pins[1]))
-                if (post, code) in seen:
-                    raise spice.SimulationError(f"{name}: post {post}, CM code {code} twice")
-                seen.add((post, code))
+                if (tap, code) in seen:
+                    raise spice.SimulationError(f"{name}: taps {tap}, CM code {code} twice")
+                seen.add((tap, code))
                 for tag in DATA:
                     cm = (data[f"v(txp_{tag})"][row] + data[f"v(txn_{tag})"][row]) / 2
-                    records.append({"post": post, "code": code, "data": tag,
+                    records.append({"tap": tap, "code": code, "data": tag,
                                     "error": (cm - figures.cm_target(vdd, code)) * 1e3})
-    if len(seen) != len(POST_CODES) * len(CM_CODES):
-        raise spice.SimulationError(f"{name}: {len(seen)} of {len(POST_CODES) * len(CM_CODES)} code pairs")
+    if len(seen) != len(TAPS) * len(CM_CODES):
+        raise spice.SimulationError(f"{name}: {len(seen)} of {len(TAPS) * len(CM_CODES)} code pairs")
     return records
 
 
@@ -176,7 +178,7 @@ def mirror_check(corner, text, table):
     for sense, reference, tail in PAIRS.values():
         for k in range(ARRAY):
             probes += [f"@n.{cmfb}.{sense}_{k}[gm]", f"@n.{cmfb}.{reference}_{k}[gm]", f"@n.{cmfb}.{tail}_{k}[gds]"]
-    body = [*decks.code_sources(table[0], corner.vdd), *decks.static_data(0, 0, corner.vdd),
+    body = [*decks.code_sources(table["reset"], corner.vdd), *decks.static_data(0, 0, corner.vdd),
             *decks.driver_copy(load="dc")]
     warm = f"dc {decks.warm_sweep(corner.temp)}"
     control = [warm, f"print {' '.join(probes[2:])} > mirror_devices.txt", "wrdata mirror_before.dat v(txp) v(txn)",
@@ -202,10 +204,12 @@ def mirror_check(corner, text, table):
 
 # PRBS7
 
-def prbs_run(corner, text, post, code, name):
-    levels = codes.levels(post=post, cm=code)
-    if codes.value(levels, "post") != post or codes.value(levels, "cm") != code:
-        raise codes.CodeError(f"the logic put out {levels} for post {post}, CM code {code}")
+def prbs_run(corner, text, tap, code, name):
+    pre, post, tail = TAPS[tap]
+    levels = codes.levels(pre=pre, post=post, tail=tail, cm=code)
+    if ((codes.units(levels, "pre"), codes.units(levels, "post"), codes.value(levels, "tail"),
+         codes.value(levels, "cm")) != (pre, post, tail, code)):
+        raise codes.CodeError(f"the logic put out {levels} for taps {TAPS[tap]}, CM code {code}")
     bits = [0] * LEAD_BITS + [int(b) for b in prbs7(127)] + [0] * 2
     stop = START + len(bits) * UI
     body = [*decks.code_sources(levels, corner.vdd), *decks.pattern_data(bits, START, corner.vdd),
@@ -254,16 +258,16 @@ def main():
             records += [{**r, "seed": seed} for r in found]
         worst = figures.worst_error(records)
         static_mean = np.mean([r["error"] for r in records
-                               if (r["seed"], r["post"], r["code"]) == (worst["seed"], worst["post"], worst["code"])])
+                               if (r["seed"], r["post"], r["code"]) == (worst["seed"], worst["tap"], worst["code"])])
         nominal_mean = np.mean([r["error"] for r in nominal
-                                if (r["post"], r["code"]) == (worst["post"], worst["code"])])
+                                if (r["tap"], r["code"]) == (worst["tap"], worst["code"])])
         spread = [r["error"] for r in records
-                  if (r["post"], r["code"], r["data"]) == (worst["post"], worst["code"], worst["data"])]
+                  if (r["tap"], r["code"], r["data"]) == (worst["tap"], worst["code"], worst["data"])]
 
         worst_text, _ = decks.mismatch_netlist(cells_text, driver_text, SIGMA, worst["seed"])
-        prbs_error, prbs_pp, more = prbs_run(corner, worst_text, worst["post"], worst["code"], "prbs_worst")
+        prbs_error, prbs_pp, more = prbs_run(corner, worst_text, worst["tap"], worst["code"], "prbs_worst")
         cpu += more
-        nominal_prbs, nominal_pp, more = prbs_run(corner, merged, worst["post"], worst["code"], "prbs_nominal")
+        nominal_prbs, nominal_pp, more = prbs_run(corner, merged, worst["tap"], worst["code"], "prbs_nominal")
         cpu += more
 
         result.update({
@@ -275,7 +279,9 @@ def main():
             "static_worst_mv": worst["error"],
             "worst_seed": worst["seed"],
             "worst_cm_code": worst["code"],
-            "worst_post_code": worst["post"],
+            "worst_pre_units": TAPS[worst["tap"]][0],
+            "worst_post_units": TAPS[worst["tap"]][1],
+            "worst_tail_code": TAPS[worst["tap"]][2],
             "worst_data_high": int(worst["data"] == "hi"),
             "seed_sigma_mv": float(np.std(spread)),
             "nominal_static_worst_mv": figures.worst_error(nominal)["error"],

@@ -12,23 +12,30 @@ from durbridge import driver_figures as figures  # noqa: E402
 from durbridge.measure import MeasureError  # noqa: E402
 
 FMAX = 8e9
-POST_CODES = range(16)
-# data held as a repeated bit and as a transition bit, so that both switch states of the post tap are seen
-STATES = {"steady": (1, 1), "transition": (1, 0)}
+# (pre units, post units) of each code set, each at the tail code that holds the peak: the
+# reset codes, the largest post code of the two-tap driver, the block benches' codes, the most
+# units at tail code 3 and every unit enabled
+TAPS = {"reset": (0, 0), "p15": (0, 15), "block": (codes.BLOCK_PRE_CODE, codes.BLOCK_POST_CODE),
+        "q7p15": (7, 15), "full": (codes.PRE_UNITS, codes.POST_UNITS)}
+# data held as (dpre, dmain, dpost): a steady run, the bit after a transition, the bit before
+# one and a lone bit, so that every switch state of the pre and post taps is seen
+STATES = {"steady": (1, 1, 1), "after": (1, 1, 0), "before": (0, 1, 1), "lone": (0, 1, 0)}
 
 
 def main():
     corner = decks.corner_from_env("rl")
     try:
-        table = {code: codes.levels(post=code) for code in POST_CODES}
-        for code, levels in table.items():
-            if codes.value(levels, "post") != code:
-                raise codes.CodeError(f"the logic put out post {codes.value(levels, 'post')} for {code}")
-        body = decks.code_sources(table[0], corner.vdd)
-        for tag, (main_bit, post_bit) in STATES.items():
-            body += decks.static_data(main_bit, post_bit, corner.vdd, tag)
+        table = {}
+        for code, (pre, post) in TAPS.items():
+            table[code] = codes.levels(pre=pre, post=post, tail=codes.peak_tail(pre, post))
+            if (codes.units(table[code], "pre"), codes.units(table[code], "post")) != (pre, post):
+                raise codes.CodeError(f"the logic put out {codes.units(table[code], 'pre')} pre and "
+                                      f"{codes.units(table[code], 'post')} post units for {pre} and {post}")
+        body = decks.code_sources(table["reset"], corner.vdd)
+        for tag, (pre_bit, main_bit, post_bit) in STATES.items():
+            body += decks.static_data(main_bit, post_bit, corner.vdd, tag, pre=pre_bit)
         text = decks.product_netlist(corner.cells) + decks.channel_dc(corner.folder)
-        title = "driver differential return loss at every post code"
+        title = "driver differential return loss at the reset, block and full tap codes"
 
         # Each code's operating point comes from a warm sweep with the load on the pads. The AC
         # run then replaces the load by a current source of the current that it drew, which
@@ -43,26 +50,26 @@ def main():
         warm = Path(corner.folder) / "rl_header_warm.spice"
         warm.write_text(lane.warm_header(Path(corner.header).read_text()))
         solve = ["set filetype=ascii"]
-        for code in POST_CODES:
+        for code in TAPS:
             solve += [*decks.code_alters(table[code], corner.vdd), f"dc {lane.supply_ramp(corner.vdd)}",
-                      f"write rl_ramp_p{code}.raw"]
+                      f"write rl_ramp_{code}.raw"]
         make = lambda options: decks.deck(title, warm, text, loaded, solve, options=options)  # noqa: E731
         _, cpu = decks.run_either(corner.folder, "rl_ramp", make, decks.OP_OPTIONS)
-        for code in POST_CODES:
-            ramp = spice.read_raw_last(corner.folder / f"rl_ramp_p{code}.raw")
-            (corner.folder / f"rl_ramp_p{code}.raw").unlink()
+        for code in TAPS:
+            ramp = spice.read_raw_last(corner.folder / f"rl_ramp_{code}.raw")
+            (corner.folder / f"rl_ramp_{code}.raw").unlink()
             nodesets = [f".nodeset v({node})={value:.9g}" for node, value in ramp.items()
                         if not decks.held_by_source(node)]
             control = [*decks.code_alters(table[code], corner.vdd), "op", "set filetype=ascii",
-                       f"write rl_start_p{code}.raw"]
-            _, more = decks.run(corner.folder, f"rl_start_p{code}",
+                       f"write rl_start_{code}.raw"]
+            _, more = decks.run(corner.folder, f"rl_start_{code}",
                                 decks.deck(title, corner.header, text, loaded + nodesets, control,
                                            optran=decks.NEWTON_ONLY))
             cpu += more
 
         columns = [f"{part}(z_{tag})" for tag in STATES for part in ("real", "imag")]
-        for code in POST_CODES:
-            start = spice.read_raw_last(corner.folder / f"rl_start_p{code}.raw")
+        for code in TAPS:
+            start = spice.read_raw_last(corner.folder / f"rl_start_{code}.raw")
             nodesets = [f".nodeset v({node})={value:.9g}" for node, value in start.items()
                         if not decks.held_by_source(node) and not node.startswith(("rx", "xreceiver", "xchannel"))]
             # the receiver's 100 ohm carries the whole load current, since its centre tap is open
@@ -70,29 +77,30 @@ def main():
                     for tag in STATES]
             control = [*decks.code_alters(table[code], corner.vdd), f"ac lin 80 0.1g {FMAX:g}",
                        *[f"let z_{tag} = v(txp_{tag}) - v(txn_{tag})" for tag in STATES],
-                       f"wrdata rl_p{code}.dat {' '.join(columns)}"]
-            _, more = decks.run(corner.folder, f"rl_p{code}",
+                       f"wrdata rl_{code}.dat {' '.join(columns)}"]
+            _, more = decks.run(corner.folder, f"rl_{code}",
                                 decks.deck(title, corner.header, text, lifted + held + nodesets, control))
             cpu += more
         impedances, frequency = {}, None
-        for code in POST_CODES:
-            data = spice.read_table(corner.folder / f"rl_p{code}.dat", columns, scale="frequency")
+        for code in TAPS:
+            data = spice.read_table(corner.folder / f"rl_{code}.dat", columns, scale="frequency")
             frequency = data["frequency"]
             for tag in STATES:
                 impedances[(code, tag)] = data[f"real(z_{tag})"] + 1j * data[f"imag(z_{tag})"]
         worst_db, worst_f, (worst_code, worst_state) = figures.worst_return_loss(frequency, impedances, FMAX)
-        p0_db, _, _ = figures.worst_return_loss(
-            frequency, {key: z for key, z in impedances.items() if key[0] == 0}, FMAX)
-        z8 = impedances[(0, "steady")][np.argmin(np.abs(frequency - FMAX))]
         result = {
             "rl_max_db": worst_db,
             "rl_worst_ghz": worst_f / 1e9,
-            "rl_worst_code": worst_code,
-            "rl_worst_transition_state": int(worst_state == "transition"),
-            "rl_p0_db": p0_db,
-            "rl_p0_8ghz_db": float(figures.return_loss_db([z8])[0]),
-            "cpu_s": cpu,
+            "rl_worst_pre_units": TAPS[worst_code][0],
+            "rl_worst_post_units": TAPS[worst_code][1],
+            "rl_worst_state": list(STATES).index(worst_state),
         }
+        for code in TAPS:
+            result[f"rl_{code}_db"], _, _ = figures.worst_return_loss(
+                frequency, {key: z for key, z in impedances.items() if key[0] == code}, FMAX)
+        z8 = impedances[("reset", "steady")][np.argmin(np.abs(frequency - FMAX))]
+        result["rl_reset_8ghz_db"] = float(figures.return_loss_db([z8])[0])
+        result["cpu_s"] = cpu
     except (spice.SimulationError, MeasureError, codes.CodeError) as error:
         decks.fail("rl", error)
     decks.print_figures(result)

@@ -18,7 +18,10 @@ RAMP_WAIT = 30e-9        # power-on limit from a supply ramp, which the sequence
 DRIFT = 127 * UI         # drift window that follows the budget
 CM_BAND = 2e-3
 SWING_BAND = 0.01
-VECTORS = ["time", "v(vdd)", "v(txp)", "v(txn)", "v(en)", "v(post0)", "v(dmain)"]
+# The FFE write of the block benches' codes turns on the second post group, so its enable
+# marks the step.
+STEP_PIN = "post4"
+VECTORS = ["time", "v(vdd)", "v(txp)", "v(txn)", "v(en)", f"v({STEP_PIN})", "v(dmain)"]
 
 # EVENTS OF THE DECK
 RAMP = 0.3e-9
@@ -30,11 +33,13 @@ STOP = 92.5e-9
 # Code edges are 50 ps. With 20 ps edges the solver stopped at the enable edge at ss_cold
 # (timestep too small), with no sign of it in the circuit.
 CODE_EDGE = 50e-12
-# Gear with a 10 ps step ceiling. At 25 ps the solver stopped at the enable edge (timestep
+# Gear with a 5 ps step ceiling. At 25 ps the solver stopped at the enable edge (timestep
 # too small at node iref) at tt and ss_cold. With reltol=3e-3 it stopped the same way at the
 # start of data at ss_cold, merged or not. 2e-3 runs through, and its figures match 1e-3.
+# With the pre tap and 58 units, 10 ps stopped the same way at the start of data at tt, as
+# did reltol=1e-3 five nanoseconds later, and 5 ps runs through.
 OPTIONS = "klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10"
-MAX_STEP = 10e-12
+MAX_STEP = 5e-12
 
 
 class SettleError(Exception):
@@ -44,13 +49,20 @@ class SettleError(Exception):
 # DECK
 
 def code_levels():
-    """Logic levels after reset, with the enable cleared, and with post code 15."""
-    reset, disabled, post = codes.levels(), codes.levels(enable=0), codes.levels(post=15)
-    if codes.value(reset, "post") != 0 or codes.value(post, "post") != 15:
-        raise codes.CodeError("the logic did not put out post codes 0 and 15")
+    """Logic levels after reset, with the enable cleared, and after the FFE write of the block
+    benches' codes."""
+    taps = (codes.BLOCK_PRE_CODE, codes.BLOCK_POST_CODE, codes.BLOCK_TAIL_CODE)
+    reset, disabled = codes.levels(), codes.levels(enable=0)
+    ffe = codes.levels(pre=taps[0], post=taps[1], tail=taps[2])
+    if (codes.units(reset, "pre"), codes.units(reset, "post")) != (0, 0):
+        raise codes.CodeError("the logic did not reset the taps to 0")
+    if (codes.units(ffe, "pre"), codes.units(ffe, "post"), codes.value(ffe, "tail")) != taps:
+        raise codes.CodeError(f"the logic did not put out the taps and tail code {taps}")
+    if reset[STEP_PIN] != 0 or ffe[STEP_PIN] != 1:
+        raise codes.CodeError(f"the FFE write does not set {STEP_PIN}, on which the step is read")
     if reset["en"] != 1 or disabled["en"] != 0:
         raise codes.CodeError("the logic did not clear the enable")
-    return reset, disabled, post
+    return reset, disabled, ffe
 
 
 def code_lines(reset, disabled, post):
@@ -58,7 +70,7 @@ def code_lines(reset, disabled, post):
     the supply during the ramp as a logic output would."""
     lines = []
     for pin in decks.CODE_PINS:
-        if pin.startswith("post"):
+        if pin.startswith(("pre", "post", "tail")):
             later, step = post[pin], "post_step"
         elif pin == "en":
             later, step = disabled[pin], "enable_step"
@@ -72,8 +84,8 @@ def code_lines(reset, disabled, post):
 
 
 def deck_text(corner, netlist_text, levels, reference=False):
-    """The settle deck, or with reference set the same deck with the post code at 15 from the
-    start, whose pads give the pattern's own common mode for the post step."""
+    """The settle deck, or with reference set the same deck with the FFE codes written from the
+    start, whose pads give the pattern's own common mode for the FFE step."""
     off, on = DISABLED
     post_step = "1" if reference else f"pwl(0 0 {POST_STEP:.6e} 0 {POST_STEP + CODE_EDGE:.6e} 1)"
     name = "settle_reference" if reference else "settle"
@@ -85,17 +97,20 @@ def deck_text(corner, netlist_text, levels, reference=False):
         f"vpost post_step 0 {post_step}",
         *code_lines(*levels),
         *decks.pattern_data([int(b) for b in prbs7(DATA_BITS)], DATA_START, corner.vdd),
-        "xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver",
+        f"xdriver {' '.join(decks.DATA_PINS)} {' '.join(decks.CODE_PINS)} iref txp txn vdd vss driver",
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
-        *[f"cw{pin} {pin} 0 {decks.WIRE}" for pin in ("dmain", "dpost", "iref", "txp", "txn")],
+        *[f"cw{pin} {pin} 0 {decks.WIRE}" for pin in (*decks.DATA_PINS, "iref", "txp", "txn")],
     ]
     # The run starts from zero on every node (uic), so the supply ramp is the first event.
+    # The solver may take a dozen steps of under 1e-17 s at a data edge, which 10 digits
+    # print as one time, so the table is written with 16.
     control = ["save " + " ".join(VECTORS[1:]),
                f"tran 1p {STOP:.4e} 0 {MAX_STEP:.3e} uic",
+               "set numdgt=16",
                f"wrdata {name}.dat " + " ".join(VECTORS[1:])]
-    title = ("driver with the post code at 15 throughout, reference for the post step" if reference else
-             "driver settling after a supply ramp, an enable, the start of data and a post-code step")
+    title = ("driver with the FFE codes throughout, reference for the FFE step" if reference else
+             "driver settling after a supply ramp, an enable, the start of data and an FFE write")
     # The corner's header keeps rshunt here. The run starts with uic, so the operating points
     # that made the other driver decks drop it are not met.
     return decks.deck(title, corner.signoff_header, netlist_text, body, control, options=OPTIONS, supplies=False)
@@ -157,7 +172,7 @@ def events(data, vdd):
     start = np.concatenate([crossings(t, data["v(dmain)"], vdd / 2, way) for way in ("rise", "fall")])
     if len(start):
         found["data"] = start.min()
-    post = crossings(t, data["v(post0)"], vdd / 2, "rise")
+    post = crossings(t, data[f"v({STEP_PIN})"], vdd / 2, "rise")
     if len(post):
         found["post"] = post[0]
     if not found:
@@ -193,15 +208,15 @@ def block_means(data, centres):
 
 
 def check_reference(data, reference, vdd, start, end):
-    """The reference must hold the post code at 15 and carry the same bits at the same times
-    as the run it serves, from one block before the event to the end of the window."""
+    """The reference must hold the FFE codes and carry the same bits at the same times as the
+    run it serves, from one block before the event to the end of the window."""
     for run in (data, reference):
         if run["time"][0] > start - BLOCK or run["time"][-1] < end:
             raise SettleError("the reference and the run do not both span the post window")
     t = reference["time"]
     span = (t >= start - BLOCK) & (t <= end)
-    if np.min(reference["v(post0)"][span]) < vdd / 2:
-        raise SettleError("the reference does not hold the post code at 15 through the window")
+    if np.min(reference[f"v({STEP_PIN})"][span]) < vdd / 2:
+        raise SettleError("the reference does not hold the FFE codes through the window")
     centres = np.arange(start - BLOCK + UI / 2, end, UI)
     bits = [np.interp(centres, run["time"], run["v(dmain)"]) > vdd / 2 for run in (data, reference)]
     if np.any(bits[0] != bits[1]):

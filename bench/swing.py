@@ -13,8 +13,12 @@ from durbridge.prbs import prbs7  # noqa: E402
 
 START = 0.2e-9
 LEAD_BITS = 8
-HEADROOM_BITS = [0] * 2 + [1] * 4 + [0] * 3
+# runs of four and lone bits of each sign: a lone bit has every pre and post unit against it,
+# the bridge's largest excursion (58 units at the full codes)
+HEADROOM_BITS = [0] * 2 + [1] * 4 + [0] * 3 + [1] + [0] + [1] * 4 + [0, 1, 0, 0]
 DEVICES = ["ntop", "nbot", "npup", "npun", "ndnp", "ndnn"]
+# one unit of each tap, whose sources and switches are read
+BANKS = {"main": "xmain0", "pre": "xpre2_0", "post": "xpost3_0"}
 
 
 def prbs_run(corner, text):
@@ -38,38 +42,48 @@ def prbs_run(corner, text):
 
 
 def headroom_run(corner, text, cm_code):
-    """Source and switch Vds less Vdsat at P = 15 at the largest pad excursion of each transition bit."""
+    """Source and switch Vds less Vdsat with every unit enabled (Q = 7, P = 19 at their tail
+    code) at the largest pad excursion of each transition bit."""
     driver = decks.DRIVER.read_text()
-    banks = {"main": "xdriver." + decks.instance_path(driver, "xmain0"),
-             "post": "xdriver." + decks.instance_path(driver, "xpost3_0")}
+    banks = {bank: "xdriver." + decks.instance_path(driver, unit) for bank, unit in BANKS.items()}
     stop = START + len(HEADROOM_BITS) * UI
-    levels = codes.levels(post=15, cm=cm_code)
-    if codes.value(levels, "post") != 15 or codes.value(levels, "cm") != cm_code:
-        raise codes.CodeError(f"the logic put out {levels} for post 15, cm {cm_code}")
+    pre, post = codes.PRE_UNITS, codes.POST_UNITS
+    levels = codes.levels(pre=pre, post=post, tail=codes.peak_tail(pre, post), cm=cm_code)
+    if ((codes.units(levels, "pre"), codes.units(levels, "post"), codes.value(levels, "cm"))
+            != (pre, post, cm_code)):
+        raise codes.CodeError(f"the logic put out {levels} for pre {pre}, post {post}, cm {cm_code}")
+    core = "xdriver." + decks.instance_path(driver, "xterm").rsplit(".", 1)[0]
+    pads = [f"v({core}.corep)", f"v({core}.coren)"]
     nodes = [f"v({path}.top)" for path in banks.values()] + [f"v({path}.bottom)" for path in banks.values()]
     saturation = [f"@n.{path}.{device}[vdssat]" for path in banks.values() for device in DEVICES]
-    saved = ["v(txp)", "v(txn)", *nodes, *saturation]
+    currents = [f"@n.{path}.{device}[ids]" for path in banks.values() for device in DEVICES[2:]]
+    saved = ["v(txp)", "v(txn)", *pads, *nodes, *saturation, *currents]
     body = [*decks.code_sources(levels, corner.vdd),
             *decks.pattern_data(HEADROOM_BITS, START, corner.vdd), *decks.driver_copy()]
     name = f"headroom_cm{cm_code}"
     control = [f"save {' '.join(saved)}", f"tran 1p {stop:.4e} 0 2p", f"wrdata {name}.dat {' '.join(saved)}"]
-    cpu = decks.run_transient(corner, name, f"driver headroom at P = 15, CM code {cm_code}", text, body, control)
+    cpu = decks.run_transient(corner, name, f"driver headroom at Q = {pre}, P = {post}, CM code {cm_code}", text,
+                              body, control)
     data = spice.read_table(corner.folder / f"{name}.dat", saved)
     t = data["time"]
     diff = data["v(txp)"] - data["v(txn)"]
     worst = {}
-    for time, sign in figures.transition_peaks(t, diff, UI, START + UI, t[-1]):
+    for time, _ in figures.transition_peaks(t, diff, UI, START + UI, t[-1]):
         at = lambda name: float(figures.sample(t, data[name.lower()], [time])[0])  # noqa: E731
-        high, low = ("txp", "txn") if sign > 0 else ("txn", "txp")
-        top_switch, bottom_switch = ("npup", "ndnn") if sign > 0 else ("npun", "ndnp")
         for bank, path in banks.items():
             top, bottom = at(f"v({path}.top)"), at(f"v({path}.bottom)")
             vdsat = lambda device: abs(at(f"@n.{path}.{device}[vdssat]"))  # noqa: E731
+            current = lambda device: abs(at(f"@n.{path}.{device}[ids]"))  # noqa: E731
+            # A pre or post unit may push either way at a transition, by the bit after or before
+            # it, and may still be switching at the pads' peak, so each unit's conducting top and
+            # bottom switches are found by their currents.
+            high, top_switch = max((("p", "npup"), ("n", "npun")), key=lambda pair: current(pair[1]))
+            low, bottom_switch = max((("p", "ndnp"), ("n", "ndnn")), key=lambda pair: current(pair[1]))
             margins = {
                 f"{bank}_top_source": corner.vdd - top - vdsat("ntop"),
                 f"{bank}_bottom_source": bottom - vdsat("nbot"),
-                f"{bank}_top_switch": top - at(f"v({high})") - vdsat(top_switch),
-                f"{bank}_bottom_switch": at(f"v({low})") - bottom - vdsat(bottom_switch),
+                f"{bank}_top_switch": top - at(f"v({core}.core{high})") - vdsat(top_switch),
+                f"{bank}_bottom_switch": at(f"v({core}.core{low})") - bottom - vdsat(bottom_switch),
             }
             for key, value in margins.items():
                 worst[key] = min(worst.get(key, value), value)

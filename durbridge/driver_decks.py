@@ -20,7 +20,9 @@ EDGE = 12e-12
 SOURCE_OHMS = 50
 WIRE = "{0.15f*cfac*wfac}"
 MERGEABLE = {"bridge_unit", "predriver"}
-CODE_PINS = ["post0", "post1", "post2", "post3", "tail0", "tail1", "tail2", "cm0", "cm1", "en"]
+CODE_PINS = ["pre0", "pre1", "pre2", "post0", "post1", "post2", "post3", "post4", "tail0", "tail1", "tail2",
+             "cm0", "cm1", "en"]
+DATA_PINS = ["dpre", "dmain", "dpost"]
 
 # Operating points keep ngspice's own order (gmin stepping, then source stepping), because
 # source stepping alone failed at ss_cold. Transients take the lane's looser tolerances.
@@ -238,18 +240,23 @@ def data_pwl(bits, start, vdd, delay=0.0):
 
 
 def pattern_data(bits, start, vdd, tag=""):
-    """dmain carries the bits and dpost the same bits one UI later, each through 50 ohm."""
+    """dmain carries the bits, dpre the same bits one UI earlier and dpost one UI later, each
+    through 50 ohm."""
+    if start < UI:
+        raise ValueError(f"data start {start:.3g} s leaves dpre no UI before it")
     lines = []
-    for pin, delay in (("dmain", 0.0), ("dpost", UI)):
+    for pin, delay in (("dpre", -UI), ("dmain", 0.0), ("dpost", UI)):
         node = tagged(pin, tag)
         lines.append(f"v{node} {node}_source 0 {data_pwl(bits, start, vdd, delay)}")
         lines.append(f"r{node} {node}_source {node} {SOURCE_OHMS}")
     return lines
 
 
-def static_data(main, post, vdd, tag=""):
+def static_data(main, post, vdd, tag="", pre=None):
+    """Data held: dmain at main, dpost (the bit before) at post, dpre (the bit after) at pre,
+    which is main unless given."""
     lines = []
-    for pin, level in (("dmain", main), ("dpost", post)):
+    for pin, level in (("dpre", main if pre is None else pre), ("dmain", main), ("dpost", post)):
         node = tagged(pin, tag)
         lines.append(f"v{node} {node}_source 0 {vdd if level else 0}")
         lines.append(f"r{node} {node}_source {node} {SOURCE_OHMS}")
@@ -285,7 +292,7 @@ def driver_copy(tag="", load="channel"):
     equivalent (channel_dc) and the receiver, for operating points. "none": the pads alone.
     """
     t = lambda net: tagged(net, tag)  # noqa: E731
-    pins = " ".join([t("dmain"), t("dpost"), *CODE_PINS, t("iref"), t("txp"), t("txn"), "vdd", "0"])
+    pins = " ".join([*map(t, DATA_PINS), *CODE_PINS, t("iref"), t("txp"), t("txn"), "vdd", "0"])
     lines = [
         f"i{t('iref')} bench {t('iref')} 50u",
         f"x{t('driver')} {pins} driver",
@@ -297,7 +304,7 @@ def driver_copy(tag="", load="channel"):
         raise ValueError(f"unknown load {load!r}")
     if load != "none":
         lines.append(f"x{t('receiver')} {t('rxp')} {t('rxn')} rxload")
-    for pin in ["dmain", "dpost", "iref", "txp", "txn"]:
+    for pin in [*DATA_PINS, "iref", "txp", "txn"]:
         lines.append(f"cw{t(pin)} {t(pin)} 0 {WIRE}")
     return lines
 

@@ -100,8 +100,22 @@ def deemphasis_db(transition, steady):
     return 20 * np.log10(transition / steady)
 
 
+def preshoot_db(before, steady):
+    """Pre-shoot: the level of the bit before a transition over that of a steady run, in dB,
+    one value a pre code."""
+    before, steady = np.asarray(before, float), np.asarray(steady, float)
+    if before.shape != steady.shape or before.size == 0:
+        raise MeasureError("the levels before a transition and of a steady run differ in count")
+    if not np.all(np.isfinite(before)) or not np.all(np.isfinite(steady)):
+        raise MeasureError("a level is not finite")
+    if np.any(steady <= 0) or np.any(before <= 0):
+        raise MeasureError("a level is not a positive swing")
+    return 20 * np.log10(before / steady)
+
+
 def deemphasis_summary(db):
-    """Largest de-emphasis, and the largest and smallest step between adjacent codes from code 0."""
+    """Largest de-emphasis (or pre-shoot), and the largest and smallest step between adjacent
+    codes from code 0."""
     db = np.asarray(db, float)
     if db.size < 2 or not np.all(np.isfinite(db)):
         raise MeasureError("need de-emphasis at two codes or more")
