@@ -30,7 +30,8 @@ Rclk2n src2n clk2n 50
 * CLOCK PATH, LOADED BY THE SERIALIZER AND THE LOGIC CLOCK PIN
 Xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7
 + ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd_clock 0 clockpath
-Xserial 0 0 0 0 0 0 0 0 ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd_serial 0 serializer
+Xserial 0 0 0 0 0 0 0 0 ck2 ck2b ck4 ck4b ck8 ck8b dpre dmain dpost vdd_serial 0 serializer
+Cpre dpre 0 3f
 Cmain dmain 0 3f
 Cpost dpost 0 3f
 Cclk2out clk2out 0 {clk2out_load}
@@ -45,6 +46,7 @@ Cw6 ck2b 0 {0.15f*cfac*wfac}
 Cw7 clk2out 0 {0.15f*cfac*wfac}
 Cw8 dmain 0 {0.15f*cfac*wfac}
 Cw9 dpost 0 {0.15f*cfac*wfac}
+Cw10 dpre 0 {0.15f*cfac*wfac}
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@ dcc_adjust bench: UI mismatch of the 8 GHz muxes against the DCC code
 
 .include $ROOT/spice/clockpath.sp
 .include $ROOT/spice/interface.sp
+.include $ROOT/spice/serializer.sp
 
 .param code=128
 .param lead=94p
@@ -46,11 +47,11 @@ Rclk2n src2n clk2n 50
 Xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7
 + ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd 0 clockpath
 
-* 8 GHZ LOAD AS IN THE SERIALIZER
-* The main mux shows its tied-high input while ck8 is high, so dmain carries the UIs of the lane.
-Xmain vdd 0 ck8 ck8b dmain vdd 0 latch_mux_hs
-Xdelay 0 ck8 ck8b odd_late vdd 0 latch_pair
-Xpost odd_late vdd ck8 ck8b dpost vdd 0 latch_mux_hs
+* 8 GHZ STAGE OF THE SERIALIZER
+* even is tied high and odd low, so the pre mux shows a high level while ck8 is high and dpre
+* carries the UIs of the lane, as the main mux did before the pre tap.
+Xback vdd 0 ck8 ck8b dpre dmain dpost vdd 0 serializer_back
+Cpre dpre 0 3f
 Cmain dmain 0 3f
 Cpost dpost 0 3f
 
@@ -69,9 +70,9 @@ Cw4 ck4b 0 {0.15f*cfac*wfac}
 Cw5 ck2 0 {0.15f*cfac*wfac}
 Cw6 ck2b 0 {0.15f*cfac*wfac}
 Cw7 clk2out 0 {0.15f*cfac*wfac}
-Cw8 dmain 0 {0.15f*cfac*wfac}
-Cw9 dpost 0 {0.15f*cfac*wfac}
-Cw10 odd_late 0 {0.15f*cfac*wfac}
+Cw8 dpre 0 {0.15f*cfac*wfac}
+Cw9 dmain 0 {0.15f*cfac*wfac}
+Cw10 dpost 0 {0.15f*cfac*wfac}
 
 .control
 set num_threads=1
@@ -86,19 +87,19 @@ while k < ncodes
   reset
   tran 1p 1.1n 0 1p
 
-  * UI MISMATCH OF DMAIN
+  * UI MISMATCH OF DPRE
   * High minus low time over four periods after 0.4 ns of start-up.
   let half = v(vdd)[0]/2
   let high = 0
   let j = 1
   while j <= 4
-    meas tran rise_j when v(dmain)=$&half rise=$&j td=0.4n
-    meas tran fall_j when v(dmain)=$&half fall=1 td=$&rise_j
+    meas tran rise_j when v(dpre)=$&half rise=$&j td=0.4n
+    meas tran fall_j when v(dpre)=$&half fall=1 td=$&rise_j
     let high = high + fall_j - rise_j
     let j = j + 1
   end
-  meas tran rise_first when v(dmain)=$&half rise=1 td=0.4n
-  meas tran rise_last when v(dmain)=$&half rise=5 td=0.4n
+  meas tran rise_first when v(dpre)=$&half rise=1 td=0.4n
+  meas tran rise_last when v(dpre)=$&half rise=5 td=0.4n
   let period = (rise_last - rise_first)/4
   let table[k] = 1e12*(2*high/4 - period)
   let m = table[k]

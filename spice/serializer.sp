@@ -22,18 +22,28 @@ Cw3 odd15 0 {0.15f*cfac*wfac}
 Cw4 odd37 0 {0.15f*cfac*wfac}
 .ends
 
-.subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dmain dpost vdd vss
-Xfront d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b even odd vdd vss serializer_front
-
-* 8 GHZ, TAKEN AT THE RISING EDGE OF CK8
+* 8 GHZ STAGE, TAKEN AT THE RISING EDGE OF CK8
 * ck8 runs about 74 ps behind the bench clock, so its rising edge lies near the middle of the
-* 4 GHz bits. The post mux sends odd_late then even while the main mux sends even then odd.
-Xdelay odd ck8 ck8b odd_late vdd vss latch_pair
-Xmain even odd ck8 ck8b dmain vdd vss latch_mux_hs
-Xpost odd_late even ck8 ck8b dpost vdd vss latch_mux_hs
+* 4 GHz bits. Each latch pair holds its bit one ck8 cycle, and the muxes after it take that bit
+* at the next rising edge. The pre mux sends even then odd, the main mux odd_late then even and
+* the post mux even_late then odd_late, so each tap is the one before it a UI later.
+.subckt serializer_back even odd ck8 ck8b dpre dmain dpost vdd vss
+Xdelayodd odd ck8 ck8b odd_late vdd vss latch_pair
+Xdelayeven even ck8 ck8b even_late vdd vss latch_pair
+Xpre even odd ck8 ck8b dpre vdd vss latch_mux_hs
+Xmain odd_late even ck8 ck8b dmain vdd vss latch_mux_hs
+Xpost even_late odd_late ck8 ck8b dpost vdd vss latch_mux_hs
+
+* WIRE LOADS
+Cw1 odd_late 0 {0.15f*cfac*wfac}
+Cw2 even_late 0 {0.15f*cfac*wfac}
+.ends
+
+.subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dmain dpost vdd vss
+Xfront d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b even odd vdd vss serializer_front
+Xback even odd ck8 ck8b dpre dmain dpost vdd vss serializer_back
 
 * WIRE LOADS
 Cw1 even 0 {0.15f*cfac*wfac}
 Cw2 odd 0 {0.15f*cfac*wfac}
-Cw3 odd_late 0 {0.15f*cfac*wfac}
 .ends
