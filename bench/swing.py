@@ -73,12 +73,13 @@ def headroom_run(corner, text, cm_code):
         for bank, path in banks.items():
             top, bottom = at(f"v({path}.top)"), at(f"v({path}.bottom)")
             vdsat = lambda device: abs(at(f"@n.{path}.{device}[vdssat]"))  # noqa: E731
-            current = lambda device: abs(at(f"@n.{path}.{device}[ids]"))  # noqa: E731
+            current = lambda device: at(f"@n.{path}.{device}[ids]")  # noqa: E731
             # A pre or post unit may push either way at a transition, by the bit after or before
             # it, and may still be switching at the pads' peak, so each unit's conducting top and
             # bottom switches are found by their currents.
-            high, top_switch = max((("p", "npup"), ("n", "npun")), key=lambda pair: current(pair[1]))
-            low, bottom_switch = max((("p", "ndnp"), ("n", "ndnn")), key=lambda pair: current(pair[1]))
+            high = figures.conducting({side: current(device) for side, device in (("p", "npup"), ("n", "npun"))})
+            low = figures.conducting({side: current(device) for side, device in (("p", "ndnp"), ("n", "ndnn"))})
+            top_switch, bottom_switch = f"npu{high}", f"ndn{low}"
             margins = {
                 f"{bank}_top_source": corner.vdd - top - vdsat("ntop"),
                 f"{bank}_bottom_source": bottom - vdsat("nbot"),

@@ -65,6 +65,18 @@ def transition_peaks(t, diff, ui, start, stop):
     return peaks
 
 
+def conducting(currents):
+    """The key of the largest |current| among a pair of switches or more: the one that conducts."""
+    if len(currents) < 2:
+        raise MeasureError("need the currents of two switches or more")
+    values = {key: abs(float(value)) for key, value in currents.items()}
+    if not all(np.isfinite(v) for v in values.values()):
+        raise MeasureError(f"a switch current is not finite: {currents}")
+    if max(values.values()) <= 0:
+        raise MeasureError("no switch conducts")
+    return max(values, key=values.get)
+
+
 # DE-EMPHASIS
 
 def transition_and_steady(t, diff, ui, start, stop):

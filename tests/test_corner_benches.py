@@ -78,6 +78,24 @@ def test_transition_peaks_find_sign_and_time():
     assert 8 * UI < peaks[1][0] < 9.2 * UI
 
 
+# CONDUCTING SWITCH
+
+@pytest.mark.parametrize("currents, side", [
+    ({"p": -7.8e-5, "n": -2.9e-11}, "p"),
+    ({"p": -2.9e-11, "n": -7.8e-5}, "n"),
+    ({"p": 8.0e-5, "n": 2.8e-5}, "p"),
+    ({"p": 2.8e-5, "n": 8.0e-5}, "n"),
+])
+def test_conducting_switch_is_the_larger_current_either_way(currents, side):
+    assert figures.conducting(currents) == side
+
+
+@pytest.mark.parametrize("currents", [{"p": 1e-5}, {"p": 0.0, "n": 0.0}, {"p": np.nan, "n": 1e-5}, {}])
+def test_conducting_switch_refuses_bad_currents(currents):
+    with pytest.raises(MeasureError):
+        figures.conducting(currents)
+
+
 # DE-EMPHASIS
 
 def pattern_0011(transition, steady, periods=8):
@@ -139,6 +157,42 @@ def test_deemphasis_step_counts_a_fall():
 def test_deemphasis_refuses_bad_levels(transition, steady):
     with pytest.raises(MeasureError):
         figures.deemphasis_db(transition, steady)
+
+
+# PRE-SHOOT
+
+def test_preshoot_of_the_additive_pre_tap():
+    pres = np.arange(8)
+    db = figures.preshoot_db(32 + pres, 32 - pres)
+    assert db[0] == 0
+    assert db[7] == pytest.approx(20 * np.log10(39 / 25), abs=1e-9)
+    assert db[7] == pytest.approx(3.863, abs=1e-3)
+    summary = figures.deemphasis_summary(db)
+    assert summary["max_db"] == pytest.approx(db[7])
+    assert summary["step_max_db"] == pytest.approx(db[7] - db[6])
+    assert summary["step_max_db"] == pytest.approx(0.566, abs=1e-3)
+
+
+def test_preshoot_reads_the_bit_before_over_the_steady_run():
+    # the steady run larger than the bit before: a pre tap of the wrong sign reads negative
+    assert figures.preshoot_db([25.0], [39.0])[0] == pytest.approx(-3.863, abs=1e-3)
+    assert figures.preshoot_db([39.0], [25.0])[0] == pytest.approx(3.863, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_preshoot_summary_finds_the_largest_either_way(order):
+    pres = np.arange(8)
+    db = figures.preshoot_db(32 + pres, 32 - pres)[::order]
+    summary = figures.deemphasis_summary(db)
+    assert summary["max_db"] == pytest.approx(3.863, abs=1e-3)
+    assert summary["step_max_db"] == pytest.approx(0.566, abs=1e-3)
+
+
+@pytest.mark.parametrize("before, steady", [([1, 2], [1]), ([1, 2], [1, 0]), ([1, np.nan], [1, 1]), ([], []),
+                                            ([1, -2], [1, 1]), ([1, np.inf], [1, 1])])
+def test_preshoot_refuses_bad_levels(before, steady):
+    with pytest.raises(MeasureError):
+        figures.preshoot_db(before, steady)
 
 
 # RETURN LOSS
@@ -236,27 +290,27 @@ def sweep_rows(codes, cm=0.35, vdd=0.7):
 
 @pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
 def test_static_records_place_each_row_by_its_cm_pins(order):
-    rows = {0: [sweep_rows(order)], 15: [sweep_rows(order[:2]), sweep_rows(order[2:])]}
+    rows = {"reset": [sweep_rows(order)], "block": [sweep_rows(order[:2]), sweep_rows(order[2:])]}
     records = cm_bench.static_records(rows, 0.7, "test")
-    found = {(r["post"], r["code"], r["data"]): r["error"] for r in records}
+    found = {(r["tap"], r["code"], r["data"]): r["error"] for r in records}
     assert len(found) == 16
     # each code is judged against its own target
-    assert found[(15, 3, "lo")] == pytest.approx((0.35 - figures.cm_target(0.7, 3)) * 1e3)
-    assert found[(15, 2, "lo")] == pytest.approx((0.35 - figures.cm_target(0.7, 2)) * 1e3)
-    assert found[(0, 1, "lo")] == pytest.approx(0.0, abs=1e-9)
-    assert found[(0, 3, "hi")] - found[(0, 3, "lo")] == pytest.approx(5.0)
+    assert found[("block", 3, "lo")] == pytest.approx((0.35 - figures.cm_target(0.7, 3)) * 1e3)
+    assert found[("block", 2, "lo")] == pytest.approx((0.35 - figures.cm_target(0.7, 2)) * 1e3)
+    assert found[("reset", 1, "lo")] == pytest.approx(0.0, abs=1e-9)
+    assert found[("reset", 3, "hi")] - found[("reset", 3, "lo")] == pytest.approx(5.0)
 
 
 @pytest.mark.parametrize("codes", [[0, 1, 2], [0, 1, 2, 2]])
 def test_static_records_refuse_a_sweep_that_missed_a_code(codes):
-    rows = {0: [sweep_rows([0, 1, 2, 3])], 15: [sweep_rows(codes)]}
+    rows = {"reset": [sweep_rows([0, 1, 2, 3])], "block": [sweep_rows(codes)]}
     with pytest.raises(spice.SimulationError):
         cm_bench.static_records(rows, 0.7, "test")
 
 
 def test_static_records_refuse_a_cm_pin_between_levels():
-    rows = {0: [sweep_rows([0, 1, 2, 3])], 15: [sweep_rows([0, 1, 2, 3])]}
-    rows[15][0]["v(cm1)"][2] = 0.35
+    rows = {"reset": [sweep_rows([0, 1, 2, 3])], "block": [sweep_rows([0, 1, 2, 3])]}
+    rows["block"][0]["v(cm1)"][2] = 0.35
     with pytest.raises(spice.SimulationError):
         cm_bench.static_records(rows, 0.7, "test")
 
@@ -264,15 +318,18 @@ def test_static_records_refuse_a_cm_pin_between_levels():
 def test_static_body_refuses_a_code_write_that_moves_another_pin():
     from types import SimpleNamespace
     from durbridge import codes
-    reset = {pin: 0 for pin in codes.PINS} | {"en": 1, "cm0": 1}
-    table = {0: reset, 15: reset | {f"post{k}": 1 for k in range(4)}}
+    reset = {pin: 0 for pin in codes.PINS} | {"en": 1, "cm0": 1, "tail2": 1}
+    # Q = 3, P = 18 at tail code 3
+    table = {"reset": reset, "block": reset | {"pre0": 1, "pre1": 1, "post1": 1, "post2": 1, "post3": 1,
+                                               "post4": 1, "tail0": 1, "tail1": 1, "tail2": 0}}
     cm_table = {code: reset | {"cm0": code & 1, "cm1": code >> 1} for code in range(4)}
     corner = SimpleNamespace(vdd=0.7)
-    body = cm_bench.static_body(corner, table, cm_table, 15)
-    assert "vcode_post3 post3 0 0.7" in body and "vcode_cm0 cm0 0 0" in body
-    table[15] = table[15] | {"tail0": 1}
+    body = cm_bench.static_body(corner, table, cm_table, "block")
+    assert "vcode_post4 post4 0 0.7" in body and "vcode_cm0 cm0 0 0" in body
+    assert "vcode_pre1 pre1 0 0.7" in body and "vcode_tail2 tail2 0 0" in body
+    table["block"] = table["block"] | {"en": 0}
     with pytest.raises(codes.CodeError):
-        cm_bench.static_body(corner, table, cm_table, 15)
+        cm_bench.static_body(corner, table, cm_table, "block")
 
 
 # DECKS
@@ -337,14 +394,28 @@ def test_plain_names_for_the_probe_syntax():
     assert decks.plain_name("NTOP") == "NTOP"
 
 
-def test_pattern_data_sends_the_previous_bit_on_dpost():
+def test_pattern_data_sends_the_next_bit_on_dpre_and_the_previous_on_dpost():
     lines = decks.pattern_data([0, 1, 1, 0], 1e-9, 0.7)
-    main, post = lines[0], lines[2]
-    edges_main = [float(w) for w in main.split("pwl(")[1].rstrip(")").split()[::2]]
-    edges_post = [float(w) for w in post.split("pwl(")[1].rstrip(")").split()[::2]]
-    assert edges_main == pytest.approx([0, 1e-9 + UI, 1e-9 + UI + 12e-12, 1e-9 + 3 * UI, 1e-9 + 3 * UI + 12e-12])
-    assert np.array(edges_post[1:]) - np.array(edges_main[1:]) == pytest.approx([UI] * 4)
-    assert lines[1].endswith(" 50") and lines[3].endswith(" 50")
+    pre, main, post = lines[0], lines[2], lines[4]
+    assert [line.split()[0] for line in lines[::2]] == ["vdpre", "vdmain", "vdpost"]
+    edges = {name: [float(w) for w in line.split("pwl(")[1].rstrip(")").split()[::2]]
+             for name, line in (("pre", pre), ("main", main), ("post", post))}
+    assert edges["main"] == pytest.approx([0, 1e-9 + UI, 1e-9 + UI + 12e-12, 1e-9 + 3 * UI, 1e-9 + 3 * UI + 12e-12])
+    assert np.array(edges["post"][1:]) - np.array(edges["main"][1:]) == pytest.approx([UI] * 4)
+    assert np.array(edges["main"][1:]) - np.array(edges["pre"][1:]) == pytest.approx([UI] * 4)
+    assert all(line.endswith(" 50") for line in lines[1::2])
+
+
+def test_pattern_data_refuses_a_start_without_a_ui_for_dpre():
+    with pytest.raises(ValueError):
+        decks.pattern_data([0, 1], UI / 2, 0.7)
+
+
+def test_static_data_holds_dpre_at_the_main_bit_unless_given():
+    assert decks.static_data(1, 0, 0.7) == ["vdpre dpre_source 0 0.7", "rdpre dpre_source dpre 50",
+                                            "vdmain dmain_source 0 0.7", "rdmain dmain_source dmain 50",
+                                            "vdpost dpost_source 0 0", "rdpost dpost_source dpost 50"]
+    assert decks.static_data(1, 1, 0.7, "b", pre=0)[0] == "vdpre_b dpre_b_source 0 0"
 
 
 def test_read_values_needs_every_name(tmp_path):

@@ -102,10 +102,12 @@ Values:
 def test_data_alters_hold_each_copy_and_its_mirror():
     high = deemph.data_alters(0.7, low=False)
     low = deemph.data_alters(0.7, low=True)
-    assert high == ["alter vdmain_t dc = 0.7", "alter vdpost_t dc = 0", "alter vdmain_s dc = 0.7",
-                    "alter vdpost_s dc = 0.7"]
-    assert low == ["alter vdmain_t dc = 0", "alter vdpost_t dc = 0.7", "alter vdmain_s dc = 0",
-                   "alter vdpost_s dc = 0"]
+    assert high == ["alter vdpre_t dc = 0.7", "alter vdmain_t dc = 0.7", "alter vdpost_t dc = 0",
+                    "alter vdpre_s dc = 0.7", "alter vdmain_s dc = 0.7", "alter vdpost_s dc = 0.7",
+                    "alter vdpre_b dc = 0", "alter vdmain_b dc = 0.7", "alter vdpost_b dc = 0.7"]
+    assert low == ["alter vdpre_t dc = 0", "alter vdmain_t dc = 0", "alter vdpost_t dc = 0.7",
+                   "alter vdpre_s dc = 0", "alter vdmain_s dc = 0", "alter vdpost_s dc = 0",
+                   "alter vdpre_b dc = 0.7", "alter vdmain_b dc = 0", "alter vdpost_b dc = 0"]
 
 
 # NO PSEUDO-TRANSIENT

@@ -19,7 +19,7 @@ def waveforms(cm, diff, post_at=None, stop=56e-9, step=2e-12):
     post = np.zeros_like(t) if post_at is None else np.where(t > post_at, VDD, 0.0)
     c, d = cm(t), diff(t)
     return {"time": t, "v(vdd)": vdd, "v(txp)": c + d / 2, "v(txn)": c - d / 2,
-            "v(en)": vdd, "v(post0)": post, "v(dmain)": np.zeros_like(t)}
+            "v(en)": vdd, f"v({settle.STEP_PIN})": post, "v(dmain)": np.zeros_like(t)}
 
 
 def write(path, data):
@@ -118,7 +118,7 @@ def prbs_run(cm, post_at, shift=0, stop=RUN_STOP):
     diff = np.where(running, np.where(bit > 0, 0.2, -0.2), 0.2)
     c = cm(t, transition)
     return {"time": t, "v(vdd)": vdd, "v(txp)": c + diff / 2, "v(txn)": c - diff / 2, "v(en)": vdd,
-            "v(post0)": np.where(t > post_at, VDD, 0.0), "v(dmain)": bit * VDD}
+            f"v({settle.STEP_PIN})": np.where(t > post_at, VDD, 0.0), "v(dmain)": bit * VDD}
 
 
 def wander(t, transition, since=DATA_AT):
@@ -187,18 +187,24 @@ def test_a_wrong_reference_fails(fault):
 def test_each_code_pin_follows_its_own_event():
     reset = {pin: 0 for pin in settle.decks.CODE_PINS} | {"en": 1, "tail2": 1}
     disabled = reset | {"en": 0}
-    post = reset | {"post0": 1, "post3": 1}
+    # the FFE write of Q = 3, P = 18 at tail code 3
+    post = reset | {"pre0": 1, "pre1": 1, "post1": 1, "post2": 1, "post3": 1, "post4": 1,
+                    "tail0": 1, "tail1": 1, "tail2": 0}
     lines = {line.split()[0]: line for line in settle.code_lines(reset, disabled, post)}
-    assert lines["bpost0"].endswith("(0 + (1)*v(post_step))*v(vdd)")
-    assert lines["bpost1"].endswith("= 0*v(vdd)")
+    assert lines["bpre0"].endswith("(0 + (1)*v(post_step))*v(vdd)")
+    assert lines["bpre2"].endswith("= 0*v(vdd)")
+    assert lines["bpost4"].endswith("(0 + (1)*v(post_step))*v(vdd)")
+    assert lines["bpost0"].endswith("= 0*v(vdd)")
     assert lines["ben"].endswith("(1 + (-1)*v(enable_step))*v(vdd)")
-    assert lines["btail2"].endswith("= 1*v(vdd)")
+    assert lines["btail2"].endswith("(1 + (-1)*v(post_step))*v(vdd)")
+    assert lines["btail0"].endswith("(0 + (1)*v(post_step))*v(vdd)")
+    assert lines["bcm0"].endswith("= 0*v(vdd)")
     assert lines["rcm1"] == "rcm1 cm1_source cm1 50"
 
 
 def test_the_reference_deck_differs_only_in_its_post_code():
     reset = {pin: 0 for pin in settle.decks.CODE_PINS} | {"en": 1, "tail2": 1}
-    levels = (reset, reset | {"en": 0}, reset | {"post0": 1, "post1": 1, "post2": 1, "post3": 1})
+    levels = (reset, reset | {"en": 0}, reset | {"pre0": 1, "pre1": 1, "post1": 1, "post4": 1})
     corner = settle.decks.Corner(Path("h.spice"), Path("c.spice"), Path("."), VDD, 25.0, Path("h.spice"))
     run = settle.deck_text(corner, "", levels).splitlines()
     reference = settle.deck_text(corner, "", levels, reference=True).splitlines()
