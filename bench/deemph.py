@@ -26,6 +26,9 @@ MIRROR_TOLERANCE = 1e-3
 # crossing against the bit after it.
 R1_POST = 8
 R1_PRE = 4
+# The bit before a crossing is read half a UI before it: the pads' edges take about 0.7 UI
+# at ss_hot, so 0.25 UI before the crossing already lies on the next edge.
+R1_PRE_PHASES = (0.75, 1.5)
 CLOCK_ZERO = 106e-12
 LAUNCH = 75e-12
 WORD = [0, 0, 1, 1, 0, 0, 1, 1]
@@ -122,7 +125,7 @@ def word_sources(vdd):
     return lines
 
 
-def serializer_run(corner, text, pre, post):
+def serializer_run(corner, text, pre, post, phases=(0.75, 1.75)):
     """0011 from the d pins through the clock path, serializer and 8 GHz muxes, at one tap's
     code. Returns the first and second bit after each crossing, peak to peak, and the CPU
     seconds."""
@@ -150,7 +153,7 @@ def serializer_run(corner, text, pre, post):
                               op_options=lane.LATCH_OP_OPTIONS)
     data = spice.read_table(corner.folder / f"{name}.dat", saved)
     t, diff = data["time"], data["v(txp)"] - data["v(txn)"]
-    first, second = figures.transition_and_steady(t, diff, UI, t[-1] - R1_WINDOW, t[-1])
+    first, second = figures.transition_and_steady(t, diff, UI, t[-1] - R1_WINDOW, t[-1], phases)
     return first, second, cpu
 
 
@@ -158,7 +161,7 @@ def serializer_runs(corner, text):
     """The post tap's 0011 (finding R1): the bit after each crossing is the larger. The pre
     tap's 0011: the bit before each crossing is the larger."""
     transition, steady, cpu = serializer_run(corner, text, 0, R1_POST)
-    after, before, more = serializer_run(corner, text, R1_PRE, 0)
+    after, before, more = serializer_run(corner, text, R1_PRE, 0, R1_PRE_PHASES)
     return {
         "r1_transition_mvppd": transition * 1e3,
         "r1_steady_mvppd": steady * 1e3,

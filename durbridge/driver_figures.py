@@ -79,12 +79,14 @@ def conducting(currents):
 
 # DE-EMPHASIS
 
-def transition_and_steady(t, diff, ui, start, stop):
+def transition_and_steady(t, diff, ui, start, stop, phases=(0.75, 1.75)):
     """Transition-bit and steady-bit peak-to-peak levels of a 0011 pattern.
 
-    After each zero crossing the transition bit is read 0.75 UI later and the repeated bit
-    1.75 UI later. Crossings must come every two UI, or the pattern is not 0011.
+    After each zero crossing the transition bit is read phases[0] UI later and the repeated
+    bit phases[1] UI later. Crossings must come every two UI, or the pattern is not 0011.
     """
+    if not 0 < phases[0] < 1 <= phases[1] < 2:
+        raise MeasureError(f"phases {phases} do not fall in the two bits after a crossing")
     t, diff = window(t, diff, start, stop)
     edges = crossings(t, diff, 0.0)
     edges = edges[edges + 2 * ui <= t[-1]]
@@ -93,8 +95,8 @@ def transition_and_steady(t, diff, ui, start, stop):
     spans = np.diff(edges)
     if np.any(np.abs(spans - 2 * ui) > 0.5 * ui):
         raise MeasureError(f"crossings are {spans.min() / ui:.2f} to {spans.max() / ui:.2f} UI apart, not 2")
-    first = sample(t, diff, edges + 0.75 * ui)
-    second = sample(t, diff, edges + 1.75 * ui)
+    first = sample(t, diff, edges + phases[0] * ui)
+    second = sample(t, diff, edges + phases[1] * ui)
     high, low = first > 0, first < 0
     if not high.any() or not low.any():
         raise MeasureError("the window holds transitions of one sign only")

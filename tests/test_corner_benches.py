@@ -121,6 +121,15 @@ def test_0011_keeps_a_smaller_transition_bit():
     assert transition / steady == pytest.approx(0.5, rel=0.02)
 
 
+def test_0011_reads_at_the_phases_given():
+    # the bit before each crossing 0.4 high, the bit after it 0.2, on a 0011 pattern
+    t, v = pattern_0011(0.2, 0.4)
+    first, second = figures.transition_and_steady(t, v, UI, 2 * UI, t[-1], phases=(0.75, 1.5))
+    assert second / first == pytest.approx(2.0, rel=0.02)
+    with pytest.raises(MeasureError):
+        figures.transition_and_steady(t, v, UI, 2 * UI, t[-1], phases=(1.25, 1.5))
+
+
 def test_0011_refuses_another_pattern():
     bits = [0, 1] * 16
     t, v = nrz(bits, [0.2 if b else -0.2 for b in bits])
