@@ -258,7 +258,7 @@ def main():
             records += [{**r, "seed": seed} for r in found]
         worst = figures.worst_error(records)
         static_mean = np.mean([r["error"] for r in records
-                               if (r["seed"], r["post"], r["code"]) == (worst["seed"], worst["tap"], worst["code"])])
+                               if (r["seed"], r["tap"], r["code"]) == (worst["seed"], worst["tap"], worst["code"])])
         nominal_mean = np.mean([r["error"] for r in nominal
                                 if (r["tap"], r["code"]) == (worst["tap"], worst["code"])])
         spread = [r["error"] for r in records
