@@ -116,6 +116,7 @@ meas ac peak_above_100m_post0 max gain from=100meg to=10g
 meas ac peak_above_200m_post0 max gain from=200meg to=10g
 echo "post0_loop_dc_gain_db = $&dc_gain_post0"
 echo "post0_loop_gain_1khz = $&loop_real_post0"
+set lowest = "$&loop_real_post0"
 echo "post0_loop_peak_above_100mhz_db = $&peak_above_100m_post0"
 echo "post0_loop_peak_above_200mhz_db = $&peak_above_200m_post0"
 let top = length(gain) - 1
@@ -144,6 +145,9 @@ meas ac peak_above_100m_post15 max gain from=100meg to=10g
 meas ac peak_above_200m_post15 max gain from=200meg to=10g
 echo "post15_loop_dc_gain_db = $&dc_gain_post15"
 echo "post15_loop_gain_1khz = $&loop_real_post15"
+if loop_real_post15 < $lowest
+  set lowest = "$&loop_real_post15"
+end
 echo "post15_loop_peak_above_100mhz_db = $&peak_above_100m_post15"
 echo "post15_loop_peak_above_200mhz_db = $&peak_above_200m_post15"
 let top = length(gain) - 1
@@ -172,6 +176,9 @@ meas ac peak_above_100m_full max gain from=100meg to=10g
 meas ac peak_above_200m_full max gain from=200meg to=10g
 echo "full_loop_dc_gain_db = $&dc_gain_full"
 echo "full_loop_gain_1khz = $&loop_real_full"
+if loop_real_full < $lowest
+  set lowest = "$&loop_real_full"
+end
 echo "full_loop_peak_above_100mhz_db = $&peak_above_100m_full"
 echo "full_loop_peak_above_200mhz_db = $&peak_above_200m_full"
 let top = length(gain) - 1
@@ -186,5 +193,9 @@ else
   echo "full: the loop gain does not fall through 0 dB"
 end
 
+* LOWEST LOOP GAIN
+* A reversed sense pair can leave one state with a loop gain near that of a sound loop,
+* where the operating point has run to a rail, so the wiring is judged on the lowest.
+echo "loop_gain_1khz_min = $lowest"
 .endc
 .end

@@ -56,6 +56,7 @@ def one_pole_crossover(gain):
 @pytest.mark.parametrize("gains", [(12.0, 0.5, 20.0), (0.5, 20.0, 12.0), (20.0, 12.0, 0.5)])
 def test_loop_gain_and_margin_of_a_one_pole_loop(tmp_path, gains):
     figures, log = run_loop(tmp_path, *gains)
+    assert figures["loop_gain_1khz_min"] == pytest.approx(min(gains), rel=0.005)
     for state, gain in zip(STATES, gains):
         assert figures[f"{state}_loop_gain_1khz"] == pytest.approx(gain, rel=0.005)
         if gain > 1:
@@ -75,6 +76,7 @@ def test_loop_of_the_wrong_sign_reads_negative(tmp_path):
     assert figures["post0_loop_gain_1khz"] == pytest.approx(-12.0, rel=0.005)
     assert figures["post15_loop_gain_1khz"] == pytest.approx(-0.5, rel=0.005)
     assert figures["full_loop_gain_1khz"] == pytest.approx(-20.0, rel=0.005)
+    assert figures["loop_gain_1khz_min"] == pytest.approx(-20.0, rel=0.005)
     # the magnitude alone can't tell the sign
     assert figures["post0_loop_dc_gain_db"] == pytest.approx(20 * math.log10(12), abs=0.05)
 
@@ -87,3 +89,4 @@ def test_a_deck_without_its_probe_fails(tmp_path):
     proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert "error" in (proc.stdout + proc.stderr).lower()
     assert not re.search(r"post0_loop_gain_1khz = \S", proc.stdout)
+    assert not re.search(r"loop_gain_1khz_min = \S", proc.stdout)
