@@ -3,21 +3,21 @@
 + cm0 cm1 en iref tapp tapn sensep sensen txp txn vdd vss
 
 * PREDRIVERS
-* The four main predrivers share their outputs, one for every 8 units. The pre and post
-* predrivers share theirs within their tap, about one for every 4 units, so that every group
-* of a tap switches on the same edge whatever its size. Each predriver drives the PMOS and
-* NMOS switches apart, so that their crossings overlap, and holds every switch on while disabled.
+* The four main predrivers share their outputs, one for every 8 units. The pre tap has one
+* predriver for its 7 units and the post tap three for its 19, which share their outputs, so
+* that every group of a tap switches on the same edge whatever its size. Loaded near the main
+* tap's 8 units each, the pre and post taps reach the pads 2 ps ahead of the main tap at tt
+* and 5 ps at ss_hot; at one predriver for every 4 units they led by 5 to 10 ps. Each
+* predriver drives the PMOS and NMOS switches apart, so that their crossings overlap, and
+* holds every switch on while disabled.
 xpremain0 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
 xpremain1 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
 xpremain2 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
 xpremain3 dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd vss predriver
 xprepre0 dpre en prep_pgate pren_pgate prep_ngate pren_ngate vdd vss predriver
-xprepre1 dpre en prep_pgate pren_pgate prep_ngate pren_ngate vdd vss predriver
 xprepost0 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
 xprepost1 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
 xprepost2 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
-xprepost3 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
-xprepost4 dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd vss predriver
 
 * MAIN TAP
 xmain0 mainp_pgate mainn_pgate mainp_ngate mainn_ngate corep coren pmain nmain vdd vss bridge_unit
