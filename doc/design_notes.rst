@@ -2594,3 +2594,226 @@ doc/second_channel.rst). The target ended with "missed or failed:
 lane.ss_hot". That lane printed every figure, and ``signoff sim`` exited 1
 only because the tt-only row ``enable_clock_kept`` has no figure at
 ss_hot. The target still counts that exit as a failure.
+
+Three-tap driver
+----------------
+
+The driver now holds 58 bridge units: the main tap's 32, a pre tap of binary
+groups of 1, 2 and 4 units driven inverted from the pre mux (``dpre``), and
+the post tap's groups of 1, 2, 4 and 8 with a second group of 4. ``tail_dac``
+and ``cmfb`` switch each new group's bottom and top sources as they switch
+the post groups, each group with its own hold cap and resistor scaled by its
+units. The pads' series resistor went from 2.5 to 5 ohm, taken from the
+termination's outer legs (37.5 ohm), so each side still totals 50 ohm at DC.
+Every tail code keeps its main-tap current, and the unit current follows the
+tail code that the model picks with the taps.
+
+Every figure below is from ``signoff sim signoff/durbridge.toml BENCH
+--corner C`` on a074e9d (schematic), one run per corner and wire load, with
+other workers' runs sharing the machine. The benches take their codes from
+the logic (``durbridge.codes.levels``). ``cm`` and ``settle`` run at the block
+benches' codes (Q = 3, P = 18, tail code 3), ``rl`` at the reset codes, P = 15,
+the block codes, Q = 7 with P = 15, and the full codes (Q = 7, P = 19, tail
+code 2), and the ``swing`` headroom at the full codes.
+
+Common-mode loop at 26 enabled units
+  With the new groups sized as the post groups and the CMFB unchanged, the
+  loop at the full codes kept 45.5 degrees at tt, 43.1 at ss_hot and 41.2 at
+  ss_cold (``cmloop`` on the product netlist, ladder, 4d531ee), under the
+  45 degrees of the new row ``cm_loop_margin_full``. Splitting the loop at
+  the top-gate line showed the plant (top-gate line to taps) with its
+  dominant pole near 8 MHz, from the line's even mode, and the top-gate line
+  itself as the second pole, near 60 MHz at ss_cold. Two trials that added
+  capacitance to that line made things worse at ss_cold: twice the
+  decoupling (0.6 pF) gave 38.4 degrees, and hold resistors of half the value
+  39.6. The fix moves the second pole out: the sense pairs, tails, summing
+  diodes and dummy diodes were doubled at the same current density (0.05 uA
+  a sense fin), which keeps the low-frequency gain and the sense pairs'
+  linear range. Half again as much gave 47.0 degrees at ss_cold, twice 51.7.
+  The CMFB draws about 70 uA more at tail code 4.
+
+Pre and post taps ahead of the main tap
+  With one predriver for every 4 pre or post units (two pre, five post), a
+  step on one tap's data input from a 50 ohm source reached the pads 6.2 ps
+  (pre) and 5.1 ps (post) ahead of the main tap at tt, and 10.0 and 8.1 ps at
+  ss_hot, since each main predriver drives 8 units. One pre predriver for 7
+  units and three post predrivers for 19 bring this to 2.2 and 1.8 ps at tt
+  and 5.2 and 4.1 ps at ss_hot (scratch decks, Q = 7, P = 19, tail code 2).
+  Two post predrivers made the post tap 2.3 ps late at tt. The pre mux's
+  output leads the main mux's by a further 2.9 to 3.5 ps at tt (``dpre`` to
+  ``dmain`` 65.4 to 66.0 ps in the ``deemph`` 0011 run, against 62.5 ps),
+  which lies in the serializer.
+
+Reading the pre tap on 0011
+  ``deemph`` sends 0011 through the serializer at Q = 4, P = 0 beside the
+  run of finding R1 (P = 8), and compares the bit before each crossing with
+  the bit after it. Read 0.25 UI before the crossing, as the post tap's run
+  reads its steady bit, the bit before was the smaller at ss_hot (ratio 0.92),
+  because the pads' edges take about 0.7 UI there and the next edge has
+  started. It is now read 0.5 UI before the crossing: 1.05 to 1.17 at every
+  corner against 1.29 ideal, the rest lost to the same edge. Pre-shoot itself
+  is judged on the settled levels.
+
+Headroom of the pre and post units
+  The ``swing`` bench read each unit's switch margins by the pad's sign,
+  which holds for the main tap only. A pre or post unit pushes either way by
+  the bit after or before, and at the peak of a lone bit it may still be
+  switching, with both of its NMOS switches on. The conducting switch of
+  each kind is now the one with the larger current.
+
+Settle deck with 58 units
+  With the 10 ps step ceiling the transient stopped at the start of data at
+  tt (timestep too small at node iref), and with reltol = 1e-3 instead it
+  stopped 5 ns later. A 5 ps ceiling runs through at every corner and costs
+  about twice the CPU. At ss_hot and ss_cold the solver then took 15 steps
+  under 1e-17 s at one data edge, which ``wrdata`` printed as one time at 10
+  digits, so the reader refused the table. The deck now writes it with 16.
+
+Reversed sense pair on the doubled CMFB
+  Planted on the new CMFB of 487399b (scratch copy, ``make cells``,
+  ``cmloop`` at tt), the reversed pair left the reset codes' loop gain at
+  5.71, over the row's 5, where the released CMFB read 1.83. Every stepping
+  method had failed there and ngspice's pseudo-transient found an operating
+  point run to a rail: the taps sat at 0.50 and 0.47 V against a 0.35 V
+  target, with the start-up kick on. At the full codes the same slip gave
+  -0.55 and no crossover. The row ``cm_loop_gain`` now judges the lowest loop
+  gain of the three states (P = 0, P = 15 and the full codes) at tt, so it
+  does not rest on which operating point one state lands on. On a074e9d it
+  reads 11.73 clean (the P = 0 state). Planted, the deck exits 0 and the row
+  reads -0.55 and misses, with 1.90 at P = 0 and 2.02 at P = 15, whose
+  operating points converged without the pseudo-transient this time.
+
+Return loss
+  The 5 ohm pads hold return loss at every corner with every unit enabled,
+  so no T-coil was needed. The worst case is ff_cold with doubled wire loads
+  at -8.58 dB, at Q = 7 and P = 15 with tail code 3 and a lone bit held, the
+  most units at that tail code. The full codes give -8.63 dB there, since
+  tail code 2 leaves the units less output conductance.
+
+Headroom at ss_hot with every unit enabled
+  At the full codes (tail code 2) the bottom sources keep 27.6 to 28.8 mV
+  over their Vdsat at CM code 0 and 45.5 to 46.9 mV at code 3, and the top
+  sources 39.5 to 40.8 mV at code 0 and 12.8 to 14.1 mV at code 3 (main, pre
+  and post units alike). Finding R35 had the bottom sources 30 mV out of
+  saturation at the full codes with today's tail code, so holding the peak
+  current through the tail code brings them back.
+
+The rows at every corner (``w2`` marks the row with doubled wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``swing`` / w2 (mVppd)
+     - 431.3 / 429.6
+     - 415.8 / 415.6
+     - 354.5 / 349.0
+     - 422.4 / 433.5
+     - 511.3 / 509.6
+   * - ``deemphasis_range`` (dB), w2 the same
+     - 11.83
+     - 11.61
+     - 11.81
+     - 11.95
+     - 11.76
+   * - ``deemphasis_step`` (dB), w2 the same
+     - 0.810
+     - 0.844
+     - 0.811
+     - 0.817
+     - 0.819
+   * - ``preshoot_range`` (dB)
+     - 3.833
+     - 3.718
+     - 3.825
+     - 3.893
+     - 3.804
+   * - ``preshoot_step`` (dB)
+     - 0.561
+     - 0.543
+     - 0.560
+     - 0.569
+     - 0.553
+   * - ``return_loss`` / w2 (dB)
+     - -9.36 / -9.24
+     - -9.54 / -9.42
+     - -8.89 / -8.77
+     - -8.66 / -8.58
+     - -9.66 / -9.56
+   * - ``cm_error`` (mV, 20 seeds)
+     - 12.97
+     - 15.64
+     - 14.13
+     - 15.69
+     - 19.54
+   * - ``cm_mirror_ratio``
+     - 0.934
+     - 0.891
+     - 0.954
+     - 0.937
+     - 0.902
+   * - ``cm_loop_margin_p0`` (deg)
+     - 68.7
+     - 69.8
+     - 65.7
+     - 74.2
+     - 73.1
+   * - ``cm_loop_margin`` at P = 15 (deg)
+     - 60.4
+     - 56.8
+     - 57.6
+     - 69.6
+     - 63.6
+   * - ``cm_loop_margin_full`` (deg)
+     - 54.7
+     - 50.6
+     - 51.7
+     - 63.2
+     - 57.9
+   * - lowest loop gain at 1 kHz (``cm_loop_gain`` at tt)
+     - 11.73
+     - 6.96
+     - 16.27
+     - 12.46
+     - 7.80
+   * - ``settle_enable`` / swing (ns)
+     - 0 / 4.49
+     - 0 / 4.31
+     - 0 / 4.24
+     - 0 / 4.60
+     - 0 / 4.48
+   * - ``settle_post`` / swing (ns)
+     - 5.17 / 6.92
+     - 7.86 / 7.75
+     - 3.38 / 7.74
+     - 1.41 / 4.61
+     - 5.64 / 4.74
+   * - ``settle_data_swing`` (ns)
+     - 4.26
+     - 4.39
+     - 4.26
+     - 4.06
+     - 4.38
+   * - ``settle_power_on`` (ns)
+     - 22.4
+     - 28.8
+     - 27.8
+     - 18.0
+     - 19.8
+
+``settle_post`` now reads the FFE write of the block codes, which also moves
+the tail code from 4 to 3, and it is the tightest of the settle rows: 7.86 ns
+at ss_hot against 8 ns. Its swing settles in 7.7 ns at both slow corners.
+``cm_error`` moved from 21.81 to 12.97 mV at tt between 487399b and a074e9d.
+The circuit's bias did not change. The new predriver count changed which
+device draws which offset from each seed.
+
+The benches' CPU seconds at tt (a074e9d, loaded machine, estimated wire
+loads): ``cmloop`` about 70 (three AC sweeps), ``deemph`` 107, ``rl`` 9,
+``swing`` 28, ``cm`` 110 and ``settle`` 187. The doubled-load runs of
+``deemph``, ``rl`` and ``swing`` cost about the same again.
