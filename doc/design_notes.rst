@@ -2814,6 +2814,6 @@ The circuit's bias did not change. The new predriver count changed which
 device draws which offset from each seed.
 
 The benches' CPU seconds at tt (a074e9d, loaded machine, estimated wire
-loads): ``cmloop`` about 70 (three AC sweeps), ``deemph`` 107, ``rl`` 9,
+loads): ``cmloop`` 61 (three AC sweeps), ``deemph`` 107, ``rl`` 9,
 ``swing`` 28, ``cm`` 110 and ``settle`` 187. The doubled-load runs of
 ``deemph``, ``rl`` and ``swing`` cost about the same again.
