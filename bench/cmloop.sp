@@ -98,6 +98,10 @@ set num_threads=1
 * The crossover reaches 112 MHz at ff_cold, so the peak above 100 MHz can be the
 * crossover's own shoulder. The peak above 200 MHz reads the even-mode resonance.
 
+* At ff_cold the even-mode resonance lifts the loop over 0 dB again between about 200 and
+* 340 MHz, where its phase stays above -100 deg, so the margin is also read at the last
+* falling crossover.
+
 * The real part of the loop at 1 kHz carries its sign, positive for negative feedback.
 * The crossover is measured only where the gain falls through 0 dB within the sweep,
 * because a failed meas would void the run, and a loop of the wrong sign has no crossover.
@@ -127,6 +131,12 @@ if vecmax(gain) > 0 and gain[top] < 0
   let margin = 180 + crossover_phase_post0
   echo "post0_loop_crossover_mhz = $&crossover"
   echo "post0_loop_phase_margin_deg = $&margin"
+  meas ac last_crossover_post0 when gain=0 fall=last
+  meas ac last_crossover_phase_post0 find phase when gain=0 fall=last
+  let crossover = last_crossover_post0/1e6
+  let margin = 180 + last_crossover_phase_post0
+  echo "post0_loop_last_crossover_mhz = $&crossover"
+  echo "post0_loop_last_phase_margin_deg = $&margin"
 else
   echo "post0: the loop gain does not fall through 0 dB"
 end
@@ -158,6 +168,12 @@ if vecmax(gain) > 0 and gain[top] < 0
   let margin = 180 + crossover_phase_post15
   echo "post15_loop_crossover_mhz = $&crossover"
   echo "post15_loop_phase_margin_deg = $&margin"
+  meas ac last_crossover_post15 when gain=0 fall=last
+  meas ac last_crossover_phase_post15 find phase when gain=0 fall=last
+  let crossover = last_crossover_post15/1e6
+  let margin = 180 + last_crossover_phase_post15
+  echo "post15_loop_last_crossover_mhz = $&crossover"
+  echo "post15_loop_last_phase_margin_deg = $&margin"
 else
   echo "post15: the loop gain does not fall through 0 dB"
 end
@@ -189,6 +205,12 @@ if vecmax(gain) > 0 and gain[top] < 0
   let margin = 180 + crossover_phase_full
   echo "full_loop_crossover_mhz = $&crossover"
   echo "full_loop_phase_margin_deg = $&margin"
+  meas ac last_crossover_full when gain=0 fall=last
+  meas ac last_crossover_phase_full find phase when gain=0 fall=last
+  let crossover = last_crossover_full/1e6
+  let margin = 180 + last_crossover_phase_full
+  echo "full_loop_last_crossover_mhz = $&crossover"
+  echo "full_loop_last_phase_margin_deg = $&margin"
 else
   echo "full: the loop gain does not fall through 0 dB"
 end

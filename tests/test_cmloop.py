@@ -64,11 +64,51 @@ def test_loop_gain_and_margin_of_a_one_pole_loop(tmp_path, gains):
                                                                            rel=0.02)
             expected = 180 - math.degrees(math.atan(one_pole_crossover(gain) / POLE))
             assert figures[f"{state}_loop_phase_margin_deg"] == pytest.approx(expected, abs=1.0)
+            # one crossover: the last is the first
+            assert figures[f"{state}_loop_last_crossover_mhz"] == pytest.approx(
+                figures[f"{state}_loop_crossover_mhz"], rel=1e-6)
+            assert figures[f"{state}_loop_last_phase_margin_deg"] == pytest.approx(expected, abs=1.0)
         else:
             # no crossover: no margin is printed, and none is carried over from another state
             assert f"{state}_loop_crossover_mhz" not in figures
             assert f"{state}_loop_phase_margin_deg" not in figures
+            assert f"{state}_loop_last_phase_margin_deg" not in figures
             assert f"{state}: the loop gain does not fall through 0 dB" in log
+
+
+# The one-pole loop of gain 12 with a band-pass resonance at 300 MHz, of gain 3, that lifts
+# the loop over 0 dB again above the first crossover.
+RESONANT = """cmloop control section on a stand-in with a resonance
+vpost15 select_post15 0 0
+vfull select_full 0 0
+vinject inject 0 dc 0 ac 1
+einput first 0 inject 0 1
+rpole first pole 1k
+cpole pole 0 {capacitance:.6e}
+rband first band_l 100
+lband band_l band_c {inductance:.6e}
+cband band_c band 1p
+rsense band 0 100
+btapp tapp 0 v = -(12*v(pole) + 6*v(band))
+btapn tapn 0 v = -(12*v(pole) + 6*v(band))
+"""
+
+
+def test_a_resonance_over_0_db_moves_the_last_crossover(tmp_path):
+    deck = tmp_path / "loop.sp"
+    inductance = 1 / ((2 * math.pi * 300e6) ** 2 * 1e-12)
+    deck.write_text(RESONANT.format(capacitance=1 / (2 * math.pi * 1e3 * POLE), inductance=inductance)
+                    + control_section() + "\n.end\n")
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    figures = {}
+    for line in proc.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s+=\s+(\S+)\s*", line)
+        if match:
+            figures[match[1]] = float(match[2])
+    assert figures["post0_loop_crossover_mhz"] < 200
+    assert figures["post0_loop_last_crossover_mhz"] > 300
+    assert figures["post0_loop_peak_above_200mhz_db"] > 0
 
 
 def test_loop_of_the_wrong_sign_reads_negative(tmp_path):
