@@ -2632,6 +2632,18 @@ Common-mode loop at 26 enabled units
   linear range. Half again as much gave 47.0 degrees at ss_cold, twice 51.7.
   The CMFB draws about 70 uA more at tail code 4.
 
+Even-mode resonance after the CMFB was doubled
+  The faster top-gate line also raises the loop near the line's even-mode
+  resonance (about 266 MHz). At tt its peak above 200 MHz went from -7.3,
+  -5.0 and -7.5 dB (P = 0, P = 15, full codes, 4d531ee) to -3.2, -0.9 and
+  -3.1 dB. At ff_cold it reaches +1.6, +4.1 and +2.1 dB, so the loop rises
+  through 0 dB again near 200 MHz and falls through it a second time at 309
+  to 344 MHz. Its phase stays between -18 and -111 degrees from the first
+  crossover up to 700 MHz, and the last crossover keeps 106, 84 and 90
+  degrees. The deck now prints the margin at the last falling crossover
+  beside the first (``..._loop_last_phase_margin_deg``). It equals the first
+  at the other four corners, where the peak stays 0.9 to 8.7 dB under 0 dB.
+
 Pre and post taps ahead of the main tap
   With one predriver for every 4 pre or post units (two pre, five post), a
   step on one tap's data input from a 50 ohm source reached the pads 6.2 ps
