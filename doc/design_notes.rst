@@ -2610,7 +2610,7 @@ tail code that the model picks with the taps.
 
 Every figure below is from ``signoff sim signoff/durbridge.toml BENCH
 --corner C`` on a074e9d (schematic), one run per corner and wire load, with
-other workers' runs sharing the machine. The ``cmloop`` rows come from runs of
+other runs sharing the machine. The ``cmloop`` rows come from runs of
 466e297, whose netlist is that of a074e9d and whose deck also reads the last
 crossover. The benches take their codes from
 the logic (``durbridge.codes.levels``). ``cm`` and ``settle`` run at the block
