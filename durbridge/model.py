@@ -1,5 +1,7 @@
 import math
-from dataclasses import dataclass
+import re
+from collections import namedtuple
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -7,10 +9,12 @@ from scipy import optimize, stats
 
 from durbridge import measure
 
+ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
-CODES = range(16)
-FULL_CODE = 15   # post code of the pulses taken in a data stream
+PRE_CODES = range(8)
+POST_CODES = range(20)
 TARGET_BER = 1e-12
+PEAK_FILE = ROOT / "spice/ffe_budget.sp"
 
 # BUDGET
 # The pulse runs are noiseless and their bench data has clean edges, so every random and
@@ -24,31 +28,90 @@ DCC_RESIDUAL_PS = 2.0     # even/odd UI mismatch left after the duty loop, at th
 BEFORE_PEAK_UI = 2
 AFTER_PEAK_UI = 32
 TAIL_SHARE = 0.02  # of the main peak, largest value allowed in the last UI of the record
-HEADER = "time main post"
-STREAM_HEADER = "time main post after_zero after_one"
+HEADER = "time main pre post"
+PATTERN_HEADER = "time main pre post one_00 one_01 one_10 one_11"
+CODES_LINE = re.compile(r"^codes pre=(\d+) post=(\d+) tail=(\d+)$")
+
+Codes = namedtuple("Codes", "pre post tail")
 
 
 class ModelError(ValueError):
     """Pulse data that the model can't use: missing, garbled, not finite or too short."""
 
 
+# PEAK CURRENT
+
+@dataclass(frozen=True)
+class Peak:
+    current: float     # largest driver current, A
+    units: int         # units of the main tap
+    top: int           # reset tail code, the largest that the FFE writes
+    main: dict         # main-tap current by tail code, A
+
+    def tail(self, pre, post):
+        """The largest tail code up to the top whose (units + pre + post) units stay within the peak."""
+        fitting = [code for code in self.main if code <= self.top
+                   and (self.units + pre + post) / self.units * self.main[code] <= self.current * (1 + 1e-9)]
+        if not fitting:
+            raise ModelError(f"no tail code keeps pre {pre} and post {post} within the peak current")
+        return max(fitting)
+
+    def scale(self, tail):
+        """Unit current of a tail code over that of the top code."""
+        if tail not in self.main:
+            raise ModelError(f"tail code {tail} is not in the peak current file")
+        return self.main[tail] / self.main[self.top]
+
+    def codes(self, pre, post):
+        return Codes(int(pre), int(post), self.tail(pre, post))
+
+
+SUFFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "": 1.0}
+
+
+def read_peak(path=PEAK_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"missing peak current file {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        found = re.fullmatch(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(m|u|n|)", line.strip())
+        if words[0].lower() != ".param" or not found:
+            raise ModelError(f"{path}:{number} is not a '.param name=value' line")
+        values[found.group(1)] = float(found.group(2)) * SUFFIX[found.group(3)]
+    main = {int(name.rsplit("_", 1)[1]): value for name, value in values.items()
+            if name.startswith("tail_main_current_")}
+    missing = [name for name in ("ffe_peak_current", "ffe_main_units", "ffe_top_tail") if name not in values]
+    if missing or not main:
+        raise ModelError(f"{path} lacks {', '.join(missing) or 'the tail codes'}")
+    peak = Peak(values["ffe_peak_current"], int(values["ffe_main_units"]), int(values["ffe_top_tail"]), main)
+    if peak.top not in main or any(value <= 0 for value in main.values()):
+        raise ModelError(f"{path} gives no positive main current for every tail code")
+    return peak
+
+
+# PULSES
+
 @dataclass
 class Pulses:
-    """Differential pulse responses at the receiver on a uniform grid from the data launch.
+    """Differential pulse responses at the receiver on a uniform grid, each on the time base
+    of the bit that makes it, at the top tail code.
 
-    main is one UI high on dmain at post code 0. post is one UI high on dpost for a single
-    post unit, with the sign that the circuit gives it, launched at the same time as main,
-    with dmain low. after_zero and after_one are taken at FULL_CODE in a data stream whose
-    dpost carries the previous bit: each is the change that setting one bit to one makes,
-    where the bit before it is a zero or a one and the bit after it a zero. Without them
-    the taps superpose.
+    main is a lone one with both taps off. pre and post are what one unit of that tap adds
+    to the lone one. ones holds a one's pulse at the stream codes, taken in data streams,
+    by the bit before it and the bit after it (ones[before][after]). Without it the taps
+    superpose.
     """
     time: np.ndarray
     main: np.ndarray
+    pre: np.ndarray
     post: np.ndarray
     ui: float = UI
-    after_zero: np.ndarray = None
-    after_one: np.ndarray = None
+    ones: np.ndarray = None
+    codes: Codes = None
 
     @property
     def step(self):
@@ -57,6 +120,317 @@ class Pulses:
     @property
     def per_ui(self):
         return int(round(self.ui / self.step))
+
+
+def _settled(pulse, per_ui, name):
+    peak = int(np.argmax(pulse))
+    if pulse[peak] <= 0:
+        raise ModelError(f"the {name} pulse has no positive peak")
+    if peak < BEFORE_PEAK_UI * per_ui or pulse.size - 1 - peak < AFTER_PEAK_UI * per_ui:
+        raise ModelError(f"the record must hold {BEFORE_PEAK_UI} UI before the {name} peak and "
+                         f"{AFTER_PEAK_UI} UI after it")
+    if np.max(np.abs(pulse[-per_ui:])) > TAIL_SHARE * pulse[peak]:
+        raise ModelError(f"the record ends before the {name} pulse has settled")
+
+
+def check(pulses):
+    """The pulses, or ModelError when they can't be used."""
+    time = np.asarray(pulses.time, dtype=float)
+    columns = [np.asarray(pulse, dtype=float) for pulse in (pulses.main, pulses.pre, pulses.post)]
+    if time.ndim != 1 or time.size < 2 or any(pulse.shape != time.shape for pulse in columns):
+        raise ModelError("pulse columns are missing or of unequal length")
+    if not (np.all(np.isfinite(time)) and all(np.all(np.isfinite(pulse)) for pulse in columns)):
+        raise ModelError("a pulse holds values that are not finite")
+    step = time[1] - time[0]
+    if step <= 0 or not np.allclose(np.diff(time), step, rtol=1e-6, atol=0):
+        raise ModelError("the pulse grid is not uniform and increasing")
+    per_ui = pulses.ui / step
+    if abs(per_ui - round(per_ui)) > 1e-6 or round(per_ui) < 4:
+        raise ModelError(f"the pulse step {step:.4g} s does not divide the UI into 4 or more points")
+    per_ui = int(round(per_ui))
+    _settled(columns[0], per_ui, "main")
+    ones, codes = pulses.ones, pulses.codes
+    if (ones is None) != (codes is None):
+        raise ModelError("pattern pulses come with the codes that they were taken at, and only with them")
+    if ones is not None:
+        ones = np.asarray(ones, dtype=float)
+        if ones.shape != (2, 2, time.size):
+            raise ModelError("pulse columns are missing or of unequal length")
+        if not np.all(np.isfinite(ones)):
+            raise ModelError("a pulse holds values that are not finite")
+        for before, after in np.ndindex(2, 2):
+            _settled(ones[before, after], per_ui, f"{before}1{after} pattern")
+        codes = Codes(*(int(code) for code in codes))
+    return Pulses(time, *columns, pulses.ui, ones, codes)
+
+
+def write_pulses(path, pulses):
+    columns = [pulses.time, pulses.main, pulses.pre, pulses.post]
+    header = HEADER
+    if pulses.ones is not None:
+        columns += [pulses.ones[before, after] for before, after in np.ndindex(2, 2)]
+        pre, post, tail = pulses.codes
+        header = f"{PATTERN_HEADER}\ncodes pre={pre} post={post} tail={tail}"
+    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.9e")
+
+
+def read_pulses(path, ui=UI):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"missing pulse file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() not in (HEADER.split(), PATTERN_HEADER.split()):
+        raise ModelError(f"{path} does not begin with the line '{HEADER}' or '{PATTERN_HEADER}'")
+    width = len(lines[0].split())
+    codes, body = None, lines[1:]
+    if width > 4:
+        found = CODES_LINE.match(body[0].strip()) if body else None
+        if not found:
+            raise ModelError(f"{path} does not give the pattern pulses' codes on its second line")
+        codes, body = Codes(*(int(value) for value in found.groups())), body[1:]
+    try:
+        table = np.loadtxt(body, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path} is garbled: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != width:
+        raise ModelError(f"{path} holds {table.shape} values, not rows of {width}")
+    ones = table.T[4:].reshape(2, 2, -1) if width > 4 else None
+    return check(Pulses(*table.T[:4], ui, ones, codes))
+
+
+# COMPOSITION
+# A one's pulse at codes (Q, P, tail c) is
+#   h_ab = s(c) (main + Q pre + P post) + s(c)/s(c*) (ones_ab - s(c*) (main + Q* pre + P* post))
+# where a and b are the bits before and after it, (Q*, P*, c*) the stream codes and s the
+# unit current against the top tail code. The pattern terms are what the streams show
+# beyond superposition; away from the stream codes the taps superpose with the unit pulses.
+# Without stream pulses every h_ab is the superposed pulse.
+
+@dataclass
+class Taps:
+    """A one's pulse by the bit before and after it (ones[before][after]) at one set of codes."""
+    time: np.ndarray
+    ones: np.ndarray
+    ui: float
+
+    @property
+    def lone(self):
+        return self.ones[0, 0]
+
+
+def superposed(pulses, pre, post):
+    return pulses.main + pre * pulses.pre + post * pulses.post
+
+
+def taps_at(pulses, codes, peak=None):
+    peak = read_peak() if peak is None else peak
+    pre, post, tail = codes
+    if tail is None:
+        tail = peak.tail(pre, post)
+    scale = peak.scale(tail)
+    plain = scale * superposed(pulses, pre, post)
+    if pulses.ones is None:
+        return Taps(pulses.time, np.broadcast_to(plain, (2, 2, plain.size)).copy(), pulses.ui)
+    stream = pulses.codes
+    at_stream = peak.scale(stream.tail)
+    terms = pulses.ones - at_stream * superposed(pulses, stream.pre, stream.post)
+    return Taps(pulses.time, plain + scale / at_stream * terms, pulses.ui)
+
+
+def pulse_at(pulses, codes, peak=None):
+    """A lone one between zeros at the codes."""
+    return taps_at(pulses, codes, peak).lone
+
+
+# PATTERN PULSES FROM SET BITS
+# A zero set to one in a stream changes the wave by that one's pulse and by what its
+# neighbours' pulses owe to it. With zeros two bits either side, the changes are
+#   d_00 = h_00,   d_10 = h_10 + (h_01 - h_00)(t + T),
+#   d_11 = h_11 + (h_01 - h_00)(t + T) + (h_10 - h_00)(t - T).
+# Streams fix only the sum of a one's dependence on the bit after it and the next one's
+# dependence on the bit before it, so the first is taken as zero (h_01 = h_00) and carried
+# by h_10. Every composed wave is the same for either share.
+
+def ones_from_set_bits(change_00, change_10, change_11, per_ui):
+    delayed = np.concatenate([np.zeros(per_ui), (change_10 - change_00)[:-per_ui]])
+    return np.array([[change_00, change_00], [change_10, change_11 - delayed]])
+
+
+# CURSORS FROM WHOLE STREAMS
+# A pulse taken around one set bit holds the pattern around that bit: at ss_hot its cursors
+# near the peak moved by up to 5 mV between set bits, and the model's eye by 10 mV. The
+# cursors near the peak are therefore fitted by least squares to the pulse bench's whole
+# streams, where every pattern counts, and the tail beyond them is kept as the set bits gave it.
+
+REFIT_CURSORS = range(-2, 4)   # from the lone one's peak
+FITTED = ((0, 0), (1, 0), (1, 1))  # h_01 stays equal to h_00
+
+
+@dataclass
+class Stream:
+    """A transistor stream on the pulse grid at the stream codes: bits a UI apart from the
+    first bit's launch, with every bit before them low, and the differential less its level
+    with every bit low."""
+    bits: np.ndarray
+    wave: np.ndarray
+
+
+def _patterns(bits):
+    """Weights of every fitted pattern pulse at each bit: one where the bit is a one with that
+    pattern around it, h_01 counted as h_00."""
+    before = np.concatenate([[0], bits[:-1]])
+    after = np.concatenate([bits[1:], [0]])
+    return [bits * (before == a) * ((after == b) | (a == 0)) for a, b in FITTED]
+
+
+def _design(bits, span, rows):
+    index = np.arange(rows)[:, None] - np.arange(span)[None, :]
+    inside = (index >= 0) & (index < bits.size)
+    return [np.where(inside, weight[np.clip(index, 0, bits.size - 1)], 0).astype(float)
+            for weight in _patterns(bits)]
+
+
+def refit(pulses, streams, cursors=REFIT_CURSORS):
+    """The pattern pulses with their cursors near the peak replaced by the least-squares fit
+    to the streams; raises ModelError when the streams can't fix them."""
+    pulses = check(pulses)
+    if pulses.ones is None:
+        raise ModelError("only pattern pulses can be fitted to streams")
+    if not streams:
+        raise ModelError("no stream to fit the pulses to")
+    per_ui = pulses.per_ui
+    span = math.ceil(pulses.time.size / per_ui)
+    centre = int(np.argmax(pulses.ones[0, 0])) // per_ui
+    chosen = np.array([centre + cursor for cursor in cursors])
+    if chosen.min() < 0 or chosen.max() >= span:
+        raise ModelError("the fitted cursors reach outside the pulse record")
+    kept = np.setdiff1d(np.arange(span), chosen)
+    padded = [np.concatenate([pulses.ones[a, b], np.zeros(span * per_ui - pulses.time.size)]) for a, b in FITTED]
+    streams = [Stream(_bits(stream.bits), np.asarray(stream.wave, dtype=float)) for stream in streams]
+    if any(stream.wave.ndim != 1 or not np.all(np.isfinite(stream.wave)) for stream in streams):
+        raise ModelError("a stream's wave is not a finite list of values")
+
+    designs = [_design(stream.bits, span, math.ceil(stream.wave.size / per_ui)) for stream in streams]
+    fitted = [pulse.copy() for pulse in padded]
+    for phase in range(per_ui):
+        known, unknown, wanted = [], [], []
+        for stream, design in zip(streams, designs):
+            samples = stream.wave[phase::per_ui]
+            design = [weights[:samples.size] for weights in design]
+            wanted.append(samples)
+            known.append(sum(weights[:, kept] @ pulse[kept * per_ui + phase] for weights, pulse in zip(design, padded)))
+            unknown.append(np.hstack([weights[:, chosen] for weights in design]))
+        matrix = np.vstack(unknown)
+        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            raise ModelError("the streams hold too few patterns to fix the cursors near the peak")
+        solution = np.linalg.lstsq(matrix, np.concatenate(wanted) - np.concatenate(known), rcond=None)[0]
+        for number, pulse in enumerate(fitted):
+            pulse[chosen * per_ui + phase] = solution[number * chosen.size:(number + 1) * chosen.size]
+    size = pulses.time.size
+    lone, after_one, between = (pulse[:size] for pulse in fitted)
+    ones = np.array([[lone, lone], [after_one, between]])
+    return check(Pulses(pulses.time, pulses.main, pulses.pre, pulses.post, pulses.ui, ones, pulses.codes))
+
+
+# PEAK DISTORTION
+
+def worst_heights(taps, offsets):
+    """Worst-case inner eye height at sampling instants offset from the lone one's peak.
+
+    A bit's share of a sample depends on that bit and the bits either side of it, so the
+    lowest one and the highest zero over all patterns are found by one pass over the bits,
+    oldest first, keeping the extreme sum so far for each value of the latest two bits.
+    When every pattern's pulse is the same, this is the main cursor less the magnitude of
+    every other cursor. Outside the record the pulses are taken as zero.
+    """
+    offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+    time, ui = taps.time, taps.ui
+    peak = time[np.argmax(taps.lone)]
+    first = math.floor((time[0] - peak) / ui) - 2
+    last = math.ceil((time[-1] - peak) / ui) + 2
+    cursors = np.arange(last, first - 1, -1)
+    instants = peak + offsets[:, None] + cursors[None, :] * ui
+    shares = np.array([[np.interp(instants, time, taps.ones[a, b], left=0.0, right=0.0) for b in (0, 1)]
+                       for a in (0, 1)])
+
+    def extreme(value, pick, barred):
+        # sums[a][b]: bits a then b are the latest two, their own shares not yet added
+        sums = np.zeros((2, 2, offsets.size))
+        for index, cursor in enumerate(cursors):
+            share = shares[:, :, :, index]
+            zero = pick(sums[0, 0], sums[1, 0])
+            one_then = [pick(sums[0, 1] + share[0, after], sums[1, 1] + share[1, after]) for after in (0, 1)]
+            sums = np.array([[zero, zero], one_then])
+            if cursor == 0:
+                sums[value ^ 1] = barred   # the bit at cursor 0 is now the earlier of the two
+        return pick(pick(sums[0, 0], sums[0, 1]), pick(sums[1, 0], sums[1, 1]))
+
+    return extreme(1, np.minimum, np.inf) - extreme(0, np.maximum, -np.inf)
+
+
+@dataclass
+class Margin:
+    codes: Codes
+    offsets: np.ndarray    # sampling instant from the lone one's peak, s
+    heights: np.ndarray    # worst-case eye height there without the budget, V
+    height: float          # eye height at the target BER with the budget, V
+    offset: float          # sampling instant of that height, s
+    width: float           # share of the UI open at the target BER with the budget, negative when shut
+
+    @property
+    def worst_case(self):
+        return float(self.heights.max())
+
+
+def margins(taps, budget, codes=Codes(0, 0, None), steps=64):
+    """Eye height and open width at the target BER for one set of codes' pulses."""
+    ui = taps.ui
+    step = ui / steps
+    offsets = np.arange(-steps, steps + 1) * step
+    heights = worst_heights(taps, offsets)
+    jitter = budget.jitter
+
+    def jittered(points):
+        points = np.atleast_1d(points)
+        ends = worst_heights(taps, np.concatenate([points - jitter, points + jitter])).reshape(2, -1).min(axis=0)
+        inside = (offsets[None, :] > points[:, None] - jitter) & (offsets[None, :] < points[:, None] + jitter)
+        return np.minimum(ends, np.where(inside, heights[None, :], np.inf).min(axis=1)) - budget.voltage
+
+    # best instant on the grid, then between its neighbours
+    centre = offsets[np.abs(offsets) <= ui / 2]
+    values = jittered(centre)
+    grid_best = centre[int(np.argmax(values))]
+    refined = optimize.minimize_scalar(lambda x: -float(jittered(x)[0]), bounds=(grid_best - step, grid_best + step),
+                                       method="bounded", options={"xatol": ui * 1e-5})
+    offset, height = grid_best, float(values.max())
+    if refined.success and -refined.fun > height:
+        offset, height = float(refined.x), float(-refined.fun)
+
+    return Margin(codes, offsets, heights, height, offset, _open_width(taps, offsets, heights, budget))
+
+
+def _open_width(taps, offsets, heights, budget):
+    """Width in UI where the worst-case eye clears the voltage budget, less the jitter on both sides."""
+    ui = taps.ui
+    level = heights - budget.voltage
+    best = int(np.argmax(level))
+    if level[best] <= 0:
+        return -2 * budget.jitter / ui
+
+    def above(x):
+        return float(worst_heights(taps, [x])[0]) - budget.voltage
+
+    edges = []
+    for direction in (-1, 1):
+        index = best
+        while 0 <= index + direction < offsets.size and level[index + direction] > 0:
+            index += direction
+        outer = index + direction
+        if not 0 <= outer < offsets.size:
+            edges.append(offsets[index])
+            continue
+        edges.append(optimize.brentq(above, *sorted((offsets[index], offsets[outer])), xtol=ui * 1e-6))
+    return (edges[1] - edges[0] - 2 * budget.jitter) / ui
 
 
 @dataclass(frozen=True)
@@ -85,332 +459,103 @@ class Budget:
         return self.dcc_residual / 4 + self.q * self.random_jitter
 
 
-# PULSE FILE
-
-def check(pulses):
-    """The pulses, or ModelError when they can't be used."""
-    time = np.asarray(pulses.time, dtype=float)
-    main = np.asarray(pulses.main, dtype=float)
-    post = np.asarray(pulses.post, dtype=float)
-    if time.ndim != 1 or time.size < 2 or main.shape != time.shape or post.shape != time.shape:
-        raise ModelError("pulse columns are missing or of unequal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(main)) and np.all(np.isfinite(post))):
-        raise ModelError("a pulse holds values that are not finite")
-    step = time[1] - time[0]
-    if step <= 0 or not np.allclose(np.diff(time), step, rtol=1e-6, atol=0):
-        raise ModelError("the pulse grid is not uniform and increasing")
-    per_ui = pulses.ui / step
-    if abs(per_ui - round(per_ui)) > 1e-6 or round(per_ui) < 4:
-        raise ModelError(f"the pulse step {step:.4g} s does not divide the UI into 4 or more points")
-    per_ui = int(round(per_ui))
-    stream = [pulses.after_zero, pulses.after_one]
-    if (stream[0] is None) != (stream[1] is None):
-        raise ModelError("a stream pulse is given after one bit value only")
-    if stream[0] is not None:
-        stream = [np.asarray(pulse, dtype=float) for pulse in stream]
-        if any(pulse.shape != time.shape for pulse in stream):
-            raise ModelError("pulse columns are missing or of unequal length")
-        if not all(np.all(np.isfinite(pulse)) for pulse in stream):
-            raise ModelError("a pulse holds values that are not finite")
-    for pulse in [main, *(pulse for pulse in stream if pulse is not None)]:
-        peak = int(np.argmax(pulse))
-        if pulse[peak] <= 0:
-            raise ModelError("the main pulse has no positive peak")
-        if peak < BEFORE_PEAK_UI * per_ui or pulse.size - 1 - peak < AFTER_PEAK_UI * per_ui:
-            raise ModelError(f"the record must hold {BEFORE_PEAK_UI} UI before the main peak and "
-                             f"{AFTER_PEAK_UI} UI after it")
-        if np.max(np.abs(pulse[-per_ui:])) > TAIL_SHARE * pulse[peak]:
-            raise ModelError("the record ends before the main pulse has settled")
-    return Pulses(time, main, post, pulses.ui, *stream)
-
-
-def write_pulses(path, pulses):
-    columns = [pulses.time, pulses.main, pulses.post]
-    header = HEADER
-    if pulses.after_zero is not None:
-        columns += [pulses.after_zero, pulses.after_one]
-        header = STREAM_HEADER
-    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.9e")
-
-
-def read_pulses(path, ui=UI):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"missing pulse file {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() not in (HEADER.split(), STREAM_HEADER.split()):
-        raise ModelError(f"{path} does not begin with the line '{HEADER}' or '{STREAM_HEADER}'")
-    width = len(lines[0].split())
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise ModelError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != width:
-        raise ModelError(f"{path} holds {table.shape} values, not rows of {width}")
-    return check(Pulses(*table.T[:3], ui, *table.T[3:]))
-
-
-# COMPOSITION
-# The bridge compresses near its largest levels, and in the lane dpost carries the previous
-# bit, so a bit's pulse depends on the bit before it. Each one adds the pulse of a one after
-# a zero or after a one. Pulses taken against levels held since the operating point show a
-# dependence several times larger than a data stream does, so these are taken in a stream.
-# Between code 0, where the post groups are off, and FULL_CODE, they are interpolated in the code.
-
-@dataclass
-class Taps:
-    """The pulses that make up the received wave at one post code, on the pulse grid."""
-    time: np.ndarray
-    after_zero: np.ndarray
-    after_one: np.ndarray
-    ui: float
-
-
-def taps_at(pulses, code):
-    if pulses.after_zero is None:
-        delayed = np.concatenate([np.zeros(pulses.per_ui), pulses.post[:-pulses.per_ui]])
-        plain = pulses.main + code * delayed
-        return Taps(pulses.time, plain, plain, pulses.ui)
-    share = code / FULL_CODE
-    return Taps(pulses.time, pulses.main + share * (pulses.after_zero - pulses.main),
-                pulses.main + share * (pulses.after_one - pulses.main), pulses.ui)
-
-
-def pulse_at(pulses, code):
-    """A lone one at a post code: the main tap, and the post tap a UI later."""
-    return taps_at(pulses, code).after_zero
-
-
-# CURSORS FROM WHOLE STREAMS
-# At ss_hot a bit's pulse depends on more than the bit before it, so a pulse taken around a
-# single set bit holds the pattern around that bit: its cursors near the peak moved by up to
-# 5 mV between set bits, and the model's eye by 10 mV. The cursors near the peak are
-# therefore fitted by least squares to the pulse bench's whole streams, where every pattern
-# counts, and the tail beyond them is kept as the set bits gave it.
-
-REFIT_CURSORS = range(-2, 4)   # from the peak of after_zero
-
-
-@dataclass
-class Stream:
-    """A transistor stream on the pulse grid: bits a UI apart from the first bit's launch,
-    with every bit before them low, and the differential less its level with every bit low."""
-    bits: np.ndarray
-    wave: np.ndarray
-
-
-def _design(bits, span, rows):
-    """The weights of every cursor of after_zero and of after_one in each of rows samples,
-    one UI apart."""
-    previous = np.concatenate([[0], bits[:-1]])
-    index = np.arange(rows)[:, None] - np.arange(span)[None, :]
-    weights = []
-    for value in (bits * (1 - previous), bits * previous):
-        inside = (index >= 0) & (index < bits.size)
-        weights.append(np.where(inside, value[np.clip(index, 0, bits.size - 1)], 0).astype(float))
-    return weights
-
-
-def refit(pulses, streams, cursors=REFIT_CURSORS):
-    """The stream pulses with after_zero and after_one at the given cursors replaced by the
-    least-squares fit to the streams; raises ModelError when the streams can't fix them."""
-    pulses = check(pulses)
-    if pulses.after_zero is None:
-        raise ModelError("only stream pulses can be fitted to streams")
-    if not streams:
-        raise ModelError("no stream to fit the pulses to")
-    per_ui = pulses.per_ui
-    span = math.ceil(pulses.time.size / per_ui)
-    centre = int(np.argmax(pulses.after_zero)) // per_ui
-    chosen = np.array([centre + cursor for cursor in cursors])
-    if chosen.min() < 0 or chosen.max() >= span:
-        raise ModelError("the fitted cursors reach outside the pulse record")
-    kept = np.setdiff1d(np.arange(span), chosen)
-    padded = [np.concatenate([pulse, np.zeros(span * per_ui - pulse.size)])
-              for pulse in (pulses.after_zero, pulses.after_one)]
-    streams = [Stream(_bits(stream.bits), np.asarray(stream.wave, dtype=float)) for stream in streams]
-    if any(stream.wave.ndim != 1 or not np.all(np.isfinite(stream.wave)) for stream in streams):
-        raise ModelError("a stream's wave is not a finite list of values")
-
-    designs = [_design(stream.bits, span, math.ceil(stream.wave.size / per_ui)) for stream in streams]
-    fitted = [pulse.copy() for pulse in padded]
-    for phase in range(per_ui):
-        known, unknown, wanted = [], [], []
-        for stream, (after_zero, after_one) in zip(streams, designs):
-            samples = stream.wave[phase::per_ui]
-            after_zero, after_one = after_zero[:samples.size], after_one[:samples.size]
-            wanted.append(samples)
-            known.append(after_zero[:, kept] @ padded[0][kept * per_ui + phase]
-                         + after_one[:, kept] @ padded[1][kept * per_ui + phase])
-            unknown.append(np.hstack([after_zero[:, chosen], after_one[:, chosen]]))
-        matrix = np.vstack(unknown)
-        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-            raise ModelError("the streams hold too few patterns to fix the cursors near the peak")
-        solution = np.linalg.lstsq(matrix, np.concatenate(wanted) - np.concatenate(known), rcond=None)[0]
-        fitted[0][chosen * per_ui + phase] = solution[:chosen.size]
-        fitted[1][chosen * per_ui + phase] = solution[chosen.size:]
-    size = pulses.time.size
-    return check(Pulses(pulses.time, pulses.main, pulses.post, pulses.ui, fitted[0][:size], fitted[1][:size]))
-
-
-# PEAK DISTORTION
-
-def worst_heights(taps, offsets):
-    """Worst-case inner eye height at sampling instants offset from the lone one's peak.
-
-    Every bit's share of a sample depends on that bit and the one before it, so the lowest
-    one and the highest zero over all patterns are found by one pass over the bits, oldest
-    first, keeping the extreme sum so far for either value of the latest bit. When the pulse
-    is the same after either bit, this is the main cursor less the magnitude of every other
-    cursor. Outside the record the pulses are taken as zero.
-    """
-    offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
-    time, ui = taps.time, taps.ui
-    peak = time[np.argmax(taps.after_zero)]
-    first = math.floor((time[0] - peak) / ui) - 2
-    last = math.ceil((time[-1] - peak) / ui) + 2
-    cursors = np.arange(last, first - 1, -1)
-
-    def sampled(pulse):
-        return np.interp(peak + offsets[:, None] + cursors[None, :] * ui, time, pulse, left=0.0, right=0.0)
-
-    after_zero = sampled(taps.after_zero)
-    after_one = sampled(taps.after_one)
-
-    def extreme(value, pick, barred):
-        zero = one = np.zeros(offsets.size)
-        for index, cursor in enumerate(cursors):
-            zero, one = pick(zero, one), pick(zero + after_zero[:, index], one + after_one[:, index])
-            if cursor == 0 and value == 1:
-                zero = np.full(offsets.size, barred)
-            elif cursor == 0:
-                one = np.full(offsets.size, barred)
-        return pick(zero, one)
-
-    return extreme(1, np.minimum, np.inf) - extreme(0, np.maximum, -np.inf)
-
-
-@dataclass
-class Margin:
-    code: int
-    offsets: np.ndarray    # sampling instant from the lone one's peak, s
-    heights: np.ndarray    # worst-case eye height there without the budget, V
-    height: float          # eye height at the target BER with the budget, V
-    offset: float          # sampling instant of that height, s
-    width: float           # share of the UI open at the target BER with the budget, negative when shut
-
-    @property
-    def worst_case(self):
-        return float(self.heights.max())
-
-
-def margins(taps, budget, code=0, steps=64):
-    """Eye height and open width at the target BER for one post code's pulses."""
-    ui = taps.ui
-    step = ui / steps
-    offsets = np.arange(-steps, steps + 1) * step
-    heights = worst_heights(taps, offsets)
-    jitter = budget.jitter
-
-    def jittered(points):
-        points = np.atleast_1d(points)
-        ends = worst_heights(taps, np.concatenate([points - jitter, points + jitter])).reshape(2, -1).min(axis=0)
-        inside = (offsets[None, :] > points[:, None] - jitter) & (offsets[None, :] < points[:, None] + jitter)
-        return np.minimum(ends, np.where(inside, heights[None, :], np.inf).min(axis=1)) - budget.voltage
-
-    # best instant on the grid, then between its neighbours
-    centre = offsets[np.abs(offsets) <= ui / 2]
-    values = jittered(centre)
-    grid_best = centre[int(np.argmax(values))]
-    refined = optimize.minimize_scalar(lambda x: -float(jittered(x)[0]), bounds=(grid_best - step, grid_best + step),
-                                       method="bounded", options={"xatol": ui * 1e-5})
-    offset, height = grid_best, float(values.max())
-    if refined.success and -refined.fun > height:
-        offset, height = float(refined.x), float(-refined.fun)
-
-    return Margin(code, offsets, heights, height, offset, _open_width(taps, offsets, heights, budget))
-
-
-def _open_width(taps, offsets, heights, budget):
-    """Width in UI where the worst-case eye clears the voltage budget, less the jitter on both sides."""
-    ui = taps.ui
-    level = heights - budget.voltage
-    best = int(np.argmax(level))
-    if level[best] <= 0:
-        return -2 * budget.jitter / ui
-
-    def above(x):
-        return float(worst_heights(taps, [x])[0]) - budget.voltage
-
-    edges = []
-    for direction in (-1, 1):
-        index = best
-        while 0 <= index + direction < offsets.size and level[index + direction] > 0:
-            index += direction
-        outer = index + direction
-        if not 0 <= outer < offsets.size:
-            edges.append(offsets[index])
-            continue
-        edges.append(optimize.brentq(above, *sorted((offsets[index], offsets[outer])), xtol=ui * 1e-6))
-    return (edges[1] - edges[0] - 2 * budget.jitter) / ui
-
+# CHOICE
 
 @dataclass
 class Choice:
     best: Margin
-    rows: list    # a Margin for every code
+    rows: dict = field(default_factory=dict)   # a Margin for every (pre, post) searched
 
     @property
-    def code(self):
-        return self.best.code
+    def codes(self):
+        return self.best.codes
+
+    @property
+    def pre(self):
+        return self.codes.pre
+
+    @property
+    def post(self):
+        return self.codes.post
+
+    @property
+    def tail(self):
+        return self.codes.tail
+
+    def _range_end(self, top, below):
+        if top not in self.rows or below not in self.rows:
+            raise ModelError(f"codes {top} and {below} were not searched")
+        return (self.rows[top].height - self.rows[below].height) * 1e3
+
+    @property
+    def post_range_end_mv(self):
+        """Eye at 1e-12 at the top post code less that one code below, at the chosen pre code."""
+        top = max(post for pre, post in self.rows)
+        return self._range_end((self.pre, top), (self.pre, top - 1))
+
+    @property
+    def pre_range_end_mv(self):
+        """Eye at 1e-12 at the top pre code less that one code below, at the chosen post code."""
+        top = max(pre for pre, post in self.rows)
+        return self._range_end((top, self.post), (top - 1, self.post))
 
 
-def choose(pulses, budget=Budget(), codes=CODES):
-    """The post code with the tallest eye at the target BER, the wider eye on a tie."""
+def choose(pulses, budget=Budget(), pres=PRE_CODES, posts=POST_CODES, peak=None):
+    """The pair of tap codes, each at its tail code, with the tallest eye at the target BER;
+    on a tie the wider eye, then the fewer units."""
     pulses = check(pulses)
-    rows = [margins(taps_at(pulses, code), budget, code) for code in codes]
-    best = max(rows, key=lambda row: (round(row.height, 9), round(row.width, 6)))
+    peak = peak or read_peak()
+    rows = {}
+    for pre in pres:
+        for post in posts:
+            codes = peak.codes(pre, post)
+            rows[(pre, post)] = margins(taps_at(pulses, codes, peak), budget, codes)
+    best = max(rows.values(), key=lambda row: (round(row.height, 9), round(row.width, 6),
+                                               -(row.codes.pre + row.codes.post), -row.codes.post))
     return Choice(best, rows)
 
 
 # BIT SEQUENCES
 
-def sequence_wave(pulses, code, bits, before=None):
-    """Received differential waveform of bits after the bits 'before'.
+def sequence_wave(pulses, codes, bits, before=None, after=None, peak=None):
+    """Received differential waveform of bits after the bits 'before' and ahead of 'after'.
 
-    Without 'before' the pattern is taken as repeating, so it is preceded by its own end;
-    the bit before the first of the stream is a zero. The level with every bit low is half
-    the all-ones DC swing below zero, as for a balanced driver. Returns the time, the
-    waveform and the start of the judged bits' window (half a UI before the first judged
-    bit's pulse peak).
+    Without 'before' the pattern is taken as repeating, so it is preceded by its own end and
+    followed by its own start; otherwise the bits around the stream are zeros. The level with
+    every bit low is half the all-ones DC swing below zero, as for a balanced driver. Returns
+    the time, the waveform and the start of the judged bits' window (half a UI before the
+    first judged bit's pulse peak).
     """
     pulses = check(pulses)
     bits = _bits(bits)
-    taps = taps_at(pulses, code)
+    taps = taps_at(pulses, codes, peak)
     per_ui = pulses.per_ui
     span = math.ceil(taps.time.size / per_ui)
     if before is None:
         before = np.tile(bits, span // bits.size + 1)[-span:]
+        after = bits[:1] if after is None else after
     before = _bits(before, allow_empty=True)
+    after = _bits([] if after is None else after, allow_empty=True)
     stream = np.concatenate([before, bits])
     previous = np.concatenate([[0], stream[:-1]])
+    following = np.concatenate([stream[1:], after[:1], [0]])[:stream.size]
 
     def train(weights):
         spaced = np.zeros(stream.size * per_ui)
         spaced[::per_ui] = weights
         return spaced
 
-    level = -0.5 * taps.after_one.sum() / per_ui
-    wave = (level + np.convolve(train(stream * (1 - previous)), taps.after_zero)
-            + np.convolve(train(stream * previous), taps.after_one))
+    level = -0.5 * taps.ones[1, 1].sum() / per_ui
+    wave = level + sum(np.convolve(train(stream * (previous == a) * (following == b)), taps.ones[a, b])
+                       for a, b in np.ndindex(2, 2))
     time = pulses.time[0] + np.arange(wave.size) * pulses.step
-    start = before.size * pulses.ui + pulses.time[np.argmax(taps.after_zero)] - pulses.ui / 2
+    start = before.size * pulses.ui + pulses.time[np.argmax(taps.lone)] - pulses.ui / 2
     return time, wave, start
 
 
-def sequence_eye(pulses, code, bits, before=None, steps=64):
-    """Eye of a bit sequence at a post code, measured as the lane measures its transistor eye."""
-    time, wave, start = sequence_wave(pulses, code, bits, before)
+def sequence_eye(pulses, codes, bits, before=None, after=None, steps=64, peak=None):
+    """Eye of a bit sequence at the codes, measured as the lane measures its transistor eye."""
+    time, wave, start = sequence_wave(pulses, codes, bits, before, after, peak)
     bits = _bits(bits)
     return measure.eye_scan(time, wave, start, pulses.ui, bits.size, bits, steps=steps)
 

@@ -1,97 +1,113 @@
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 from durbridge import codes, lane, measure as eyes, model, netlist, spice
-from durbridge.model import Budget, Pulses, check, margins, taps_at, write_pulses
+from durbridge.model import Codes, Pulses, check, write_pulses
 from durbridge.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = model.UI
+WORKERS = 2
 STEP = UI / 64
-DRIVER = "spice/driver.sp"
+LEVELS = ["spice/clockpath.sp", "spice/serializer.sp", "spice/driver.sp"]
 
-EDGE = 15e-12         # the final mux's edge budget
+# BENCH CLOCKS
+# The lane's bench clocks, without the injected mismatch: the model's budget carries the
+# DCC residual, and the DCC code is at its reset value.
+CLOCKS = SimpleNamespace(clock_edge=lane.Plan.clock_edge, injected=0.0, source_ohms=lane.Plan.source_ohms)
+CLOCK_START = 100e-12     # first edge of the bench clocks
+CK8_DELAY = 74e-12        # bench clock to ck8 at tt (design notes, The 8 GHz clock arrived late)
+HOLD = 25e-12             # 20 % of the 125 ps bit at even and odd, either side of a ck8 rise
+
+# DATA AT EVEN AND ODD
+# Each pair of bits is held for 2 UI at even and odd, and the final muxes take it at the
+# ck8 rise in the middle of that time. Bit k's record starts at LAUNCH + k UI.
+EDGE = 15e-12
 SOURCE_OHMS = 50.0
-LAUNCH = 0.3e-9       # 50 % point of the first data edge
-STOP = 5.0e-9         # the peak arrives 1.5 ns after launch, which leaves 51 UI of tail
-RECORD = STOP - LAUNCH
+FIRST_PAIR = 2
+LAUNCH = CLOCK_START + CK8_DELAY + UI + FIRST_PAIR * 2 * UI
+RECORD = 4.85e-9          # the peak comes 1.6 ns after launch, which leaves 52 UI of tail
 # The lane's step. Against 1 ps, the model's eye at 1e-12 at tt fell from 34.7 to 33.0 mV and
 # the stream's transistor eye from 108.6 to 106.5 mV, for 35 % less CPU (design notes,
-# Lane time step). A preamble of 48 UI in place of 80 moved that eye by 11 %.
+# Lane time step).
 TIME_STEP = 2e-12
-QUIET = 0.25e-9       # before the first edge, where every run still sits at its operating point
-FLAT = 0.1e-3         # largest movement allowed there, V
+# rx must sit still until the first bit can reach it through the channel (1.43 ns), which
+# also shows that the clocks' start left the driver alone
+QUIET = LAUNCH + 1.2e-9
+FLAT = 0.1e-3             # largest movement allowed there, V
 
-POST_CODE = model.FULL_CODE
-# Code 7 runs post groups 0 to 2 and code 15 all four, so the pair checks the binary
-# weights as well as the linearity.
-MIDDLE_CODE = 7
+# LONE PULSES
+# Each tap's unit pulse is what its units add to a lone one at the top tail code.
+TOP_TAIL = model.read_peak().top
+PRE_UNITS = 7
+POST_UNITS = 15
+CHECK_TAIL = 3            # a second tail code, to check that pulses scale with the unit current
 
 
 @dataclass(frozen=True)
 class Run:
     name: str
-    post_code: int
-    dmain: tuple = ()   # bits a UI each from LAUNCH, low before and after
-    dpost: tuple = ()
-    stop: float = STOP
+    codes: Codes
+    bits: tuple = (1,)    # a UI each from LAUNCH, low before and after
+    stop: float = LAUNCH + RECORD + 2 * STEP
 
 
-# STREAM
-# The pulses at the full post code are taken in a PRBS7 stream, with dpost one bit behind
-# dmain as in the lane, so that the slow nodes sit where data keeps them. The preamble
-# (5 ns) is over two time constants of the CM loop. The stream with one bit set is run
-# apart from the plain stream for either bit before it.
+LONE_RUNS = [
+    Run("main", Codes(0, 0, TOP_TAIL)),
+    Run("pre", Codes(PRE_UNITS, 0, TOP_TAIL)),
+    Run("post", Codes(0, POST_UNITS, TOP_TAIL)),
+]
+CHECK_RUN = Run("main_tail", Codes(0, 0, CHECK_TAIL))
+
+
+# STREAMS
+# The pattern pulses at the stream codes are taken in a PRBS7 stream, so that the slow nodes
+# sit where data keeps them. The preamble (5 ns) is over two time constants of the CM loop.
+# A zero is set to one where the bits around it make the patterns of model.ones_from_set_bits.
 
 PREAMBLE_UI = 80
+SET_PATTERNS = {
+    "set_00": (None, 0, 0, 0, None),
+    "set_10": (0, 1, 0, 0, None),
+    "set_11": (0, 1, 0, 1, 0),
+}
 
 
-def previous(bits):
-    return (0, *bits[:-1])
-
-
-def set_bit(bits, before):
-    """The first bit after the preamble that is a zero between 'before' and a zero, and the
-    stream with that bit set."""
-    for index in range(PREAMBLE_UI, len(bits) - 1):
-        if (bits[index - 1], bits[index], bits[index + 1]) == (before, 0, 0):
+def set_bit(bits, pattern):
+    """The first bit after the preamble with the pattern around it (None for either value),
+    and the stream with that bit set."""
+    for index in range(PREAMBLE_UI, len(bits) - 2):
+        around = bits[index - 2:index + 3]
+        if all(want is None or bit == want for bit, want in zip(around, pattern)):
             return index, (*bits[:index], 1, *bits[index + 1:])
-    raise ValueError(f"no zero after a {before} in the stream")
+    raise ValueError(f"no bit with the pattern {pattern} around it in the stream")
 
 
-def stream_runs(code):
-    """The plain stream and the stream with one bit set after either bit, each long enough
-    to hold the pulse record from the set bit; and where the bits were set."""
+def stream_runs(stream_codes):
+    """The plain stream and one stream a set pattern, each long enough to hold the pulse
+    record from its set bit; and where the bits were set."""
     period = tuple(int(bit) for bit in prbs7(PREAMBLE_UI + 130))
-    sets = {name: set_bit(period, before)[0] for before, name in ((0, "after_zero"), (1, "after_one"))}
+    sets = {name: set_bit(period, pattern)[0] for name, pattern in SET_PATTERNS.items()}
     plain = tuple(int(bit) for bit in prbs7(max(sets.values()) + int(np.ceil(RECORD / UI)) + 2))
-    runs = [Run(f"stream_p{code}", code, plain, previous(plain),
-                LAUNCH + max(sets.values()) * UI + RECORD + 2 * STEP)]
-    for before, name in ((0, "after_zero"), (1, "after_one")):
-        index, bits = set_bit(plain, before)
-        runs.append(Run(f"{name}_p{code}", code, bits, previous(bits), LAUNCH + index * UI + RECORD + 2 * STEP))
+    runs = [Run("stream", stream_codes, plain, LAUNCH + max(sets.values()) * UI + RECORD + 2 * STEP)]
+    for name, pattern in SET_PATTERNS.items():
+        index, bits = set_bit(plain, pattern)
+        runs.append(Run(name, stream_codes, bits, LAUNCH + index * UI + RECORD + 2 * STEP))
     return runs, sets
-
-
-STREAM_RUNS, SET_BITS = stream_runs(POST_CODE)
-RUNS = [
-    Run("main_p0", 0, dmain=(1,)),
-    Run(f"post_p{POST_CODE}", POST_CODE, dpost=(1,)),
-    Run(f"post_p{MIDDLE_CODE}", MIDDLE_CODE, dpost=(1,)),
-    *STREAM_RUNS,
-]
 
 
 # DECK
 
-def source(pin, bits=()):
-    """A data input behind its source resistance, carrying bits a UI each from LAUNCH and low otherwise."""
+def source(pin, bits):
+    """A data input behind its source resistance, holding each bit for 2 UI from LAUNCH,
+    low before and after."""
     points, level = [(0, 0)], 0
     for index, bit in enumerate((*bits, 0)):
         if bit != level:
-            boundary = LAUNCH + index * UI
+            boundary = LAUNCH + index * 2 * UI
             points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, bit)]
             level = bit
     if len(points) == 1:
@@ -101,8 +117,19 @@ def source(pin, bits=()):
     return [f"v{pin} {pin}_source 0 {shape}", f"r{pin} {pin}_source {pin} {SOURCE_OHMS:g}"]
 
 
+def even_odd(bits):
+    """Bits a UI each as the two 2-UI streams that the final muxes take."""
+    bits = tuple(bits) + (0,) * (len(bits) % 2)
+    return bits[0::2], bits[1::2]
+
+
+WIRED = ["even", "odd", "ck8", "ck8b", "ck4", "ck4b", "ck2", "ck2b", "clk2out",
+         "dpre", "dmain", "dpost", "iref", "txp", "txn"]
+
+
 def deck(run, header, cells_text, levels_text, code_lines):
     parts = "\n".join(f".include {ROOT / part}" for part in lane.PARTS)
+    even, odd = even_odd(run.bits)
     body = [
         f"* durbridge pulse bench: {run.name}",
         f".include {header}",
@@ -119,26 +146,33 @@ def deck(run, header, cells_text, levels_text, code_lines):
         "* CODES FROM THE LOGIC",
         *code_lines,
         "",
-        "* DATA",
-        *source("dmain", run.dmain),
-        *source("dpost", run.dpost),
+        "* BENCH CLOCKS AND CLOCK PATH",
+        *lane.clock_sources(CLOCKS, "{vdd}"),
+        "xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7",
+        "+ ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd vss clockpath",
+        "",
+        "* DATA AT THE FINAL MUXES",
+        *source("even", even),
+        *source("odd", odd),
+        "xback even odd ck8 ck8b dpre dmain dpost vdd vss serializer_back",
         "",
         "* DRIVER, CHANNEL AND RECEIVER",
-        "xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver",
+        "xdriver dpre dmain dpost pre0 pre1 pre2 post0 post1 post2 post3 post4 tail0 tail1 tail2 cm0 cm1 en",
+        "+ iref txp txn vdd vss driver",
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
         "",
-        "* PIN WIRE LOADS",
-        *[f"cw{pin} {pin} 0 {{0.15f*cfac*wfac}}" for pin in ("dmain", "dpost", "iref", "txp", "txn")],
+        "* WIRE LOADS",
+        *[f"cw{pin} {pin} 0 {{0.15f*cfac*wfac}}" for pin in WIRED],
         "",
         ".options klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(rxp) v(rxn)",
+        "save v(rxp) v(rxn) v(ck8)",
         f"tran {TIME_STEP:.3e} {run.stop:.4e} 0 {TIME_STEP:.3e}",
-        f"wrdata {run.name}.dat v(rxp) v(rxn)",
+        f"wrdata {run.name}.dat v(rxp) v(rxn) v(ck8)",
         f"echo {spice.END_MARK}",
         ".endc",
         ".end",
@@ -148,15 +182,16 @@ def deck(run, header, cells_text, levels_text, code_lines):
 
 # NETLIST
 
-def driver_netlist(cells_path):
-    """The cells with their device arrays merged, and the driver level alone with its
-    parallel units merged, as the lane merges them."""
+def bench_netlist(cells_path):
+    """The cells with their device arrays merged, and the clock path, serializer and driver
+    levels with their parallel units merged, as the lane merges them."""
     cells_text = Path(cells_path).read_text()
     own = netlist.read_subckts(cells_text)
     leaves = {name for name, sub in own.items() if all(line.split()[0][0].upper() in "NRC" for line in sub.lines)}
     merged = [netlist.merge_devices(own[name]) for name in sorted(leaves)]
-    level, scaled = netlist.merge_parallel((ROOT / DRIVER).read_text(), own, lane.MERGEABLE & set(own))
-    return "\n".join([lane.without(cells_text, leaves), *merged, scaled]), level
+    levels = "\n".join((ROOT / level).read_text() for level in LEVELS)
+    levels, scaled = netlist.merge_parallel(levels, own, lane.MERGEABLE & set(own))
+    return "\n".join([lane.without(cells_text, leaves), *merged, scaled]), levels
 
 
 # RUNS
@@ -165,7 +200,7 @@ def driver_netlist(cells_path):
 class Wave:
     time: np.ndarray
     rx: np.ndarray       # rxp - rxn
-    start_level: float   # at the operating point, before the first edge
+    start_level: float   # before the first bit reaches the receiver
 
     def record(self, start=LAUNCH):
         """rx on the pulse grid from start, over the pulse record."""
@@ -175,13 +210,33 @@ class Wave:
         return np.interp(grid + start, self.time, self.rx)
 
     def whole(self, start=LAUNCH):
-        """rx less its operating point on the pulse grid from start to the end of the run."""
+        """rx less its level before the data on the pulse grid from start to the end of the run."""
         grid = np.arange(0, self.time[-1] - start, STEP)
         return np.interp(grid + start, self.time, self.rx) - self.start_level
 
 
-def differential(path):
-    table = spice.read_table(path, ["v(rxp)", "v(rxn)"])
+def data_times(bits):
+    """Times at which even or odd changes, s."""
+    even, odd = even_odd(bits)
+    changes = set()
+    for stream in (even, odd):
+        for index, (was, now) in enumerate(zip((0, *stream), (*stream, 0))):
+            if was != now:
+                changes.add(LAUNCH + index * 2 * UI)
+    return np.array(sorted(changes))
+
+
+def ck8_clearance(time, ck8, bits, vdd):
+    """The smallest time between a change of even or odd and a rise of ck8, s."""
+    rises = eyes.crossings(time, ck8, vdd / 2, "rise")
+    changes = data_times(bits)
+    if rises.size < 2 or changes.size == 0:
+        raise spice.SimulationError("ck8 does not run or the data does not change")
+    return float(np.min(np.abs(changes[:, None] - rises[None, :])))
+
+
+def differential(path, bits, vdd):
+    table = spice.read_table(path, ["v(rxp)", "v(rxn)", "v(ck8)"])
     time = table["time"]
     # ngspice can write the last time point twice
     advancing = np.append(np.diff(time) > 0, True)
@@ -191,106 +246,142 @@ def differential(path):
     if time[0] > 0 or quiet.size < 2:
         raise spice.SimulationError(f"{path} does not begin at the operating point")
     if np.ptp(quiet) > FLAT:
-        raise spice.SimulationError(f"{path} moves by {np.ptp(quiet) * 1e3:.2f} mV before its first edge")
-    return Wave(time, rx, float(quiet.mean()))
+        raise spice.SimulationError(f"{path} moves by {np.ptp(quiet) * 1e3:.2f} mV before the first bit arrives")
+    clearance = ck8_clearance(time, table["v(ck8)"][advancing], bits, vdd)
+    if clearance < HOLD:
+        raise spice.SimulationError(f"{path}: even and odd change {clearance * 1e12:.1f} ps from a ck8 rise, "
+                                    f"under {HOLD * 1e12:.0f} ps")
+    return Wave(time, rx, float(quiet.mean())), clearance
 
 
-def simulate(folder, header, cells_path, runs=None):
-    """Run the pulse decks (every one unless runs is given), side by side, each in its own
-    folder under folder; returns the waveforms by run name and the CPU seconds spent."""
+def simulate(folder, header, cells_path, runs, vdd):
+    """Run the pulse decks side by side, each in its own folder under folder; returns the
+    waveforms by run name, the smallest clearance of the data from a ck8 rise and the CPU
+    seconds spent."""
     folder = Path(folder)
-    for needed in [*lane.PARTS, DRIVER]:
+    for needed in [*lane.PARTS, *LEVELS]:
         if not (ROOT / needed).is_file():
             raise spice.SimulationError(f"missing {needed}; run make first")
-    cells_text, levels_text = driver_netlist(cells_path)
-    chosen = RUNS if runs is None else runs
-    code_lines = {code: codes.sources(codes.levels(post=code)) for code in {run.post_code for run in chosen}}
+    cells_text, levels_text = bench_netlist(cells_path)
+    code_lines = {}
+    for run in runs:
+        if run.codes not in code_lines:
+            pins = codes.levels(pre=run.codes.pre, post=run.codes.post, tail=run.codes.tail)
+            code_lines[run.codes] = codes.sources(pins)
 
     def one(run):
         where = folder / run.name
         where.mkdir(parents=True, exist_ok=True)
         path = where / f"{run.name}.sp"
-        path.write_text(deck(run, header, cells_text, levels_text, code_lines[run.post_code]))
+        path.write_text(deck(run, header, cells_text, levels_text, code_lines[run.codes]))
         _, cpu = spice.run(path, where)
-        return run.name, cpu, differential(where / f"{run.name}.dat")
+        return run.name, cpu, *differential(where / f"{run.name}.dat", run.bits, vdd)
 
     # the longest runs start first
-    done = spice.side_by_side(one, sorted(chosen, key=lambda run: -run.stop))
-    waves = {name: wave for name, _, wave in done}
-    return waves, sum(cpu for _, cpu, _ in done)
+    done = spice.side_by_side(one, sorted(runs, key=lambda run: -run.stop), WORKERS)
+    waves = {name: wave for name, _, wave, _ in done}
+    return waves, min(clearance for *_, clearance in done), sum(cpu for _, cpu, _, _ in done)
 
 
-# A run with its inputs held stays at its operating point within 0.01 mV over the record,
-# so each pulse is taken against its own run's level before the first edge and no held
-# run is made.
+# A run with its inputs held stays at its level within 0.01 mV over the record, so each
+# pulse is taken against its own run's level before the first bit arrives, and no held run
+# is made.
 
-def pulse(wave, scale=1):
-    """A pulse run less its own operating point, per unit."""
-    return (wave.record() - wave.start_level) / scale
+def pulse(wave):
+    """A lone one's run less its own level."""
+    return wave.record() - wave.start_level
 
 
-def set_pulse(waves, name, code=POST_CODE):
+def set_change(waves, name, index):
     """The change that one set bit makes in the stream, on the pulse grid from its launch."""
-    start = LAUNCH + SET_BITS[name] * UI
-    return waves[f"{name}_p{code}"].record(start) - waves[f"stream_p{code}"].record(start)
+    start = LAUNCH + index * UI
+    return waves[name].record(start) - waves["stream"].record(start)
 
 
 @dataclass
 class Measured:
     pulses: Pulses
-    middle: np.ndarray   # post pulse per unit at MIDDLE_CODE; None in the lane's training
-    zero_level: float    # rx with every input low at post code 0, V
+    superposed: Codes     # the codes that superposition of the lone pulses picks
+    zero_level: float     # rx with every input low at the top tail code, V
     cpu_seconds: float
-    stream: Wave = None  # the plain PRBS7 stream at POST_CODE
+    clearance: float      # smallest time from a change at even or odd to a ck8 rise, s
+    stream: Wave = None   # the plain PRBS7 stream at the stream codes
+    tail_ratio: float = None  # the lone one's peak at CHECK_TAIL over that at the top code
+    rounds: int = 1       # sets of streams taken
+    choice: model.Choice = None
 
     @property
-    def post_peak(self):
-        """Post unit pulse at its largest magnitude, with its sign, V."""
-        return float(self.pulses.post[np.argmax(np.abs(self.pulses.post))])
-
-    @property
-    def middle_peak_ratio(self):
-        return float(self.middle[np.argmax(np.abs(self.middle))]) / self.post_peak
-
-    def middle_eye_error(self, budget=Budget()):
-        """Worst-case eye at MIDDLE_CODE with superposed taps, built from its own unit pulse,
-        less that from the full code's, V."""
-        plain = replace(self.pulses, after_zero=None, after_one=None)
-        own = replace(plain, post=self.middle)
-        heights = [margins(taps_at(p, MIDDLE_CODE), budget).worst_case for p in (own, plain)]
-        return heights[0] - heights[1]
+    def unit_peaks(self):
+        """Largest magnitude of the pre and post unit pulses, with their signs, V."""
+        return tuple(float(p[np.argmax(np.abs(p))]) for p in (self.pulses.pre, self.pulses.post))
 
     def stream_eyes(self):
         """The stream's eye after the preamble, on the transistors and composed from the pulses, V."""
         if self.stream is None:
             raise model.ModelError("no stream run")
-        bits = np.array(STREAM_RUNS[0].dmain)
-        peak = self.pulses.time[np.argmax(self.pulses.after_zero)]
+        bits = np.array(STREAM_BITS)
+        peak = self.pulses.time[np.argmax(self.pulses.ones[0, 0])]
         judged = min(int((self.stream.time[-1] - LAUNCH - peak) / UI) - 1, bits.size) - PREAMBLE_UI
         if judged < 16:
             raise model.ModelError(f"the stream holds {judged} bits after its preamble")
         before, bits = bits[:PREAMBLE_UI], bits[PREAMBLE_UI:PREAMBLE_UI + judged]
         start = LAUNCH + PREAMBLE_UI * UI + peak - UI / 2
         bench = eyes.eye_scan(self.stream.time, self.stream.rx, start, UI, judged, bits)
-        composed = model.sequence_eye(self.pulses, POST_CODE, bits, before)
+        composed = model.sequence_eye(self.pulses, self.pulses.codes, bits, before)
         return bench.best.height, composed.best.height
 
 
-# The lane's training leaves out the middle code's run, which only checks the post tap's
-# binary weights for the model bench's printout.
-TRAINING_RUNS = [run for run in RUNS if run.name != f"post_p{MIDDLE_CODE}"]
+STREAM_BITS = stream_runs(Codes(0, 0, TOP_TAIL))[0][0].bits
 
 
-def measure(folder, header, cells_path, middle=True):
-    """Pulse responses of both taps at the receiver, written to pulses.txt in folder. Without
-    middle, the middle code's run is left out and Measured.middle is None."""
-    waves, cpu = simulate(folder, header, cells_path, None if middle else TRAINING_RUNS)
-    main = pulse(waves["main_p0"])
-    post = pulse(waves[f"post_p{POST_CODE}"], POST_CODE)
-    middle = pulse(waves[f"post_p{MIDDLE_CODE}"], MIDDLE_CODE) if middle else None
-    after = [set_pulse(waves, name) for name in ("after_zero", "after_one")]
-    pulses = check(Pulses(np.arange(main.size) * STEP, main, post, UI, *after))
-    streams = [model.Stream(np.array(run.dmain), waves[run.name].whole()) for run in STREAM_RUNS]
-    pulses = model.refit(pulses, streams)
-    write_pulses(Path(folder) / "pulses.txt", pulses)
-    return Measured(pulses, middle, waves["main_p0"].start_level, cpu, waves[f"stream_p{POST_CODE}"])
+def lone_pulses(waves):
+    main = pulse(waves["main"])
+    pre = (pulse(waves["pre"]) - main) / PRE_UNITS
+    post = (pulse(waves["post"]) - main) / POST_UNITS
+    return check(Pulses(np.arange(main.size) * STEP, main, pre, post, UI))
+
+
+def pattern_pulses(lone, waves, stream_codes):
+    """The lone pulses with the pattern pulses at the stream codes, fitted to the streams."""
+    _, sets = stream_runs(stream_codes)
+    changes = {name: set_change(waves, name, index) for name, index in sets.items()}
+    ones = model.ones_from_set_bits(changes["set_00"], changes["set_10"], changes["set_11"], lone.per_ui)
+    pulses = check(Pulses(lone.time, lone.main, lone.pre, lone.post, UI, ones, stream_codes))
+    runs, _ = stream_runs(stream_codes)
+    streams = [model.Stream(np.array(run.bits), waves[run.name].whole()) for run in runs]
+    return model.refit(pulses, streams)
+
+
+def near(one, other):
+    return abs(one.pre - other.pre) <= 1 and abs(one.post - other.post) <= 1
+
+
+def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=True):
+    """Pulse responses at the receiver: the lone pulses, the codes that their superposition
+    picks, and the pattern pulses from streams at those codes. When the model with the
+    pattern pulses picks codes beyond the neighbours of the stream codes, the streams are
+    taken once more at its codes. Writes pulses.txt in folder. Without tail_check, the run
+    at the second tail code is left out and Measured.tail_ratio is None."""
+    folder = Path(folder)
+    lone_runs = [*LONE_RUNS, *([CHECK_RUN] if tail_check else [])]
+    waves, clearance, cpu = simulate(folder / "lone", header, cells_path, lone_runs, vdd)
+    lone = lone_pulses(waves)
+    tail_ratio = None
+    if tail_check:
+        tail_ratio = float(pulse(waves[CHECK_RUN.name]).max() / lone.main.max())
+    picked = model.choose(lone, budget).codes
+
+    stream_codes, rounds = picked, 0
+    while True:
+        rounds += 1
+        runs, _ = stream_runs(stream_codes)
+        streams, gap, seconds = simulate(folder / f"streams_{rounds}", header, cells_path, runs, vdd)
+        clearance, cpu = min(clearance, gap), cpu + seconds
+        pulses = pattern_pulses(lone, streams, stream_codes)
+        choice = model.choose(pulses, budget)
+        if near(choice.codes, stream_codes) or rounds == 2:
+            break
+        stream_codes = choice.codes
+    write_pulses(folder / "pulses.txt", pulses)
+    return Measured(pulses, picked, waves["main"].start_level, cpu, clearance, streams["stream"], tail_ratio,
+                    rounds, choice)
