@@ -15,11 +15,10 @@ FAILURES = (spice.SimulationError, codes.CodeError, model.ModelError, measure.Me
 
 # MODEL
 
-def run_model(folder, header, cells, budget=model.Budget()):
-    """Pulse bench at the corner, then the model on its pulses."""
-    measured = pulses.measure(folder, header, cells)
-    choice = model.choose(measured.pulses, budget)
-    return measured, choice
+def run_model(folder, header, cells, vdd, budget=model.Budget()):
+    """Pulse bench at the corner, and the model's choice on its pulses."""
+    measured = pulses.measure(folder, header, cells, vdd, budget)
+    return measured, measured.choice
 
 
 # A closed eye leaves the bathtub no tails to fit, so the long run, which no row reads, is
@@ -28,20 +27,27 @@ def run_model(folder, header, cells, budget=model.Budget()):
 def long_run_figures(pulses, choice, budget=model.Budget(), bits=longrun.BITS):
     height = choice.best.height
     if not height > 0:
-        print(f"transmitter: no long run, the eye at 1e-12 is closed at post code {choice.code} "
-              f"({height * 1e3:.1f} mV)", file=sys.stderr)
+        print(f"transmitter: no long run, the eye at 1e-12 is closed at pre code {choice.pre} and post code "
+              f"{choice.post} ({height * 1e3:.1f} mV)", file=sys.stderr)
         return {}
-    return longrun.run(pulses, choice.code, budget, bits).figures()
+    return longrun.run(pulses, choice.codes, budget, bits).figures()
 
 
 def model_figures(measured, choice, budget=model.Budget()):
     best = choice.best
-    prbs = model.sequence_eye(measured.pulses, choice.code, prbs7(127))
+    ones = measured.pulses.ones
+    prbs = model.sequence_eye(measured.pulses, choice.codes, prbs7(127))
     stream_eye, stream_model_eye = measured.stream_eyes()
+    pre_peak, post_peak = measured.unit_peaks
+    stream = measured.pulses.codes
     figures = {
         "eye_height_1e12_mv": best.height * 1e3,
         "timing_margin_ui": best.width,
-        "post_code": choice.code,
+        "pre_code": choice.pre,
+        "post_code": choice.post,
+        "tail_code": choice.tail,
+        "post_range_end_mv": choice.post_range_end_mv,
+        "pre_range_end_mv": choice.pre_range_end_mv,
         "worst_case_eye_mv": best.worst_case * 1e3,
         "sampling_offset_ps": best.offset * 1e12,
         "prbs7_eye_mv": prbs.best.height * 1e3,
@@ -53,29 +59,43 @@ def model_figures(measured, choice, budget=model.Budget()):
         "q_at_target_ber": budget.q,
         "voltage_budget_mv": budget.voltage * 1e3,
         "jitter_each_side_ps": budget.jitter * 1e12,
+        "superposed_pre_code": measured.superposed.pre,
+        "superposed_post_code": measured.superposed.post,
+        "stream_pre_code": stream.pre,
+        "stream_post_code": stream.post,
+        "stream_tail_code": stream.tail,
+        "stream_rounds": measured.rounds,
         "main_peak_mv": measured.pulses.main.max() * 1e3,
-        f"after_zero_peak_mv_p{pulses.POST_CODE}": measured.pulses.after_zero.max() * 1e3,
-        f"after_one_peak_mv_p{pulses.POST_CODE}": measured.pulses.after_one.max() * 1e3,
+        "pre_unit_peak_mv": pre_peak * 1e3,
+        "post_unit_peak_mv": post_peak * 1e3,
+        **{f"one_{before}1{after}_peak_mv": ones[before, after].max() * 1e3
+           for before, after in ((0, 0), (1, 0), (1, 1))},
         "stream_eye_mv": stream_eye * 1e3,
         "stream_model_eye_mv": stream_model_eye * 1e3,
-        "post_unit_peak_mv": measured.post_peak * 1e3,
-        f"post_unit_peak_ratio_p{pulses.MIDDLE_CODE}": measured.middle_peak_ratio,
-        f"post_linearity_eye_mv_p{pulses.MIDDLE_CODE}": measured.middle_eye_error(budget) * 1e3,
+        "ck8_clearance_ps": measured.clearance * 1e12,
         "zero_level_mv": measured.zero_level * 1e3,
         "pulse_cpu_s": measured.cpu_seconds,
     }
+    if measured.tail_ratio is not None:
+        peak = model.read_peak()
+        expected = peak.scale(pulses.CHECK_TAIL)
+        figures[f"main_peak_ratio_t{pulses.CHECK_TAIL}"] = measured.tail_ratio
+        figures[f"tail_scale_error_pct_t{pulses.CHECK_TAIL}"] = (measured.tail_ratio / expected - 1) * 100
     figures.update(long_run_figures(measured.pulses, choice, budget))
-    for row in choice.rows:
-        figures[f"eye_1e12_mv_p{row.code}"] = row.height * 1e3
-        figures[f"timing_margin_ui_p{row.code}"] = row.width
+    for (pre, post), row in choice.rows.items():
+        if pre == choice.pre:
+            figures[f"eye_1e12_mv_p{post}"] = row.height * 1e3
+            figures[f"timing_margin_ui_p{post}"] = row.width
+        if post == choice.post:
+            figures[f"eye_1e12_mv_q{pre}"] = row.height * 1e3
     return figures
 
 
 def model_mode():
-    header, cells, folder, _ = lane.environment()
+    header, cells, folder, vdd = lane.environment()
     try:
         progress.say("pulse runs for the model")
-        measured, choice = run_model(folder, header, cells)
+        measured, choice = run_model(folder, header, cells, vdd)
         figures = model_figures(measured, choice)
     except FAILURES as error:
         print(f"transmitter: {error}", file=sys.stderr)

@@ -25,8 +25,16 @@ class Trained:
     found: dict
 
     @property
+    def pre_code(self):
+        return int(self.choice.pre)
+
+    @property
     def post_code(self):
-        return int(self.choice.code)
+        return int(self.choice.post)
+
+    @property
+    def tail_code(self):
+        return int(self.choice.tail)
 
     @property
     def dcc_code(self):
@@ -37,7 +45,9 @@ class Trained:
         return {
             "model_eye_height_1e12_mv": best.height * 1e3,
             "model_timing_margin_ui": best.width,
+            "trained_pre_code": self.pre_code,
             "trained_post_code": self.post_code,
+            "trained_tail_code": self.tail_code,
             "trained_dcc_code": self.dcc_code,
             "pad_mismatch_slope_ps_per_code": self.pad.lines["midpoint"].slope * 1e12,
             "pad_zero_code": self.pad.lines["midpoint"].zero,
@@ -80,7 +90,7 @@ def duty_table(corner, pad, sense, offset_mv=0.0):
 
 
 def train(folder, header, cells, vdd, corner, sense_of):
-    """Post code from the model, then the DCC code from the logic's loop on the model.
+    """Tap and tail codes from the model, then the DCC code from the logic's loop on the model.
 
     sense_of(folder, header, cells, vdd, post_code) runs the detector at the corner and
     returns its gain, ripple and the comparator's nominal offset.
@@ -89,10 +99,11 @@ def train(folder, header, cells, vdd, corner, sense_of):
     for part in ("model", "padterm", "detector", "train"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     progress.say("pulse runs for the model")
-    measured = pulses.measure(folder / "model", header, cells, middle=False)
-    choice = model.choose(measured.pulses)
-    post_code = int(choice.code)
-    progress.say(f"post code {post_code} from the model; pad term and detector")
+    measured = pulses.measure(folder / "model", header, cells, vdd, tail_check=False)
+    choice = measured.choice
+    post_code = int(choice.post)
+    progress.say(f"pre code {choice.pre}, post code {post_code} and tail code {choice.tail} from the model; "
+                 "pad term and detector")
     # the pad term (its two codes side by side) and the detector run side by side
     pad, sense = spice.side_by_side(lambda job: job(), [
         lambda: padterm.run(header, cells, folder / "padterm", vdd, post_code, codes=PAD_CODES),
@@ -109,7 +120,8 @@ def compare(trained, result):
     the written code, against the transistor lane."""
     bits = result.sent[result.first:]
     before = result.sent[:result.first]
-    eye = model.sequence_eye(trained.measured.pulses, trained.post_code, bits, before)
+    codes = model.Codes(trained.pre_code, trained.post_code, trained.tail_code)
+    eye = model.sequence_eye(trained.measured.pulses, codes, bits, before)
     lane_height = result.figures["eye_height_mv"]
     model_height = eye.best.height * 1e3
     predicted = abs(float(trained.table.pad_ps(trained.dcc_code)))

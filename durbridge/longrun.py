@@ -14,6 +14,7 @@ PRBS31_TAPS = (31, 28)     # x^31 + x^28 + 1, as rtl/txlogic.sv sets prbs_genera
 BITS = 2**20
 SEED = 31
 CHUNK = 2**15              # bits per matrix product
+PATTERNS = ((0, 0), (0, 1), (1, 0), (1, 1))   # a one's bits before and after
 
 # BATHTUB GRID
 SPAN_UI = 1.25             # phases swept, centred on the lone one's peak
@@ -89,8 +90,8 @@ class Samples:
         return int(np.count_nonzero(self.at(phase) * self._sign < self.offset))
 
 
-def sample(pulses, code, budget=Budget(), bits=BITS, seed=SEED, phases=None):
-    """PRBS31 at one post code, composed per sampling phase from the pulses.
+def sample(pulses, codes, budget=Budget(), bits=BITS, seed=SEED, phases=None):
+    """PRBS31 at one set of codes, composed per sampling phase from the pulses.
 
     Random jitter moves the sampling instant and noise adds to the sampled level, one seeded
     draw of each per bit, shared by every phase. The DCC residual makes even bits long and
@@ -99,9 +100,9 @@ def sample(pulses, code, budget=Budget(), bits=BITS, seed=SEED, phases=None):
     pulses = model.check(pulses)
     if bits < 1:
         raise LongRunError("a long run needs one bit or more")
-    taps = model.taps_at(pulses, code)
+    taps = model.taps_at(pulses, codes)
     ui, step = pulses.ui, pulses.step
-    peak = taps.time[np.argmax(taps.after_zero)]
+    peak = taps.time[np.argmax(taps.lone)]
     half_residual = budget.dcc_residual / 2
 
     generator = np.random.default_rng(seed)
@@ -125,18 +126,21 @@ def sample(pulses, code, budget=Budget(), bits=BITS, seed=SEED, phases=None):
     def cursor_matrix(sample_parity):
         shift = half_residual * ((cursors + sample_parity) % 2)
         instants = peak + cursors[:, None] * ui - shift[:, None] + columns[None, :]
-        return np.concatenate([np.interp(instants, taps.time, pulse, left=0.0, right=0.0)
-                               for pulse in (taps.after_zero, taps.after_one)]).astype(np.float32)
+        return np.concatenate([np.interp(instants, taps.time, taps.ones[before, after], left=0.0, right=0.0)
+                               for before, after in PATTERNS]).astype(np.float32)
 
     matrices = [cursor_matrix(0), cursor_matrix(1)]
 
     # stream with lead-in and trailing bits around the judged ones
     lead, trail = int(highest), max(int(-lowest), 0)
-    stream = prbs31(lead + bits + trail)
-    previous = np.concatenate([[0], stream[:-1]])
-    weights = [(stream * (1 - previous)).astype(np.float32), (stream * previous).astype(np.float32)]
+    stream = prbs31(lead + bits + trail + 1)
+    previous = np.concatenate([[0], stream[:-2]])
+    following = stream[1:]
+    stream = stream[:-1]
+    weights = [(stream * (previous == before) * (following == after)).astype(np.float32)
+               for before, after in PATTERNS]
     windows = [sliding_window_view(weight, cursors.size) for weight in weights]
-    level = np.float32(-0.5 * taps.after_one.sum() / pulses.per_ui)
+    level = np.float32(-0.5 * taps.ones[1, 1].sum() / pulses.per_ui)
 
     noiseless = np.empty((bits, columns.size), dtype=np.float32)
     for start in range(0, bits, CHUNK):
@@ -171,7 +175,7 @@ class Side:
 
 @dataclass
 class Bathtub:
-    code: int
+    codes: model.Codes
     bits: int
     transition_density: float
     phases: np.ndarray    # from the lone one's peak, s, sorted
@@ -212,12 +216,12 @@ def fit_side(phases, errors, bits, density, target, toward):
     return Side(x, errors[usable], float(slope), float(intercept), float(edge))
 
 
-def bathtub(pulses, code, budget=Budget(), bits=BITS, seed=SEED, samples=None):
-    """Bathtub of PRBS31 at a post code, with each side extrapolated to the target ratio."""
+def bathtub(pulses, codes, budget=Budget(), bits=BITS, seed=SEED, samples=None):
+    """Bathtub of PRBS31 at a set of codes, with each side extrapolated to the target ratio."""
     ui = pulses.ui
     coarse = bathtub_phases(ui)
     if samples is None:
-        samples = sample(pulses, code, budget, bits, seed, coarse)
+        samples = sample(pulses, codes, budget, bits, seed, coarse)
     counts = {float(phase): samples.errors(phase) for phase in coarse}
 
     # refine each edge where the tail leaves the fit window
@@ -244,7 +248,7 @@ def bathtub(pulses, code, budget=Budget(), bits=BITS, seed=SEED, samples=None):
     middle = phases[_open_middle(phases, errors)]
     left = fit_side(phases[phases <= middle], errors[phases <= middle], bits, density, budget.ber, 1)
     right = fit_side(phases[phases >= middle], errors[phases >= middle], bits, density, budget.ber, -1)
-    return Bathtub(code, bits, density, phases, errors, left, right, ui, budget.ber)
+    return Bathtub(codes, bits, density, phases, errors, left, right, ui, budget.ber)
 
 
 def _open_middle(phases, errors):
@@ -318,17 +322,17 @@ class LongRun:
         }
 
 
-def run(pulses, code, budget=Budget(), bits=BITS, seed=SEED):
+def run(pulses, codes, budget=Budget(), bits=BITS, seed=SEED):
     started = time.process_time()
-    samples = sample(pulses, code, budget, bits, seed)
-    tub = bathtub(pulses, code, budget, bits, seed, samples)
+    samples = sample(pulses, codes, budget, bits, seed)
+    tub = bathtub(pulses, codes, budget, bits, seed, samples)
     height = eye_height(samples, tub.centre, budget.ber, budget.offset)
     return LongRun(tub, height, time.process_time() - started)
 
 
 # COMPARISON
 
-COMPARED = ("post_code", "timing_margin_ui", "longrun_timing_margin_ui", "eye_height_1e12_mv",
+COMPARED = ("pre_code", "post_code", "tail_code", "timing_margin_ui", "longrun_timing_margin_ui", "eye_height_1e12_mv",
             "longrun_eye_height_1e12_mv", "prbs31_bits_log2", "longrun_left_fit_errors", "longrun_right_fit_errors")
 
 
@@ -373,11 +377,11 @@ def comparison_rows(folders):
 
 def comparison_table(rows):
     """The rows as a reStructuredText list table."""
-    heads = ["Corner", "Post code", "Margin, peak distortion (UI)", "Margin, PRBS31 (UI)",
+    heads = ["Corner", "Pre code", "Post code", "Tail code", "Margin, peak distortion (UI)", "Margin, PRBS31 (UI)",
              "Eye at 1e-12, peak distortion (mV)", "Eye at 1e-12, PRBS31 (mV)", "Bits",
              "Errors fitted (left, right)"]
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    body = [[row["corner"], f"{row['post_code']:.0f}", f"{row['timing_margin_ui']:.3f}",
+    body = [[row["corner"], f"{row['pre_code']:.0f}", f"{row['post_code']:.0f}", f"{row['tail_code']:.0f}", f"{row['timing_margin_ui']:.3f}",
              f"{row['longrun_timing_margin_ui']:.3f}", f"{row['eye_height_1e12_mv']:.1f}",
              f"{row['longrun_eye_height_1e12_mv']:.1f}", f"{row['prbs31_bits']}",
              f"{row['longrun_left_fit_errors']:.0f}, {row['longrun_right_fit_errors']:.0f}"] for row in rows]

@@ -69,7 +69,8 @@ def bathtub(runs, out, source="model runs"):
     for run, color in zip(runs, ("tab:red", "tab:blue", "tab:green", "tab:orange", "tab:purple")):
         run = Path(run)
         figures = longrun.read_figures(run)
-        result = longrun.run(model.read_pulses(run / "pulses.txt"), int(figures["post_code"]))
+        codes = model.Codes(*(int(figures[f"{tap}_code"]) for tap in ("pre", "post", "tail")))
+        result = longrun.run(model.read_pulses(run / "pulses.txt"), codes)
 
         # The run is redone from the pulses, so a stale or foreign folder shows up here.
         printed = figures.get("longrun_timing_margin_ui")

@@ -126,8 +126,44 @@ def even_odd(bits):
 WIRED = ["even", "odd", "ck8", "ck8b", "ck4", "ck4b", "ck2", "ck2b", "clk2out",
          "dpre", "dmain", "dpost", "iref", "txp", "txn"]
 
+# LATCH STATES
+# The bench clocks hold ck8 low at the operating point, where the retiming latch of each
+# final mux and the second latch of each latch pair are closed, and source stepping left
+# them holding ones: the driver started at a one and took 3 ns to come back once ck8 ran.
+# Their storage nodes are therefore held at the levels that data low gives while the
+# operating point is found, and let go when the transient starts.
+HELD = {"latch_mux_hs": ("xb", 1), "latch_pair": ("xs", 0)}
 
-def deck(run, header, cells_text, levels_text, code_lines):
+
+def latch_states(levels_text, cells_text, vdd):
+    """.ic lines for the closed latches of serializer_back in the instance xback."""
+    levels = netlist.read_subckts(levels_text)
+    cells = netlist.read_subckts(cells_text)
+    if "serializer_back" not in levels:
+        raise spice.SimulationError("the levels hold no serializer_back")
+    held = []
+    for line in levels["serializer_back"].lines:
+        words = line.split()
+        cell = [word for word in words if "=" not in word][-1]
+        if words[0][0] not in "xX" or cell not in HELD:
+            continue
+        node, high = HELD[cell]
+        if cell not in cells or not any(node in line.split() for line in cells[cell].lines):
+            raise spice.SimulationError(f"{cell} has no node {node} to hold")
+        held.append(f"v(xback.{words[0].lower()}.{node})={vdd * high:.6g}")
+    if not held:
+        raise spice.SimulationError("serializer_back holds no final mux or latch pair")
+    return ".ic " + " ".join(held)
+
+
+# The driver at P = 15 found no operating point with KLU in either order at tt, and found it
+# with the Sparse solver.
+SOLVERS = ("klu", "sparse")
+OP_FAILED = "The operating point could not be simulated successfully"
+OWN_ORDER = "optran 1 1 1 0 0 0"   # ngspice's own order less its pseudo-transient
+
+
+def deck(run, header, cells_text, levels_text, code_lines, vdd, solver=SOLVERS[0]):
     parts = "\n".join(f".include {ROOT / part}" for part in lane.PARTS)
     even, odd = even_odd(run.bits)
     body = [
@@ -155,6 +191,7 @@ def deck(run, header, cells_text, levels_text, code_lines):
         *source("even", even),
         *source("odd", odd),
         "xback even odd ck8 ck8b dpre dmain dpost vdd vss serializer_back",
+        latch_states(levels_text, cells_text, vdd),
         "",
         "* DRIVER, CHANNEL AND RECEIVER",
         "xdriver dpre dmain dpost pre0 pre1 pre2 post0 post1 post2 post3 post4 tail0 tail1 tail2 cm0 cm1 en",
@@ -165,11 +202,12 @@ def deck(run, header, cells_text, levels_text, code_lines):
         "* WIRE LOADS",
         *[f"cw{pin} {pin} 0 {{0.15f*cfac*wfac}}" for pin in WIRED],
         "",
-        ".options klu",
+        f".options {solver}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        OWN_ORDER,
         "save v(rxp) v(rxn) v(ck8)",
         f"tran {TIME_STEP:.3e} {run.stop:.4e} 0 {TIME_STEP:.3e}",
         f"wrdata {run.name}.dat v(rxp) v(rxn) v(ck8)",
@@ -178,6 +216,25 @@ def deck(run, header, cells_text, levels_text, code_lines):
         ".end",
     ]
     return "\n".join(body) + "\n"
+
+
+def run_deck(run, where, write):
+    """Run the deck with each solver in turn until one finds the operating point; returns
+    the CPU seconds of every attempt."""
+    spent = 0.0
+    for solver in SOLVERS:
+        path = where / f"{run.name}.sp"
+        path.write_text(write(solver))
+        try:
+            log, cpu = spice.run(path, where)
+        except spice.SimulationError as error:
+            spent += getattr(error, "cpu", 0.0)
+            if OP_FAILED not in getattr(error, "log", "") or solver == SOLVERS[-1]:
+                raise spice.SimulationError(f"{path}: {error}") from error
+            (where / f"{run.name}.log").replace(where / f"{run.name}_{solver}.log")
+            continue
+        lane.refuse_pseudo_transient(log, path)
+        return spent + cpu
 
 
 # NETLIST
@@ -272,9 +329,8 @@ def simulate(folder, header, cells_path, runs, vdd):
     def one(run):
         where = folder / run.name
         where.mkdir(parents=True, exist_ok=True)
-        path = where / f"{run.name}.sp"
-        path.write_text(deck(run, header, cells_text, levels_text, code_lines[run.codes]))
-        _, cpu = spice.run(path, where)
+        cpu = run_deck(run, where, lambda solver: deck(run, header, cells_text, levels_text,
+                                                        code_lines[run.codes], vdd, solver))
         return run.name, cpu, *differential(where / f"{run.name}.dat", run.bits, vdd)
 
     # the longest runs start first

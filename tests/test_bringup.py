@@ -50,18 +50,18 @@ def lane_result(bits, first, height_mv, mismatch_ps):
     return lane.Result(figures, None, None, np.asarray(bits, dtype=np.int8), first)
 
 
-def trained_for(pulses, table, dcc_code, post_code=0):
-    return SimpleNamespace(measured=SimpleNamespace(pulses=pulses), post_code=post_code,
-                           dcc_code=dcc_code, table=table)
+def trained_for(pulses, table, dcc_code, codes=model.Codes(0, 0, 4)):
+    return SimpleNamespace(measured=SimpleNamespace(pulses=pulses), pre_code=codes.pre, post_code=codes.post,
+                           tail_code=codes.tail, dcc_code=dcc_code, table=table)
 
 
 def test_compare_with_the_lane():
     time, main = knotted({0: 0.2, 1: 0.06})
-    pulses = model.Pulses(time, main, np.zeros_like(main))
+    pulses = model.Pulses(time, main, 0 * main, 0 * main)
     bits = [1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0]
     table = bringup.duty_table("tt", pad_result(), SENSE)
     # the lane's eye 10 % taller than the model's
-    expected = model.sequence_eye(pulses, 0, bits[4:], bits[:4]).best.height * 1e3
+    expected = model.sequence_eye(pulses, model.Codes(0, 0, 4), bits[4:], bits[:4]).best.height * 1e3
     figures = bringup.compare(trained_for(pulses, table, 104), lane_result(bits, 4, expected * 1.1, 0.5))
     assert figures["model_eye_height_mv"] == pytest.approx(expected)
     assert figures["eye_agreement_pct"] == pytest.approx(100 * 0.1 / 1.1)
@@ -74,8 +74,34 @@ def test_compare_with_the_lane():
 
 def test_compare_with_a_closed_lane_eye_gives_no_agreement():
     time, main = knotted({0: 0.2, 1: 0.06})
-    pulses = model.Pulses(time, main, np.zeros_like(main))
+    pulses = model.Pulses(time, main, 0 * main, 0 * main)
     table = bringup.duty_table("tt", pad_result(), SENSE)
     figures = bringup.compare(trained_for(pulses, table, 100), lane_result([1, 0, 1, 1, 0, 0], 2, -3.0, 0.1))
     assert "eye_agreement_pct" not in figures
     assert figures["pad_term_error_ps"] == pytest.approx(0.1)
+
+
+def test_compare_composes_the_lane_bits_at_the_trained_codes():
+    # a one between ones is 20 mV smaller at its peak than superposition gives, and the
+    # pre tap of 3 units at tail code 3 takes 3/32 of the main pulse a UI early
+    time, main = knotted({0: 0.2, 1: 0.06})
+    pre = -np.concatenate([main[64:], np.zeros(64)]) / 32
+    _, dent = knotted({0: 0.02})
+    stream = model.Codes(3, 5, 4)
+    lone = main + 3 * pre
+    ones = np.array([[lone, lone], [lone, lone - dent]])
+    pulses = model.Pulses(time, main, pre, 0 * main, model.UI, ones, stream)
+    bits = [1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0]
+    table = bringup.duty_table("tt", pad_result(), SENSE)
+    trained = model.Codes(3, 16, 3)
+    expected = model.sequence_eye(pulses, trained, bits[4:], bits[:4]).best.height * 1e3
+    figures = bringup.compare(trained_for(pulses, table, 100, trained), lane_result(bits, 4, expected, 0.0))
+    assert figures["model_eye_height_mv"] == pytest.approx(expected)
+    superposed = model.Pulses(time, main, pre, 0 * main)
+    assert model.sequence_eye(superposed, trained, bits[4:], bits[:4]).best.height * 1e3 > expected + 1
+
+
+def test_trained_codes_from_the_choice():
+    best = model.Margin(model.Codes(3, 18, 3), np.zeros(3), np.zeros(3), 0.04, 0.0, 0.3)
+    trained = bringup.Trained(None, model.Choice(best), None, None, {"dcc_code": 101})
+    assert (trained.pre_code, trained.post_code, trained.tail_code, trained.dcc_code) == (3, 18, 3, 101)

@@ -17,17 +17,19 @@ UI = model.UI
 PER_UI = 64
 BITS = 2**18
 QUIET = Budget(random_jitter=0, offset=0, noise=0, dcc_residual=0)
+TOP = model.Codes(0, 0, 4)
 
 
 def shaped(cursors, before=4, after=40, post=None):
-    """A pulse straight between the given cursor values (V, by cursor number)."""
+    """A pulse straight between the given cursor values (V, by cursor number), and a post
+    unit's change to it."""
     time = np.arange((before + after) * PER_UI + 1) * UI / PER_UI
     numbers = np.arange(-before, after + 1)
 
     def line(values):
         return np.interp(time, (numbers + before) * UI, [values.get(int(k), 0.0) for k in numbers])
 
-    return Pulses(time, line(cursors), line(post or {}))
+    return Pulses(time, line(cursors), 0 * time, line(post or {}))
 
 
 def triangle(height=0.2):
@@ -52,7 +54,7 @@ def closure(budget, density, height=0.2):
 
 def test_single_pulse_follows_the_gaussian_tail():
     budget = Budget(random_jitter=0, offset=0, noise=5e-3, dcc_residual=0)
-    samples = longrun.sample(triangle(), 0, budget, BITS)
+    samples = longrun.sample(triangle(), TOP, budget, BITS)
     density = np.count_nonzero(np.diff(samples.bits)) / (BITS - 1)
 
     # a one next to a zero keeps 0.2 (1/2 - d) V; either side carries half the transitions
@@ -61,7 +63,7 @@ def test_single_pulse_follows_the_gaussian_tail():
         for phase in (fraction * UI, -fraction * UI):
             assert samples.errors(phase) / BITS == pytest.approx(expected, rel=0.2)
 
-    tub = longrun.bathtub(triangle(), 0, budget, BITS, samples=samples)
+    tub = longrun.bathtub(triangle(), TOP, budget, BITS, samples=samples)
     assert tub.margin == pytest.approx(1 - closure(budget, density), abs=0.02)
     assert tub.centre == pytest.approx(0, abs=0.2e-12)
     assert tub.left.sigma == pytest.approx(5e-3 / 0.2 * UI, rel=0.1)
@@ -73,21 +75,24 @@ def test_single_pulse_follows_the_gaussian_tail():
 
 
 def test_noiseless_samples_match_the_composed_wave():
-    # stream pulses that differ after a zero and after a one, with a pre and post cursor
+    # pattern pulses that differ by the bits before and after a one, with a pre and post cursor
     base = shaped({-1: 0.02, 0: 0.18, 1: 0.06, 2: 0.01})
     after_one = shaped({-1: 0.015, 0: 0.16, 1: 0.05, 2: 0.012}).main
-    pulses = Pulses(base.time, base.main, np.zeros_like(base.main), UI, base.main, after_one)
+    before_one = shaped({-1: 0.02, 0: 0.17, 1: 0.055, 2: 0.01}).main
+    between = shaped({-1: 0.01, 0: 0.15, 1: 0.05, 2: 0.015}).main
+    ones = np.array([[base.main, before_one], [after_one, between]])
+    pulses = Pulses(base.time, base.main, base.pre, base.post, UI, ones, TOP)
     count = 300
     phases = np.array([-0.3, 0.0, 0.2]) * UI
-    samples = longrun.sample(pulses, model.FULL_CODE, QUIET, count, phases=phases)
+    samples = longrun.sample(pulses, TOP, QUIET, count, phases=phases)
 
     lead = samples.first_bit
-    stream = longrun.prbs31(lead + count)
-    time, wave, start = model.sequence_wave(pulses, model.FULL_CODE, stream[lead:], stream[:lead])
+    stream = longrun.prbs31(lead + count + 1)
+    time, wave, start = model.sequence_wave(pulses, TOP, stream[lead:-1], stream[:lead], stream[-1:])
     judged = slice(0, count - 4)   # the composed wave lacks the precursors of bits past its end
     for phase in phases:
         instants = start + UI / 2 + np.arange(count) * UI + phase
-        assert samples.bits.tolist() == stream[lead:].tolist()
+        assert samples.bits.tolist() == stream[lead:-1].tolist()
         np.testing.assert_allclose(samples.at(phase)[judged], np.interp(instants, time, wave)[judged],
                                    atol=2e-6)
 
@@ -99,8 +104,8 @@ def test_doubled_noise_or_jitter_doubles_the_closure(field, value):
     density = 0.5
     single = Budget(**{**vars(QUIET), field: value})
     double = Budget(**{**vars(QUIET), field: 2 * value})
-    one = longrun.bathtub(triangle(), 0, single, BITS)
-    two = longrun.bathtub(triangle(), 0, double, BITS)
+    one = longrun.bathtub(triangle(), TOP, single, BITS)
+    two = longrun.bathtub(triangle(), TOP, double, BITS)
     assert 1 - one.margin == pytest.approx(closure(single, density), abs=0.02)
     assert 1 - two.margin == pytest.approx(closure(double, density), abs=0.02)
     assert (1 - two.margin) / (1 - one.margin) == pytest.approx(2, rel=0.15)
@@ -110,7 +115,7 @@ def test_offset_and_dcc_residual_as_the_budget_takes_them():
     plain = Budget(random_jitter=0, offset=0, noise=3e-3, dcc_residual=0)
     offset = Budget(random_jitter=0, offset=10e-3, noise=3e-3, dcc_residual=0)
     residual = Budget(random_jitter=0, offset=0, noise=3e-3, dcc_residual=10e-12)
-    margins = [longrun.bathtub(triangle(), 0, budget, BITS).margin for budget in (plain, offset, residual)]
+    margins = [longrun.bathtub(triangle(), TOP, budget, BITS).margin for budget in (plain, offset, residual)]
     # 10 mV on both rails of 0.2 V closes 0.1 UI, and a 10 ps even/odd mismatch takes 5 ps (0.08 UI)
     assert margins[0] - margins[1] == pytest.approx(0.1, abs=0.005)
     assert margins[0] - margins[2] == pytest.approx(5e-12 / UI, abs=0.02)
@@ -118,7 +123,7 @@ def test_offset_and_dcc_residual_as_the_budget_takes_them():
 
 def test_dcc_residual_launches_odd_bits_late():
     # A one before a zero, sampled late, reads 0.2 (1/2 - d) V. Odd bits leave 2 ps late.
-    samples = longrun.sample(triangle(), 0, Budget(random_jitter=0, offset=0, noise=0, dcc_residual=4e-12),
+    samples = longrun.sample(triangle(), TOP, Budget(random_jitter=0, offset=0, noise=0, dcc_residual=4e-12),
                              4000, phases=[0.25 * UI])
     level = samples.at(0.25 * UI)
     stream = samples.bits
@@ -131,23 +136,23 @@ def test_dcc_residual_launches_odd_bits_late():
 
 def test_doubled_pulse_halves_the_noise_closure():
     budget = Budget(random_jitter=0, offset=0, noise=4e-3, dcc_residual=0)
-    small = longrun.bathtub(triangle(0.1), 0, budget, BITS)
-    large = longrun.bathtub(triangle(0.2), 0, budget, BITS)
+    small = longrun.bathtub(triangle(0.1), TOP, budget, BITS)
+    large = longrun.bathtub(triangle(0.2), TOP, budget, BITS)
     assert (1 - small.margin) / (1 - large.margin) == pytest.approx(2, rel=0.05)
 
 
 # SIGN AND ORDER
 
 def post_tapped(sign):
-    # a 60 mV first post cursor, and a post unit of 12 mV that the post tap delays by a UI
-    return shaped({-1: 0.01, 0: 0.2, 1: 0.06, 2: 0.01}, post={0: sign * 0.012})
+    # a 60 mV first post cursor, and a post unit of 12 mV a UI after the main peak
+    return shaped({-1: 0.01, 0: 0.2, 1: 0.06, 2: 0.01}, post={1: sign * 0.012})
 
 
 def test_sign_of_the_post_tap():
     budget = Budget(random_jitter=0.5e-12, offset=0, noise=2e-3, dcc_residual=0)
-    plain = longrun.run(post_tapped(-1), 0, budget, BITS)
-    emphasis = longrun.run(post_tapped(-1), 5, budget, BITS)
-    wrong = longrun.run(post_tapped(1), 5, budget, BITS)
+    plain = longrun.run(post_tapped(-1), TOP, budget, BITS)
+    emphasis = longrun.run(post_tapped(-1), model.Codes(0, 5, 4), budget, BITS)
+    wrong = longrun.run(post_tapped(1), model.Codes(0, 5, 4), budget, BITS)
     assert emphasis.tub.margin > plain.tub.margin + 0.02
     assert plain.tub.margin > wrong.tub.margin + 0.02
     # 5 units cancel the 60 mV first post cursor, which the inner eye loses at code 0
@@ -157,8 +162,8 @@ def test_sign_of_the_post_tap():
 
 def test_mirrored_pulse_mirrors_the_bathtub():
     budget = Budget(random_jitter=0, offset=0, noise=3e-3, dcc_residual=0)
-    forward = longrun.bathtub(shaped({-1: 0.03, 0: 0.2, 1: 0.01}), 0, budget, BITS)
-    mirrored = longrun.bathtub(shaped({-1: 0.01, 0: 0.2, 1: 0.03}), 0, budget, BITS)
+    forward = longrun.bathtub(shaped({-1: 0.03, 0: 0.2, 1: 0.01}), TOP, budget, BITS)
+    mirrored = longrun.bathtub(shaped({-1: 0.01, 0: 0.2, 1: 0.03}), TOP, budget, BITS)
     assert forward.margin == pytest.approx(mirrored.margin, abs=0.01)
     assert abs(forward.centre) > 1e-12
     assert forward.centre == pytest.approx(-mirrored.centre, abs=0.5e-12)
@@ -169,9 +174,9 @@ def test_mirrored_pulse_mirrors_the_bathtub():
 
 def test_fixed_seed_repeats_and_another_seed_differs():
     budget = Budget(random_jitter=1e-12, offset=2e-3, noise=3e-3, dcc_residual=2e-12)
-    first = longrun.bathtub(triangle(), 0, budget, BITS, seed=5)
-    again = longrun.bathtub(triangle(), 0, budget, BITS, seed=5)
-    other = longrun.bathtub(triangle(), 0, budget, BITS, seed=6)
+    first = longrun.bathtub(triangle(), TOP, budget, BITS, seed=5)
+    again = longrun.bathtub(triangle(), TOP, budget, BITS, seed=5)
+    other = longrun.bathtub(triangle(), TOP, budget, BITS, seed=6)
     assert first.phases.tolist() == again.phases.tolist()
     assert first.errors.tolist() == again.errors.tolist()
     assert first.margin == again.margin
@@ -201,23 +206,23 @@ def test_pulses_with_a_gap_fail():
     pulses = triangle()
     pulses.main[100] = np.nan
     with pytest.raises(ModelError):
-        longrun.run(pulses, 0, Budget(), BITS)
+        longrun.run(pulses, TOP, Budget(), BITS)
 
 
 def test_no_bits_fail():
     with pytest.raises(LongRunError):
-        longrun.sample(triangle(), 0, Budget(), 0)
+        longrun.sample(triangle(), TOP, Budget(), 0)
 
 
 def test_shut_eye_fails():
     with pytest.raises(LongRunError, match="bathtub points"):
-        longrun.bathtub(triangle(), 0, Budget(random_jitter=0, offset=0, noise=0.2, dcc_residual=0), BITS)
+        longrun.bathtub(triangle(), TOP, Budget(random_jitter=0, offset=0, noise=0.2, dcc_residual=0), BITS)
 
 
 def test_tail_without_errors_fails():
     # noiseless, the triangle goes from no errors straight to half the transitions
     with pytest.raises(LongRunError, match="bathtub points"):
-        longrun.bathtub(triangle(), 0, QUIET, BITS)
+        longrun.bathtub(triangle(), TOP, QUIET, BITS)
 
 
 def write_log(folder, lines):
@@ -226,7 +231,7 @@ def write_log(folder, lines):
     return folder
 
 
-FIGURES = {"post_code": 15, "timing_margin_ui": 0.31, "longrun_timing_margin_ui": 0.29,
+FIGURES = {"pre_code": 3, "post_code": 15, "tail_code": 4, "timing_margin_ui": 0.31, "longrun_timing_margin_ui": 0.29,
            "eye_height_1e12_mv": 33.0, "longrun_eye_height_1e12_mv": 21.7, "prbs31_bits_log2": 20,
            "longrun_left_fit_errors": 4000, "longrun_right_fit_errors": 3000}
 
@@ -250,7 +255,7 @@ def test_missing_or_garbled_log_fails(tmp_path):
     garbled = write_log(tmp_path / "ss_cold", ["timing_margin_ui = 0.3", "transmitter: crashed"])
     with pytest.raises(LongRunError, match="name = value"):
         longrun.comparison_rows([garbled])
-    short = write_log(tmp_path / "ff_hot", ["timing_margin_ui = 0.3", "post_code = 15"])
+    short = write_log(tmp_path / "ff_hot", ["timing_margin_ui = 0.3", "post_code = 15", "pre_code = 2"])
     with pytest.raises(LongRunError, match="lacks"):
         longrun.comparison_rows([short])
     nan = write_log(tmp_path / "ss_hot", [f"{k} = {v}" for k, v in {**FIGURES, "prbs31_bits_log2": "nan"}.items()])
@@ -277,7 +282,7 @@ def test_model_bench_leaves_the_long_run_out_of_a_closed_eye(capsys):
     choice = model.choose(pulses, Budget())
     assert choice.best.height < 0
     with pytest.raises(LongRunError):
-        longrun.run(pulses, choice.code, Budget(), BITS)
+        longrun.run(pulses, choice.codes, Budget(), BITS)
     assert transmitter.long_run_figures(pulses, choice, Budget(), BITS) == {}
     assert "eye at 1e-12 is closed" in capsys.readouterr().err
 

@@ -4,11 +4,13 @@ import numpy as np
 import pytest
 
 from durbridge import model, pulses
-from durbridge.model import Budget, ModelError, Pulses
+from durbridge.model import Budget, Codes, ModelError, Pulses
 
 UI = model.UI
 PER_UI = 64
 NONE = Budget(random_jitter=0, offset=0, noise=0, dcc_residual=0)
+TOP = Codes(0, 0, 4)
+PEAK = model.read_peak()
 
 
 def knotted(cursors, before=4, after=40):
@@ -20,9 +22,57 @@ def knotted(cursors, before=4, after=40):
     return time, np.interp(time, (numbers + before) * UI, values)
 
 
+def shifted(pulse, ui):
+    """pulse moved late by ui UI (early when negative), zero where it has no value."""
+    moved = np.zeros_like(pulse)
+    step = ui * PER_UI
+    if step >= 0:
+        moved[step:] = pulse[:pulse.size - step]
+    else:
+        moved[:step] = pulse[-step:]
+    return moved
+
+
+def plain(main, pre=None, post=None, time=None):
+    zero = np.zeros_like(main)
+    return Pulses(time, main, zero if pre is None else pre, zero if post is None else post)
+
+
 def hand_pulses():
     time, main = knotted({-1: 0.02, 0: 0.2, 1: 0.05, 2: 0.01})
-    return Pulses(time, main, np.zeros_like(main))
+    return plain(main, time=time)
+
+
+def taps(p, codes=TOP):
+    return model.taps_at(p, codes, PEAK)
+
+
+# PEAK CURRENT
+
+def test_tail_codes_from_the_peak_current_file():
+    expected = {total: 4 if total <= 15 else 3 if total <= 22 else 2 for total in range(27)}
+    for pre, post in itertools.product(model.PRE_CODES, model.POST_CODES):
+        assert PEAK.tail(pre, post) == expected[pre + post]
+    assert PEAK.top == 4
+    assert PEAK.main[4] == pytest.approx(4.0e-3)
+    assert PEAK.scale(3) == pytest.approx(55 / 64)
+    assert PEAK.scale(2) == pytest.approx(46 / 64)
+
+
+def test_peak_current_file_missing_or_garbled(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        model.read_peak(tmp_path / "budget.sp")
+    path = tmp_path / "budget.sp"
+    path.write_text("* budget\n.param ffe_peak_current=5.9m\n.param tail_main_current_4=4m\n")
+    with pytest.raises(ModelError, match="lacks"):
+        model.read_peak(path)
+    path.write_text(".param ffe_peak_current=five\n")
+    with pytest.raises(ModelError, match="not a"):
+        model.read_peak(path)
+    path.write_text(".param ffe_peak_current=1m\n.param ffe_main_units=32\n.param ffe_top_tail=4\n"
+                    ".param tail_main_current_4=4m\n")
+    with pytest.raises(ModelError, match="no tail code"):
+        model.read_peak(path).tail(0, 0)
 
 
 # PEAK DISTORTION BY HAND
@@ -34,7 +84,7 @@ def hand_pulses():
 # from -120/360 to +120/300 UI, 0.733333 UI in all.
 
 def test_hand_pulse_without_budget():
-    row = model.choose(hand_pulses(), NONE).best
+    row = model.margins(taps(hand_pulses()), NONE, TOP)
     assert row.height == pytest.approx(0.120, abs=1e-6)
     assert row.worst_case == pytest.approx(0.120, abs=1e-6)
     assert row.offset == pytest.approx(0.0, abs=0.01e-12)
@@ -50,7 +100,7 @@ def test_hand_pulse_with_voltage_budget():
     budget = Budget(random_jitter=0, offset=5e-3, noise=1e-3, dcc_residual=2e-12)
     assert budget.q == pytest.approx(7.03448, abs=1e-5)
     assert budget.voltage == pytest.approx(24.0690e-3, abs=1e-7)
-    row = model.choose(hand_pulses(), budget).best
+    row = model.margins(taps(hand_pulses()), budget, TOP)
     assert row.height == pytest.approx(93.3128e-3, abs=1e-6)
     assert row.width == pytest.approx(0.586245 - 0.016, abs=2e-6)
 
@@ -60,9 +110,9 @@ def test_random_jitter_uses_the_steeper_side_in_both_orders():
     # 120 - 327.273 x 0.112552 = 83.1649 mV, sampled late on the forward pulse
     # and early on its mirror image
     budget = Budget(random_jitter=1e-12, offset=0, noise=0, dcc_residual=0)
-    forward = model.choose(hand_pulses(), budget).best
+    forward = model.margins(taps(hand_pulses()), budget, TOP)
     time, main = knotted({-2: 0.01, -1: 0.05, 0: 0.2, 1: 0.02}, before=6, after=38)
-    mirrored = model.choose(Pulses(time, main, np.zeros_like(main)), budget).best
+    mirrored = model.margins(taps(plain(main, time=time)), budget, TOP)
     assert forward.height == pytest.approx(83.1649e-3, abs=1e-6)
     assert mirrored.height == pytest.approx(forward.height, abs=1e-6)
     assert forward.offset > 0 > mirrored.offset
@@ -70,149 +120,278 @@ def test_random_jitter_uses_the_steeper_side_in_both_orders():
 
 def test_factor_of_two():
     single = hand_pulses()
-    double = Pulses(single.time, 2 * single.main, 2 * single.post)
-    one, two = model.choose(single, NONE).best, model.choose(double, NONE).best
+    double = plain(2 * single.main, time=single.time)
+    one, two = (model.margins(taps(p), NONE, TOP) for p in (single, double))
     assert two.height == pytest.approx(2 * one.height, rel=1e-6)
     assert two.worst_case == pytest.approx(0.240, abs=2e-6)
     bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]
-    assert model.sequence_eye(double, 0, bits).best.height == pytest.approx(
-        2 * model.sequence_eye(single, 0, bits).best.height, rel=1e-9)
+    assert model.sequence_eye(double, TOP, bits, peak=PEAK).best.height == pytest.approx(
+        2 * model.sequence_eye(single, TOP, bits, peak=PEAK).best.height, rel=1e-9)
 
 
-# POST TAP
-
-def channel_pulses(sign):
-    """A main pulse with a long post-cursor, and one post unit of 1/32 of it with the given sign."""
-    time, main = knotted({-1: 0.01, 0: 0.15, 1: 0.06, 2: 0.02})
-    return Pulses(time, main, sign * main / 32)
+def test_tie_goes_to_the_wider_eye_then_the_fewer_units():
+    choice = model.choose(hand_pulses(), NONE, peak=PEAK)
+    assert choice.codes == TOP
+    assert len(choice.rows) == 8 * 20
 
 
-def test_composed_pulse():
-    # at code 10 the post unit's cursor 0 lands one UI late, on the main cursor 1:
-    # 60 - 10 x 150/32 = 13.125 mV; its cursor -1 lands on the main cursor: 150 - 10 x 10/32
-    p = channel_pulses(-1)
-    composed = model.pulse_at(p, 10)
+# THREE TAPS BY SUPERPOSITION
+# Each unit is 1/32 of the main pulse, inverted, one UI early (pre) or late (post). With
+# main cursors -1, 0, 1 of 40, 200 and 80 mV, Q = 4 and P = 8 give cursors -2 to 2 of
+# -5, 40 - 25 = 15, 200 - 10 - 10 = 180, 80 - 50 = 30 and -20 mV, an eye of
+# 180 - 5 - 15 - 30 - 20 = 110 mV at the peak.
+
+def unit_taps(cursors=None, pre_sign=-1, post_sign=-1):
+    time, main = knotted(cursors or {-1: 0.04, 0: 0.2, 1: 0.08})
+    return Pulses(time, main, pre_sign * shifted(main, -1) / 32, post_sign * shifted(main, 1) / 32)
+
+
+def test_known_eye_of_three_superposed_taps():
+    p = unit_taps()
+    lone = model.pulse_at(p, Codes(4, 8, 4), PEAK)
     peak = int(np.argmax(p.main))
-    assert composed[peak + PER_UI] == pytest.approx(0.013125, abs=1e-9)
-    assert composed[peak] == pytest.approx(0.146875, abs=1e-9)
-    assert np.allclose(model.pulse_at(p, 0), p.main)
+    assert lone[peak + np.arange(-2, 3) * PER_UI] == pytest.approx([-0.005, 0.015, 0.18, 0.03, -0.02], abs=1e-12)
+    assert model.worst_heights(taps(p, Codes(4, 8, 4)), [0.0])[0] == pytest.approx(0.110, abs=1e-12)
+    # at tail code 3 every pulse scales with the unit current, 55/64
+    assert model.worst_heights(taps(p, Codes(4, 8, 3)), [0.0])[0] == pytest.approx(0.110 * 55 / 64, abs=1e-12)
 
 
-def test_post_sign_is_read_from_the_pulse():
-    right = model.choose(channel_pulses(-1))
-    wrong = model.choose(channel_pulses(+1))
-    assert right.code >= 8
-    assert wrong.code == 0
+def test_superposed_taps_at_their_tail_codes():
+    p = unit_taps()
+    choice = model.choose(p, NONE, peak=PEAK)
+    for (pre, post), row in choice.rows.items():
+        assert row.codes == (pre, post, PEAK.tail(pre, post))
+    # Q + P = 16 takes tail code 3, whose pulses are 55/64 of tail code 4's
+    tails = choice.rows[(1, 14)].codes.tail, choice.rows[(2, 14)].codes.tail, choice.rows[(7, 19)].codes.tail
+    assert tails == (4, 3, 2)
+    direct = model.margins(taps(p, Codes(2, 14, 4)), NONE)
+    assert choice.rows[(2, 14)].worst_case == pytest.approx(55 / 64 * direct.worst_case, rel=1e-9)
+
+
+@pytest.mark.parametrize("tap", ["pre", "post"])
+def test_tap_signs_are_read_from_the_pulses(tap):
+    # a channel with its larger cursor on the tap's side: the tap opens the eye with the
+    # circuit's sign and is left off with the wrong one
+    cursors = {-1: 0.06, 0: 0.2, 1: 0.02} if tap == "pre" else {-1: 0.02, 0: 0.2, 1: 0.06}
+    right = model.choose(unit_taps(cursors), peak=PEAK)
+    signs = {"pre_sign": 1} if tap == "pre" else {"post_sign": 1}
+    wrong = model.choose(unit_taps(cursors, **signs), peak=PEAK)
+    assert getattr(right, tap) >= 4
+    assert getattr(wrong, tap) == 0
     assert wrong.best.height < right.best.height - 0.01
-    assert wrong.best.width < right.best.width
 
 
-def test_tie_goes_to_the_wider_eye_then_the_lower_code():
-    choice = model.choose(hand_pulses(), NONE)
-    assert choice.code == 0
-    assert len(choice.rows) == 16
+def test_best_pair_in_both_orders():
+    # a channel whose pre-cursor is the larger picks more pre units than post units, and its
+    # mirror image the other way round
+    forward = model.choose(unit_taps({-1: 0.06, 0: 0.2, 1: 0.03}), NONE, peak=PEAK)
+    backward = model.choose(unit_taps({-1: 0.03, 0: 0.2, 1: 0.06}), NONE, peak=PEAK)
+    assert forward.pre > forward.post * 32 / 19 / 4
+    assert backward.post > backward.pre
+    assert forward.best.height == max(row.height for row in forward.rows.values())
+    assert backward.best.height == max(row.height for row in backward.rows.values())
 
 
-# PULSES AFTER EITHER BIT
-# A driver whose level in a bit is f(bit, bit before), behind a linear channel h, gives the
-# wave sum f(b[j], b[j-1]) h(t - jT). Setting a zero to one between a zero (or a one) and a
-# zero moves that bit's level from f(0, 0) to f(1, 0) (or from f(0, 1) to f(1, 1)), and the
-# next bit's from f(0, 0) to f(0, 1).
+def test_range_ends_read_the_top_codes():
+    # a long post-cursor wants more post units than 19, so with no limit on the peak current
+    # the top code still gains
+    p = unit_taps({-1: 0.01, 0: 0.2, 1: 0.13})
+    choice = model.choose(p, NONE, peak=model.Peak(1.0, 32, 4, PEAK.main))
+    assert choice.post == 19
+    assert choice.post_range_end_mv == pytest.approx(
+        (choice.rows[(choice.pre, 19)].height - choice.rows[(choice.pre, 18)].height) * 1e3)
+    assert choice.post_range_end_mv > 1
+    assert choice.pre_range_end_mv == pytest.approx(
+        (choice.rows[(7, choice.post)].height - choice.rows[(6, choice.post)].height) * 1e3)
+    assert choice.pre_range_end_mv < 0
+    narrow = model.choose(p, NONE, pres=[0], posts=range(5), peak=PEAK)
+    with pytest.raises(ModelError, match="not searched"):
+        narrow.pre_range_end_mv
 
-def delayed(pulse):
-    return np.concatenate([np.zeros(PER_UI), pulse[:-PER_UI]])
 
+# A ONE BY ITS NEIGHBOURS
+# A driver whose one adds h_ab for bits a before and b after it, behind a linear channel.
+# The lone one (010) is the most compressed, a one before a one (011) less, and a one between
+# ones least, with a share that neither neighbour alone gives (h_11 - h_10 - h_01 + h_00).
 
-def bridge_pulses(levels):
+def neighbour_driver(swap=False):
     time, h = knotted({-1: 0.1, 0: 1.0, 1: 0.4, 2: 0.15})
-    second = (levels[0, 1] - levels[0, 0]) * delayed(h)
-    after_zero = (levels[1, 0] - levels[0, 0]) * h + second
-    after_one = (levels[1, 1] - levels[0, 1]) * h + second
-    main = (levels[1, 0] - levels[0, 0] + levels[1, 1] - levels[0, 1]) / 2 * h
-    post = (levels[0, 1] - levels[0, 0]) / model.FULL_CODE * h
-    return time, h, Pulses(time, main, post, UI, after_zero, after_one)
+    ones = np.array([[0.20 * h, 0.23 * h + 0.01 * shifted(h, 1)],
+                     [0.21 * h - 0.01 * shifted(h, 1), 0.27 * h]])
+    if swap:
+        ones = ones.transpose(1, 0, 2).copy()
+    stream = Codes(3, 18, 3)
+    zero = np.zeros_like(h)
+    return Pulses(time, ones[0, 0] / PEAK.scale(3), zero, zero, UI, ones, stream)
 
 
-def driver_levels(main, post, squeeze):
-    """Main tap +-main and post tap -+post, the positive side compressed as x - squeeze x^3."""
-    levels = np.zeros((2, 2))
-    for bit, before in itertools.product((0, 1), repeat=2):
-        x = main * (2 * bit - 1) - post * (2 * before - 1)
-        levels[bit, before] = x - squeeze * x ** 3 if x > 0 else x
-    return levels
+def composed(ones, bits):
+    """The driver's wave, one bit at a time."""
+    bits = np.asarray(bits)
+    wave = np.zeros((bits.size + 1) * PER_UI + ones.shape[-1])
+    for index, bit in enumerate(bits):
+        if bit:
+            before = bits[index - 1] if index else 0
+            after = bits[index + 1] if index + 1 < bits.size else 0
+            wave[index * PER_UI:index * PER_UI + ones.shape[-1]] += ones[before, after]
+    return wave
 
 
-def brute_force_height(pulses, offset):
-    """Worst-case eye from every pattern of the seven bits that reach the sample."""
-    taps = model.taps_at(pulses, model.FULL_CODE)
-    peak = pulses.time[np.argmax(taps.after_zero)]
-    cursors = range(-2, 5)
-    zero, one = [np.interp(peak + offset + np.array(cursors) * UI, pulses.time, pulse)
-                 for pulse in (taps.after_zero, taps.after_one)]
-    ones, zeros = [], []
-    for pattern in itertools.product((0, 1), repeat=len(cursors) + 1):
-        bits = dict(zip([*cursors, 5], pattern))   # by cursor, cursor 5 is the bit before the oldest
-        sample = sum(bits[k] * (one[i] if bits[k + 1] else zero[i]) for i, k in enumerate(cursors))
-        (ones if bits[0] else zeros).append(sample)
-    return min(ones) - max(zeros)
+def brute_force_height(ones, time, offset, cursors=range(-3, 6)):
+    """Worst-case eye from every pattern of the bits that reach the sample and their neighbours."""
+    peak = time[np.argmax(ones[0, 0])]
+    cursors = list(cursors)
+    shares = np.array([[np.interp(peak + offset + np.array(cursors) * UI, time, ones[a, b]) for b in (0, 1)]
+                       for a in (0, 1)])
+    lowest_one, highest_zero = np.inf, -np.inf
+    for pattern in itertools.product((0, 1), repeat=len(cursors) + 2):
+        bits = dict(zip(range(min(cursors) - 1, max(cursors) + 2), pattern))
+        sample = sum(bits[k] * shares[bits[k + 1], bits[k - 1], i] for i, k in enumerate(cursors))
+        if bits[0]:
+            lowest_one = min(lowest_one, sample)
+        else:
+            highest_zero = max(highest_zero, sample)
+    return lowest_one - highest_zero
 
 
-def test_linear_taps_compose_as_plain_superposition():
-    plain = channel_pulses(-1)
-    lone = model.pulse_at(plain, model.FULL_CODE)
-    stream = Pulses(plain.time, plain.main, plain.post, UI, lone, lone.copy())
-    budget = Budget()
-    for code in (0, 5, 15):
-        expected, got = (model.margins(model.taps_at(p, code), budget, code) for p in (plain, stream))
-        assert got.height == pytest.approx(expected.height, abs=1e-9)
-        assert got.width == pytest.approx(expected.width, abs=1e-7)
-        assert np.allclose(got.heights, expected.heights, atol=1e-12)
-    bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]
-    assert np.allclose(model.sequence_wave(stream, 9, bits)[1], model.sequence_wave(plain, 9, bits)[1], atol=1e-12)
+def test_sequence_wave_composes_each_one_by_both_neighbours():
+    p = neighbour_driver()
+    for bits in ([0, 1, 0, 0], [0, 1, 1, 0], [0, 1, 1, 1, 0, 1, 0], [1, 1, 0, 1, 1, 1, 0, 0, 1]):
+        _, wave, _ = model.sequence_wave(p, p.codes, bits, before=[], peak=PEAK)
+        expected = composed(p.ones, bits)
+        size = min(wave.size, expected.size)
+        assert np.allclose(wave[:size] - wave[0], expected[:size], atol=1e-12)
+    # 011 is not 010 and a lone one a UI later: the first one is less compressed
+    _, two, _ = model.sequence_wave(p, p.codes, [0, 1, 1, 0], before=[], peak=PEAK)
+    _, first, _ = model.sequence_wave(p, p.codes, [0, 1, 0, 0], before=[], peak=PEAK)
+    _, second, _ = model.sequence_wave(p, p.codes, [0, 0, 1, 0], before=[], peak=PEAK)
+    peak = int(np.argmax(p.ones[0, 0])) + PER_UI
+    assert two[peak] - first[peak] - second[peak] + first[0] == pytest.approx(0.031 + 0.001, abs=1e-9)
 
 
-def test_sequence_wave_of_a_compressing_bridge():
-    levels = driver_levels(0.3, 0.1, 2.0)
-    _, h, p = bridge_pulses(levels)
-    bits = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0])
-    _, wave, _ = model.sequence_wave(p, model.FULL_CODE, bits, before=[])
-    previous = np.concatenate([[0], bits[:-1]])
-    train = np.zeros(bits.size * PER_UI)
-    train[::PER_UI] = [levels[b, q] - levels[0, 0] for b, q in zip(bits, previous)]
-    expected = np.convolve(train, h)
-    assert np.allclose(wave - wave[0], expected - expected[0], atol=1e-12)
-    assert np.ptp(expected) > 0.3
-
-
+@pytest.mark.parametrize("swap", [False, True])
 @pytest.mark.parametrize("offset_ui", [-0.3, 0.0, 0.2])
-def test_worst_case_of_a_compressing_bridge_by_brute_force(offset_ui):
-    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
-    taps = model.taps_at(p, model.FULL_CODE)
-    assert taps.after_one.max() > taps.after_zero.max() + 0.01
-    got = model.worst_heights(taps, [offset_ui * UI])[0]
-    assert got == pytest.approx(brute_force_height(p, offset_ui * UI), abs=1e-12)
-    swapped = Pulses(p.time, p.main, p.post, UI, p.after_one, p.after_zero)
-    assert model.worst_heights(model.taps_at(swapped, model.FULL_CODE), [offset_ui * UI])[0] == pytest.approx(
-        brute_force_height(swapped, offset_ui * UI), abs=1e-12)
+def test_worst_case_by_both_neighbours_against_brute_force(swap, offset_ui):
+    p = neighbour_driver(swap)
+    got = model.worst_heights(model.taps_at(p, p.codes, PEAK), [offset_ui * UI])[0]
+    assert got == pytest.approx(brute_force_height(p.ones, p.time, offset_ui * UI), abs=1e-12)
 
 
-def test_compression_lowers_the_transition_bit():
-    # the largest level, a one after a zero, loses 2 x 0.4^3 = 0.128 V to the compression,
-    # and a one after a one loses 2 x 0.2^3 = 0.016 V
-    _, _, small = bridge_pulses(driver_levels(0.3, 0.1, 0.0))
-    _, _, squeezed = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
-    assert squeezed.after_zero.max() == pytest.approx(small.after_zero.max() - 0.128, abs=1e-9)
-    assert squeezed.after_one.max() == pytest.approx(small.after_one.max() - 0.016, abs=1e-9)
-    assert squeezed.after_one.max() > squeezed.after_zero.max()
-    small_row, squeezed_row = (model.choose(p, NONE).rows[model.FULL_CODE] for p in (small, squeezed))
-    assert squeezed_row.worst_case < small_row.worst_case - 0.05
+def test_worst_case_of_plain_superposition_is_the_main_cursor_less_the_rest():
+    time, main = knotted({-2: -0.01, -1: 0.03, 0: 0.2, 1: -0.04, 2: 0.02})
+    got = model.worst_heights(taps(plain(main, time=time)), [0.0])[0]
+    assert got == pytest.approx(0.2 - 0.01 - 0.03 - 0.04 - 0.02, abs=1e-12)
 
 
-def test_stream_pulses_between_codes_are_interpolated():
-    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
-    taps = model.taps_at(p, 6)
-    assert np.allclose(taps.after_zero, p.main + 0.4 * (p.after_zero - p.main), atol=1e-15)
-    assert np.allclose(model.taps_at(p, 0).after_one, p.main, atol=1e-15)
+# PATTERN PULSES FROM SET BITS
+
+def set_changes(ones):
+    """The change that setting the middle bit makes in streams 00000, 01000 and 01010."""
+    changes = []
+    for around in ([0, 0, 0, 0, 0], [0, 1, 0, 0, 0], [0, 1, 0, 1, 0]):
+        base = composed(ones, around)
+        set_one = composed(ones, [*around[:2], 1, *around[3:]])
+        changes.append((set_one - base)[2 * PER_UI:2 * PER_UI + ones.shape[-1]])
+    return changes
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_set_bits_give_the_waves_of_a_driver_that_sees_the_next_bit(swap):
+    true = neighbour_driver(swap)
+    ones = model.ones_from_set_bits(*set_changes(true.ones), PER_UI)
+    assert np.allclose(ones[0, 1], ones[0, 0])
+    fitted = Pulses(true.time, true.main, true.pre, true.post, UI, ones, true.codes)
+    rng = np.random.default_rng(5)
+    for bits in ([0, 1, 0], [0, 1, 1, 0], [0, 1, 1, 1, 0], rng.integers(0, 2, 60)):
+        _, wave, _ = model.sequence_wave(fitted, true.codes, bits, before=[], peak=PEAK)
+        _, expected, _ = model.sequence_wave(true, true.codes, bits, before=[], peak=PEAK)
+        assert np.allclose(wave, expected, atol=1e-12)
+    for offset in (-0.25, 0.0, 0.3):
+        assert model.worst_heights(model.taps_at(fitted, true.codes, PEAK), [offset * UI])[0] == pytest.approx(
+            brute_force_height(true.ones, true.time, offset * UI), abs=1e-12)
+
+    # pulses that know only the bit before miss what a one between ones adds
+    blind = np.array([[ones[0, 0], ones[0, 0]], [ones[1, 0], ones[1, 0]]])
+    _, wave, _ = model.sequence_wave(Pulses(true.time, true.main, true.pre, true.post, UI, blind, true.codes),
+                                     true.codes, [0, 1, 1, 1, 0], before=[], peak=PEAK)
+    _, expected, _ = model.sequence_wave(true, true.codes, [0, 1, 1, 1, 0], before=[], peak=PEAK)
+    assert np.max(np.abs(wave - expected)) > 0.005
+
+
+def test_pattern_terms_at_and_away_from_the_stream_codes():
+    true = neighbour_driver()
+    unit = unit_taps()
+    p = Pulses(true.time, unit.main, unit.pre, unit.post, UI, true.ones, true.codes)
+    at_stream = model.taps_at(p, true.codes, PEAK)
+    assert np.allclose(at_stream.ones, true.ones, atol=1e-15)
+    away = model.taps_at(p, Codes(1, 5, 4), PEAK)
+    terms = true.ones - PEAK.scale(3) * model.superposed(p, 3, 18)
+    expected = model.superposed(p, 1, 5) + terms / PEAK.scale(3)
+    assert np.allclose(away.ones, expected, atol=1e-15)
+    plain_taps = model.taps_at(Pulses(p.time, p.main, p.pre, p.post), Codes(1, 5, 4), PEAK)
+    assert np.allclose(plain_taps.ones, model.superposed(p, 1, 5), atol=1e-15)
+
+
+# CURSORS FROM WHOLE STREAMS
+
+def driver_streams(p):
+    bits = np.array(pulses.STREAM_BITS)
+    return [model.Stream(b, composed(p.ones, b)) for b in (bits, bits[:90], 1 - bits[:120])]
+
+
+def with_cursor(p, before, after, cursor, value):
+    """p with one cursor of a pattern pulse set, as a set bit in one pattern gives it."""
+    ones = p.ones.copy()
+    index = int(np.argmax(p.ones[0, 0])) + cursor * PER_UI
+    ramp = 1 - np.abs(np.arange(-PER_UI + 1, PER_UI)) / PER_UI
+    ones[before, after, index - PER_UI + 1:index + PER_UI] += (value - ones[before, after, index]) * ramp
+    if (before, after) == (0, 0):
+        ones[0, 1] = ones[0, 0]
+    return Pulses(p.time, p.main, p.pre, p.post, UI, ones, p.codes)
+
+
+def gauged(p):
+    """The driver as set bits give it, with h_01 = h_00."""
+    ones = model.ones_from_set_bits(*set_changes(p.ones), PER_UI)
+    return Pulses(p.time, p.main, p.pre, p.post, UI, ones, p.codes)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_refit_recovers_the_driver_in_both_orders(swap):
+    true = gauged(neighbour_driver(swap))
+    wrong = with_cursor(with_cursor(true, 0, 0, 0, 0.5 * true.ones[0, 0].max()), 1, 1, 1, -0.05)
+    height = model.worst_heights(model.taps_at(true, true.codes, PEAK), [0.0])[0]
+    assert abs(model.worst_heights(model.taps_at(wrong, true.codes, PEAK), [0.0])[0] - height) > 0.01
+    fitted = model.refit(wrong, driver_streams(true))
+    assert np.allclose(fitted.ones, true.ones, atol=1e-9)
+    assert model.worst_heights(model.taps_at(fitted, true.codes, PEAK), [0.0])[0] == pytest.approx(height, abs=1e-9)
+
+
+def test_refit_keeps_the_tail_beyond_its_cursors():
+    true = gauged(neighbour_driver())
+    tail = with_cursor(true, 1, 0, 6, 0.004)
+    fitted = model.refit(tail, driver_streams(true))
+    index = int(np.argmax(true.ones[0, 0])) + 6 * PER_UI
+    assert fitted.ones[1, 0, index] == pytest.approx(0.004, abs=1e-12)
+    assert np.allclose(fitted.main, tail.main) and np.allclose(fitted.post, tail.post)
+
+
+def test_refit_refuses_what_it_cannot_use():
+    true = gauged(neighbour_driver())
+    streams = driver_streams(true)
+    with pytest.raises(ModelError, match="no stream"):
+        model.refit(true, [])
+    with pytest.raises(ModelError, match="only pattern pulses"):
+        model.refit(Pulses(true.time, true.main, true.pre, true.post), streams)
+    with pytest.raises(ModelError, match="finite"):
+        model.refit(true, [model.Stream(streams[0].bits, np.where(np.arange(streams[0].wave.size) == 500, np.nan,
+                                                                    streams[0].wave))])
+    with pytest.raises(ModelError, match="0 or 1"):
+        model.refit(true, [model.Stream(np.array([0, 1, 2, 1]), np.zeros(4 * PER_UI))])
+    with pytest.raises(ModelError, match="too few patterns"):
+        model.refit(true, [model.Stream(np.tile([0, 1], 75), composed(true.ones, np.tile([0, 1], 75)))])
+    with pytest.raises(ModelError, match="outside the pulse record"):
+        model.refit(true, streams, cursors=range(-8, 2))
 
 
 # BIT SEQUENCES
@@ -225,9 +404,7 @@ def test_stream_pulses_between_codes_are_interpolated():
 
 def test_sequence_eye_by_hand():
     time, main = knotted({0: 0.2, 1: 0.06})
-    p = Pulses(time, main, np.zeros_like(main))
-    bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]
-    eye = model.sequence_eye(p, 0, bits)
+    eye = model.sequence_eye(plain(main, time=time), TOP, [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0], peak=PEAK)
     assert eye.best.height == pytest.approx(0.140, abs=1e-9)
     assert eye.best.errors == 0
     assert eye.best.phase == pytest.approx(UI / 2)
@@ -236,8 +413,7 @@ def test_sequence_eye_by_hand():
 
 def test_sequence_levels_sit_about_zero():
     time, main = knotted({0: 0.2, 1: 0.05})
-    p = Pulses(time, main, np.zeros_like(main))
-    t, wave, start = model.sequence_wave(p, 0, [1, 0, 0, 1, 1, 0, 1, 0])
+    t, wave, start = model.sequence_wave(plain(main, time=time), TOP, [1, 0, 0, 1, 1, 0, 1, 0], peak=PEAK)
     samples = np.interp(start + UI / 2 + UI * np.arange(8), t, wave)
     # all-zero level -125 mV; ones after a zero read +75, after a one +125; the first bit
     # follows the last
@@ -246,41 +422,37 @@ def test_sequence_levels_sit_about_zero():
 
 def test_sequence_eye_follows_the_bits_before():
     time, main = knotted({0: 0.2, 1: 0.05})
-    p = Pulses(time, main, np.zeros_like(main))
-    _, after_ones, start = model.sequence_wave(p, 0, [0, 1], before=[1, 1])
-    t, after_zeros, _ = model.sequence_wave(p, 0, [0, 1], before=[0, 0])
+    p = plain(main, time=time)
+    _, after_ones, start = model.sequence_wave(p, TOP, [0, 1], before=[1, 1], peak=PEAK)
+    _, after_zeros, _ = model.sequence_wave(p, TOP, [0, 1], before=[0, 0], peak=PEAK)
     index = int(round((start + UI / 2) / p.step))
     assert after_ones[index] - after_zeros[index] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_bad_bits():
+    p = unit_taps()
+    with pytest.raises(ModelError):
+        model.sequence_eye(p, TOP, [0, 1, 2, 1], peak=PEAK)
+    with pytest.raises(ModelError):
+        model.sequence_eye(p, TOP, [], peak=PEAK)
 
 
 # PULSE FILE
 
 def test_pulse_file_round_trip(tmp_path):
-    p = channel_pulses(-1)
+    p = unit_taps()
     model.write_pulses(tmp_path / "pulses.txt", p)
     back = model.read_pulses(tmp_path / "pulses.txt")
-    assert np.allclose(back.main, p.main, atol=1e-12)
-    assert np.allclose(back.post, p.post, atol=1e-12)
+    for name in ("main", "pre", "post"):
+        assert np.allclose(getattr(back, name), getattr(p, name), atol=1e-12)
     assert back.per_ui == PER_UI
-    assert back.after_zero is None
+    assert back.ones is None and back.codes is None
 
-    _, _, stream = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
+    stream = neighbour_driver()
     model.write_pulses(tmp_path / "pulses.txt", stream)
     back = model.read_pulses(tmp_path / "pulses.txt")
-    assert np.allclose(back.after_zero, stream.after_zero, atol=1e-12)
-    assert np.allclose(back.after_one, stream.after_one, atol=1e-12)
-
-
-def test_stream_pulse_after_one_bit_only():
-    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 2.0))
-    with pytest.raises(ModelError, match="one bit value only"):
-        model.choose(Pulses(p.time, p.main, p.post, UI, p.after_zero, None))
-    with pytest.raises(ModelError, match="unequal length"):
-        model.choose(Pulses(p.time, p.main, p.post, UI, p.after_zero, p.after_one[:-5]))
-    short = p.after_one.copy()
-    short[-10:] = 0.5
-    with pytest.raises(ModelError, match="settled"):
-        model.choose(Pulses(p.time, p.main, p.post, UI, p.after_zero, short))
+    assert np.allclose(back.ones, stream.ones, atol=1e-12)
+    assert back.codes == (3, 18, 3)
 
 
 def test_missing_pulse_file(tmp_path):
@@ -289,7 +461,7 @@ def test_missing_pulse_file(tmp_path):
 
 
 def test_pulse_file_with_nan(tmp_path):
-    p = channel_pulses(-1)
+    p = unit_taps()
     p.post[300] = np.nan
     model.write_pulses(tmp_path / "pulses.txt", p)
     with pytest.raises(ModelError, match="not finite"):
@@ -298,40 +470,50 @@ def test_pulse_file_with_nan(tmp_path):
 
 def test_short_pulse_file(tmp_path):
     time, main = knotted({0: 0.2, 1: 0.05}, before=4, after=10)
-    model.write_pulses(tmp_path / "pulses.txt", Pulses(time, main, -main / 32))
+    model.write_pulses(tmp_path / "pulses.txt", plain(main, time=time))
     with pytest.raises(ModelError, match="UI after"):
         model.read_pulses(tmp_path / "pulses.txt")
 
 
 def test_garbled_pulse_files(tmp_path):
     path = tmp_path / "pulses.txt"
-    path.write_text("time main post\n0 0.1 0.2\n1e-12 0.1\n")
+    path.write_text("time main pre post\n0 0.1 0.2 0.3\n1e-12 0.1 0.2\n")
     with pytest.raises(ModelError):
         model.read_pulses(path)
-    path.write_text("0 0.1 0.2\n1e-12 0.1 0.2\n")
+    path.write_text("0 0.1 0.2 0.3\n1e-12 0.1 0.2 0.3\n")
     with pytest.raises(ModelError, match="begin"):
+        model.read_pulses(path)
+    path.write_text("time main post\n0 0.1 0.2\n1e-12 0.1 0.2\n")
+    with pytest.raises(ModelError, match="begin"):
+        model.read_pulses(path)
+    path.write_text(f"{model.PATTERN_HEADER}\n" + "0 1 2 3 4 5 6 7\n" * 3)
+    with pytest.raises(ModelError, match="codes"):
         model.read_pulses(path)
     path.write_text("")
     with pytest.raises(ModelError):
         model.read_pulses(path)
 
 
+def test_pattern_pulses_missing_or_unsettled():
+    p = neighbour_driver()
+    with pytest.raises(ModelError, match="codes"):
+        model.choose(Pulses(p.time, p.main, p.pre, p.post, UI, p.ones, None), peak=PEAK)
+    with pytest.raises(ModelError, match="unequal length"):
+        model.choose(Pulses(p.time, p.main, p.pre, p.post, UI, p.ones[:, :, :-5], p.codes), peak=PEAK)
+    unsettled = p.ones.copy()
+    unsettled[1, 1, -10:] = 0.01
+    with pytest.raises(ModelError, match="settled"):
+        model.choose(Pulses(p.time, p.main, p.pre, p.post, UI, unsettled, p.codes), peak=PEAK)
+
+
 def test_unsettled_or_upside_down_pulses():
     time, main = knotted({0: 0.2, 1: 0.05})
     with pytest.raises(ModelError, match="settled"):
-        model.choose(Pulses(time, main + 0.01 * (time > time[-1] - UI), 0 * main))
+        model.choose(plain(main + 0.01 * (time > time[-1] - UI), time=time), peak=PEAK)
     with pytest.raises(ModelError, match="positive peak"):
-        model.choose(Pulses(time, -main, 0 * main))
+        model.choose(plain(-main, time=time), peak=PEAK)
     with pytest.raises(ModelError, match="uniform"):
-        model.choose(Pulses(time[::-1], main, 0 * main))
-
-
-def test_bad_bits():
-    p = channel_pulses(-1)
-    with pytest.raises(ModelError):
-        model.sequence_eye(p, 8, [0, 1, 2, 1])
-    with pytest.raises(ModelError):
-        model.sequence_eye(p, 8, [])
+        model.choose(plain(main, time=time[::-1]), peak=PEAK)
 
 
 # PULSE BENCH DECK
@@ -341,204 +523,210 @@ def source_points(line):
     return [float(w.rstrip("p")) * 1e-12 for w in words[::2]], words[1::2]
 
 
-def test_data_source_is_one_ui_wide():
-    lines = pulses.source("dmain", (1,))
+def test_data_source_holds_each_pair_for_two_ui():
+    lines = pulses.source("even", (1,))
     times, levels = source_points(lines[0])
     rise = (times[1] + times[2]) / 2
     fall = (times[3] + times[4]) / 2
     assert rise == pytest.approx(pulses.LAUNCH)
-    assert fall - rise == pytest.approx(UI)
+    assert fall - rise == pytest.approx(2 * UI)
     assert times[2] - times[1] == pytest.approx(pulses.EDGE)
     assert levels == ["0", "0", "{vdd}", "{vdd}", "0"]
     assert lines[1].split()[-1] == "50"
-    assert pulses.source("dpost")[0] == "vdpost dpost_source 0 0"
+    assert pulses.source("odd", ())[0] == "vodd odd_source 0 0"
 
 
-def test_stream_source_changes_only_between_unequal_bits():
-    times, levels = source_points(pulses.source("dmain", (0, 1, 1, 0, 1))[0])
+def test_bits_split_into_even_and_odd():
+    assert pulses.even_odd((1,)) == ((1,), (0,))
+    assert pulses.even_odd((0, 1, 1, 0, 1)) == ((0, 1, 1), (1, 0, 0))
+    times, levels = source_points(pulses.source("even", (0, 1, 1, 0, 1))[0])
     middles = [(a + b) / 2 for a, b in zip(times[1::2], times[2::2])]
-    assert middles == pytest.approx([pulses.LAUNCH + k * UI for k in (1, 3, 4, 5)])
-    assert levels[2::2] == ["{vdd}", "0", "{vdd}", "0"]
+    assert middles == pytest.approx([pulses.LAUNCH + k * 2 * UI for k in (1, 3, 4, 5)])
+    assert list(pulses.data_times((1, 1))) == pytest.approx([pulses.LAUNCH, pulses.LAUNCH + 2 * UI])
 
 
 def test_stream_runs():
-    stream, after_zero, after_one = pulses.STREAM_RUNS
-    plain = np.array(stream.dmain)
-    for run, before in ((after_zero, 0), (after_one, 1)):
-        index = pulses.SET_BITS[run.name.rsplit("_p", 1)[0]]
-        changed = np.nonzero(np.array(run.dmain) != plain)[0]
+    codes = Codes(3, 18, 3)
+    runs, sets = pulses.stream_runs(codes)
+    stream = runs[0]
+    plain_bits = np.array(stream.bits)
+    assert stream.name == "stream" and stream.bits == pulses.STREAM_BITS
+    for run in runs[1:]:
+        index = sets[run.name]
+        changed = np.nonzero(np.array(run.bits) != plain_bits)[0]
         assert list(changed) == [index]
         assert index >= pulses.PREAMBLE_UI
-        assert (plain[index - 1], plain[index], plain[index + 1]) == (before, 0, 0)
-        assert run.dpost == (0, *run.dmain[:-1])
+        around = tuple(plain_bits[index - 2:index + 3])
+        wanted = pulses.SET_PATTERNS[run.name]
+        assert all(w is None or a == w for a, w in zip(around, wanted))
+        assert run.bits[index] == 1 and around[2] == 0
         assert run.stop >= pulses.LAUNCH + index * UI + pulses.RECORD
-        assert len(run.dmain) * UI >= run.stop - pulses.LAUNCH
-        assert run.post_code == pulses.POST_CODE
-    assert stream.stop == max(after_zero.stop, after_one.stop)
+        assert len(run.bits) * UI >= run.stop - pulses.LAUNCH
+        assert run.codes == codes
+    assert stream.stop == max(run.stop for run in runs[1:])
     with pytest.raises(ValueError):
-        pulses.set_bit((1,) * 200, 0)
+        pulses.set_bit((1,) * 200, (0, 1, 0, 1, 0))
+
+
+BACK = """.subckt serializer_back even odd ck8 ck8b dpre dmain dpost vdd vss
+Xodd odd ck8 ck8b odd_late vdd vss latch_pair
+Xpre even odd ck8 ck8b dpre vdd vss latch_mux_hs
+Cw1 odd_late 0 1f
+.ends
+"""
+CELLS = """.subckt latch_mux_hs a b ck ckb out vdd vss
+NB2 xb ckb bp vdd pmos_lvt l=20n nfin=2
+.ends
+.subckt latch_pair d ck ckb q vdd vss
+NL2 xs ckb lp vdd pmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def test_closed_latches_held_for_the_operating_point():
+    assert pulses.latch_states(BACK, CELLS, 0.7) == ".ic v(xback.xodd.xs)=0 v(xback.xpre.xb)=0.7"
+    with pytest.raises(pulses.spice.SimulationError, match="no node xb"):
+        pulses.latch_states(BACK, CELLS.replace(" xb ", " xq "), 0.7)
+    with pytest.raises(pulses.spice.SimulationError, match="no serializer_back"):
+        pulses.latch_states("", CELLS, 0.7)
 
 
 def test_deck_takes_codes_as_given():
-    run = pulses.Run("post_p15", 15, dpost=(1,))
-    text = pulses.deck(run, "header.spice", "", "", ["vcode_post0 post0 0 {vdd}"])
+    run = pulses.Run("post", Codes(0, 15, 4))
+    text = pulses.deck(run, "header.spice", CELLS, BACK, ["vcode_post0 post0 0 {vdd}"], 0.7, "sparse")
     assert "vcode_post0 post0 0 {vdd}" in text
     assert "alter" not in text
-    assert "pwl(" in text.split("vdpost")[1].splitlines()[0]
-    assert f"tran {pulses.TIME_STEP:.3e} {pulses.STOP:.4e} 0 {pulses.TIME_STEP:.3e}" in text
+    assert "pwl(" in text.split("veven")[1].splitlines()[0]
+    assert text.split("vodd")[1].splitlines()[0].endswith(" 0")
+    assert ".ic v(xback.xodd.xs)=0 v(xback.xpre.xb)=0.7" in text
+    assert ".options sparse" in text and pulses.OWN_ORDER in text
+    assert "xback even odd ck8 ck8b dpre dmain dpost vdd vss serializer_back" in text
+    assert f"tran {pulses.TIME_STEP:.3e} {run.stop:.4e} 0 {pulses.TIME_STEP:.3e}" in text
 
 
-def write_run(path, time, rxp, rxn):
-    np.savetxt(path, np.column_stack([time, rxp, rxn]), header="time v(rxp) v(rxn)", comments="")
+def ck8_wave(time, vdd, phase):
+    """A rail-to-rail 8 GHz clock rising at phase and every 2 UI after it."""
+    return vdd * (((time - phase) % (2 * UI)) < UI)
+
+
+def write_run(path, time, rxp, rxn, ck8=None):
+    ck8 = ck8_wave(time, 0.7, pulses.LAUNCH - UI) if ck8 is None else ck8
+    np.savetxt(path, np.column_stack([time, rxp, rxn, ck8]), header="time v(rxp) v(rxn) v(ck8)", comments="")
 
 
 def test_differential_reads_and_fails(tmp_path):
-    time = np.arange(0, pulses.STOP + 1e-12, 1e-12)
+    stop = pulses.LAUNCH + pulses.RECORD + 2e-12
+    time = np.arange(0, stop, 1e-12)
     path = tmp_path / "run.dat"
     write_run(path, time, 0.1 + 0 * time, -0.1 + 0 * time)
-    wave = pulses.differential(path)
+    wave, clearance = pulses.differential(path, (1,), 0.7)
+    assert clearance == pytest.approx(UI, abs=1.5e-12)
     rx = wave.record()
-    assert rx.size == len(np.arange(0, pulses.STOP - pulses.LAUNCH, pulses.STEP))
+    assert rx.size == len(np.arange(0, pulses.RECORD, pulses.STEP))
     assert np.allclose(rx, 0.2)
     assert wave.start_level == pytest.approx(0.2)
     assert np.allclose(pulses.pulse(wave), 0.0)
     with pytest.raises(pulses.spice.SimulationError, match="ends before"):
         wave.record(pulses.LAUNCH + 10 * UI)
-    short = time < pulses.STOP / 2
+    short = time < stop / 2
     write_run(path, time[short], time[short], time[short])
     with pytest.raises(pulses.spice.SimulationError):
-        pulses.differential(path).record()
+        pulses.differential(path, (1,), 0.7)[0].record()
+    with pytest.raises(pulses.spice.SimulationError):
+        pulses.differential(tmp_path / "none.dat", (1,), 0.7)
 
 
-def test_stream_eyes_of_a_linear_stream():
-    _, _, p = bridge_pulses(driver_levels(0.3, 0.1, 0.0))
-    bits = np.array(pulses.STREAM_RUNS[0].dmain)
-    time, wave, _ = model.sequence_wave(p, pulses.POST_CODE, bits[pulses.PREAMBLE_UI:], bits[:pulses.PREAMBLE_UI])
-    time = time + pulses.LAUNCH
-    kept = time <= pulses.STREAM_RUNS[0].stop
-    stream = pulses.Wave(time[kept], wave[kept], float(wave[0]))
-    measured = pulses.Measured(p, p.post, 0.0, 0.0, stream)
-    bench, composed = measured.stream_eyes()
-    assert bench == pytest.approx(composed, abs=1e-6)
-    assert bench > 0.2
-    bumped = pulses.Wave(stream.time, stream.rx + 0.05 * np.sin(stream.time / UI * 0.3), stream.start_level)
-    assert pulses.Measured(p, p.post, 0.0, 0.0, bumped).stream_eyes()[0] < bench - 0.01
-    with pytest.raises(ModelError, match="no stream"):
-        pulses.Measured(p, p.post, 0.0, 0.0).stream_eyes()
+def test_data_too_near_a_ck8_rise_fails(tmp_path):
+    time = np.arange(0, 2e-9, 1e-12)
+    for phase, near in ((pulses.LAUNCH + 10e-12, True), (pulses.LAUNCH - 30e-12, False),
+                        (pulses.LAUNCH - 10e-12, True), (pulses.LAUNCH + 30e-12, False)):
+        write_run(tmp_path / "run.dat", time, 0 * time, 0 * time, ck8_wave(time, 0.7, phase))
+        if near:
+            with pytest.raises(pulses.spice.SimulationError, match="from a ck8 rise"):
+                pulses.differential(tmp_path / "run.dat", (1, 0, 1), 0.7)
+        else:
+            assert pulses.differential(tmp_path / "run.dat", (1, 0, 1), 0.7)[1] == pytest.approx(30e-12, abs=1.5e-12)
 
 
-def test_run_that_moves_before_its_first_edge(tmp_path):
-    time = np.arange(0, pulses.STOP + 1e-12, 1e-12)
-    write_run(tmp_path / "run.dat", time, 0.1 + 2.0 * time / pulses.STOP, 0 * time)
-    with pytest.raises(pulses.spice.SimulationError, match="before its first edge"):
-        pulses.differential(tmp_path / "run.dat")
+def test_run_that_moves_before_the_first_bit_arrives(tmp_path):
+    time = np.arange(0, 3e-9, 1e-12)
+    write_run(tmp_path / "run.dat", time, 0.1 + 0.01 * (time > pulses.QUIET - 0.1e-9), 0 * time)
+    with pytest.raises(pulses.spice.SimulationError, match="before the first bit"):
+        pulses.differential(tmp_path / "run.dat", (1,), 0.7)
 
 
-def test_pulse_and_set_bit_against_their_references(tmp_path):
-    # a 40 mV step at the launch, per unit of 4, and a set bit that adds 30 mV from its own launch
-    time = np.arange(0, pulses.SET_BITS["after_zero"] * UI + pulses.STOP + 2e-12, 1e-12)
-    write_run(tmp_path / "main.dat", time, 0.05 + 0.04 * (time > pulses.LAUNCH), 0 * time)
-    assert np.allclose(pulses.pulse(pulses.differential(tmp_path / "main.dat"), 4)[2:], 0.01)
-    launch = pulses.LAUNCH + pulses.SET_BITS["after_zero"] * UI
-    base = -0.1 + 0.02 * np.sin((time - pulses.LAUNCH) / UI) * (time > pulses.LAUNCH)
+def test_unit_pulses_and_set_bits_against_their_references(tmp_path):
+    # a lone one of 40 mV, 7 pre units that add -14 mV and 15 post units that add -30 mV
+    stop = pulses.LAUNCH + pulses.RECORD + 2e-12
+    time = np.arange(0, stop, 1e-12)
+    waves = {}
+    for name, height in (("main", 0.04), ("pre", 0.026), ("post", 0.01)):
+        bump = (time > pulses.QUIET + 0.1e-9) & (time < pulses.QUIET + 0.6e-9)
+        write_run(tmp_path / f"{name}.dat", time, 0.05 + height * bump, 0 * time)
+        waves[name] = pulses.differential(tmp_path / f"{name}.dat", (1,), 0.7)[0]
+    lone = pulses.lone_pulses(waves)
+    late = np.abs(lone.time - (pulses.QUIET + 0.35e-9 - pulses.LAUNCH)) < 0.2e-9
+    assert np.allclose(lone.main[late], 0.04) and np.allclose(lone.pre[late], -0.002)
+    assert np.allclose(lone.post[late], -0.002)
+
+    index = 100
+    time = np.arange(0, pulses.LAUNCH + index * UI + pulses.RECORD + 2e-12, 1e-12)
+    launch = pulses.LAUNCH + index * UI
+    base = -0.1 + 0.02 * np.sin((time - pulses.LAUNCH) / UI) * (time > pulses.QUIET + 0.1e-9)
     write_run(tmp_path / "stream.dat", time, base, 0 * time)
     write_run(tmp_path / "set.dat", time, base + 0.03 * (time >= launch), 0 * time)
-    waves = {f"stream_p{pulses.POST_CODE}": pulses.differential(tmp_path / "stream.dat"),
-             f"after_zero_p{pulses.POST_CODE}": pulses.differential(tmp_path / "set.dat")}
-    change = pulses.set_pulse(waves, "after_zero")
+    stream = {"stream": pulses.differential(tmp_path / "stream.dat", (1,), 0.7)[0],
+              "set_00": pulses.differential(tmp_path / "set.dat", (1,), 0.7)[0]}
+    change = pulses.set_change(stream, "set_00", index)
     assert np.allclose(change[1:], 0.03, atol=1e-9)
     assert 0 < change[0] < 0.03
 
 
-# CURSORS FROM WHOLE STREAMS
-# An asymmetric driver whose bits add cursors -1, 0 and 1 of 30, 200 and 50 mV after a zero
-# and 20, 140 and -20 mV after a one. At the peak the lowest one is 140 - 20 = 120 mV (a one
-# after two ones), and the highest zero is 30 + 50 = 80 mV (a zero after a lone one, before
-# a one), so the eye is 40 mV. With the two pulses swapped the lowest one is a one after a
-# zero, 140 mV, and the highest zero 20 + 50 = 70 mV, an eye of 70 mV.
-
-AFTER_ZERO = {-1: 0.03, 0: 0.20, 1: 0.05}
-AFTER_ONE = {-1: 0.02, 0: 0.14, 1: -0.02}
-
-
-def stream_pulses(after_zero, after_one):
-    time, zero = knotted(after_zero)
-    _, one = knotted(after_one)
-    return Pulses(time, zero, np.zeros_like(zero), UI, zero, one)
-
-
-def composed(p, bits):
-    """The exact wave of a driver that adds after_zero or after_one for every one."""
-    bits = np.asarray(bits)
-    previous = np.concatenate([[0], bits[:-1]])
-    wave = 0.0
-    for weights, pulse in ((bits * (1 - previous), p.after_zero), (bits * previous, p.after_one)):
-        train = np.zeros(bits.size * PER_UI)
-        train[::PER_UI] = weights
-        wave = wave + np.convolve(train, pulse)
-    return model.Stream(bits, wave)
+def test_pattern_pulses_from_transistor_like_streams():
+    short = gauged(neighbour_driver())
+    size = len(np.arange(0, pulses.RECORD, pulses.STEP))
+    grown = [np.concatenate([pulse, np.zeros(size - pulse.size)]) for pulse in
+             (short.main, short.pre, short.post, *short.ones.reshape(4, -1))]
+    true = Pulses(np.arange(size) * pulses.STEP, *grown[:3], UI, np.array(grown[3:]).reshape(2, 2, -1), short.codes)
+    runs, sets = pulses.stream_runs(true.codes)
+    waves = {}
+    for run in runs:
+        wave = composed(true.ones, run.bits)
+        time = pulses.LAUNCH + np.arange(wave.size) * pulses.STEP
+        time = np.concatenate([[0.0], time])
+        rx = np.concatenate([[0.0], wave]) - 0.1
+        waves[run.name] = pulses.Wave(time, rx, -0.1)
+    lone = Pulses(true.time, true.main, true.pre, true.post, UI)
+    fitted = pulses.pattern_pulses(lone, waves, true.codes)
+    assert fitted.codes == true.codes
+    assert np.allclose(fitted.ones, true.ones, atol=1e-9)
 
 
-def driver_streams(p):
-    plain = np.array(pulses.STREAM_RUNS[0].dmain)
-    return [composed(p, plain), composed(p, plain[:90]), composed(p, 1 - plain[:120])]
-
-
-def with_cursor(p, name, cursor, value):
-    """p with one cursor of after_zero or after_one set, as a set bit in one pattern gives it."""
-    wrong = getattr(p, name).copy()
-    index = int(np.argmax(p.after_zero)) + cursor * PER_UI
-    wrong[index - PER_UI + 1:index + PER_UI] += (value - wrong[index]) * (1 - np.abs(np.arange(-PER_UI + 1, PER_UI)) / PER_UI)
-    return Pulses(p.time, p.main, p.post, UI, *((wrong, p.after_one) if name == "after_zero" else (p.after_zero, wrong)))
-
-
-def peak_height(p):
-    return model.worst_heights(model.taps_at(p, model.FULL_CODE), [0.0])[0]
-
-
-@pytest.mark.parametrize("order, height", [((AFTER_ZERO, AFTER_ONE), 0.040), ((AFTER_ONE, AFTER_ZERO), 0.070)])
-def test_refit_recovers_an_asymmetric_driver_in_both_orders(order, height):
-    true = stream_pulses(*order)
-    assert peak_height(true) == pytest.approx(height, abs=1e-12)
-    assert brute_force_height(true, 0.0) == pytest.approx(height, abs=1e-12)
-    wrong = with_cursor(with_cursor(true, "after_zero", 0, 2 * order[0][0]), "after_one", 1, -order[1][1])
-    assert abs(peak_height(wrong) - height) > 0.01
-    fitted = model.refit(wrong, driver_streams(true))
-    assert np.allclose(fitted.after_zero, true.after_zero, atol=1e-9)
-    assert np.allclose(fitted.after_one, true.after_one, atol=1e-9)
-    assert peak_height(fitted) == pytest.approx(height, abs=1e-9)
-
-
-def test_refit_keeps_the_tail_beyond_its_cursors():
-    true = stream_pulses(AFTER_ZERO, AFTER_ONE)
-    tail = with_cursor(true, "after_one", 6, 0.004)
-    fitted = model.refit(tail, driver_streams(true))
-    index = int(np.argmax(true.after_zero)) + 6 * PER_UI
-    assert fitted.after_one[index] == pytest.approx(0.004, abs=1e-12)
-    assert np.allclose(fitted.main, tail.main) and np.allclose(fitted.post, tail.post)
-
-
-def test_refit_refuses_what_it_cannot_use():
-    true = stream_pulses(AFTER_ZERO, AFTER_ONE)
-    streams = driver_streams(true)
+def test_stream_eyes_of_a_driver_that_sees_both_neighbours():
+    p = gauged(neighbour_driver())
+    bits = np.array(pulses.STREAM_BITS)
+    time, wave, _ = model.sequence_wave(p, p.codes, bits[pulses.PREAMBLE_UI:], bits[:pulses.PREAMBLE_UI], peak=PEAK)
+    time = time + pulses.LAUNCH
+    stream = pulses.Wave(time, wave, float(wave[0]))
+    measured = pulses.Measured(p, p.codes, 0.0, 0.0, UI, stream)
+    bench, composed_eye = measured.stream_eyes()
+    assert bench == pytest.approx(composed_eye, abs=1e-6)
+    assert bench > 0.04
+    bumped = pulses.Wave(stream.time, stream.rx + 0.05 * np.sin(stream.time / UI * 0.3), stream.start_level)
+    assert pulses.Measured(p, p.codes, 0.0, 0.0, UI, bumped).stream_eyes()[0] < bench - 0.01
     with pytest.raises(ModelError, match="no stream"):
-        model.refit(true, [])
-    with pytest.raises(ModelError, match="only stream pulses"):
-        model.refit(Pulses(true.time, true.main, true.post), streams)
-    with pytest.raises(ModelError, match="finite"):
-        model.refit(true, [model.Stream(streams[0].bits, np.where(np.arange(streams[0].wave.size) == 500, np.nan,
-                                                                    streams[0].wave))])
-    with pytest.raises(ModelError, match="0 or 1"):
-        model.refit(true, [model.Stream(np.array([0, 1, 2, 1]), np.zeros(4 * PER_UI))])
-    with pytest.raises(ModelError, match="too few patterns"):
-        model.refit(true, [composed(true, np.zeros(150, dtype=int))])
-    with pytest.raises(ModelError, match="outside the pulse record"):
-        model.refit(true, streams, cursors=range(-8, 2))
+        pulses.Measured(p, p.codes, 0.0, 0.0, UI).stream_eyes()
 
 
-def test_whole_run_less_its_operating_point(tmp_path):
+def test_whole_run_less_its_level(tmp_path):
     time = np.arange(0, 3e-9, 1e-12)
-    write_run(tmp_path / "run.dat", time, -0.1 + 0.05 * (time > pulses.LAUNCH + UI), 0 * time)
-    whole = pulses.differential(tmp_path / "run.dat").whole()
+    write_run(tmp_path / "run.dat", time, -0.1 + 0.05 * (time > pulses.QUIET + UI), 0 * time)
+    whole = pulses.differential(tmp_path / "run.dat", (1,), 0.7)[0].whole()
     assert whole.size == len(np.arange(0, time[-1] - pulses.LAUNCH, pulses.STEP))
-    assert np.allclose(whole[:PER_UI], 0.0) and np.allclose(whole[PER_UI + 1:], 0.05)
+    assert np.allclose(whole[:PER_UI], 0.0) and np.allclose(whole[-PER_UI:], 0.05)
+
+
+def test_stream_codes_are_kept_near_the_choice():
+    assert pulses.near(Codes(3, 18, 3), Codes(4, 17, 3))
+    assert not pulses.near(Codes(3, 18, 3), Codes(3, 16, 3))
+    assert not pulses.near(Codes(1, 10, 4), Codes(3, 10, 4))
