@@ -242,25 +242,13 @@ def pulse_at(pulses, codes, peak=None):
     return taps_at(pulses, codes, peak).lone
 
 
-# PATTERN PULSES FROM SET BITS
-# A zero set to one in a stream changes the wave by that one's pulse and by what its
-# neighbours' pulses owe to it. With zeros two bits either side, the changes are
-#   d_00 = h_00,   d_10 = h_10 + (h_01 - h_00)(t + T),
-#   d_11 = h_11 + (h_01 - h_00)(t + T) + (h_10 - h_00)(t - T).
-# Streams fix only the sum of a one's dependence on the bit after it and the next one's
-# dependence on the bit before it, so the first is taken as zero (h_01 = h_00) and carried
-# by h_10. Every composed wave is the same for either share.
-
-def ones_from_set_bits(change_00, change_10, change_11, per_ui):
-    delayed = np.concatenate([np.zeros(per_ui), (change_10 - change_00)[:-per_ui]])
-    return np.array([[change_00, change_00], [change_10, change_11 - delayed]])
-
-
 # CURSORS FROM WHOLE STREAMS
-# A pulse taken around one set bit holds the pattern around that bit: at ss_hot its cursors
-# near the peak moved by up to 5 mV between set bits, and the model's eye by 10 mV. The
-# cursors near the peak are therefore fitted by least squares to the pulse bench's whole
-# streams, where every pattern counts, and the tail beyond them is kept as the set bits gave it.
+# The pattern pulses start as the superposed pulse at the stream codes, and their cursors
+# near the peak are fitted by least squares to a transistor stream at those codes, where
+# every pattern counts; the tail beyond them is kept. A stream fixes only the sum of a one's
+# dependence on the bit after it and the next one's dependence on the bit before it, so the
+# first is taken as zero (h_01 = h_00) and carried by h_10. Every composed wave is the same
+# for either share.
 
 REFIT_CURSORS = range(-2, 4)   # from the lone one's peak
 FITTED = ((0, 0), (1, 0), (1, 1))  # h_01 stays equal to h_00
@@ -290,9 +278,9 @@ def _design(bits, span, rows):
             for weight in _patterns(bits)]
 
 
-def refit(pulses, streams, cursors=REFIT_CURSORS):
+def refit(pulses, streams, cursors=REFIT_CURSORS, skip=0):
     """The pattern pulses with their cursors near the peak replaced by the least-squares fit
-    to the streams; raises ModelError when the streams can't fix them."""
+    to the streams after their first skip UI; raises ModelError when the streams can't fix them."""
     pulses = check(pulses)
     if pulses.ones is None:
         raise ModelError("only pattern pulses can be fitted to streams")
@@ -315,8 +303,8 @@ def refit(pulses, streams, cursors=REFIT_CURSORS):
     for phase in range(per_ui):
         known, unknown, wanted = [], [], []
         for stream, design in zip(streams, designs):
-            samples = stream.wave[phase::per_ui]
-            design = [weights[:samples.size] for weights in design]
+            samples = stream.wave[phase::per_ui][skip:]
+            design = [weights[skip:skip + samples.size] for weights in design]
             wanted.append(samples)
             known.append(sum(weights[:, kept] @ pulse[kept * per_ui + phase] for weights, pulse in zip(design, padded)))
             unknown.append(np.hstack([weights[:, chosen] for weights in design]))

@@ -63,40 +63,18 @@ LONE_RUNS = [
 CHECK_RUN = Run("main_tail", Codes(0, 0, CHECK_TAIL))
 
 
-# STREAMS
-# The pattern pulses at the stream codes are taken in a PRBS7 stream, so that the slow nodes
-# sit where data keeps them. The preamble (5 ns) is over two time constants of the CM loop.
-# A zero is set to one where the bits around it make the patterns of model.ones_from_set_bits.
+# STREAM
+# The pattern pulses at the stream codes are fitted to a PRBS7 stream, so that the slow
+# nodes sit where data keeps them. The preamble (5 ns) is over two time constants of the CM
+# loop, and the fit reads the whole period of PRBS7 after it.
 
 PREAMBLE_UI = 80
-SET_PATTERNS = {
-    "set_00": (None, 0, 0, 0, None),
-    "set_10": (0, 1, 0, 0, None),
-    "set_11": (0, 1, 0, 1, 0),
-}
+JUDGED_UI = 127
 
 
-def set_bit(bits, pattern):
-    """The first bit after the preamble with the pattern around it (None for either value),
-    and the stream with that bit set."""
-    for index in range(PREAMBLE_UI, len(bits) - 2):
-        around = bits[index - 2:index + 3]
-        if all(want is None or bit == want for bit, want in zip(around, pattern)):
-            return index, (*bits[:index], 1, *bits[index + 1:])
-    raise ValueError(f"no bit with the pattern {pattern} around it in the stream")
-
-
-def stream_runs(stream_codes):
-    """The plain stream and one stream a set pattern, each long enough to hold the pulse
-    record from its set bit; and where the bits were set."""
-    period = tuple(int(bit) for bit in prbs7(PREAMBLE_UI + 130))
-    sets = {name: set_bit(period, pattern)[0] for name, pattern in SET_PATTERNS.items()}
-    plain = tuple(int(bit) for bit in prbs7(max(sets.values()) + int(np.ceil(RECORD / UI)) + 2))
-    runs = [Run("stream", stream_codes, plain, LAUNCH + max(sets.values()) * UI + RECORD + 2 * STEP)]
-    for name, pattern in SET_PATTERNS.items():
-        index, bits = set_bit(plain, pattern)
-        runs.append(Run(name, stream_codes, bits, LAUNCH + index * UI + RECORD + 2 * STEP))
-    return runs, sets
+def stream_run(stream_codes):
+    bits = tuple(int(bit) for bit in prbs7(PREAMBLE_UI + JUDGED_UI + int(np.ceil(RECORD / UI)) + 2))
+    return Run("stream", stream_codes, bits, LAUNCH + (PREAMBLE_UI + JUDGED_UI) * UI + RECORD + 2 * STEP)
 
 
 # DECK
@@ -348,12 +326,6 @@ def pulse(wave):
     return wave.record() - wave.start_level
 
 
-def set_change(waves, name, index):
-    """The change that one set bit makes in the stream, on the pulse grid from its launch."""
-    start = LAUNCH + index * UI
-    return waves[name].record(start) - waves["stream"].record(start)
-
-
 @dataclass
 class Measured:
     pulses: Pulses
@@ -363,7 +335,7 @@ class Measured:
     clearance: float      # smallest time from a change at even or odd to a ck8 rise, s
     stream: Wave = None   # the plain PRBS7 stream at the stream codes
     tail_ratio: float = None  # the lone one's peak at CHECK_TAIL over that at the top code
-    rounds: int = 1       # sets of streams taken
+    rounds: int = 1       # streams taken
     choice: model.Choice = None
 
     @property
@@ -387,7 +359,7 @@ class Measured:
         return bench.best.height, composed.best.height
 
 
-STREAM_BITS = stream_runs(Codes(0, 0, TOP_TAIL))[0][0].bits
+STREAM_BITS = stream_run(Codes(0, 0, TOP_TAIL)).bits
 
 
 def lone_pulses(waves):
@@ -398,14 +370,13 @@ def lone_pulses(waves):
 
 
 def pattern_pulses(lone, waves, stream_codes):
-    """The lone pulses with the pattern pulses at the stream codes, fitted to the streams."""
-    _, sets = stream_runs(stream_codes)
-    changes = {name: set_change(waves, name, index) for name, index in sets.items()}
-    ones = model.ones_from_set_bits(changes["set_00"], changes["set_10"], changes["set_11"], lone.per_ui)
+    """The lone pulses with the pattern pulses at the stream codes: superposed, with their
+    cursors near the peak fitted to the stream after its preamble."""
+    plain = model.read_peak().scale(stream_codes.tail) * model.superposed(lone, stream_codes.pre, stream_codes.post)
+    ones = np.broadcast_to(plain, (2, 2, plain.size)).copy()
     pulses = check(Pulses(lone.time, lone.main, lone.pre, lone.post, UI, ones, stream_codes))
-    runs, _ = stream_runs(stream_codes)
-    streams = [model.Stream(np.array(run.bits), waves[run.name].whole()) for run in runs]
-    return model.refit(pulses, streams)
+    stream = model.Stream(np.array(stream_run(stream_codes).bits), waves["stream"].whole())
+    return model.refit(pulses, [stream], skip=PREAMBLE_UI)
 
 
 def near(one, other):
@@ -414,8 +385,8 @@ def near(one, other):
 
 def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=True):
     """Pulse responses at the receiver: the lone pulses, the codes that their superposition
-    picks, and the pattern pulses from streams at those codes. When the model with the
-    pattern pulses picks codes beyond the neighbours of the stream codes, the streams are
+    picks, and the pattern pulses from a stream at those codes. When the model with the
+    pattern pulses picks codes beyond the neighbours of the stream codes, the stream is
     taken once more at its codes. Writes pulses.txt in folder. Without tail_check, the run
     at the second tail code is left out and Measured.tail_ratio is None."""
     folder = Path(folder)
@@ -430,8 +401,8 @@ def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=T
     stream_codes, rounds = picked, 0
     while True:
         rounds += 1
-        runs, _ = stream_runs(stream_codes)
-        streams, gap, seconds = simulate(folder / f"streams_{rounds}", header, cells_path, runs, vdd)
+        streams, gap, seconds = simulate(folder / f"stream_{rounds}", header, cells_path,
+                                         [stream_run(stream_codes)], vdd)
         clearance, cpu = min(clearance, gap), cpu + seconds
         pulses = pattern_pulses(lone, streams, stream_codes)
         choice = model.choose(pulses, budget)

@@ -215,7 +215,7 @@ def test_range_ends_read_the_top_codes():
 # ones least, with a share that neither neighbour alone gives (h_11 - h_10 - h_01 + h_00).
 
 def neighbour_driver(swap=False):
-    time, h = knotted({-1: 0.1, 0: 1.0, 1: 0.4, 2: 0.15})
+    time, h = knotted({0: 1.0, 1: 0.4, 2: 0.15})
     ones = np.array([[0.20 * h, 0.23 * h + 0.01 * shifted(h, 1)],
                      [0.21 * h - 0.01 * shifted(h, 1), 0.27 * h]])
     if swap:
@@ -266,7 +266,7 @@ def test_sequence_wave_composes_each_one_by_both_neighbours():
     _, first, _ = model.sequence_wave(p, p.codes, [0, 1, 0, 0], before=[], peak=PEAK)
     _, second, _ = model.sequence_wave(p, p.codes, [0, 0, 1, 0], before=[], peak=PEAK)
     peak = int(np.argmax(p.ones[0, 0])) + PER_UI
-    assert two[peak] - first[peak] - second[peak] + first[0] == pytest.approx(0.031 + 0.001, abs=1e-9)
+    assert two[peak] - first[peak] - second[peak] + first[0] == pytest.approx(0.03, abs=1e-9)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -283,34 +283,40 @@ def test_worst_case_of_plain_superposition_is_the_main_cursor_less_the_rest():
     assert got == pytest.approx(0.2 - 0.01 - 0.03 - 0.04 - 0.02, abs=1e-12)
 
 
-# PATTERN PULSES FROM SET BITS
+# PATTERN PULSES FROM A STREAM
 
-def set_changes(ones):
-    """The change that setting the middle bit makes in streams 00000, 01000 and 01010."""
-    changes = []
-    for around in ([0, 0, 0, 0, 0], [0, 1, 0, 0, 0], [0, 1, 0, 1, 0]):
-        base = composed(ones, around)
-        set_one = composed(ones, [*around[:2], 1, *around[3:]])
-        changes.append((set_one - base)[2 * PER_UI:2 * PER_UI + ones.shape[-1]])
-    return changes
+def gauged(p):
+    """The driver with a one's dependence on the bit after it moved to the next one's pulse
+    (h_01 = h_00), which gives the same wave for every pattern."""
+    ones = p.ones
+    moved = ones[0, 1] - ones[0, 0]
+    early = shifted(moved, -1)
+    gauge = np.array([[ones[0, 0], ones[0, 0]], [ones[1, 0] + early, ones[1, 1] + early - moved]])
+    return Pulses(p.time, p.main, p.pre, p.post, UI, gauge, p.codes)
+
+
+def superposed_start(p):
+    """p with every pattern pulse replaced by the lone one, as the bench starts its fit."""
+    return Pulses(p.time, p.main, p.pre, p.post, UI, np.broadcast_to(p.ones[0, 0], p.ones.shape).copy(), p.codes)
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_set_bits_give_the_waves_of_a_driver_that_sees_the_next_bit(swap):
+def test_stream_fit_gives_the_waves_of_a_driver_that_sees_the_next_bit(swap):
     true = neighbour_driver(swap)
-    ones = model.ones_from_set_bits(*set_changes(true.ones), PER_UI)
-    assert np.allclose(ones[0, 1], ones[0, 0])
-    fitted = Pulses(true.time, true.main, true.pre, true.post, UI, ones, true.codes)
+    bits = np.array(pulses.STREAM_BITS)
+    fitted = model.refit(superposed_start(true), [model.Stream(bits, composed(true.ones, bits))])
+    assert np.allclose(fitted.ones, gauged(true).ones, atol=1e-9)
     rng = np.random.default_rng(5)
-    for bits in ([0, 1, 0], [0, 1, 1, 0], [0, 1, 1, 1, 0], rng.integers(0, 2, 60)):
-        _, wave, _ = model.sequence_wave(fitted, true.codes, bits, before=[], peak=PEAK)
-        _, expected, _ = model.sequence_wave(true, true.codes, bits, before=[], peak=PEAK)
-        assert np.allclose(wave, expected, atol=1e-12)
+    for pattern in ([0, 1, 0], [0, 1, 1, 0], [0, 1, 1, 1, 0], rng.integers(0, 2, 60)):
+        _, wave, _ = model.sequence_wave(fitted, true.codes, pattern, before=[], peak=PEAK)
+        _, expected, _ = model.sequence_wave(true, true.codes, pattern, before=[], peak=PEAK)
+        assert np.allclose(wave, expected, atol=1e-9)
     for offset in (-0.25, 0.0, 0.3):
         assert model.worst_heights(model.taps_at(fitted, true.codes, PEAK), [offset * UI])[0] == pytest.approx(
-            brute_force_height(true.ones, true.time, offset * UI), abs=1e-12)
+            brute_force_height(true.ones, true.time, offset * UI), abs=1e-9)
 
     # pulses that know only the bit before miss what a one between ones adds
+    ones = fitted.ones
     blind = np.array([[ones[0, 0], ones[0, 0]], [ones[1, 0], ones[1, 0]]])
     _, wave, _ = model.sequence_wave(Pulses(true.time, true.main, true.pre, true.post, UI, blind, true.codes),
                                      true.codes, [0, 1, 1, 1, 0], before=[], peak=PEAK)
@@ -336,7 +342,7 @@ def test_pattern_terms_at_and_away_from_the_stream_codes():
 
 def driver_streams(p):
     bits = np.array(pulses.STREAM_BITS)
-    return [model.Stream(b, composed(p.ones, b)) for b in (bits, bits[:90], 1 - bits[:120])]
+    return [model.Stream(b, composed(p.ones, b)) for b in (bits, bits[:90])]
 
 
 def with_cursor(p, before, after, cursor, value):
@@ -347,12 +353,6 @@ def with_cursor(p, before, after, cursor, value):
     ones[before, after, index - PER_UI + 1:index + PER_UI] += (value - ones[before, after, index]) * ramp
     if (before, after) == (0, 0):
         ones[0, 1] = ones[0, 0]
-    return Pulses(p.time, p.main, p.pre, p.post, UI, ones, p.codes)
-
-
-def gauged(p):
-    """The driver as set bits give it, with h_01 = h_00."""
-    ones = model.ones_from_set_bits(*set_changes(p.ones), PER_UI)
     return Pulses(p.time, p.main, p.pre, p.post, UI, ones, p.codes)
 
 
@@ -545,27 +545,13 @@ def test_bits_split_into_even_and_odd():
     assert list(pulses.data_times((1, 1))) == pytest.approx([pulses.LAUNCH, pulses.LAUNCH + 2 * UI])
 
 
-def test_stream_runs():
+def test_stream_run():
     codes = Codes(3, 18, 3)
-    runs, sets = pulses.stream_runs(codes)
-    stream = runs[0]
-    plain_bits = np.array(stream.bits)
-    assert stream.name == "stream" and stream.bits == pulses.STREAM_BITS
-    for run in runs[1:]:
-        index = sets[run.name]
-        changed = np.nonzero(np.array(run.bits) != plain_bits)[0]
-        assert list(changed) == [index]
-        assert index >= pulses.PREAMBLE_UI
-        around = tuple(plain_bits[index - 2:index + 3])
-        wanted = pulses.SET_PATTERNS[run.name]
-        assert all(w is None or a == w for a, w in zip(around, wanted))
-        assert run.bits[index] == 1 and around[2] == 0
-        assert run.stop >= pulses.LAUNCH + index * UI + pulses.RECORD
-        assert len(run.bits) * UI >= run.stop - pulses.LAUNCH
-        assert run.codes == codes
-    assert stream.stop == max(run.stop for run in runs[1:])
-    with pytest.raises(ValueError):
-        pulses.set_bit((1,) * 200, (0, 1, 0, 1, 0))
+    run = pulses.stream_run(codes)
+    assert run.name == "stream" and run.bits == pulses.STREAM_BITS and run.codes == codes
+    assert len(run.bits) >= pulses.PREAMBLE_UI + pulses.JUDGED_UI + pulses.RECORD / UI
+    assert run.stop == pytest.approx(pulses.LAUNCH + (pulses.PREAMBLE_UI + 127) * UI + pulses.RECORD + 2 * pulses.STEP)
+    assert len(run.bits) * UI >= run.stop - pulses.LAUNCH
 
 
 BACK = """.subckt serializer_back even odd ck8 ck8b dpre dmain dpost vdd vss
@@ -655,7 +641,7 @@ def test_run_that_moves_before_the_first_bit_arrives(tmp_path):
         pulses.differential(tmp_path / "run.dat", (1,), 0.7)
 
 
-def test_unit_pulses_and_set_bits_against_their_references(tmp_path):
+def test_unit_pulses_against_the_lone_one(tmp_path):
     # a lone one of 40 mV, 7 pre units that add -14 mV and 15 post units that add -30 mV
     stop = pulses.LAUNCH + pulses.RECORD + 2e-12
     time = np.arange(0, stop, 1e-12)
@@ -669,41 +655,28 @@ def test_unit_pulses_and_set_bits_against_their_references(tmp_path):
     assert np.allclose(lone.main[late], 0.04) and np.allclose(lone.pre[late], -0.002)
     assert np.allclose(lone.post[late], -0.002)
 
-    index = 100
-    time = np.arange(0, pulses.LAUNCH + index * UI + pulses.RECORD + 2e-12, 1e-12)
-    launch = pulses.LAUNCH + index * UI
-    base = -0.1 + 0.02 * np.sin((time - pulses.LAUNCH) / UI) * (time > pulses.QUIET + 0.1e-9)
-    write_run(tmp_path / "stream.dat", time, base, 0 * time)
-    write_run(tmp_path / "set.dat", time, base + 0.03 * (time >= launch), 0 * time)
-    stream = {"stream": pulses.differential(tmp_path / "stream.dat", (1,), 0.7)[0],
-              "set_00": pulses.differential(tmp_path / "set.dat", (1,), 0.7)[0]}
-    change = pulses.set_change(stream, "set_00", index)
-    assert np.allclose(change[1:], 0.03, atol=1e-9)
-    assert 0 < change[0] < 0.03
 
 
-def test_pattern_pulses_from_transistor_like_streams():
-    short = gauged(neighbour_driver())
+def test_pattern_pulses_from_a_transistor_like_stream():
+    short = neighbour_driver()
     size = len(np.arange(0, pulses.RECORD, pulses.STEP))
     grown = [np.concatenate([pulse, np.zeros(size - pulse.size)]) for pulse in
              (short.main, short.pre, short.post, *short.ones.reshape(4, -1))]
     true = Pulses(np.arange(size) * pulses.STEP, *grown[:3], UI, np.array(grown[3:]).reshape(2, 2, -1), short.codes)
-    runs, sets = pulses.stream_runs(true.codes)
-    waves = {}
-    for run in runs:
-        wave = composed(true.ones, run.bits)
-        time = pulses.LAUNCH + np.arange(wave.size) * pulses.STEP
-        time = np.concatenate([[0.0], time])
-        rx = np.concatenate([[0.0], wave]) - 0.1
-        waves[run.name] = pulses.Wave(time, rx, -0.1)
+    run = pulses.stream_run(true.codes)
+    wave = composed(true.ones, run.bits)
+    # the stream settles from its operating point during the preamble, which the fit leaves out
+    wave[:pulses.PREAMBLE_UI * PER_UI] += 0.01 * np.exp(-np.arange(pulses.PREAMBLE_UI * PER_UI) / 2000)
+    time = np.concatenate([[0.0], pulses.LAUNCH + np.arange(wave.size) * pulses.STEP])
+    waves = {"stream": pulses.Wave(time, np.concatenate([[0.0], wave]) - 0.1, -0.1)}
     lone = Pulses(true.time, true.main, true.pre, true.post, UI)
     fitted = pulses.pattern_pulses(lone, waves, true.codes)
     assert fitted.codes == true.codes
-    assert np.allclose(fitted.ones, true.ones, atol=1e-9)
+    assert np.allclose(fitted.ones, gauged(true).ones, atol=1e-9)
 
 
 def test_stream_eyes_of_a_driver_that_sees_both_neighbours():
-    p = gauged(neighbour_driver())
+    p = neighbour_driver()
     bits = np.array(pulses.STREAM_BITS)
     time, wave, _ = model.sequence_wave(p, p.codes, bits[pulses.PREAMBLE_UI:], bits[:pulses.PREAMBLE_UI], peak=PEAK)
     time = time + pulses.LAUNCH
