@@ -90,7 +90,7 @@ def duty_table(corner, pad, sense, offset_mv=0.0):
 
 
 def train(folder, header, cells, vdd, corner, sense_of):
-    """Tap and tail codes from the model, then the DCC code from the logic's loop on the model.
+    """Post code from the model, then the DCC code from the logic's loop on the model.
 
     sense_of(folder, header, cells, vdd, post_code) runs the detector at the corner and
     returns its gain, ripple and the comparator's nominal offset.
@@ -102,8 +102,7 @@ def train(folder, header, cells, vdd, corner, sense_of):
     measured = pulses.measure(folder / "model", header, cells, vdd, tail_check=False)
     choice = measured.choice
     post_code = int(choice.post)
-    progress.say(f"pre code {choice.pre}, post code {post_code} and tail code {choice.tail} from the model; "
-                 "pad term and detector")
+    progress.say(f"post code {post_code} from the model; pad term and detector")
     # the pad term (its two codes side by side) and the detector run side by side
     pad, sense = spice.side_by_side(lambda job: job(), [
         lambda: padterm.run(header, cells, folder / "padterm", vdd, post_code, codes=PAD_CODES),
@@ -120,8 +119,7 @@ def compare(trained, result):
     the written code, against the transistor lane."""
     bits = result.sent[result.first:]
     before = result.sent[:result.first]
-    codes = model.Codes(trained.pre_code, trained.post_code, trained.tail_code)
-    eye = model.sequence_eye(trained.measured.pulses, codes, bits, before)
+    eye = model.sequence_eye(trained.measured.pulses, trained.choice.codes, bits, before)
     lane_height = result.figures["eye_height_mv"]
     model_height = eye.best.height * 1e3
     predicted = abs(float(trained.table.pad_ps(trained.dcc_code)))

@@ -70,11 +70,14 @@ CHECK_RUN = Run("main_tail", Codes(0, 0, CHECK_TAIL))
 
 PREAMBLE_UI = 80
 JUDGED_UI = 127
+# the last judged bit's pulse peaks about 26 UI after its launch, and the fit reads its
+# cursors to +3
+AFTER_UI = 30
 
 
 def stream_run(stream_codes):
-    bits = tuple(int(bit) for bit in prbs7(PREAMBLE_UI + JUDGED_UI + int(np.ceil(RECORD / UI)) + 2))
-    return Run("stream", stream_codes, bits, LAUNCH + (PREAMBLE_UI + JUDGED_UI) * UI + RECORD + 2 * STEP)
+    bits = tuple(int(bit) for bit in prbs7(PREAMBLE_UI + JUDGED_UI + AFTER_UI))
+    return Run("stream", stream_codes, bits, LAUNCH + len(bits) * UI)
 
 
 # DECK

@@ -51,8 +51,8 @@ def lane_result(bits, first, height_mv, mismatch_ps):
 
 
 def trained_for(pulses, table, dcc_code, codes=model.Codes(0, 0, 4)):
-    return SimpleNamespace(measured=SimpleNamespace(pulses=pulses), pre_code=codes.pre, post_code=codes.post,
-                           tail_code=codes.tail, dcc_code=dcc_code, table=table)
+    return SimpleNamespace(measured=SimpleNamespace(pulses=pulses), choice=SimpleNamespace(codes=codes),
+                           dcc_code=dcc_code, table=table)
 
 
 def test_compare_with_the_lane():

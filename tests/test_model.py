@@ -549,9 +549,8 @@ def test_stream_run():
     codes = Codes(3, 18, 3)
     run = pulses.stream_run(codes)
     assert run.name == "stream" and run.bits == pulses.STREAM_BITS and run.codes == codes
-    assert len(run.bits) >= pulses.PREAMBLE_UI + pulses.JUDGED_UI + pulses.RECORD / UI
-    assert run.stop == pytest.approx(pulses.LAUNCH + (pulses.PREAMBLE_UI + 127) * UI + pulses.RECORD + 2 * pulses.STEP)
-    assert len(run.bits) * UI >= run.stop - pulses.LAUNCH
+    assert len(run.bits) == pulses.PREAMBLE_UI + 127 + pulses.AFTER_UI
+    assert run.stop == pytest.approx(pulses.LAUNCH + len(run.bits) * UI)
 
 
 BACK = """.subckt serializer_back even odd ck8 ck8b dpre dmain dpost vdd vss
