@@ -72,6 +72,7 @@ def model_figures(measured, choice, budget=model.Budget()):
            for before, after in ((0, 0), (1, 0), (1, 1))},
         "stream_eye_mv": stream_eye * 1e3,
         "stream_model_eye_mv": stream_model_eye * 1e3,
+        "ck8_phase_ps": measured.ck8_phase * 1e12,
         "ck8_clearance_ps": measured.clearance * 1e12,
         "zero_level_mv": measured.zero_level * 1e3,
         "pulse_cpu_s": measured.cpu_seconds,

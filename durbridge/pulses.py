@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -24,11 +24,21 @@ HOLD = 25e-12             # 20 % of the 125 ps bit at even and odd, either side 
 
 # DATA AT EVEN AND ODD
 # Each pair of bits is held for 2 UI at even and odd, and the final muxes take it at the
-# ck8 rise in the middle of that time. Bit k's record starts at LAUNCH + k UI.
+# ck8 rise in the middle of that time. Bit k's record starts at the launch + k UI. ck8 lags
+# the bench clock by 74 ps at tt and about 112 ps at ss_hot, so the launch is placed from a
+# short run of the clock path at the corner; LAUNCH is its place at tt.
 EDGE = 15e-12
 SOURCE_OHMS = 50.0
 FIRST_PAIR = 2
-LAUNCH = CLOCK_START + CK8_DELAY + UI + FIRST_PAIR * 2 * UI
+CLOCK_RUN = 1.2e-9        # ck8 rises at the same phase from its third cycle on
+
+
+def launch_at(phase):
+    """The launch for ck8 rising at a phase after each bench clock edge, s."""
+    return CLOCK_START + phase % (2 * UI) + UI + FIRST_PAIR * 2 * UI
+
+
+LAUNCH = launch_at(CK8_DELAY)
 RECORD = 4.85e-9          # the peak comes 1.6 ns after launch, which leaves 52 UI of tail
 # The lane's step. Against 1 ps, the model's eye at 1e-12 at tt fell from 34.7 to 33.0 mV and
 # the stream's transistor eye from 108.6 to 106.5 mV, for 35 % less CPU (design notes,
@@ -36,7 +46,7 @@ RECORD = 4.85e-9          # the peak comes 1.6 ns after launch, which leaves 52 
 TIME_STEP = 2e-12
 # rx must sit still until the first bit can reach it through the channel (1.43 ns), which
 # also shows that the clocks' start left the driver alone
-QUIET = LAUNCH + 1.2e-9
+QUIET = 1.2e-9            # after the launch
 FLAT = 0.1e-3             # largest movement allowed there, V
 
 # LONE PULSES
@@ -51,8 +61,16 @@ CHECK_TAIL = 3            # a second tail code, to check that pulses scale with 
 class Run:
     name: str
     codes: Codes
-    bits: tuple = (1,)    # a UI each from LAUNCH, low before and after
-    stop: float = LAUNCH + RECORD + 2 * STEP
+    bits: tuple = (1,)    # a UI each from the launch, low before and after
+    length: float = RECORD + 2 * STEP
+    launch: float = LAUNCH
+
+    @property
+    def stop(self):
+        return self.launch + self.length
+
+    def at(self, launch):
+        return replace(self, launch=launch)
 
 
 LONE_RUNS = [
@@ -77,18 +95,18 @@ AFTER_UI = 30
 
 def stream_run(stream_codes):
     bits = tuple(int(bit) for bit in prbs7(PREAMBLE_UI + JUDGED_UI + AFTER_UI))
-    return Run("stream", stream_codes, bits, LAUNCH + len(bits) * UI)
+    return Run("stream", stream_codes, bits, len(bits) * UI)
 
 
 # DECK
 
-def source(pin, bits):
-    """A data input behind its source resistance, holding each bit for 2 UI from LAUNCH,
+def source(pin, bits, launch=LAUNCH):
+    """A data input behind its source resistance, holding each bit for 2 UI from the launch,
     low before and after."""
     points, level = [(0, 0)], 0
     for index, bit in enumerate((*bits, 0)):
         if bit != level:
-            boundary = LAUNCH + index * 2 * UI
+            boundary = launch + index * 2 * UI
             points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, bit)]
             level = bit
     if len(points) == 1:
@@ -169,8 +187,8 @@ def deck(run, header, cells_text, levels_text, code_lines, vdd, solver=SOLVERS[0
         "+ ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd vss clockpath",
         "",
         "* DATA AT THE FINAL MUXES",
-        *source("even", even),
-        *source("odd", odd),
+        *source("even", even, run.launch),
+        *source("odd", odd, run.launch),
         "xback even odd ck8 ck8b dpre dmain dpost vdd vss serializer_back",
         latch_states(levels_text, cells_text, vdd),
         "",
@@ -197,6 +215,49 @@ def deck(run, header, cells_text, levels_text, code_lines, vdd, solver=SOLVERS[0
         ".end",
     ]
     return "\n".join(body) + "\n"
+
+
+def clock_deck(header, cells_text, levels_text, code_lines, vdd):
+    """The bench clocks, the clock path and the final muxes with data low, for ck8's phase."""
+    return "\n".join([
+        "* durbridge pulse bench: ck8 phase",
+        f".include {header}",
+        cells_text,
+        levels_text,
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        *code_lines,
+        *lane.clock_sources(CLOCKS, "{vdd}"),
+        "xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7",
+        "+ ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd vss clockpath",
+        "veven even 0 0",
+        "vodd odd 0 0",
+        "xback even odd ck8 ck8b dpre dmain dpost vdd vss serializer_back",
+        latch_states(levels_text, cells_text, vdd),
+        *[f"cw{pin} {pin} 0 {{0.15f*cfac*wfac}}" for pin in WIRED if pin not in ("iref", "txp", "txn")],
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        OWN_ORDER,
+        "save v(ck8)",
+        f"tran 1e-12 {CLOCK_RUN:.4e} 0 1e-12",
+        "wrdata clock.dat v(ck8)",
+        f"echo {spice.END_MARK}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def ck8_phase(time, ck8, vdd):
+    """Mean time of ck8's rises after a bench clock edge, modulo 2 UI, from its third cycle, s."""
+    rises = eyes.crossings(time, ck8, vdd / 2, "rise")
+    rises = rises[rises > CLOCK_START + 4 * UI]
+    if rises.size < 3:
+        raise spice.SimulationError("ck8 does not run in the clock path's run")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (rises - CLOCK_START) / (2 * UI))))
+    return float(angle / (2 * np.pi) * 2 * UI % (2 * UI))
 
 
 def run_deck(run, where, write):
@@ -239,57 +300,61 @@ class Wave:
     time: np.ndarray
     rx: np.ndarray       # rxp - rxn
     start_level: float   # before the first bit reaches the receiver
+    launch: float = LAUNCH
 
-    def record(self, start=LAUNCH):
-        """rx on the pulse grid from start, over the pulse record."""
+    def record(self, start=None):
+        """rx on the pulse grid from start (the launch), over the pulse record."""
+        start = self.launch if start is None else start
         grid = np.arange(0, RECORD, STEP)
         if self.time[0] > start or self.time[-1] < start + grid[-1]:
             raise spice.SimulationError(f"the run ends before the pulse record from {start * 1e9:.3f} ns")
         return np.interp(grid + start, self.time, self.rx)
 
-    def whole(self, start=LAUNCH):
-        """rx less its level before the data on the pulse grid from start to the end of the run."""
+    def whole(self, start=None):
+        """rx less its level before the data on the pulse grid from start (the launch) to the
+        end of the run."""
+        start = self.launch if start is None else start
         grid = np.arange(0, self.time[-1] - start, STEP)
         return np.interp(grid + start, self.time, self.rx) - self.start_level
 
 
-def data_times(bits):
+def data_times(bits, launch=LAUNCH):
     """Times at which even or odd changes, s."""
     even, odd = even_odd(bits)
     changes = set()
     for stream in (even, odd):
         for index, (was, now) in enumerate(zip((0, *stream), (*stream, 0))):
             if was != now:
-                changes.add(LAUNCH + index * 2 * UI)
+                changes.add(launch + index * 2 * UI)
     return np.array(sorted(changes))
 
 
-def ck8_clearance(time, ck8, bits, vdd):
+def ck8_clearance(time, ck8, bits, vdd, launch=LAUNCH):
     """The smallest time between a change of even or odd and a rise of ck8, s."""
     rises = eyes.crossings(time, ck8, vdd / 2, "rise")
-    changes = data_times(bits)
+    changes = data_times(bits, launch)
     if rises.size < 2 or changes.size == 0:
         raise spice.SimulationError("ck8 does not run or the data does not change")
     return float(np.min(np.abs(changes[:, None] - rises[None, :])))
 
 
-def differential(path, bits, vdd):
+def differential(path, bits, vdd, launch=LAUNCH):
     table = spice.read_table(path, ["v(rxp)", "v(rxn)", "v(ck8)"])
     time = table["time"]
     # ngspice can write the last time point twice
     advancing = np.append(np.diff(time) > 0, True)
     time = time[advancing]
     rx = (table["v(rxp)"] - table["v(rxn)"])[advancing]
-    quiet = rx[time <= QUIET]
+    quiet = rx[time <= launch + QUIET]
     if time[0] > 0 or quiet.size < 2:
         raise spice.SimulationError(f"{path} does not begin at the operating point")
     if np.ptp(quiet) > FLAT:
         raise spice.SimulationError(f"{path} moves by {np.ptp(quiet) * 1e3:.2f} mV before the first bit arrives")
-    clearance = ck8_clearance(time, table["v(ck8)"][advancing], bits, vdd)
+    clearance = ck8_clearance(time, table["v(ck8)"][advancing], bits, vdd, launch)
     if clearance < HOLD:
         raise spice.SimulationError(f"{path}: even and odd change {clearance * 1e12:.1f} ps from a ck8 rise, "
                                     f"under {HOLD * 1e12:.0f} ps")
-    return Wave(time, rx, float(quiet.mean())), clearance
+    return Wave(time, rx, float(quiet.mean()), launch), clearance
 
 
 def simulate(folder, header, cells_path, runs, vdd):
@@ -312,12 +377,25 @@ def simulate(folder, header, cells_path, runs, vdd):
         where.mkdir(parents=True, exist_ok=True)
         cpu = run_deck(run, where, lambda solver: deck(run, header, cells_text, levels_text,
                                                         code_lines[run.codes], vdd, solver))
-        return run.name, cpu, *differential(where / f"{run.name}.dat", run.bits, vdd)
+        return run.name, cpu, *differential(where / f"{run.name}.dat", run.bits, vdd, run.launch)
 
     # the longest runs start first
     done = spice.side_by_side(one, sorted(runs, key=lambda run: -run.stop), WORKERS)
     waves = {name: wave for name, _, wave, _ in done}
     return waves, min(clearance for *_, clearance in done), sum(cpu for _, cpu, _, _ in done)
+
+
+def clock_phase(folder, header, cells_path, vdd):
+    """ck8's phase at the corner from a short run of the clock path; and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_text, levels_text = bench_netlist(cells_path)
+    path = folder / "clock.sp"
+    path.write_text(clock_deck(header, cells_text, levels_text, codes.sources(codes.levels()), vdd))
+    log, cpu = spice.run(path, folder)
+    lane.refuse_pseudo_transient(log, path)
+    table = spice.read_table(folder / "clock.dat", ["v(ck8)"])
+    return ck8_phase(table["time"], table["v(ck8)"], vdd), cpu
 
 
 # A run with its inputs held stays at its level within 0.01 mV over the record, so each
@@ -340,6 +418,7 @@ class Measured:
     tail_ratio: float = None  # the lone one's peak at CHECK_TAIL over that at the top code
     rounds: int = 1       # streams taken
     choice: model.Choice = None
+    ck8_phase: float = None  # ck8's rise after each bench clock edge, modulo 2 UI, s
 
     @property
     def unit_peaks(self):
@@ -352,11 +431,12 @@ class Measured:
             raise model.ModelError("no stream run")
         bits = np.array(STREAM_BITS)
         peak = self.pulses.time[np.argmax(self.pulses.ones[0, 0])]
-        judged = min(int((self.stream.time[-1] - LAUNCH - peak) / UI) - 1, bits.size) - PREAMBLE_UI
+        launch = self.stream.launch
+        judged = min(int((self.stream.time[-1] - launch - peak) / UI) - 1, bits.size) - PREAMBLE_UI
         if judged < 16:
             raise model.ModelError(f"the stream holds {judged} bits after its preamble")
         before, bits = bits[:PREAMBLE_UI], bits[PREAMBLE_UI:PREAMBLE_UI + judged]
-        start = LAUNCH + PREAMBLE_UI * UI + peak - UI / 2
+        start = launch + PREAMBLE_UI * UI + peak - UI / 2
         bench = eyes.eye_scan(self.stream.time, self.stream.rx, start, UI, judged, bits)
         composed = model.sequence_eye(self.pulses, self.pulses.codes, bits, before)
         return bench.best.height, composed.best.height
@@ -393,8 +473,11 @@ def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=T
     taken once more at its codes. Writes pulses.txt in folder. Without tail_check, the run
     at the second tail code is left out and Measured.tail_ratio is None."""
     folder = Path(folder)
-    lone_runs = [*LONE_RUNS, *([CHECK_RUN] if tail_check else [])]
-    waves, clearance, cpu = simulate(folder / "lone", header, cells_path, lone_runs, vdd)
+    phase, cpu = clock_phase(folder / "clock", header, cells_path, vdd)
+    launch = launch_at(phase)
+    lone_runs = [run.at(launch) for run in [*LONE_RUNS, *([CHECK_RUN] if tail_check else [])]]
+    waves, clearance, seconds = simulate(folder / "lone", header, cells_path, lone_runs, vdd)
+    cpu += seconds
     lone = lone_pulses(waves)
     tail_ratio = None
     if tail_check:
@@ -405,7 +488,7 @@ def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=T
     while True:
         rounds += 1
         streams, gap, seconds = simulate(folder / f"stream_{rounds}", header, cells_path,
-                                         [stream_run(stream_codes)], vdd)
+                                         [stream_run(stream_codes).at(launch)], vdd)
         clearance, cpu = min(clearance, gap), cpu + seconds
         pulses = pattern_pulses(lone, streams, stream_codes)
         choice = model.choose(pulses, budget)
@@ -414,4 +497,4 @@ def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=T
         stream_codes = choice.codes
     write_pulses(folder / "pulses.txt", pulses)
     return Measured(pulses, picked, waves["main"].start_level, cpu, clearance, streams["stream"], tail_ratio,
-                    rounds, choice)
+                    rounds, choice, phase)

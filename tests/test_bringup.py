@@ -105,3 +105,20 @@ def test_trained_codes_from_the_choice():
     best = model.Margin(model.Codes(3, 18, 3), np.zeros(3), np.zeros(3), 0.04, 0.0, 0.3)
     trained = bringup.Trained(None, model.Choice(best), None, None, {"dcc_code": 101})
     assert (trained.pre_code, trained.post_code, trained.tail_code, trained.dcc_code) == (3, 18, 3, 101)
+
+
+def test_train_returns_the_codes_that_the_model_chose(tmp_path, monkeypatch):
+    best = model.Margin(model.Codes(3, 17, 3), np.zeros(3), np.zeros(3), 0.04, 0.0, 0.3)
+    measured = SimpleNamespace(choice=model.Choice(best))
+    seen = {}
+
+    def measure(folder, header, cells, vdd, tail_check=True):
+        seen["tail_check"] = tail_check
+        return measured
+
+    monkeypatch.setattr(bringup.pulses, "measure", measure)
+    monkeypatch.setattr(bringup.padterm, "run", lambda *args, **kwargs: pad_result())
+    monkeypatch.setattr(bringup.duty, "train", lambda table, post_code, folder, **kwargs: {"dcc_code": 99})
+    trained = bringup.train(tmp_path, "header.spice", "cells.spice", 0.7, "tt", lambda *args: SENSE)
+    assert (trained.pre_code, trained.post_code, trained.tail_code, trained.dcc_code) == (3, 17, 3, 99)
+    assert seen["tail_check"] is False

@@ -635,7 +635,7 @@ def test_data_too_near_a_ck8_rise_fails(tmp_path):
 
 def test_run_that_moves_before_the_first_bit_arrives(tmp_path):
     time = np.arange(0, 3e-9, 1e-12)
-    write_run(tmp_path / "run.dat", time, 0.1 + 0.01 * (time > pulses.QUIET - 0.1e-9), 0 * time)
+    write_run(tmp_path / "run.dat", time, 0.1 + 0.01 * (time > (pulses.LAUNCH + pulses.QUIET) - 0.1e-9), 0 * time)
     with pytest.raises(pulses.spice.SimulationError, match="before the first bit"):
         pulses.differential(tmp_path / "run.dat", (1,), 0.7)
 
@@ -646,11 +646,11 @@ def test_unit_pulses_against_the_lone_one(tmp_path):
     time = np.arange(0, stop, 1e-12)
     waves = {}
     for name, height in (("main", 0.04), ("pre", 0.026), ("post", 0.01)):
-        bump = (time > pulses.QUIET + 0.1e-9) & (time < pulses.QUIET + 0.6e-9)
+        bump = (time > (pulses.LAUNCH + pulses.QUIET) + 0.1e-9) & (time < (pulses.LAUNCH + pulses.QUIET) + 0.6e-9)
         write_run(tmp_path / f"{name}.dat", time, 0.05 + height * bump, 0 * time)
         waves[name] = pulses.differential(tmp_path / f"{name}.dat", (1,), 0.7)[0]
     lone = pulses.lone_pulses(waves)
-    late = np.abs(lone.time - (pulses.QUIET + 0.35e-9 - pulses.LAUNCH)) < 0.2e-9
+    late = np.abs(lone.time - ((pulses.LAUNCH + pulses.QUIET) + 0.35e-9 - pulses.LAUNCH)) < 0.2e-9
     assert np.allclose(lone.main[late], 0.04) and np.allclose(lone.pre[late], -0.002)
     assert np.allclose(lone.post[late], -0.002)
 
@@ -692,7 +692,7 @@ def test_stream_eyes_of_a_driver_that_sees_both_neighbours():
 
 def test_whole_run_less_its_level(tmp_path):
     time = np.arange(0, 3e-9, 1e-12)
-    write_run(tmp_path / "run.dat", time, -0.1 + 0.05 * (time > pulses.QUIET + UI), 0 * time)
+    write_run(tmp_path / "run.dat", time, -0.1 + 0.05 * (time > (pulses.LAUNCH + pulses.QUIET) + UI), 0 * time)
     whole = pulses.differential(tmp_path / "run.dat", (1,), 0.7)[0].whole()
     assert whole.size == len(np.arange(0, time[-1] - pulses.LAUNCH, pulses.STEP))
     assert np.allclose(whole[:PER_UI], 0.0) and np.allclose(whole[-PER_UI:], 0.05)
@@ -702,3 +702,21 @@ def test_stream_codes_are_kept_near_the_choice():
     assert pulses.near(Codes(3, 18, 3), Codes(4, 17, 3))
     assert not pulses.near(Codes(3, 18, 3), Codes(3, 16, 3))
     assert not pulses.near(Codes(1, 10, 4), Codes(3, 10, 4))
+
+
+@pytest.mark.parametrize("delay", [74e-12, 112e-12, 130e-12, 10e-12])
+def test_launch_from_the_phase_of_ck8(delay):
+    time = np.arange(0, pulses.CLOCK_RUN, 0.25e-12)
+    clock = ck8_wave(time, 0.7, pulses.CLOCK_START + delay)
+    phase = pulses.ck8_phase(time, clock, 0.7)
+    assert phase == pytest.approx(delay % (2 * UI), abs=0.5e-12)
+    launch = pulses.launch_at(phase)
+    # every change of even and odd lies half way between two rises
+    rises = pulses.eyes.crossings(time, clock, 0.35, "rise")
+    gaps = np.abs(pulses.data_times((1, 0, 1, 1), launch)[:, None] - rises[None, :]).min(axis=1)
+    assert gaps == pytest.approx(UI, abs=0.5e-12)
+    assert pulses.launch_at(74e-12) == pulses.LAUNCH
+    moved = pulses.stream_run(Codes(0, 0, 4)).at(launch)
+    assert moved.stop == pytest.approx(launch + len(moved.bits) * UI)
+    with pytest.raises(pulses.spice.SimulationError, match="does not run"):
+        pulses.ck8_phase(time, 0 * time, 0.7)
