@@ -14,7 +14,7 @@ PRBS31_TAPS = (31, 28)     # x^31 + x^28 + 1, as rtl/txlogic.sv sets prbs_genera
 BITS = 2**20
 SEED = 31
 CHUNK = 2**15              # bits per matrix product
-PATTERNS = ((0, 0), (0, 1), (1, 0), (1, 1))   # a one's bits before and after
+PATTERNS = ((0, 0), (0, 1), (1, 0), (1, 1))   # a one's bits before and after; then a zero between ones
 
 # BATHTUB GRID
 SPAN_UI = 1.25             # phases swept, centred on the lone one's peak
@@ -126,8 +126,9 @@ def sample(pulses, codes, budget=Budget(), bits=BITS, seed=SEED, phases=None):
     def cursor_matrix(sample_parity):
         shift = half_residual * ((cursors + sample_parity) % 2)
         instants = peak + cursors[:, None] * ui - shift[:, None] + columns[None, :]
-        return np.concatenate([np.interp(instants, taps.time, taps.ones[before, after], left=0.0, right=0.0)
-                               for before, after in PATTERNS]).astype(np.float32)
+        pulses = [taps.ones[before, after] for before, after in PATTERNS] + [taps.between]
+        return np.concatenate([np.interp(instants, taps.time, pulse, left=0.0, right=0.0)
+                               for pulse in pulses]).astype(np.float32)
 
     matrices = [cursor_matrix(0), cursor_matrix(1)]
 
@@ -138,7 +139,7 @@ def sample(pulses, codes, budget=Budget(), bits=BITS, seed=SEED, phases=None):
     following = stream[1:]
     stream = stream[:-1]
     weights = [(stream * (previous == before) * (following == after)).astype(np.float32)
-               for before, after in PATTERNS]
+               for before, after in PATTERNS] + [((1 - stream) * previous * following).astype(np.float32)]
     windows = [sliding_window_view(weight, cursors.size) for weight in weights]
     level = np.float32(-0.5 * taps.ones[1, 1].sum() / pulses.per_ui)
 

@@ -29,7 +29,7 @@ BEFORE_PEAK_UI = 2
 AFTER_PEAK_UI = 32
 TAIL_SHARE = 0.02  # of the main peak, largest value allowed in the last UI of the record
 HEADER = "time main pre post"
-PATTERN_HEADER = "time main pre post one_00 one_01 one_10 one_11"
+PATTERN_HEADER = "time main pre post one_00 one_01 one_10 one_11 zero_11"
 CODES_LINE = re.compile(r"^codes pre=(\d+) post=(\d+) tail=(\d+)$")
 
 Codes = namedtuple("Codes", "pre post tail")
@@ -102,8 +102,8 @@ class Pulses:
 
     main is a lone one with both taps off. pre and post are what one unit of that tap adds
     to the lone one. ones holds a one's pulse at the stream codes, taken in data streams,
-    by the bit before it and the bit after it (ones[before][after]). Without it the taps
-    superpose.
+    by the bit before it and the bit after it (ones[before][after]), and between what a
+    zero between two ones adds there. Without them the taps superpose.
     """
     time: np.ndarray
     main: np.ndarray
@@ -112,6 +112,7 @@ class Pulses:
     ui: float = UI
     ones: np.ndarray = None
     codes: Codes = None
+    between: np.ndarray = None
 
     @property
     def step(self):
@@ -161,7 +162,11 @@ def check(pulses):
         for before, after in np.ndindex(2, 2):
             _settled(ones[before, after], per_ui, f"{before}1{after} pattern")
         codes = Codes(*(int(code) for code in codes))
-    return Pulses(time, *columns, pulses.ui, ones, codes)
+    between = None if ones is None else np.zeros_like(time) if pulses.between is None else \
+        np.asarray(pulses.between, dtype=float)
+    if between is not None and (between.shape != time.shape or not np.all(np.isfinite(between))):
+        raise ModelError("the pulse of a zero between ones is missing, of unequal length or not finite")
+    return Pulses(time, *columns, pulses.ui, ones, codes, between)
 
 
 def write_pulses(path, pulses):
@@ -169,6 +174,7 @@ def write_pulses(path, pulses):
     header = HEADER
     if pulses.ones is not None:
         columns += [pulses.ones[before, after] for before, after in np.ndindex(2, 2)]
+        columns.append(pulses.between if pulses.between is not None else np.zeros_like(pulses.time))
         pre, post, tail = pulses.codes
         header = f"{PATTERN_HEADER}\ncodes pre={pre} post={post} tail={tail}"
     np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.9e")
@@ -194,24 +200,32 @@ def read_pulses(path, ui=UI):
         raise ModelError(f"{path} is garbled: {error}") from None
     if table.shape[0] < 2 or table.shape[1] != width:
         raise ModelError(f"{path} holds {table.shape} values, not rows of {width}")
-    ones = table.T[4:].reshape(2, 2, -1) if width > 4 else None
-    return check(Pulses(*table.T[:4], ui, ones, codes))
+    ones = table.T[4:8].reshape(2, 2, -1) if width > 4 else None
+    between = table.T[8] if width > 4 else None
+    return check(Pulses(*table.T[:4], ui, ones, codes, between))
 
 
 # COMPOSITION
 # A one's pulse at codes (Q, P, tail c) is
 #   h_ab = s(c) (main + Q pre + P post) + s(c)/s(c*) (ones_ab - s(c*) (main + Q* pre + P* post))
 # where a and b are the bits before and after it, (Q*, P*, c*) the stream codes and s the
-# unit current against the top tail code. The pattern terms are what the streams show
-# beyond superposition; away from the stream codes the taps superpose with the unit pulses.
-# Without stream pulses every h_ab is the superposed pulse.
+# unit current against the top tail code. A zero between two ones adds s(c)/s(c*) z_11.
+# The pattern terms are what the streams show beyond superposition; away from the stream
+# codes the taps superpose with the unit pulses. Without stream pulses every h_ab is the
+# superposed pulse and z_11 is zero.
 
 @dataclass
 class Taps:
-    """A one's pulse by the bit before and after it (ones[before][after]) at one set of codes."""
+    """A one's pulse by the bit before and after it (ones[before][after]) at one set of
+    codes, and what a zero between two ones adds."""
     time: np.ndarray
     ones: np.ndarray
     ui: float
+    between: np.ndarray = None
+
+    def __post_init__(self):
+        if self.between is None:
+            self.between = np.zeros_like(self.time)
 
     @property
     def lone(self):
@@ -234,7 +248,8 @@ def taps_at(pulses, codes, peak=None):
     stream = pulses.codes
     at_stream = peak.scale(stream.tail)
     terms = pulses.ones - at_stream * superposed(pulses, stream.pre, stream.post)
-    return Taps(pulses.time, plain + scale / at_stream * terms, pulses.ui)
+    between = np.zeros_like(plain) if pulses.between is None else pulses.between
+    return Taps(pulses.time, plain + scale / at_stream * terms, pulses.ui, scale / at_stream * between)
 
 
 def pulse_at(pulses, codes, peak=None):
@@ -248,10 +263,11 @@ def pulse_at(pulses, codes, peak=None):
 # every pattern counts; the tail beyond them is kept. A stream fixes only the sum of a one's
 # dependence on the bit after it and the next one's dependence on the bit before it, so the
 # first is taken as zero (h_01 = h_00) and carried by h_10. Every composed wave is the same
-# for either share.
+# for either share. The zero between two ones is fitted with them: at Q = 3 and P = 17 it
+# sits at -52 units, as compressed as a lone one.
 
 REFIT_CURSORS = range(-2, 4)   # from the lone one's peak
-FITTED = ((0, 0), (1, 0), (1, 1))  # h_01 stays equal to h_00
+FITTED = ((1, 0, 0), (1, 1, 0), (1, 1, 1), (0, 1, 1))  # (bit, before, after); h_01 stays equal to h_00
 
 
 @dataclass
@@ -264,11 +280,11 @@ class Stream:
 
 
 def _patterns(bits):
-    """Weights of every fitted pattern pulse at each bit: one where the bit is a one with that
-    pattern around it, h_01 counted as h_00."""
+    """Weights of every fitted pulse at each bit: one where the bit and those around it make
+    its pattern, h_01 counted as h_00."""
     before = np.concatenate([[0], bits[:-1]])
     after = np.concatenate([bits[1:], [0]])
-    return [bits * (before == a) * ((after == b) | (a == 0)) for a, b in FITTED]
+    return [(bits == bit) * (before == a) * ((after == b) | (bit == 1) & (a == 0)) for bit, a, b in FITTED]
 
 
 def _design(bits, span, rows):
@@ -293,7 +309,8 @@ def refit(pulses, streams, cursors=REFIT_CURSORS, skip=0):
     if chosen.min() < 0 or chosen.max() >= span:
         raise ModelError("the fitted cursors reach outside the pulse record")
     kept = np.setdiff1d(np.arange(span), chosen)
-    padded = [np.concatenate([pulses.ones[a, b], np.zeros(span * per_ui - pulses.time.size)]) for a, b in FITTED]
+    padded = [np.concatenate([pulses.ones[a, b] if bit else pulses.between, np.zeros(span * per_ui - pulses.time.size)])
+              for bit, a, b in FITTED]
     streams = [Stream(_bits(stream.bits), np.asarray(stream.wave, dtype=float)) for stream in streams]
     if any(stream.wave.ndim != 1 or not np.all(np.isfinite(stream.wave)) for stream in streams):
         raise ModelError("a stream's wave is not a finite list of values")
@@ -315,9 +332,9 @@ def refit(pulses, streams, cursors=REFIT_CURSORS, skip=0):
         for number, pulse in enumerate(fitted):
             pulse[chosen * per_ui + phase] = solution[number * chosen.size:(number + 1) * chosen.size]
     size = pulses.time.size
-    lone, after_one, between = (pulse[:size] for pulse in fitted)
-    ones = np.array([[lone, lone], [after_one, between]])
-    return check(Pulses(pulses.time, pulses.main, pulses.pre, pulses.post, pulses.ui, ones, pulses.codes))
+    lone, after_one, flanked, between = (pulse[:size] for pulse in fitted)
+    ones = np.array([[lone, lone], [after_one, flanked]])
+    return check(Pulses(pulses.time, pulses.main, pulses.pre, pulses.post, pulses.ui, ones, pulses.codes, between))
 
 
 # PEAK DISTORTION
@@ -340,6 +357,7 @@ def worst_heights(taps, offsets):
     instants = peak + offsets[:, None] + cursors[None, :] * ui
     shares = np.array([[np.interp(instants, time, taps.ones[a, b], left=0.0, right=0.0) for b in (0, 1)]
                        for a in (0, 1)])
+    between = np.interp(instants, time, taps.between, left=0.0, right=0.0)
 
     def extreme(value, pick, barred):
         # sums[a][b]: bits a then b are the latest two, their own shares not yet added
@@ -347,8 +365,9 @@ def worst_heights(taps, offsets):
         for index, cursor in enumerate(cursors):
             share = shares[:, :, :, index]
             zero = pick(sums[0, 0], sums[1, 0])
+            zero_then = [zero, pick(sums[0, 0], sums[1, 0] + between[:, index])]
             one_then = [pick(sums[0, 1] + share[0, after], sums[1, 1] + share[1, after]) for after in (0, 1)]
-            sums = np.array([[zero, zero], one_then])
+            sums = np.array([zero_then, one_then])
             if cursor == 0:
                 sums[value ^ 1] = barred   # the bit at cursor 0 is now the earlier of the two
         return pick(pick(sums[0, 0], sums[0, 1]), pick(sums[1, 0], sums[1, 1]))
@@ -536,6 +555,7 @@ def sequence_wave(pulses, codes, bits, before=None, after=None, peak=None):
     level = -0.5 * taps.ones[1, 1].sum() / per_ui
     wave = level + sum(np.convolve(train(stream * (previous == a) * (following == b)), taps.ones[a, b])
                        for a, b in np.ndindex(2, 2))
+    wave = wave + np.convolve(train((1 - stream) * previous * following), taps.between)
     time = pulses.time[0] + np.arange(wave.size) * pulses.step
     start = before.size * pulses.ui + pulses.time[np.argmax(taps.lone)] - pulses.ui / 2
     return time, wave, start

@@ -75,13 +75,15 @@ def test_single_pulse_follows_the_gaussian_tail():
 
 
 def test_noiseless_samples_match_the_composed_wave():
-    # pattern pulses that differ by the bits before and after a one, with a pre and post cursor
+    # pattern pulses that differ by the bits before and after a one, with a pre and post
+    # cursor, and a zero between ones that adds its own
     base = shaped({-1: 0.02, 0: 0.18, 1: 0.06, 2: 0.01})
     after_one = shaped({-1: 0.015, 0: 0.16, 1: 0.05, 2: 0.012}).main
     before_one = shaped({-1: 0.02, 0: 0.17, 1: 0.055, 2: 0.01}).main
     between = shaped({-1: 0.01, 0: 0.15, 1: 0.05, 2: 0.015}).main
     ones = np.array([[base.main, before_one], [after_one, between]])
-    pulses = Pulses(base.time, base.main, base.pre, base.post, UI, ones, TOP)
+    between = shaped({0: -0.012, 1: 0.004}).main
+    pulses = Pulses(base.time, base.main, base.pre, base.post, UI, ones, TOP, between)
     count = 300
     phases = np.array([-0.3, 0.0, 0.2]) * UI
     samples = longrun.sample(pulses, TOP, QUIET, count, phases=phases)

@@ -213,6 +213,7 @@ def test_range_ends_read_the_top_codes():
 # A driver whose one adds h_ab for bits a before and b after it, behind a linear channel.
 # The lone one (010) is the most compressed, a one before a one (011) less, and a one between
 # ones least, with a share that neither neighbour alone gives (h_11 - h_10 - h_01 + h_00).
+# A zero between ones (101) is compressed as well, by z_11.
 
 def neighbour_driver(swap=False):
     time, h = knotted({0: 1.0, 1: 0.4, 2: 0.15})
@@ -222,31 +223,35 @@ def neighbour_driver(swap=False):
         ones = ones.transpose(1, 0, 2).copy()
     stream = Codes(3, 18, 3)
     zero = np.zeros_like(h)
-    return Pulses(time, ones[0, 0] / PEAK.scale(3), zero, zero, UI, ones, stream)
+    return Pulses(time, ones[0, 0] / PEAK.scale(3), zero, zero, UI, ones, stream, 0.02 * h)
 
 
-def composed(ones, bits):
+def composed(ones, bits, between):
     """The driver's wave, one bit at a time."""
     bits = np.asarray(bits)
     wave = np.zeros((bits.size + 1) * PER_UI + ones.shape[-1])
     for index, bit in enumerate(bits):
+        before = bits[index - 1] if index else 0
+        after = bits[index + 1] if index + 1 < bits.size else 0
         if bit:
-            before = bits[index - 1] if index else 0
-            after = bits[index + 1] if index + 1 < bits.size else 0
             wave[index * PER_UI:index * PER_UI + ones.shape[-1]] += ones[before, after]
+        elif before and after:
+            wave[index * PER_UI:index * PER_UI + ones.shape[-1]] += between
     return wave
 
 
-def brute_force_height(ones, time, offset, cursors=range(-3, 6)):
+def brute_force_height(ones, time, offset, between, cursors=range(-3, 6)):
     """Worst-case eye from every pattern of the bits that reach the sample and their neighbours."""
     peak = time[np.argmax(ones[0, 0])]
     cursors = list(cursors)
-    shares = np.array([[np.interp(peak + offset + np.array(cursors) * UI, time, ones[a, b]) for b in (0, 1)]
-                       for a in (0, 1)])
+    instants = peak + offset + np.array(cursors) * UI
+    shares = np.array([[np.interp(instants, time, ones[a, b]) for b in (0, 1)] for a in (0, 1)])
+    zeros = np.interp(instants, time, between)
     lowest_one, highest_zero = np.inf, -np.inf
     for pattern in itertools.product((0, 1), repeat=len(cursors) + 2):
         bits = dict(zip(range(min(cursors) - 1, max(cursors) + 2), pattern))
-        sample = sum(bits[k] * shares[bits[k + 1], bits[k - 1], i] for i, k in enumerate(cursors))
+        sample = sum(shares[bits[k + 1], bits[k - 1], i] if bits[k] else bits[k + 1] * bits[k - 1] * zeros[i]
+                     for i, k in enumerate(cursors))
         if bits[0]:
             lowest_one = min(lowest_one, sample)
         else:
@@ -258,7 +263,7 @@ def test_sequence_wave_composes_each_one_by_both_neighbours():
     p = neighbour_driver()
     for bits in ([0, 1, 0, 0], [0, 1, 1, 0], [0, 1, 1, 1, 0, 1, 0], [1, 1, 0, 1, 1, 1, 0, 0, 1]):
         _, wave, _ = model.sequence_wave(p, p.codes, bits, before=[], peak=PEAK)
-        expected = composed(p.ones, bits)
+        expected = composed(p.ones, bits, p.between)
         size = min(wave.size, expected.size)
         assert np.allclose(wave[:size] - wave[0], expected[:size], atol=1e-12)
     # 011 is not 010 and a lone one a UI later: the first one is less compressed
@@ -274,7 +279,8 @@ def test_sequence_wave_composes_each_one_by_both_neighbours():
 def test_worst_case_by_both_neighbours_against_brute_force(swap, offset_ui):
     p = neighbour_driver(swap)
     got = model.worst_heights(model.taps_at(p, p.codes, PEAK), [offset_ui * UI])[0]
-    assert got == pytest.approx(brute_force_height(p.ones, p.time, offset_ui * UI), abs=1e-12)
+    assert got == pytest.approx(brute_force_height(p.ones, p.time, offset_ui * UI, p.between), abs=1e-12)
+    assert p.between.max() > 0.01
 
 
 def test_worst_case_of_plain_superposition_is_the_main_cursor_less_the_rest():
@@ -292,11 +298,12 @@ def gauged(p):
     moved = ones[0, 1] - ones[0, 0]
     early = shifted(moved, -1)
     gauge = np.array([[ones[0, 0], ones[0, 0]], [ones[1, 0] + early, ones[1, 1] + early - moved]])
-    return Pulses(p.time, p.main, p.pre, p.post, UI, gauge, p.codes)
+    return Pulses(p.time, p.main, p.pre, p.post, UI, gauge, p.codes, p.between)
 
 
 def superposed_start(p):
-    """p with every pattern pulse replaced by the lone one, as the bench starts its fit."""
+    """p with every pattern pulse replaced by the lone one and no term for a zero between ones,
+    as the bench starts its fit."""
     return Pulses(p.time, p.main, p.pre, p.post, UI, np.broadcast_to(p.ones[0, 0], p.ones.shape).copy(), p.codes)
 
 
@@ -304,8 +311,9 @@ def superposed_start(p):
 def test_stream_fit_gives_the_waves_of_a_driver_that_sees_the_next_bit(swap):
     true = neighbour_driver(swap)
     bits = np.array(pulses.STREAM_BITS)
-    fitted = model.refit(superposed_start(true), [model.Stream(bits, composed(true.ones, bits))])
+    fitted = model.refit(superposed_start(true), [model.Stream(bits, composed(true.ones, bits, true.between))])
     assert np.allclose(fitted.ones, gauged(true).ones, atol=1e-9)
+    assert np.allclose(fitted.between, true.between, atol=1e-9)
     rng = np.random.default_rng(5)
     for pattern in ([0, 1, 0], [0, 1, 1, 0], [0, 1, 1, 1, 0], rng.integers(0, 2, 60)):
         _, wave, _ = model.sequence_wave(fitted, true.codes, pattern, before=[], peak=PEAK)
@@ -313,12 +321,13 @@ def test_stream_fit_gives_the_waves_of_a_driver_that_sees_the_next_bit(swap):
         assert np.allclose(wave, expected, atol=1e-9)
     for offset in (-0.25, 0.0, 0.3):
         assert model.worst_heights(model.taps_at(fitted, true.codes, PEAK), [offset * UI])[0] == pytest.approx(
-            brute_force_height(true.ones, true.time, offset * UI), abs=1e-9)
+            brute_force_height(true.ones, true.time, offset * UI, true.between), abs=1e-9)
 
     # pulses that know only the bit before miss what a one between ones adds
     ones = fitted.ones
     blind = np.array([[ones[0, 0], ones[0, 0]], [ones[1, 0], ones[1, 0]]])
-    _, wave, _ = model.sequence_wave(Pulses(true.time, true.main, true.pre, true.post, UI, blind, true.codes),
+    _, wave, _ = model.sequence_wave(Pulses(true.time, true.main, true.pre, true.post, UI, blind, true.codes,
+                                            fitted.between),
                                      true.codes, [0, 1, 1, 1, 0], before=[], peak=PEAK)
     _, expected, _ = model.sequence_wave(true, true.codes, [0, 1, 1, 1, 0], before=[], peak=PEAK)
     assert np.max(np.abs(wave - expected)) > 0.005
@@ -342,7 +351,7 @@ def test_pattern_terms_at_and_away_from_the_stream_codes():
 
 def driver_streams(p):
     bits = np.array(pulses.STREAM_BITS)
-    return [model.Stream(b, composed(p.ones, b)) for b in (bits, bits[:90])]
+    return [model.Stream(b, composed(p.ones, b, p.between)) for b in (bits, bits[:90])]
 
 
 def with_cursor(p, before, after, cursor, value):
@@ -353,7 +362,7 @@ def with_cursor(p, before, after, cursor, value):
     ones[before, after, index - PER_UI + 1:index + PER_UI] += (value - ones[before, after, index]) * ramp
     if (before, after) == (0, 0):
         ones[0, 1] = ones[0, 0]
-    return Pulses(p.time, p.main, p.pre, p.post, UI, ones, p.codes)
+    return Pulses(p.time, p.main, p.pre, p.post, UI, ones, p.codes, p.between)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -389,7 +398,7 @@ def test_refit_refuses_what_it_cannot_use():
     with pytest.raises(ModelError, match="0 or 1"):
         model.refit(true, [model.Stream(np.array([0, 1, 2, 1]), np.zeros(4 * PER_UI))])
     with pytest.raises(ModelError, match="too few patterns"):
-        model.refit(true, [model.Stream(np.tile([0, 1], 75), composed(true.ones, np.tile([0, 1], 75)))])
+        model.refit(true, [model.Stream(np.tile([0, 1], 75), composed(true.ones, np.tile([0, 1], 75), true.between))])
     with pytest.raises(ModelError, match="outside the pulse record"):
         model.refit(true, streams, cursors=range(-8, 2))
 
@@ -452,6 +461,7 @@ def test_pulse_file_round_trip(tmp_path):
     model.write_pulses(tmp_path / "pulses.txt", stream)
     back = model.read_pulses(tmp_path / "pulses.txt")
     assert np.allclose(back.ones, stream.ones, atol=1e-12)
+    assert np.allclose(back.between, stream.between, atol=1e-12)
     assert back.codes == (3, 18, 3)
 
 
@@ -486,7 +496,7 @@ def test_garbled_pulse_files(tmp_path):
     path.write_text("time main post\n0 0.1 0.2\n1e-12 0.1 0.2\n")
     with pytest.raises(ModelError, match="begin"):
         model.read_pulses(path)
-    path.write_text(f"{model.PATTERN_HEADER}\n" + "0 1 2 3 4 5 6 7\n" * 3)
+    path.write_text(f"{model.PATTERN_HEADER}\n" + "0 1 2 3 4 5 6 7 8\n" * 3)
     with pytest.raises(ModelError, match="codes"):
         model.read_pulses(path)
     path.write_text("")
@@ -660,10 +670,11 @@ def test_pattern_pulses_from_a_transistor_like_stream():
     short = neighbour_driver()
     size = len(np.arange(0, pulses.RECORD, pulses.STEP))
     grown = [np.concatenate([pulse, np.zeros(size - pulse.size)]) for pulse in
-             (short.main, short.pre, short.post, *short.ones.reshape(4, -1))]
-    true = Pulses(np.arange(size) * pulses.STEP, *grown[:3], UI, np.array(grown[3:]).reshape(2, 2, -1), short.codes)
+             (short.main, short.pre, short.post, *short.ones.reshape(4, -1), short.between)]
+    true = Pulses(np.arange(size) * pulses.STEP, *grown[:3], UI, np.array(grown[3:7]).reshape(2, 2, -1), short.codes,
+                  grown[7])
     run = pulses.stream_run(true.codes)
-    wave = composed(true.ones, run.bits)
+    wave = composed(true.ones, run.bits, true.between)
     # the stream settles from its operating point during the preamble, which the fit leaves out
     wave[:pulses.PREAMBLE_UI * PER_UI] += 0.01 * np.exp(-np.arange(pulses.PREAMBLE_UI * PER_UI) / 2000)
     time = np.concatenate([[0.0], pulses.LAUNCH + np.arange(wave.size) * pulses.STEP])
@@ -672,6 +683,7 @@ def test_pattern_pulses_from_a_transistor_like_stream():
     fitted = pulses.pattern_pulses(lone, waves, true.codes)
     assert fitted.codes == true.codes
     assert np.allclose(fitted.ones, gauged(true).ones, atol=1e-9)
+    assert np.allclose(fitted.between, true.between, atol=1e-9)
 
 
 def test_stream_eyes_of_a_driver_that_sees_both_neighbours():
