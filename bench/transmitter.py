@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from durbridge import bringup, codes, duty, interface, lane, longrun, measure, model, padterm, progress, pulses, spice
@@ -70,6 +72,7 @@ def model_figures(measured, choice, budget=model.Budget()):
         "post_unit_peak_mv": post_peak * 1e3,
         **{f"one_{before}1{after}_peak_mv": ones[before, after].max() * 1e3
            for before, after in ((0, 0), (1, 0), (1, 1))},
+        "zero_101_peak_mv": measured.pulses.between[np.argmax(np.abs(measured.pulses.between))] * 1e3,
         "stream_eye_mv": stream_eye * 1e3,
         "stream_model_eye_mv": stream_model_eye * 1e3,
         "ck8_phase_ps": measured.ck8_phase * 1e12,
