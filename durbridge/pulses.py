@@ -466,6 +466,18 @@ def near(one, other):
     return abs(one.pre - other.pre) <= 1 and abs(one.post - other.post) <= 1
 
 
+# The pattern terms hold near the codes of their stream. When two streams each send the
+# choice to the other's codes (ss_cold: 2, 13, 4 and 3, 17, 3), each model's best among the
+# neighbours of its own stream codes is taken, and the taller of the two is kept.
+
+def local_choice(choice, stream_codes):
+    """The choice with its best among the neighbours of the stream codes."""
+    rows = [row for (pre, post), row in choice.rows.items() if near(Codes(pre, post, None), stream_codes)]
+    best = max(rows, key=lambda row: (round(row.height, 9), round(row.width, 6),
+                                      -(row.codes.pre + row.codes.post), -row.codes.post))
+    return model.Choice(best, choice.rows)
+
+
 def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=True):
     """Pulse responses at the receiver: the lone pulses, the codes that their superposition
     picks, and the pattern pulses from a stream at those codes. When the model with the
@@ -484,17 +496,23 @@ def measure(folder, header, cells_path, vdd, budget=model.Budget(), tail_check=T
         tail_ratio = float(pulse(waves[CHECK_RUN.name]).max() / lone.main.max())
     picked = model.choose(lone, budget).codes
 
-    stream_codes, rounds = picked, 0
+    taken = []   # (stream codes, pulses, choice, stream wave) of every round
+    stream_codes = picked
     while True:
-        rounds += 1
-        streams, gap, seconds = simulate(folder / f"stream_{rounds}", header, cells_path,
+        streams, gap, seconds = simulate(folder / f"stream_{len(taken) + 1}", header, cells_path,
                                          [stream_run(stream_codes).at(launch)], vdd)
         clearance, cpu = min(clearance, gap), cpu + seconds
         pulses = pattern_pulses(lone, streams, stream_codes)
         choice = model.choose(pulses, budget)
-        if near(choice.codes, stream_codes) or rounds == 2:
+        taken.append((stream_codes, pulses, choice, streams["stream"]))
+        if near(choice.codes, stream_codes) or len(taken) == 2:
             break
         stream_codes = choice.codes
+    if not near(choice.codes, stream_codes):
+        local = [(local_choice(choice, codes), pulses, wave) for codes, pulses, choice, wave in taken]
+        choice, pulses, wave = max(local, key=lambda kept: kept[0].best.height)
+    else:
+        wave = taken[-1][3]
     write_pulses(folder / "pulses.txt", pulses)
-    return Measured(pulses, picked, waves["main"].start_level, cpu, clearance, streams["stream"], tail_ratio,
-                    rounds, choice, phase)
+    return Measured(pulses, picked, waves["main"].start_level, cpu, clearance, wave, tail_ratio,
+                    len(taken), choice, phase)

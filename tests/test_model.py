@@ -732,3 +732,14 @@ def test_launch_from_the_phase_of_ck8(delay):
     assert moved.stop == pytest.approx(launch + len(moved.bits) * UI)
     with pytest.raises(pulses.spice.SimulationError, match="does not run"):
         pulses.ck8_phase(time, 0 * time, 0.7)
+
+
+def test_local_choice_keeps_the_best_among_the_stream_codes_neighbours():
+    choice = model.choose(unit_taps(), NONE, peak=PEAK)
+    far = Codes(0, 2, 4)
+    assert not pulses.near(choice.codes, far)
+    local = pulses.local_choice(choice, far)
+    assert pulses.near(local.codes, far)
+    assert local.best.height == max(row.height for (pre, post), row in choice.rows.items()
+                                    if abs(pre - 0) <= 1 and abs(post - 2) <= 1)
+    assert local.rows is choice.rows and local.best.height < choice.best.height
