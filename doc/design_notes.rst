@@ -2594,3 +2594,243 @@ doc/second_channel.rst). The target ended with "missed or failed:
 lane.ss_hot". That lane printed every figure, and ``signoff sim`` exited 1
 only because the tt-only row ``enable_clock_kept`` has no figure at
 ss_hot. The target still counts that exit as a failure.
+
+Three-tap model and its pulse bench
+-----------------------------------
+
+Pulse bench from the final muxes
+  The pulse bench now starts at ``even`` and ``odd`` of ``serializer_back``.
+  The lane's bench clocks (12 ps edges behind 50 ohm, without the injected
+  mismatch, since the model's budget carries the DCC residual) drive
+  ``clockpath`` at the reset DCC code, and the three final muxes and both
+  latch pairs feed the driver, channel and receiver. Each pair of bits is
+  held at ``even`` and ``odd`` for 2 UI from PWL sources behind 50 ohm,
+  placed half way between two rises of ``ck8``. A short run of the clock
+  path alone (1.2 ns) gives ``ck8``'s phase at the corner first, and every
+  run checks that no change of ``even`` or ``odd`` comes within 25 ps of a
+  ``ck8`` rise. The codes come from the logic through
+  ``codes.levels(pre=, post=, tail=)``.
+
+  The runs are a lone one at Q = P = 0, at Q = 7 and at P = 15 (all at tail
+  code 4), from which the pre and post unit pulses are the differences per
+  unit, and one PRBS7 stream of 80 UI of preamble, 127 judged bits and 30 UI
+  more at the codes that superposition of the lone pulses picks. The model
+  bench adds a lone one at tail code 3 to check the tail scaling.
+
+Latch state at the operating point
+  The first run held the driver at a one at its operating point (+174 mV at
+  the receiver) and fell by 346 mV over 3 ns once ``ck8`` ran. The bench
+  clocks hold ``ck8`` low at t = 0, where the retiming latch of each final
+  mux and the second latch of each latch pair are closed, and source
+  stepping left them holding ones. A ``.nodeset`` on those nodes did not
+  survive source stepping. The deck now holds the storage nodes (``xb`` of
+  each mux high, ``xs`` of each pair low, the levels that data low gives)
+  with ``.ic`` while the operating point is found, and lets them go when the
+  transient starts. Before that change the P = 15 deck found no operating
+  point with KLU in either order and found it with the Sparse solver, so the
+  deck still falls back to Sparse when KLU fails.
+
+Data placed from ck8's phase
+  With the data placed for ``ck8`` 74 ps behind the bench clock, the ss_hot
+  bench stopped on its own check: ``even`` and ``odd`` changed 24.3 ps from
+  a ``ck8`` rise, where ``ck8`` lags by 112 ps. The clock path's short run
+  now sets the place at each corner (82.8 ps at tt, 112.1 ps at ss_hot).
+
+Composition by both neighbours
+  A one adds h_ab for the bits a before and b after it, and a zero between
+  two ones adds z_11. At codes (Q, P, tail c)
+
+  ``h_ab = s(c) (main + Q pre + P post) + s(c)/s(c*) (h*_ab - s(c*) (main + Q* pre + P* post))``
+
+  where starred values are at the stream codes and s is the unit current of
+  a tail code over that of code 4, from ``spice/ffe_budget.sp``. Peak
+  distortion runs once over the bits, oldest first, and keeps the extreme
+  sum for each value of the latest two bits. The long run and the lane's
+  comparison compose their waves the same way. A stream fixes only the sum
+  of a one's dependence on the bit after it and the next one's dependence on
+  the bit before it, so h_01 is held equal to h_00 and that share is carried
+  by h_10. Every composed wave is the same either way.
+
+  The pattern pulses start as the superposed pulse at the stream codes, and
+  cursors -2 to +3 of h_00, h_10, h_11 and z_11 are fitted by least squares
+  to the stream after its preamble. When the codes that the model then picks
+  lie beyond the neighbours of the stream codes (more than one code of
+  either tap), the stream is taken again at the new codes, once.
+
+Set-bit pulses did not carry to other patterns
+  Attempt 1 took the pattern pulses from set bits in the stream, a zero set
+  to one in 00000, 01000 and 01010, as the released model took its two
+  (tt, codes 2, 13, 4, code of 01f3eb0 with a stand-in ``serializer_back``
+  of the same muxes and latch pairs, schematic). Their tails ran about a
+  third above the lone pulses' (cursor 10: 2.10 mV lone, 0.72 mV more set
+  in the stream), and the eye at 1e-12 at the stream codes fell from
+  33.9 mV (superposition) to 19.9 mV, while the model's eye of the stream's
+  own bits came to 86.7 mV against 92.6 mV on the transistors and 91.2 mV
+  by superposition. Fitting the cursors near the peak to the whole stream
+  with the set-bit tails kept did not help (88.4 mV). Leaving the preamble
+  out of the fit, where the stream settles from its operating point, and
+  keeping the superposed tails gave 90.0 mV with one stream and the eye at
+  1e-12 at 31.9 mV. That is kept, and the three set-bit runs are gone,
+  which also saves two stream runs.
+
+A zero between ones
+  At Q = 3 and P = 17 a zero between two ones sits at -52 units, as far
+  from zero as a lone one. With only the ones' patterns fitted, the model's
+  eye of the ss_hot stream's bits was 86.4 mV against 76.9 mV on the
+  transistors (12.3 % high). Fitting z_11 as well brought it to 84.5 mV
+  (9.8 %). z_11 itself is small (1 to 2 mV near the peak). The remaining
+  error goes both ways for the same three bits (+11.7 and -8.7 mV for two
+  lone ones in 01010 at ss_hot), so it comes from further back in the
+  pattern, most likely the final mux's run-dependent edges, and a
+  three-bit model can't hold it.
+
+Tail scaling
+  A tail code's pulses are taken to scale with its unit current. The lone
+  one at tail code 3 peaks at 0.882 to 0.898 of tail code 4's (2.7 to 4.5 %
+  above 55/64 = 0.859, every corner run), so the model reads the eyes of
+  tail code 3 a few percent low: the bridge compresses less at the lower
+  current.
+
+Choice between two streams
+  At ss_cold the stream at superposition's codes (2, 13, 4) sent the choice
+  to (3, 17, 3), and the stream there sent it back to (2, 13, 4), beyond the
+  neighbours of its own codes. The first run printed the second stream's
+  choice, 26.4 mV at (2, 13, 4), which rests on pattern terms taken four
+  codes away (run of 6f3b3cb). The pattern terms hold near their stream, so
+  in that case each model's best among the neighbours of its own stream
+  codes is now taken, and the taller of the two is kept: 24.9 mV at
+  (3, 17, 3) in the run of 31fdaab.
+
+Results
+  ``signoff sim signoff/durbridge.toml model --corner C`` one corner at a
+  time, schematic, estimated wire loads, 2^20 bits in the long run. tt,
+  ss_hot and ff_cold ran the code of 6f3b3cb, ss_cold and ff_hot that of
+  31fdaab, whose one change touches only the case that ss_cold met. The
+  eyes and margins are the model's estimates at 1e-12 with its budget.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Pre, post, tail code
+       - Eye at 1e-12 (mV)
+       - Timing margin (UI)
+       - post_range_end (mV)
+       - pre_range_end (mV)
+       - Stream codes
+       - PRBS31 margin (UI)
+     * - tt
+       - 3, 17, 3
+       - 37.1
+       - 0.373
+       - -1.77
+       - -4.02
+       - 2, 13, 4 then 3, 17, 3
+       - 0.451
+     * - ss_hot
+       - 3, 18, 3
+       - 43.0
+       - 0.446
+       - -0.57
+       - -6.13
+       - 2, 13, 4 then 3, 17, 3
+       - 0.462
+     * - ss_cold
+       - 3, 17, 3
+       - 24.9
+       - 0.319
+       - -2.35
+       - -3.23
+       - 2, 13, 4 then 3, 17, 3
+       - 0.445
+     * - ff_cold
+       - 1, 14, 4
+       - 30.0
+       - 0.323
+       - -1.65
+       - -4.38
+       - 2, 13, 4
+       - 0.354
+     * - ff_hot
+       - 3, 18, 3
+       - 51.2
+       - 0.411
+       - -0.68
+       - -6.04
+       - 3, 17, 3
+       - 0.463
+
+  Every corner keeps both range figures under 2 mV, so neither tap's range
+  is outgrown: one more post code would cost 0.6 to 2.4 mV and one more pre
+  code 3.2 to 6.1 mV. The stream codes are those of the pulses that the
+  choice rests on, after the first stream at (2, 13, 4) where it sent the
+  choice away. ff_cold is the one corner left at tail code 4.
+
+  The model's eye of the stream's own bits against the transistors' (each
+  at its best phase, 127 bits after the preamble) is a check of the
+  composition, though the fit reads the same stream:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Transistors (mV)
+       - Model (mV)
+       - Model over transistors (%)
+     * - tt
+       - 73.3
+       - 79.5
+       - +8.5
+     * - ss_hot
+       - 76.9
+       - 84.5
+       - +9.8
+     * - ss_cold
+       - 58.6
+       - 62.5
+       - +6.8
+     * - ff_cold
+       - 89.8
+       - 91.4
+       - +1.8
+     * - ff_hot
+       - 91.9
+       - 99.0
+       - +7.8
+
+Against the estimate
+  The architecture's estimate with the peak current held (section Three-tap
+  FFE) gave 38.4, 32.6 and 29.1 mV at tt, ss_hot and ss_cold at Q = 3,
+  P = 18 and tail code 3, by plain superposition of the released slice's
+  pulses. The model now gives 37.1 mV at tt, 43.0 mV at ss_hot and 24.9 mV
+  at ss_cold, at (3, 17), (3, 18) and (3, 17), all at tail code 3: tt
+  within 1.3 mV of the estimate, ss_hot 10.4 mV above it and ss_cold
+  4.2 mV below. The estimate left out ff_hot and gave 48.2 mV at ff_cold
+  without the peak held; the model gives 51.2 mV at ff_hot (3, 18, 3) and
+  30.0 mV at ff_cold, where it stays at tail code 4 (1, 14).
+  On the same pulses, the post tap alone (Q = 0, P up to 15, tail code 4)
+  reads 32.5 mV at tt and 28.6 mV at ss_hot with the pattern terms, and
+  plain superposition of the three taps reads 31.7 and 30.1 mV at (2, 13, 4).
+  The three taps thus gain about 4.6 mV at tt and 14.4 mV at ss_hot over the
+  post tap alone. ss_hot now reads above tt, where the released model had
+  it 2.6 mV below. The pulses now pass the final muxes, and the pads see
+  rfac = 1.15 there; this was not traced further.
+
+Pulse bench CPU
+  The model bench made four lone runs of 5.3 ns, one or two streams of
+  15.3 ns and the clock path's run of 1.2 ns: 538.6 CPU s at tt (two
+  streams), 339.5 s at ss_hot (two streams), 425.0 s at ff_cold (one
+  stream), 365.8 s at ss_cold (two streams) and 342.7 s at ff_hot (one
+  stream), while other benches shared the machine. The lane's
+  training leaves out the run at tail code 3. The released bench took about
+  300 CPU s a corner, so twelve pulse benches a CI run cost about 10 to 50
+  CPU minutes more, most of it the second stream at the corners where the
+  choice moves from tail code 4 to tail code 3.
+
+Post-tap fault
+  With tests/faults/post_tap_sign.patch planted in a scratch copy of
+  68eb95a, the model bench at tt read -76.1 mV at 1e-12 (timing margin
+  -0.129 UI) and chose Q = 7, P = 0, tail code 4: the post unit's pulse
+  came out positive (+4.02 mV against -4.11 mV), so the model turns the
+  post tap off, and the pre tap alone leaves the eye shut. ``model_eye_tt``
+  (at least 10 mV) misses, as do ``model_eye_open`` and ``timing_margin``.
