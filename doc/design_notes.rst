@@ -2628,7 +2628,8 @@ Latch state at the operating point
   with ``.ic`` while the operating point is found, and lets them go when the
   transient starts. Before that change the P = 15 deck found no operating
   point with KLU in either order and found it with the Sparse solver, so the
-  deck still falls back to Sparse when KLU fails.
+  deck still falls back to Sparse when KLU fails (the Q = 7 run at ss_cold
+  did).
 
 Data placed from ck8's phase
   With the data placed for ``ck8`` 74 ps behind the bench clock, the ss_hot
