@@ -25,8 +25,16 @@ class Trained:
     found: dict
 
     @property
+    def pre_code(self):
+        return int(self.choice.pre)
+
+    @property
     def post_code(self):
-        return int(self.choice.code)
+        return int(self.choice.post)
+
+    @property
+    def tail_code(self):
+        return int(self.choice.tail)
 
     @property
     def dcc_code(self):
@@ -37,7 +45,9 @@ class Trained:
         return {
             "model_eye_height_1e12_mv": best.height * 1e3,
             "model_timing_margin_ui": best.width,
+            "trained_pre_code": self.pre_code,
             "trained_post_code": self.post_code,
+            "trained_tail_code": self.tail_code,
             "trained_dcc_code": self.dcc_code,
             "pad_mismatch_slope_ps_per_code": self.pad.lines["midpoint"].slope * 1e12,
             "pad_zero_code": self.pad.lines["midpoint"].zero,
@@ -89,9 +99,9 @@ def train(folder, header, cells, vdd, corner, sense_of):
     for part in ("model", "padterm", "detector", "train"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     progress.say("pulse runs for the model")
-    measured = pulses.measure(folder / "model", header, cells, middle=False)
-    choice = model.choose(measured.pulses)
-    post_code = int(choice.code)
+    measured = pulses.measure(folder / "model", header, cells, vdd, tail_check=False)
+    choice = measured.choice
+    post_code = int(choice.post)
     progress.say(f"post code {post_code} from the model; pad term and detector")
     # the pad term (its two codes side by side) and the detector run side by side
     pad, sense = spice.side_by_side(lambda job: job(), [
@@ -109,7 +119,7 @@ def compare(trained, result):
     the written code, against the transistor lane."""
     bits = result.sent[result.first:]
     before = result.sent[:result.first]
-    eye = model.sequence_eye(trained.measured.pulses, trained.post_code, bits, before)
+    eye = model.sequence_eye(trained.measured.pulses, trained.choice.codes, bits, before)
     lane_height = result.figures["eye_height_mv"]
     model_height = eye.best.height * 1e3
     predicted = abs(float(trained.table.pad_ps(trained.dcc_code)))
