@@ -95,12 +95,12 @@ Xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dc
 Xserial d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dmain dpost vdd_serial 0 serializer
 
 * PREDRIVERS AND THEIR BRIDGE UNITS
-* The predrivers of driver_core, merged with m (two pre, four main, five post), load the
+* The predrivers of driver_core, merged with m (one pre, four main, three post), load the
 * serializer with every group on. Their switches sit between full-rail bias and the receiver,
 * without the channel or the CM loop, because only the gate edges are read here.
-Xprepre dpre en prep_pgate pren_pgate prep_ngate pren_ngate vdd_pre 0 predriver m=2
+Xprepre dpre en prep_pgate pren_pgate prep_ngate pren_ngate vdd_pre 0 predriver m=1
 Xpremain dmain en mainp_pgate mainn_pgate mainp_ngate mainn_ngate vdd_pre 0 predriver m=4
-Xprepost dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd_pre 0 predriver m=5
+Xprepost dpost en postp_pgate postn_pgate postp_ngate postn_ngate vdd_pre 0 predriver m=3
 Xunitpre pren_pgate prep_pgate pren_ngate prep_ngate txp txn 0 vdd_pre vdd_pre 0 bridge_unit m=7
 Xunitmain mainp_pgate mainn_pgate mainp_ngate mainn_ngate txp txn 0 vdd_pre vdd_pre 0 bridge_unit m=32
 Xunitpost postn_pgate postp_pgate postn_ngate postp_ngate txp txn 0 vdd_pre vdd_pre 0 bridge_unit m=19
@@ -148,7 +148,7 @@ Xrepload1 0 0 repck8 repck8b drep_load1 vdd_replica 0 latch_mux_hs
 Xrepload2 0 0 repck8 repck8b drep_load2 vdd_replica 0 latch_mux_hs
 Xreppair1 0 repck8 repck8b drep_late1 vdd_replica 0 latch_pair
 Xreppair2 0 repck8 repck8b drep_late2 vdd_replica 0 latch_pair
-Xreppre drep_out en repp_pgate repn_pgate repp_ngate repn_ngate vdd_replica 0 predriver m=5
+Xreppre drep_out en repp_pgate repn_pgate repp_ngate repn_ngate vdd_replica 0 predriver m=3
 Xrepunit repp_pgate repn_pgate repp_ngate repn_ngate reptxp reptxn 0 vdd_replica vdd_replica 0 bridge_unit m=19
 Xrepreceiver reptxp reptxn rxload
 Cw36 drepa 0 {0.15f*cfac*wfac}
