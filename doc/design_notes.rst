@@ -2594,3 +2594,242 @@ doc/second_channel.rst). The target ended with "missed or failed:
 lane.ss_hot". That lane printed every figure, and ``signoff sim`` exited 1
 only because the tt-only row ``enable_clock_kept`` has no figure at
 ss_hot. The target still counts that exit as a failure.
+
+Three-tap serializer
+--------------------
+
+The 8 GHz stage is now a subcircuit of its own, ``serializer_back``, and
+``serializer`` is the front and the back together. It holds three
+``latch_mux_hs`` on the same ck8 and two ``latch_pair``. The pre mux sends
+even then odd (the old main mux), the main mux sends odd_late then even (the
+old post mux), and the post mux sends even_late then odd_late. A pair delays
+its stream by one ck8 cycle, and the mux behind it takes that bit at the
+next rising edge. The odd pair drives two mux inputs (the main mux's a and
+the post mux's b), the even pair one (the post mux's a).
+
+* The main tap now leaves one UI later than the old main mux, and in the
+  other half of the ck8 cycle: a bit that the old main mux sent while ck8
+  was high is now sent while it is low.
+* ``txslice`` has the pins ``pre0`` to ``pre2`` and ``post4``, and gives
+  ``dpre``, ``dmain`` and ``dpost`` to the driver in its port order. Every
+  new pin and net carries its wire load.
+* The ``dcc`` bench drives ``serializer_back`` itself, with even tied high
+  and odd low, and reads the UI mismatch at ``dpre``, whose mux sees the
+  inputs that the old main mux saw. The ``clockpath`` bench loads ck8 with
+  the whole serializer as before.
+
+Clock load
+  The three muxes and two pairs load ck8 with one mux and one pair more
+  than before. No cell was resized, because every stage kept 20 % of its
+  bit (below) and the clock rows hold:
+
+  * ``signoff sim signoff/durbridge.toml dcc`` on 5e3add5 (schematic):
+    ``dcc_step`` 0.364 ps at ss_hot (0.358 ps in the clean-clone CI run of
+    9596c02) and ``dcc_reach`` 17.07 ps at ff_cold (17.07 ps there). The
+    code that cancels the bench's mismatch is 97.3 at ss_hot and 90.9 at
+    ff_cold. With doubled loads the step at ss_hot is 0.474 ps, where the
+    run of a7539f4 gave 0.457 ps, so 0.026 ps is left under the 0.5 ps
+    limit there.
+  * ``clockpath`` on 5e3add5: ck8 76.7 ps behind the bench clock with
+    8.5 ps edges at tt, and 116.1 ps with 13.7 ps edges at ss_hot with
+    doubled loads, inside the 15 ps of ``clkbuf8``. ck8's UI mismatch at
+    tt with code 108 is 3.7 ps.
+
+Serializer bench for three taps
+  * Every stage is judged on its own outputs against its own inputs, as
+    before, now with the pre, main and post muxes. An input behind a
+    latch pair is read one ck8 period earlier.
+  * The three 8 GHz muxes share one bisection bracket, and a trial passes
+    only when ``dpre``, ``dmain`` and ``dpost`` are all right, so the
+    figure is the worst of the three. The bench prints the errors of each
+    mux at the last failing trial. Separate trials for the late paths, as
+    in the post-path runs above, would take 17 transients a corner; the
+    shared bracket takes 9, since a shift of ck8 moves every first capture
+    of the 8 GHz stage (both pairs, the pre mux and the main mux's b input)
+    against the same 4 GHz bits.
+  * The replica of the late muxes now takes two bench streams, one on its
+    a input and one on its b input, each with its own delay after ck8,
+    bisected in the same runs. Its ck8 carries the serializer's load (three
+    muxes, two pairs). Each pair's window is its delay against the inputs
+    it drives: the odd pair against the later of the two latest changes and
+    the earlier of the two earliest, the even pair against the a input.
+  * The tap skew is read at every change of the 32 bits: the crossings of
+    ``dmain`` and ``dpost`` against that of ``dpre`` less one and two UIs.
+    ``dmain`` lies one ck8 half behind ``dpre``, so its spacing alternates
+    between the high and low times of ck8. The bench prints the mean of the
+    two kinds as the main tap's skew and half their difference as its duty
+    term, which the duty loop removes at the pads. ``dpost`` lies a whole
+    period behind and carries no duty term.
+  * A corner and wire load takes 613 to 792 CPU s (table below). Tests on
+    ideal stand-ins plant known delays, skews and windows and check that
+    the bench reads them.
+
+Serializer margins with three taps
+  ``signoff sim bench/extended.toml serializer --corner C --at wfac=W``
+  on 5e3add5 at every corner with W = 1.0 and 2.0 (schematic, DCC code
+  108, two runs at a time, two, four and five predrivers on the pre, main
+  and post taps) gives the margins below in ps, against 100 ps
+  (first stage, at the budget's edges), 50 ps (4 GHz) and 25 ps (8 GHz
+  muxes and pairs). The skew is each tap's crossing against ``dpre`` less
+  its ideal spacing, negative when early.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Wire loads
+       - First stage setup / hold
+       - 4 GHz setup / hold
+       - 8 GHz muxes setup / hold
+       - Odd pair delay, setup / hold
+       - Even pair delay, setup / hold
+       - Skew main / post
+       - CPU s
+     * - tt
+       - x1
+       - 198.75 / 123.75
+       - 100 / 137.5
+       - 37.5 / 68.75
+       - 32.2, 72.4 / 34.1
+       - 28.9, 75.8 / 36.4
+       - -0.38 / -0.04
+       - 656
+     * - tt
+       - x2
+       - 173.75 / 123.75
+       - 75 / 150
+       - 31.25 / 62.5
+       - 38.9, 61.7 / 40.8
+       - 34.6, 66.0 / 47.8
+       - -0.46 / -0.05
+       - 622
+     * - ss_hot
+       - x1
+       - 135 / 135
+       - 62.5 / 150
+       - 43.75 / 43.75
+       - 44.9, 55.7 / 46.8
+       - 40.0, 60.6 / 53.1
+       - -0.58 / -0.04
+       - 787
+     * - ss_hot
+       - x2
+       - 135 / 135
+       - 75 / 150
+       - 43.75 / 37.5
+       - 56.0, 32.4 / 63.5
+       - 49.3, 39.2 / 62.4
+       - -0.79 / -0.06
+       - 761
+     * - ss_cold
+       - x1
+       - 160 / 135
+       - 87.5 / 137.5
+       - 43.75 / 56.25
+       - 37.1, 63.5 / 39.0
+       - 33.4, 67.2 / 46.6
+       - -0.21 / -0.02
+       - 634
+     * - ss_cold
+       - x2
+       - 135 / 135
+       - 75 / 150
+       - 37.5 / 50
+       - 46.5, 50.0 / 54.0
+       - 41.4, 55.1 / 54.6
+       - -0.34 / -0.05
+       - 613
+     * - ff_cold
+       - x1
+       - 237.5 / 112.5
+       - 100 / 137.5
+       - 25 / 81.25
+       - 24.0, 84.7 / 25.9
+       - 21.6, 87.1 / 29.1
+       - -0.31 / -0.05
+       - 792
+     * - ff_cold
+       - x2
+       - 237.5 / 112.5
+       - 100 / 137.5
+       - 25 / 81.25
+       - 27.9, 80.9 / 29.8
+       - 25.1, 83.6 / 32.6
+       - -0.48 / -0.15
+       - 782
+     * - ff_hot
+       - x1
+       - 237.5 / 112.5
+       - 100 / 137.5
+       - 31.25 / 75
+       - 29.6, 79.2 / 31.5
+       - 26.5, 82.2 / 34.0
+       - -0.60 / -0.10
+       - 675
+     * - ff_hot
+       - x2
+       - 237.5 / 112.5
+       - 87.5 / 137.5
+       - 25 / 75
+       - 34.4, 70.3 / 36.2
+       - 30.6, 74.0 / 38.1
+       - -0.78 / -0.18
+       - 628
+
+
+  * Every stage keeps 20 % of its bit at every corner and both wire loads,
+    and every run read 0 errors in 96 bits (32 at each tap) and 0 failed
+    measurements. No stage needed mending.
+  * The 8 GHz muxes keep 25 ps of setup at ff_cold (both loads) and at
+    ff_hot with doubled loads, exactly 20 % of the bit, with 31.25 ps
+    failing. At 31.25 ps only the pre mux fails at ff_cold with the
+    estimated loads, and all three fail with doubled loads. The old main
+    mux, with the pre mux's cell and inputs, read 25 ps there in the runs
+    of da471c0.
+  * The odd pair's setup at ss_hot with doubled loads, the weak spot of
+    R24, is 32.4 ps (25.9 %), against 33.0 ps for the single pair of
+    6707ec5. Its second mux input adds 0.6 ps to its delay there.
+  * The odd pair's hold is set by the post mux's b input. That latch keeps
+    its old bit when its input changes 1.9 ps before the edge (7.5 ps at
+    ss_hot and ss_cold with doubled loads), where the a inputs keep theirs
+    against a change 7.5 to 13.1 ps before it. The hold is smallest at
+    ff_cold with the estimated loads, 25.9 ps (20.7 %), where the single
+    pair held 30.8 ps. A longer pair delay would raise it and lower the
+    ss_hot setup above.
+  * The taps leave the muxes within 0.8 ps of their ideal spacing
+    (``dmain`` 0.21 to 0.79 ps early, ``dpost`` within 0.18 ps). The main
+    tap's duty term, 0.1 to 4.2 ps at DCC code 108, is the clock's UI
+    mismatch at that code, which the duty loop removes.
+  * At the predrivers' PMOS gates the taps part further, because the mux
+    outputs drive two, four and five predrivers and each predriver drives
+    3.5, 8 and 3.8 units. The main tap's gates lag the pre tap's by 0.4 to
+    4.6 ps (duty term taken out) and the post tap's by 2.0 to 8.3 ps, the
+    most with doubled loads at ss_cold and ss_hot.
+  * The bench's CPU time is in the table, on a machine shared with other
+    runs.
+
+Predriver counts of the driver
+  The driver as committed with the pre tap has one predriver on ``dpre``
+  for 7 units, four on ``dmain`` for 32 and three on ``dpost`` for 19, so
+  that each drives about 8 units, and the bench now loads the taps that
+  way (ceeeaba). Its runs at ss_hot and ff_hot with doubled loads and at
+  ff_cold, tt and ss_hot with the estimated loads, and at ss_cold with
+  doubled loads, give the same stage margins as the table above to the
+  last digit, and tap skews at the mux outputs within 0.01 ps of it, since
+  a mux's output load does not reach its latches. 0 errors in 96 bits and
+  0 failed measurements in each.
+
+  * At the predrivers' PMOS gates the main tap now lags the pre tap by
+    1.3 to 7.1 ps (duty term taken out) and the post tap by 1.5 to 5.7 ps,
+    the most with doubled loads at ss_cold and ss_hot. The lag grows with
+    the fan-out of each mux output (one, four and three predrivers) and
+    with the units on each predriver; these runs do not separate the two.
+  * The runs took 395 to 702 CPU s a corner (9 transients), 599 CPU s at
+    ss_hot with doubled loads.
+
+Bench trap: a vector element set after a run
+  The bench first set the mux error counts of its failing trials as
+  elements of a vector made before the runs (``let errors[1] = ...``).
+  After a transient that assignment made a scalar in the new plot, and the
+  later read failed with "indexing a scalar". Each count is now a scalar
+  of its own, made before the runs.
