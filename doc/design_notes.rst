@@ -2651,8 +2651,8 @@ Serializer bench for three taps
     a input and one on its b input, each with its own delay after ck8,
     bisected in the same runs. Its ck8 carries the serializer's load (three
     muxes, two pairs). Each pair's window is its delay against the inputs
-    it drives: the odd pair against the later of the two latest changes and
-    the earlier of the two earliest, the even pair against the a input.
+    it drives: the odd pair against the earlier of the two latest changes
+    and the later of the two earliest, the even pair against the a input.
   * The tap skew is read at every change of the 32 bits: the crossings of
     ``dmain`` and ``dpost`` against that of ``dpre`` less one and two UIs.
     ``dmain`` lies one ck8 half behind ``dpre``, so its spacing alternates
@@ -2816,8 +2816,8 @@ Predriver counts of the driver
   ff_cold, tt and ss_hot with the estimated loads, and at ss_cold with
   doubled loads, give the same stage margins as the table above to the
   last digit, and tap skews at the mux outputs within 0.01 ps of it, since
-  a mux's output load does not reach its latches. 0 errors in 96 bits and
-  0 failed measurements in each.
+  a mux's output load does not reach its latches. Each run read 0 errors
+  in 96 bits and 0 failed measurements.
 
   * At the predrivers' PMOS gates the main tap now lags the pre tap by
     1.3 to 7.1 ps (duty term taken out) and the post tap by 1.5 to 5.7 ps,
