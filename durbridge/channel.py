@@ -66,7 +66,28 @@ NARROW = CoupledLine(name="80 ohm section", prefix="sn", length_mm=30, delay_ps_
 SECOND_FAR = dataclasses.replace(SECOND_NEAR, name="stripline after the 80 ohm section", prefix="sb", length_mm=60,
                                  sections=48)
 SECOND_CHANNEL = (PACKAGE, LAUNCH_VIA, SECOND_NEAR, NARROW, SECOND_FAR, LANDING_VIA)
-CHANNELS = {"first": CHANNEL, "second": SECOND_CHANNEL}
+
+
+# REFLECTIVE CHANNEL
+# The first channel's parts with an open stub at the launch via, as the via barrel left
+# below the stripline layer of a thick board would be, resonant near 15 GHz. The stripline
+# is shortened to 170 mm so that the loss at 8 GHz stays within 0.1 dB of the first
+# channel's. It is only for judging the duty loop and the pad term on a channel that sends
+# reflections back to the pads, and no row reads it.
+
+
+@dataclasses.dataclass(frozen=True)
+class Stub:
+    name: str
+    line: CoupledLine  # hangs from the node pair where it sits, open at its far end
+
+
+VIA_STUB = Stub(name="via stub", line=dataclasses.replace(
+    STRIPLINE, name="via stub", prefix="st", length_mm=2.5, z_odd=45, z_even=55, sections=4))
+REFLECTIVE_STRIPLINE = dataclasses.replace(STRIPLINE, name="stripline after the via stub", prefix="sr",
+                                           length_mm=170, sections=136)
+REFLECTIVE_CHANNEL = (PACKAGE, LAUNCH_VIA, VIA_STUB, REFLECTIVE_STRIPLINE, LANDING_VIA)
+CHANNELS = {"first": CHANNEL, "second": SECOND_CHANNEL, "reflective": REFLECTIVE_CHANNEL}
 
 
 # LOSS FITS
@@ -244,6 +265,13 @@ def build(segments=CHANNEL):
     ladder = Ladder()
     start = ("inp", "inn")
     for position, segment in enumerate(segments):
+        if isinstance(segment, Stub):
+            if position in (0, len(segments) - 1):
+                raise ValueError(f"{segment.name} must hang between two segments")
+            ladder.label(segment.name)
+            prefix = segment.line.prefix
+            add_line(ladder, segment.line, start, (f"{prefix}po", f"{prefix}no"))
+            continue
         last = position == len(segments) - 1
         finish = ("outp", "outn") if last else (f"{segment.prefix}p", f"{segment.prefix}n")
         ladder.label(segment.name)

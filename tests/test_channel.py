@@ -264,3 +264,44 @@ def test_second_channel_loss_and_section():
 def test_second_channel_leaves_the_first_alone(tmp_path):
     assert channel.build().spice() == channel.build(channel.CHANNELS["first"]).spice()
     assert channel.build(channel.SECOND_CHANNEL).spice() != channel.build().spice()
+
+
+# REFLECTIVE CHANNEL
+
+def test_reflective_channel_keeps_the_loss_and_notches_at_the_stub():
+    frequency = np.linspace(0.1e9, 20e9, 400)
+    first, _ = channel.mixed_mode(channel.build(), frequency)
+    reflective, _ = channel.mixed_mode(channel.build(channel.REFLECTIVE_CHANNEL), frequency)
+    assert channel.loss_db(frequency, reflective, 8e9) == pytest.approx(
+        channel.loss_db(frequency, first, 8e9), abs=0.1)
+    # an open quarter-wave stub, 2.5 mm at 6.67 ps/mm, shorts the line near 15 GHz
+    stub = channel.VIA_STUB.line
+    quarter_wave = 1 / (4 * stub.length_mm * stub.delay_ps_per_mm * 1e-12)
+    band = (frequency > 10e9) & (frequency < 20e9)
+    at = np.flatnonzero(band)[np.argmin(np.abs(reflective[band]))]
+    assert frequency[at] == pytest.approx(quarter_wave, rel=0.05)
+    # the first channel has no notch there
+    assert np.abs(first[at]) > 5 * np.abs(reflective[at])
+
+
+def test_stub_hangs_open_from_the_launch_via():
+    ladder = channel.build(channel.REFLECTIVE_CHANNEL)
+    nodes = set(ladder.nodes())
+    assert {"stpo", "stno", "vap", "van"} <= nodes
+    # the open end connects only through the stub's own elements
+    at_open_end = {element[0] for element in ladder.elements if "stpo" in element[1:3]}
+    assert at_open_end and all(name[1:3] == "st" for name in at_open_end)
+    names = [element[0].lower() for element in ladder.elements]
+    assert len(names) == len(set(names))
+
+
+def test_stub_at_either_end_fails():
+    with pytest.raises(ValueError):
+        channel.build((channel.VIA_STUB, *channel.CHANNEL))
+    with pytest.raises(ValueError):
+        channel.build((*channel.CHANNEL, channel.VIA_STUB))
+
+
+def test_reflective_channel_leaves_the_first_and_second_alone():
+    assert channel.build(channel.CHANNELS["first"]).spice() == channel.build().spice()
+    assert channel.VIA_STUB not in channel.CHANNEL and channel.VIA_STUB not in channel.SECOND_CHANNEL
