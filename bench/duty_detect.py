@@ -53,9 +53,14 @@ def cells(path):
     return others, merged
 
 
-def pad_levels(header, driver_cells, vdd, folder, post_code):
-    """The pads' swing and common mode at post_code, from this bench's own run."""
-    levels = codes.levels(post=post_code)
+# taps of the block bench, which runs without the model
+BLOCK_TAPS = {"pre": codes.BLOCK_PRE_CODE, "post": codes.BLOCK_POST_CODE, "tail": codes.BLOCK_TAIL_CODE}
+
+
+def pad_levels(header, driver_cells, vdd, folder, taps):
+    """The pads' swing and common mode at the taps (register writes of pre, post and tail),
+    from this bench's own run."""
+    levels = codes.levels(**taps)
     deck = folder / "pad.sp"
     deck.write_text(dd.pad_deck(header, driver_cells, ROOT, codes.sources(levels, high=str(vdd)),
                                 vdd, spice.END_MARK))
@@ -192,12 +197,12 @@ def analyse(data, vdd, sense_mv_per_ps):
     return figures
 
 
-def characterise(folder, header, cells_path, vdd, post_code):
+def characterise(folder, header, cells_path, vdd, taps):
     """Detector and comparator on pad-like waveforms with the pads' swing and common mode at
-    post_code; the figures of the bench."""
+    the taps; the figures of the bench."""
     folder = Path(folder)
     driver_cells, merged = cells(cells_path)
-    amplitude, common, pad_cpu = pad_levels(header, driver_cells, vdd, folder, post_code)
+    amplitude, common, pad_cpu = pad_levels(header, driver_cells, vdd, folder, taps)
     # short steps every time, since each run holds nine strobes
     attempts = [(options, True) for options, _ in ATTEMPTS[:2]]
     _, cpu, _ = run_transient(lambda short: detector_deck(header, merged, amplitude, common, vdd, short),
@@ -211,7 +216,7 @@ def characterise(folder, header, cells_path, vdd, post_code):
 def main():
     header, cells_path, folder, vdd = lane.environment()
     try:
-        figures = characterise(folder, header, cells_path, vdd, codes.BLOCK_POST_CODE)
+        figures = characterise(folder, header, cells_path, vdd, BLOCK_TAPS)
     except (spice.SimulationError, MeasureError, codes.CodeError) as error:
         print(f"duty_detect: {error}", file=sys.stderr)
         raise SystemExit(1)

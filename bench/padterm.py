@@ -10,7 +10,8 @@ from durbridge import bringup, codes, lane, measure, padterm, spice
 def main():
     header, cells, folder, vdd = lane.environment()
     try:
-        result = padterm.run(header, cells, folder, vdd, codes.BLOCK_POST_CODE, bringup.PAD_CODES)
+        result = padterm.run(header, cells, folder, vdd, codes.BLOCK_POST_CODE, bringup.PAD_CODES,
+                             pre_code=codes.BLOCK_PRE_CODE, tail_code=codes.BLOCK_TAIL_CODE)
     except (padterm.PadTermError, spice.SimulationError, measure.MeasureError, codes.CodeError) as error:
         print(f"padterm: {error}", file=sys.stderr)
         raise SystemExit(1)

@@ -12,8 +12,8 @@ from durbridge import codes, lane, netlist, spice
 from durbridge import detector as dd
 from durbridge.driver_decks import NEWTON_ONLY, OWN_ORDER
 from durbridge.measure import MeasureError
-from duty_detect import (ATTEMPTS, DECISION_WINDOW, DETECTOR_CELLS, LOGIC_RESISTANCE, PAD_RESISTANCE, cells,
-                         logic_points, pad_levels, run_transient)
+from duty_detect import (ATTEMPTS, BLOCK_TAPS, DECISION_WINDOW, DETECTOR_CELLS, LOGIC_RESISTANCE, PAD_RESISTANCE,
+                         cells, logic_points, pad_levels, run_transient)
 
 SEEDS = range(1, 21)
 SIGMA = 0.010
@@ -358,7 +358,7 @@ def main():
         figures["delvtrand_shift_n_mv"] = shift_n * 1e3
         figures["delvtrand_shift_p_mv"] = shift_p * 1e3
 
-        amplitude, common, pad_cpu = pad_levels(header, driver_cells, vdd, folder, codes.BLOCK_POST_CODE)
+        amplitude, common, pad_cpu = pad_levels(header, driver_cells, vdd, folder, BLOCK_TAPS)
         lane.refuse_pseudo_transient((folder / "pad.log").read_text(), folder / "pad.sp")
         sense = amplitude * 1e3 / (dd.PERIOD * 1e12)
         cpu += pad_cpu

@@ -5,12 +5,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from durbridge import bringup, codes, duty, interface, lane, longrun, measure, model, padterm, progress, pulses, spice
+from durbridge import (bringup, codes, duty, interface, lane, longrun, measure, model, padterm, progress, pulses,
+                       refload, spice)
 import duty_detect
 from durbridge.prbs import prbs7
 
 FAILURES = (spice.SimulationError, codes.CodeError, model.ModelError, measure.MeasureError,
-            padterm.PadTermError, duty.DutyError, bringup.BringupError, interface.BudgetError)
+            padterm.PadTermError, duty.DutyError, bringup.BringupError, interface.BudgetError,
+            refload.RefLoadError)
 
 
 # MODEL
@@ -96,9 +98,9 @@ ENABLE_CYCLE_CORNERS = {"tt"}
 # for the cores (a higher nice value), which moves no figure.
 SHORTER_LANE_NICE = 5
 
-def sense(folder, header, cells, vdd, post_code):
+def sense(folder, header, cells, vdd, taps):
     """The detector's gain and ripple at its output, and its offset straight against swapped."""
-    figures = duty_detect.characterise(folder, header, cells, vdd, post_code)
+    figures = duty_detect.characterise(folder, header, cells, vdd, taps)
     return {"gain_mv_per_ps": figures["gain_mv_per_ps"], "ripple_mv": figures["ripple_mv"],
             "offset_mv": figures["output_offset_mv"]}
 
@@ -111,12 +113,19 @@ def lane_mode():
         os.nice(SHORTER_LANE_NICE)
     try:
         trained = bringup.train(folder / "training", header, cells, vdd, corner, sense)
-        plan = lane.Plan(post_code=trained.post_code, dcc_code=trained.dcc_code, cycle_enable=cycle_enable)
+        plan = lane.Plan(pre_code=trained.pre_code, post_code=trained.post_code, tail_code=trained.tail_code,
+                         dcc_code=trained.dcc_code, cycle_enable=cycle_enable)
         lane_folder = folder / "lane"
         lane_folder.mkdir(exist_ok=True)
-        progress.say(f"transistor lane at post code {trained.post_code} and DCC code {trained.dcc_code}")
-        result = lane.run(plan, header, cells, lane_folder, vdd, os.environ.get("SIGNOFF_PROCESS", "tt"))
-        figures = {**result.figures, **trained.figures(), **bringup.compare(trained, result)}
+        progress.say(f"transistor lane and reference load at pre code {plan.pre_code}, post code "
+                     f"{plan.post_code}, tail code {plan.tail_code} and DCC code {plan.dcc_code}")
+        # The reference load runs beside the lane's own runs, so it adds no time.
+        process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        result, reference = spice.side_by_side(lambda job: job(), [
+            lambda: lane.run(plan, header, cells, lane_folder, vdd, process),
+            lambda: refload.run(header, cells, folder / "refload", vdd, {**trained.taps, "dcc": plan.dcc_code}),
+        ], workers=2)
+        figures = {**result.figures, **reference.figures(), **trained.figures(), **bringup.compare(trained, result)}
     except FAILURES as error:
         print(f"transmitter: {error}", file=sys.stderr)
         raise SystemExit(1)

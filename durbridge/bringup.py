@@ -25,8 +25,21 @@ class Trained:
     found: dict
 
     @property
+    def pre_code(self):
+        return int(self.choice.pre)
+
+    @property
     def post_code(self):
-        return int(self.choice.code)
+        return int(self.choice.post)
+
+    @property
+    def tail_code(self):
+        return int(self.choice.tail)
+
+    @property
+    def taps(self):
+        """The FFE write: pre and post units and the tail code."""
+        return {"pre": self.pre_code, "post": self.post_code, "tail": self.tail_code}
 
     @property
     def dcc_code(self):
@@ -37,7 +50,9 @@ class Trained:
         return {
             "model_eye_height_1e12_mv": best.height * 1e3,
             "model_timing_margin_ui": best.width,
+            "trained_pre_code": self.pre_code,
             "trained_post_code": self.post_code,
+            "trained_tail_code": self.tail_code,
             "trained_dcc_code": self.dcc_code,
             "pad_mismatch_slope_ps_per_code": self.pad.lines["midpoint"].slope * 1e12,
             "pad_zero_code": self.pad.lines["midpoint"].zero,
@@ -80,10 +95,11 @@ def duty_table(corner, pad, sense, offset_mv=0.0):
 
 
 def train(folder, header, cells, vdd, corner, sense_of):
-    """Post code from the model, then the DCC code from the logic's loop on the model.
+    """Tap codes from the model, then the DCC code from the logic's loop on the model, with
+    the FFE written first.
 
-    sense_of(folder, header, cells, vdd, post_code) runs the detector at the corner and
-    returns its gain, ripple and the comparator's nominal offset.
+    sense_of(folder, header, cells, vdd, taps) runs the detector at the corner with the taps
+    (the FFE write) and returns its gain, ripple and the comparator's nominal offset.
     """
     folder = Path(folder)
     for part in ("model", "padterm", "detector", "train"):
@@ -91,16 +107,18 @@ def train(folder, header, cells, vdd, corner, sense_of):
     progress.say("pulse runs for the model")
     measured = pulses.measure(folder / "model", header, cells, middle=False)
     choice = model.choose(measured.pulses)
-    post_code = int(choice.code)
-    progress.say(f"post code {post_code} from the model; pad term and detector")
+    taps = {"pre": int(choice.pre), "post": int(choice.post), "tail": int(choice.tail)}
+    progress.say(f"pre code {taps['pre']}, post code {taps['post']} and tail code {taps['tail']} from the model; "
+                 "pad term and detector")
     # the pad term (its two codes side by side) and the detector run side by side
     pad, sense = spice.side_by_side(lambda job: job(), [
-        lambda: padterm.run(header, cells, folder / "padterm", vdd, post_code, codes=PAD_CODES),
-        lambda: sense_of(folder / "detector", header, cells, vdd, post_code),
+        lambda: padterm.run(header, cells, folder / "padterm", vdd, taps["post"], codes=PAD_CODES,
+                            pre_code=taps["pre"], tail_code=taps["tail"]),
+        lambda: sense_of(folder / "detector", header, cells, vdd, taps),
     ], workers=2)
     table = duty_table(corner, pad, sense, sense.get("offset_mv", 0.0))
     progress.say("the logic's duty loop on the model")
-    found = duty.train(table, post_code, folder / "train")
+    found = duty.train(table, taps["post"], folder / "train", pre_code=taps["pre"], tail_code=taps["tail"])
     return Trained(measured, choice, pad, table, found)
 
 
@@ -109,7 +127,7 @@ def compare(trained, result):
     the written code, against the transistor lane."""
     bits = result.sent[result.first:]
     before = result.sent[:result.first]
-    eye = model.sequence_eye(trained.measured.pulses, trained.post_code, bits, before)
+    eye = model.sequence_eye(trained.measured.pulses, trained.choice.codes, bits, before)
     lane_height = result.figures["eye_height_mv"]
     model_height = eye.best.height * 1e3
     predicted = abs(float(trained.table.pad_ps(trained.dcc_code)))

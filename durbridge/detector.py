@@ -297,8 +297,8 @@ PAD_STATE = re.compile(r"^pad_state (high|low) (\S+) (\S+)$", re.M)
 def pad_deck(header, cells_text, root, code_lines, vdd, end_mark):
     """Operating points of the driver on the channel in both transition states.
 
-    The main tap sends 1 and the post tap its previous bit 0, then the reverse: the states
-    that 1010 alternates between.
+    The main tap sends 1 and the pre and post taps their neighbours 0, then the reverse:
+    the states that 1010 alternates between.
     """
     return "\n".join([
         "* pad levels in the transition states",
@@ -311,9 +311,11 @@ def pad_deck(header, cells_text, root, code_lines, vdd, end_mark):
         "vss vss 0 0",
         "iref 0 iref 50u",
         *code_lines,
+        "vpre dpre 0 0",
         f"vmain dmain 0 {vdd}",
         "vpost dpost 0 0",
-        "xdriver dmain dpost post0 post1 post2 post3 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver",
+        "xdriver dpre dmain dpost pre0 pre1 pre2 post0 post1 post2 post3 post4 tail0 tail1 tail2 cm0 cm1 en iref "
+        "txp txn vdd vss driver",
         "xchannel txp txn rxp rxn channel",
         "xreceiver rxp rxn rxload",
         ".control",
@@ -321,6 +323,7 @@ def pad_deck(header, cells_text, root, code_lines, vdd, end_mark):
         "let p = v(txp)",
         "let n = v(txn)",
         "echo pad_state high $&p $&n",
+        f"alter vpre dc = {vdd}",
         "alter vmain dc = 0",
         f"alter vpost dc = {vdd}",
         "op",

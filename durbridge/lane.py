@@ -20,13 +20,13 @@ KIT_BUFFER = "HB1xp67_ASAP7_75t_L"
 MERGEABLE = {"bridge_unit", "predriver"}
 
 DATA = [f"d{i}" for i in range(8)]
-CODES = ["post0", "post1", "post2", "post3", "tail0", "tail1", "tail2", "cm0", "cm1",
-         *[f"dcc{i}" for i in range(8)], "en"]
+TAPS = [*[f"pre{i}" for i in range(3)], *[f"post{i}" for i in range(5)]]
+CODES = [*TAPS, "tail0", "tail1", "tail2", "cm0", "cm1", *[f"dcc{i}" for i in range(8)], "en"]
 # codes whose change moves the driver's bias, so the driver must settle after it
-BIAS_CODES = ["post0", "post1", "post2", "post3", "tail0", "tail1", "tail2", "cm0", "cm1", "en"]
+BIAS_CODES = [*TAPS, "tail0", "tail1", "tail2", "cm0", "cm1", "en"]
 LOOP = ["swap", "strobe"]
 # host output vector as d_cosim lists it, most significant bit first
-HOST_OUT = [*reversed(DATA), "post3", "post2", "post1", "post0", "tail2", "tail1", "tail0", "cm1", "cm0",
+HOST_OUT = [*reversed(DATA), *reversed(TAPS[:3]), *reversed(TAPS[3:]), "tail2", "tail1", "tail0", "cm1", "cm0",
             *[f"dcc{i}" for i in reversed(range(8))], "en", "swap", "strobe", "seen", "done", "wclk"]
 HOST_IN = ["clk", "rst", "decision"]
 # bits that the host sends inverted, those whose reset value is 1
@@ -39,16 +39,18 @@ PRBS_ORDER, PRBS_TAP = 7, 6
 class Plan:
     post_code: int
     dcc_code: int
+    pre_code: int = 0               # reset values
+    tail_code: int = 4
     bits: int = 127
     reset_release: float = 1.0e-9
     bringup: float = 16e-9          # finding R9: the window never opens earlier
     expected_write: float = 12.8e-9  # the host's last write lands 11.6 ns after reset release
-    expected_bias_event: float = 4.8e-9  # the POST write, the host's first
+    expected_bias_event: float = 4.8e-9  # the FFE write, the host's first
     enable_cycle_time: float = 4e-9  # the disabling write, the host's first
     settle: float = 8e-9            # finding R18: the driver settles this long after a bias event
-    # serializer and driver (0.64 ns allowed), channel delay and pulse span (1.43 ns each,
-    # from the channel bench at tt)
-    latency: float = 3.5e-9
+    # serializer and driver (0.64 ns allowed, and one UI more since the main mux follows the
+    # pre mux), channel delay and pulse span (1.43 ns each, from the channel bench at tt)
+    latency: float = 3.5e-9 + UI
     channel_delay: float = 1.43e-9
     pulse_span: float = 1.43e-9
     restart_latency: float = 1.7e-9  # from the host's last write to the restart at the slice pins
@@ -125,7 +127,8 @@ def logic(plan, vdd):
         f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e})",
         f"ahost [{' '.join(f'h_{n}' for n in HOST_IN)}] [{' '.join(f'h_{n}' for n in HOST_OUT)}] host",
         f'.model host d_cosim simulation="ivlng" delay={BRIDGE_DELAY:.0e} sim_args=["{ROOT / HOST}" '
-        f'"+post={plan.post_code}" "+dcc={plan.dcc_code}" "+cycle_enable={int(plan.cycle_enable)}"]',
+        f'"+pre={plan.pre_code}" "+post={plan.post_code}" "+tail={plan.tail_code}" "+dcc={plan.dcc_code}" '
+        f'"+cycle_enable={int(plan.cycle_enable)}"]',
         f"aout [{' '.join(source(n) for n in straight)}] [{' '.join(f'l_{n}' for n in straight)}] fromhost",
         f".model fromhost dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} {edge})",
         f"ainv [{' '.join(f'h_{n}' for n in inverted)}] [{' '.join(f'l_{n}' for n in inverted)}] fromhostinv",
@@ -337,6 +340,22 @@ def common_mode(data, start, stop):
             abs(over_period))
 
 
+def ac_common_mode(data, start, stop):
+    """Peak to peak and rms of the pad common mode over [start, stop] about the straight line
+    fitted through it, so that neither its level nor its drift counts. Both the line and the
+    rms are taken on an even grid, since the solver's points bunch at the edges."""
+    t = data["time"]
+    cm = (data["v(txp)"] + data["v(txn)"]) / 2
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise measure.MeasureError("the common-mode window holds too few points")
+    grid = np.linspace(start, stop, int(round((stop - start) / 0.25e-12)) + 1)
+    even = np.interp(grid, t, cm)
+    slope, offset = np.polyfit(grid - start, even, 1)
+    around = even - (offset + slope * (grid - start))
+    return float(np.ptp(around)), float(np.sqrt(np.mean(around ** 2)))
+
+
 def line_drift(t, v, start, stop):
     """The change across [start, stop] of the straight line fitted through v there."""
     inside = (t >= start) & (t <= stop)
@@ -407,6 +426,7 @@ def analyse(data, plan, vdd, cpu_seconds):
     injected = measure.duty_mismatch(t, data["v(clk8p_src)"], vdd / 2, start=plan.reset_release)
     energy = measure.energy_per_bit(t, -data["i(vdd)"], vdd, start, t[-1], BIT_RATE)
     cm_pp, cm_drift, cm_mean, cm_period = common_mode(data, pad_start, pad_stop)
+    cm_ac_pp, cm_ac_rms = ac_common_mode(data, pad_start, pad_stop)
 
     figures = {
         "prbs_errors": best.errors,
@@ -420,6 +440,8 @@ def analyse(data, plan, vdd, cpu_seconds):
         "cm_period_drift_mv": cm_period * 1e3,
         "cm_pp_mv": cm_pp * 1e3,
         "cm_mean_mv": cm_mean * 1e3,
+        "cm_ac_pp_mv": cm_ac_pp * 1e3,
+        "cm_ac_rms_mv": cm_ac_rms * 1e3,
         "clk2out_rises": rises,
         "clk2g_edges_taken": seen,
         "stream_breaks": int(late.size),
@@ -430,7 +452,9 @@ def analyse(data, plan, vdd, cpu_seconds):
         "window_start_ns": start * 1e9,
         "latency_ns": latency * 1e9,
         "sample_phase_ps": best.phase * 1e12,
+        "pre_code": plan.pre_code,
         "post_code": plan.post_code,
+        "tail_code": plan.tail_code,
         "dcc_code": plan.dcc_code,
         "cpu_s_per_ui": cpu_seconds / (t[-1] / UI),
         "d_target_ps": plan.d_change * 1e12,

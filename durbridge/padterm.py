@@ -25,16 +25,19 @@ OUTPUTS = {"clk2out", "decision", "txp", "txn"}
 IDLE = {"swap": 0, "strobe": 0}
 
 # node -> (saved vectors, sign on 1010); the sign is +1 where the node is high in the even
-# UI, which is the UI in which the main mux passes its first input. The post mux passes
-# the odd bit in that UI. The clock keeps its sign on both patterns.
+# UI, which is the UI in which the final muxes pass their first input. In that UI the pre
+# mux passes an even bit, the main mux an odd bit one UI late and the post mux an even bit
+# two UI late, so the pads, which follow the main tap, are low in it on 1010. The clock
+# keeps its sign on both patterns.
 PROBES = {
     "ck8": (["v(xslice.ck8)"], 1),
-    "dmain": (["v(xslice.dmain)"], 1),
-    "dpost": (["v(xslice.dpost)"], -1),
-    "pad": (["v(txp)", "v(txn)"], 1),
+    "dpre": (["v(xslice.dpre)"], 1),
+    "dmain": (["v(xslice.dmain)"], -1),
+    "dpost": (["v(xslice.dpost)"], 1),
+    "pad": (["v(txp)", "v(txn)"], -1),
 }
 CLOCK_PROBES = {"ck8"}
-FIGURE_NODES = ["ck8", "dmain", "dpost"]
+FIGURE_NODES = ["ck8", "dpre", "dmain", "dpost"]
 SOURCE = "v(clk8p_src)"
 
 
@@ -100,7 +103,7 @@ class Line:
 
 @dataclass
 class Result:
-    post_code: int
+    taps: dict                      # the register writes of the run but the DCC code
     codes: tuple
     mismatch: dict                  # node -> pattern -> code -> s, even UI less odd UI
     lines: dict                     # "1010", "0101", "midpoint" -> Line of the pad
@@ -113,7 +116,8 @@ class Result:
         return self.lines["midpoint"].at(code)
 
     def figures(self):
-        out = {"post_code": self.post_code, "injected_ui_mismatch_ps": self.injected * 1e12}
+        out = {**{f"{name}_code": value for name, value in self.taps.items()},
+               "injected_ui_mismatch_ps": self.injected * 1e12}
         for node in FIGURE_NODES:
             for pattern, values in self.mismatch[node].items():
                 for code, value in values.items():
@@ -400,14 +404,17 @@ def pad_lines(pad):
     lines = {pattern: line_through(pad[pattern]) for pattern in PATTERNS}
     one, other = lines["1010"], lines["0101"]
     lines["midpoint"] = Line((one.slope + other.slope) / 2, (one.offset + other.offset) / 2)
-    pulse_width = Line((one.slope - other.slope) / 2, (one.offset - other.offset) / 2)
+    # 1010 less 0101 is twice the pulse width on the pattern that is high in the even UI
+    sign = PROBES["pad"][1]
+    pulse_width = Line(sign * (one.slope - other.slope) / 2, sign * (one.offset - other.offset) / 2)
     return lines, pulse_width
 
 
 # RUN
 
-def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None):
-    """The pad's UI mismatch against DCC code at one post code; one run a code."""
+def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None, pre_code=0, tail_code=None):
+    """The pad's UI mismatch against DCC code at one set of taps; one run a code. A tail
+    code of None leaves the tail at its reset value."""
     dcc_codes = tuple(int(c) for c in codes)
     if len(set(dcc_codes)) != 2:
         raise PadTermError(f"two different DCC codes are needed, not {codes}")
@@ -425,8 +432,9 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
     if missing:
         raise PadTermError(f"the netlist lacks the cells {', '.join(missing)}")
 
+    taps = {"pre": int(pre_code), "post": int(post_code), **({} if tail_code is None else {"tail": int(tail_code)})}
     try:
-        levels = {dcc: code_levels(post=post_code, dcc=dcc) for dcc in dcc_codes}
+        levels = {dcc: code_levels(**taps, dcc=dcc) for dcc in dcc_codes}
     except CodeError as error:
         raise PadTermError(f"logic: {error}") from error
 
@@ -460,5 +468,5 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
                 mismatch[node][pattern][dcc] = value
 
     lines, pulse_width = pad_lines(mismatch["pad"])
-    return Result(post_code, dcc_codes, mismatch, lines, pulse_width, float(np.mean(injected)), cpu)
+    return Result(taps, dcc_codes, mismatch, lines, pulse_width, float(np.mean(injected)), cpu)
 

@@ -18,7 +18,7 @@ def pad_result(slope_ps=0.25, zero=100.0, pulse_width_ps=-3.0, codes=(64, 192)):
     lines = {"midpoint": midpoint,
              "1010": padterm.Line(slope, midpoint.offset + pulse_width.offset),
              "0101": padterm.Line(slope, midpoint.offset - pulse_width.offset)}
-    return padterm.Result(15, codes, {}, lines, pulse_width, 6e-12, 1.0)
+    return padterm.Result({"pre": 3, "post": 18, "tail": 3}, codes, {}, lines, pulse_width, 6e-12, 1.0)
 
 
 def test_duty_table_from_the_pad_line():

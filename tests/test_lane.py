@@ -86,17 +86,19 @@ def test_clean_run_figures(clean):
     assert clean["last_bias_event_ns"] == pytest.approx(4.6, abs=0.01)
     # the restart breaks the pattern at the first word read from 13.1 ns, a clk2 rise
     assert 13.1 <= clean["restart_ns"] <= 13.1 + 7 * 0.0625 + 1e-6
-    assert clean["window_start_ns"] == pytest.approx(clean["restart_ns"] + 3.5, abs=0.01)
+    assert clean["window_start_ns"] == pytest.approx(clean["restart_ns"] + 3.5 + UI * 1e9, abs=0.01)
     assert clean["stream_breaks"] == 0
     assert clean["clk2out_rises"] == clean["clk2g_edges_taken"] > 40
     assert clean["cm_drift_mv"] == pytest.approx(0.0, abs=1e-6)
     assert clean["cm_mean_mv"] == pytest.approx(350.0, abs=0.01)
+    assert clean["cm_ac_pp_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert clean["cm_ac_rms_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_window_waits_for_the_driver_to_settle_after_a_late_bias_write():
     plan, data = synthetic_run(post_at=11.0e-9, stop=32e-9)
     figures = lane.analyse(data, plan, VDD, 100.0).figures
-    assert figures["window_start_ns"] == pytest.approx(11.0 + 8.0 + 3.5, abs=0.01)
+    assert figures["window_start_ns"] == pytest.approx(11.0 + 8.0 + 3.5 + UI * 1e9, abs=0.01)
 
 
 @pytest.mark.parametrize("slope", [1e-3 / 1e-9, -0.5e-3 / 1e-9])
@@ -118,6 +120,24 @@ def test_wander_about_the_line_is_not_drift(slope):
     assert over_period == pytest.approx(slope * 8e-9, abs=2e-5)
     assert pp == pytest.approx(3.0e-3, rel=0.01) if slope == 0 else pp > 3.0e-3
     assert mean == pytest.approx(0.35 + slope * 5e-9, abs=1e-5)
+
+
+@pytest.mark.parametrize("slope", [0.0, 0.5e-3 / 1e-9, -0.5e-3 / 1e-9])
+def test_ac_common_mode_about_its_line(slope):
+    # 1 mV of cosine, even about the window's middle, on a drifting line: 2 mV peak to peak
+    # and 0.707 mV rms, whatever the drift
+    t = np.concatenate([np.arange(0, 4e-9, 0.1e-12), np.arange(4e-9, 11e-9, 2e-12)])
+    cm = 0.35 + slope * t + 1e-3 * np.cos(2 * np.pi * (t - 5e-9) / (8 * UI))
+    pp, rms = lane.ac_common_mode({"time": t, "v(txp)": cm + 0.1, "v(txn)": cm - 0.1}, 1e-9, 9e-9)
+    assert pp == pytest.approx(2e-3, rel=0.01)
+    assert rms == pytest.approx(1e-3 / np.sqrt(2), rel=0.01)
+
+
+def test_ac_common_mode_of_too_short_a_window_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    data = {"time": t, "v(txp)": np.full_like(t, 0.35), "v(txn)": np.full_like(t, 0.35)}
+    with pytest.raises(MeasureError):
+        lane.ac_common_mode(data, 2e-9, 2.005e-9)
 
 
 def leaning_pattern(t, period, slope):
@@ -224,18 +244,21 @@ def test_missing_done_fails():
 # DECK
 
 def test_deck_orders_host_pins_and_inverts_reset_ones():
-    plan = lane.Plan(post_code=11, dcc_code=150)
+    plan = lane.Plan(pre_code=3, post_code=11, tail_code=2, dcc_code=150)
     text = lane.deck(plan, "header.spice", "* cells", "* levels", "* parts", VDD)
     host = next(line for line in text.splitlines() if line.startswith("ahost"))
     outputs = host.split("[")[2].split("]")[0].split()
-    assert outputs[:2] == ["h_d7", "h_d6"]
+    # {d, pre, post, tail, cm, dcc, en, swap, strobe, seen, done, wclk}, most significant first
+    assert outputs[:11] == ["h_d7", "h_d6", "h_d5", "h_d4", "h_d3", "h_d2", "h_d1", "h_d0",
+                            "h_pre2", "h_pre1", "h_pre0"]
+    assert outputs[11:19] == ["h_post4", "h_post3", "h_post2", "h_post1", "h_post0", "h_tail2", "h_tail1", "h_tail0"]
     assert outputs[-6:] == ["h_en", "h_swap", "h_strobe", "h_seen", "h_done", "h_wclk"]
-    assert len(outputs) == 31
+    assert len(outputs) == 35
     bridge = next(line for line in text.splitlines() if line.startswith(".model tohost"))
     assert "in_low=0.3500 in_high=0.3500" in bridge
     inverted = next(line for line in text.splitlines() if line.startswith("ainv"))
     assert set(inverted.split("[")[1].split("]")[0].split()) == {"h_tail2", "h_cm0", "h_dcc7", "h_en"}
-    assert "+post=11" in text and "+dcc=150" in text
+    assert all(arg in text for arg in ('"+pre=3"', '"+post=11"', '"+tail=2"', '"+dcc=150"'))
     slice_line = next(line for line in text.splitlines() if line.startswith("xslice"))
     assert slice_line.split()[1:8] == ["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref"]
 

@@ -107,15 +107,16 @@ def test_flat_line_has_no_zero():
 
 
 def test_pad_lines_split_skew_and_pulse_width():
-    # skew -2 ps at 90 and +2.5 ps at 108, pulse-width term -2.4 ps at both
-    pad = {"1010": {90: -4.4e-12, 108: 0.1e-12}, "0101": {90: 0.4e-12, 108: 4.9e-12}}
+    # skew -2 ps at 90 and +2.5 ps at 108, pulse-width term -2.4 ps at both; the pads are
+    # high in the odd UI on 1010, so the term adds on 1010 and falls away on 0101
+    pad = {"1010": {90: 0.4e-12, 108: 4.9e-12}, "0101": {90: -4.4e-12, 108: 0.1e-12}}
     lines, pulse_width = padterm.pad_lines(pad)
     assert lines["midpoint"].at(90) == pytest.approx(-2e-12)
     assert lines["midpoint"].at(108) == pytest.approx(2.5e-12)
     assert lines["midpoint"].zero == pytest.approx(98.0)
     assert pulse_width.at(90) == pytest.approx(-2.4e-12)
     assert pulse_width.slope == pytest.approx(0.0, abs=1e-20)
-    assert lines["1010"].zero > lines["midpoint"].zero > lines["0101"].zero
+    assert lines["0101"].zero > lines["midpoint"].zero > lines["1010"].zero
 
 
 @pytest.mark.parametrize("pad", [
@@ -136,8 +137,9 @@ def _record(skew=2e-12, fall=0.0, late=0):
     count = int(plan.stop / UI) + 2
     switch = int((plan.windows["1010"][1] + plan.windows["0101"][0]) / 2 / UI) + late
     start = -UI / 2
-    t, main = alternating(1, count, skew, 0.0, fall, switch, start, step=0.5e-12)
-    _, post = alternating(0, count, skew, 0.0, fall, switch + 1, start, step=0.5e-12)
+    t, pre = alternating(1, count, skew, 0.0, fall, switch, start, step=0.5e-12)
+    _, main = alternating(0, count, skew, 0.0, fall, switch + 1, start, step=0.5e-12)
+    _, post = alternating(1, count, skew, 0.0, fall, switch + 2, start, step=0.5e-12)
     _, clock = alternating(1, count, 6e-12, start=start, step=0.5e-12)
     amplitude = 0.2
 
@@ -148,6 +150,7 @@ def _record(skew=2e-12, fall=0.0, late=0):
         "time": t,
         "v(clk8p_src)": rail(clock),
         "v(xslice.ck8)": rail(clock),
+        "v(xslice.dpre)": rail(pre),
         "v(xslice.dmain)": rail(main),
         "v(xslice.dpost)": rail(post),
         "v(txp)": main / 2,
@@ -162,7 +165,7 @@ def test_record_reads_the_skew_at_every_node():
     data, plan = _record(skew=2e-12)
     figures, injected = padterm.analyse(data, plan, VDD)
     assert injected == pytest.approx(6e-12, abs=0.05e-12)
-    for node in ["dmain", "dpost", "pad"]:
+    for node in ["dpre", "dmain", "dpost", "pad"]:
         for pattern in padterm.PATTERNS:
             assert figures[node][pattern] == pytest.approx(2e-12, abs=0.05e-12), (node, pattern)
 
@@ -170,8 +173,14 @@ def test_record_reads_the_skew_at_every_node():
 def test_record_keeps_the_pulse_width_apart():
     data, plan = _record(skew=2e-12, fall=-1e-12)
     figures, _ = padterm.analyse(data, plan, VDD)
-    assert figures["pad"]["1010"] == pytest.approx(0.0, abs=0.05e-12)
-    assert figures["pad"]["0101"] == pytest.approx(4e-12, abs=0.05e-12)
+    # falls 1 ps early shorten the high UI, which is the odd one at the pads on 1010
+    assert figures["pad"]["1010"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert figures["pad"]["0101"] == pytest.approx(0.0, abs=0.05e-12)
+    assert figures["dpre"]["1010"] == pytest.approx(0.0, abs=0.05e-12)
+    lines, pulse_width = padterm.pad_lines({p: {90: figures["pad"][p], 108: figures["pad"][p] + 1e-12}
+                                            for p in padterm.PATTERNS})
+    assert lines["midpoint"].at(90) == pytest.approx(2e-12, abs=0.05e-12)
+    assert pulse_width.at(90) == pytest.approx(-2e-12, abs=0.05e-12)
 
 
 def test_record_without_the_switch_fails():
@@ -185,7 +194,7 @@ def test_record_with_a_skew_beyond_a_quarter_period_still_finds_the_switch(skew)
     # the rising edges move by a UI plus half the skew, 94 ps here
     data, plan = _record(skew=skew)
     figures, _ = padterm.analyse(data, plan, VDD)
-    for node in ["dmain", "dpost", "pad"]:
+    for node in ["dpre", "dmain", "dpost", "pad"]:
         assert figures[node]["1010"] == pytest.approx(skew, abs=0.1e-12), node
 
 
@@ -394,15 +403,17 @@ def test_operating_point_never_reads_an_earlier_solution(tmp_path, monkeypatch):
 
 
 def test_result_predicts_on_the_midpoint():
-    pad = {"1010": {90: -4.4e-12, 108: 0.1e-12}, "0101": {90: 0.4e-12, 108: 4.9e-12}}
+    pad = {"1010": {90: 0.4e-12, 108: 4.9e-12}, "0101": {90: -4.4e-12, 108: 0.1e-12}}
     lines, pulse_width = padterm.pad_lines(pad)
     mismatch = {node: pad for node in padterm.PROBES}
-    result = padterm.Result(15, (90, 108), mismatch, lines, pulse_width, 6e-12, 100.0)
+    result = padterm.Result({"pre": 3, "post": 18, "tail": 3}, (90, 108), mismatch, lines, pulse_width, 6e-12,
+                            100.0)
     assert result.predict(98) == pytest.approx(0.0, abs=1e-16)
     figures = result.figures()
     assert figures["pad_midpoint_zero_code"] == pytest.approx(98.0)
     assert figures["pad_pulse_width_dcc108_ps"] == pytest.approx(-2.4)
-    assert figures["dmain_0101_dcc90_ps"] == pytest.approx(0.4)
+    assert figures["dmain_0101_dcc90_ps"] == pytest.approx(-4.4)
+    assert (figures["pre_code"], figures["post_code"], figures["tail_code"]) == (3, 18, 3)
 
 
 def test_deck_starts_the_corner_from_the_nodesets_only():
