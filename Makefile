@@ -106,7 +106,7 @@ $(CHANNEL): durbridge/channel.py $(VENV)/done
 
 $(CHANNEL2): durbridge/channel.py $(VENV)/done
 	@mkdir -p $(dir $@)
-	$(PYTHON) -m durbridge.channel --channel second --out $@
+	$(PYTHON) -m durbridge.channel --channel reflective --out $@
 
 # PLOTS
 # Quick looks at this checkout's last lane and model runs. The committed PNGs come from one
@@ -211,28 +211,30 @@ margins: all $(VENV)/done
 	$(PYTHON) -m durbridge.margins $$runs --out doc/margins.rst; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(BUILD)/margins)"; exit 1; fi
 
-# SECOND CHANNEL
-# The lane and the model bench on the second channel at two corners, outside CI, each in
-# its own folder; then doc/second_channel.rst from their logs. A run that fails is
-# recorded as failed, and the target fails at the end.
+# REFLECTIVE CHANNEL
+# The lane on the reflective channel at two corners, outside CI, each in its own folder;
+# then doc/second_channel.rst from their logs. Lanes of the first channel at the same
+# corners stand beside them when named, each as "corner folder commit", for example
+#   make channel2 FIRST="tt build/lane.tt 1a2b3c4 ss_hot build/lane.ss_hot 1a2b3c4"
+# signoff sim exits 1 at ss_hot for the tt-only rows that have no figure there, so the
+# record judges each run by its log, and the target fails when a lane printed no figures.
 
 CHANNEL2_CORNERS := ss_hot tt
 CHANNEL2_RUNS := $(BUILD)/channel2
+FIRST ?=
 
 .PHONY: channel2
 
 channel2: all $(CHANNEL2) $(VENV)/done
-	@mkdir -p $(CHANNEL2_RUNS); failed=""; commit=$$(git rev-parse --short HEAD); runs=""; \
-	for corner in $(CHANNEL2_CORNERS); do for bench in lane model; do \
-	  echo "$$bench at $$corner on the second channel"; \
-	  DURBRIDGE_CHANNEL=$(CHANNEL2) signoff sim $(CONFIG) $$bench --corner $$corner --at wfac=1.0 -j 3 \
-	    --out $(CHANNEL2_RUNS)/$$bench.$$corner > $(CHANNEL2_RUNS)/$$bench.$$corner.log 2>&1 \
-	    || failed="$$failed $$bench.$$corner"; \
+	@mkdir -p $(CHANNEL2_RUNS); commit=$$(git rev-parse --short HEAD); runs=""; \
+	for corner in $(CHANNEL2_CORNERS); do \
+	  echo "lane at $$corner on the reflective channel"; \
+	  DURBRIDGE_CHANNEL=$(CHANNEL2) signoff sim $(CONFIG) lane --corner $$corner --at wfac=1.0 \
+	    --out $(CHANNEL2_RUNS)/lane.$$corner > $(CHANNEL2_RUNS)/lane.$$corner.log 2>&1; \
+	  runs="$$runs --run $$corner $(CHANNEL2_RUNS)/lane.$$corner $$commit"; \
 	done; \
-	runs="$$runs --run $$corner $(CHANNEL2_RUNS)/lane.$$corner $$commit $(CHANNEL2_RUNS)/model.$$corner $$commit"; \
-	done; \
-	$(PYTHON) -m durbridge.second_channel $$runs --out doc/second_channel.rst; \
-	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(CHANNEL2_RUNS))"; exit 1; fi
+	set -- $(FIRST); while [ $$# -ge 3 ]; do runs="$$runs --first $$1 $$2 $$3"; shift 3; done; \
+	$(PYTHON) -m durbridge.second_channel $$runs --out doc/second_channel.rst
 
 # CHECKS
 
