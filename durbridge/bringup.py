@@ -102,6 +102,12 @@ def train(folder, header, cells, vdd, corner, sense_of):
     (the FFE write) and returns its gain, ripple and the comparator's nominal offset.
     """
     folder = Path(folder)
+    # The logic's loop reads its comparator as high when the even UI is long on 1010. With
+    # the pads the other way round it walks away from both trips and ends flagged, while the
+    # loop's model, which assumes that sense, would still find a code.
+    if not padterm.detector_reads_1010_high_in_the_even_ui():
+        raise BringupError("the duty detector's positive input is the pad that is low in the even UI on 1010, "
+                           "so the logic's loop would search away from its trips")
     for part in ("model", "padterm", "detector", "train"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     progress.say("pulse runs for the model")

@@ -164,6 +164,31 @@ def slice_instance(ports, code_pins, vdd):
     return f"xslice {' '.join(nets)} txslice", held
 
 
+def detector_inputs(path=None):
+    """+1 where the slice's duty detector takes (txp, txn) as its (positive, negative) inputs,
+    -1 where it takes them crossed."""
+    path = Path(path or ROOT / SLICE)
+    if not path.is_file():
+        raise PadTermError(f"missing {path}")
+    subckts = netlist.read_subckts(path.read_text())
+    if "txslice" not in subckts:
+        raise PadTermError(f"{path} holds no txslice")
+    found = [line.split() for line in subckts["txslice"].lines
+             if line.split() and line.split()[-1] == "duty_detect"]
+    if len(found) != 1:
+        raise PadTermError(f"txslice holds {len(found)} duty detectors, not one")
+    inputs = tuple(found[0][1:3])
+    if inputs not in (("txp", "txn"), ("txn", "txp")):
+        raise PadTermError(f"the duty detector's inputs are {' '.join(inputs)}, not the pads")
+    return 1 if inputs == ("txp", "txn") else -1
+
+
+def detector_reads_1010_high_in_the_even_ui(path=None):
+    """Whether the detector's positive input is the pad that is high in the even UI on 1010,
+    which the logic's duty loop takes for granted."""
+    return PROBES["pad"][1] * detector_inputs(path) == 1
+
+
 def missing_cells(cells_text, levels_text):
     """Subcircuits that the levels instantiate and nobody defines."""
     defined = set(netlist.read_subckts(cells_text)) | set(netlist.read_subckts(levels_text))

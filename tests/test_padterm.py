@@ -447,3 +447,36 @@ def test_deck_drives_the_codes_through_the_kit_buffer():
     for pin in PINS:
         assert f"xb_{pin} 0 vddl l_{pin} {pin} {padterm.lane.KIT_BUFFER}" in lines
         assert not any(line.startswith(f"vcode_{pin} {pin} ") for line in lines)
+
+
+# DETECTOR SENSE
+
+def slice_with_detector(tmp_path, inputs):
+    path = tmp_path / "txslice.sp"
+    path.write_text(".subckt txslice txp txn swap detectp detectn vdd vss\n"
+                    f"xdetect {inputs} swap detectp detectn vdd vss duty_detect\n.ends txslice\n")
+    return path
+
+
+@pytest.mark.parametrize("inputs, sign", [("txp txn", 1), ("txn txp", -1)])
+def test_detector_inputs_either_way(tmp_path, inputs, sign):
+    path = slice_with_detector(tmp_path, inputs)
+    assert padterm.detector_inputs(path) == sign
+    # the pads are low in the even UI on 1010, so only the crossed detector reads 1010 high there
+    assert padterm.detector_reads_1010_high_in_the_even_ui(path) == (sign == padterm.PROBES["pad"][1])
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt txslice txp txn\n.ends txslice\n",
+    ".subckt txslice txp txn\nxdetect txp dmain swap dp dn vdd vss duty_detect\n.ends txslice\n",
+    ".subckt other txp txn\nxdetect txp txn swap dp dn vdd vss duty_detect\n.ends other\n",
+])
+def test_detector_inputs_of_a_garbled_slice_fail(tmp_path, text):
+    path = tmp_path / "txslice.sp"
+    path.write_text(text)
+    with pytest.raises(PadTermError):
+        padterm.detector_inputs(path)
+
+
+def test_the_slice_detector_reads_1010_high_in_the_even_ui():
+    assert padterm.detector_reads_1010_high_in_the_even_ui()
