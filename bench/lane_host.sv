@@ -2,7 +2,7 @@
 
 module lane_host (
   input  logic [2:0]  pins_in,           // clk2g, rst_n, decision
-  output logic [34:0] pins_out           // d[7:0], pre, post, tail, cm, dcc, en, swap, strobe, seen, done, wclk
+  output logic [31:0] pins_out           // d[7:0], pre, post, tail, cm, dcc, en, seen, done
 );
 
   // ADDRESS MAP
@@ -53,7 +53,10 @@ module lane_host (
   // d_cosim holds every output at 0 through the operating point, so bits
   // whose reset value is 1 leave inverted and the lane's bridges invert them
   // back; the slice then starts from the reset state at t = 0.
-  assign pins_out = {d, pre, post, tail ^ 3'b100, cm ^ 2'b01, dcc ^ 8'h80, ~en, swap, strobe, seen, done, wclk};
+  // d_cosim on Icarus takes at most 32 outputs (33 hung the transient, 35
+  // lost the low bits), so swap, strobe and wclk stay inside: the loop is
+  // idle in the lane and the lane holds swap and strobe low.
+  assign pins_out = {d, pre, post, tail ^ 3'b100, cm ^ 2'b01, dcc ^ 8'h80, ~en, seen, done};
 
   txlogic logic_core (
     .clk2g,

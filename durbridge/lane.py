@@ -24,10 +24,13 @@ TAPS = [*[f"pre{i}" for i in range(3)], *[f"post{i}" for i in range(5)]]
 CODES = [*TAPS, "tail0", "tail1", "tail2", "cm0", "cm1", *[f"dcc{i}" for i in range(8)], "en"]
 # codes whose change moves the driver's bias, so the driver must settle after it
 BIAS_CODES = [*TAPS, "tail0", "tail1", "tail2", "cm0", "cm1", "en"]
+# The duty loop is idle in the lane, so the detector's controls are held low. d_cosim on
+# Icarus takes at most 32 outputs, and the codes, data and the edge and write marks fill them.
 LOOP = ["swap", "strobe"]
 # host output vector as d_cosim lists it, most significant bit first
 HOST_OUT = [*reversed(DATA), *reversed(TAPS[:3]), *reversed(TAPS[3:]), "tail2", "tail1", "tail0", "cm1", "cm0",
-            *[f"dcc{i}" for i in reversed(range(8))], "en", "swap", "strobe", "seen", "done", "wclk"]
+            *[f"dcc{i}" for i in reversed(range(8))], "en", "seen", "done"]
+HOST_WIDTH = 32
 HOST_IN = ["clk", "rst", "decision"]
 # bits that the host sends inverted, those whose reset value is 1
 INVERTED = {"tail2", "cm0", "dcc7", "en"}
@@ -108,6 +111,8 @@ def clock_sources(plan, vdd):
 
 def logic(plan, vdd):
     """The logic through d_cosim: reset from the bench, clk2out in, codes out through kit buffers."""
+    if len(HOST_OUT) > HOST_WIDTH:
+        raise spice.SimulationError(f"the host has {len(HOST_OUT)} outputs, more than d_cosim takes")
     delayed = plan.d_rise > 0 or plan.d_fall > 0
     if delayed and min(plan.d_rise, plan.d_fall) <= 0:
         raise spice.SimulationError("the logic's d delay must be positive on both edges")
@@ -134,6 +139,7 @@ def logic(plan, vdd):
         f"ainv [{' '.join(f'h_{n}' for n in inverted)}] [{' '.join(f'l_{n}' for n in inverted)}] fromhostinv",
         f".model fromhostinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} {edge})",
     ]
+    lines += [f"vloop_{name} l_{name} 0 0" for name in LOOP]
     if delayed:
         # the logic's routed delay from clk2g to d, less the stand-in buffer's own
         lines.append(f".model routed d_buffer(rise_delay={plan.d_rise:.4e} fall_delay={plan.d_fall:.4e})")

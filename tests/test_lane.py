@@ -252,8 +252,13 @@ def test_deck_orders_host_pins_and_inverts_reset_ones():
     assert outputs[:11] == ["h_d7", "h_d6", "h_d5", "h_d4", "h_d3", "h_d2", "h_d1", "h_d0",
                             "h_pre2", "h_pre1", "h_pre0"]
     assert outputs[11:19] == ["h_post4", "h_post3", "h_post2", "h_post1", "h_post0", "h_tail2", "h_tail1", "h_tail0"]
-    assert outputs[-6:] == ["h_en", "h_swap", "h_strobe", "h_seen", "h_done", "h_wclk"]
-    assert len(outputs) == 35
+    assert outputs[-3:] == ["h_en", "h_seen", "h_done"]
+    assert len(outputs) == 32
+    # the idle loop's controls reach the slice low through the kit buffers
+    lines = text.splitlines()
+    for name in ("swap", "strobe"):
+        assert f"vloop_{name} l_{name} 0 0" in lines
+        assert f"xb_{name} 0 vddl l_{name} {name} {lane.KIT_BUFFER}" in lines
     bridge = next(line for line in text.splitlines() if line.startswith(".model tohost"))
     assert "in_low=0.3500 in_high=0.3500" in bridge
     inverted = next(line for line in text.splitlines() if line.startswith("ainv"))

@@ -21,7 +21,7 @@ LOGIC_FIELDS = [
 ]
 HOST_FIELDS = [
     ("d", 8), ("pre", 3), ("post", 5), ("tail", 3), ("cm", 2), ("dcc", 8),
-    ("en", 1), ("swap", 1), ("strobe", 1), ("seen", 1), ("done", 1), ("wclk", 1),
+    ("en", 1), ("seen", 1), ("done", 1),
 ]
 
 

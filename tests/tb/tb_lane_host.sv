@@ -3,17 +3,17 @@
 module tb_lane_host;
 
   logic [2:0]  pins_in = 3'b000;         // clk2g, rst_n, decision
-  logic [34:0] pins_out;
-  logic [34:0] pins;                     // pins_out with the inverted reset-1 bits restored
+  logic [31:0] pins_out;
+  logic [31:0] pins;                     // pins_out with the inverted reset-1 bits restored
   logic [7:0]  d;
   logic        done;
   int          release_time = 1000;
 
   lane_host host (.*);
 
-  assign pins = pins_out ^ 35'h0_0004_6020;  // tail2, cm0, dcc7, en
-  assign d = pins[34:27];
-  assign done = pins[1];
+  assign pins = pins_out ^ 32'h0000_8c04;  // tail2, cm0, dcc7, en
+  assign d = pins[31:24];
+  assign done = pins[0];
 
   always #250 pins_in[2] = ~pins_in[2];
 
@@ -24,8 +24,8 @@ module tb_lane_host;
   always @(posedge done)
     $display("done %0t", $time);
 
-  always @(pins[5])
-    $strobe("en %0t %b", $time, pins[5]);
+  always @(pins[2])
+    $strobe("en %0t %b", $time, pins[2]);
 
   initial begin
     void'($value$plusargs("release=%d", release_time));
