@@ -6,7 +6,9 @@ xclock clk8p clk8n clk4p clk4n clk2p clk2n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dc
 + ck8 ck8b ck4 ck4b ck2 ck2b clk2out vdd vss clockpath
 xserial d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dmain dpost vdd vss serializer
 xdriver dpre dmain dpost pre0 pre1 pre2 post0 post1 post2 post3 post4 tail0 tail1 tail2 cm0 cm1 en iref txp txn vdd vss driver
-xdetect txp txn swap detectp detectn vdd vss duty_detect
+* The main mux follows the pre mux, so on 1010 the pads are high in the odd UI; the detector
+* takes them crossed, so that its output still rises with the even UI as the duty loop reads it.
+xdetect txn txp swap detectp detectn vdd vss duty_detect
 xcompare detectp detectn strobe decision vdd vss strongarm
 
 * WIRE LOADS
