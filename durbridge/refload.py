@@ -28,10 +28,9 @@ class Plan:
     # At tt the mismatch moved by at most 0.05 ps as the window's start moved from 0 to
     # 1 ns after the first bit reached the pads.
     settle: float = 0.5e-9
-    # from the first word at the slice pins to the first one at the pads (0.89 ns at tt,
-    # six zeros included); the run stops this long after the window would close had the
-    # first one come at once
-    latency: float = 1.25e-9
+    # from the first word at the slice pins to its first bit at the pads (0.58 ns at tt);
+    # the run stops this long after the window would close had the bit come at once
+    latency: float = 1.0e-9
     injected: float = lane.Plan.injected
     clock_edge: float = lane.Plan.clock_edge
     source_ohms: float = lane.Plan.source_ohms
@@ -74,8 +73,11 @@ class Result:
 # DECK
 
 def pattern(count):
-    """The logic's PRBS7 from its seed, count bits."""
-    return prbs7(count)
+    """The logic's PRBS7, count bits, from the first one after its seed, so that the pads
+    move with the first bit."""
+    bits = prbs7(count + 127)
+    first = int(np.flatnonzero(bits)[0])
+    return bits[first:first + count]
 
 
 def data_sources(plan, vdd, bits):

@@ -13,9 +13,11 @@ def record(plan, skew=0.0, delay=0.5e-9, amplitude=0.2, injected=6e-12, bits=Non
     """Pads carrying the plan's pattern, the first bit delay after the first word, with odd
     UIs longer than even ones by skew; and the bench clock with its injected mismatch."""
     bits = refload.pattern(8 * plan.words) if bits is None else bits
-    offsets = np.where(np.arange(bits.size) % 2 == 1, skew / 2, 0.0)
-    start = plan.first_word + delay
-    t_data, v_data = nrz(bits, UI, amplitude=amplitude, edge=12e-12, start=start, offsets=offsets)
+    # the pads sit low before the first bit, as at the operating point
+    line = np.concatenate([np.zeros(4, dtype=bits.dtype), bits])
+    offsets = np.where(np.arange(line.size) % 2 == 1, skew / 2, 0.0)
+    start = plan.first_word + delay - 4 * UI
+    t_data, v_data = nrz(line, UI, amplitude=amplitude, edge=12e-12, start=start, offsets=offsets)
     t = np.arange(0, plan.stop, 0.25e-12)
     v = np.interp(t, t_data, v_data)
     t_clock, v_clock = clock(125e-12, 62.5e-12 + injected / 2, int(plan.stop / 125e-12) + 2)
@@ -70,10 +72,12 @@ def test_records_that_cannot_be_judged_fail(case):
         refload.analyse(data, plan, VDD, bits)
 
 
-def test_pattern_is_the_logics_prbs7():
+def test_pattern_is_the_logics_prbs7_from_its_first_one():
     bits = refload.pattern(254)
+    assert bits[0] == 1
     assert np.array_equal(bits[:127], bits[127:])
-    assert np.array_equal(bits, prbs7(254))
+    first = int(np.flatnonzero(prbs7(127))[0])
+    assert np.array_equal(bits[:127 - first], prbs7(127)[first:])
     assert np.all(bits[7:] == bits[:-7] ^ bits[1:-6])
 
 
