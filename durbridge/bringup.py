@@ -111,8 +111,8 @@ def train(folder, header, cells, vdd, corner, sense_of):
     for part in ("model", "padterm", "detector", "train"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     progress.say("pulse runs for the model")
-    measured = pulses.measure(folder / "model", header, cells, middle=False)
-    choice = model.choose(measured.pulses)
+    measured = pulses.measure(folder / "model", header, cells, vdd, tail_check=False)
+    choice = measured.choice
     taps = {"pre": int(choice.pre), "post": int(choice.post), "tail": int(choice.tail)}
     progress.say(f"pre code {taps['pre']}, post code {taps['post']} and tail code {taps['tail']} from the model; "
                  "pad term and detector")
