@@ -2594,3 +2594,157 @@ doc/second_channel.rst). The target ended with "missed or failed:
 lane.ss_hot". That lane printed every figure, and ``signoff sim`` exited 1
 only because the tt-only row ``enable_clock_kept`` has no figure at
 ss_hot. The target still counts that exit as a failure.
+
+Lane with three taps
+--------------------
+
+The lane writes the three taps with one FFE write ahead of DCC and CTRL, so
+its bring-up keeps the two-tap lane's length. Beside its own runs it makes one
+more: the same slice at the written codes, on the logic's PRBS7, into the
+bench receiver's 2 x 50 ohm and 150 fF alone (``durbridge/refload.py``). The
+lane prints that run's UI mismatch as ``ref_load_ui_mismatch_ps`` beside the
+pads' ``ui_mismatch_ps``, so that what the slice does by itself can be told
+from what a channel sends back (R34). Each lane also prints its codes
+(``trained_pre_code``, ``trained_post_code``, ``trained_tail_code``), its
+window start, and the pads' common mode about its fitted line over the
+window (``cm_ac_pp_mv``, ``cm_ac_rms_mv``).
+
+Lanes of efa3250 (schematic, wfac 1, 127 PRBS7 bits, first channel at
+14.25 dB), from ``signoff sim signoff/durbridge.toml lane --corner C --at
+wfac=1.0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Codes (pre, post, tail, DCC)
+     - 3, 17, 3, 90
+     - 3, 18, 3, 92
+   * - Bit errors
+     - 0
+     - 0
+   * - Eye height (mV)
+     - 72.4
+     - 70.1
+   * - Eye width (UI)
+     - 0.81
+     - 0.83
+   * - UI mismatch at the pads (ps)
+     - 0.322
+     - 0.027
+   * - UI mismatch into the reference load (ps)
+     - 0.114
+     - 0.457
+   * - Pad term error (ps)
+     - 0.262
+     - 0.032
+   * - Model agreement (%)
+     - 9.87
+     - 16.93
+   * - Model eye at 1e-12 (mV)
+     - 37.1
+     - 43.0
+   * - Energy (pJ/bit)
+     - 0.343
+     - 0.319
+   * - CM drift over the window (mV)
+     - 0.67
+     - 0.93
+   * - CM about its line, peak to peak and rms (mV)
+     - 35.8, 6.48
+     - 25.0, 4.99
+   * - Window start (ns)
+     - 28.26
+     - 17.92
+   * - CPU of the whole bench (s)
+     - 1449
+     - 925
+
+Every lane row of the lock and the project held at both corners. The tt
+lane cycles the enable, so its window opens 8 ns after the re-enable at
+16.69 ns plus the latency; at ss_hot it opens at 17.92 ns, 3.56 ns after the
+restart at the slice pins at 14.36 ns. The latency allowance grew by one UI
+to 3.5625 ns, since the main tap leaves the serializer one UI after the pre
+tap. The FFE write (4.67 ns) is the last bias event, and it is 13.2 ns
+before the window.
+
+Where the CPU went
+  At tt the bench took 1449 CPU seconds in 19.3 minutes, with the other
+  worktrees' runs on the machine. The lane's transient took 634 s
+  (1.10 s a UI over 584 UI), 84 % of it in device evaluation, and 77 % of
+  its simulated time (28.3 of 36.5 ns) lies before the window. The pulse
+  runs for the model took about 450 s, the pad term 170 s at two codes,
+  the detector 20 s, and the reference load 125 s beside the lane's own
+  runs, so it added no wall time. At ss_hot the bench took 925 s in
+  11.8 minutes: 269 s of transient (0.66 s a UI, 68 % before the window at
+  17.9 of 26.2 ns), about 430 s of pulse runs, 106 s of pad term and 100 s
+  of reference load.
+
+Reference load beside the pads
+  The reference load is a separate run rather than a second load on the
+  lane's pads, since the pads' crossings are what the lane must judge on
+  the channel. It starts from the corner's own operating point as the pad
+  term does, drives ``d`` through the kit buffers one word a clk2 period,
+  and measures 127 bits, one PRBS7 period, from 0.5 ns after the first bit
+  reaches the pads, at the lane's 2 ps step. Moving that start from 0 to
+  1 ns moved the figure by at most 0.05 ps in a trial at tt, where 63 bits
+  left classes of crossings at one parity only. It takes 10.0 ns of
+  simulated time and cost 100 to 125 CPU seconds in the lanes above and
+  183 s in a first trial with a 10.9 ns stop on a busier machine.
+  On the first channel, which sends little back, the two figures still
+  part by 0.21 ps at tt and 0.43 ps at ss_hot. The pad term zeroes the
+  pads' mismatch with the channel's input as the load, and into 2 x 50 ohm
+  with 150 fF the driver's edges are faster and less loaded, so the slice's
+  own figure carries the load as well as the clock. Both stay far inside
+  the 2 ps row.
+
+Host with 35 outputs
+  The first scratch lane with the FFE host (Q = 3, P = 18, tail code 3,
+  DCC code 128, tt, wfac 1, schematic, the merged driver and logic with
+  the serializer of ``MILESTONE ser-netlist``) stopped advancing at
+  2.11 ns and spun for 7 CPU minutes, ngspice's main thread inside the
+  Icarus bridge's step and Icarus waiting for its next advance. It was the
+  first time that one of the top output bits moved. A bench of a counter
+  behind d_cosim showed the limit: 32 outputs work, 33 hang the transient,
+  and 35 ran but dropped the low bits. The host now sends 32 bits (``d``,
+  ``pre``, ``post``, ``tail``, ``cm``, ``dcc``, ``en``, ``seen``,
+  ``done``). ``swap`` and ``strobe`` stay inside, since the duty loop is
+  idle while the DCC code is overridden, and the lane holds both low at the
+  slice through the kit buffers, as the pad term does. ``wclk`` was read by
+  nothing. The lane refuses a host of more than 32 outputs.
+
+Detector sense after the pre mux
+  With the main mux taking (odd_late, even) after the pre mux, the pads are
+  high in the odd UI on the logic's 1010, where the two-tap slice had them
+  high in the even UI. The pad term at tt (Q = 3, P = 18, tail code 3,
+  block bench of efa3250's parents, schematic) shows it: every node moves
+  the same way with the DCC code (0.263 ps a code at the pads, zero at
+  code 90.2) once the pads and ``dmain`` are read as low in the even UI.
+  The logic's loop reads its comparator as high when the even UI is long on
+  1010, so with the detector on (txp, txn) it would walk away from both
+  trips and end flagged. The loop's model assumes that sense, so the lane
+  would not have shown it. The slice's detector now takes the pads crossed,
+  and the bring-up refuses a slice whose detector reads 1010 the other way.
+  The lanes above found both trips in range (92 and 87 at tt, 92 and 91 at
+  ss_hot, straight and swapped alike on the nominal comparator).
+
+Fixed-code lanes before the model
+  With Q = 3, P = 18, tail code 3 and the reset DCC code 128 the scratch
+  lane at tt gave 0 errors, a 67.1 mV eye, 8.59 ps of UI mismatch at the
+  pads and 8.82 ps into the reference load (the injected 6 ps and the
+  slice's own, uncorrected), 2.21 mV of common-mode drift and 1.30 CPU
+  seconds a UI. The drift was over the 2 mV row with the FFE written at
+  4.66 ns and no enable cycle; the trained lanes above read 0.67 and
+  0.93 mV.
+
+Reflective channel
+  ``python -m durbridge.channel --channel reflective`` hangs an open
+  2.5 mm stub of 90 ohm differential from the launch via (a quarter wave
+  near 15 GHz) and shortens the stripline to 170 mm. Its loss at 8 GHz is
+  14.20 dB in ngspice's AC run against 14.25 dB for the first channel,
+  whose netlist is byte-identical to before. A scratch lane on it at tt
+  with Q = 3, P = 18, tail code 3 and DCC code 90 read 0.70 ps at the pads
+  and 0.12 ps into the reference load, 0 errors and 71.9 mV of eye. The
+  trained lanes on it are recorded in doc/second_channel.rst.
