@@ -2701,9 +2701,9 @@ Reference load beside the pads
   the 2 ps row.
 
 Host with 35 outputs
-  The first scratch lane with the FFE host (Q = 3, P = 18, tail code 3,
-  DCC code 128, tt, wfac 1, schematic, the merged driver and logic with
-  the serializer of ``MILESTONE ser-netlist``) stopped advancing at
+  The first scratch lane with the FFE host (13f1fcb with a working copy of
+  the three-mux serializer, Q = 3, P = 18, tail code 3, DCC code 128, tt,
+  wfac 1, schematic) stopped advancing at
   2.11 ns and spun for 7 CPU minutes, ngspice's main thread inside the
   Icarus bridge's step and Icarus waiting for its next advance. It was the
   first time that one of the top output bits moved. A bench of a counter
@@ -2718,8 +2718,9 @@ Host with 35 outputs
 Detector sense after the pre mux
   With the main mux taking (odd_late, even) after the pre mux, the pads are
   high in the odd UI on the logic's 1010, where the two-tap slice had them
-  high in the even UI. The pad term at tt (Q = 3, P = 18, tail code 3,
-  block bench of efa3250's parents, schematic) shows it: every node moves
+  high in the even UI. The pad term at tt (``signoff sim bench/extended.toml
+  padterm`` of 3cf4833, Q = 3, P = 18, tail code 3, schematic) shows it:
+  every node moves
   the same way with the DCC code (0.263 ps a code at the pads, zero at
   code 90.2) once the pads and ``dmain`` are read as low in the even UI.
   The logic's loop reads its comparator as high when the even UI is long on
@@ -2732,7 +2733,8 @@ Detector sense after the pre mux
 
 Fixed-code lanes before the model
   With Q = 3, P = 18, tail code 3 and the reset DCC code 128 the scratch
-  lane at tt gave 0 errors, a 67.1 mV eye, 8.59 ps of UI mismatch at the
+  lane at tt (the run of the 32-output host, a7baf30's lane with the same
+  serializer copy, wfac 1, schematic) gave 0 errors, a 67.1 mV eye, 8.59 ps of UI mismatch at the
   pads and 8.82 ps into the reference load (the injected 6 ps and the
   slice's own, uncorrected), 2.21 mV of common-mode drift and 1.30 CPU
   seconds a UI. The drift was over the 2 mV row with the FFE written at
@@ -2745,6 +2747,7 @@ Reflective channel
   near 15 GHz) and shortens the stripline to 170 mm. Its loss at 8 GHz is
   14.20 dB in ngspice's AC run against 14.25 dB for the first channel,
   whose netlist is byte-identical to before. A scratch lane on it at tt
-  with Q = 3, P = 18, tail code 3 and DCC code 90 read 0.70 ps at the pads
+  (3cf4833, wfac 1, schematic) with Q = 3, P = 18, tail code 3 and DCC
+  code 90 read 0.70 ps at the pads
   and 0.12 ps into the reference load, 0 errors and 71.9 mV of eye. The
   trained lanes on it are recorded in doc/second_channel.rst.
