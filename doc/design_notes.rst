@@ -2701,7 +2701,7 @@ Reference load beside the pads
   the 2 ps row.
 
 Host with 35 outputs
-  The first scratch lane with the FFE host (13f1fcb with a working copy of
+  The first scratch lane with the FFE host (8c37079 with a working copy of
   the three-mux serializer, Q = 3, P = 18, tail code 3, DCC code 128, tt,
   wfac 1, schematic) stopped advancing at
   2.11 ns and spun for 7 CPU minutes, ngspice's main thread inside the
@@ -2719,7 +2719,7 @@ Detector sense after the pre mux
   With the main mux taking (odd_late, even) after the pre mux, the pads are
   high in the odd UI on the logic's 1010, where the two-tap slice had them
   high in the even UI. The pad term at tt (``signoff sim bench/extended.toml
-  padterm`` of 3cf4833, Q = 3, P = 18, tail code 3, schematic) shows it:
+  padterm`` of 5c17b19, Q = 3, P = 18, tail code 3, schematic) shows it:
   every node moves
   the same way with the DCC code (0.263 ps a code at the pads, zero at
   code 90.2) once the pads and ``dmain`` are read as low in the even UI.
