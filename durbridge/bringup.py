@@ -37,6 +37,11 @@ class Trained:
         return int(self.choice.tail)
 
     @property
+    def taps(self):
+        """The FFE write: pre and post units and the tail code."""
+        return {"pre": self.pre_code, "post": self.post_code, "tail": self.tail_code}
+
+    @property
     def dcc_code(self):
         return int(self.found["dcc_code"])
 
@@ -90,27 +95,36 @@ def duty_table(corner, pad, sense, offset_mv=0.0):
 
 
 def train(folder, header, cells, vdd, corner, sense_of):
-    """Post code from the model, then the DCC code from the logic's loop on the model.
+    """Tap codes from the model, then the DCC code from the logic's loop on the model, with
+    the FFE written first.
 
-    sense_of(folder, header, cells, vdd, post_code) runs the detector at the corner and
-    returns its gain, ripple and the comparator's nominal offset.
+    sense_of(folder, header, cells, vdd, taps) runs the detector at the corner with the taps
+    (the FFE write) and returns its gain, ripple and the comparator's nominal offset.
     """
     folder = Path(folder)
+    # The logic's loop reads its comparator as high when the even UI is long on 1010. With
+    # the pads the other way round it walks away from both trips and ends flagged, while the
+    # loop's model, which assumes that sense, would still find a code.
+    if not padterm.detector_reads_1010_high_in_the_even_ui():
+        raise BringupError("the duty detector's positive input is the pad that is low in the even UI on 1010, "
+                           "so the logic's loop would search away from its trips")
     for part in ("model", "padterm", "detector", "train"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     progress.say("pulse runs for the model")
     measured = pulses.measure(folder / "model", header, cells, vdd, tail_check=False)
     choice = measured.choice
-    post_code = int(choice.post)
-    progress.say(f"post code {post_code} from the model; pad term and detector")
+    taps = {"pre": int(choice.pre), "post": int(choice.post), "tail": int(choice.tail)}
+    progress.say(f"pre code {taps['pre']}, post code {taps['post']} and tail code {taps['tail']} from the model; "
+                 "pad term and detector")
     # the pad term (its two codes side by side) and the detector run side by side
     pad, sense = spice.side_by_side(lambda job: job(), [
-        lambda: padterm.run(header, cells, folder / "padterm", vdd, post_code, codes=PAD_CODES),
-        lambda: sense_of(folder / "detector", header, cells, vdd, post_code),
+        lambda: padterm.run(header, cells, folder / "padterm", vdd, taps["post"], codes=PAD_CODES,
+                            pre_code=taps["pre"], tail_code=taps["tail"]),
+        lambda: sense_of(folder / "detector", header, cells, vdd, taps),
     ], workers=2)
     table = duty_table(corner, pad, sense, sense.get("offset_mv", 0.0))
     progress.say("the logic's duty loop on the model")
-    found = duty.train(table, post_code, folder / "train")
+    found = duty.train(table, taps["post"], folder / "train", pre_code=taps["pre"], tail_code=taps["tail"])
     return Trained(measured, choice, pad, table, found)
 
 
