@@ -2812,11 +2812,12 @@ Predriver counts of the driver
   The driver as committed with the pre tap has one predriver on ``dpre``
   for 7 units, four on ``dmain`` for 32 and three on ``dpost`` for 19, so
   that each drives about 8 units, and the bench now loads the taps that
-  way (ceeeaba). Its runs at ss_hot and ff_hot with doubled loads and at
-  ff_cold, tt and ss_hot with the estimated loads, and at ss_cold with
-  doubled loads, give the same stage margins as the table above to the
-  last digit, and tap skews at the mux outputs within 0.01 ps of it, since
-  a mux's output load does not reach its latches. Each run read 0 errors
+  way (ceeeaba). Its runs at tt with the estimated loads and at ss_hot,
+  ss_cold and ff_cold with both, and at ff_hot with doubled loads, give the
+  stage margins of the table above within 0.001 ps, and tap skews at the
+  mux outputs within 0.01 ps of it, since a mux's output load does not
+  reach its latches. tt and ff_hot at the other wire load were not run on
+  ceeeaba. Each run read 0 errors
   in 96 bits and 0 failed measurements.
 
   * At the predrivers' PMOS gates the main tap now lags the pre tap by
