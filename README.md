@@ -1,25 +1,26 @@
 # durbridge
 
-durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network switch, on ASAP7 low-threshold FinFETs at 0.7 V ±5 % and −40 to 125 °C. A 32-bit word at 500 MHz is geared down to 8 bits at 2 GHz, serialised by a half-rate CMOS latch-mux tree, and sent by a segmented bridge current-mode driver with an additive post-cursor tap. The output common mode is held by a feedback loop whose matched source-coupled sense pairs sum their currents against a reference, in place of a large resistive divider. The slice drives our own 14 dB channel model into a bench receiver.
+durbridge is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a network switch, on ASAP7 low-threshold FinFETs at 0.7 V ±5 % and −40 to 125 °C. A 32-bit word at 500 MHz is geared down to 8 bits at 2 GHz, serialised by a half-rate CMOS latch-mux tree, and sent by a segmented bridge current-mode driver with an additive three-tap FFE: a pre-cursor tap of 0 to 7 units and a post-cursor tap of 0 to 19 units beside the 32-unit main tap, chosen by the model and written by the logic in one register write. The output common mode is held by a feedback loop whose matched source-coupled sense pairs sum their currents against a reference, in place of a large resistive divider. The slice drives our own 14 dB channel model into a bench receiver.
 
 ```
-            word[31:0] @500M   registers (APB)
+            word[31:0] @500M   registers (APB, FFE holds PRE, POST and TAIL)
                  |                 |
           +------v-----------------v-------------------------------+
- clk2g -->| txlogic: 32:8 gearbox, PRBS7/31, sequencer, duty loop   |--> wclk 500M
+ clk2g -->| txlogic: 32:8 gearbox, PRBS7/31, sequencer, duty loop   |
           +--+--------------------+-----------------+---------------+
              | d[7:0] @2G         | codes           | swap, strobe  ^ decision
   clk2 -->[clkrx]-+-> clk2out     |                 v               |
   clk4 -->[clkrx]-|-+             |    pads -->[duty_detect]-->[strongarm]
   clk8 -->[clkrx]-|-|->[dcc_adjust]->[clkbuf8]-+
                   v v                          v
-   d -->[latch_mux x4 @2G]->[x2 @4G]-+-> E, O    ->[latch_mux_hs main]->[predriver main x4]
-                                     +-> E, O late->[latch_mux_hs post]->[predriver post x4]
-                                         (latch_pair)                       |
-              iref -->[tail_dac]->[bridge main 32 units + post 1,2,4,8]<-[cmfb]<-[cm_ref]
-                                   |  2 x (40 + 7.5) ohm termination, sense taps,
+   d -->[latch_mux x4 @2G]->[x2 @4G]-+-> even, odd           ->[latch_mux_hs pre ]->[predriver pre     ]
+                                     +-> odd_late, even      ->[latch_mux_hs main]->[predriver main x4 ]
+                                     +-> even_late, odd_late ->[latch_mux_hs post]->[predriver post x3 ]
+                                         (two latch_pairs)                             |
+              iref -->[tail_dac]->[bridge main 32 units, pre 1,2,4 and post 1,2,4,8,4, inverted]<-[cmfb]<-[cm_ref]
+                                   |  2 x (37.5 + 7.5) ohm termination, sense taps,
                                    |  centre damped by 30 ohm + 15 pF
-                                 [pad 50 fF, 2.5 ohm, 100 fF] -> channel (14.2 dB) -> [150 fF, 100 ohm] receiver
+                                 [pad 50 fF, 5 ohm, 100 fF] -> channel (14.2 dB) -> [150 fF, 100 ohm] receiver
 ```
 
 ## Results
