@@ -304,19 +304,44 @@ def operating_point(write, header, folder, levels, name, vdd):
         except spice.SimulationError as error:
             if start is not None:
                 raise spice.SimulationError(f"{path.name}: {error}") from error
-            # Source stepping stalled at tt and ff_cold once the predriver pull-ups grew, so
-            # the supply is ramped at 25 C instead, with the inputs held at their levels, and
-            # Newton starts from the ramp's last point.
             path.rename(folder / f"{name}_{suffix}_stepped.sp")
-            start, cpu = ramp(write, warm, folder, levels, name, vdd)
-            spent += getattr(error, "cpu", 0.0) + cpu
-            path.write_text(write(head, "op", start, levels))
-            log, cpu = named_run(path, folder, " after a supply ramp")
+            spent += getattr(error, "cpu", 0.0)
+            log, cpu = gmin_then_source(write, head, folder, levels, path)
+            if log is None:
+                # Source stepping stalled at tt and ff_cold once the predriver pull-ups grew,
+                # so the supply is ramped at 25 C instead, with the inputs held at their
+                # levels, and Newton starts from the ramp's last point.
+                spent += cpu
+                start, cpu = ramp(write, warm, folder, levels, name, vdd)
+                spent += cpu
+                path.write_text(write(head, "op", start, levels))
+                log, cpu = named_run(path, folder, " after a supply ramp")
         spent += cpu
         lane.refuse_pseudo_transient(log, path)
         solution = spice.read_operating_point(folder / "start.txt")
         start = lane.decided(solution, vdd)
     return solution, spent
+
+
+# At ss_cold, DCC code 192, source stepping from scratch stalled and so did the supply ramp
+# at 0.075 to 0.1 V, while gmin stepping, which fails there, left Newton where source
+# stepping then completed (34 CPU s). Where this fails too, the ramp is tried.
+GMIN_THEN_SOURCE = "optran 0 1 1 0 0 0"
+
+
+def gmin_then_source(write, head, folder, levels, path):
+    """The 25 C operating point with gmin stepping ahead of source stepping: the log and CPU
+    seconds, or None and the CPU seconds spent when it fails too."""
+    text = write(head, "op", None, levels)
+    if WARM_START not in text.splitlines():
+        raise spice.SimulationError(f"{path.name}: the deck has no '{WARM_START}' line")
+    path.write_text("\n".join(GMIN_THEN_SOURCE if line == WARM_START else line
+                              for line in text.splitlines()) + "\n")
+    try:
+        return spice.run(path, folder)
+    except spice.SimulationError as error:
+        path.rename(path.with_name(f"{path.stem}_gmin.sp"))
+        return None, getattr(error, "cpu", 0.0)
 
 
 def named_run(path, folder, when=""):

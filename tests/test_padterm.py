@@ -308,7 +308,7 @@ def _recorder():
 
     def write(head, analysis, nodesets, levels):
         calls.append((Path(head).read_text(), analysis, nodesets, levels))
-        return "deck\n"
+        return f"deck\n{padterm.WARM_START}\nop\n"
 
     return write, calls
 
@@ -340,8 +340,45 @@ def test_operating_point_fails_when_either_step_fails(tmp_path, monkeypatch, log
 
 
 
+def _stepping_runs(monkeypatch, logs):
+    logs = iter(logs)
+    runs, decks = [], []
+
+    def run(path, folder, watch=None):
+        runs.append(path.name)
+        decks.append(path.read_text())
+        (folder / "start.txt").write_text("xslice.dmain = 0.3\n")
+        log = next(logs)
+        if "could not" in log:
+            error = padterm.spice.SimulationError("op failed")
+            error.cpu, error.log = 1.0, log
+            raise error
+        return log, 1.0
+
+    monkeypatch.setattr(padterm.spice, "run", run)
+    return runs, decks
+
+
+def test_failed_source_stepping_tries_gmin_stepping_first(tmp_path, monkeypatch):
+    runs, decks = _stepping_runs(monkeypatch, [FAILED, "done\n", "done\n"])
+    write, calls = _recorder()
+    solution, cpu = padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
+    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_op25.sp", "padterm_dcc64_op.sp"]
+    assert padterm.WARM_START in decks[0].splitlines() and padterm.GMIN_THEN_SOURCE not in decks[0]
+    assert padterm.GMIN_THEN_SOURCE in decks[1].splitlines() and padterm.WARM_START not in decks[1]
+    assert (tmp_path / "padterm_dcc64_op25_stepped.sp").is_file()
+    assert cpu == 3.0
+
+
+def test_gmin_stepping_refuses_a_deck_without_its_start_line(tmp_path, monkeypatch):
+    _stepping_runs(monkeypatch, [FAILED, "done\n", "done\n"])
+    with pytest.raises(padterm.spice.SimulationError, match="optran"):
+        padterm.operating_point(lambda *args: "deck\nop\n", _corner_header(tmp_path), tmp_path, {},
+                                "padterm_dcc64", VDD)
+
+
 def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatch):
-    logs = iter([FAILED, "done\n", "done\n", "done\n"])
+    logs = iter([FAILED, FAILED, "done\n", "done\n", "done\n"])
     runs = []
 
     def run(path, folder, watch=None):
@@ -359,18 +396,18 @@ def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatc
     monkeypatch.setattr(padterm.spice, "run", run)
     write, calls = _recorder()
     padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
-    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_ramp.sp", "padterm_dcc64_op25.sp",
-                    "padterm_dcc64_op.sp"]
-    assert [call[1] for call in calls] == ["op", "ramp", "op", "op"]
-    assert calls[2][2]["xslice.dmain"] == pytest.approx(0.3)
+    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_op25.sp", "padterm_dcc64_ramp.sp",
+                    "padterm_dcc64_op25.sp", "padterm_dcc64_op.sp"]
+    assert [call[1] for call in calls] == ["op", "op", "ramp", "op", "op"]
+    assert calls[3][2]["xslice.dmain"] == pytest.approx(0.3)
 
 
 def test_failed_supply_ramp_fails(tmp_path, monkeypatch):
-    runs = _fake_ngspice(monkeypatch, [FAILED, FAILED, "done\n"])
+    runs = _fake_ngspice(monkeypatch, [FAILED, FAILED, FAILED, "done\n"])
     write, _ = _recorder()
     with pytest.raises(padterm.spice.SimulationError):
         padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
-    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_ramp.sp"]
+    assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_op25.sp", "padterm_dcc64_ramp.sp"]
 
 
 def test_corner_starts_with_the_comparator_latch_decided(tmp_path, monkeypatch):
