@@ -7,7 +7,7 @@ from durbridge import channel
 
 ENVIRONMENT = "DURBRIDGE_CHANNEL=build/bench/channel2.sp"
 COMMAND = "signoff sim signoff/durbridge.toml lane --corner {corner} --at wfac=1.0 --out {folder}"
-FIRST_COMMAND = "signoff sim signoff/durbridge.toml lane --corner {corner} --out {folder}"
+FIRST_COMMAND = "signoff sim signoff/durbridge.toml lane --corner {corner} --at wfac=1.0 --out {folder}"
 
 # figure, heading, format, limit of the first channel's row (None where no row reads it)
 LANE_FIGURES = [
