@@ -2748,6 +2748,25 @@ Reflective channel
   14.20 dB in ngspice's AC run against 14.25 dB for the first channel,
   whose netlist is byte-identical to before. A scratch lane on it at tt
   (3cf4833, wfac 1, schematic) with Q = 3, P = 18, tail code 3 and DCC
-  code 90 read 0.70 ps at the pads
-  and 0.12 ps into the reference load, 0 errors and 71.9 mV of eye. The
-  trained lanes on it are recorded in doc/second_channel.rst.
+  code 90 read 0.70 ps at the pads and 0.12 ps into the reference load,
+  0 errors and 71.9 mV of eye.
+
+Trained lanes on the reflective channel
+  ``make channel2`` ran the ss_hot lane on efa3250 and was ended by a
+  signal from outside the bench 10 minutes into its tt lane, which printed
+  nothing. The tt lane was run again by hand with the target's command on
+  c18b920, whose code is efa3250's, and the record was written with the
+  target's arguments (doc/second_channel.rst, schematic, wfac 1, 127 bits).
+
+  * Both lanes run clean: 0 errors, 78.2 and 85.4 mV of eye at ss_hot and
+    tt, agreement 9.0 and 6.9 %.
+  * The loop's code moves with the channel at ss_hot, 89 against 92 on the
+    first channel, since the pad term runs on the channel and its 1010 and
+    0101 crossings carry the stub's echo. At tt it stays at 90.
+  * The slice's own mismatch stays well inside the 2 ps limit: 0.77 ps at
+    ss_hot (0.46 ps at the first channel's code) and 0.13 ps at tt. The
+    pads read 0.29 and 0.78 ps.
+  * The pad term misses the pads by 0.18 ps at ss_hot and 0.76 ps at tt,
+    over the 0.5 ps of pad_term_prediction at tt. The pad term sees the
+    stub's echo on 1010 and 0101 only, while PRBS7 puts it on every run
+    length, which is what R34 foresaw. No CI row reads this channel.
