@@ -2690,9 +2690,10 @@ Reference load beside the pads
   and measures 127 bits, one PRBS7 period, from 0.5 ns after the first bit
   reaches the pads, at the lane's 2 ps step. Moving that start from 0 to
   1 ns moved the figure by at most 0.05 ps in a trial at tt, where 63 bits
-  left classes of crossings at one parity only. It takes 10.0 ns of
-  simulated time and cost 100 to 125 CPU seconds in the lanes above and
-  183 s in a first trial with a 10.9 ns stop on a busier machine.
+  left classes of crossings at one parity only. It takes 9.9 ns of
+  simulated time and cost 91 to 131 CPU seconds in the four trained lanes
+  of this section (first and reflective channel, tt and ss_hot) and 183 s
+  in a first trial with a 10.2 ns stop on a busier machine.
   On the first channel, which sends little back, the two figures still
   part by 0.21 ps at tt and 0.43 ps at ss_hot. The pad term zeroes the
   pads' mismatch with the channel's input as the load, and into 2 x 50 ohm
