@@ -2771,3 +2771,18 @@ Trained lanes on the reflective channel
     over the 0.5 ps of pad_term_prediction at tt. The pad term sees the
     stub's echo on 1010 and 0101 only, while PRBS7 puts it on every run
     length, which is what R34 foresaw. No CI row reads this channel.
+
+Doubled wire loads on the pulse bench from the final muxes
+  One attempt at each of the two pending doubled-load rows,
+  ``pad_term_prediction_wire2x`` and ``model_agreement_wire2x``, with
+  ``signoff sim signoff/durbridge.toml lane --corner ss_hot --at wfac=2.0``
+  on c18b920 (code of efa3250, schematic, 127 bits). The model chose
+  Q = 3, P = 17, tail code 3 and the loop DCC code 89. The lane gave
+  0 errors, 74.3 mV of eye and 0.86 UI of width, 0.56 ps of UI mismatch at
+  the pads and 1.04 ps into the reference load. The pad term predicted
+  0.47 ps and missed the lane by 0.09 ps against the 0.5 ps of the row,
+  where the two-tap slice missed by 0.67 ps. The model's eye for the same
+  bits, 84.7 mV, is 13.9 % above the lane's against the 20 % of the row,
+  where the two-tap slice read 21.3 %. Both figures now meet their rows at
+  ss_hot, on this one attempt; ss_cold and the fast corners were not run
+  with doubled loads.
