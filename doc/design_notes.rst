@@ -2674,13 +2674,14 @@ Where the CPU went
   At tt the bench took 1449 CPU seconds in 19.3 minutes, with the other
   worktrees' runs on the machine. The lane's transient took 634 s
   (1.10 s a UI over 584 UI), 84 % of it in device evaluation, and 77 % of
-  its simulated time (28.3 of 36.5 ns) lies before the window. The pulse
-  runs for the model took about 450 s, the pad term 170 s at two codes,
-  the detector 20 s, and the reference load 125 s beside the lane's own
-  runs, so it added no wall time. At ss_hot the bench took 925 s in
+  its simulated time (28.3 of 36.5 ns) lies before the window. The pad
+  term took 170 s at two codes, the detector 20 s, and the reference load
+  125 s beside the lane's own runs, so it added no wall time. The rest,
+  about 490 s, went to the model's pulse runs, the logic's loop on the
+  model and the small decks. At ss_hot the bench took 925 s in
   11.8 minutes: 269 s of transient (0.66 s a UI, 68 % before the window at
-  17.9 of 26.2 ns), about 430 s of pulse runs, 106 s of pad term and 100 s
-  of reference load.
+  17.9 of 26.2 ns), 106 s of pad term, 100 s of reference load and about
+  430 s for the rest.
 
 Reference load beside the pads
   The reference load is a separate run rather than a second load on the
