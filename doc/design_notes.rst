@@ -3501,13 +3501,14 @@ Where the CPU went
   At tt the bench took 1449 CPU seconds in 19.3 minutes, with the other
   worktrees' runs on the machine. The lane's transient took 634 s
   (1.10 s a UI over 584 UI), 84 % of it in device evaluation, and 77 % of
-  its simulated time (28.3 of 36.5 ns) lies before the window. The pulse
-  runs for the model took about 450 s, the pad term 170 s at two codes,
-  the detector 20 s, and the reference load 125 s beside the lane's own
-  runs, so it added no wall time. At ss_hot the bench took 925 s in
+  its simulated time (28.3 of 36.5 ns) lies before the window. The pad
+  term took 170 s at two codes, the detector 20 s, and the reference load
+  125 s beside the lane's own runs, so it added no wall time. The rest,
+  about 490 s, went to the model's pulse runs, the logic's loop on the
+  model and the small decks. At ss_hot the bench took 925 s in
   11.8 minutes: 269 s of transient (0.66 s a UI, 68 % before the window at
-  17.9 of 26.2 ns), about 430 s of pulse runs, 106 s of pad term and 100 s
-  of reference load.
+  17.9 of 26.2 ns), 106 s of pad term, 100 s of reference load and about
+  430 s for the rest.
 
 Reference load beside the pads
   The reference load is a separate run rather than a second load on the
@@ -3517,9 +3518,10 @@ Reference load beside the pads
   and measures 127 bits, one PRBS7 period, from 0.5 ns after the first bit
   reaches the pads, at the lane's 2 ps step. Moving that start from 0 to
   1 ns moved the figure by at most 0.05 ps in a trial at tt, where 63 bits
-  left classes of crossings at one parity only. It takes 10.0 ns of
-  simulated time and cost 100 to 125 CPU seconds in the lanes above and
-  183 s in a first trial with a 10.9 ns stop on a busier machine.
+  left classes of crossings at one parity only. It takes 9.9 ns of
+  simulated time and cost 91 to 131 CPU seconds in the four trained lanes
+  of this section (first and reflective channel, tt and ss_hot) and 183 s
+  in a first trial with a 10.2 ns stop on a busier machine.
   On the first channel, which sends little back, the two figures still
   part by 0.21 ps at tt and 0.43 ps at ss_hot. The pad term zeroes the
   pads' mismatch with the channel's input as the load, and into 2 x 50 ohm
@@ -3575,6 +3577,40 @@ Reflective channel
   14.20 dB in ngspice's AC run against 14.25 dB for the first channel,
   whose netlist is byte-identical to before. A scratch lane on it at tt
   (3cf4833, wfac 1, schematic) with Q = 3, P = 18, tail code 3 and DCC
-  code 90 read 0.70 ps at the pads
-  and 0.12 ps into the reference load, 0 errors and 71.9 mV of eye. The
-  trained lanes on it are recorded in doc/second_channel.rst.
+  code 90 read 0.70 ps at the pads and 0.12 ps into the reference load,
+  0 errors and 71.9 mV of eye.
+
+Trained lanes on the reflective channel
+  ``make channel2`` ran the ss_hot lane on efa3250 and was ended by a
+  signal from outside the bench 10 minutes into its tt lane, which printed
+  nothing. The tt lane was run again by hand with the target's command on
+  c18b920, whose code is efa3250's, and the record was written with the
+  target's arguments (doc/second_channel.rst, schematic, wfac 1, 127 bits).
+
+  * Both lanes run clean: 0 errors, 78.2 and 85.4 mV of eye at ss_hot and
+    tt, agreement 9.0 and 6.9 %.
+  * The loop's code moves with the channel at ss_hot, 89 against 92 on the
+    first channel, since the pad term runs on the channel and its 1010 and
+    0101 crossings carry the stub's echo. At tt it stays at 90.
+  * The slice's own mismatch stays well inside the 2 ps limit: 0.77 ps at
+    ss_hot (0.46 ps at the first channel's code) and 0.13 ps at tt. The
+    pads read 0.29 and 0.78 ps.
+  * The pad term misses the pads by 0.18 ps at ss_hot and 0.76 ps at tt,
+    over the 0.5 ps of pad_term_prediction at tt. The pad term sees the
+    stub's echo on 1010 and 0101 only, while PRBS7 puts it on every run
+    length, which is what R34 foresaw. No CI row reads this channel.
+
+Doubled wire loads on the pulse bench from the final muxes
+  One attempt at each of the two pending doubled-load rows,
+  ``pad_term_prediction_wire2x`` and ``model_agreement_wire2x``, with
+  ``signoff sim signoff/durbridge.toml lane --corner ss_hot --at wfac=2.0``
+  on c18b920 (code of efa3250, schematic, 127 bits). The model chose
+  Q = 3, P = 17, tail code 3 and the loop DCC code 89. The lane gave
+  0 errors, 74.3 mV of eye and 0.86 UI of width, 0.56 ps of UI mismatch at
+  the pads and 1.04 ps into the reference load. The pad term predicted
+  0.47 ps and missed the lane by 0.09 ps against the 0.5 ps of the row,
+  where the two-tap slice missed by 0.67 ps. The model's eye for the same
+  bits, 84.7 mV, is 13.9 % above the lane's against the 20 % of the row,
+  where the two-tap slice read 21.3 %. Both figures now meet their rows at
+  ss_hot, on this one attempt; ss_cold and the fast corners were not run
+  with doubled loads.
