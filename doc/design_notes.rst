@@ -3614,3 +3614,78 @@ Doubled wire loads on the pulse bench from the final muxes
   where the two-tap slice read 21.3 %. Both figures now meet their rows at
   ss_hot, on this one attempt; ss_cold and the fast corners were not run
   with doubled loads.
+
+Three-tap lanes at every corner
+-------------------------------
+
+With the five parts of the three-tap slice merged (f7e8ecc's tree, with the
+pad term's change below), the lanes at ss_cold, ff_cold and ff_hot were run
+one corner each (``signoff sim signoff/durbridge.toml lane --corner C --at
+wfac=1.0``, schematic, 127 PRBS7 bits), beside the tt and ss_hot lanes of
+efa3250 in the lane section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Codes (pre, post, tail, DCC)
+     - 3, 17, 3, 106
+     - 1, 14, 4, 87
+     - 3, 18, 3, 79
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+   * - Eye height (mV), width (UI)
+     - 58.6, 0.81
+     - 91.1, 0.84
+     - 85.1, 0.80
+   * - UI mismatch at the pads, into the reference load (ps)
+     - 0.526, 0.260
+     - 0.051, 0.114
+     - 0.312, 0.068
+   * - Pad term error (ps)
+     - 0.439
+     - 0.018
+     - 0.276
+   * - Model agreement (%)
+     - 6.37
+     - 0.01
+     - 9.95
+   * - Model eye at 1e-12 (mV)
+     - 24.0
+     - 28.7
+     - 48.7
+   * - Energy (pJ/bit)
+     - 0.274
+     - 0.393
+     - 0.444
+   * - CM about its line, peak to peak and rms (mV)
+     - 42.4, 7.34
+     - 41.9, 7.75
+     - 36.0, 8.24
+
+Every lane row held. The eye of the 127 compared bits fell at the slow
+corners against the two-tap release (ss_hot 70.1 against 80.9 mV, ss_cold
+58.6 against 76.6 mV), while the model's eye at 1e-12 rose (ss_cold 24.0
+against 20.2 mV). The model picks the codes for the tallest eye at 1e-12,
+where the longest runs of the data set the worst case, and holds the peak
+current with tail code 3 (3.44 mA of main tap against 4.0 mA). PRBS7 has no
+run longer than seven bits, so its eye gains less from the taps than it loses
+from the smaller main tap. The model reads the same fall for those bits
+(62.3 mV at ss_cold), so this is the choice working as designed, not a gap
+between model and transistors.
+
+Pad term at ss_cold
+  The first ss_cold lane stopped in its pad term at DCC code 192. Source
+  stepping from scratch at 25 C stalled, and so did the supply ramp that
+  follows it, at 0.075 to 0.1 V (with 40 and with 160 steps). Code 64 solved
+  by source stepping alone. The same deck with gmin stepping ahead of source
+  stepping (``optran 0 1 1 0 0 0``) converged in 34 CPU s: gmin stepping
+  failed, and source stepping then completed from where it left Newton. The
+  pad term now tries that before the ramp, and the reference-load run, which
+  shares the pad term's operating point, gains it too. The lane's own
+  operating point was not changed.

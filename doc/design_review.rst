@@ -7,7 +7,8 @@ built (E1), and reviewed after the first transistor lane (R11 to R16) and
 after the plan changed for it (R17 to R21). R22 to R25 came from the
 trained lane and its lanes with every wire load doubled, and R26 to R30 from
 a review of the plan for the flow, the interface, the faults and the CI
-budget. Each finding below gives the failing case that was
+budget. R31 to R34 came from the released slice, and R35 to R39 from a review
+of the plan for the three-tap FFE. Each finding below gives the failing case that was
 shown, its severity, the fix taken into the plan, and the bench or test that
 covers it. Where a figure still misses, the entry says
 so and the row stays on ``signoff/pending``.
@@ -366,3 +367,92 @@ so and the row stays on ``signoff/pending``.
        minutes. The clean-clone run of 9c885db, with the four faults, took
        46 min 33 s and 279.5 CPU minutes, its faults check 528 s of wall
        time. The budget is not met (design notes, CI budget).
+   * - R31
+     - The model picked post code 15, the top of its range, at every corner,
+       and its eye at 1e-12 still rose 7 to 10 mV a code there.
+     - Training adapts nothing, and eye is left in the channel
+     - A three-tap FFE: a pre tap of 0 to 7 units from a third final mux, the
+       post tap lengthened to 0 to 19 units, both chosen by the model and
+       written by the logic.
+     - ``post_range_end`` and ``pre_range_end`` at every corner (model bench):
+       -0.57 to -2.35 mV and -3.23 to -6.13 mV in the model runs of 6f3b3cb
+       and 31fdaab, so neither range is outgrown. The lanes run at the codes
+       chosen at their corner (design notes, Lane with three taps).
+   * - R33
+     - The pulse bench drove ``dmain`` and ``dpost`` from 50 ohm sources, so
+       the final mux's data-dependent edges never reached the model. A third
+       mux and a second latch pair add tap-to-tap timing that it can't see.
+     - Degrades the model's agreement and the pad term, most with doubled
+       loads
+     - The pulse bench starts at ``even`` and ``odd`` of the 8 GHz stage,
+       clocked through the real clock path, with its data placed from a
+       short clock run at the corner.
+     - ``model_agreement`` at every corner in CI. The doubled-load lanes at
+       the slow corners print the agreement and the pad term, which stay on
+       ``signoff/pending`` with their attempts (design notes, Lane with
+       three taps).
+   * - R34
+     - On a channel with a resonant stub near the launch, the pads' UI
+       mismatch after the loop read 1.90 and 1.60 ps at ss_hot and ss_cold
+       while the pad term predicted -0.14 ps.
+     - Risks the UI mismatch row on another board
+     - The lane runs the same slice at the trained codes into the bench
+       receiver's load alone and prints its UI mismatch beside the pads'.
+     - ``ref_load_ui_mismatch_ps`` in every lane (0.07 to 0.46 ps in the
+       lanes of efa3250 and the tt to ff_hot lanes of the merged design). A
+       reflective channel of our own (a 2.5 mm via stub, 14.2 dB) for
+       ``make channel2``, doc/second_channel.rst.
+   * - R35
+     - More units at the old unit current leave the bottom sources 17 to
+       30 mV out of saturation at ss_hot, and the added drain capacitance
+       takes return loss at ff_cold to about -8.0 dB.
+     - Breaks the ss_hot eye and the return-loss row
+     - The model picks the tail code with the taps, so that the peak of
+       32 + Q + P units stays within 5.9 mA (``spice/ffe_budget.sp``). The
+       pads' series resistor is 5 ohm, taken from the termination's outer
+       legs.
+     - ``swing`` prints the banks' headroom at ss_hot at the full codes
+       (bottom sources 27.6 to 28.8 mV over Vdsat at CM code 0). ``rl`` runs
+       every unit enabled at every corner and both wire loads (worst
+       -8.58 dB at ff_cold with doubled loads, runs of a074e9d). No T-coil
+       was needed.
+   * - R36
+     - A row that wants each chosen code below the top of its range fails
+       where the eye is flat at the top code.
+     - Fails on a code that costs nothing
+     - The range rows read what one more code would gain at 1e-12.
+     - ``post_range_end`` and ``pre_range_end`` (locked), printed with their
+       sign.
+   * - R37
+     - Enabled post groups load the CMFB's top-gate line near crossover, and
+       the full codes would take the loop to about 40 deg at ss_hot.
+     - Fails ``cm_loop_margin`` at the slow corners
+     - The CMFB's sense pairs, tails and summing diodes are doubled at the
+       same current density, which moves the top-gate line's pole out.
+       Capacitance on that line made it worse in both trials.
+     - ``cm_loop_margin_full`` at Q = 7, P = 19 at every corner (50.6 to
+       63.2 deg, runs of 466e297), with ``cm_loop_margin`` and
+       ``cm_loop_margin_p0``. ``cm_loop_gain`` now reads the lowest gain of
+       the three states, since the reversed sense pair escaped the P = 0
+       figure alone on the doubled CMFB.
+   * - R38
+     - With a pre tap a one compresses by the units on at each transition,
+       which depend on the bit after it as well as the one before, while the
+       model composed each bit from the bit before only.
+     - Risks the code choice and the model's agreement
+     - Each one is composed by both neighbours (four pulses), a zero between
+       two ones carries its own pulse, and the worst case tracks the last
+       two bits. The pattern pulses near the chosen pair are fitted to a
+       PRBS7 stream at that pair, and a second stream is taken where the
+       choice leaves its neighbours.
+     - Known-answer tests with a synthetic driver whose pulse depends on the
+       next bit (tests/test_model.py). ``model_agreement`` at every corner in
+       CI.
+   * - R39
+     - A separate PRE write would lengthen every lane by 4 ns.
+     - Over the CI budget
+     - PRE, POST and the tail code are fields of one register, FFE, set by the
+       host's first write.
+     - The lanes print their window start (17.92 ns at the corners without
+       the enable cycle). The CI budget is stated in the design notes
+       (Three-tap CI budget).

@@ -347,6 +347,8 @@ def _stepping_runs(monkeypatch, logs):
     def run(path, folder, watch=None):
         runs.append(path.name)
         decks.append(path.read_text())
+        if path.name.endswith("_ramp.sp"):
+            (folder / "ramp.raw").write_text(ramp_raw("xslice.dmain", 0.3, VDD))
         (folder / "start.txt").write_text("xslice.dmain = 0.3\n")
         log = next(logs)
         if "could not" in log:
@@ -378,22 +380,7 @@ def test_gmin_stepping_refuses_a_deck_without_its_start_line(tmp_path, monkeypat
 
 
 def test_failed_source_stepping_falls_back_to_a_supply_ramp(tmp_path, monkeypatch):
-    logs = iter([FAILED, FAILED, "done\n", "done\n", "done\n"])
-    runs = []
-
-    def run(path, folder, watch=None):
-        runs.append(path.name)
-        if path.name.endswith("_ramp.sp"):
-            (folder / "ramp.raw").write_text(ramp_raw("xslice.dmain", 0.3, VDD))
-        (folder / "start.txt").write_text("xslice.dmain = 0.3\n")
-        log = next(logs)
-        if "could not" in log:
-            error = padterm.spice.SimulationError("op failed")
-            error.cpu, error.log = 1.0, log
-            raise error
-        return log, 1.0
-
-    monkeypatch.setattr(padterm.spice, "run", run)
+    runs, _ = _stepping_runs(monkeypatch, [FAILED, FAILED, "done\n", "done\n", "done\n"])
     write, calls = _recorder()
     padterm.operating_point(write, _corner_header(tmp_path), tmp_path, {}, "padterm_dcc64", VDD)
     assert runs == ["padterm_dcc64_op25.sp", "padterm_dcc64_op25.sp", "padterm_dcc64_ramp.sp",
