@@ -3689,3 +3689,47 @@ Pad term at ss_cold
   pad term now tries that before the ramp, and the reference-load run, which
   shares the pad term's operating point, gains it too. The lane's own
   operating point was not changed.
+
+Three-tap CI budget
+-------------------
+
+A clean clone of 6a501e8, with the shared folder beside it and an empty
+HOME, ran ``.ci/run`` in 1801.6 s of wall time (30.0 minutes) on 8 cores and
+12,316 CPU seconds (205.3 CPU minutes: 12,163 s user and 153 s system). No
+other run was on the machine. The build, 810 tests and ``signoff run`` all
+passed, and the run ended SIGNOFF OPEN: spec 70 of 70 items passed, faults 4
+of 5, with ``flow_pins_dropped`` the listed miss on ``signoff/pending``. The
+CPU is over the 200 minutes that CI aims at by 5.3 minutes, and the wall time
+sits at its 30 minutes.
+
+Where the CPU went, from the ``rusage`` lines of that run's ngspice logs and
+the benches' own CPU figures:
+
+* The seven lane transients took 59.3 minutes (0.75 to 0.87 CPU s a UI; the
+  tt lane 584 UI, the others 419 UI, 68 to 77 % of it bring-up before the
+  window).
+* The lanes' pad terms took 28.4 minutes (two transients a lane) and the
+  reference-load runs 22.5 minutes, about 3.2 minutes a lane against the
+  2 minutes planned.
+* The pulse benches took 25.3 minutes in the five model benches (234 to
+  362 CPU s a corner, two stream rounds at tt and the slow corners) and about
+  as much again in the seven lanes' training.
+* The rest, about 40 minutes by difference, went to the block benches, the
+  flow and its two fault runs, the tests and the build.
+
+The reference load (R34) and the second stream round (R38) are the new
+costs. Taking the first stream nearer the final pair would save about two
+minutes a corner at tt and the slow corners, and a shorter reference-load
+record would save about one.
+
+Doubled wire loads in that run
+  The doubled-load lanes at the slow corners (schematic, 127 bits) chose
+  Q = 3 at both, P = 17 and 16, tail code 3, and DCC codes 90 and 107. They
+  gave 0 errors, eyes of 74.2 and 61.9 mV, and UI mismatch of 0.90 and
+  0.42 ps at the pads and 1.33 and 0.65 ps into the reference load. The
+  model's agreement was 12.9 and 5.6 %, within the 20 % of
+  ``model_agreement``, so ``model_agreement_wire2x`` leaves the pending
+  list. The pad term missed the lane by 0.69 ps at ss_hot and 0.33 ps at
+  ss_cold, so ``pad_term_prediction_wire2x`` stays on it: the attempt on
+  c18b920 read 0.09 ps at ss_hot at DCC code 89, this run 0.69 ps at code
+  90, and no cause for the difference has been found.

@@ -387,10 +387,12 @@ so and the row stays on ``signoff/pending``.
      - The pulse bench starts at ``even`` and ``odd`` of the 8 GHz stage,
        clocked through the real clock path, with its data placed from a
        short clock run at the corner.
-     - ``model_agreement`` at every corner in CI. The doubled-load lanes at
-       the slow corners print the agreement and the pad term, which stay on
-       ``signoff/pending`` with their attempts (design notes, Lane with
-       three taps).
+     - ``model_agreement`` at every corner in CI (0.01 to 12.5 % in the
+       clean-clone CI run of 6a501e8). Its doubled-load lanes at the slow
+       corners read 12.9 and 5.6 %, so that pending row was closed, and a pad
+       term error of 0.69 and 0.33 ps, so ``pad_term_prediction_wire2x``
+       stays on ``signoff/pending`` after one attempt (design notes,
+       Three-tap CI budget).
    * - R34
      - On a channel with a resonant stub near the launch, the pads' UI
        mismatch after the loop read 1.90 and 1.60 ps at ss_hot and ss_cold
@@ -398,10 +400,12 @@ so and the row stays on ``signoff/pending``.
      - Risks the UI mismatch row on another board
      - The lane runs the same slice at the trained codes into the bench
        receiver's load alone and prints its UI mismatch beside the pads'.
-     - ``ref_load_ui_mismatch_ps`` in every lane (0.07 to 0.46 ps in the
-       lanes of efa3250 and the tt to ff_hot lanes of the merged design). A
-       reflective channel of our own (a 2.5 mm via stub, 14.2 dB) for
-       ``make channel2``, doc/second_channel.rst.
+     - ``ref_load_ui_mismatch_ps`` in every lane (0.07 to 0.40 ps at
+       estimated loads and 0.65 and 1.33 ps with doubled loads in the
+       clean-clone CI run of 6a501e8). A reflective channel of our own (a
+       2.5 mm via stub, 14.2 dB) for ``make channel2``: the loop wrote DCC
+       codes 89 and 90 at ss_hot and tt, and the slice's own mismatch stayed
+       within 0.8 ps (doc/second_channel.rst).
    * - R35
      - More units at the old unit current leave the bottom sources 17 to
        30 mV out of saturation at ss_hot, and the added drain capacitance
@@ -454,5 +458,6 @@ so and the row stays on ``signoff/pending``.
      - PRE, POST and the tail code are fields of one register, FFE, set by the
        host's first write.
      - The lanes print their window start (17.92 ns at the corners without
-       the enable cycle). The CI budget is stated in the design notes
-       (Three-tap CI budget).
+       the enable cycle). The clean-clone CI run of 6a501e8 took 30.0
+       minutes and 205.3 CPU minutes on a quiet machine, over the 200 that
+       CI aims at (design notes, Three-tap CI budget).

@@ -66,19 +66,37 @@ Every figure in this table comes from the clean-clone CI run of 9c885db (`signof
 
 <!-- end of generated results -->
 
-That run ended SIGNOFF PASS with every row met. Its faults check planted each of the four faults in a copy of the project, and each was caught by its row: a reversed CMFB sense pair (`cm_loop_gain`, 1.88 against at least 5), a post tap of the wrong sign (`model_eye_tt`, −102.5 mV against at least 10 mV), a duty loop that skips the detector's input swap (`logic_failures`, 3 failed tests) and the logic's pin placement left out of the flow (`flow_clock_pin_load`, −0.487 fF against at least 0). `signoff run --release` on the same commit, on the same clean clone, also ended SIGNOFF PASS, with every row met and every fault caught. The CI run took 46 min 33 s on 8 cores and 279.5 CPU minutes (user and system time of `.ci/run`), over the 30 minutes and 200 CPU minutes that CI aims at (design notes, CI budget).
+The table above is the two-tap release. The three-tap slice has not yet been through the datasheet generator, so its main figures from the clean-clone CI run of 6a501e8 are given here (`signoff run`, verdict OPEN: spec 70 of 70 items met, faults 4 of 5 with one listed miss). Lanes and block benches are schematic transistors with estimated wire loads, 127 PRBS7 bits a lane; the model's eye at 1e-12 is an estimate with the budget above.
 
-`signoff/pending` lists two figures outside CI that miss, both with every wire load doubled and neither judged by a row: the pad term's prediction of the UI mismatch (0.59 to 0.85 ps against 0.5 ps) and the model's agreement with the lane at ss_hot (21.3 % against 20 %). No repair of either has been tried.
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| codes chosen by the model (pre, post, tail) | 3, 17, 3 | 3, 17, 3 | 3, 17, 3 | 1, 14, 4 | 3, 18, 3 | model |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | schematic, 127 bits |
+| far-end eye height (mV) | 72.3 | 74.5 | 58.6 | 91.1 | 85.1 | schematic, 127 bits |
+| model eye at 1e-12 (mV) | 36.1 | 40.9 | 24.0 | 28.7 | 48.7 | model estimate |
+| UI mismatch at the pads (ps) | 0.35 | 0.00 | 0.53 | 0.05 | 0.31 | schematic, 127 bits |
+| model agreement (%) | 9.1 | 12.5 | 6.4 | 0.0 | 10.0 | schematic, 127 bits |
+| return loss, every unit enabled (dB) | −9.36 | −9.54 | −8.89 | −8.66 | −9.66 | schematic |
+| pre-shoot range (dB) | 3.83 | 3.72 | 3.83 | 3.89 | 3.80 | schematic |
+| de-emphasis range, post 0 to 19 (dB) | 11.83 | 11.61 | 11.81 | 11.95 | 11.76 | schematic |
+| CM loop phase margin at Q = 7, P = 19 (deg) | 54.7 | 50.6 | 51.7 | 63.2 | 57.9 | schematic |
+| energy (pJ/bit) | 0.337 | | | | | schematic, 127 bits |
 
-On a second channel of our own making (11.4 dB at 8 GHz with a 30 mm section of 80 ohm; `make channel2`, runs of 9c885db outside CI, `doc/second_channel.rst`), the lanes at ss_hot and tt gave 0 errors in 127 bits and eyes of 111.5 and 116.6 mV. The model's eye for the same bits was within 2.9 and 0.03 %, and the pad term within 0.022 and 0.078 ps (schematic).
+The eye of the 127 compared bits at the slow corners is lower than the two-tap release's (80.9 and 76.6 mV), while the model's eye at 1e-12 is higher (25.8 and 20.2 mV before). The model chooses the codes for the eye at 1e-12, and the peak current is held by a lower tail code (design notes, Three-tap lanes at every corner).
 
-The PNGs below come from the same run (`make datasheet`): the eyes at the slow corners from the lanes' own waveforms, and the model's PRBS31 bathtub (2^20 bits with seeded jitter and noise, an estimate).
+The two-tap release's run (9c885db) ended SIGNOFF PASS with every row met and each of its four faults caught by its row, and `signoff run --release` on that commit also ended SIGNOFF PASS. Its CI run took 46 min 33 s on 8 cores and 279.5 CPU minutes on a shared machine (design notes, CI budget).
+
+The three-tap run of 6a501e8 took 30.0 minutes on 8 cores and 205.3 CPU minutes with nothing else on the machine, over the 200 CPU minutes that CI aims at (design notes, Three-tap CI budget). Its faults check caught four of five planted faults: a reversed CMFB sense pair (`cm_loop_gain`), a post tap of the wrong sign (`model_eye_tt`), a duty loop that skips the detector's input swap (`logic_failures`) and a flow that loses its post-CTS step, which places the clock tree's root beside the `clk2g` pin (`flow_clock_pin_load`). The fifth, the logic's pin placement left out of the flow, no longer moves a row now that the root follows the pin, and it stands on `signoff/pending` as a listed miss. The other row there is the pad term's prediction with every wire load doubled (0.69 ps at ss_hot against 0.5 ps, a figure outside CI's rows).
+
+On the project's reflective channel (a 2.5 mm via stub at the launch, 14.2 dB at 8 GHz; `make channel2`, `doc/second_channel.rst`), the three-tap lanes at ss_hot and tt gave 0 errors in 127 bits. The slice's own UI mismatch into the reference load stayed within 0.8 ps, and the pad term missed the pads' figure by 0.76 ps at tt.
+
+The PNGs below come from the two-tap release's run (`make datasheet`): the eyes at the slow corners from the lanes' own waveforms, and the model's PRBS31 bathtub (2^20 bits with seeded jitter and noise, an estimate).
 
 ![far-end eye at ss_hot](doc/img/eye_ss_hot.png) ![far-end eye at ss_cold](doc/img/eye_ss_cold.png)
 
 ![PRBS31 bathtub at ss_hot and ss_cold](doc/img/bathtub.png) ![channel loss](doc/img/channel_loss.png)
 
-`doc/datasheet.rst` holds the ports, registers, bring-up sequence, interface budget, every row at every corner, the energy, the margins at both wire loads and what is not met, drawn from that run. The doubled-load figures that the run lacks are quoted from `doc/margins.rst`, whose runs (9596c02 and a7539f4) came before the first stage and the pads changed. `doc/design_notes.rst` records the design and each failure met on the way, and `doc/design_review.rst` the review findings with the test or run that covers each.
+`doc/datasheet.rst` holds the ports, registers, bring-up sequence, interface budget, every row at every corner, the energy, the margins at both wire loads and what is not met, drawn from the two-tap release's run; it has not been generated again for the three-tap slice. The doubled-load figures that the run lacks are quoted from `doc/margins.rst`, whose runs (9596c02 and a7539f4) came before the first stage and the pads changed. `doc/design_notes.rst` records the design and each failure met on the way, and `doc/design_review.rst` the review findings with the test or run that covers each.
 
 ## Getting started
 
@@ -89,7 +107,7 @@ make lane    # builds the cells, logic and channel, then trains and runs the who
 make test    # builds everything and runs the tests
 ```
 
-`make lane` runs the `lane` bench at tt through `signoff sim` and prints each stage to the terminal as it starts (pulse runs, pad term, detector, the logic's training on the model, the lane's transient), with the transients' progress every 30 s. The pulse bench and the model choose the post code, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing both codes. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. It takes about 25 CPU minutes.
+`make lane` runs the `lane` bench at tt through `signoff sim` and prints each stage to the terminal as it starts (pulse runs, pad term, detector, the logic's training on the model, the lane's transient), with the transients' progress every 30 s. The pulse bench and the model choose the pre, post and tail codes, the pad term and the detector bench give the logic's model of the duty loop, the RTL's loop finds the DCC code on that model in cocotb, and the whole transistor lane then runs with the logic writing FFE and DCC. Beside it the same slice runs into the bench receiver's load alone for its own UI mismatch. Its run folder is `build/signoff/durbridge.sim.lane/spec/lane/tt_wfac_1.0`. It takes about 25 CPU minutes.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45, xschem, Icarus Verilog and Python 3.11. The ASAP7 kit lies under `$PDK_ROOT`, and the logic's flow needs the OpenROAD flow scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA (`sta`). The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
 
@@ -101,7 +119,7 @@ Other targets:
 | `make flow` | the stock OpenROAD flow on the logic and OpenSTA at slow and fast (the `flow` bench) |
 | `make datasheet RUN=... NAME=...` | `doc/datasheet.rst`, its PNGs and the README's results from one signoff output folder |
 | `make margins` | every bench with a corner again with every wire load doubled, then `doc/margins.rst` |
-| `make channel2` | the lane and the model on the second channel at ss_hot and tt, then `doc/second_channel.rst` |
+| `make channel2` | the lane and the model on the reflective channel at ss_hot and tt, then `doc/second_channel.rst` |
 | `make sweeps` | the serializer's stage margins and the pad term at every corner and both wire loads (`bench/extended.toml`) |
 | `make crossed` | each block's shortest bench at four crossed corners (`bench/extended.toml`) |
 
