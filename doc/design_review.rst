@@ -375,8 +375,8 @@ so and the row stays on ``signoff/pending``.
        post tap lengthened to 0 to 19 units, both chosen by the model and
        written by the logic.
      - ``post_range_end`` and ``pre_range_end`` at every corner (model bench):
-       -0.57 to -2.35 mV and -3.23 to -6.13 mV in the model runs of 6f3b3cb
-       and 31fdaab, so neither range is outgrown. The lanes run at the codes
+       -0.59 to -2.25 mV and -3.25 to -5.78 mV in the clean-clone CI run of
+       6a501e8, so neither range is outgrown. The lanes run at the codes
        chosen at their corner (design notes, Lane with three taps).
    * - R33
      - The pulse bench drove ``dmain`` and ``dpost`` from 50 ohm sources, so
