@@ -135,14 +135,19 @@ class Result:
 
 # SLICE INSTANCE
 
-def slice_ports(path=None):
+def read_slice(path=None):
+    """The txslice subcircuit of the slice's netlist."""
     path = Path(path or ROOT / SLICE)
     if not path.is_file():
         raise PadTermError(f"missing {path}")
     subckts = netlist.read_subckts(path.read_text())
     if "txslice" not in subckts:
         raise PadTermError(f"{path} holds no txslice")
-    return subckts["txslice"].ports
+    return subckts["txslice"]
+
+
+def slice_ports(path=None):
+    return read_slice(path).ports
 
 
 def slice_instance(ports, code_pins, vdd):
@@ -167,13 +172,7 @@ def slice_instance(ports, code_pins, vdd):
 def detector_inputs(path=None):
     """+1 where the slice's duty detector takes (txp, txn) as its (positive, negative) inputs,
     -1 where it takes them crossed."""
-    path = Path(path or ROOT / SLICE)
-    if not path.is_file():
-        raise PadTermError(f"missing {path}")
-    subckts = netlist.read_subckts(path.read_text())
-    if "txslice" not in subckts:
-        raise PadTermError(f"{path} holds no txslice")
-    found = [line.split() for line in subckts["txslice"].lines
+    found = [line.split() for line in read_slice(path).lines
              if line.split() and line.split()[-1] == "duty_detect"]
     if len(found) != 1:
         raise PadTermError(f"txslice holds {len(found)} duty detectors, not one")
