@@ -3717,6 +3717,14 @@ the benches' own CPU figures:
 * The rest, about 40 minutes by difference, went to the block benches, the
   flow and its two fault runs, the tests and the build.
 
+The block benches that can't read the model's choice (``cm``, ``settle``,
+the detector and comparator benches) run at the block codes, Q = 3, P = 18
+and tail code 3. The lanes of that run chose P = 17 at tt and the slow
+corners, P = 16 at ss_cold with doubled loads, and Q = 1, P = 14 with tail
+code 4 at ff_cold, so the block codes sit one to four post codes above the
+choice. They were not moved: they enable more units than any of the choices
+(21 against 15 to 20), and ``cmloop`` runs the full codes as well.
+
 The reference load (R34) and the second stream round (R38) are the new
 costs. Taking the first stream nearer the final pair would save about two
 minutes a corner at tt and the slow corners, and a shorter reference-load
