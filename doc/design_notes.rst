@@ -3700,7 +3700,11 @@ other run was on the machine. The build, 810 tests and ``signoff run`` all
 passed, and the run ended SIGNOFF OPEN: spec 70 of 70 items passed, faults 4
 of 5, with ``flow_pins_dropped`` the listed miss on ``signoff/pending``. The
 CPU is over the 200 minutes that CI aims at by 5.3 minutes, and the wall time
-sits at its 30 minutes.
+sits at its 30 minutes. A second clean-clone run, of c93d175 (one refactor of
+the pad term's netlist reading and documents after 6a501e8), also on a quiet
+machine, gave the same figures and took 1852.7 s (30.9 minutes) and 12,708
+CPU seconds (211.8 CPU minutes), so the CPU of one whole run moved by about
+3 % between two quiet runs of the same work.
 
 Where the CPU went, from the ``rusage`` lines of that run's ngspice logs and
 the benches' own CPU figures:
