@@ -86,7 +86,7 @@ The eye of the 127 compared bits at the slow corners is lower than the two-tap r
 
 The two-tap release's run (9c885db) ended SIGNOFF PASS with every row met and each of its four faults caught by its row, and `signoff run --release` on that commit also ended SIGNOFF PASS. Its CI run took 46 min 33 s on 8 cores and 279.5 CPU minutes on a shared machine (design notes, CI budget).
 
-The three-tap run of 6a501e8 took 30.0 minutes on 8 cores and 205.3 CPU minutes with nothing else on the machine, over the 200 CPU minutes that CI aims at (design notes, Three-tap CI budget). Its faults check caught four of five planted faults: a reversed CMFB sense pair (`cm_loop_gain`), a post tap of the wrong sign (`model_eye_tt`), a duty loop that skips the detector's input swap (`logic_failures`) and a flow that loses its post-CTS step, which places the clock tree's root beside the `clk2g` pin (`flow_clock_pin_load`). The fifth, the logic's pin placement left out of the flow, no longer moves a row now that the root follows the pin, and it stands on `signoff/pending` as a listed miss. The other row there is the pad term's prediction with every wire load doubled (0.69 ps at ss_hot against 0.5 ps, a figure outside CI's rows).
+The three-tap run of 6a501e8 took 30.0 minutes on 8 cores and 205.3 CPU minutes with nothing else on the machine, and a second run of c93d175 with the same figures took 30.9 minutes and 211.8 CPU minutes, both over the 200 CPU minutes that CI aims at (design notes, Three-tap CI budget). Its faults check caught four of five planted faults: a reversed CMFB sense pair (`cm_loop_gain`), a post tap of the wrong sign (`model_eye_tt`), a duty loop that skips the detector's input swap (`logic_failures`) and a flow that loses its post-CTS step, which places the clock tree's root beside the `clk2g` pin (`flow_clock_pin_load`). The fifth, the logic's pin placement left out of the flow, no longer moves a row now that the root follows the pin, and it stands on `signoff/pending` as a listed miss. The other row there is the pad term's prediction with every wire load doubled (0.69 ps at ss_hot against 0.5 ps, a figure outside CI's rows).
 
 On the project's reflective channel (a 2.5 mm via stub at the launch, 14.2 dB at 8 GHz; `make channel2`, `doc/second_channel.rst`), the three-tap lanes at ss_hot and tt gave 0 errors in 127 bits. The slice's own UI mismatch into the reference load stayed within 0.8 ps, and the pad term missed the pads' figure by 0.76 ps at tt.
 
