@@ -19,6 +19,21 @@ HOST = "build/rtl/lane_logic.vvp"
 KIT_BUFFER = "HB1xp67_ASAP7_75t_L"
 MERGEABLE = {"bridge_unit", "predriver"}
 
+# SUPPLY BLOCKS
+# Each block takes a source of its own at the lane's supply. What the slice's own vdd pin
+# still draws is the unassigned part, and the total is the sum of all of them.
+PREDRIVERS = ("xpremain0", "xpremain1", "xpremain2", "xpremain3", "xprepre0", "xprepost0", "xprepost1",
+              "xprepost2")
+SUPPLY_BLOCKS = [
+    netlist.SupplyBlock("vdd_clock_receivers", "clockpath", ("Xreceive8", "Xreceive4", "Xreceive2")),
+    netlist.SupplyBlock("vdd_dcc_buffer", "clockpath", ("Xadjust", "Xbuffer8")),
+    netlist.SupplyBlock("vdd_serializer", "serializer", ("Xfront", "Xback")),
+    netlist.SupplyBlock("vdd_predrivers", "driver_core", PREDRIVERS),
+    netlist.SupplyBlock("vdd_driver", "driver_core"),
+    netlist.SupplyBlock("vdd_detector", "txslice", ("xdetect", "xcompare")),
+]
+BLOCK_SUPPLIES = [block.net for block in SUPPLY_BLOCKS]
+
 DATA = [f"d{i}" for i in range(8)]
 TAPS = [*[f"pre{i}" for i in range(3)], *[f"post{i}" for i in range(5)]]
 CODES = [*TAPS, "tail0", "tail1", "tail2", "cm0", "cm1", *[f"dcc{i}" for i in range(8)], "en"]
@@ -151,11 +166,21 @@ def logic(plan, vdd):
     return lines
 
 
-def slice_pins(root=ROOT):
-    """The slice's ports in order, each on the lane node of its own name; vss is ground."""
-    (sub,) = [s for s in netlist.read_subckts(Path(root, "spice/txslice.sp").read_text()).values()
-              if s.name == "txslice"]
-    return ["0" if port == "vss" else port for port in sub.ports]
+def slice_pins(root=ROOT, levels_text=None):
+    """The slice's ports in order, each on the lane node of its own name; vss is ground.
+    They are read from levels_text where it holds the slice, else from the product netlist."""
+    found = netlist.read_subckts(levels_text or "").get("txslice")
+    if found is None:
+        found = netlist.read_subckts(Path(root, "spice/txslice.sp").read_text())["txslice"]
+    return ["0" if port == "vss" else port for port in found.ports]
+
+
+def block_sources(pins, vdd, analysis):
+    """A source at the supply for every block supply among the slice's pins. The supply ramp
+    sweeps the vdd source alone, so there each block net follows vdd through 0 V instead."""
+    if analysis == "ramp":
+        return [f"{net} {net} vdd 0" for net in BLOCK_SUPPLIES if net in pins]
+    return [f"{net} {net} 0 {vdd}" for net in BLOCK_SUPPLIES if net in pins]
 
 
 def held(node):
@@ -172,9 +197,10 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
     comparator's latch always is. start, the corner's own operating point, is given to the
     transient as nodesets too, so that its own operating point is Newton from that solution
     and every node, the devices' inner nodes among them, begins where the corner holds it."""
-    pins = slice_pins() if pins is None else pins
+    pins = slice_pins(levels_text=levels_text) if pins is None else pins
     saved = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(clk8p_src)", "v(clk2p)", "v(clk2out)", "v(l_done)",
-             "v(l_seen)", *[f"v({n})" for n in DATA + CODES], "i(vdd)"]
+             "v(l_seen)", *[f"v({n})" for n in DATA + CODES], "i(vdd)",
+             *[f"i({net})" for net in BLOCK_SUPPLIES if net in pins]]
     body = [
         "* durbridge lane: logic, slice, channel and bench receiver",
         f".include {header}",
@@ -182,6 +208,7 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
         levels_text,
         parts_text,
         f"vdd vdd 0 {vdd}",
+        *block_sources(pins, vdd, analysis),
         f"vddl vddl 0 {vdd}",
         "iref 0 iref 50u",
         "riref iref 0 1meg",
@@ -218,8 +245,9 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
     return "\n".join(body) + "\n"
 
 
-def slice_netlist(cells_path, root=ROOT):
-    """The cells with their arrays merged, and the levels with parallel units merged."""
+def slice_netlist(cells_path, root=ROOT, blocks=None):
+    """The cells with their arrays merged, and the levels with parallel units merged. With
+    blocks, each block is split onto its own supply net before the merge."""
     cells_text = Path(cells_path).read_text()
     own = netlist.read_subckts(cells_text)
     merged_cells = []
@@ -229,6 +257,8 @@ def slice_netlist(cells_path, root=ROOT):
     kept = without(cells_text, {n for n, s in own.items()
                                  if all(line.split()[0][0].upper() in "NRC" for line in s.lines)})
     levels = "\n".join(Path(root, level).read_text() for level in LEVELS)
+    if blocks:
+        levels = netlist.split_supply(levels, blocks)
     merged_levels, scaled = netlist.merge_parallel(levels, own, MERGEABLE & set(own))
     return "\n".join([kept, *merged_cells, scaled]), merged_levels
 
@@ -430,7 +460,7 @@ def analyse(data, plan, vdd, cpu_seconds):
     pad_stop = start + plan.bits * UI - plan.channel_delay
     mismatch = measure.ui_mismatch(t, tx, UI, pad_start, pad_stop)
     injected = measure.duty_mismatch(t, data["v(clk8p_src)"], vdd / 2, start=plan.reset_release)
-    energy = measure.energy_per_bit(t, -data["i(vdd)"], vdd, start, t[-1], BIT_RATE)
+    energy = block_energy(data, vdd, start, t[-1])
     cm_pp, cm_drift, cm_mean, cm_period = common_mode(data, pad_start, pad_stop)
     cm_ac_pp, cm_ac_rms = ac_common_mode(data, pad_start, pad_stop)
 
@@ -441,7 +471,7 @@ def analyse(data, plan, vdd, cpu_seconds):
         "eye_width_ui": eye.width,
         "ui_mismatch_ps": mismatch * 1e12,
         "injected_ui_mismatch_ps": injected * 1e12,
-        "energy_pj_per_bit": energy * 1e12,
+        **energy,
         "cm_drift_mv": cm_drift * 1e3,
         "cm_period_drift_mv": cm_period * 1e3,
         "cm_pp_mv": cm_pp * 1e3,
@@ -472,6 +502,39 @@ def analyse(data, plan, vdd, cpu_seconds):
     if plan.cycle_enable:
         figures.update(enable_cycle(data, vdd))
     return Result(figures, eye, (t, rx), sent[:best.shift + plan.bits], best.shift)
+
+
+def block_energy(data, vdd, start, stop, blocks=BLOCK_SUPPLIES):
+    """Energy per bit of each block supply over [start, stop], the slice's own vdd pin as the
+    unassigned part, their total and how far the blocks' sum lies from it, in pJ/bit and %."""
+    t = data["time"]
+    missing = [f"i({net})" for net in ["vdd", *blocks] if f"i({net})" not in data]
+    if missing:
+        raise measure.MeasureError(f"the run holds no {', '.join(missing)}")
+    inside = (t >= start) & (t <= stop)
+    if not (t[0] <= start < stop <= t[-1]) or np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("the energy window lies outside the run")
+
+    def pj_per_bit(net):
+        tt, current = t[inside], -data[f"i({net})"][inside]
+        charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(tt)))
+        return charge / (tt[-1] - tt[0]) * vdd / BIT_RATE * 1e12
+
+    figures = {}
+    for net in blocks:
+        energy = pj_per_bit(net)
+        if energy <= 0:
+            raise measure.MeasureError(f"{net} delivers no charge in the window")
+        figures[f"energy_{net.removeprefix('vdd_')}_pj_per_bit"] = energy
+    block_sum = sum(figures.values())
+    unassigned = pj_per_bit("vdd")
+    total = block_sum + unassigned
+    if total <= 0:
+        raise measure.MeasureError("the supplies deliver no charge in the window")
+    figures["energy_unassigned_pj_per_bit"] = unassigned
+    figures["energy_pj_per_bit"] = total
+    figures["energy_block_sum_error_pct"] = 100 * abs(block_sum - total) / total
+    return figures
 
 
 def enable_cycle(data, vdd):
@@ -706,7 +769,7 @@ def run(plan, header, cells, folder, vdd, process=None):
     for needed in [HOST, *PARTS, *LEVELS]:
         if not (ROOT / needed).is_file():
             raise spice.SimulationError(f"missing {needed}; run make first")
-    cells_text, levels_text = slice_netlist(cells)
+    cells_text, levels_text = slice_netlist(cells, blocks=SUPPLY_BLOCKS)
     parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
     stand_in = {}
     if process is not None:

@@ -20,8 +20,8 @@ class Subckt:
     lines: list = field(default_factory=list)
 
 
-def read_subckts(text):
-    """Subcircuits of a SPICE text, with continuation lines joined and comments dropped."""
+def joined_lines(text):
+    """Lines of a SPICE text with continuation lines joined and comments dropped."""
     joined = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -31,8 +31,13 @@ def read_subckts(text):
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    return joined
+
+
+def read_subckts(text):
+    """Subcircuits of a SPICE text, with continuation lines joined and comments dropped."""
     subckts, current = {}, None
-    for line in joined:
+    for line in joined_lines(text):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
@@ -275,3 +280,110 @@ def merge_devices(sub):
             lines.append(" ".join([name, *item]) + (f" m={count}" if count > 1 else ""))
     lines.append(f".ends {sub.name}")
     return "\n".join(lines)
+
+
+# SUPPLY SPLIT
+# The lane feeds each block of the slice from a source of its own. The named instances take
+# the block's supply net in place of vdd, and the net is threaded up to the top of the levels
+# as a new port of every subcircuit between. The split must come before merge_parallel,
+# because merging keeps only the first instance of a group and identical units on the same
+# block net still merge.
+
+@dataclass(frozen=True)
+class SupplyBlock:
+    net: str
+    level: str
+    instances: tuple = ()   # none: every other instance on the supply in its level
+
+
+def _instance_pins(words):
+    pins = [w for w in words[1:] if "=" not in w]
+    return pins[:-1], pins[-1]
+
+
+def split_supply(text, blocks, supply="vdd"):
+    """SPICE levels with each block's instances on its own supply net, threaded up as ports.
+
+    The text comes back with continuation lines joined and comments dropped. A missing
+    level, an instance that isn't found or isn't on the supply, an instance claimed twice
+    and a block that finds nothing all raise ValueError.
+    """
+    lines = joined_lines(text)
+    levels, current = {}, None
+    for index, line in enumerate(lines):
+        key = line.split()[0].lower()
+        if key == ".subckt":
+            current = line.split()[1]
+            levels[current] = (index, [])
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            levels[current][1].append(index)
+    nets = [block.net for block in blocks]
+    if len(set(nets)) != len(nets) or supply in nets:
+        raise ValueError(f"block supply nets must be distinct and not {supply}: {nets}")
+
+    # CLAIM INSTANCES
+    claimed = {}
+    ordered = [b for b in blocks if b.instances] + [b for b in blocks if not b.instances]
+    for block in ordered:
+        if block.level not in levels:
+            raise ValueError(f"{block.net}: no subcircuit {block.level}")
+        body = levels[block.level][1]
+        if block.instances:
+            for name in block.instances:
+                found = [i for i in body if lines[i].split()[0].lower() == name.lower()]
+                if not found:
+                    raise ValueError(f"{block.net}: no instance {name} in {block.level}")
+                index = found[0]
+                words = lines[index].split()
+                if words[0][0] not in "xX" or supply not in _instance_pins(words)[0]:
+                    raise ValueError(f"{block.net}: {name} in {block.level} is not an instance on {supply}")
+                if index in claimed:
+                    raise ValueError(f"{name} in {block.level} is in {claimed[index]} and {block.net}")
+                claimed[index] = block.net
+        else:
+            rest = [i for i in body if i not in claimed and lines[i].split()[0][0] in "xX"
+                    and supply in _instance_pins(lines[i].split())[0]]
+            if not rest:
+                raise ValueError(f"{block.net}: no other instance on {supply} in {block.level}")
+            claimed.update((i, block.net) for i in rest)
+    for index, net in claimed.items():
+        words = lines[index].split()
+        lines[index] = " ".join([words[0], *(net if w == supply else w for w in words[1:])])
+
+    # NETS EACH LEVEL NEEDS
+    needs = {name: set() for name in levels}
+    for block in blocks:
+        needs[block.level].add(block.net)
+    changed = True
+    while changed:
+        changed = False
+        for name, (_, body) in levels.items():
+            for index in body:
+                words = lines[index].split()
+                if words[0][0] in "xX":
+                    cell = _instance_pins(words)[1]
+                    if cell in needs and not needs[cell] <= needs[name]:
+                        needs[name] |= needs[cell]
+                        changed = True
+
+    # THREAD AS PORTS
+    added = {}
+    for name, (header, _) in levels.items():
+        words = lines[header].split()
+        ports = [w for w in words[2:] if "=" not in w]
+        added[name] = [net for net in nets if net in needs[name] and net not in ports]
+        if added[name]:
+            params = [w for w in words[2:] if "=" in w]
+            lines[header] = " ".join([*words[:2], *ports, *added[name], *params])
+    for name, (_, body) in levels.items():
+        for index in body:
+            words = lines[index].split()
+            if words[0][0] not in "xX":
+                continue
+            pins, cell = _instance_pins(words)
+            if added.get(cell):
+                params = [w for w in words[1:] if "=" in w]
+                lines[index] = " ".join([words[0], *pins, *added[cell], cell, *params])
+    return "\n".join(lines) + "\n"
