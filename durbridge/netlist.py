@@ -387,3 +387,30 @@ def split_supply(text, blocks, supply="vdd"):
                 params = [w for w in words[1:] if "=" in w]
                 lines[index] = " ".join([words[0], *pins, *added[cell], cell, *params])
     return "\n".join(lines) + "\n"
+
+
+def leaves_on(text, top, net):
+    """Hierarchical names of the leaf instances (cells that the text doesn't define) that
+    reach the given port of the top subcircuit through the levels."""
+    subckts = read_subckts(text)
+    if top not in subckts:
+        raise ValueError(f"no subcircuit {top}")
+    found = []
+
+    def walk(name, path, local):
+        for line in subckts[name].lines:
+            words = line.split()
+            if words[0][0] not in "xX":
+                continue
+            pins, cell = _instance_pins(words)
+            if local not in pins:
+                continue
+            if cell not in subckts:
+                found.append(path + words[0])
+                continue
+            for port, pin in zip(subckts[cell].ports, pins):
+                if pin == local:
+                    walk(cell, f"{path}{words[0]}.", port)
+
+    walk(top, "", net)
+    return found

@@ -63,8 +63,14 @@ def synthetic_run(amplitude=0.1, latency=2.0e-9, done_at=12.6e-9, stop=None, sup
     data["v(txn)"] = cm - np.interp(t, tt_, vt, left=vt[0], right=vt[-1]) / 2
     t8, c8 = clock(125e-12, 65.5e-12, int(stop / 125e-12) + 2, step=step, start=100e-12)
     data["v(clk8p_src)"] = np.interp(t, t8, c8)
-    data["i(vdd)"] = np.full_like(t, -supply)
+    for net, share in SHARES.items():
+        data[f"i({net})"] = np.full_like(t, -supply * share)
     return plan, data
+
+
+# shares of the supply current, the slice's own vdd pin last
+SHARES = {"vdd_clock_receivers": 0.08, "vdd_dcc_buffer": 0.05, "vdd_serializer": 0.22, "vdd_predrivers": 0.14,
+          "vdd_driver": 0.46, "vdd_detector": 0.03, "vdd": 0.02}
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +88,9 @@ def test_clean_run_figures(clean):
     assert clean["injected_ui_mismatch_ps"] == pytest.approx(6.0, abs=0.1)
     assert clean["ui_mismatch_ps"] == pytest.approx(0.0, abs=0.1)
     assert clean["energy_pj_per_bit"] == pytest.approx(5e-3 * VDD / 16e9 * 1e12, rel=1e-3)
+    assert clean["energy_driver_pj_per_bit"] == pytest.approx(0.46 * 5e-3 * VDD / 16e9 * 1e12, rel=1e-3)
+    assert clean["energy_unassigned_pj_per_bit"] == pytest.approx(0.02 * 5e-3 * VDD / 16e9 * 1e12, rel=1e-3)
+    assert clean["energy_block_sum_error_pct"] == pytest.approx(2.0, rel=1e-3)
     assert clean["last_write_ns"] == pytest.approx(12.6, abs=0.01)
     assert clean["last_bias_event_ns"] == pytest.approx(4.6, abs=0.01)
     # the restart breaks the pattern at the first word read from 13.1 ns, a clk2 rise
@@ -438,6 +447,114 @@ def test_bench_clock_carries_the_injected_mismatch():
     edge, width, period = float(values[3]), float(values[5]), float(values[6])
     assert width + edge == pytest.approx(62.5e-12 + 3e-12)
     assert period == pytest.approx(125e-12)
+
+
+# ENERGY BY BLOCK
+
+def current_record(currents, stop=10e-9, step=1e-12):
+    """Supply currents as ngspice reports them (negated), each a level or a function of time, A."""
+    t = np.arange(0, stop + step / 2, step)
+    data = {"time": t}
+    for net, current in currents.items():
+        data[f"i({net})"] = -(current(t) if callable(current) else np.full_like(t, current))
+    return data
+
+
+def block_currents(**changes):
+    currents = {"vdd_clock_receivers": 0.4e-3, "vdd_dcc_buffer": 0.3e-3, "vdd_serializer": 1.2e-3,
+                "vdd_predrivers": 0.8e-3, "vdd_driver": 4.0e-3, "vdd_detector": 0.1e-3, "vdd": 0.0}
+    currents.update(changes)
+    return currents
+
+
+def pj(current):
+    return current * VDD / 16e9 * 1e12
+
+
+def test_block_energy_known_answer():
+    # the driver's current is 4 mA inside the window and 8 mA outside it
+    driver = lambda t: np.where((t >= 2e-9) & (t <= 8e-9), 4.0e-3, 8.0e-3)
+    figures = lane.block_energy(current_record(block_currents(vdd_driver=driver, vdd=0.1e-3)), VDD, 2e-9, 8e-9)
+    assert figures["energy_clock_receivers_pj_per_bit"] == pytest.approx(pj(0.4e-3), rel=1e-6)
+    assert figures["energy_dcc_buffer_pj_per_bit"] == pytest.approx(pj(0.3e-3), rel=1e-6)
+    assert figures["energy_serializer_pj_per_bit"] == pytest.approx(pj(1.2e-3), rel=1e-6)
+    assert figures["energy_predrivers_pj_per_bit"] == pytest.approx(pj(0.8e-3), rel=1e-6)
+    assert figures["energy_driver_pj_per_bit"] == pytest.approx(pj(4.0e-3), rel=1e-3)
+    assert figures["energy_detector_pj_per_bit"] == pytest.approx(pj(0.1e-3), rel=1e-6)
+    assert figures["energy_unassigned_pj_per_bit"] == pytest.approx(pj(0.1e-3), rel=1e-6)
+    assert figures["energy_pj_per_bit"] == pytest.approx(pj(6.9e-3), rel=1e-3)
+    assert figures["energy_block_sum_error_pct"] == pytest.approx(100 * 0.1 / 6.9, rel=1e-3)
+
+
+def test_swapped_blocks_show_in_their_figures():
+    straight = lane.block_energy(current_record(block_currents()), VDD, 2e-9, 8e-9)
+    swapped = lane.block_energy(current_record(block_currents(vdd_serializer=4.0e-3, vdd_driver=1.2e-3)),
+                                VDD, 2e-9, 8e-9)
+    assert swapped["energy_serializer_pj_per_bit"] == pytest.approx(straight["energy_driver_pj_per_bit"])
+    assert swapped["energy_driver_pj_per_bit"] == pytest.approx(straight["energy_serializer_pj_per_bit"])
+    assert swapped["energy_driver_pj_per_bit"] < 0.5 * straight["energy_driver_pj_per_bit"]
+    assert swapped["energy_pj_per_bit"] == pytest.approx(straight["energy_pj_per_bit"])
+    assert straight["energy_block_sum_error_pct"] == 0
+
+
+@pytest.mark.parametrize("unassigned", [0.5e-3, -0.5e-3])
+def test_unassigned_current_counts_in_the_total_and_the_error(unassigned):
+    figures = lane.block_energy(current_record(block_currents(vdd=unassigned)), VDD, 2e-9, 8e-9)
+    assert figures["energy_unassigned_pj_per_bit"] == pytest.approx(pj(unassigned), rel=1e-6)
+    assert figures["energy_pj_per_bit"] == pytest.approx(pj(6.8e-3 + unassigned), rel=1e-6)
+    assert figures["energy_block_sum_error_pct"] == pytest.approx(100 * 0.5 / (6.8 + unassigned * 1e3), rel=1e-6)
+
+
+def test_block_energy_without_a_block_current_fails():
+    currents = block_currents()
+    del currents["vdd_detector"]
+    with pytest.raises(MeasureError, match="vdd_detector"):
+        lane.block_energy(current_record(currents), VDD, 2e-9, 8e-9)
+
+
+def test_block_that_delivers_no_charge_fails():
+    with pytest.raises(MeasureError, match="vdd_predrivers"):
+        lane.block_energy(current_record(block_currents(vdd_predrivers=-1e-6)), VDD, 2e-9, 8e-9)
+
+
+def test_energy_window_outside_the_run_fails():
+    with pytest.raises(MeasureError):
+        lane.block_energy(current_record(block_currents()), VDD, 2e-9, 12e-9)
+
+
+def test_deck_feeds_and_saves_every_block_supply():
+    plan = lane.Plan(post_code=8, dcc_code=90)
+    _, levels = lane.slice_netlist(lane.ROOT / "build/cells/predriver.spice", blocks=lane.SUPPLY_BLOCKS)
+    lines = lane.deck(plan, "h", "", levels, "", VDD).splitlines()
+    pins = next(line for line in lines if line.startswith("xslice")).split()[1:-1]
+    saved = next(line for line in lines if line.startswith("save ")).split()
+    for net in lane.BLOCK_SUPPLIES:
+        assert net in pins
+        assert f"{net} {net} 0 {VDD}" in lines
+        assert f"i({net})" in saved
+    assert "i(vdd)" in saved and f"vdd vdd 0 {VDD}" in lines
+    # the supply ramp sweeps vdd alone, so the blocks follow it
+    ramp = lane.deck(plan, "h", "", levels, "", VDD, analysis="ramp").splitlines()
+    assert all(f"{net} {net} vdd 0" in ramp for net in lane.BLOCK_SUPPLIES)
+
+
+def test_slice_netlist_puts_each_block_on_its_supply_after_the_merge(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((lane.ROOT / f"build/cells/{name}.spice").read_text() for name in lane.MERGEABLE))
+    _, levels = lane.slice_netlist(cells, blocks=lane.SUPPLY_BLOCKS)
+    subckts = netlist.read_subckts(levels)
+    core = {line.split()[0]: line.split() for line in subckts["driver_core"].lines if line[0] in "xX"}
+    # the four main predrivers and the 32 main units still merge, on their block's supply
+    assert core["xpremain0"][-1] == "predriver_x4" and core["xpremain0"][-3] == "vdd_predrivers"
+    assert core["xmain0"][-1] == "bridge_unit_x32" and core["xmain0"][-3] == "vdd_driver"
+    assert core["xtail"][-3] == core["xcmfb"][-3] == core["xcmref"][-3] == "vdd_driver"
+    assert "xpremain1" not in core and "xmain31" not in core
+    assert netlist.leaves_on(levels, "txslice", "vdd") == []
+    assert netlist.leaves_on(levels, "txslice", "vdd_serializer") == [
+        "xserial.Xfront.Xmux04", "xserial.Xfront.Xmux26", "xserial.Xfront.Xmux15", "xserial.Xfront.Xmux37",
+        "xserial.Xfront.Xeven", "xserial.Xfront.Xodd", "xserial.Xback.Xdelayodd", "xserial.Xback.Xdelayeven",
+        "xserial.Xback.Xpre", "xserial.Xback.Xmain", "xserial.Xback.Xpost"]
+    assert netlist.leaves_on(levels, "txslice", "vdd_detector") == ["xdetect", "xcompare"]
 
 
 def test_slice_pins_follow_the_level():

@@ -197,3 +197,93 @@ def test_every_level_keeps_the_rules():
     assert "txslice" in levels
     for sub in levels.values():
         assert netlist.check_level(sub, known, top=sub.name == "txslice") == [], sub.name
+
+
+# SUPPLY SPLIT
+
+SPLIT = """
+* a slice of two levels under the top
+.subckt core in out vdd vss
+* drivers
+xdrive0 in mid vdd vss inv
+xdrive1 in mid vdd vss inv
+xbias bias
++ vdd vss bias_gen
+xout mid out vdd
++ vss inv
+xpad out vss pad
+C1 mid 0 {0.15f*cfac*wfac}
+.ends core
+.subckt mid in out vdd vss
+xcore in out vdd vss core
+.ends mid
+.subckt top in out sense vdd vss
+xmid in out vdd vss mid
+xsense out sense vdd vss inv
+.ends top
+"""
+
+SPLIT_BLOCKS = [
+    netlist.SupplyBlock("vdd_drive", "core", ("xdrive0", "xdrive1")),
+    netlist.SupplyBlock("vdd_rest", "core"),
+    netlist.SupplyBlock("vdd_sense", "top", ("xsense",)),
+]
+
+
+def split_lines():
+    text = netlist.split_supply(SPLIT, SPLIT_BLOCKS)
+    return {line.split()[0]: line for line in text.splitlines()}, text
+
+
+def test_split_moves_named_instances_and_the_rest_to_their_supplies():
+    lines, _ = split_lines()
+    assert lines["xdrive0"] == "xdrive0 in mid vdd_drive vss inv"
+    assert lines["xdrive1"] == "xdrive1 in mid vdd_drive vss inv"
+    assert lines["xbias"] == "xbias bias vdd_rest vss bias_gen"
+    assert lines["xout"] == "xout mid out vdd_rest vss inv"
+    assert lines["xpad"] == "xpad out vss pad"
+    assert lines["xsense"] == "xsense out sense vdd_sense vss inv"
+
+
+def test_split_threads_the_supplies_up_two_levels():
+    _, text = split_lines()
+    subckts = netlist.read_subckts(text)
+    assert subckts["core"].ports == ["in", "out", "vdd", "vss", "vdd_drive", "vdd_rest"]
+    assert subckts["mid"].ports == ["in", "out", "vdd", "vss", "vdd_drive", "vdd_rest"]
+    assert subckts["mid"].lines == ["xcore in out vdd vss vdd_drive vdd_rest core"]
+    assert subckts["top"].ports == ["in", "out", "sense", "vdd", "vss", "vdd_drive", "vdd_rest", "vdd_sense"]
+    assert subckts["top"].lines[0] == "xmid in out vdd vss vdd_drive vdd_rest mid"
+    assert netlist.leaves_on(text, "top", "vdd") == []
+    assert netlist.leaves_on(text, "top", "vdd_drive") == ["xmid.xcore.xdrive0", "xmid.xcore.xdrive1"]
+    assert netlist.leaves_on(text, "top", "vdd_rest") == ["xmid.xcore.xbias", "xmid.xcore.xout"]
+    assert netlist.leaves_on(SPLIT, "top", "vdd") == [
+        "xmid.xcore.xdrive0", "xmid.xcore.xdrive1", "xmid.xcore.xbias", "xmid.xcore.xout", "xsense"]
+
+
+def test_split_survives_the_parallel_merge():
+    cells = netlist.read_subckts(UNIT.replace("unit a b vss", "inv a b vdd vss").replace("a g vss vss", "a g vdd vss"))
+    merged, extra = netlist.merge_parallel(netlist.split_supply(SPLIT, SPLIT_BLOCKS), cells, {"inv"})
+    assert "xdrive0 in mid vdd_drive vss inv_x2" in merged.splitlines()
+    assert "xdrive1" not in merged and "inv_x2" in extra
+
+
+@pytest.mark.parametrize("blocks, words", [
+    ([netlist.SupplyBlock("vdd_drive", "core", ("xdrive0", "xdrive9"))], "no instance xdrive9"),
+    ([netlist.SupplyBlock("vdd_drive", "driver_core", ("xdrive0",))], "no subcircuit driver_core"),
+    ([netlist.SupplyBlock("vdd_drive", "core", ("xpad",))], "not an instance on vdd"),
+    ([netlist.SupplyBlock("vdd_drive", "core", ("C1",))], "not an instance on vdd"),
+    ([netlist.SupplyBlock("vdd_drive", "core", ("xdrive0",)),
+      netlist.SupplyBlock("vdd_other", "core", ("xdrive0",))], "xdrive0 in core is in vdd_drive"),
+    ([netlist.SupplyBlock("vdd_drive", "mid", ("xcore",)), netlist.SupplyBlock("vdd_rest", "mid")],
+     "no other instance on vdd in mid"),
+    ([netlist.SupplyBlock("vdd_drive", "core", ("xdrive0",)),
+      netlist.SupplyBlock("vdd_drive", "top", ("xsense",))], "distinct"),
+])
+def test_split_with_a_wrong_block_fails(blocks, words):
+    with pytest.raises(ValueError, match=words):
+        netlist.split_supply(SPLIT, blocks)
+
+
+def test_leaves_on_a_missing_top_fails():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        netlist.leaves_on(SPLIT, "txslice", "vdd")
