@@ -3745,3 +3745,106 @@ Doubled wire loads in that run
   ss_cold, so ``pad_term_prediction_wire2x`` stays on it: the attempt on
   c18b920 read 0.09 ps at ss_hot at DCC code 89, this run 0.69 ps at code
   90, and no cause for the difference has been found.
+
+Energy by block
+---------------
+
+The lane feeds each block of the slice from a source of its own at the
+lane's supply voltage. It takes its own copy of the slice's levels, in which
+the instances of each block are moved from ``vdd`` onto a supply net of their
+own, and each such net is threaded up as a new port of ``clockpath``,
+``serializer``, ``driver_core``, ``driver`` and ``txslice``. The product
+netlists are not changed. The split is made before the parallel merge, so
+identical units on one block's net still merge into one scaled instance. The
+slice's own ``vdd`` pin stays on the lane's ``vdd`` source, and what it
+still draws is printed as the unassigned part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Instances on the block's source
+   * - ``energy_clock_receivers_pj_per_bit``
+     - ``Xreceive8``, ``Xreceive4``, ``Xreceive2`` in ``clockpath``
+   * - ``energy_dcc_buffer_pj_per_bit``
+     - ``Xadjust``, ``Xbuffer8`` in ``clockpath``
+   * - ``energy_serializer_pj_per_bit``
+     - ``Xfront``, ``Xback`` in ``serializer``
+   * - ``energy_predrivers_pj_per_bit``
+     - the eight predrivers in ``driver_core``
+   * - ``energy_driver_pj_per_bit``
+     - every other instance on ``vdd`` in ``driver_core`` (bridge units,
+       ``tail_dac``, ``cmfb``, ``cm_ref``), which also carries the
+       termination's current
+   * - ``energy_detector_pj_per_bit``
+     - ``xdetect``, ``xcompare`` in ``txslice``
+   * - ``energy_unassigned_pj_per_bit``
+     - the slice's own ``vdd`` pin
+
+Each figure is the source's mean power from the window start to the end of
+the run, divided by the bit rate, which is how the total has always been
+taken. ``energy_pj_per_bit`` is now the sum of the seven sources, and
+``energy_block_sum_error_pct`` is the unassigned part as a share of it
+(row ``energy_block_sum``, at most 1 % at tt). Every source node carries the
+simulator's ``rshunt`` of 100 Mohm, so the unassigned part reads the 7 nA of
+the ``vdd`` node, and the total gains 42 nA for the six new nodes, about
+2e-6 pJ/bit.
+
+We ran ``signoff sim signoff/durbridge.toml lane --corner tt --at
+wfac=1.0 --out build/lane.tt`` on d1617c6 (schematic, 127 PRBS7 bits). The
+model chose Q = 3, P = 17 and tail code 3, and the loop DCC code 90. The lane
+gave 0 errors and 72.3 mV of eye, and its window opened at 28.24 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - pJ/bit
+     - mW at 16 Gb/s
+   * - Clock receivers
+     - 0.00176
+     - 0.028
+   * - DCC and 8 GHz buffer
+     - 0.0138
+     - 0.221
+   * - Serializer
+     - 0.00408
+     - 0.065
+   * - Predrivers
+     - 0.0505
+     - 0.808
+   * - Driver
+     - 0.2661
+     - 4.258
+   * - Detector
+     - 0.00030
+     - 0.005
+   * - Unassigned
+     - 3.1e-7
+     - 5e-6
+   * - Total
+     - 0.3366
+     - 5.386
+
+The total, 0.336616 pJ/bit, is the 0.3366 pJ/bit of the clean-clone CI run
+of c93d175 at tt (schematic, 127 PRBS7 bits, the same codes), so the split
+leaves it as it was. The six blocks sum to it within 9.1e-5 %.
+
+Against the budgets of the architecture, at 16 Gb/s:
+
+* The driver takes 4.26 mW against 4.3 mW for the driver, the CMFB and the
+  bias together. Its 52 enabled units at tail code 3 carry about 5.6 mA
+  (3.9 mW), so the bias, the CM reference and the loop take about 0.35 mW by
+  difference against their 0.2 mW. That share was not measured apart.
+* The predrivers take 0.81 mW against 1.5 mW.
+* The serializer takes 0.065 mW against 2.0 mW. Its clock inputs are
+  charged by the blocks that drive them, so its own source pays only for its
+  data nodes and the final muxes' outputs into the predrivers.
+* The clock receivers and the DCC with its buffer take 0.25 mW against
+  1.5 mW. The bench clocks charge the receivers' inputs from their own
+  sources, so that load is outside the slice's energy.
+* The detector takes 5 uW, since the lane holds ``swap`` and ``strobe`` low.
+
+The slice takes 5.39 mW against the 9.3 mW budget (0.58 pJ/bit), and the
+driver is 79 % of it. Only the tt lane has been run with the split. The
+other corners print the same figures, but no run of them has been made.
