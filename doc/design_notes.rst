@@ -3826,9 +3826,11 @@ gave 0 errors and 72.3 mV of eye, and its window opened at 28.24 ns.
      - 0.3366
      - 5.386
 
-The total, 0.336616 pJ/bit, is the 0.3366 pJ/bit of the clean-clone CI run
-of c93d175 at tt (schematic, 127 PRBS7 bits, the same codes), so the split
-leaves it as it was. The six blocks sum to it within 9.1e-5 %.
+The total, 0.336616 pJ/bit, stands against 0.336615 pJ/bit in the
+clean-clone CI run of c93d175 at tt (schematic, 127 PRBS7 bits, the same
+codes and window start). The difference is the shunt current of the six new
+nodes, so the split leaves the total as it was. The six blocks sum to it
+within 9.1e-5 %.
 
 Against the budgets of the architecture, at 16 Gb/s:
 
