@@ -39,6 +39,13 @@ def route_violations():
     return flow.route_violations(log.read_text(), REPORTS / "5_route_drc.rpt")
 
 
+def slice_pins():
+    routed = RESULTS / "6_final.def"
+    if not routed.is_file():
+        raise FlowError(f"the flow wrote no {routed.name}")
+    return flow.slice_pin_placements(routed.read_text())
+
+
 def timing(corner, liberty, budget):
     folder = WORK / "sta" / corner
     folder.mkdir(parents=True)
@@ -61,6 +68,7 @@ def main():
     flow.write_sdc(budget, "flow", TEMPLATE, WORK / "txlogic.sdc")
     run_flow()
     violations = route_violations()
+    pins = slice_pins()
     liberty = flow.liberty_files(CONFIG, WORK)
     windows, corners = {}, {}
     for corner in ("slow", "fast"):
@@ -75,8 +83,15 @@ def main():
         print(f"  {corner}: clkrx {window['clkrx']:g}, d may change from {window['d_early']:g} to {window['d_late']:g}")
     print(f"  clk2out_load {budget['clk2out_load']:g} fF")
     print(f"routed result: {RESULTS.relative_to(ROOT)}, timing reports: {(WORK / 'sta').relative_to(ROOT)}")
+    print("slice-facing pins in 6_final.def (um from the die's lower left corner):")
+    for pin in pins:
+        x0, y0, x1, y1 = pin.box
+        print(f"  {pin.name:6s} {pin.edge} edge, x {x0:.3f} to {x1:.3f}, y {y0:.3f} to {y1:.3f}, "
+              f"{pin.edge_distance:.3f} from the left edge")
     print()
     for name, value in flow.figures(corners, violations, budget["clk2out_load"]).items():
+        print(f"{name} = {value}")
+    for name, value in flow.pin_figures(pins).items():
         print(f"{name} = {value}")
     print(f"threads = {THREADS}")
     print(f"wall_s = {wall:.0f}")

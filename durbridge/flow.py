@@ -333,3 +333,169 @@ def route_violations(log_text, drc_report):
     if listed != int(counts[-1]):
         raise FlowError(f"the router counts {counts[-1]} violations and its report lists {listed}")
     return listed
+
+
+# PIN PLACEMENT
+# The slice faces the block's left edge, and its clk2out and d inputs are wired
+# to the pins there, so each of those pins is measured from that edge in the
+# routed DEF.
+
+SLICE_PINS = ("clk2g", *(f"d[{bit}]" for bit in range(8)))
+
+# DEF orientation as a map of a point in the pin's own frame
+ORIENTATION = {
+    "N": lambda x, y: (x, y),
+    "S": lambda x, y: (-x, -y),
+    "W": lambda x, y: (-y, x),
+    "E": lambda x, y: (y, -x),
+    "FN": lambda x, y: (-x, y),
+    "FS": lambda x, y: (x, -y),
+    "FW": lambda x, y: (y, x),
+    "FE": lambda x, y: (-y, -x),
+}
+
+
+@dataclass
+class PinPlacement:
+    name: str
+    box: tuple              # (x0, y0, x1, y1) in um, every shape of the pin
+    edge: str               # nearest edge of the die
+    edge_distance: float    # um from the left edge to the pin's nearest shape
+
+
+def _statements(text, what):
+    """The tokens of each ';'-terminated statement."""
+    statements, current = [], []
+    for token in text.split():
+        if token == ";":
+            statements.append(current)
+            current = []
+        else:
+            current.append(token)
+    if current:
+        raise FlowError(f"{what} ends inside a statement")
+    return statements
+
+
+def _point(tokens, at, what):
+    if tokens[at:at + 1] != ["("] or tokens[at + 3:at + 4] != [")"]:
+        raise FlowError(f"{what}: expected a point '( x y )'")
+    try:
+        return int(tokens[at + 1]), int(tokens[at + 2])
+    except ValueError:
+        raise FlowError(f"{what}: unreadable point {' '.join(tokens[at:at + 4])}") from None
+
+
+def def_header(text):
+    """Database units per um and the die box (DBU) of a DEF."""
+    units = re.findall(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\S+)\s*;", text, flags=re.MULTILINE)
+    if len(units) != 1 or not units[0].isdigit() or int(units[0]) <= 0:
+        raise FlowError("the DEF gives no single UNITS DISTANCE MICRONS")
+    die = re.findall(r"^\s*DIEAREA\s+(.*?);", text, flags=re.MULTILINE)
+    if len(die) != 1:
+        raise FlowError("the DEF gives no single DIEAREA")
+    tokens = die[0].split()
+    if len(tokens) != 8:
+        raise FlowError("the DIEAREA is not a rectangle given by two corners")
+    (x0, y0), (x1, y1) = _point(tokens, 0, "DIEAREA"), _point(tokens, 4, "DIEAREA")
+    if x1 <= x0 or y1 <= y0:
+        raise FlowError("the DIEAREA has no area")
+    return int(units[0]), (x0, y0, x1, y1)
+
+
+def _pin_shapes(tokens):
+    """Every shape of one pin statement, placed, as (x0, y0, x1, y1) in DBU."""
+    name = tokens[1].replace("\\", "")
+    ports, shapes, placed = [], [], None
+    at = 2
+    while at < len(tokens):
+        if tokens[at] != "+":
+            at += 1
+            continue
+        keyword = tokens[at + 1] if at + 1 < len(tokens) else ""
+        if keyword == "PORT":
+            if shapes or placed:
+                ports.append((shapes, placed))
+            shapes, placed = [], None
+            at += 2
+        elif keyword == "LAYER":
+            at += 3
+            while at < len(tokens) and tokens[at] in ("MASK", "SPACING", "DESIGNRULEWIDTH"):
+                at += 2
+            shapes.append((*_point(tokens, at, f"pin {name}"), *_point(tokens, at + 4, f"pin {name}")))
+            at += 8
+        elif keyword in ("PLACED", "FIXED", "COVER"):
+            point = _point(tokens, at + 2, f"pin {name}")
+            orientation = tokens[at + 6] if at + 6 < len(tokens) else ""
+            if orientation not in ORIENTATION:
+                raise FlowError(f"pin {name}: unknown orientation {orientation!r}")
+            placed = (point, ORIENTATION[orientation])
+            at += 7
+        elif keyword in ("POLYGON", "VIA"):
+            raise FlowError(f"pin {name} has a {keyword} shape, which is not read")
+        else:
+            at += 2
+    ports.append((shapes, placed))
+
+    boxes = []
+    for shapes, placed in ports:
+        if not shapes:
+            raise FlowError(f"pin {name} has a port without a shape")
+        if placed is None:
+            raise FlowError(f"pin {name} is not placed")
+        (px, py), orient = placed
+        for x0, y0, x1, y1 in shapes:
+            corners = [orient(x0, y0), orient(x1, y1)]
+            xs, ys = [px + x for x, _ in corners], [py + y for _, y in corners]
+            boxes.append((min(xs), min(ys), max(xs), max(ys)))
+    return name, boxes
+
+
+def def_pins(text):
+    """{pin: tokens of its statement} from the PINS section of a DEF."""
+    section = re.search(r"^\s*PINS\s+(\d+)\s*;(.*?)^\s*END\s+PINS\b", text, flags=re.MULTILINE | re.DOTALL)
+    if not section:
+        raise FlowError("the DEF has no PINS section")
+    pins = {}
+    for tokens in _statements(section.group(2), "the PINS section"):
+        if len(tokens) < 2 or tokens[0] != "-":
+            raise FlowError(f"unreadable pin statement: {' '.join(tokens[:6])!r}")
+        name = tokens[1].replace("\\", "")
+        if name in pins:
+            raise FlowError(f"pin {name} is listed twice")
+        pins[name] = tokens
+    if len(pins) != int(section.group(1)):
+        raise FlowError(f"the PINS section counts {section.group(1)} pins and lists {len(pins)}")
+    return pins
+
+
+def slice_pin_placements(text, names=SLICE_PINS):
+    """Where the slice-facing pins lie in a routed DEF, in um from the die's corner."""
+    units, (left, bottom, right, top) = def_header(text)
+    pins = def_pins(text)
+    missing = [name for name in names if name not in pins]
+    if missing:
+        raise FlowError(f"the DEF has no pin {', '.join(missing)}")
+
+    placements = []
+    for name in names:
+        _, boxes = _pin_shapes(pins[name])
+        x0, y0 = min(box[0] for box in boxes), min(box[1] for box in boxes)
+        x1, y1 = max(box[2] for box in boxes), max(box[3] for box in boxes)
+        if x0 < left or y0 < bottom or x1 > right or y1 > top:
+            raise FlowError(f"pin {name} lies outside the die")
+        gaps = {"left": x0 - left, "bottom": y0 - bottom, "right": right - x1, "top": top - y1}
+        box = tuple((value - origin) / units for value, origin in
+                    ((x0, left), (y0, bottom), (x1, left), (y1, bottom)))
+        placements.append(PinPlacement(name, box, min(gaps, key=gaps.get), (x0 - left) / units))
+    return placements
+
+
+def pin_figures(placements):
+    """The slice-facing pins' printed figures: the farthest from the left edge, and their count."""
+    if not placements:
+        raise FlowError("no slice-facing pin was read")
+    return {
+        "slice_pin_edge_distance_um": round(max(pin.edge_distance for pin in placements), 3),
+        "slice_pins": len(placements),
+    }
