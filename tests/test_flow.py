@@ -319,3 +319,124 @@ def test_every_output_is_timed_or_declared_false_once():
     assert set(named) == set(logic_ports("output"))
     assert {"pslverr", "prdata"} <= groups[1] and {"pre", "post"} <= groups[2]
 
+
+
+# SLICE-FACING PINS IN THE ROUTED DEF
+
+PINS_DEF = CASES / "pins.def"
+LEFT_EDGE_PIN = "        + LAYER M4 ( -42 -12 ) ( 42 12 )\n        + PLACED ( 42 {y} ) N ;"
+
+
+def pins_text():
+    return PINS_DEF.read_text()
+
+
+def move_pin(text, name, shape):
+    """The DEF with one pin's shape and placement replaced."""
+    old = f"    - {name} + NET {name} + DIRECTION "
+    start = text.index(old)
+    start = text.index("        + LAYER", start)
+    end = text.index(";", start) + 1
+    return text[:start] + shape + text[end:]
+
+
+def on_top(x):
+    return f"        + LAYER M5 ( -12 -42 ) ( 12 42 )\n        + PLACED ( {x} 23958 ) N ;"
+
+
+def on_bottom(x):
+    return f"        + LAYER M5 ( -12 -42 ) ( 12 42 )\n        + PLACED ( {x} 42 ) N ;"
+
+
+def pin_statements_reversed(text):
+    head, rest = text.split("PINS 11 ;\n")
+    body, tail = rest.split("END PINS")
+    statements = re.split(r"(?m)^(?=    - )", body)
+    return head + "PINS 11 ;\n" + "".join(statements[::-1]) + "END PINS" + tail
+
+
+def test_pins_on_the_left_edge_read_zero():
+    placements = flow.slice_pin_placements(pins_text())
+    assert [pin.name for pin in placements] == ["clk2g"] + [f"d[{bit}]" for bit in range(8)]
+    clock = placements[0]
+    assert clock.box == pytest.approx((0.0, 11.988, 0.084, 12.012))
+    assert (clock.edge, clock.edge_distance) == ("left", 0.0)
+    assert flow.pin_figures(placements) == {"slice_pin_edge_distance_um": 0.0, "slice_pins": 9}
+
+
+def test_pin_on_the_top_edge_reads_its_x_distance():
+    text = move_pin(pins_text(), "d[3]", on_top(7512))
+    placements = {pin.name: pin for pin in flow.slice_pin_placements(text)}
+    assert placements["d[3]"].edge == "top"
+    assert placements["d[3]"].edge_distance == pytest.approx(7.5)
+    assert flow.pin_figures(placements.values())["slice_pin_edge_distance_um"] == 7.5
+
+
+def test_clock_pin_off_the_edge_is_counted():
+    text = move_pin(pins_text(), "clk2g", on_bottom(10012))
+    figures = flow.pin_figures(flow.slice_pin_placements(text))
+    assert figures == {"slice_pin_edge_distance_um": 10.0, "slice_pins": 9}
+
+
+@pytest.mark.parametrize("near, far", [("d[3]", "d[5]"), ("d[5]", "d[3]")])
+def test_farthest_pin_in_either_order(near, far):
+    text = move_pin(pins_text(), near, on_top(7512))
+    text = move_pin(text, far, on_bottom(15012))
+    for order in (text, pin_statements_reversed(text)):
+        assert order != pins_text()
+        assert flow.pin_figures(flow.slice_pin_placements(order))["slice_pin_edge_distance_um"] == 15.0
+
+
+def test_distance_counts_from_the_die_edge_in_its_units():
+    text = move_pin(pins_text(), "d[3]", on_top(7512))
+    shifted = re.sub(r"\+ PLACED \( (\d+) ", lambda match: f"+ PLACED ( {int(match.group(1)) + 1000} ", text)
+    shifted = shifted.replace("DIEAREA ( 0 0 ) ( 20000 24000 )", "DIEAREA ( 1000 0 ) ( 21000 24000 )")
+    assert flow.pin_figures(flow.slice_pin_placements(shifted))["slice_pin_edge_distance_um"] == 7.5
+    halved = text.replace("MICRONS 1000", "MICRONS 2000")
+    assert flow.pin_figures(flow.slice_pin_placements(halved))["slice_pin_edge_distance_um"] == 3.75
+
+
+@pytest.mark.parametrize("orientation, distance", [("N", 0.1), ("S", 0.184), ("W", 0.172), ("FN", 0.184)])
+def test_pin_shape_follows_its_orientation(orientation, distance):
+    shape = f"        + LAYER M4 ( -84 -12 ) ( 0 12 )\n        + PLACED ( 184 12000 ) {orientation} ;"
+    text = move_pin(pins_text(), "clk2g", shape)
+    (clock,) = flow.slice_pin_placements(text, ["clk2g"])
+    assert clock.edge_distance == pytest.approx(distance)
+
+
+def drop_pin(text, name):
+    start = text.index(f"    - {name} + NET")
+    end = text.index(";", start) + 2
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: drop_pin(text, "d[6]").replace("PINS 11 ;", "PINS 10 ;"),
+    lambda text: drop_pin(text, "clk2g").replace("PINS 11 ;", "PINS 10 ;"),
+    lambda text: drop_pin(text, "d[6]"),
+    lambda text: text.replace("PLACED ( 42 3576 ) N", "PLACED ( 4x2 3576 ) N"),
+    lambda text: text.replace("PLACED ( 42 3576 ) N", "PLACED ( 42 3576 ) Q"),
+    lambda text: text.replace("        + PLACED ( 42 3576 ) N ;", "        ;"),
+    lambda text: text.replace("PLACED ( 42 3576 ) N ;", "PLACED ( 42 3576 ) N"),
+    lambda text: text.replace("        + LAYER M4 ( -42 -12 ) ( 42 12 )\n        + PLACED ( 42 3576 )",
+                              "        + PLACED ( 42 3576 )"),
+    lambda text: text.replace("+ LAYER M4 ( -42 -12 ) ( 42 12 )\n        + PLACED ( 42 3576 )",
+                              "+ POLYGON M4 ( -42 -12 ) ( 42 -12 ) ( 0 12 )\n        + PLACED ( 42 3576 )"),
+    lambda text: text.replace("PLACED ( 42 3576 )", "PLACED ( 20 3576 )"),
+    lambda text: text.replace("    - d[4] + NET d[4]", "    - d[3] + NET d[4]"),
+    lambda text: text.replace("DIEAREA ( 0 0 ) ( 20000 24000 ) ;\n", ""),
+    lambda text: text.replace("DIEAREA ( 0 0 ) ( 20000 24000 )", "DIEAREA ( 0 0 ) ( 20000 24000 ) ( 0 24000 )"),
+    lambda text: text.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""),
+    lambda text: text.replace("END PINS", "END PIN"),
+    lambda text: "",
+])
+def test_missing_or_garbled_pin_fails(change):
+    text = change(pins_text())
+    assert text != pins_text()
+    with pytest.raises(FlowError):
+        flow.pin_figures(flow.slice_pin_placements(text))
+
+
+def test_no_pins_read_fails():
+    with pytest.raises(FlowError):
+        flow.pin_figures([])
