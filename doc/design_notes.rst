@@ -3745,3 +3745,114 @@ Doubled wire loads in that run
   ss_cold, so ``pad_term_prediction_wire2x`` stays on it: the attempt on
   c18b920 read 0.09 ps at ss_hot at DCC code 89, this run 0.69 ps at code
   90, and no cause for the difference has been found.
+
+Logic pin placement
+-------------------
+
+The slice takes ``clk2out`` and its ``d`` inputs from the logic's left edge,
+so ``clk2g`` and ``d[7:0]`` must lie on that edge of the routed block.
+``flow/pins.tcl`` places them there. After routing, the flow bench reads
+``6_final.def`` and prints, for each of these nine pins, its box and its
+distance from the left edge, which is the x of the pin's nearest shape less
+the x of the die's left edge, with the pin's placement and orientation
+applied. ``slice_pin_edge_distance_um`` is the largest of the nine and
+``slice_pins`` their count. A pin missing from the DEF, an unplaced pin, a
+shape other than a rectangle, a pin outside the die or an unreadable line
+stops the bench. Reading the DEF takes 0.03 CPU s.
+
+Own row or part of the clock load
+  The ``clk2out_load`` budget (2 fF) is for the logic's clock pin and its
+  wire, and ``flow_clock_pin_load`` counts the wire inside the block from the
+  extracted parasitics. A ``clk2g`` pin away from the left edge needs a
+  top-level wire across or around the block to reach ``clk2out``. Earlier
+  routed runs put 0.08 to 0.10 fF of ``clk2g`` wire on each um inside the
+  block (1.16 fF over 11.2 um, 0.80 fF over 10.3 um), so about 9 um of
+  top-level wire would spend the 0.88 fF of margin that the clean run keeps.
+
+  We made the figure a row of its own, ``flow_slice_pin_edge`` with a limit
+  of 0 um, and left the ``clk2g`` load as it was.
+
+  * A pin on the left edge abuts the slice and needs no top-level wire,
+    which is what the budget assumes. The row holds that assumption as it
+    stands. A load figure would need a route estimated for a top level that
+    has no floorplan, with its layer and its path guessed.
+  * An estimate added to ``clk2g_load_ff`` would change what an existing row
+    measures, from extracted wire to extracted wire plus a guess.
+  * The ``d`` pins have no load row. A ``d`` pin off the edge adds a
+    top-level wire that the interface budget's ``d`` window does not hold,
+    and only a placement row sees it.
+  * Pins and die lie on the DEF's grid, so a pin on the edge reads exactly
+    0 and the limit needs no tolerance.
+
+  The row judges the edge only. Where the pins sit along the edge is for the
+  top level, and the position of ``clk2g`` still counts through the block's
+  own wire in ``flow_clock_pin_load``.
+
+Runs
+  Both are ``signoff sim signoff/durbridge.toml flow --out build/flow.run``
+  runs of the routed result with extracted parasitics, 3 threads, on a
+  machine shared with other runs. The clean run is of e507567. The planted
+  run is of a copy of e507567 without ``build/``, with
+  ``tests/faults/flow_pins_dropped.patch`` applied by ``patch -p1``.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Clean
+       - Planted
+       - Limit
+     * - Worst setup slack, slow and fast
+       - 16.6 and 85.9 ps
+       - 7.6 and 85.8 ps
+       - >= 0
+     * - Worst hold slack, slow and fast
+       - 38.1 and 16.9 ps
+       - 37.0 and 10.0 ps
+       - >= 0
+     * - ``d`` setup slack, slow and fast
+       - 32.8 and 85.9 ps
+       - 33.5 and 85.8 ps
+       - >= 0
+     * - ``d`` hold slack, slow and fast
+       - 105.0 and 16.9 ps
+       - 92.9 and 10.0 ps
+       - >= 0
+     * - Route violations
+       - 0
+       - 0
+       - 0
+     * - Derate
+       - 5 %
+       - 5 %
+       - >= 5 %
+     * - ``clk2g`` port load (margin)
+       - 1.120 fF (0.880 fF)
+       - 1.773 fF (0.227 fF)
+       - <= 2 fF (>= 0)
+     * - ``slice_pin_edge_distance_um`` (9 pins)
+       - 0
+       - 20.256 um
+       - <= 0
+     * - Cells
+       - 1668
+       - 1663
+       -
+     * - Wall and CPU
+       - 190 s, 325 CPU s
+       - 202 s, 346 CPU s
+       -
+
+  In the clean run every one of the nine pins lies on the left edge of the
+  23.6 um die, ``clk2g`` at 12.3 um up and ``d`` between 3.2 and 8.4 um.
+
+Pins under the planted fault
+  Without ``IO_CONSTRAINTS`` the flow's own pin placer left ``clk2g`` on the
+  left edge, 21.9 um up the die, and moved every ``d`` bit to the bottom
+  edge. The even bits went to 13.2 to 14.7 um from the left edge (``d[6]``,
+  ``d[4]``, ``d[2]``, ``d[0]`` in that order) and the odd bits to 20.0 to
+  20.3 um (``d[3]``, ``d[7]``, ``d[5]``, ``d[1]``), so ``d[1]`` gives the
+  figure. Every other flow row was met, as in the run on a copy of c888ef2
+  under Pin fault no longer caught. ``flow_slice_pin_edge`` misses by
+  20.256 um with the bench exiting 0, so the ``flow_pins_dropped`` fault now
+  aims at that row and has left ``signoff/pending``.
