@@ -336,9 +336,8 @@ def route_violations(log_text, drc_report):
 
 
 # PIN PLACEMENT
-# The slice faces the block's left edge, and its clk2out and d inputs are wired
-# to the pins there, so each of those pins is measured from that edge in the
-# routed DEF.
+# The slice abuts the block's left edge, where its clk2out and d inputs meet
+# these pins.
 
 SLICE_PINS = ("clk2g", *(f"d[{bit}]" for bit in range(8)))
 
