@@ -1,44 +1,20 @@
 import argparse
 import csv
-import tomllib
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "durbridge.toml"
+from durbridge import config
+from durbridge.config import ConfigError
+
+ROOT = config.ROOT
+CONFIG = config.CONFIG
 DOUBLED = "wfac=2.0"
-SUFFIX = "_wire2x"
+SUFFIX = config.DOUBLED
 
 
 class MarginError(ValueError):
-    """A row or a figure could not be read."""
-
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    unit: str
-    corners: tuple
-    minimum: float = None
-    maximum: float = None
-    stretch: bool = False
-
-    def margin(self, value):
-        """Distance inside the limit; negative where the row misses."""
-        if self.minimum is not None and self.maximum is not None:
-            return min(value - self.minimum, self.maximum - value)
-        if self.minimum is not None:
-            return value - self.minimum
-        return self.maximum - value
-
-    @property
-    def limit(self):
-        parts = []
-        if self.minimum is not None:
-            parts.append(f">= {self.minimum:g}")
-        if self.maximum is not None:
-            parts.append(f"<= {self.maximum:g}")
-        return " and ".join(parts) + f" {self.unit}"
+    """A row, a figure or the commit of a run could not be read."""
 
 
 @dataclass(frozen=True)
@@ -50,35 +26,62 @@ class Figure:
 
 # CONFIGURATION
 
-def read_config(path):
-    """Every [[spec]] row of a configuration and the files it includes, and its corners."""
-    path = Path(path)
-    if not path.is_file():
-        raise MarginError(f"no configuration {path}")
-    with path.open("rb") as handle:
-        config = tomllib.load(handle)
-    specs, corners = [], [corner["name"] for corner in config.get("corner", [])]
-    include = config.get("include")
-    for name in [include] if isinstance(include, str) else include or []:
-        more, more_corners = read_config(ROOT / name)
-        specs += more
-        corners += more_corners
-    return specs + config.get("spec", []), corners
-
-
-def base_rows(path=CONFIG):
+def base_rows(path=CONFIG, root=ROOT):
     """The rows at the estimated wire loads, by name; the doubled-load rows of the
     configuration repeat one of them."""
-    specs, corners = read_config(path)
-    rows = {}
-    for spec in specs:
-        if spec.get("at") or spec["name"].endswith(SUFFIX):
-            continue
-        if "min" not in spec and "max" not in spec:
-            raise MarginError(f"row {spec['name']} has no limit")
-        rows[spec["name"]] = Row(spec["name"], spec.get("unit", ""), tuple(spec.get("corners", corners)),
-                                 spec.get("min"), spec.get("max"), bool(spec.get("stretch", False)))
-    return rows
+    try:
+        rows, _ = config.read(path, root)
+    except ConfigError as error:
+        raise MarginError(str(error)) from None
+    return {name: row for name, row in rows.items() if not row.at and not name.endswith(SUFFIX)}
+
+
+# COMMIT OF A RUN
+
+def git(folder, *args):
+    try:
+        done = subprocess.run(["git", "-C", str(folder), *args], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MarginError(f"git failed in {folder}: {error}") from None
+    if done.returncode != 0:
+        raise MarginError(f"{folder} is in no git checkout: {done.stderr.strip()}")
+    return done.stdout
+
+
+def run_commit(folder):
+    """The HEAD of the git checkout that holds a run folder, whose tracked files must be
+    unmodified."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MarginError(f"no run folder {folder}")
+    head = git(folder, "rev-parse", "--verify", "HEAD").strip()
+    changed = git(folder, "status", "--porcelain", "--untracked-files=no").splitlines()
+    if changed:
+        files = ", ".join(line[3:] for line in changed)
+        raise MarginError(f"the checkout of {folder} has modified tracked files ({files}), so its runs "
+                          f"are of no commit")
+    return head
+
+
+def check_run(run, checkout=ROOT):
+    """The commit of a signoff output folder, which must be the HEAD of this checkout."""
+    run = Path(run)
+    if not (run / "spec" / "values.csv").is_file():
+        raise MarginError(f"{run} holds no spec/values.csv; give the output folder of signoff run")
+    commit, head = run_commit(run), run_commit(checkout)
+    if commit != head:
+        raise MarginError(f"{run} is a run of {commit[:12]}, and this checkout is at {head[:12]}; "
+                          f"check out {commit[:12]} or give a run of {head[:12]}")
+    return commit
+
+
+def one_commit(commits):
+    """The commit that every run shares, given as {run name: commit}."""
+    found = sorted(set(commits.values()))
+    if len(found) != 1:
+        runs = "; ".join(f"{name} of {commit[:12]}" for name, commit in commits.items())
+        raise MarginError(f"the runs are of {len(found)} commits ({runs}); margins need runs of one commit")
+    return found[0]
 
 
 # FIGURES
@@ -146,7 +149,8 @@ def table(rows, figures):
     return lines
 
 
-def document(rows, figures, sources):
+def document(rows, figures, commits):
+    commit = one_commit(commits)
     header = [
         ".. Generated by durbridge/margins.py (make margins) from the figures of the runs named",
         "   below; edit the generator or rerun it, not this file.",
@@ -159,14 +163,14 @@ def document(rows, figures, sources):
         "the row's corners, with its margin to the limit (negative where the row misses). Every",
         "figure is from the schematic with estimated wire loads; none is from an extracted layout.",
         "A later run named below takes the place of an earlier one for the same row and corner.",
-        "The crossed corners run outside this table (``make crossed``); the design notes give",
-        "their figures, and ``signoff/pending`` the one that misses. The lane and the model on",
-        "the second channel run outside this table too (``make channel2``), and",
-        "the note *Second channel* holds their figures.",
+        "",
+        f"Every run is of commit ``{commit}``, and none of their checkouts had a modified",
+        "tracked file. The crossed corners and the second channel run outside this table",
+        "(``make crossed`` and ``make channel2``), and the design notes give their figures.",
         "",
         "Runs:",
         "",
-        *[f"* {run}" for run, _ in sources],
+        *[f"* {run} (commit ``{commits[run]}``)" for run in commits],
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -177,16 +181,29 @@ def document(rows, figures, sources):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="margin table at both wire loads")
-    parser.add_argument("--run", nargs=2, action="append", metavar=("NAME", "VALUES_CSV"), required=True,
+    parser.add_argument("--run", nargs=2, action="append", metavar=("NAME", "VALUES_CSV"),
                         help="a run's name and the values.csv that signoff wrote for it")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--check", metavar="RUN", help="only check that a signoff output folder is a run of this "
+                        "checkout's HEAD, which has no modified tracked file")
+    parser.add_argument("--out")
     parser.add_argument("--config", default=str(CONFIG))
     args = parser.parse_args(argv)
-    figures = {}
+    if args.check:
+        print(f"{args.check} is a run of {check_run(args.check)}")
+        return
+    if not args.run or not args.out:
+        parser.error("give --run NAME VALUES_CSV at least once and --out, or --check RUN")
+    figures, commits = {}, {}
     for name, path in args.run:
+        if name in commits:
+            raise MarginError(f"run {name} is given twice")
         figures.update(read_values(path, name))
-    Path(args.out).write_text(document(base_rows(args.config), figures, args.run))
+        commits[name] = run_commit(Path(path).parent)
+    Path(args.out).write_text(document(base_rows(args.config), figures, commits))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MarginError as error:
+        raise SystemExit(f"margins failed: {error}")

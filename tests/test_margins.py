@@ -1,4 +1,4 @@
-from pathlib import Path
+import subprocess
 
 import pytest
 
@@ -33,6 +33,27 @@ at = { wfac = 2.0 }
 """
 
 
+def git(folder, *args):
+    return subprocess.run(["git", "-C", str(folder), "-c", "user.name=test", "-c", "user.email=test@example.invalid",
+                           "-c", "commit.gpgsign=false", *args], check=True, capture_output=True, text=True).stdout.strip()
+
+
+def checkout(folder, text="first"):
+    """A git repository with one tracked file, and its HEAD."""
+    folder.mkdir(parents=True, exist_ok=True)
+    git(folder, "init", "-q")
+    (folder / "tracked.txt").write_text(text)
+    git(folder, "add", "tracked.txt")
+    git(folder, "commit", "-q", "-m", "case")
+    return git(folder, "rev-parse", "HEAD")
+
+
+def run_folder(folder):
+    """A fake signoff output folder, untracked as build/ is."""
+    values(folder / "spec", "values.csv", ["swing,tt,400,mVppd,schematic"])
+    return folder
+
+
 def config(tmp_path):
     path = tmp_path / "config.toml"
     path.write_text(CONFIG)
@@ -40,6 +61,7 @@ def config(tmp_path):
 
 
 def values(tmp_path, name, lines):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     path = tmp_path / name
     path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
     return path
@@ -50,15 +72,6 @@ def test_rows_leave_out_the_doubled_load_repeats(tmp_path):
     assert list(rows) == ["swing", "return_loss"]
     assert rows["return_loss"].corners == ("ss_hot",)
     assert rows["swing"].corners == ("tt", "ss_hot")
-
-
-def test_margin_of_a_lower_and_an_upper_limit():
-    low = margins.Row("swing", "mVppd", ("tt",), minimum=300)
-    high = margins.Row("rl", "dB", ("tt",), maximum=-8)
-    assert low.margin(350) == pytest.approx(50)
-    assert low.margin(280) == pytest.approx(-20)
-    assert high.margin(-8.5) == pytest.approx(0.5)
-    assert high.margin(-7.5) == pytest.approx(-0.5)
 
 
 @pytest.mark.parametrize("order", [("400", "320"), ("320", "400")])
@@ -81,10 +94,11 @@ def test_doubled_loads_come_from_the_place_or_the_row_name(tmp_path):
     assert figures[("swing", "ss_hot", True)].value == 310
 
 
-def test_document_names_runs_and_says_what_was_not_run(tmp_path):
-    first = values(tmp_path, "a.csv", ["swing,tt,400,mVppd,schematic", "swing,ss_hot,350,mVppd,schematic",
-                                       "return_loss,ss_hot,-8.9,dB,schematic"])
-    second = values(tmp_path, "b.csv", ["swing,ss_hot wfac=2.0,290,mVppd,schematic"])
+def test_document_names_runs_their_commit_and_says_what_was_not_run(tmp_path):
+    head = checkout(tmp_path / "checkout")
+    first = values(tmp_path / "checkout" / "build" / "a", "a.csv", [
+        "swing,tt,400,mVppd,schematic", "swing,ss_hot,350,mVppd,schematic", "return_loss,ss_hot,-8.9,dB,schematic"])
+    second = values(tmp_path / "checkout" / "build" / "b", "b.csv", ["swing,ss_hot wfac=2.0,290,mVppd,schematic"])
     out = tmp_path / "margins.rst"
     margins.main(["--config", str(config(tmp_path)), "--run", "CI run", str(first),
                   "--run", "doubled run", str(second), "--out", str(out)])
@@ -93,9 +107,61 @@ def test_document_names_runs_and_says_what_was_not_run(tmp_path):
     assert "350 at ss_hot, margin +50" in text
     assert "290 at ss_hot, margin -10 (not run at tt)" in text
     assert "CI run; doubled run" in text
+    assert f"* CI run (commit ``{head}``)" in text and f"* doubled run (commit ``{head}``)" in text
+    assert f"Every run is of commit ``{head}``" in text
     # the return loss has no doubled-load figure
     block = text.split("``return_loss``")[1]
     assert "not run" in block.splitlines()[3]
+
+
+# COMMIT OF A RUN
+
+def test_commit_of_a_run_is_the_head_of_its_checkout(tmp_path):
+    head = checkout(tmp_path / "checkout")
+    run = run_folder(tmp_path / "checkout" / "build" / "signoff" / "durbridge")
+    assert margins.run_commit(run) == head
+    assert margins.check_run(run, checkout=tmp_path / "checkout") == head
+    (run / "spec" / "extra.csv").write_text("untracked files do not count\n")
+    assert margins.run_commit(run) == head
+
+
+def test_a_modified_tracked_file_is_refused(tmp_path):
+    checkout(tmp_path / "checkout")
+    run = run_folder(tmp_path / "checkout" / "build" / "signoff" / "durbridge")
+    (tmp_path / "checkout" / "tracked.txt").write_text("changed")
+    with pytest.raises(MarginError, match=r"modified tracked files \(tracked.txt\)"):
+        margins.run_commit(run)
+    with pytest.raises(MarginError, match="modified tracked files"):
+        margins.check_run(run, checkout=tmp_path / "checkout")
+
+
+def test_a_run_outside_a_checkout_is_refused(tmp_path):
+    with pytest.raises(MarginError, match="no git checkout"):
+        margins.run_commit(run_folder(tmp_path / "loose"))
+    with pytest.raises(MarginError, match="no run folder"):
+        margins.run_commit(tmp_path / "none")
+
+
+def test_a_run_of_another_commit_than_head_is_refused(tmp_path):
+    checkout(tmp_path / "release", "release")
+    other = checkout(tmp_path / "other", "other")
+    run = run_folder(tmp_path / "other" / "build" / "signoff" / "durbridge")
+    with pytest.raises(MarginError, match=f"run of {other[:12]}"):
+        margins.check_run(run, checkout=tmp_path / "release")
+    with pytest.raises(MarginError, match="holds no spec/values.csv"):
+        margins.check_run(tmp_path / "other", checkout=tmp_path / "other")
+
+
+@pytest.mark.parametrize("order", [("release", "other"), ("other", "release")])
+def test_runs_of_two_commits_are_refused_in_either_order(tmp_path, order):
+    heads = {name: checkout(tmp_path / name, name) for name in ("release", "other")}
+    paths = [values(tmp_path / name / "build", "values.csv", ["swing,tt,400,mVppd,schematic"]) for name in order]
+    out = tmp_path / "margins.rst"
+    with pytest.raises(MarginError, match="2 commits") as error:
+        margins.main(["--config", str(config(tmp_path)), "--run", order[0], str(paths[0]),
+                      "--run", order[1], str(paths[1]), "--out", str(out)])
+    assert heads["release"][:12] in str(error.value) and heads["other"][:12] in str(error.value)
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("lines", [["swing,tt,high,mVppd,schematic"], ["swing,tt hot,300,mVppd,schematic"]])
@@ -109,8 +175,8 @@ def test_missing_values_fail(tmp_path):
         margins.read_values(tmp_path / "none.csv", "run")
 
 
-def test_row_without_a_limit_fails(tmp_path):
+def test_garbled_configuration_fails(tmp_path):
     path = tmp_path / "config.toml"
-    path.write_text('[[spec]]\nname = "x"\nfigure = "a.b"\n')
-    with pytest.raises(MarginError):
+    path.write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "x"\nfigure = "a.b"\n')
+    with pytest.raises(MarginError, match="no limit"):
         margins.base_rows(path)
