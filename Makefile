@@ -134,7 +134,9 @@ doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
 # The datasheet, its plots and the README's results from one signoff output folder, named as
 # the documents quote it, for example
 #   make datasheet RUN=build/signoff/durbridge NAME="signoff run of $(git rev-parse --short HEAD)"
-# Every plot keeps the name, and the generator refuses a plot drawn from another run.
+# Every plot keeps the name, and the generator refuses a plot drawn from another run. The
+# run's checkout must have no modified tracked file, and doc/margins.rst must come from runs
+# of the same commit (make margins RUN=...).
 
 RUN ?= $(BUILD)/signoff/durbridge
 SHEET_PLOTS := doc/img/channel_loss.png
@@ -146,10 +148,10 @@ datasheet: $(VENV)/done $(SHEET_PLOTS)
 	  $(PYTHON) -m durbridge.plots --eye $(RUN)/spec/lane/$$corner/lane --source "$(NAME)" \
 	    --title "far-end eye at $$corner, schematic transistors" --out doc/img/eye_$$corner.png || exit 1; \
 	done
+	$(PYTHON) -m durbridge.plots --eye-map $(RUN)/spec/model/ss_cold --source "$(NAME)" \
+	  --out doc/img/eye_map_ss_cold.png
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m durbridge.plots --bathtub $(RUN)/spec/model/ss_hot $(RUN)/spec/model/ss_cold \
 	  --source "$(NAME)" --out doc/img/bathtub.png
-	$(PYTHON) -m durbridge.plots --post-scan $(RUN)/spec/model/{tt,ss_hot,ss_cold,ff_cold,ff_hot} \
-	  --source "$(NAME)" --out doc/img/post_scan.png
 	$(PYTHON) -m durbridge.plots --training $(RUN)/spec/logic/tt --corner tt --source "$(NAME)" \
 	  --out doc/img/training_tt.png
 	$(PYTHON) -m durbridge.datasheet --run $(RUN) --name "$(NAME)" --out doc/datasheet.rst --readme README.md
@@ -189,18 +191,21 @@ crossed sweeps: all $(VENV)/done
 
 # MARGINS
 # Every bench with a corner again with every wire load doubled, then doc/margins.rst from
-# those runs and the figures at the estimated loads of the last signoff run of this checkout
-# (signoff run signoff/durbridge.toml, or .ci/run).
+# those runs and the figures at the estimated loads of one signoff run of this commit, for
+# example the clean-clone CI run of the release:
+#   make margins RUN=<signoff output folder>
+# The run's checkout must be at this checkout's HEAD, and neither may have a modified tracked
+# file. That is checked before any simulation starts, and again for every run that the table
+# quotes.
 
 MARGIN_BENCHES := swing deemph rl cm cmloop settle strongarm duty_detect dcc model lane
-SIGNOFF_VALUES := $(BUILD)/signoff/durbridge/spec/values.csv
 
 .PHONY: margins
 
 margins: all $(VENV)/done
-	@test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run signoff run $(CONFIG) first"; exit 1; }
+	$(PYTHON) -m durbridge.margins --check $(RUN)
 	@mkdir -p $(BUILD)/margins; failed=""; commit=$$(git rev-parse --short HEAD); \
-	runs="--run signoff-run-of-$$commit $(SIGNOFF_VALUES)"; \
+	runs="--run signoff-run-of-$$commit $(RUN)/spec/values.csv"; \
 	for bench in $(MARGIN_BENCHES); do \
 	  echo "$$bench with doubled wire loads"; \
 	  signoff sim $(CONFIG) $$bench --at wfac=2.0 --out $(BUILD)/margins/$$bench \
@@ -208,7 +213,7 @@ margins: all $(VENV)/done
 	  values=$(BUILD)/margins/$$bench/spec/values.csv; \
 	  if [ -f $$values ]; then runs="$$runs --run $$bench-wfac2-of-$$commit $$values"; fi; \
 	done; \
-	$(PYTHON) -m durbridge.margins $$runs --out doc/margins.rst; \
+	$(PYTHON) -m durbridge.margins $$runs --out doc/margins.rst || exit 1; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in $(BUILD)/margins)"; exit 1; fi
 
 # REFLECTIVE CHANNEL

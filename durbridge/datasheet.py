@@ -432,8 +432,10 @@ def emphasis_table(runs, tap, symbol, codes, steps):
     lines = [[f"{symbol} = {code}", f"{ideal_emphasis(code):.2f}",
               *[f"{need(figures, f'{tap}{code}_db', f'deemph run {folder}'):.2f}" for folder, figures in runs.items()]]
              for code in codes]
-    lines += [[label, "", *[f"{need(figures, key, f'deemph run {folder}'):.2f}" for folder, figures in runs.items()]]
-              for key, label in steps]
+    ideal_steps = [ideal_emphasis(code + 1) - ideal_emphasis(code) for code in codes[:-1]]
+    lines += [[label, f"{pick(ideal_steps):.2f}",
+               *[f"{need(figures, key, f'deemph run {folder}'):.2f}" for folder, figures in runs.items()]]
+              for key, label, pick in steps]
     return list_table(["Code", "Ideal", *map(run_name, runs)], lines)
 
 
@@ -447,12 +449,12 @@ def emphasis_block(context):
         "main tap.",
         "",
         *emphasis_table(runs, "preshoot_q", "Q", range(PRE_UNITS + 1),
-                        [("preshoot_step_min_db", "smallest step"), ("preshoot_step_max_db", "largest step")]),
+                        [("preshoot_step_min_db", "smallest step", min), ("preshoot_step_max_db", "largest step", max)]),
         "",
         "De-emphasis against the post-cursor units P, in dB, at the same corners.",
         "",
         *emphasis_table(runs, "de_p", "P", range(POST_UNITS + 1),
-                        [("de_step_min_db", "smallest step"), ("de_step_max_db", "largest step")]),
+                        [("de_step_min_db", "smallest step", min), ("de_step_max_db", "largest step", max)]),
     ]
 
 
@@ -632,7 +634,7 @@ def figures_block(context):
     entries.append((f"eye_map_{EYE_MAP_CORNER}.png", name,
                     f"Model eye at 1e-12 at {EYE_MAP_CORNER} for every pair of pre and post codes that the search "
                     "scored, each at its own tail code, an estimate with the model's stated noise, jitter and "
-                    f"offset. The marked pair is the one chosen, {code_text(model, where, CODES[:3])}, with "
+                    f"offset. The marked pair is the chosen one ({code_text(model, where, CODES[:3])}), with "
                     f"{need(model, 'eye_height_1e12_mv', where):.1f} mV. {name}."))
     slow = [corner for corner in ("ss_hot", "ss_cold") if corner in models]
     if not slow:
@@ -698,7 +700,7 @@ def unmet_block(context):
     if missed:
         lines += ["", "These figures miss their limits:", "", *missed]
     else:
-        lines += [" Every row was met at every corner that it names."]
+        lines[0] += " Every row was met at every corner that it names."
     if unrun:
         lines += ["", "These rows have no figure in this run:", "", *unrun]
     if undoubled:
@@ -892,7 +894,8 @@ def readme_block(context):
     lines = [
         README_BEGIN,
         "",
-        f"Every figure in this table comes from the {context['name']} (`signoff run`), whose verdict was "
+        f"Every figure in this table comes from the {context['name']} (`signoff run` on commit "
+        f"`{context['commit'][:12]}`), whose verdict was "
         f"{context['report']['verdict']}. Its sources are the schematic transistors with estimated wire loads "
         "(no layout is extracted), the model's estimates from its pulse bench at the same corner "
         f"({jitter:g} ps rms random jitter, {noise:g} mV rms receiver noise, {offset:g} mV receiver offset and "
@@ -901,8 +904,9 @@ def readme_block(context):
         "the bench receiver. A run this short proves no low error rate, and ngspice's devices carry no noise. "
         + (f"{missed} figures of the specification's rows miss their limits. " if missed else
            "Every row of the specification is met at every corner that it names. ")
-        + "The project's own rows, the margins at doubled wire loads, the printed figures and what is not met "
-        "are in the datasheet (`doc/datasheet.rst`), drawn from the same run.",
+        + "The project's own rows, the codes, common mode, emphasis and power by block, the margins at doubled "
+        "wire loads, the printed figures and what is not met are in the datasheet (`doc/datasheet.rst`), drawn "
+        "from the same run.",
         "",
         "| Row | Limit | " + " | ".join(corners) + " | Source |",
         "|---|---|" + "---|" * len(corners) + "---|",

@@ -321,7 +321,7 @@ def test_emphasis_at_each_corner_with_its_own_loads(case):
     p19 = table.index("   * - P = 19")
     assert table[p19 + 1:p19 + 4] == ["     - 11.87", "     - 13.00", "     - 12.74"]
     step = table.index("   * - largest step", p19)
-    assert table[step + 1:step + 4] == ["     -", "     - 0.95", "     - 0.93"]
+    assert table[step + 1:step + 4] == ["     - 0.82", "     - 0.95", "     - 0.93"]
     assert sum(line.startswith("   * - P = ") for line in table) == 20
     assert sum(line.startswith("   * - Q = ") for line in table) == 8
 

@@ -108,7 +108,7 @@ def test_document_names_runs_their_commit_and_says_what_was_not_run(tmp_path):
     assert "290 at ss_hot, margin -10 (not run at tt)" in text
     assert "CI run; doubled run" in text
     assert f"* CI run (commit ``{head}``)" in text and f"* doubled run (commit ``{head}``)" in text
-    assert f"Every run is of commit ``{head}``" in text
+    assert f"Every run is of commit ``{head}``,\n" in text
     # the return loss has no doubled-load figure
     block = text.split("``return_loss``")[1]
     assert "not run" in block.splitlines()[3]
