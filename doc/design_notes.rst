@@ -3745,3 +3745,27 @@ Doubled wire loads in that run
   ss_cold, so ``pad_term_prediction_wire2x`` stays on it: the attempt on
   c18b920 read 0.09 ps at ss_hot at DCC code 89, this run 0.69 ps at code
   90, and no cause for the difference has been found.
+
+Datasheet
+---------
+
+We checked the datasheet generator on the clean-clone CI run of c93d175
+(schematic, estimated and doubled wire loads, 127 bits a lane). Nothing was
+simulated for it, and none of its output is committed.
+
+* The run as it stands stops at the power table, because its tt lane prints
+  only the total energy (0.337 pJ/bit) and none of the energy by block. That
+  is the intended failure until the lane feeds each block from its own
+  supply.
+* With made-up energy-by-block lines added to a copy of the tt lane's log,
+  in a copy of the run inside a scratch clone at c93d175, every block
+  rendered, and docutils reported no message on the datasheet or on the
+  margins document. The eye map was a blank stand-in, since the model of
+  c93d175 writes no ``eye_map.csv``.
+* The first render showed the Not met section as a definition list. Its
+  "every row was met" sentence began on a new line with a space, which
+  reStructuredText reads as a definition. The sentence now follows the
+  verdict on the same line.
+* The committed Margins document comes from runs of 9596c02 and a7539f4 and
+  names no commit, so ``make datasheet`` refuses it. It must be made again
+  with ``make margins RUN=<the release run>`` on the release commit first.
