@@ -37,6 +37,19 @@ def long_run_figures(pulses, choice, budget=model.Budget(), bits=longrun.BITS):
     return longrun.run(pulses, choice.codes, budget, bits).figures()
 
 
+def choice_figures(choice):
+    best = choice.best
+    return {
+        "eye_height_1e12_mv": best.height * 1e3,
+        "timing_margin_ui": best.width,
+        "pre_code": choice.pre,
+        "post_code": choice.post,
+        "tail_code": choice.tail,
+        "post_range_end_mv": choice.post_range_end_mv,
+        "pre_range_end_mv": choice.pre_range_end_mv,
+    }
+
+
 def model_figures(measured, choice, budget=model.Budget()):
     best = choice.best
     ones = measured.pulses.ones
@@ -45,13 +58,7 @@ def model_figures(measured, choice, budget=model.Budget()):
     pre_peak, post_peak = measured.unit_peaks
     stream = measured.pulses.codes
     figures = {
-        "eye_height_1e12_mv": best.height * 1e3,
-        "timing_margin_ui": best.width,
-        "pre_code": choice.pre,
-        "post_code": choice.post,
-        "tail_code": choice.tail,
-        "post_range_end_mv": choice.post_range_end_mv,
-        "pre_range_end_mv": choice.pre_range_end_mv,
+        **choice_figures(choice),
         "worst_case_eye_mv": best.worst_case * 1e3,
         "sampling_offset_ps": best.offset * 1e12,
         "prbs7_eye_mv": prbs.best.height * 1e3,
@@ -97,17 +104,21 @@ def model_figures(measured, choice, budget=model.Budget()):
     return figures
 
 
+def figure_lines(figures):
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 def model_mode():
     header, cells, folder, vdd = lane.environment()
     try:
         progress.say("pulse runs for the model")
         measured, choice = run_model(folder, header, cells, vdd)
         figures = model_figures(measured, choice)
-    except FAILURES as error:
+        model.write_eye_map(folder / model.EYE_MAP_FILE, choice)
+    except (*FAILURES, OSError) as error:
         print(f"transmitter: {error}", file=sys.stderr)
         raise SystemExit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(figure_lines(figures)))
     return measured, choice
 
 
