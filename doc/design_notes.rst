@@ -3758,10 +3758,12 @@ simulated for it, and none of its output is committed.
   is the intended failure until the lane feeds each block from its own
   supply.
 * With made-up energy-by-block lines added to a copy of the tt lane's log,
-  in a copy of the run inside a scratch clone at c93d175, every block
-  rendered, and docutils reported no message on the datasheet or on the
-  margins document. The eye map was a blank stand-in, since the model of
-  c93d175 writes no ``eye_map.csv``.
+  in a copy of the run inside a scratch clone at c93d175, ``make datasheet``
+  drew every plot and rendered every block, and docutils reported no message
+  on the datasheet or on the margins document. The model of c93d175 writes
+  no ``eye_map.csv``, so the eye map was drawn from a made-up one.
+* ``make margins`` with that run, from a checkout of a later commit, stopped
+  at the commit check before any simulation.
 * The first render showed the Not met section as a definition list. Its
   "every row was met" sentence began on a new line with a space, which
   reStructuredText reads as a definition. The sentence now follows the
