@@ -3961,3 +3961,29 @@ Pins under the planted fault
   under Pin fault no longer caught. ``flow_slice_pin_edge`` misses by
   20.256 um with the bench exiting 0, so the ``flow_pins_dropped`` fault now
   aims at that row and has left ``signoff/pending``.
+
+Datasheet
+---------
+
+We checked the datasheet generator on the clean-clone CI run of c93d175
+(schematic, estimated and doubled wire loads, 127 bits a lane). Nothing was
+simulated for it, and none of its output is committed.
+
+* The run as it stands stops at the power table, because its tt lane prints
+  only the total energy (0.337 pJ/bit) and none of the energy by block. That
+  is the intended failure until the lane feeds each block from its own
+  supply.
+* With made-up energy-by-block lines added to a copy of the tt lane's log,
+  in a copy of the run inside a scratch clone at c93d175, ``make datasheet``
+  drew every plot and rendered every block, and docutils reported no message
+  on the datasheet or on the margins document. The model of c93d175 writes
+  no ``eye_map.csv``, so the eye map was drawn from a made-up one.
+* ``make margins`` with that run, from a checkout of a later commit, stopped
+  at the commit check before any simulation.
+* The first render showed the Not met section as a definition list. Its
+  "every row was met" sentence began on a new line with a space, which
+  reStructuredText reads as a definition. The sentence now follows the
+  verdict on the same line.
+* The committed Margins document comes from runs of 9596c02 and a7539f4 and
+  names no commit, so ``make datasheet`` refuses it. It must be made again
+  with ``make margins RUN=<the release run>`` on the release commit first.
