@@ -75,6 +75,8 @@ CODES = ["pre_code", "post_code", "tail_code", "dcc_code"]
 PRE_UNITS = 7
 POST_UNITS = 19
 EYE_MAP_CORNER = "ss_cold"
+# Benches whose command.log holds only progress and name = value lines
+PRINTING_BENCHES = {"lane", "model", "cm", "deemph", "duty_detect", "rl", "settle", "strongarm", "swing"}
 MODEL_BUDGET = ["random_jitter_ps_rms", "receiver_noise_mv_rms", "receiver_offset_mv", "dcc_residual_ps"]
 
 
@@ -232,9 +234,14 @@ def escape(text):
     return text.replace("|", r"\|").replace("*", r"\*")
 
 
-def cell(row, figures, corner):
+def cell(row, figures, corner, unjudged=None):
+    """The row's figure at a corner, marked where it misses. At a corner that the row does not
+    name, the figure that its bench printed there, if any, in parentheses and unjudged."""
     if corner not in row.corners:
-        return ""
+        value = unjudged(row, corner) if unjudged else None
+        if value is None:
+            return ""
+        return f"({number(value)})" if row.margin(value) >= 0 else f"({number(value)}, outside the limit)"
     figure = figures.get((row.name, row.where(corner)))
     if figure is None:
         return "not run"
@@ -258,9 +265,9 @@ def list_table(header, lines, widths=None):
     return out
 
 
-def results_table(rows, figures, corners, lanes=None):
+def results_table(rows, figures, corners, lanes=None, unjudged=None):
     header = ["Row", "Limit", *corners, "Source"]
-    lines = [[row_title(row), escape(row.limit), *[cell(row, figures, corner) for corner in corners],
+    lines = [[row_title(row), escape(row.limit), *[cell(row, figures, corner, unjudged) for corner in corners],
               source_label(row, figures, lanes)] for row in rows]
     return list_table(header, lines, [30, 9, *[7] * len(corners), 12])
 
@@ -341,14 +348,42 @@ def run_block(context):
     return lines
 
 
+UNJUDGED_NOTE = ("A figure in parentheses is one that the row's bench printed at a corner that the row does "
+                 "not name. No limit applies to it there.")
+
+
+def printed_at(context):
+    """The lookup of a row's figure in its bench's own log at a corner that the row does not
+    name. Only command benches print their figures as name = value lines; a bench that did
+    not run at the corner, or did not print the figure there, gives None."""
+    logs = context.setdefault("logs", {})
+
+    def lookup(row, corner):
+        if row.bench not in PRINTING_BENCHES:
+            return None
+        at = dict(part.split("=") for part in row.at.split()) if row.at else {}
+        if set(at) - {"wfac"}:
+            return None
+        folder = corner + (f"_wfac_{at['wfac']}" if at else "")
+        key = (row.bench, folder)
+        if key not in logs:
+            path = Path(context["run"]) / "spec" / row.bench / folder / "command.log"
+            logs[key] = read_log(path) if path.parent.is_dir() else {}
+        return logs[key].get(row.figure.split(".", 1)[1])
+
+    return lookup
+
+
 def specification_block(context):
     rows = [row for row in context["rows"].values() if row.locked]
-    return results_table(rows, context["figures"], context["corners"], context["lanes"])
+    return results_table(rows, context["figures"], context["corners"], context["lanes"],
+                         printed_at(context)) + ["", UNJUDGED_NOTE]
 
 
 def project_block(context):
     rows = [row for row in context["rows"].values() if not row.locked]
-    return results_table(rows, context["figures"], context["corners"], context["lanes"])
+    return results_table(rows, context["figures"], context["corners"], context["lanes"],
+                         printed_at(context)) + ["", UNJUDGED_NOTE]
 
 
 def printed_block(context):
@@ -846,7 +881,7 @@ def context_of(run, name, config=CONFIG, root=ROOT, margins=MARGINS, pending=PEN
     except interface.BudgetError as error:
         raise DatasheetError(str(error)) from None
     return {
-        "name": name, "commit": commit, "report": report, "rows": rows, "corners": corners, "figures": figures,
+        "name": name, "run": run, "commit": commit, "report": report, "rows": rows, "corners": corners, "figures": figures,
         "lanes": bench_runs(run, "lane", corners), "models": bench_runs(run, "model", corners),
         "deemph": bench_runs(run, "deemph", corners),
         "margins": margin_table, "pending": pending_entries(pending), "images": images,
@@ -904,6 +939,7 @@ def readme_block(context):
         "the bench receiver. A run this short proves no low error rate, and ngspice's devices carry no noise. "
         + (f"{missed} figures of the specification's rows miss their limits. " if missed else
            "Every row of the specification is met at every corner that it names. ")
+        + UNJUDGED_NOTE + " "
         + "The project's own rows, the codes, common mode, emphasis and power by block, the margins at doubled "
         "wire loads, the printed figures and what is not met are in the datasheet (`doc/datasheet.rst`), drawn "
         "from the same run.",
@@ -911,8 +947,9 @@ def readme_block(context):
         "| Row | Limit | " + " | ".join(corners) + " | Source |",
         "|---|---|" + "---|" * len(corners) + "---|",
     ]
+    unjudged = printed_at(context)
     for row in rows:
-        cells = [cell(row, figures, corner) for corner in corners]
+        cells = [cell(row, figures, corner, unjudged) for corner in corners]
         title = row.about or row.name
         title = title.replace("|", r"\|") + f" (`{row.name}`" + (", stretch)" if row.stretch else ")")
         limit = row.limit.replace(">=", "≥").replace("<=", "≤")

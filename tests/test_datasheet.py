@@ -110,6 +110,42 @@ def test_a_row_of_the_configuration_that_the_run_lacks_is_not_run(case):
     assert "* ``lane_cm_drift`` at ss_cold: no figure in this run." in datasheet.unmet_block(found)
 
 
+def test_figures_at_corners_that_a_row_does_not_name_are_printed_unjudged(case):
+    found = context(case)
+    lookup = datasheet.printed_at(found)
+    rows = found["rows"]
+    assert lookup(rows["eye_height"], "tt") == pytest.approx(96.7987)
+    assert datasheet.cell(rows["eye_height"], found["figures"], "tt", lookup) == "(96.8)"
+    assert datasheet.cell(rows["eye_height"], found["figures"], "tt") == ""
+    # the doubled-load row reads the bench's doubled-load folder, which exists at ss_hot alone
+    assert lookup(rows["eye_height_wire2x"], "ss_hot") == pytest.approx(76.8785)
+    assert lookup(rows["eye_height_wire2x"], "ss_cold") is None
+    assert lookup(rows["logic_failures"], "ss_hot") is None
+
+
+def test_an_unjudged_figure_outside_the_limit_says_so(case):
+    log = case / "run" / "spec" / "lane" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("eye_height_mv = 96.7987", "eye_height_mv = 42.5"))
+    found = context(case)
+    cell = datasheet.cell(found["rows"]["eye_height"], found["figures"], "tt", datasheet.printed_at(found))
+    assert cell == "(42.5, outside the limit)"
+    assert "outside the limit" not in "\n".join(datasheet.unmet_block(found))
+
+
+def test_a_garbled_log_at_an_unnamed_corner_fails(case):
+    with (case / "signoff" / "project.toml").open("a") as handle:
+        handle.write('\n[[spec]]\nname = "swing"\nfigure = "swing.swing_mvppd"\nmin = 300\nunit = "mVppd"\n'
+                     'corners = ["ss_cold"]\n')
+    with (case / "run" / "spec" / "values.csv").open("a") as handle:
+        handle.write("swing,ss_cold,370.5,mVppd,schematic\n")
+    folder = case / "run" / "spec" / "swing" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("swing_mvppd = 455.1\nswing was large\n")
+    found = context(case)
+    with pytest.raises(DatasheetError, match="is not a 'name = value' line"):
+        datasheet.project_block(found)
+
+
 @pytest.mark.parametrize("order", [("80", "60"), ("60", "80")])
 def test_worst_corner_in_either_order(order):
     row = Row("eye", "lane.x", "mV", ("ss_hot", "ss_cold"), minimum=50)
