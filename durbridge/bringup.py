@@ -5,8 +5,12 @@ import numpy as np
 
 from durbridge import duty, lane, model, padterm, progress, pulses, spice
 
-# DCC codes of the pad term; the line through them is read anywhere in 0..255
-PAD_CODES = (64, 192)
+# DCC codes of the pad term. The adjuster's switched capacitors are sized with one wire load
+# each, so with doubled loads every set bit adds about 0.35 ps at ss_hot to its binary
+# weight. Both codes carry four set bits, like most codes near the corners' zeros (79 to
+# 107), and lie close around those zeros, because the line through 64 and 192 missed code
+# 90 by 1.1 ps there.
+PAD_CODES = (86, 108)
 # Hand estimate, as in the logic bench's tables: 0.7 to 1.0 mV rms at the sense point times
 # the detector's gain of 4.6 to 7.3. ngspice's .noise is unusable with the kit's model.
 COMPARATOR_NOISE_MV = 5.0

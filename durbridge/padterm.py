@@ -52,14 +52,16 @@ class PadTermError(RuntimeError):
 
 
 # At tt the pad's mismatch held within 0.1 ps from 0.75 ns after the start and from 0.8 ns
-# after the switch of d, so each window opens 1 ns after its event.
+# after the switch of d. With doubled wire loads at ss_hot the first bit reaches the pads at
+# up to 1.01 ns and the period after it is still 0.6 ps off, so the 1010 window opens at
+# 1.25 ns, which leaves the switch where it was.
 @dataclass
 class Plan:
-    settle: float = 1.0e-9          # start of the 1010 window
+    settle: float = 1.25e-9         # start of the 1010 window
     # Four periods are one clk2 cycle, so every serializer path is taken once. Against eight,
     # the zero moved by 0.4 code (0.2 ps) at ss_hot and 0.6 code (0.09 ps) at ff_cold, and
     # the run is a quarter shorter.
-    window: float = 4 * PERIOD      # measured length of each pattern
+    periods: int = 4                # whole periods measured in each pattern
     latency: float = 1.0e-9         # from the switch of d to the 0101 window
     injected: float = 6e-12
     clock_edge: float = 12e-12
@@ -69,17 +71,24 @@ class Plan:
     step: float = 1.25e-12
 
     @property
+    def span(self):
+        """Each window holds one period more than is measured, so a crossing that lands on
+        its start can't leave it short of whole periods."""
+        return (self.periods + 1) * PERIOD
+
+    @property
     def switch(self):
-        """Half a period after the first bench clk2 rise after the 1010 window, in the middle
-        of the first stage's window; the first stage takes d at the next rise."""
-        cycles = math.ceil((self.settle + self.window - CLOCK_START) / CLK2_PERIOD)
+        """Half a period after the last bench clk2 rise inside the 1010 window, in the middle
+        of the first stage's window; the first stage takes d at the next rise, after the
+        window."""
+        cycles = math.floor((self.settle + self.span - CLOCK_START) / CLK2_PERIOD)
         return CLOCK_START + (cycles + 0.5) * CLK2_PERIOD
 
     @property
     def windows(self):
         second = self.switch + self.latency
-        return {"1010": (self.settle, self.settle + self.window),
-                "0101": (second, second + self.window)}
+        return {"1010": (self.settle, self.settle + self.span),
+                "0101": (second, second + self.span)}
 
     @property
     def stop(self):
@@ -363,19 +372,20 @@ def ramp(write, warm, folder, levels, name, vdd):
 
 # MEASUREMENT
 
-def pattern_mismatch(t, v, level, sign, start, stop):
-    """Even UI less odd UI of a node carrying an alternating pattern, s. sign is +1 where
-    the node is high in the even UI."""
+def pattern_mismatch(t, v, level, sign, start, stop, periods=4):
+    """Even UI less odd UI of a node carrying an alternating pattern, s, over the first
+    whole periods from the first rise in the window. sign is +1 where the node is high in
+    the even UI."""
     if sign not in (1, -1):
         raise ValueError(f"sign {sign} is neither +1 nor -1")
     rises = measure.crossings(t, v, level, "rise")
     rises = rises[(rises >= start) & (rises <= stop)]
-    if rises.size < 4:
-        raise measure.MeasureError("fewer than four periods in the window")
-    periods = np.diff(rises)
-    if np.any(np.abs(periods / np.median(periods) - 1) > 0.2):
+    if rises.size < periods + 1:
+        raise measure.MeasureError(f"fewer than {periods} whole periods in the window")
+    spacing = np.diff(rises)
+    if np.any(np.abs(spacing / np.median(spacing) - 1) > 0.2):
         raise measure.MeasureError("the pattern does not alternate at one period in the window")
-    return sign * measure.duty_mismatch(t, v, level, start, stop)
+    return sign * measure.duty_mismatch(t, v, level, rises[0], rises[periods])
 
 
 def phase(t, v, level, start, stop, period):
@@ -424,7 +434,7 @@ def analyse(data, plan, vdd):
         out[node] = {}
         for pattern, (start, stop) in windows.items():
             flip = 1 if node in CLOCK_PROBES or pattern == "1010" else -1
-            out[node][pattern] = pattern_mismatch(t, v, level, sign * flip, start, stop)
+            out[node][pattern] = pattern_mismatch(t, v, level, sign * flip, start, stop, plan.periods)
         # the midpoint of the two patterns is the skew of the rising edges alone
         if node not in CLOCK_PROBES:
             check_shift(t, v, level, windows, skew=sign * (out[node]["1010"] + out[node]["0101"]) / 2)

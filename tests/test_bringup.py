@@ -33,6 +33,48 @@ def test_duty_table_from_the_pad_line():
     assert table.adjuster_range_ps == pytest.approx((-32.0, 31.75))
 
 
+def adjuster_result(codes, per_bit_ps=0.356):
+    """A pad term on an adjuster whose set bits each add per_bit_ps to a straight line, as
+    the ss_hot pad term read with doubled wire loads."""
+    def mismatch(code):
+        return (-63.7 + 0.7026 * code + per_bit_ps * bin(code).count("1")) * 1e-12
+
+    line = padterm.line_through({code: mismatch(code) for code in codes})
+    lines = {"midpoint": line, "1010": line, "0101": line}
+    return padterm.Result({"pre": 3, "post": 17, "tail": 3}, tuple(codes), {}, lines,
+                          padterm.Line(0.0, 0.0), 6e-12, 1.0), mismatch
+
+
+def test_pad_codes_carry_the_same_set_bits():
+    assert len(set(bringup.PAD_CODES)) == 2
+    assert len({bin(code).count("1") for code in bringup.PAD_CODES}) == 1
+
+
+@pytest.mark.parametrize("codes", [bringup.PAD_CODES, bringup.PAD_CODES[::-1]])
+def test_pad_codes_predict_a_four_bit_code_with_doubled_loads(codes):
+    pad, mismatch = adjuster_result(codes)
+    table = bringup.duty_table("ss_hot", pad, SENSE)
+    assert table.pad_codes == tuple(sorted(codes))
+    for code in (89, 90, 92):
+        assert table.pad_ps(code) == pytest.approx(mismatch(code) * 1e12, abs=0.01)
+
+
+def test_far_pad_codes_miss_code_90_with_doubled_loads():
+    pad, mismatch = adjuster_result((64, 192))
+    table = bringup.duty_table("ss_hot", pad, SENSE)
+    assert mismatch(90) * 1e12 - table.pad_ps(90) > 0.8
+    straight, _ = adjuster_result((64, 192), per_bit_ps=0.0)
+    assert bringup.duty_table("ss_hot", straight, SENSE).pad_ps(90) == pytest.approx(
+        -63.7 + 0.7026 * 90, abs=0.01)
+
+
+def test_pad_term_without_a_finite_line_fails():
+    pad, _ = adjuster_result(bringup.PAD_CODES)
+    pad.lines["midpoint"] = padterm.Line(float("nan"), 0.0)
+    with pytest.raises((bringup.BringupError, duty.DutyError)):
+        bringup.duty_table("ss_hot", pad, SENSE)
+
+
 def test_pad_line_falling_with_code_fails():
     with pytest.raises(bringup.BringupError, match="falls"):
         bringup.duty_table("tt", pad_result(slope_ps=-0.25), SENSE)

@@ -85,6 +85,53 @@ def test_sign_other_than_one_fails():
         padterm.pattern_mismatch(t, v, 0.0, 2, 4 * UI, 60 * UI)
 
 
+@pytest.mark.parametrize("before", [0.1e-12, -0.1e-12])
+def test_rise_on_the_window_start_still_gives_four_periods(before):
+    # a rise 0.1 ps either side of the start, as the pads had at code 112 with doubled loads
+    t, v = alternating(1, 64, skew=3e-12)
+    rises = measure.crossings(t, v, 0.0, "rise")
+    start = rises[8] - before
+    stop = start + 5 * padterm.PERIOD
+    assert padterm.pattern_mismatch(t, v, 0.0, 1, start, stop) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_only_the_first_whole_periods_are_read():
+    # the four periods from the rise that starts bit 2 carry one skew and the rest another
+    bits = np.arange(64) % 2 == 0
+    for first, later in [(3e-12, 7e-12), (7e-12, 3e-12)]:
+        offsets = np.where(np.arange(64) % 2 == 1, np.where(np.arange(64) <= 10, first, later) / 2, 0.0)
+        t, v = nrz(bits.astype(int), UI, edge=10e-12, offsets=offsets)
+        got = padterm.pattern_mismatch(t, v, 0.0, 1, -UI / 2, 40 * UI)
+        assert got == pytest.approx(first, abs=0.05e-12)
+
+
+def test_window_one_period_short_fails():
+    t, v = alternating(1, 64)
+    rises = measure.crossings(t, v, 0.0, "rise")
+    with pytest.raises(MeasureError, match="whole periods"):
+        padterm.pattern_mismatch(t, v, 0.0, 1, rises[4] - 1e-12, rises[7] + 1e-12)
+
+
+# PLAN
+
+def test_switch_stays_clear_of_the_1010_window():
+    plan = padterm.Plan()
+    assert plan.switch == pytest.approx(1.85e-9)
+    first_stage_takes = plan.switch + padterm.CLK2_PERIOD / 2
+    assert plan.windows["1010"][1] < first_stage_takes
+    assert plan.windows["1010"][1] - plan.windows["1010"][0] == pytest.approx(5 * padterm.PERIOD)
+    assert plan.windows["0101"][0] == pytest.approx(2.85e-9)
+    assert plan.stop == pytest.approx(plan.windows["0101"][1] + UI)
+
+
+@pytest.mark.parametrize("settle", [0.9e-9, 1.0e-9, 1.25e-9, 1.4e-9])
+def test_first_stage_never_takes_0101_inside_the_1010_window(settle):
+    plan = padterm.Plan(settle=settle)
+    first_stage_takes = plan.switch + padterm.CLK2_PERIOD / 2
+    assert plan.windows["1010"][1] < first_stage_takes <= plan.windows["1010"][1] + padterm.CLK2_PERIOD
+    assert (plan.switch - padterm.CLOCK_START) / padterm.CLK2_PERIOD % 1 == pytest.approx(0.5)
+
+
 # LINES AGAINST CODE
 
 def test_line_through_two_codes_in_either_order():
@@ -266,7 +313,7 @@ def test_deck_switches_data_once_and_keeps_the_clock_mismatch():
     d1 = next(line for line in lines if line.startswith("vd1 "))
     assert f"{plan.switch:.4e} 0.7 {plan.switch + plan.clock_edge:.4e} 0.0" in d0
     assert f"{plan.switch:.4e} 0.0 {plan.switch + plan.clock_edge:.4e} 0.7" in d1
-    assert plan.windows["1010"][1] <= plan.switch < plan.windows["0101"][0]
+    assert plan.windows["1010"][1] < plan.switch + padterm.CLK2_PERIOD / 2 < plan.windows["0101"][0]
     assert (plan.switch - padterm.CLOCK_START) % padterm.CLK2_PERIOD == pytest.approx(padterm.CLK2_PERIOD / 2, abs=1e-15)
 
 
