@@ -3745,3 +3745,173 @@ Doubled wire loads in that run
   ss_cold, so ``pad_term_prediction_wire2x`` stays on it: the attempt on
   c18b920 read 0.09 ps at ss_hot at DCC code 89, this run 0.69 ps at code
   90, and no cause for the difference has been found.
+
+Pad term with doubled loads
+---------------------------
+
+With every wire load doubled the pad term missed the lane at ss_hot by
+0.69 ps in the clean-clone CI run of c93d175 (DCC code 90, schematic,
+127 bits), where ``pad_term_prediction`` allows 0.5 ps, and by 0.33 ps at
+ss_cold (code 107). The printed error compares magnitudes. We read the
+lane's record again with its crossings numbered from the bench clock, as the
+pad term numbers them: the lane was at +0.90 ps and the pad term predicted
+-0.21 ps, so the two parted by 1.11 ps. Attempt 1 (c18b920, ss_hot, wfac 2,
+schematic) read 0.09 ps at code 89, and its log gives no sign for the lane's
+figure, so we can't tell a close prediction from two figures of opposite
+sign.
+
+Adjuster weights
+  Each bit n of the DCC adjuster switches a capacitor of (2^n - 1) x 150 aF
+  onto the clock (bit 0 none), and each switched node carries its own wire
+  load. With the estimated 0.15 fF of wire every bit weighs exactly 2^n
+  units. Doubled wire adds one unit to every bit, so a code's delay grows
+  with its number of set bits as well as with its value. Scratch pad term
+  runs on the CI run's netlists and headers at wfac 2 (Q = 3, tail code 3,
+  P = 17 at ss_hot and 16 at ss_cold, schematic) gave the pads' midpoint
+  mismatch below, read over four whole periods from 1.25 ns (1010) and the
+  last four periods of the record (0101).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - DCC code
+       - Set bits
+       - ss_hot (ps)
+       - ss_cold (ps)
+     * - 64
+       - 1
+       - -18.35
+       - -16.16
+     * - 78
+       - 4
+       - -7.27
+       - -10.30
+     * - 80
+       - 2
+       - -6.66
+       - -9.98
+     * - 86
+       - 4
+       - -1.79
+       - not run
+     * - 88
+       - 3
+       - -0.76
+       - not run
+     * - 91
+       - 5
+       - +2.32
+       - not run
+     * - 94
+       - 5
+       - +4.10
+       - not run
+     * - 106
+       - 4
+       - not run
+       - -0.12
+     * - 107
+       - 5
+       - not run
+       - +0.56
+     * - 108
+       - 4
+       - +13.20
+       - +0.59
+     * - 112
+       - 3
+       - +15.47
+       - +1.75
+     * - 192
+       - 2
+       - +72.16
+       - +32.66
+
+  A fit of offset, slope and set bits gives 0.703 ps a code and 0.36 ps a
+  set bit at ss_hot, and 0.380 ps a code and 0.08 ps a set bit at ss_cold,
+  with residuals within 0.6 ps. A bend alone does not explain the points (a
+  quadratic leaves 0.7 ps). Codes 64 and 192 have one and two set bits and
+  code 90 has four, so the line through them passed about 1 ps below code 90
+  at ss_hot. The steps near the zeros are uneven too: 106 to 107 is 0.68 ps
+  and 107 to 108 is 0.03 ps at ss_cold.
+
+Window start
+  With doubled loads the first bit reaches the pads at 0.96 to 1.01 ns at
+  the slow corners, on the 1010 window's start at 1.0 ns, and the period
+  after it is still 0.6 ps off. At code 192 at ss_hot the first period fell
+  inside the window and moved the 1010 figure by 1.3 ps (the zero by
+  0.27 code). At code 112 the first rise reached the pads 1.5 ps before the
+  start, the window of exactly four periods held three rises, and the pad
+  term stopped.
+
+The lane
+  The lane's four classes of crossings part by up to 2 ps on 127 bits
+  (+1.18, +0.07, +0.38 and +1.97 ps at ss_hot in the CI run), so its figure
+  carries a few tenths of a picosecond of the pattern. At code 90 the pad
+  term's local line (codes 78 and 108) gives +0.92 ps against the lane's
+  +0.90 ps, so the lane itself is not what missed.
+
+Attempt 2
+  * The pad term runs at codes 86 and 108. Both have four set bits, like
+    most codes near the corners' zeros (79 to 107), and they lie close
+    around those zeros. Code 78, the first choice, was dropped because its
+    25 C operating point at ss_hot needed gmin stepping (about 38 CPU s
+    more), where 86 and 108 solve by source stepping at both slow corners.
+  * Each pattern is read over four whole periods from its first rise after
+    1.25 ns (1010) and 2.85 ns (0101), and each window holds one period
+    more than it reads. The switch of ``d`` stays at 1.85 ns, half a clk2
+    period after the last clk2 rise in the 1010 window. The record grows by
+    125 ps to 3.54 ns, 3.7 % of each pad term transient (about 3 CPU s a
+    corner at ss_hot).
+
+  Lanes of 8376239 (``signoff sim signoff/durbridge.toml lane``, schematic,
+  127 bits, Q = 3, tail code 3):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - wfac
+       - P
+       - DCC code
+       - Predicted (ps)
+       - Lane (ps)
+       - Error (ps)
+       - Eye
+     * - ss_hot
+       - 2
+       - 17
+       - 89
+       - +0.29
+       - 0.59
+       - 0.30
+       - 74.2 mV
+     * - ss_cold
+       - 2
+       - 16
+       - 106
+       - -0.14
+       - 0.18
+       - 0.04
+       - 61.9 mV
+     * - tt
+       - 1
+       - 17
+       - 92
+       - +0.13
+       - 0.09
+       - 0.04
+       - 72.1 mV
+
+  Read from the bench clock, the lanes' own mismatch was +0.59, -0.18 and
+  +0.09 ps, each of the same sign as its prediction. The loop wrote code 92
+  at tt where the CI run wrote 90, since the zero moved from 90.3 to 91.5.
+  The eyes are those of the CI run within 0.2 mV. Both doubled-load corners
+  meet 0.5 ps, so ``pad_term_prediction_wire2x`` is now a row at ss_hot and
+  ss_cold and leaves the pending list.
+
+What the pad term still misses
+  Two codes can't carry the adjuster's steps beyond the count of set bits,
+  which reach 0.6 ps at ss_hot with doubled loads, and code 89 read 0.30 ps
+  over the line there. Running the pad term once more at the written code
+  would remove them, at about 40 CPU s a corner, and was not done.
