@@ -3912,6 +3912,6 @@ Attempt 2
 
 What the pad term still misses
   Two codes can't carry the adjuster's steps beyond the count of set bits,
-  which reach 0.6 ps at ss_hot with doubled loads, and code 89 read 0.30 ps
-  over the line there. Running the pad term once more at the written code
+  which reach 0.6 ps at ss_hot with doubled loads, and the ss_hot lane at
+  code 89 read 0.30 ps over the line. Running the pad term once more at the written code
   would remove them, at about 40 CPU s a corner, and was not done.
