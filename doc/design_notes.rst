@@ -3902,11 +3902,30 @@ Attempt 2
        - 0.09
        - 0.04
        - 72.1 mV
+     * - ss_hot
+       - 1
+       - 17
+       - 92
+       - +0.17
+       - 0.00
+       - 0.17
+       - 74.5 mV
+     * - ss_cold
+       - 1
+       - 17
+       - 108
+       - +0.18
+       - 0.07
+       - 0.11
+       - 58.6 mV
 
-  Read from the bench clock, the lanes' own mismatch was +0.59, -0.18 and
-  +0.09 ps, each of the same sign as its prediction. The loop wrote code 92
-  at tt where the CI run wrote 90, since the zero moved from 90.3 to 91.5.
-  The eyes are those of the CI run within 0.2 mV. Both doubled-load corners
+  Read from the bench clock, the lanes' own mismatch was +0.59, -0.18,
+  +0.09, +0.00 and +0.07 ps in the order of the table. The loop wrote code 92
+  at tt and 108 at ss_cold where the CI run wrote 90 and 106, as the zeros
+  moved from 90.3 to 91.5 and from 106.2 to 107.5, and the ss_cold lane's
+  mismatch fell from 0.53 to 0.07 ps. The eyes are those of the CI run within
+  0.2 mV. At the estimated loads the error fell from 0.27, 0.38 and 0.44 ps
+  to 0.04, 0.17 and 0.11 ps. Both doubled-load corners
   meet 0.5 ps, so ``pad_term_prediction_wire2x`` is now a row at ss_hot and
   ss_cold and leaves the pending list.
 
