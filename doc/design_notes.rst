@@ -3918,16 +3918,33 @@ Attempt 2
        - 0.07
        - 0.11
        - 58.6 mV
+     * - ff_hot
+       - 1
+       - 18
+       - 79
+       - -0.13
+       - 0.31
+       - 0.18
+       - 85.1 mV
+     * - ff_cold
+       - 1
+       - 14 (Q = 1, tail code 4)
+       - 88
+       - +0.04
+       - 0.05
+       - 0.01
+       - 90.8 mV
 
   Read from the bench clock, the lanes' own mismatch was +0.59, -0.18,
-  +0.09, +0.00 and +0.07 ps in the order of the table. The loop wrote code 92
-  at tt and 108 at ss_cold where the CI run wrote 90 and 106, as the zeros
-  moved from 90.3 to 91.5 and from 106.2 to 107.5, and the ss_cold lane's
-  mismatch fell from 0.53 to 0.07 ps. The eyes are those of the CI run within
-  0.2 mV. At the estimated loads the error fell from 0.27, 0.38 and 0.44 ps
-  to 0.04, 0.17 and 0.11 ps. Both doubled-load corners
-  meet 0.5 ps, so ``pad_term_prediction_wire2x`` is now a row at ss_hot and
-  ss_cold and leaves the pending list.
+  +0.09, +0.00, +0.07, -0.31 and +0.05 ps in the order of the table. The
+  loop wrote codes 92, 108 and 88 at tt, ss_cold and ff_cold where the CI
+  run wrote 90, 106 and 87, as the zeros moved by 1.2, 1.2 and 0.5 code,
+  and the ss_cold lane's mismatch fell from 0.53 to 0.07 ps. The eyes are
+  those of the CI run within 0.3 mV. At the estimated loads the error fell
+  from 0.27, 0.38, 0.44, 0.28 and 0.02 ps to 0.04, 0.17, 0.11, 0.18 and
+  0.01 ps. Both doubled-load corners meet 0.5 ps, so
+  ``pad_term_prediction_wire2x`` is now a row at ss_hot and ss_cold and
+  leaves the pending list.
 
 What the pad term still misses
   Two codes can't carry the adjuster's steps beyond the count of set bits,
