@@ -3762,11 +3762,11 @@ sign.
 
 Adjuster weights
   Each bit n of the DCC adjuster switches a capacitor of (2^n - 1) x 150 aF
-  onto the clock (bit 0 none), and each switched node carries its own wire
-  load. With the estimated 0.15 fF of wire every bit weighs exactly 2^n
+  onto the clock (bit 0 none, bit 7 0.1 fF less), and each switched node
+  carries its own wire load. With the estimated 0.15 fF of wire every bit weighs exactly 2^n
   units. Doubled wire adds one unit to every bit, so a code's delay grows
   with its number of set bits as well as with its value. Scratch pad term
-  runs on the CI run's netlists and headers at wfac 2 (Q = 3, tail code 3,
+  runs of 0e744e5 on the CI run's cells and headers at wfac 2 (Q = 3, tail code 3,
   P = 17 at ss_hot and 16 at ss_cold, schematic) gave the pads' midpoint
   mismatch below, read over four whole periods from 1.25 ns (1010) and the
   last four periods of the record (0101).
