@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import duty, lane, model, padterm, progress, pulses, spice
+from durbridge import duty, lane, measure, model, padterm, progress, pulses, spice
 
 # DCC codes of the pad term. The adjuster's switched capacitors are sized with one wire load
 # each, so with doubled loads every set bit adds about 0.35 ps at ss_hot to its binary
@@ -140,13 +140,31 @@ def compare(trained, result):
     eye = model.sequence_eye(trained.measured.pulses, trained.choice.codes, bits, before)
     lane_height = result.figures["eye_height_mv"]
     model_height = eye.best.height * 1e3
-    predicted = abs(float(trained.table.pad_ps(trained.dcc_code)))
-    figures = {
-        "model_eye_height_mv": model_height,
-        "pad_term_error_ps": abs(predicted - result.figures["ui_mismatch_ps"]),
-    }
+    figures = {"model_eye_height_mv": model_height}
+    # A lane boundary of unclear parity leaves the error row without a value, so it fails
+    # while the lane's own figures still print.
+    try:
+        lane_ps = lane_signed_mismatch(trained, result) * 1e12
+    except measure.MeasureError as error:
+        progress.say(f"no signed UI mismatch at the pads: {error}")
+    else:
+        predicted = float(trained.table.pad_ps(trained.dcc_code))
+        figures["lane_signed_ui_mismatch_ps"] = lane_ps
+        figures["pad_term_error_ps"] = abs(predicted - lane_ps)
     # A closed transistor eye has no agreement to give, so its row reads no value and fails,
     # while the lane's own figures still print.
     if lane_height > 0:
         figures["eye_agreement_pct"] = abs(model_height - lane_height) / lane_height * 100
     return figures
+
+
+def lane_signed_mismatch(trained, result):
+    """The lane's even UI less odd UI at the pads, s, with each boundary's parity taken
+    from its phase against the bench clock as the pad term found it."""
+    if result.pad is None:
+        raise measure.MeasureError("the lane kept no pad waveform")
+    even_phase = getattr(trained.pad, "even_phase", None)
+    if even_phase is None:
+        raise measure.MeasureError("the pad term gave no even-UI boundary phase")
+    t, tx, clock_rises, start, stop = result.pad
+    return measure.signed_ui_mismatch(t, tx, lane.UI, start, stop, clock_rises, even_phase)

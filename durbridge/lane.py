@@ -286,6 +286,7 @@ class Result:
     rx: tuple
     sent: np.ndarray      # bits sent up to the last compared one
     first: int            # index in sent of the first compared bit
+    pad: tuple = None     # (t, txp - txn, clk8p_src rises, start, stop) of the UI mismatch window
 
 
 def last_change(data, names, vdd):
@@ -459,7 +460,11 @@ def analyse(data, plan, vdd, cpu_seconds):
     pad_start = start - plan.channel_delay
     pad_stop = start + plan.bits * UI - plan.channel_delay
     mismatch = measure.ui_mismatch(t, tx, UI, pad_start, pad_stop)
-    injected = measure.duty_mismatch(t, data["v(clk8p_src)"], vdd / 2, start=plan.reset_release)
+    if "v(clk8p_src)" not in data:
+        raise measure.MeasureError("v(clk8p_src) was not written")
+    clock = data["v(clk8p_src)"]
+    injected = measure.duty_mismatch(t, clock, vdd / 2, start=plan.reset_release)
+    clock_rises = measure.crossings(t, clock, vdd / 2, "rise")
     energy = block_energy(data, vdd, start, t[-1])
     cm_pp, cm_drift, cm_mean, cm_period = common_mode(data, pad_start, pad_stop)
     cm_ac_pp, cm_ac_rms = ac_common_mode(data, pad_start, pad_stop)
@@ -501,7 +506,8 @@ def analyse(data, plan, vdd, cpu_seconds):
     }
     if plan.cycle_enable:
         figures.update(enable_cycle(data, vdd))
-    return Result(figures, eye, (t, rx), sent[:best.shift + plan.bits], best.shift)
+    return Result(figures, eye, (t, rx), sent[:best.shift + plan.bits], best.shift,
+                  (t, tx, clock_rises, pad_start, pad_stop))
 
 
 def block_energy(data, vdd, start, stop, blocks=BLOCK_SUPPLIES):

@@ -176,16 +176,73 @@ def ui_mismatch(t, v, ui, start, stop):
     pattern spreads its classes over the two parities.
     """
     t, v = _checked(t, v)
-    rises, falls = crossings(t, v, 0.0, "rise"), crossings(t, v, 0.0, "fall")
-    order = np.argsort(np.concatenate([rises, falls]))
-    every = np.concatenate([rises, falls])[order]
-    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])[order]
+    every, rising = _transitions(t, v)
     inside = (every >= start) & (every <= stop)
     if np.count_nonzero(inside) < 8:
         raise MeasureError("too few data transitions")
     centre = np.angle(np.mean(np.exp(2j * np.pi * (every[inside] - start) / ui))) / (2 * np.pi) * ui
     index = np.round((every - start - centre) / ui).astype(int)
     residual = every - start - centre - index * ui
+    return float(abs(_parity_gap(rising, index, residual, inside)))
+
+
+# A lane boundary must lie at least this far from the midway phase between the two parities.
+PARITY_MARGIN = 15e-12
+
+
+def clock_phase(times, clock_rises, period):
+    """Time of each event after the latest clock rise before it, s."""
+    times = np.asarray(times, dtype=float)
+    rises = np.asarray(clock_rises, dtype=float)
+    if rises.size < 2:
+        raise MeasureError("fewer than two clock rises")
+    spacing = np.diff(rises)
+    if np.any(np.abs(spacing / period - 1) > 0.05):
+        raise MeasureError(f"the clock rises are not {period * 1e12:.1f} ps apart")
+    if times.size and (times.min() < rises[0] or times.max() > rises[-1] + period):
+        raise MeasureError("an event lies outside the clock record")
+    latest = rises[np.searchsorted(rises, times, side="right") - 1]
+    return times - latest
+
+
+def signed_ui_mismatch(t, v, ui, start, stop, clock_rises, even_phase, margin=PARITY_MARGIN):
+    """Even UI less odd UI of an NRZ waveform, s, with the parity of each boundary taken
+    from its phase against the clock rises (the clock at half the bit rate). even_phase is
+    the phase of a boundary that opens an even UI. Crossings are averaged by class as in
+    ui_mismatch."""
+    t, v = _checked(t, v)
+    every, rising = _transitions(t, v)
+    inside = (every >= start) & (every <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few data transitions")
+    every, rising = every[inside], rising[inside]
+    offset = (clock_phase(every, clock_rises, 2 * ui) - even_phase + ui) % (2 * ui) - ui
+    steps = np.round(offset / ui).astype(int)
+    residual = offset - steps * ui
+    worst = np.max(np.abs(residual))
+    if worst > ui / 2 - margin:
+        raise MeasureError(f"a boundary lies {worst * 1e12:.1f} ps from the even-UI phase or a UI from it, "
+                           f"too close to midway to give its parity")
+    boundary = every - residual
+    run = np.round(np.diff(boundary, prepend=boundary[0] - 2 * ui) / ui).astype(int)
+    index = np.cumsum(run)
+    index += steps[0] % 2 - index[0] % 2
+    if np.any(index % 2 != steps % 2):
+        raise MeasureError("the boundary count and the clock disagree on a parity")
+    return float(_parity_gap(rising, index, residual, np.ones(every.size, bool)))
+
+
+def _transitions(t, v):
+    """Zero crossings in time order, and whether each rises."""
+    rises, falls = crossings(t, v, 0.0, "rise"), crossings(t, v, 0.0, "fall")
+    order = np.argsort(np.concatenate([rises, falls]))
+    every = np.concatenate([rises, falls])[order]
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])[order]
+    return every, rising
+
+
+def _parity_gap(rising, index, residual, inside):
+    """Twice the mean odd-less-even gap over the four classes of crossing."""
     run = np.diff(index, prepend=index[0] - 2)
     gaps = []
     for edge, name in ((True, "rise"), (False, "fall")):
@@ -197,7 +254,7 @@ def ui_mismatch(t, v, ui, start, stop):
                 run_name = "a one-UI run" if after_one else "a longer run"
                 raise MeasureError(f"{name} transitions after {run_name} at only one boundary parity")
             gaps.append(odd.mean() - even.mean())
-    return float(abs(2 * np.mean(gaps)))
+    return 2 * np.mean(gaps)
 
 
 def energy_per_bit(t, current, vdd, start, stop, bit_rate):

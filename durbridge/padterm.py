@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durbridge import detector, lane, measure, netlist, spice
+from durbridge import detector, lane, measure, netlist, progress, spice
 from durbridge.codes import CodeError, levels as code_levels, sources as code_sources
 
 ROOT = lane.ROOT
@@ -119,6 +119,7 @@ class Result:
     pulse_width: Line               # half of 1010 less 0101 at the pad
     injected: float
     cpu: float
+    even_phase: float = None        # even-UI boundary at the pads after a clk8p_src rise, s
 
     def predict(self, code):
         """The pad's even/odd mismatch at a DCC code, s."""
@@ -138,6 +139,8 @@ class Result:
             out[f"pad_{name}_zero_code"] = line.zero
         for code in self.codes:
             out[f"pad_pulse_width_dcc{code}_ps"] = self.pulse_width.at(code) * 1e12
+        if self.even_phase is not None:
+            out["pad_even_boundary_phase_ps"] = self.even_phase * 1e12
         out["cpu_s"] = self.cpu
         return out
 
@@ -442,6 +445,37 @@ def analyse(data, plan, vdd):
     return out, injected
 
 
+def even_boundary_phase(data, plan, vdd):
+    """Phase of the pads' even-UI boundaries after the clk8p_src rises, s, from both
+    windows. On 1010 the pads open the even UI on the edge towards their even-UI level, and
+    on 0101 on the other edge."""
+    t = data["time"]
+    if SOURCE.lower() not in data:
+        raise measure.MeasureError(f"{SOURCE} was not written")
+    clock_rises = measure.crossings(t, data[SOURCE.lower()], vdd / 2, "rise")
+    pad = node_wave(data, "pad")
+    sign = PROBES["pad"][1]
+    phases = []
+    for pattern, (start, stop) in plan.windows.items():
+        opening = "rise" if sign * (1 if pattern == "1010" else -1) == 1 else "fall"
+        edges = measure.crossings(t, pad, 0.0, opening)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size < plan.periods:
+            raise measure.MeasureError(f"fewer than {plan.periods} even-UI boundaries at the pads on {pattern}")
+        phases.append(measure.clock_phase(edges, clock_rises, PERIOD))
+    return circular_mean(np.concatenate(phases), PERIOD, UI / 4)
+
+
+def circular_mean(phases, period, spread):
+    """Mean of phases on a circle of one period; every phase must lie within spread of it."""
+    phases = np.asarray(phases, dtype=float)
+    mean = np.angle(np.mean(np.exp(2j * np.pi * phases / period))) / (2 * np.pi) * period % period
+    apart = (phases - mean + period / 2) % period - period / 2
+    if np.any(np.abs(apart) > spread):
+        raise measure.MeasureError(f"the even-UI boundaries spread by {np.ptp(apart) * 1e12:.1f} ps")
+    return float(mean)
+
+
 def line_through(points):
     """Straight line through two (code, value) points."""
     if len(points) != 2:
@@ -515,17 +549,31 @@ def run(header, netlist_path, folder, vdd, post_code, codes=(90, 108), plan=None
         (where / "padterm.dat").replace(where / f"{name}.dat")
         data = spice.read_table(where / f"{name}.dat", saved())
         figures, source = analyse(data, plan, vdd)
-        return dcc, figures, source, op_cpu + seconds
+        # A phase that can't be read leaves the lane's comparison without a value, and the
+        # pad term's own figures stand.
+        try:
+            even_phase = even_boundary_phase(data, plan, vdd)
+        except measure.MeasureError as error:
+            progress.say(f"no even-UI boundary phase at DCC code {dcc}: {error}")
+            even_phase = None
+        return dcc, figures, source, even_phase, op_cpu + seconds
 
     mismatch = {node: {pattern: {} for pattern in PATTERNS} for node in PROBES}
-    injected, cpu = [], 0.0
-    for dcc, figures, source, seconds in spice.side_by_side(one, dcc_codes):
+    injected, phases, cpu = [], [], 0.0
+    for dcc, figures, source, even_phase, seconds in spice.side_by_side(one, dcc_codes):
         injected.append(source)
+        phases.append(even_phase)
         cpu += seconds
         for node, patterns in figures.items():
             for pattern, value in patterns.items():
                 mismatch[node][pattern][dcc] = value
 
     lines, pulse_width = pad_lines(mismatch["pad"])
-    return Result(taps, dcc_codes, mismatch, lines, pulse_width, float(np.mean(injected)), cpu)
+    even_phase = None
+    if None not in phases:
+        try:
+            even_phase = circular_mean(phases, PERIOD, UI / 4)
+        except measure.MeasureError as error:
+            progress.say(f"no even-UI boundary phase across the DCC codes: {error}")
+    return Result(taps, dcc_codes, mismatch, lines, pulse_width, float(np.mean(injected)), cpu, even_phase)
 

@@ -4,7 +4,10 @@ import numpy as np
 import pytest
 
 from durbridge import bringup, duty, lane, model, padterm
+from durbridge.prbs import prbs7
+from test_measure import alternating_offsets, bench_clock_rises
 from test_model import knotted
+from waveforms import nrz
 
 SENSE = {"gain_mv_per_ps": 12.0, "ripple_mv": 0.8}
 
@@ -87,14 +90,25 @@ def test_twice_the_gain_halves_the_trip_spread():
     assert spread[1] == pytest.approx(2 * spread[0])
 
 
-def lane_result(bits, first, height_mv, mismatch_ps):
-    figures = {"eye_height_mv": height_mv, "ui_mismatch_ps": mismatch_ps}
-    return lane.Result(figures, None, None, np.asarray(bits, dtype=np.int8), first)
+EVEN_PHASE = 20e-12
 
 
-def trained_for(pulses, table, dcc_code, codes=model.Codes(0, 0, 4)):
+def pad_wave(mismatch_ps):
+    """Pads with even UIs longer than odd ones by mismatch_ps, and the bench clock."""
+    sent = prbs7(300)
+    t, v = nrz(sent, lane.UI, offsets=alternating_offsets(sent.size, lane.UI + mismatch_ps * 0.5e-12))
+    return t, v, bench_clock_rises(EVEN_PHASE, 160), 10 * lane.UI, 290 * lane.UI
+
+
+def lane_result(bits, first, height_mv, mismatch_ps, wave=True):
+    figures = {"eye_height_mv": height_mv, "ui_mismatch_ps": abs(mismatch_ps)}
+    return lane.Result(figures, None, None, np.asarray(bits, dtype=np.int8), first,
+                       pad_wave(mismatch_ps) if wave else None)
+
+
+def trained_for(pulses, table, dcc_code, codes=model.Codes(0, 0, 4), even_phase=EVEN_PHASE):
     return SimpleNamespace(measured=SimpleNamespace(pulses=pulses), choice=SimpleNamespace(codes=codes),
-                           dcc_code=dcc_code, table=table)
+                           dcc_code=dcc_code, table=table, pad=SimpleNamespace(even_phase=even_phase))
 
 
 def test_compare_with_the_lane():
@@ -108,19 +122,55 @@ def test_compare_with_the_lane():
     assert figures["model_eye_height_mv"] == pytest.approx(expected)
     assert figures["eye_agreement_pct"] == pytest.approx(100 * 0.1 / 1.1)
     # code 104 is 4 codes above the zero: 1.0 ps predicted against 0.5 ps measured
-    assert figures["pad_term_error_ps"] == pytest.approx(0.5)
-    below = bringup.compare(trained_for(pulses, table, 96), lane_result(bits, 4, expected, 1.5))
-    assert below["pad_term_error_ps"] == pytest.approx(0.5)
+    assert figures["lane_signed_ui_mismatch_ps"] == pytest.approx(0.5, abs=0.05)
+    assert figures["pad_term_error_ps"] == pytest.approx(0.5, abs=0.05)
+    below = bringup.compare(trained_for(pulses, table, 96), lane_result(bits, 4, expected, -1.5))
+    assert below["lane_signed_ui_mismatch_ps"] == pytest.approx(-1.5, abs=0.05)
+    assert below["pad_term_error_ps"] == pytest.approx(0.5, abs=0.05)
     assert below["eye_agreement_pct"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("dcc_code, lane_ps", [(96, 1.0), (104, -1.0)])
+def test_compare_catches_a_prediction_of_the_other_sign(dcc_code, lane_ps):
+    # 1.0 ps predicted against -1.0 ps measured, or the reverse, is 2 ps apart
+    time, main = knotted({0: 0.2, 1: 0.06})
+    pulses = model.Pulses(time, main, 0 * main, 0 * main)
+    table = bringup.duty_table("tt", pad_result(), SENSE)
+    assert abs(table.pad_ps(dcc_code)) == pytest.approx(1.0)
+    figures = bringup.compare(trained_for(pulses, table, dcc_code), lane_result([1, 0, 1, 1, 0, 0], 2, 50.0, lane_ps))
+    assert figures["lane_signed_ui_mismatch_ps"] == pytest.approx(lane_ps, abs=0.05)
+    assert figures["pad_term_error_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_compare_with_the_lane_parity_swapped_reads_the_other_sign():
+    time, main = knotted({0: 0.2, 1: 0.06})
+    pulses = model.Pulses(time, main, 0 * main, 0 * main)
+    table = bringup.duty_table("tt", pad_result(), SENSE)
+    trained = trained_for(pulses, table, 104, even_phase=EVEN_PHASE + lane.UI)
+    figures = bringup.compare(trained, lane_result([1, 0, 1, 1, 0, 0], 2, 50.0, 1.0))
+    assert figures["lane_signed_ui_mismatch_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["pad_term_error_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("even_phase, wave", [(None, True), (EVEN_PHASE, False), (EVEN_PHASE + lane.UI / 2, True)])
+def test_compare_without_a_boundary_parity_gives_no_error(even_phase, wave):
+    time, main = knotted({0: 0.2, 1: 0.06})
+    pulses = model.Pulses(time, main, 0 * main, 0 * main)
+    table = bringup.duty_table("tt", pad_result(), SENSE)
+    trained = trained_for(pulses, table, 100, even_phase=even_phase)
+    figures = bringup.compare(trained, lane_result([1, 0, 1, 1, 0, 0], 2, 50.0, 1.0, wave))
+    assert "pad_term_error_ps" not in figures
+    assert "lane_signed_ui_mismatch_ps" not in figures
+    assert figures["eye_agreement_pct"] >= 0
 
 
 def test_compare_with_a_closed_lane_eye_gives_no_agreement():
     time, main = knotted({0: 0.2, 1: 0.06})
     pulses = model.Pulses(time, main, 0 * main, 0 * main)
     table = bringup.duty_table("tt", pad_result(), SENSE)
-    figures = bringup.compare(trained_for(pulses, table, 100), lane_result([1, 0, 1, 1, 0, 0], 2, -3.0, 0.1))
+    figures = bringup.compare(trained_for(pulses, table, 100), lane_result([1, 0, 1, 1, 0, 0], 2, -3.0, -0.1))
     assert "eye_agreement_pct" not in figures
-    assert figures["pad_term_error_ps"] == pytest.approx(0.1)
+    assert figures["pad_term_error_ps"] == pytest.approx(0.1, abs=0.05)
 
 
 def test_compare_composes_the_lane_bits_at_the_trained_codes():

@@ -266,3 +266,76 @@ def test_ui_mismatch_needs_every_class_on_both_parities():
     t, v = nrz(sent, UI)
     with pytest.raises(MeasureError):
         measure.ui_mismatch(t, v, UI, 10 * UI, 190 * UI)
+
+
+# SIGNED UI MISMATCH
+
+def bench_clock_rises(even_phase, count=210):
+    """clk8p_src rises that put the boundary of every even bit even_phase after a rise."""
+    return -even_phase + 2 * UI * np.arange(-1, count)
+
+
+@pytest.mark.parametrize("mismatch", [1e-12, -1e-12, 5e-12, -5e-12])
+def test_signed_ui_mismatch_known_answer(mismatch):
+    sent = prbs7(400)
+    t, v = nrz(sent, UI, offsets=alternating_offsets(sent.size, UI + mismatch / 2))
+    got = measure.signed_ui_mismatch(t, v, UI, 10 * UI, 390 * UI, bench_clock_rises(20e-12), 20e-12)
+    assert got == pytest.approx(mismatch, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("mismatch", [1e-12, -1e-12])
+def test_signed_ui_mismatch_with_the_parity_swapped_flips_sign(mismatch):
+    sent = prbs7(400)
+    t, v = nrz(sent, UI, offsets=alternating_offsets(sent.size, UI + mismatch / 2))
+    rises = bench_clock_rises(20e-12)
+    got = measure.signed_ui_mismatch(t, v, UI, 10 * UI, 390 * UI, rises, 20e-12 + UI)
+    assert got == pytest.approx(-mismatch, abs=0.05e-12)
+    # the phase wraps around the clock period
+    assert measure.signed_ui_mismatch(t, v, UI, 10 * UI, 390 * UI, rises, 20e-12 + 2 * UI) == \
+        pytest.approx(mismatch, abs=0.05e-12)
+
+
+def test_signed_ui_mismatch_keeps_its_sign_through_jitter_and_pulse_width():
+    sent = prbs7(400)
+    offsets = with_run_jitter(sent, alternating_offsets(sent.size, UI + 1e-12))
+    offsets += np.where(np.diff(sent, prepend=sent[0]) < 0, 1.5e-12, 0.0)
+    t, v = nrz(sent, UI, offsets=offsets)
+    got = measure.signed_ui_mismatch(t, v, UI, 10 * UI, 390 * UI, bench_clock_rises(20e-12), 20e-12)
+    assert got == pytest.approx(2e-12, abs=0.05e-12)
+    assert measure.ui_mismatch(t, v, UI, 10 * UI, 390 * UI) == pytest.approx(2e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("error", [10e-12, -10e-12])
+def test_signed_ui_mismatch_takes_a_few_ps_between_pad_term_and_lane(error):
+    sent = prbs7(400)
+    t, v = nrz(sent, UI, offsets=alternating_offsets(sent.size, UI + 1e-12))
+    got = measure.signed_ui_mismatch(t, v, UI, 10 * UI, 390 * UI, bench_clock_rises(20e-12), 20e-12 + error)
+    assert got == pytest.approx(2e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("error", [20e-12, -20e-12, UI / 2])
+def test_signed_ui_mismatch_with_an_ambiguous_phase_fails(error):
+    sent = prbs7(400)
+    t, v = nrz(sent, UI, offsets=alternating_offsets(sent.size, UI + 1e-12))
+    with pytest.raises(MeasureError, match="midway"):
+        measure.signed_ui_mismatch(t, v, UI, 10 * UI, 390 * UI, bench_clock_rises(20e-12), 20e-12 + error)
+
+
+@pytest.mark.parametrize("rises", [
+    np.array([]),
+    2 * UI * np.arange(3),                      # ends before the window
+    UI * np.arange(-1, 420),                     # at the bit rate, not half of it
+])
+def test_signed_ui_mismatch_without_the_bench_clock_fails(rises):
+    sent = prbs7(400)
+    t, v = nrz(sent, UI, offsets=alternating_offsets(sent.size, UI + 1e-12))
+    with pytest.raises(MeasureError):
+        measure.signed_ui_mismatch(t, v, UI, 10 * UI, 390 * UI, rises, 20e-12)
+
+
+def test_clock_phase_against_the_latest_rise():
+    rises = 100e-12 + 2 * UI * np.arange(10)
+    got = measure.clock_phase([130e-12, 100e-12 + 2 * UI + 120e-12], rises, 2 * UI)
+    assert got == pytest.approx([30e-12, 120e-12])
+    with pytest.raises(MeasureError):
+        measure.clock_phase([50e-12], rises, 2 * UI)

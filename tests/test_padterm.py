@@ -551,3 +551,47 @@ def test_detector_inputs_of_a_garbled_slice_fail(tmp_path, text):
 
 def test_the_slice_detector_reads_1010_high_in_the_even_ui():
     assert padterm.detector_reads_1010_high_in_the_even_ui()
+
+
+# EVEN-UI BOUNDARY PHASE
+
+def _with_clock_late_by(data, delay):
+    t = data["time"]
+    return {**data, "v(clk8p_src)": np.interp(t - delay, t, data["v(clk8p_src)"])}
+
+
+@pytest.mark.parametrize("skew", [2e-12, -2e-12])
+def test_even_boundary_phase_against_the_bench_clock(skew):
+    # The record's clock rises on the boundaries of the even bits, which open the even UI at
+    # the pads, so a clock 40 ps late puts those boundaries 85 ps after its rises.
+    data, plan = _record(skew=skew)
+    got = padterm.even_boundary_phase(_with_clock_late_by(data, 40e-12), plan, VDD)
+    assert got == pytest.approx(padterm.PERIOD - 40e-12, abs=0.1e-12)
+
+
+def test_even_boundary_phase_moves_a_ui_with_the_clock():
+    data, plan = _record()
+    got = padterm.even_boundary_phase(_with_clock_late_by(data, 40e-12 + UI), plan, VDD)
+    assert got == pytest.approx(padterm.PERIOD - 40e-12 - UI, abs=0.1e-12)
+
+
+def test_even_boundary_phase_without_the_bench_clock_fails():
+    data, plan = _record()
+    del data["v(clk8p_src)"]
+    with pytest.raises(MeasureError):
+        padterm.even_boundary_phase(data, plan, VDD)
+
+
+def test_even_boundary_phase_of_pads_that_do_not_switch_fails():
+    data, plan = _record(late=200)
+    with pytest.raises(MeasureError):
+        padterm.even_boundary_phase(_with_clock_late_by(data, 40e-12), plan, VDD)
+
+
+@pytest.mark.parametrize("phases", [[10e-12, 12e-12], [12e-12, 10e-12]])
+def test_circular_mean_across_the_period(phases):
+    assert padterm.circular_mean(phases, padterm.PERIOD, UI / 4) == pytest.approx(11e-12)
+    wrapped = padterm.circular_mean([padterm.PERIOD - 1e-12, 3e-12], padterm.PERIOD, UI / 4)
+    assert wrapped == pytest.approx(1e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        padterm.circular_mean([10e-12, 10e-12 + UI], padterm.PERIOD, UI / 4)
