@@ -4193,3 +4193,112 @@ What the pad term still misses
   which reach 0.6 ps at ss_hot with doubled loads, and the ss_hot lane at
   code 89 read 0.30 ps over the line. Running the pad term once more at the written code
   would remove them, at about 40 CPU s a corner, and was not done.
+
+Signed pad term error
+---------------------
+
+The lane's ``ui_mismatch_ps`` numbers the pad boundaries from the start of
+its window, so it can only be a magnitude. Compared with the pad term's
+signed prediction it could not tell a close prediction from one of the
+wrong sign. The comparison now takes the UI parity from the bench clock,
+which the pad term and the lane share.
+
+* The pad term prints ``pad_even_boundary_phase_ps``, the time from a
+  ``clk8p_src`` rise to the pads' boundary that opens the even UI. On 1010
+  that is the pads' fall and on 0101 their rise. The figure is the circular
+  mean over both patterns and both DCC codes.
+* The lane measures every pad crossing of its UI mismatch window against
+  the latest ``clk8p_src`` rise. A crossing near that phase opens an even
+  UI and one a UI away an odd UI. Crossings are then averaged by class as
+  for ``ui_mismatch_ps``, which stays a magnitude.
+* ``lane_signed_ui_mismatch_ps`` is the lane's even UI less odd UI, in the
+  sign of ``predicted_ui_mismatch_ps``, and ``pad_term_error_ps`` is the
+  magnitude of their difference.
+
+Every lane crossing must lie within 16.25 ps of one of the two parity
+phases, that is at least 15 ps from midway between them. Otherwise, or
+when the pad term gave no phase, ``pad_term_error_ps`` has no value and
+its row fails while the other lane figures still print.
+
+Re-read of the CI run of c93d175
+  We re-read the pad term and lane records of that run with the new code,
+  without simulating (schematic, 127 bits, pad term at DCC codes 64 and
+  192). The pad term phase and the lane's crossings agreed to within 3 ps
+  at every corner but ss_hot (7.2 ps) and ss_hot with doubled loads
+  (9.0 ps). The latter is mostly the pad term's own phase, which moved
+  by 17.4 ps between codes 64 and 192.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - wfac
+       - DCC code
+       - Even phase (ps)
+       - Predicted (ps)
+       - Lane, signed (ps)
+       - Error, signed (ps)
+       - Error, as printed (ps)
+     * - tt
+       - 1
+       - 90
+       - 9.2
+       - -0.08
+       - -0.35
+       - 0.27
+       - 0.27
+     * - ss_hot
+       - 1
+       - 92
+       - 51.8
+       - -0.39
+       - +0.00
+       - 0.39
+       - 0.38
+     * - ss_cold
+       - 1
+       - 106
+       - 32.1
+       - -0.09
+       - -0.53
+       - 0.44
+       - 0.44
+     * - ff_hot
+       - 1
+       - 79
+       - 118.4
+       - +0.04
+       - -0.31
+       - 0.35
+       - 0.28
+     * - ff_cold
+       - 1
+       - 87
+       - 103.6
+       - -0.03
+       - -0.05
+       - 0.02
+       - 0.02
+     * - ss_hot
+       - 2
+       - 90
+       - 69.1
+       - -0.21
+       - +0.90
+       - 1.11
+       - 0.69
+     * - ss_cold
+       - 2
+       - 107
+       - 49.8
+       - +0.09
+       - +0.42
+       - 0.33
+       - 0.33
+
+  The signs differ at ff_hot and at ss_hot with doubled loads, where the
+  error grows from 0.28 to 0.35 ps and from 0.69 to 1.11 ps. At the other
+  corners the two figures share their sign, or the lane's is near zero,
+  and the error is unchanged. Taking the phase at the written code, on the
+  line between the two codes, in place of the mean gave the same signed
+  figures to 0.001 ps.
