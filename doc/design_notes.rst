@@ -4302,3 +4302,34 @@ Re-read of the CI run of c93d175
   and the error is unchanged. Taking the phase at the written code, on the
   line between the two codes, in place of the mean gave the same signed
   figures to 0.001 ps.
+
+Lane at ss_hot with doubled loads
+  We ran one lane on this change (``signoff sim signoff/durbridge.toml
+  lane --corner ss_hot --at wfac=2.0``, schematic, 127 bits, pre code 3,
+  post code 17, tail code 3, pad term at DCC codes 86 and 108). The loop
+  wrote DCC code 89.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Value
+     * - Even phase, codes 86 and 108
+       - 76.1 and 74.2 ps
+     * - Farthest lane crossing from its parity phase
+       - 2.9 ps
+     * - ``predicted_ui_mismatch_ps``
+       - +0.29 ps
+     * - ``lane_signed_ui_mismatch_ps``
+       - +0.59 ps
+     * - ``ui_mismatch_ps``
+       - 0.59 ps
+     * - ``pad_term_error_ps``
+       - 0.30 ps (at most 0.5)
+     * - Eye height
+       - 74.2 mV
+
+  Both figures are positive here, so the signed error equals the one that
+  the magnitude gave. The run was made before the lane printed
+  ``pad_even_boundary_phase_ps``, and the phases above were read from its
+  pad term records with the committed code.

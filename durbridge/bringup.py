@@ -51,6 +51,7 @@ class Trained:
 
     def figures(self):
         best = self.choice.best
+        phase = getattr(self.pad, "even_phase", None)
         return {
             "model_eye_height_1e12_mv": best.height * 1e3,
             "model_timing_margin_ui": best.width,
@@ -63,6 +64,7 @@ class Trained:
             "pad_pulse_width_ps": self.table.pulse_width_ps * 2,
             "detector_gain_mv_per_ps": self.table.gain_mv_per_ps,
             "predicted_ui_mismatch_ps": float(self.table.pad_ps(self.dcc_code)),
+            **({} if phase is None else {"pad_even_boundary_phase_ps": phase * 1e12}),
             **{f"trip_{pattern}_{side}": code for pattern, trips in self.found["trips"].items()
                for side, code in zip(("straight", "swapped"), trips)},
         }

@@ -214,3 +214,18 @@ def test_train_returns_the_codes_that_the_model_chose(tmp_path, monkeypatch):
     trained = bringup.train(tmp_path, "header.spice", "cells.spice", 0.7, "tt", lambda *args: SENSE)
     assert (trained.pre_code, trained.post_code, trained.tail_code, trained.dcc_code) == (3, 17, 3, 99)
     assert seen["tail_check"] is False
+
+
+@pytest.mark.parametrize("even_phase", [75e-12, None])
+def test_trained_figures_print_the_even_boundary_phase(even_phase):
+    best = model.Margin(model.Codes(3, 17, 3), np.zeros(3), np.zeros(3), 0.04, 0.0, 0.3)
+    pad = pad_result()
+    pad.even_phase = even_phase
+    table = bringup.duty_table("tt", pad, SENSE)
+    trained = bringup.Trained(None, model.Choice(best), pad, table, {"dcc_code": 104, "trips": {}})
+    figures = trained.figures()
+    assert figures["predicted_ui_mismatch_ps"] == pytest.approx(1.0)
+    if even_phase is None:
+        assert "pad_even_boundary_phase_ps" not in figures
+    else:
+        assert figures["pad_even_boundary_phase_ps"] == pytest.approx(75.0)
