@@ -4333,3 +4333,19 @@ Lane at ss_hot with doubled loads
   the magnitude gave. The run was made before the lane printed
   ``pad_even_boundary_phase_ps``, and the phases above were read from its
   pad term records with the committed code.
+
+Release of the three-tap slice
+------------------------------
+
+Logic image in a checkout with capitals in its path
+  The first clean-clone CI run of 41e6c29, in a checkout at ``/work/relA``,
+  ended with every lane failing at every corner ("the host never finished
+  its writes"): the logic never moved, while the block benches and the model
+  passed (spec 55 of 73 items). ngspice lowercases the ``sim_args`` of the
+  ``d_cosim`` model, so the absolute path of ``build/rtl/lane_logic.vvp``
+  named ``/work/rela/...``, which Icarus could not open. It only warned, and
+  the transient ran to its end with the host's outputs held low. Earlier CI
+  checkouts had lowercase paths. The lane now copies the image into its run
+  folder as ``lane_logic.vvp`` and opens it by that relative name, since the
+  run folder is ngspice's working folder. A short ``d_cosim`` deck run in a
+  folder with capitals in its name read the host's outputs toggling.

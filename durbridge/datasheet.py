@@ -670,7 +670,11 @@ def figures_block(context):
                     f"Model eye at 1e-12 at {EYE_MAP_CORNER} for every pair of pre and post codes that the search "
                     "scored, each at its own tail code, an estimate with the model's stated noise, jitter and "
                     f"offset. The marked pair is the chosen one ({code_text(model, where, CODES[:3])}), with "
-                    f"{need(model, 'eye_height_1e12_mv', where):.1f} mV. {name}."))
+                    f"{need(model, 'eye_height_1e12_mv', where):.1f} mV. When the choice with the fitted pattern "
+                    "terms still lies more than one code from the stream's codes after two streams, the search "
+                    "keeps the best pair within one code of a stream's codes (dashed box), because the pattern "
+                    f"terms are fitted there and extrapolated farther off, and a taller cell outside the box is "
+                    f"not taken. {name}."))
     slow = [corner for corner in ("ss_hot", "ss_cold") if corner in models]
     if not slow:
         raise DatasheetError("the run has no model at ss_hot or ss_cold for the bathtub")

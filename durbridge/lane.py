@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -16,6 +17,9 @@ LEVELS = ["spice/clockpath.sp", "spice/serializer.sp", "spice/driver.sp", "spice
 CHANNEL = os.environ.get("DURBRIDGE_CHANNEL", "build/bench/channel.sp")
 PARTS = [CHANNEL, "bench/parts/receiver.sp"]
 HOST = "build/rtl/lane_logic.vvp"
+# ngspice lowercases d_cosim's sim_args, so the logic image is copied into the run folder
+# under a lowercase name and opened from there, wherever the checkout lies.
+HOST_COPY = "lane_logic.vvp"
 KIT_BUFFER = "HB1xp67_ASAP7_75t_L"
 MERGEABLE = {"bridge_unit", "predriver"}
 
@@ -146,7 +150,7 @@ def logic(plan, vdd):
         f".model tohost adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
         f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e})",
         f"ahost [{' '.join(f'h_{n}' for n in HOST_IN)}] [{' '.join(f'h_{n}' for n in HOST_OUT)}] host",
-        f'.model host d_cosim simulation="ivlng" delay={BRIDGE_DELAY:.0e} sim_args=["{ROOT / HOST}" '
+        f'.model host d_cosim simulation="ivlng" delay={BRIDGE_DELAY:.0e} sim_args=["{HOST_COPY}" '
         f'"+pre={plan.pre_code}" "+post={plan.post_code}" "+tail={plan.tail_code}" "+dcc={plan.dcc_code}" '
         f'"+cycle_enable={int(plan.cycle_enable)}"]',
         f"aout [{' '.join(source(n) for n in straight)}] [{' '.join(f'l_{n}' for n in straight)}] fromhost",
@@ -668,6 +672,8 @@ def simulate(plan, header, cells_text, levels_text, parts, vdd, folder):
     from which Newton starts at the corner, and the transient starts from that solution; a
     lane whose operating point fails, fails. Returns the CPU seconds of every run."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(ROOT / HOST, folder / HOST_COPY)
 
     def solve(head, name, guess=None):
         path = folder / f"{name}.sp"

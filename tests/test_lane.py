@@ -277,6 +277,15 @@ def test_deck_orders_host_pins_and_inverts_reset_ones():
     assert slice_line.split()[1:8] == ["clk8p", "clk8n", "clk4p", "clk4n", "clk2p", "clk2n", "iref"]
 
 
+def test_deck_opens_the_logic_image_from_its_own_folder():
+    # ngspice lowercases sim_args, so an absolute path into a checkout such as /work/relA
+    # named a file that did not exist and the host never ran
+    text = lane.deck(lane.Plan(post_code=8, dcc_code=128), "header.spice", "* cells", "* levels", "* parts", VDD)
+    model = next(line for line in text.splitlines() if line.startswith(".model host"))
+    assert 'sim_args=["lane_logic.vvp" ' in model
+    assert model == model.lower()
+
+
 def test_deck_gives_a_guess_as_nodesets_without_holding_driven_nodes():
     plan = lane.Plan(post_code=8, dcc_code=90)
     guess = {"xslice.xdriver.pmain": 0.435, "txp": 0.349, "vdd": 0.7, "rst_src": 0.0, "l_en": 0.7}

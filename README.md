@@ -118,7 +118,7 @@ Other targets:
 | `.ci/run` | what CI does: build, test, `signoff run` on each configuration in `signoff/`, then print `signoff/pending` |
 | `make flow` | the stock OpenROAD flow on the logic and OpenSTA at slow and fast (the `flow` bench) |
 | `make datasheet RUN=... NAME=...` | `doc/datasheet.rst`, its PNGs and the README's results from one signoff output folder |
-| `make margins` | every bench with a corner again with every wire load doubled, then `doc/margins.rst` |
+| `make margins RUN=...` | every bench with a corner again with every wire load doubled, on the commit of the signoff run named, then `doc/margins.rst` |
 | `make channel2` | the lane and the model on the reflective channel at ss_hot and tt, then `doc/second_channel.rst` |
 | `make sweeps` | the serializer's stage margins and the pad term at every corner and both wire loads (`bench/extended.toml`) |
 | `make crossed` | each block's shortest bench at four crossed corners (`bench/extended.toml`) |
