@@ -136,7 +136,9 @@ doc/img/channel_loss.png: durbridge/channel.py $(VENV)/done
 #   make datasheet RUN=build/signoff/durbridge NAME="signoff run of $(git rev-parse --short HEAD)"
 # Every plot keeps the name, and the generator refuses a plot drawn from another run. The
 # run's checkout must have no modified tracked file, and doc/margins.rst must come from runs
-# of the same commit (make margins RUN=...).
+# of the same commit (make margins RUN=...). make margins writes doc/margins.rst into the
+# run's own checkout, which then counts as modified, so the datasheet is drawn in another
+# checkout with that document copied in and the run's checkout restored.
 
 RUN ?= $(BUILD)/signoff/durbridge
 SHEET_PLOTS := doc/img/channel_loss.png

@@ -4349,3 +4349,44 @@ Logic image in a checkout with capitals in its path
   folder as ``lane_logic.vvp`` and opens it by that relative name, since the
   run folder is ngspice's working folder. A short ``d_cosim`` deck run in a
   folder with capitals in its name read the host's outputs toggling.
+
+Clean-clone CI run of the release
+  ``.ci/run`` on a clean clone of 62217c1 at ``/work/relB``, with an empty
+  HOME and nothing else on the machine, passed its 969 tests and ended
+  SIGNOFF PASS: spec 73 of 73 items, faults 5 of 5, ``signoff/pending``
+  empty. It took 1976 s of wall time (32.9 min) and 13,350 CPU s (222.5
+  CPU min, user and system time of ``.ci/run``), over the 30 minutes and 200
+  CPU minutes that CI aims at. Against the run of c93d175 (211.8 CPU min)
+  the parts that we can read from the runs' own figures hardly moved: the
+  seven lane transients 56.6 against 56.4 CPU min, the reference loads 14.2
+  against 13.3, the five model benches' pulse runs 26.7 against 26.7, and
+  the pad terms 27.7 against 26.9 min of ngspice time. The tests took 170 s
+  against about 135 s. The rest of the 10.7 CPU minutes was not traced to
+  a part. The cuts named in Three-tap CI budget were not tried.
+
+Margins, release run and datasheet
+  ``make margins RUN=build/signoff/durbridge`` ran in the checkout of the CI
+  run above, on 62217c1, and met every row with every wire load doubled. The
+  tightest figures were ``dcc_step`` at 0.474 ps against 0.5 ps and
+  ``return_loss`` at -8.58 dB against -8 dB, and the pad term missed the
+  doubled-load lanes by 0.30 ps at most (ss_hot). ``signoff run --release``
+  on another clean clone of 62217c1 ended SIGNOFF PASS, beside the margins
+  runs (53.7 min of wall time, 242.2 CPU min).
+
+  ``make margins`` writes ``doc/margins.rst`` into the run's own checkout,
+  which then counts as modified, so ``make datasheet`` refused that
+  checkout's run. The document was copied into a second checkout, the
+  run's checkout was restored, and the datasheet, its PNGs and the README's
+  results were drawn there from the run of 62217c1.
+
+Reflective channel on the release
+  ``make channel2`` on 62217c1 gave 0 errors in 127 bits at ss_hot and tt,
+  eyes of 78.5 and 85.1 mV and 0.079 and 0.874 ps of UI mismatch at the
+  pads (schematic, outside CI). The signed comparison with the pad term gave
+  no value at either corner. The stub's reflection moves single crossings
+  up to 19.9 ps from the pad term's even-UI phase, past the 16.25 ps within
+  which a crossing is given its parity, and the record marks both runs as
+  failed on that figure. Numbering the boundaries by their folded mean, as
+  ``ui_mismatch_ps`` does, and taking only their parity from the clock
+  would serve on such a channel. It was not tried, and the item stands on
+  ``signoff/pending``.

@@ -273,8 +273,10 @@ so and the row stays on ``signoff/pending``.
        became 4-fin drive into 8k and 1 fF, so it moves 23 to 55 ps after
        its edge. The serializer bench judges that delay against a replica of
        the post mux whose input change is bisected. The 4 GHz muxes still
-       keep only 15 % of their bit at ss_hot with doubled loads (row
-       ``serializer_4g_setup`` pending).
+       kept only 15 % of their bit at ss_hot with doubled loads (row
+       ``serializer_4g_setup`` pending) until the first stage took ``d`` on
+       the rising edge of ck2, after which the serializer bench gave them at
+       least 75 ps of setup and the row was closed.
      - ``serializer`` (outside CI) at every corner and both wire loads; the
        doubled-load lanes at ss_hot and ss_cold in CI (rows
        ``prbs7_errors_wire2x`` and ``ui_mismatch_wire2x``).
@@ -293,8 +295,9 @@ so and the row stays on ``signoff/pending``.
        the model now fits cursors -2 to +3 of both stream pulses to the pulse
        bench's three stream runs. The rest of the ss_hot gap is the final
        mux's data-dependent edge (its rise comes 2.7 ps late after four or
-       more zeros), which the pulse bench does not see and which stays open
-       (``model_agreement_wire2x`` in ``signoff/pending``).
+       more zeros), which the pulse bench did not see and which stayed open
+       (``model_agreement_wire2x`` in ``signoff/pending``) until the pulse
+       bench took the final muxes (R33).
        ``eye_agreement_pct`` at every corner in CI (met at 0.80 to 9.83 % in the clean-clone CI run of 9c885db). Model and
        lane were compared on a second channel of 11.4 dB with an 80 ohm
        section at ss_hot and tt (``make channel2``, doc/second_channel.rst).
@@ -352,7 +355,13 @@ so and the row stays on ``signoff/pending``.
        configuration. The flow's own pin placer puts ``clk2g`` at the top of
        the left edge, and ``flow_clock_pin_load`` reads -0.487 fF against
        0.257 fF clean, caught in the clean-clone CI run of 9c885db (design
-       notes, Planted logic and layout faults).
+       notes, Planted logic and layout faults). Once the post-CTS step placed
+       the clock root beside ``clk2g`` the slip kept that row met and stood
+       pending as a listed miss. The row ``flow_slice_pin_edge`` now holds
+       the slice-facing pins on the left edge, and in the faults check of
+       the clean-clone CI run of 62217c1 it caught the slip at 20.256 um
+       against 0 um, with ``d[1]`` on the bottom edge (design notes, Logic
+       pin placement).
    * - R30
      - 164 CPU minutes were measured before the cache was removed, the flow
        added and the faults planted; those add about 50.
@@ -378,6 +387,22 @@ so and the row stays on ``signoff/pending``.
        -0.59 to -2.25 mV and -3.25 to -5.78 mV in the clean-clone CI run of
        6a501e8, so neither range is outgrown. The lanes run at the codes
        chosen at their corner (design notes, Lane with three taps).
+   * - R32
+     - ``doc/margins.rst``, which the datasheet quoted for every figure that CI
+       makes only at estimated loads, came from runs of 9596c02 and a7539f4,
+       before the first stage and the pads changed. Its ss_hot lane with
+       doubled loads read 76.0 mV where the released slice gave 73.0 mV.
+     - The datasheet's margins describe an earlier circuit
+     - ``make margins RUN=...`` runs only on the commit of the signoff run it
+       is given, with neither checkout modified, and the margins document
+       names that commit for every run. The datasheet refuses a margins
+       document of another commit or of two.
+     - Tests of the commit checks (``tests/test_margins.py``,
+       ``tests/test_datasheet.py``). ``make margins`` on 62217c1 with the
+       clean-clone CI run of that commit: every row met with doubled loads,
+       the ss_hot lane at 74.2 mV and the tightest figures ``dcc_step``
+       (0.474 ps against 0.5 ps) and ``return_loss`` (-8.58 dB against
+       -8 dB). The datasheet names 62217c1 for every figure.
    * - R33
      - The pulse bench drove ``dmain`` and ``dpost`` from 50 ohm sources, so
        the final mux's data-dependent edges never reached the model. A third
@@ -390,9 +415,11 @@ so and the row stays on ``signoff/pending``.
      - ``model_agreement`` at every corner in CI (0.01 to 12.5 % in the
        clean-clone CI run of 6a501e8). Its doubled-load lanes at the slow
        corners read 12.9 and 5.6 %, so that pending row was closed, and a pad
-       term error of 0.69 and 0.33 ps, so ``pad_term_prediction_wire2x``
-       stays on ``signoff/pending`` after one attempt (design notes,
-       Three-tap CI budget).
+       term error of 0.69 and 0.33 ps. The pad term's codes then moved to 86
+       and 108, whose set bits match the trained codes', and its error became
+       a signed comparison. ``pad_term_prediction_wire2x`` is a CI row: 0.30
+       and 0.04 ps in the clean-clone CI run of 62217c1 (design notes, Pad
+       term with doubled loads, Signed pad term error).
    * - R34
      - On a channel with a resonant stub near the launch, the pads' UI
        mismatch after the loop read 1.90 and 1.60 ps at ss_hot and ss_cold
