@@ -200,7 +200,7 @@ crossed sweeps: all $(VENV)/done
 # file. That is checked before any simulation starts, and again for every run that the table
 # quotes.
 
-MARGIN_BENCHES := swing deemph rl cm cmloop settle strongarm duty_detect dcc model lane
+MARGIN_BENCHES := swing deemph rl cm cmloop settle strongarm duty_detect dcc model lane first_stage
 
 .PHONY: margins
 

@@ -4390,3 +4390,10 @@ Reflective channel on the release
   ``ui_mismatch_ps`` does, and taking only their parity from the clock
   would serve on such a channel. It was not tried, and the item stands on
   ``signoff/pending``.
+
+  ``make margins`` left out the ``first_stage`` deck, so the datasheet found
+  no doubled-load figure for its five rows. The deck then ran with doubled
+  loads by the same ``signoff sim`` command in the same checkout of
+  62217c1 (met at every corner, ``first_stage_clkrx_budget`` the tightest at
+  0.95 ps), the margins document was made again with it, and ``first_stage``
+  is now one of the margins benches.
