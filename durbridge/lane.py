@@ -517,18 +517,12 @@ def analyse(data, plan, vdd, cpu_seconds):
 def block_energy(data, vdd, start, stop, blocks=BLOCK_SUPPLIES):
     """Energy per bit of each block supply over [start, stop], the slice's own vdd pin as the
     unassigned part, their total and how far the blocks' sum lies from it, in pJ/bit and %."""
-    t = data["time"]
     missing = [f"i({net})" for net in ["vdd", *blocks] if f"i({net})" not in data]
     if missing:
         raise measure.MeasureError(f"the run holds no {', '.join(missing)}")
-    inside = (t >= start) & (t <= stop)
-    if not (t[0] <= start < stop <= t[-1]) or np.count_nonzero(inside) < 2:
-        raise measure.MeasureError("the energy window lies outside the run")
 
     def pj_per_bit(net):
-        tt, current = t[inside], -data[f"i({net})"][inside]
-        charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(tt)))
-        return charge / (tt[-1] - tt[0]) * vdd / BIT_RATE * 1e12
+        return measure.supply_energy_per_bit(data["time"], -data[f"i({net})"], vdd, start, stop, BIT_RATE) * 1e12
 
     figures = {}
     for net in blocks:

@@ -262,12 +262,23 @@ def energy_per_bit(t, current, vdd, start, stop, bit_rate):
 
     current is the current out of the supply's positive terminal (ngspice reports it negated).
     """
+    energy = supply_energy_per_bit(t, current, vdd, start, stop, bit_rate)
+    if energy <= 0:
+        raise MeasureError("the supply delivers no charge in the window")
+    return energy
+
+
+def supply_energy_per_bit(t, current, vdd, start, stop, bit_rate):
+    """As energy_per_bit, but a supply that delivers no charge or takes some back reads zero
+    or less, as the remainder of a split supply can."""
     t, current = _checked(t, current)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError("energy window outside the waveform")
     inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the energy window")
     tt, ii = t[inside], current[inside]
     charge = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
-    if charge <= 0:
-        raise MeasureError("the supply delivers no charge in the window")
     return charge / (tt[-1] - tt[0]) * vdd / bit_rate
+
+

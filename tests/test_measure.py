@@ -339,3 +339,13 @@ def test_clock_phase_against_the_latest_rise():
     assert got == pytest.approx([30e-12, 120e-12])
     with pytest.raises(MeasureError):
         measure.clock_phase([50e-12], rises, 2 * UI)
+
+
+def test_supply_energy_of_a_returning_supply_reads_below_zero():
+    t = np.linspace(0, 10e-9, 101)
+    taken = measure.supply_energy_per_bit(t, np.full_like(t, 2e-3), 0.7, 1e-9, 9e-9, 16e9)
+    given = measure.supply_energy_per_bit(t, np.full_like(t, -1e-3), 0.7, 1e-9, 9e-9, 16e9)
+    assert taken == pytest.approx(2e-3 * 0.7 / 16e9)
+    assert given == pytest.approx(-taken / 2)
+    with pytest.raises(MeasureError):
+        measure.supply_energy_per_bit(t, np.ones_like(t), 0.7, 1e-9, 1.05e-9, 16e9)
