@@ -70,7 +70,7 @@ Every figure in this table comes from the clean-clone CI run of 62217c1 (`signof
 
 <!-- end of generated results -->
 
-The release is the commit that the table names, 62217c1, and the commits after it change only documents and a comment in the Makefile. `signoff run --release` on a clean clone of it ended SIGNOFF PASS, with every row met and every fault caught (53.7 minutes and 242.2 CPU minutes, beside the margins runs). The clean-clone CI run (`.ci/run` with an empty HOME, nothing else on the machine) passed its 969 tests and ended SIGNOFF PASS, with all 73 items of its spec check met and each of the five planted faults caught by its row: a reversed CMFB sense pair (`cm_loop_gain`), a post tap of the wrong sign (`model_eye_tt`), a duty loop that skips the detector's input swap (`logic_failures`), a flow that loses the post-CTS step that places the clock tree's root beside `clk2g` (`flow_clock_pin_load`), and a flow that loses the logic's pin placement (`flow_slice_pin_edge`). It took 32.9 minutes on 8 cores and 222.5 CPU minutes, over the 30 minutes and 200 CPU minutes that CI aims at (design notes, Release of the three-tap slice). `signoff/pending` holds one item outside CI, the pad term's comparison on the reflective channel (below).
+The release is the commit that the table names, 62217c1, and the commits after it change documents, the Makefile's list of margins benches (the first-stage deck added) and one refactor that gives the lane's block energies through the same integration as the other supply figures (its tests pass; the lane was not run again). `signoff run --release` on a clean clone of it ended SIGNOFF PASS, with every row met and every fault caught (53.7 minutes and 242.2 CPU minutes, beside the margins runs). The clean-clone CI run (`.ci/run` with an empty HOME, nothing else on the machine) passed its 969 tests and ended SIGNOFF PASS, with all 73 items of its spec check met and each of the five planted faults caught by its row: a reversed CMFB sense pair (`cm_loop_gain`), a post tap of the wrong sign (`model_eye_tt`), a duty loop that skips the detector's input swap (`logic_failures`), a flow that loses the post-CTS step that places the clock tree's root beside `clk2g` (`flow_clock_pin_load`), and a flow that loses the logic's pin placement (`flow_slice_pin_edge`). It took 32.9 minutes on 8 cores and 222.5 CPU minutes, over the 30 minutes and 200 CPU minutes that CI aims at (design notes, Release of the three-tap slice). `signoff/pending` holds one item outside CI, the pad term's comparison on the reflective channel (below).
 
 The model chose the tap codes at each corner, and the logic wrote them with the DCC code that its duty loop found on the model (lanes of the same run, schematic, 127 PRBS7 bits):
 
