@@ -9,12 +9,10 @@ import numpy as np  # noqa: E402
 from durbridge import codes, spice  # noqa: E402
 from durbridge import driver_decks as decks  # noqa: E402
 from durbridge import driver_figures as figures  # noqa: E402
-from durbridge.driver_decks import UI  # noqa: E402
+from durbridge.driver_decks import SEEDS, SIGMA, UI, offset_error  # noqa: E402
 from durbridge.measure import MeasureError  # noqa: E402
 from durbridge.prbs import prbs7  # noqa: E402
 
-SIGMA = 0.010
-SEEDS = range(1, 21)
 CM_CODES = range(4)
 # (pre units, post units, tail code): the reset codes and the block benches' codes
 TAPS = {"reset": (0, 0, 4), "block": (codes.BLOCK_PRE_CODE, codes.BLOCK_POST_CODE, codes.BLOCK_TAIL_CODE)}
@@ -42,27 +40,6 @@ def code_table():
             raise codes.CodeError(f"the logic put out cm0 {cm_table[code]['cm0']}, cm1 {cm_table[code]['cm1']} "
                                   f"for CM code {code}")
     return table, cm_table
-
-
-# DELVTRAND ON ONE DEVICE
-
-def threshold_check(corner):
-    """Gate voltage at 1 uA a fin, drain at VDD, with no offset and with SIGMA written."""
-    body = ["vg g 0 0", "vd0 d0 0 {vdd}", "vd1 d1 0 {vdd}",
-            "N0 d0 g 0 0 nmos_lvt l=20n nfin=1", f"N1 d1 g 0 0 nmos_lvt l=20n nfin=1 delvtrand={SIGMA}"]
-    control = [f"dc vg 0 {corner.vdd:g} 0.25m", "wrdata threshold.dat i(vd0) i(vd1)"]
-    _, cpu = decks.run(corner.folder, "threshold",
-                       decks.deck("delvtrand on one device", corner.header, "", body, control, parts=False,
-                                  options="klu"))
-    data = spice.read_table(corner.folder / "threshold.dat", ["i(vd0)", "i(vd1)"], scale="v-sweep")
-    gate = data["v-sweep"]
-    at = []
-    for name in ("i(vd0)", "i(vd1)"):
-        current = -data[name]
-        if current.max() < 1e-6 or current.min() > 1e-6:
-            raise MeasureError(f"{name} never crosses 1 uA")
-        at.append(float(np.interp(1e-6, current, gate)))
-    return at[1] - at[0], cpu
 
 
 # STATIC COMMON MODE
@@ -155,18 +132,6 @@ def static_records(rows, vdd, name):
     return records
 
 
-# OWN CHECKS
-# The mismatch runs can't measure when delvtrand does not move a threshold by the amount
-# written, so that is the bench's own failure. The mirror ratio is a figure with its row.
-
-def offset_error(result):
-    """Why the mismatch runs can't be trusted, or None."""
-    shift = result["delvtrand_vth_shift_mv"]
-    if not abs(shift + SIGMA * 1e3) <= 0.05 * SIGMA * 1e3:
-        return f"delvtrand of {SIGMA * 1e3:g} mV moved the threshold by {shift:.3f} mV"
-    return None
-
-
 # MIRROR RATIO KNOWN ANSWER
 
 def mirror_check(corner, text, table):
@@ -231,7 +196,7 @@ def main():
     result = {}
     try:
         table, cm_table = code_table()
-        shift, cpu = threshold_check(corner)
+        shift, cpu = decks.threshold_shift(corner)
         result["delvtrand_vth_shift_mv"] = shift * 1e3
 
         cells_text = corner.cells.read_text()

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
+import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from durbridge import codes, spice  # noqa: E402
 from durbridge import driver_decks as decks  # noqa: E402
 from durbridge import driver_figures as figures  # noqa: E402
-from durbridge.driver_decks import UI  # noqa: E402
+from durbridge.driver_decks import SEEDS, SIGMA, UI  # noqa: E402
 from durbridge.measure import MeasureError  # noqa: E402
 from durbridge.prbs import prbs7  # noqa: E402
 
@@ -39,6 +43,53 @@ def prbs_run(corner, text):
         "swing_settled_mvppd": figures.settled_swing(t, diff, UI, START, t[-1]) * 1e3,
         "cm_pp_mv": figures.peak_to_peak(t, cm, first, t[-1]) * 1e3,
     }, cpu
+
+
+# MISMATCH
+# Every device of the driver takes its own delvtrand draw, at each fixed seed, and the seed's
+# PRBS run is taken as the nominal one is. The seeded runs stand at the corner's own wire
+# loads, where the seeded rows are; with doubled loads the bench runs the nominal swing only.
+
+def seeded_runs(corner):
+    """Peak swing of every seed's copy of the driver, by seed, and the CPU seconds."""
+    cells_text = corner.cells.read_text()
+    driver_text = decks.DRIVER.read_text()
+
+    def one(seed):
+        # each seed runs in a folder of its own, since ngspice reads the folder's start-up file
+        folder = (corner.folder / f"seed{seed}").resolve()
+        folder.mkdir(exist_ok=True)
+        text, offsets = decks.mismatch_netlist(cells_text, driver_text, SIGMA, seed)
+        found, cpu = prbs_run(replace(corner, folder=folder, header=corner.header.resolve()), text)
+        return seed, found["swing_mvppd"], list(offsets.values()), cpu
+
+    done = spice.side_by_side(one, list(SEEDS))
+    swings = {seed: value for seed, value, _, _ in done}
+    draws = [value for _, _, offsets, _ in done for value in offsets]
+    return swings, draws, sum(cpu for *_, cpu in done)
+
+
+def seed_figures(swings, draws):
+    seed, lowest = figures.lowest_seed(swings, SEEDS)
+    values = np.array([swings[s] for s in SEEDS])
+    return {
+        "swing_seeds_min_mvppd": lowest,
+        "lowest_seed": seed,
+        "swing_seeds_max_mvppd": float(values.max()),
+        "swing_seeds_sigma_pct": float(values.std() / values.mean() * 100),
+        "mismatch_seeds": len(swings),
+        "mismatch_sigma_mv": SIGMA * 1e3,
+        "offset_std_mv": float(np.std(draws)) * 1e3,
+        "offsets_per_seed": len(draws) / len(swings),
+    }
+
+
+def own_wire_loads():
+    """Whether the run is at the corner's own wire loads (wfac 1), as signoff tells it."""
+    told = os.environ.get("SIGNOFF_WFAC")
+    if told is None:
+        raise SystemExit("swing: SIGNOFF_WFAC is not set")
+    return float(told) == 1.0
 
 
 def headroom_run(corner, text, cm_code):
@@ -93,6 +144,7 @@ def headroom_run(corner, text, cm_code):
 
 def main():
     corner = decks.corner_from_env("swing")
+    seeded = own_wire_loads()
     try:
         text = decks.product_netlist(corner.cells)
         result, cpu = prbs_run(corner, text)
@@ -100,10 +152,20 @@ def main():
             margins, more = headroom_run(corner, text, cm_code)
             result.update(margins)
             cpu += more
+        if seeded:
+            shift, more = decks.threshold_shift(corner)
+            result["delvtrand_vth_shift_mv"] = shift * 1e3
+            cpu += more
+            swings, draws, more = seeded_runs(corner)
+            result.update(seed_figures(swings, draws))
+            cpu += more
         result["cpu_s"] = cpu
     except (spice.SimulationError, MeasureError, codes.CodeError, ValueError) as error:
         decks.fail("swing", error)
     decks.print_figures(result)
+    error = decks.offset_error(result) if seeded else None
+    if error:
+        decks.fail("swing", error)
 
 
 if __name__ == "__main__":

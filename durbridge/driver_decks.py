@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from durbridge import codes, lane, netlist, spice
+from durbridge.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "spice/driver.sp"
@@ -146,6 +147,41 @@ def instance_path(levels_text, name, top="driver"):
 
 
 # MISMATCH
+# The specification's mismatch: a 10 mV sigma threshold offset on every device, drawn by
+# fixed seeds. The benches that draw it share these.
+
+SIGMA = 0.010
+SEEDS = range(1, 21)
+
+
+def threshold_shift(corner):
+    """Gate voltage at 1 uA a fin, drain at VDD, with SIGMA written as delvtrand less with
+    none: the threshold shift that the kit's model makes of the offset. Returns volts and the
+    CPU seconds."""
+    body = ["vg g 0 0", "vd0 d0 0 {vdd}", "vd1 d1 0 {vdd}",
+            "N0 d0 g 0 0 nmos_lvt l=20n nfin=1", f"N1 d1 g 0 0 nmos_lvt l=20n nfin=1 delvtrand={SIGMA}"]
+    control = [f"dc vg 0 {corner.vdd:g} 0.25m", "wrdata threshold.dat i(vd0) i(vd1)"]
+    _, cpu = run(corner.folder, "threshold",
+                 deck("delvtrand on one device", corner.header, "", body, control, parts=False, options="klu"))
+    data = spice.read_table(corner.folder / "threshold.dat", ["i(vd0)", "i(vd1)"], scale="v-sweep")
+    gate = data["v-sweep"]
+    at = []
+    for name in ("i(vd0)", "i(vd1)"):
+        current = -data[name]
+        if current.max() < 1e-6 or current.min() > 1e-6:
+            raise MeasureError(f"{name} never crosses 1 uA")
+        at.append(float(np.interp(1e-6, current, gate)))
+    return at[1] - at[0], cpu
+
+
+def offset_error(result):
+    """Why a bench's mismatch runs can't be trusted, or None: delvtrand must move the threshold
+    down by the SIGMA written, to within 5 %. A bench that draws offsets fails on this."""
+    shift = result["delvtrand_vth_shift_mv"]
+    if not abs(shift + SIGMA * 1e3) <= 0.05 * SIGMA * 1e3:
+        return f"delvtrand of {SIGMA * 1e3:g} mV moved the threshold by {shift:.3f} mV"
+    return None
+
 
 def parameter_name(device):
     return "dv_" + re.sub(r"[^a-z0-9]", "_", device.lower())
@@ -164,8 +200,22 @@ def mismatch_netlist(cells_text, levels_text, sigma, seed):
     Returns the text and the offsets by instance path. A device line that already stands for
     several devices (m=) would share one draw, so it is refused.
     """
+    cells, levels, offsets = drawn_netlist(cells_text, levels_text, sigma, seed)
+    return cells + "\n" + levels, offsets
+
+
+def drawn_netlist(cells_text, levels_text, sigma, seed, drawn=None):
+    """The cells and the levels of mismatch_netlist apart, and the offsets. With drawn, a set
+    of cell names, only those cells take offsets and the other cells are copied as they are;
+    instances of the drawn cells then take the same draws as in a netlist of those cells
+    alone, given the same instance lines in the same order."""
     own = netlist.read_subckts(cells_text)
     leaves = leaf_names(own)
+    if drawn is not None:
+        unknown = set(drawn) - leaves
+        if unknown:
+            raise ValueError(f"no leaf cell {', '.join(sorted(unknown))} to draw offsets on")
+        leaves = set(drawn)
     devices = {}
     out = []
     for name in sorted(leaves):
@@ -206,7 +256,7 @@ def mismatch_netlist(cells_text, levels_text, sigma, seed):
     if not offsets:
         raise ValueError("no device took an offset")
     rest = lane.without(cells_text, leaves)
-    return "\n".join([rest, *out, *level_lines]) + "\n", offsets
+    return "\n".join([rest, *out]) + "\n", "\n".join(level_lines) + "\n", offsets
 
 
 def _joined(text):

@@ -77,6 +77,19 @@ def conducting(currents):
     return max(values, key=values.get)
 
 
+def lowest_seed(swings, seeds):
+    """The seed with the lowest swing and that swing, from {seed: swing}. Every seed asked for
+    must be there with a finite value."""
+    missing = [seed for seed in seeds if seed not in swings]
+    if missing or not swings:
+        raise MeasureError(f"no swing for seeds {missing or list(seeds)}")
+    for seed, value in swings.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"seed {seed} has a swing of {value}")
+    seed = min(swings, key=lambda s: swings[s])
+    return seed, float(swings[seed])
+
+
 # DE-EMPHASIS
 
 def transition_and_steady(t, diff, ui, start, stop, phases=(0.75, 1.75)):

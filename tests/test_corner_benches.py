@@ -13,6 +13,7 @@ from durbridge.measure import MeasureError
 
 sys.path.insert(0, str(decks.ROOT / "bench"))
 import cm as cm_bench  # noqa: E402
+import swing as swing_bench  # noqa: E402
 
 UI = 62.5e-12
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
@@ -55,6 +56,43 @@ def test_settled_swing_needs_a_run():
     t, v = nrz(bits, [0.2 if b else -0.2 for b in bits])
     with pytest.raises(MeasureError):
         figures.settled_swing(t, v, UI, 0, t[-1])
+
+
+@pytest.mark.parametrize("order", [[1, 2, 3], [3, 2, 1]])
+def test_lowest_seed_is_found_in_either_order(order):
+    values = {1: 331.0, 2: 298.5, 3: 402.0}
+    swings = {seed: values[seed] for seed in order}
+    assert figures.lowest_seed(swings, [1, 2, 3]) == (2, 298.5)
+
+
+def test_lowest_seed_takes_the_lower_of_two_not_the_first():
+    assert figures.lowest_seed({7: 350.0, 4: 175.0}, [4, 7]) == (4, 175.0)
+    assert figures.lowest_seed({4: 350.0, 7: 175.0}, [4, 7]) == (7, 175.0)
+
+
+@pytest.mark.parametrize("swings", [{}, {1: 300.0}, {1: 300.0, 2: float("nan")}])
+def test_lowest_seed_refuses_a_missing_or_broken_seed(swings):
+    with pytest.raises(MeasureError):
+        figures.lowest_seed(swings, [1, 2])
+
+
+def test_seed_figures_count_the_seeds_and_give_the_sigma():
+    swings = {seed: 300.0 + (10.0 if seed % 2 else -10.0) for seed in decks.SEEDS}
+    found = swing_bench.seed_figures(swings, [0.01, -0.01] * 5)
+    assert found["mismatch_seeds"] == 20 and found["mismatch_sigma_mv"] == pytest.approx(10.0)
+    assert found["swing_seeds_min_mvppd"] == 290.0 and found["lowest_seed"] == 2
+    assert found["swing_seeds_sigma_pct"] == pytest.approx(10 / 300 * 100)
+    assert found["offset_std_mv"] == pytest.approx(10.0) and found["offsets_per_seed"] == 0.5
+
+
+def test_seeded_swing_needs_the_wire_load_told(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_WFAC", raising=False)
+    with pytest.raises(SystemExit):
+        swing_bench.own_wire_loads()
+    monkeypatch.setenv("SIGNOFF_WFAC", "2.0")
+    assert not swing_bench.own_wire_loads()
+    monkeypatch.setenv("SIGNOFF_WFAC", "1.0")
+    assert swing_bench.own_wire_loads()
 
 
 def test_flat_pad_has_no_pattern():
@@ -383,6 +421,27 @@ def test_mismatch_offsets_have_the_sigma_asked():
     level = ".subckt block a b vdd vss\n" + "".join(f"x{k} a b vdd vss unit\n" for k in range(700)) + ".ends\n"
     _, offsets = decks.mismatch_netlist(CELLS, level, 0.01, seed=1)
     assert np.std(list(offsets.values())) == pytest.approx(0.01, rel=0.06)
+
+
+OTHER = """\
+.subckt other a vss
+NONE a a vss vss nmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def test_drawn_cells_alone_take_offsets_and_keep_their_draws():
+    level = LEVEL.replace(".ends block", "x4 a vss other\n.ends block")
+    _, alone = decks.mismatch_netlist(CELLS, LEVEL, 0.01, seed=5)
+    cells, levels, drawn = decks.drawn_netlist(CELLS + OTHER, level, 0.01, 5, {"unit"})
+    assert drawn == alone
+    assert "NONE a a vss vss nmos_lvt l=20n nfin=1" in cells.splitlines()
+    assert "x4 a vss other" in levels.splitlines()
+
+
+def test_drawing_on_a_cell_that_is_not_there_fails():
+    with pytest.raises(ValueError, match="nokit_cell"):
+        decks.drawn_netlist(CELLS, LEVEL, 0.01, 5, {"unit", "nokit_cell"})
 
 
 def test_mismatch_refuses_merged_devices():
