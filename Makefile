@@ -243,6 +243,22 @@ channel2: all $(CHANNEL2) $(VENV)/done
 	set -- $(FIRST); while [ $$# -ge 3 ]; do runs="$$runs --first $$1 $$2 $$3"; shift 3; done; \
 	$(PYTHON) -m durbridge.second_channel $$runs --out doc/second_channel.rst
 
+# SEEDED LANE
+# The transistor lane at one corner with every device of the driver drawn at one mismatch
+# seed, as the swing bench draws that seed, outside CI; the logic trains on the nominal
+# model, so the codes are the nominal lane's. For example
+#   make seeded_lane SEED=7 CORNER=ss_cold
+
+SEED ?=
+CORNER ?= ss_cold
+
+.PHONY: seeded_lane
+
+seeded_lane: all $(VENV)/done
+	@test -n "$(SEED)" || { echo "name the mismatch seed: make seeded_lane SEED=N"; exit 1; }
+	DURBRIDGE_DRIVER_SEED=$(SEED) signoff sim $(CONFIG) lane --corner $(CORNER) --at wfac=1.0 \
+	  --out $(BUILD)/seeded_lane/lane.$(CORNER).seed$(SEED)
+
 # CHECKS
 
 # One BLAS thread, as signoff gives the benches: the long-run tests took twice the CPU

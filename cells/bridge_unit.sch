@@ -22,12 +22,12 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
 T {136 fins: 125 uA at a Vdsat near 0.10 V} 110 -120 0 0 0.2 0.2 {}
-C {nfet.sym} 520 -100 0 0 {name=NBOT nfin=64}
+C {nfet.sym} 520 -100 0 0 {name=NBOT[3:0] nfin=16}
 C {lab_pin.sym} 540 -130 0 0 {name=l5 lab=bottom}
 C {lab_pin.sym} 500 -100 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 540 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -100 0 0 {name=l8 lab=vss}
-T {64 fins: 125 uA at a Vdsat near 0.09 V} 630 -120 0 0 0.2 0.2 {}
+T {4 x 16 fins: 125 uA at a Vdsat near 0.09 V; four devices, each with its own offset, share the unit's part of the tail current's matching} 630 -120 0 0 0.2 0.2 {}
 T {SWITCHES} 0 110 0 0 0.3 0.3 {}
 C {pfet.sym} 0 190 0 0 {name=NPUP nfin=56}
 C {lab_pin.sym} 20 160 0 0 {name=l9 lab=txp}

@@ -37,77 +37,78 @@ C {opin.sym} -300 740 0 0 {name=p29 lab=post4_n}
 C {opin.sym} -300 770 0 0 {name=p30 lab=pcode}
 C {iopin.sym} -300 800 0 0 {name=p31 lab=vdd}
 C {iopin.sym} -300 830 0 0 {name=p32 lab=vss}
+T {Mismatch is a 10 mV threshold offset on each device. Every mirror of the chain from iref to nmain is an array of one-fin devices, each with its own offset, and the reference and code branches run above threshold, where an offset moves less current.} 0 -260 0 0 0.2 0.2 {}
 T {REFERENCE} 0 -180 0 0 0.3 0.3 {}
-C {nfet.sym} 0 -100 0 0 {name=NREF[9:0] nfin=8}
+C {nfet.sym} 0 -100 0 0 {name=NREF[3:0] nfin=1}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vss}
-T {10 x 8 fins: 50 uA at 0.6 uA per fin} 110 -120 0 0 0.2 0.2 {}
+T {4 x 1 fin: 50 uA at 12.5 uA per fin, above threshold, where 10 mV of offset moves a device by about 7 % at ss_cold (30 % at 0.6 uA per fin)} 110 -120 0 0 0.2 0.2 {}
 T {Each post group's hold cap stays on nmain through its own resistor while the group is off, so enabling the group moves only
 its gate line. Per unit it is 0.8 of the top-side cap, which makes the top and bottom currents sag alike at enable.} 0 110 0 0 0.2 0.2 {}
 T {CODE BRANCHES} 0 150 0 0 0.3 0.3 {}
-C {nfet.sym} 0 230 0 0 {name=NFIXED nfin=28}
+C {nfet.sym} 0 230 0 0 {name=NFIXED[3:0] nfin=1}
 C {lab_pin.sym} 20 200 0 0 {name=l5 lab=pcode}
 C {lab_pin.sym} -20 230 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 260 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 230 0 0 {name=l8 lab=vss}
-T {28 fins: the fixed 2.0 mA, trimmed for mirror compression} 110 210 0 0 0.2 0.2 {}
-C {nfet.sym} 520 230 0 0 {name=NBIT0 nfin=9}
+T {4 x 1 fin at the reference's density: the fixed 2.0 mA} 110 210 0 0 0.2 0.2 {}
+C {nfet.sym} 520 230 0 0 {name=NBIT0 nfin=1}
 C {lab_pin.sym} 540 200 0 0 {name=l9 lab=branch0}
 C {lab_pin.sym} 500 230 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 540 260 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 230 0 0 {name=l12 lab=vss}
-T {9 fins: 0.5 mA step} 630 210 0 0 0.2 0.2 {}
-C {nfet.sym} 0 400 0 0 {name=NSEL0 nfin=9}
+T {1 fin: 0.5 mA step} 630 210 0 0 0.2 0.2 {}
+C {nfet.sym} 0 400 0 0 {name=NSEL0 nfin=8}
 C {lab_pin.sym} 20 370 0 0 {name=l13 lab=pcode}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=tail0}
 C {lab_pin.sym} 20 430 0 0 {name=l15 lab=branch0}
 C {lab_pin.sym} 20 400 0 0 {name=l16 lab=vss}
-T {code switch} 110 380 0 0 0.2 0.2 {}
-C {nfet.sym} 520 400 0 0 {name=NBIT1 nfin=18}
+T {code switch, 8 fins per 12.5 uA: its drop leaves the bit's drain within about 20 mV of the fixed branch's} 110 380 0 0 0.2 0.2 {}
+C {nfet.sym} 520 400 0 0 {name=NBIT1[1:0] nfin=1}
 C {lab_pin.sym} 540 370 0 0 {name=l17 lab=branch1}
 C {lab_pin.sym} 500 400 0 0 {name=l18 lab=iref}
 C {lab_pin.sym} 540 430 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 540 400 0 0 {name=l20 lab=vss}
-T {18 fins: 1.0 mA step} 630 380 0 0 0.2 0.2 {}
-C {nfet.sym} 0 570 0 0 {name=NSEL1 nfin=18}
+T {2 x 1 fin: 1.0 mA step} 630 380 0 0 0.2 0.2 {}
+C {nfet.sym} 0 570 0 0 {name=NSEL1 nfin=16}
 C {lab_pin.sym} 20 540 0 0 {name=l21 lab=pcode}
 C {lab_pin.sym} -20 570 0 0 {name=l22 lab=tail1}
 C {lab_pin.sym} 20 600 0 0 {name=l23 lab=branch1}
 C {lab_pin.sym} 20 570 0 0 {name=l24 lab=vss}
-T {code switch} 110 550 0 0 0.2 0.2 {}
-C {nfet.sym} 520 570 0 0 {name=NBIT2 nfin=36}
+T {code switch, 8 fins per 12.5 uA: its drop leaves the bit's drain within about 20 mV of the fixed branch's} 110 550 0 0 0.2 0.2 {}
+C {nfet.sym} 520 570 0 0 {name=NBIT2[3:0] nfin=1}
 C {lab_pin.sym} 540 540 0 0 {name=l25 lab=branch2}
 C {lab_pin.sym} 500 570 0 0 {name=l26 lab=iref}
 C {lab_pin.sym} 540 600 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 540 570 0 0 {name=l28 lab=vss}
-T {36 fins: 2.0 mA step} 630 550 0 0 0.2 0.2 {}
-C {nfet.sym} 0 740 0 0 {name=NSEL2 nfin=36}
+T {4 x 1 fin: 2.0 mA step} 630 550 0 0 0.2 0.2 {}
+C {nfet.sym} 0 740 0 0 {name=NSEL2 nfin=32}
 C {lab_pin.sym} 20 710 0 0 {name=l29 lab=pcode}
 C {lab_pin.sym} -20 740 0 0 {name=l30 lab=tail2}
 C {lab_pin.sym} 20 770 0 0 {name=l31 lab=branch2}
 C {lab_pin.sym} 20 740 0 0 {name=l32 lab=vss}
-T {code switch} 110 720 0 0 0.2 0.2 {}
+T {code switch, 8 fins per 12.5 uA: its drop leaves the bit's drain within about 20 mV of the fixed branch's} 110 720 0 0 0.2 0.2 {}
 T {FOLD TO THE BOTTOM-SOURCE DIODE} 0 990 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1070 0 0 {name=NPDIODE nfin=32}
+C {pfet.sym} 0 1070 0 0 {name=NPDIODE[24:0] nfin=1}
 C {lab_pin.sym} 20 1040 0 0 {name=l33 lab=pcode}
 C {lab_pin.sym} -20 1070 0 0 {name=l34 lab=pcode}
 C {lab_pin.sym} 20 1100 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 1070 0 0 {name=l36 lab=vdd}
-T {32 fins: 44 uA at code 4} 110 1050 0 0 0.2 0.2 {}
-C {pfet.sym} 520 1070 0 0 {name=NPMIRROR nfin=44}
+T {25 x 1 fin: 100 uA at code 4, 4 uA per fin, which leaves the branches 0.29 V at ss_cold} 110 1050 0 0 0.2 0.2 {}
+C {pfet.sym} 520 1070 0 0 {name=NPMIRROR[31:0] nfin=1}
 C {lab_pin.sym} 540 1040 0 0 {name=l37 lab=nmain}
 C {lab_pin.sym} 500 1070 0 0 {name=l38 lab=pcode}
 C {lab_pin.sym} 540 1100 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 540 1070 0 0 {name=l40 lab=vdd}
-T {44 fins: 66 uA at code 4} 630 1050 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1240 0 0 {name=NMAIN nfin=32}
+T {32 x 1 fin: about 130 uA at code 4 into NMAIN (tt)} 630 1050 0 0 0.2 0.2 {}
+C {nfet.sym} 0 1240 0 0 {name=NMAIN[62:0] nfin=1}
 C {lab_pin.sym} 20 1210 0 0 {name=l41 lab=nmain}
 C {lab_pin.sym} -20 1240 0 0 {name=l42 lab=nmain}
 C {lab_pin.sym} 20 1270 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1240 0 0 {name=l44 lab=vss}
-T {32 fins: half a bottom source, trimmed for its higher Vds} 110 1220 0 0 0.2 0.2 {}
+T {63 x 1 fin at the bottom sources' 2 uA per fin; one fin under the ratio's 64 adds 1.6 % of tail current, part of what the branches' lower drain voltage takes} 110 1220 0 0 0.2 0.2 {}
 T {NKICK charges nmain from vdd until nmain is within about 25 mV of its level, so the lines come up in a few ns after a supply ramp. The detector trips where its fins carry the current of NKLOAD, which tracks the tail code.} 0 1450 0 0 0.2 0.2 {}
 T {POST GROUP SELECT} 0 1490 0 0 0.3 0.3 {}
 C {nfet.sym} 0 1570 0 0 {name=NINV0N nfin=1}
@@ -244,18 +245,18 @@ C {lab_pin.sym} 0 3740 0 0 {name=l125 lab=nmain}
 C {lab_pin.sym} 0 3800 0 0 {name=l126 lab=hold3}
 T {1k: about 0.8 ns with its hold cap} 110 3750 0 0 0.2 0.2 {}
 T {START-UP KICK} 0 4020 0 0 0.3 0.3 {}
-C {nfet.sym} 0 4100 0 0 {name=NKDET nfin=6}
+C {nfet.sym} 0 4100 0 0 {name=NKDET nfin=10}
 C {lab_pin.sym} 20 4070 0 0 {name=l127 lab=kick_sense}
 C {lab_pin.sym} -20 4100 0 0 {name=l128 lab=nmain}
 C {lab_pin.sym} 20 4130 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 20 4100 0 0 {name=l130 lab=vss}
-T {6 fins: trips at about 0.4 uA per fin, a quarter of the 1.7 uA of NMAIN, so a full tail code step (2.6 times) never fires it} 110 4080 0 0 0.2 0.2 {}
-C {pfet.sym} 520 4100 0 0 {name=NKLOAD nfin=2}
+T {10 fins: trips at about 0.45 uA per fin, a quarter of the 2 uA of NMAIN, so a full tail code step (2.75 times) never fires it} 110 4080 0 0 0.2 0.2 {}
+C {pfet.sym} 520 4100 0 0 {name=NKLOAD nfin=1}
 C {lab_pin.sym} 540 4070 0 0 {name=l131 lab=kick_sense}
 C {lab_pin.sym} 500 4100 0 0 {name=l132 lab=pcode}
 C {lab_pin.sym} 540 4130 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 540 4100 0 0 {name=l134 lab=vdd}
-T {2 fins: mirrors NPDIODE, about 2.4 uA, which fires the kick through CKICK about 1.5 ns after the ramp} 630 4080 0 0 0.2 0.2 {}
+T {1 fin: mirrors NPDIODE, about 4.5 uA, which charges CKICK and fires the kick while nmain is low} 630 4080 0 0 0.2 0.2 {}
 C {nfet.sym} 0 4270 0 0 {name=NKINVN nfin=1}
 C {lab_pin.sym} 20 4240 0 0 {name=l135 lab=kick_gate}
 C {lab_pin.sym} -20 4270 0 0 {name=l136 lab=kick_sense}

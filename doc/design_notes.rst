@@ -4397,3 +4397,93 @@ Reflective channel on the release
   62217c1 (met at every corner, ``first_stage_clkrx_budget`` the tightest at
   0.95 ps), the margins document was made again with it, and ``first_stage``
   is now one of the margins benches.
+
+Swing under device mismatch
+---------------------------
+
+The specification's mismatch is a 10 mV sigma threshold offset on every
+device. The benches drew it only in the cm bench, where the common-mode loop
+hides an error of the tail current, and in the comparator bench, so no bench
+saw the tail current's own matching. The swing bench now draws it on every
+device of the driver, one copy a fixed seed 1 to 20, and takes each seed's
+PRBS7 peak swing at the reset codes as its nominal run does (schematic,
+PRBS7 of 127 bits a seed).
+
+Lowest swing 193 mVppd at ss_cold
+  With the tail DAC as it was (735 devices a copy, runs of d8b55d2) the
+  lowest swing was 193.4 mVppd at ss_cold (seed 2, nominal 354.5, a spread
+  of 33 % sigma over the seeds) and 281.1 mVppd at ss_hot (seed 1, nominal
+  415.8), against 300. The tail current reached the units through single
+  devices near threshold: NFIXED and NBIT0 to NBIT2 mirrored NREF (ten
+  devices of 8 fins at 0.6 uA a fin), NPDIODE fed NPMIRROR, and NMAIN fed
+  the single bottom source of each unit. Near 1 uA a fin gm/Id is about
+  30 /V at ss_cold, so 10 mV moves one device's current by about 30 %. DC
+  operating points of the driver at ss_cold (reset codes, data held each
+  way, 20 seeds, offsets on one cell at a time) put the DC swing's spread at
+  42.8 % with the tail DAC's offsets alone, 3.9 % with the bridge units'
+  alone, 0.2 % with the CM loop and reference, and 0 with the predrivers,
+  termination and pads.
+
+Arrays of one-fin devices above threshold
+  Each device draws its own offset, so a mirror side of K devices at gm/Id
+  g spreads by about g x 10 mV / sqrt(K). Below threshold g is fixed and
+  only the count helps; above it g falls as the current density rises, and
+  for a given current the spread depends little on the count. The 50 uA
+  from iref therefore sets a floor of about 3.5 % at ss_cold. The chain is
+  now:
+
+  * NREF: 4 devices of 1 fin, 12.5 uA a fin (gm/Id about 7 /V at ss_cold);
+  * NFIXED and NBIT0 to NBIT2: 4, 1, 2 and 4 devices of 1 fin at the same
+    density, 100 uA into the fold at code 4, with the code switches sized
+    so that a bit's drain sits within about 20 mV of the fixed branch's;
+  * NPDIODE and NPMIRROR: 25 and 32 devices of 1 fin at about 4 uA a fin,
+    which leaves the branches 0.29 V at ss_cold;
+  * NMAIN: 63 devices of 1 fin at the bottom sources' 2 uA a fin, one under
+    the ratio's 64 so that the tt swing stays where it was;
+  * each unit's bottom source: 4 devices of 16 fins, the same 64 fins;
+  * the start-up detector: NKLOAD 1 fin and NKDET 10 fins, the same trip
+    ratio at the fold's new density.
+
+  DC swing spread at ss_cold over 40 seeds with offsets on one group at a
+  time: NREF 3.1 %, code branches 2.1 %, fold 3.3 %, NMAIN 2.6 %, bottom
+  sources 2.1 %; with every device, 5.5 % over 100 seeds (lowest DC swing
+  260.5 mVppd against a nominal 305.6). Two lighter variants gave 6.1 %
+  (two bottom-source devices a unit) and 5.7 % (twice the fold's and
+  NMAIN's devices with two bottom-source devices a unit) over 100 seeds.
+
+  The tail DAC now draws about 275 uA at code 4 where it drew about
+  155 uA. The nominal DC swing at the reset codes moved from 369.0 to 369.7
+  mVppd at tt, 294.6 to 305.6 at ss_cold, 372.9 to 368.4 at ss_hot, 363.8 to
+  359.7 at ff_cold and 461.8 to 444.0 at ff_hot: with the reference above
+  threshold the tail current follows temperature less.
+
+Seeded swing after the change
+  Swing bench on the new tail DAC (1027 devices a copy): lowest swing
+  335.9 mVppd at ss_cold (seed 14, nominal 365.3, spread 5.0 %) and 388.7
+  mVppd at ss_hot (seed 14, nominal 411.4, spread 3.3 %). Each seed's
+  transient takes about 75 CPU s, so the bench costs about 26 CPU minutes
+  at each slow corner, 18 of them before the change. With doubled wire
+  loads the bench runs its nominal swing only, as the seeded rows stand at
+  the corners' own loads. Block benches run once each on the new circuit at
+  one corner met their rows: cm at ss_cold (19.5 mV) and ff_hot (22.3 mV),
+  settle at ss_hot (power-on 26.8 ns) and ss_cold, cmloop at ss_hot
+  (50.7 deg with every unit on), rl at ff_cold (-8.66 dB) and deemph at
+  ss_hot.
+
+Merged arrays
+  A merged array kept its first device's name (``NBOT[3]``), which
+  ngspice's ``@device[parameter]`` can't reach, and the scaled copies of
+  parallel units were made of the unmerged cell, so a merged unit carried
+  four bottom-source devices. The headroom run stopped on "no such vector
+  @n.xdriver.xcore.xmain0.nbot[vdssat]". A merged array now takes the
+  array's name, and the scaled copies are made of the cell with its arrays
+  merged.
+
+Lane with the lowest-swing draw
+  ``make seeded_lane SEED=14 CORNER=ss_cold`` runs the lane with every
+  device of the driver drawn as the swing bench draws seed 14, the draw
+  with the lowest swing at both slow corners; the logic trained on the
+  nominal model (pre 3, post 17, tail code 3, DCC code 107). Schematic,
+  127 PRBS7 bits compared: 0 errors, a far-end eye of 61.8 mV and
+  0.84 UI, 0.19 ps of UI mismatch at the pads, the pad term within
+  0.02 ps (run of the commit that made this change, outside CI).

@@ -7,8 +7,8 @@ built (E1), and reviewed after the first transistor lane (R11 to R16) and
 after the plan changed for it (R17 to R21). R22 to R25 came from the
 trained lane and its lanes with every wire load doubled, and R26 to R30 from
 a review of the plan for the flow, the interface, the faults and the CI
-budget. R31 to R34 came from the released slice, and R35 to R39 from a review
-of the plan for the three-tap FFE. Each finding below gives the failing case that was
+budget. R31 to R34 came from the released slice, R35 to R39 from a review
+of the plan for the three-tap FFE, and R40 from the swing under device mismatch. Each finding below gives the failing case that was
 shown, its severity, the fix taken into the plan, and the bench or test that
 covers it. Where a figure still misses, the entry says
 so and the row stays on ``signoff/pending``.
@@ -488,3 +488,9 @@ so and the row stays on ``signoff/pending``.
        the enable cycle). The clean-clone CI run of 6a501e8 took 30.0
        minutes and 205.3 CPU minutes on a quiet machine, over the 200 that
        CI aims at (design notes, Three-tap CI budget).
+   * - R40
+     - Single near-threshold mirror devices: 10 mV offsets took the swing to
+       193 mVppd at ss_cold.
+     - Fails swing under mismatch
+     - Unit-fin mirror arrays above threshold; split bottom sources.
+     - ``swing_seeds`` at both slow corners over 20 seeds.

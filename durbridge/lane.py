@@ -12,9 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 BIT_RATE = 16e9
 
-LEVELS = ["spice/clockpath.sp", "spice/serializer.sp", "spice/driver.sp", "spice/txslice.sp"]
+DRIVER_LEVEL = "spice/driver.sp"
+LEVELS = ["spice/clockpath.sp", "spice/serializer.sp", DRIVER_LEVEL, "spice/txslice.sp"]
 # DURBRIDGE_CHANNEL names another channel file for a run off the first channel (make channel2)
 CHANNEL = os.environ.get("DURBRIDGE_CHANNEL", "build/bench/channel.sp")
+# DURBRIDGE_DRIVER_SEED draws the driver's device offsets at that mismatch seed in the
+# transistor lane, for a run outside CI (make seeded_lane); the training stays nominal
+DRIVER_SEED = os.environ.get("DURBRIDGE_DRIVER_SEED")
 PARTS = [CHANNEL, "bench/parts/receiver.sp"]
 HOST = "build/rtl/lane_logic.vvp"
 # ngspice lowercases d_cosim's sim_args, so the logic image is copied into the run folder
@@ -249,22 +253,45 @@ def deck(plan, header, cells_text, levels_text, parts_text, vdd, analysis="tran"
     return "\n".join(body) + "\n"
 
 
-def slice_netlist(cells_path, root=ROOT, blocks=None):
+def slice_netlist(cells_path, root=ROOT, blocks=None, seed=None):
     """The cells with their arrays merged, and the levels with parallel units merged. With
-    blocks, each block is split onto its own supply net before the merge."""
+    blocks, each block is split onto its own supply net before the merge. With a seed, every
+    device of the driver's cells takes its own threshold offset, drawn as the swing and cm
+    benches draw that seed, and those cells stay unmerged."""
     cells_text = Path(cells_path).read_text()
     own = netlist.read_subckts(cells_text)
-    merged_cells = []
-    for name, sub in own.items():
-        if all(line.split()[0][0].upper() in "NRC" for line in sub.lines):
-            merged_cells.append(netlist.merge_devices(sub))
-    kept = without(cells_text, {n for n, s in own.items()
-                                 if all(line.split()[0][0].upper() in "NRC" for line in s.lines)})
+    leaves = [n for n, s in own.items() if all(line.split()[0][0].upper() in "NRC" for line in s.lines)]
     levels = "\n".join(Path(root, level).read_text() for level in LEVELS)
     if blocks:
         levels = netlist.split_supply(levels, blocks)
-    merged_levels, scaled = netlist.merge_parallel(levels, own, MERGEABLE & set(own))
+    drawn = set()
+    if seed is not None:
+        # driver_decks builds on this module, so it is imported where it is needed
+        from durbridge import driver_decks
+        drawn = driver_cells(Path(root, DRIVER_LEVEL).read_text(), set(leaves))
+        cells_text, levels, _ = driver_decks.drawn_netlist(cells_text, levels, driver_decks.SIGMA, seed, drawn)
+    merged_cells = [netlist.merge_devices(own[name]) for name in leaves if name not in drawn]
+    kept = without(cells_text, set(leaves) - drawn)
+    merged_levels, scaled = netlist.merge_parallel(levels, own, (MERGEABLE & set(own)) - drawn)
     return "\n".join([kept, *merged_cells, scaled]), merged_levels
+
+
+def driver_cells(driver_text, leaves, top="driver"):
+    """The leaf cells that the driver's levels instantiate, below top."""
+    subckts = netlist.read_subckts(driver_text)
+    found, todo = set(), [top]
+    while todo:
+        for line in subckts[todo.pop()].lines:
+            words = line.split()
+            if words[0][0] in "xX":
+                cell = [w for w in words[1:] if "=" not in w][-1]
+                if cell in leaves:
+                    found.add(cell)
+                elif cell in subckts:
+                    todo.append(cell)
+                else:
+                    raise ValueError(f"{cell} is neither a leaf cell nor a level of the driver")
+    return found
 
 
 def without(text, names):
@@ -775,7 +802,8 @@ def run(plan, header, cells, folder, vdd, process=None):
     for needed in [HOST, *PARTS, *LEVELS]:
         if not (ROOT / needed).is_file():
             raise spice.SimulationError(f"missing {needed}; run make first")
-    cells_text, levels_text = slice_netlist(cells, blocks=SUPPLY_BLOCKS)
+    seed = None if DRIVER_SEED is None else int(DRIVER_SEED)
+    cells_text, levels_text = slice_netlist(cells, blocks=SUPPLY_BLOCKS, seed=seed)
     parts = "\n".join(f".include {ROOT / p}" for p in PARTS)
     stand_in = {}
     if process is not None:
@@ -787,6 +815,8 @@ def run(plan, header, cells, folder, vdd, process=None):
     data = spice.read_table(Path(folder) / "lane.dat", [])
     result = analyse(data, plan, vdd, cpu)
     result.figures.update(stand_in)
+    if seed is not None:
+        result.figures["driver_mismatch_seed"] = seed
     result.figures["channel_loss_8ghz_db"] = channel_loss(folder, header)
     np.savez_compressed(Path(folder) / "eye.npz", t=result.rx[0], v=result.rx[1],
                         start=result.figures["window_start_ns"] * 1e-9,

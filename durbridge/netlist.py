@@ -215,7 +215,8 @@ def _strip_braces(value):
 def merge_parallel(level_text, cells, mergeable):
     """Merge identical X instances of the mergeable cells inside each level subcircuit.
 
-    Returns the new level text and the scaled subcircuits that it needs.
+    Returns the new level text and the scaled subcircuits that it needs, whose device arrays
+    are merged too.
     """
     out, extra, made = [], [], set()
     groups = {}
@@ -243,7 +244,9 @@ def merge_parallel(level_text, cells, mergeable):
         cell = pins[-1]
         scaled = f"{cell}_x{count}"
         if scaled not in made:
-            extra.append(scaled_subckt(cells[cell], count, scaled))
+            # the scaled copy is made of the cell with its arrays merged, one device an array
+            (merged,) = read_subckts(merge_devices(cells[cell])).values()
+            extra.append(scaled_subckt(merged, count, scaled))
             made.add(scaled)
         out.append(" ".join([words[0]] + pins[:-1] + [scaled]))
     return "\n".join(out) + "\n", "\n\n".join(extra) + "\n"
@@ -260,7 +263,9 @@ def _scope(lines, index):
 
 
 def merge_devices(sub):
-    """Copy of a subcircuit with parallel identical devices (an array on the same nets) as one."""
+    """Copy of a subcircuit with parallel identical devices (an array on the same nets) as one.
+    A merged array takes its name less the index (N1[3] to N1), so that a probe reaches it
+    by the array's name, unless another device of the cell has that name."""
     groups, order = {}, []
     for line in sub.lines:
         words = line.split()
@@ -271,12 +276,16 @@ def merge_devices(sub):
             groups.setdefault(key, []).append(words[0])
         else:
             order.append(("line", line, None))
+    taken = {line.split()[0].lower() for line in sub.lines}
     lines = [f".subckt {sub.name} {' '.join(sub.ports)}"]
     for kind, item, name in order:
         if kind == "line":
             lines.append(item)
         else:
             count = len(groups[item])
+            base = re.sub(r"\[\d+\]$", "", name)
+            if count > 1 and base != name and base.lower() not in taken:
+                name = base
             lines.append(" ".join([name, *item]) + (f" m={count}" if count > 1 else ""))
     lines.append(f".ends {sub.name}")
     return "\n".join(lines)

@@ -510,7 +510,9 @@ def test_merged_netlist_keeps_one_instance_a_group(tmp_path):
     text = decks.product_netlist(cells, levels=(level,))
     assert "bridge_unit_x3" in text
     assert sum(1 for line in text.splitlines() if line.startswith("x")) == 1
-    assert "NTOP[1] a b vdd vdd pmos_lvt l=20n nfin=4 m=2" in text
+    assert "NTOP a b vdd vdd pmos_lvt l=20n nfin=4 m=2" in text
+    # the scaled copy carries the merged array, one device for the two
+    assert "NTOP a b vdd vdd pmos_lvt l=20n nfin=4 m={3*(2)}" in text
 
 
 # DELVTRAND IN THE KIT'S BSIM-CMG

@@ -566,6 +566,46 @@ def test_slice_netlist_puts_each_block_on_its_supply_after_the_merge(tmp_path):
     assert netlist.leaves_on(levels, "txslice", "vdd_detector") == ["xdetect", "xcompare"]
 
 
+SLICE_CELLS = ["clkrx", "dcc_adjust", "clkbuf8", "latch_mux", "latch_mux_hs", "latch_pair", "predriver",
+               "bridge_unit", "tail_dac", "cmfb", "cm_ref", "termination", "pad", "duty_detect", "strongarm"]
+DRIVER_CELLS = ["predriver", "bridge_unit", "tail_dac", "cmfb", "cm_ref", "termination", "pad"]
+
+
+def cell_file(tmp_path, names):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((lane.ROOT / f"build/cells/{name}.spice").read_text() for name in names))
+    return path
+
+
+def test_seeded_slice_draws_the_swing_benchs_offsets(tmp_path):
+    from durbridge import driver_decks as decks
+    _, expected = decks.mismatch_netlist(cell_file(tmp_path, DRIVER_CELLS).read_text(), decks.DRIVER.read_text(),
+                                         decks.SIGMA, 7)
+    cells = cell_file(tmp_path, SLICE_CELLS)
+    assert lane.driver_cells(decks.DRIVER.read_text(), set(SLICE_CELLS)) == set(DRIVER_CELLS)
+    levels = netlist.split_supply("\n".join((lane.ROOT / level).read_text() for level in lane.LEVELS),
+                                  lane.SUPPLY_BLOCKS)
+    _, _, drawn = decks.drawn_netlist(cells.read_text(), levels, decks.SIGMA, 7, set(DRIVER_CELLS))
+    assert drawn == expected and len(drawn) > 700
+    _, _, other = decks.drawn_netlist(cells.read_text(), levels, decks.SIGMA, 8, set(DRIVER_CELLS))
+    assert other.keys() == drawn.keys() and other != drawn
+
+
+def test_seeded_slice_keeps_the_drivers_cells_apart_and_merges_the_rest(tmp_path):
+    cells = cell_file(tmp_path, SLICE_CELLS)
+    plain_cells, plain = lane.slice_netlist(cells, blocks=lane.SUPPLY_BLOCKS)
+    seeded_cells, seeded = lane.slice_netlist(cells, blocks=lane.SUPPLY_BLOCKS, seed=3)
+    assert "dv_" not in plain + plain_cells
+    core = [line.split() for line in netlist.read_subckts(seeded)["driver_core"].lines if line[0] in "xX"]
+    units = [words for words in core if "bridge_unit" in words]
+    assert len(units) == 58 and all(any(w.startswith("dv_ntop=") for w in words) for words in units)
+    # the detector's arrays are merged as in the nominal lane, the driver's are not
+    subckts = netlist.read_subckts(seeded_cells)
+    assert any(" m=" in line for line in subckts["duty_detect"].lines)
+    assert not any(" m=" in line for line in subckts["tail_dac"].lines)
+    assert netlist.read_subckts(plain_cells)["duty_detect"].lines == subckts["duty_detect"].lines
+
+
 def test_slice_pins_follow_the_level():
     plan = lane.Plan(post_code=0, dcc_code=128)
     text = lane.deck(plan, "h", "", "", "", VDD)

@@ -166,8 +166,16 @@ def test_merge_devices_counts_an_array():
     ) + "N2 d s s s nmos_lvt l=20n nfin=1\n.ends\n"
     (sub,) = netlist.read_subckts(text).values()
     merged = netlist.merge_devices(sub)
-    assert "N1[0] d g s s nmos_lvt l=20n nfin=1 m=10" in merged
+    assert "N1 d g s s nmos_lvt l=20n nfin=1 m=10" in merged
     assert merged.count("nmos_lvt") == 2
+
+
+def test_merged_array_keeps_its_index_where_the_name_is_taken():
+    text = ".subckt arr d g s\nN1[1] d g s s nmos_lvt l=20n nfin=1\nN1[0] d g s s nmos_lvt l=20n nfin=1\n" \
+           "N1 d s s s nmos_lvt l=20n nfin=2\n.ends\n"
+    (sub,) = netlist.read_subckts(text).values()
+    merged = netlist.merge_devices(sub)
+    assert "N1[1] d g s s nmos_lvt l=20n nfin=1 m=2" in merged and "N1 d s s s nmos_lvt l=20n nfin=2" in merged
 
 
 # BUILT CELLS AND LEVELS
