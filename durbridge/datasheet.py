@@ -3,6 +3,7 @@ import csv
 import json
 import math
 import re
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -459,6 +460,45 @@ def codes_block(context):
     ]
 
 
+# RECALIBRATION
+# Step 3 of the bring-up says how far the duty loop's code moves over temperature, from the
+# lanes of the run at the two ends of the slow corner.
+
+RECALIBRATION_CORNERS = ("ss_cold", "ss_hot")
+UI_MISMATCH_ROW = "ui_mismatch"
+
+
+def own_lane(lanes, corner):
+    """The figures of the lane run at corner with the corner's own wire loads."""
+    found = [figures for folder, figures in lanes.items()
+             if folder.partition("_wfac_")[0] == corner and folder.partition("_wfac_")[2] in ("", "1.0")]
+    if len(found) != 1:
+        raise DatasheetError(f"the run has {len(found)} lane runs at {corner} with its own wire loads")
+    return found[0]
+
+
+def recalibration_block(context):
+    cold_corner, hot_corner = RECALIBRATION_CORNERS
+    cold, hot = (own_lane(context["lanes"], corner) for corner in RECALIBRATION_CORNERS)
+    cold_code = need(cold, "dcc_code", f"lane run at {cold_corner}")
+    hot_code = need(hot, "dcc_code", f"lane run at {hot_corner}")
+    slope = abs(need(hot, "pad_mismatch_slope_ps_per_code", f"lane run at {hot_corner}"))
+    row = context["rows"].get(UI_MISMATCH_ROW)
+    if row is None or row.maximum is None:
+        raise DatasheetError(f"the configuration has no {UI_MISMATCH_ROW} row with a maximum")
+    apart = abs(cold_code - hot_code)
+    left = apart * slope
+    verdict = (f"more than the {number(row.maximum)} {row.unit} that the UI mismatch row allows" if left > row.maximum
+               else f"within the {number(row.maximum)} {row.unit} of the UI mismatch row in this run")
+    text = (f"The duty loop runs only when started and does not follow temperature. In this run the lanes' DCC "
+            f"codes are {number(cold_code)} at {cold_corner} and {number(hot_code)} at {hot_corner}, "
+            f"{number(apart)} apart, and at {hot_corner} one code moves the pads' UI mismatch by {slope:.3f} ps, "
+            f"so the code found at {cold_corner} would leave about {left:.1f} ps there, {verdict}. Start "
+            "calibration again after the die temperature has moved. A calibration sends 1010 and 0101 and then "
+            "restarts the pattern.")
+    return ["   " + line for line in textwrap.wrap(text, 92)]
+
+
 def ideal_emphasis(units):
     return 20 * math.log10((32 + units) / (32 - units))
 
@@ -762,6 +802,7 @@ BLOCKS = {
     "power": power_block,
     "common_mode": common_mode_block,
     "codes": codes_block,
+    "recalibration": recalibration_block,
     "emphasis": emphasis_block,
     "margins": margins_block,
     "margins_runs": margins_runs_block,
