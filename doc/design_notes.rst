@@ -4458,17 +4458,17 @@ Arrays of one-fin devices above threshold
   threshold the tail current follows temperature less.
 
 Seeded swing after the change
-  Swing bench on the new tail DAC (1027 devices a copy): lowest swing
-  335.9 mVppd at ss_cold (seed 14, nominal 365.3, spread 5.0 %) and 388.7
-  mVppd at ss_hot (seed 14, nominal 411.4, spread 3.3 %). Each seed's
-  transient takes about 75 CPU s, so the bench costs about 26 CPU minutes
-  at each slow corner, 18 of them before the change. With doubled wire
-  loads the bench runs its nominal swing only, as the seeded rows stand at
-  the corners' own loads. Block benches run once each on the new circuit at
-  one corner met their rows: cm at ss_cold (19.5 mV) and ff_hot (22.3 mV),
-  settle at ss_hot (power-on 26.8 ns) and ss_cold, cmloop at ss_hot
-  (50.7 deg with every unit on), rl at ff_cold (-8.66 dB) and deemph at
-  ss_hot.
+  Swing bench on the new tail DAC (1027 devices a copy, circuit of ff3a455):
+  lowest swing 335.9 mVppd at ss_cold (seed 14, nominal 365.3, spread 5.0 %)
+  and 388.7 mVppd at ss_hot (seed 14, nominal 411.4, spread 3.3 %). In the
+  CI run of b9b3d8f the bench took 1375 CPU s at ss_cold and 1294 at ss_hot,
+  about 65 s a seed, where a seed took about 53 s with 735 devices. With
+  doubled wire loads the bench runs its nominal swing only, as the seeded
+  rows stand at the corners' own loads. Block benches run once each on the
+  new circuit at one corner met their rows: cm at ss_cold (19.5 mV) and
+  ff_hot (22.3 mV), settle at ss_hot (power-on 26.8 ns) and ss_cold, cmloop
+  at ss_hot (50.7 deg with every unit on), rl at ff_cold (-8.66 dB) and
+  deemph at ss_hot.
 
 Merged arrays
   A merged array kept its first device's name (``NBOT[3]``), which
@@ -4486,4 +4486,26 @@ Lane with the lowest-swing draw
   nominal model (pre 3, post 17, tail code 3, DCC code 107). Schematic,
   127 PRBS7 bits compared: 0 errors, a far-end eye of 61.8 mV and
   0.84 UI, 0.19 ps of UI mismatch at the pads, the pad term within
-  0.02 ps (run of the commit that made this change, outside CI).
+  0.02 ps (run on the circuit of ff3a455, outside CI).
+
+Clean-clone CI run
+  ``.ci/run`` on a clean clone of b9b3d8f, with an empty HOME and nothing
+  else on the machine, passed its 988 tests and ended SIGNOFF PASS: spec 76
+  of 76 items, faults 5 of 5. The seeded rows read 335.9 mVppd at ss_cold
+  and 388.7 at ss_hot. The run took 2271 s of wall time (37.9 min) and
+  16,005 CPU s (266.8 CPU min), against 1976 s and 222.5 CPU min for
+  62217c1, over the 30 minutes and 200 CPU minutes that CI aims at. The
+  swing bench took 45.3 CPU min of it (1375 s at ss_cold, 1294 s at ss_hot
+  and 46 s with doubled loads), which is the whole of the rise. Cuts not
+  tried: fewer devices in the seeded copies (two bottom-source devices a
+  unit would save about a tenth of each seed's run, for 6.1 % of spread
+  where 5.5 % stands) and a 4 ps time step in the seeded runs.
+
+Margins on b9b3d8f
+  ``make margins RUN=build/signoff/durbridge`` in the checkout of that CI
+  run (29.4 min, 149.3 CPU min, nothing else running) met every row that
+  its runs measured with every wire load doubled. It exited 1 and listed
+  swing as failed: with doubled loads the swing bench runs its nominal swing
+  only (360.4 mVppd at ss_cold, 411.3 at ss_hot), so ``swing_seeds``,
+  ``swing_seed_count`` and ``swing_seed_sigma`` have no doubled-load figure.
+  That stands on ``signoff/pending`` as ``swing_seeds_wire2x``.
