@@ -156,6 +156,11 @@ def main():
             shift, more = decks.threshold_shift(corner)
             result["delvtrand_vth_shift_mv"] = shift * 1e3
             cpu += more
+            # the seeded runs cost about 20 CPU minutes, so a delvtrand that does not move the
+            # threshold as written fails the bench before them
+            error = decks.offset_error(result)
+            if error:
+                decks.fail("swing", error)
             swings, draws, more = seeded_runs(corner)
             result.update(seed_figures(swings, draws))
             cpu += more
@@ -163,9 +168,6 @@ def main():
     except (spice.SimulationError, MeasureError, codes.CodeError, ValueError) as error:
         decks.fail("swing", error)
     decks.print_figures(result)
-    error = decks.offset_error(result) if seeded else None
-    if error:
-        decks.fail("swing", error)
 
 
 if __name__ == "__main__":

@@ -4470,6 +4470,15 @@ Seeded swing after the change
   at ss_hot (50.7 deg with every unit on), rl at ff_cold (-8.66 dB) and
   deemph at ss_hot.
 
+Seeds side by side in one folder
+  The first seeded run at ss_cold stopped at seed 2: "Unknown model type
+  bsimcmg_va" and "Unable to find definition of model nmos_lvt". Three
+  seeds ran side by side in the corner's folder, and every ngspice run
+  writes the folder's start-up file, which loads the kit's compiled model,
+  before it starts, so one run read the file while another rewrote it. Each
+  seed now runs in a folder of its own. The run at ss_hot, made the same
+  way, happened to finish; its figures were taken again with the fix.
+
 Merged arrays
   A merged array kept its first device's name (``NBOT[3]``), which
   ngspice's ``@device[parameter]`` can't reach, and the scaled copies of

@@ -490,7 +490,7 @@ def recalibration_block(context):
     left = apart * slope
     verdict = (f"more than the {number(row.maximum)} {row.unit} that the UI mismatch row allows" if left > row.maximum
                else f"within the {number(row.maximum)} {row.unit} of the UI mismatch row in this run")
-    text = (f"The duty loop runs only when started and does not follow temperature. In this run the lanes' DCC "
+    text = (f"The duty loop runs only when started and does not follow temperature. In this run the schematic lanes' DCC "
             f"codes are {number(cold_code)} at {cold_corner} and {number(hot_code)} at {hot_corner}, "
             f"{number(apart)} apart, and at {hot_corner} one code moves the pads' UI mismatch by {slope:.3f} ps, "
             f"so the code found at {cold_corner} would leave about {left:.1f} ps there, {verdict}. Start "

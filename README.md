@@ -73,7 +73,7 @@ Every figure in this table comes from the clean-clone CI run of b9b3d8f (`signof
 
 <!-- end of generated results -->
 
-The table's run is the clean-clone CI run of b9b3d8f (`.ci/run` with an empty HOME, nothing else on the machine). It passed its 988 tests and ended SIGNOFF PASS, with all 76 items of its spec check met and each of the five planted faults caught by its row: a reversed CMFB sense pair (`cm_loop_gain`), a post tap of the wrong sign (`model_eye_tt`), a duty loop that skips the detector's input swap (`logic_failures`), a flow that loses the post-CTS step that places the clock tree's root beside `clk2g` (`flow_clock_pin_load`), and a flow that loses the logic's pin placement (`flow_slice_pin_edge`). It took 37.9 minutes on 8 cores and 266.8 CPU minutes, over the 30 minutes and 200 CPU minutes that CI aims at; the swing bench's seeded runs take 45 CPU minutes of that (design notes, Swing under device mismatch). Since the release of 62217c1 the tail DAC's mirrors and the bridge units' bottom sources are arrays of devices that each draw their own offset, so the swing holds 300 mVppd over 20 fixed mismatch seeds at both slow corners (`swing_seeds`: 335.9 mVppd at ss_cold, 388.7 at ss_hot). `signoff run --release` has not been run on this circuit. The commits after b9b3d8f change documents and add the second of the items below to `signoff/pending`, which no check reads. `signoff/pending` holds two items outside CI: the pad term's comparison on the reflective channel (below), and the seeded swing with doubled wire loads, which the swing bench does not run, so `make margins` has no doubled-load figure for the three seeded rows.
+The table's run is the clean-clone CI run of b9b3d8f (`.ci/run` with an empty HOME, nothing else on the machine). It passed its 988 tests and ended SIGNOFF PASS, with all 76 items of its spec check met and each of the five planted faults caught by its row: a reversed CMFB sense pair (`cm_loop_gain`), a post tap of the wrong sign (`model_eye_tt`), a duty loop that skips the detector's input swap (`logic_failures`), a flow that loses the post-CTS step that places the clock tree's root beside `clk2g` (`flow_clock_pin_load`), and a flow that loses the logic's pin placement (`flow_slice_pin_edge`). It took 37.9 minutes on 8 cores and 266.8 CPU minutes, over the 30 minutes and 200 CPU minutes that CI aims at; the swing bench's seeded runs take 45 CPU minutes of that (design notes, Swing under device mismatch). Since the release of 62217c1 the tail DAC's mirrors and the bridge units' bottom sources are arrays of devices that each draw their own offset, so the swing holds 300 mVppd over 20 fixed mismatch seeds at both slow corners (`swing_seeds`: 335.9 mVppd at ss_cold, 388.7 at ss_hot, schematic, this run). `signoff run --release` has not been run on this circuit. The commits after b9b3d8f change documents and add the second of the items below to `signoff/pending`, which no check reads. `signoff/pending` holds two items outside CI: the pad term's comparison on the reflective channel (below), and the seeded swing with doubled wire loads, which the swing bench does not run, so `make margins` has no doubled-load figure for the three seeded rows.
 
 The model chose the tap codes at each corner, and the logic wrote them with the DCC code that its duty loop found on the model (lanes of the same run, schematic, 127 PRBS7 bits):
 
@@ -85,9 +85,9 @@ The model chose the tap codes at each corner, and the logic wrote them with the 
 | ff_cold | 1 | 14 | 4 | 88 | 89.7 | 28.5 |
 | ff_hot | 3 | 18 | 3 | 80 | 81.7 | 47.7 |
 
-The duty loop runs only when the host starts it and does not follow temperature: its codes at ss_cold and ss_hot are 15 apart, which the pad term's slope at ss_hot puts at about 9.1 ps of UI mismatch against the 2 ps row, so the host starts calibration again once the die temperature has moved (datasheet, Bring-up).
+The duty loop runs only when the host starts it and does not follow temperature: its codes at ss_cold and ss_hot are 15 apart in the schematic lanes of this run, which the pad term's slope at ss_hot (same run, schematic) puts at about 9.1 ps of UI mismatch against the 2 ps row, an estimate, so the host starts calibration again once the die temperature has moved (datasheet, Bring-up).
 
-At tt the slice uses 0.345 pJ/bit (5.52 mW at 16 Gb/s), 80 % of it in the bridge driver with its bias and common-mode loop and 15 % in the predrivers. The pads' AC common mode reaches 44.0 mV peak to peak (ss_cold with doubled loads) and 7.9 mV rms (ff_hot). The datasheet gives each block and each corner, and the margins with every wire load doubled, which `make margins` ran on the same commit.
+In the schematic lane at tt of the same run the slice uses 0.345 pJ/bit (5.52 mW at 16 Gb/s), 80 % of it in the bridge driver with its bias and common-mode loop and 15 % in the predrivers. The pads' AC common mode in that run's schematic lanes reaches 44.0 mV peak to peak (ss_cold with doubled loads) and 7.9 mV rms (ff_hot). The datasheet gives each block and each corner, and the margins with every wire load doubled, which `make margins` ran on the same commit.
 
 The PNGs below are drawn from the same run by `make datasheet`: the lanes' own far-end eyes at the slow corners with their chosen taps, the model's eye at 1e-12 over the pre and post codes at ss_cold with the chosen pair marked, its PRBS31 bathtub at the slow corners (2^20 bits with seeded jitter and noise, an estimate), the duty loop's training at tt and the channel's loss.
 
